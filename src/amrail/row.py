@@ -1,0 +1,34 @@
+"""Draw the template parts that every cell carries: boundary, standard-cell
+area, wells, implants, rails and their contacts."""
+from __future__ import annotations
+
+from . import template as T
+from .geom import Drawing, Rect
+from .rules import R
+
+
+def draw_frame(d: Drawing, sites: int, nwell: bool = True) -> Rect:
+    """Add the row frame for a cell ``sites`` wide; returns the outline."""
+    W = T.cell_width(sites)
+    box = Rect(0, 0, W, T.ROW_H)
+    d.boundary = box
+    d.add("prBoundary", box)
+    d.add("areaid.standardc", box)
+    if nwell:
+        d.add("nwell", Rect(-T.NWELL_X_EXT, T.NWELL_Y0, W + T.NWELL_X_EXT, T.NWELL_Y1))
+    d.add("nsdm", Rect(0, T.NSDM_Y0, W, T.SDM_Y))
+    d.add("psdm", Rect(0, T.SDM_Y, W, T.PSDM_Y1))
+    hm, hl = T.MET1_RAIL_W // 2, T.LI1_RAIL_W // 2
+    c = R["ct.1"] // 2
+    for name, y in (("VGND", 0), ("VPWR", T.ROW_H)):
+        d.add("li1", Rect(0, y - hl, W, y + hl))
+        d.pin(name, "met1", Rect(0, y - hm, W, y + hm))
+        for k in range(sites):
+            x = T.RAIL_MCON_X0 + k * T.RAIL_MCON_PITCH
+            d.add("mcon", Rect(x - c, y - c, x + c, y + c))
+    # body labels as hs cells carry them
+    d.label("pwell.label", "VNB", W // 2 - (W // 2) % 5, 125)
+    d.label("nwell.label", "VPB", W // 2 - (W // 2) % 5, T.ROW_H - 125)
+    d.pins.setdefault("VNB", [])
+    d.pins.setdefault("VPB", [])
+    return box

@@ -1,0 +1,58 @@
+"""The row template, fixed here and nowhere else (documented in
+docs/template.md).  All values in integer nm.  Chosen so that cells abut
+sky130_fd_sc_hs cells (ORFS platform sky130hs) on both sides, in normal and
+flipped rows, and mirrored left-right."""
+from __future__ import annotations
+
+from .rules import R
+
+ROW_H = 3330                 # row height
+SITE_W = 480                 # site "unit" width
+N_MET1_TRACKS = 9            # horizontal met1 tracks in a row
+MET1_PITCH = 370
+MET1_OFFSET = 185            # met1 track k at y = 185 + k*370 (x likewise)
+LI1_X0, LI1_PITCH_X = 240, 480     # li1 pin columns x = 240 + k*480
+LI1_Y0, LI1_PITCH_Y = 185, 370     # li1 pin rows    y = 185 + k*370
+PIN_SIZE = 170               # li1 pin square, = li.1
+
+# power rails: met1 0.49 wide centred on y=0 (VGND) and y=ROW_H (VPWR), full width
+MET1_RAIL_W = 490
+# li1 rails: 0.17 wide centred on the edges
+LI1_RAIL_W = 170
+# rail mcons at x = 240 + k*480 (every site)
+RAIL_MCON_X0, RAIL_MCON_PITCH = 240, 480
+
+# wells and implants
+NWELL_Y0 = 1660              # n-well bottom edge = nsdm/psdm boundary
+NWELL_Y1 = ROW_H + 190       # 3.52: merges with the flipped row above
+NWELL_X_EXT = 190            # n-well overhangs the cell by 0.19 left and right
+SDM_Y = 1660                 # nsdm below, psdm above
+NSDM_Y0 = -190               # nsdm from -0.19 ...
+PSDM_Y1 = ROW_H + 190        # psdm to 3.52
+
+# where devices may sit (diffusion edges), derived from the rules
+NDIFF_Y_MAX = NWELL_Y0 - R["difftap.9"]          # 1.32
+PDIFF_Y_MIN = NWELL_Y0 + R["difftap.8"]          # 1.84
+
+# tap policy: tap cells (VPWR n-tap in n-well, VGND p-tap) at most this far
+# apart, centre to centre; set by LU.2/LU.3 (diff within 15 um of a tap)
+# with the same 14 um that the sky130hs platform's tapcell.tcl uses.
+TAP_MAX_DISTANCE = 14000
+
+
+def li1_track_x(k: int) -> int:
+    return LI1_X0 + k * LI1_PITCH_X
+
+
+def li1_track_y(k: int) -> int:
+    return LI1_Y0 + k * LI1_PITCH_Y
+
+
+def met1_track(k: int) -> int:
+    return MET1_OFFSET + k * MET1_PITCH
+
+
+def cell_width(sites: int) -> int:
+    if sites < 1:
+        raise ValueError(f"a cell needs at least one site, got {sites}")
+    return sites * SITE_W

@@ -1,0 +1,145 @@
+"""netgen LVS with the kit setup ``libs.tech/netgen/sky130A_setup.tcl``.
+
+Magic's ``ext2spice lvs`` writes devices as subcircuit instances
+(``X0 d g s b sky130_fd_pr__nfet_01v8 w=0.74 l=0.15``, um without suffix). netgen reads a
+schematic ``M`` card as a built-in MOSFET with pins drain/gate/source/bulk, which never matches
+those instances (measured: "Top level cell failed pin matching"). Both netlists are therefore
+normalised into ``workdir`` before the comparison: ``M`` cards of ``sky130_fd_pr__*`` models become
+``X`` instances, CDL ``/`` separators are dropped, and ``w``/``l`` given with a unit suffix
+(``0.74u``, ``740n``) or in metres (``7.4e-07``) are rewritten in um; plain numbers >= 1e-3 are
+taken as um already. The files you pass are not
+modified.
+
+``ok`` requires both the final "Circuits match uniquely" and the absence of "Property errors were
+found": netgen prints the former even when W/L differ.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tools import ToolError, kit_file, run, workdir
+
+TOOL = "netgen"
+_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+       "f": 1e-15, "a": 1e-18}
+_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+_LENGTH_PARAMS = {"w", "l"}
+_DEVICE_PREFIX = "sky130_fd_pr__"
+
+
+@dataclass(frozen=True)
+class LvsResult:
+    match: bool             # final result "Circuits match uniquely" (topology)
+    property_errors: bool   # "Property errors were found" anywhere in the report
+    ok: bool                # match and not property_errors
+    report: Path
+    summary: str            # the final-result line(s) of the report
+    seconds: float = 0.0
+
+
+def _um(value: str) -> str:
+    """A w/l value in um, as a plain number string.
+
+    With a suffix the value is in metres (``0.74u``); a plain number is taken as metres when it is
+    below 1e-3 (``7.4e-07``) and as um otherwise (``0.74``) -- the magnitudes cannot be confused
+    for a real device, so M and X cards are treated alike.
+    """
+    m = _NUM.match(value.strip())
+    if not m:
+        return value  # an expression or parameter: leave it to netgen
+    number = float(m.group(1))
+    suffix = (m.group(2) or "").lower()
+    if suffix:
+        um = number * _SI[suffix] / 1e-6
+    elif abs(number) < 1e-3:
+        um = number / 1e-6
+    else:
+        um = number
+    return f"{um:.6g}"
+
+
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        else:
+            out.append(raw.rstrip())
+    return out
+
+
+def normalize_netlist(text: str) -> str:
+    """Rewrite a SPICE/CDL netlist so its sky130 devices look like Magic's ``ext2spice lvs`` output."""
+    lines = []
+    for line in _logical_lines(text):
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "MmXx":
+            lines.append(line)
+            continue
+        tokens = [t for t in tokens if t != "/"]  # CDL: "XI0 a b / cell"
+        is_m = tokens[0][0] in "Mm"
+        # instance name, nodes..., model, params...: model is the last token without '='
+        plain = [i for i, t in enumerate(tokens) if "=" not in t]
+        if len(plain) < 2:
+            lines.append(line)
+            continue
+        model_at = plain[-1]
+        model = tokens[model_at]
+        if not model.lower().startswith(_DEVICE_PREFIX):
+            lines.append(" ".join(tokens))
+            continue
+        out = []
+        for i, tok in enumerate(tokens):
+            if i > model_at and "=" in tok:
+                key, _, val = tok.partition("=")
+                if key.lower() in _LENGTH_PARAMS:
+                    tok = f"{key}={_um(val)}"
+            out.append(tok)
+        if is_m:
+            out[0] = "X" + out[0]
+        lines.append(" ".join(out))
+    return "\n".join(lines) + "\n"
+
+
+def _summary(text: str) -> str:
+    keep = [ln.strip() for ln in text.splitlines()
+            if ln.startswith("Final result") or "Property errors were found" in ln
+            or ln.startswith("Netlists do not match") or ln.startswith("Netlists match")]
+    return "\n".join(dict.fromkeys(keep))
+
+
+def lvs(layout_spice: str | Path, layout_cell: str, sch_spice: str | Path, sch_cell: str,
+        workdir_: str | Path, *, timeout: float = 600) -> LvsResult:
+    """Compare ``layout_cell`` of ``layout_spice`` with ``sch_cell`` of ``sch_spice``.
+
+    The report is ``workdir_/<layout_cell>_lvs.out``; ToolError if netgen fails or prints no
+    final result.
+    """
+    wd = workdir(workdir_)
+    inputs = []
+    for tag, src in (("lay", Path(layout_spice)), ("sch", Path(sch_spice))):
+        if not src.is_file():
+            raise ToolError(TOOL, f"netlist not found: {src}")
+        dst = wd / f"{tag}_{src.stem}.spice"
+        dst.write_text(normalize_netlist(src.read_text()))
+        inputs.append(dst)
+    report = wd / f"{layout_cell}_lvs.out"
+    report.unlink(missing_ok=True)
+    setup = kit_file("netgen", "sky130A_setup.tcl")
+    cmd = ["netgen", "-batch", "lvs", f"{inputs[0]} {layout_cell}", f"{inputs[1]} {sch_cell}",
+           str(setup), str(report)]
+    res = run(TOOL, cmd, wd / f"{layout_cell}_netgen.log", cwd=wd, timeout=timeout)
+    if not report.is_file():
+        raise ToolError(TOOL, f"no report written to {report}", res.cmd, res.log, res.tail())
+    text = report.read_text(errors="replace")
+    finals = [ln for ln in text.splitlines() if ln.startswith("Final result")]
+    if not finals:
+        raise ToolError(TOOL, "no 'Final result' in the report (cell names wrong?)",
+                        res.cmd, res.log, res.tail())
+    match = finals[-1].strip().rstrip(".").endswith("Circuits match uniquely")
+    property_errors = "Property errors were found" in text
+    return LvsResult(match, property_errors, match and not property_errors, report,
+                     _summary(text), res.seconds)

@@ -1,0 +1,212 @@
+"""Magic (sky130A tech) in batch mode: GDS -> .mag, full DRC, extraction to SPICE.
+
+Magic is run as ``magic -dnull -noconsole -rcfile <kit magicrc>`` with the Tcl script on stdin
+(given as an argument the script would be read as layout). The kit's magicrc sets
+``ext2spice scale off``, so extracted W/L are in um and devices are named
+``sky130_fd_pr__nfet_01v8`` etc.
+
+``path`` arguments accept a ``.gds`` file (``gds read``) or ``.mag`` data: a ``.mag`` file or a
+directory holding ``<top>.mag`` and its subcells.
+"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from .results import DrcResult
+from .tools import ToolError, kit_file, run, workdir
+
+TOOL = "magic"
+_MARK = "AMRAIL"
+# Log lines that mean the layout Magic holds is not the layout on disk.
+_LOAD_FAILURES = re.compile(
+    r"couldn't be read|Failure to read|could not be found|Cannot open|"
+    r"No such file|not a valid cell|Error while reading", re.I)
+_SUSPICIOUS = re.compile(r"Unknown layer/datatype|Unknown layer", re.I)
+_RULE_ID = re.compile(r"\(([^()]+)\)\s*$")
+
+
+def _tcl_word(value: str | Path) -> str:
+    text = str(value)
+    if any(c in text for c in "{}\\\n"):
+        raise ValueError(f"cannot pass {text!r} to Magic (braces, backslashes or newlines)")
+    return "{" + text + "}"
+
+
+def _cmd() -> list[str]:
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file("magic", "sky130A.magicrc"))]
+
+
+def _load_script(path: Path, top: str) -> str:
+    """Tcl that reads ``path`` (GDS or .mag), loads ``top`` and fails loudly if it is absent/empty."""
+    path = Path(path).resolve()
+    fail = f'puts "{_MARK}_FAIL: %s"; quit -noprompt'
+    lines: list[str] = []
+    if path.suffix.lower() in (".gds", ".gds2", ".gdsii"):
+        if not path.is_file():
+            raise ToolError(TOOL, f"GDS file not found: {path}")
+        lines.append(f"gds read {_tcl_word(path)}")
+        lines.append(f"if {{[lsearch -exact [cellname list allcells] {_tcl_word(top)}] < 0}} "
+                     f"{{ {fail % ('cell ' + top + ' is not in the GDS')} }}")
+        lines.append(f"load {_tcl_word(top)}")
+    else:
+        magdir = path if path.is_dir() else path.parent
+        magfile = magdir / f"{top}.mag"
+        if not magfile.is_file():
+            raise ToolError(TOOL, f".mag file not found: {magfile}")
+        lines.append(f"addpath {_tcl_word(magdir)}")
+        lines.append(f"load {_tcl_word(magfile.with_suffix(''))}")
+    lines += [
+        "select top cell",
+        f'if {{[cellname list self] ne {_tcl_word(top)}}} '
+        f'{{ {fail % ("loaded cell is not " + top)} }}',
+        "set _bb [box values]",
+        f'if {{[lindex $_bb 0] >= [lindex $_bb 2] || [lindex $_bb 1] >= [lindex $_bb 3]}} '
+        f'{{ {fail % ("cell " + top + " is empty")} }}',
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _run_magic(script: str, wd: Path, name: str, timeout: float):
+    (wd / f"{name}.tcl").write_text(script)
+    res = run(TOOL, _cmd(), wd / f"{name}.log", cwd=wd, stdin_text=script, timeout=timeout)
+    text = res.text()
+    for line in text.splitlines():
+        if line.startswith(f"{_MARK}_FAIL:"):
+            raise ToolError(TOOL, line.split(":", 1)[1].strip(), res.cmd + ["<", str(wd / f"{name}.tcl")],
+                            res.log, res.tail())
+        if _LOAD_FAILURES.search(line):
+            raise ToolError(TOOL, f"layout did not load cleanly: {line.strip()}",
+                            res.cmd + ["<", str(wd / f"{name}.tcl")], res.log, res.tail())
+    if f"{_MARK}_DONE" not in text:
+        raise ToolError(TOOL, "script did not run to completion", res.cmd + ["<", str(wd / f"{name}.tcl")],
+                        res.log, res.tail())
+    return res, text
+
+
+def gds_to_mag(gds: str | Path, top: str, outdir: str | Path, *, timeout: float = 600) -> list[Path]:
+    """Read ``gds`` and write ``outdir/<cell>.mag`` for ``top`` and every cell below it.
+
+    Returns the written files (top first). Cells of the GDS not used by ``top`` are not written.
+    """
+    out = workdir(outdir)
+    script = _load_script(Path(gds), top) + f"""
+proc _amrail_tree {{c}} {{
+    set r [list $c]
+    foreach k [cellname list children $c] {{ lappend r {{*}}[_amrail_tree $k] }}
+    return $r
+}}
+set _cells [lsort -unique [_amrail_tree {_tcl_word(top)}]]
+writeall force {{*}}$_cells
+foreach c $_cells {{ puts "{_MARK}_CELL $c" }}
+puts "{_MARK}_DONE"
+quit -noprompt
+"""
+    # Run inside outdir: cells read from GDS have no file yet and are written to the cwd.
+    logs = workdir(out.parent / f".{out.name}.magic")
+    (logs / "gds_to_mag.tcl").write_text(script)
+    res = run(TOOL, _cmd(), logs / "gds_to_mag.log", cwd=out, stdin_text=script, timeout=timeout)
+    text = res.text()
+    if f"{_MARK}_DONE" not in text or f"{_MARK}_FAIL" in text:
+        raise ToolError(TOOL, "GDS to .mag conversion failed", res.cmd, res.log, res.tail())
+    cells = [ln.split(None, 1)[1] for ln in text.splitlines() if ln.startswith(f"{_MARK}_CELL ")]
+    cells.sort(key=lambda c: c != top)
+    files = [out / f"{c}.mag" for c in cells]
+    missing = [f for f in files if not f.is_file()]
+    if missing:
+        raise ToolError(TOOL, f"writeall did not write {missing}", res.cmd, res.log, res.tail())
+    return files
+
+
+def drc(path: str | Path, top: str, workdir_: str | Path, *, timeout: float = 600) -> DrcResult:
+    """Full-style Magic DRC (``drc(full)``) of ``top`` and its hierarchy.
+
+    ``count`` is the number of error boxes of ``drc listall why`` (violations of the whole
+    hierarchy, in context, in top-cell coordinates); ``by_rule`` splits them per rule id (the text in
+    parentheses, e.g. ``li.1``). ``drc count``/``drc list count total`` are not used: measured, they
+    report 0 for errors that lie inside subcells (a lone cell's nwell.4), and ``drc listall count``
+    counts each subcell out of context (a clean tap|inv|nand|tap row gives 7).
+    """
+    wd = workdir(workdir_)
+    script = "drc style drc(full)\n" + _load_script(Path(path), top) + f"""
+drc check
+drc catchup
+foreach {{why boxes}} [drc listall why] {{
+    puts "{_MARK}_RULE\\t[llength $boxes]\\t$why"
+}}
+puts "{_MARK}_DONE"
+quit -noprompt
+"""
+    res, text = _run_magic(script, wd, "drc", timeout)
+    by_rule: dict[str, int] = {}
+    messages: dict[str, str] = {}
+    for line in text.splitlines():
+        if line.startswith(f"{_MARK}_RULE\t"):
+            _, n, why = line.split("\t", 2)
+            if not n.isdigit():
+                raise ToolError(TOOL, f"cannot parse DRC line {line!r}", res.cmd, res.log, res.tail())
+            m = _RULE_ID.search(why)
+            rule = m.group(1) if m else why.strip()
+            by_rule[rule] = by_rule.get(rule, 0) + int(n)
+            messages[rule] = why.strip()
+    count = sum(by_rule.values())
+    warnings = tuple(sorted({ln.strip() for ln in text.splitlines() if _SUSPICIOUS.search(ln)}))
+    return DrcResult(TOOL, count, by_rule, messages, warnings, res.log, res.seconds)
+
+
+def _extract_script(path: Path, top: str, wd: Path) -> str:
+    return _load_script(path, top) + f"extract path {_tcl_word(wd)}\n"
+
+
+def _check_netlist(out: Path, top: str, res) -> Path:
+    if not out.is_file():
+        raise ToolError(TOOL, f"no netlist written to {out}", res.cmd, res.log, res.tail())
+    if not re.search(rf"^\.subckt\s+{re.escape(top)}\b", out.read_text(), re.M | re.I):
+        raise ToolError(TOOL, f"netlist {out} has no .subckt {top}", res.cmd, res.log, res.tail())
+    return out
+
+
+def extract(path: str | Path, top: str, workdir_: str | Path, parasitics: bool = False, *,
+            timeout: float = 600) -> Path:
+    """Extract ``top`` to SPICE; returns the netlist path in ``workdir_``.
+
+    ``parasitics=False``: ``ext2spice lvs`` netlist (``<top>_lvs.spice``) for netgen.
+    ``parasitics=True``: netlist with all extracted capacitances (``ext2spice cthresh 0``,
+    ``<top>_pex.spice``) for simulation; it does not LVS-match.
+    """
+    wd = workdir(workdir_)
+    out = wd / f"{top}_{'pex' if parasitics else 'lvs'}.spice"
+    out.unlink(missing_ok=True)
+    spice = "ext2spice subcircuit top on\next2spice cthresh 0\n" if parasitics else "ext2spice lvs\n"
+    script = _extract_script(Path(path), top, wd) + f"""extract all
+{spice}ext2spice -o {_tcl_word(out)}
+puts "{_MARK}_DONE"
+quit -noprompt
+"""
+    res, _ = _run_magic(script, wd, f"extract_{'pex' if parasitics else 'lvs'}", timeout)
+    return _check_netlist(out, top, res)
+
+
+def extract_rc(path: str | Path, top: str, workdir_: str | Path, *, tolerance: float = 10,
+               timeout: float = 900) -> Path:
+    """Full R+C extraction (``extresist``); returns ``<top>_rc.spice`` in ``workdir_``."""
+    wd = workdir(workdir_)
+    out = wd / f"{top}_rc.spice"
+    out.unlink(missing_ok=True)
+    script = _extract_script(Path(path), top, wd) + f"""extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance {tolerance:g}
+extresist all
+ext2spice lvs
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {_tcl_word(out)}
+puts "{_MARK}_DONE"
+quit -noprompt
+"""
+    res, _ = _run_magic(script, wd, "extract_rc", timeout)
+    return _check_netlist(out, top, res)

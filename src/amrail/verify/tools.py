@@ -1,0 +1,116 @@
+"""Running external EDA tools: subprocess with timeout, log capture, kit file lookup.
+
+Tool failures are reported as :class:`ToolError` with the tool name, the command line and the
+tail of the captured log -- never as a raw traceback from a subprocess.
+"""
+
+from __future__ import annotations
+
+import os
+import shlex
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK = "sky130A"
+LOG_TAIL_LINES = 30
+
+
+class ToolError(RuntimeError):
+    """An external tool failed, timed out, is missing, or produced no usable result."""
+
+    def __init__(self, tool: str, message: str, cmd: list[str] | str | None = None,
+                 log: Path | None = None, tail: str = ""):
+        self.tool = tool
+        self.cmd = cmd
+        self.log = log
+        self.tail = tail
+        text = f"{tool}: {message}"
+        if cmd is not None:
+            text += f"\n  command: {cmd if isinstance(cmd, str) else shlex.join(map(str, cmd))}"
+        if log is not None:
+            text += f"\n  log: {log}"
+        if tail:
+            text += "\n  log tail:\n" + "\n".join("    " + ln for ln in tail.splitlines())
+        super().__init__(text)
+
+
+@dataclass(frozen=True)
+class RunResult:
+    cmd: list[str]
+    returncode: int
+    log: Path
+    seconds: float
+
+    def text(self) -> str:
+        return self.log.read_text(errors="replace")
+
+    def tail(self, n: int = LOG_TAIL_LINES) -> str:
+        return log_tail(self.log, n)
+
+
+def log_tail(log: Path, n: int = LOG_TAIL_LINES) -> str:
+    try:
+        lines = Path(log).read_text(errors="replace").splitlines()
+    except OSError:
+        return ""
+    return "\n".join(lines[-n:])
+
+
+def pdk_root() -> Path:
+    """$PDK_ROOT as a Path; ToolError if unset or without sky130A."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ToolError("pdk", "environment variable PDK_ROOT is not set "
+                               "(it must point at the folder holding sky130A)")
+    path = Path(root)
+    if not (path / PDK).is_dir():
+        raise ToolError("pdk", f"PDK_ROOT={root} has no {PDK} folder")
+    return path
+
+
+def kit_file(*parts: str) -> Path:
+    """A file under $PDK_ROOT/sky130A/libs.tech, e.g. kit_file('magic', 'sky130A.magicrc')."""
+    path = pdk_root() / PDK / "libs.tech" / Path(*parts)
+    if not path.exists():
+        raise ToolError("pdk", f"kit file not found: {path}")
+    return path
+
+
+def find_tool(name: str) -> str:
+    exe = shutil.which(name)
+    if exe is None:
+        raise ToolError(name, f"executable '{name}' not found on PATH")
+    return exe
+
+
+def run(tool: str, cmd: list[str | os.PathLike], log: Path, *, cwd: Path | None = None,
+        stdin_text: str | None = None, timeout: float = 600.0,
+        check: bool = True) -> RunResult:
+    """Run ``cmd``; stdout+stderr go to ``log``. ToolError on timeout, missing tool, or rc != 0."""
+    cmd = [str(c) for c in cmd]
+    cmd[0] = find_tool(cmd[0])
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    t0 = time.perf_counter()
+    with open(log, "w") as fh:
+        try:
+            proc = subprocess.run(cmd, cwd=cwd, input=stdin_text, stdout=fh,
+                                  stderr=subprocess.STDOUT, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            fh.flush()
+            raise ToolError(tool, f"timed out after {timeout:g} s", cmd, log, log_tail(log)) from None
+        except OSError as exc:
+            raise ToolError(tool, f"could not start: {exc}", cmd, log) from None
+    res = RunResult(cmd, proc.returncode, log, time.perf_counter() - t0)
+    if check and proc.returncode != 0:
+        raise ToolError(tool, f"exited with status {proc.returncode}", cmd, log, res.tail())
+    return res
+
+
+def workdir(path: str | os.PathLike) -> Path:
+    p = Path(path).resolve()
+    p.mkdir(parents=True, exist_ok=True)
+    return p
