@@ -255,7 +255,8 @@ def checks() -> list[tuple[str, str, str, Callable]]:
     return out
 
 
-def run(names=None, stream=sys.stdout) -> list[Result]:
+def run(names=None, stream=None) -> list[Result]:
+    stream = stream or sys.stdout
     results = []
     for kind, name, expected, fn in checks():
         if names and name not in names and kind not in names:

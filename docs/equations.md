@@ -1,0 +1,117 @@
+# Adder cell equations (Release 2)
+
+The cells implement the equations of `/work/shared/references/000_e1188a4c27cd7e99.txt`
+(read it for the derivation; this page holds only the equations as the project uses them and
+where they depart from that text). The single source is `src/amrail/logic/functions.py`; the
+structural adder is `src/amrail/logic/adder.py`; the proofs are `src/amrail/logic/prove.py`;
+Verilog models are printed from the same functions by `src/amrail/logic/verilog.py`.
+
+## Notation
+
+Adder bits are 1..8 (bit 1 = LSB), bit 0 is the carry in: `A_0 = B_0 = Cin`. In code, adder
+bit i is `a[i-1]` / bit-vector index i-1.
+
+| symbol | meaning | bit 0 |
+|---|---|---|
+| `G_i = A_i B_i` | generate | `Cin` |
+| `P_i = A_i xor B_i` | propagate of the 1-of-3-hot GPK cell | `0` |
+| `K_i = A_i' B_i'` | kill | `Cin'` |
+| `T_i = A_i + B_i` | OR-propagate, used inside G3H4I4, I4, H8 | `Cin` |
+
+Dual-rail signal `x` = rails `x_h`, `x_l`. Every domino output rail is `clk · f`; the table
+gives `f`. On the l rails, `G_i' = A_i_l + B_i_l` and `T_i' = A_i_l B_i_l = K_i`.
+
+## Cells
+
+| cell | h rail | l rail |
+|---|---|---|
+| `gpk` | `g = a_h b_h`, `p = a_h b_l + a_l b_h`, `k = a_l b_l` (1-of-3 hot) | — |
+| `g3h4i4` (bits 0..4) | `G3:1 = G3 + T3(G2 + T2 G1)` | `G3' (T3' + G2'(T2' + G1'))` |
+| | `H4:1 = G4 + G3:1` | `G4' · G3:1_l` |
+| | `I4:1 = T3 T2 T1 T0` | `T3' + T2' + T1' + T0'` |
+| `i4` (bits 0..3) | `T3 T2 T1 T0`; placed on adder bits 4..7 it is `I8:5 = T7 T6 T5 T4` | `T3' + T2' + T1' + T0'` |
+| `h8` (adder bits 5..8) | `G7:5 = G7 + T7(G6 + T6 G5)`, `H8:5 = G8 + G7:5` | as `g3h4i4` |
+| `g70` | `G^0_7:0 = G7:5 + I8:5 H4:1` | `G7:5_l (I8:5_l + H4:1_l)` |
+| | `G^1_7:0 = G7:5 + I8:5 (H4:1 + I4:1)` | `G7:5_l (I8:5_l + H4:1_l I4:1_l)` |
+| `manchester3` | `c_j = g_j + p_j c_(j-1)`, `c_(-1) = gin`, j = 0..2 | `c_j_l = k_j + p_j c_(j-1)_l` |
+| `sum_select` | `S = p C_l + (g + k) C_h` | `S_l = p C_h + (g + k) C_l` |
+| | with `C_h = Cin_l c0_h + Cin_h c1_h`, `C_l = Cin_l c0_l + Cin_h c1_l` | |
+| `input_gate` | `y_h = clk x` | `y_l = clk x'` |
+| `and2` | `a_h b_h` | `a_l + b_l` |
+| `or2` | `a_h + b_h` | `a_l b_l` |
+| `ao21` | `a_h b_h + c_h` | `(a_l + b_l) c_l` |
+
+## The 8-bit adder
+
+For each pseudo-carry `c` in {0, 1} (`G^c_j:0` is the carry out of bit j assuming `Cin = c`):
+
+    G^0_3:0 = G3:1                     G^1_3:0 = G3:1 + I4:1                (or2)
+    G^c_7:0 = from g70
+    chain 1: manchester3(gin = c,       GPK0, GPK1, GPK2) -> G^c_0:0, G^c_1:0, G^c_2:0
+    chain 2: manchester3(gin = G^c_3:0, GPK4, GPK5, GPK6) -> G^c_4:0, G^c_5:0, G^c_6:0
+    S_i     = P_i xor (Cin_l G^0_(i-1):0 + Cin_h G^1_(i-1):0),   i = 1..8   (sum_select)
+    Cout^c  = T8 (H8:5 + I8:5 (H4:1 + c I4:1))                              (or2, ao21, and2)
+    Cout    = Cin_l Cout^0 + Cin_h Cout^1                                   (and2, or2)
+
+## Proofs
+
+`python -m amrail.logic.prove` (or `pytest tests/test_logic.py`):
+
+- `appendix_a`: `G + (A xor B) Gin == G + (A + B) Gin`.
+- `adder_sum`: for all 8-bit `A`, `B` and 1-bit `Cin`, `{Cout, S8..S1} == A + B + Cin`
+  (9-bit z3 bit-vector theorem) and every output pair is complementary.
+- `cell_evaluate[*]`: clk high, complementary input pairs and 1-of-3-hot input triples give
+  complementary output pairs and a 1-of-3-hot GPK output.
+- `cell_precharge[*]`: clk low gives every output rail low, for any inputs.
+- `cell_quiescent[*]`: a domino cell with clk high and every input rail low keeps every output
+  rail low.
+- Mutants (must be caught with a counterexample): `g3h4i4_a1_a4_swapped`, `h4_g4_dropped`,
+  `sum_select_cin_swapped`, `manchester_p2_from_bit1`.
+
+## Where the project departs from the text of reference 000
+
+Each line names the check in `prove.py` that decides it, where there is one.
+
+1. **I8:5 expansion.** The paper's expanded line for `I8:5` repeats the indices of `I4:1`,
+   `(A3+B3)(A2+B2)(A1+B1)(A0+B0)`. The project uses `I8:5 = T7 T6 T5 T4`, which agrees with
+   the paper's own `I_i:j = P_(i-1):(j-1)` and the line above it. Check
+   `i85_as_printed`: the printed version is refuted (the adder gives a wrong sum).
+2. **Second Manchester chain.** The paper's table column for `G^{0/1}_{4,5,6}:0` repeats the
+   equations of the first chain. The project uses `G^c_4:0 = G4 + P4 G^c_3:0`,
+   `G^c_5:0 = G5 + P5 G^c_4:0`, `G^c_6:0 = G6 + P6 G^c_5:0`. Check
+   `second_chain_as_printed`: the repeated equations are refuted.
+3. **Manchester row labels.** Rows 5 and 6 of that table are labelled `G_1:0` but define
+   `G_2:0 = G2 + P2(G1 + P1(G0 + P0 G_-1:0))`; the project names them `G_2:0`. (A label;
+   no separate check.)
+4. **`K = G_l`.** The paper says K is the complement of G. It is not: when `P = 1` both G and
+   K are low. `K` is the complement of `T = A + B`, and `G' = P + K`. The project never uses K
+   as `G_l`: GHI-type cells build their l rails from the input l rails, and the Manchester l
+   rail is `k_j + p_j c_(j-1)_l`. Check `k_is_g_low`: refuted.
+5. **`P_0`.** The GPK table gives `P_0 = 0`, the footnote and the Manchester note
+   `P_0 = A_0 + B_0 = Cin`. The project uses the GPK cell on bit 0 (so `P_0 = 0` in the
+   Manchester chain) and `T_0 = Cin` in `I4:1`. Check `p0_zero_or_cin`: with `G_0 = Cin`,
+   `G_0 + P_0 G_-1:0 = Cin` for both values, so both readings are right.
+6. **OR-propagate inside I, G3:1, H.** Not a slip (the paper computes these from the bits),
+   but recorded because Appendix A might suggest otherwise: the XOR propagate may replace
+   the OR propagate only in a `G + P·Gin` position. `G^c_7:0` relies on `T4 G4 = G4`, which
+   fails for XOR. Check `i_with_xor_propagate`: I built from GPK `P` is refuted.
+7. **Carry out.** The paper gives `H8:5` but no equation for the carry out. The project adds
+   `Cout^c = T8 (H8:5 + I8:5 (H4:1 + c I4:1))` (Ling: `H8:5 + I8:5 H^c_4:0 = G8 + G^c_7:0`,
+   and `T8 (G8 + X) = G8 + T8 X`), selected by Cin like the sums. Proved in `adder_sum`.
+8. **l rails.** The paper writes the h rails only; the l rails in the table above are the
+   project's, proved complementary in `cell_evaluate[*]` and `adder_sum`.
+9. **Pseudo-carry superscript.** The sum select picks `G^0` when `Cin_l` and `G^1` when
+   `Cin_h`, so the project reads `G^c` as "carry assuming `Cin = c`" (with `G^c_-1:0 = c` the
+   constant input of chain 1). Because `G_0 = Cin`, chain 1 gives the same value for both c;
+   the theorem covers this.
+10. **Clocked input gate.** The paper describes a clock-switched two-input multiplexer; the
+    project models its function, `y_h = clk x`, `y_l = clk x'`.
+11. **Wording.** "8 group propagate signals" and the sum-select text's "bitwise group
+    propagates" are group *generates* (`G^c_j:0`); the paper's "G3" is `G3:1`.
+
+## Measuring the proof time
+
+Run `time .venv/bin/python -m amrail.logic.prove` (the last line also prints the time the
+checks took), or `time .venv/bin/python -m pytest tests/test_logic.py -q --durations=5`.
+`tests/test_logic.py::test_cli_runs_all_checks_under_10_seconds` fails if the command-line
+run of all checks takes 10 s or more.
