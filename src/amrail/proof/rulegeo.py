@@ -1,0 +1,315 @@
+"""Rule-proof geometry: for a representative set of SKY130 rules, the
+minimum legal geometry (``delta_nm == 0``) and the same geometry moved by
+``delta_nm`` on the dimension the rule governs (``-GRID_NM``: one grid step
+below the rule, which both DRC tools must flag).
+
+Pure drawing code: every dimension is read from :mod:`amrail.rules` -- the
+rule under test and every other dimension that keeps the rest of the
+geometry legal (enclosures, areas, implants, wells).  Every shape is
+tap-safe for Magic's ``drc(full)``: metal-, li- or poly-only shapes, or
+contacted taps (an n-well always holds a contacted n-tap, nwell.4), never
+diffusion without a tap (LU.2/LU.3).
+
+    from amrail.proof.rulegeo import draw, CASES
+    draw("li.1", 0)      # li1 strip li.1 wide (legal)
+    draw("li.1", -5)     # the same strip 5 nm narrower (both tools flag li.1)
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import Callable
+
+from ..geom import Drawing, Rect
+from ..pcell.tap import draw_tap, tap_height
+from ..rules import GRID_NM, R, RULES, area_nm2, snap_up
+
+
+@dataclass(frozen=True)
+class Case:
+    """One rule under proof.
+
+    ``magic``/``klayout`` are the labels under which each tool reports it.
+    They default to ``Rule.magic`` (or the name) and the table name; an
+    override is given only where the tool's label differs and says why.
+    """
+    rule: str
+    fn: Callable[[int], Drawing]
+    magic_override: str = ""
+    klayout_override: str = ""
+    note: str = ""
+
+    @property
+    def magic(self) -> str:
+        return self.magic_override or RULES[self.rule].magic or self.rule
+
+    @property
+    def klayout(self) -> str:
+        return self.klayout_override or self.rule
+
+
+# ----------------------------------------------------------------- helpers
+
+
+def _len_for_area(area_rule: str, width: int) -> int:
+    """Shortest on-grid length that gives a ``width`` wide rect the rule's area."""
+    return snap_up(-(-area_nm2(area_rule) // width))
+
+
+def _half_floor(v: int) -> int:
+    """v // 2 rounded down to the grid."""
+    h = v // 2
+    return h - h % GRID_NM
+
+
+def _strip(d: Drawing, layer: str, x0: int, w: int, length: int) -> Rect:
+    """A vertical strip ``w`` wide (x) and ``length`` long (y), from (x0, 0)."""
+    return d.add(layer, Rect(x0, 0, x0 + w, length))
+
+
+def _wire_pair(name: str, layer: str, width_rule: str, space: int,
+               area_rule: str | None, length_of: int | None = None) -> Drawing:
+    d = Drawing(name)
+    w = R[width_rule]
+    length = _len_for_area(area_rule, w) if area_rule else length_of
+    _strip(d, layer, 0, w, length)
+    _strip(d, layer, w + space, w, length)
+    return d
+
+
+def _tap_min_length() -> int:
+    """Shortest legal one-licon tap strip (licon.7 at both ends, tap area)."""
+    return max(R["licon.1"] + 2 * R["licon.7"],
+               snap_up(-(-max(area_nm2("nsd.10b"), area_nm2("psd.10b")) // tap_height())))
+
+
+def _name(rule: str, delta: int) -> str:
+    tag = "min" if delta == 0 else (f"m{-delta}" if delta < 0 else f"p{delta}")
+    return "rule_" + rule.replace(".", "_").replace("/", "_") + "_" + tag
+
+
+# ----------------------------------------------------------------- poly
+
+
+def _poly_1a(delta: int) -> Drawing:
+    d = Drawing(_name("poly.1a", delta))
+    w = R["poly.1a"] + delta
+    _strip(d, "poly", 0, w, 4 * R["poly.1a"])
+    return d
+
+
+def _poly_2(delta: int) -> Drawing:
+    return _wire_pair(_name("poly.2", delta), "poly", "poly.1a", R["poly.2"] + delta,
+                      None, 4 * R["poly.1a"])
+
+
+# ----------------------------------------------------------------- li1
+
+
+def _li_1(delta: int) -> Drawing:
+    d = Drawing(_name("li.1", delta))
+    w = R["li.1"] + delta
+    _strip(d, "li1", 0, w, _len_for_area("li.6", w))   # area stays legal: only li.1 moves
+    return d
+
+
+def _li_3(delta: int) -> Drawing:
+    return _wire_pair(_name("li.3", delta), "li1", "li.1", R["li.3"] + delta, "li.6")
+
+
+def _li_6(delta: int) -> Drawing:
+    d = Drawing(_name("li.6", delta))
+    w = R["li.1"]
+    _strip(d, "li1", 0, w, _len_for_area("li.6", w) + delta)
+    return d
+
+
+# ----------------------------------------------------------------- met1 / met2
+
+
+def _m1_1(delta: int) -> Drawing:
+    d = Drawing(_name("m1.1", delta))
+    w = R["m1.1"] + delta
+    _strip(d, "met1", 0, w, _len_for_area("m1.6", w))
+    return d
+
+
+def _m1_2(delta: int) -> Drawing:
+    return _wire_pair(_name("m1.2", delta), "met1", "m1.1", R["m1.2"] + delta, "m1.6")
+
+
+def _m1_6(delta: int) -> Drawing:
+    d = Drawing(_name("m1.6", delta))
+    w = R["m1.1"]
+    _strip(d, "met1", 0, w, _len_for_area("m1.6", w) + delta)
+    return d
+
+
+def _m2_1(delta: int) -> Drawing:
+    d = Drawing(_name("m2.1", delta))
+    w = R["m2.1"] + delta
+    _strip(d, "met2", 0, w, _len_for_area("m2.6", w))
+    return d
+
+
+def _m2_2(delta: int) -> Drawing:
+    return _wire_pair(_name("m2.2", delta), "met2", "m2.1", R["m2.2"] + delta, "m2.6")
+
+
+def _m2_6(delta: int) -> Drawing:
+    d = Drawing(_name("m2.6", delta))
+    w = R["m2.1"]
+    _strip(d, "met2", 0, w, _len_for_area("m2.6", w) + delta)
+    return d
+
+
+# ----------------------------------------------------------------- cuts
+
+
+def _cut_pair(d: Drawing, cut: str, size: int, space: int) -> Rect:
+    """Two square cuts in a row along x from (0, 0); returns their bbox."""
+    d.add(cut, Rect(0, 0, size, size))
+    d.add(cut, Rect(size + space, 0, 2 * size + space, size))
+    return Rect(0, 0, 2 * size + space, size)
+
+
+def _cover(d: Drawing, layer: str, cuts: Rect, enc_x: int, enc_y: int,
+           width_rule: str, area_rule: str | None) -> Rect:
+    """``layer`` around ``cuts`` with the given enclosures, made at least
+    ``width_rule`` wide and ``area_rule`` large (grown along x)."""
+    r = cuts.grown(enc_x, enc_y)
+    if r.h < R[width_rule]:
+        r = r.grown(0, snap_up(-(-(R[width_rule] - r.h) // 2)))
+    if area_rule and r.w * r.h < area_nm2(area_rule):
+        extra = _len_for_area(area_rule, r.h) - r.w
+        r = Rect(r.x0 - snap_up(-(-extra // 2)), r.y0, r.x1 + snap_up(-(-extra // 2)), r.y1)
+    return d.add(layer, r)
+
+
+def _ct_2(delta: int) -> Drawing:
+    """Two mcons on li1 under met1, ct.2 (+delta) apart."""
+    d = Drawing(_name("ct.2", delta))
+    cuts = _cut_pair(d, "mcon", R["ct.1"], R["ct.2"] + delta)
+    _cover(d, "li1", cuts, R["ct.4"], R["ct.4"], "li.1", "li.6")
+    _cover(d, "met1", cuts, R["m1.5"], R["m1.4"], "m1.1", "m1.6")
+    return d
+
+
+def _via_2(delta: int) -> Drawing:
+    """Two vias between met1 and met2, via.2 (+delta) apart."""
+    d = Drawing(_name("via.2", delta))
+    cuts = _cut_pair(d, "via", R["via.1a"], R["via.2"] + delta)
+    _cover(d, "met1", cuts, R["via.5a"], R["via.4a"], "m1.1", "m1.6")
+    _cover(d, "met2", cuts, R["m2.5"], R["m2.4"], "m2.1", "m2.6")
+    return d
+
+
+# ----------------------------------------------------------------- taps
+
+
+def _ptap(d: Drawing, x0: int, y0: int = 0, implant: bool = True) -> Rect:
+    return draw_tap("ptap", _tap_min_length(), depth=1, x0=x0, y0=y0,
+                    implant=implant, d=d).tap
+
+
+def _difftap_3(delta: int) -> Drawing:
+    """Two contacted p-taps difftap.3 (+delta) apart under one psdm."""
+    d = Drawing(_name("difftap.3", delta))
+    a = _ptap(d, 0, implant=False)
+    b = _ptap(d, a.x1 + R["difftap.3"] + delta, implant=False)
+    d.add("psdm", a.union_bbox(b).grown(R["psd.5a"]))
+    return d
+
+
+def _difftap_1(delta: int) -> Drawing:
+    """A contacted p-tap with a tap finger difftap.1 (+delta) wide on top."""
+    d = Drawing(_name("difftap.1", delta))
+    t = _ptap(d, 0, implant=False)
+    w = R["difftap.1"] + delta
+    x0 = t.x0 + _half_floor(t.w - w)
+    finger = d.add("tap", Rect(x0, t.y1, x0 + w, t.y1 + 2 * R["difftap.1"]))
+    d.add("psdm", t.grown(R["psd.5a"]))
+    d.add("psdm", finger.grown(R["psd.5a"]))
+    return d
+
+
+def _licon_2(delta: int) -> Drawing:
+    """A p-tap with two licons licon.2 (+delta) apart under one li1 strip."""
+    d = Drawing(_name("licon.2", delta))
+    lc = R["licon.1"]
+    h = tap_height()
+    y = _half_floor(h - lc)
+    x = R["licon.7"]
+    cuts = Rect(x, y, x + 2 * lc + R["licon.2"] + delta, y + lc)
+    d.add("licon1", Rect(cuts.x0, y, cuts.x0 + lc, y + lc))
+    d.add("licon1", Rect(cuts.x1 - lc, y, cuts.x1, y + lc))
+    t = d.add("tap", Rect(0, 0, cuts.x1 + R["licon.7"], h))
+    _cover(d, "li1", cuts, R["li.5"], 0, "li.1", "li.6")
+    d.add("psdm", t.grown(R["psd.5a"]))
+    return d
+
+
+# ----------------------------------------------------------------- n-well
+
+
+def _well_with_tap(d: Drawing, x0: int, w: int) -> Rect:
+    """An n-well ``w`` wide (x) holding a contacted n-tap (nwell.4)."""
+    tl, th = _tap_min_length(), tap_height()
+    enc = R["difftap.10"]
+    h = max(R["nwell.1"], th + 2 * enc)
+    if w < tl + 2 * enc:
+        raise ValueError(f"n-well {w} nm cannot hold a {tl} nm n-tap with difftap.10")
+    well = d.add("nwell", Rect(x0, 0, x0 + w, h))
+    draw_tap("ntap", tl, depth=1, x0=x0 + _half_floor(w - tl), y0=_half_floor(h - th), d=d)
+    return well
+
+
+def _nwell_1(delta: int) -> Drawing:
+    d = Drawing(_name("nwell.1", delta))
+    _well_with_tap(d, 0, R["nwell.1"] + delta)
+    return d
+
+
+def _nwell_2a(delta: int) -> Drawing:
+    d = Drawing(_name("nwell.2a", delta))
+    a = _well_with_tap(d, 0, R["nwell.1"])
+    _well_with_tap(d, a.x1 + R["nwell.2a"] + delta, R["nwell.1"])
+    return d
+
+
+# ----------------------------------------------------------------- the set
+
+CASES: dict[str, Case] = {c.rule: c for c in [
+    Case("poly.1a", _poly_1a),
+    Case("poly.2", _poly_2),
+    Case("difftap.1", _difftap_1, klayout_override="difftap.1_c",
+         note="the deck names tap width in the periphery difftap.1_c"),
+    Case("difftap.3", _difftap_3),
+    Case("licon.2", _licon_2),
+    Case("li.1", _li_1),
+    Case("li.3", _li_3),
+    Case("li.6", _li_6),
+    Case("ct.2", _ct_2),
+    Case("m1.1", _m1_1),
+    Case("m1.2", _m1_2),
+    Case("m1.6", _m1_6),
+    Case("via.2", _via_2, magic_override="via.2 - 2 * via.4a",
+         note="Magic grows each via by via.4a into one contact region and checks "
+              "region spacing via.2 - 2*via.4a under that label"),
+    Case("m2.1", _m2_1),
+    Case("m2.2", _m2_2),
+    Case("m2.6", _m2_6),
+    Case("nwell.1", _nwell_1),
+    Case("nwell.2a", _nwell_2a),
+]}
+
+
+def draw(rule_name: str, delta_nm: int) -> Drawing:
+    """Minimum legal geometry for ``rule_name`` with its governed dimension
+    moved by ``delta_nm`` (0: legal; -GRID_NM: one grid step below)."""
+    if delta_nm % GRID_NM:
+        raise ValueError(f"delta {delta_nm} nm is off the {GRID_NM} nm grid")
+    try:
+        case = CASES[rule_name]
+    except KeyError:
+        raise KeyError(f"no rule geometry for {rule_name!r}; have {sorted(CASES)}") from None
+    return case.fn(delta_nm)
