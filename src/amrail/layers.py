@@ -1,7 +1,7 @@
 """SKY130 GDS layer numbers, by the kit's layer.purpose names."""
 LAYERS: dict[str, tuple[int, int]] = {
     "nwell": (64, 20), "nwell.pin": (64, 16), "nwell.label": (64, 5),
-    "pwell.label": (64, 59),
+    "pwell.label": (64, 59), "pwell.pin": (122, 16),
     "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "licon1": (66, 44),
     "li1": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5),

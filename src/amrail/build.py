@@ -1,0 +1,47 @@
+"""Build the library: every registered cell drawn, written as one GDS
+(every cell a top cell) and as Magic .mag views.
+
+    python -m amrail.build --out build
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from .cells.registry import all_cells
+from .geom import Drawing
+from .writer.gds import write_gds, cell_name
+
+
+def draw_all() -> list[Drawing]:
+    return [c.draw() for c in all_cells()]
+
+
+def write_library(out: Path, log=print) -> Path:
+    t0 = time.perf_counter()
+    drawings = draw_all()
+    gds = write_gds(drawings, out / "gds" / "amrail.gds")
+    log(f"build: {len(drawings)} cells -> {gds}")
+    from .verify.magic import gds_to_mag
+    for d in drawings:
+        gds_to_mag(gds, cell_name(d.name), out / "mag")
+    log(f"build: .mag views -> {out / 'mag'} ({time.perf_counter() - t0:.1f} s)")
+    return gds
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="build the amrail library")
+    ap.add_argument("--out", type=Path, default=Path("build"))
+    a = ap.parse_args(argv)
+    try:
+        write_library(a.out)
+    except Exception as e:  # a clear message, not a traceback
+        print(f"build failed: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

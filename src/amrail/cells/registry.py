@@ -1,0 +1,44 @@
+"""A decorator per cell (as gdsfactory does): ``@cell(...)`` registers a
+drawing function with the facts every view needs."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from typing import Callable
+
+from ..geom import Drawing
+
+
+@dataclass(frozen=True)
+class CellDef:
+    name: str                    # without the amrail__ prefix
+    draw: Callable[[], Drawing]
+    lef_class: str = "CORE"      # CORE, CORE WELLTAP, CORE SPACER, CORE TIEHIGH, CORE TIELOW
+    inputs: tuple[str, ...] = ()
+    outputs: tuple[str, ...] = ()
+    function: dict = field(default_factory=dict)   # output -> Boolean expression
+    kind: str = "logic"          # logic | tap | fill | tie
+    nearest_hs: str = ""         # nearest sky130_fd_sc_hs cell, for reports
+
+
+CELLS: dict[str, CellDef] = {}
+
+
+def cell(**kw):
+    def deco(fn):
+        name = kw.pop("name", fn.__name__)
+        if name in CELLS:
+            raise ValueError(f"cell {name} registered twice")
+        CELLS[name] = CellDef(name=name, draw=lambda: fn_named(fn, name), **kw)
+        return fn
+    return deco
+
+
+def fn_named(fn, name: str) -> Drawing:
+    d = fn()
+    d.name = name
+    return d
+
+
+def all_cells() -> list[CellDef]:
+    from . import library  # noqa: F401  (registers)
+    return [CELLS[k] for k in sorted(CELLS)]
