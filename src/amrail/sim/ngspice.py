@@ -1,0 +1,59 @@
+"""ngspice in batch mode with the kit's combined model library.
+
+One deck holds many benches (model loading costs ~3 s a run): callers
+build the deck text, this module adds the model library, runs ngspice and
+returns the values printed by ``.measure`` and ``echo`` lines."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..verify.tools import ToolError, kit_file, run, workdir
+
+CORNERS = {
+    # name: (model corner, temperature C, VDD)
+    "tt_025C_1v80": ("tt", 25.0, 1.80),
+    "ss_100C_1v60": ("ss", 100.0, 1.60),
+}
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
+_FAILED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=?\s*failed", re.M | re.I)
+
+
+@dataclass
+class SimResult:
+    values: dict[str, float]
+    failed: list[str]
+    log: Path
+    seconds: float
+
+
+def model_lines(corner: str) -> str:
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    lib, temp, _ = CORNERS[corner]
+    return (f".lib {kit_file('combined', 'sky130.lib.spice')} {lib}\n"
+            f".temp {temp:g}\n.option tnom=25\n")
+
+
+def vdd(corner: str) -> float:
+    return CORNERS[corner][2]
+
+
+def simulate(body: str, corner: str, wd: Path | str, name: str = "deck",
+             timeout: float = 900) -> SimResult:
+    """Run ``body`` (netlist + sources + .tran/.dc + .measure + .control)
+    with the corner's models.  ``.measure`` results come back by name."""
+    wd = workdir(wd)
+    deck = wd / f"{name}.spice"
+    deck.write_text(f"* amrail bench {name} at {corner}\n" + model_lines(corner) + body
+                    + ("\n.end\n" if ".end\n" not in body else ""))
+    res = run("ngspice", ["ngspice", "-b", deck.name], wd / f"{name}.log", cwd=wd,
+              timeout=timeout, check=False)
+    text = res.text()
+    if res.returncode != 0 or re.search(r"^Error|fatal", text, re.M | re.I) and "Simulation interrupted" in text:
+        raise ToolError("ngspice", f"exited with status {res.returncode}", res.cmd, res.log, res.tail())
+    values = {k.lower(): float(v) for k, v in _MEAS.findall(text)}
+    failed = [f.lower() for f in _FAILED.findall(text)]
+    return SimResult(values, failed, res.log, res.seconds)
