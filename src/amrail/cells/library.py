@@ -66,7 +66,7 @@ def tap() -> Drawing:
     W = T.SITE_W
     draw_frame(d, 1, implants=False)
     cx = W // 2
-    half = T.SITE_W // 2 - (R["difftap.3"] + 1) // 2 - 5   # tap 0.19 um wide, 0.145 from each edge
+    half = T.SITE_W // 2 - (R["difftap.3"] + 1) // 2 - 5   # tap 0.20 um wide, 0.14 from each edge
     sdm_lo, sdm_hi = T.NSDM_Y0 + 2 * 190, T.PSDM_Y1 - 2 * 190     # 0.19 / 3.14: where flipped rows change implant
     pt = d.add("tap", Rect(cx - half, sdm_lo + R["psd.5a"], cx + half, T.NWELL_Y0 - R["difftap.11"]))
     nt = d.add("tap", Rect(cx - half, T.NWELL_Y0 + R["difftap.10"], cx + half, sdm_hi - R["nsd.5a"]))

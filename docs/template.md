@@ -1,0 +1,63 @@
+# The amrail row template
+
+Fixed in `src/amrail/template.py` (numbers) and drawn by `src/amrail/row.py` (frame) and
+`src/amrail/cells/chain.py` (device rows and channel). Every spacing behind these numbers
+comes from `src/amrail/rules.py`. All values in um; the cell origin is its lower-left corner.
+
+## Cross-section of a row (not to scale)
+
+```
+ y = 3.52  ── n-well top, psdm top (merges with the flipped row above) ─────────
+ y = 3.33  ══ VPWR: met1 rail 0.49 wide (3.085..3.575), li1 rail 0.17 (3.245..3.415) ══
+           │  mcon on the rail at x = 0.24 + k*0.48
+ y = 3.195 ┤  highest pdiff edge (difftap.3 / 2 from the shared edge)
+           │  pfet row: pdiff from 1.985 up, W <= 1.21 per finger
+ y = 1.985 ┤  lowest pdiff edge (gate licon + licon.9 0.235)
+ y = 1.75  ┤  ┐ channel: one li1 band on the pin track y = 1.665 for gate
+ y = 1.665 ┤  │ contacts (licon 1.58..1.75, poly pad, npc) and output straps
+ y = 1.66  ┼──┘ n-well bottom; nsdm below, psdm above
+ y = 1.32  ┤  highest ndiff edge (n-well - difftap.9 0.34)
+           │  nfet row: ndiff hangs from 1.32, W <= 1.185 per finger
+ y = 0.135 ┤  lowest ndiff edge
+ y = 0     ══ VGND: met1 rail 0.49 (-0.245..0.245), li1 rail 0.17 (-0.085..0.085) ══
+ y = -0.19 ── nsdm bottom (merges with the flipped row below) ───────────────
+```
+
+## Numbers
+
+| item | value | why |
+|---|---|---|
+| row height | 3.33 | = sky130_fd_sc_hs (site `unit` 0.48 x 3.33) |
+| site width | 0.48 | = hs; cells are whole sites wide |
+| met1 tracks | 9 per row, y = 0.185 + k*0.37 (k = 0..8); x = 0.185 + k*0.37 | = hs `make_tracks.tcl` |
+| li1 pin points | x = 0.24 + k*0.48, y = 0.185 + k*0.37 | = hs; signal pins are 0.17 x 0.17 li1 squares centred there |
+| met1 rails | 0.49 wide, centred on y = 0 (VGND) and y = 3.33 (VPWR), full cell width | = hs, so rails join in a row |
+| li1 rails | 0.17 wide centred on the edges, full width, mcon every site at x = 0.24 + k*0.48 | = hs; fill cells carry met1 rails only |
+| n-well | x from -0.19 to W + 0.19, y from 1.66 to 3.52 | = hs: overlaps the neighbour's well, merges with the flipped row's well |
+| nsdm / psdm | nsdm y -0.19..1.66, psdm 1.66..3.52, x 0..W | = hs boundary at 1.66 |
+| outline | prBoundary (235/4) 0,0 to W,3.33 | hs draws 236/0; we use the kit's `prBoundary.boundary` |
+| areaid.standardc (81/4) | equals the outline | makes nfets down to 0.36 legal (difftap.2 in standard cells) |
+| diff to the cell's left/right edge | >= 0.14 | half of difftap.3 (0.27), rounded up to the grid |
+| li1 to the left/right edge | >= 0.09 | half of li.3 (0.17) |
+| poly to the edge | >= 0.105 | half of poly.2 (0.21) |
+| body pins | VPB: nwell.pin under the VPWR rail; VNB: pwell.pin (122/16) under VGND | as hs labels them |
+
+## Taps
+
+Logic cells carry no taps, as in hs. The one-site `amrail__tap` holds a p+ tap to VGND
+(y 0.315..1.53, in psdm from 0.19) and an n+ tap in the n-well to VPWR (y 1.84..3.015, in
+nsdm up to 3.14); the implant changes at 0.19 and 3.14 match what a flipped neighbour row
+draws there. Tap cells must stand at most **14 um** apart (centre to centre), the distance
+the sky130hs platform's `tapcell.tcl` uses: it keeps every diffusion within the 15 um of
+rules LU.2 (n-diff to p-tap) and LU.3 (p-diff to n-tap), which Magic's `drc(full)` checks.
+
+## Where amrail differs from hs, and why
+
+- **NMOS Vt**: hs uses `nfet_01v8_lvt`; amrail uses `nfet_01v8` (the mission's device), so no
+  lvtn layer is drawn.
+- **Device rows**: fixed edges (ndiff top 1.32, pdiff bottom 1.985) and one li1 channel band
+  at y = 1.665 leave a 0.665 gap that holds every gate contact; hs places contacts per cell.
+- **Narrow nfets**: below 0.42 um the kit names the device `sky130_fd_pr__special_nfet_01v8`
+  (Magic extracts it so under areaid.standardc, and sky130_fd_sc_hd's netlists write it); our
+  schematics use that name for such devices.
+- **Fill cells** have met1 rails only (no li1 rail, no mcon): nothing in a filler needs li1.
