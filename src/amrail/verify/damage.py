@@ -1,0 +1,102 @@
+"""Damaged copies: a registry of ways to break a cell's view, each paired
+with the check that must catch it.  CI builds every damaged copy and
+asserts the check fails on it (and passes on the undamaged view).
+
+A damage is a pure function view -> damaged view (None when the view has
+nothing it can damage); the check is named by the registry entry.  New
+kinds (Release 2: inputs swapped, inner node cut) register the same way.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+from typing import Callable
+
+from ..geom import Drawing, Label, Rect
+from ..rules import R
+
+
+@dataclass(frozen=True)
+class Damage:
+    name: str
+    view: str                  # 'layout' | 'lef' | 'liberty'
+    catcher: str               # which check must catch it: 'drc' | 'lvs' | 'lef' | 'liberty'
+    apply: Callable
+
+
+DAMAGES: dict[str, Damage] = {}
+
+
+def damage(name: str, view: str, catcher: str):
+    def deco(fn):
+        if name in DAMAGES:
+            raise ValueError(f"damage {name} registered twice")
+        DAMAGES[name] = Damage(name, view, catcher, fn)
+        return fn
+    return deco
+
+
+def _copy(d: Drawing, shapes, labels=None) -> Drawing:
+    out = Drawing(d.name, list(shapes), list(d.labels if labels is None else labels),
+                  d.boundary, dict(d.pins), dict(d.info))
+    return out
+
+
+@damage("li1 spacing cut below li.3", "layout", "drc")
+def li_spacing_cut(d: Drawing) -> Drawing | None:
+    """Grow one li1 shape towards a shape of another li1 polygon until the
+    gap between them is one grid step below li.3 (the closest such pair)."""
+    lis = [r for l, r in d.shapes if l == "li1"]
+    group = _groups(lis)
+    best = None
+    for i, a in enumerate(lis):
+        for j, b in enumerate(lis):
+            if group[i] == group[j] or not a.x1 <= b.x0:
+                continue
+            y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+            gap = b.x0 - a.x1
+            if y1 - y0 >= R["li.1"] and gap >= R["li.3"] and (best is None or gap < best[0]):
+                best = (gap, a, y0)
+    if best is None:
+        return None
+    gap, a, y0 = best
+    bump = Rect(a.x1 - 5, y0, a.x1 + gap - (R["li.3"] - 5), y0 + R["li.1"])
+    return _copy(d, list(d.shapes) + [("li1", bump)])
+
+
+def _groups(rs: list[Rect]) -> list[int]:
+    """Connected groups of touching or overlapping rectangles (union-find)."""
+    parent = list(range(len(rs)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i, a in enumerate(rs):
+        for j in range(i + 1, len(rs)):
+            b = rs[j]
+            if a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1:
+                parent[find(i)] = find(j)
+    return [find(i) for i in range(len(rs))]
+
+
+@damage("only contact of a gate node removed", "layout", "lvs")
+def gate_contact_removed(d: Drawing) -> Drawing | None:
+    """Drop the licon of the first poly contact: its gate node floats."""
+    polys = [r for l, r in d.shapes if l == "poly"]
+    for k, (l, r) in enumerate(d.shapes):
+        if l == "licon1" and any(p.x0 <= r.x0 and r.x1 <= p.x1 and p.y0 <= r.y0 and r.y1 <= p.y1
+                                 for p in polys):
+            return _copy(d, d.shapes[:k] + d.shapes[k + 1:])
+    return None
+
+
+@damage("two input pins swapped", "layout", "lvs")
+def inputs_swapped(d: Drawing, inputs: tuple[str, ...] = ()) -> Drawing | None:
+    """Swap the labels of the first two inputs (Release 2 asymmetric cells)."""
+    if len(inputs) < 2:
+        return None
+    a, b = inputs[:2]
+    swap = {a: b, b: a}
+    labels = [Label(lb.layer, swap.get(lb.text, lb.text), lb.x, lb.y) for lb in d.labels]
+    return _copy(d, d.shapes, labels)

@@ -1,0 +1,242 @@
+"""Check arrays for the per-cell layout chain, built with gdstk (pure: cells in, cells out).
+
+For every cell under test two arrays are built:
+
+* ``between taps``: ``tap | X | tap`` with our tap cell, one row;
+* ``abutment``: two rows sharing the VPWR rail, the second placed as in a real placement (origin
+  at y = 2*ROW_H, mirrored about the x axis, MX).  Each row holds X next to itself, X mirrored
+  left-right (MY) next to X, X between sky130_fd_sc_hs cells (``inv_1``, ``nand2_1``), and both
+  tap cells (ours and the kit's ``tapvpwrvgnd_1``).  The second row holds the same items in
+  reverse order, so that X sits over different neighbours.  A tap is inserted wherever the
+  distance from the last tap would exceed ``template.TAP_MAX_DISTANCE``.
+
+The kit cells come from the sky130hs GDS read at run time (:func:`load_hs`); the libraries built
+here are written to a build/ or temporary folder only, never into the repository.
+"""
+from __future__ import annotations
+
+import math
+import os
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import gdstk
+
+from .. import template as T
+from .tools import ToolError
+
+HS_PREFIX = "sky130_fd_sc_hs__"
+HS_TAP = HS_PREFIX + "tapvpwrvgnd_1"
+HS_NEIGHBOURS = (HS_PREFIX + "inv_1", HS_PREFIX + "nand2_1")
+TAP = "amrail__tap"
+ROW_H = T.ROW_H / 1000
+STDC = (81, 4)             # areaid.standardc: equals the cell boundary in both libraries
+CHECK_PREFIX = "amrail_chk__"
+CONTAINER = CHECK_PREFIX + "all"
+GAP = 10.0                 # um between arrays in the container
+
+
+def hs_gds_path() -> Path:
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise ToolError("hs", "environment variable FLOW_HOME is not set")
+    p = Path(flow) / "platforms" / "sky130hs" / "gds" / "sky130_fd_sc_hs.gds"
+    if not p.is_file():
+        raise ToolError("hs", f"sky130_fd_sc_hs GDS not found: {p}")
+    return p
+
+
+@lru_cache(maxsize=4)
+def _load(path: str) -> dict[str, gdstk.Cell]:
+    return {c.name: c for c in gdstk.read_gds(path).cells}
+
+
+def load_hs(path: str | Path | None = None) -> dict[str, gdstk.Cell]:
+    """name -> cell of the sky130_fd_sc_hs GDS (read at run time, cached per path)."""
+    return _load(str(Path(path or hs_gds_path()).resolve()))
+
+
+def outline(cell: gdstk.Cell) -> tuple[float, float, float, float]:
+    """(x0, y0, x1, y1) of the cell's areaid.standardc shape(s), in um."""
+    boxes = [p.bounding_box() for p in cell.get_polygons(layer=STDC[0], datatype=STDC[1], depth=0)]
+    if not boxes:
+        raise ValueError(f"cell {cell.name} has no areaid.standardc {STDC} shape")
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+def width(cell: gdstk.Cell) -> float:
+    x0, _, x1, _ = outline(cell)
+    return round(x1 - x0, 3)
+
+
+@dataclass(frozen=True)
+class Item:
+    cell: gdstk.Cell
+    mirror: bool = False        # MY: mirrored left-right
+
+    @property
+    def width(self) -> float:
+        return width(self.cell)
+
+    @property
+    def is_tap(self) -> bool:
+        return self.cell.name in (TAP, HS_TAP)
+
+
+def place_row(top: gdstk.Cell, items: list[Item], row: int, x0: float = 0.0) -> float:
+    """Place ``items`` side by side from ``x0``; row 0 upright at y=0, row 1 MX at y=2*ROW_H
+    (sharing the VPWR rail at y=ROW_H).  Returns the x of the row's right end."""
+    x = x0
+    for it in items:
+        w = it.width
+        ox = outline(it.cell)[0]
+        if row == 0:
+            if it.mirror:   # MY: rotation pi of an MX reference
+                ref = gdstk.Reference(it.cell, (x + w + ox, 0), rotation=math.pi, x_reflection=True)
+            else:
+                ref = gdstk.Reference(it.cell, (x - ox, 0))
+        else:
+            y = 2 * ROW_H
+            if it.mirror:   # MX and MY: rotation pi
+                ref = gdstk.Reference(it.cell, (x + w + ox, y), rotation=math.pi)
+            else:           # MX
+                ref = gdstk.Reference(it.cell, (x - ox, y), x_reflection=True)
+        top.add(ref)
+        x = round(x + w, 3)
+    return x
+
+
+def with_taps(items: list[Item], taps: list[gdstk.Cell],
+              max_distance: float = T.TAP_MAX_DISTANCE / 1000) -> list[Item]:
+    """Items framed by taps, with taps (alternating from ``taps``) inserted so that no point of a
+    non-tap item is farther than ``max_distance`` from the centre of the nearest tap on its left
+    or right... conservatively: every stretch between two tap centres is at most ``max_distance``."""
+    k = 0
+
+    def next_tap() -> Item:
+        nonlocal k
+        t = taps[k % len(taps)]
+        k += 1
+        return Item(t)
+
+    out: list[Item] = []
+    span = None                       # distance from the last tap centre
+    for it in items:
+        if it.is_tap:
+            out.append(it)
+            span = it.width / 2
+            continue
+        if span is None:
+            t = next_tap()
+            out.append(t)
+            span = t.width / 2
+        if span + it.width + taps[k % len(taps)].cell.name.__len__() * 0 + width(taps[k % len(taps)]) / 2 \
+                > max_distance and out and not out[-1].is_tap:
+            t = next_tap()
+            out.append(t)
+            span = t.width / 2
+        out.append(it)
+        span += it.width
+    if not out or not out[-1].is_tap:
+        out.append(next_tap())
+    return out
+
+
+def between_taps(cell: gdstk.Cell, tap: gdstk.Cell, name: str) -> gdstk.Cell:
+    """``tap | cell | tap`` in one upright row."""
+    top = gdstk.Cell(name)
+    place_row(top, [Item(tap), Item(cell), Item(tap)], 0)
+    return top
+
+
+def abutment_items(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell]) -> list[Item]:
+    """One row's neighbours for ``cell``, before tap insertion."""
+    inv, nand = (hs[n] for n in HS_NEIGHBOURS)
+    X, Xm = Item(cell), Item(cell, mirror=True)
+    return [Item(tap), X, X, Xm, X, Item(hs[HS_TAP]), Item(inv), X, Item(nand), Xm, Item(inv), Item(tap)]
+
+
+def abutment_array(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
+                   name: str) -> gdstk.Cell:
+    """Two rows (second MX, sharing VPWR) of ``cell`` next to itself, mirrored, and hs cells."""
+    taps = [tap, hs[HS_TAP]]
+    row = abutment_items(cell, tap, hs)
+    top = gdstk.Cell(name)
+    place_row(top, with_taps(row, taps), 0)
+    place_row(top, with_taps(row[::-1], taps), 1)
+    return top
+
+
+@dataclass
+class CellArrays:
+    cell: str                                   # amrail__<name>
+    taps: str                                   # array names
+    abut: str
+    boxes: dict[str, tuple[float, float, float, float]] = field(default_factory=dict)  # array -> bbox in container
+
+
+@dataclass
+class CheckSet:
+    library: gdstk.Library
+    container: str
+    arrays: dict[str, CellArrays]               # keyed by amrail cell name
+
+    def array_boxes(self) -> dict[str, tuple[float, float, float, float]]:
+        return {a: b for ca in self.arrays.values() for a, b in ca.boxes.items()}
+
+
+def check_set(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cell] | None = None,
+              extra: dict[str, gdstk.Cell] | None = None) -> CheckSet:
+    """Library holding ``cells``, the kit cells used, both arrays per cell and one container
+    (``amrail_chk__all``) with every array placed far apart (one per line).  ``extra`` arrays
+    (name -> cell, e.g. negative controls) are placed in the container as well."""
+    hs = hs if hs is not None else load_hs()
+    lib = gdstk.Library("amrail_check", unit=1e-6, precision=1e-9)
+    have: set[str] = set()
+
+    def add(c: gdstk.Cell) -> None:
+        for d in [c] + list(c.dependencies(True)):
+            if d.name not in have:
+                have.add(d.name)
+                lib.add(d)
+
+    container = gdstk.Cell(CONTAINER)
+    out: dict[str, CellArrays] = {}
+    y = 0.0
+    placed: list[tuple[str, gdstk.Cell]] = []
+    for c in cells:
+        base = CHECK_PREFIX + c.name.removeprefix("amrail__")
+        a = CellArrays(c.name, base + "__taps", base + "__abut")
+        placed += [(a.taps, between_taps(c, tap, a.taps)), (a.abut, abutment_array(c, tap, hs, a.abut))]
+        out[c.name] = a
+    for name, arr in (extra or {}).items():
+        placed.append((name, arr))
+    owner = {ca.taps: ca for ca in out.values()} | {ca.abut: ca for ca in out.values()}
+    x = 0.0
+    for name, arr in placed:
+        add(arr)
+        (bx0, by0), (bx1, by1) = arr.bounding_box()
+        # left-align at x, bottom at y
+        dx, dy = x - bx0, y - by0
+        container.add(gdstk.Reference(arr, (dx, dy)))
+        box = (round(bx0 + dx, 3), round(by0 + dy, 3), round(bx1 + dx, 3), round(by1 + dy, 3))
+        if name in owner:
+            owner[name].boxes[name] = box
+        else:
+            out.setdefault("__extra__", CellArrays("__extra__", "", "")).boxes[name] = box
+        y = round(box[3] + GAP, 3)
+    for c in cells:
+        add(c)
+    add(tap)
+    lib.add(container)
+    return CheckSet(lib, CONTAINER, out)
+
+
+def write(cs: CheckSet, path: str | Path) -> Path:
+    import datetime
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cs.library.write_gds(str(path), timestamp=datetime.datetime(2026, 1, 1))
+    return path

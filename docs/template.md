@@ -10,15 +10,15 @@ comes from `src/amrail/rules.py`. All values in um; the cell origin is its lower
  y = 3.52  ── n-well top, psdm top (merges with the flipped row above) ─────────
  y = 3.33  ══ VPWR: met1 rail 0.49 wide (3.085..3.575), li1 rail 0.17 (3.245..3.415) ══
            │  mcon on the rail at x = 0.24 + k*0.48
- y = 3.195 ┤  highest pdiff edge (difftap.3 / 2 from the shared edge)
-           │  pfet row: pdiff from 1.985 up, W <= 1.21 per finger
+ y = 3.19  ┤  highest pdiff edge (difftap.3 / 2 from the shared edge)
+           │  pfet row: pdiff from 1.985 up, W <= 1.205 per finger
  y = 1.985 ┤  lowest pdiff edge (gate licon + licon.9 0.235)
  y = 1.75  ┤  ┐ channel: one li1 band on the pin track y = 1.665 for gate
  y = 1.665 ┤  │ contacts (licon 1.58..1.75, poly pad, npc) and output straps
  y = 1.66  ┼──┘ n-well bottom; nsdm below, psdm above
  y = 1.32  ┤  highest ndiff edge (n-well - difftap.9 0.34)
-           │  nfet row: ndiff hangs from 1.32, W <= 1.185 per finger
- y = 0.135 ┤  lowest ndiff edge
+           │  nfet row: ndiff hangs from 1.32, W <= 1.18 per finger
+ y = 0.14  ┤  lowest ndiff edge
  y = 0     ══ VGND: met1 rail 0.49 (-0.245..0.245), li1 rail 0.17 (-0.085..0.085) ══
  y = -0.19 ── nsdm bottom (merges with the flipped row below) ───────────────
 ```
