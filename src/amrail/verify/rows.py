@@ -110,33 +110,31 @@ def place_row(top: gdstk.Cell, items: list[Item], row: int, x0: float = 0.0) -> 
 
 def with_taps(items: list[Item], taps: list[gdstk.Cell],
               max_distance: float = T.TAP_MAX_DISTANCE / 1000) -> list[Item]:
-    """Items framed by taps, with taps (alternating from ``taps``) inserted so that no point of a
-    non-tap item is farther than ``max_distance`` from the centre of the nearest tap on its left
-    or right... conservatively: every stretch between two tap centres is at most ``max_distance``."""
+    """``items`` framed by taps, with taps (taken in turn from ``taps``) inserted so that the
+    stretch between two consecutive tap centres is at most ``max_distance`` (the template's tap
+    policy) wherever a single item allows it."""
     k = 0
 
     def next_tap() -> Item:
         nonlocal k
-        t = taps[k % len(taps)]
+        t = Item(taps[k % len(taps)])
         k += 1
-        return Item(t)
+        return t
 
     out: list[Item] = []
-    span = None                       # distance from the last tap centre
+    span = 0.0                        # from the last tap centre to the current x
     for it in items:
+        if not out and not it.is_tap:
+            out.append(next_tap())
+            span = out[-1].width / 2
         if it.is_tap:
             out.append(it)
             span = it.width / 2
             continue
-        if span is None:
-            t = next_tap()
-            out.append(t)
-            span = t.width / 2
-        if span + it.width + taps[k % len(taps)].cell.name.__len__() * 0 + width(taps[k % len(taps)]) / 2 \
-                > max_distance and out and not out[-1].is_tap:
-            t = next_tap()
-            out.append(t)
-            span = t.width / 2
+        closing = width(taps[k % len(taps)]) / 2
+        if span + it.width + closing > max_distance + 1e-9 and not out[-1].is_tap:
+            out.append(next_tap())
+            span = out[-1].width / 2
         out.append(it)
         span += it.width
     if not out or not out[-1].is_tap:
@@ -171,70 +169,73 @@ def abutment_array(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
 
 @dataclass
 class CellArrays:
-    cell: str                                   # amrail__<name>
-    taps: str                                   # array names
-    abut: str
-    boxes: dict[str, tuple[float, float, float, float]] = field(default_factory=dict)  # array -> bbox in container
+    cell: str                   # amrail__<name>
+    taps: str                   # name of the between-taps array
+    abut: str                   # name of the abutment array
 
 
 @dataclass
 class CheckSet:
     library: gdstk.Library
     container: str
-    arrays: dict[str, CellArrays]               # keyed by amrail cell name
+    arrays: dict[str, CellArrays]                           # amrail cell name -> its arrays
+    boxes: dict[str, tuple[float, float, float, float]]     # array name -> bbox in the container
 
-    def array_boxes(self) -> dict[str, tuple[float, float, float, float]]:
-        return {a: b for ca in self.arrays.values() for a, b in ca.boxes.items()}
+    def owner(self, x: float, y: float, margin: float = GAP / 2) -> str | None:
+        """The array whose bbox (grown by ``margin``) holds (x, y), or None."""
+        for name, (x0, y0, x1, y1) in self.boxes.items():
+            if x0 - margin <= x <= x1 + margin and y0 - margin <= y <= y1 + margin:
+                return name
+        return None
 
 
 def check_set(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cell] | None = None,
               extra: dict[str, gdstk.Cell] | None = None) -> CheckSet:
     """Library holding ``cells``, the kit cells used, both arrays per cell and one container
-    (``amrail_chk__all``) with every array placed far apart (one per line).  ``extra`` arrays
-    (name -> cell, e.g. negative controls) are placed in the container as well."""
+    (``amrail_chk__all``) with every array placed ``GAP`` apart, one above the other.  ``extra``
+    arrays (name -> cell, e.g. negative controls) are placed in the container as well."""
     hs = hs if hs is not None else load_hs()
     lib = gdstk.Library("amrail_check", unit=1e-6, precision=1e-9)
     have: set[str] = set()
 
     def add(c: gdstk.Cell) -> None:
-        for d in [c] + list(c.dependencies(True)):
+        for d in list(c.dependencies(True)) + [c]:
             if d.name not in have:
                 have.add(d.name)
                 lib.add(d)
 
-    container = gdstk.Cell(CONTAINER)
-    out: dict[str, CellArrays] = {}
-    y = 0.0
-    placed: list[tuple[str, gdstk.Cell]] = []
+    arrays: dict[str, CellArrays] = {}
+    placed: list[gdstk.Cell] = []
     for c in cells:
         base = CHECK_PREFIX + c.name.removeprefix("amrail__")
         a = CellArrays(c.name, base + "__taps", base + "__abut")
-        placed += [(a.taps, between_taps(c, tap, a.taps)), (a.abut, abutment_array(c, tap, hs, a.abut))]
-        out[c.name] = a
+        placed += [between_taps(c, tap, a.taps), abutment_array(c, tap, hs, a.abut)]
+        arrays[c.name] = a
     for name, arr in (extra or {}).items():
-        placed.append((name, arr))
-    owner = {ca.taps: ca for ca in out.values()} | {ca.abut: ca for ca in out.values()}
-    x = 0.0
-    for name, arr in placed:
+        if arr.name != name:
+            raise ValueError(f"extra array {arr.name} given as {name}")
+        placed.append(arr)
+    for c in cells + [tap]:
+        add(c)
+    container = gdstk.Cell(CONTAINER)
+    boxes: dict[str, tuple[float, float, float, float]] = {}
+    y = 0.0
+    for arr in placed:
+        if arr.name in boxes:
+            raise ValueError(f"two arrays named {arr.name}")
         add(arr)
         (bx0, by0), (bx1, by1) = arr.bounding_box()
-        # left-align at x, bottom at y
-        dx, dy = x - bx0, y - by0
+        dx, dy = round(-bx0, 3), round(y - by0, 3)
         container.add(gdstk.Reference(arr, (dx, dy)))
-        box = (round(bx0 + dx, 3), round(by0 + dy, 3), round(bx1 + dx, 3), round(by1 + dy, 3))
-        if name in owner:
-            owner[name].boxes[name] = box
-        else:
-            out.setdefault("__extra__", CellArrays("__extra__", "", "")).boxes[name] = box
-        y = round(box[3] + GAP, 3)
-    for c in cells:
-        add(c)
-    add(tap)
+        boxes[arr.name] = (round(bx0 + dx, 3), round(by0 + dy, 3),
+                           round(bx1 + dx, 3), round(by1 + dy, 3))
+        y = round(boxes[arr.name][3] + GAP, 3)
     lib.add(container)
-    return CheckSet(lib, CONTAINER, out)
+    return CheckSet(lib, CONTAINER, arrays, boxes)
 
 
 def write(cs: CheckSet, path: str | Path) -> Path:
+    """Write the check library (deterministic bytes) to ``path`` (a build/ or temporary folder)."""
     import datetime
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
