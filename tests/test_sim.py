@@ -1,0 +1,210 @@
+"""Verilog models of the cells, and ngspice on the Magic-extracted netlists (with parasitics)
+against those models at tt_025C_1v80 and ss_100C_1v60: one deck per cell and corner.
+
+The GDS is written once per (xdist) worker into a temporary folder; each cell is extracted there
+on first use.  Negative controls: a deliberately wrong (inverted) model must be reported as a
+mismatch by the same comparison code; the tap check must fail on a fill, the fill check on an
+inverter.  Run with ``pytest -n 8 tests/test_sim.py``.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from amrail.cells.registry import all_cells
+from amrail.sim import functional
+from amrail.sim.ngspice import CORNERS
+from amrail.writer import verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "verilog" / "amrail.v"
+CELLS = {c.name: c for c in all_cells()}
+
+_missing = [t for t in ("magic", "ngspice") if shutil.which(t) is None]
+needs_eda = pytest.mark.skipif(bool(_missing) or not os.environ.get("PDK_ROOT"),
+                               reason=f"needs magic, ngspice and $PDK_ROOT (missing: {_missing})")
+needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                                    reason="needs iverilog and vvp")
+
+
+# ----------------------------------------------------------------- Verilog
+
+
+def test_verilog_committed_is_regenerated():
+    assert COMMITTED.is_file(), "run: python -m amrail.writer.verilog --out verilog/amrail.v"
+    assert COMMITTED.read_text() == verilog.library(), \
+        "verilog/amrail.v is stale: python -m amrail.writer.verilog --out verilog/amrail.v"
+
+
+def test_verilog_has_every_cell():
+    text = verilog.library()
+    for name in CELLS:
+        assert f"module amrail__{name} (" in text
+    assert text.count("`ifdef USE_POWER_PINS") == len(CELLS)
+
+
+@needs_iverilog
+@pytest.mark.parametrize("power", [False, True], ids=["no_power_pins", "USE_POWER_PINS"])
+def test_verilog_compiles(tmp_path, power):
+    cmd = ["iverilog", "-Wall", "-g2005", "-o", str(tmp_path / "a.vvp")]
+    cmd += ["-DUSE_POWER_PINS"] if power else []
+    r = subprocess.run(cmd + [str(COMMITTED)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+
+
+def _truth_table_bench() -> str:
+    """A testbench printing every output of every logic/tie cell for every input vector."""
+    lines = ["module tb;"]
+    for c in CELLS.values():
+        if not c.outputs:
+            continue
+        for i in c.inputs:
+            lines.append(f"  reg {c.name}_{i};")
+        for o in c.outputs:
+            lines.append(f"  wire {c.name}_{o};")
+        conns = ", ".join(f".{p}({c.name}_{p})" for p in (*c.inputs, *c.outputs))
+        lines.append(f"  amrail__{c.name} u_{c.name} ({conns});")
+    lines.append("  initial begin")
+    for c in CELLS.values():
+        if not c.outputs:
+            continue
+        for vec in functional.vectors_for(c.inputs):
+            for i, v in vec.items():
+                lines.append(f"    {c.name}_{i} = 1'b{v};")
+            lines.append("    #1;")
+            ins = " ".join(f"{i}={v}" for i, v in vec.items())
+            for o in c.outputs:
+                lines.append(f'    $display("{c.name} {o} {ins or "-"} %b", {c.name}_{o});')
+    lines += ["    $finish;", "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def _verilog_vs_python(rows: list[str], model) -> list[str]:
+    bad = []
+    for row in rows:
+        name, out, ins, got = row.split(" ", 3) if row.count(" ") == 3 else (None,) * 4
+        vec = {} if ins == "-" else {k: int(v) for k, v in (t.split("=") for t in ins.split())}
+        if got not in ("0", "1") or int(got) != verilog.evaluate(model(CELLS[name])[out], vec):
+            bad.append(row)
+    return bad
+
+
+@needs_iverilog
+def test_verilog_simulates_like_python_model(tmp_path):
+    (tmp_path / "tb.v").write_text(_truth_table_bench())
+    r = subprocess.run(["iverilog", "-g2005", "-o", str(tmp_path / "tb.vvp"), str(COMMITTED),
+                        str(tmp_path / "tb.v")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
+    rows = [ln for ln in r.stdout.splitlines() if ln.split(" ", 1)[0] in CELLS]
+    n_rows = sum(len(functional.vectors_for(c.inputs)) * len(c.outputs) for c in CELLS.values())
+    assert len(rows) == n_rows > 0
+    assert _verilog_vs_python(rows, lambda c: c.function) == []
+    # negative control: the same comparison flags every row against an inverted model
+    assert len(_verilog_vs_python(rows, lambda c: functional.inverted(c.function))) == n_rows
+
+
+def test_expressions():
+    env = [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)]
+    cases = {"!A": lambda a, b: 1 - a, "A & !B": lambda a, b: a & (1 - b), "A | B": lambda a, b: a | b,
+             "A ^ B": lambda a, b: a ^ b, "~(A & B)": lambda a, b: 1 - (a & b), "1": lambda a, b: 1,
+             "1'b0": lambda a, b: 0, "A | B & !A": lambda a, b: a | (b & (1 - a))}
+    for text, ref in cases.items():
+        assert [verilog.evaluate(text, e) for e in env] == [ref(e["A"], e["B"]) for e in env], text
+    assert verilog.to_verilog(verilog.parse("!A")) == "~A"
+    assert verilog.to_verilog(verilog.parse("1")) == "1'b1"
+    for bad in ("A &", "(A", "A B", "A + B", ""):
+        with pytest.raises(ValueError):
+            verilog.parse(bad)
+
+
+# ----------------------------------------------------------------- comparison code
+
+
+def test_vectors_and_levels():
+    assert functional.vectors_for(("A",)) == [{"A": 0}, {"A": 1}, {"A": 0}]
+    v2 = functional.vectors_for(("A", "B"))
+    assert len(v2) == 5 and len({tuple(v.values()) for v in v2}) == 4
+    assert all(sum(a[k] != b[k] for k in a) == 1 for a, b in zip(v2, v2[1:]))   # Gray order
+    vdd = 1.8
+    assert functional.compare({"Y": 1}, {"Y": 1.70}, vdd) == {"Y": "ok"}
+    assert functional.compare({"Y": 1}, {"Y": 1.60}, vdd) == {"Y": "undefined"}   # < 0.9*VDD
+    assert functional.compare({"Y": 0}, {"Y": 0.17}, vdd) == {"Y": "ok"}
+    assert functional.compare({"Y": 0}, {"Y": 0.19}, vdd) == {"Y": "undefined"}   # > 0.1*VDD
+    assert functional.compare({"Y": 0}, {"Y": 1.8}, vdd) == {"Y": "mismatch"}
+    assert functional.compare({"Y": 0}, {}, vdd) == {"Y": "undefined"}
+    empty = functional.FunctionalResult("x", "tt_025C_1v80", "logic", vdd)
+    assert not empty.ok          # nothing checked is not a pass
+
+
+# ----------------------------------------------------------------- ngspice on extracted netlists
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """Writes the library GDS once; returns ``netlist(name)`` extracting each cell on first use."""
+    from amrail.verify.magic import extract
+    from amrail.writer.gds import write_gds
+
+    root = tmp_path_factory.mktemp("sim")
+    gds = write_gds([c.draw() for c in CELLS.values()], root / "gds" / "amrail.gds")
+    cache: dict[str, Path] = {}
+
+    def netlist(name: str) -> Path:
+        if name not in cache:
+            cache[name] = extract(gds, f"amrail__{name}", root / "ext" / name, parasitics=True)
+        return cache[name]
+
+    netlist.root = root
+    return netlist
+
+
+CASES = [pytest.param(n, c, id=f"{n}-{c}") for n in CELLS for c in CORNERS]
+
+
+@needs_eda
+@pytest.mark.parametrize("name,corner", CASES)
+def test_cell_matches_model(extracted, name, corner):
+    c = CELLS[name]
+    r = functional.check(c, corner, extracted(name), extracted.root / "run" / f"{name}_{corner}")
+    print(r.summary())
+    assert r.ok, r.summary() + "\n" + "\n".join(r.mismatches)
+    if c.kind == "logic":
+        assert len(r.vectors) == len(functional.vectors_for(c.inputs)) >= 2 ** len(c.inputs)
+        assert all(set(v.measured) == set(c.outputs) for v in r.vectors)
+    elif c.kind == "tie":
+        assert len(r.vectors) == 1 and r.checks
+    else:
+        names = {k.name for k in r.checks}
+        assert "no devices" in names and (c.kind != "tap" or {"VPWR = VPB", "VGND = VNB"} <= names)
+
+
+@needs_eda
+@pytest.mark.parametrize("name,corner", [("inv_1", "tt_025C_1v80"), ("clkbuf_2", "ss_100C_1v60"),
+                                         ("tiehi", "tt_025C_1v80")])
+def test_negative_inverted_model_is_a_mismatch(extracted, name, corner):
+    c = CELLS[name]
+    r = functional.check(c, corner, extracted(name), extracted.root / "neg" / f"{name}_{corner}",
+                         function=functional.inverted(c.function))
+    assert not r.ok
+    assert r.vectors and all(v.verdict[o] == "mismatch" for v in r.vectors for o in c.outputs), r.summary()
+
+
+@needs_eda
+def test_negative_tap_check_on_a_fill(extracted):
+    r = functional.check(CELLS["fill_1"], "tt_025C_1v80", extracted("fill_1"),
+                         extracted.root / "neg" / "fill_as_tap", kind="tap")
+    assert not r.ok
+    assert {k.name for k in r.checks if not k.ok} == {"VPWR = VPB", "VGND = VNB"}, r.summary()
+
+
+@needs_eda
+def test_negative_fill_check_on_an_inverter(extracted):
+    r = functional.check(CELLS["inv_1"], "tt_025C_1v80", extracted("inv_1"),
+                         extracted.root / "neg" / "inv_as_fill", kind="fill")
+    assert not r.ok
+    assert {k.name for k in r.checks if not k.ok} == {"no devices"}, r.summary()
