@@ -51,7 +51,7 @@ BODY = {                   # body pin -> (USE, rail pin it sits on)
     "VPB": ("POWER", "VPWR"),
     "VNB": ("GROUND", "VGND"),
 }
-HEADER = ("VERSION 5.7 ;\nNAMESCASESENSITIVE ON ;\nBUSBITCHARS \"[]\" ;\n"
+HEADER = ("VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\n"
           "DIVIDERCHAR \"/\" ;\n")
 
 
@@ -169,7 +169,7 @@ def pin_ports(d: Drawing, pin: str) -> list[tuple[str, Rect]]:
     return list(d.pins[pin])
 
 
-def pin_order(cell, pins: Iterable[str]) -> list[str]:
+def pin_order(pins: Iterable[str]) -> list[str]:
     sig = [p for p in pins if p not in SUPPLY and p not in BODY]
     return sorted(sig) + sorted(p for p in pins if p in SUPPLY or p in BODY)
 
@@ -193,7 +193,7 @@ def macro_text(cell) -> str:
          "  SYMMETRY X Y ;",
          f"  SITE {SITE} ;"]
     ports_all: list[tuple[str, Rect]] = []
-    for pin in pin_order(cell, d.pins):
+    for pin in pin_order(d.pins):
         L.append(f"  PIN {pin}")
         if pin in SUPPLY or pin in BODY:
             use = SUPPLY[pin][0] if pin in SUPPLY else BODY[pin][0]

@@ -1,0 +1,159 @@
+"""The committed LEF equals the regenerated one, checks clean against the
+drawings, a damaged copy is caught, and OpenROAD reads it next to sky130hs."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from amrail.cells.registry import all_cells
+from amrail.verify.lef_check import check_lef, openroad_reads, openroad_routes, parse_lef
+from amrail.writer.lef import lef_text
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "lef" / "amrail.lef"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return all_cells()
+
+
+@pytest.fixture(scope="module")
+def text(cells):
+    return lef_text(cells)
+
+
+def test_committed_lef_is_current(text):
+    assert COMMITTED.exists(), "lef/amrail.lef missing: python -m amrail.writer.lef --out lef/amrail.lef"
+    assert COMMITTED.read_text() == text, \
+        "lef/amrail.lef is stale: python -m amrail.writer.lef --out lef/amrail.lef"
+
+
+def test_deterministic(cells, text):
+    assert lef_text(list(reversed(cells))) == text
+
+
+def test_lef_check_clean(cells):
+    assert check_lef(COMMITTED.read_text(), cells) == []
+
+
+def test_every_cell_has_a_macro(cells, text):
+    macros, problems = parse_lef(text)
+    assert problems == []
+    assert sorted(macros) == sorted(f"amrail__{c.name}" for c in cells)
+    for c in cells:
+        m = macros[f"amrail__{c.name}"]
+        assert m.props["CLASS"] == c.lef_class
+        assert m.props["SITE"] == "unit"
+        for p in c.inputs:
+            assert m.pins[p].direction == "INPUT"
+        for p in c.outputs:
+            assert m.pins[p].direction == "OUTPUT"
+
+
+def _move_first_port(text: str, pin: str, dx_um: float, dy_um: float = 0.0) -> str:
+    """Move the first RECT inside PIN <pin> of the first macro having it."""
+    m = re.search(rf"  PIN {pin}\n.*?RECT (\S+) (\S+) (\S+) (\S+) ;", text, re.S)
+    assert m, f"no PIN {pin} in the LEF"
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    new = f"RECT {x0 + dx_um:.3f} {y0 + dy_um:.3f} {x1 + dx_um:.3f} {y1 + dy_um:.3f} ;"
+    start = m.start(1) - len("RECT ")
+    return text[:start] + new + text[m.end():]
+
+
+def test_damaged_pin_is_caught(cells, text):
+    """A signal pin moved 0.48 um (one track) off its shape: still on a track
+    point and still a 0.17 square, so only the shape check can catch it."""
+    # first macro in file order with pin A
+    first = re.search(r"MACRO (\S+)\n(?:(?!END \1).)*?  PIN A\n", text, re.S)[1]
+    bad = _move_first_port(text, "A", 0.48)
+    assert bad != text
+    problems = check_lef(bad, cells)
+    assert problems, "moved pin not detected"
+    assert any(p.startswith(f"{first}: pin A li1 RECT") and "not on a li1 pin shape of net A" in p
+               for p in problems), problems
+    # nothing but that macro is blamed
+    assert all(p.startswith(f"{first}:") for p in problems), problems
+
+
+def test_damaged_variants_are_caught(cells, text):
+    # off-track pin (moved 0.005)
+    assert any("pin A" in p for p in check_lef(_move_first_port(text, "A", 0.005), cells))
+    # wrong size
+    assert any("SIZE" in p for p in check_lef(
+        text.replace("SIZE 0.960 BY 3.330", "SIZE 1.440 BY 3.330", 1), cells))
+    # missing symmetry
+    assert any("SYMMETRY" in p for p in check_lef(
+        text.replace("  SYMMETRY X Y ;\n", "", 1), cells))
+    # wrong direction
+    assert any("DIRECTION" in p for p in check_lef(
+        text.replace("DIRECTION INPUT", "DIRECTION OUTPUT", 1), cells))
+    # OBS dropped from one macro: drawn li1 no longer covered
+    cut = re.sub(r"  OBS\n.*?\n  END\n", "", text, count=1, flags=re.S)
+    assert any("not covered" in p for p in check_lef(cut, cells))
+    # a site declared in our LEF (it must come from the hs tech LEF)
+    site = text.replace("DIVIDERCHAR \"/\" ;\n",
+                        "DIVIDERCHAR \"/\" ;\nSITE unit\n  SIZE 0.48 BY 3.33 ;\nEND unit\n", 1)
+    assert any("SITE" in p for p in check_lef(site, cells))
+    # VPB moved down off the rail / well pin
+    assert any("pin VPB" in p for p in check_lef(_move_first_port(text, "VPB", 0, -0.37), cells))
+    # VGND rail port shortened: no longer spans the width
+    assert any("pin VGND" in p for p in check_lef(
+        text.replace("RECT 0.000 -0.245 2.400 0.245", "RECT 0.000 -0.245 1.920 0.245", 1), cells))
+
+
+def _hs_lefs():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        pytest.skip("FLOW_HOME is not set (sky130hs platform unavailable)")
+    lefdir = Path(home) / "platforms" / "sky130hs" / "lef"
+    tech, sc = lefdir / "sky130_fd_sc_hs.tlef", lefdir / "sky130_fd_sc_hs_merged.lef"
+    if not tech.exists():
+        pytest.skip(f"{tech} missing")
+    if shutil.which("openroad") is None:
+        pytest.skip("openroad not on PATH")
+    return tech, sc
+
+
+def test_openroad_reads_with_sky130hs(tmp_path):
+    tech, sc = _hs_lefs()
+    problems, log = openroad_reads(COMMITTED, tmp_path, tech_lef=tech, sc_lef=sc)
+    assert problems == [], log
+    assert "created 13 library cells" in log or "AMRAIL_MASTERS" in log
+
+
+def test_openroad_check_catches_bad_layer(tmp_path):
+    """The OpenROAD check is not blind: a port on nwell (undefined in the hs
+    tech LEF) is reported."""
+    tech, _ = _hs_lefs()
+    bad = tmp_path / "bad.lef"
+    bad.write_text(COMMITTED.read_text().replace("      LAYER met1 ;\n        RECT 0.000 3.085 0.250",
+                                                 "      LAYER nwell ;\n        RECT 0.000 3.085 0.250", 1))
+    assert bad.read_text() != COMMITTED.read_text()
+    problems, log = openroad_reads(bad, tmp_path / "or", tech_lef=tech)
+    assert any("nwell" in p for p in problems), log
+
+
+def test_openroad_routes_every_cell(tmp_path):
+    """Pin access and detailed routing of every macro in a normal and a flipped
+    row (signal pins chained), read next to the hs LEFs as ORFS does."""
+    tech, sc = _hs_lefs()
+    problems, log = openroad_routes(COMMITTED, tmp_path, tech_lef=tech, sc_lef=sc)
+    assert problems == [], log[-3000:]
+    assert "AMRAIL_DRVS 0" in log
+
+
+def test_openroad_route_catches_blocked_pin(tmp_path):
+    """Negative control: a met1 OBS over inv_1's pins leaves no access point."""
+    tech, _ = _hs_lefs()
+    text = COMMITTED.read_text()
+    i = text.index("MACRO amrail__inv_1\n")
+    j = text.index("  OBS\n", i) + len("  OBS\n")
+    bad = tmp_path / "blocked.lef"
+    bad.write_text(text[:j] + "    LAYER met1 ;\n      RECT 0.000 0.300 0.960 3.000 ;\n" + text[j:])
+    problems, log = openroad_routes(bad, tmp_path / "or", tech_lef=tech)
+    assert any("DRT-0073" in p and "amrail__inv_1" in p for p in problems), log[-3000:]
