@@ -54,6 +54,7 @@ _TABLE = [
     # --- licon ---------------------------------------------------------------
     Rule("licon.1", 0.17, "width", "licon size (exact square)"),
     Rule("licon.2", 0.17, "space", "licon spacing"),
+    Rule("licon.4", 0.09, "space", "licon on diff to npc"),
     Rule("licon.5a", 0.04, "enclosure", "diff enclosure of licon"),
     Rule("licon.5c", 0.06, "enclosure", "diff enclosure of licon, one direction"),
     Rule("licon.7", 0.12, "enclosure", "tap enclosure of licon, one direction"),

@@ -110,8 +110,6 @@ def draw_chain(name: str, stages: list[Stage], pins: dict[str, str],
         d.add("poly", bar)
         d.add("poly", pad)
         d.add("licon1", lic)
-        npc = lic.grown(R["licon.15"])
-        d.add("npc", npc)
         gate_li = Rect(lic.x0 - R["li.5"], lic.y0, lic.x1 + R["li.5"], lic.y1)
         if gate_li.x0 < EDGE_LI:
             raise TemplateError(f"stage {i}: gate contact li1 too close to the cell edge")
@@ -158,6 +156,11 @@ def draw_chain(name: str, stages: list[Stage], pins: dict[str, str],
         prev, cur = col_x[i - 1], col_x[i]
         if stages[i].gate == prev["out"] and prev["xs"]:
             d.add("li1", Rect(prev["xs"][-1], CH_Y - LC // 2, cur["gate_li"].x0 + 5, CH_Y + LC // 2))
+    # npc: one band across the whole cell, from licon.4 above the nfet row to
+    # licon.15 above the channel licons.  It reaches both edges so that it
+    # merges with a neighbour's npc: measured against every sky130_fd_sc_hs
+    # cell, their edge npc overlaps this band by >= npc.1 or clears it by npc.2.
+    d.add("npc", Rect(0, NDIFF_TOP + R["licon.4"], width, CH_LICON.y1 + R["licon.15"]))
     # pins on li1 track points
     for net, role in pins.items():
         _place_pin(d, net, stages, col_x, width)

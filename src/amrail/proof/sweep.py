@@ -21,6 +21,7 @@ import gdstk
 from ..pcell.fet import FetParams
 from ..verify import klayout_drc, lvs as lvs_mod
 from ..verify.magic_batch import run_batch
+from ..verify.markers import klayout_boxes
 from ..writer.gds import cell_name, new_library, to_cell
 from .harness import harness
 from .schematic import harness_schematic
@@ -99,23 +100,6 @@ def expected_census(inst: Instance) -> list[tuple[str, float, float]]:
     return sorted((p.model, p.w, p.l) for p in inst.devices for _ in range(p.nf))
 
 
-def _klayout_boxes(report: Path) -> list[tuple[str, tuple[float, float, float, float]]]:
-    import klayout.rdb as rdb
-    db = rdb.ReportDatabase("")
-    db.load(str(report))
-    out = []
-    for item in db.each_item():
-        name = db.category_by_id(item.category_id()).name()
-        for v in item.each_value():
-            for getter in ("box", "polygon", "edge", "edge_pair", "path"):
-                g = getattr(v, getter)()
-                if g is not None:
-                    b = g.bbox()
-                    out.append((name, (b.left, b.bottom, b.right, b.top)))
-                    break
-    return out
-
-
 def run_chunk(idx: int, chunk: list[Instance], gds: Path, out: Path,
               negative: bool) -> list[Outcome]:
     wd = out / f"chunk{idx:02d}"
@@ -123,7 +107,9 @@ def run_chunk(idx: int, chunk: list[Instance], gds: Path, out: Path,
     res_gds = run_batch(gds, names, wd / "ext_gds", save_mag=wd / "mag")
     res_mag = run_batch(wd / "mag", names, wd / "ext_mag")
     kl = klayout_drc.drc(gds, f"amrail__sweep_chunk{idx:02d}", wd / "klayout")
-    boxes = _klayout_boxes(kl.report)
+    boxes = klayout_boxes(kl.report)
+    if kl.count and not boxes:
+        raise RuntimeError(f"chunk {idx}: {kl.count} KLayout markers but none could be placed")
     outs = []
     for j, inst in enumerate(chunk):
         n = names[j]

@@ -85,9 +85,20 @@ class Item:
         return self.cell.name in (TAP, HS_TAP)
 
 
-def place_row(top: gdstk.Cell, items: list[Item], row: int, x0: float = 0.0) -> float:
+@dataclass(frozen=True)
+class Placed:
+    cell: str
+    row: int                    # 0: upright at y=0; 1: MX at y=2*ROW_H
+    mirror: bool                # MY
+    x0: float
+    x1: float
+
+
+def place_row(top: gdstk.Cell, items: list[Item], row: int, x0: float = 0.0,
+              record: list[Placed] | None = None) -> float:
     """Place ``items`` side by side from ``x0``; row 0 upright at y=0, row 1 MX at y=2*ROW_H
-    (sharing the VPWR rail at y=ROW_H).  Returns the x of the row's right end."""
+    (sharing the VPWR rail at y=ROW_H).  Returns the x of the row's right end; every placement
+    is appended to ``record`` if given."""
     x = x0
     for it in items:
         w = it.width
@@ -104,6 +115,8 @@ def place_row(top: gdstk.Cell, items: list[Item], row: int, x0: float = 0.0) -> 
             else:           # MX
                 ref = gdstk.Reference(it.cell, (x - ox, y), x_reflection=True)
         top.add(ref)
+        if record is not None:
+            record.append(Placed(it.cell.name, row, it.mirror, x, round(x + w, 3)))
         x = round(x + w, 3)
     return x
 
@@ -142,10 +155,11 @@ def with_taps(items: list[Item], taps: list[gdstk.Cell],
     return out
 
 
-def between_taps(cell: gdstk.Cell, tap: gdstk.Cell, name: str) -> gdstk.Cell:
+def between_taps(cell: gdstk.Cell, tap: gdstk.Cell, name: str,
+                 record: list[Placed] | None = None) -> gdstk.Cell:
     """``tap | cell | tap`` in one upright row."""
     top = gdstk.Cell(name)
-    place_row(top, [Item(tap), Item(cell), Item(tap)], 0)
+    place_row(top, [Item(tap), Item(cell), Item(tap)], 0, record=record)
     return top
 
 
@@ -157,13 +171,25 @@ def abutment_items(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell])
 
 
 def abutment_array(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
-                   name: str) -> gdstk.Cell:
+                   name: str, record: list[Placed] | None = None) -> gdstk.Cell:
     """Two rows (second MX, sharing VPWR) of ``cell`` next to itself, mirrored, and hs cells."""
     taps = [tap, hs[HS_TAP]]
     row = abutment_items(cell, tap, hs)
     top = gdstk.Cell(name)
-    place_row(top, with_taps(row, taps), 0)
-    place_row(top, with_taps(row[::-1], taps), 1)
+    place_row(top, with_taps(row, taps), 0, record=record)
+    place_row(top, with_taps(row[::-1], taps), 1, record=record)
+    return top
+
+
+def hs_reference(hs: dict[str, gdstk.Cell], name: str = CHECK_PREFIX + "hs_reference",
+                 record: list[Placed] | None = None) -> gdstk.Cell:
+    """Control array of kit cells only (tap, inv_1, nand2_1, mirrored, two rows): whatever a deck
+    reports here is the deck's or the kit's, not ours."""
+    inv, nand = (hs[n] for n in HS_NEIGHBOURS)
+    row = [Item(hs[HS_TAP]), Item(inv), Item(nand), Item(inv, True), Item(nand, True), Item(hs[HS_TAP])]
+    top = gdstk.Cell(name)
+    place_row(top, row, 0, record=record)
+    place_row(top, row[::-1], 1, record=record)
     return top
 
 
@@ -180,6 +206,19 @@ class CheckSet:
     container: str
     arrays: dict[str, CellArrays]                           # amrail cell name -> its arrays
     boxes: dict[str, tuple[float, float, float, float]]     # array name -> bbox in the container
+    placed: dict[str, list[Placed]] = field(default_factory=dict)   # array -> its cells (array coords)
+    origin: dict[str, tuple[float, float]] = field(default_factory=dict)  # array -> its origin in the container
+
+    def where(self, array: str, x: float, y: float, tol: float = 0.2) -> str:
+        """Which cells of ``array`` are at container point (x, y), in array coordinates: e.g.
+        ``'row 0 x=1.440 y=1.660: amrail__tap | amrail__inv_1'`` (every cell within ``tol`` um
+        of the point is named, so a marker near an edge names both neighbours)."""
+        ox, oy = self.origin[array]
+        ax, ay = x - ox, y - oy
+        row = 0 if ay < ROW_H else 1
+        hit = [p for p in self.placed.get(array, []) if p.row == row and p.x0 - tol <= ax <= p.x1 + tol]
+        names = " | ".join(p.cell + (" (MY)" if p.mirror else "") for p in hit)
+        return f"row {row} x={ax:.3f} y={ay:.3f}: {names}"
 
     def owner(self, x: float, y: float, margin: float = GAP / 2) -> str | None:
         """The array whose bbox (grown by ``margin``) holds (x, y), or None."""
@@ -190,35 +229,42 @@ class CheckSet:
 
 
 def check_set(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cell] | None = None,
-              extra: dict[str, gdstk.Cell] | None = None) -> CheckSet:
+              extra: list[gdstk.Cell] = (), extra_placed: dict[str, list[Placed]] | None = None,
+              hs_control: bool = True) -> CheckSet:
     """Library holding ``cells``, the kit cells used, both arrays per cell and one container
-    (``amrail_chk__all``) with every array placed ``GAP`` apart, one above the other.  ``extra``
-    arrays (name -> cell, e.g. negative controls) are placed in the container as well."""
+    (``amrail_chk__all``) with every array placed ``GAP`` apart, one above the other: first the
+    kit-only control :func:`hs_reference` (if ``hs_control``), then per cell its between-taps and
+    abutment arrays, then the ``extra`` arrays (e.g. negative controls; their placements may be
+    given in ``extra_placed`` for :meth:`CheckSet.where`)."""
     hs = hs if hs is not None else load_hs()
     lib = gdstk.Library("amrail_check", unit=1e-6, precision=1e-9)
-    have: set[str] = set()
+    have: dict[str, gdstk.Cell] = {}
 
     def add(c: gdstk.Cell) -> None:
         for d in list(c.dependencies(True)) + [c]:
             if d.name not in have:
-                have.add(d.name)
+                have[d.name] = d
                 lib.add(d)
+            elif have[d.name] is not d:
+                raise ValueError(f"two different cells named {d.name}")
 
     arrays: dict[str, CellArrays] = {}
     placed: list[gdstk.Cell] = []
+    records: dict[str, list[Placed]] = dict(extra_placed or {})
+    if hs_control:
+        placed.append(hs_reference(hs, record=records.setdefault(CHECK_PREFIX + "hs_reference", [])))
     for c in cells:
         base = CHECK_PREFIX + c.name.removeprefix("amrail__")
         a = CellArrays(c.name, base + "__taps", base + "__abut")
-        placed += [between_taps(c, tap, a.taps), abutment_array(c, tap, hs, a.abut)]
+        placed += [between_taps(c, tap, a.taps, records.setdefault(a.taps, [])),
+                   abutment_array(c, tap, hs, a.abut, records.setdefault(a.abut, []))]
         arrays[c.name] = a
-    for name, arr in (extra or {}).items():
-        if arr.name != name:
-            raise ValueError(f"extra array {arr.name} given as {name}")
-        placed.append(arr)
+    placed += list(extra)
     for c in cells + [tap]:
         add(c)
     container = gdstk.Cell(CONTAINER)
     boxes: dict[str, tuple[float, float, float, float]] = {}
+    origin: dict[str, tuple[float, float]] = {}
     y = 0.0
     for arr in placed:
         if arr.name in boxes:
@@ -227,11 +273,12 @@ def check_set(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cell
         (bx0, by0), (bx1, by1) = arr.bounding_box()
         dx, dy = round(-bx0, 3), round(y - by0, 3)
         container.add(gdstk.Reference(arr, (dx, dy)))
+        origin[arr.name] = (dx, dy)
         boxes[arr.name] = (round(bx0 + dx, 3), round(by0 + dy, 3),
                            round(bx1 + dx, 3), round(by1 + dy, 3))
         y = round(boxes[arr.name][3] + GAP, 3)
     lib.add(container)
-    return CheckSet(lib, CONTAINER, arrays, boxes)
+    return CheckSet(lib, CONTAINER, arrays, boxes, records, origin)
 
 
 def write(cs: CheckSet, path: str | Path) -> Path:

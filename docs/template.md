@@ -40,14 +40,17 @@ comes from `src/amrail/rules.py`. All values in um; the cell origin is its lower
 | diff to the cell's left/right edge | >= 0.14 | half of difftap.3 (0.27), rounded up to the grid |
 | li1 to the left/right edge | >= 0.09 | half of li.3 (0.17) |
 | poly to the edge | >= 0.105 | half of poly.2 (0.21) |
+| npc | one band across the cell, y 1.41..1.85 (licon.4 above the nfet row to licon.15 above the channel licons) | merges with a neighbour's npc: against every hs cell edge npc it overlaps by >= npc.1 or clears by npc.2 |
 | body pins | VPB: nwell.pin under the VPWR rail; VNB: pwell.pin (122/16) under VGND | as hs labels them |
 
 ## Taps
 
 Logic cells carry no taps, as in hs. The one-site `amrail__tap` holds a p+ tap to VGND
-(y 0.315..1.53, in psdm from 0.19) and an n+ tap in the n-well to VPWR (y 1.84..3.015, in
-nsdm up to 3.14); the implant changes at 0.19 and 3.14 match what a flipped neighbour row
-draws there. Tap cells must stand at most **14 um** apart (centre to centre), the distance
+(y 0.315..1.155, in psdm 0.19..1.28) and an n+ tap in the n-well to VPWR (y 2.165..3.015, in
+nsdm 2.04..3.14). Around y = 1.66 the tap keeps the row's own implants (nsdm 1.28..1.66, psdm
+1.66..2.04, each nsd.1 = 0.38 tall) so that implants meet its neighbours' edge to edge, never at a
+corner only; at 0.19 and 3.14 the implants change where a flipped neighbour row changes them.
+Tap cells must stand at most **14 um** apart (centre to centre), the distance
 the sky130hs platform's `tapcell.tcl` uses: it keeps every diffusion within the 15 um of
 rules LU.2 (n-diff to p-tap) and LU.3 (p-diff to n-tap), which Magic's `drc(full)` checks.
 
