@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PY    := .venv/bin/python
 JOBS  ?= $(shell nproc)
 
-.PHONY: lib test venv sweep proofs clean
+.PHONY: lib test venv sweep proofs views check block solver clean
 
 venv: .venv/.stamp
 .venv/.stamp: pyproject.toml
@@ -19,6 +19,20 @@ lib: venv
 
 sweep: venv
 	$(PY) -m amrail.proof.sweep --out build/sweep --jobs $(JOBS) --report reports/pcell_sweep.md
+
+views: venv
+	$(PY) -m amrail.writer.lef --out lef/amrail.lef
+	$(PY) -m amrail.writer.verilog --out verilog/amrail.v
+	$(PY) -m amrail.char --out build/char --lib lib --report reports/cells.md --jobs $(JOBS)
+
+check: venv
+	$(PY) -m amrail.verify.chain --out build/check --jobs $(JOBS) --report reports/check_chain.md
+
+block: venv
+	$(PY) -m amrail.block --out build/block --report reports/block.md
+
+solver: venv
+	$(PY) -m amrail.place --report reports/solver.md tests/cases/*.cdl
 
 proofs: venv
 	$(PY) -m amrail.logic.prove
