@@ -1,0 +1,333 @@
+"""The placement model shared by the CP-SAT placer, the Euler-path baseline,
+the checker and the drawing back-end.
+
+A cell is one row of *gate columns* (x grows to the right).  Each column
+holds at most one nfet finger (N row, below the channel) and at most one
+pfet finger (P row, above); when it holds both they share one poly column,
+so they have the same gate net and the same L.  Between column c-1 and
+column c lies *gap* c (gap 0 is the left cell edge, gap C the right one).
+In each row a gap is one of
+
+  ``shared``  both neighbours present and their facing terminals are on the
+              same net: one diffusion strip, contacted unless the net is an
+              internal node that touches only these two terminals
+              (strip_width(contacted, end=False, shared=True): 0.28 / 0.21 um);
+  ``break``   both present, nets differ: two end strips and a difftap.3 gap
+              (2 x 0.265 + 0.27 um);
+  ``end``     only the left neighbour present (or the cell edge follows);
+  ``start``   only the right neighbour present;
+  ``none``    neither.
+
+A row that has no finger in a column has no diffusion under it; the end
+strips beside such a hole are padded so that the diffusion on either side of
+it keeps difftap.3 (h(L) = (0.27 - L)/2 on each side).  Every gap takes the
+larger of the two rows' needs; width = sum(gaps) + sum(L); the cell edges add
+EDGE_DIFF from cells/chain.py.  These are the strip-width rules of the FET
+PCell (pcell/fet.py strip_width) and the spacing of cells/chain.py.
+
+Sharing is not a free choice: two facing terminals on the same net always
+share (a break would only be wider), so a list of columns (who sits where,
+flipped or not) fixes the whole geometry; :func:`geometry` derives it.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from .. import template as T
+from ..cdl.reader import Device, Netlist
+from ..cells.chain import DIFF_Y_MAX, DIFF_Y_MIN, EDGE_DIFF, NDIFF_TOP, PDIFF_BOT
+from ..pcell.fet import strip_width
+from ..rules import GRID_NM, R
+
+# largest finger width each row of the template holds (nm)
+ROW_W_MAX = {"n": NDIFF_TOP - DIFF_Y_MIN, "p": DIFF_Y_MAX - PDIFF_BOT}
+END = strip_width(True, True, False)             # contacted end strip, 0.265
+SHARED_C = strip_width(True, False, True)        # contacted shared strip, 0.28
+SHARED_U = strip_width(False, False, True)       # uncontacted shared strip, 0.21
+BREAK_SPACE = R["difftap.3"]                     # 0.27
+BREAK = 2 * END + BREAK_SPACE                    # 0.80
+EDGE = EDGE_DIFF                                 # diffusion to cell edge, 0.14
+
+
+def hole_pad(l_nm: int) -> int:
+    """Extra strip width beside a hole of one gate column of length L in a row,
+    so that the diffusions on both sides of it keep difftap.3."""
+    v = max(0, BREAK_SPACE - l_nm)
+    v = -(-v // 2)
+    return -(-v // GRID_NM) * GRID_NM
+
+
+class PlaceError(ValueError):
+    """A netlist cannot be placed in the row template (message says why)."""
+
+
+# ------------------------------------------------------------------ fingers
+
+@dataclass(frozen=True)
+class Finger:
+    """One gate finger of a netlist device (after folding)."""
+    device: str
+    index: int           # 0 .. count-1 within the device
+    count: int           # fingers of the device after folding
+    kind: str            # 'n' | 'p'
+    d: str
+    g: str
+    s: str
+    w_nm: int
+    l_nm: int
+    model: str
+
+    @property
+    def key(self) -> tuple[str, int]:
+        return (self.device, self.index)
+
+    @property
+    def label(self) -> str:
+        return self.device if self.count == 1 else f"{self.device}.{self.index}"
+
+
+def split_width(w_nm: int, k: int) -> list[int]:
+    """k finger widths on the 5 nm grid summing to w_nm, as equal as possible
+    (wider fingers first)."""
+    units = w_nm // GRID_NM
+    base, extra = divmod(units, k)
+    return [(base + (1 if i < extra else 0)) * GRID_NM for i in range(k)]
+
+
+def fold(dev: Device) -> list[Finger]:
+    """Fingers of a device: nf x m as written, each split into the fewest
+    equal fingers that fit the template's row (folding)."""
+    limit = ROW_W_MAX[dev.kind]
+    wf = round(dev.w_nm / dev.nf)
+    k = max(1, math.ceil(wf / limit))
+    widths = split_width(wf, k) * (dev.nf * dev.m)
+    n = len(widths)
+    return [Finger(dev.name, i, n, dev.kind, dev.d, dev.g, dev.s, w, dev.l_nm, dev.model)
+            for i, w in enumerate(widths)]
+
+
+def fingers(nl: Netlist) -> list[Finger]:
+    out = []
+    for d in nl.devices:
+        out.extend(fold(d))
+    return out
+
+
+def contact_nets(nl: Netlist, fs: list[Finger]) -> set[str]:
+    """Nets whose diffusion strips need a contact: every net but an internal
+    node with exactly two source/drain terminals and no gate."""
+    count: dict[str, int] = {}
+    for f in fs:
+        for n in (f.d, f.s):
+            count[n] = count.get(n, 0) + 1
+    gates = {f.g for f in fs}
+    ports = set(nl.ports)
+    sup = nl.supplies()
+    return {n for n, c in count.items() if c != 2 or n in gates or n in ports or n in sup}
+
+
+# ------------------------------------------------------------------ the placement
+
+@dataclass(frozen=True)
+class Slot:
+    """One row's part of a gate column: a finger (or None: a hole) and its flip.
+    Not flipped: source on the left, drain on the right; flipped: the reverse."""
+    finger: Finger | None = None
+    flipped: bool = False
+
+    @property
+    def left(self) -> str | None:
+        if self.finger is None:
+            return None
+        return self.finger.d if self.flipped else self.finger.s
+
+    @property
+    def right(self) -> str | None:
+        if self.finger is None:
+            return None
+        return self.finger.s if self.flipped else self.finger.d
+
+    @property
+    def gate(self) -> str | None:
+        return None if self.finger is None else self.finger.g
+
+
+EMPTY = Slot()
+
+
+@dataclass(frozen=True)
+class Column:
+    n: Slot = EMPTY
+    p: Slot = EMPTY
+
+    def slot(self, row: str) -> Slot:
+        return self.n if row == "n" else self.p
+
+    @property
+    def gate(self) -> str:
+        return (self.n.finger or self.p.finger).g
+
+    @property
+    def l_nm(self) -> int:
+        return (self.n.finger or self.p.finger).l_nm
+
+
+@dataclass(frozen=True)
+class SolveInfo:
+    method: str                  # 'cpsat' | 'euler'
+    status: str                  # OPTIMAL | FEASIBLE | GREEDY ...
+    bound_sites: float | None    # proven lower bound on sites (CP-SAT), None for greedy
+    time_s: float                # wall time of the whole placement
+    tie_status: str = ""         # status of the tie-break (track density) phase
+    workers: int = 0
+    detail: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Strip:
+    """One row's diffusion in one gap.  ``kind`` as in the module doc.
+    ``nets`` are the nets of the diffusion pieces in the gap, left to right
+    (one for shared/end/start, two for break).  ``spans`` are the diffusion
+    x extents (nm) inside the gap, one per net; ``contacts`` the licon column
+    centre x of each piece, or None when the piece needs no contact."""
+    gap: int
+    kind: str
+    nets: tuple[str, ...]
+    spans: tuple[tuple[int, int], ...]
+    contacts: tuple[int | None, ...]
+
+
+@dataclass(frozen=True)
+class Geometry:
+    gaps: tuple[int, ...]                   # gap widths, nm (C + 1 of them)
+    col_x: tuple[int, ...]                  # left x of each gate column, nm
+    col_l: tuple[int, ...]
+    strips: dict                            # row -> tuple[Strip] (C + 1 each)
+    width_nm: int                           # diffusion-limited width incl. edges
+    sites: int
+    density: int                            # routing estimate (tracks)
+    span: int                               # sum of net spans (positions)
+
+
+@dataclass(frozen=True)
+class Placement:
+    cell: str
+    columns: tuple[Column, ...]
+    info: SolveInfo | None = None
+
+    def row(self, kind: str) -> list[Slot]:
+        return [c.slot(kind) for c in self.columns]
+
+    def describe(self) -> str:
+        def cell(s: Slot):
+            if s.finger is None:
+                return "-"
+            return f"{s.left}|{s.finger.label}({s.gate}){'~' if s.flipped else ''}|{s.right}"
+        lines = []
+        for k in ("p", "n"):
+            lines.append(f"{k}: " + "  ".join(cell(c.slot(k)) for c in self.columns))
+        return "\n".join(lines)
+
+
+def strip_kind(a: Slot, b: Slot) -> str:
+    if a.finger and b.finger:
+        return "shared" if a.right == b.left else "break"
+    if a.finger:
+        return "end"
+    if b.finger:
+        return "start"
+    return "none"
+
+
+def row_need(a: Slot, b: Slot, l_a: int | None, l_b: int | None, contacted: set[str]) -> int:
+    """Width one row needs in the gap between slot a (column of length l_a,
+    None = cell edge) and slot b."""
+    k = strip_kind(a, b)
+    if k == "shared":
+        return SHARED_C if a.right in contacted else SHARED_U
+    if k == "break":
+        return BREAK
+    if k == "end":
+        return END + (EDGE if l_b is None else hole_pad(l_b))
+    if k == "start":
+        return END + (EDGE if l_a is None else hole_pad(l_a))
+    return 0
+
+
+def density_of(columns, supplies: set[str]) -> tuple[int, int]:
+    """Track-density estimate: positions 2c (gap c) and 2c+1 (column c); a
+    net occupies a track across every boundary between its leftmost and its
+    rightmost terminal; density = the most nets across one boundary.  Supply
+    nets run on the rails and do not count.  Also returns the total span."""
+    lo: dict[str, int] = {}
+    hi: dict[str, int] = {}
+
+    def put(n, pos):
+        if n is None or n in supplies:
+            return
+        lo[n] = min(lo.get(n, pos), pos)
+        hi[n] = max(hi.get(n, pos), pos)
+    for c, col in enumerate(columns):
+        for s in (col.n, col.p):
+            if s.finger is None:
+                continue
+            put(s.left, 2 * c)
+            put(s.gate, 2 * c + 1)
+            put(s.right, 2 * c + 2)
+    npos = 2 * len(columns) + 1
+    dens = 0
+    for t in range(npos - 1):
+        dens = max(dens, sum(1 for n in lo if lo[n] <= t < hi[n]))
+    return dens, sum(hi[n] - lo[n] for n in lo)
+
+
+def geometry(pl: Placement, nl: Netlist) -> Geometry:
+    fs = [s.finger for c in pl.columns for s in (c.n, c.p) if s.finger]
+    contacted = contact_nets(nl, fs)
+    cols = pl.columns
+    C = len(cols)
+    ls = [c.l_nm for c in cols]
+    gaps = []
+    for g in range(C + 1):
+        need = 0
+        for r in ("n", "p"):
+            a = cols[g - 1].slot(r) if g > 0 else EMPTY
+            b = cols[g].slot(r) if g < C else EMPTY
+            need = max(need, row_need(a, b, ls[g - 1] if g > 0 else None,
+                                      ls[g] if g < C else None, contacted))
+        gaps.append(need)
+    xs, x = [], 0
+    for g in range(C):
+        x += gaps[g]
+        xs.append(x)
+        x += ls[g]
+    width = x + gaps[C]
+    strips = {}
+    hc = R["licon.11"] + R["licon.1"] // 2          # end contact centre from the gate edge
+    for r in ("n", "p"):
+        out = []
+        for g in range(C + 1):
+            a = cols[g - 1].slot(r) if g > 0 else EMPTY
+            b = cols[g].slot(r) if g < C else EMPTY
+            x0 = xs[g - 1] + ls[g - 1] if g > 0 else 0       # gap left edge = gate right edge
+            x1 = xs[g] if g < C else width
+            k = strip_kind(a, b)
+            if k == "shared":
+                cx = (x0 + x1) // 2
+                cx -= cx % GRID_NM
+                out.append(Strip(g, k, (a.right,), ((x0, x1),),
+                                 (cx if a.right in contacted else None,)))
+            elif k == "break":
+                out.append(Strip(g, k, (a.right, b.left), ((x0, x0 + END), (x1 - END, x1)),
+                                 (x0 + hc, x1 - hc)))
+            elif k == "end":
+                out.append(Strip(g, k, (a.right,), ((x0, x0 + END),), (x0 + hc,)))
+            elif k == "start":
+                out.append(Strip(g, k, (b.left,), ((x1 - END, x1),), (x1 - hc,)))
+            else:
+                out.append(Strip(g, k, (), (), ()))
+        strips[r] = tuple(out)
+    dens, span = density_of(cols, nl.supplies())
+    return Geometry(tuple(gaps), tuple(xs), tuple(ls), strips, width,
+                    -(-width // T.SITE_W), dens, span)

@@ -1,0 +1,6 @@
+* expect: 4: MN0: L=0.13 um is below the minimum gate length 0.15 um (rule poly.1a)
+.SUBCKT inv A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:G VNB:G VPB:P VPWR:P
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=130n
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ENDS

@@ -1,0 +1,180 @@
+"""Placement (issue 5, parts 2 and 3): CP-SAT against the greedy Euler-path
+baseline on every test case, the solver status, determinism, folding, and an
+independent checker that catches hand-broken placements."""
+import dataclasses
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from amrail.cdl import parse, read
+from amrail.place import check, cpsat, euler
+from amrail.place.model import (ROW_W_MAX, Column, Placement, Slot, fold, geometry,
+                                split_width)
+from amrail.rules import R
+
+CASES = Path(__file__).parent / "cases"
+GOOD = sorted(CASES.glob("*.cdl"))
+_CACHE = {}
+
+
+def placed(path):
+    if path not in _CACHE:
+        nl = read(path)
+        _CACHE[path] = (nl, cpsat.place(nl), euler.place(nl))
+    return _CACHE[path]
+
+
+@pytest.mark.parametrize("path", GOOD, ids=lambda p: p.stem)
+def test_cpsat_no_wider_than_euler(path):
+    nl, cp, eu = placed(path)
+    gc, ge = check.validate(cp, nl), check.validate(eu, nl)
+    assert gc.sites <= ge.sites, f"{nl.name}: CP-SAT {gc.sites} sites, Euler {ge.sites}"
+    i = cp.info
+    assert i.status in ("OPTIMAL", "FEASIBLE")
+    assert i.bound_sites is not None and i.bound_sites <= gc.sites
+    assert i.time_s > 0 and i.workers == 1
+    if i.status == "OPTIMAL":
+        assert i.bound_sites == gc.sites
+    # cells up to 24 transistors are proven optimal (the issue's aim)
+    if len(nl.devices) <= 24:
+        assert i.status == "OPTIMAL"
+
+
+def test_nand2_width_from_the_rules():
+    """Two paired columns; the P row shares Y (contacted), the N row the
+    internal node (uncontacted): width = edges + end strips + 2 L + 0.28."""
+    nl, cp, _ = placed(CASES / "nand2.cdl")
+    g = geometry(cp, nl)
+    end = R["licon.11"] + R["licon.1"] + R["licon.5a"]
+    shared = 2 * R["licon.11"] + R["licon.1"]
+    edge = 140          # cells/chain.py EDGE_DIFF: half of difftap.3, on grid
+    assert g.width_nm == 2 * edge + 2 * end + 2 * R["poly.1a"] + shared
+    assert len(cp.columns) == 2 and all(c.n.finger and c.p.finger for c in cp.columns)
+    assert [s.kind for s in g.strips["n"]] == ["start", "shared", "end"]
+    assert g.strips["n"][1].contacts == (None,)          # internal node needs no contact
+
+
+def test_domino_keepers_stand_alone_and_wide_devices_fold():
+    nl, cp, _ = placed(CASES / "gpk_d1.cdl")
+    for c in cp.columns:
+        if c.n.finger and c.p.finger:
+            assert c.n.finger.l_nm == c.p.finger.l_nm
+    keep = [c for c in cp.columns if c.l_nm == 1000]
+    assert len(keep) == 3 and all(c.n.finger is None for c in keep)
+    ft = [s.finger for c in cp.columns for s in (c.n, c.p) if s.finger and s.finger.device == "MFT_P"]
+    assert sorted(f.w_nm for f in ft) == [640, 640]
+    ao, cpa, _ = placed(CASES / "ao21.cdl")
+    mp3 = [s.finger for c in cpa.columns for s in (c.n, c.p) if s.finger and s.finger.device == "MP3"]
+    assert len(mp3) == 2 and sum(f.w_nm for f in mp3) == 2000
+
+
+def test_fold_widths():
+    assert split_width(2000, 2) == [1000, 1000]
+    assert split_width(2005, 2) == [1005, 1000]
+    for w in (1180, 1185, 2500, 3545):
+        text = f""".subckt t A Y VGND VNB VPB VPWR
+MN Y A VGND VNB nfet_01v8 w={w / 1000} l=0.15 nf=1 m=2
+MP Y A VPWR VPB pfet_01v8 w=0.42 l=0.15
+.ends"""
+        d = parse(text, "t")[0].devices[0]
+        fs = fold(d)
+        assert sum(f.w_nm for f in fs) == 2 * w
+        assert all(f.w_nm <= ROW_W_MAX["n"] and f.w_nm % 5 == 0 for f in fs)
+        assert len(fs) == 2 * -(-w // ROW_W_MAX["n"])
+
+
+def test_deterministic():
+    nl = read(CASES / "xor2.cdl")
+    a, b = cpsat.place(nl), cpsat.place(nl)
+    assert a.columns == b.columns
+    assert a.info.status == b.info.status and a.info.tie_status == b.info.tie_status
+    assert euler.place(nl).columns == euler.place(nl).columns
+
+
+def test_workers_parameter_is_passed():
+    nl = read(CASES / "nand2.cdl")
+    pl = cpsat.place(nl, num_workers=2)
+    assert pl.info.workers == 2 and check.check(pl, nl) == []
+    with pytest.raises(ValueError):
+        cpsat.place(nl, num_workers=0)
+
+
+# ---------------------------------------------------------------- the checker catches mutants
+
+def _base():
+    nl, cp, _ = placed(CASES / "aoi22.cdl")
+    assert check.check(cp, nl) == []
+    return nl, cp
+
+
+def _shared_gap(nl, pl):
+    g = geometry(pl, nl)
+    for row in ("n", "p"):
+        for st in g.strips[row]:
+            if st.kind == "shared" and 0 < st.gap < len(pl.columns):
+                return row, st.gap, g
+    raise AssertionError("no shared strip")
+
+
+def test_checker_catches_two_nets_in_one_strip():
+    nl, cp = _base()
+    row, gap, geo = _shared_gap(nl, cp)
+    cols = list(cp.columns)
+    c = cols[gap]
+    s = c.slot(row)
+    flipped = Slot(s.finger, not s.flipped)
+    cols[gap] = dataclasses.replace(c, **{row: flipped})
+    bad = Placement(cp.cell, tuple(cols))
+    assert s.finger.d != s.finger.s
+    problems = check.check(bad, nl, geo)          # the drawing's old geometry
+    assert any("sits between strips" in p for p in problems), problems
+    # and a strip that really joins two nets without a gate between
+    strips = list(geo.strips[row])
+    st = strips[gap]
+    x0, x1 = st.spans[0]
+    mid = (x0 + x1) // 2
+    strips[gap] = dataclasses.replace(st, kind="break", nets=(st.nets[0], "OTHER"),
+                                      spans=((x0, mid), (mid, x1)), contacts=(None, None))
+    geo2 = dataclasses.replace(geo, strips={**geo.strips, row: tuple(strips)})
+    problems = check.check(cp, nl, geo2)
+    assert any("one diffusion, two nets" in p for p in problems), problems
+
+
+def test_checker_catches_narrow_gap_and_bad_pairing_and_missing_finger():
+    nl, cp = _base()
+    geo = geometry(cp, nl)
+    # squeeze every column 100 nm to the left of where the rules put it
+    squeezed = dataclasses.replace(geo, col_x=tuple(x - 100 * i for i, x in enumerate(geo.col_x)))
+    assert check.check(cp, nl, squeezed)
+    # pair an nfet with a pfet of another gate
+    cols = list(cp.columns)
+    a, b = cols[0], cols[1]
+    assert a.n.finger and b.p.finger and a.n.finger.g != b.p.finger.g
+    cols[0], cols[1] = Column(a.n, b.p), Column(b.n, a.p)
+    assert any("share one poly" in p for p in check.check(Placement(cp.cell, tuple(cols)), nl))
+    # drop a finger
+    cols = list(cp.columns)
+    cols[0] = Column(Slot(), cols[0].p)
+    assert any("is not placed" in p for p in check.check(Placement(cp.cell, tuple(cols)), nl))
+    # a finger of the wrong width
+    cols = list(cp.columns)
+    f = cols[0].n.finger
+    cols[0] = Column(Slot(dataclasses.replace(f, w_nm=f.w_nm + 5), cols[0].n.flipped), cols[0].p)
+    assert any("add up to" in p for p in check.check(Placement(cp.cell, tuple(cols)), nl))
+
+
+def test_place_cli_report(tmp_path):
+    out = tmp_path / "solver.md"
+    p = subprocess.run([sys.executable, "-m", "amrail.place", "--report", str(out),
+                        str(CASES / "nand2.cdl"), str(CASES / "nor3.cdl")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    text = out.read_text()
+    assert "| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 |" in text
+    assert "OPTIMAL" in text
+    bad = subprocess.run([sys.executable, "-m", "amrail.place", str(CASES / "bad/duplicate.cdl")],
+                         capture_output=True, text=True)
+    assert bad.returncode == 2 and "Traceback" not in bad.stderr
+    assert "duplicate.cdl:7:" in bad.stderr
