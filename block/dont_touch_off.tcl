@@ -1,0 +1,2 @@
+source [file join [file dirname [info script]] dont_touch.tcl]
+amrail_dont_touch 0
