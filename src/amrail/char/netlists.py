@@ -52,20 +52,7 @@ _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.M | re.I)
 _DEV = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$", re.M)
 
 
-_TRAILING_COMMENT = re.compile(r"\s+\*\*.*$", re.M)
-
-
-def sim_copy(path: Path) -> Path:
-    """``<name>_sim.spice``: the extracted netlist with Magic's trailing ``**FLOATING``
-    remarks removed (ngspice reads a trailing ``*`` word as an unknown parameter)."""
-    path = Path(path)
-    out = path.with_name(path.stem + "_sim.spice")
-    out.write_text(_TRAILING_COMMENT.sub("", path.read_text()))
-    return out
-
-
 def parse_subckt(path: Path) -> Subckt:
-    path = sim_copy(path)
     text = path.read_text()
     m = _SUBCKT.search(text)
     if not m:

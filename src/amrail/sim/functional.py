@@ -145,16 +145,6 @@ def expected_for(function: dict[str, str], outputs, vec: dict[str, int]) -> dict
 # ----------------------------------------------------------------- netlist
 
 
-def prepare_netlist(netlist: Path, wd: Path) -> Path:
-    """Copy of the Magic netlist that ngspice reads: Magic appends `` **FLOATING`` to some
-    capacitor cards, which ngspice parses as a parameter and aborts on."""
-    text = Path(netlist).read_text()
-    text = re.sub(r"[ \t]+\*\*FLOATING[ \t]*$", "", text, flags=re.M)
-    out = wd / (Path(netlist).stem + "_sim.spice")
-    out.write_text(text)
-    return out
-
-
 def subckt_ports(netlist: Path, top: str) -> list[str]:
     m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*)$", Path(netlist).read_text(), re.M | re.I)
     if not m:
@@ -314,7 +304,7 @@ def check(c, corner: str, netlist: Path | str, wd: Path | str, *, function: dict
     if kind in ("tap", "fill"):
         _tap_fill(c, netlist, top, res)
         return res
-    net = prepare_netlist(netlist, wd)
+    net = Path(netlist)
     ports = subckt_ports(net, top)
     if kind == "tie":
         _tie(c, corner, net, ports, top, function, res, wd, name)

@@ -167,6 +167,17 @@ def _check_netlist(out: Path, top: str, res) -> Path:
     return out
 
 
+_FLOATING = re.compile(r"[ \t]+\*\*FLOATING[ \t]*$", re.M)
+
+
+def _simulation_ready(out: Path) -> Path:
+    """Magic appends `` **FLOATING`` to some capacitor cards of a parasitic
+    netlist; ngspice reads that as an unknown parameter and aborts.  It is a
+    remark only, so drop it where the netlist is written."""
+    out.write_text(_FLOATING.sub("", out.read_text()))
+    return out
+
+
 def extract(path: str | Path, top: str, workdir_: str | Path, parasitics: bool = False, *,
             timeout: float = 600) -> Path:
     """Extract ``top`` to SPICE; returns the netlist path in ``workdir_``.
@@ -185,7 +196,8 @@ puts "{_MARK}_DONE"
 quit -noprompt
 """
     res, _ = _run_magic(script, wd, f"extract_{'pex' if parasitics else 'lvs'}", timeout)
-    return _check_netlist(out, top, res)
+    out = _check_netlist(out, top, res)
+    return _simulation_ready(out) if parasitics else out
 
 
 def extract_rc(path: str | Path, top: str, workdir_: str | Path, *, tolerance: float = 10,
@@ -209,4 +221,4 @@ puts "{_MARK}_DONE"
 quit -noprompt
 """
     res, _ = _run_magic(script, wd, "extract_rc", timeout)
-    return _check_netlist(out, top, res)
+    return _simulation_ready(_check_netlist(out, top, res))
