@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import os
 import re
+
+from amrail.verify.damage import DAMAGES
 import shutil
 from pathlib import Path
 
@@ -56,13 +58,9 @@ def test_every_cell_has_a_macro(cells, text):
 
 
 def _move_first_port(text: str, pin: str, dx_um: float, dy_um: float = 0.0) -> str:
-    """Move the first RECT inside PIN <pin> of the first macro having it."""
-    m = re.search(rf"  PIN {pin}\n.*?RECT (\S+) (\S+) (\S+) (\S+) ;", text, re.S)
-    assert m, f"no PIN {pin} in the LEF"
-    x0, y0, x1, y1 = (float(v) for v in m.groups())
-    new = f"RECT {x0 + dx_um:.3f} {y0 + dy_um:.3f} {x1 + dx_um:.3f} {y1 + dy_um:.3f} ;"
-    start = m.start(1) - len("RECT ")
-    return text[:start] + new + text[m.end():]
+    bad = DAMAGES["LEF pin moved off its shape"].apply(text, pin, dx_um, dy_um)
+    assert bad is not None, f"no PIN {pin} in the LEF"
+    return bad
 
 
 def test_damaged_pin_is_caught(cells, text):

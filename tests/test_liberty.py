@@ -24,6 +24,7 @@ from pathlib import Path
 import pytest
 
 from amrail.char import check as CK
+from amrail.verify.damage import DAMAGES
 from amrail.char import libparse as L
 from amrail.char.__main__ import characterise_libraries, lib_path
 from amrail.sim.ngspice import CORNERS
@@ -147,7 +148,8 @@ def test_one_arc_per_cell_resimulated_within_10pct_and_damage_caught(corner, tmp
 
     for p in points:
         for table in ("cell_rise", "cell_fall"):
-            damaged = CK.halve_table(text, p.cell, table)
+            damaged = DAMAGES["Liberty delay table halved"].apply(text, p.cell, table)
+            assert damaged is not None
             assert damaged != text
             _, bad = CK.compare(damaged, sims)
             assert [(f.cell, f.table) for f in bad] == [(p.cell, table)], \

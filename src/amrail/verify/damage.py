@@ -8,7 +8,8 @@ kinds (Release 2: inputs swapped, inner node cut) register the same way.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, replace
+import re
+from dataclasses import dataclass
 from typing import Callable
 
 from ..geom import Drawing, Label, Rect
@@ -100,3 +101,22 @@ def inputs_swapped(d: Drawing, inputs: tuple[str, ...] = ()) -> Drawing | None:
     swap = {a: b, b: a}
     labels = [Label(lb.layer, swap.get(lb.text, lb.text), lb.x, lb.y) for lb in d.labels]
     return _copy(d, d.shapes, labels)
+
+
+@damage("LEF pin moved off its shape", "lef", "lef")
+def lef_pin_moved(text: str, pin: str = "A", dx_um: float = 0.48, dy_um: float = 0.0) -> str | None:
+    """Move the first RECT of PIN ``pin`` (first macro that has it)."""
+    m = re.search(rf"  PIN {pin}\n.*?RECT (\S+) (\S+) (\S+) (\S+) ;", text, re.S)
+    if not m:
+        return None
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    new = f"RECT {x0 + dx_um:.3f} {y0 + dy_um:.3f} {x1 + dx_um:.3f} {y1 + dy_um:.3f} ;"
+    start = m.start(1) - len("RECT ")
+    return text[:start] + new + text[m.end():]
+
+
+@damage("Liberty delay table halved", "liberty", "liberty")
+def liberty_delay_halved(text: str, cell: str, table: str = "cell_rise") -> str | None:
+    from ..char.check import halve_table
+    out = halve_table(text, cell, table)
+    return out if out != text else None
