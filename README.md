@@ -36,3 +36,19 @@ Liberty and Verilog views), `make check` (the per-cell check chain with stage ti
 | `cells/*.cdl` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, regenerated and compared by the tests |
 | `reports/` | short tables written by the build from measurements |
+
+## Where things stand (numbers from `reports/`)
+
+| report | what it shows |
+|---|---|
+| `reports/pcell_sweep.md` | 170 PCell instances (nfet W 0.36-2.0, pfet W 0.42-2.0, L 0.15/0.5/1.0, 1-6 fingers, stack depth 1-3, contact subsets, shared diffusion): all clean in Magic `drc(full)` and the kit's KLayout deck, `.mag` = GDS, extracted W/L/fingers as requested, netgen LVS clean; wrong-W schematics fail |
+| `reports/check_chain.md` | every cell between taps and in abutment arrays (self, mirrored, flipped row, next to hs cells): 0 Magic, 0 KLayout; LVS against hand-written CDL; no cell equal to an hs cell by XOR |
+| `reports/cells.md` | each cell beside the nearest hs cell at tt (sites, devices, delay, energy, C_in, leakage); skewed inverters' thresholds and delays; clock buffer drive |
+| `reports/block.md` | a block of amrail and hs cells placed and routed by ORFS (sky130hs): 0 Magic, 0 KLayout, LVS match on the re-streamed GDS |
+| `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |
+| `reports/test_times.md` | the test suite's time by stage on 2 cores |
+
+Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
+(high/low skew, 2), `clkbuf_2` (5) and `clkbuf_4` (7), `tiehi`, `tielo` (2 each), `tap` (1),
+`fill_1/2/4/8`. The adder equations are proven in z3 (`make proofs`, `docs/equations.md`).
+The Release 2 drawing back-end (routing solved cells with z3) is not finished yet.
