@@ -4,7 +4,7 @@ import pytest
 
 
 def jobs() -> int:
-    return max(1, int(os.environ.get("AMRAIL_JOBS", os.cpu_count() or 2)))
+    return max(1, int(os.environ.get("AMRAIL_JOBS", len(os.sched_getaffinity(0)))))
 
 
 @pytest.fixture(scope="session")
@@ -40,7 +40,7 @@ def pytest_sessionfinish(session, exitstatus):
     workers = os.environ.get("PYTEST_XDIST_WORKER_COUNT") or session.config.getoption("numprocesses", None)
     lines = ["# Test suite time by stage", "",
              f"Written by the test run itself (`AMRAIL_TIME_REPORT=... make test`): wall {wall:.0f} s, "
-             f"{workers or 1} pytest workers, {os.cpu_count()} CPUs visible, exit status {int(exitstatus)}.", "",
+             f"{workers or 1} pytest workers, {len(os.sched_getaffinity(0))} CPUs usable, exit status {int(exitstatus)}.", "",
              "Summed test time per file (setup + call + teardown, across workers; session fixtures that "
              "run a tool once are charged to the first test that needs them).", "",
              "| stage (test file) | tests | summed time (s) |", "|---|---|---|"]

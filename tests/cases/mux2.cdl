@@ -10,9 +10,9 @@ MN2 na sb VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 MN3 y A1 nb VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 MN4 nb S VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
 MP1 p1 A0 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-MP2 p1 S VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+MP2 p1 sb VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
 MP3 y A1 p1 VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-MP4 y sb p1 VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+MP4 y S p1 VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
 MN5 X y VGND VNB sky130_fd_pr__nfet_01v8 W=0.74 L=0.15
 MP5 X y VPWR VPB sky130_fd_pr__pfet_01v8 W=1.12 L=0.15
 .ENDS

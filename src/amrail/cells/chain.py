@@ -15,7 +15,7 @@ from .. import template as T
 from ..geom import Drawing, Rect, um_to_nm
 from ..pcell.contact import cut_positions, draw_stack
 from ..pcell.fet import FetParams, validate
-from ..rules import R
+from ..rules import R, snap_up
 from ..row import draw_frame
 
 CH_Y = T.li1_track_y(4)                            # channel band centre (1.665)
@@ -25,8 +25,12 @@ NDIFF_TOP = min(T.NDIFF_Y_MAX, CH_LICON.y0 - R["licon.14"])
 PDIFF_BOT = max(T.PDIFF_Y_MIN, CH_LICON.y1 + R["licon.9"])
 EDGE_DIFF = (R["difftap.3"] + 1) // 2 + 5 - ((R["difftap.3"] + 1) // 2) % 5   # diff to cell edge
 EDGE_LI = R["li.3"] // 2 + 5 - (R["li.3"] // 2) % 5                        # li1 to cell edge
-DIFF_Y_MIN = EDGE_DIFF                    # mirrored row below shares y=0
-DIFF_Y_MAX = T.ROW_H - EDGE_DIFF
+# lowest ndiff / highest pdiff edge: a flipped row mirrors the cell about
+# y = 0 and y = ROW_H, so diffusion keeps difftap.3 / 2 and the gate's end
+# cap (poly.8) keeps poly.2 / 2 from those edges
+_CAP_CLEAR = snap_up(-(-R["poly.2"] // 2)) + R["poly.8"]
+DIFF_Y_MIN = max(EDGE_DIFF, _CAP_CLEAR)
+DIFF_Y_MAX = T.ROW_H - DIFF_Y_MIN
 LI_RAIL_CLEAR_LO = T.LI1_RAIL_W // 2 + R["li.3"]        # li1 (not rail net) above y=0 rail
 LI_RAIL_CLEAR_HI = T.ROW_H - T.LI1_RAIL_W // 2 - R["li.3"]
 

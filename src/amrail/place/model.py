@@ -36,12 +36,12 @@ from dataclasses import dataclass, field
 
 from .. import template as T
 from ..cdl.reader import Device, Netlist
-from ..cells.chain import DIFF_Y_MAX, DIFF_Y_MIN, EDGE_DIFF, NDIFF_TOP, PDIFF_BOT
+from ..cells.chain import EDGE_DIFF
 from ..pcell.fet import strip_width
 from ..rules import GRID_NM, R
 
 # largest finger width each row of the template holds (nm)
-ROW_W_MAX = {"n": NDIFF_TOP - DIFF_Y_MIN, "p": DIFF_Y_MAX - PDIFF_BOT}
+from ..route.plan import ROW_W_MAX  # noqa: E402  (the rows the engine draws)
 END = strip_width(True, True, False)             # contacted end strip, 0.265
 SHARED_C = strip_width(True, False, True)        # contacted shared strip, 0.28
 SHARED_U = strip_width(False, False, True)       # uncontacted shared strip, 0.21

@@ -1,0 +1,155 @@
+"""The cell engine: CDL -> placement (CP-SAT) -> gate-contact packing and
+track assignment (z3) -> drawing.
+
+    python -m amrail.engine tests/cases/nand2.cdl [...] --out build/engine [--report reports/engine.md]
+
+When packing or routing is unsatisfiable at some width, the engine says so
+and retries with one more site; the report counts the retries.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cdl
+from . import template as T
+from .geom import Drawing
+from .place import cpsat
+from .place.model import geometry
+from .route import draw as rdraw
+from .route import model as rmodel
+from .route import z3assign
+
+MAX_RETRIES = 4
+
+
+@dataclass
+class EngineReport:
+    cell: str
+    min_sites: int = 0                 # placement's diffusion-limited sites
+    sites: int = 0                     # final
+    retries: int = 0
+    attempts: list = field(default_factory=list)    # (sites, stage, status, seconds)
+    place_status: str = ""
+    place_s: float = 0.0
+    route_status: str = ""
+    route_s: float = 0.0
+    met1_used: int = 0
+    li1_used: int = 0
+    extra: list = field(default_factory=list)
+
+    def line(self) -> str:
+        return (f"{self.cell}: {self.sites} sites (placement {self.min_sites}), retries {self.retries}, "
+                f"z3 {self.route_status} {self.route_s:.1f}s, met1/mcon elements {self.met1_used}, "
+                f"li1 elements {self.li1_used}")
+
+
+class EngineError(RuntimeError):
+    pass
+
+
+def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, EngineReport]:
+    nl = cdl.read(cdl_path)
+    t0 = time.perf_counter()
+    pl = cpsat.place(nl)
+    geo = geometry(pl, nl)
+    rep = EngineReport(nl.name, min_sites=geo.sites,
+                       place_status=pl.info.status if pl.info else "", place_s=time.perf_counter() - t0)
+    needs = rmodel.gap_needs(pl, nl, geo)
+    cols = pl.columns
+    edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in cols)
+    cx0, x = [], geo.gaps[0]
+    for i, c in enumerate(cols):
+        if i:
+            x += geo.gaps[i]
+        cx0.append(x + c.l_nm // 2)
+        x += c.l_nm
+    sup = nl.supplies()
+    pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
+    sites = start_sites or geo.sites
+    for attempt in range(MAX_RETRIES + 1):
+        t1 = time.perf_counter()
+        extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites)
+        if extra is None:
+            rep.attempts.append((sites, "pack", st, time.perf_counter() - t1))
+            print(f"{nl.name}: gate-contact packing {st} at {sites} sites; retrying with {sites + 1}",
+                  file=sys.stderr)
+            sites += 1
+            rep.retries += 1
+            continue
+        cell = rmodel.build_cell(pl, nl, geo, extra, sites)
+        d, fixed = rdraw.draw_base(cell)
+        rr = z3assign.route(cell, fixed)
+        rep.attempts.append((sites, "route", rr.status, rr.seconds))
+        if rr.status != "sat":
+            print(f"{nl.name}: track assignment {rr.status} at {sites} sites; retrying with {sites + 1}",
+                  file=sys.stderr)
+            sites += 1
+            rep.retries += 1
+            continue
+        rdraw.draw_routes(d, rr.shapes, rr.pins)
+        rep.sites, rep.route_status, rep.route_s = sites, rr.status, rr.seconds
+        rep.met1_used, rep.li1_used, rep.extra = rr.met1_used, rr.li1_used, extra
+        return d, rep
+    raise EngineError(f"{nl.name}: no packing/routing up to {sites - 1} sites: {rep.attempts}")
+
+
+def write_report(reps: list[EngineReport], path: Path, checks: dict | None = None) -> None:
+    checks = checks or {}
+    lines = ["# Engine report", "",
+             "CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawing "
+             "(`python -m amrail.engine`). A retry is one more site after an UNSAT (or timeout) "
+             "in packing or routing.", "",
+             "| cell | placement sites | final sites | retries | attempts (sites stage status s) "
+             "| z3 route s | met1+mcon elems | li1 elems | checks |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in reps:
+        att = "; ".join(f"{s} {st} {stat} {sec:.1f}" for s, st, stat, sec in r.attempts)
+        lines.append(f"| {r.cell} | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} "
+                     f"| {r.met1_used} | {r.li1_used} | {checks.get(r.cell, 'not run')} |")
+    n = len(reps)
+    lines += ["", f"Retries: {sum(1 for r in reps if r.retries)} of {n} cells needed at least one "
+              f"(total {sum(r.retries for r in reps)})."]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None) -> int:
+    from .writer.gds import write_gds
+    ap = argparse.ArgumentParser(prog="python -m amrail.engine")
+    ap.add_argument("cdl", nargs="+")
+    ap.add_argument("--out", type=Path, default=Path("build/engine"))
+    ap.add_argument("--report", type=Path, default=None)
+    ap.add_argument("--check", action="store_true",
+                    help="also run Magic/KLayout DRC (between taps, hs abutment array) and LVS")
+    a = ap.parse_args(argv)
+    a.out.mkdir(parents=True, exist_ok=True)
+    reps, rc, built = [], 0, []
+    for p in a.cdl:
+        try:
+            d, rep = build_cell(p)
+        except Exception as e:            # report and go on with the next cell
+            print(f"{p}: FAILED: {e}", file=sys.stderr)
+            rc = 1
+            continue
+        write_gds([d], a.out / f"{d.name}.gds")
+        print(rep.line())
+        reps.append(rep)
+        built.append((d, Path(p)))
+    checks = {}
+    if a.check and built:
+        from .route.report import verify
+        for name, r in verify(built, a.out / "check").items():
+            checks[name] = r.line()
+            print(f"{name}: {r.line()}")
+            rc |= bool(r.failures())
+    if a.report:
+        write_report(reps, a.report, checks)
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+"""Drawing of a packed and routed cell: the frame (row.draw_frame), device
+rows, gate columns with their channel contacts, strip contacts
+(pcell.contact.draw_stack), then the routed li1/mcon/met1 shapes and pins.
+
+:func:`draw_base` draws everything fixed and returns the fixed shapes that
+the router must respect; :func:`draw_routes` adds the router's answer."""
+from __future__ import annotations
+
+from .. import template as T
+from ..cells.chain import NDIFF_TOP, PDIFF_BOT
+from ..geom import Drawing, Rect
+from ..pcell.contact import draw_stack
+from ..rules import R
+from ..row import draw_frame
+from .model import (GATE_LI, GATE_LICON_Y, LC, PAD_HX, PAD_HY, Box, Cell, Fixed, diff_rows,
+                    strip_diff_y, stub_licon_range)
+
+
+def _box(r: Rect) -> Box:
+    return Box(r.x0, r.y0, r.x1, r.y1)
+
+
+def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
+    d = Drawing(cell.name)
+    draw_frame(d, cell.sites)
+    W = cell.width
+    fixed: list[Fixed] = []
+    hm, hl = T.MET1_RAIL_W // 2, T.LI1_RAIL_W // 2
+    for net, y in (("VGND", 0), ("VPWR", T.ROW_H)):
+        fixed.append(Fixed(net, "met1", Box(0, y - hm, W, y + hm), "rail", (net, "m1")))
+        fixed.append(Fixed(net, "li1", Box(0, y - hl, W, y + hl), "rail", (net, "li")))
+        c = R["ct.1"] // 2
+        for k in range(cell.sites):
+            x = T.RAIL_MCON_X0 + k * T.RAIL_MCON_PITCH
+            fixed.append(Fixed(net, "mcon", Box(x - c, y - c, x + c, y + c), "rail", (net, "ct", k)))
+    gnd = _rail_net(cell, "VGND")
+    pwr = _rail_net(cell, "VPWR")
+    # diffusion: one rect per finger, over the strips on both sides
+    cap = R["poly.8"]
+    for i, c in enumerate(cell.cols):
+        rows = diff_rows(c)
+        for r, (y0, y1) in rows.items():
+            left = cell.strips[r][i]
+            right = cell.strips[r][i + 1]
+            x0 = left.spans[-1][0]
+            x1 = right.spans[0][1]
+            d.add("diff", Rect(x0, y0, x1, y1))
+        pad = Rect(c.cx - PAD_HX, GATE_LICON_Y[0] - (PAD_HY - LC // 2),
+                   c.cx + PAD_HX, GATE_LICON_Y[1] + (PAD_HY - LC // 2))
+        lo = rows["n"][0] - cap if "n" in rows else pad.y0
+        hi = rows["p"][1] + cap if "p" in rows else pad.y1
+        d.add("poly", Rect(c.x0, lo, c.x0 + c.l, hi))
+        d.add("poly", pad)
+        d.add("licon1", Rect(c.cx - LC // 2, GATE_LICON_Y[0], c.cx + LC // 2, GATE_LICON_Y[1]))
+        gl = d.add("li1", Rect(c.cx - R["li.1"] // 2, GATE_LI[0], c.cx + R["li.1"] // 2, GATE_LI[1]))
+        fixed.append(Fixed(c.gate, "li1", _box(gl), "gate", ("gate", i)))
+    # strip contacts
+    for r in ("n", "p"):
+        for st in cell.strips[r]:
+            for piece, (net, cx) in enumerate(zip(st.nets, st.contacts)):
+                if cx is None:
+                    continue
+                y0, y1 = strip_diff_y(cell, r, st.gap, piece)
+                lo, hi = stub_licon_range(r, y0, y1)
+                s = draw_stack(d, "diff", cx, lo, hi, 1, grow="lo" if r == "n" else "hi")
+                li = s.rects["li1"]
+                h = R["li.1"] // 2
+                if net == gnd and r == "n":
+                    li = d.add("li1", Rect(cx - h, -T.LI1_RAIL_W // 2, cx + h, li.y1))
+                elif net == pwr and r == "p":
+                    li = d.add("li1", Rect(cx - h, li.y0, cx + h, T.ROW_H + T.LI1_RAIL_W // 2))
+                elif net in cell.supplies:
+                    raise ValueError(f"{net} on the {r} row needs routing to the far rail")
+                fixed.append(Fixed(net, "li1", _box(li), "stub", (r, st.gap, piece)))
+    # npc band, as cells/chain.py (abuts hs)
+    d.add("npc", Rect(0, NDIFF_TOP + R["licon.4"], W, GATE_LICON_Y[1] + R["licon.15"]))
+    return d, fixed
+
+
+def _rail_net(cell: Cell, rail: str) -> str:
+    # the supply nets are named as the rails (the CDL reader's supply names)
+    return rail
+
+
+def draw_routes(d: Drawing, shapes: list[tuple[str, str, Box]], pins: dict[str, Box]) -> None:
+    """``shapes``: (net, layer, box) chosen by the router; ``pins``: net -> li1 pin square."""
+    for net, layer, b in shapes:
+        d.add(layer, Rect(b.x0, b.y0, b.x1, b.y1))
+    for net in sorted(pins):
+        b = pins[net]
+        d.pin(net, "li1", Rect(b.x0, b.y0, b.x1, b.y1))

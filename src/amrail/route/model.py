@@ -1,0 +1,213 @@
+"""Routing resources of the row template, derived from a placement.
+
+Gate contacts sit in the channel at y = 1.665 (li1 pin track 4), centred on
+their gate column: licon 0.17 with the poly pad enclosing it by licon.8
+across the gate and licon.8a along it (0.27 x 0.33), so the pad overhangs the
+gate by (0.27 - L)/2 on each side.  How far apart the columns must stand for
+that is :func:`gap_needs`; z3assign chooses the extra widths.
+
+Routing resources (all in nm, every size from amrail.rules):
+
+* li1 nodes on a grid X x Y: X = every strip-contact column, every gate
+  centre and every li1 pin column (0.24 + k 0.48); Y = the pin/met1 tracks
+  k = 1..7.  A node is a li.1 square; an edge between neighbouring nodes a
+  li.1-wide bar.
+* met1 nodes on the same grid (a landing that encloses an mcon by m1.4 and
+  m1.5), met1 edges m1 wire = ct.1 + 2 m1.4 wide.
+* an mcon per grid point joining li1 and met1 nodes.
+* fixed shapes: strip-contact stubs, gate li1, the rails.
+
+A net's terminals are its fixed shapes; I/O pins must be a li1 node on a
+pin point (x on a li1 column, y on a track).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .. import template as T
+from ..cdl.reader import Netlist
+from ..cells.chain import NDIFF_TOP
+from ..place.model import (EMPTY, END, Geometry, Placement, Strip, contact_nets,
+                           strip_kind)
+from ..rules import GRID_NM, R
+from .plan import GATE_LICON_Y, LC, P_BOT, P_TOP_MAX
+
+PAD_HX = LC // 2 + R["licon.8"]                                  # pad half width across the gate
+PAD_HY = LC // 2 + R["licon.8a"]                                 # pad half height along it
+GATE_LI = (GATE_LICON_Y[0] - R["li.5"], GATE_LICON_Y[1] + R["li.5"])   # gate li1 y span
+N_LI_TOP = GATE_LI[0] - R["li.3"]          # n strip li1 must stay below (1.33)
+P_LI_BOT = GATE_LI[1] + R["li.3"]          # p strip li1 must stay above (2.00)
+N_LICON_HI = N_LI_TOP - R["li.5"]
+P_LICON_LO = P_LI_BOT + R["li.5"]
+LI_W = R["li.1"]
+M1_W = R["ct.1"] + 2 * R["m1.4"]                                 # 0.23
+M1_LAND = (R["ct.1"] // 2 + R["m1.5"], R["ct.1"] // 2 + R["m1.4"])   # half sizes x, y of an mcon landing
+Y_TRACKS = [T.met1_track(k) for k in range(1, T.N_MET1_TRACKS - 1)]  # 0.555 .. 2.775
+
+
+def pad_over(l_nm: int) -> int:
+    """How far a gate pad overhangs its gate column on each side."""
+    return max(0, PAD_HX - l_nm // 2)
+
+
+@dataclass(frozen=True)
+class Col:
+    """One gate column after packing."""
+    x0: int
+    l: int
+    gate: str
+    n_w: int | None          # finger width in the n row (None: no finger)
+    p_w: int | None
+
+    @property
+    def cx(self) -> int:
+        return self.x0 + self.l // 2
+
+
+@dataclass
+class Cell:
+    """A placed cell with its gaps fixed: everything drawing and routing need."""
+    name: str
+    cols: list[Col]
+    strips: dict                 # row -> list[Strip] (gap-indexed)
+    width: int
+    sites: int
+    supplies: set[str]
+    pins: dict[str, str]         # port -> direction (signal ports only)
+    gaps: list[int]
+
+
+def gap_needs(pl: Placement, nl: Netlist, geo: Geometry) -> list[tuple[int, int]]:
+    """Per interior gap i (between column i-1 and i): (base width from the
+    diffusion, minimum width for the gate pads)."""
+    cols = pl.columns
+    out = []
+    for i in range(1, len(cols)):
+        a, b = cols[i - 1], cols[i]
+        oa, ob = pad_over(a.l_nm), pad_over(b.l_nm)
+        need = max(oa, ob) + R["poly.2"]                  # pad to the neighbouring gate poly
+        if a.gate != b.gate:
+            need = max(need, oa + ob + R["poly.2"])        # pad to pad
+        out.append((geo.gaps[i], need))
+    return out
+
+
+def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], sites: int) -> Cell:
+    """The geometry of ``pl`` with interior gap i widened by ``extra[i-1]``
+    and the cell ``sites`` wide (the right edge gap takes the rest)."""
+    cols = pl.columns
+    C = len(cols)
+    fs = [s.finger for c in cols for s in (c.n, c.p) if s.finger]
+    contacted = contact_nets(nl, fs)
+    gaps = list(geo.gaps)
+    for i in range(1, C):
+        gaps[i] += extra[i - 1]
+    xs, x = [], 0
+    for g in range(C):
+        x += gaps[g]
+        xs.append(x)
+        x += cols[g].l_nm
+    width = sites * T.SITE_W
+    if x + gaps[C] > width:
+        raise ValueError("packing wider than the cell")
+    gaps[C] = width - x
+    hc = R["licon.11"] + LC // 2
+    strips = {}
+    for r in ("n", "p"):
+        out = []
+        for g in range(C + 1):
+            a = cols[g - 1].slot(r) if g > 0 else EMPTY
+            b = cols[g].slot(r) if g < C else EMPTY
+            x0 = xs[g - 1] + cols[g - 1].l_nm if g > 0 else 0
+            x1 = xs[g] if g < C else width
+            k = strip_kind(a, b)
+            if k == "shared":
+                cx = (x0 + x1) // 2
+                cx -= cx % GRID_NM
+                out.append(Strip(g, k, (a.right,), ((x0, x1),),
+                                 (cx if a.right in contacted else None,)))
+            elif k == "break":
+                out.append(Strip(g, k, (a.right, b.left), ((x0, x0 + END), (x1 - END, x1)),
+                                 (x0 + hc, x1 - hc)))
+            elif k == "end":
+                out.append(Strip(g, k, (a.right,), ((x0, x0 + END),), (x0 + hc,)))
+            elif k == "start":
+                out.append(Strip(g, k, (b.left,), ((x1 - END, x1),), (x1 - hc,)))
+            else:
+                out.append(Strip(g, k, (), (), ()))
+        strips[r] = out
+    cl = [Col(xs[i], c.l_nm, c.gate, c.n.finger.w_nm if c.n.finger else None,
+              c.p.finger.w_nm if c.p.finger else None) for i, c in enumerate(cols)]
+    sup = nl.supplies()
+    pins = {p: nl.directions.get(p, "inout") for p in nl.ports if p not in sup}
+    return Cell(nl.name, cl, strips, width, sites, sup, pins, gaps)
+
+
+# ------------------------------------------------------------------ shapes
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def gaps(self, o: "Box") -> tuple[int, int]:
+        return (max(o.x0 - self.x1, self.x0 - o.x1), max(o.y0 - self.y1, self.y0 - o.y1))
+
+
+def relation(a: Box, b: Box, space: int) -> str:
+    """'touch' (overlap, or share an edge of positive length), 'near' (closer
+    than ``space`` in both axes, without touching: a DRC error whoever owns
+    them), or 'far'."""
+    dx, dy = a.gaps(b)
+    if (dx < 0 and dy <= 0) or (dx <= 0 and dy < 0):
+        return "touch"
+    if dx < space and dy < space:
+        return "near"
+    return "far"
+
+
+def diff_rows(c: Col) -> dict:
+    out = {}
+    if c.n_w:
+        out["n"] = (NDIFF_TOP - c.n_w, NDIFF_TOP)
+    if c.p_w:
+        if P_BOT + c.p_w > P_TOP_MAX:
+            raise ValueError(f"pfet finger of {c.p_w} nm: the poly end cap would come closer than "
+                             f"poly.2 / 2 to the VPWR edge (max {P_TOP_MAX - P_BOT} nm)")
+        out["p"] = (P_BOT, P_BOT + c.p_w)
+    return out
+
+
+@dataclass(frozen=True)
+class Fixed:
+    """A fixed shape owned by a net: kind 'stub' | 'gate' | 'rail'."""
+    net: str
+    layer: str
+    box: Box
+    kind: str
+    key: tuple
+
+
+def strip_diff_y(cell: Cell, row: str, g: int, piece: int) -> tuple[int, int]:
+    """y extent of the diffusion under a strip contact: the narrower of the
+    fingers it touches."""
+    cols = cell.cols
+    st = cell.strips[row][g]
+    cand = []
+    if st.kind in ("shared", "end") or (st.kind == "break" and piece == 0):
+        cand.append(cols[g - 1])
+    if st.kind in ("shared", "start") or (st.kind == "break" and piece == 1):
+        cand.append(cols[g])
+    ys = [diff_rows(c)[row] for c in cand]
+    return max(y[0] for y in ys), min(y[1] for y in ys)
+
+
+def stub_licon_range(row: str, y0: int, y1: int) -> tuple[int, int]:
+    """Where the licons of a strip contact go (licon.5c inside the diffusion,
+    and far enough from the channel's gate li1)."""
+    e = R["licon.5c"]
+    if row == "n":
+        return y0 + e, min(y1 - e, N_LICON_HI)
+    return max(y0 + e, P_LICON_LO), y1 - e

@@ -10,15 +10,15 @@ comes from `src/amrail/rules.py`. All values in um; the cell origin is its lower
  y = 3.52  ── n-well top, psdm top (merges with the flipped row above) ─────────
  y = 3.33  ══ VPWR: met1 rail 0.49 wide (3.085..3.575), li1 rail 0.17 (3.245..3.415) ══
            │  mcon on the rail at x = 0.24 + k*0.48
- y = 3.19  ┤  highest pdiff edge (difftap.3 / 2 from the shared edge)
-           │  pfet row: pdiff from 1.985 up, W <= 1.205 per finger
+ y = 3.095 ┤  highest pdiff edge (its poly end cap keeps poly.2 / 2 from the shared edge)
+           │  pfet row: pdiff from 1.985 up, W <= 1.11 per finger (engine cells: from 1.915, W <= 1.18)
  y = 1.985 ┤  lowest pdiff edge (gate licon + licon.9 0.235)
  y = 1.75  ┤  ┐ channel: one li1 band on the pin track y = 1.665 for gate
  y = 1.665 ┤  │ contacts (licon 1.58..1.75, poly pad, npc) and output straps
  y = 1.66  ┼──┘ n-well bottom; nsdm below, psdm above
  y = 1.32  ┤  highest ndiff edge (n-well - difftap.9 0.34)
-           │  nfet row: ndiff hangs from 1.32, W <= 1.18 per finger
- y = 0.14  ┤  lowest ndiff edge
+           │  nfet row: ndiff hangs from 1.32, W <= 1.085 per finger
+ y = 0.235 ┤  lowest ndiff edge (end cap clears the flipped row below)
  y = 0     ══ VGND: met1 rail 0.49 (-0.245..0.245), li1 rail 0.17 (-0.085..0.085) ══
  y = -0.19 ── nsdm bottom (merges with the flipped row below) ───────────────
 ```
@@ -42,6 +42,13 @@ comes from `src/amrail/rules.py`. All values in um; the cell origin is its lower
 | poly to the edge | >= 0.105 | half of poly.2 (0.21) |
 | npc | one band across the cell, y 1.41..1.85 (licon.4 above the nfet row to licon.15 above the channel licons) | merges with a neighbour's npc: against every hs cell edge npc it overlaps by >= npc.1 or clears by npc.2 |
 | body pins | VPB: nwell.pin under the VPWR rail; VNB: pwell.pin (122/16) under VGND | as hs labels them |
+
+## Engine-built cells (Release 2)
+
+Cells drawn by `amrail.engine` from a CDL use the same frame, rails, npc band and pin points;
+their gate licons sit lower (1.51..1.68, licon.14 above the nfet row) so that the pfet row can
+start at 1.915 (`src/amrail/route/plan.py`). Gate contacts are centred on their gates, turned
+to 0.27 across the gate, and the router packs them along the channel.
 
 ## Taps
 

@@ -8,14 +8,14 @@ hs widths read from `/opt/orfs/flow/platforms/sky130hs/lef/sky130_fd_sc_hs_merge
 
 | cell | transistors (fingers) | CP-SAT sites (um) | Euler sites (um) | nearest hs cell | hs sites | status | bound | time s (sites / total) | tie-break (density CP/Euler) |
 |---|---|---|---|---|---|---|---|---|---|
-| ao21 | 8 (9) | 6 (2.770) | 6 (2.770) | a21o_1 | 7 | OPTIMAL | 6 | 0.15 / 2.24 | OPTIMAL (3/3) |
-| aoi21 | 6 (6) | 4 (1.820) | 4 (1.820) | a21oi_1 | 4 | OPTIMAL | 4 | 0.04 / 0.24 | OPTIMAL (1/2) |
-| aoi22 | 8 (8) | 5 (2.250) | 5 (2.250) | a22oi_1 | 6 | OPTIMAL | 5 | 0.08 / 1.09 | OPTIMAL (2/2) |
-| gpk_d1 | 27 (28) | 27 (12.945) | 30 (14.370) | — | — | OPTIMAL | 27 | 5.95 / 11.52 | FEASIBLE (11/13) |
-| mux2 | 12 (12) | 8 (3.720) | 9 (4.150) | mux2_1 | 9 | OPTIMAL | 8 | 0.17 / 5.19 | FEASIBLE (3/3) |
-| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 | 3 | OPTIMAL | 3 | 0.02 / 0.08 | OPTIMAL (1/1) |
-| nor3 | 6 (6) | 4 (1.820) | 4 (1.820) | nor3_1 | 4 | OPTIMAL | 4 | 0.07 / 0.24 | OPTIMAL (1/1) |
-| xor2 | 10 (10) | 7 (3.130) | 7 (3.200) | xor2_1 | 8 | OPTIMAL | 7 | 1.26 / 5.73 | FEASIBLE (4/3) |
+| ao21 | 8 (9) | 6 (2.770) | 6 (2.770) | a21o_1 | 7 | OPTIMAL | 6 | 0.11 / 1.62 | OPTIMAL (3/3) |
+| aoi21 | 6 (6) | 4 (1.820) | 4 (1.820) | a21oi_1 | 4 | OPTIMAL | 4 | 0.04 / 0.21 | OPTIMAL (1/2) |
+| aoi22 | 8 (8) | 5 (2.250) | 5 (2.250) | a22oi_1 | 6 | OPTIMAL | 5 | 0.07 / 1.05 | OPTIMAL (2/2) |
+| gpk_d1 | 27 (28) | 27 (12.945) | 30 (14.370) | — | — | OPTIMAL | 27 | 5.34 / 10.09 | FEASIBLE (11/13) |
+| mux2 | 12 (12) | 8 (3.675) | 8 (3.630) | mux2_1 | 9 | OPTIMAL | 8 | 0.93 / 6.57 | FEASIBLE (3/4) |
+| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 | 3 | OPTIMAL | 3 | 0.02 / 0.09 | OPTIMAL (1/1) |
+| nor3 | 6 (6) | 4 (1.820) | 4 (1.820) | nor3_1 | 4 | OPTIMAL | 4 | 0.09 / 0.24 | OPTIMAL (1/1) |
+| xor2 | 10 (10) | 7 (3.130) | 7 (3.200) | xor2_1 | 8 | OPTIMAL | 7 | 1.26 / 5.32 | FEASIBLE (4/3) |
 
 * **status / bound** are CP-SAT's for the primary objective (sites); OPTIMAL means the bound equals the sites found.  **time**: wall seconds to the proven sites, and for both phases.
 * widths are diffusion-limited (strips, breaks, holes, cell edges); gate contacts and routing are the drawing back-end's and may add to them.
@@ -57,8 +57,8 @@ n: p|MIN_P(d_p)~|VGND  VGND|MIN_K(d_k)|k  -  f_p|MFT_P.1(clk)~|VGND  -  VGND|MFT
 ### mux2
 
 ```
-p: sb|MP0(S)~|VPWR  VPWR|MP2(S)|p1  p1|MP4(sb)|y  y|MP3(A1)~|p1  p1|MP1(A0)~|VPWR  -  X|MP5(y)~|VPWR
-n: nb|MN4(S)~|VGND  VGND|MN0(S)|sb  -  nb|MN3(A1)|y  y|MN1(A0)~|na  na|MN2(sb)~|VGND  VGND|MN5(y)|X
+p: p1|MP3(A1)|y  y|MP4(S)~|p1  -  X|MP5(y)~|VPWR  VPWR|MP1(A0)|p1  p1|MP2(sb)~|VPWR  VPWR|MP0(S)|sb
+n: y|MN3(A1)~|nb  nb|MN4(S)~|VGND  VGND|MN5(y)|X  -  y|MN1(A0)~|na  na|MN2(sb)~|VGND  VGND|MN0(S)|sb
 ```
 
 ### nand2
