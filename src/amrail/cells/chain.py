@@ -65,9 +65,9 @@ def _check(st: Stage, idx: int) -> tuple[int, int, int]:
     return wn, wp, L
 
 
-def draw_chain(name: str, stages: list[Stage], pins: dict[str, str],
-               supplies=("VGND", "VPWR")) -> Drawing:
-    """``pins`` maps a net to its pin role ('input' or 'output')."""
+def draw_chain(name: str, stages: list[Stage], pins: dict[str, str]) -> Drawing:
+    """``pins`` maps each pin net to its role ('input' or 'output'); every
+    pin lands on a li1 pin point of a shape of its net."""
     if not stages:
         raise TemplateError("a chain needs at least one stage")
     d = Drawing(name)
@@ -166,7 +166,7 @@ def draw_chain(name: str, stages: list[Stage], pins: dict[str, str],
     # cell, their edge npc overlaps this band by >= npc.1 or clears it by npc.2.
     d.add("npc", Rect(0, NDIFF_TOP + R["licon.4"], width, CH_LICON.y1 + R["licon.15"]))
     # pins on li1 track points
-    for net, role in pins.items():
+    for net in pins:
         _place_pin(d, net, stages, col_x, width)
     return d
 

@@ -72,7 +72,6 @@ def harness(name: str, devices: list[FetParams]) -> Harnessed:
                 d.add(layer + ".pin", r)
                 d.label(layer + ".label", f"S{k}", _c(r.cx), _c(r.cy))
             k += 1
-        k -= 0
         strip_nets.append(nets)
         if p.gate is not None:
             gname = f"G{i}"
