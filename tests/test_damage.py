@@ -61,3 +61,25 @@ def test_damage_is_caught(batch, c, dm, good, bad):
         assert not r.ok, f"damage not caught: {r.summary}"
     else:
         pytest.fail(f"no catcher {dm.catcher}")
+
+
+def test_inputs_swapped_on_a_solved_cell_is_caught(tmp_path):
+    """Release 2 damage on an engine-built cell (nand2: A and B sit at different
+    places in the series stack): two input labels
+    swapped; LVS against the CDL passes before and fails after."""
+    from amrail import cdl
+    from amrail.engine import build_cell
+
+    src = Path(__file__).resolve().parent / "cases" / "nand2.cdl"
+    nl = cdl.read(src)
+    good, _ = build_cell(src)
+    ins = tuple(p for p in nl.ports if nl.directions.get(p) in ("I", "input"))
+    bad = DAMAGES["two input pins swapped"].apply(good, ins)
+    assert bad is not None and len(ins) >= 2, ins
+    bad.name = good.name + "__swapped"
+    gds = write_gds([good, bad], tmp_path / "sw.gds")
+    res = run_batch(gds, [cell_name(good.name), cell_name(bad.name)], tmp_path / "ext")
+    ok = lvs(res[cell_name(good.name)].netlist, cell_name(good.name), src, nl.name, tmp_path / "g")
+    assert ok.ok, ok.summary
+    r = lvs(res[cell_name(bad.name)].netlist, cell_name(bad.name), src, nl.name, tmp_path / "b")
+    assert not r.ok, r.summary
