@@ -28,7 +28,12 @@ FUNCTIONS = {
     "mux2": (("A0", "A1", "S"), ("X",), {"X": "(S & A1) | (!S & A0)"}),
     "ao21": (("A1", "A2", "B1"), ("X",), {"X": "(A1 & A2) | B1"}),
 }
-PASSING = ["nand2", "nor3", "aoi21"]
+PASSING = ["nand2", "nor3", "aoi21", "aoi22"]
+# clean through the same checks, but their routing takes minutes of z3 (ao21 ~220 s at 7 sites after
+# an UNSAT at 6, xor2 ~105 s at 8 after an rlimit-out at 7): run with AMRAIL_ENGINE_SLOW=1
+SLOW = ["ao21", "xor2"]
+if os.environ.get("AMRAIL_ENGINE_SLOW"):
+    PASSING += SLOW
 CASES = [pytest.param(c, id=c) for c in PASSING]
 
 _missing = [t for t in ("magic", "netgen", "klayout", "ngspice") if shutil.which(t) is None]
@@ -114,6 +119,28 @@ def test_engine_report(built, case):
     assert rep.sites >= rep.min_sites
     assert d.boundary.x1 == rep.sites * 480
     assert set(d.pins) >= set(FUNCTIONS[case][0]) | set(FUNCTIONS[case][1])
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_engine_met1_has_no_holes(built, case):
+    """m1.7: the routed met1 of every net encloses no hole (the router forbids them)."""
+    from amrail.route.z3assign import met1_holes
+    rr = built[case][1]
+    assert rr.route_shapes, "no routed shapes recorded"
+    by_net = {}
+    for net, layer, b in rr.route_shapes:
+        if layer == "met1":
+            by_net.setdefault(net, []).append(b)
+    for net, boxes in by_net.items():
+        assert met1_holes(boxes) == [], (case, net)
+
+
+def test_met1_holes_finds_a_ring():
+    from amrail.route.model import Box
+    from amrail.route.z3assign import met1_holes
+    ring = [Box(0, 0, 600, 230), Box(0, 370, 600, 600), Box(0, 0, 230, 600), Box(370, 0, 600, 600)]
+    assert met1_holes(ring) == [Box(230, 230, 370, 370)]
+    assert met1_holes(ring[:3]) == []
 
 
 @needs_tools

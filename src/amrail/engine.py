@@ -39,12 +39,14 @@ class EngineReport:
     route_s: float = 0.0
     met1_used: int = 0
     li1_used: int = 0
+    hole_cuts: int = 0                 # met1 holes found in z3 models and forbidden (m1.7)
+    route_shapes: list = field(default_factory=list, repr=False)    # (net, layer, Box) drawn
     extra: list = field(default_factory=list)
 
     def line(self) -> str:
         return (f"{self.cell}: {self.sites} sites (placement {self.min_sites}), retries {self.retries}, "
                 f"z3 {self.route_status} {self.route_s:.1f}s, met1/mcon elements {self.met1_used}, "
-                f"li1 elements {self.li1_used}")
+                f"li1 elements {self.li1_used}, met1 hole cuts {self.hole_cuts}")
 
 
 class EngineError(RuntimeError):
@@ -93,23 +95,28 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         rdraw.draw_routes(d, rr.shapes, rr.pins)
         rep.sites, rep.route_status, rep.route_s = sites, rr.status, rr.seconds
         rep.met1_used, rep.li1_used, rep.extra = rr.met1_used, rr.li1_used, extra
+        rep.hole_cuts, rep.route_shapes = rr.hole_cuts, list(rr.shapes)
         return d, rep
     raise EngineError(f"{nl.name}: no packing/routing up to {sites - 1} sites: {rep.attempts}")
 
 
-def write_report(reps: list[EngineReport], path: Path, checks: dict | None = None) -> None:
+def write_report(reps: list[EngineReport], path: Path, checks: dict | None = None,
+                 failed: dict | None = None) -> None:
+    """``failed``: CDL name -> why the engine built no cell."""
     checks = checks or {}
     lines = ["# Engine report", "",
              "CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawing "
              "(`python -m amrail.engine`). A retry is one more site after an UNSAT (or timeout) "
              "in packing or routing.", "",
              "| cell | placement sites | final sites | retries | attempts (sites stage status s) "
-             "| z3 route s | met1+mcon elems | li1 elems | checks |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| z3 route s | met1+mcon elems | li1 elems | met1 hole cuts | checks |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in reps:
         att = "; ".join(f"{s} {st} {stat} {sec:.1f}" for s, st, stat, sec in r.attempts)
         lines.append(f"| {r.cell} | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} "
-                     f"| {r.met1_used} | {r.li1_used} | {checks.get(r.cell, 'not run')} |")
+                     f"| {r.met1_used} | {r.li1_used} | {r.hole_cuts} | {checks.get(r.cell, 'not run')} |")
+    for name, why in (failed or {}).items():
+        lines.append(f"| {name} | | | | | | | | | NOT BUILT: {why} |")
     n = len(reps)
     lines += ["", f"Retries: {sum(1 for r in reps if r.retries)} of {n} cells needed at least one "
               f"(total {sum(r.retries for r in reps)})."]
@@ -127,12 +134,13 @@ def main(argv=None) -> int:
                     help="also run Magic/KLayout DRC (between taps, hs abutment array) and LVS")
     a = ap.parse_args(argv)
     a.out.mkdir(parents=True, exist_ok=True)
-    reps, rc, built = [], 0, []
+    reps, rc, built, failed = [], 0, [], {}
     for p in a.cdl:
         try:
             d, rep = build_cell(p)
         except Exception as e:            # report and go on with the next cell
             print(f"{p}: FAILED: {e}", file=sys.stderr)
+            failed[Path(p).stem] = str(e).replace("|", "/")
             rc = 1
             continue
         write_gds([d], a.out / f"{d.name}.gds")
@@ -147,7 +155,7 @@ def main(argv=None) -> int:
             print(f"{name}: {r.line()}")
             rc |= bool(r.failures())
     if a.report:
-        write_report(reps, a.report, checks)
+        write_report(reps, a.report, checks, failed)
     return rc
 
 

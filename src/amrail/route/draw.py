@@ -40,11 +40,8 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
     for i, c in enumerate(cell.cols):
         rows = diff_rows(c)
         for r, (y0, y1) in rows.items():
-            left = cell.strips[r][i]
-            right = cell.strips[r][i + 1]
-            x0 = left.spans[-1][0]
-            x1 = right.spans[0][1]
-            d.add("diff", Rect(x0, y0, x1, y1))
+            for x0, x1, b0, b1 in _diff_pieces(cell, i, r, y0, y1):
+                d.add("diff", Rect(x0, b0, x1, b1))
         pad = Rect(c.cx - PAD_HX, GATE_LICON_Y[0] - (PAD_HY - LC // 2),
                    c.cx + PAD_HX, GATE_LICON_Y[1] + (PAD_HY - LC // 2))
         lo = rows["n"][0] - cap if "n" in rows else pad.y0
@@ -75,6 +72,34 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
     # npc band, as cells/chain.py (abuts hs)
     d.add("npc", Rect(0, NDIFF_TOP + R["licon.4"], W, GATE_LICON_Y[1] + R["licon.15"]))
     return d, fixed
+
+
+def _diff_pieces(cell: Cell, i: int, r: str, y0: int, y1: int) -> list[tuple[int, int, int, int]]:
+    """The diffusion of column i's finger in row r as (x0, x1, y0, y1) rects: over the strips on
+    both sides, except where it is wider than a neighbour it shares a strip with.  There the
+    neighbour's poly is not a gate (its end cap), so the wider part stops poly.4 short of it."""
+    left, right = cell.strips[r][i], cell.strips[r][i + 1]
+    x0, x1 = left.spans[-1][0], right.spans[0][1]
+    cuts = {}                         # side -> (x limit, neighbour y span)
+    for side, st, j in (("l", left, i - 1), ("r", right, i + 1)):
+        if st.kind == "shared":
+            nb = cell.cols[j]
+            ny = diff_rows(nb)[r]
+            lim = nb.x0 + nb.l + R["poly.4"] if side == "l" else nb.x0 - R["poly.4"]
+            cuts[side] = (lim, ny)
+    ys = sorted({y0, y1} | {v for _, ny in cuts.values() for v in ny if y0 < v < y1})
+    out = []
+    for b0, b1 in zip(ys, ys[1:]):
+        a, b = x0, x1
+        for side, (lim, (n0, n1)) in cuts.items():
+            if b0 >= n0 and b1 <= n1:
+                continue              # the neighbour's diffusion covers this band
+            if side == "l":
+                a = lim
+            else:
+                b = lim
+        out.append((a, b, b0, b1))
+    return out
 
 
 def _rail_net(cell: Cell, rail: str) -> str:

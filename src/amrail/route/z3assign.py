@@ -84,6 +84,7 @@ class RouteResult:
     steps: int = 0
     first_rlimit: int = 0
     optimal: bool = True           # both descents ended in UNSAT (not a timeout)
+    hole_cuts: int = 0             # met1 holes found in models and forbidden
 
 
 def _sq(x, y, hx, hy) -> Box:
@@ -164,6 +165,37 @@ def _bridges(el, cands, a: Box, b: Box) -> list[int]:
     return out
 
 
+MAX_CUT_ROUNDS = 20              # hole cuts per check before giving up (status unknown)
+
+
+def met1_holes(boxes: list[Box]) -> list[Box]:
+    """Bounding boxes of the holes of the merged union of ``boxes`` (one net's met1)."""
+    import klayout.db as kdb
+    reg = kdb.Region()
+    for b in boxes:
+        reg.insert(kdb.Box(b.x0, b.y0, b.x1, b.y1))
+    out = []
+    for poly in reg.merged().each():
+        for h in range(poly.holes()):
+            hb = kdb.Polygon(list(poly.each_point_hole(h))).bbox()
+            out.append(Box(hb.left, hb.bottom, hb.right, hb.top))
+    return out
+
+
+def _hole_cuts(el, nets, U, m) -> list:
+    """For every hole in a net's used met1 (nodes and edges) in model ``m``: a constraint that
+    the elements around it are not all used by that net unless one inside it is."""
+    out = []
+    for a in nets:
+        used = [e for e, x in enumerate(el) if x.layer == "met1" and z3.is_true(m.eval(U[a, e]))]
+        for hb in met1_holes([el[e].box for e in used]):
+            ring = [e for e in used if relation(el[e].box, hb, 1) != "far"]
+            inside = [e for e, x in enumerate(el) if x.layer == "met1" and e not in ring
+                      and relation(x.box, hb, 0) == "touch"]
+            out.append(z3.Or([z3.Not(U[a, e]) for e in ring] + [U[a, e] for e in inside]))
+    return out
+
+
 RLIMIT_FIRST = 400_000_000        # z3 resource units for the first (feasibility) check
 RLIMIT_STEP = 10_000_000          # units per descent step
 MAX_STEPS = 8                     # bisection steps per objective (met1, then li1)
@@ -186,14 +218,17 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     for n in nets:
         if not term[n]:
             raise ValueError(f"net {n} has no terminal in the layout")
-    o = z3.Solver()
+    # a context of its own: the answer under a resource limit depends on the context's state, so a
+    # shared one would make a cell's routing depend on what was routed before it
+    ctx = z3.Context()
+    o = z3.Solver(ctx=ctx)
     o.set("rlimit", rlimit_first)
-    U = {(a, e): z3.Bool(f"u_{a}_{e}") for a in nets for e in range(len(el))}
+    U = {(a, e): z3.Bool(f"u_{a}_{e}", ctx) for a in nets for e in range(len(el))}
     anyu = []
     for e in range(len(el)):
         vs = [U[a, e] for a in nets]
         o.add(z3.AtMost(*vs, 1)) if len(vs) > 1 else None
-        anyu.append(z3.Or(vs) if vs else z3.BoolVal(False))
+        anyu.append(z3.Or(vs) if vs else z3.BoolVal(False, ctx))
     # spacing against fixed shapes and between candidates
     by_layer: dict[str, list[int]] = {}
     for e, x in enumerate(el):
@@ -253,14 +288,14 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             o.add(z3.Not(anyu[e]))
         else:
             a = f.net
-            o.add(z3.Implies(U[a, e], z3.Or([U[a, b] for b in br] + [z3.BoolVal(False)])))
+            o.add(z3.Implies(U[a, e], z3.Or([U[a, b] for b in br] + [z3.BoolVal(False, ctx)])))
     for e1, e2 in near_c:
         br = _bridges(el, touch_c[e1] & touch_c[e2], el[e1].box, el[e2].box)
         for a in nets:
             for b_ in nets:
                 if a != b_:
                     o.add(z3.Not(z3.And(U[a, e1], U[b_, e2])))
-            o.add(z3.Implies(z3.And(U[a, e1], U[a, e2]), z3.Or([U[a, b] for b in br] + [z3.BoolVal(False)])))
+            o.add(z3.Implies(z3.And(U[a, e1], U[a, e2]), z3.Or([U[a, b] for b in br] + [z3.BoolVal(False, ctx)])))
     # structure: edges need their end nodes, vias need both landings
     node = {}
     for e, x in enumerate(el):
@@ -287,15 +322,25 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
                 o.add(z3.Implies(U[a, e], z3.And(U[a, l_], U[a, m_])))
             adj.setdefault(l_, []).append((e, m_))
             adj.setdefault(m_, []).append((e, l_))
-    # a met1 node is only ever a via landing or a wire joint: needs a met1 edge (m1.6 area)
-    medges_of: dict[int, list[int]] = {}
+    # m1.6: a met1 node is only ever a via landing or a wire joint, never a piece of its own: it
+    # has a used met1 edge long enough for the area by itself, or a short one to such a node
+    m_len = snap_up(-(-area_nm2("m1.6") // M1_W)) - M1_W        # centre-to-centre length
+    medges_of: dict[int, list[tuple[int, int, int]]] = {}       # mnode -> (edge, other, length)
     for e, x in enumerate(el):
         if x.kind == "medge":
-            for k in x.key:
-                medges_of.setdefault(node[("mnode", k)], []).append(e)
+            (xa, ya), (xb, yb) = x.key
+            ln = abs(xb - xa) + abs(yb - ya)
+            a_, b_ = node[("mnode", x.key[0])], node[("mnode", x.key[1])]
+            medges_of.setdefault(a_, []).append((e, b_, ln))
+            medges_of.setdefault(b_, []).append((e, a_, ln))
+
+    def m_anchored(v):
+        return z3.Or([anyu[m] for m, _, ln in medges_of.get(v, []) if ln >= m_len]
+                     + [z3.BoolVal(False, ctx)])
     for e, x in enumerate(el):
         if x.kind == "mnode":
-            o.add(z3.Implies(anyu[e], z3.Or([anyu[m] for m in medges_of.get(e, [])] + [z3.BoolVal(False)])))
+            short = [z3.And(anyu[m], m_anchored(w)) for m, w, ln in medges_of.get(e, []) if ln < m_len]
+            o.add(z3.Implies(anyu[e], z3.Or([m_anchored(e)] + short)))
     # li.6: an li1 node is never a piece of its own: it touches a fixed shape of its net or a
     # used li1 edge long enough for the area, or a short edge to such a node
     li_len = snap_up(-(-area_nm2("li.6") // LI_W)) - LI_W       # centre-to-centre length
@@ -314,9 +359,9 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             on_fixed.setdefault(ln, []).append(fi)
     for a in nets:
         def anchored(v):
-            return z3.Or([z3.BoolVal(fixed[fi].net == a) for fi in on_fixed.get(v, [])]
+            return z3.Or([z3.BoolVal(fixed[fi].net == a, ctx) for fi in on_fixed.get(v, [])]
                          + [U[a, e] for e, _, ln in ledges_of.get(v, []) if ln >= li_len]
-                         + [z3.BoolVal(False)])
+                         + [z3.BoolVal(False, ctx)])
         for e, x in enumerate(el):
             if x.kind != "lnode":
                 continue
@@ -324,7 +369,7 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             o.add(z3.Implies(U[a, e], z3.Or([anchored(e)] + short)))
     # connectivity by ranks; fixed shapes are vertices too (index len(el) + fi)
     NV = len(el) + len(fixed)
-    rank = [z3.Int(f"r{v}") for v in range(NV)]
+    rank = [z3.Int(f"r{v}", ctx) for v in range(NV)]
     for v in range(NV):
         o.add(rank[v] >= 0, rank[v] < MAX_RANK)
     for fi, lnodes in attach.items():
@@ -338,15 +383,38 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
         o.add(rank[root] == 0)
 
         def used(v):
-            return z3.BoolVal(fixed[v - len(el)].net == a) if v >= len(el) else U[a, v]
+            return z3.BoolVal(fixed[v - len(el)].net == a, ctx) if v >= len(el) else U[a, v]
 
         def link(l):
-            return z3.BoolVal(True) if l < 0 else U[a, l]
+            return z3.BoolVal(True, ctx) if l < 0 else U[a, l]
         verts = [v for v in range(len(el)) if el[v].kind in ("lnode", "mnode")] + [len(el) + t for t in ts[1:]]
         for v in verts:
             pre = [z3.And(link(l), used(w), rank[w] < rank[v]) for l, w in adj.get(v, [])
                    if w < len(el) or fixed[w - len(el)].net == a]
-            o.add(z3.Implies(used(v), z3.Or(pre + [z3.BoolVal(False)])))
+            o.add(z3.Implies(used(v), z3.Or(pre + [z3.BoolVal(False, ctx)])))
+    # met1 edges form a forest (a cycle of met1 wires encloses a hole, m1.7): every used edge
+    # is the parent edge of one of its end nodes, a node has at most one parent edge, and a
+    # parent's order is below its child's.  Edges of one component share nodes, so are of one
+    # net: the forest needs no per-net variables.
+    morder = {}
+    parents: dict[int, list] = {}
+    for e, x in enumerate(el):
+        if x.kind != "medge":
+            continue
+        u, v = node[("mnode", x.key[0])], node[("mnode", x.key[1])]
+        for w in (u, v):
+            if w not in morder:
+                morder[w] = z3.Int(f"mo{w}", ctx)
+                o.add(morder[w] >= 0)
+        pu, pv = z3.Bool(f"pe{e}_u", ctx), z3.Bool(f"pe{e}_v", ctx)      # u (v) is the child
+        o.add(z3.Implies(anyu[e], z3.Or(pu, pv)))
+        o.add(z3.Implies(pu, z3.And(anyu[e], morder[v] < morder[u])))
+        o.add(z3.Implies(pv, z3.And(anyu[e], morder[u] < morder[v])))
+        parents.setdefault(u, []).append(pu)
+        parents.setdefault(v, []).append(pv)
+    for w, ps in parents.items():
+        if len(ps) > 1:
+            o.add(z3.AtMost(*ps, 1))
     # pins: one li1 node on a pin point per I/O net
     pin_choice: dict[str, list[tuple[z3.BoolRef, int]]] = {}
     pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
@@ -356,19 +424,47 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
         cands = [e for e, x in enumerate(el) if x.kind == "lnode" and x.key[0] in pin_x]
         bs = []
         for e in cands:
-            b = z3.Bool(f"pin_{a}_{e}")
+            b = z3.Bool(f"pin_{a}_{e}", ctx)
             o.add(z3.Implies(b, U[a, e]))
             bs.append((b, e))
         o.add(z3.PbEq([(b, 1) for b, _ in bs], 1))
         pin_choice[a] = bs
     met = [(anyu[e], 1) for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
     li = [(anyu[e], 1) for e, x in enumerate(el) if x.layer == "li1"]
+    # no enclosed met1 holes (m1.7): checked on each model found, each hole found becomes a
+    # constraint (its ring of elements is not all used unless its inside is filled) and the
+    # check is repeated; cuts stay for the whole solve
+    cuts: list = []                   # cuts added inside a push, to re-add after its pop
+
+    def check_no_holes():
+        for _ in range(MAX_CUT_ROUNDS):
+            r_ = o.check()
+            if r_ != z3.sat:
+                return r_, None
+            m_ = o.model()
+            new = _hole_cuts(el, nets, U, m_)
+            if not new:
+                return r_, m_
+            res.hole_cuts += len(new)
+            for c in new:
+                cuts.append(c)
+                o.add(c)
+        return z3.unknown, None
+
+    # the first model has no objective yet and may be full of met1 rings: a few rounds of cuts
+    # try to clear them; when they do not, the descent (whose models are accepted only without
+    # holes) or a last round of cuts under its bound does
+    res = RouteResult("", 0.0, nets=nets)
     r = o.check()
-    res_first = _rl(o)
-    res = RouteResult(str(r), time.perf_counter() - t0, nets=nets, first_rlimit=res_first)
+    res.status, res.first_rlimit = str(r), _rl(o)
+    res.seconds = time.perf_counter() - t0
     if r != z3.sat:
         return res
     m = o.model()
+    holes_ok = False
+    r2, m2 = check_no_holes()      # a hole-free start when a few rounds of cuts find one
+    if r2 == z3.sat:
+        m, holes_ok = m2, True
     # lexicographic descent: fewer met1/mcon elements first, then fewer li1 elements; per
     # objective a bisection of the bound between 0 and the best count found, each step one
     # check under a resource limit (unknown counts as "no better")
@@ -386,15 +482,33 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             o.push()
             o.set("rlimit", rlimit_step)
             o.add(z3.PbLe(terms, mid))
-            r2 = o.check()
+            r2, m2 = check_no_holes()
+            o.pop()
+            for c in cuts:            # cuts hold whatever the bound: keep them past the pop
+                o.add(c)
+            cuts.clear()
             if r2 == z3.sat:
-                m = o.model()
-                o.pop()
+                m, holes_ok = m2, True
             else:
-                o.pop()
                 if r2 != z3.unsat:
                     res.optimal = False
                 lo = mid + 1
+        if not holes_ok:
+            o.push()
+            o.add(z3.PbLe(terms, sum(1 for b_, _ in terms if z3.is_true(m.eval(b_)))))
+            r2, m2 = check_no_holes()
+            o.pop()
+            for c in cuts:
+                o.add(c)
+            cuts.clear()
+            if r2 != z3.sat:
+                r2, m2 = check_no_holes()           # without the bound
+            if r2 != z3.sat:
+                res.status = "unknown" if r2 != z3.unsat else "unsat"
+                res.seconds = time.perf_counter() - t0
+                return res
+            m, holes_ok = m2, True
+            res.optimal = False
         o.add(z3.PbLe(terms, sum(1 for b_, _ in terms if z3.is_true(m.eval(b_)))))
     for e, x in enumerate(el):
         for a in nets:
