@@ -282,6 +282,38 @@ def density_of(columns, supplies: set[str]) -> tuple[int, int]:
     return dens, sum(hi[n] - lo[n] for n in lo)
 
 
+def row_strips(cols, xs, width: int, contacted: set[str]) -> dict[str, list[Strip]]:
+    """Each row's diffusion strips, gap by gap, for gate columns at ``xs``
+    (left edges) in a cell ``width`` wide (used by the placer and the router)."""
+    hc = R["licon.11"] + R["licon.1"] // 2          # end contact centre from the gate edge
+    C = len(cols)
+    strips = {}
+    for r in ("n", "p"):
+        out = []
+        for g in range(C + 1):
+            a = cols[g - 1].slot(r) if g > 0 else EMPTY
+            b = cols[g].slot(r) if g < C else EMPTY
+            x0 = xs[g - 1] + cols[g - 1].l_nm if g > 0 else 0   # gap left edge = gate right edge
+            x1 = xs[g] if g < C else width
+            k = strip_kind(a, b)
+            if k == "shared":
+                cx = (x0 + x1) // 2
+                cx -= cx % GRID_NM
+                out.append(Strip(g, k, (a.right,), ((x0, x1),),
+                                 (cx if a.right in contacted else None,)))
+            elif k == "break":
+                out.append(Strip(g, k, (a.right, b.left), ((x0, x0 + END), (x1 - END, x1)),
+                                 (x0 + hc, x1 - hc)))
+            elif k == "end":
+                out.append(Strip(g, k, (a.right,), ((x0, x0 + END),), (x0 + hc,)))
+            elif k == "start":
+                out.append(Strip(g, k, (b.left,), ((x1 - END, x1),), (x1 - hc,)))
+            else:
+                out.append(Strip(g, k, (), (), ()))
+        strips[r] = out
+    return strips
+
+
 def geometry(pl: Placement, nl: Netlist) -> Geometry:
     fs = [s.finger for c in pl.columns for s in (c.n, c.p) if s.finger]
     contacted = contact_nets(nl, fs)
@@ -303,31 +335,7 @@ def geometry(pl: Placement, nl: Netlist) -> Geometry:
         xs.append(x)
         x += ls[g]
     width = x + gaps[C]
-    strips = {}
-    hc = R["licon.11"] + R["licon.1"] // 2          # end contact centre from the gate edge
-    for r in ("n", "p"):
-        out = []
-        for g in range(C + 1):
-            a = cols[g - 1].slot(r) if g > 0 else EMPTY
-            b = cols[g].slot(r) if g < C else EMPTY
-            x0 = xs[g - 1] + ls[g - 1] if g > 0 else 0       # gap left edge = gate right edge
-            x1 = xs[g] if g < C else width
-            k = strip_kind(a, b)
-            if k == "shared":
-                cx = (x0 + x1) // 2
-                cx -= cx % GRID_NM
-                out.append(Strip(g, k, (a.right,), ((x0, x1),),
-                                 (cx if a.right in contacted else None,)))
-            elif k == "break":
-                out.append(Strip(g, k, (a.right, b.left), ((x0, x0 + END), (x1 - END, x1)),
-                                 (x0 + hc, x1 - hc)))
-            elif k == "end":
-                out.append(Strip(g, k, (a.right,), ((x0, x0 + END),), (x0 + hc,)))
-            elif k == "start":
-                out.append(Strip(g, k, (b.left,), ((x1 - END, x1),), (x1 - hc,)))
-            else:
-                out.append(Strip(g, k, (), (), ()))
-        strips[r] = tuple(out)
+    strips = {r: tuple(v) for r, v in row_strips(cols, xs, width, contacted).items()}
     dens, span = density_of(cols, nl.supplies())
     return Geometry(tuple(gaps), tuple(xs), tuple(ls), strips, width,
                     -(-width // T.SITE_W), dens, span)

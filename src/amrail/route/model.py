@@ -27,9 +27,8 @@ from dataclasses import dataclass, field
 from .. import template as T
 from ..cdl.reader import Netlist
 from ..cells.chain import NDIFF_TOP
-from ..place.model import (EMPTY, END, Geometry, Placement, Strip, contact_nets,
-                           strip_kind)
-from ..rules import GRID_NM, R
+from ..place.model import Geometry, Placement, Strip, contact_nets, row_strips
+from ..rules import R
 from .plan import GATE_LICON_Y, LC, P_BOT, P_TOP_MAX
 
 PAD_HX = LC // 2 + R["licon.8"]                                  # pad half width across the gate
@@ -111,31 +110,7 @@ def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], site
     if x + gaps[C] > width:
         raise ValueError("packing wider than the cell")
     gaps[C] = width - x
-    hc = R["licon.11"] + LC // 2
-    strips = {}
-    for r in ("n", "p"):
-        out = []
-        for g in range(C + 1):
-            a = cols[g - 1].slot(r) if g > 0 else EMPTY
-            b = cols[g].slot(r) if g < C else EMPTY
-            x0 = xs[g - 1] + cols[g - 1].l_nm if g > 0 else 0
-            x1 = xs[g] if g < C else width
-            k = strip_kind(a, b)
-            if k == "shared":
-                cx = (x0 + x1) // 2
-                cx -= cx % GRID_NM
-                out.append(Strip(g, k, (a.right,), ((x0, x1),),
-                                 (cx if a.right in contacted else None,)))
-            elif k == "break":
-                out.append(Strip(g, k, (a.right, b.left), ((x0, x0 + END), (x1 - END, x1)),
-                                 (x0 + hc, x1 - hc)))
-            elif k == "end":
-                out.append(Strip(g, k, (a.right,), ((x0, x0 + END),), (x0 + hc,)))
-            elif k == "start":
-                out.append(Strip(g, k, (b.left,), ((x1 - END, x1),), (x1 - hc,)))
-            else:
-                out.append(Strip(g, k, (), (), ()))
-        strips[r] = out
+    strips = row_strips(cols, xs, width, contacted)
     cl = [Col(xs[i], c.l_nm, c.gate, c.n.finger.w_nm if c.n.finger else None,
               c.p.finger.w_nm if c.p.finger else None) for i, c in enumerate(cols)]
     sup = nl.supplies()
