@@ -8,9 +8,12 @@ pack()  -- chooses the extra width of every interior gap so that each gate
 route() -- assigns every signal net li1 and met1 grid resources
            (route.model) so that shapes of different nets keep li.3 / m1.2 /
            ct.2 (and same-net pieces that do not touch keep them too), every
-           mcon has li1 and met1 landings, every net is connected (rank
-           encoding), and every I/O pin gets a li1 node on a pin point.
-           Objective, lexicographic: fewest met1 resources, then fewest li1.
+           mcon has li1 and met1 landings, every net is connected and every
+           I/O pin gets a li1 node on a pin point.  A pure Boolean model
+           (z3's QF_FD SAT engine): local rules and crossing cuts up front,
+           connectivity, met1 cycles and met1 holes (m1.7) as lazy cuts
+           taken from each model found.  Objective, lexicographic: fewest
+           met1 resources, then fewest li1, by a descent of the bound.
 Both return None when unsatisfiable; the engine then adds a site.
 """
 from __future__ import annotations
@@ -25,6 +28,20 @@ from ..rules import GRID_NM, R, area_nm2, snap_up
 from .model import (LI_W, M1_LAND, M1_W, Y_TRACKS, Box, Cell, Fixed, relation)
 
 SPACE = {"li1": R["li.3"], "met1": R["m1.2"], "mcon": R["ct.2"]}
+WIDTH = {"li1": R["li.1"], "met1": R["m1.1"]}
+
+
+def necked(a: Box, b: Box, width: int) -> bool:
+    """Two touching rectangles offset in both axes (neither holds the other's extent in x or
+    in y) merge into a polygon whose neck, the diagonal of their overlap, may be narrower than
+    the layer's width rule."""
+    nested_x = (a.x0 <= b.x0 and b.x1 <= a.x1) or (b.x0 <= a.x0 and a.x1 <= b.x1)
+    nested_y = (a.y0 <= b.y0 and b.y1 <= a.y1) or (b.y0 <= a.y0 and a.y1 <= b.y1)
+    if nested_x or nested_y:
+        return False
+    ox = min(a.x1, b.x1) - max(a.x0, b.x0)
+    oy = min(a.y1, b.y1) - max(a.y0, b.y0)
+    return ox * ox + oy * oy < width * width
 
 
 # ------------------------------------------------------------------ packing
@@ -82,8 +99,9 @@ class RouteResult:
     li1_used: int = 0
     nets: list = field(default_factory=list)
     steps: int = 0
-    first_rlimit: int = 0
     optimal: bool = True           # both descents ended in UNSAT (not a timeout)
+    rounds: int = 0                # checks run (each lazy round is one)
+    cuts: int = 0                  # lazy cuts added (connectivity, met1 cycles and holes)
     hole_cuts: int = 0             # met1 holes found in models and forbidden
 
 
@@ -130,14 +148,6 @@ def resources(cell: Cell) -> tuple[list[int], list[int], list[Elem]]:
                 if m_min <= x <= m_max:
                     el.append(Elem("medge", "met1", Box(x - hw, y - hw, x + hw, y2 + hw), ((x, y), (x, y2))))
     return X, Y, el
-
-
-MAX_RANK = 64
-
-
-def _rl(o: z3.Solver) -> int:
-    st = o.statistics()
-    return int(st.get_key_value("rlimit count")) if "rlimit count" in st.keys() else 0
 
 
 def _facing(a: Box, b: Box) -> Box | None:
@@ -187,29 +197,389 @@ def _hole_cuts(el, nets, U, m) -> list:
     the elements around it are not all used by that net unless one inside it is."""
     out = []
     for a in nets:
-        used = [e for e, x in enumerate(el) if x.layer == "met1" and z3.is_true(m.eval(U[a, e]))]
+        used = [e for e, x in enumerate(el) if x.layer == "met1" and (a, e) in U
+                and z3.is_true(m.eval(U[a, e], model_completion=True))]
         for hb in met1_holes([el[e].box for e in used]):
             ring = [e for e in used if relation(el[e].box, hb, 1) != "far"]
-            inside = [e for e, x in enumerate(el) if x.layer == "met1" and e not in ring
+            inside = [e for e, x in enumerate(el) if x.layer == "met1" and e not in ring and (a, e) in U
                       and relation(x.box, hb, 0) == "touch"]
             out.append(z3.Or([z3.Not(U[a, e]) for e in ring] + [U[a, e] for e in inside]))
     return out
 
 
-RLIMIT_FIRST = 400_000_000        # z3 resource units for the first (feasibility) check
-RLIMIT_STEP = 10_000_000          # units per descent step
-MAX_STEPS = 8                     # bisection steps per objective (met1, then li1)
+RLIMIT_FIRST = 400_000_000        # z3 resource units per feasibility check (one lazy round)
+RLIMIT_STEP = 40_000_000          # units per check of a descent step
+MAX_STEPS = 30                    # descent steps per objective (met1, then li1)
+DESCENT_ROUNDS = 40               # lazy rounds per descent check
+MAX_LAZY_ROUNDS = 400             # rounds of lazy cuts per check before giving up (status unknown)
+REGION_MARGIN = 2 * T.SITE_W      # a net may use the grid this far beyond its terminals' x extent
+
+
+@dataclass
+class _Model:
+    """The z3 encoding of one routing problem, and the lazy cuts it grows."""
+    el: list
+    nets: list
+    term: dict
+    fixed: list
+    U: dict
+    occ: list
+    adj: dict            # node -> [(link elem, other node)]
+    attach: dict         # fixed index -> [lnode]
+    attached_to: dict    # lnode -> [fixed index]
+    ctx: z3.Context
+    solver: z3.Solver
+    pinv: dict = field(default_factory=dict)
+    cuts: int = 0
+    rounds: int = 0
+
+
+def _pairs(el, es, space):
+    """Pairs (e1, e2) of ``es`` closer than ``space`` in both axes (or touching), by a sweep in x."""
+    order = sorted(es, key=lambda e: (el[e].box.x0, e))
+    for i, e1 in enumerate(order):
+        b1 = el[e1].box
+        for e2 in order[i + 1:]:
+            b2 = el[e2].box
+            if b2.x0 - b1.x1 >= space:
+                break
+            rel = relation(b1, b2, space)
+            if rel != "far":
+                yield e1, e2, rel
+
+
+def _encode(cell: Cell, fixed: list[Fixed], el, nets, term, region_margin) -> _Model:
+    ctx = z3.Context()
+    o = z3.SolverFor("QF_FD", ctx=ctx)
+    F = z3.BoolVal(False, ctx)
+    T_ = z3.BoolVal(True, ctx)
+    # per-net region: the x extent of its terminals, widened by the margin (None: the whole cell)
+    allowed = {}
+    for a in nets:
+        if region_margin is None:
+            allowed[a] = None
+            continue
+        xs = [fixed[fi].box.x0 for fi in term[a]] + [fixed[fi].box.x1 for fi in term[a]]
+        allowed[a] = (min(xs) - region_margin, max(xs) + region_margin)
+    U = {}
+    for e, x in enumerate(el):
+        for a in nets:
+            lim = allowed[a]
+            if lim is None or (x.box.x0 >= lim[0] and x.box.x1 <= lim[1]):
+                U[a, e] = z3.Bool(f"u_{a}_{e}", ctx)
+
+    def u(a, e):
+        return U.get((a, e), F)
+    occ = []
+    for e in range(len(el)):
+        vs = [U[a, e] for a in nets if (a, e) in U]
+        oc = z3.Bool(f"occ_{e}", ctx)
+        occ.append(oc)
+        o.add(oc == (z3.Or(vs) if vs else F))
+        if len(vs) > 1:
+            o.add(z3.AtMost(*vs, 1))
+    by_layer: dict[str, list[int]] = {}
+    for e, x in enumerate(el):
+        by_layer.setdefault(x.layer, []).append(e)
+    attach: dict[int, list[int]] = {}
+    touch_c: dict[int, set[int]] = {e: set() for e in range(len(el))}
+    touch_f: dict[int, set[int]] = {fi: set() for fi in range(len(fixed))}
+    near_f = []
+    fixed_by_layer: dict[str, list[int]] = {}
+    for fi, f in enumerate(fixed):
+        fixed_by_layer.setdefault(f.layer, []).append(fi)
+    for e, x in enumerate(el):
+        for fi in fixed_by_layer.get(x.layer, []):
+            f = fixed[fi]
+            rel = relation(x.box, f.box, SPACE[x.layer])
+            if rel == "far":
+                continue
+            if x.layer == "mcon":
+                o.add(z3.Not(occ[e]))
+            elif rel == "near":
+                near_f.append((e, fi))
+            elif necked(x.box, f.box, WIDTH[x.layer]):
+                o.add(z3.Not(occ[e]))
+            else:
+                touch_f[fi].add(e)
+                if f.net not in term:
+                    o.add(z3.Not(occ[e]))
+                else:
+                    o.add(z3.Implies(occ[e], u(f.net, e)))
+                    if x.kind == "lnode":
+                        attach.setdefault(fi, []).append(e)
+    near_c = []
+    for layer, es in by_layer.items():
+        for e1, e2, rel in _pairs(el, es, SPACE[layer]):
+            if layer == "mcon":
+                o.add(z3.Not(z3.And(occ[e1], occ[e2])))
+            elif rel == "near":
+                near_c.append((e1, e2))
+            elif necked(el[e1].box, el[e2].box, WIDTH[layer]):
+                o.add(z3.Not(z3.And(occ[e1], occ[e2])))
+            else:
+                touch_c[e1].add(e2)
+                touch_c[e2].add(e1)
+                for a in nets:                       # touching shapes are of one net
+                    if (a, e1) in U:
+                        o.add(z3.Implies(z3.And(U[a, e1], occ[e2]), u(a, e2)))
+                    if (a, e2) in U:
+                        o.add(z3.Implies(z3.And(U[a, e2], occ[e1]), u(a, e1)))
+    # pieces closer than the spacing that do not touch: only of one net, and then merged by a
+    # used shape that fills the gap between them
+    for e, fi in near_f:
+        f = fixed[fi]
+        if f.net not in term:
+            o.add(z3.Not(occ[e]))
+            continue
+        br = _bridges(el, touch_c[e] & touch_f[fi], el[e].box, f.box)
+        o.add(z3.Implies(occ[e], z3.And(u(f.net, e), z3.Or([occ[b] for b in br] + [F]))))
+    for e1, e2 in near_c:
+        br = _bridges(el, touch_c[e1] & touch_c[e2], el[e1].box, el[e2].box)
+        both = z3.And(occ[e1], occ[e2])
+        o.add(z3.Implies(both, z3.Or([occ[b] for b in br] + [F])))
+        for a in nets:
+            if (a, e1) in U:
+                o.add(z3.Implies(z3.And(U[a, e1], occ[e2]), u(a, e2)))
+    # structure: edges need their end nodes, vias both landings (of the same net)
+    node = {}
+    for e, x in enumerate(el):
+        if x.kind in ("lnode", "mnode"):
+            node[(x.kind, x.key)] = e
+    adj: dict[int, list[tuple[int, int]]] = {}
+    for e, x in enumerate(el):
+        if x.kind in ("ledge", "medge", "via"):
+            if x.kind == "via":
+                a_, b_ = node.get(("lnode", x.key)), node.get(("mnode", x.key))
+            else:
+                nk = "lnode" if x.kind == "ledge" else "mnode"
+                a_, b_ = node.get((nk, x.key[0])), node.get((nk, x.key[1]))
+            if a_ is None or b_ is None:
+                o.add(z3.Not(occ[e]))
+                continue
+            for a in nets:
+                if (a, e) in U:
+                    o.add(z3.Implies(U[a, e], z3.And(u(a, a_), u(a, b_))))
+            adj.setdefault(a_, []).append((e, b_))
+            adj.setdefault(b_, []).append((e, a_))
+    # m1.6: a met1 node is a via landing or a wire joint, never a piece of its own
+    m_len = snap_up(-(-area_nm2("m1.6") // M1_W)) - M1_W
+    medges_of: dict[int, list[tuple[int, int, int]]] = {}
+    ledges_of: dict[int, list[tuple[int, int, int]]] = {}
+    for e, x in enumerate(el):
+        if x.kind in ("medge", "ledge"):
+            (xa, ya), (xb, yb) = x.key
+            ln = abs(xb - xa) + abs(yb - ya)
+            nk = "mnode" if x.kind == "medge" else "lnode"
+            a_, b_ = node.get((nk, x.key[0])), node.get((nk, x.key[1]))
+            if a_ is None or b_ is None:
+                continue
+            tgt = medges_of if x.kind == "medge" else ledges_of
+            tgt.setdefault(a_, []).append((e, b_, ln))
+            tgt.setdefault(b_, []).append((e, a_, ln))
+
+    def m_anchored(v):
+        return z3.Or([occ[m] for m, _, ln in medges_of.get(v, []) if ln >= m_len] + [F])
+    for e, x in enumerate(el):
+        if x.kind == "mnode":
+            short = [z3.And(occ[m], m_anchored(w)) for m, w, ln in medges_of.get(e, []) if ln < m_len]
+            o.add(z3.Implies(occ[e], z3.Or([m_anchored(e)] + short)))
+    # li.6: an li1 node touches a fixed shape of its net, or a long enough used li1 edge, or a
+    # short edge to such a node
+    li_len = snap_up(-(-area_nm2("li.6") // LI_W)) - LI_W
+    attached_to: dict[int, list[int]] = {}
+    for fi, lns in attach.items():
+        for ln in lns:
+            attached_to.setdefault(ln, []).append(fi)
+    for a in nets:
+        def anchored(v):
+            return z3.Or([T_ for fi in attached_to.get(v, []) if fixed[fi].net == a]
+                         + [u(a, e) for e, _, ln in ledges_of.get(v, []) if ln >= li_len] + [F])
+        for e, x in enumerate(el):
+            if x.kind != "lnode" or (a, e) not in U:
+                continue
+            short = [z3.And(u(a, le), anchored(w)) for le, w, ln in ledges_of.get(e, []) if ln < li_len]
+            o.add(z3.Implies(U[a, e], z3.Or([anchored(e)] + short)))
+    # connectivity, local part: every terminal of a routed net has a used li1 node on it; a used
+    # node has a used link (edge, via) of its net or sits on a terminal of its net; an li1 node
+    # that is neither on a terminal nor its net's pin point has two (no dangling ends).  The
+    # global part (no islands) is added lazily as cuts (_conn_cuts).
+    pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
+    pinv = {}
+    for a in nets:
+        if a in cell.pins:
+            for e, x in enumerate(el):
+                if x.kind == "lnode" and x.key[0] in pin_x and (a, e) in U:
+                    pinv[a, e] = z3.Bool(f"pin_{a}_{e}", ctx)
+                    o.add(z3.Implies(pinv[a, e], U[a, e]))
+            o.add(z3.PbEq([(b, 1) for (a_, _), b in pinv.items() if a_ == a] + [(F, 1)], 1))
+    for a in nets:
+        for fi in term[a]:
+            o.add(z3.Or([u(a, ln) for ln in attach.get(fi, [])] + [F]))
+        for v, links in adj.items():
+            if (a, v) not in U:
+                continue
+            if any(fixed[fi].net == a for fi in attached_to.get(v, [])):
+                continue
+            ls = [U[a, l] for l, _ in links if (a, l) in U]
+            o.add(z3.Implies(U[a, v], z3.Or(ls + [F])))
+            if len(ls) > 1:
+                o.add(z3.Implies(z3.And(U[a, v], z3.Not(pinv.get((a, v), F))), z3.AtLeast(*ls, 2)))
+            else:
+                o.add(z3.Implies(U[a, v], pinv.get((a, v), F)))
+    # crossing cuts (valid for any routing, added up front): a net with terminals on both sides
+    # of a line between two grid columns (rows), none of them across it, uses a link across it
+    for axis in (0, 1):
+        coords = sorted({x.key[axis] for x in el if x.kind == "lnode"} |
+                        {x.key[axis] for x in el if x.kind == "mnode"})
+        for c0, c1 in zip(coords, coords[1:]):
+            across = [e for e, x in enumerate(el) if x.kind in ("ledge", "medge")
+                      and x.key[0][axis] <= c0 and x.key[1][axis] >= c1]
+            for a in nets:
+                sides = set()
+                for fi in term[a]:
+                    ks = {el[ln].key[axis] for ln in attach.get(fi, [])}
+                    if not ks:
+                        continue
+                    sides.add("lo" if max(ks) <= c0 else "hi" if min(ks) >= c1 else "both")
+                if sides == {"lo", "hi"}:
+                    o.add(z3.Or([U[a, e] for e in across if (a, e) in U] + [F]))
+    return _Model(el, nets, term, fixed, U, occ, adj, attach, attached_to, ctx, o, pinv=pinv)
+
+
+def _is(m, b) -> bool:
+    return z3.is_true(m.eval(b, model_completion=True))
+
+
+def _truth(M: "_Model", m) -> set[str]:
+    """Names of the Boolean constants true in model ``m`` (read through the C API: the Python
+    wrappers cost 100x more per value on models of tens of thousands of variables)."""
+    from z3 import z3core as C
+    c, mm = M.ctx.ref(), m.model
+    out = set()
+    for i in range(C.Z3_model_get_num_consts(c, mm)):
+        d = C.Z3_model_get_const_decl(c, mm, i)
+        if C.Z3_get_bool_value(c, C.Z3_model_get_const_interp(c, mm, d)) == 1:
+            out.add(C.Z3_get_symbol_string(c, C.Z3_get_decl_name(c, d)))
+    return out
+
+
+def _used(M: _Model, tv: set[str]) -> dict[str, set[int]]:
+    out = {a: set() for a in M.nets}
+    for (a, e) in M.U:
+        if f"u_{a}_{e}" in tv:
+            out[a].add(e)
+    return out
+
+
+def _conn_cuts(M: _Model, used_by: dict) -> list:
+    """Per net, every connected piece of its used shapes that does not hold its first terminal:
+    a cut saying a path must leave that piece (a link from inside it to outside it is used)."""
+    out = []
+    el, F = M.el, z3.BoolVal(False, M.ctx)
+    for a in M.nets:
+        used = used_by[a]
+        parent: dict = {}
+
+        def find(v):
+            parent.setdefault(v, v)
+            while parent[v] != v:
+                parent[v] = parent[parent[v]]
+                v = parent[v]
+            return v
+
+        def union(x, y):
+            parent[find(x)] = find(y)
+        verts = [("e", e) for e in used if el[e].kind in ("lnode", "mnode")] + [("f", fi) for fi in M.term[a]]
+        for v in verts:
+            find(v)
+        for e in used:
+            if el[e].kind in ("lnode", "mnode"):
+                for l, w in M.adj.get(e, []):
+                    if l in used:
+                        union(("e", e), ("e", w))
+        for fi in M.term[a]:
+            for ln in M.attach.get(fi, []):
+                if ln in used:
+                    union(("f", fi), ("e", ln))
+        root = find(("f", M.term[a][0]))
+        comps: dict = {}
+        for v in verts:
+            r = find(v)
+            if r != root:
+                comps.setdefault(r, []).append(v)
+        for comp in comps.values():
+            inside = set(comp)
+            bound = []
+            for kind, v in comp:
+                if kind == "e":
+                    for l, w in M.adj.get(v, []):
+                        if ("e", w) not in inside and (a, l) in M.U:
+                            bound.append(M.U[a, l])
+                else:
+                    for ln in M.attach.get(v, []):
+                        if ("e", ln) not in inside and (a, ln) in M.U:
+                            bound.append(M.U[a, ln])
+            exit_ = z3.Or(bound + [F])
+            if any(kind == "f" for kind, _ in comp):
+                out.append(exit_)
+            else:
+                for _, v in comp:
+                    out.append(z3.Implies(M.U[a, v], exit_))
+    return out
+
+
+def _cycle_cuts(M: _Model, tv: set[str]) -> list:
+    """met1 wires never form a cycle (a ring of met1 encloses a hole, m1.7): each cycle found in
+    a model is forbidden."""
+    import networkx as nx
+    el = M.el
+    g = nx.Graph()
+    for e, x in enumerate(el):
+        if x.kind == "medge" and f"occ_{e}" in tv:
+            g.add_edge(x.key[0], x.key[1], e=e)
+    out = []
+    for cyc in nx.cycle_basis(g):
+        es = [g.edges[cyc[i], cyc[(i + 1) % len(cyc)]]["e"] for i in range(len(cyc))]
+        out.append(z3.Or([z3.Not(M.occ[e]) for e in es]))
+    return out
+
+
+def _check(M: _Model, res: RouteResult, rlimit: int, assumptions=(), max_rounds: int = MAX_LAZY_ROUNDS):
+    """One check closed under the lazy cuts: returns (status, model) where a sat model has every
+    net connected, no met1 cycle and no met1 hole."""
+    o = M.solver
+    for _ in range(max_rounds):
+        o.set("rlimit", rlimit)
+        r = o.check(*assumptions)
+        M.rounds += 1
+        if r != z3.sat:
+            return r, None
+        m = o.model()
+        tv = _truth(M, m)
+        new = _conn_cuts(M, _used(M, tv)) + _cycle_cuts(M, tv)
+        if not new:
+            new = _hole_cuts(M.el, M.nets, M.U, m)
+            res.hole_cuts += len(new)
+        if not new:
+            return r, m
+        M.cuts += len(new)
+        for c in new:
+            o.add(c)
+    return z3.unknown, None
 
 
 def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
-          rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS) -> RouteResult:
+          rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
+          region_margin: int | None = REGION_MARGIN) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
-    same answer whatever the machine load; ``unknown`` when the first check runs out."""
+    same answer whatever the machine load; ``unknown`` when a check runs out.  With
+    ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
+    unsatisfiable the whole cell is tried (``None``)."""
     t0 = time.perf_counter()
     X, Y, el = resources(cell)
     signal_fixed = [f for f in fixed if f.net not in cell.supplies]
     nets = sorted({f.net for f in signal_fixed} | set(cell.pins))
-    # nets that need routing: more than one fixed terminal, or a pin
     term: dict[str, list[int]] = {n: [] for n in nets}
     for i, f in enumerate(fixed):
         if f.net in term:
@@ -218,309 +588,73 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     for n in nets:
         if not term[n]:
             raise ValueError(f"net {n} has no terminal in the layout")
-    # a context of its own: the answer under a resource limit depends on the context's state, so a
-    # shared one would make a cell's routing depend on what was routed before it
-    ctx = z3.Context()
-    o = z3.Solver(ctx=ctx)
-    o.set("rlimit", rlimit_first)
-    U = {(a, e): z3.Bool(f"u_{a}_{e}", ctx) for a in nets for e in range(len(el))}
-    anyu = []
-    for e in range(len(el)):
-        vs = [U[a, e] for a in nets]
-        o.add(z3.AtMost(*vs, 1)) if len(vs) > 1 else None
-        anyu.append(z3.Or(vs) if vs else z3.BoolVal(False, ctx))
-    # spacing against fixed shapes and between candidates
-    by_layer: dict[str, list[int]] = {}
-    for e, x in enumerate(el):
-        by_layer.setdefault(x.layer, []).append(e)
-    attach: dict[int, list[int]] = {}         # fixed index -> lnodes touching it
-    touch_c: dict[int, set[int]] = {e: set() for e in range(len(el))}    # candidate -> touching candidates
-    touch_f: dict[int, set[int]] = {fi: set() for fi in range(len(fixed))}
-    near_f: list[tuple[int, int]] = []
-    near_c: list[tuple[int, int]] = []
-    for e, x in enumerate(el):
-        for fi, f in enumerate(fixed):
-            if f.layer != x.layer:
-                continue
-            rel = relation(x.box, f.box, SPACE[x.layer])
-            if x.layer == "mcon" and rel != "far":
-                o.add(z3.Not(anyu[e]))
-            elif rel == "near":
-                near_f.append((e, fi))
-            elif rel == "touch":
-                touch_f[fi].add(e)
-                for a in nets:
-                    if a != f.net:
-                        o.add(z3.Not(U[a, e]))
-                if f.net not in nets:
-                    o.add(z3.Not(anyu[e]))
-                elif x.kind == "lnode":
-                    attach.setdefault(fi, []).append(e)
-    for layer, es in by_layer.items():
-        s = SPACE[layer]
-        for ii, e1 in enumerate(es):
-            b1 = el[e1].box
-            for e2 in es[ii + 1:]:
-                b2 = el[e2].box
-                if b2.x0 - b1.x1 >= s and b2.x0 > b1.x1:     # es sorted by nothing: cheap reject only
-                    pass
-                rel = relation(b1, b2, s)
-                if rel == "far":
-                    continue
-                if layer == "mcon":
-                    o.add(z3.Not(z3.And(anyu[e1], anyu[e2])))
-                elif rel == "near":
-                    near_c.append((e1, e2))
-                else:
-                    touch_c[e1].add(e2)
-                    touch_c[e2].add(e1)
-                    for a in nets:
-                        o.add(z3.Implies(U[a, e1], z3.Or(z3.Not(anyu[e2]), U[a, e2])))
-    # pieces closer than the spacing that do not touch: other nets never; the same
-    # net only when a used shape of that net touches both (they merge)
-    for e, fi in near_f:
-        f = fixed[fi]
-        br = _bridges(el, touch_c[e] & touch_f[fi], el[e].box, f.box)
-        for a in nets:
-            if a != f.net:
-                o.add(z3.Not(U[a, e]))
-        if f.net not in nets:
-            o.add(z3.Not(anyu[e]))
-        else:
-            a = f.net
-            o.add(z3.Implies(U[a, e], z3.Or([U[a, b] for b in br] + [z3.BoolVal(False, ctx)])))
-    for e1, e2 in near_c:
-        br = _bridges(el, touch_c[e1] & touch_c[e2], el[e1].box, el[e2].box)
-        for a in nets:
-            for b_ in nets:
-                if a != b_:
-                    o.add(z3.Not(z3.And(U[a, e1], U[b_, e2])))
-            o.add(z3.Implies(z3.And(U[a, e1], U[a, e2]), z3.Or([U[a, b] for b in br] + [z3.BoolVal(False, ctx)])))
-    # structure: edges need their end nodes, vias need both landings
-    node = {}
-    for e, x in enumerate(el):
-        if x.kind in ("lnode", "mnode"):
-            node[(x.kind, x.key)] = e
-    adj: dict[int, list[tuple[int, int]]] = {}      # vertex -> [(link elem or -1, vertex)]
-    for e, x in enumerate(el):
-        if x.kind in ("ledge", "medge"):
-            nk = "lnode" if x.kind == "ledge" else "mnode"
-            a_, b_ = node.get((nk, x.key[0])), node.get((nk, x.key[1]))
-            if a_ is None or b_ is None:
-                o.add(z3.Not(anyu[e]))
-                continue
-            for a in nets:
-                o.add(z3.Implies(U[a, e], z3.And(U[a, a_], U[a, b_])))
-            adj.setdefault(a_, []).append((e, b_))
-            adj.setdefault(b_, []).append((e, a_))
-        elif x.kind == "via":
-            l_, m_ = node.get(("lnode", x.key)), node.get(("mnode", x.key))
-            if l_ is None or m_ is None:
-                o.add(z3.Not(anyu[e]))
-                continue
-            for a in nets:
-                o.add(z3.Implies(U[a, e], z3.And(U[a, l_], U[a, m_])))
-            adj.setdefault(l_, []).append((e, m_))
-            adj.setdefault(m_, []).append((e, l_))
-    # m1.6: a met1 node is only ever a via landing or a wire joint, never a piece of its own: it
-    # has a used met1 edge long enough for the area by itself, or a short one to such a node
-    m_len = snap_up(-(-area_nm2("m1.6") // M1_W)) - M1_W        # centre-to-centre length
-    medges_of: dict[int, list[tuple[int, int, int]]] = {}       # mnode -> (edge, other, length)
-    for e, x in enumerate(el):
-        if x.kind == "medge":
-            (xa, ya), (xb, yb) = x.key
-            ln = abs(xb - xa) + abs(yb - ya)
-            a_, b_ = node[("mnode", x.key[0])], node[("mnode", x.key[1])]
-            medges_of.setdefault(a_, []).append((e, b_, ln))
-            medges_of.setdefault(b_, []).append((e, a_, ln))
-
-    def m_anchored(v):
-        return z3.Or([anyu[m] for m, _, ln in medges_of.get(v, []) if ln >= m_len]
-                     + [z3.BoolVal(False, ctx)])
-    for e, x in enumerate(el):
-        if x.kind == "mnode":
-            short = [z3.And(anyu[m], m_anchored(w)) for m, w, ln in medges_of.get(e, []) if ln < m_len]
-            o.add(z3.Implies(anyu[e], z3.Or([m_anchored(e)] + short)))
-    # li.6: an li1 node is never a piece of its own: it touches a fixed shape of its net or a
-    # used li1 edge long enough for the area, or a short edge to such a node
-    li_len = snap_up(-(-area_nm2("li.6") // LI_W)) - LI_W       # centre-to-centre length
-    ledges_of: dict[int, list[tuple[int, int, int]]] = {}         # lnode -> (edge, other, length)
-    for e, x in enumerate(el):
-        if x.kind == "ledge":
-            (xa, ya), (xb, yb) = x.key
-            ln = abs(xb - xa) + abs(yb - ya)
-            a_, b_ = node.get(("lnode", x.key[0])), node.get(("lnode", x.key[1]))
-            if a_ is not None and b_ is not None:
-                ledges_of.setdefault(a_, []).append((e, b_, ln))
-                ledges_of.setdefault(b_, []).append((e, a_, ln))
-    on_fixed: dict[int, list[int]] = {}
-    for fi, lns in attach.items():
-        for ln in lns:
-            on_fixed.setdefault(ln, []).append(fi)
-    for a in nets:
-        def anchored(v):
-            return z3.Or([z3.BoolVal(fixed[fi].net == a, ctx) for fi in on_fixed.get(v, [])]
-                         + [U[a, e] for e, _, ln in ledges_of.get(v, []) if ln >= li_len]
-                         + [z3.BoolVal(False, ctx)])
-        for e, x in enumerate(el):
-            if x.kind != "lnode":
-                continue
-            short = [z3.And(U[a, le], anchored(w)) for le, w, ln in ledges_of.get(e, []) if ln < li_len]
-            o.add(z3.Implies(U[a, e], z3.Or([anchored(e)] + short)))
-    # connectivity by ranks; fixed shapes are vertices too (index len(el) + fi)
-    NV = len(el) + len(fixed)
-    rank = [z3.Int(f"r{v}", ctx) for v in range(NV)]
-    for v in range(NV):
-        o.add(rank[v] >= 0, rank[v] < MAX_RANK)
-    for fi, lnodes in attach.items():
-        fv = len(el) + fi
-        for ln in lnodes:
-            adj.setdefault(fv, []).append((-1, ln))
-            adj.setdefault(ln, []).append((-1, fv))
-    for a in nets:
-        ts = term[a]
-        root = len(el) + ts[0]
-        o.add(rank[root] == 0)
-
-        def used(v):
-            return z3.BoolVal(fixed[v - len(el)].net == a, ctx) if v >= len(el) else U[a, v]
-
-        def link(l):
-            return z3.BoolVal(True, ctx) if l < 0 else U[a, l]
-        verts = [v for v in range(len(el)) if el[v].kind in ("lnode", "mnode")] + [len(el) + t for t in ts[1:]]
-        for v in verts:
-            pre = [z3.And(link(l), used(w), rank[w] < rank[v]) for l, w in adj.get(v, [])
-                   if w < len(el) or fixed[w - len(el)].net == a]
-            o.add(z3.Implies(used(v), z3.Or(pre + [z3.BoolVal(False, ctx)])))
-    # met1 edges form a forest (a cycle of met1 wires encloses a hole, m1.7): every used edge
-    # is the parent edge of one of its end nodes, a node has at most one parent edge, and a
-    # parent's order is below its child's.  Edges of one component share nodes, so are of one
-    # net: the forest needs no per-net variables.
-    morder = {}
-    parents: dict[int, list] = {}
-    for e, x in enumerate(el):
-        if x.kind != "medge":
-            continue
-        u, v = node[("mnode", x.key[0])], node[("mnode", x.key[1])]
-        for w in (u, v):
-            if w not in morder:
-                morder[w] = z3.Int(f"mo{w}", ctx)
-                o.add(morder[w] >= 0)
-        pu, pv = z3.Bool(f"pe{e}_u", ctx), z3.Bool(f"pe{e}_v", ctx)      # u (v) is the child
-        o.add(z3.Implies(anyu[e], z3.Or(pu, pv)))
-        o.add(z3.Implies(pu, z3.And(anyu[e], morder[v] < morder[u])))
-        o.add(z3.Implies(pv, z3.And(anyu[e], morder[u] < morder[v])))
-        parents.setdefault(u, []).append(pu)
-        parents.setdefault(v, []).append(pv)
-    for w, ps in parents.items():
-        if len(ps) > 1:
-            o.add(z3.AtMost(*ps, 1))
-    # pins: one li1 node on a pin point per I/O net
-    pin_choice: dict[str, list[tuple[z3.BoolRef, int]]] = {}
-    pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
-    for a in nets:
-        if a not in cell.pins:
-            continue
-        cands = [e for e, x in enumerate(el) if x.kind == "lnode" and x.key[0] in pin_x]
-        bs = []
-        for e in cands:
-            b = z3.Bool(f"pin_{a}_{e}", ctx)
-            o.add(z3.Implies(b, U[a, e]))
-            bs.append((b, e))
-        o.add(z3.PbEq([(b, 1) for b, _ in bs], 1))
-        pin_choice[a] = bs
-    met = [(anyu[e], 1) for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
-    li = [(anyu[e], 1) for e, x in enumerate(el) if x.layer == "li1"]
-    # no enclosed met1 holes (m1.7): checked on each model found, each hole found becomes a
-    # constraint (its ring of elements is not all used unless its inside is filled) and the
-    # check is repeated; cuts stay for the whole solve
-    cuts: list = []                   # cuts added inside a push, to re-add after its pop
-
-    def check_no_holes():
-        for _ in range(MAX_CUT_ROUNDS):
-            r_ = o.check()
-            if r_ != z3.sat:
-                return r_, None
-            m_ = o.model()
-            new = _hole_cuts(el, nets, U, m_)
-            if not new:
-                return r_, m_
-            res.hole_cuts += len(new)
-            for c in new:
-                cuts.append(c)
-                o.add(c)
-        return z3.unknown, None
-
-    # the first model has no objective yet and may be full of met1 rings: a few rounds of cuts
-    # try to clear them; when they do not, the descent (whose models are accepted only without
-    # holes) or a last round of cuts under its bound does
+    term = {n: term[n] for n in nets}
     res = RouteResult("", 0.0, nets=nets)
-    r = o.check()
-    res.status, res.first_rlimit = str(r), _rl(o)
-    res.seconds = time.perf_counter() - t0
+    M = _encode(cell, fixed, el, nets, term, region_margin)
+    r, m = _check(M, res, rlimit_first)
+    if r != z3.sat and region_margin is not None:
+        res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None)
+        res2.seconds = time.perf_counter() - t0
+        return res2
+    res.status = str(r)
     if r != z3.sat:
+        res.seconds = time.perf_counter() - t0
         return res
-    m = o.model()
-    holes_ok = False
-    r2, m2 = check_no_holes()      # a hole-free start when a few rounds of cuts find one
-    if r2 == z3.sat:
-        m, holes_ok = m2, True
-    # lexicographic descent: fewer met1/mcon elements first, then fewer li1 elements; per
-    # objective a bisection of the bound between 0 and the best count found, each step one
-    # check under a resource limit (unknown counts as "no better")
+    o = M.solver
+    met = [(M.occ[e], 1) for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
+    li = [(M.occ[e], 1) for e, x in enumerate(el) if x.layer == "li1"]
+    # lexicographic descent: fewer met1/mcon elements, then fewer li1 elements; per objective
+    # the bound is lowered below the best count found while a check (under an assumption, closed
+    # under the lazy cuts, within DESCENT_ROUNDS rounds) finds a better routing; an UNSAT proves
+    # that count optimal, a check out of its limits ends the descent without that proof
     for terms in (met, li):
-        lo = 0
-        steps = 0
-        while True:
-            cnt = sum(1 for b_, _ in terms if z3.is_true(m.eval(b_)))
-            if lo >= cnt or steps >= max_steps:
-                res.optimal = res.optimal and lo >= cnt
+        steps, lo = 0, 0
+        cnt = sum(1 for b_, _ in terms if _is(m, b_))
+        d = max(1, cnt // 2)                 # the step: halved after a failed check
+        while cnt > lo:
+            if steps >= max_steps:
+                res.optimal = False
                 break
             steps += 1
             res.steps += 1
-            mid = (lo + cnt - 1) // 2
-            o.push()
-            o.set("rlimit", rlimit_step)
-            o.add(z3.PbLe(terms, mid))
-            r2, m2 = check_no_holes()
-            o.pop()
-            for c in cuts:            # cuts hold whatever the bound: keep them past the pop
-                o.add(c)
-            cuts.clear()
+            d = min(d, cnt - lo)
+            lit = z3.Bool(f"bound_{res.steps}", M.ctx)
+            o.add(z3.Implies(lit, z3.PbLe(terms, cnt - d)))
+            r2, m2 = _check(M, res, rlimit_step, (lit,), DESCENT_ROUNDS)
             if r2 == z3.sat:
-                m, holes_ok = m2, True
-            else:
-                if r2 != z3.unsat:
-                    res.optimal = False
-                lo = mid + 1
-        if not holes_ok:
-            o.push()
-            o.add(z3.PbLe(terms, sum(1 for b_, _ in terms if z3.is_true(m.eval(b_)))))
-            r2, m2 = check_no_holes()
-            o.pop()
-            for c in cuts:
-                o.add(c)
-            cuts.clear()
-            if r2 != z3.sat:
-                r2, m2 = check_no_holes()           # without the bound
-            if r2 != z3.sat:
-                res.status = "unknown" if r2 != z3.unsat else "unsat"
-                res.seconds = time.perf_counter() - t0
-                return res
-            m, holes_ok = m2, True
-            res.optimal = False
-        o.add(z3.PbLe(terms, sum(1 for b_, _ in terms if z3.is_true(m.eval(b_)))))
+                m = m2
+                cnt = sum(1 for b_, _ in terms if _is(m, b_))
+                continue
+            if r2 == z3.unsat:
+                lo = cnt - d + 1
+            elif d == 1:
+                res.optimal = False
+                break
+            d = max(1, d // 2)
+        o.add(z3.PbLe(terms, sum(1 for b_, _ in terms if _is(m, b_))))
     for e, x in enumerate(el):
         for a in nets:
-            if z3.is_true(m.eval(U[a, e])):
+            if (a, e) in M.U and _is(m, M.U[a, e]):
                 res.shapes.append((a, x.layer, x.box))
                 if x.layer == "li1":
                     res.li1_used += 1
                 else:
                     res.met1_used += 1
-    for a, bs in pin_choice.items():
-        for b, e in bs:
-            if z3.is_true(m.eval(b)):
-                res.pins[a] = el[e].box
+    res.pins = _pins(cell, M, m)
+    res.rounds, res.cuts = M.rounds, M.cuts
     res.seconds = time.perf_counter() - t0
     return res
+
+
+def _pins(cell: Cell, M: _Model, m) -> dict:
+    """One li1 node on a pin point per I/O net (the first in x, then y, that its net uses)."""
+    pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
+    out = {}
+    for a in M.nets:
+        if a not in cell.pins:
+            continue
+        for e, x in enumerate(M.el):
+            if (a, e) in M.pinv and _is(m, M.pinv[a, e]):
+                out[a] = x.box
+                break
+    return out

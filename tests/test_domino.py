@@ -1,0 +1,122 @@
+"""Domino characterisation bench (amrail.char.domino) on the hand CDL of gpk_d1, with two
+negative controls built from the same CDL: keepers removed (noise margin must drop) and one
+evaluate nfet's gate moved to the complementary rail (functional check must fail)."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from amrail import cdl
+from amrail.char import domino as D
+from amrail.logic.functions import CELLS
+from amrail.sim.ngspice import CORNERS, vdd
+
+CDL = Path(__file__).parent / "cases" / "gpk_d1.cdl"
+TOP = "gpk_d1"
+CELL = CELLS["gpk"]
+
+needs_tools = pytest.mark.skipif(
+    shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+    reason="needs ngspice and $PDK_ROOT")
+
+
+# ------------------------------------------------------------------ no simulator needed
+
+
+def test_cdl_to_x_cards(tmp_path):
+    sub = D.prepare(CDL, TOP, tmp_path)
+    text = sub.path.read_text()
+    assert not re.search(r"^M", text, re.M), "M cards left in the ngspice netlist"
+    assert not re.search(r"\b[wl]=[0-9.]+u\b", text), "unit suffix on W/L aborts ngspice"
+    assert sub.ports == cdl.read(CDL, TOP).ports
+    assert len(sub.devices) == len(cdl.read(CDL, TOP).devices) == 27
+    ft = {d.name: d for d in sub.devices}
+    assert ft["XMFT_P"].w == pytest.approx(1.28)      # W={2*wft}, wft=0.64
+    assert ft["XMFT_G"].w == pytest.approx(0.64)
+    assert ft["XMKP_G"].l == pytest.approx(1.0)       # L=lkeep
+    # an ngspice-ready netlist (X cards, e.g. Magic ext2spice) is taken as it is
+    assert D.prepare(sub.path, TOP, tmp_path / "again").path == sub.path
+
+
+def test_keepers_found_and_removed(tmp_path):
+    sub = D.prepare(CDL, TOP, tmp_path)
+    ks = D.keepers(sub, CELL.outputs)
+    assert sorted(k.name for k in ks) == ["XMKP_G", "XMKP_K", "XMKP_P"]
+    nk = D.prepare(CDL, TOP, tmp_path, D.drop_keepers(CELL.outputs), "_nk")
+    assert D.keepers(nk, CELL.outputs) == []
+    assert len(nk.devices) == len(sub.devices) - 3
+
+
+def test_codes_and_noise_configs():
+    cs = D.codes(CELL)
+    assert len(cs) == 4
+    for c in cs:
+        assert c["a_h"] + c["a_l"] == 1 and c["b_h"] + c["b_l"] == 1
+        assert sum(D.model(CELL, c, 1).values()) == 1          # 1-of-3-hot
+        assert sum(D.model(CELL, c, 0).values()) == 0          # precharge
+    cfgs = D.noise_configs(CELL)
+    assert len(cfgs) == 8 and all(not cfg.code[cfg.rail] for cfg in cfgs)
+
+
+# ------------------------------------------------------------------ ngspice
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    wd = tmp_path_factory.mktemp("domino")
+    jobs = {"nominal": (None, ""),
+            "nokeeper": (D.drop_keepers(CELL.outputs), "_nokeeper"),
+            "damaged": (D.swap_gate("MG2", "b_l"), "_damaged")}     # g stack: a_h b_h -> a_h b_l
+    with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
+        futs = {k: ex.submit(D.characterise, CDL, TOP, CELL, wd, mutate=m, tag=t)
+                for k, (m, t) in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+@needs_tools
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_functional_and_timing(runs, corner):
+    r = runs["nominal"][corner]
+    assert r.functional, r.summary()
+    n_cycles = len(D.codes(CELL)) + 1
+    assert len(r.checks) == 2 * n_cycles
+    assert len(r.t_eval) == len(r.t_precharge) == len(r.energy) == len(D.codes(CELL))
+    assert 10e-12 < r.worst_eval < D.PERIOD / 2
+    assert 10e-12 < r.worst_precharge < D.PERIOD / 2
+    # at least the 5 fF load of the one output that fires: C V^2 per cycle
+    assert r.mean_energy > D.LOAD * vdd(corner) ** 2
+    assert r.keeper == [(0.42, 1.0)]
+
+
+@needs_tools
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_keeper_noise_margin(runs, corner):
+    r, nk = runs["nominal"][corner], runs["nokeeper"][corner]
+    assert all(flipped for _, _, flipped in r.noise), "noise sweep never flipped an output"
+    assert 0.0 < r.noise_margin < vdd(corner)
+    assert nk.keeper == []
+    assert nk.noise_margin < r.noise_margin - 0.1, (r.summary(), nk.summary())
+
+
+@needs_tools
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_damaged_gate_fails(runs, corner):
+    r = runs["damaged"][corner]
+    assert not r.functional
+    bad = [c for c in r.checks if not c.ok]
+    assert bad and all(c.phase == "evaluate" for c in bad)
+    assert {o for c in bad for o, v in c.verdict.items() if v != "ok"} == {"g"}
+
+
+@needs_tools
+def test_report(runs, tmp_path):
+    text = D.report({TOP: runs["nominal"], f"{TOP} (no keeper)": runs["nokeeper"]}, str(CDL), 0.0)
+    for c in CORNERS:
+        assert f"## {c}" in text
+    assert text.count("| PASS |") == 2 * len(CORNERS)
+    assert f"{runs['nominal']['tt_025C_1v80'].noise_margin:.3f}" in text
