@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PY    := .venv/bin/python
 JOBS  ?= $(shell nproc)
 
-.PHONY: lib test venv sweep proofs views check block solver clean
+.PHONY: lib test venv sweep proofs views check block solver engine domino clean
 
 venv: .venv/.stamp
 .venv/.stamp: pyproject.toml
@@ -34,11 +34,17 @@ block: venv
 solver: venv
 	$(PY) -m amrail.place --report reports/solver.md tests/cases/*.cdl
 
+engine: venv
+	$(PY) -m amrail.engine tests/cases/*.cdl --out build/engine --check --report reports/engine.md
+
+domino: venv
+	$(PY) -m amrail.char.domino --report reports/domino.md
+
 proofs: venv
 	$(PY) -m amrail.logic.prove
 
 test: venv
-	$(PY) -m pytest -n $(JOBS) -q
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup -q
 
 clean:
 	rm -rf build

@@ -6,9 +6,11 @@ the cell's Boolean function (a table here, itself checked against a
 switch-level evaluation of the CDL's transistors)."""
 from __future__ import annotations
 
+import functools
 import itertools
 import os
 import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -34,7 +36,7 @@ PASSING = ["nand2", "nor3", "aoi21", "aoi22"]
 SLOW = ["ao21", "xor2"]
 if os.environ.get("AMRAIL_ENGINE_SLOW"):
     PASSING += SLOW
-CASES = [pytest.param(c, id=c) for c in PASSING]
+CASES = [pytest.param(c, id=c, marks=pytest.mark.xdist_group(f"engine_{c}")) for c in PASSING]
 
 _missing = [t for t in ("magic", "netgen", "klayout", "ngspice") if shutil.which(t) is None]
 needs_tools = pytest.mark.skipif(
@@ -95,21 +97,35 @@ def test_switch_level_catches_a_wrong_table():
 
 # ------------------------------------------------------------------ engine
 
-@pytest.fixture(scope="module")
-def built():
-    out = {}
-    for c in PASSING:
-        out[c] = build_cell(CASES_DIR / f"{c}.cdl")
-    return out
+# one build and one check per case and worker; the tests of a case share an xdist group (the
+# Makefile runs pytest with --dist loadgroup), so each cell is routed once
+@functools.lru_cache(maxsize=None)
+def _built(case):
+    return build_cell(CASES_DIR / f"{case}.cdl")
 
 
-@pytest.fixture(scope="module")
-def checked(built, tmp_path_factory):
+@functools.lru_cache(maxsize=None)
+def _checked(case):
     from amrail.route.report import verify
-    fns = {c: dict(inputs=FUNCTIONS[c][0], outputs=FUNCTIONS[c][1], function=FUNCTIONS[c][2])
-           for c in built}
-    return verify([(d, CASES_DIR / f"{c}.cdl") for c, (d, _) in built.items()],
-                  tmp_path_factory.mktemp("engine_check"), fns)
+    fns = {case: dict(inputs=FUNCTIONS[case][0], outputs=FUNCTIONS[case][1], function=FUNCTIONS[case][2])}
+    out = Path(tempfile.mkdtemp(prefix=f"engine_check_{case}_"))
+    return verify([(_built(case)[0], CASES_DIR / f"{case}.cdl")], out, fns)[case]
+
+
+@pytest.fixture
+def built():
+    class _B:
+        def __getitem__(self, case):
+            return _built(case)
+    return _B()
+
+
+@pytest.fixture
+def checked():
+    class _C:
+        def __getitem__(self, case):
+            return _checked(case)
+    return _C()
 
 
 @pytest.mark.parametrize("case", CASES)

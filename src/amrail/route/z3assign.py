@@ -209,7 +209,7 @@ def _hole_cuts(el, nets, U, m) -> list:
 
 RLIMIT_FIRST = 400_000_000        # z3 resource units per feasibility check (one lazy round)
 RLIMIT_STEP = 40_000_000          # units per check of a descent step
-MAX_STEPS = 30                    # descent steps per objective (met1, then li1)
+MAX_STEPS = 10                    # descent steps per objective (met1, then li1)
 DESCENT_ROUNDS = 40               # lazy rounds per descent check
 MAX_LAZY_ROUNDS = 400             # rounds of lazy cuts per check before giving up (status unknown)
 REGION_MARGIN = 2 * T.SITE_W      # a net may use the grid this far beyond its terminals' x extent
@@ -503,6 +503,19 @@ def _conn_cuts(M: _Model, used_by: dict) -> list:
                 if ln in used:
                     union(("f", fi), ("e", ln))
         root = find(("f", M.term[a][0]))
+        if any(find(("f", fi)) != root for fi in M.term[a]):
+            # the root's piece must grow: a link from it to outside it is used
+            grow = []
+            for v in verts:
+                if v[0] == "e" and find(v) == root:
+                    for l, w in M.adj.get(v[1], []):
+                        if (w not in used or find(("e", w)) != root) and (a, l) in M.U and l not in used:
+                            grow.append(M.U[a, l])
+                elif v[0] == "f" and find(v) == root:
+                    for ln in M.attach.get(v[1], []):
+                        if ln not in used and (a, ln) in M.U:
+                            grow.append(M.U[a, ln])
+            out.append(z3.Or(grow + [F]))
         comps: dict = {}
         for v in verts:
             r = find(v)
