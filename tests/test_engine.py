@@ -30,12 +30,8 @@ FUNCTIONS = {
     "mux2": (("A0", "A1", "S"), ("X",), {"X": "(S & A1) | (!S & A0)"}),
     "ao21": (("A1", "A2", "B1"), ("X",), {"X": "(A1 & A2) | B1"}),
 }
-PASSING = ["nand2", "nor3", "aoi21", "aoi22"]
-# clean through the same checks, but their routing takes minutes of z3 (ao21 ~220 s at 7 sites after
-# an UNSAT at 6, xor2 ~105 s at 8 after an rlimit-out at 7): run with AMRAIL_ENGINE_SLOW=1
-SLOW = ["ao21", "xor2"]
-if os.environ.get("AMRAIL_ENGINE_SLOW"):
-    PASSING += SLOW
+# every static case comes out clean (gpk_d1, the domino GPK, has no routing yet: reports/engine.md)
+PASSING = ["nand2", "nor3", "aoi21", "aoi22", "xor2", "mux2", "ao21"]
 CASES = [pytest.param(c, id=c, marks=pytest.mark.xdist_group(f"engine_{c}")) for c in PASSING]
 
 _missing = [t for t in ("magic", "netgen", "klayout", "ngspice") if shutil.which(t) is None]

@@ -84,9 +84,9 @@ def gap_needs(pl: Placement, nl: Netlist, geo: Geometry) -> list[tuple[int, int]
     for i in range(1, len(cols)):
         a, b = cols[i - 1], cols[i]
         oa, ob = pad_over(a.l_nm), pad_over(b.l_nm)
-        need = max(oa, ob) + R["poly.2"]                  # pad to the neighbouring gate poly
-        if a.gate != b.gate:
-            need = max(need, oa + ob + R["poly.2"])        # pad to pad
+        # pad to pad (poly.2 holds between the two pads whether or not their gates are one net:
+        # they are drawn as separate shapes), which also keeps each pad off the other gate poly
+        need = oa + ob + R["poly.2"]
         out.append((geo.gaps[i], need))
     return out
 

@@ -18,7 +18,10 @@ KLayout, ngspice, OpenSTA, OpenROAD/ORFS (`$FLOW_HOME`) and the kit in `$PDK_ROO
 
 Other targets: `make sweep` (PCell DRC/LVS sweep, writes `reports/pcell_sweep.md`),
 `make proofs` (z3 proofs of the adder equations), `make views` (regenerates the committed LEF,
-Liberty and Verilog views), `make check` (the per-cell check chain with stage timings).
+Liberty and Verilog views), `make check` (the per-cell check chain with stage timings),
+`make solver` (CP-SAT placement against the Euler baseline, `reports/solver.md`), `make engine`
+(every test CDL through placement, z3 routing, DRC and LVS, `reports/engine.md`), `make domino`
+(the domino characterisation bench, `reports/domino.md`).
 
 ## Layout of the code
 
@@ -33,6 +36,8 @@ Liberty and Verilog views), `make check` (the per-cell check chain with stage ti
 | `src/amrail/sim/`, `char/` | ngspice benches, functional checks, NLDM characterisation |
 | `src/amrail/logic/` | cell functions and z3 proofs of the adder (`docs/equations.md`) |
 | `src/amrail/cdl/`, `place/` | CDL reader, CP-SAT placement and Euler baseline |
+| `src/amrail/route/`, `engine.py` | z3 gate-contact packing and li1/met1 track assignment; CDL -> cell |
+| `src/amrail/char/domino.py` | domino bench: function over all dual-rail codes, delays, energy, keeper noise margin |
 | `cells/*.cdl` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, regenerated and compared by the tests |
 | `reports/` | short tables written by the build from measurements |
@@ -46,6 +51,8 @@ Liberty and Verilog views), `make check` (the per-cell check chain with stage ti
 | `reports/cells.md` | each cell beside the nearest hs cell at tt (sites, devices, delay, energy, C_in, leakage); skewed inverters' thresholds and delays; clock buffer drive |
 | `reports/block.md` | a block of amrail and hs cells placed and routed by ORFS (sky130hs): 0 Magic, 0 KLayout, LVS match on the re-streamed GDS |
 | `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |
+| `reports/engine.md` | Release 2 cells from CDL: sites, retries, z3 times, DRC and LVS of each |
+| `reports/domino.md` | the GPK domino cell's schematic at tt and ss: function, delays, energy, keeper noise margin |
 | `reports/test_times.md` | the test suite's time by stage on 2 cores |
 
 Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
