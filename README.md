@@ -58,4 +58,8 @@ Liberty and Verilog views), `make check` (the per-cell check chain with stage ti
 Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
 (high/low skew, 2), `clkbuf_2` (5) and `clkbuf_4` (7), `tiehi`, `tielo` (2 each), `tap` (1),
 `fill_1/2/4/8`. The adder equations are proven in z3 (`make proofs`, `docs/equations.md`).
-The Release 2 drawing back-end (routing solved cells with z3) is not finished yet.
+Release 2 engine (`make engine`, `reports/engine.md`): from CDL, nand2 (3 sites), nor3 (4),
+aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (9; hs 9) and ao21 (7; hs a21o_1 7)
+come out clean in Magic and KLayout DRC and match in LVS; `make test` also simulates them after
+extraction at tt and ss. The domino GPK cell (`tests/cases/gpk_d1.cdl`) is characterised from its
+schematic (`reports/domino.md`) but is not yet routed: track assignment is UNSAT from 28 to 31 sites.
