@@ -24,6 +24,7 @@ from dataclasses import dataclass, field
 import z3
 
 from .. import template as T
+from ..unionfind import UnionFind
 from ..rules import GRID_NM, R, area_nm2, snap_up
 from .model import (LI_W, M1_LAND, M1_W, Y_TRACKS, Box, Cell, Fixed, relation)
 
@@ -479,17 +480,8 @@ def _conn_cuts(M: _Model, used_by: dict) -> list:
     el, F = M.el, z3.BoolVal(False, M.ctx)
     for a in M.nets:
         used = used_by[a]
-        parent: dict = {}
-
-        def find(v):
-            parent.setdefault(v, v)
-            while parent[v] != v:
-                parent[v] = parent[parent[v]]
-                v = parent[v]
-            return v
-
-        def union(x, y):
-            parent[find(x)] = find(y)
+        uf = UnionFind()
+        find, union = uf.find, uf.union
         verts = [("e", e) for e in used if el[e].kind in ("lnode", "mnode")] + [("f", fi) for fi in M.term[a]]
         for v in verts:
             find(v)

@@ -29,6 +29,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..unionfind import UnionFind
 from ..verify.tools import workdir
 from ..writer.gds import cell_name
 from ..writer.verilog import evaluate
@@ -161,25 +162,18 @@ def extracted_nodes(netlist: Path, top: str) -> dict[str, str]:
     ext = Path(netlist).parent / f"{top}.ext"
     if not ext.is_file():
         raise FileNotFoundError(f"no Magic extraction {ext} beside {netlist}")
-    parent: dict[str, str] = {}
-
-    def find(a):
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
+    uf = UnionFind()
+    find = uf.find
 
     for ln in ext.read_text().splitlines():
         w = ln.split()
         if len(w) >= 2 and w[0] in ("port", "node", "substrate"):
             find(w[1].strip('"'))
         elif len(w) >= 3 and w[0] == "equiv":
-            a, b = find(w[1].strip('"')), find(w[2].strip('"'))
-            parent[a] = b
+            uf.union(w[1].strip('"'), w[2].strip('"'))
     for p in subckt_ports(netlist, top):
         find(p)
-    return {k: find(k) for k in parent}
+    return {k: find(k) for k in list(uf.parent)}
 
 
 # ----------------------------------------------------------------- decks

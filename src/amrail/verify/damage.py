@@ -12,6 +12,7 @@ import re
 from dataclasses import dataclass
 from typing import Callable
 
+from ..unionfind import UnionFind
 from ..geom import Drawing, Label, Rect
 from ..rules import R
 
@@ -66,19 +67,13 @@ def li_spacing_cut(d: Drawing) -> Drawing | None:
 
 def _groups(rs: list[Rect]) -> list[int]:
     """Connected groups of touching or overlapping rectangles (union-find)."""
-    parent = list(range(len(rs)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
+    uf = UnionFind(range(len(rs)))
     for i, a in enumerate(rs):
         for j in range(i + 1, len(rs)):
             b = rs[j]
             if a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1:
-                parent[find(i)] = find(j)
-    return [find(i) for i in range(len(rs))]
+                uf.union(i, j)
+    return [uf.find(i) for i in range(len(rs))]
 
 
 @damage("only contact of a gate node removed", "layout", "lvs")

@@ -36,6 +36,7 @@ from typing import Iterable
 import klayout.db as kdb
 
 from ..geom import Drawing, Rect
+from ..unionfind import UnionFind
 
 PREFIX = "amrail__"
 SITE = "unit"
@@ -111,16 +112,8 @@ def antenna_areas(d: Drawing) -> dict[str, tuple[float, float]]:
     for name, reg in (("poly", layer["poly"]), ("sd", sd),
                       ("li1", layer["li1"]), ("met1", layer["met1"])):
         nodes += [(name, p) for p in _polys(reg)]
-    parent = list(range(len(nodes)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    def join(i, j):
-        parent[find(i)] = find(j)
+    uf = UnionFind(range(len(nodes)))
+    find, join = uf.find, uf.union
 
     cuts = (("licon1", "li1", ("poly", "sd")), ("mcon", "li1", ("met1",)))
     for cut, top, bottoms in cuts:
