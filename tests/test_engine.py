@@ -183,3 +183,17 @@ def test_unsat_falls_back_to_one_more_site():
     assert rep.retries == 1
     assert rep.attempts[0][0] == 2 and rep.attempts[0][2] == "unsat"
     assert rep.sites == 3
+
+
+def test_pack_out_of_limit_falls_back_to_least_extra():
+    """When the packing objectives run out of their limit, the least extra per gap is used if it
+    fits, and nothing is returned when it does not."""
+    from amrail.route.z3assign import pack
+    needs = [(300, 330), (400, 330), (280, 333)]
+    extra, st = pack(needs, 1000, [100, 600, 1100, 1600], [True] * 4, sites=8, rlimit=1)
+    assert st.startswith("sat (least extra")
+    assert extra == [30, 0, 55]
+    extra, st = pack(needs, 3000, [100, 600, 1100, 1600], [True] * 4, sites=8, rlimit=1)
+    assert extra is None and st == "unknown"
+    extra, st = pack(needs, 1000, [100, 600, 1100, 1600], [True] * 4, sites=8)
+    assert st == "sat" and all(e >= l for e, l in zip(extra, [30, 0, 55]))

@@ -74,6 +74,13 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     if spread:
         o.maximize(z3.Sum(spread))
     r = o.check()
+    if r == z3.unknown:
+        # the objectives ran out of the limit (wide cells: much slack to place): the least
+        # extra per gap is a packing whenever it fits, the rest of the width goes to the right edge
+        least = [GRID_NM * max(0, -(-(need - base) // GRID_NM)) for base, need in needs]
+        if edge_w + sum(b for b, _ in needs) + sum(least) <= sites * T.SITE_W:
+            return least, "sat (least extra; objectives out of limit)"
+        return None, "unknown"
     if r != z3.sat:
         return None, str(r)
     m = o.model()
