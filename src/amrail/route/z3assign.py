@@ -183,7 +183,6 @@ def _bridges(el, cands, a: Box, b: Box) -> list[int]:
     return out
 
 
-MAX_CUT_ROUNDS = 20              # hole cuts per check before giving up (status unknown)
 
 
 def met1_holes(boxes: list[Box]) -> list[Box]:
