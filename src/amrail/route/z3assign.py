@@ -183,8 +183,6 @@ def _bridges(el, cands, a: Box, b: Box) -> list[int]:
     return out
 
 
-
-
 def met1_holes(boxes: list[Box]) -> list[Box]:
     """Bounding boxes of the holes of the merged union of ``boxes`` (one net's met1)."""
     import klayout.db as kdb
