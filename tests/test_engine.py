@@ -108,20 +108,23 @@ def _checked(case):
     return verify([(_built(case)[0], CASES_DIR / f"{case}.cdl")], out, fns)[case]
 
 
+class _ByCase:
+    """``fixture[case]`` -> the cached result for that case."""
+    def __init__(self, fn):
+        self.fn = fn
+
+    def __getitem__(self, case):
+        return self.fn(case)
+
+
 @pytest.fixture
 def built():
-    class _B:
-        def __getitem__(self, case):
-            return _built(case)
-    return _B()
+    return _ByCase(_built)
 
 
 @pytest.fixture
 def checked():
-    class _C:
-        def __getitem__(self, case):
-            return _checked(case)
-    return _C()
+    return _ByCase(_checked)
 
 
 @pytest.mark.parametrize("case", CASES)
