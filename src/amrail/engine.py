@@ -17,7 +17,7 @@ from pathlib import Path
 from . import cdl
 from . import template as T
 from .geom import Drawing
-from .place import cpsat
+from .place import cluster, cpsat
 from .place.model import geometry
 from .route import draw as rdraw
 from .route import model as rmodel
@@ -34,6 +34,8 @@ class EngineReport:
     retries: int = 0
     attempts: list = field(default_factory=list)    # (sites, stage, status, seconds)
     place_status: str = ""
+    place_method: str = ""             # 'flat' or 'clustered' (see choose_placement)
+    place_density: str = ""            # track density of the flat placement, and of the one used
     place_s: float = 0.0
     route_status: str = ""
     route_s: float = 0.0
@@ -53,13 +55,33 @@ class EngineError(RuntimeError):
     pass
 
 
+def choose_placement(nl):
+    """The flat CP-SAT placement, unless its track density exceeds the met1 tracks between the
+    rails and the clustered placement (place/cluster.py) has a lower one: every net that crosses
+    a column boundary needs a horizontal track there, and li1 has few free ones (strip stubs and
+    gate pads cut it), so such a placement leaves the router no room.  Returns (placement,
+    geometry, method, densities)."""
+    pl = cpsat.place(nl)
+    geo = geometry(pl, nl)
+    cap = len(rmodel.Y_TRACKS)
+    if geo.density <= cap:
+        return pl, geo, "flat", f"{geo.density}"
+    cl = cluster.place(nl)
+    if cl is None:
+        return pl, geo, "flat", f"{geo.density}"
+    cgeo = geometry(cl, nl)
+    if cgeo.density >= geo.density:
+        return pl, geo, "flat", f"{geo.density} (clustered {cgeo.density})"
+    return cl, cgeo, "clustered", f"{geo.density} -> {cgeo.density}"
+
+
 def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, EngineReport]:
     nl = cdl.read(cdl_path)
     t0 = time.perf_counter()
-    pl = cpsat.place(nl)
-    geo = geometry(pl, nl)
+    pl, geo, method, dens = choose_placement(nl)
     rep = EngineReport(nl.name, min_sites=geo.sites,
-                       place_status=pl.info.status if pl.info else "", place_s=time.perf_counter() - t0)
+                       place_status=pl.info.status if pl.info else "", place_s=time.perf_counter() - t0,
+                       place_method=method, place_density=dens)
     needs = rmodel.gap_needs(pl, nl, geo)
     cols = pl.columns
     edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in cols)
@@ -107,16 +129,18 @@ def write_report(reps: list[EngineReport], path: Path, checks: dict | None = Non
     lines = ["# Engine report", "",
              "CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawing "
              "(`python -m amrail.engine`). A retry is one more site after an UNSAT (or timeout) "
-             "in packing or routing.", "",
-             "| cell | placement sites | final sites | retries | attempts (sites stage status s) "
+             "in packing or routing. Placement: the flat CP-SAT one, or the clustered one (one part per "
+             "output stage, `place/cluster.py`) when the flat one's track density exceeds the 7 met1 "
+             "tracks; density = most nets across one column boundary.", "",
+             "| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) "
              "| z3 route s | met1+mcon elems | li1 elems | met1 hole cuts | checks |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in reps:
         att = "; ".join(f"{s} {st} {stat} {sec:.1f}" for s, st, stat, sec in r.attempts)
-        lines.append(f"| {r.cell} | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} "
+        lines.append(f"| {r.cell} | {r.place_method} ({r.place_density}) | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} "
                      f"| {r.met1_used} | {r.li1_used} | {r.hole_cuts} | {checks.get(r.cell, 'not run')} |")
     for name, why in (failed or {}).items():
-        lines.append(f"| {name} | | | | | | | | | NOT BUILT: {why} |")
+        lines.append(f"| {name} | | | | | | | | | | NOT BUILT: {why} |")
     n = len(reps)
     lines += ["", f"Retries: {sum(1 for r in reps if r.retries)} of {n} cells needed at least one "
               f"(total {sum(r.retries for r in reps)})."]

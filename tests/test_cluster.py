@@ -1,0 +1,84 @@
+"""Clustered placement (place/cluster.py): parts split at the ports, each placed by CP-SAT,
+laid side by side; and the engine's choice between it and the flat placement."""
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from amrail.cdl import read
+from amrail.engine import choose_placement
+from amrail.place import check, cluster
+from amrail.place.model import fingers, geometry
+from amrail.route.model import Y_TRACKS
+
+CASES = Path(__file__).parent / "cases"
+STATIC = ["nand2", "nor3", "aoi21", "aoi22", "xor2", "mux2", "ao21"]
+
+
+def test_gpk_falls_into_one_part_per_output():
+    nl = read(CASES / "gpk_d1.cdl")
+    ps = cluster.parts(nl)
+    assert [sorted(d.name for d in p) for p in ps] == [
+        sorted(["MPRE_G", "MG1", "MG2", "MFT_G", "MPI_G", "MKP_G", "MIN_G", "MIP_G"]),
+        sorted(["MPRE_P", "MP1", "MP2", "MP3", "MP4", "MFT_P", "MPI_P1", "MPI_P2", "MKP_P",
+                "MIN_P", "MIP_P"]),
+        sorted(["MPRE_K", "MK1", "MK2", "MFT_K", "MPI_K", "MKP_K", "MIN_K", "MIP_K"])]
+
+
+@pytest.mark.parametrize("case", STATIC)
+def test_static_cells_keep_the_flat_placement(case):
+    _, geo, method, _ = choose_placement(read(CASES / f"{case}.cdl"))
+    assert method == "flat" and geo.density <= len(Y_TRACKS)
+
+
+def test_one_part_gives_no_clustered_placement():
+    nl = read(CASES / "nor3.cdl")        # the nfets join the pfet stack through Y only ...
+    one = cluster.parts(nl)
+    assert len(one) > 1
+    import dataclasses                    # ... so make every net internal: one part
+    inner = dataclasses.replace(nl, ports=tuple(p for p in nl.ports if p in nl.supplies()))
+    assert len(cluster.parts(inner)) == 1 and cluster.place(inner) is None
+
+
+@pytest.fixture(scope="module")
+def gpk():
+    nl = read(CASES / "gpk_d1.cdl")
+    return nl, cluster.place(nl)
+
+
+def test_clustered_gpk_is_a_valid_placement(gpk):
+    nl, pl = gpk
+    geo = check.validate(pl, nl)          # the independent checker
+    placed = Counter(s.finger.key for c in pl.columns for s in (c.n, c.p) if s.finger)
+    assert placed == Counter(f.key for f in fingers(nl))
+    # every part's columns stay together
+    part_of = {d.name: i for i, p in enumerate(cluster.parts(nl)) for d in p}
+    seq = [part_of[(c.n.finger or c.p.finger).device] for c in pl.columns]
+    runs = [seq[0]] + [b for a, b in zip(seq, seq[1:]) if a != b]
+    assert len(runs) == len(set(runs)) == 3
+    assert geo.density <= len(Y_TRACKS)
+
+
+def test_mirrored_part_keeps_its_nets():
+    nl = read(CASES / "nand2.cdl")
+    from amrail.place import cpsat
+    pl = cpsat.place(nl)
+    m = cluster.mirrored(pl.columns)
+    assert cluster.mirrored(m) == pl.columns
+    from amrail.place.model import Placement
+    g0, g1 = geometry(pl, nl), geometry(Placement(nl.name, m), nl)
+    assert (g0.width_nm, g0.density) == (g1.width_nm, g1.density)
+    assert [s.left for s in Placement("x", m).row("n")] == [s.right for s in reversed(pl.row("n"))]
+
+
+def test_engine_uses_clustered_placement_only_when_flat_is_too_dense():
+    nl = read(CASES / "gpk_d1.cdl")
+    pl, geo, method, dens = choose_placement(nl)
+    assert method == "clustered"
+    flat, used = (int(x) for x in dens.split(" -> "))
+    assert flat > len(Y_TRACKS) >= used == geo.density
+
+
+def test_clustered_placement_is_deterministic(gpk):
+    nl, pl = gpk
+    assert cluster.place(nl).columns == pl.columns
