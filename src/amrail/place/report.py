@@ -12,7 +12,7 @@ import ortools
 
 from .. import template as T
 from ..cdl.reader import Netlist, read
-from . import cpsat, euler
+from . import cluster, cpsat, euler
 from .check import validate
 from .model import Placement, fingers
 
@@ -66,6 +66,9 @@ class Row:
     eu_width: int
     cp_density: int
     eu_density: int
+    cl: Placement | None = None        # clustered placement, for cells too dense for the tracks
+    cl_sites: int = 0
+    cl_density: int = 0
 
 
 def run(paths, num_workers: int = 1, time_limit: float = 30.0,
@@ -77,8 +80,13 @@ def run(paths, num_workers: int = 1, time_limit: float = 30.0,
                          tie_time_limit=tie_time_limit)
         eu = euler.place(nl)
         gc, ge = validate(cp, nl), validate(eu, nl)
-        rows.append(Row(nl, cp, eu, gc.sites, ge.sites, gc.width_nm, ge.width_nm,
-                        gc.density, ge.density))
+        row = Row(nl, cp, eu, gc.sites, ge.sites, gc.width_nm, ge.width_nm, gc.density, ge.density)
+        if gc.density > T.N_MET1_TRACKS - 2:           # the engine's rule (engine.choose_placement)
+            row.cl = cluster.place(nl, num_workers=num_workers, time_limit=time_limit)
+            if row.cl is not None:
+                gl = validate(row.cl, nl)
+                row.cl_sites, row.cl_density = gl.sites, gl.density
+        rows.append(row)
     return rows
 
 
@@ -121,9 +129,25 @@ def markdown(rows: list[Row], lef: Path | None, args: dict) -> str:
           "its status is given with the density reached and the baseline's.",
           "* hs cells are sized by their library; the test cases use their own sizes "
           "(see each CDL), so the hs column is a reference, not a like-for-like comparison.",
-          "", "## Placements (CP-SAT)", "",
+          ""]
+    cl = [r for r in rows if r.cl is not None]
+    if cl:
+        L += ["## Clustered placement (cells whose density exceeds the 7 met1 tracks)", "",
+              "`place/cluster.py`: the netlist split at its ports into parts (one per output stage), "
+              "each placed by CP-SAT, parts ordered and mirrored for the least sites, then density. "
+              "The engine routes this placement instead of the flat one.", "",
+              "| cell | parts | sites | density | flat sites | flat density | time s | part status (sites/tie) |",
+              "|---|---|---|---|---|---|---|---|"]
+        for r in cl:
+            i = r.cl.info
+            L.append(f"| {r.nl.name} | {i.detail['parts']} | {r.cl_sites} | {r.cl_density} | {r.cp_sites} "
+                     f"| {r.cp_density} | {i.time_s:.2f} | {i.tie_status} |")
+        L.append("")
+    L += ["## Placements (CP-SAT)", "",
           "Top line P row, bottom line N row; `left|device(gate)|right`, `~` = flipped "
           "(drain on the left), `-` = no finger in that row.", ""]
     for r in rows:
         L += [f"### {r.nl.name}", "", "```", r.cp.describe(), "```", ""]
+        if r.cl is not None:
+            L += [f"### {r.nl.name} (clustered)", "", "```", r.cl.describe(), "```", ""]
     return "\n".join(L)

@@ -8,19 +8,27 @@ hs widths read from `/opt/orfs/flow/platforms/sky130hs/lef/sky130_fd_sc_hs_merge
 
 | cell | transistors (fingers) | CP-SAT sites (um) | Euler sites (um) | nearest hs cell | hs sites | status | bound | time s (sites / total) | tie-break (density CP/Euler) |
 |---|---|---|---|---|---|---|---|---|---|
-| ao21 | 8 (9) | 6 (2.770) | 6 (2.770) | a21o_1 | 7 | OPTIMAL | 6 | 0.11 / 1.62 | OPTIMAL (3/3) |
-| aoi21 | 6 (6) | 4 (1.820) | 4 (1.820) | a21oi_1 | 4 | OPTIMAL | 4 | 0.04 / 0.21 | OPTIMAL (1/2) |
-| aoi22 | 8 (8) | 5 (2.250) | 5 (2.250) | a22oi_1 | 6 | OPTIMAL | 5 | 0.07 / 1.05 | OPTIMAL (2/2) |
-| gpk_d1 | 27 (28) | 27 (12.945) | 30 (14.370) | — | — | OPTIMAL | 27 | 5.34 / 10.09 | FEASIBLE (11/13) |
-| mux2 | 12 (12) | 8 (3.675) | 8 (3.630) | mux2_1 | 9 | OPTIMAL | 8 | 0.93 / 6.57 | FEASIBLE (3/4) |
-| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 | 3 | OPTIMAL | 3 | 0.02 / 0.09 | OPTIMAL (1/1) |
-| nor3 | 6 (6) | 4 (1.820) | 4 (1.820) | nor3_1 | 4 | OPTIMAL | 4 | 0.09 / 0.24 | OPTIMAL (1/1) |
-| xor2 | 10 (10) | 7 (3.130) | 7 (3.200) | xor2_1 | 8 | OPTIMAL | 7 | 1.26 / 5.32 | FEASIBLE (4/3) |
+| ao21 | 8 (9) | 6 (2.770) | 6 (2.770) | a21o_1 | 7 | OPTIMAL | 6 | 0.19 / 2.12 | OPTIMAL (3/3) |
+| aoi21 | 6 (6) | 4 (1.820) | 4 (1.820) | a21oi_1 | 4 | OPTIMAL | 4 | 0.05 / 0.28 | OPTIMAL (1/2) |
+| aoi22 | 8 (8) | 5 (2.250) | 5 (2.250) | a22oi_1 | 6 | OPTIMAL | 5 | 0.11 / 1.39 | OPTIMAL (2/2) |
+| gpk_d1 | 27 (28) | 27 (12.945) | 30 (14.370) | — | — | OPTIMAL | 27 | 7.67 / 14.95 | FEASIBLE (11/13) |
+| mux2 | 12 (12) | 8 (3.675) | 8 (3.630) | mux2_1 | 9 | OPTIMAL | 8 | 1.33 / 9.53 | FEASIBLE (3/4) |
+| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 | 3 | OPTIMAL | 3 | 0.02 / 0.11 | OPTIMAL (1/1) |
+| nor3 | 6 (6) | 4 (1.820) | 4 (1.820) | nor3_1 | 4 | OPTIMAL | 4 | 0.12 / 0.35 | OPTIMAL (1/1) |
+| xor2 | 10 (10) | 7 (3.130) | 7 (3.200) | xor2_1 | 8 | OPTIMAL | 7 | 1.81 / 6.81 | FEASIBLE (4/3) |
 
 * **status / bound** are CP-SAT's for the primary objective (sites); OPTIMAL means the bound equals the sites found.  **time**: wall seconds to the proven sites, and for both phases.
 * widths are diffusion-limited (strips, breaks, holes, cell edges); gate contacts and routing are the drawing back-end's and may add to them.
 * **tie-break**: with the sites fixed, CP-SAT then minimises the track-density estimate (most non-supply nets crossing one column boundary), then the width in nm; its status is given with the density reached and the baseline's.
 * hs cells are sized by their library; the test cases use their own sizes (see each CDL), so the hs column is a reference, not a like-for-like comparison.
+
+## Clustered placement (cells whose density exceeds the 7 met1 tracks)
+
+`place/cluster.py`: the netlist split at its ports into parts (one per output stage), each placed by CP-SAT, parts ordered and mirrored for the least sites, then density. The engine routes this placement instead of the flat one.
+
+| cell | parts | sites | density | flat sites | flat density | time s | part status (sites/tie) |
+|---|---|---|---|---|---|---|---|
+| gpk_d1 | 3 | 28 | 7 | 27 | 11 | 21.46 | OPTIMAL/OPTIMAL, OPTIMAL/FEASIBLE, OPTIMAL/OPTIMAL |
 
 ## Placements (CP-SAT)
 
@@ -52,6 +60,13 @@ n: VGND|MN3(B2)|nb  nb|MN2(B1)|Y  Y|MN0(A1)~|na  na|MN1(A2)~|VGND
 ```
 p: p|MIP_P(d_p)~|VPWR  -  ng|MPI_G(clk)~|VPWR  VPWR|MPRE_K(clk)|d_k  d_k|MKP_K(k)~|VPWR  VPWR|MPI_P1(clk)|np1  -  -  nk|MPI_K(clk)~|VPWR  VPWR|MKP_P(p)|d_p  d_p|MPRE_P(clk)~|VPWR  -  -  -  -  k|MIP_K(d_k)~|VPWR  -  -  np2|MPI_P2(clk)~|VPWR  VPWR|MKP_G(g)|d_g  d_g|MPRE_G(clk)~|VPWR  VPWR|MIP_G(d_g)|g
 n: p|MIN_P(d_p)~|VGND  VGND|MIN_K(d_k)|k  -  f_p|MFT_P.1(clk)~|VGND  -  VGND|MFT_K(clk)|f_k  f_k|MK2(b_l)|nk  nk|MK1(a_l)|d_k  -  -  VGND|MFT_P.0(clk)|f_p  f_p|MP4(b_h)|np2  np2|MP3(a_l)|d_p  d_p|MP1(a_h)~|np1  np1|MP2(b_l)~|f_p  -  f_g|MG2(b_h)|ng  ng|MG1(a_h)|d_g  -  -  f_g|MFT_G(clk)~|VGND  VGND|MIN_G(d_g)|g
+```
+
+### gpk_d1 (clustered)
+
+```
+p: g|MIP_G(d_g)~|VPWR  VPWR|MKP_G(g)|d_g  d_g|MPRE_G(clk)~|VPWR  -  -  ng|MPI_G(clk)~|VPWR  VPWR|MPI_K(clk)|nk  -  -  VPWR|MPRE_K(clk)|d_k  d_k|MKP_K(k)~|VPWR  VPWR|MIP_K(d_k)|k  np2|MPI_P2(clk)~|VPWR  -  -  d_p|MPRE_P(clk)~|VPWR  VPWR|MPI_P1(clk)|np1  -  -  d_p|MKP_P(p)~|VPWR  VPWR|MIP_P(d_p)|p
+n: VGND|MIN_G(d_g)|g  -  -  d_g|MG1(a_h)~|ng  ng|MG2(b_h)~|f_g  f_g|MFT_G(clk)~|VGND  VGND|MFT_K(clk)|f_k  f_k|MK2(b_l)|nk  nk|MK1(a_l)|d_k  -  -  k|MIN_K(d_k)~|VGND  -  d_p|MP3(a_l)~|np2  np2|MP4(b_h)~|f_p  f_p|MFT_P.1(clk)~|VGND  VGND|MFT_P.0(clk)|f_p  f_p|MP2(b_l)|np1  np1|MP1(a_h)|d_p  -  VGND|MIN_P(d_p)|p
 ```
 
 ### mux2
