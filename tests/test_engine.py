@@ -200,3 +200,19 @@ def test_pack_out_of_limit_falls_back_to_least_extra():
     assert extra is None and st == "unknown"
     extra, st = pack(needs, 1000, [100, 600, 1100, 1600], [True] * 4, sites=8)
     assert st == "sat" and all(e >= l for e, l in zip(extra, [30, 0, 55]))
+
+
+@needs_tools
+@pytest.mark.xdist_group("engine_seq_aoi21")
+def test_net_by_net_router_gives_a_clean_cell(monkeypatch, tmp_path):
+    """The router of wide cells (z3assign.route_sequential), forced on aoi21: every net alone,
+    earlier nets as obstacles; the cell must pass the same checks as the joint router's."""
+    import amrail.engine as E
+    from amrail.route.report import verify
+    monkeypatch.setattr(E, "JOINT_MAX_SITES", 0)
+    d, rep = build_cell(CASES_DIR / "aoi21.cdl")
+    assert rep.route_status == "sat" and rep.router.startswith("net by net")
+    fns = {"aoi21": dict(inputs=FUNCTIONS["aoi21"][0], outputs=FUNCTIONS["aoi21"][1],
+                         function=FUNCTIONS["aoi21"][2])}
+    r = verify([(d, CASES_DIR / "aoi21.cdl")], tmp_path, fns)["aoi21"]
+    assert r.failures() == [], r.failures()

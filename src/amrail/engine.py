@@ -24,6 +24,8 @@ from .route import model as rmodel
 from .route import z3assign
 
 MAX_RETRIES = 4
+JOINT_MAX_SITES = 12    # wider cells are routed net by net (z3assign.route_sequential): the joint
+                        # model's lazy connectivity loop does not close on gpk_d1 (28-34 sites)
 
 
 @dataclass
@@ -39,6 +41,7 @@ class EngineReport:
     place_s: float = 0.0
     route_status: str = ""
     route_s: float = 0.0
+    router: str = ""                   # 'joint' or 'net by net, N passes'
     met1_used: int = 0
     li1_used: int = 0
     hole_cuts: int = 0                 # met1 holes found in z3 models and forbidden (m1.7)
@@ -106,7 +109,12 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
             continue
         cell = rmodel.build_cell(pl, nl, geo, extra, sites)
         d, fixed = rdraw.draw_base(cell)
-        rr = z3assign.route(cell, fixed)
+        if sites <= JOINT_MAX_SITES:
+            rr = z3assign.route(cell, fixed)
+        else:
+            rr = z3assign.route_sequential(
+                cell, fixed, log=lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr))
+        rep.router = "joint" if sites <= JOINT_MAX_SITES else f"net by net, {rr.passes} passes"
         rep.attempts.append((sites, "route", rr.status, rr.seconds))
         if rr.status != "sat":
             print(f"{nl.name}: track assignment {rr.status} at {sites} sites; retrying with {sites + 1}",
@@ -131,13 +139,15 @@ def write_report(reps: list[EngineReport], path: Path, checks: dict | None = Non
              "(`python -m amrail.engine`). A retry is one more site after an UNSAT (or timeout) "
              "in packing or routing. Placement: the flat CP-SAT one, or the clustered one (one part per "
              "output stage, `place/cluster.py`) when the flat one's track density exceeds the 7 met1 "
-             "tracks; density = most nets across one column boundary.", "",
+             "tracks; density = most nets across one column boundary. Router: the joint z3 model up to "
+             f"{JOINT_MAX_SITES} sites, net by net (each net alone in the same model, earlier nets as "
+             "obstacles, a failed net moved to the front) above.", "",
              "| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) "
-             "| z3 route s | met1+mcon elems | li1 elems | met1 hole cuts | checks |",
+             "| z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | checks |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in reps:
         att = "; ".join(f"{s} {st} {stat} {sec:.1f}" for s, st, stat, sec in r.attempts)
-        lines.append(f"| {r.cell} | {r.place_method} ({r.place_density}) | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} "
+        lines.append(f"| {r.cell} | {r.place_method} ({r.place_density}) | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} ({r.router}) "
                      f"| {r.met1_used} | {r.li1_used} | {r.hole_cuts} | {checks.get(r.cell, 'not run')} |")
     for name, why in (failed or {}).items():
         lines.append(f"| {name} | | | | | | | | | | NOT BUILT: {why} |")

@@ -111,6 +111,7 @@ class RouteResult:
     rounds: int = 0                # checks run (each lazy round is one)
     cuts: int = 0                  # lazy cuts added (connectivity, met1 cycles and holes)
     hole_cuts: int = 0             # met1 holes found in models and forbidden
+    passes: int = 0                # route_sequential: passes run (0: joint model)
 
 
 def _sq(x, y, hx, hy) -> Box:
@@ -217,6 +218,7 @@ RLIMIT_STEP = 40_000_000          # units per check of a descent step
 MAX_STEPS = 10                    # descent steps per objective (met1, then li1)
 DESCENT_ROUNDS = 40               # lazy rounds per descent check
 MAX_LAZY_ROUNDS = 400             # rounds of lazy cuts per check before giving up (status unknown)
+SEQ_PASSES = 12                   # route_sequential: net orders tried
 REGION_MARGIN = 2 * T.SITE_W      # a net may use the grid this far beyond its terminals' x extent
 
 
@@ -580,7 +582,7 @@ def _check(M: _Model, res: RouteResult, rlimit: int, assumptions=(), max_rounds:
 
 def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
           rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
-          region_margin: int | None = REGION_MARGIN) -> RouteResult:
+          region_margin: int | None = REGION_MARGIN, only: list[str] | None = None) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
     same answer whatever the machine load; ``unknown`` when a check runs out.  With
     ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
@@ -593,16 +595,21 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     for i, f in enumerate(fixed):
         if f.net in term:
             term[f.net].append(i)
-    nets = [n for n in nets if len(term[n]) > 1 or n in cell.pins]
+    nets = [n for n in nets if (len(term[n]) > 1 or n in cell.pins) and (only is None or n in only)]
     for n in nets:
         if not term[n]:
             raise ValueError(f"net {n} has no terminal in the layout")
     term = {n: term[n] for n in nets}
     res = RouteResult("", 0.0, nets=nets)
     M = _encode(cell, fixed, el, nets, term, region_margin)
+    if only is not None:
+        # one net at a time: prefer 'unused' in the SAT engine's guesses; with free phases it
+        # fills the grid with floating met1 meshes, and the lazy connectivity loop cuts one
+        # island per round without end (gpk_d1: a single net ran out of 400 rounds; 2 with this)
+        M.solver.set("phase", "always_false")
     r, m = _check(M, res, rlimit_first)
     if r != z3.sat and region_margin is not None:
-        res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None)
+        res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None, only)
         res2.seconds = time.perf_counter() - t0
         return res2
     res.status = str(r)
@@ -653,6 +660,62 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     res.rounds, res.cuts = M.rounds, M.cuts
     res.seconds = time.perf_counter() - t0
     return res
+
+
+def routed_nets(cell: Cell, fixed: list[Fixed]) -> list[str]:
+    """The nets route() assigns: signal nets with two terminals or more, and I/O pins."""
+    cnt: dict[str, int] = {}
+    for f in fixed:
+        if f.net not in cell.supplies:
+            cnt[f.net] = cnt.get(f.net, 0) + 1
+    return sorted(n for n in set(cnt) | set(cell.pins) if cnt.get(n, 0) > 1 or n in cell.pins)
+
+
+def route_sequential(cell: Cell, fixed: list[Fixed], max_passes: int = SEQ_PASSES,
+                     log=None) -> RouteResult:
+    """Net by net: each net is routed alone by route() (same rules, same objective) with the
+    nets routed before it fixed as obstacles; when a net fails it moves to the front and the
+    pass starts again (rip-up of everything, a new order), at most ``max_passes`` passes.
+    Nets start in order of their terminals' x span, narrowest first (the local n/p joins have
+    the fewest ways through the gate-contact line).  For cells whose joint model is too large
+    for the lazy connectivity loop."""
+    t0 = time.perf_counter()
+    nets = routed_nets(cell, fixed)
+    span = {}
+    for n in nets:
+        xs = [b for f in fixed if f.net == n for b in (f.box.x0, f.box.x1)] or [0]
+        span[n] = max(xs) - min(xs)
+    order = sorted(nets, key=lambda n: (span[n], n))
+    out = RouteResult("unknown", 0.0, nets=nets)
+    for p in range(max_passes):
+        done: list[Fixed] = []
+        total = RouteResult("sat", 0.0, nets=nets)
+        failed = None
+        for n in order:
+            r = route(cell, fixed + done, only=[n])
+            if log:
+                log(f"  pass {p + 1}: {n} {r.status} {r.seconds:.1f}s")
+            if r.status != "sat":
+                failed = n
+                break
+            for k, (net, layer, b) in enumerate(r.shapes):
+                done.append(Fixed(net, layer, b, "route", ("route", net, k)))
+            total.shapes += r.shapes
+            total.pins.update(r.pins)
+            total.met1_used += r.met1_used
+            total.li1_used += r.li1_used
+            total.hole_cuts += r.hole_cuts
+            total.rounds += r.rounds
+            total.cuts += r.cuts
+            total.optimal = total.optimal and r.optimal
+        if failed is None:
+            total.seconds = time.perf_counter() - t0
+            total.passes = p + 1
+            return total
+        order = [failed] + [n for n in order if n != failed]
+    out.seconds = time.perf_counter() - t0
+    out.passes = max_passes
+    return out
 
 
 def _pins(cell: Cell, M: _Model, m) -> dict:

@@ -35,7 +35,7 @@ Liberty and Verilog views), `make check` (the per-cell check chain with stage ti
 | `src/amrail/verify/` | Magic, KLayout, netgen wrappers; arrays, XOR, damaged copies |
 | `src/amrail/sim/`, `char/` | ngspice benches, functional checks, NLDM characterisation |
 | `src/amrail/logic/` | cell functions and z3 proofs of the adder (`docs/equations.md`) |
-| `src/amrail/cdl/`, `place/` | CDL reader, CP-SAT placement and Euler baseline |
+| `src/amrail/cdl/`, `place/` | CDL reader, CP-SAT placement (`cpsat.py`, and `cluster.py`: one part per output stage, for cells too dense for the tracks) and Euler baseline |
 | `src/amrail/route/`, `engine.py` | z3 gate-contact packing and li1/met1 track assignment; CDL -> cell |
 | `src/amrail/char/domino.py` | domino bench: function over all dual-rail codes, delays, energy, keeper noise margin |
 | `cells/*.cdl` | hand-written schematics |
@@ -61,5 +61,4 @@ Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `i
 Release 2 engine (`make engine`, `reports/engine.md`): from CDL, nand2 (3 sites), nor3 (4),
 aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (9; hs 9) and ao21 (7; hs a21o_1 7)
 come out clean in Magic and KLayout DRC and match in LVS; `make test` also simulates them after
-extraction at tt and ss. The domino GPK cell (`tests/cases/gpk_d1.cdl`) is characterised from its
-schematic (`reports/domino.md`) but is not yet routed: track assignment is UNSAT from 28 to 31 sites.
+extraction at tt and ss. The domino GPK cell (`tests/cases/gpk_d1.cdl`) is characterised from its schematic (`reports/domino.md`) but is not yet routed. Its flat placement (27 sites) has track density 11, more than the 7 met1 tracks; the clustered placement (28 sites, density 7, `reports/solver.md`) is what the engine now routes, and z3 track assignment still finds no routing in its limits (`reports/engine.md`).
