@@ -601,6 +601,12 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             raise ValueError(f"net {n} has no terminal in the layout")
     term = {n: term[n] for n in nets}
     res = RouteResult("", 0.0, nets=nets)
+    if only is not None and region_margin is not None and nets:
+        # only the grid the routed nets may use (each net's region lies inside this range):
+        # the same model, built over fewer elements
+        xs = [b for n in nets for fi in term[n] for b in (fixed[fi].box.x0, fixed[fi].box.x1)]
+        lo, hi = min(xs) - region_margin, max(xs) + region_margin
+        el = [x for x in el if x.box.x0 >= lo and x.box.x1 <= hi]
     M = _encode(cell, fixed, el, nets, term, region_margin)
     if only is not None:
         # one net at a time: prefer 'unused' in the SAT engine's guesses; with free phases it
