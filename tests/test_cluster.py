@@ -82,3 +82,7 @@ def test_engine_uses_clustered_placement_only_when_flat_is_too_dense():
 def test_clustered_placement_is_deterministic(gpk):
     nl, pl = gpk
     assert cluster.place(nl).columns == pl.columns
+
+
+def test_track_capacity_is_the_routers_tracks():
+    assert cluster.TRACKS == len(Y_TRACKS)

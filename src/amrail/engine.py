@@ -15,10 +15,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl
-from . import template as T
 from .geom import Drawing
 from .place import cluster, cpsat
-from .place.model import geometry
 from .route import draw as rdraw
 from .route import model as rmodel
 from .route import z3assign
@@ -59,23 +57,8 @@ class EngineError(RuntimeError):
 
 
 def choose_placement(nl):
-    """The flat CP-SAT placement, unless its track density exceeds the met1 tracks between the
-    rails and the clustered placement (place/cluster.py) has a lower one: every net that crosses
-    a column boundary needs a horizontal track there, and li1 has few free ones (strip stubs and
-    gate pads cut it), so such a placement leaves the router no room.  Returns (placement,
-    geometry, method, densities)."""
-    pl = cpsat.place(nl)
-    geo = geometry(pl, nl)
-    cap = len(rmodel.Y_TRACKS)
-    if geo.density <= cap:
-        return pl, geo, "flat", f"{geo.density}"
-    cl = cluster.place(nl)
-    if cl is None:
-        return pl, geo, "flat", f"{geo.density}"
-    cgeo = geometry(cl, nl)
-    if cgeo.density >= geo.density:
-        return pl, geo, "flat", f"{geo.density} (clustered {cgeo.density})"
-    return cl, cgeo, "clustered", f"{geo.density} -> {cgeo.density}"
+    """The flat CP-SAT placement or the clustered one (place/cluster.choose)."""
+    return cluster.choose(nl, cpsat.place(nl))
 
 
 def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, EngineReport]:
@@ -138,8 +121,8 @@ def write_report(reps: list[EngineReport], path: Path, checks: dict | None = Non
              "CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawing "
              "(`python -m amrail.engine`). A retry is one more site after an UNSAT (or timeout) "
              "in packing or routing. Placement: the flat CP-SAT one, or the clustered one (one part per "
-             "output stage, `place/cluster.py`) when the flat one's track density exceeds the 7 met1 "
-             "tracks; density = most nets across one column boundary. Router: the joint z3 model up to "
+             "output stage, `place/cluster.py`) when the flat one's track density exceeds the "
+             f"{cluster.TRACKS} met1 tracks; density = most nets across one column boundary. Router: the joint z3 model up to "
              f"{JOINT_MAX_SITES} sites, net by net (each net alone in the same model, earlier nets as "
              "obstacles, a failed net moved to the front) above.", "",
              "| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) "

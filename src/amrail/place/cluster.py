@@ -23,11 +23,13 @@ import dataclasses
 import itertools
 import time
 
+from .. import template as T
 from ..cdl.reader import Netlist
 from ..unionfind import UnionFind
 from . import cpsat
 from .model import Column, Placement, PlaceError, Slot, SolveInfo, geometry
 
+TRACKS = T.N_MET1_TRACKS - 2    # met1 tracks between the rails (route.model.Y_TRACKS)
 MAX_PARTS = 6          # 6! * 2^6 = 46 080 arrangements, each a geometry() call
 
 
@@ -89,3 +91,21 @@ def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
     info = SolveInfo("cpsat-cluster", "PARTS", None, time.perf_counter() - t0,
                      ", ".join(statuses), num_workers, dict(parts=len(ps)))
     return Placement(nl.name, best[1], info)
+
+
+def choose(nl: Netlist, flat: Placement):
+    """The flat placement, unless its track density exceeds the met1 tracks between the rails
+    and the clustered placement has a lower one: every net that crosses a column boundary needs
+    a horizontal track there, and li1 has few free ones (strip stubs and gate pads cut it), so
+    such a placement leaves the router no room.  Returns (placement, geometry, method,
+    densities)."""
+    geo = geometry(flat, nl)
+    if geo.density <= TRACKS:
+        return flat, geo, "flat", f"{geo.density}"
+    cl = place(nl)
+    if cl is None:
+        return flat, geo, "flat", f"{geo.density}"
+    cgeo = geometry(cl, nl)
+    if cgeo.density >= geo.density:
+        return flat, geo, "flat", f"{geo.density} (clustered {cgeo.density})"
+    return cl, cgeo, "clustered", f"{geo.density} -> {cgeo.density}"

@@ -81,11 +81,10 @@ def run(paths, num_workers: int = 1, time_limit: float = 30.0,
         eu = euler.place(nl)
         gc, ge = validate(cp, nl), validate(eu, nl)
         row = Row(nl, cp, eu, gc.sites, ge.sites, gc.width_nm, ge.width_nm, gc.density, ge.density)
-        if gc.density > T.N_MET1_TRACKS - 2:           # the engine's rule (engine.choose_placement)
-            row.cl = cluster.place(nl, num_workers=num_workers, time_limit=time_limit)
-            if row.cl is not None:
-                gl = validate(row.cl, nl)
-                row.cl_sites, row.cl_density = gl.sites, gl.density
+        pl, _, method, _ = cluster.choose(nl, cp)       # the engine's rule
+        if method == "clustered":
+            gl = validate(pl, nl)
+            row.cl, row.cl_sites, row.cl_density = pl, gl.sites, gl.density
         rows.append(row)
     return rows
 
@@ -132,7 +131,7 @@ def markdown(rows: list[Row], lef: Path | None, args: dict) -> str:
           ""]
     cl = [r for r in rows if r.cl is not None]
     if cl:
-        L += ["## Clustered placement (cells whose density exceeds the 7 met1 tracks)", "",
+        L += [f"## Clustered placement (cells whose density exceeds the {cluster.TRACKS} met1 tracks)", "",
               "`place/cluster.py`: the netlist split at its ports into parts (one per output stage), "
               "each placed by CP-SAT, parts ordered and mirrored for the least sites, then density. "
               "The engine routes this placement instead of the flat one.", "",

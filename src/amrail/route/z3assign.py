@@ -589,13 +589,11 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     unsatisfiable the whole cell is tried (``None``)."""
     t0 = time.perf_counter()
     X, Y, el = resources(cell)
-    signal_fixed = [f for f in fixed if f.net not in cell.supplies]
-    nets = sorted({f.net for f in signal_fixed} | set(cell.pins))
+    nets = [n for n in routed_nets(cell, fixed) if only is None or n in only]
     term: dict[str, list[int]] = {n: [] for n in nets}
     for i, f in enumerate(fixed):
         if f.net in term:
             term[f.net].append(i)
-    nets = [n for n in nets if (len(term[n]) > 1 or n in cell.pins) and (only is None or n in only)]
     for n in nets:
         if not term[n]:
             raise ValueError(f"net {n} has no terminal in the layout")
@@ -726,7 +724,6 @@ def route_sequential(cell: Cell, fixed: list[Fixed], max_passes: int = SEQ_PASSE
 
 def _pins(cell: Cell, M: _Model, m) -> dict:
     """One li1 node on a pin point per I/O net (the first in x, then y, that its net uses)."""
-    pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
     out = {}
     for a in M.nets:
         if a not in cell.pins:

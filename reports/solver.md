@@ -8,14 +8,14 @@ hs widths read from `/opt/orfs/flow/platforms/sky130hs/lef/sky130_fd_sc_hs_merge
 
 | cell | transistors (fingers) | CP-SAT sites (um) | Euler sites (um) | nearest hs cell | hs sites | status | bound | time s (sites / total) | tie-break (density CP/Euler) |
 |---|---|---|---|---|---|---|---|---|---|
-| ao21 | 8 (9) | 6 (2.770) | 6 (2.770) | a21o_1 | 7 | OPTIMAL | 6 | 0.19 / 2.12 | OPTIMAL (3/3) |
-| aoi21 | 6 (6) | 4 (1.820) | 4 (1.820) | a21oi_1 | 4 | OPTIMAL | 4 | 0.05 / 0.28 | OPTIMAL (1/2) |
-| aoi22 | 8 (8) | 5 (2.250) | 5 (2.250) | a22oi_1 | 6 | OPTIMAL | 5 | 0.11 / 1.39 | OPTIMAL (2/2) |
-| gpk_d1 | 27 (28) | 27 (12.945) | 30 (14.370) | — | — | OPTIMAL | 27 | 7.67 / 14.95 | FEASIBLE (11/13) |
-| mux2 | 12 (12) | 8 (3.675) | 8 (3.630) | mux2_1 | 9 | OPTIMAL | 8 | 1.33 / 9.53 | FEASIBLE (3/4) |
-| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 | 3 | OPTIMAL | 3 | 0.02 / 0.11 | OPTIMAL (1/1) |
-| nor3 | 6 (6) | 4 (1.820) | 4 (1.820) | nor3_1 | 4 | OPTIMAL | 4 | 0.12 / 0.35 | OPTIMAL (1/1) |
-| xor2 | 10 (10) | 7 (3.130) | 7 (3.200) | xor2_1 | 8 | OPTIMAL | 7 | 1.81 / 6.81 | FEASIBLE (4/3) |
+| ao21 | 8 (9) | 6 (2.770) | 6 (2.770) | a21o_1 | 7 | OPTIMAL | 6 | 0.20 / 2.42 | OPTIMAL (3/3) |
+| aoi21 | 6 (6) | 4 (1.820) | 4 (1.820) | a21oi_1 | 4 | OPTIMAL | 4 | 0.06 / 0.30 | OPTIMAL (1/2) |
+| aoi22 | 8 (8) | 5 (2.250) | 5 (2.250) | a22oi_1 | 6 | OPTIMAL | 5 | 0.11 / 1.41 | OPTIMAL (2/2) |
+| gpk_d1 | 27 (28) | 27 (12.945) | 30 (14.370) | — | — | OPTIMAL | 27 | 7.14 / 12.74 | FEASIBLE (11/13) |
+| mux2 | 12 (12) | 8 (3.675) | 8 (3.630) | mux2_1 | 9 | OPTIMAL | 8 | 1.10 / 7.75 | FEASIBLE (3/4) |
+| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 | 3 | OPTIMAL | 3 | 0.02 / 0.09 | OPTIMAL (1/1) |
+| nor3 | 6 (6) | 4 (1.820) | 4 (1.820) | nor3_1 | 4 | OPTIMAL | 4 | 0.11 / 0.26 | OPTIMAL (1/1) |
+| xor2 | 10 (10) | 7 (3.130) | 7 (3.200) | xor2_1 | 8 | OPTIMAL | 7 | 1.12 / 5.64 | FEASIBLE (4/3) |
 
 * **status / bound** are CP-SAT's for the primary objective (sites); OPTIMAL means the bound equals the sites found.  **time**: wall seconds to the proven sites, and for both phases.
 * widths are diffusion-limited (strips, breaks, holes, cell edges); gate contacts and routing are the drawing back-end's and may add to them.
@@ -28,7 +28,7 @@ hs widths read from `/opt/orfs/flow/platforms/sky130hs/lef/sky130_fd_sc_hs_merge
 
 | cell | parts | sites | density | flat sites | flat density | time s | part status (sites/tie) |
 |---|---|---|---|---|---|---|---|
-| gpk_d1 | 3 | 28 | 7 | 27 | 11 | 21.46 | OPTIMAL/OPTIMAL, OPTIMAL/FEASIBLE, OPTIMAL/OPTIMAL |
+| gpk_d1 | 3 | 28 | 7 | 27 | 11 | 15.64 | OPTIMAL/OPTIMAL, OPTIMAL/FEASIBLE, OPTIMAL/OPTIMAL |
 
 ## Placements (CP-SAT)
 
