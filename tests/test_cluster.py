@@ -86,3 +86,50 @@ def test_clustered_placement_is_deterministic(gpk):
 
 def test_track_capacity_is_the_routers_tracks():
     assert cluster.TRACKS == len(Y_TRACKS)
+
+
+# ---------------------------------------------------------------- two pages (place/pages.py)
+
+def _cols(gates):
+    import dataclasses
+
+    @dataclasses.dataclass(frozen=True)
+    class _C:                      # only .gate is read by pages
+        gate: str
+    return tuple(_C(g) for g in gates)
+
+
+@pytest.mark.parametrize("gates, ok", [
+    ("a b a b".split(), True),                    # a over the line, b under it
+    ("a b c a b c".split(), False),              # three stretches interleave pairwise: odd cycle
+    ("a b b a".split(), True),                    # nested
+    ("a x b a y b".split(), True),
+    ("a b c a b c a".split(), False),
+])
+def test_two_pages(gates, ok):
+    from amrail.place import pages
+    assert pages.two_pages(_cols(gates)) is ok
+
+
+def test_clustered_gpk_gate_nets_fit_two_pages(gpk):
+    from amrail.place import pages
+    assert pages.two_pages(gpk[1].columns)
+
+
+def test_alternatives_are_distinct_orders_in_the_least_sites():
+    import dataclasses
+    from amrail.place import cpsat
+    nl = read(CASES / "gpk_d1.cdl")
+    devs = cluster.parts(nl)[0]
+    used = {n for d in devs for n in (d.d, d.g, d.s, d.b)}
+    sub = dataclasses.replace(nl, name="part0", devices=tuple(devs),
+                              ports=tuple(p for p in nl.ports if p in used))
+    best = geometry(cpsat.place(sub), sub).sites
+    alts = cpsat.alternatives(sub, 4, time_limit=3.0)
+    assert len(alts) >= 2
+    orders = {min(s, s[::-1]) for s in (tuple(c.gate for c in a) for a in alts)}
+    assert len(orders) == len(alts)
+    for a in alts:
+        from amrail.place.model import Placement
+        assert check.validate(Placement("part0", a), sub).sites == best
+    assert alts == cpsat.alternatives(sub, 4, time_limit=3.0)      # deterministic

@@ -216,3 +216,40 @@ def test_net_by_net_router_gives_a_clean_cell(monkeypatch, tmp_path):
                          function=FUNCTIONS["aoi21"][2])}
     r = verify([(d, CASES_DIR / "aoi21.cdl")], tmp_path, fns)["aoi21"]
     assert r.failures() == [], r.failures()
+
+
+def test_pack_plans_channel_crossings():
+    """With crossings, every net gets a gap of its own from its candidates at least as wide as a
+    crossing needs; when the cell is too narrow for that, packing is UNSAT."""
+    from amrail.route.z3assign import pack
+    needs = [(280, 330), (280, 330), (280, 330)]
+    cx0 = [100, 530, 960, 1390]
+    need = [530, 530, 530, 435]
+    cr = [[0, 1], [1, 2]]
+    extra, st = pack(needs, 1200, cx0, [False] * 4, sites=6, crossings=cr, cross_need=need,
+                     right_gap=200)
+    assert st == "sat"
+    wide = [i for i, ((b, _), e) in enumerate(zip(needs, extra)) if b + e >= 530]
+    assert len(wide) >= 2 and any(i in (0, 1) for i in wide) and any(i in (1, 2) for i in wide)
+    extra, st = pack(needs, 1200, cx0, [False] * 4, sites=5, crossings=cr, cross_need=need,
+                     right_gap=200)
+    assert extra is None and st == "unsat"
+    # without crossings the same width packs
+    assert pack(needs, 1200, cx0, [False] * 4, sites=5)[0] is not None
+
+
+def test_crossing_demands_of_gpk():
+    """gpk_d1's nets that join the rows, each with a window of gaps in its part."""
+    from amrail.engine import choose_placement
+    from amrail.route import model as rmodel
+    nl = cdl.read(CASES_DIR / "gpk_d1.cdl")
+    pl, geo, _, _ = choose_placement(nl)
+    needs = rmodel.gap_needs(pl, nl, geo)
+    least = [max(0, n - b) for b, n in needs]
+    cell = rmodel.build_cell(pl, nl, geo, [-(-e // 5) * 5 for e in least], geo.sites + 10)
+    cr, need, names = rmodel.crossing_demands(cell)
+    joined = {n for n, _ in rmodel.channel_joins(cell)}
+    assert {"d_g", "d_k", "d_p", "ng", "nk", "np1", "np2"} <= joined
+    assert set(names) <= joined and len(cr) == len(names) and all(cr)
+    assert len(need) == len(cell.cols)            # interior gaps and the right edge
+    assert all(0 <= g < len(need) for c in cr for g in c)

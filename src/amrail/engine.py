@@ -20,6 +20,7 @@ from .place import cluster, cpsat
 from .route import draw as rdraw
 from .route import model as rmodel
 from .route import z3assign
+from .rules import GRID_NM
 
 MAX_RETRIES = 4
 JOINT_MAX_SITES = 12    # wider cells are routed net by net (z3assign.route_sequential): the joint
@@ -39,12 +40,13 @@ class EngineReport:
     place_s: float = 0.0
     route_status: str = ""
     route_s: float = 0.0
-    router: str = ""                   # 'joint' or 'net by net, N passes'
+    router: str = ""                   # 'joint' or 'net by net, N rip-ups'
     met1_used: int = 0
     li1_used: int = 0
     hole_cuts: int = 0                 # met1 holes found in z3 models and forbidden (m1.7)
     route_shapes: list = field(default_factory=list, repr=False)    # (net, layer, Box) drawn
     extra: list = field(default_factory=list)
+    crossings: int = 0                 # channel crossings planned in packing (wide cells)
 
     def line(self) -> str:
         return (f"{self.cell}: {self.sites} sites (placement {self.min_sites}), retries {self.retries}, "
@@ -80,30 +82,47 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
     sup = nl.supplies()
     pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
     sites = start_sites or geo.sites
-    for attempt in range(MAX_RETRIES + 1):
+    wide = sites > JOINT_MAX_SITES
+    cross = {}
+    if wide:
+        # the net-by-net router sees one net at a time: the channel crossings of the nets
+        # that join the two rows are planned here, a gap of its own per net (route.model)
+        least = [max(0, -(-(n - b) // GRID_NM) * GRID_NM) for b, n in needs]
+        c0 = rmodel.build_cell(pl, nl, geo, least, geo.sites + len(cols))
+        crossings, need, names = rmodel.crossing_demands(c0)
+        cross = dict(crossings=crossings, cross_need=need, right_gap=geo.gaps[-1])
+        rep.crossings = len(names)
+    max_sites = geo.sites + len(cols) + MAX_RETRIES
+    route_fails = 0
+    while True:
         t1 = time.perf_counter()
-        extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites)
+        extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites, **cross)
         if extra is None:
             rep.attempts.append((sites, "pack", st, time.perf_counter() - t1))
-            print(f"{nl.name}: gate-contact packing {st} at {sites} sites; retrying with {sites + 1}",
-                  file=sys.stderr)
+            print(f"{nl.name}: gate-contact packing{' with channel crossings' if cross else ''} "
+                  f"{st} at {sites} sites; retrying with {sites + 1}", file=sys.stderr)
             sites += 1
             rep.retries += 1
+            if sites > max_sites:
+                break
             continue
         cell = rmodel.build_cell(pl, nl, geo, extra, sites)
         d, fixed = rdraw.draw_base(cell)
-        if sites <= JOINT_MAX_SITES:
+        if not wide:
             rr = z3assign.route(cell, fixed)
         else:
             rr = z3assign.route_sequential(
                 cell, fixed, log=lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr))
-        rep.router = "joint" if sites <= JOINT_MAX_SITES else f"net by net, {rr.passes} passes"
+        rep.router = "joint" if not wide else f"net by net, {rep.crossings} crossings planned, {rr.ripups} rip-ups"
         rep.attempts.append((sites, "route", rr.status, rr.seconds))
         if rr.status != "sat":
             print(f"{nl.name}: track assignment {rr.status} at {sites} sites; retrying with {sites + 1}",
                   file=sys.stderr)
             sites += 1
             rep.retries += 1
+            route_fails += 1
+            if route_fails > MAX_RETRIES:
+                break
             continue
         rdraw.draw_routes(d, rr.shapes, rr.pins)
         rep.sites, rep.route_status, rep.route_s = sites, rr.status, rr.seconds

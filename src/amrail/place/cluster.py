@@ -1,6 +1,9 @@
 """Clustered placement: the netlist split at its ports, each part placed by
-CP-SAT, the parts laid side by side in the order and orientation that give
-the least sites, then the least track density, then the least total span.
+CP-SAT (a few gate orders per part in its least sites), the parts laid side
+by side in the order and orientation that give, first, what the router needs
+(gate nets that can be wired in met1 without crossing, place/pages.py, and a
+track density within the met1 tracks), then the least sites, then the least
+track density, then the least total span.
 
 The parts are the classes of devices joined through *internal* nets (nets
 that are neither ports nor supplies, whether they touch a gate or a
@@ -27,10 +30,13 @@ from .. import template as T
 from ..cdl.reader import Netlist
 from ..unionfind import UnionFind
 from . import cpsat
+from .pages import two_pages
 from .model import Column, Placement, PlaceError, Slot, SolveInfo, geometry
 
 TRACKS = T.N_MET1_TRACKS - 2    # met1 tracks between the rails (route.model.Y_TRACKS)
-MAX_PARTS = 6          # 6! * 2^6 = 46 080 arrangements, each a geometry() call
+MAX_PARTS = 6          # 6! / 2 * 2^6 = 23 040 arrangements of one order per part
+ALT_MAX_PARTS = 3      # up to this many parts, ALTERNATIVES orders per part (1 800 arrangements)
+ALTERNATIVES = 12      # gate orders per part (the tie-broken placement and CP-SAT's others)
 
 
 def parts(nl: Netlist) -> list[list]:
@@ -60,8 +66,14 @@ def mirrored(cols: tuple[Column, ...]) -> tuple[Column, ...]:
     return tuple(Column(m(c.n), m(c.p)) for c in reversed(cols))
 
 
+def _order(cols) -> tuple:
+    seq = tuple(c.gate for c in cols)
+    return min(seq, seq[::-1])
+
+
 def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
-          tie_time_limit: float = 5.0, seed: int = 0) -> Placement | None:
+          tie_time_limit: float = 5.0, seed: int = 0,
+          alt_time_limit: float = 3.0) -> Placement | None:
     """The clustered placement of ``nl``, or None when it is one part."""
     ps = parts(nl)
     if len(ps) < 2:
@@ -76,18 +88,35 @@ def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
                                   ports=tuple(p for p in nl.ports if p in used))
         pl = cpsat.place(sub, num_workers=num_workers, time_limit=time_limit,
                          tie_time_limit=tie_time_limit, seed=seed)
-        placed.append(pl.columns)
-        statuses.append(f"{pl.info.status}/{pl.info.tie_status}")
-    best = None
+        # other gate orders in the same sites: the order of the gates decides whether the
+        # gate nets can be wired without crossing (pages.two_pages), which CP-SAT does not see
+        cands, seen = [pl.columns], {_order(pl.columns)}
+        alts = (cpsat.alternatives(sub, ALTERNATIVES, time_limit=alt_time_limit, seed=seed)
+                if len(ps) <= ALT_MAX_PARTS else [])
+        for cols in alts:
+            if _order(cols) not in seen and len(cands) < ALTERNATIVES:
+                seen.add(_order(cols))
+                cands.append(cols)
+        placed.append(cands)
+        statuses.append(f"{pl.info.status}/{pl.info.tie_status}, {len(cands)} orders")
+    arrangements = []
     for order in itertools.permutations(range(len(ps))):
         if order[0] > order[-1]:
             continue                # the whole row mirrored: covered by the reverse order
-        for flips in itertools.product((False, True), repeat=len(ps)):
-            cols = sum((mirrored(placed[i]) if f else placed[i] for i, f in zip(order, flips)), ())
-            g = geometry(Placement(nl.name, cols), nl)
-            key = (g.sites, g.density, g.span, g.width_nm)
-            if best is None or key < best[0]:
-                best = (key, cols)
+        for pick, flips in itertools.product(itertools.product(*(range(len(c)) for c in placed)),
+                                             itertools.product((False, True), repeat=len(ps))):
+            chosen = [placed[i][pick[i]] for i in order]
+            arrangements.append(sum((mirrored(c) if f else c for c, f in zip(chosen, flips)), ()))
+    # the two-page test is cheap, geometry() is not: when some arrangements pass the test,
+    # only those are measured
+    planar = [cols for cols in arrangements if two_pages(cols)]
+    best = None
+    for cols in planar or arrangements:
+        g = geometry(Placement(nl.name, cols), nl)
+        key = (g.density > TRACKS, g.sites, g.density, g.span, g.width_nm)
+        if best is None or key < best[0]:
+            best = (key, cols)
+    statuses.append(f"{len(planar)} of {len(arrangements)} arrangements two-page")
     info = SolveInfo("cpsat-cluster", "PARTS", None, time.perf_counter() - t0,
                      ", ".join(statuses), num_workers, dict(parts=len(ps)))
     return Placement(nl.name, best[1], info)

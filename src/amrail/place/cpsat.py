@@ -283,3 +283,48 @@ def _checked(nl: Netlist, cols: list[Column], width_solver: int):
         raise PlaceError(f"{nl.name}: internal error: the model's width {geo.width_nm} nm exceeds "
                          f"CP-SAT's {width_solver} nm")
     return geo
+
+
+class _Collector(cp_model.CpSolverSolutionCallback):
+    def __init__(self, mod: "_Chains", count: int, max_solutions: int):
+        super().__init__()
+        self.mod, self.count, self.max_solutions = mod, count, max_solutions
+        self.seen: set = set()
+        self.out: list[tuple[Column, ...]] = []
+        self.solutions = 0
+
+    def on_solution_callback(self):
+        self.solutions += 1
+        cols = tuple(self.mod.extract(self, ranked=True))
+        seq = tuple(c.gate for c in cols)
+        key = min(seq, seq[::-1])          # a mirror image is not another order
+        if key not in self.seen:
+            self.seen.add(key)
+            self.out.append(cols)
+        if len(self.out) >= self.count or self.solutions >= self.max_solutions:
+            self.StopSearch()
+
+
+def alternatives(nl: Netlist, count: int, time_limit: float = 10.0, seed: int = 0,
+                 max_solutions: int = 20_000) -> list[tuple[Column, ...]]:
+    """Up to ``count`` placements of ``nl`` in its least sites with different gate orders
+    (CP-SAT solution enumeration on one worker: deterministic), for callers that rank
+    placements by a measure the model does not hold (place/cluster.py: place/pages.py)."""
+    fs = fingers(nl)
+    if len(fs) > MAX_FINGERS:
+        raise PlaceError(f"{nl.name}: {len(fs)} fingers after folding; the placer takes at most "
+                         f"{MAX_FINGERS} (split the cell)")
+    mod = _Chains(nl, fs)
+    s1 = _solver(1, time_limit, seed)
+    mod.m.Minimize(mod.sites)
+    if s1.Solve(mod.m) not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return []
+    sites = int(s1.Value(mod.sites))
+    mod.add_density()                  # the chains' order (ranks) is part of a placement
+    mod.m.ClearObjective()
+    mod.m.Add(mod.sites <= sites)
+    s2 = _solver(1, time_limit, seed)
+    s2.parameters.enumerate_all_solutions = True
+    cb = _Collector(mod, count, max_solutions)
+    s2.Solve(mod.m, cb)
+    return [cols for cols in cb.out if _checked(nl, list(cols), 10 ** 9).sites <= sites]

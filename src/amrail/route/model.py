@@ -91,6 +91,54 @@ def gap_needs(pl: Placement, nl: Netlist, geo: Geometry) -> list[tuple[int, int]
     return out
 
 
+CROSS_HALF = LI_W + R["li.3"]        # a li1 crossing's centre from a gate contact's centre
+
+
+def cross_width(l_a: int, l_b: int) -> int:
+    """Width of the gap between gates of lengths l_a and l_b at which a li1
+    wire can pass the channel between their contacts (li.3 to both gate li1)."""
+    return 2 * CROSS_HALF - l_a // 2 - l_b // 2
+
+
+def channel_joins(cell: "Cell") -> list[tuple[str, list[int]]]:
+    """Signal nets contacted in both device rows: each must cross the channel's
+    line of gate contacts somewhere.  Per net, the gaps from its leftmost to
+    its rightmost contact in either row (the window a crossing is sought in)."""
+    rows: dict[str, dict[str, list[int]]] = {}
+    for r in ("n", "p"):
+        for st in cell.strips[r]:
+            for net, cx in zip(st.nets, st.contacts):
+                if cx is not None and net not in cell.supplies:
+                    rows.setdefault(net, {}).setdefault(r, []).append(st.gap)
+    out = []
+    for net in sorted(rows):
+        g = rows[net]
+        if "n" in g and "p" in g:
+            allg = g["n"] + g["p"]
+            out.append((net, list(range(min(allg), max(allg) + 1))))
+    return out
+
+
+def crossing_demands(cell: "Cell") -> tuple[list[list[int]], list[int], list[str]]:
+    """The channel crossings as :func:`z3assign.pack` takes them: per net of
+    :func:`channel_joins` that cannot already pass at the left edge, its
+    candidate gaps (interior gap g as g-1, the right edge as C-1), and per gap
+    the width a crossing needs."""
+    cols, C = cell.cols, len(cell.cols)
+    li_min = R["li.3"] // 2 + LI_W // 2
+    need = [cross_width(cols[g - 1].l, cols[g].l) for g in range(1, C)]
+    need.append(CROSS_HALF + li_min - cols[-1].l // 2)          # right edge gap
+    left_ok = cols[0].cx - CROSS_HALF >= li_min
+    out, names = [], []
+    for net, window in channel_joins(cell):
+        cands = [g - 1 for g in window if g >= 1]
+        if (0 in window and left_ok) or not cands:
+            continue            # passes at the left edge, or has only that edge (left to the router)
+        out.append(cands)
+        names.append(net)
+    return out, need, names
+
+
 def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], sites: int) -> Cell:
     """The geometry of ``pl`` with interior gap i widened by ``extra[i-1]``
     and the cell ``sites`` wide (the right edge gap takes the rest)."""

@@ -26,7 +26,7 @@ import z3
 from .. import template as T
 from ..unionfind import UnionFind
 from ..rules import GRID_NM, R, area_nm2, snap_up
-from .model import (LI_W, M1_LAND, M1_W, Y_TRACKS, Box, Cell, Fixed, relation)
+from .model import (CROSS_HALF, LI_W, M1_LAND, M1_W, Y_TRACKS, Box, Cell, Fixed, relation)
 
 SPACE = {"li1": R["li.3"], "met1": R["m1.2"], "mcon": R["ct.2"]}
 WIDTH = {"li1": R["li.1"], "met1": R["m1.1"]}
@@ -48,18 +48,41 @@ def necked(a: Box, b: Box, width: int) -> bool:
 # ------------------------------------------------------------------ packing
 
 def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_cols: list[bool],
-         sites: int, rlimit: int = 50_000_000) -> tuple[list[int] | None, str]:
+         sites: int, rlimit: int = 50_000_000, crossings: list[list[int]] | None = None,
+         cross_need: list[int] | None = None, right_gap: int = 0) -> tuple[list[int] | None, str]:
     """``needs[i]`` = (base, minimum) width of interior gap i+1; ``edge_w`` the
     fixed rest of the width (edge gaps + gate lengths); ``gate_cx0[c]`` the
     centre of column c with no extra; ``pin_cols[c]``: column c's gate is an
-    input pin.  Returns the extra per gap (multiples of the grid)."""
-    o = z3.Optimize()
-    o.set("rlimit", rlimit)          # a resource limit, not wall time: deterministic
+    input pin.  Returns the extra per gap (multiples of the grid).
+
+    ``crossings`` (optional): per net that must pass the channel, the gaps it
+    may pass in (interior gap i+1 as index i, the right edge gap as
+    len(needs)); each net gets a gap of its own at least ``cross_need[i]``
+    wide (the right edge: ``right_gap`` base plus the cell's slack)."""
+    hard = []
     ks = [z3.Int(f"e{i}") for i in range(len(needs))]
     ex = [GRID_NM * k for k in ks]
     for k, (base, need) in zip(ks, needs):
-        o.add(k >= max(0, -(-(need - base) // GRID_NM)))
-    o.add(edge_w + sum(b for b, _ in needs) + z3.Sum(ex + [z3.IntVal(0)]) <= sites * T.SITE_W)
+        hard.append(k >= max(0, -(-(need - base) // GRID_NM)))
+    hard.append(edge_w + sum(b for b, _ in needs) + z3.Sum(ex + [z3.IntVal(0)]) <= sites * T.SITE_W)
+    if crossings:
+        slack = sites * T.SITE_W - edge_w - sum(b for b, _ in needs) - z3.Sum(ex + [z3.IntVal(0)])
+        width = [b + e for (b, _), e in zip(needs, ex)] + [right_gap + slack]
+        use: dict[int, list] = {}
+        for j, cands in enumerate(crossings):
+            vs = []
+            for g in cands:
+                v = z3.Bool(f"x{j}_{g}")
+                hard.append(z3.Implies(v, width[g] >= cross_need[g]))
+                use.setdefault(g, []).append(v)
+                vs.append(v)
+            hard.append(z3.Or(vs) if vs else z3.BoolVal(False))
+        for vs in use.values():
+            if len(vs) > 1:
+                hard.append(z3.AtMost(*vs, 1))
+    o = z3.Optimize()
+    o.set("rlimit", rlimit)          # a resource limit, not wall time: deterministic
+    o.add(hard)
     on = []
     for c, x0 in enumerate(gate_cx0):
         if not pin_cols[c]:
@@ -74,6 +97,14 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     if spread:
         o.maximize(z3.Sum(spread))
     r = o.check()
+    if r == z3.unknown and crossings:
+        # the objectives ran out of the limit: any packing that keeps the crossings
+        sv = z3.Solver()
+        sv.set("rlimit", rlimit)
+        sv.add(hard)
+        if sv.check() != z3.sat:
+            return None, "unknown"
+        return [GRID_NM * sv.model().eval(k).as_long() for k in ks], "sat (objectives out of limit)"
     if r == z3.unknown:
         # the objectives ran out of the limit (wide cells: much slack to place): the least
         # extra per gap is a packing whenever it fits, the rest of the width goes to the right edge
@@ -111,7 +142,7 @@ class RouteResult:
     rounds: int = 0                # checks run (each lazy round is one)
     cuts: int = 0                  # lazy cuts added (connectivity, met1 cycles and holes)
     hole_cuts: int = 0             # met1 holes found in models and forbidden
-    passes: int = 0                # route_sequential: passes run (0: joint model)
+    ripups: int = 0                # route_sequential: rip-ups made
 
 
 def _sq(x, y, hx, hy) -> Box:
@@ -129,6 +160,13 @@ def resources(cell: Cell) -> tuple[list[int], list[int], list[Elem]]:
         xs.add(T.li1_track_x(k))
         k += 1
     li_min, li_max = R["li.3"] // 2 + LI_W // 2, cell.width - R["li.3"] // 2 - LI_W // 2
+    # a column where li1 can pass the channel in every gap wide enough for one (cross_width)
+    cs = [li_min - CROSS_HALF] + [c.cx for c in cell.cols] + [li_max + CROSS_HALF]
+    for a, b in zip(cs, cs[1:]):
+        lo, hi = a + CROSS_HALF, b - CROSS_HALF
+        if lo <= hi and not any(lo <= x <= hi for x in xs):
+            m = (lo + hi) // 2
+            xs.add(m - m % GRID_NM if m - m % GRID_NM >= lo else m - m % GRID_NM + GRID_NM)
     m_min, m_max = R["m1.2"] // 2 + M1_LAND[0], cell.width - R["m1.2"] // 2 - M1_LAND[0]
     X = sorted(xs)
     Y = list(Y_TRACKS)
@@ -218,7 +256,9 @@ RLIMIT_STEP = 40_000_000          # units per check of a descent step
 MAX_STEPS = 10                    # descent steps per objective (met1, then li1)
 DESCENT_ROUNDS = 40               # lazy rounds per descent check
 MAX_LAZY_ROUNDS = 400             # rounds of lazy cuts per check before giving up (status unknown)
-SEQ_PASSES = 12                   # route_sequential: net orders tried
+SEQ_RIPUPS_PER_NET = 3            # route_sequential: rip-ups allowed, per net
+SEQ_MAX_STEPS = 6                 # route_sequential: descent steps per objective and net
+SEQ_DESCENT_ROUNDS = 10           # route_sequential: lazy rounds per descent check
 REGION_MARGIN = 2 * T.SITE_W      # a net may use the grid this far beyond its terminals' x extent
 
 
@@ -582,11 +622,17 @@ def _check(M: _Model, res: RouteResult, rlimit: int, assumptions=(), max_rounds:
 
 def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
           rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
-          region_margin: int | None = REGION_MARGIN, only: list[str] | None = None) -> RouteResult:
+          region_margin: int | None = REGION_MARGIN, only: list[str] | None = None,
+          fallback: bool = True, descent_rounds: int = None,
+          avoid: list[Fixed] | None = None) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
     same answer whatever the machine load; ``unknown`` when a check runs out.  With
     ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
-    unsatisfiable the whole cell is tried (``None``)."""
+    unsatisfiable the whole cell is tried (``None``), unless ``fallback`` is false.
+    ``avoid``: shapes of other nets that this routing may overlap but should not (rip-up and
+    reroute): the fewest elements in conflict with them come first in the objective."""
+    if descent_rounds is None:
+        descent_rounds = DESCENT_ROUNDS
     t0 = time.perf_counter()
     X, Y, el = resources(cell)
     nets = [n for n in routed_nets(cell, fixed) if only is None or n in only]
@@ -612,8 +658,9 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
         # island per round without end (gpk_d1: a single net ran out of 400 rounds; 2 with this)
         M.solver.set("phase", "always_false")
     r, m = _check(M, res, rlimit_first)
-    if r != z3.sat and region_margin is not None:
-        res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None, only)
+    if r != z3.sat and region_margin is not None and fallback:
+        res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None, only,
+                     descent_rounds=descent_rounds, avoid=avoid)
         res2.seconds = time.perf_counter() - t0
         return res2
     res.status = str(r)
@@ -623,11 +670,17 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     o = M.solver
     met = [(M.occ[e], 1) for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
     li = [(M.occ[e], 1) for e, x in enumerate(el) if x.layer == "li1"]
+    objectives = [met, li]
+    if avoid:
+        av = [(M.occ[e], 1) for e, x in enumerate(el)
+              if any(f.layer == x.layer and relation(x.box, f.box, SPACE[x.layer]) != "far"
+                     for f in avoid)]
+        objectives.insert(0, av)
     # lexicographic descent: fewer met1/mcon elements, then fewer li1 elements; per objective
     # the bound is lowered below the best count found while a check (under an assumption, closed
     # under the lazy cuts, within DESCENT_ROUNDS rounds) finds a better routing; an UNSAT proves
     # that count optimal, a check out of its limits ends the descent without that proof
-    for terms in (met, li):
+    for terms in objectives:
         steps, lo = 0, 0
         cnt = sum(1 for b_, _ in terms if _is(m, b_))
         d = max(1, cnt // 2)                 # the step: halved after a failed check
@@ -640,7 +693,7 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             d = min(d, cnt - lo)
             lit = z3.Bool(f"bound_{res.steps}", M.ctx)
             o.add(z3.Implies(lit, z3.PbLe(terms, cnt - d)))
-            r2, m2 = _check(M, res, rlimit_step, (lit,), DESCENT_ROUNDS)
+            r2, m2 = _check(M, res, rlimit_step, (lit,), descent_rounds)
             if r2 == z3.sat:
                 m = m2
                 cnt = sum(1 for b_, _ in terms if _is(m, b_))
@@ -675,50 +728,108 @@ def routed_nets(cell: Cell, fixed: list[Fixed]) -> list[str]:
     return sorted(n for n in set(cnt) | set(cell.pins) if cnt.get(n, 0) > 1 or n in cell.pins)
 
 
-def route_sequential(cell: Cell, fixed: list[Fixed], max_passes: int = SEQ_PASSES,
-                     log=None) -> RouteResult:
-    """Net by net: each net is routed alone by route() (same rules, same objective) with the
-    nets routed before it fixed as obstacles; when a net fails it moves to the front and the
-    pass starts again (rip-up of everything, a new order), at most ``max_passes`` passes.
-    Nets start in order of their terminals' x span, narrowest first (the local n/p joins have
-    the fewest ways through the gate-contact line).  For cells whose joint model is too large
-    for the lazy connectivity loop."""
+def route_sequential(cell: Cell, fixed: list[Fixed], max_ripups: int | None = None,
+                     log=None, widest_first: bool = False) -> RouteResult:
+    """Net by net, with rip-up and reroute: each net is routed alone by route() (same rules,
+    same objective) with the nets routed so far fixed as obstacles.  Nets start in order of
+    their terminals' x span, narrowest first (the local n/p joins have the fewest ways through
+    the gate-contact line).  A net that fails in its region rips up the routed nets that have
+    shapes in that region, is routed (in its region, then over the whole cell), and the ripped
+    nets go back to the front of the queue.  At most ``max_ripups`` rip-ups (default
+    SEQ_RIPUPS_PER_NET per net).  For cells whose joint model is too large for the lazy
+    connectivity loop."""
     t0 = time.perf_counter()
     nets = routed_nets(cell, fixed)
-    span = {}
+    lo_x, hi_x = {}, {}
     for n in nets:
         xs = [b for f in fixed if f.net == n for b in (f.box.x0, f.box.x1)] or [0]
-        span[n] = max(xs) - min(xs)
-    order = sorted(nets, key=lambda n: (span[n], n))
-    out = RouteResult("unknown", 0.0, nets=nets)
-    for p in range(max_passes):
-        done: list[Fixed] = []
-        total = RouteResult("sat", 0.0, nets=nets)
-        failed = None
-        for n in order:
-            r = route(cell, fixed + done, only=[n])
-            if log:
-                log(f"  pass {p + 1}: {n} {r.status} {r.seconds:.1f}s")
-            if r.status != "sat":
-                failed = n
+        lo_x[n], hi_x[n] = min(xs) - REGION_MARGIN, max(xs) + REGION_MARGIN
+    queue = sorted(nets, key=lambda n: ((lo_x[n] - hi_x[n]) if widest_first else (hi_x[n] - lo_x[n]), n))
+    limit = SEQ_RIPUPS_PER_NET * len(nets) if max_ripups is None else max_ripups
+    routed: dict[str, RouteResult] = {}
+    fought: set[frozenset] = set()        # pairs of nets one of which has ripped up the other
+    ripups = 0
+
+    def obstacles(skip=()):
+        out = []
+        for net in sorted(routed):
+            if net in skip:
+                continue
+            for k, (a, layer, b) in enumerate(routed[net].shapes):
+                out.append(Fixed(a, layer, b, "route", ("route", a, k)))
+        return out
+
+    def say(msg):
+        if log:
+            log(f"  {msg} [{len(routed)}/{len(nets)} routed, {time.perf_counter() - t0:.0f}s]")
+
+    kw = dict(max_steps=SEQ_MAX_STEPS, descent_rounds=SEQ_DESCENT_ROUNDS)
+    while queue:
+        n = queue.pop(0)
+        r = route(cell, fixed + obstacles(), only=[n], fallback=False, **kw)
+        say(f"{n} {r.status} {r.seconds:.1f}s")
+        if r.status != "sat":
+            if ripups >= limit:
+                say(f"{n}: rip-up limit ({limit}) reached")
                 break
-            for k, (net, layer, b) in enumerate(r.shapes):
-                done.append(Fixed(net, layer, b, "route", ("route", net, k)))
-            total.shapes += r.shapes
-            total.pins.update(r.pins)
-            total.met1_used += r.met1_used
-            total.li1_used += r.li1_used
-            total.hole_cuts += r.hole_cuts
-            total.rounds += r.rounds
-            total.cuts += r.cuts
-            total.optimal = total.optimal and r.optimal
-        if failed is None:
-            total.seconds = time.perf_counter() - t0
-            total.passes = p + 1
-            return total
-        order = [failed] + [n for n in order if n != failed]
+            near = [v for v in sorted(routed)
+                    if any(b.x1 > lo_x[n] and b.x0 < hi_x[n] for _, _, b in routed[v].shapes)]
+            avoid = [f for f in obstacles() if f.net in near]
+            for fb in (False, True):
+                # the routed nets near n become soft: n is routed through as few of their
+                # shapes as it can (the first objective), and only the nets it hits are ripped up
+                r = route(cell, fixed + obstacles(near), only=[n], fallback=fb, avoid=avoid, **kw)
+                if r.status == "sat":
+                    break
+            if r.status != "sat":
+                say(f"{n} fails with {' '.join(near) or 'nothing'} ripped up: {r.status}")
+                break
+            hit = [v for v in near
+                   if any(la == lb and relation(a, b, SPACE[la]) != "far"
+                          for _, la, a in r.shapes for _, lb, b in routed[v].shapes)]
+            ripups += 1
+            again = [v for v in hit if frozenset((n, v)) in fought]
+            fought.update(frozenset((n, v)) for v in hit)
+            if again:
+                # n and v have pushed each other out before: route them together
+                group = [n] + again
+                rj = route(cell, fixed + obstacles(group), only=group, fallback=True, **kw)
+                say(f"{' '.join(group)} routed together: {rj.status} {rj.seconds:.1f}s")
+                if rj.status == "sat":
+                    for v in again:
+                        del routed[v]
+                    for a in group:
+                        routed[a] = _part(rj, a)
+                    continue
+            say(f"{n} rerouted through {' '.join(hit) or 'nobody'} ({r.seconds:.1f}s); ripped up")
+            for v in hit:
+                del routed[v]
+            queue = sorted(hit, key=lambda v: (hi_x[v] - lo_x[v], v)) + queue
+        routed[n] = r
+    out = RouteResult("sat" if len(routed) == len(nets) else "unknown", 0.0, nets=nets)
+    out.ripups = ripups
+    if out.status == "sat":
+        for n in nets:                      # in net order: deterministic shapes
+            r = routed[n]
+            out.shapes += r.shapes
+            out.pins.update(r.pins)
+            out.met1_used += r.met1_used
+            out.li1_used += r.li1_used
+            out.hole_cuts += r.hole_cuts
+            out.rounds += r.rounds
+            out.cuts += r.cuts
+            out.optimal = out.optimal and r.optimal
     out.seconds = time.perf_counter() - t0
-    out.passes = max_passes
+    return out
+
+
+def _part(r: RouteResult, net: str) -> RouteResult:
+    """One net's share of a routing of several nets."""
+    out = RouteResult(r.status, r.seconds, nets=[net], optimal=r.optimal)
+    out.shapes = [s for s in r.shapes if s[0] == net]
+    out.pins = {a: b for a, b in r.pins.items() if a == net}
+    out.li1_used = sum(1 for s in out.shapes if s[1] == "li1")
+    out.met1_used = len(out.shapes) - out.li1_used
     return out
 
 
