@@ -228,7 +228,8 @@ def test_pack_plans_channel_crossings():
     cr = [[0, 1], [1, 2]]
     extra, st = pack(needs, 1200, cx0, [False] * 4, sites=6, crossings=cr, cross_need=need,
                      right_gap=200)
-    assert st == "sat"
+    assert st == "sat" and extra[0] == 0          # the left edge's extra comes first
+    extra = extra[1:]
     wide = [i for i, ((b, _), e) in enumerate(zip(needs, extra)) if b + e >= 530]
     assert len(wide) >= 2 and any(i in (0, 1) for i in wide) and any(i in (1, 2) for i in wide)
     extra, st = pack(needs, 1200, cx0, [False] * 4, sites=5, crossings=cr, cross_need=need,
@@ -251,5 +252,5 @@ def test_crossing_demands_of_gpk():
     joined = {n for n, _ in rmodel.channel_joins(cell)}
     assert {"d_g", "d_k", "d_p", "ng", "nk", "np1", "np2"} <= joined
     assert set(names) <= joined and len(cr) == len(names) and all(cr)
-    assert len(need) == len(cell.cols)            # interior gaps and the right edge
-    assert all(0 <= g < len(need) for c in cr for g in c)
+    assert len(need) == len(cell.cols) + 1        # interior gaps, the right edge, the left edge
+    assert all(-1 <= g < len(need) - 1 for c in cr for g in c)

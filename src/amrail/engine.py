@@ -90,7 +90,8 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         least = [max(0, -(-(n - b) // GRID_NM) * GRID_NM) for b, n in needs]
         c0 = rmodel.build_cell(pl, nl, geo, least, geo.sites + len(cols))
         crossings, need, names = rmodel.crossing_demands(c0)
-        cross = dict(crossings=crossings, cross_need=need, right_gap=geo.gaps[-1])
+        cross = dict(crossings=crossings, cross_need=need, right_gap=geo.gaps[-1],
+                     left_gap=geo.gaps[0])
         rep.crossings = len(names)
     max_sites = geo.sites + len(cols) + MAX_RETRIES
     route_fails = 0
@@ -106,7 +107,10 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
             if sites > max_sites:
                 break
             continue
-        cell = rmodel.build_cell(pl, nl, geo, extra, sites)
+        left = 0
+        if cross:
+            left, extra = extra[0], extra[1:]
+        cell = rmodel.build_cell(pl, nl, geo, extra, sites, left_extra=left)
         d, fixed = rdraw.draw_base(cell)
         if not wide:
             rr = z3assign.route(cell, fixed)

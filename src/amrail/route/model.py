@@ -121,32 +121,31 @@ def channel_joins(cell: "Cell") -> list[tuple[str, list[int]]]:
 
 def crossing_demands(cell: "Cell") -> tuple[list[list[int]], list[int], list[str]]:
     """The channel crossings as :func:`z3assign.pack` takes them: per net of
-    :func:`channel_joins` that cannot already pass at the left edge, its
-    candidate gaps (interior gap g as g-1, the right edge as C-1), and per gap
-    the width a crossing needs."""
+    :func:`channel_joins`, its candidate gaps (interior gap g as g-1, the
+    right edge as C-1, the left edge as -1), and per gap the width a crossing
+    needs (the left edge's last)."""
     cols, C = cell.cols, len(cell.cols)
     li_min = R["li.3"] // 2 + LI_W // 2
     need = [cross_width(cols[g - 1].l, cols[g].l) for g in range(1, C)]
     need.append(CROSS_HALF + li_min - cols[-1].l // 2)          # right edge gap
-    left_ok = cols[0].cx - CROSS_HALF >= li_min
+    need.append(CROSS_HALF + li_min - cols[0].l // 2)           # left edge gap (index -1)
     out, names = [], []
     for net, window in channel_joins(cell):
-        cands = [g - 1 for g in window if g >= 1]
-        if (0 in window and left_ok) or not cands:
-            continue            # passes at the left edge, or has only that edge (left to the router)
-        out.append(cands)
+        out.append([g - 1 for g in window])
         names.append(net)
     return out, need, names
 
 
-def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], sites: int) -> Cell:
-    """The geometry of ``pl`` with interior gap i widened by ``extra[i-1]``
-    and the cell ``sites`` wide (the right edge gap takes the rest)."""
+def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], sites: int,
+               left_extra: int = 0) -> Cell:
+    """The geometry of ``pl`` with interior gap i widened by ``extra[i-1]``, the left edge gap
+    by ``left_extra``, and the cell ``sites`` wide (the right edge gap takes the rest)."""
     cols = pl.columns
     C = len(cols)
     fs = [s.finger for c in cols for s in (c.n, c.p) if s.finger]
     contacted = contact_nets(nl, fs)
     gaps = list(geo.gaps)
+    gaps[0] += left_extra
     for i in range(1, C):
         gaps[i] += extra[i - 1]
     xs, x = [], 0

@@ -49,7 +49,8 @@ def necked(a: Box, b: Box, width: int) -> bool:
 
 def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_cols: list[bool],
          sites: int, rlimit: int = 50_000_000, crossings: list[list[int]] | None = None,
-         cross_need: list[int] | None = None, right_gap: int = 0) -> tuple[list[int] | None, str]:
+         cross_need: list[int] | None = None, right_gap: int = 0,
+         left_gap: int = 0) -> tuple[list[int] | None, str]:
     """``needs[i]`` = (base, minimum) width of interior gap i+1; ``edge_w`` the
     fixed rest of the width (edge gaps + gate lengths); ``gate_cx0[c]`` the
     centre of column c with no extra; ``pin_cols[c]``: column c's gate is an
@@ -57,17 +58,26 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
 
     ``crossings`` (optional): per net that must pass the channel, the gaps it
     may pass in (interior gap i+1 as index i, the right edge gap as
-    len(needs)); each net gets a gap of its own at least ``cross_need[i]``
-    wide (the right edge: ``right_gap`` base plus the cell's slack)."""
+    len(needs), the left edge gap as -1); each net gets a gap of its own at
+    least ``cross_need[i]`` wide (the right edge: ``right_gap`` base plus the
+    cell's slack; the left edge: ``left_gap`` base plus an extra that moves
+    every column).  With crossings the result has one more entry, first: the
+    left edge's extra."""
     hard = []
     ks = [z3.Int(f"e{i}") for i in range(len(needs))]
     ex = [GRID_NM * k for k in ks]
     for k, (base, need) in zip(ks, needs):
         hard.append(k >= max(0, -(-(need - base) // GRID_NM)))
-    hard.append(edge_w + sum(b for b, _ in needs) + z3.Sum(ex + [z3.IntVal(0)]) <= sites * T.SITE_W)
+    kl = z3.Int("e_left")
+    planned = crossings is not None
+    hard.append(kl >= 0 if planned else kl == 0)
+    el = GRID_NM * kl
+    hard.append(edge_w + el + sum(b for b, _ in needs) + z3.Sum(ex + [z3.IntVal(0)])
+                <= sites * T.SITE_W)
     if crossings:
-        slack = sites * T.SITE_W - edge_w - sum(b for b, _ in needs) - z3.Sum(ex + [z3.IntVal(0)])
-        width = [b + e for (b, _), e in zip(needs, ex)] + [right_gap + slack]
+        slack = (sites * T.SITE_W - edge_w - el - sum(b for b, _ in needs)
+                 - z3.Sum(ex + [z3.IntVal(0)]))
+        width = [b + e for (b, _), e in zip(needs, ex)] + [right_gap + slack, left_gap + el]
         use: dict[int, list] = {}
         for j, cands in enumerate(crossings):
             vs = []
@@ -87,7 +97,7 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     for c, x0 in enumerate(gate_cx0):
         if not pin_cols[c]:
             continue
-        cx = x0 + z3.Sum([z3.IntVal(0)] + ex[:c])
+        cx = x0 + el + z3.Sum([z3.IntVal(0)] + ex[:c])
         on.append(z3.If((cx - T.LI1_X0) % T.LI1_PITCH_X == 0, 1, 0))
     if on:
         o.maximize(z3.Sum(on))
@@ -96,15 +106,17 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     spread = [z3.If(b + e < cross, b + e, cross) for (b, _), e in zip(needs, ex)]
     if spread:
         o.maximize(z3.Sum(spread))
+    if planned:
+        o.minimize(kl)                 # the left edge widens only for a crossing
     r = o.check()
-    if r == z3.unknown and crossings:
+    if r == z3.unknown and planned:
         # the objectives ran out of the limit: any packing that keeps the crossings
         sv = z3.Solver()
         sv.set("rlimit", rlimit)
         sv.add(hard)
         if sv.check() != z3.sat:
             return None, "unknown"
-        return [GRID_NM * sv.model().eval(k).as_long() for k in ks], "sat (objectives out of limit)"
+        return [GRID_NM * sv.model().eval(k).as_long() for k in [kl] + ks], "sat (objectives out of limit)"
     if r == z3.unknown:
         # the objectives ran out of the limit (wide cells: much slack to place): the least
         # extra per gap is a packing whenever it fits, the rest of the width goes to the right edge
@@ -115,7 +127,7 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     if r != z3.sat:
         return None, str(r)
     m = o.model()
-    return [GRID_NM * m.eval(k).as_long() for k in ks], str(r)
+    return [GRID_NM * m.eval(k).as_long() for k in ([kl] if planned else []) + ks], str(r)
 
 
 # ------------------------------------------------------------------ routing
@@ -791,14 +803,16 @@ def route_sequential(cell: Cell, fixed: list[Fixed], max_ripups: int | None = No
             again = [v for v in hit if frozenset((n, v)) in fought]
             fought.update(frozenset((n, v)) for v in hit)
             if again:
-                # n and v have pushed each other out before: route them together
-                group = [n] + again
-                rj = route(cell, fixed + obstacles(group), only=group, fallback=True, **kw)
-                say(f"{' '.join(group)} routed together: {rj.status} {rj.seconds:.1f}s")
+                # n and v have pushed each other out before: route them together, then (if
+                # that fails) n with every routed net near it
+                for group in ([n] + again, [n] + near):
+                    rj = route(cell, fixed + obstacles(group), only=group, fallback=False, **kw)
+                    say(f"{' '.join(group)} routed together: {rj.status} {rj.seconds:.1f}s")
+                    if rj.status == "sat":
+                        break
                 if rj.status == "sat":
-                    for v in again:
-                        del routed[v]
                     for a in group:
+                        routed.pop(a, None)
                         routed[a] = _part(rj, a)
                     continue
             say(f"{n} rerouted through {' '.join(hit) or 'nobody'} ({r.seconds:.1f}s); ripped up")
