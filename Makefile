@@ -34,8 +34,10 @@ block: venv
 solver: venv
 	$(PY) -m amrail.place --report reports/solver.md tests/cases/*.cdl
 
+ENGINE_CASES ?= $(wildcard tests/cases/*.cdl)
+
 engine: venv
-	$(PY) -m amrail.engine tests/cases/*.cdl --out build/engine --check --report reports/engine.md
+	$(PY) -m amrail.engine $(ENGINE_CASES) --out build/engine --check --report reports/engine.md
 
 domino: venv
 	$(PY) -m amrail.char.domino --report reports/domino.md

@@ -146,8 +146,11 @@ def write_report(reps: list[EngineReport], path: Path, checks: dict | None = Non
              "in packing or routing. Placement: the flat CP-SAT one, or the clustered one (one part per "
              "output stage, `place/cluster.py`) when the flat one's track density exceeds the "
              f"{cluster.TRACKS} met1 tracks; density = most nets across one column boundary. Router: the joint z3 model up to "
-             f"{JOINT_MAX_SITES} sites, net by net (each net alone in the same model, earlier nets as "
-             "obstacles, a failed net moved to the front) above.", "",
+             f"{JOINT_MAX_SITES} sites; above, net by net (each net alone in the same model, the "
+             "nets routed so far as obstacles; a net that fails rips up the nets it has to pass "
+             "through, and nets that fight twice are routed together), after packing has given "
+             "every net that joins the two rows a gap wide enough to cross the gate-contact line "
+             "(crossings planned).", "",
              "| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) "
              "| z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | checks |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]

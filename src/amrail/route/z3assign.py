@@ -271,6 +271,7 @@ MAX_LAZY_ROUNDS = 400             # rounds of lazy cuts per check before giving 
 SEQ_RIPUPS_PER_NET = 3            # route_sequential: rip-ups allowed, per net
 SEQ_MAX_STEPS = 6                 # route_sequential: descent steps per objective and net
 SEQ_DESCENT_ROUNDS = 10           # route_sequential: lazy rounds per descent check
+SEQ_GROUP_ROUNDS = MAX_LAZY_ROUNDS  # route_sequential: lazy rounds for nets routed together
 REGION_MARGIN = 2 * T.SITE_W      # a net may use the grid this far beyond its terminals' x extent
 
 
@@ -636,7 +637,7 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
           rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
           region_margin: int | None = REGION_MARGIN, only: list[str] | None = None,
           fallback: bool = True, descent_rounds: int = None,
-          avoid: list[Fixed] | None = None) -> RouteResult:
+          avoid: list[Fixed] | None = None, lazy_rounds: int = MAX_LAZY_ROUNDS) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
     same answer whatever the machine load; ``unknown`` when a check runs out.  With
     ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
@@ -669,10 +670,10 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
         # fills the grid with floating met1 meshes, and the lazy connectivity loop cuts one
         # island per round without end (gpk_d1: a single net ran out of 400 rounds; 2 with this)
         M.solver.set("phase", "always_false")
-    r, m = _check(M, res, rlimit_first)
+    r, m = _check(M, res, rlimit_first, (), lazy_rounds)
     if r != z3.sat and region_margin is not None and fallback:
         res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None, only,
-                     descent_rounds=descent_rounds, avoid=avoid)
+                     descent_rounds=descent_rounds, avoid=avoid, lazy_rounds=lazy_rounds)
         res2.seconds = time.perf_counter() - t0
         return res2
     res.status = str(r)
@@ -806,7 +807,8 @@ def route_sequential(cell: Cell, fixed: list[Fixed], max_ripups: int | None = No
                 # n and v have pushed each other out before: route them together, then (if
                 # that fails) n with every routed net near it
                 for group in ([n] + again, [n] + near):
-                    rj = route(cell, fixed + obstacles(group), only=group, fallback=False, **kw)
+                    rj = route(cell, fixed + obstacles(group), only=group, fallback=False,
+                               lazy_rounds=SEQ_GROUP_ROUNDS, **kw)
                     say(f"{' '.join(group)} routed together: {rj.status} {rj.seconds:.1f}s")
                     if rj.status == "sat":
                         break

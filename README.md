@@ -61,4 +61,11 @@ Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `i
 Release 2 engine (`make engine`, `reports/engine.md`): from CDL, nand2 (3 sites), nor3 (4),
 aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (9; hs 9) and ao21 (7; hs a21o_1 7)
 come out clean in Magic and KLayout DRC and match in LVS; `make test` also simulates them after
-extraction at tt and ss. The domino GPK cell (`tests/cases/gpk_d1.cdl`) is characterised from its schematic (`reports/domino.md`) but is not yet routed. Its flat placement (27 sites) has track density 11, more than the 7 met1 tracks; the clustered placement (28 sites, density 7, `reports/solver.md`) is what the engine now routes, net by net above 12 sites (`z3assign.route_sequential`); no routing of it has completed yet (`reports/engine.md` still holds the last full run, of the flat placement).
+extraction at tt and ss. The domino GPK cell (`tests/cases/gpk_d1.cdl`) is characterised from
+its schematic (`reports/domino.md`) but is **not yet routed**, so `reports/engine.md` (made with
+`make engine ENGINE_CASES=...` over the seven static cases) has no row for it. Its clustered
+placement (`reports/solver.md`) is 28 sites with track density 5, and its gate nets can be wired
+on the two sides of the gate-contact line without crossing (`place/pages.py`). With the channel
+crossings planned, packing needs 29 sites. The net-by-net router with rip-up
+(`z3assign.route_sequential`) routes 12 to 13 of its 18 nets, then the local nets of the g and k
+stages keep pushing one another out.

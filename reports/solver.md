@@ -8,14 +8,14 @@ hs widths read from `/opt/orfs/flow/platforms/sky130hs/lef/sky130_fd_sc_hs_merge
 
 | cell | transistors (fingers) | CP-SAT sites (um) | Euler sites (um) | nearest hs cell | hs sites | status | bound | time s (sites / total) | tie-break (density CP/Euler) |
 |---|---|---|---|---|---|---|---|---|---|
-| ao21 | 8 (9) | 6 (2.770) | 6 (2.770) | a21o_1 | 7 | OPTIMAL | 6 | 0.20 / 2.42 | OPTIMAL (3/3) |
-| aoi21 | 6 (6) | 4 (1.820) | 4 (1.820) | a21oi_1 | 4 | OPTIMAL | 4 | 0.06 / 0.30 | OPTIMAL (1/2) |
-| aoi22 | 8 (8) | 5 (2.250) | 5 (2.250) | a22oi_1 | 6 | OPTIMAL | 5 | 0.11 / 1.41 | OPTIMAL (2/2) |
-| gpk_d1 | 27 (28) | 27 (12.945) | 30 (14.370) | — | — | OPTIMAL | 27 | 7.14 / 12.74 | FEASIBLE (11/13) |
-| mux2 | 12 (12) | 8 (3.675) | 8 (3.630) | mux2_1 | 9 | OPTIMAL | 8 | 1.10 / 7.75 | FEASIBLE (3/4) |
-| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 | 3 | OPTIMAL | 3 | 0.02 / 0.09 | OPTIMAL (1/1) |
-| nor3 | 6 (6) | 4 (1.820) | 4 (1.820) | nor3_1 | 4 | OPTIMAL | 4 | 0.11 / 0.26 | OPTIMAL (1/1) |
-| xor2 | 10 (10) | 7 (3.130) | 7 (3.200) | xor2_1 | 8 | OPTIMAL | 7 | 1.12 / 5.64 | FEASIBLE (4/3) |
+| ao21 | 8 (9) | 6 (2.770) | 6 (2.770) | a21o_1 | 7 | OPTIMAL | 6 | 0.21 / 2.64 | OPTIMAL (3/3) |
+| aoi21 | 6 (6) | 4 (1.820) | 4 (1.820) | a21oi_1 | 4 | OPTIMAL | 4 | 0.07 / 0.43 | OPTIMAL (1/2) |
+| aoi22 | 8 (8) | 5 (2.250) | 5 (2.250) | a22oi_1 | 6 | OPTIMAL | 5 | 0.13 / 1.47 | OPTIMAL (2/2) |
+| gpk_d1 | 27 (28) | 27 (12.945) | 30 (14.370) | — | — | OPTIMAL | 27 | 8.27 / 15.97 | FEASIBLE (11/13) |
+| mux2 | 12 (12) | 8 (3.675) | 8 (3.630) | mux2_1 | 9 | OPTIMAL | 8 | 1.29 / 9.98 | FEASIBLE (3/4) |
+| nand2 | 4 (4) | 3 (1.390) | 3 (1.390) | nand2_1 | 3 | OPTIMAL | 3 | 0.02 / 0.10 | OPTIMAL (1/1) |
+| nor3 | 6 (6) | 4 (1.820) | 4 (1.820) | nor3_1 | 4 | OPTIMAL | 4 | 0.12 / 0.33 | OPTIMAL (1/1) |
+| xor2 | 10 (10) | 7 (3.130) | 7 (3.200) | xor2_1 | 8 | OPTIMAL | 7 | 1.75 / 7.64 | FEASIBLE (4/3) |
 
 * **status / bound** are CP-SAT's for the primary objective (sites); OPTIMAL means the bound equals the sites found.  **time**: wall seconds to the proven sites, and for both phases.
 * widths are diffusion-limited (strips, breaks, holes, cell edges); gate contacts and routing are the drawing back-end's and may add to them.
@@ -28,7 +28,7 @@ hs widths read from `/opt/orfs/flow/platforms/sky130hs/lef/sky130_fd_sc_hs_merge
 
 | cell | parts | sites | density | flat sites | flat density | time s | part status (sites/tie) |
 |---|---|---|---|---|---|---|---|
-| gpk_d1 | 3 | 28 | 7 | 27 | 11 | 15.64 | OPTIMAL/OPTIMAL, OPTIMAL/FEASIBLE, OPTIMAL/OPTIMAL |
+| gpk_d1 | 3 | 28 | 5 | 27 | 11 | 59.01 | OPTIMAL/OPTIMAL, 5 orders, OPTIMAL/FEASIBLE, 3 orders, OPTIMAL/OPTIMAL, 5 orders, 32 of 1800 arrangements two-page |
 
 ## Placements (CP-SAT)
 
@@ -65,8 +65,8 @@ n: p|MIN_P(d_p)~|VGND  VGND|MIN_K(d_k)|k  -  f_p|MFT_P.1(clk)~|VGND  -  VGND|MFT
 ### gpk_d1 (clustered)
 
 ```
-p: g|MIP_G(d_g)~|VPWR  VPWR|MKP_G(g)|d_g  d_g|MPRE_G(clk)~|VPWR  -  -  ng|MPI_G(clk)~|VPWR  VPWR|MPI_K(clk)|nk  -  -  VPWR|MPRE_K(clk)|d_k  d_k|MKP_K(k)~|VPWR  VPWR|MIP_K(d_k)|k  np2|MPI_P2(clk)~|VPWR  -  -  d_p|MPRE_P(clk)~|VPWR  VPWR|MPI_P1(clk)|np1  -  -  d_p|MKP_P(p)~|VPWR  VPWR|MIP_P(d_p)|p
-n: VGND|MIN_G(d_g)|g  -  -  d_g|MG1(a_h)~|ng  ng|MG2(b_h)~|f_g  f_g|MFT_G(clk)~|VGND  VGND|MFT_K(clk)|f_k  f_k|MK2(b_l)|nk  nk|MK1(a_l)|d_k  -  -  k|MIN_K(d_k)~|VGND  -  d_p|MP3(a_l)~|np2  np2|MP4(b_h)~|f_p  f_p|MFT_P.1(clk)~|VGND  VGND|MFT_P.0(clk)|f_p  f_p|MP2(b_l)|np1  np1|MP1(a_h)|d_p  -  VGND|MIN_P(d_p)|p
+p: g|MIP_G(d_g)~|VPWR  VPWR|MPRE_G(clk)|d_g  d_g|MKP_G(g)~|VPWR  -  VPWR|MPI_G(clk)|ng  -  p|MIP_P(d_p)~|VPWR  VPWR|MKP_P(p)|d_p  -  -  np1|MPI_P1(clk)~|VPWR  VPWR|MPRE_P(clk)|d_p  -  -  VPWR|MPI_P2(clk)|np2  -  nk|MPI_K(clk)~|VPWR  -  VPWR|MKP_K(k)|d_k  d_k|MPRE_K(clk)~|VPWR  VPWR|MIP_K(d_k)|k
+n: g|MIN_G(d_g)~|VGND  VGND|MFT_G(clk)|f_g  -  ng|MG2(b_h)~|f_g  -  d_g|MG1(a_h)~|ng  p|MIN_P(d_p)~|VGND  -  d_p|MP1(a_h)~|np1  np1|MP2(b_l)~|f_p  f_p|MFT_P.0(clk)~|VGND  VGND|MFT_P.1(clk)|f_p  f_p|MP4(b_h)|np2  np2|MP3(a_l)|d_p  -  nk|MK1(a_l)|d_k  -  f_k|MK2(b_l)|nk  -  f_k|MFT_K(clk)~|VGND  VGND|MIN_K(d_k)|k
 ```
 
 ### mux2
