@@ -1,16 +1,15 @@
 # Engine report
 
-CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawing (`python -m amrail.engine`). A retry is one more site after an UNSAT (or timeout) in packing or routing.
+CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawing (`python -m amrail.engine`). A retry is one more site after an UNSAT (or timeout) in packing or routing. Placement: the flat CP-SAT one, or the clustered one (one part per output stage, `place/cluster.py`) when the flat one's track density exceeds the 7 met1 tracks; density = most nets across one column boundary. Router: the joint z3 model up to 12 sites; above, net by net (each net alone in the same model, the nets routed so far as obstacles; a net that fails rips up the nets it has to pass through, and nets that fight twice are routed together), after packing has given every net that joins the two rows a gap wide enough to cross the gate-contact line (crossings planned).
 
-| cell | placement sites | final sites | retries | attempts (sites stage status s) | z3 route s | met1+mcon elems | li1 elems | met1 hole cuts | checks |
-|---|---|---|---|---|---|---|---|---|---|
-| ao21 | 6 | 7 | 1 | 6 route unsat 11.1; 7 route sat 116.9 | 116.9 | 73 | 25 | 8 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| aoi21 | 4 | 4 | 0 | 4 route sat 6.3 | 6.3 | 33 | 18 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| aoi22 | 5 | 5 | 0 | 5 route sat 11.4 | 11.4 | 61 | 23 | 4 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| mux2 | 8 | 9 | 1 | 8 route unsat 17.8; 9 route sat 234.5 | 234.5 | 151 | 71 | 1 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| nand2 | 3 | 3 | 0 | 3 route sat 2.7 | 2.7 | 9 | 16 | 58 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| nor3 | 4 | 4 | 0 | 4 route sat 9.3 | 9.3 | 18 | 18 | 49 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| xor2 | 7 | 7 | 0 | 7 route sat 15.4 | 15.4 | 138 | 31 | 2 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| gpk_d1 | | | | | | | | | NOT BUILT: gpk_d1: no packing/routing up to 31 sites: [(27, 'pack', 'unsat', 0.016726337999898533), (28, 'route', 'unsat', 149.60572459300056), (29, 'route', 'unsat', 108.30725824199999), (30, 'route', 'unsat', 116.76538877400071), (31, 'route', 'unsat', 178.03162884599988)] |
+| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) | z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | checks |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ao21 | flat (3) | 6 | 7 | 1 | 6 route unsat 35.4; 7 route sat 597.2 | 597.2 (joint) | 73 | 25 | 8 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| aoi21 | flat (1) | 4 | 4 | 0 | 4 route sat 17.9 | 17.9 (joint) | 33 | 18 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| aoi22 | flat (2) | 5 | 5 | 0 | 5 route sat 28.3 | 28.3 (joint) | 61 | 23 | 4 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| mux2 | flat (3) | 8 | 9 | 1 | 8 route unsat 42.2; 9 route sat 759.5 | 759.5 (joint) | 151 | 71 | 1 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| nand2 | flat (1) | 3 | 3 | 0 | 3 route sat 6.7 | 6.7 (joint) | 9 | 16 | 58 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| nor3 | flat (1) | 4 | 4 | 0 | 4 route sat 22.4 | 22.4 (joint) | 18 | 18 | 49 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| xor2 | flat (4) | 7 | 7 | 0 | 7 route sat 40.4 | 40.4 (joint) | 146 | 33 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
 
 Retries: 2 of 7 cells needed at least one (total 2).
