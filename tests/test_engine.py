@@ -254,3 +254,37 @@ def test_crossing_demands_of_gpk():
     assert set(names) <= joined and len(cr) == len(names) and all(cr)
     assert len(need) == len(cell.cols) + 1        # interior gaps, the right edge, the left edge
     assert all(-1 <= g < len(need) - 1 for c in cr for g in c)
+
+
+def test_rip_up_and_reroute(monkeypatch):
+    """route_sequential's control: B cannot pass A's first route; A is ripped up (only because
+    B's new route hits it), B is routed, A is rerouted elsewhere; the result holds both."""
+    from types import SimpleNamespace
+    import amrail.route.z3assign as Z
+    from amrail.route.model import Box, Fixed
+    cell = SimpleNamespace(supplies=set(), pins={})
+    fixed = [Fixed("A", "li1", Box(0, 0, 100, 100), "stub", 1),
+             Fixed("A", "li1", Box(900, 0, 1000, 100), "stub", 2),
+             Fixed("B", "li1", Box(0, 500, 100, 600), "stub", 3),
+             Fixed("B", "li1", Box(2000, 500, 2100, 600), "stub", 4)]
+    mid, side = Box(400, 200, 600, 400), Box(400, 2000, 600, 2200)
+    calls = []
+
+    def fake(cell_, fx, only=None, avoid=None, **kw):
+        n = only[0] if len(only) == 1 else "+".join(only)
+        taken = [f.box for f in fx if f.kind == "route"]
+        calls.append((n, len(taken)))
+        if n == "A":
+            box = side if any(b == mid for b in taken) else mid
+            return Z.RouteResult("sat", 0.0, shapes=[("A", "li1", box)], li1_used=1)
+        if n == "B":
+            if mid in taken:
+                return Z.RouteResult("unsat", 0.0)
+            return Z.RouteResult("sat", 0.0, shapes=[("B", "li1", mid)], li1_used=1)
+        raise AssertionError(n)
+
+    monkeypatch.setattr(Z, "route", fake)
+    r = Z.route_sequential(cell, fixed)
+    assert r.status == "sat" and r.ripups == 1
+    assert sorted(r.shapes, key=lambda s: s[0]) == [("A", "li1", side), ("B", "li1", mid)]
+    assert [c[0] for c in calls] == ["A", "B", "B", "A"]
