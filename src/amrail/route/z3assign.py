@@ -63,41 +63,43 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     cell's slack; the left edge: ``left_gap`` base plus an extra that moves
     every column).  With crossings the result has one more entry, first: the
     left edge's extra."""
+    ctx = z3.Context()               # a fresh context: the answer must not depend on earlier calls
+    zero = z3.IntVal(0, ctx)
     hard = []
-    ks = [z3.Int(f"e{i}") for i in range(len(needs))]
+    ks = [z3.Int(f"e{i}", ctx) for i in range(len(needs))]
     ex = [GRID_NM * k for k in ks]
     for k, (base, need) in zip(ks, needs):
         hard.append(k >= max(0, -(-(need - base) // GRID_NM)))
-    kl = z3.Int("e_left")
+    kl = z3.Int("e_left", ctx)
     planned = crossings is not None
     hard.append(kl >= 0 if planned else kl == 0)
     el = GRID_NM * kl
-    hard.append(edge_w + el + sum(b for b, _ in needs) + z3.Sum(ex + [z3.IntVal(0)])
+    hard.append(edge_w + el + sum(b for b, _ in needs) + z3.Sum(ex + [zero])
                 <= sites * T.SITE_W)
     if crossings:
         slack = (sites * T.SITE_W - edge_w - el - sum(b for b, _ in needs)
-                 - z3.Sum(ex + [z3.IntVal(0)]))
+                 - z3.Sum(ex + [zero]))
         width = [b + e for (b, _), e in zip(needs, ex)] + [right_gap + slack, left_gap + el]
         use: dict[int, list] = {}
         for j, cands in enumerate(crossings):
             vs = []
             for g in cands:
-                v = z3.Bool(f"x{j}_{g}")
+                v = z3.Bool(f"x{j}_{g}", ctx)
                 hard.append(z3.Implies(v, width[g] >= cross_need[g]))
                 use.setdefault(g, []).append(v)
                 vs.append(v)
-            hard.append(z3.Or(vs) if vs else z3.BoolVal(False))
+            hard.append(z3.Or(vs) if vs else z3.BoolVal(False, ctx))
         for vs in use.values():
             if len(vs) > 1:
                 hard.append(z3.AtMost(*vs, 1))
-    o = z3.Optimize()
+    o = z3.Optimize(ctx=ctx)
     o.set("rlimit", rlimit)          # a resource limit, not wall time: deterministic
     o.add(hard)
     on = []
     for c, x0 in enumerate(gate_cx0):
         if not pin_cols[c]:
             continue
-        cx = x0 + el + z3.Sum([z3.IntVal(0)] + ex[:c])
+        cx = x0 + el + z3.Sum([zero] + ex[:c])
         on.append(z3.If((cx - T.LI1_X0) % T.LI1_PITCH_X == 0, 1, 0))
     if on:
         o.maximize(z3.Sum(on))
@@ -111,7 +113,7 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     r = o.check()
     if r == z3.unknown and planned:
         # the objectives ran out of the limit: any packing that keeps the crossings
-        sv = z3.Solver()
+        sv = z3.Solver(ctx=ctx)
         sv.set("rlimit", rlimit)
         sv.add(hard)
         if sv.check() != z3.sat:
