@@ -110,7 +110,7 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         left = 0
         if cross:
             left, extra = extra[0], extra[1:]
-        cell = rmodel.build_cell(pl, nl, geo, extra, sites, left_extra=left)
+        cell = rmodel.build_cell(pl, nl, geo, extra, sites, left_extra=left, crossing_columns=wide)
         d, fixed = rdraw.draw_base(cell)
         if not wide:
             rr = z3assign.route(cell, fixed)

@@ -74,6 +74,7 @@ class Cell:
     supplies: set[str]
     pins: dict[str, str]         # port -> direction (signal ports only)
     gaps: list[int]
+    crossing_columns: bool = False   # the router grid gets a column in every gap a li1 crossing fits
 
 
 def gap_needs(pl: Placement, nl: Netlist, geo: Geometry) -> list[tuple[int, int]]:
@@ -137,7 +138,7 @@ def crossing_demands(cell: "Cell") -> tuple[list[list[int]], list[int], list[str
 
 
 def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], sites: int,
-               left_extra: int = 0) -> Cell:
+               left_extra: int = 0, crossing_columns: bool = False) -> Cell:
     """The geometry of ``pl`` with interior gap i widened by ``extra[i-1]``, the left edge gap
     by ``left_extra``, and the cell ``sites`` wide (the right edge gap takes the rest)."""
     cols = pl.columns
@@ -162,7 +163,7 @@ def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], site
               c.p.finger.w_nm if c.p.finger else None) for i, c in enumerate(cols)]
     sup = nl.supplies()
     pins = {p: nl.directions.get(p, "inout") for p in nl.ports if p not in sup}
-    return Cell(nl.name, cl, strips, width, sites, sup, pins, gaps)
+    return Cell(nl.name, cl, strips, width, sites, sup, pins, gaps, crossing_columns)
 
 
 # ------------------------------------------------------------------ shapes

@@ -176,7 +176,7 @@ def resources(cell: Cell) -> tuple[list[int], list[int], list[Elem]]:
     li_min, li_max = R["li.3"] // 2 + LI_W // 2, cell.width - R["li.3"] // 2 - LI_W // 2
     # a column where li1 can pass the channel in every gap wide enough for one (cross_width)
     cs = [li_min - CROSS_HALF] + [c.cx for c in cell.cols] + [li_max + CROSS_HALF]
-    for a, b in zip(cs, cs[1:]):
+    for a, b in zip(cs, cs[1:]) if cell.crossing_columns else ():
         lo, hi = a + CROSS_HALF, b - CROSS_HALF
         if lo <= hi and not any(lo <= x <= hi for x in xs):
             m = (lo + hi) // 2
