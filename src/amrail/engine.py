@@ -20,7 +20,6 @@ from .place import cluster, cpsat
 from .route import draw as rdraw
 from .route import model as rmodel
 from .route import z3assign
-from .rules import GRID_NM
 
 MAX_RETRIES = 4
 JOINT_MAX_SITES = 12    # wider cells are routed net by net (z3assign.route_sequential): the joint
@@ -87,8 +86,7 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
     if wide:
         # the net-by-net router sees one net at a time: the channel crossings of the nets
         # that join the two rows are planned here, a gap of its own per net (route.model)
-        least = [max(0, -(-(n - b) // GRID_NM) * GRID_NM) for b, n in needs]
-        c0 = rmodel.build_cell(pl, nl, geo, least, geo.sites + len(cols))
+        c0 = rmodel.build_cell(pl, nl, geo, rmodel.least_extra(needs), geo.sites + len(cols))
         crossings, need, names = rmodel.crossing_demands(c0)
         cross = dict(crossings=crossings, cross_need=need, right_gap=geo.gaps[-1],
                      left_gap=geo.gaps[0])

@@ -35,7 +35,7 @@ from .model import Column, Placement, PlaceError, Slot, SolveInfo, geometry
 
 TRACKS = T.N_MET1_TRACKS - 2    # met1 tracks between the rails (route.model.Y_TRACKS)
 MAX_PARTS = 6          # 6! / 2 * 2^6 = 23 040 arrangements of one order per part
-ALT_MAX_PARTS = 3      # up to this many parts, ALTERNATIVES orders per part (1 800 arrangements)
+ALT_MAX_PARTS = 3      # up to this many parts, ALTERNATIVES orders per part (at most 3 * 8 * 12^3)
 ALTERNATIVES = 12      # gate orders per part (the tie-broken placement and CP-SAT's others)
 
 
@@ -66,11 +66,6 @@ def mirrored(cols: tuple[Column, ...]) -> tuple[Column, ...]:
     return tuple(Column(m(c.n), m(c.p)) for c in reversed(cols))
 
 
-def _order(cols) -> tuple:
-    seq = tuple(c.gate for c in cols)
-    return min(seq, seq[::-1])
-
-
 def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
           tie_time_limit: float = 5.0, seed: int = 0,
           alt_time_limit: float = 3.0) -> Placement | None:
@@ -90,12 +85,12 @@ def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
                          tie_time_limit=tie_time_limit, seed=seed)
         # other gate orders in the same sites: the order of the gates decides whether the
         # gate nets can be wired without crossing (pages.two_pages), which CP-SAT does not see
-        cands, seen = [pl.columns], {_order(pl.columns)}
+        cands, seen = [pl.columns], {cpsat.gate_order(pl.columns)}
         alts = (cpsat.alternatives(sub, ALTERNATIVES, time_limit=alt_time_limit, seed=seed)
                 if len(ps) <= ALT_MAX_PARTS else [])
         for cols in alts:
-            if _order(cols) not in seen and len(cands) < ALTERNATIVES:
-                seen.add(_order(cols))
+            if cpsat.gate_order(cols) not in seen and len(cands) < ALTERNATIVES:
+                seen.add(cpsat.gate_order(cols))
                 cands.append(cols)
         placed.append(cands)
         statuses.append(f"{pl.info.status}/{pl.info.tie_status}, {len(cands)} orders")

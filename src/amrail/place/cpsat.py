@@ -285,6 +285,12 @@ def _checked(nl: Netlist, cols: list[Column], width_solver: int):
     return geo
 
 
+def gate_order(cols) -> tuple:
+    """The gates left to right, the same for a placement and its mirror image."""
+    seq = tuple(c.gate for c in cols)
+    return min(seq, seq[::-1])
+
+
 class _Collector(cp_model.CpSolverSolutionCallback):
     def __init__(self, mod: "_Chains", count: int, max_solutions: int):
         super().__init__()
@@ -296,8 +302,7 @@ class _Collector(cp_model.CpSolverSolutionCallback):
     def on_solution_callback(self):
         self.solutions += 1
         cols = tuple(self.mod.extract(self, ranked=True))
-        seq = tuple(c.gate for c in cols)
-        key = min(seq, seq[::-1])          # a mirror image is not another order
+        key = gate_order(cols)
         if key not in self.seen:
             self.seen.add(key)
             self.out.append(cols)

@@ -7,7 +7,7 @@ the router must respect; :func:`draw_routes` adds the router's answer."""
 from __future__ import annotations
 
 from .. import template as T
-from ..cells.chain import NDIFF_TOP, PDIFF_BOT
+from ..cells.chain import NDIFF_TOP
 from ..geom import Drawing, Rect
 from ..pcell.contact import draw_stack
 from ..rules import R

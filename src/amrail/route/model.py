@@ -22,13 +22,13 @@ pin point (x on a li1 column, y on a track).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import template as T
 from ..cdl.reader import Netlist
 from ..cells.chain import NDIFF_TOP
-from ..place.model import Geometry, Placement, Strip, contact_nets, row_strips
-from ..rules import R
+from ..place.model import Geometry, Placement, contact_nets, row_strips
+from ..rules import GRID_NM, R
 from .plan import GATE_LICON_Y, LC, P_BOT, P_TOP_MAX
 
 PAD_HX = LC // 2 + R["licon.8"]                                  # pad half width across the gate
@@ -93,6 +93,12 @@ def gap_needs(pl: Placement, nl: Netlist, geo: Geometry) -> list[tuple[int, int]
 
 
 CROSS_HALF = LI_W + R["li.3"]        # a li1 crossing's centre from a gate contact's centre
+LI_EDGE = R["li.3"] // 2 + LI_W // 2  # nearest li1 centre line to a cell edge (half li.3 to the abutting cell)
+
+
+def least_extra(needs: list[tuple[int, int]]) -> list[int]:
+    """Per interior gap, the least extra width (on the grid) its gate pads need."""
+    return [GRID_NM * max(0, -(-(need - base) // GRID_NM)) for base, need in needs]
 
 
 def cross_width(l_a: int, l_b: int) -> int:
@@ -126,7 +132,7 @@ def crossing_demands(cell: "Cell") -> tuple[list[list[int]], list[int], list[str
     right edge as C-1, the left edge as -1), and per gap the width a crossing
     needs (the left edge's last)."""
     cols, C = cell.cols, len(cell.cols)
-    li_min = R["li.3"] // 2 + LI_W // 2
+    li_min = LI_EDGE
     need = [cross_width(cols[g - 1].l, cols[g].l) for g in range(1, C)]
     need.append(CROSS_HALF + li_min - cols[-1].l // 2)          # right edge gap
     need.append(CROSS_HALF + li_min - cols[0].l // 2)           # left edge gap (index -1)

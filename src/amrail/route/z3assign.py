@@ -26,7 +26,7 @@ import z3
 from .. import template as T
 from ..unionfind import UnionFind
 from ..rules import GRID_NM, R, area_nm2, snap_up
-from .model import (CROSS_HALF, LI_W, M1_LAND, M1_W, Y_TRACKS, Box, Cell, Fixed, relation)
+from .model import (CROSS_HALF, LI_EDGE, LI_W, least_extra, M1_LAND, M1_W, Y_TRACKS, Box, Cell, Fixed, relation)
 
 SPACE = {"li1": R["li.3"], "met1": R["m1.2"], "mcon": R["ct.2"]}
 WIDTH = {"li1": R["li.1"], "met1": R["m1.1"]}
@@ -104,7 +104,7 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     if on:
         o.maximize(z3.Sum(on))
     # spread slack: reward gap width up to a channel crossing (li1 between two gate contacts)
-    cross = 2 * (LI_W // 2 + R["li.3"] + LI_W // 2)
+    cross = 2 * CROSS_HALF
     spread = [z3.If(b + e < cross, b + e, cross) for (b, _), e in zip(needs, ex)]
     if spread:
         o.maximize(z3.Sum(spread))
@@ -122,7 +122,7 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     if r == z3.unknown:
         # the objectives ran out of the limit (wide cells: much slack to place): the least
         # extra per gap is a packing whenever it fits, the rest of the width goes to the right edge
-        least = [GRID_NM * max(0, -(-(need - base) // GRID_NM)) for base, need in needs]
+        least = least_extra(needs)
         if edge_w + sum(b for b, _ in needs) + sum(least) <= sites * T.SITE_W:
             return least, "sat (least extra; objectives out of limit)"
         return None, "unknown"
@@ -173,7 +173,7 @@ def resources(cell: Cell) -> tuple[list[int], list[int], list[Elem]]:
     while T.li1_track_x(k) < cell.width:
         xs.add(T.li1_track_x(k))
         k += 1
-    li_min, li_max = R["li.3"] // 2 + LI_W // 2, cell.width - R["li.3"] // 2 - LI_W // 2
+    li_min, li_max = LI_EDGE, cell.width - LI_EDGE
     # a column where li1 can pass the channel in every gap wide enough for one (cross_width)
     cs = [li_min - CROSS_HALF] + [c.cx for c in cell.cols] + [li_max + CROSS_HALF]
     for a, b in zip(cs, cs[1:]) if cell.crossing_columns else ():
@@ -273,7 +273,6 @@ MAX_LAZY_ROUNDS = 400             # rounds of lazy cuts per check before giving 
 SEQ_RIPUPS_PER_NET = 3            # route_sequential: rip-ups allowed, per net
 SEQ_MAX_STEPS = 6                 # route_sequential: descent steps per objective and net
 SEQ_DESCENT_ROUNDS = 10           # route_sequential: lazy rounds per descent check
-SEQ_GROUP_ROUNDS = MAX_LAZY_ROUNDS  # route_sequential: lazy rounds for nets routed together
 REGION_MARGIN = 2 * T.SITE_W      # a net may use the grid this far beyond its terminals' x extent
 
 
@@ -639,7 +638,7 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
           rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
           region_margin: int | None = REGION_MARGIN, only: list[str] | None = None,
           fallback: bool = True, descent_rounds: int = None,
-          avoid: list[Fixed] | None = None, lazy_rounds: int = MAX_LAZY_ROUNDS) -> RouteResult:
+          avoid: list[Fixed] | None = None) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
     same answer whatever the machine load; ``unknown`` when a check runs out.  With
     ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
@@ -672,10 +671,10 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
         # fills the grid with floating met1 meshes, and the lazy connectivity loop cuts one
         # island per round without end (gpk_d1: a single net ran out of 400 rounds; 2 with this)
         M.solver.set("phase", "always_false")
-    r, m = _check(M, res, rlimit_first, (), lazy_rounds)
+    r, m = _check(M, res, rlimit_first)
     if r != z3.sat and region_margin is not None and fallback:
         res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None, only,
-                     descent_rounds=descent_rounds, avoid=avoid, lazy_rounds=lazy_rounds)
+                     descent_rounds=descent_rounds, avoid=avoid)
         res2.seconds = time.perf_counter() - t0
         return res2
     res.status = str(r)
@@ -744,7 +743,7 @@ def routed_nets(cell: Cell, fixed: list[Fixed]) -> list[str]:
 
 
 def route_sequential(cell: Cell, fixed: list[Fixed], max_ripups: int | None = None,
-                     log=None, widest_first: bool = False) -> RouteResult:
+                     log=None) -> RouteResult:
     """Net by net, with rip-up and reroute: each net is routed alone by route() (same rules,
     same objective) with the nets routed so far fixed as obstacles.  Nets start in order of
     their terminals' x span, narrowest first (the local n/p joins have the fewest ways through
@@ -759,7 +758,7 @@ def route_sequential(cell: Cell, fixed: list[Fixed], max_ripups: int | None = No
     for n in nets:
         xs = [b for f in fixed if f.net == n for b in (f.box.x0, f.box.x1)] or [0]
         lo_x[n], hi_x[n] = min(xs) - REGION_MARGIN, max(xs) + REGION_MARGIN
-    queue = sorted(nets, key=lambda n: ((lo_x[n] - hi_x[n]) if widest_first else (hi_x[n] - lo_x[n]), n))
+    queue = sorted(nets, key=lambda n: (hi_x[n] - lo_x[n], n))
     limit = SEQ_RIPUPS_PER_NET * len(nets) if max_ripups is None else max_ripups
     routed: dict[str, RouteResult] = {}
     fought: set[frozenset] = set()        # pairs of nets one of which has ripped up the other
@@ -809,8 +808,7 @@ def route_sequential(cell: Cell, fixed: list[Fixed], max_ripups: int | None = No
                 # n and v have pushed each other out before: route them together, then (if
                 # that fails) n with every routed net near it
                 for group in ([n] + again, [n] + near):
-                    rj = route(cell, fixed + obstacles(group), only=group, fallback=False,
-                               lazy_rounds=SEQ_GROUP_ROUNDS, **kw)
+                    rj = route(cell, fixed + obstacles(group), only=group, fallback=False, **kw)
                     say(f"{' '.join(group)} routed together: {rj.status} {rj.seconds:.1f}s")
                     if rj.status == "sat":
                         break
