@@ -209,7 +209,9 @@ def test_net_by_net_router_gives_a_clean_cell(monkeypatch, tmp_path):
     earlier nets as obstacles; the cell must pass the same checks as the joint router's."""
     import amrail.engine as E
     from amrail.route.report import verify
+    from amrail.route import guided
     monkeypatch.setattr(E, "JOINT_MAX_SITES", 0)
+    monkeypatch.setattr(guided, "HOPS", ())      # no corridor: the net-by-net fallback routes
     d, rep = build_cell(CASES_DIR / "aoi21.cdl")
     assert rep.route_status == "sat" and rep.router.startswith("net by net")
     fns = {"aoi21": dict(inputs=FUNCTIONS["aoi21"][0], outputs=FUNCTIONS["aoi21"][1],

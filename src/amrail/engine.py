@@ -18,6 +18,7 @@ from . import cdl
 from .geom import Drawing
 from .place import cluster, cpsat
 from .route import draw as rdraw
+from .route import guided
 from .route import model as rmodel
 from .route import z3assign
 
@@ -110,12 +111,15 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
             left, extra = extra[0], extra[1:]
         cell = rmodel.build_cell(pl, nl, geo, extra, sites, left_extra=left, crossing_columns=wide)
         d, fixed = rdraw.draw_base(cell)
+        log = lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr)  # noqa: E731
         if not wide:
-            rr = z3assign.route(cell, fixed)
+            rr = guided.route(cell, fixed, log=log)
+            rep.router = f"joint: {rr.guide}"
         else:
-            rr = z3assign.route_sequential(
-                cell, fixed, log=lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr))
-        rep.router = "joint" if not wide else f"net by net, {rep.crossings} crossings planned, {rr.ripups} rip-ups"
+            rr = guided.route(cell, fixed, log=log,
+                              full=lambda c, f: z3assign.route_sequential(c, f, log=log))
+            rep.router = (rr.guide if rr.guide.startswith("maze") else
+                          f"net by net, {rep.crossings} crossings planned, {rr.ripups} rip-ups ({rr.guide})")
         rep.attempts.append((sites, "route", rr.status, rr.seconds))
         if rr.status != "sat":
             print(f"{nl.name}: track assignment {rr.status} at {sites} sites; retrying with {sites + 1}",
@@ -140,10 +144,13 @@ def write_report(reps: list[EngineReport], path: Path, checks: dict | None = Non
     checks = checks or {}
     lines = ["# Engine report", "",
              "CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawing "
-             "(`python -m amrail.engine`). A retry is one more site after an UNSAT (or timeout) "
+             "(`python -m amrail.engine`). Track assignment is guided (`route/guided.py`): a negotiated-"
+             "congestion maze router (`route/maze.py`) finds a tree per net, then the z3 model assigns "
+             "the tracks with every rule inside a corridor of 1 (else 2) links around each tree; when the "
+             "maze leaves conflicts or no corridor is satisfiable, the full model decides. A retry is one more site after an UNSAT (or timeout) "
              "in packing or routing. Placement: the flat CP-SAT one, or the clustered one (one part per "
              "output stage, `place/cluster.py`) when the flat one's track density exceeds the "
-             f"{cluster.TRACKS} met1 tracks; density = most nets across one column boundary. Router: the joint z3 model up to "
+             f"{cluster.TRACKS} met1 tracks; density = most nets across one column boundary. Fallback router: the joint z3 model up to "
              f"{JOINT_MAX_SITES} sites; above, net by net (each net alone in the same model, the "
              "nets routed so far as obstacles; a net that fails rips up the nets it has to pass "
              "through, and nets that fight twice are routed together), after packing has given "

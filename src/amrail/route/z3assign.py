@@ -157,6 +157,7 @@ class RouteResult:
     cuts: int = 0                  # lazy cuts added (connectivity, met1 cycles and holes)
     hole_cuts: int = 0             # met1 holes found in models and forbidden
     ripups: int = 0                # route_sequential: rip-ups made
+    guide: str = ""                # route.guided: how the answer was found
 
 
 def _sq(x, y, hx, hy) -> Box:
@@ -309,7 +310,7 @@ def _pairs(el, es, space):
                 yield e1, e2, rel
 
 
-def _encode(cell: Cell, fixed: list[Fixed], el, nets, term, region_margin) -> _Model:
+def _encode(cell: Cell, fixed: list[Fixed], el, nets, term, region_margin, domain=None) -> _Model:
     ctx = z3.Context()
     o = z3.SolverFor("QF_FD", ctx=ctx)
     F = z3.BoolVal(False, ctx)
@@ -326,6 +327,8 @@ def _encode(cell: Cell, fixed: list[Fixed], el, nets, term, region_margin) -> _M
     for e, x in enumerate(el):
         for a in nets:
             lim = allowed[a]
+            if domain is not None and (x.kind, x.key) not in domain[a]:
+                continue
             if lim is None or (x.box.x0 >= lim[0] and x.box.x1 <= lim[1]):
                 U[a, e] = z3.Bool(f"u_{a}_{e}", ctx)
 
@@ -638,13 +641,17 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
           rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
           region_margin: int | None = REGION_MARGIN, only: list[str] | None = None,
           fallback: bool = True, descent_rounds: int = None,
-          avoid: list[Fixed] | None = None) -> RouteResult:
+          avoid: list[Fixed] | None = None, domain: dict | None = None,
+          hint: dict | None = None) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
     same answer whatever the machine load; ``unknown`` when a check runs out.  With
     ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
     unsatisfiable the whole cell is tried (``None``), unless ``fallback`` is false.
     ``avoid``: shapes of other nets that this routing may overlap but should not (rip-up and
-    reroute): the fewest elements in conflict with them come first in the objective."""
+    reroute): the fewest elements in conflict with them come first in the objective.
+    ``domain``: per net, the element keys (kind, key) it may use (route.maze.corridors); the
+    grid outside every domain is left out of the model.  ``hint``: per net, element keys the
+    SAT engine tries first (its initial values), e.g. the maze router's trees."""
     if descent_rounds is None:
         descent_rounds = DESCENT_ROUNDS
     t0 = time.perf_counter()
@@ -665,7 +672,13 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
         xs = [b for n in nets for fi in term[n] for b in (fixed[fi].box.x0, fixed[fi].box.x1)]
         lo, hi = min(xs) - region_margin, max(xs) + region_margin
         el = [x for x in el if x.box.x0 >= lo and x.box.x1 <= hi]
-    M = _encode(cell, fixed, el, nets, term, region_margin)
+    if domain is not None:
+        keep = set().union(*(domain[n] for n in nets))
+        el = [x for x in el if (x.kind, x.key) in keep]
+    M = _encode(cell, fixed, el, nets, term, region_margin, domain)
+    if hint:
+        for (a, e), v in M.U.items():
+            M.solver.set_initial_value(v, (el[e].kind, el[e].key) in hint.get(a, ()))
     if only is not None:
         # one net at a time: prefer 'unused' in the SAT engine's guesses; with free phases it
         # fills the grid with floating met1 meshes, and the lazy connectivity loop cuts one

@@ -1,0 +1,40 @@
+"""Track assignment guided by the maze router: route.maze finds a conflict-free
+tree per net in well under a second, then z3assign.route assigns the tracks
+with every rule inside a corridor around each tree (the tree's elements and
+those within ``hops`` links), the trees as the SAT engine's first guesses.  A
+corridor that is too narrow is widened once; when the maze does not converge
+or no corridor is satisfiable, the full model decides (so an UNSAT, which
+makes the engine add a site, is always the full model's)."""
+from __future__ import annotations
+
+import time
+
+from . import maze, z3assign
+from .model import Cell, Fixed
+
+HOPS = (1, 2)           # corridor widths tried, in links around each tree
+
+
+def route(cell: Cell, fixed: list[Fixed], full=None, log=None) -> z3assign.RouteResult:
+    """``full``: the router to fall back on (default z3assign.route over the whole cell)."""
+    t0 = time.perf_counter()
+    G = maze.Grid(cell, fixed)
+    mz = maze.route(cell, fixed, grid=G)
+    say = log or (lambda m: None)
+    why = ("no conflict" if mz.ok else f"no path for {' '.join(mz.failed)}" if mz.failed
+           else f"{mz.conflicts} conflicts left")
+    say(f"maze: {why} after {mz.rounds} rounds")
+    if mz.ok:
+        hint = {n: {(G.el[e].kind, G.el[e].key) for e in t} for n, t in mz.trees.items()}
+        for hops in HOPS:
+            dom = maze.corridors(G, mz.trees, hops)
+            r = z3assign.route(cell, fixed, region_margin=None, domain=dom, hint=hint)
+            say(f"z3 in corridors of {hops} link(s): {r.status} {r.seconds:.1f}s")
+            if r.status == "sat":
+                r.guide = f"maze {mz.rounds} rounds, corridor {hops}"
+                r.seconds = time.perf_counter() - t0
+                return r
+    r = (full or z3assign.route)(cell, fixed)
+    r.guide = f"full model (maze: {why}{', corridors unsatisfiable' if mz.ok else ''})"
+    r.seconds = time.perf_counter() - t0
+    return r

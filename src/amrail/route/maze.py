@@ -1,0 +1,270 @@
+"""A negotiated-congestion maze router (PathFinder) over the z3 router's grid.
+
+It gives every signal net a tree of grid elements (route.z3assign.resources:
+li1/met1 nodes, edges, mcons) that joins its terminals and, for an I/O net,
+reaches a li1 pin point.  Each net is grown as a Steiner tree by repeated
+Dijkstra searches from the tree to the nearest terminal not yet joined.  All
+nets are routed, then re-routed while elements of different nets conflict
+(touch, or closer than the layer's spacing); a conflicted element costs more
+each round (present and history costs), so nets negotiate who moves.
+
+The answer is a guide, not a layout: the rules it does not model (minimum
+area, bridges between close pieces of one net, met1 holes, dangling ends) are
+left to z3assign.route, which assigns the tracks inside a corridor around
+each net's tree (``corridors``).  Deterministic: no randomness, ties broken
+by element index.
+"""
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass, field
+
+from .. import template as T
+from .model import Box, Cell, Fixed, relation
+from .z3assign import SPACE, WIDTH, Elem, necked, resources, routed_nets, _pairs
+
+# element costs (a unit is one short li1 step); met1 and mcons cost more, as z3's objective
+# puts fewer met1/mcon elements first
+BASE = {"lnode": 0.2, "ledge": 1.0, "mnode": 0.5, "medge": 2.0, "via": 3.0}
+LEN_UNIT = 370                     # nm of wire per cost unit beyond the base
+PRES_START, PRES_GROW = 0.5, 1.1   # present-congestion factor and its growth per round
+HIST_STEP = 1.0                    # history cost added per round to an element in conflict
+MAX_ROUNDS = 60
+
+
+@dataclass
+class MazeResult:
+    ok: bool                                   # no conflict left
+    rounds: int
+    trees: dict = field(default_factory=dict)  # net -> sorted list of element indices
+    conflicts: int = 0                         # conflicting element pairs in the last round
+    failed: list = field(default_factory=list) # nets with a terminal no path reaches
+
+
+class Grid:
+    """The resource grid with what the maze search needs: links between nodes, the nets each
+    element is open to, conflicting element pairs, and each terminal's li1 nodes."""
+
+    def __init__(self, cell: Cell, fixed: list[Fixed]):
+        self.cell = cell
+        self.fixed = fixed
+        self.X, self.Y, self.el = resources(cell)
+        el = self.el
+        self.nets = routed_nets(cell, fixed)
+        nets = set(self.nets)
+        node = {(x.kind, x.key): e for e, x in enumerate(el) if x.kind in ("lnode", "mnode")}
+        self.links: dict[int, list[tuple[int, int]]] = {}
+        for e, x in enumerate(el):
+            if x.kind == "via":
+                a, b = node.get(("lnode", x.key)), node.get(("mnode", x.key))
+            elif x.kind in ("ledge", "medge"):
+                nk = "lnode" if x.kind == "ledge" else "mnode"
+                a, b = node.get((nk, x.key[0])), node.get((nk, x.key[1]))
+            else:
+                continue
+            if a is None or b is None:
+                continue
+            self.links.setdefault(a, []).append((e, b))
+            self.links.setdefault(b, []).append((e, a))
+        # the nets each element is open to (None: every net), from the fixed shapes around it
+        self.owner: list[str | None] = [None] * len(el)
+        self.closed = [False] * len(el)
+        attach: dict[int, list[int]] = {}
+        by_layer: dict[str, list[int]] = {}
+        for fi, f in enumerate(fixed):
+            by_layer.setdefault(f.layer, []).append(fi)
+        for e, x in enumerate(el):
+            owners = set()
+            for fi in by_layer.get(x.layer, []):
+                f = fixed[fi]
+                rel = relation(x.box, f.box, SPACE[x.layer])
+                if rel == "far":
+                    continue
+                if x.layer == "mcon" or (rel == "touch" and necked(x.box, f.box, WIDTH[x.layer])):
+                    self.closed[e] = True
+                    continue
+                owners.add(f.net)
+                if rel == "touch" and x.kind == "lnode":
+                    attach.setdefault(fi, []).append(e)
+            if len(owners) > 1 or (owners and not owners <= nets):
+                self.closed[e] = True
+            elif owners:
+                self.owner[e] = next(iter(owners))
+        self.term: dict[str, list[list[int]]] = {n: [] for n in self.nets}
+        for fi, f in enumerate(fixed):
+            if f.net in self.term:
+                self.term[f.net].append(sorted(e for e in attach.get(fi, []) if self.open(f.net, e)))
+        pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
+        self.pin_nodes = [e for e, x in enumerate(el) if x.kind == "lnode" and x.key[0] in pin_x]
+        # conflicts: same-layer pairs that touch or come closer than the spacing; for different
+        # nets always, for one net only where the rules forbid the pair outright (mcon spacing,
+        # a neck narrower than the width)
+        self.conf: list[list[int]] = [[] for _ in el]
+        self.self_conf: list[list[int]] = [[] for _ in el]
+        lay: dict[str, list[int]] = {}
+        for e, x in enumerate(el):
+            lay.setdefault(x.layer, []).append(e)
+        for layer, es in lay.items():
+            for e1, e2, rel in _pairs(el, es, SPACE[layer]):
+                self.conf[e1].append(e2)
+                self.conf[e2].append(e1)
+                if layer == "mcon" or (rel == "touch" and necked(el[e1].box, el[e2].box, WIDTH[layer])):
+                    self.self_conf[e1].append(e2)
+                    self.self_conf[e2].append(e1)
+        for e in range(len(el)):
+            self.conf[e].append(e)                  # an element used twice conflicts with itself
+
+    def open(self, net: str, e: int) -> bool:
+        return not self.closed[e] and self.owner[e] in (None, net)
+
+    def base(self, e: int) -> float:
+        x = self.el[e]
+        b = x.box
+        return BASE[x.kind] + max(b.x1 - b.x0, b.y1 - b.y0) / LEN_UNIT * (x.kind in ("ledge", "medge"))
+
+
+def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost) -> list[int] | None:
+    """Dijkstra from every node of ``tree`` to the nearest node of ``targets``: the elements
+    of the path (links and nodes), or None."""
+    dist: dict[int, float] = {}
+    prev: dict[int, tuple[int, int]] = {}
+    h = []
+    for v in sorted(tree):
+        if G.el[v].kind in ("lnode", "mnode"):
+            dist[v] = 0.0
+            h.append((0.0, v))
+    heapq.heapify(h)
+    while h:
+        d, v = heapq.heappop(h)
+        if d > dist.get(v, float("inf")):
+            continue
+        if v in targets:
+            out = [v]
+            while v in prev:
+                l, v = prev[v]
+                out += [l, v]
+            return out
+        for l, w in G.links.get(v, ()):
+            if not (G.open(net, l) and G.open(net, w)):
+                continue
+            nd = d + cost(l) + cost(w)
+            if nd < dist.get(w, float("inf")):
+                dist[w] = nd
+                prev[w] = (l, v)
+                heapq.heappush(h, (nd, w))
+    return None
+
+
+def _route_net(G: Grid, net: str, cost) -> tuple[set[int], bool]:
+    """A Steiner tree of ``net``: from its first terminal, the nearest unjoined terminal by
+    Dijkstra, then the next, then (an I/O net) the nearest pin point."""
+    groups = [g for g in G.term[net] if g]
+    if len(groups) < len(G.term[net]):
+        return set(), False
+    tree = set(groups[0][:1])
+    left = [set(g) for g in groups[1:]]
+    ok = True
+    while left:
+        # the first group's other nodes touch the same fixed shape: joined already
+        joined = [g for g in left if g & tree]
+        for g in joined:
+            left.remove(g)
+        if not left:
+            break
+        targets = set().union(*left)
+        p = _search(G, net, tree, targets, cost)
+        if p is None:
+            return tree, False
+        tree.update(p)
+    if net in G.cell.pins and not any(e in tree for e in G.pin_nodes):
+        p = _search(G, net, tree, {e for e in G.pin_nodes if G.open(net, e)}, cost)
+        if p is None:
+            return tree, False
+        tree.update(p)
+    return tree, ok
+
+
+def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None,
+          grid: Grid | None = None) -> MazeResult:
+    G = grid or Grid(cell, fixed)
+    n_el = len(G.el)
+    hist = [0.0] * n_el
+    trees: dict[str, set[int]] = {}
+    users: list[set[str]] = [set() for _ in range(n_el)]
+    pres = PRES_START
+    base = [G.base(e) for e in range(n_el)]
+    # narrowest nets first: their terminals leave them the fewest ways
+    span = {}
+    for n in G.nets:
+        xs = [b for f in fixed if f.net == n for b in (f.box.x0, f.box.x1)]
+        span[n] = max(xs) - min(xs)
+    order = sorted(G.nets, key=lambda n: (span[n], n))
+    res = MazeResult(False, 0)
+    for rnd in range(1, max_rounds + 1):
+        res.rounds = rnd
+        failed = []
+        for n in order:
+            for e in trees.pop(n, ()):
+                users[e].discard(n)
+
+            def cost(e, n=n):
+                others = 0
+                for c in G.conf[e]:
+                    others += len(users[c]) - (n in users[c])
+                own = sum(1 for c in G.self_conf[e] if n in users[c])
+                return (base[e] + hist[e]) * (1.0 + pres * others) + 50.0 * own
+            t, ok = _route_net(G, n, cost)
+            if not ok:
+                failed.append(n)
+            trees[n] = t
+            for e in t:
+                users[e].add(n)
+        conflicts = 0
+        for e in range(n_el):
+            if not users[e]:
+                continue
+            for c in G.conf[e]:
+                if c >= e and users[c] and (len(users[e] | users[c]) > 1 or c != e and
+                                            c in G.self_conf[e]):
+                    conflicts += 1
+                    hist[e] += HIST_STEP
+                    hist[c] += HIST_STEP
+        res.conflicts, res.failed = conflicts, failed
+        if log:
+            log(f"maze round {rnd}: {conflicts} conflicts{', unroutable: ' + ' '.join(failed) if failed else ''}")
+        if failed:
+            break
+        if conflicts == 0:
+            res.ok = True
+            break
+        pres *= PRES_GROW
+    res.trees = {n: sorted(t) for n, t in trees.items()}
+    return res
+
+
+def corridors(G: Grid, trees: dict[str, list[int]], hops: int) -> dict[str, set[tuple]]:
+    """Per net, the keys (kind, key) of its tree's elements and of every element within
+    ``hops`` links of its tree's nodes that the net may use: the domain z3 assigns it in."""
+    out = {}
+    for n, t in trees.items():
+        nodes = {e for e in t if G.el[e].kind in ("lnode", "mnode")}
+        keep = set(t)
+        front = set(nodes)
+        for _ in range(hops):
+            nxt = set()
+            for v in front:
+                for l, w in G.links.get(v, ()):
+                    if G.open(n, l) and G.open(n, w):
+                        keep.add(l)
+                        if w not in nodes:
+                            nxt.add(w)
+            nodes |= nxt
+            keep |= nxt
+            front = nxt
+        # links between two kept nodes
+        for v in nodes:
+            for l, w in G.links.get(v, ()):
+                if w in nodes and G.open(n, l):
+                    keep.add(l)
+        out[n] = {(G.el[e].kind, G.el[e].key) for e in keep}
+    return out

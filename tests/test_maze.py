@@ -1,0 +1,114 @@
+"""The maze router (route/maze.py) and the corridor-guided track assignment (route/guided.py),
+on every static engine case at its final width."""
+from __future__ import annotations
+
+import functools
+from pathlib import Path
+
+import pytest
+
+from amrail import cdl, engine
+from amrail.route import draw as rdraw
+from amrail.route import guided, maze, z3assign
+from amrail.route import model as rmodel
+from amrail.unionfind import UnionFind
+
+CASES_DIR = Path(__file__).parent / "cases"
+# final widths in reports/engine.md
+SITES = {"nand2": 3, "nor3": 4, "aoi21": 4, "aoi22": 5, "xor2": 7, "mux2": 9, "ao21": 7}
+
+
+@functools.lru_cache(maxsize=None)
+def packed(case: str, sites: int):
+    """The case placed and packed at ``sites`` as the engine does (no routing)."""
+    nl = cdl.read(CASES_DIR / f"{case}.cdl")
+    pl, geo, _, _ = engine.choose_placement(nl)
+    needs = rmodel.gap_needs(pl, nl, geo)
+    cols = pl.columns
+    edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in cols)
+    cx0, x = [], geo.gaps[0]
+    for i, c in enumerate(cols):
+        x += geo.gaps[i] if i else 0
+        cx0.append(x + c.l_nm // 2)
+        x += c.l_nm
+    sup = nl.supplies()
+    pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
+    extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites)
+    assert extra is not None, st
+    cell = rmodel.build_cell(pl, nl, geo, extra, sites)
+    return cell, rdraw.draw_base(cell)[1]
+
+
+@pytest.mark.parametrize("case", sorted(SITES))
+def test_maze_trees_join_terminals_without_conflict(case):
+    cell, fixed = packed(case, SITES[case])
+    G = maze.Grid(cell, fixed)
+    r = maze.route(cell, fixed, grid=G)
+    assert r.ok and not r.failed, (r.conflicts, r.failed)
+    assert set(r.trees) == set(G.nets)
+    owner = {}
+    for n, t in r.trees.items():
+        # every element open to its net, every terminal joined through the tree's links
+        assert all(G.open(n, e) for e in t), n
+        uf = UnionFind(t)
+        ts = set(t)
+        for v in t:
+            for l, w in G.links.get(v, ()):
+                if l in ts and w in ts:
+                    uf.union(v, w)
+        assert all(set(g) & ts for g in G.term[n]), f"{n}: a terminal not reached"
+        roots = {uf.find(sorted(set(g) & ts)[0]) for g in G.term[n]}
+        assert len(roots) == 1, f"{n}: tree in {len(roots)} pieces"
+        if n in cell.pins:
+            assert ts & set(G.pin_nodes), f"{n}: no pin point"
+        for e in t:
+            owner.setdefault(e, set()).add(n)
+    # recount: no two nets on conflicting elements
+    for e, ns in owner.items():
+        assert len(ns) == 1, (G.el[e].key, ns)
+        for c in G.conf[e]:
+            assert owner.get(c, ns) == ns, (G.el[e].key, ns, G.el[c].key, owner[c])
+
+
+def test_maze_reports_a_net_without_path():
+    """With every met1 and mcon element closed, the nets that need met1 have no path: the
+    maze says which, and the guided router falls back to the full model."""
+    cell, fixed = packed("xor2", 7)
+    G = maze.Grid(cell, fixed)
+    for e, x in enumerate(G.el):
+        if x.layer != "li1":
+            G.closed[e] = True
+    r = maze.route(cell, fixed, grid=G)
+    assert not r.ok and r.failed
+
+
+@pytest.mark.parametrize("hops", [0, 1, 2])
+def test_corridors_hold_the_trees_and_grow(hops):
+    cell, fixed = packed("aoi21", 4)
+    G = maze.Grid(cell, fixed)
+    r = maze.route(cell, fixed, grid=G)
+    dom = maze.corridors(G, r.trees, hops)
+    wider = maze.corridors(G, r.trees, hops + 1)
+    for n, t in r.trees.items():
+        keys = {(G.el[e].kind, G.el[e].key) for e in t}
+        assert keys <= dom[n] <= wider[n]
+        assert len(wider[n]) > len(dom[n]), n
+
+
+def test_guided_route_is_sat_in_a_corridor():
+    cell, fixed = packed("nor3", 4)
+    r = guided.route(cell, fixed)
+    assert r.status == "sat" and r.guide.startswith("maze"), r.guide
+
+
+def test_guided_route_falls_back_to_the_full_model(monkeypatch):
+    """No corridor tried: the full model answers (and says so)."""
+    monkeypatch.setattr(guided, "HOPS", ())
+    cell, fixed = packed("nand2", 3)
+    calls = []
+
+    def full(c, f):
+        calls.append(1)
+        return z3assign.route(c, f)
+    r = guided.route(cell, fixed, full=full)
+    assert calls and r.status == "sat" and r.guide.startswith("full model")
