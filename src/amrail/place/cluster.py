@@ -70,18 +70,9 @@ def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
           tie_time_limit: float = 5.0, seed: int = 0,
           alt_time_limit: float = 3.0) -> Placement | None:
     """The clustered placement of ``nl``, or None when it is one part."""
-    r = ranked(nl, num_workers, time_limit, tie_time_limit, seed, alt_time_limit)
-    return r[0] if r else None
-
-
-def ranked(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
-           tie_time_limit: float = 5.0, seed: int = 0, alt_time_limit: float = 3.0,
-           keep: int = 1) -> list[Placement]:
-    """The ``keep`` best clustered placements of ``nl``, best first (empty when it is one
-    part); the first is :func:`place`'s."""
     ps = parts(nl)
     if len(ps) < 2:
-        return []
+        return None
     if len(ps) > MAX_PARTS:
         raise PlaceError(f"{nl.name}: {len(ps)} parts; clustered placement takes at most {MAX_PARTS}")
     t0 = time.perf_counter()
@@ -114,15 +105,16 @@ def ranked(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
     # the two-page test is cheap, geometry() is not: when some arrangements pass the test,
     # only those are measured
     planar = [cols for cols in arrangements if two_pages(cols)]
-    scored = []
-    for i, cols in enumerate(planar or arrangements):
+    best = None
+    for cols in planar or arrangements:
         g = geometry(Placement(nl.name, cols), nl)
-        scored.append(((g.density > TRACKS, g.sites, g.density, g.span, g.width_nm, i), cols))
-    scored.sort(key=lambda kc: kc[0])
+        key = (g.density > TRACKS, g.sites, g.density, g.span, g.width_nm)
+        if best is None or key < best[0]:
+            best = (key, cols)
     statuses.append(f"{len(planar)} of {len(arrangements)} arrangements two-page")
     info = SolveInfo("cpsat-cluster", "PARTS", None, time.perf_counter() - t0,
                      ", ".join(statuses), num_workers, dict(parts=len(ps)))
-    return [Placement(nl.name, cols, info) for _, cols in scored[:keep]]
+    return Placement(nl.name, best[1], info)
 
 
 def choose(nl: Netlist, flat: Placement):
