@@ -20,8 +20,8 @@ import heapq
 from dataclasses import dataclass, field
 
 from .. import template as T
-from .model import Box, Cell, Fixed, relation
-from .z3assign import SPACE, WIDTH, Elem, necked, resources, routed_nets, _pairs
+from .model import LI_MIN_LEN, M1_MIN_LEN, Box, Cell, Fixed, relation
+from .z3assign import SPACE, WIDTH, _bridges, _pairs, necked, resources, routed_nets
 
 # element costs (a unit is one short li1 step); met1 and mcons cost more, as z3's objective
 # puts fewer met1/mcon elements first
@@ -30,6 +30,7 @@ LEN_UNIT = 370                     # nm of wire per cost unit beyond the base
 PRES_START, PRES_GROW = 0.5, 1.1   # present-congestion factor and its growth per round
 HIST_STEP = 1.0                    # history cost added per round to an element in conflict
 MAX_ROUNDS = 60
+OWN_CONFLICT = 1000.0             # cost of an element the rules forbid next to the net's own tree
 
 
 @dataclass
@@ -66,6 +67,30 @@ class Grid:
                 continue
             self.links.setdefault(a, []).append((e, b))
             self.links.setdefault(b, []).append((e, a))
+        # conflicts: same-layer pairs that touch or come closer than the spacing; for different
+        # nets always, for one net only where the rules forbid the pair outright (mcon spacing,
+        # a neck narrower than the width, two pieces too close that no shape can bridge)
+        self.conf: list[list[int]] = [[] for _ in el]
+        self.self_conf: list[list[int]] = [[] for _ in el]
+        lay: dict[str, list[int]] = {}
+        for e, x in enumerate(el):
+            lay.setdefault(x.layer, []).append(e)
+        near = []
+        for layer, es in lay.items():
+            for e1, e2, rel in _pairs(el, es, SPACE[layer]):
+                self.conf[e1].append(e2)
+                self.conf[e2].append(e1)
+                if layer == "mcon" or (rel == "touch" and necked(el[e1].box, el[e2].box, WIDTH[layer])):
+                    self.self_conf[e1].append(e2)
+                    self.self_conf[e2].append(e1)
+                elif rel == "near":
+                    near.append((e1, e2))
+        for e1, e2 in near:
+            if not self._bridged(e1, el[e2].box):
+                self.self_conf[e1].append(e2)
+                self.self_conf[e2].append(e1)
+        for e in range(len(el)):
+            self.conf[e].append(e)                  # an element used twice conflicts with itself
         # the nets each element is open to (None: every net), from the fixed shapes around it
         self.owner: list[str | None] = [None] * len(el)
         self.closed = [False] * len(el)
@@ -83,6 +108,9 @@ class Grid:
                 if x.layer == "mcon" or (rel == "touch" and necked(x.box, f.box, WIDTH[x.layer])):
                     self.closed[e] = True
                     continue
+                if rel == "near" and not self._bridged(e, f.box):
+                    self.closed[e] = True          # too close to a piece of any net, and unbridgeable
+                    continue
                 owners.add(f.net)
                 if rel == "touch" and x.kind == "lnode":
                     attach.setdefault(fi, []).append(e)
@@ -94,25 +122,19 @@ class Grid:
         for fi, f in enumerate(fixed):
             if f.net in self.term:
                 self.term[f.net].append(sorted(e for e in attach.get(fi, []) if self.open(f.net, e)))
+        self.attach_of = {n: {e for g in gs for e in g} for n, gs in self.term.items()}
+        self.length = {e: abs(x.key[1][0] - x.key[0][0]) + abs(x.key[1][1] - x.key[0][1])
+                       for e, x in enumerate(el) if x.kind in ("ledge", "medge")}
         pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
         self.pin_nodes = [e for e, x in enumerate(el) if x.kind == "lnode" and x.key[0] in pin_x]
-        # conflicts: same-layer pairs that touch or come closer than the spacing; for different
-        # nets always, for one net only where the rules forbid the pair outright (mcon spacing,
-        # a neck narrower than the width)
-        self.conf: list[list[int]] = [[] for _ in el]
-        self.self_conf: list[list[int]] = [[] for _ in el]
-        lay: dict[str, list[int]] = {}
-        for e, x in enumerate(el):
-            lay.setdefault(x.layer, []).append(e)
-        for layer, es in lay.items():
-            for e1, e2, rel in _pairs(el, es, SPACE[layer]):
-                self.conf[e1].append(e2)
-                self.conf[e2].append(e1)
-                if layer == "mcon" or (rel == "touch" and necked(el[e1].box, el[e2].box, WIDTH[layer])):
-                    self.self_conf[e1].append(e2)
-                    self.self_conf[e2].append(e1)
-        for e in range(len(el)):
-            self.conf[e].append(e)                  # an element used twice conflicts with itself
+
+    def _bridged(self, e: int, b: Box) -> bool:
+        """Whether some element touching both ``e`` and ``b`` fills the gap between them (z3's
+        bridge rule for two close pieces of one net)."""
+        a = self.el[e].box
+        cands = [c for c in self.conf[e] if c != e and relation(self.el[c].box, a, 0) == "touch"
+                 and relation(self.el[c].box, b, 0) == "touch"]
+        return bool(_bridges(self.el, cands, a, b))
 
     def open(self, net: str, e: int) -> bool:
         return not self.closed[e] and self.owner[e] in (None, net)
@@ -125,33 +147,53 @@ class Grid:
 
 def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost) -> list[int] | None:
     """Dijkstra from every node of ``tree`` to the nearest node of ``targets``: the elements
-    of the path (links and nodes), or None."""
-    dist: dict[int, float] = {}
-    prev: dict[int, tuple[int, int]] = {}
+    of the path (links and nodes), or None.
+
+    The search keeps the minimum-area rules as z3assign states them (li.6, m1.6): a node is
+    anchored by a long edge of its layer (LI_MIN_LEN, M1_MIN_LEN), by a terminal of the net
+    (li1), or by a short edge to a node anchored by a long edge.  A state is a node with
+    (has a long edge or terminal, is anchored, its next edge must be long); a path leaves a
+    layer through an mcon, and ends, only at an anchored node that owes nothing."""
+    attach = G.attach_of[net]
+    dist: dict[tuple, float] = {}
+    prev: dict[tuple, tuple] = {}
     h = []
     for v in sorted(tree):
         if G.el[v].kind in ("lnode", "mnode"):
-            dist[v] = 0.0
-            h.append((0.0, v))
+            st = (v, True, True, False)
+            dist[st] = 0.0
+            h.append((0.0,) + st)
     heapq.heapify(h)
     while h:
-        d, v = heapq.heappop(h)
-        if d > dist.get(v, float("inf")):
+        d, v, lng, ok, must = heapq.heappop(h)
+        st = (v, lng, ok, must)
+        if d > dist.get(st, float("inf")):
             continue
-        if v in targets:
+        if v in targets and ok and not must:
             out = [v]
-            while v in prev:
-                l, v = prev[v]
-                out += [l, v]
+            while st in prev:
+                l, st = prev[st]
+                out += [l, st[0]]
             return out
         for l, w in G.links.get(v, ()):
             if not (G.open(net, l) and G.open(net, w)):
                 continue
+            at = w in attach
+            if G.el[l].kind == "via":
+                if not ok or must:
+                    continue
+                nst = (w, at, at, False)
+            else:
+                long_ = G.length[l] >= (LI_MIN_LEN if G.el[l].kind == "ledge" else M1_MIN_LEN)
+                if must and not long_:
+                    continue
+                v_ok = ok or long_
+                nst = (w, long_ or at, long_ or at or lng, not v_ok and not at)
             nd = d + cost(l) + cost(w)
-            if nd < dist.get(w, float("inf")):
-                dist[w] = nd
-                prev[w] = (l, v)
-                heapq.heappush(h, (nd, w))
+            if nd < dist.get(nst, float("inf")):
+                dist[nst] = nd
+                prev[nst] = (l, st)
+                heapq.heappush(h, (nd,) + nst)
     return None
 
 
@@ -212,7 +254,7 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None
                 for c in G.conf[e]:
                     others += len(users[c]) - (n in users[c])
                 own = sum(1 for c in G.self_conf[e] if n in users[c])
-                return (base[e] + hist[e]) * (1.0 + pres * others) + 50.0 * own
+                return (base[e] + hist[e]) * (1.0 + pres * others) + OWN_CONFLICT * own
             t, ok = _route_net(G, n, cost)
             if not ok:
                 failed.append(n)

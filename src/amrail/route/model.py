@@ -28,7 +28,7 @@ from .. import template as T
 from ..cdl.reader import Netlist
 from ..cells.chain import NDIFF_TOP
 from ..place.model import Geometry, Placement, contact_nets, row_strips
-from ..rules import GRID_NM, R
+from ..rules import GRID_NM, R, area_nm2, snap_up
 from .plan import GATE_LICON_Y, LC, P_BOT, P_TOP_MAX
 
 PAD_HX = LC // 2 + R["licon.8"]                                  # pad half width across the gate
@@ -41,6 +41,9 @@ P_LICON_LO = P_LI_BOT + R["li.5"]
 LI_W = R["li.1"]
 M1_W = R["ct.1"] + 2 * R["m1.4"]                                 # 0.23
 M1_LAND = (R["ct.1"] // 2 + R["m1.5"], R["ct.1"] // 2 + R["m1.4"])   # half sizes x, y of an mcon landing
+# the least length of an li1 / met1 wire (beyond its width) that meets li.6 / m1.6 on its own
+LI_MIN_LEN = snap_up(-(-area_nm2("li.6") // LI_W)) - LI_W
+M1_MIN_LEN = snap_up(-(-area_nm2("m1.6") // M1_W)) - M1_W
 Y_TRACKS = [T.met1_track(k) for k in range(1, T.N_MET1_TRACKS - 1)]  # 0.555 .. 2.775
 
 

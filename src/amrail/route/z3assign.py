@@ -25,8 +25,9 @@ import z3
 
 from .. import template as T
 from ..unionfind import UnionFind
-from ..rules import GRID_NM, R, area_nm2, snap_up
-from .model import (CROSS_HALF, LI_EDGE, LI_W, least_extra, M1_LAND, M1_W, Y_TRACKS, Box, Cell, Fixed, relation)
+from ..rules import GRID_NM, R
+from .model import (CROSS_HALF, LI_EDGE, LI_MIN_LEN, LI_W, least_extra, M1_LAND, M1_MIN_LEN, M1_W, Y_TRACKS, Box, Cell,
+                    Fixed, relation)
 
 SPACE = {"li1": R["li.3"], "met1": R["m1.2"], "mcon": R["ct.2"]}
 WIDTH = {"li1": R["li.1"], "met1": R["m1.1"]}
@@ -427,7 +428,7 @@ def _encode(cell: Cell, fixed: list[Fixed], el, nets, term, region_margin, domai
             adj.setdefault(a_, []).append((e, b_))
             adj.setdefault(b_, []).append((e, a_))
     # m1.6: a met1 node is a via landing or a wire joint, never a piece of its own
-    m_len = snap_up(-(-area_nm2("m1.6") // M1_W)) - M1_W
+    m_len = M1_MIN_LEN
     medges_of: dict[int, list[tuple[int, int, int]]] = {}
     ledges_of: dict[int, list[tuple[int, int, int]]] = {}
     for e, x in enumerate(el):
@@ -450,7 +451,7 @@ def _encode(cell: Cell, fixed: list[Fixed], el, nets, term, region_margin, domai
             o.add(z3.Implies(occ[e], z3.Or([m_anchored(e)] + short)))
     # li.6: an li1 node touches a fixed shape of its net, or a long enough used li1 edge, or a
     # short edge to such a node
-    li_len = snap_up(-(-area_nm2("li.6") // LI_W)) - LI_W
+    li_len = LI_MIN_LEN
     attached_to: dict[int, list[int]] = {}
     for fi, lns in attach.items():
         for ln in lns:
