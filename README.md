@@ -66,6 +66,10 @@ its schematic (`reports/domino.md`) but is **not yet routed**, so `reports/engin
 `make engine ENGINE_CASES=...` over the seven static cases) has no row for it. Its clustered
 placement (`reports/solver.md`) is 28 sites with track density 5, and its gate nets can be wired
 on the two sides of the gate-contact line without crossing (`place/pages.py`). With the channel
-crossings planned, packing needs 29 sites. The net-by-net router with rip-up
-(`z3assign.route_sequential`) routes 12 to 13 of its 18 nets, then the local nets of the g and k
-stages keep pushing one another out.
+crossings planned, packing needs 29 sites. The maze router (`route/maze.py`) does not reach a
+conflict-free set of trees on it at 29 to 38 sites (150 rounds), and the z3 model inside corridors
+of 1 to 6 links around its trees is UNSAT; the net-by-net fallback (`z3assign.route_sequential`)
+routes 12 to 13 of its 18 nets, then the local nets of the g and k stages keep pushing one another
+out. At most column boundaries of its placement no li1 track is open (strip contacts and gate pads
+cut li1), so every net crossing one needs one of the 7 met1 tracks, which the gate and strip
+landings also use.

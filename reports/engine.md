@@ -4,12 +4,12 @@ CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawi
 
 | cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) | z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | checks |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ao21 | flat (3) | 6 | 7 | 1 | 6 route unsat 21.2; 7 route sat 15.5 | 15.5 (joint: maze 1 rounds, corridor 1) | 73 | 25 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| aoi21 | flat (1) | 4 | 4 | 0 | 4 route sat 1.4 | 1.4 (joint: maze 1 rounds, corridor 1) | 33 | 18 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| aoi22 | flat (2) | 5 | 5 | 0 | 5 route sat 4.0 | 4.0 (joint: maze 1 rounds, corridor 1) | 61 | 23 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| mux2 | flat (3) | 8 | 9 | 1 | 8 route unsat 39.8; 9 route sat 11.7 | 11.7 (joint: maze 4 rounds, corridor 1) | 156 | 35 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| ao21 | flat (3) | 6 | 7 | 1 | 6 route unsat 11.5; 7 route sat 6.9 | 6.9 (joint: maze 1 rounds, corridor 1) | 73 | 25 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| aoi21 | flat (1) | 4 | 4 | 0 | 4 route sat 0.6 | 0.6 (joint: maze 1 rounds, corridor 1) | 33 | 18 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| aoi22 | flat (2) | 5 | 5 | 0 | 5 route sat 1.9 | 1.9 (joint: maze 2 rounds, corridor 1) | 61 | 23 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| mux2 | flat (3) | 8 | 9 | 1 | 8 route unsat 23.7; 9 route sat 8.7 | 8.7 (joint: maze 4 rounds, corridor 1) | 156 | 35 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
 | nand2 | flat (1) | 3 | 3 | 0 | 3 route sat 0.2 | 0.2 (joint: maze 1 rounds, corridor 1) | 9 | 16 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| nor3 | flat (1) | 4 | 4 | 0 | 4 route sat 0.6 | 0.6 (joint: maze 1 rounds, corridor 1) | 18 | 18 | 1 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| xor2 | flat (4) | 7 | 7 | 0 | 7 route sat 6.7 | 6.7 (joint: maze 16 rounds, corridor 1) | 138 | 31 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| nor3 | flat (1) | 4 | 4 | 0 | 4 route sat 0.4 | 0.4 (joint: maze 1 rounds, corridor 1) | 18 | 18 | 1 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| xor2 | flat (4) | 7 | 7 | 0 | 7 route sat 5.9 | 5.9 (joint: maze 54 rounds, corridor 1) | 138 | 31 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
 
 Retries: 2 of 7 cells needed at least one (total 2).
