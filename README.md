@@ -70,6 +70,6 @@ crossings planned, packing needs 29 sites. The maze router (`route/maze.py`) doe
 conflict-free set of trees on it at 29 to 38 sites (150 rounds), and the z3 model inside corridors
 of 1 to 6 links around its trees is UNSAT; the net-by-net fallback (`z3assign.route_sequential`)
 routes 12 to 13 of its 18 nets, then the local nets of the g and k stages keep pushing one another
-out. At most column boundaries of its placement no li1 track is open (strip contacts and gate pads
-cut li1), so every net crossing one needs one of the 7 met1 tracks, which the gate and strip
-landings also use.
+out. At 40 of the 85 router-grid column boundaries that some of its nets must cross (29 sites; up
+to 5 nets each) no li1 track is open (strip contacts and gate pads cut li1), so each of those nets
+takes one of the 7 met1 tracks, which the gate and strip landings also use.
