@@ -112,3 +112,47 @@ def test_guided_route_falls_back_to_the_full_model(monkeypatch):
         return z3assign.route(c, f)
     r = guided.route(cell, fixed, full=full)
     assert calls and r.status == "sat" and r.guide.startswith("full model")
+
+
+def _unanchored(G: maze.Grid, net: str, tree) -> list:
+    """Nodes of ``tree`` that break li.6 / m1.6 as z3assign states them: an li1 node touches a
+    terminal of the net, or a long li1 edge of the tree, or a short one to such a node; a met1
+    node likewise, with no terminal."""
+    ts = set(tree)
+    attach = {e for g in G.term[net] for e in g}
+    long_of, short_of = {}, {}
+    for v in ts:
+        kind = G.el[v].kind
+        if kind not in ("lnode", "mnode"):
+            continue
+        for l, w in G.links.get(v, ()):
+            if l not in ts or G.el[l].kind == "via":
+                continue
+            lim = rmodel.LI_MIN_LEN if kind == "lnode" else rmodel.M1_MIN_LEN
+            (a, b) = G.el[l].key
+            length = abs(b[0] - a[0]) + abs(b[1] - a[1])
+            (long_of if length >= lim else short_of).setdefault(v, []).append(w)
+
+    def first(v):
+        return v in long_of or (G.el[v].kind == "lnode" and v in attach)
+    return [G.el[v].key for v in ts if G.el[v].kind in ("lnode", "mnode")
+            and not first(v) and not any(first(w) for w in short_of.get(v, ()))]
+
+
+@pytest.mark.parametrize("case", sorted(SITES))
+def test_maze_trees_keep_minimum_area(case):
+    cell, fixed = packed(case, SITES[case])
+    G = maze.Grid(cell, fixed)
+    r = maze.route(cell, fixed, grid=G)
+    assert r.ok
+    for n, t in r.trees.items():
+        assert not _unanchored(G, n, t), (n, _unanchored(G, n, t))
+
+
+def test_minimum_area_check_finds_a_lone_landing():
+    """The check above can fail: a met1 landing with its mcon and nothing else is too small."""
+    cell, fixed = packed("nand2", 3)
+    G = maze.Grid(cell, fixed)
+    via = next(e for e, x in enumerate(G.el) if x.kind == "via")
+    ends = [e for e, x in enumerate(G.el) if x.kind in ("lnode", "mnode") and x.key == G.el[via].key]
+    assert _unanchored(G, G.nets[0], ends + [via])
