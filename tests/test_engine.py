@@ -248,8 +248,7 @@ def test_crossing_demands_of_gpk():
     nl = cdl.read(CASES_DIR / "gpk_d1.cdl")
     pl, geo, _, _ = choose_placement(nl)
     needs = rmodel.gap_needs(pl, nl, geo)
-    least = [max(0, n - b) for b, n in needs]
-    cell = rmodel.build_cell(pl, nl, geo, [-(-e // 5) * 5 for e in least], geo.sites + 10)
+    cell = rmodel.build_cell(pl, nl, geo, rmodel.least_extra(needs), geo.sites + 10)
     cr, need, names = rmodel.crossing_demands(cell)
     joined = {n for n, _ in rmodel.channel_joins(cell)}
     assert {"d_g", "d_k", "d_p", "ng", "nk", "np1", "np2"} <= joined

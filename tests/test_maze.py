@@ -23,16 +23,7 @@ def packed(case: str, sites: int):
     """The case placed and packed at ``sites`` as the engine does (no routing)."""
     nl = cdl.read(CASES_DIR / f"{case}.cdl")
     pl, geo, _, _ = engine.choose_placement(nl)
-    needs = rmodel.gap_needs(pl, nl, geo)
-    cols = pl.columns
-    edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in cols)
-    cx0, x = [], geo.gaps[0]
-    for i, c in enumerate(cols):
-        x += geo.gaps[i] if i else 0
-        cx0.append(x + c.l_nm // 2)
-        x += c.l_nm
-    sup = nl.supplies()
-    pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
+    needs, edge_w, cx0, pin_cols = engine.pack_inputs(pl, nl, geo)
     extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites)
     assert extra is not None, st
     cell = rmodel.build_cell(pl, nl, geo, extra, sites)

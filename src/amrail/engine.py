@@ -63,14 +63,10 @@ def choose_placement(nl):
     return cluster.choose(nl, cpsat.place(nl))
 
 
-def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, EngineReport]:
-    nl = cdl.read(cdl_path)
-    t0 = time.perf_counter()
-    pl, geo, method, dens = choose_placement(nl)
-    rep = EngineReport(nl.name, min_sites=geo.sites,
-                       place_status=pl.info.status if pl.info else "", place_s=time.perf_counter() - t0,
-                       place_method=method, place_density=dens)
-    needs = rmodel.gap_needs(pl, nl, geo)
+def pack_inputs(pl, nl, geo):
+    """What gate-contact packing (z3assign.pack) takes from a placement: each interior gap's
+    (base, need), the fixed width (edge gaps and gate lengths), each gate centre before packing,
+    and which gate columns carry an input pin."""
     cols = pl.columns
     edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in cols)
     cx0, x = [], geo.gaps[0]
@@ -81,6 +77,18 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         x += c.l_nm
     sup = nl.supplies()
     pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
+    return rmodel.gap_needs(pl, nl, geo), edge_w, cx0, pin_cols
+
+
+def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, EngineReport]:
+    nl = cdl.read(cdl_path)
+    t0 = time.perf_counter()
+    pl, geo, method, dens = choose_placement(nl)
+    rep = EngineReport(nl.name, min_sites=geo.sites,
+                       place_status=pl.info.status if pl.info else "", place_s=time.perf_counter() - t0,
+                       place_method=method, place_density=dens)
+    needs, edge_w, cx0, pin_cols = pack_inputs(pl, nl, geo)
+    cols = pl.columns
     sites = start_sites or geo.sites
     wide = sites > JOINT_MAX_SITES
     cross = {}

@@ -205,7 +205,6 @@ def _route_net(G: Grid, net: str, cost) -> tuple[set[int], bool]:
         return set(), False
     tree = set(groups[0][:1])
     left = [set(g) for g in groups[1:]]
-    ok = True
     while left:
         # the first group's other nodes touch the same fixed shape: joined already
         joined = [g for g in left if g & tree]
@@ -223,7 +222,7 @@ def _route_net(G: Grid, net: str, cost) -> tuple[set[int], bool]:
         if p is None:
             return tree, False
         tree.update(p)
-    return tree, ok
+    return tree, True
 
 
 def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None,

@@ -69,8 +69,8 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     hard = []
     ks = [z3.Int(f"e{i}", ctx) for i in range(len(needs))]
     ex = [GRID_NM * k for k in ks]
-    for k, (base, need) in zip(ks, needs):
-        hard.append(k >= max(0, -(-(need - base) // GRID_NM)))
+    for k, least in zip(ks, least_extra(needs)):
+        hard.append(k >= least // GRID_NM)
     kl = z3.Int("e_left", ctx)
     planned = crossings is not None
     hard.append(kl >= 0 if planned else kl == 0)
