@@ -1,11 +1,13 @@
 # amrail: SKY130 dual-rail domino standard cells.
 #   make lib    build the library (build/gds/amrail.gds, build/mag/, checks views)
 #   make test   run every check (what .ci/run runs)
+#   make release  tag v$(VERSION), refused while unmet.toml lists a figure not met
 SHELL := /bin/bash
 PY    := .venv/bin/python
 JOBS  ?= $(shell nproc)
+VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: lib test venv sweep proofs views check block solver engine domino clean
+.PHONY: lib test venv sweep proofs views check block solver engine domino unmet release clean
 
 venv: .venv/.stamp
 .venv/.stamp: pyproject.toml
@@ -47,6 +49,13 @@ proofs: venv
 
 test: venv
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup -q
+
+unmet: venv
+	$(PY) -m amrail.unmet
+
+release: venv
+	$(PY) -m amrail.unmet --file unmet.toml --require-empty
+	git tag -a v$(VERSION) -m "amrail $(VERSION)"
 
 clean:
 	rm -rf build

@@ -36,6 +36,9 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.45
 
+# Fixed seed (the detailed router's -or_seed, ORFS's only seed): the same block every run.
+export OR_SEED = 1
+
 # Lean: nothing to repair at 10 ns, and the block is for layout checks, not timing.
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_LAST_GASP         = 1

@@ -1,10 +1,21 @@
+import fcntl
 import os
+import pickle
+import traceback
+from pathlib import Path
 
 import pytest
+
+pytest_plugins = ["amrail.pytest_policy"]
 
 
 def jobs() -> int:
     return max(1, int(os.environ.get("AMRAIL_JOBS", len(os.sched_getaffinity(0)))))
+
+
+def worker() -> str:
+    """The xdist worker id ('gw0', ...), or 'master' outside xdist."""
+    return os.environ.get("PYTEST_XDIST_WORKER", "master")
 
 
 @pytest.fixture(scope="session")
@@ -12,6 +23,33 @@ def build_dir(tmp_path_factory):
     return tmp_path_factory.mktemp("amrail")
 
 
+def run_once(root: Path, name: str, compute):
+    """``compute(folder)`` once per test run, whichever xdist worker needs it first; the others
+    wait on a lock and load its pickled result, or fail with its error.  The work goes into
+    ``root/<run>/<name>/<worker id>``: one run folder per worker, named for the one that ran."""
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"pid{os.getpid()}"
+    shared = Path(root) / run / name
+    shared.mkdir(parents=True, exist_ok=True)
+    done = shared / "result.pickle"
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.is_file():
+            try:
+                data = ("ok", compute(shared / worker()))
+            except Exception as exc:  # stored so that every worker fails the same way, once
+                data = ("error", f"{type(exc).__name__}: {exc}\n{traceback.format_exc()}")
+            done.write_bytes(pickle.dumps(data))
+        data = pickle.loads(done.read_bytes())
+    if data[0] == "error":
+        pytest.fail(f"{name} failed:\n{data[1]}", pytrace=False)
+    return data[1]
+
+
+@pytest.fixture(scope="session")
+def shared_root(tmp_path_factory):
+    """A folder all workers of this run see (the parent of the workers' own basetemps)."""
+    base = tmp_path_factory.getbasetemp()
+    return base.parent if worker() != "master" else base
 # --- per-file wall time, for reports/test_times.md (set AMRAIL_TIME_REPORT) ---
 import time as _time
 from collections import defaultdict as _dd
@@ -33,18 +71,34 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_sessionfinish(session, exitstatus):
+    """With AMRAIL_TIME_REPORT=FILE, write this run's section of FILE (one section per number
+    of usable CPUs; the other sections are kept)."""
     out = os.environ.get("AMRAIL_TIME_REPORT")
     if not out or hasattr(session.config, "workerinput"):
         return
     wall = _time.perf_counter() - _t0[0]
+    cpus = len(os.sched_getaffinity(0))
     workers = os.environ.get("PYTEST_XDIST_WORKER_COUNT") or session.config.getoption("numprocesses", None)
-    lines = ["# Test suite time by stage", "",
-             f"Written by the test run itself (`AMRAIL_TIME_REPORT=... make test`): wall {wall:.0f} s, "
-             f"{workers or 1} pytest workers, {len(os.sched_getaffinity(0))} CPUs usable, exit status {int(exitstatus)}.", "",
-             "Summed test time per file (setup + call + teardown, across workers; session fixtures that "
-             "run a tool once are charged to the first test that needs them).", "",
-             "| stage (test file) | tests | summed time (s) |", "|---|---|---|"]
-    for f, t in sorted(_per_file.items(), key=lambda kv: -kv[1]):
-        lines.append(f"| {f} | {_counts[f]} | {t:.0f} |")
-    with open(out, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    counts = ", ".join(f"{len(tr.stats.get(k, []))} {k}" for k in ("passed", "failed", "error", "xfailed",
+                                                                  "xpassed", "skipped")) if tr else ""
+    head = f"## {cpus} CPUs"
+    sec = [head, "",
+           f"Wall {wall:.0f} s ({wall / 60:.1f} min), {workers or 1} pytest workers, exit status "
+           f"{int(exitstatus)}: {counts}.", "",
+           "| stage (test file) | tests | summed time (s) |", "|---|---|---|"]
+    sec += [f"| {f} | {_counts[f]} | {t:.0f} |" for f, t in sorted(_per_file.items(), key=lambda kv: -kv[1])]
+    path = Path(out)
+    old = path.read_text() if path.is_file() else ""
+    sections = {}
+    for chunk in old.split("\n## ")[1:]:
+        title = "## " + chunk.split("\n", 1)[0]
+        sections[title] = "## " + chunk.rstrip()
+    sections[head] = "\n".join(sec)
+    intro = ["# Test suite time by stage", "",
+             "Written by the test run itself (`AMRAIL_TIME_REPORT=reports/test_times.md make test`, "
+             "on 2 CPUs under `taskset -c 0,1 ... JOBS=2`), one section per CPU count. Summed test "
+             "time per file: setup + call + teardown across workers; session fixtures that run a tool "
+             "once are charged to the first test that needs them.", ""]
+    order = sorted(sections, key=lambda t: -int(t.split()[1]))
+    path.write_text("\n".join(intro) + "\n" + "\n\n".join(sections[t] for t in order) + "\n")

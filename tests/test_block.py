@@ -2,17 +2,14 @@
 then layer, DRC and LVS checks of the merged GDS.
 
 The flow runs once per test session: under pytest-xdist the first worker that needs it runs it
-(under a file lock, into build/test_block/<testrun uid>) and the others load its pickled result.
+(conftest.run_once: under a file lock, into build/test_block/<run>/block/<worker>) and the others
+load its pickled result.
 Every positive check has a negative control that must fail.
 """
 
 from __future__ import annotations
 
-import fcntl
-import os
-import pickle
 import shutil
-import traceback
 from pathlib import Path
 
 import pytest
@@ -23,49 +20,37 @@ from amrail.verify import klayout_drc, magic
 from amrail.verify.layers import unknown_layers
 from amrail.verify.lvs import lvs
 
+from conftest import run_once
+
 AMRAIL_CELLS = sorted("amrail__" + p.stem for p in (REPO / "cells").glob("*.cdl"))
 PHYSICAL_ONLY = {"amrail__tap", "amrail__fill_1", "amrail__fill_2", "amrail__fill_4",
                  "amrail__fill_8"}
 
-_missing = [t for t in ("make", "openroad", "klayout", "magic", "netgen") if shutil.which(t) is None]
-pytestmark = pytest.mark.skipif(
-    bool(_missing) or not os.environ.get("FLOW_HOME") or not os.environ.get("PDK_ROOT"),
-    reason=f"needs ORFS ($FLOW_HOME), $PDK_ROOT and tools (missing: {_missing})")
+pytestmark = pytest.mark.needs("make", "openroad", "klayout", "magic", "netgen", "$FLOW_HOME",
+                               "$PDK_ROOT")
 
 
 @pytest.fixture(scope="session")
 def block():
-    # one id per test run, shared by all xdist workers (xdist sets it in every worker)
-    uid = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"pid{os.getpid()}"
+    """The flow and its checks, once per test run (conftest.run_once) into
+    build/test_block/<run>/block/<worker>; runs of earlier sessions are removed first."""
     root = REPO / "build" / "test_block"
     root.mkdir(parents=True, exist_ok=True)
-    cache = root / f"{uid}.pickle"
-    with open(root / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not cache.exists():
-            _remove_old_runs(root, keep=uid)
-            try:
-                out = root / uid
-                flow = run_flow(out, cores=2, log=lambda *_: None)
-                data = ("ok", flow, check_block(flow, threads=2, log=lambda *_: None))
-            except Exception as exc:  # stored so that other workers fail the same way, once
-                data = ("error", f"{exc}\n{traceback.format_exc()}", None)
-            cache.write_bytes(pickle.dumps(data))
-        data = pickle.loads(cache.read_bytes())
-    if data[0] == "error":
-        pytest.fail(f"block flow failed:\n{data[1]}", pytrace=False)
-    return data[1], data[2]
+    _remove_old_runs(root)
+
+    def flow_and_checks(out):
+        flow = run_flow(out, cores=2, log=lambda *_: None)
+        return flow, check_block(flow, threads=2, log=lambda *_: None)
+    return run_once(root, "block", flow_and_checks)
 
 
-def _remove_old_runs(root: Path, keep: str, hours: float = 6) -> None:
+def _remove_old_runs(root: Path, hours: float = 6) -> None:
     """Runs of earlier sessions (older than ``hours``) are removed; ~0.1 GB each."""
     import time
 
     for p in root.iterdir():
-        if p.name in ("lock", keep, f"{keep}.pickle"):
-            continue
         if time.time() - p.stat().st_mtime > hours * 3600:
-            shutil.rmtree(p) if p.is_dir() else p.unlink()
+            shutil.rmtree(p, ignore_errors=True) if p.is_dir() else p.unlink(missing_ok=True)
 
 
 def test_every_amrail_cell_in_final_layout(block):
@@ -145,3 +130,24 @@ def test_lvs_catches_swapped_inputs(block, tmp_path):
     bad.write_text("\n".join(lines) + "\n")
     res = lvs(lay, DESIGN, bad, DESIGN, tmp_path / "lvs")
     assert not res.ok
+
+
+@pytest.mark.parametrize("scale, ok", [(1.009, True), (0.991, True), (1.011, False), (0.989, False)],
+                         ids=["w+0.9%", "w-0.9%", "w+1.1%", "w-1.1%"])
+def test_lvs_property_tolerance_in_block(block, tmp_path, scale, ok):
+    """The block LVS sees a property error inside one instance: the pfet of amrail__invhs_1 (one
+    instance, u_invhs) in the schematic off by just more than netgen's 1 % tolerance (the kit
+    setup's ``tolerance {w 0.01}``) fails, just inside it passes. netgen words this error only as
+    'Netlists match uniquely with property errors.' and 'The following cells had property
+    errors:' in a hierarchical comparison."""
+    flow, _ = block
+    sch = flow.out / "check" / "schematic" / f"{DESIGN}_sch.spice"
+    lay = flow.out / "check" / "extract" / f"{DESIGN}_lvs.spice"
+    text = sch.read_text()
+    good = "MMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.90 L=0.15"
+    assert text.count(good) == 1, "the invhs_1 pfet line of cells/invhs_1.cdl is not in the schematic"
+    bad = tmp_path / "sch.spice"
+    bad.write_text(text.replace(good, good.replace("W=0.90", f"W={0.90 * scale:.4f}")))
+    res = lvs(lay, DESIGN, bad, DESIGN, tmp_path / "lvs")
+    assert res.match, res.summary
+    assert res.ok == ok and res.property_errors == (not ok), res.summary

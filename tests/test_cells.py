@@ -9,11 +9,6 @@ $FLOW_HOME and only written to temporary folders.
 """
 from __future__ import annotations
 
-import fcntl
-import os
-import pickle
-import shutil
-
 import gdstk
 import pytest
 
@@ -22,42 +17,21 @@ from amrail.cells.registry import all_cells
 from amrail.verify import chain, rows, xor
 from amrail.writer.gds import new_library, to_cell, write_gds
 
-from conftest import jobs
+from conftest import jobs, run_once
 
 CELLS = all_cells()
 NAMES = [c.name for c in CELLS]
 KIND = {c.name: c.kind for c in CELLS}
 HS = rows.HS_PREFIX
 
-_missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
-needs_tools = pytest.mark.skipif(
-    bool(_missing) or not os.environ.get("PDK_ROOT") or not os.environ.get("FLOW_HOME"),
-    reason=f"needs magic, netgen, klayout, $PDK_ROOT and $FLOW_HOME (missing: {_missing})")
-needs_hs = pytest.mark.skipif(not os.environ.get("FLOW_HOME"), reason="needs $FLOW_HOME (hs GDS)")
+needs_tools = pytest.mark.needs("magic", "netgen", "klayout", "$PDK_ROOT", "$FLOW_HOME")
+needs_hs = pytest.mark.needs("$FLOW_HOME")
 
 
 @pytest.fixture(scope="session")
-def res(tmp_path_factory, worker_id):
-    """One chain run per pytest session, shared by xdist workers (lock + pickled result)."""
-    root = tmp_path_factory.getbasetemp()
-    if worker_id != "master":
-        root = root.parent
-    out = root / "cell_chain"
-    with open(root / "cell_chain.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = out / "result.pkl"
-        if done.is_file():
-            val = pickle.loads(done.read_bytes())
-        else:
-            try:
-                val = chain.run(out, jobs())
-            except Exception as e:           # keep the message for every worker
-                val = RuntimeError(f"chain.run failed: {e}")
-            out.mkdir(parents=True, exist_ok=True)
-            done.write_bytes(pickle.dumps(val))
-    if isinstance(val, Exception):
-        raise val
-    return val
+def res(shared_root):
+    """One chain run per pytest session, shared by xdist workers (conftest.run_once)."""
+    return run_once(shared_root, "cell_chain", lambda out: chain.run(out, jobs()))
 
 
 def _where(r: chain.CellReport) -> str:

@@ -1,5 +1,8 @@
 """Clustered placement (place/cluster.py): parts split at the ports, each placed by CP-SAT,
 laid side by side; and the engine's choice between it and the flat placement."""
+import os
+import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -79,9 +82,20 @@ def test_engine_uses_clustered_placement_only_when_flat_is_too_dense():
     assert flat > len(Y_TRACKS) >= used == geo.density
 
 
-def test_clustered_placement_is_deterministic(gpk):
+def test_clustered_placement_is_the_same_under_load(gpk):
+    """Every placement limit is a count (CP-SAT deterministic time, solution counts), so the
+    placement of gpk_d1 does not depend on the machine's load: placed again while other
+    processes keep every core busy, it is the same."""
     nl, pl = gpk
-    assert cluster.place(nl).columns == pl.columns
+    spin = [subprocess.Popen([sys.executable, "-c", "while True: pass"])
+            for _ in range(os.cpu_count() or 1)]
+    try:
+        again = cluster.place(nl)
+    finally:
+        for p in spin:
+            p.kill()
+            p.wait()
+    assert again.columns == pl.columns
 
 
 def test_track_capacity_is_the_routers_tracks():
@@ -125,11 +139,11 @@ def test_alternatives_are_distinct_orders_in_the_least_sites():
     sub = dataclasses.replace(nl, name="part0", devices=tuple(devs),
                               ports=tuple(p for p in nl.ports if p in used))
     best = geometry(cpsat.place(sub), sub).sites
-    alts = cpsat.alternatives(sub, 4, time_limit=3.0)
+    alts = cpsat.alternatives(sub, 4, dtime=3.0)
     assert len(alts) >= 2
     orders = {min(s, s[::-1]) for s in (tuple(c.gate for c in a) for a in alts)}
     assert len(orders) == len(alts)
     for a in alts:
         from amrail.place.model import Placement
         assert check.validate(Placement("part0", a), sub).sites == best
-    assert alts == cpsat.alternatives(sub, 4, time_limit=3.0)      # deterministic
+    assert alts == cpsat.alternatives(sub, 4, dtime=3.0)      # deterministic

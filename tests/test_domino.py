@@ -3,9 +3,7 @@ negative controls built from the same CDL: keepers removed (noise margin must dr
 evaluate nfet's gate moved to the complementary rail (functional check must fail)."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,9 +18,7 @@ CDL = Path(__file__).parent / "cases" / "gpk_d1.cdl"
 TOP = "gpk_d1"
 CELL = CELLS["gpk"]
 
-needs_tools = pytest.mark.skipif(
-    shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-    reason="needs ngspice and $PDK_ROOT")
+needs_tools = pytest.mark.needs("ngspice", "$PDK_ROOT")
 
 
 # ------------------------------------------------------------------ no simulator needed

@@ -8,15 +8,12 @@ from __future__ import annotations
 
 import functools
 import itertools
-import os
-import shutil
-import tempfile
 from pathlib import Path
 
 import pytest
 
 from amrail import cdl
-from amrail.engine import build_cell
+from amrail.engine import EngineError, build_cell
 from amrail.writer.gds import write_gds
 from amrail.writer.verilog import evaluate
 
@@ -30,14 +27,12 @@ FUNCTIONS = {
     "mux2": (("A0", "A1", "S"), ("X",), {"X": "(S & A1) | (!S & A0)"}),
     "ao21": (("A1", "A2", "B1"), ("X",), {"X": "(A1 & A2) | B1"}),
 }
-# every static case comes out clean (gpk_d1, the domino GPK, has no routing yet: reports/engine.md)
-PASSING = ["nand2", "nor3", "aoi21", "aoi22", "xor2", "mux2", "ao21"]
-CASES = [pytest.param(c, id=c, marks=pytest.mark.xdist_group(f"engine_{c}")) for c in PASSING]
+# every test case (those whose figures are not met yet stand in unmet.toml, and their tests run
+# as strict expected failures)
+CASES = [pytest.param(p.stem, id=p.stem, marks=pytest.mark.xdist_group(f"engine_{p.stem}"))
+         for p in sorted(CASES_DIR.glob("*.cdl"))]
 
-_missing = [t for t in ("magic", "netgen", "klayout", "ngspice") if shutil.which(t) is None]
-needs_tools = pytest.mark.skipif(
-    bool(_missing) or not os.environ.get("PDK_ROOT") or not os.environ.get("FLOW_HOME"),
-    reason=f"needs magic, netgen, klayout, ngspice, $PDK_ROOT and $FLOW_HOME (missing: {_missing})")
+needs_tools = pytest.mark.needs("magic", "netgen", "klayout", "ngspice", "$PDK_ROOT", "$FLOW_HOME")
 
 
 # ------------------------------------------------------------------ switch-level reference
@@ -96,16 +91,27 @@ def test_switch_level_catches_a_wrong_table():
 # one build and one check per case and worker; the tests of a case share an xdist group (the
 # Makefile runs pytest with --dist loadgroup), so each cell is routed once
 @functools.lru_cache(maxsize=None)
+def _build(case):
+    """The cell, or the engine's error (kept, so that a case that does not route is tried once)."""
+    try:
+        return build_cell(CASES_DIR / f"{case}.cdl")
+    except EngineError as e:
+        return e
+
+
 def _built(case):
-    return build_cell(CASES_DIR / f"{case}.cdl")
+    got = _build(case)
+    # an engine that builds no cell misses the figure: an assertion, not a crash
+    assert not isinstance(got, EngineError), f"the engine built no cell: {got}"
+    return got
 
 
 @functools.lru_cache(maxsize=None)
-def _checked(case):
+def _checked(case, root):
     from amrail.route.report import verify
-    fns = {case: dict(inputs=FUNCTIONS[case][0], outputs=FUNCTIONS[case][1], function=FUNCTIONS[case][2])}
-    out = Path(tempfile.mkdtemp(prefix=f"engine_check_{case}_"))
-    return verify([(_built(case)[0], CASES_DIR / f"{case}.cdl")], out, fns)[case]
+    fns = ({case: dict(inputs=FUNCTIONS[case][0], outputs=FUNCTIONS[case][1], function=FUNCTIONS[case][2])}
+           if case in FUNCTIONS else {})
+    return verify([(_built(case)[0], CASES_DIR / f"{case}.cdl")], root / case, fns)[case]
 
 
 class _ByCase:
@@ -122,9 +128,10 @@ def built():
     return _ByCase(_built)
 
 
-@pytest.fixture
-def checked():
-    return _ByCase(_checked)
+@pytest.fixture(scope="session")
+def checked(tmp_path_factory):
+    root = tmp_path_factory.mktemp("engine_check")      # under the worker's own basetemp
+    return _ByCase(lambda case: _checked(case, root))
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -133,7 +140,8 @@ def test_engine_report(built, case):
     assert rep.route_status == "sat"
     assert rep.sites >= rep.min_sites
     assert d.boundary.x1 == rep.sites * 480
-    assert set(d.pins) >= set(FUNCTIONS[case][0]) | set(FUNCTIONS[case][1])
+    nl = cdl.read(CASES_DIR / f"{case}.cdl")
+    assert set(d.pins) >= set(nl.ports) - set(nl.supplies())
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -202,24 +210,6 @@ def test_pack_out_of_limit_falls_back_to_least_extra():
     assert st == "sat" and all(e >= l for e, l in zip(extra, [30, 0, 55]))
 
 
-@needs_tools
-@pytest.mark.xdist_group("engine_seq_aoi21")
-def test_net_by_net_router_gives_a_clean_cell(monkeypatch, tmp_path):
-    """The router of wide cells (z3assign.route_sequential), forced on aoi21: every net alone,
-    earlier nets as obstacles; the cell must pass the same checks as the joint router's."""
-    import amrail.engine as E
-    from amrail.route.report import verify
-    from amrail.route import guided
-    monkeypatch.setattr(E, "JOINT_MAX_SITES", 0)
-    monkeypatch.setattr(guided, "HOPS", ())      # no corridor: the net-by-net fallback routes
-    d, rep = build_cell(CASES_DIR / "aoi21.cdl")
-    assert rep.route_status == "sat" and rep.router.startswith("net by net")
-    fns = {"aoi21": dict(inputs=FUNCTIONS["aoi21"][0], outputs=FUNCTIONS["aoi21"][1],
-                         function=FUNCTIONS["aoi21"][2])}
-    r = verify([(d, CASES_DIR / "aoi21.cdl")], tmp_path, fns)["aoi21"]
-    assert r.failures() == [], r.failures()
-
-
 def test_pack_plans_channel_crossings():
     """With crossings, every net gets a gap of its own from its candidates at least as wide as a
     crossing needs; when the cell is too narrow for that, packing is UNSAT."""
@@ -255,37 +245,3 @@ def test_crossing_demands_of_gpk():
     assert set(names) <= joined and len(cr) == len(names) and all(cr)
     assert len(need) == len(cell.cols) + 1        # interior gaps, the right edge, the left edge
     assert all(-1 <= g < len(need) - 1 for c in cr for g in c)
-
-
-def test_rip_up_and_reroute(monkeypatch):
-    """route_sequential's control: B cannot pass A's first route; A is ripped up (only because
-    B's new route hits it), B is routed, A is rerouted elsewhere; the result holds both."""
-    from types import SimpleNamespace
-    import amrail.route.z3assign as Z
-    from amrail.route.model import Box, Fixed
-    cell = SimpleNamespace(supplies=set(), pins={})
-    fixed = [Fixed("A", "li1", Box(0, 0, 100, 100), "stub", 1),
-             Fixed("A", "li1", Box(900, 0, 1000, 100), "stub", 2),
-             Fixed("B", "li1", Box(0, 500, 100, 600), "stub", 3),
-             Fixed("B", "li1", Box(2000, 500, 2100, 600), "stub", 4)]
-    mid, side = Box(400, 200, 600, 400), Box(400, 2000, 600, 2200)
-    calls = []
-
-    def fake(cell_, fx, only=None, avoid=None, **kw):
-        n = only[0] if len(only) == 1 else "+".join(only)
-        taken = [f.box for f in fx if f.kind == "route"]
-        calls.append((n, len(taken)))
-        if n == "A":
-            box = side if any(b == mid for b in taken) else mid
-            return Z.RouteResult("sat", 0.0, shapes=[("A", "li1", box)], li1_used=1)
-        if n == "B":
-            if mid in taken:
-                return Z.RouteResult("unsat", 0.0)
-            return Z.RouteResult("sat", 0.0, shapes=[("B", "li1", mid)], li1_used=1)
-        raise AssertionError(n)
-
-    monkeypatch.setattr(Z, "route", fake)
-    r = Z.route_sequential(cell, fixed)
-    assert r.status == "sat" and r.ripups == 1
-    assert sorted(r.shapes, key=lambda s: s[0]) == [("A", "li1", side), ("B", "li1", mid)]
-    assert [c[0] for c in calls] == ["A", "B", "B", "A"]

@@ -6,7 +6,6 @@ import os
 import re
 
 from amrail.verify.damage import DAMAGES
-import shutil
 from pathlib import Path
 
 import pytest
@@ -105,18 +104,13 @@ def test_damaged_variants_are_caught(cells, text):
 
 
 def _hs_lefs():
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        pytest.skip("FLOW_HOME is not set (sky130hs platform unavailable)")
-    lefdir = Path(home) / "platforms" / "sky130hs" / "lef"
+    lefdir = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hs" / "lef"
     tech, sc = lefdir / "sky130_fd_sc_hs.tlef", lefdir / "sky130_fd_sc_hs_merged.lef"
-    if not tech.exists():
-        pytest.skip(f"{tech} missing")
-    if shutil.which("openroad") is None:
-        pytest.skip("openroad not on PATH")
+    assert tech.is_file() and sc.is_file(), f"sky130hs LEFs missing under {lefdir}"
     return tech, sc
 
 
+@pytest.mark.needs("openroad", "$FLOW_HOME")
 def test_openroad_reads_with_sky130hs(tmp_path):
     tech, sc = _hs_lefs()
     problems, log = openroad_reads(COMMITTED, tmp_path, tech_lef=tech, sc_lef=sc)
@@ -124,6 +118,7 @@ def test_openroad_reads_with_sky130hs(tmp_path):
     assert "created 13 library cells" in log or "AMRAIL_MASTERS" in log
 
 
+@pytest.mark.needs("openroad", "$FLOW_HOME")
 def test_openroad_check_catches_bad_layer(tmp_path):
     """The OpenROAD check is not blind: a port on nwell (undefined in the hs
     tech LEF) is reported."""
@@ -136,6 +131,7 @@ def test_openroad_check_catches_bad_layer(tmp_path):
     assert any("nwell" in p for p in problems), log
 
 
+@pytest.mark.needs("openroad", "$FLOW_HOME")
 def test_openroad_routes_every_cell(tmp_path):
     """Pin access and detailed routing of every macro in a normal and a flipped
     row (signal pins chained), read next to the hs LEFs as ORFS does."""

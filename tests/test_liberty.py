@@ -15,9 +15,7 @@ is written: unquantised, a tie cell's ~1e-8 nW flipped sign between two runs.
 """
 from __future__ import annotations
 
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -35,10 +33,8 @@ from conftest import jobs
 ROOT = Path(__file__).resolve().parents[1]
 LIB_DIR = ROOT / "lib"
 
-_missing = [t for t in ("magic", "ngspice") if shutil.which(t) is None]
-needs_sim = pytest.mark.skipif(bool(_missing) or not os.environ.get("PDK_ROOT"),
-                               reason=f"needs magic, ngspice and $PDK_ROOT (missing: {_missing})")
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
+needs_sim = pytest.mark.needs("magic", "ngspice", "$PDK_ROOT")
+needs_sta = pytest.mark.needs("sta")
 
 
 def committed(corner: str) -> str:

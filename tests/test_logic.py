@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import random
-import shutil
 import subprocess
 import sys
 import time
@@ -107,7 +106,7 @@ def _vectors(cell, rng):
     return list(range(2 ** n)) if n <= 12 else sorted(rng.sample(range(2 ** n), 512))
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
+@pytest.mark.needs("iverilog", "vvp")
 def test_verilog_models_simulate_like_the_functions(tmp_path):
     rng = random.Random(425)
     tb, expect = [], []

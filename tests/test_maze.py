@@ -92,17 +92,35 @@ def test_guided_route_is_sat_in_a_corridor():
     assert r.status == "sat" and r.guide.startswith("maze"), r.guide
 
 
+def _count_full_model(monkeypatch) -> list:
+    """Calls of z3assign.route over the whole cell (no corridor domain), recorded."""
+    calls, real = [], z3assign.route
+
+    def spy(c, f, **kw):
+        if kw.get("domain") is None:
+            calls.append(kw)
+        return real(c, f, **kw)
+    monkeypatch.setattr(z3assign, "route", spy)
+    return calls
+
+
 def test_guided_route_falls_back_to_the_full_model(monkeypatch):
     """No corridor tried: the full model answers (and says so)."""
     monkeypatch.setattr(guided, "HOPS", ())
     cell, fixed = packed("nand2", 3)
-    calls = []
-
-    def full(c, f):
-        calls.append(1)
-        return z3assign.route(c, f)
-    r = guided.route(cell, fixed, full=full)
+    calls = _count_full_model(monkeypatch)
+    r = guided.route(cell, fixed)
     assert calls and r.status == "sat" and r.guide.startswith("full model")
+
+
+def test_guided_route_without_the_full_model_gives_up(monkeypatch):
+    """Wide cells: no corridor satisfiable and no full model: 'unknown', and the full model is
+    never built."""
+    monkeypatch.setattr(guided, "HOPS", ())
+    cell, fixed = packed("nand2", 3)
+    calls = _count_full_model(monkeypatch)
+    r = guided.route(cell, fixed, full=False)
+    assert calls == [] and r.status == "unknown" and r.guide.startswith("no route"), r.guide
 
 
 def _unanchored(G: maze.Grid, net: str, tree) -> list:

@@ -18,12 +18,8 @@ carry the table's value.
 from __future__ import annotations
 
 import ast
-import fcntl
 import hashlib
-import json
-import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,20 +30,20 @@ from amrail.geom import Drawing, Rect
 from amrail.proof import rulegeo
 from amrail.proof.rulegeo import CASES, draw
 from amrail.rules import GRID_NM, R, RULES
+from amrail.verify.tools import kit_file
+
+from conftest import run_once
 
 DELTAS = (0, -GRID_NM)
 PITCH_UM = 20.0          # container placement pitch, far beyond any rule's reach
 CONTAINER = "amrail__rules_all"
 CONTROL = "ctrl_nwell_without_tap"   # Magic must flag nwell.4: drc(full) really ran
 
-_missing = [t for t in ("magic", "klayout") if shutil.which(t) is None]
-needs_tools = pytest.mark.skipif(
-    bool(_missing) or not os.environ.get("PDK_ROOT"),
-    reason=f"needs magic, klayout and $PDK_ROOT (missing tools: {_missing})")
+needs_tools = pytest.mark.needs("magic", "klayout", "$PDK_ROOT")
 
 
 def _deck_path() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    return kit_file("klayout", "drc", "sky130A_mr.drc")
 
 
 # ------------------------------------------------------------------ layout
@@ -138,28 +134,12 @@ def _run_tools(work: Path) -> dict:
 
 
 @pytest.fixture(scope="module")
-def drc(tmp_path_factory) -> dict:
-    """{'magic': {cell: by_rule}, 'klayout': {cell: by_rule}}, computed once per
-    session: xdist workers share a folder, the first computes under a lock."""
-    if _missing or not os.environ.get("PDK_ROOT"):
-        pytest.skip(f"needs magic, klayout and $PDK_ROOT (missing tools: {_missing})")
-    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID")
-    if run_id is None:
-        return _run_tools(tmp_path_factory.mktemp("rules"))
-    # Key on the layout too: a cached result is only reused for the same cells.
+def drc(shared_root) -> dict:
+    """{'magic': {cell: by_rule}, 'klayout': {cell: by_rule}}, computed once per session and
+    shared by the xdist workers (conftest.run_once), keyed on the layout too: a result is only
+    reused for the same cells."""
     key = hashlib.sha256(repr([(d.name, d.shapes) for d in _drawings()]).encode()).hexdigest()[:16]
-    shared = tmp_path_factory.getbasetemp().parent / f"rules_{run_id}_{key}"
-    shared.mkdir(parents=True, exist_ok=True)
-    result = shared / "result.json"
-    with open(shared / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            if not result.is_file():
-                data = _run_tools(shared / "work")
-                result.write_text(json.dumps(data))
-            return json.loads(result.read_text())
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
+    return run_once(shared_root, f"rules_{key}", _run_tools)
 
 
 def _cell(rule: str, delta: int) -> str:
@@ -284,9 +264,7 @@ def _deck_values() -> dict[str, list[tuple[float, str]]]:
     return out
 
 
-needs_deck = pytest.mark.skipif(
-    not (os.environ.get("PDK_ROOT") and _deck_path().is_file()),
-    reason="needs $PDK_ROOT with the KLayout deck")
+needs_deck = pytest.mark.needs("$PDK_ROOT")
 
 
 @needs_deck

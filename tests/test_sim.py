@@ -8,8 +8,6 @@ inverter.  Run with ``pytest -n 8 tests/test_sim.py``.
 """
 from __future__ import annotations
 
-import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -24,11 +22,8 @@ ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "verilog" / "amrail.v"
 CELLS = {c.name: c for c in all_cells()}
 
-_missing = [t for t in ("magic", "ngspice") if shutil.which(t) is None]
-needs_eda = pytest.mark.skipif(bool(_missing) or not os.environ.get("PDK_ROOT"),
-                               reason=f"needs magic, ngspice and $PDK_ROOT (missing: {_missing})")
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                    reason="needs iverilog and vvp")
+needs_eda = pytest.mark.needs("magic", "ngspice", "$PDK_ROOT")
+needs_iverilog = pytest.mark.needs("iverilog", "vvp")
 
 
 # ----------------------------------------------------------------- Verilog
@@ -208,3 +203,28 @@ def test_negative_fill_check_on_an_inverter(extracted):
                          extracted.root / "neg" / "inv_as_fill", kind="fill")
     assert not r.ok
     assert {k.name for k in r.checks if not k.ok} == {"no devices"}, r.summary()
+
+
+# ----------------------------------------------------------------- one thread per ngspice run
+
+@pytest.mark.needs("ngspice", "$PDK_ROOT")
+def test_every_deck_runs_one_thread(tmp_path):
+    """The deck writer puts 'set num_threads=1' in a .control block ahead of the bench, and
+    ngspice takes it (the bench's own .control block echoes the variable back)."""
+    from amrail.sim.ngspice import simulate
+    body = ("R1 a 0 1k\nV1 a 0 1\n.op\n"
+            ".control\necho threads=$num_threads\n.endc\n")
+    res = simulate(body, "tt_025C_1v80", tmp_path, name="threads")
+    text = (tmp_path / "threads.spice").read_text()
+    ctl = text.index(".control\nset num_threads=1\n.endc\n")
+    assert ctl < text.index("R1 a 0 1k")
+    assert res.values.get("threads") == 1.0, res.values
+
+
+def test_ngspice_runs_only_through_the_deck_writer():
+    """Every place that starts ngspice goes through sim.ngspice.simulate (and so through
+    its one-thread deck)."""
+    src = Path(__file__).resolve().parents[1] / "src" / "amrail"
+    starts = [p.relative_to(src).as_posix() for p in src.rglob("*.py")
+              if '"ngspice", "-b"' in p.read_text() or "'ngspice', '-b'" in p.read_text()]
+    assert starts == ["sim/ngspice.py"], starts

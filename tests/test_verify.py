@@ -8,7 +8,6 @@ Independent tests: run with ``pytest -n 4``.
 from __future__ import annotations
 
 import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -31,10 +30,7 @@ def _hs_gds() -> Path | None:
     return path if path.is_file() else None
 
 
-_missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
-pytestmark = pytest.mark.skipif(
-    bool(_missing) or _hs_gds() is None or not os.environ.get("PDK_ROOT"),
-    reason=f"needs magic, netgen, klayout, $PDK_ROOT and $FLOW_HOME (missing tools: {_missing})")
+pytestmark = pytest.mark.needs("magic", "netgen", "klayout", "$PDK_ROOT", "$FLOW_HOME")
 
 
 # ---------------------------------------------------------------- layouts built at run time
@@ -217,3 +213,26 @@ def test_normalize_netlist_units():
     assert out[0] == "XM1 d g s b sky130_fd_pr__nfet_01v8 w=0.74 l=0.15"
     assert out[1] == "XI0 d g s b sky130_fd_pr__pfet_01v8 w=1.12 l=0.15"
     assert out[2] == "X2 a b other_cell w=1u"
+
+
+@pytest.mark.parametrize("top", ["inv", "top"], ids=["flat", "hierarchical"])
+@pytest.mark.parametrize("scale, ok", [(1.0, True), (1.009, True), (0.991, True),
+                                       (1.011, False), (0.989, False)])
+def test_lvs_property_tolerance(tmp_path, top, scale, ok):
+    """A pfet's w just inside netgen's 1 % tolerance matches, just past it is a property error,
+    whether netgen compares a flat cell ('Property errors were found') or a subcircuit of a
+    hierarchy ('Netlists match uniquely with property errors.', never the flat wording)."""
+    lay = CASES / "lvs_two_inverters.spice"
+    text = lay.read_text()
+    sch = tmp_path / "sch.spice"
+    sch.write_text(text.replace("w=0.9 l=0.15", f"w={0.9 * scale:.4f} l=0.15", 1))
+    res = lvs.lvs(lay, top, sch, top, tmp_path / "run")
+    assert res.match, res.summary
+    assert res.ok == ok and res.property_errors == (not ok), res.summary
+
+
+def test_property_errors_in_every_wording():
+    assert lvs.has_property_errors("Final result: Circuits match uniquely.\nProperty errors were found.\n")
+    assert lvs.has_property_errors("Netlists match uniquely with property errors.\n")
+    assert lvs.has_property_errors("The following cells had property errors: amrail__invhs_1\n")
+    assert not lvs.has_property_errors("Netlists match uniquely.\nFinal result: Circuits match uniquely.\n")

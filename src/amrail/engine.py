@@ -23,8 +23,9 @@ from .route import model as rmodel
 from .route import z3assign
 
 MAX_RETRIES = 4
-JOINT_MAX_SITES = 12    # wider cells are routed net by net (z3assign.route_sequential): the joint
-                        # model's lazy connectivity loop does not close on gpk_d1 (28-34 sites)
+JOINT_MAX_SITES = 12    # wider cells get no full-model fallback (route.guided): the joint model's
+                        # lazy connectivity loop does not close on gpk_d1 (28-38 sites), and a
+                        # net-by-net rip-up router ran 1,800 s without routing it (removed)
 
 
 @dataclass
@@ -40,7 +41,7 @@ class EngineReport:
     place_s: float = 0.0
     route_status: str = ""
     route_s: float = 0.0
-    router: str = ""                   # 'joint' or 'net by net, N rip-ups'
+    router: str = ""                   # how route.guided got its answer
     met1_used: int = 0
     li1_used: int = 0
     hole_cuts: int = 0                 # met1 holes found in z3 models and forbidden (m1.7)
@@ -93,8 +94,8 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
     wide = sites > JOINT_MAX_SITES
     cross = {}
     if wide:
-        # the net-by-net router sees one net at a time: the channel crossings of the nets
-        # that join the two rows are planned here, a gap of its own per net (route.model)
+        # the channel crossings of the nets that join the two rows are planned here, a gap
+        # of its own per net (route.model)
         c0 = rmodel.build_cell(pl, nl, geo, rmodel.least_extra(needs), geo.sites + len(cols))
         crossings, need, names = rmodel.crossing_demands(c0)
         cross = dict(crossings=crossings, cross_need=need, right_gap=geo.gaps[-1],
@@ -120,14 +121,8 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         cell = rmodel.build_cell(pl, nl, geo, extra, sites, left_extra=left, crossing_columns=wide)
         d, fixed = rdraw.draw_base(cell)
         log = lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr)  # noqa: E731
-        if not wide:
-            rr = guided.route(cell, fixed, log=log)
-            rep.router = f"joint: {rr.guide}"
-        else:
-            rr = guided.route(cell, fixed, log=log,
-                              full=lambda c, f: z3assign.route_sequential(c, f, log=log))
-            rep.router = (rr.guide if rr.guide.startswith("maze") else
-                          f"net by net, {rep.crossings} crossings planned, {rr.ripups} rip-ups ({rr.guide})")
+        rr = guided.route(cell, fixed, full=not wide, log=log)
+        rep.router = rr.guide + (f", {rep.crossings} crossings planned" if wide else "")
         rep.attempts.append((sites, "route", rr.status, rr.seconds))
         if rr.status != "sat":
             print(f"{nl.name}: track assignment {rr.status} at {sites} sites; retrying with {sites + 1}",
@@ -155,15 +150,13 @@ def write_report(reps: list[EngineReport], path: Path, checks: dict | None = Non
              "(`python -m amrail.engine`). Track assignment is guided (`route/guided.py`): a negotiated-"
              "congestion maze router (`route/maze.py`) finds a tree per net, then the z3 model assigns "
              "the tracks with every rule inside a corridor of 1 (else 2) links around each tree; when the "
-             "maze leaves conflicts or no corridor is satisfiable, the full model decides. A retry is one more site after an UNSAT (or timeout) "
+             "maze leaves conflicts or no corridor is satisfiable, the full model decides (up to "
+             f"{JOINT_MAX_SITES} sites; wider cells have no such fallback). A retry is one more site after an UNSAT (or out-of-limit) "
              "in packing or routing. Placement: the flat CP-SAT one, or the clustered one (one part per "
              "output stage, `place/cluster.py`) when the flat one's track density exceeds the "
-             f"{cluster.TRACKS} met1 tracks; density = most nets across one column boundary. Fallback router: the joint z3 model up to "
-             f"{JOINT_MAX_SITES} sites; above, net by net (each net alone in the same model, the "
-             "nets routed so far as obstacles; a net that fails rips up the nets it has to pass "
-             "through, and nets that fight twice are routed together), after packing has given "
-             "every net that joins the two rows a gap wide enough to cross the gate-contact line "
-             "(crossings planned).", "",
+             f"{cluster.TRACKS} met1 tracks; density = most nets across one column boundary. On wide "
+             "cells packing first gives every net that joins the two rows a gap wide enough to "
+             "cross the gate-contact line (crossings planned).", "",
              "| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) "
              "| z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | checks |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -20,9 +20,9 @@ def main(argv=None) -> int:
     ap.add_argument("cdl", nargs="+")
     ap.add_argument("--report", type=Path)
     ap.add_argument("--workers", type=int, default=1)
-    ap.add_argument("--time-limit", type=float, default=30.0,
+    ap.add_argument("--dtime", type=float, default=30.0,
                     help="CP-SAT deterministic seconds for the sites objective")
-    ap.add_argument("--tie-time-limit", type=float, default=2.0,
+    ap.add_argument("--tie-dtime", type=float, default=2.0,
                     help="CP-SAT deterministic seconds for the track-density tie-break")
     ap.add_argument("--lef", type=Path, default=None, help="hs LEF (default from $FLOW_HOME)")
     a = ap.parse_args(argv)
@@ -30,7 +30,7 @@ def main(argv=None) -> int:
         print("error: --workers must be >= 1", file=sys.stderr)
         return 2
     try:
-        rows = report.run(a.cdl, a.workers, a.time_limit, a.tie_time_limit)
+        rows = report.run(a.cdl, a.workers, a.dtime, a.tie_dtime)
     except CdlError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
@@ -45,7 +45,7 @@ def main(argv=None) -> int:
         lef = a.lef or report.hs_lef_path()
         a.report.parent.mkdir(parents=True, exist_ok=True)
         a.report.write_text(report.markdown(rows, lef, dict(
-            workers=a.workers, time_limit=a.time_limit, tie_time_limit=a.tie_time_limit)))
+            workers=a.workers, dtime=a.dtime, tie_dtime=a.tie_dtime)))
     return 0
 
 

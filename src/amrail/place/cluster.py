@@ -66,9 +66,9 @@ def mirrored(cols: tuple[Column, ...]) -> tuple[Column, ...]:
     return tuple(Column(m(c.n), m(c.p)) for c in reversed(cols))
 
 
-def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
-          tie_time_limit: float = 5.0, seed: int = 0,
-          alt_time_limit: float = 3.0) -> Placement | None:
+def place(nl: Netlist, num_workers: int = 1, dtime: float = 30.0,
+          tie_dtime: float = 5.0, seed: int = 0,
+          alt_dtime: float = 3.0) -> Placement | None:
     """The clustered placement of ``nl``, or None when it is one part."""
     ps = parts(nl)
     if len(ps) < 2:
@@ -81,12 +81,12 @@ def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
         used = {n for dv in devs for n in (dv.d, dv.g, dv.s, dv.b)}
         sub = dataclasses.replace(nl, name=f"{nl.name}.part{i}", devices=tuple(devs),
                                   ports=tuple(p for p in nl.ports if p in used))
-        pl = cpsat.place(sub, num_workers=num_workers, time_limit=time_limit,
-                         tie_time_limit=tie_time_limit, seed=seed)
+        pl = cpsat.place(sub, num_workers=num_workers, dtime=dtime,
+                         tie_dtime=tie_dtime, seed=seed)
         # other gate orders in the same sites: the order of the gates decides whether the
         # gate nets can be wired without crossing (pages.two_pages), which CP-SAT does not see
         cands, seen = [pl.columns], {cpsat.gate_order(pl.columns)}
-        alts = (cpsat.alternatives(sub, ALTERNATIVES, time_limit=alt_time_limit, seed=seed)
+        alts = (cpsat.alternatives(sub, ALTERNATIVES, dtime=alt_dtime, seed=seed)
                 if len(ps) <= ALT_MAX_PARTS else [])
         for cols in alts:
             if cpsat.gate_order(cols) not in seen and len(cands) < ALTERNATIVES:

@@ -222,8 +222,8 @@ def _solver(workers: int, dtime: float, seed: int) -> cp_model.CpSolver:
     return s
 
 
-def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
-          tie_time_limit: float = 2.0, seed: int = 0, tie_break: bool = True) -> Placement:
+def place(nl: Netlist, num_workers: int = 1, dtime: float = 30.0,
+          tie_dtime: float = 2.0, seed: int = 0, tie_break: bool = True) -> Placement:
     """Place ``nl``; limits are in CP-SAT deterministic seconds (about wall
     seconds on one worker).  Raises PlaceError if no placement was found."""
     if num_workers < 1:
@@ -234,13 +234,13 @@ def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
         raise PlaceError(f"{nl.name}: {len(fs)} fingers after folding; the placer takes at most "
                          f"{MAX_FINGERS} (split the cell)")
     mod = _Chains(nl, fs)
-    s1 = _solver(num_workers, time_limit, seed)
+    s1 = _solver(num_workers, dtime, seed)
     m = mod.m
     m.Minimize(mod.sites)
     st = s1.Solve(m)
     status = STATUS[st]
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise PlaceError(f"{nl.name}: CP-SAT found no placement ({status}) in {time_limit} s")
+        raise PlaceError(f"{nl.name}: CP-SAT found no placement ({status}) within {dtime} deterministic s")
     t1 = time.perf_counter()
     cols = mod.extract(s1)
     sites, bound = int(s1.Value(mod.sites)), s1.BestObjectiveBound()
@@ -256,7 +256,7 @@ def place(nl: Netlist, num_workers: int = 1, time_limit: float = 30.0,
         m.Add(mod.sites <= sites)
         m.Minimize(mod.density * 10 ** 6 + mod.width)
         mod.hint(s1)
-        s2 = _solver(num_workers, tie_time_limit, seed)
+        s2 = _solver(num_workers, tie_dtime, seed)
         st2 = s2.Solve(m)
         tie_status = STATUS[st2]
         if st2 in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -310,7 +310,7 @@ class _Collector(cp_model.CpSolverSolutionCallback):
             self.StopSearch()
 
 
-def alternatives(nl: Netlist, count: int, time_limit: float = 10.0, seed: int = 0,
+def alternatives(nl: Netlist, count: int, dtime: float = 10.0, seed: int = 0,
                  max_solutions: int = 20_000) -> list[tuple[Column, ...]]:
     """Up to ``count`` placements of ``nl`` in its least sites with different gate orders
     (CP-SAT solution enumeration on one worker: deterministic), for callers that rank
@@ -320,7 +320,7 @@ def alternatives(nl: Netlist, count: int, time_limit: float = 10.0, seed: int = 
         raise PlaceError(f"{nl.name}: {len(fs)} fingers after folding; the placer takes at most "
                          f"{MAX_FINGERS} (split the cell)")
     mod = _Chains(nl, fs)
-    s1 = _solver(1, time_limit, seed)
+    s1 = _solver(1, dtime, seed)
     mod.m.Minimize(mod.sites)
     if s1.Solve(mod.m) not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return []
@@ -328,7 +328,7 @@ def alternatives(nl: Netlist, count: int, time_limit: float = 10.0, seed: int = 
     mod.add_density()                  # the chains' order (ranks) is part of a placement
     mod.m.ClearObjective()
     mod.m.Add(mod.sites <= sites)
-    s2 = _solver(1, time_limit, seed)
+    s2 = _solver(1, dtime, seed)
     s2.parameters.enumerate_all_solutions = True
     cb = _Collector(mod, count, max_solutions)
     s2.Solve(mod.m, cb)

@@ -71,13 +71,13 @@ class Row:
     cl_density: int = 0
 
 
-def run(paths, num_workers: int = 1, time_limit: float = 30.0,
-        tie_time_limit: float = 2.0) -> list[Row]:
+def run(paths, num_workers: int = 1, dtime: float = 30.0,
+        tie_dtime: float = 2.0) -> list[Row]:
     rows = []
     for p in paths:
         nl = read(p)
-        cp = cpsat.place(nl, num_workers=num_workers, time_limit=time_limit,
-                         tie_time_limit=tie_time_limit)
+        cp = cpsat.place(nl, num_workers=num_workers, dtime=dtime,
+                         tie_dtime=tie_dtime)
         eu = euler.place(nl)
         gc, ge = validate(cp, nl), validate(eu, nl)
         row = Row(nl, cp, eu, gc.sites, ge.sites, gc.width_nm, ge.width_nm, gc.density, ge.density)
@@ -102,7 +102,7 @@ def markdown(rows: list[Row], lef: Path | None, args: dict) -> str:
          "placement passes the independent checker (`place/check.py`).",
          "",
          f"CP-SAT: OR-Tools {ortools.__version__}, {args['workers']} worker(s), seed 0, "
-         f"limits {args['time_limit']} + {args['tie_time_limit']} deterministic s "
+         f"limits {args['dtime']} + {args['tie_dtime']} deterministic s "
          f"(sites, then tie-break); python {platform.python_version()}, {platform.machine()}.",
          f"hs widths read from {lef_note} (SIZE / 0.48 um).", "",
          "| cell | transistors (fingers) | CP-SAT sites (um) | Euler sites (um) | nearest hs cell | hs sites "

@@ -4,7 +4,9 @@ with every rule inside a corridor around each tree (the tree's elements and
 those within ``hops`` links), the trees as the SAT engine's first guesses.  A
 corridor that is too narrow is widened once; when the maze does not converge
 or no corridor is satisfiable, the full model decides (so an UNSAT, which
-makes the engine add a site, is always the full model's)."""
+makes the engine add a site, is always the full model's), unless the caller
+turns it off: on wide cells its lazy connectivity loop does not close, so there
+the engine takes the maze's failure as the answer and adds a site."""
 from __future__ import annotations
 
 import time
@@ -15,8 +17,9 @@ from .model import Cell, Fixed
 HOPS = (1, 2)           # corridor widths tried, in links around each tree
 
 
-def route(cell: Cell, fixed: list[Fixed], full=None, log=None) -> z3assign.RouteResult:
-    """``full``: the router to fall back on (default z3assign.route over the whole cell)."""
+def route(cell: Cell, fixed: list[Fixed], full: bool = True, log=None) -> z3assign.RouteResult:
+    """``full``: fall back on the full model (z3assign.route over the whole cell) when the
+    maze does not converge or no corridor is satisfiable; without it the result is 'unknown'."""
     t0 = time.perf_counter()
     G = maze.Grid(cell, fixed)
     mz = maze.route(cell, fixed, grid=G)
@@ -34,7 +37,13 @@ def route(cell: Cell, fixed: list[Fixed], full=None, log=None) -> z3assign.Route
                 r.guide = f"maze {mz.rounds} rounds, corridor {hops}"
                 r.seconds = time.perf_counter() - t0
                 return r
-    r = (full or z3assign.route)(cell, fixed)
-    r.guide = f"full model (maze: {why}{', corridors unsatisfiable' if mz.ok else ''})"
+    failed = f"maze: {why}{', corridors unsatisfiable' if mz.ok else ''}"
+    if not full:
+        r = z3assign.RouteResult("unknown", 0.0)
+        r.guide = f"no route ({failed}; no full model on wide cells)"
+        r.seconds = time.perf_counter() - t0
+        return r
+    r = z3assign.route(cell, fixed)
+    r.guide = f"full model ({failed})"
     r.seconds = time.perf_counter() - t0
     return r

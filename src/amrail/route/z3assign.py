@@ -157,7 +157,6 @@ class RouteResult:
     rounds: int = 0                # checks run (each lazy round is one)
     cuts: int = 0                  # lazy cuts added (connectivity, met1 cycles and holes)
     hole_cuts: int = 0             # met1 holes found in models and forbidden
-    ripups: int = 0                # route_sequential: rip-ups made
     guide: str = ""                # route.guided: how the answer was found
 
 
@@ -272,9 +271,6 @@ RLIMIT_STEP = 40_000_000          # units per check of a descent step
 MAX_STEPS = 10                    # descent steps per objective (met1, then li1)
 DESCENT_ROUNDS = 40               # lazy rounds per descent check
 MAX_LAZY_ROUNDS = 400             # rounds of lazy cuts per check before giving up (status unknown)
-SEQ_RIPUPS_PER_NET = 3            # route_sequential: rip-ups allowed, per net
-SEQ_MAX_STEPS = 6                 # route_sequential: descent steps per objective and net
-SEQ_DESCENT_ROUNDS = 10           # route_sequential: lazy rounds per descent check
 REGION_MARGIN = 2 * T.SITE_W      # a net may use the grid this far beyond its terminals' x extent
 
 
@@ -641,15 +637,12 @@ def _check(M: _Model, res: RouteResult, rlimit: int, assumptions=(), max_rounds:
 def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
           rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
           region_margin: int | None = REGION_MARGIN, only: list[str] | None = None,
-          fallback: bool = True, descent_rounds: int = None,
-          avoid: list[Fixed] | None = None, domain: dict | None = None,
+          fallback: bool = True, descent_rounds: int = None, domain: dict | None = None,
           hint: dict | None = None) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
     same answer whatever the machine load; ``unknown`` when a check runs out.  With
     ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
     unsatisfiable the whole cell is tried (``None``), unless ``fallback`` is false.
-    ``avoid``: shapes of other nets that this routing may overlap but should not (rip-up and
-    reroute): the fewest elements in conflict with them come first in the objective.
     ``domain``: per net, the element keys (kind, key) it may use (route.maze.corridors); the
     grid outside every domain is left out of the model.  ``hint``: per net, element keys the
     SAT engine tries first (its initial values), e.g. the maze router's trees."""
@@ -688,7 +681,7 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     r, m = _check(M, res, rlimit_first)
     if r != z3.sat and region_margin is not None and fallback:
         res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None, only,
-                     descent_rounds=descent_rounds, avoid=avoid)
+                     descent_rounds=descent_rounds)
         res2.seconds = time.perf_counter() - t0
         return res2
     res.status = str(r)
@@ -699,11 +692,6 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     met = [(M.occ[e], 1) for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
     li = [(M.occ[e], 1) for e, x in enumerate(el) if x.layer == "li1"]
     objectives = [met, li]
-    if avoid:
-        av = [(M.occ[e], 1) for e, x in enumerate(el)
-              if any(f.layer == x.layer and relation(x.box, f.box, SPACE[x.layer]) != "far"
-                     for f in avoid)]
-        objectives.insert(0, av)
     # lexicographic descent: fewer met1/mcon elements, then fewer li1 elements; per objective
     # the bound is lowered below the best count found while a check (under an assumption, closed
     # under the lazy cuts, within DESCENT_ROUNDS rounds) finds a better routing; an UNSAT proves
@@ -754,113 +742,6 @@ def routed_nets(cell: Cell, fixed: list[Fixed]) -> list[str]:
         if f.net not in cell.supplies:
             cnt[f.net] = cnt.get(f.net, 0) + 1
     return sorted(n for n in set(cnt) | set(cell.pins) if cnt.get(n, 0) > 1 or n in cell.pins)
-
-
-def route_sequential(cell: Cell, fixed: list[Fixed], max_ripups: int | None = None,
-                     log=None) -> RouteResult:
-    """Net by net, with rip-up and reroute: each net is routed alone by route() (same rules,
-    same objective) with the nets routed so far fixed as obstacles.  Nets start in order of
-    their terminals' x span, narrowest first (the local n/p joins have the fewest ways through
-    the gate-contact line).  A net that fails in its region rips up the routed nets that have
-    shapes in that region, is routed (in its region, then over the whole cell), and the ripped
-    nets go back to the front of the queue.  At most ``max_ripups`` rip-ups (default
-    SEQ_RIPUPS_PER_NET per net).  For cells whose joint model is too large for the lazy
-    connectivity loop."""
-    t0 = time.perf_counter()
-    nets = routed_nets(cell, fixed)
-    lo_x, hi_x = {}, {}
-    for n in nets:
-        xs = [b for f in fixed if f.net == n for b in (f.box.x0, f.box.x1)] or [0]
-        lo_x[n], hi_x[n] = min(xs) - REGION_MARGIN, max(xs) + REGION_MARGIN
-    queue = sorted(nets, key=lambda n: (hi_x[n] - lo_x[n], n))
-    limit = SEQ_RIPUPS_PER_NET * len(nets) if max_ripups is None else max_ripups
-    routed: dict[str, RouteResult] = {}
-    fought: set[frozenset] = set()        # pairs of nets one of which has ripped up the other
-    ripups = 0
-
-    def obstacles(skip=()):
-        out = []
-        for net in sorted(routed):
-            if net in skip:
-                continue
-            for k, (a, layer, b) in enumerate(routed[net].shapes):
-                out.append(Fixed(a, layer, b, "route", ("route", a, k)))
-        return out
-
-    def say(msg):
-        if log:
-            log(f"  {msg} [{len(routed)}/{len(nets)} routed, {time.perf_counter() - t0:.0f}s]")
-
-    kw = dict(max_steps=SEQ_MAX_STEPS, descent_rounds=SEQ_DESCENT_ROUNDS)
-    while queue:
-        n = queue.pop(0)
-        r = route(cell, fixed + obstacles(), only=[n], fallback=False, **kw)
-        say(f"{n} {r.status} {r.seconds:.1f}s")
-        if r.status != "sat":
-            if ripups >= limit:
-                say(f"{n}: rip-up limit ({limit}) reached")
-                break
-            near = [v for v in sorted(routed)
-                    if any(b.x1 > lo_x[n] and b.x0 < hi_x[n] for _, _, b in routed[v].shapes)]
-            avoid = [f for f in obstacles() if f.net in near]
-            for fb in (False, True):
-                # the routed nets near n become soft: n is routed through as few of their
-                # shapes as it can (the first objective), and only the nets it hits are ripped up
-                r = route(cell, fixed + obstacles(near), only=[n], fallback=fb, avoid=avoid, **kw)
-                if r.status == "sat":
-                    break
-            if r.status != "sat":
-                say(f"{n} fails with {' '.join(near) or 'nothing'} ripped up: {r.status}")
-                break
-            hit = [v for v in near
-                   if any(la == lb and relation(a, b, SPACE[la]) != "far"
-                          for _, la, a in r.shapes for _, lb, b in routed[v].shapes)]
-            ripups += 1
-            again = [v for v in hit if frozenset((n, v)) in fought]
-            fought.update(frozenset((n, v)) for v in hit)
-            if again:
-                # n and v have pushed each other out before: route them together, then (if
-                # that fails) n with every routed net near it
-                for group in ([n] + again, [n] + near):
-                    rj = route(cell, fixed + obstacles(group), only=group, fallback=False, **kw)
-                    say(f"{' '.join(group)} routed together: {rj.status} {rj.seconds:.1f}s")
-                    if rj.status == "sat":
-                        break
-                if rj.status == "sat":
-                    for a in group:
-                        routed.pop(a, None)
-                        routed[a] = _part(rj, a)
-                    continue
-            say(f"{n} rerouted through {' '.join(hit) or 'nobody'} ({r.seconds:.1f}s); ripped up")
-            for v in hit:
-                del routed[v]
-            queue = sorted(hit, key=lambda v: (hi_x[v] - lo_x[v], v)) + queue
-        routed[n] = r
-    out = RouteResult("sat" if len(routed) == len(nets) else "unknown", 0.0, nets=nets)
-    out.ripups = ripups
-    if out.status == "sat":
-        for n in nets:                      # in net order: deterministic shapes
-            r = routed[n]
-            out.shapes += r.shapes
-            out.pins.update(r.pins)
-            out.met1_used += r.met1_used
-            out.li1_used += r.li1_used
-            out.hole_cuts += r.hole_cuts
-            out.rounds += r.rounds
-            out.cuts += r.cuts
-            out.optimal = out.optimal and r.optimal
-    out.seconds = time.perf_counter() - t0
-    return out
-
-
-def _part(r: RouteResult, net: str) -> RouteResult:
-    """One net's share of a routing of several nets."""
-    out = RouteResult(r.status, r.seconds, nets=[net], optimal=r.optimal)
-    out.shapes = [s for s in r.shapes if s[0] == net]
-    out.pins = {a: b for a, b in r.pins.items() if a == net}
-    out.li1_used = sum(1 for s in out.shapes if s[1] == "li1")
-    out.met1_used = len(out.shapes) - out.li1_used
-    return out
 
 
 def _pins(cell: Cell, M: _Model, m) -> dict:

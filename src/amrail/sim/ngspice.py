@@ -41,15 +41,25 @@ def vdd(corner: str) -> float:
     return CORNERS[corner][2]
 
 
+# one thread per ngspice run: runs go in parallel (one per worker), never threads inside one
+ONE_THREAD = ".control\nset num_threads=1\n.endc\n"
+
+
+def deck(body: str, corner: str, name: str = "deck") -> str:
+    """The whole deck: title, the corner's models, one thread, then ``body`` (a ``.control``
+    block of its own runs after the one here)."""
+    return (f"* amrail bench {name} at {corner}\n" + model_lines(corner) + ONE_THREAD + body
+            + ("\n.end\n" if ".end\n" not in body else ""))
+
+
 def simulate(body: str, corner: str, wd: Path | str, name: str = "deck",
              timeout: float = 900) -> SimResult:
     """Run ``body`` (netlist + sources + .tran/.dc + .measure + .control)
     with the corner's models.  ``.measure`` results come back by name."""
     wd = workdir(wd)
-    deck = wd / f"{name}.spice"
-    deck.write_text(f"* amrail bench {name} at {corner}\n" + model_lines(corner) + body
-                    + ("\n.end\n" if ".end\n" not in body else ""))
-    res = run("ngspice", ["ngspice", "-b", deck.name], wd / f"{name}.log", cwd=wd,
+    deck_path = wd / f"{name}.spice"
+    deck_path.write_text(deck(body, corner, name))
+    res = run("ngspice", ["ngspice", "-b", deck_path.name], wd / f"{name}.log", cwd=wd,
               timeout=timeout, check=False)
     text = res.text()
     if res.returncode != 0 or re.search(r"^Error|fatal", text, re.M | re.I) and "Simulation interrupted" in text:

@@ -10,8 +10,11 @@ normalised into ``workdir`` before the comparison: ``M`` cards of ``sky130_fd_pr
 taken as um already. The files you pass are not
 modified.
 
-``ok`` requires both the final "Circuits match uniquely" and the absence of "Property errors were
-found": netgen prints the former even when W/L differ.
+``ok`` requires the final "Circuits match uniquely" and no line that mentions property errors, in
+any case and form: netgen prints the final match even when W/L differ, and how it says so depends
+on the comparison (a flat cell: "Property errors were found"; a subcircuit of a hierarchical
+block: "Netlists match uniquely with property errors." and "The following cells had property
+errors:", never the flat form).
 """
 
 from __future__ import annotations
@@ -28,12 +31,13 @@ _SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-
 _NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 _LENGTH_PARAMS = {"w", "l"}
 _DEVICE_PREFIX = "sky130_fd_pr__"
+_PROPERTY_ERRORS = re.compile(r"property errors", re.I)
 
 
 @dataclass(frozen=True)
 class LvsResult:
     match: bool             # final result "Circuits match uniquely" (topology)
-    property_errors: bool   # "Property errors were found" anywhere in the report
+    property_errors: bool   # a line mentioning property errors anywhere in the report
     ok: bool                # match and not property_errors
     report: Path
     summary: str            # the final-result line(s) of the report
@@ -106,9 +110,14 @@ def normalize_netlist(text: str) -> str:
 
 def _summary(text: str) -> str:
     keep = [ln.strip() for ln in text.splitlines()
-            if ln.startswith("Final result") or "Property errors were found" in ln
+            if ln.startswith("Final result") or _PROPERTY_ERRORS.search(ln)
             or ln.startswith("Netlists do not match") or ln.startswith("Netlists match")]
     return "\n".join(dict.fromkeys(keep))
+
+
+def has_property_errors(report_text: str) -> bool:
+    """Whether a netgen report mentions property errors, in any of its forms."""
+    return any(_PROPERTY_ERRORS.search(ln) for ln in report_text.splitlines())
 
 
 def lvs(layout_spice: str | Path, layout_cell: str, sch_spice: str | Path, sch_cell: str,
@@ -140,6 +149,6 @@ def lvs(layout_spice: str | Path, layout_cell: str, sch_spice: str | Path, sch_c
         raise ToolError(TOOL, "no 'Final result' in the report (cell names wrong?)",
                         res.cmd, res.log, res.tail())
     match = finals[-1].strip().rstrip(".").endswith("Circuits match uniquely")
-    property_errors = "Property errors were found" in text
+    property_errors = has_property_errors(text)
     return LvsResult(match, property_errors, match and not property_errors, report,
                      _summary(text), res.seconds)

@@ -59,30 +59,67 @@ def log_tail(log: Path, n: int = LOG_TAIL_LINES) -> str:
     return "\n".join(lines[-n:])
 
 
-def pdk_root() -> Path:
-    """$PDK_ROOT as a Path; ToolError if unset or without sky130A."""
+def pdk_root(kit: str = PDK) -> Path:
+    """$PDK_ROOT as a Path; ToolError if unset or without the kit's folder."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise ToolError("pdk", "environment variable PDK_ROOT is not set "
-                               "(it must point at the folder holding sky130A)")
+                               f"(it must point at the folder holding {kit})")
     path = Path(root)
-    if not (path / PDK).is_dir():
-        raise ToolError("pdk", f"PDK_ROOT={root} has no {PDK} folder")
+    if not (path / kit).is_dir():
+        raise ToolError("pdk", f"PDK_ROOT={root} has no {kit} folder")
     return path
 
 
-def kit_file(*parts: str) -> Path:
-    """A file under $PDK_ROOT/sky130A/libs.tech, e.g. kit_file('magic', 'sky130A.magicrc')."""
-    path = pdk_root() / PDK / "libs.tech" / Path(*parts)
+def kit_file(*parts: str, kit: str = PDK) -> Path:
+    """A file under $PDK_ROOT/<kit>/libs.tech, e.g. kit_file('magic', 'sky130A.magicrc')."""
+    path = pdk_root(kit) / kit / "libs.tech" / Path(*parts)
     if not path.exists():
         raise ToolError("pdk", f"kit file not found: {path}")
     return path
 
 
+# What the project runs, and where a machine without it gets it (.ci/run installs the Debian
+# ones when they are missing; the others come with the EDA machine or are built by hand).
+HOW_TO_GET = {
+    "make": "Debian package make",
+    "git": "Debian package git",
+    "magic": "Magic 8.3 (not packaged in Debian 13: build it from its sources, opencircuitdesign)",
+    "netgen": "Debian package netgen-lvs, or netgen 1.5 built from its sources",
+    "klayout": "Debian package klayout",
+    "ngspice": "Debian package ngspice",
+    "iverilog": "Debian package iverilog",
+    "vvp": "Debian package iverilog",
+    "yosys": "Debian package yosys",
+    "openroad": "OpenROAD (not packaged in Debian: build OpenROAD-flow-scripts, tools/install)",
+    "sta": "OpenSTA, built with OpenROAD-flow-scripts",
+    "$PDK_ROOT": f"set PDK_ROOT to the folder holding {PDK} (open_pdks)",
+    "$FLOW_HOME": "set FLOW_HOME to OpenROAD-flow-scripts' flow/ folder (with platforms/sky130hs)",
+}
+
+
+def missing(*needs: str) -> list[str]:
+    """Of ``needs`` (executables, or ``$VAR`` environment variables whose folder must exist),
+    those that this machine lacks, each with how to get it."""
+    out = []
+    for n in needs:
+        if n.startswith("$"):
+            val = os.environ.get(n[1:])
+            if not val or not Path(val).is_dir():
+                got = f"{n} is {'not set' if not val else f'{val!r}, not a folder'}"
+                out.append(f"{got}: {HOW_TO_GET.get(n, 'set it')}")
+            elif n == "$PDK_ROOT" and not (Path(val) / PDK).is_dir():
+                out.append(f"$PDK_ROOT={val} has no {PDK}: {HOW_TO_GET[n]}")
+        elif shutil.which(n) is None:
+            out.append(f"'{n}' not on PATH: {HOW_TO_GET.get(n, 'install it')}")
+    return out
+
+
 def find_tool(name: str) -> str:
     exe = shutil.which(name)
     if exe is None:
-        raise ToolError(name, f"executable '{name}' not found on PATH")
+        raise ToolError(name, f"executable '{name}' not found on PATH "
+                              f"({HOW_TO_GET.get(name, 'install it')})")
     return exe
 
 

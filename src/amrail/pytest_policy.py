@@ -1,0 +1,74 @@
+"""The test policy of amrail, as a pytest plugin (loaded by ``tests/conftest.py``).
+
+* ``@pytest.mark.needs("magic", "$PDK_ROOT", ...)``: a test that needs a tool or a kit fails,
+  naming what is missing and how to get it (``verify.tools.missing``); it is never skipped.
+* No skips: a skipped test is reported as failed, and a run that still counts a skip
+  (a skip at collection, say) ends with a failing exit status.
+* The unmet list (``amrail.unmet``): the tests a row names run as strict expected failures
+  (``xfail(strict=True, raises=AssertionError)``): a listed test that passes fails the run,
+  and one that fails for another reason than an assertion (a crash, a missing tool) fails too.
+  A row that names a test which does not exist in a collected file is a usage error.
+"""
+from __future__ import annotations
+
+import pytest
+
+from . import unmet
+from .verify.tools import missing
+
+_ROWS = pytest.StashKey[list]()
+NO_SKIP = "amrail allows no skipped test"
+
+
+def pytest_addoption(parser):
+    parser.addoption("--unmet", default=str(unmet.DEFAULT),
+                     help="the list of unmet figures (default: unmet.toml at the repository root)")
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "needs(*what): executables or $VARIABLES a test needs; "
+                                       "when one is missing the test fails and says how to get it")
+    try:
+        config.stash[_ROWS] = unmet.load(config.getoption("--unmet"))
+    except unmet.UnmetError as e:
+        raise pytest.UsageError(str(e)) from None
+
+
+def pytest_collection_modifyitems(config, items):
+    listed = {t: row for row in config.stash[_ROWS] for t in row.tests}
+    ids = {it.nodeid for it in items}
+    files = {i.split("::", 1)[0] for i in ids}
+    stale = sorted(t for t in listed if t.split("::", 1)[0] in files and t not in ids)
+    if stale:
+        raise pytest.UsageError(f"the unmet list names tests that do not exist: {stale}")
+    for it in items:
+        row = listed.get(it.nodeid)
+        if row:
+            it.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                            reason=f"unmet: {row.figure} (target {row.target})"))
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_setup(item):
+    needs = [n for m in item.iter_markers("needs") for n in m.args]
+    lack = missing(*dict.fromkeys(needs))
+    if lack:
+        pytest.fail("missing on this machine:\n  " + "\n  ".join(lack), pytrace=False)
+
+
+@pytest.hookimpl(wrapper=True, tryfirst=True)
+def pytest_runtest_makereport(item, call):
+    rep = yield
+    if rep.skipped and not hasattr(rep, "wasxfail"):
+        why = rep.longrepr[2] if isinstance(rep.longrepr, tuple) else str(rep.longrepr)
+        rep.outcome = "failed"
+        rep.longrepr = f"{NO_SKIP}: {why}"
+    return rep
+
+
+def pytest_sessionfinish(session, exitstatus):
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    skipped = tr.stats.get("skipped", []) if tr else []
+    if skipped and exitstatus in (pytest.ExitCode.OK, pytest.ExitCode.NO_TESTS_COLLECTED):
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+        tr.write_line(f"{NO_SKIP}: {len(skipped)} skipped", red=True)

@@ -21,7 +21,27 @@ Other targets: `make sweep` (PCell DRC/LVS sweep, writes `reports/pcell_sweep.md
 Liberty and Verilog views), `make check` (the per-cell check chain with stage timings),
 `make solver` (CP-SAT placement against the Euler baseline, `reports/solver.md`), `make engine`
 (every test CDL through placement, z3 routing, DRC and LVS, `reports/engine.md`), `make domino`
-(the domino characterisation bench, `reports/domino.md`).
+(the domino characterisation bench, `reports/domino.md`), `make unmet` (prints the list of unmet
+figures), `make release` (tags `v<version>`; refused while that list holds a row).
+
+## Tests, unmet figures, releases
+
+- **One list of unmet figures**: `unmet.toml`. Each row names a figure not met yet, its target,
+  the value measured now and the tests that measure it. Those tests still run, as strict expected
+  failures: one that starts to pass while its row is listed fails the run, so the row must go.
+  `.ci/run` prints the list at its end; `make release` refuses while it holds a row.
+- **No skips.** A test that needs a tool or the kit says so (`@pytest.mark.needs("magic",
+  "$PDK_ROOT")`); when it is missing the test fails and names what to install
+  (`amrail.verify.tools.HOW_TO_GET`). A skip of any kind fails the run (`amrail.pytest_policy`).
+  `.ci/run` installs the Debian packages of missing tools (klayout, ngspice, netgen-lvs, iverilog,
+  yosys); Magic, OpenROAD/OpenSTA, ORFS and the kit come with the machine.
+- **Run hygiene.** Scratch folders carry the xdist worker id (a result computed once per run is
+  computed in the folder of the worker that ran it, `tests/conftest.py:run_once`); every ngspice
+  deck sets `set num_threads=1`; CP-SAT runs on one worker with seed 0 and limits in
+  deterministic time (`dtime`), z3 with `rlimit`, the maze router by rounds, ORFS with `OR_SEED`.
+- **LVS** fails on any netgen report line that mentions property errors (a hierarchical block
+  never prints the flat "Property errors were found"); the block test moves one device of one
+  instance just past and just inside netgen's 1 % tolerance.
 
 ## Layout of the code
 
@@ -53,7 +73,7 @@ Liberty and Verilog views), `make check` (the per-cell check chain with stage ti
 | `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |
 | `reports/engine.md` | Release 2 cells from CDL: sites, retries, z3 times, DRC and LVS of each |
 | `reports/domino.md` | the GPK domino cell's schematic at tt and ss: function, delays, energy, keeper noise margin |
-| `reports/test_times.md` | the test suite's time by stage on 2 cores |
+| `reports/test_times.md` | the test suite's time by stage on 8 and on 2 cores |
 
 Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
 (high/low skew, 2), `clkbuf_2` (5) and `clkbuf_4` (7), `tiehi`, `tielo` (2 each), `tap` (1),
@@ -62,14 +82,14 @@ Release 2 engine (`make engine`, `reports/engine.md`): from CDL, nand2 (3 sites)
 aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (9; hs 9) and ao21 (7; hs a21o_1 7)
 come out clean in Magic and KLayout DRC and match in LVS; `make test` also simulates them after
 extraction at tt and ss. The domino GPK cell (`tests/cases/gpk_d1.cdl`) is characterised from
-its schematic (`reports/domino.md`) but is **not yet routed**, so `reports/engine.md` (made with
-`make engine ENGINE_CASES=...` over the seven static cases) has no row for it. Its clustered
+its schematic (`reports/domino.md`) but is **not yet routed**: it is the first row of
+`unmet.toml`, and `reports/engine.md` shows it as not built. Its clustered
 placement (`reports/solver.md`) is 28 sites with track density 5, and its gate nets can be wired
 on the two sides of the gate-contact line without crossing (`place/pages.py`). With the channel
 crossings planned, packing needs 29 sites. The maze router (`route/maze.py`) does not reach a
-conflict-free set of trees on it at 29 to 38 sites (150 rounds), and the z3 model inside corridors
-of 1 to 6 links around its trees is UNSAT; the net-by-net fallback (`z3assign.route_sequential`)
-routes 12 to 13 of its 18 nets, then the local nets of the g and k stages keep pushing one another
-out. At 40 of the 85 router-grid column boundaries that some of its nets must cross (29 sites; up
-to 5 nets each) no li1 track is open (strip contacts and gate pads cut li1), so each of those nets
-takes one of the 7 met1 tracks, which the gate and strip landings also use.
+conflict-free set of trees on it at 29 to 33 sites (60 rounds), and on cells this wide the engine
+then adds a site rather than fall back on the full z3 model (whose lazy connectivity loop does not
+close on it); after five widths it gives up, in about two minutes. At 40 of the 85 router-grid
+column boundaries that some of its nets must cross (29 sites; up to 5 nets each) no li1 track is
+open (strip contacts and gate pads cut li1), so each of those nets takes one of the 7 met1 tracks,
+which the gate and strip landings also use.
