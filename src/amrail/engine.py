@@ -138,7 +138,8 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         rep.met1_used, rep.li1_used, rep.extra = rr.met1_used, rr.li1_used, extra
         rep.hole_cuts, rep.route_shapes = rr.hole_cuts, list(rr.shapes)
         return d, rep
-    raise EngineError(f"{nl.name}: no packing/routing up to {sites - 1} sites: {rep.attempts}")
+    tried = "; ".join(f"{n} {stage} {st} {sec:.1f} s" for n, stage, st, sec in rep.attempts)
+    raise EngineError(f"{nl.name}: no packing/routing up to {sites - 1} sites ({tried})")
 
 
 def write_report(reps: list[EngineReport], path: Path, checks: dict | None = None,
