@@ -4,13 +4,13 @@ CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawi
 
 | cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) | z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | checks |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ao21 | flat (3) | 6 | 7 | 1 | 6 route unsat 19.6; 7 route sat 12.8 | 12.8 (maze 1 rounds, corridor 1) | 73 | 25 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| aoi21 | flat (1) | 4 | 4 | 0 | 4 route sat 1.2 | 1.2 (maze 1 rounds, corridor 1) | 33 | 18 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| aoi22 | flat (2) | 5 | 5 | 0 | 5 route sat 4.1 | 4.1 (maze 2 rounds, corridor 1) | 61 | 23 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| mux2 | flat (3) | 8 | 9 | 1 | 8 route unsat 36.8; 9 route sat 15.0 | 15.0 (maze 4 rounds, corridor 1) | 156 | 35 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| nand2 | flat (1) | 3 | 3 | 0 | 3 route sat 0.3 | 0.3 (maze 1 rounds, corridor 1) | 9 | 16 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| nor3 | flat (1) | 4 | 4 | 0 | 4 route sat 0.6 | 0.6 (maze 1 rounds, corridor 1) | 18 | 18 | 1 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| xor2 | flat (4) | 7 | 7 | 0 | 7 route sat 10.3 | 10.3 (maze 54 rounds, corridor 1) | 138 | 31 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
-| gpk_d1 | | | | | | | | | | NOT BUILT: gpk_d1: no packing/routing up to 33 sites: [(28, 'pack', 'unsat', 0.04096265900011531), (29, 'route', 'unknown', 37.990600733000065), (30, 'route', 'unknown', 27.637985966000088), (31, 'route', 'unknown', 20.69189220400017), (32, 'route', 'unknown', 17.915538654000102), (33, 'route', 'unknown', 16.96196547400018)] |
+| ao21 | flat (3) | 6 | 7 | 1 | 6 route unsat 19.2; 7 route sat 10.7 | 10.7 (maze 1 rounds, corridor 1) | 73 | 25 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| aoi21 | flat (1) | 4 | 4 | 0 | 4 route sat 0.9 | 0.9 (maze 1 rounds, corridor 1) | 33 | 18 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| aoi22 | flat (2) | 5 | 5 | 0 | 5 route sat 3.3 | 3.3 (maze 2 rounds, corridor 1) | 61 | 23 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| mux2 | flat (3) | 8 | 9 | 1 | 8 route unsat 28.5; 9 route sat 11.2 | 11.2 (maze 4 rounds, corridor 1) | 156 | 35 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| nand2 | flat (1) | 3 | 3 | 0 | 3 route sat 0.1 | 0.1 (maze 1 rounds, corridor 1) | 9 | 16 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| nor3 | flat (1) | 4 | 4 | 0 | 4 route sat 0.4 | 0.4 (maze 1 rounds, corridor 1) | 18 | 18 | 1 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| xor2 | flat (4) | 7 | 7 | 0 | 7 route sat 8.9 | 8.9 (maze 54 rounds, corridor 1) | 138 | 31 | 0 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| gpk_d1 | | | | | | | | | | NOT BUILT: gpk_d1: no packing/routing up to 33 sites (28 pack unsat 0.0 s; 29 route unknown 32.5 s; 30 route unknown 23.3 s; 31 route unknown 13.3 s; 32 route unknown 14.6 s; 33 route unknown 14.1 s) |
 
 Retries: 2 of 7 cells needed at least one (total 2).
