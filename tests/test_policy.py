@@ -46,7 +46,7 @@ def _subrun(tmp_path: Path, tests: str, rows: str = "") -> tuple[int, str]:
 
 def test_a_clean_subrun_passes(tmp_path):
     rc, summary = _subrun(tmp_path, "def test_ok():\n    assert True\n")
-    assert rc == 0 and "1 passed" in summary, summary
+    assert rc == 0 and "1 passed" in summary and "0 skipped (amrail allows none)" in summary, summary
 
 
 @pytest.mark.parametrize("body", [
@@ -63,7 +63,7 @@ def test_any_skip_fails_the_run(tmp_path, body):
 def test_a_missing_tool_fails_and_says_how_to_get_it(tmp_path):
     rc, summary = _subrun(tmp_path, "import pytest\n@pytest.mark.needs('nosuchtool', '$NOSUCHVAR', 'magic')\n"
                                     "def test_t():\n    pass\n")
-    assert rc == 1 and "1 error" in summary and "skipped" not in summary, summary
+    assert rc == 1 and "1 error" in summary and "0 skipped (amrail allows none)" in summary, summary
     assert "'nosuchtool' not on PATH" in summary and "$NOSUCHVAR is not set" in summary, summary
     assert ("'magic' not on PATH" in summary) == (shutil.which("magic") is None), summary
 

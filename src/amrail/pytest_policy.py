@@ -66,6 +66,11 @@ def pytest_runtest_makereport(item, call):
     return rep
 
 
+def pytest_terminal_summary(terminalreporter):
+    n = len(terminalreporter.stats.get("skipped", []))
+    terminalreporter.write_line(f"{n} skipped (amrail allows none)", red=bool(n), green=not n)
+
+
 def pytest_sessionfinish(session, exitstatus):
     tr = session.config.pluginmanager.get_plugin("terminalreporter")
     skipped = tr.stats.get("skipped", []) if tr else []
