@@ -78,22 +78,14 @@ def test_missing_names_debian_packages():
 
 # ------------------------------------------------------------------ the unmet list
 
-def test_listed_test_that_fails_is_an_expected_failure(tmp_path):
-    rc, summary = _subrun(tmp_path, "def test_f():\n    assert 1 == 2\n",
-                          ROW.format(tests='"test_a.py::test_f"'))
-    assert rc == 0 and "1 xfailed" in summary, summary
-
-
-def test_listed_test_that_passes_fails_the_run(tmp_path):
-    rc, summary = _subrun(tmp_path, "def test_f():\n    assert True\n",
-                          ROW.format(tests='"test_a.py::test_f"'))
-    assert rc == 1 and "1 failed" in summary, summary
-
-
-def test_listed_test_that_crashes_is_a_failure(tmp_path):
-    rc, summary = _subrun(tmp_path, "def test_f():\n    raise RuntimeError('tool crashed')\n",
-                          ROW.format(tests='"test_a.py::test_f"'))
-    assert rc == 1 and "1 failed" in summary, summary
+@pytest.mark.parametrize("body, rc, outcome", [
+    ("assert 1 == 2", 0, "1 xfailed"),                  # the figure is still not met
+    ("assert True", 1, "1 failed"),                     # met while listed: the row must go
+    ("raise RuntimeError('tool crashed')", 1, "1 failed"),   # not a measurement: a real failure
+], ids=["fails", "passes", "crashes"])
+def test_a_listed_test(tmp_path, body, rc, outcome):
+    got, summary = _subrun(tmp_path, f"def test_f():\n    {body}\n", ROW.format(tests='"test_a.py::test_f"'))
+    assert got == rc and outcome in summary, summary
 
 
 def test_a_row_naming_no_test_is_an_error(tmp_path):
