@@ -21,6 +21,11 @@ export ADDITIONAL_LEFS ?= $(AMRAIL_ROOT)/lef/amrail.lef
 export ADDITIONAL_LIBS ?= $(AMRAIL_ROOT)/lib/amrail__tt_025C_1v80.lib
 export ADDITIONAL_GDS  ?= $(AMRAIL_ROOT)/build/gds/amrail.gds
 
+# RC corner paired with the block's Liberty corner (spec.toml: tt_025C_1v80 with the kit's
+# nominal RC): ORFS's final report extracts 6_final.spef with these rules. The platform sets
+# RCX_RULES (its own rcx_patterns.rules) with '=' after this file is read, hence 'override'.
+override export RCX_RULES = $(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
+
 # Taps: amrail__tap only (the platform sets TAP_CELL_NAME with '=' after this file is read,
 # hence 'override'); the platform tapcell.tcl places it with -distance 14.
 override export TAP_CELL_NAME = amrail__tap

@@ -24,6 +24,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import spec
 from ..verify.tools import ToolError, log_tail, run, workdir
 
 DESIGN = "amrail_demo"
@@ -32,7 +33,7 @@ REPO = Path(__file__).resolve().parents[3]
 BLOCK_DIR = REPO / "block"
 CONFIG = BLOCK_DIR / "config.mk"
 LEF = REPO / "lef" / "amrail.lef"
-LIB = REPO / "lib" / "amrail__tt_025C_1v80.lib"
+LIB = REPO / "lib" / f"amrail__{spec.load().block.corner}.lib"     # the block's corner
 
 # DEF-reader layer names -> sky130 GDS layer/datatype (drawing, pin, label; vias; cell outline).
 _METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
@@ -90,6 +91,12 @@ def write_amrail_gds(out: Path) -> Path:
     return Path(write_gds(draw_all(), workdir(out / "lib") / "amrail.gds"))
 
 
+def make_overrides(lef: Path = LEF, liberty: Path = LIB, amrail_gds: Path | None = None) -> list[str]:
+    """The variables the flow's make command line sets over the design config (the amrail views)."""
+    out = [f"ADDITIONAL_LEFS={Path(lef).resolve()}", f"ADDITIONAL_LIBS={Path(liberty).resolve()}"]
+    return out + ([f"ADDITIONAL_GDS={Path(amrail_gds).resolve()}"] if amrail_gds else [])
+
+
 def run_orfs(out: Path, amrail_gds: Path, *, lef: Path = LEF, liberty: Path = LIB,
              cores: int = 2, timeout: float = 1800) -> Path:
     """Run the full ORFS flow (synthesis skipped: the block is a structural netlist) into
@@ -101,10 +108,8 @@ def run_orfs(out: Path, amrail_gds: Path, *, lef: Path = LEF, liberty: Path = LI
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    cmd = ["make", "-f", str(flow_home() / "Makefile"),
-           f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={cores}",
-           f"ADDITIONAL_LEFS={Path(lef).resolve()}", f"ADDITIONAL_LIBS={Path(liberty).resolve()}",
-           f"ADDITIONAL_GDS={Path(amrail_gds).resolve()}"]
+    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+           f"NUM_CORES={cores}", *make_overrides(lef, liberty, amrail_gds)]
     log = out / "orfs_make.log"
     t0 = time.perf_counter()
     with open(log, "w") as fh:

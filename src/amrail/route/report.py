@@ -14,13 +14,14 @@ from types import SimpleNamespace
 
 from ..cells.registry import all_cells
 from ..geom import Drawing
+from ..sim import ngspice
 from ..verify import klayout_drc, layers, markers, rows
 from ..verify import lvs as lvs_mod
 from ..verify import magic as magic_mod
 from ..verify.magic_batch import run_batch
 from ..writer.gds import new_library, to_cell
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CORNERS = tuple(ngspice.CORNERS)
 
 
 @dataclass

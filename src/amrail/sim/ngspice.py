@@ -9,13 +9,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import spec
 from ..verify.tools import ToolError, kit_file, run, workdir
 
-CORNERS = {
-    # name: (model corner, temperature C, VDD)
-    "tt_025C_1v80": ("tt", 25.0, 1.80),
-    "ss_100C_1v60": ("ss", 100.0, 1.60),
-}
+# name: (model corner, temperature C, VDD), from the spec (spec.toml)
+CORNERS = {n: (c.model, c.temperature, c.voltage) for n, c in spec.load().corners.items()}
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
 _FAILED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=?\s*failed", re.M | re.I)

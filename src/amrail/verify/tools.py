@@ -91,6 +91,7 @@ HOW_TO_GET = {
     "iverilog": "Debian package iverilog",
     "vvp": "Debian package iverilog",
     "yosys": "Debian package yosys",
+    "tclsh": "Debian package tcl",
     "openroad": "OpenROAD (not packaged in Debian: build OpenROAD-flow-scripts, tools/install)",
     "sta": "OpenSTA, built with OpenROAD-flow-scripts",
     "$PDK_ROOT": f"set PDK_ROOT to the folder holding {PDK} (open_pdks)",
