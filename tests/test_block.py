@@ -16,6 +16,7 @@ import pytest
 
 from amrail.block.check import check_block, read_structural_verilog
 from amrail.block.flow import DESIGN, REPO, run_flow
+from amrail.rules import GRID_NM, R
 from amrail.verify import klayout_drc, magic
 from amrail.verify.layers import unknown_layers
 from amrail.verify.lvs import lvs
@@ -95,20 +96,24 @@ def test_lvs_match(block):
     assert chk.lvs.ok
 
 
-def test_drc_catches_met1_spacing_in_block(block, tmp_path):
-    """Negative control of both DRCs on the block itself: two met1 squares 0.10 um apart
-    (met1 spacing 0.14) added at the die corner, away from cells and pins."""
+@pytest.mark.parametrize("gap_um, errors", [(R["m1.2"] / 1000, False), ((R["m1.2"] - GRID_NM) / 1000, True)],
+                         ids=["at-m1.2", "one-grid-step-below"])
+def test_drc_met1_spacing_just_past_the_limit_in_block(block, tmp_path, gap_um, errors):
+    """Both DRCs on the block itself, at the limit and one 5 nm grid step past it: two met1
+    squares added at the die corner, away from cells and pins, 0.14 um apart (m1.2) are clean,
+    0.135 um apart are flagged."""
     import gdstk
 
     flow, _ = block
     lib = gdstk.read_gds(str(flow.fixed_gds))
     top = next(c for c in lib.top_level() if c.name == DESIGN)
     top.add(gdstk.rectangle((0.5, 0.5), (1.0, 1.0), layer=68, datatype=20))
-    top.add(gdstk.rectangle((1.1, 0.5), (1.6, 1.0), layer=68, datatype=20))
-    bad = tmp_path / "bad.gds"
-    lib.write_gds(str(bad))
-    assert magic.drc(bad, DESIGN, tmp_path / "magic").count > 0
-    assert klayout_drc.drc(bad, DESIGN, tmp_path / "klayout", threads=2).count > 0
+    top.add(gdstk.rectangle((1.0 + gap_um, 0.5), (1.5 + gap_um, 1.0), layer=68, datatype=20))
+    gds = tmp_path / "block.gds"
+    lib.write_gds(str(gds))
+    m = magic.drc(gds, DESIGN, tmp_path / "magic").count
+    k = klayout_drc.drc(gds, DESIGN, tmp_path / "klayout", threads=2).count
+    assert (m > 0, k > 0) == (errors, errors), (m, k)
 
 
 def test_lvs_catches_swapped_inputs(block, tmp_path):

@@ -170,14 +170,23 @@ def test_tap_insertion_keeps_distance():
     tap = gdstk.Cell(rows.TAP)
     tap.add(gdstk.rectangle((0, 0), (0.48, rows.ROW_H), layer=81, datatype=4))
     items = rows.with_taps([rows.Item(wide)] * 5, [tap])
-    xs, x = [], 0.0
-    for it in items:
-        if it.is_tap:
-            xs.append(x + it.width / 2)
-        x += it.width
-    assert items[0].is_tap and items[-1].is_tap
-    assert max(b - a for a, b in zip(xs, xs[1:])) <= T.TAP_MAX_DISTANCE / 1000
-    assert len(xs) > 2                  # taps were inserted
+    assert rows.tap_problems(items) == []
+    assert sum(it.is_tap for it in items) > 2          # taps were inserted
+
+
+@pytest.mark.parametrize("gap_um, ok", [(0.0, True), (-0.005, True), (0.005, False)],
+                         ids=["at-limit", "inside", "one-grid-step-past"])
+def test_tap_distance_gate_just_past_its_limit(gap_um, ok):
+    """tap | filler | tap with the tap centres 14 um (TAP_MAX_DISTANCE) apart, 5 nm less, and
+    5 nm more: only the last fails; a row without a closing tap fails too."""
+    tap = gdstk.Cell(rows.TAP)
+    tap.add(gdstk.rectangle((0, 0), (0.48, rows.ROW_H), layer=81, datatype=4))
+    w = round(T.TAP_MAX_DISTANCE / 1000 - 0.48 + gap_um, 3)
+    filler = gdstk.Cell("amrail__filler")
+    filler.add(gdstk.rectangle((0, 0), (w, rows.ROW_H), layer=81, datatype=4))
+    items = [rows.Item(tap), rows.Item(filler), rows.Item(tap)]
+    assert (rows.tap_problems(items) == []) == ok, rows.tap_problems(items)
+    assert rows.tap_problems(items[:2]) != []
 
 
 # ------------------------------------------------------------------ XOR: it can fail

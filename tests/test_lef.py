@@ -12,6 +12,7 @@ import pytest
 
 from amrail.cells.registry import all_cells
 from amrail.verify.lef_check import check_lef, openroad_reads, openroad_routes, parse_lef
+from amrail.writer import stale_lines
 from amrail.writer.lef import lef_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,8 +31,19 @@ def text(cells):
 
 def test_committed_lef_is_current(text):
     assert COMMITTED.exists(), "lef/amrail.lef missing: python -m amrail.writer.lef --out lef/amrail.lef"
-    assert COMMITTED.read_text() == text, \
+    assert stale_lines(COMMITTED.read_text(), text) == [], \
         "lef/amrail.lef is stale: python -m amrail.writer.lef --out lef/amrail.lef"
+
+
+def test_committed_lef_comparison_catches_one_unit(text):
+    """The regeneration gate is exact: one coordinate off by one LEF unit (0.001 um, either
+    way) is a stale file."""
+    m = re.search(r"RECT (\d+\.\d{3}) ", text)
+    v, line = float(m.group(1)), text.count("\n", 0, m.start()) + 1
+    for d in (0.001, -0.001):
+        bad = text[:m.start(1)] + f"{v + d:.3f}" + text[m.end(1):]
+        found = stale_lines(bad, text)
+        assert len(found) == 1 and found[0].startswith(f"line {line}:"), found
 
 
 def test_deterministic(cells, text):
@@ -77,9 +89,15 @@ def test_damaged_pin_is_caught(cells, text):
     assert all(p.startswith(f"{first}:") for p in problems), problems
 
 
+@pytest.mark.parametrize("dx, dy", [(0.005, 0), (-0.005, 0), (0, 0.005), (0, -0.005)])
+def test_pin_one_grid_step_off_its_track_is_caught(cells, text, dx, dy):
+    """Pins on tracks: a signal pin moved one 5 nm grid step off its li1 track point, in each
+    direction, fails the track check itself (the committed LEF passes: test_lef_check_clean)."""
+    problems = check_lef(_move_first_port(text, "A", dx, dy), cells)
+    assert any("pin A" in p and "is not an li1 track point" in p for p in problems), problems
+
+
 def test_damaged_variants_are_caught(cells, text):
-    # off-track pin (moved 0.005)
-    assert any("pin A" in p for p in check_lef(_move_first_port(text, "A", 0.005), cells))
     # wrong size
     assert any("SIZE" in p for p in check_lef(
         text.replace("SIZE 0.960 BY 3.330", "SIZE 1.440 BY 3.330", 1), cells))

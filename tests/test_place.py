@@ -30,7 +30,7 @@ def placed(path):
 def test_cpsat_no_wider_than_euler(path):
     nl, cp, eu = placed(path)
     gc, ge = check.validate(cp, nl), check.validate(eu, nl)
-    assert gc.sites <= ge.sites, f"{nl.name}: CP-SAT {gc.sites} sites, Euler {ge.sites}"
+    assert check.no_wider_than(gc, ge) == [], nl.name
     i = cp.info
     assert i.status in ("OPTIMAL", "FEASIBLE")
     assert i.bound_sites is not None and i.bound_sites <= gc.sites
@@ -40,6 +40,19 @@ def test_cpsat_no_wider_than_euler(path):
     # cells up to 24 transistors are proven optimal (the issue's aim)
     if len(nl.devices) <= 24:
         assert i.status == "OPTIMAL"
+
+
+def test_width_gate_just_past_its_limit():
+    """The width gate on real geometries: CP-SAT's placement of ao21 against its Euler
+    baseline as it is (pass), and against the baseline made one site narrower, i.e. CP-SAT at
+    Euler + 1 (fail); the baseline itself, and one site narrower than it, pass."""
+    nl, cp, eu = placed(CASES / "ao21.cdl")
+    gc, ge = check.validate(cp, nl), check.validate(eu, nl)
+    assert check.no_wider_than(ge, ge) == []
+    assert check.no_wider_than(dataclasses.replace(ge, sites=ge.sites - 1), ge) == []
+    assert check.no_wider_than(dataclasses.replace(ge, sites=ge.sites + 1), ge) != []
+    narrow = dataclasses.replace(ge, sites=gc.sites - 1)      # a baseline CP-SAT would exceed by one
+    assert check.no_wider_than(gc, narrow) != []
 
 
 def test_nand2_width_from_the_rules():

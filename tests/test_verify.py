@@ -236,3 +236,23 @@ def test_property_errors_in_every_wording():
     assert lvs.has_property_errors("Netlists match uniquely with property errors.\n")
     assert lvs.has_property_errors("The following cells had property errors: amrail__invhs_1\n")
     assert not lvs.has_property_errors("Netlists match uniquely.\nFinal result: Circuits match uniquely.\n")
+
+
+EXTRA_DEVICE = "X2 Y VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"   # an off nfet on Y
+
+
+@pytest.mark.parametrize("top", ["inv", "top"], ids=["flat", "hierarchical"])
+@pytest.mark.parametrize("damage", ["one extra device", "one missing device"])
+def test_lvs_one_device_more_or_less_fails(tmp_path, top, damage):
+    """The LVS gate on topology, just past the limit on each side: the schematic with one device
+    more (an off nfet on the output, gate on VGND: not in parallel with any, so netgen cannot
+    merge it into a width) or one fewer (the nfet gone) does not match."""
+    lay = CASES / "lvs_two_inverters.spice"
+    text = lay.read_text()
+    nfet = "X1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    assert text.count(nfet) == 1
+    bad = text.replace(nfet, nfet + EXTRA_DEVICE if damage == "one extra device" else "")
+    sch = tmp_path / "sch.spice"
+    sch.write_text(bad)
+    res = lvs.lvs(lay, top, sch, top, tmp_path / "run")
+    assert not res.match and not res.ok, res.summary

@@ -163,6 +163,14 @@ def check(pl: Placement, nl: Netlist, geo: Geometry | None = None) -> list[str]:
     return bad
 
 
+def no_wider_than(geo: Geometry, baseline: Geometry) -> list[str]:
+    """The solver's width gate: a placement is no wider, in sites, than the baseline's
+    (the greedy Euler-path placement of the same netlist)."""
+    if geo.sites <= baseline.sites:
+        return []
+    return [f"{geo.sites} sites, wider than the baseline's {baseline.sites}"]
+
+
 def validate(pl: Placement, nl: Netlist, geo: Geometry | None = None) -> Geometry:
     geo = geo or geometry(pl, nl)
     bad = check(pl, nl, geo)

@@ -155,6 +155,21 @@ def with_taps(items: list[Item], taps: list[gdstk.Cell],
     return out
 
 
+def tap_problems(items: list[Item], max_distance: float = T.TAP_MAX_DISTANCE / 1000) -> list[str]:
+    """The tap-distance gate of a row: it starts and ends with a tap, and consecutive tap centres
+    are at most ``max_distance`` (um) apart."""
+    xs, x, bad = [], 0.0, []
+    for it in items:
+        if it.is_tap:
+            xs.append(round(x + it.width / 2, 3))
+        x = round(x + it.width, 3)
+    if not items or not items[0].is_tap or not items[-1].is_tap:
+        bad.append("the row does not start and end with a tap")
+    bad += [f"taps at x {a:.3f} and {b:.3f} um are {b - a:.3f} um apart (at most {max_distance:g})"
+            for a, b in zip(xs, xs[1:]) if b - a > max_distance + 1e-9]
+    return bad
+
+
 def between_taps(cell: gdstk.Cell, tap: gdstk.Cell, name: str,
                  record: list[Placed] | None = None) -> gdstk.Cell:
     """``tap | cell | tap`` in one upright row."""

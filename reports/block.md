@@ -40,11 +40,11 @@
 
 | stage | seconds |
 |---|---|
-| amrail GDS | 0.1 |
-| ORFS flow | 78.9 |
-| re-stream | 2.7 |
+| amrail GDS | 0.3 |
+| ORFS flow | 85.6 |
+| re-stream | 2.8 |
 | write_verilog | 0.2 |
 | layers | 0.0 |
-| Magic DRC | 1.3 |
+| Magic DRC | 1.9 |
 | KLayout DRC | 5.1 |
-| LVS | 7.7 |
+| LVS | 5.4 |
