@@ -95,8 +95,44 @@ def test_keeper_noise_margin(runs, corner):
     r, nk = runs["nominal"][corner], runs["nokeeper"][corner]
     assert all(flipped for _, _, flipped in r.noise), "noise sweep never flipped an output"
     assert 0.0 < r.noise_margin < vdd(corner)
+    assert D.noise_margin_ok(r.noise_margin), (D.KEEPER_NM_MIN, r.summary())
     assert nk.keeper == []
     assert nk.noise_margin < r.noise_margin - 0.1, (r.summary(), nk.summary())
+    # negative control: without its keepers the cell fails the same gate
+    assert not D.noise_margin_ok(nk.noise_margin), (D.KEEPER_NM_MIN, nk.summary())
+
+
+@pytest.mark.parametrize("side", ["inside", "past"])
+def test_keeper_noise_margin_just_past_limit(side):
+    """1 mV above KEEPER_NM_MIN passes, 1 mV below fails (the limit is a voltage, the same
+    at both corners)."""
+    nm = D.KEEPER_NM_MIN + (1e-3 if side == "inside" else -1e-3)
+    assert D.noise_margin_ok(nm) is (side == "inside")
+    assert not D.noise_margin_ok(float("nan"))
+
+
+def _nfet_threshold(corner: str, wd: Path) -> float:
+    """Constant-current threshold of the evaluate nfet (W/L as the CDL's wev): the gate voltage
+    where it sinks 100 nA x W/L with Vds = VDD."""
+    from amrail.sim.ngspice import simulate
+    ev = next(d for d in cdl.read(CDL, TOP).devices if d.name == "MG1")
+    w, l, v = ev.w, ev.l, vdd(corner)
+    body = (f"VD d 0 {v:g}\nVG g 0 0\nXN d g 0 0 {ev.model} w={w:g} l={l:g}\n"
+            f".dc VG 0 {v:g} 0.001\n.meas dc vt WHEN i(VD)={-100e-9 * w / l:.6e}\n")
+    res = simulate(body, corner, wd, f"vt_{corner}")
+    assert "vt" in res.values, res.log
+    return res.values["vt"]
+
+
+@needs_tools
+def test_keeper_limit_is_the_nfet_threshold(tmp_path):
+    """KEEPER_NM_MIN stands for the evaluate nfet's threshold: it is not below the measured
+    threshold at either corner, and within 50 mV of the larger one."""
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
+        vt = dict(zip(CORNERS, ex.map(lambda c: _nfet_threshold(c, tmp_path), CORNERS)))
+    assert all(0.3 < x < 0.8 for x in vt.values()), vt
+    assert D.KEEPER_NM_MIN >= max(vt.values()), vt
+    assert D.KEEPER_NM_MIN - max(vt.values()) < 0.05, vt
 
 
 @needs_tools

@@ -15,7 +15,7 @@ import pytest
 
 from amrail.cells.registry import all_cells
 from amrail.sim import functional
-from amrail.sim.ngspice import CORNERS
+from amrail.sim.ngspice import CORNERS, vdd as corner_vdd
 from amrail.writer import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,6 +134,62 @@ def test_vectors_and_levels():
     assert functional.compare({"Y": 0}, {}, vdd) == {"Y": "undefined"}
     empty = functional.FunctionalResult("x", "tt_025C_1v80", "logic", vdd)
     assert not empty.ok          # nothing checked is not a pass
+
+
+# ----------------------------------------------------------------- gates just past their limits
+# The functional check (_logic and _tie) judges every sampled output with functional.compare
+# (through functional.level); the tie's unloaded level with functional.tie_unloaded_ok.  These
+# cases put a level 1 mV either side of each limit at each corner's VDD.
+
+MV = 1e-3
+LIMIT_SIDES = [pytest.param(c, bit, side, id=f"{c}-logic{bit}-{side}")
+               for c in CORNERS for bit in (1, 0) for side in ("inside", "past")]
+
+
+@pytest.mark.parametrize("corner,bit,side", LIMIT_SIDES)
+def test_level_just_past_threshold(corner, bit, side):
+    """Logic 1 needs v > HIGH*VDD, logic 0 v < LOW*VDD: 1 mV inside is ok, 1 mV past is undefined."""
+    vdd = corner_vdd(corner)
+    limit = (functional.HIGH if bit else functional.LOW) * vdd
+    towards_rail = 1 if bit else -1
+    v = limit + (towards_rail if side == "inside" else -towards_rail) * MV
+    verdict = functional.compare({"Y": bit}, {"Y": v}, vdd)["Y"]
+    assert verdict == ("ok" if side == "inside" else "undefined"), (vdd, limit, v, verdict)
+    assert functional.level(v, vdd) == (bit if side == "inside" else None)
+
+
+@pytest.mark.parametrize("corner,bit,side", LIMIT_SIDES)
+def test_level_wrong_rail_just_past_threshold(corner, bit, side):
+    """A level on the other side of the opposite threshold is a mismatch; 1 mV short of it,
+    undefined (both fail; the verdict names which)."""
+    vdd = corner_vdd(corner)
+    other = (functional.LOW if bit else functional.HIGH) * vdd   # the opposite rail's threshold
+    towards_other_rail = -1 if bit else 1
+    v = other + (towards_other_rail if side == "past" else -towards_other_rail) * MV
+    verdict = functional.compare({"Y": bit}, {"Y": v}, vdd)["Y"]
+    assert verdict == ("mismatch" if side == "past" else "undefined"), (vdd, other, v, verdict)
+
+
+@pytest.mark.parametrize("corner,bit,side", LIMIT_SIDES)
+def test_tie_levels_just_past_limits(corner, bit, side):
+    """Tie cell (tiehi: bit 1, tielo: bit 0).  Loaded (TIE_CURRENT towards the other rail): the
+    logic threshold, judged by compare as in _tie.  Unloaded: within TIE_UNLOADED*VDD of the
+    rail, a limit on both sides of the rail (abs), 1 mV inside passes, 1 mV past fails."""
+    vdd = corner_vdd(corner)
+    rail = bit * vdd
+    inside = side == "inside"
+    # loaded level, 1 mV either side of the logic threshold
+    limit = (functional.HIGH if bit else functional.LOW) * vdd
+    towards_rail = 1 if bit else -1
+    loaded = limit + (towards_rail if inside else -towards_rail) * MV
+    assert functional.compare({"HI": bit}, {"HI": loaded}, vdd) == {"HI": "ok" if inside else "undefined"}
+    # unloaded level, 1 mV either side of rail -/+ TIE_UNLOADED*VDD
+    margin = functional.TIE_UNLOADED * vdd
+    for direction in (-1, 1):
+        v = rail + direction * (margin - MV if inside else margin + MV)
+        assert functional.tie_unloaded_ok(v, bit, vdd) is inside, (vdd, rail, margin, v)
+    assert not functional.tie_unloaded_ok(None, bit, vdd)
+    assert not functional.tie_unloaded_ok(float("nan"), bit, vdd)
 
 
 # ----------------------------------------------------------------- ngspice on extracted netlists

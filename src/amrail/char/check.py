@@ -4,6 +4,11 @@ arc, 1 ps time step cap, not the characterisation bench) and compare the
 four timing tables (cell_rise/fall, rise/fall_transition) read from the
 Liberty text at that index point.  A table off by more than ``TOL`` fails.
 
+The index point is chosen per arc (and so per corner) from the Liberty text
+itself: the table grid point where the rise and fall values differ most, in
+delay and in transition alike (see ``check_index``), so that tables swapped
+rise for fall are off by more than ``TOL`` there and fail too.
+
     python -m amrail.char.check lib/amrail__tt_025C_1v80.lib --corner tt_025C_1v80
 """
 from __future__ import annotations
@@ -19,8 +24,14 @@ from . import libparse as L
 from .netlists import Subckt
 
 TOL = 0.10
-POINT = (2, 3)            # (input transition index, load index), 0-based
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PAIRS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"))
+MIN_SEPARATION = 1.5 * TOL   # rise vs fall at the check point, both pairs, both directions
+MIN_VALUE = 0.010            # ns: a point with any of the four tables below this is not used
+
+
+class CheckPointError(ValueError):
+    """No table point of an arc separates rise from fall by MIN_SEPARATION."""
 
 
 @dataclass(frozen=True)
@@ -33,6 +44,7 @@ class ArcPoint:
     load: float           # pF
     side: tuple[tuple[str, int], ...] = ()    # other inputs held at these values
     when: str = ""                            # condition of the timing group ("" = none)
+    index: tuple[int, int] = ()               # (slew index, load index) of (slew, load), 0-based
 
 
 @dataclass(frozen=True)
@@ -54,8 +66,55 @@ class Finding:
                 f"({100 * self.error:.1f} %)")
 
 
+def separation(a: float, b: float) -> float:
+    """min(|a/b - 1|, |b/a - 1|) of two positive values: how far apart a and b are seen
+    from either side (a table swapped for the other is off by at least this)."""
+    return abs(a - b) / max(a, b)
+
+
+def rise_fall_separation(tabs: dict[str, L.Table], i: int, j: int) -> tuple[float, float] | None:
+    """(cell_rise vs cell_fall, rise_transition vs fall_transition) separation at the grid
+    point (i, j), or None when a value there is below MIN_VALUE (or negative): too small
+    for a relative comparison to mean much."""
+    v = {t: tabs[t].values[i][j] for t in TABLES}
+    if min(v.values()) < MIN_VALUE:
+        return None
+    return tuple(separation(v[a], v[b]) for a, b in PAIRS)
+
+
+def check_index(tabs: dict[str, L.Table], what: str = "arc") -> tuple[int, int]:
+    """The grid point (slew index, load index) of an arc's four timing tables with the
+    largest min(delay separation, transition separation); ties go to the lowest slew
+    index, then the lowest load index.  CheckPointError when the best is not above
+    MIN_SEPARATION (a rise/fall swap there would not be caught by a TOL gate)."""
+    for t in TABLES:
+        if t not in tabs:
+            raise CheckPointError(f"{what}: no {t} table")
+    first = tabs[TABLES[0]]
+    for t in TABLES:
+        if tabs[t].index_1 != first.index_1 or tabs[t].index_2 != first.index_2:
+            raise CheckPointError(f"{what}: {t} has other indices than {TABLES[0]}")
+    best = None
+    for i in range(len(first.index_1)):
+        for j in range(len(first.index_2)):
+            sep = rise_fall_separation(tabs, i, j)
+            if sep is not None and (best is None or min(sep) > best[0]):
+                best = (min(sep), (i, j), sep)
+    if best is None:
+        raise CheckPointError(f"{what}: every table point has a value below {MIN_VALUE:g} ns")
+    if not best[0] > MIN_SEPARATION:
+        i, j = best[1]
+        raise CheckPointError(
+            f"{what}: no table point where rise and fall differ by more than "
+            f"{100 * MIN_SEPARATION:g} % in delay and in transition; best ({i}, {j}) = "
+            f"(slew {first.index_1[i]:g} ns, load {first.index_2[j]:g} pF): delay "
+            f"{100 * best[2][0]:.1f} %, transition {100 * best[2][1]:.1f} %")
+    return best[1]
+
+
 def arc_points(lib_text: str) -> list[ArcPoint]:
-    """The first arc (sorted by output, related pin) of every cell with timing."""
+    """The first arc (sorted by output, related pin) of every cell with timing, at the
+    index point ``check_index`` picks from its tables in ``lib_text``."""
     lib = L.parse(lib_text)
     pts = []
     for cell in sorted(lib.sub("cell"), key=lambda g: g.name):
@@ -66,7 +125,10 @@ def arc_points(lib_text: str) -> list[ArcPoint]:
         if not arcs:
             continue
         out, rel, t = sorted(arcs, key=lambda a: (a[0], a[1]))[0]
-        tb = L.table(t.one("cell_rise"))
+        when = t.attrs.get("when", "")
+        tabs = L.arc_tables(cell, out, rel, when)
+        i, j = check_index(tabs, f"{cell.name} {rel} -> {out}" + (f" when {when}" if when else ""))
+        tb = tabs["cell_rise"]
         inverting = t.attrs["timing_sense"] == "negative_unate"
         inputs = tuple(sorted(p.name for p in cell.sub("pin") if p.attrs.get("direction") == "input"))
         func = cell.one("pin", out).attrs["function"]
@@ -74,8 +136,7 @@ def arc_points(lib_text: str) -> list[ArcPoint]:
                     if pin == rel and inv == inverting
                     and (expr.when(sd) == t.attrs["when"] if "when" in t.attrs else True))
         pts.append(ArcPoint(cell.name.removeprefix("amrail__"), rel, out, inverting,
-                            tb.index_1[POINT[0]], tb.index_2[POINT[1]], side,
-                            t.attrs.get("when", "")))
+                            tb.index_1[i], tb.index_2[j], side, when, (i, j)))
     return pts
 
 
@@ -119,12 +180,16 @@ def simulate_points(points: list[ArcPoint], subs: dict[str, Subckt], corner: str
 
 
 def compare(lib_text: str, simulated: dict[tuple[str, str], float],
-            tol: float = TOL) -> tuple[list[Finding], list[Finding]]:
+            tol: float = TOL, points: list[ArcPoint] | None = None
+            ) -> tuple[list[Finding], list[Finding]]:
     """(all comparisons, those off by more than ``tol``).  Table values are read from
-    ``lib_text`` at the index point the simulation used."""
+    ``lib_text`` at ``points``: the arcs and index points the simulation used (default:
+    ``arc_points(lib_text)``, right when ``simulated`` was simulated at that text's
+    points).  The points depend on the tables, so a damaged copy of a file is compared at
+    the points of the file that was simulated."""
     lib = L.parse(lib_text)
     found = []
-    for p in arc_points(lib_text):
+    for p in arc_points(lib_text) if points is None else points:
         tabs = L.arc_tables(lib.one("cell", f"amrail__{p.cell}"), p.out, p.pin, p.when)
         for t in TABLES:
             if (p.cell, t) not in simulated:
@@ -134,17 +199,96 @@ def compare(lib_text: str, simulated: dict[tuple[str, str], float],
     return found, [f for f in found if f.error > tol]
 
 
+# ---------------------------------------------------------------- damaged copies
+# Pure functions Liberty text -> damaged Liberty text, for the tests of the gate.
+
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def _group_end(text: str, brace: int) -> int:
+    """Index just past the '}' closing the group whose '{' is at ``brace``."""
+    depth, k, n = 0, brace, len(text)
+    while k < n:
+        ch = text[k]
+        if ch == '"':
+            k = text.index('"', k + 1)
+        elif text.startswith("/*", k):
+            k = text.index("*/", k + 2) + 1
+        elif ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth == 0:
+                return k + 1
+        k += 1
+    raise ValueError("Liberty: unclosed group")
+
+
+def _groups(text: str, start: int, end: int, head: str) -> list[tuple[int, int, int]]:
+    """(start, '{' index, end) of the groups matching regex ``head`` directly or deeper
+    inside text[start:end]."""
+    out, k = [], start
+    rx = re.compile(r"\b" + head + r"\s*\{")
+    while (m := rx.search(text, k, end)):
+        e = _group_end(text, m.end() - 1)
+        out.append((m.start(), m.end() - 1, e))
+        k = e
+    return out
+
+
+def _table_span(lib_text: str, cell: str, table: str, arc: ArcPoint | None = None) -> tuple[int, int]:
+    """(start, end) of the body (between the braces) of ``table`` in ``cell``'s timing group
+    of ``arc`` (its out pin, related pin and ``when``), or in the cell's first timing group
+    that has ``table`` when ``arc`` is None."""
+    cells = _groups(lib_text, 0, len(lib_text), r'cell\s*\(\s*"?amrail__' + re.escape(cell) + r'"?\s*\)')
+    if len(cells) != 1:
+        raise KeyError(f"cell {cell}: {len(cells)} groups in the Liberty text")
+    _, c0, c1 = cells[0]
+    if arc is None:
+        timings = _groups(lib_text, c0 + 1, c1 - 1, r"timing\s*\(\s*\)")
+    else:
+        pins = _groups(lib_text, c0 + 1, c1 - 1, r'pin\s*\(\s*"?' + re.escape(arc.out) + r'"?\s*\)')
+        if len(pins) != 1:
+            raise KeyError(f"{cell}: {len(pins)} pins {arc.out}")
+        timings = [g for g in _groups(lib_text, pins[0][1] + 1, pins[0][2] - 1, r"timing\s*\(\s*\)")
+                   if (lambda t: t.attrs.get("related_pin") == arc.pin
+                       and t.attrs.get("when", "") == arc.when)(L.parse(lib_text[g[0]:g[2]]))]
+        if len(timings) != 1:
+            raise KeyError(f"{cell} {arc.pin} -> {arc.out}: {len(timings)} timing groups")
+    for _, t0, t1 in timings:
+        tabs = _groups(lib_text, t0 + 1, t1 - 1, re.escape(table) + r"\s*\([^)]*\)")
+        if len(tabs) > 1:
+            raise KeyError(f"{cell}: {len(tabs)} {table} tables in one timing group")
+        if tabs:
+            return tabs[0][1] + 1, tabs[0][2] - 1
+    raise KeyError(f"{cell}: no {table} table" + (f" in arc {arc.pin} -> {arc.out}" if arc else ""))
+
+
+def scale_table(lib_text: str, arc: ArcPoint | str, table: str, factor: float) -> str:
+    """A damaged copy: every value of ``table`` of the arc ``arc`` multiplied by
+    ``factor`` (6 significant digits).  ``arc`` may be a cell name: then the cell's first
+    timing group that has ``table``."""
+    cell, arc = (arc, None) if isinstance(arc, str) else (arc.cell, arc)
+    b0, b1 = _table_span(lib_text, cell, table, arc)
+    v0 = lib_text.index("values", b0, b1)
+    v0 = lib_text.index("(", v0, b1) + 1
+    v1 = lib_text.index(");", v0, b1)
+    vals = _NUMBER.sub(lambda x: f"{float(x.group(0)) * factor:.6g}", lib_text[v0:v1])
+    return lib_text[:v0] + vals + lib_text[v1:]
+
+
+def swap_tables(lib_text: str, arc: ArcPoint, a: str, b: str) -> str:
+    """A damaged copy: the whole tables ``a`` and ``b`` (e.g. cell_rise and cell_fall) of
+    the arc ``arc`` swapped, each body (indices and values) put in the other's group."""
+    sa, sb = _table_span(lib_text, arc.cell, a, arc), _table_span(lib_text, arc.cell, b, arc)
+    (s0, e0), (s1, e1) = sorted((sa, sb))
+    return (lib_text[:s0] + lib_text[s1:e1] + lib_text[e0:s1] + lib_text[s0:e0]
+            + lib_text[e1:])
+
+
 def halve_table(lib_text: str, cell: str, table: str) -> str:
     """A damaged copy: every value of the first ``table`` of ``cell`` halved."""
-    m = re.search(r'cell \("amrail__' + re.escape(cell) + r'"\)', lib_text)
-    if not m:
-        raise KeyError(cell)
-    t = lib_text.index(f"{table} (", m.end())
-    v0 = lib_text.index("values(", t)
-    v1 = lib_text.index(");", v0)
-    vals = re.sub(r"-?[0-9.]+(?:e-?\d+)?", lambda x: f"{float(x.group(0)) / 2:.4g}",
-                  lib_text[v0 + 7:v1])
-    return lib_text[:v0 + 7] + vals + lib_text[v1:]
+    return scale_table(lib_text, cell, table, 0.5)
 
 
 def main(argv=None) -> int:

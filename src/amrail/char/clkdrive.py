@@ -4,7 +4,21 @@ stated transition.
 For each clock buffer and corner: one deck sweeps the load over a geometric
 grid (``GRID``), the load where max(rise, fall) 20-80 transition reaches
 ``TARGET_SLEW`` is interpolated (log-linear between grid points), and a
-second deck re-simulates at that load to confirm the slew it holds."""
+second deck re-simulates at that load to confirm the slew it holds.
+
+Gate (:func:`drive_failures`, over the Drive records of every corner):
+
+* the re-simulated max(rise, fall) transition at the reported load lies within
+  ``SLEW_TOL`` of ``TARGET_SLEW``: the reported load is honest.  Log-linear
+  interpolation on the x1.5 grid of a transition that grows linearly with load
+  overestimates the transition between grid points by at most 2.5 % of the
+  load-dependent part (chord of exp over ln 1.5), so the re-simulation lands at
+  most ~2.5 ps below the target; the tolerance is twice that bound, either side;
+* at each corner clkbuf_4 drives at least ``MIN_RATIO_4_2`` times clkbuf_2's load.
+  Ideal is 2 (twice the output stage, its own drain load doubling too); the shared,
+  unscaled first stage slows the bigger output stage's input, which lowers it.
+  1.75 is the point where the drive, in units of clkbuf_2 = 2, rounds to 4
+  rather than 3: below it the cell would not deserve its name."""
 from __future__ import annotations
 
 import math
@@ -20,6 +34,8 @@ CELLS = ("clkbuf_2", "clkbuf_4")
 TARGET_SLEW = 0.10      # ns, 20-80, max of rise and fall
 INPUT_SLEW = 0.05       # ns
 GRID = tuple(0.002 * 1.5 ** k for k in range(12))   # pF, 2 fF .. 173 fF
+SLEW_TOL = 0.005        # ns: |re-simulated max(rise, fall) - TARGET_SLEW| <= 5 ps
+MIN_RATIO_4_2 = 1.75    # load(clkbuf_4) >= 1.75 x load(clkbuf_2) at each corner
 
 
 @dataclass
@@ -75,3 +91,32 @@ def measure(subs: dict[str, Subckt], corners: list[str], wd: Path, jobs: int) ->
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         res = list(ex.map(lambda c: drive_one_corner(subs, c, wd), corners))
     return [d for r in res for d in r]
+
+
+def drive_failures(drives: list[Drive]) -> list[str]:
+    """The clock-drive gate: one message per failure, empty when every record passes.
+
+    Every corner present must hold one record of each cell in ``CELLS``."""
+    bad = []
+    by_corner: dict[str, dict[str, list[Drive]]] = {}
+    for d in drives:
+        by_corner.setdefault(d.corner, {}).setdefault(d.cell, []).append(d)
+        worst = max(d.check_rise, d.check_fall)
+        if not abs(worst - TARGET_SLEW) <= SLEW_TOL:       # NaN fails too
+            bad.append(f"{d.cell} @ {d.corner}: re-simulated transition {worst * 1e3:.2f} ps at "
+                       f"{d.load * 1e3:.2f} fF is not within {SLEW_TOL * 1e3:g} ps of "
+                       f"{TARGET_SLEW * 1e3:g} ps")
+        if not d.load > 0:
+            bad.append(f"{d.cell} @ {d.corner}: load {d.load} pF")
+    if not drives:
+        bad.append("no drive records")
+    for corner, cells in by_corner.items():
+        odd = {c: len(cells.get(c, [])) for c in CELLS if len(cells.get(c, [])) != 1}
+        if odd:
+            bad.append(f"{corner}: expected one record per cell of {CELLS}, got counts {odd}")
+            continue
+        l2, l4 = cells["clkbuf_2"][0].load, cells["clkbuf_4"][0].load
+        if not l4 >= MIN_RATIO_4_2 * l2:
+            bad.append(f"{corner}: clkbuf_4 drives {l4 * 1e3:.2f} fF = {l4 / l2:.3f} x clkbuf_2's "
+                       f"{l2 * 1e3:.2f} fF, below {MIN_RATIO_4_2:g} x")
+    return bad

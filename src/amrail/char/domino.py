@@ -32,6 +32,13 @@ Keeper / noise-margin instances (``XN<i>``), a DC sweep in the same deck
     (code, low rail) pair.  Without a keeper the dynamic node is held by nothing at DC, so
     its margin is set by leakage alone.
 
+    Gate (:func:`noise_margin_ok`): the cell's noise margin must be at least
+    ``KEEPER_NM_MIN`` = 0.60 V, the threshold of the evaluate nfet (nfet_01v8, W/L
+    0.64/0.15, at 100 nA x W/L with Vds = VDD: 0.598 V tt_025C_1v80, 0.581 V
+    ss_100C_1v60): below its threshold an evaluate nfet only leaks, and the keeper
+    exists to hold the dynamic node against that; a cell whose output flips before a
+    noisy input reaches the threshold is held by nothing better than a floating node.
+
 Netlist source: a CDL file with ``M`` cards on ``sky130_fd_pr__`` models (read with
 :mod:`amrail.cdl`, ``.param`` expressions evaluated, written back as ``X`` cards with plain
 um W/L), or an ngspice-ready subcircuit such as a Magic ``ext2spice`` netlist with parasitic
@@ -67,6 +74,7 @@ SAMPLE_BEFORE = 50e-12
 TMAX = 10e-12
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 ROOT = Path(__file__).resolve().parents[3]
+KEEPER_NM_MIN = 0.60   # V: noise margin >= the evaluate nfet's threshold (module docstring)
 
 
 # ------------------------------------------------------------------ netlist source
@@ -267,6 +275,11 @@ class DominoResult:
              f"E/cycle {self.mean_energy * 1e15:.2f} fJ, noise margin {self.noise_margin:.3f} V, "
              f"keeper {self.keeper}, {self.seconds:.1f} s")
         return "\n  ".join([s] + self.failures())
+
+
+def noise_margin_ok(nm: float) -> bool:
+    """The keeper gate: a noise margin (V) of at least KEEPER_NM_MIN (NaN fails)."""
+    return nm >= KEEPER_NM_MIN
 
 
 # ------------------------------------------------------------------ deck

@@ -130,13 +130,16 @@ def liberty_section(libs: dict[str, N.LibChar], checks: dict[str, list], timings
             f"- Leakage: separate deck, `{B.LEAK_OPTIONS.strip()}` (the default gmin adds ~2 pA per "
             f"junction), quantised to {B.LEAK_QUANTUM:g} nW.\n",
             "- Numbers written with 4 significant digits.\n\n",
-            f"Re-simulation check (`amrail.char.check`, independent deck, 1 ps step cap) at table point "
-            f"(slew index {CK.POINT[0]}, load index {CK.POINT[1]}), tolerance {CK.TOL * 100:g} %:\n\n"
-            "| corner | cell | table | table (ps) | simulated (ps) | error |\n|---|---|---|---|---|---|\n"]
+            "Re-simulation check (`amrail.char.check`, independent deck, 1 ps step cap), tolerance "
+            f"{CK.TOL * 100:g} %, at each cell's table point where rise and fall differ the most "
+            f"(both delays and transitions more than {CK.MIN_SEPARATION * 100:g} % apart, every value "
+            f"at least {CK.MIN_VALUE * 1e3:g} ps), so that a swapped rise and fall is caught:\n\n"
+            "| corner | cell | table | slew (ns) | load (pF) | table (ps) | simulated (ps) | error |\n"
+            "|---|---|---|---|---|---|---|---|\n"]
     for corner, found in checks.items():
         for f in found:
-            out.append(f"| {corner} | {f.cell} | {f.table} | {_ps(f.table_value)} | {_ps(f.simulated)} | "
-                       f"{100 * f.error:.2f} % |\n")
+            out.append(f"| {corner} | {f.cell} | {f.table} | {f.slew:g} | {f.load:g} | {_ps(f.table_value)} | "
+                       f"{_ps(f.simulated)} | {100 * f.error:.2f} % |\n")
     out.append("\nRun times of this report's run (s): "
                + ", ".join(f"{k} {v:.1f}" for k, v in timings.items()) + ".\n")
     return "".join(out)

@@ -10,6 +10,17 @@
 
 A high-skew inverter favours the rising output (higher VM, faster rise than
 inv_1 at equal input capacitance); a low-skew one the falling output.
+
+Gate (:func:`skew_failures`, over one corner's rows):
+
+* VM: invhs_1 at least ``VM_MARGIN`` above inv_1, invls_1 at least ``VM_MARGIN``
+  below.  5 mV is ten DC sweep steps: the ordering is resolved, not a step's
+  rounding.  (The high-skew shift is small at tt, 11 mV in reports/cells.md:
+  in the sizing sweep VM peaks at wn = 0.42 um and drops at 0.36 um, the width
+  the PCell draws as ``special_nfet_01v8``.)
+* delays at SLEW / LOAD: invhs_1's rising output and invls_1's falling output at
+  least ``DELAY_GAIN`` (10 %) faster than inv_1's: a skewed cell that gains less on
+  its favoured edge is not worth placing instead of inv_1.
 """
 from __future__ import annotations
 
@@ -30,6 +41,8 @@ LOAD = 0.008         # pF (about four inv_1 inputs)
 DC_STEP = 0.0005     # V
 TOTAL_W = round(sizing.INV_1[0] + sizing.INV_1[1], 3)
 SWEEP_WN = (0.36, 0.42, 0.48, 0.52, 0.58, 0.64, 0.70, 0.74, 0.80, 0.84)
+VM_MARGIN = 0.005    # V: VM(invhs_1) >= VM(inv_1) + 5 mV, VM(invls_1) <= VM(inv_1) - 5 mV
+DELAY_GAIN = 0.10    # favoured edge <= (1 - 0.10) x inv_1's (invhs_1 rise, invls_1 fall)
 
 
 @dataclass
@@ -111,3 +124,27 @@ def measure(subs: dict[str, Subckt], corners: list[str], wd: Path, jobs: int,
     sweep = [SkewRow(f"wn={wn:g}", wn, round(TOTAL_W - wn, 3), vm, *d)
              for wn, vm, d in zip(SWEEP_WN, r[("vm", "sweep")], r[("d", "sweep")])]
     return {"cells": cells, "sweep": sweep, "sweep_corner": sweep_corner}
+
+
+def skew_failures(rows: list[SkewRow]) -> list[str]:
+    """The skew gate over one corner's rows (one per name in ``CELLS``): one message per
+    failure, empty when it passes."""
+    by = {}
+    for r in rows:
+        by.setdefault(r.name, []).append(r)
+    odd = {c: len(by.get(c, [])) for c in CELLS if len(by.get(c, [])) != 1}
+    if odd:
+        return [f"expected one row per cell of {CELLS}, got counts {odd}"]
+    ref, hs, ls = by["inv_1"][0], by["invhs_1"][0], by["invls_1"][0]
+    bad = []
+    if not hs.vm >= ref.vm + VM_MARGIN:                 # NaN fails too
+        bad.append(f"invhs_1 VM {hs.vm:.4f} V is not {VM_MARGIN * 1e3:g} mV above inv_1's {ref.vm:.4f} V")
+    if not ls.vm <= ref.vm - VM_MARGIN:
+        bad.append(f"invls_1 VM {ls.vm:.4f} V is not {VM_MARGIN * 1e3:g} mV below inv_1's {ref.vm:.4f} V")
+    if not hs.t_rise <= (1 - DELAY_GAIN) * ref.t_rise:
+        bad.append(f"invhs_1 rise {hs.t_rise * 1e3:.2f} ps is not {DELAY_GAIN:.0%} faster than inv_1's "
+                   f"{ref.t_rise * 1e3:.2f} ps")
+    if not ls.t_fall <= (1 - DELAY_GAIN) * ref.t_fall:
+        bad.append(f"invls_1 fall {ls.t_fall * 1e3:.2f} ps is not {DELAY_GAIN:.0%} faster than inv_1's "
+                   f"{ref.t_fall * 1e3:.2f} ps")
+    return bad

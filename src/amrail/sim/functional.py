@@ -119,6 +119,12 @@ def level(v: float, vdd: float) -> int | None:
     return None
 
 
+def tie_unloaded_ok(v: float | None, expected: int, vdd: float) -> bool:
+    """The unloaded-tie gate: ``v`` within TIE_UNLOADED * VDD of the rail of ``expected``
+    (strictly; a missing level fails).  The loaded level is judged by :func:`compare`."""
+    return v is not None and abs(v - expected * vdd) < TIE_UNLOADED * vdd
+
+
 def compare(expected: dict[str, int], measured: dict[str, float], vdd: float) -> dict[str, str]:
     """Verdict per output: ok, mismatch (wrong rail) or undefined (between thresholds / missing)."""
     out = {}
@@ -257,7 +263,7 @@ def _tie(c, corner, net, ports, top, function, res: FunctionalResult, wd, name):
     res.vectors.append(Vector({}, {o: exp}, meas, compare({o: exp}, meas, vdd), t))
     u = sim.values.get("lvl_u")
     rail = exp * vdd
-    ok_u = u is not None and abs(u - rail) < TIE_UNLOADED * vdd
+    ok_u = tie_unloaded_ok(u, exp, vdd)
     res.checks.append(Check("unloaded level", ok_u,
                             f"{o} = {u} V, rail {rail:g} V, margin {TIE_UNLOADED * vdd:.3g} V", u))
     res.info[f"level_{TIE_CURRENT * 1e6:g}uA"] = loaded if loaded is not None else float("nan")

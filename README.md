@@ -39,6 +39,11 @@ figures), `make release` (tags `v<version>`; refused while that list holds a row
   computed in the folder of the worker that ran it, `tests/conftest.py:run_once`); every ngspice
   deck sets `set num_threads=1`; CP-SAT runs on one worker with seed 0 and limits in
   deterministic time (`dtime`), z3 with `rlimit`, the maze router by rounds, ORFS with `OR_SEED`.
+- **The spec** (`spec.toml`, `docs/spec.md`): corners with their RC corners, sign-off derates,
+  design limits, block constraints; every SDC, flow config and Liberty header is held against
+  it (`tests/test_spec.py`).
+- **Gates** (`docs/gates.md`): every pass/fail check with its limit and the tests that put it
+  just past the limit on each side.
 - **LVS** fails on any netgen report line that mentions property errors (a hierarchical block
   never prints the flat "Property errors were found"); the block test moves one device of one
   instance just past and just inside netgen's 1 % tolerance.

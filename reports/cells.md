@@ -94,57 +94,57 @@ Load at which max(rise, fall) output transition (20-80) reaches 100 ps, input tr
 - Leakage: separate deck, `.option gmin=1e-18 abstol=1e-16` (the default gmin adds ~2 pA per junction), quantised to 1e-05 nW.
 - Numbers written with 4 significant digits.
 
-Re-simulation check (`amrail.char.check`, independent deck, 1 ps step cap) at table point (slew index 2, load index 3), tolerance 10 %:
+Re-simulation check (`amrail.char.check`, independent deck, 1 ps step cap), tolerance 10 %, at each cell's table point where rise and fall differ the most (both delays and transitions more than 15 % apart, every value at least 10 ps), so that a swapped rise and fall is caught:
 
-| corner | cell | table | table (ps) | simulated (ps) | error |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | clkbuf_2 | cell_rise | 157.9 | 157.9 | 0.01 % |
-| tt_025C_1v80 | clkbuf_2 | cell_fall | 160.0 | 160.0 | 0.00 % |
-| tt_025C_1v80 | clkbuf_2 | rise_transition | 117.1 | 117.1 | 0.04 % |
-| tt_025C_1v80 | clkbuf_2 | fall_transition | 67.4 | 67.4 | 0.01 % |
-| tt_025C_1v80 | clkbuf_4 | cell_rise | 190.2 | 190.2 | 0.01 % |
-| tt_025C_1v80 | clkbuf_4 | cell_fall | 214.6 | 214.6 | 0.01 % |
-| tt_025C_1v80 | clkbuf_4 | rise_transition | 120.2 | 120.2 | 0.01 % |
-| tt_025C_1v80 | clkbuf_4 | fall_transition | 80.5 | 80.5 | 0.02 % |
-| tt_025C_1v80 | inv_1 | cell_rise | 117.4 | 117.4 | 0.02 % |
-| tt_025C_1v80 | inv_1 | cell_fall | 80.4 | 80.4 | 0.00 % |
-| tt_025C_1v80 | inv_1 | rise_transition | 119.6 | 119.6 | 0.02 % |
-| tt_025C_1v80 | inv_1 | fall_transition | 62.9 | 62.8 | 0.02 % |
-| tt_025C_1v80 | inv_2 | cell_rise | 115.1 | 115.1 | 0.03 % |
-| tt_025C_1v80 | inv_2 | cell_fall | 79.1 | 79.1 | 0.00 % |
-| tt_025C_1v80 | inv_2 | rise_transition | 116.3 | 116.3 | 0.01 % |
-| tt_025C_1v80 | inv_2 | fall_transition | 61.4 | 61.4 | 0.03 % |
-| tt_025C_1v80 | invhs_1 | cell_rise | 102.4 | 102.4 | 0.02 % |
-| tt_025C_1v80 | invhs_1 | cell_fall | 90.5 | 90.5 | 0.00 % |
-| tt_025C_1v80 | invhs_1 | rise_transition | 99.6 | 99.6 | 0.01 % |
-| tt_025C_1v80 | invhs_1 | fall_transition | 74.6 | 74.6 | 0.02 % |
-| tt_025C_1v80 | invls_1 | cell_rise | 156.9 | 156.9 | 0.01 % |
-| tt_025C_1v80 | invls_1 | cell_fall | 64.1 | 64.1 | 0.01 % |
-| tt_025C_1v80 | invls_1 | rise_transition | 173.0 | 173.0 | 0.02 % |
-| tt_025C_1v80 | invls_1 | fall_transition | 46.2 | 46.2 | 0.03 % |
-| ss_100C_1v60 | clkbuf_2 | cell_rise | 212.4 | 212.4 | 0.02 % |
-| ss_100C_1v60 | clkbuf_2 | cell_fall | 218.8 | 218.8 | 0.01 % |
-| ss_100C_1v60 | clkbuf_2 | rise_transition | 151.0 | 151.0 | 0.03 % |
-| ss_100C_1v60 | clkbuf_2 | fall_transition | 100.5 | 100.5 | 0.03 % |
-| ss_100C_1v60 | clkbuf_4 | cell_rise | 262.4 | 262.4 | 0.01 % |
-| ss_100C_1v60 | clkbuf_4 | cell_fall | 295.7 | 295.7 | 0.01 % |
-| ss_100C_1v60 | clkbuf_4 | rise_transition | 157.2 | 157.2 | 0.01 % |
-| ss_100C_1v60 | clkbuf_4 | fall_transition | 117.3 | 117.3 | 0.03 % |
-| ss_100C_1v60 | inv_1 | cell_rise | 147.3 | 147.3 | 0.00 % |
-| ss_100C_1v60 | inv_1 | cell_fall | 112.8 | 112.8 | 0.02 % |
-| ss_100C_1v60 | inv_1 | rise_transition | 157.9 | 157.9 | 0.02 % |
-| ss_100C_1v60 | inv_1 | fall_transition | 95.3 | 95.3 | 0.01 % |
-| ss_100C_1v60 | inv_2 | cell_rise | 143.9 | 143.9 | 0.02 % |
-| ss_100C_1v60 | inv_2 | cell_fall | 110.5 | 110.5 | 0.04 % |
-| ss_100C_1v60 | inv_2 | rise_transition | 153.1 | 153.1 | 0.00 % |
-| ss_100C_1v60 | inv_2 | fall_transition | 92.4 | 92.4 | 0.01 % |
-| ss_100C_1v60 | invhs_1 | cell_rise | 125.3 | 125.3 | 0.01 % |
-| ss_100C_1v60 | invhs_1 | cell_fall | 158.8 | 158.8 | 0.02 % |
-| ss_100C_1v60 | invhs_1 | rise_transition | 128.1 | 128.1 | 0.01 % |
-| ss_100C_1v60 | invhs_1 | fall_transition | 145.8 | 145.8 | 0.00 % |
-| ss_100C_1v60 | invls_1 | cell_rise | 203.4 | 203.4 | 0.00 % |
-| ss_100C_1v60 | invls_1 | cell_fall | 85.3 | 85.3 | 0.00 % |
-| ss_100C_1v60 | invls_1 | rise_transition | 232.5 | 232.5 | 0.01 % |
-| ss_100C_1v60 | invls_1 | fall_transition | 63.4 | 63.4 | 0.03 % |
+| corner | cell | table | slew (ns) | load (pF) | table (ps) | simulated (ps) | error |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | clkbuf_2 | cell_rise | 0.01 | 0.175 | 496.5 | 496.5 | 0.00 % |
+| tt_025C_1v80 | clkbuf_2 | cell_fall | 0.01 | 0.175 | 338.1 | 338.1 | 0.01 % |
+| tt_025C_1v80 | clkbuf_2 | rise_transition | 0.01 | 0.175 | 655.6 | 655.6 | 0.00 % |
+| tt_025C_1v80 | clkbuf_2 | fall_transition | 0.01 | 0.175 | 325.0 | 325.0 | 0.01 % |
+| tt_025C_1v80 | clkbuf_4 | cell_rise | 0.01 | 0.35 | 528.6 | 528.7 | 0.01 % |
+| tt_025C_1v80 | clkbuf_4 | cell_fall | 0.01 | 0.35 | 400.6 | 400.6 | 0.00 % |
+| tt_025C_1v80 | clkbuf_4 | rise_transition | 0.01 | 0.35 | 657.0 | 657.0 | 0.00 % |
+| tt_025C_1v80 | clkbuf_4 | fall_transition | 0.01 | 0.35 | 331.3 | 331.3 | 0.01 % |
+| tt_025C_1v80 | inv_1 | cell_rise | 0.01 | 0.06 | 452.5 | 452.5 | 0.00 % |
+| tt_025C_1v80 | inv_1 | cell_fall | 0.01 | 0.06 | 261.4 | 261.4 | 0.01 % |
+| tt_025C_1v80 | inv_1 | rise_transition | 0.01 | 0.06 | 660.7 | 660.7 | 0.01 % |
+| tt_025C_1v80 | inv_1 | fall_transition | 0.01 | 0.06 | 334.5 | 334.5 | 0.00 % |
+| tt_025C_1v80 | inv_2 | cell_rise | 0.01 | 0.12 | 450.2 | 450.2 | 0.00 % |
+| tt_025C_1v80 | inv_2 | cell_fall | 0.01 | 0.12 | 260.1 | 260.1 | 0.01 % |
+| tt_025C_1v80 | inv_2 | rise_transition | 0.01 | 0.12 | 657.5 | 657.5 | 0.01 % |
+| tt_025C_1v80 | inv_2 | fall_transition | 0.01 | 0.12 | 332.8 | 332.8 | 0.00 % |
+| tt_025C_1v80 | invhs_1 | cell_rise | 0.2 | 0.0005 | 51.7 | 51.7 | 0.01 % |
+| tt_025C_1v80 | invhs_1 | cell_fall | 0.2 | 0.0005 | 39.9 | 39.9 | 0.00 % |
+| tt_025C_1v80 | invhs_1 | rise_transition | 0.2 | 0.0005 | 47.5 | 47.5 | 0.03 % |
+| tt_025C_1v80 | invhs_1 | fall_transition | 0.2 | 0.0005 | 37.5 | 37.5 | 0.05 % |
+| tt_025C_1v80 | invls_1 | cell_rise | 0.01 | 0.06 | 654.4 | 654.4 | 0.01 % |
+| tt_025C_1v80 | invls_1 | cell_fall | 0.01 | 0.06 | 175.7 | 175.7 | 0.01 % |
+| tt_025C_1v80 | invls_1 | rise_transition | 0.01 | 0.06 | 953.7 | 953.7 | 0.00 % |
+| tt_025C_1v80 | invls_1 | fall_transition | 0.01 | 0.06 | 221.4 | 221.4 | 0.00 % |
+| ss_100C_1v60 | clkbuf_2 | cell_rise | 0.01 | 0.175 | 648.7 | 648.7 | 0.00 % |
+| ss_100C_1v60 | clkbuf_2 | cell_fall | 0.01 | 0.175 | 500.2 | 500.2 | 0.01 % |
+| ss_100C_1v60 | clkbuf_2 | rise_transition | 0.01 | 0.175 | 835.7 | 835.7 | 0.00 % |
+| ss_100C_1v60 | clkbuf_2 | fall_transition | 0.01 | 0.175 | 497.4 | 497.4 | 0.00 % |
+| ss_100C_1v60 | clkbuf_4 | cell_rise | 0.01 | 0.35 | 699.2 | 699.2 | 0.01 % |
+| ss_100C_1v60 | clkbuf_4 | cell_fall | 0.01 | 0.35 | 586.0 | 586.0 | 0.00 % |
+| ss_100C_1v60 | clkbuf_4 | rise_transition | 0.01 | 0.35 | 838.2 | 838.2 | 0.00 % |
+| ss_100C_1v60 | clkbuf_4 | fall_transition | 0.01 | 0.35 | 505.2 | 505.2 | 0.01 % |
+| ss_100C_1v60 | inv_1 | cell_rise | 0.01 | 0.06 | 598.3 | 598.3 | 0.00 % |
+| ss_100C_1v60 | inv_1 | cell_fall | 0.01 | 0.06 | 405.6 | 405.7 | 0.02 % |
+| ss_100C_1v60 | inv_1 | rise_transition | 0.01 | 0.06 | 866.8 | 866.8 | 0.00 % |
+| ss_100C_1v60 | inv_1 | fall_transition | 0.01 | 0.06 | 524.9 | 524.9 | 0.00 % |
+| ss_100C_1v60 | inv_2 | cell_rise | 0.01 | 0.12 | 595.0 | 595.0 | 0.00 % |
+| ss_100C_1v60 | inv_2 | cell_fall | 0.01 | 0.12 | 403.3 | 403.4 | 0.02 % |
+| ss_100C_1v60 | inv_2 | rise_transition | 0.01 | 0.12 | 862.0 | 862.0 | 0.00 % |
+| ss_100C_1v60 | inv_2 | fall_transition | 0.01 | 0.12 | 522.0 | 522.0 | 0.00 % |
+| ss_100C_1v60 | invhs_1 | cell_rise | 0.08 | 0.0005 | 44.8 | 44.8 | 0.00 % |
+| ss_100C_1v60 | invhs_1 | cell_fall | 0.08 | 0.0005 | 59.1 | 59.1 | 0.01 % |
+| ss_100C_1v60 | invhs_1 | rise_transition | 0.08 | 0.0005 | 32.1 | 32.1 | 0.04 % |
+| ss_100C_1v60 | invhs_1 | fall_transition | 0.08 | 0.0005 | 25.9 | 25.8 | 0.20 % |
+| ss_100C_1v60 | invls_1 | cell_rise | 0.01 | 0.06 | 882.4 | 882.5 | 0.01 % |
+| ss_100C_1v60 | invls_1 | cell_fall | 0.01 | 0.06 | 264.6 | 264.6 | 0.01 % |
+| ss_100C_1v60 | invls_1 | rise_transition | 0.01 | 0.06 | 1273.0 | 1273.3 | 0.02 % |
+| ss_100C_1v60 | invls_1 | fall_transition | 0.01 | 0.06 | 339.6 | 339.6 | 0.00 % |
 
-Run times of this report's run (s): extract + Liberty 41.4, re-simulation check 12.5, skew 9.8, clock drive 15.7, hs comparison 21.5, total 100.9.
+Run times of this report's run (s): extract + Liberty 31.9, re-simulation check 11.9, skew 5.3, clock drive 17.1, hs comparison 21.2, total 87.5.

@@ -1,0 +1,30 @@
+# Gates
+
+Every pass/fail check the suite applies, with its limit, where the real check runs, and the
+tests that put it just past its limit (and just inside) on each side that has one. A just-past
+test fails on the damaged input and passes on the good one; each was seen to fail when its gate
+was loosened or tightened by hand (session notes). Corners, derates and design limits come from
+the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
+
+| gate | limit | real check | just past the limit (fails) / just inside (passes) |
+|---|---|---|---|
+| DRC, every rule of the rules table, Magic `drc(full)` and the kit's KLayout deck | 0 errors | `test_rules.py::test_minimum_geometry_is_clean` (every rule at its limit: clean in both tools) | `test_rules.py::test_one_grid_step_below_is_flagged` (5 nm past, flagged by both under the rule's own name); PCells: `test_pcell.py::test_instance_one_step_below_width_is_flagged` |
+| DRC of every cell between taps and in abutment arrays | 0 errors | `test_cells.py::test_magic_drc_*`, `test_klayout_drc_*`; engine cells `test_engine.py::test_engine_cell_checks` | the same decks' one-step cases above; damaged cells `test_damage.py::test_damage_is_caught` (li1 spacing cut below li.3) |
+| DRC of the block (merged GDS) | 0 errors | `test_block.py::test_magic_drc_clean`, `test_klayout_drc_clean` | `test_block.py::test_drc_met1_spacing_just_past_the_limit_in_block[one-grid-step-below]` (two met1 shapes 0.135 um apart: both tools flag) / `[at-m1.2]` (0.14 um: clean) |
+| Unknown layers (a DRC zero means nothing on layers no deck knows) | 0 shapes on a layer the kit's `sky130A.lyp` does not list | `test_block.py::test_fixed_gds_only_sky130_layers` | `test_verify.py::test_unknown_layers` (one shape on 1/0), `test_block.py::test_raw_orfs_gds_has_unknown_layers` |
+| LVS topology | netgen "Circuits match uniquely" | `test_cells.py::test_lvs_or_stated_connectivity`, `test_block.py::test_lvs_match`, engine cells | `test_verify.py::test_lvs_one_device_more_or_less_fails[one extra device/one missing device-flat/hierarchical]`; `test_verify.py::test_lvs_wrong_topology_does_not_match`; `test_block.py::test_lvs_catches_swapped_inputs`; `test_damage.py::test_damage_is_caught` (gate contact removed) |
+| LVS properties (W, L) | no report line mentioning property errors (netgen tolerance 1 %: `tolerance {w 0.01} {l 0.01}`) | same | `test_verify.py::test_lvs_property_tolerance[*-1.011/0.989-flat/hierarchical]` fail, `[1.009/0.991]` pass; in the routed block `test_block.py::test_lvs_property_tolerance_in_block[w+1.1%/w-1.1%]` fail, `[w+0.9%/w-0.9%]` pass; `test_verify.py::test_property_errors_in_every_wording` |
+| Functional levels after extraction | logic 1 above 0.9 VDD, logic 0 below 0.1 VDD (`sim.functional.level`) | `test_sim.py::test_cell_matches_model` (every cell, tt and ss) | `test_sim.py::test_level_just_past_threshold[<corner>-logic1/logic0-past]` (1 mV past: undefined) / `[-inside]` (1 mV inside: ok); `test_level_wrong_rail_just_past_threshold`; `test_negative_inverted_model_is_a_mismatch` |
+| Tie levels | loaded (10 uA to the other rail) as a logic level; unloaded within 1 % of VDD of its rail (`functional.tie_unloaded_ok`) | `test_sim.py::test_cell_matches_model[tiehi/tielo-*]` | `test_sim.py::test_tie_levels_just_past_limits[<corner>-logic1/logic0-past/inside]` (1 mV each side of each limit) |
+| Clock-buffer drive | re-simulated max(rise, fall) transition at the reported load within 5 ps of 100 ps; clkbuf_4 drives at least 1.75 x clkbuf_2's load at each corner (`char.clkdrive.drive_failures`) | `test_char_gates.py::test_clock_drive_gate_on_measured_cells` | `test_clock_drive_slew_just_past_limit[past/inside-rise/fall-slew_max/slew_min-<cell>-<corner>]` (1 ps each side), `test_clock_drive_ratio_just_past_limit[past/inside-<corner>]` (0.1 fF each side) |
+| Skew | VM(invhs_1) at least 5 mV above inv_1's and VM(invls_1) 5 mV below; invhs_1 rise and invls_1 fall at least 10 % faster than inv_1's (`char.skew.skew_failures`) | `test_char_gates.py::test_skew_gate_on_measured_cells[<corner>]` | `test_skew_gate_just_past_limit[past/inside-<limit>-<corner>]` (1 mV, 1 ps each side) |
+| Keeper noise margin (domino) | at least 0.60 V, the evaluate nfet's threshold (`char.domino.noise_margin_ok`) | `test_domino.py::test_keeper_noise_margin` (gpk_d1 passes, its no-keeper copy fails) | `test_domino.py::test_keeper_noise_margin_just_past_limit[past/inside]` (1 mV); `test_keeper_limit_is_the_nfet_threshold` |
+| Liberty re-simulation | every timing table (cell_rise, cell_fall, rise_transition, fall_transition) within 10 % of an independent re-simulation, at each arc's point where rise and fall differ most (`char.check`) | `test_liberty.py::test_resimulated_within_10pct_at_rise_fall_check_points[<corner>]` | `test_liberty.py::test_table_scaled_just_past_10pct_caught[<corner>-1.11/0.89-<table>]` / `test_table_scaled_just_within_10pct_passes[<corner>-1.09/0.91-<table>]`; `test_rise_fall_tables_swapped_caught[<corner>-cell_rise_vs_cell_fall/rise_vs_fall_transition]` (every cell); `test_halved_delay_table_caught` |
+| Committed views equal the regenerated ones | byte equality (`writer.stale_lines`) | `test_lef.py::test_committed_lef_is_current`, `test_liberty.py::test_committed_libs_equal_regenerated`, `test_sim.py::test_verilog_committed_is_regenerated` | `test_lef.py::test_committed_lef_comparison_catches_one_unit` (one coordinate 0.001 um either way), `test_liberty.py::test_committed_lib_comparison_catches_one_digit[<corner>]` (one value one unit in its last digit either way) |
+| Solver width | CP-SAT placement no wider, in sites, than the Euler baseline (`place.check.no_wider_than`) | `test_place.py::test_cpsat_no_wider_than_euler` | `test_place.py::test_width_gate_just_past_its_limit` (Euler + 1 fails; Euler, Euler - 1 pass) |
+| Tap distance | tap centres at most 14 um apart, taps at both row ends (`verify.rows.tap_problems`) | `test_cells.py::test_tap_insertion_keeps_distance` | `test_cells.py::test_tap_distance_gate_just_past_its_limit[one-grid-step-past]` (14.005 um) / `[at-limit]`, `[inside]` |
+| Pins on tracks | every signal pin a 0.17 um li1 square centred on an li1 track point (`verify.lef_check`) | `test_lef.py::test_lef_check_clean` | `test_lef.py::test_pin_one_grid_step_off_its_track_is_caught[+-0.005 in x, in y]`; one pitch off (on a track, off its shape): `test_damaged_pin_is_caught` |
+| Spec: SDC, flow configs, Liberty headers | values equal to `spec.toml` (`spec_check`) | `test_spec.py::test_sdc_matches_spec`, `test_flow_config_matches_spec`, `test_liberty_header_matches_spec` | `test_spec.py::test_damaged_sdc_fails[*]`, `test_damaged_flow_config_fails[*]`, `test_flow_with_a_liberty_of_another_corner_fails`, `test_damaged_liberty_header_fails[*]` |
+| Spec: Liberty limits | `default_max_transition`/pin `max_transition` 1.0 ns; output `max_capacitance` inside its tables | `test_spec.py::test_liberty_limits_match_spec` (unmet today: `unmet.toml`) | `test_spec.py::test_liberty_limit_check_just_past_the_limits` (1 ps each side; max_capacitance at the largest load index) |
+| Unmet list | a listed test fails (xfail strict); a passing listed test fails the run | `amrail.pytest_policy` | `test_policy.py::test_a_listed_test[fails/passes/crashes]` |
+| No skips | 0 skipped | `amrail.pytest_policy` | `test_policy.py::test_any_skip_fails_the_run[*]`, `test_a_clean_subrun_passes` |
