@@ -36,6 +36,14 @@ def _sdc(path: Path) -> C.Sdc:
     return C.read_sdc(path, *_ports(path))
 
 
+def _damaged(path: Path, damages: dict, damage: str) -> str:
+    """The text of ``path`` with one named (old, new) replacement, which must apply."""
+    old, new = damages[damage]
+    text = path.read_text()
+    assert old in text, damage
+    return text.replace(old, new)
+
+
 def test_the_spec_is_what_the_code_uses():
     assert set(SPEC.corners) == {"tt_025C_1v80", "ss_100C_1v60"}
     assert ngspice.CORNERS == {n: (c.model, c.temperature, c.voltage) for n, c in SPEC.corners.items()}
@@ -87,11 +95,8 @@ SDC_DAMAGE = {
 @pytest.mark.parametrize("damage", list(SDC_DAMAGE))
 def test_damaged_sdc_fails(tmp_path, damage):
     sdc = REPO / "block" / "constraint.sdc"
-    old, new = SDC_DAMAGE[damage]
-    text = sdc.read_text()
-    assert old in text, damage
     bad = tmp_path / "constraint.sdc"
-    bad.write_text(text.replace(old, new))
+    bad.write_text(_damaged(sdc, SDC_DAMAGE, damage))
     assert C.check_sdc(C.read_sdc(bad, *_ports(sdc)), SPEC) != []
 
 
@@ -122,11 +127,8 @@ FLOW_DAMAGE = {
 @pytest.mark.parametrize("damage", list(FLOW_DAMAGE))
 def test_damaged_flow_config_fails(tmp_path, damage):
     config = REPO / "block" / "config.mk"
-    old, new = FLOW_DAMAGE[damage]
-    text = config.read_text()
-    assert old in text, damage
     # the damaged copy stands in for block/config.mk: paths it takes from its own folder point back
-    bad = text.replace(old, new).replace("$(abspath $(dir $(DESIGN_CONFIG)))", str(config.parent))
+    bad = _damaged(config, FLOW_DAMAGE, damage).replace("$(abspath $(dir $(DESIGN_CONFIG)))", str(config.parent))
     assert _flow(config, bad, tmp_path) != []
 
 
