@@ -21,6 +21,7 @@ from .route import draw as rdraw
 from .route import guided
 from .route import model as rmodel
 from .route import z3assign
+from .verify import density
 
 MAX_RETRIES = 4
 JOINT_MAX_SITES = 12    # wider cells get no full-model fallback (route.guided): the joint model's
@@ -48,6 +49,9 @@ class EngineReport:
     route_shapes: list = field(default_factory=list, repr=False)    # (net, layer, Box) drawn
     extra: list = field(default_factory=list)
     crossings: int = 0                 # channel crossings planned in packing (wide cells)
+    channels: dict = field(default_factory=dict)    # gate contacts per channel (bottom/middle/top)
+    gates: int = 0                     # transistor fingers drawn (poly over diff regions)
+    met1_um2: float = 0.0              # signal met1 area drawn by the router
 
     def line(self) -> str:
         return (f"{self.cell}: {self.sites} sites (placement {self.min_sites}), retries {self.retries}, "
@@ -134,6 +138,9 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
                 break
             continue
         rdraw.draw_routes(d, rr.shapes, rr.pins)
+        rep.channels = rdraw.gate_contact_channels(d)
+        rep.gates = density.drawing_gates(d)
+        rep.met1_um2 = density.met1_area_um2(b for _, layer, b in rr.shapes if layer == "met1")
         rep.sites, rep.route_status, rep.route_s = sites, rr.status, rr.seconds
         rep.met1_used, rep.li1_used, rep.extra = rr.met1_used, rr.li1_used, extra
         rep.hole_cuts, rep.route_shapes = rr.hole_cuts, list(rr.shapes)
@@ -159,14 +166,25 @@ def write_report(reps: list[EngineReport], path: Path, checks: dict | None = Non
              "cells packing first gives every net that joins the two rows a gap wide enough to "
              "cross the gate-contact line (crossings planned).", "",
              "| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) "
-             "| z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | checks |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | gate contacts bottom / middle / top "
+             "| signal met1 (um^2) | gates / site (hs median) | checks |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    hs = density.hs_medians()
     for r in reps:
         att = "; ".join(f"{s} {st} {stat} {sec:.1f}" for s, st, stat, sec in r.attempts)
+        ch = " / ".join(str(r.channels.get(k, 0)) for k in rdraw.CHANNELS)
+        med = hs.get(density.bucket(r.gates)) if r.gates else None
+        dens = f"{r.gates / r.sites:.2f} ({med[0]:.2f})" if med else f"{r.gates / max(1, r.sites):.2f}"
         lines.append(f"| {r.cell} | {r.place_method} ({r.place_density}) | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} ({r.router}) "
-                     f"| {r.met1_used} | {r.li1_used} | {r.hole_cuts} | {checks.get(r.cell, 'not run')} |")
+                     f"| {r.met1_used} | {r.li1_used} | {r.hole_cuts} | {ch} | {r.met1_um2:.2f} | {dens} "
+                     f"| {checks.get(r.cell, 'not run')} |")
     for name, why in (failed or {}).items():
-        lines.append(f"| {name} | | | | | | | | | | NOT BUILT: {why} |")
+        lines.append(f"| {name} | | | | | | | | | | | | | NOT BUILT: {why} |")
+    lines += ["", "Gates = transistor fingers (separate poly-over-diffusion regions), counted the same way "
+              "in the hs GDS; hs median gates per site by size: "
+              + "; ".join(f"{lo}-{hi if hi < 10 ** 6 else ''} gates {m:.2f} ({n} cells)"
+                          for (lo, hi), (m, n) in hs.items())
+              + ". Signal met1: merged area of the router's met1 (rails excluded)."]
     n = len(reps)
     lines += ["", f"Retries: {sum(1 for r in reps if r.retries)} of {n} cells needed at least one "
               f"(total {sum(r.retries for r in reps)})."]

@@ -14,6 +14,24 @@ from ..rules import R
 from ..row import draw_frame
 from .model import (GATE_LI, GATE_LICON_Y, LC, PAD_HX, PAD_HY, Box, Cell, Fixed, diff_rows,
                     strip_diff_y, stub_licon_range)
+from .plan import P_BOT
+
+
+CHANNELS = ("bottom", "middle", "top")
+
+
+def gate_contact_channels(d: Drawing) -> dict[str, int]:
+    """Gate contacts (licons on poly) of a drawing by channel: below the n row's top edge
+    (bottom), between the rows (middle), above the p row's bottom edge (top)."""
+    polys = [r for layer, r in d.shapes if layer == "poly"]
+    out = dict.fromkeys(CHANNELS, 0)
+    for layer, r in d.shapes:
+        if layer != "licon1" or not any(p.x0 <= r.x0 and r.x1 <= p.x1 and p.y0 <= r.y0 and r.y1 <= p.y1
+                                         for p in polys):
+            continue
+        cy = (r.y0 + r.y1) // 2
+        out["bottom" if cy < NDIFF_TOP else "top" if cy > P_BOT else "middle"] += 1
+    return out
 
 
 def _box(r: Rect) -> Box:
