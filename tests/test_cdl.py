@@ -25,7 +25,8 @@ def expectation(path: Path) -> tuple[int, str]:
 
 def test_case_lists_are_complete():
     names = {p.stem for p in GOOD}
-    assert {"nand2", "nor3", "aoi21", "aoi22", "xor2", "mux2", "ao21", "gpk_d1"} <= names
+    assert {"nand2", "nor3", "aoi21", "aoi22", "xor2", "mux2", "ao21", "gpk_d1",
+            "gpk_g", "gpk_p", "gpk_k", "dand2_d1", "dand2_h", "dand2_l"} <= names
     assert len(BAD) >= 12
 
 
@@ -86,6 +87,46 @@ def test_gpk_matches_the_logic_definition():
     for out in ("g", "p", "k"):
         kp = [d for d in nl.devices if d.kind == "p" and d.g == out and d.d == f"d_{out}"]
         assert len(kp) == 1 and kp[0].l >= 1.0 and kp[0].s == "VPWR"
+
+
+# domino cells and the cells of their output stages: each stage exactly as in the whole cell
+DOMINO_SIZES = {"gpk_d1": 27, "gpk_g": 8, "gpk_p": 11, "gpk_k": 8,
+                "dand2_d1": 14, "dand2_h": 7, "dand2_l": 7}
+STAGES = {"gpk_d1": ("gpk_g", "gpk_p", "gpk_k"), "dand2_d1": ("dand2_h", "dand2_l")}
+
+
+def _card(d):
+    return (d.name, d.kind, d.model, d.d, d.g, d.s, d.b, d.w, d.l, d.nf, d.m)
+
+
+@pytest.mark.parametrize("whole", sorted(STAGES))
+def test_stage_cells_are_the_stages_of_the_whole_cell(whole):
+    """Every device of the whole cell is in exactly one stage cell, with the same nets and
+    sizes, and the stage cells hold nothing else."""
+    cards = sorted(_card(d) for d in read(CASES / f"{whole}.cdl").devices)
+    parts = sorted(c for st in STAGES[whole] for c in map(_card, read(CASES / f"{st}.cdl").devices))
+    assert parts == cards
+    for name in (whole, *STAGES[whole]):
+        assert len(read(CASES / f"{name}.cdl").devices) == DOMINO_SIZES[name]
+
+
+@pytest.mark.parametrize("case", sorted(DOMINO_SIZES))
+def test_domino_cases_have_long_keepers(case):
+    """One keeper per output: a pfet of L 1.0 from VPWR to the dynamic node, gated by the
+    output, where the dynamic node gates the output inverter; a clocked precharge pfet on
+    the same node."""
+    nl = read(CASES / f"{case}.cdl")
+    outs = [p for p, d in nl.directions.items() if d == "output"]
+    assert nl.directions["clk"] == "input" and outs
+    for o in outs:
+        kp = [d for d in nl.devices if d.kind == "p" and d.g == o]
+        assert len(kp) == 1, (o, kp)
+        k = kp[0]
+        assert k.l == pytest.approx(1.0) and k.s == "VPWR", k
+        inv = {d.kind for d in nl.devices if d.g == k.d and o in (d.d, d.s)}
+        assert inv == {"n", "p"}, (o, k.d)
+        assert any(d.kind == "p" and d.g == "clk" and {d.d, d.s} == {k.d, "VPWR"}
+                   for d in nl.devices), (o, "no precharge")
 
 
 def test_special_nfet_and_bare_model_names_accepted():

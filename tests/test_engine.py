@@ -3,7 +3,10 @@ track assignment -> drawing, checked end to end: Magic drc(full) and the kit's
 KLayout deck between taps and in an abutment array with hs cells, netgen LVS
 against the CDL, and ngspice on the parasitic extraction at tt and ss against
 the cell's Boolean function (a table here, itself checked against a
-switch-level evaluation of the CDL's transistors)."""
+switch-level evaluation of the CDL's transistors); a domino cell (one with a clk
+input) goes through the domino bench instead, against its logic definition
+(amrail.logic.functions, checked against precharge/evaluate phases of the same
+switch-level evaluation)."""
 from __future__ import annotations
 
 import functools
@@ -13,7 +16,12 @@ from pathlib import Path
 import pytest
 
 from amrail import cdl
+from amrail.char.domino import codes
 from amrail.engine import EngineError, build_cell
+from amrail.logic.functions import CELLS as LOGIC
+from amrail.logic.functions import BoolOps, stage
+from amrail.logic.functions import evaluate as logic_evaluate
+from amrail.route.report import is_domino
 from amrail.writer.gds import write_gds
 from amrail.writer.verilog import evaluate
 
@@ -27,6 +35,16 @@ FUNCTIONS = {
     "mux2": (("A0", "A1", "S"), ("X",), {"X": "(S & A1) | (!S & A0)"}),
     "ao21": (("A1", "A2", "B1"), ("X",), {"X": "(A1 & A2) | B1"}),
 }
+# domino cases: the logic definition each computes (the whole cell, or one of its output stages)
+DOMINO = {
+    "gpk_d1": LOGIC["gpk"],
+    "gpk_g": stage(LOGIC["gpk"], ("g",)),
+    "gpk_p": stage(LOGIC["gpk"], ("p",)),
+    "gpk_k": stage(LOGIC["gpk"], ("k",)),
+    "dand2_d1": LOGIC["and2"],
+    "dand2_h": stage(LOGIC["and2"], ("y_h",)),
+    "dand2_l": stage(LOGIC["and2"], ("y_l",)),
+}
 # every test case (those whose figures are not met yet stand in unmet.toml, and their tests run
 # as strict expected failures)
 CASES = [pytest.param(p.stem, id=p.stem, marks=pytest.mark.xdist_group(f"engine_{p.stem}"))
@@ -37,12 +55,20 @@ needs_tools = pytest.mark.needs("magic", "netgen", "klayout", "ngspice", "$PDK_R
 
 # ------------------------------------------------------------------ switch-level reference
 
-def switch_level(nl, vec: dict[str, int]) -> dict[str, int | None]:
-    """Net values of a static CMOS netlist for one input vector: nets joined by
-    conducting transistors take the rail they reach (None: floating or fight)."""
-    val: dict[str, int | None] = dict(vec)
+WEAK_L = 0.5    # um: a longer channel is a keeper, weaker than any minimum-L path it fights
+
+
+def switch_level(nl, vec: dict[str, int], prev: dict | None = None) -> dict[str, int | None]:
+    """Net values of a CMOS netlist for one input vector: nets joined by conducting
+    transistors take the rail they reach (None: floating or fight).  Devices longer than
+    ``WEAK_L`` (keepers) only decide nets the others leave floating.  With ``prev`` (the
+    values of the phase before) a net still floating keeps its value from ``prev`` (the
+    charge held on a dynamic node)."""
+    prev = prev or {}
+    val: dict[str, int | None] = {**prev, **vec}
     sup = nl.supplies()
-    for _ in range(len(nl.devices) + 2):
+
+    def groups(devices):
         parent = {n: n for n in nl.nets()}
 
         def find(a):
@@ -50,19 +76,26 @@ def switch_level(nl, vec: dict[str, int]) -> dict[str, int | None]:
                 parent[a] = parent[parent[a]]
                 a = parent[a]
             return a
-        for dv in nl.devices:
+        for dv in devices:
             g = 1 if dv.g == "VPWR" else 0 if dv.g == "VGND" else val.get(dv.g)
             if g is None:
                 continue
             if (dv.kind == "n" and g == 1) or (dv.kind == "p" and g == 0):
                 parent[find(dv.d)] = find(dv.s)
         pw, gn = find("VPWR"), find("VGND")
+        return lambda n: (find(n) == pw, find(n) == gn)
+
+    for _ in range(len(nl.devices) + 2):
+        strong = groups([dv for dv in nl.devices if dv.l <= WEAK_L])
+        every = groups(nl.devices)
         new = dict(vec)
         for n in nl.nets():
             if n in vec or n in sup:
                 continue
-            r = find(n)
-            new[n] = None if (r == pw and r == gn) else 1 if r == pw else 0 if r == gn else None
+            up, down = strong(n)
+            if not (up or down):
+                up, down = every(n)
+            new[n] = None if (up and down) else 1 if up else 0 if down else prev.get(n)
         if new == val:
             break
         val = new
@@ -78,6 +111,54 @@ def test_function_table_matches_cdl(case):
         got = switch_level(nl, vec)
         for o in outs:
             assert got[o] == evaluate(fn[o], vec), (case, vec, o)
+
+
+def domino_mismatches(nl, cell) -> list[str]:
+    """A domino netlist against a logic definition, at switch level: for every valid
+    dual-rail code a precharge phase (clk and every input rail low: every output low), then
+    an evaluate phase (clk high, the code's rails: the outputs the definition gives), the
+    dynamic nodes holding their charge between the two.  The ports must be the definition's
+    rails."""
+    ins = {p for p, d in nl.directions.items() if d == "input"}
+    outs = {p for p, d in nl.directions.items() if d == "output"}
+    if ins != set(cell.inputs) or outs != set(cell.outputs):
+        return [f"ports {sorted(ins)} -> {sorted(outs)}, definition {cell.inputs} -> {cell.outputs}"]
+    bad = []
+    for code in codes(cell):
+        code = {r: v for r, v in code.items() if r in ins}
+        pre = switch_level(nl, {r: 0 for r in ins})
+        ev = switch_level(nl, {**code, "clk": 1}, prev=pre)
+        want = {o: int(v) for o, v in logic_evaluate(cell, BoolOps, {**code, "clk": 1}).items()}
+        for o in cell.outputs:
+            if pre[o] != 0:
+                bad.append(f"precharge before {code}: {o} = {pre[o]}")
+            if ev[o] != want[o]:
+                bad.append(f"evaluate {code}: {o} = {ev[o]}, definition {want[o]}")
+    return bad
+
+
+@pytest.mark.parametrize("case", sorted(DOMINO))
+def test_domino_definition_matches_cdl(case):
+    nl = cdl.read(CASES_DIR / f"{case}.cdl")
+    assert is_domino(nl)
+    assert domino_mismatches(nl, DOMINO[case]) == []
+
+
+def test_domino_switch_level_catches_a_wrong_definition():
+    """dand2_d1 is no OR2 and dand2_h no OR2's y_h rail (same ports, other function);
+    gpk_p is no gpk_g (other ports)."""
+    nl = cdl.read(CASES_DIR / "dand2_d1.cdl")
+    assert domino_mismatches(nl, LOGIC["or2"])
+    assert domino_mismatches(cdl.read(CASES_DIR / "dand2_h.cdl"), stage(LOGIC["or2"], ("y_h",)))
+    assert domino_mismatches(cdl.read(CASES_DIR / "gpk_p.cdl"), stage(LOGIC["gpk"], ("g",)))
+
+
+def test_every_case_has_one_function():
+    """Every case is simulated after extraction: a static one against its table, a domino
+    one (clk input) against its logic definition."""
+    for p in sorted(CASES_DIR.glob("*.cdl")):
+        dom = is_domino(cdl.read(p))
+        assert (p.stem in DOMINO) == dom and (p.stem in FUNCTIONS) == (not dom), p.stem
 
 
 def test_switch_level_catches_a_wrong_table():
@@ -106,12 +187,19 @@ def _built(case):
     return got
 
 
+def _functions(case) -> dict:
+    """What verify simulates ``case`` against: its table (static) or its logic definition
+    (domino); verify itself tells the two kinds apart from the CDL."""
+    if case in FUNCTIONS:
+        ins, outs, fn = FUNCTIONS[case]
+        return {case: dict(inputs=ins, outputs=outs, function=fn)}
+    return {case: DOMINO[case]} if case in DOMINO else {}
+
+
 @functools.lru_cache(maxsize=None)
 def _checked(case, root):
     from amrail.route.report import verify
-    fns = ({case: dict(inputs=FUNCTIONS[case][0], outputs=FUNCTIONS[case][1], function=FUNCTIONS[case][2])}
-           if case in FUNCTIONS else {})
-    return verify([(_built(case)[0], CASES_DIR / f"{case}.cdl")], root / case, fns)[case]
+    return verify([(_built(case)[0], CASES_DIR / f"{case}.cdl")], root / case, _functions(case))[case]
 
 
 class _ByCase:
@@ -178,6 +266,35 @@ def test_engine_cell_checks(checked, case):
     assert set(r.sim) == {"tt_025C_1v80", "ss_100C_1v60"}
     for corner, (ok, summary) in r.sim.items():
         assert ok, f"{corner}: {summary}"
+
+
+@needs_tools
+@pytest.mark.xdist_group("engine_dand2_h")
+def test_domino_sim_after_extraction_catches_a_wrong_definition(checked, tmp_path):
+    """The extracted dand2_h (y_h = a_h b_h) put through the same domino bench as the rail of
+    an OR2 fails at both corners, in the evaluate phase of the codes where AND and OR differ."""
+    from amrail.route.report import simulate
+    r = checked["dand2_h"]
+    assert r.pex is not None and r.pex.is_file()
+    sim = simulate("dand2_h", "amrail__dand2_h", CASES_DIR / "dand2_h.cdl", r.pex,
+                   stage(LOGIC["or2"], ("y_h",)), tmp_path)
+    assert set(sim) == {"tt_025C_1v80", "ss_100C_1v60"}
+    for corner, (ok, summary) in sim.items():
+        assert not ok, summary
+        assert "evaluate a_h" in summary and "y_h expected 1" in summary, summary
+
+
+def test_simulate_refuses_a_function_of_the_other_kind(tmp_path):
+    """verify tells static from domino by the CDL's clk input: a table for a domino cell, or a
+    logic definition for a static one, is an error before anything is simulated."""
+    from amrail.route.report import simulate
+    nowhere = tmp_path / "never_read.spice"
+    with pytest.raises(ValueError, match="needs a logic definition"):
+        simulate("dand2_h", "amrail__dand2_h", CASES_DIR / "dand2_h.cdl", nowhere,
+                 _functions("nand2")["nand2"], tmp_path)
+    with pytest.raises(ValueError, match="without a clk input"):
+        simulate("nand2", "amrail__nand2", CASES_DIR / "nand2.cdl", nowhere, DOMINO["dand2_h"],
+                 tmp_path)
 
 
 def test_engine_deterministic(tmp_path):

@@ -14,8 +14,10 @@ from amrail.route import model as rmodel
 from amrail.unionfind import UnionFind
 
 CASES_DIR = Path(__file__).parent / "cases"
-# final widths in reports/engine.md
-SITES = {"nand2": 3, "nor3": 4, "aoi21": 4, "aoi22": 5, "xor2": 7, "mux2": 9, "ao21": 7}
+# final widths, and the gate order the engine routes there (1: the placement's own; k: the
+# k-th of engine.alternative_placements), as in reports/engine.md
+SITES = {"nand2": 3, "nor3": 4, "aoi21": 4, "aoi22": 5, "xor2": 7, "mux2": 8, "ao21": 7}
+ORDER = {"xor2": 3, "mux2": 4}
 
 
 @functools.lru_cache(maxsize=None)
@@ -23,6 +25,8 @@ def packed(case: str, sites: int):
     """The case placed and packed at ``sites`` as the engine does (no routing)."""
     nl = cdl.read(CASES_DIR / f"{case}.cdl")
     pl, geo, _, _ = engine.choose_placement(nl)
+    if ORDER.get(case, 1) > 1:
+        pl, geo = engine.alternative_placements(nl, pl, geo.sites)[ORDER[case] - 2]
     needs, edge_w, cx0, pin_cols = engine.pack_inputs(pl, nl, geo)
     extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites)
     assert extra is not None, st

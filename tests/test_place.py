@@ -10,9 +10,10 @@ import pytest
 
 from amrail.cdl import parse, read
 from amrail.place import check, cpsat, euler
-from amrail.place.model import (ROW_W_MAX, Column, Placement, Slot, fold, geometry,
-                                split_width)
-from amrail.rules import R
+from amrail.place.model import (ROW_W_MAX, Column, Placement, Slot, contact_nets, fold, geometry,
+                                row_strips, split_width)
+from amrail.pcell.fet import strip_width
+from amrail.rules import GRID_NM, R
 
 CASES = Path(__file__).parent / "cases"
 GOOD = sorted(CASES.glob("*.cdl"))
@@ -191,3 +192,117 @@ def test_place_cli_report(tmp_path):
                          capture_output=True, text=True)
     assert bad.returncode == 2 and "Traceback" not in bad.stderr
     assert "duplicate.cdl:7:" in bad.stderr
+
+
+# ---------------------------------------------------------------- poly.7: shared strips of mixed widths
+
+# An output inverter (0.84 um pfet) beside a keeper-like pfet (0.42 um, L 1.0) on its input: both
+# pfets touch VPWR, so the placement shares that (contacted) strip between fingers of different
+# widths.  Written here, not in tests/cases (whose CDLs every engine test builds).
+MIXED_VPWR = """.SUBCKT mixed_vpwr A Y VGND VNB VPB VPWR
+*.PININFO A:I Y:O VGND:G VNB:G VPB:P VPWR:P
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W={wp} L=0.15
+MPK A Y VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=1.0
+.ENDS
+"""
+# A two-high nfet stack of different widths: the internal node n1 is an uncontacted shared strip.
+MIXED_STACK = """.SUBCKT mixed_stack A B Y VGND VNB VPB VPWR
+*.PININFO A:I B:I Y:O VGND:G VNB:G VPB:P VPWR:P
+MN0 Y A n1 VNB sky130_fd_pr__nfet_01v8 W={wn} L=0.15
+MN1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+MP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ENDS
+"""
+MIXED = {"vpwr": (MIXED_VPWR, "p", "VPWR", dict(wp=0.84), dict(wp=0.42)),
+         "stack": (MIXED_STACK, "n", "n1", dict(wn=0.84), dict(wn=0.42))}
+LIMIT = R["poly.7"] + R["poly.4"]      # 0.325: the wider finger keeps poly.7 beyond its gate
+
+
+def _mixed(case, same=False):
+    text, row, net, wide, even = MIXED[case]
+    nl = parse(text.format(**(even if same else wide)), f"{case}.cdl")[0]
+    return nl, row, net
+
+
+def _shared(pl, row, net):
+    """Gaps of ``row`` where a strip of ``net`` is shared, with the two finger widths."""
+    out = []
+    for g in range(1, len(pl.columns)):
+        a, b = pl.columns[g - 1].slot(row), pl.columns[g].slot(row)
+        if a.finger and b.finger and a.right == b.left == net:
+            out.append((g, a.finger.w_nm, b.finger.w_nm))
+    return out
+
+
+def _pcell_gap(geo, g):
+    """Gap g as wide as the PCell's shared strips in it (strip_width), without poly.7."""
+    return max(strip_width(st.contacts[0] is not None, False, True)
+               for st in (geo.strips[r][g] for r in "np") if st.kind == "shared")
+
+
+def _with_gap(pl, nl, geo, gap, width):
+    """``geo`` with gap ``gap`` drawn ``width`` wide (the columns right of it moved), strips
+    rebuilt as the drawing would take them."""
+    shift = width - geo.gaps[gap]
+    xs = tuple(x + (shift if c >= gap else 0) for c, x in enumerate(geo.col_x))
+    gaps = tuple(width if g == gap else w for g, w in enumerate(geo.gaps))
+    total = geo.width_nm + shift
+    fs = [s.finger for c in pl.columns for s in (c.n, c.p) if s.finger]
+    strips = row_strips(pl.columns, xs, total, contact_nets(nl, fs))
+    return dataclasses.replace(geo, gaps=gaps, col_x=xs, width_nm=total,
+                               strips={r: tuple(v) for r, v in strips.items()})
+
+
+@pytest.mark.parametrize("placer", [cpsat, euler], ids=["cpsat", "euler"])
+@pytest.mark.parametrize("case", sorted(MIXED))
+def test_mixed_width_shared_strip_keeps_poly7(case, placer):
+    """A strip shared by a 0.84 and a 0.42 um finger is at least poly.7 + poly.4 wide (the
+    wider finger's diffusion beyond the narrower one's stops poly.4 short of the neighbour's
+    poly and keeps poly.7 beyond its own gate); with equal widths it keeps the PCell's width."""
+    nl, row, net = _mixed(case)
+    pl = placer.place(nl)
+    geo = check.validate(pl, nl)
+    sh = _shared(pl, row, net)
+    assert sh and all(wa != wb for _, wa, wb in sh), pl.describe()
+    for g, _, _ in sh:
+        assert geo.gaps[g] >= LIMIT and geo.gaps[g] - R["poly.4"] >= R["poly.7"], geo.gaps
+    nl2, _, _ = _mixed(case, same=True)
+    pl2 = placer.place(nl2)
+    geo2 = check.validate(pl2, nl2)
+    sh2 = _shared(pl2, row, net)
+    assert sh2 and all(wa == wb for _, wa, wb in sh2), pl2.describe()
+    assert all(geo2.gaps[g] == _pcell_gap(geo2, g) < LIMIT for g, _, _ in sh2), geo2.gaps
+
+
+@pytest.mark.parametrize("case", sorted(MIXED))
+def test_checker_refuses_mixed_strip_one_step_narrow(case):
+    """The same placement with its mixed strip at poly.7 + poly.4 passes the checker and draws;
+    one grid step narrower, and at the old width (the PCell's shared strip), the checker
+    refuses it under poly.7 + poly.4 and the drawing refuses to draw it."""
+    nl, row, net = _mixed(case)
+    pl = cpsat.place(nl)
+    geo = geometry(pl, nl)
+    (g, wa, wb), = _shared(pl, row, net)
+    old = _pcell_gap(geo, g)                 # the gap before poly.7 was modelled
+    at = _with_gap(pl, nl, geo, g, LIMIT)
+    assert check.check(pl, nl, at) == []
+    _draw(pl, nl, at)
+    for width in (LIMIT - GRID_NM, old):
+        narrow = _with_gap(pl, nl, geo, g, width)
+        problems = check.check(pl, nl, narrow)
+        assert problems == [f"{row} row: strip of {net} at {geo.col_x[g - 1] + geo.col_l[g - 1]} "
+                            f"is {width} nm < {LIMIT} nm (fingers {wa}/{wb} nm wide: "
+                            "poly.7 + poly.4)"], problems
+        with pytest.raises(ValueError, match="poly.7"):
+            _draw(pl, nl, narrow)
+
+
+def _draw(pl, nl, geo):
+    """The engine's fixed drawing (diffusion, gates, strip contacts) of ``geo``, no extra width."""
+    from amrail.route import draw as rdraw
+    from amrail.route import model as rmodel
+
+    cell = rmodel.build_cell(pl, nl, geo, [0] * (len(pl.columns) - 1), geo.sites)
+    return rdraw.draw_base(cell)

@@ -3,7 +3,10 @@
 For every rule in :data:`amrail.proof.rulegeo.CASES` the minimum legal
 geometry (delta 0) must be clean in Magic ``drc(full)`` and in the kit's
 KLayout deck, and the same geometry one grid step below the rule (delta -5
-nm) must be flagged by both, under that rule's own label.
+nm) must be flagged by both, under that rule's own label -- except where the
+case states that the deck has no check for the rule (``Case.klayout_unchecked``,
+poly.7): then Magic must flag it, KLayout must report nothing on it, and the
+deck must hold no output of that name.
 
 All cells go into one GDS.  Magic checks them in one session
 (``run_batch``); KLayout checks one container cell holding every cell far
@@ -167,8 +170,12 @@ def test_one_grid_step_below_is_flagged(drc, rule):
     m, k = drc["magic"][cell], drc["klayout"][cell]
     assert sum(m.values()) > 0 and case.magic in m, \
         f"Magic does not flag {case.magic} one grid step below {rule}: {m}"
-    assert sum(k.values()) > 0 and case.klayout in k, \
-        f"KLayout does not flag {case.klayout} one grid step below {rule}: {k}"
+    if case.klayout_checks:
+        assert sum(k.values()) > 0 and case.klayout in k, \
+            f"KLayout does not flag {case.klayout} one grid step below {rule}: {k}"
+    else:
+        assert k == {}, (f"KLayout reports {k} one grid step below {rule}, which the case says the "
+                         f"deck does not check ({case.klayout_unchecked}): restate the case")
 
 
 @needs_tools
@@ -284,8 +291,26 @@ def test_table_matches_deck():
             if abs(v - rule.value) > 1e-9:
                 wrong.append(f"{name}: table {rule.value} vs deck {v} ({desc})")
     assert len(checked) >= 20, f"too few table rules found in the deck: {checked}"
-    assert set(CASES) <= set(checked), f"rules under proof missing from the deck: {set(CASES) - set(checked)}"
+    in_deck = {r for r, c in CASES.items() if c.klayout_checks}
+    assert in_deck <= set(checked), f"rules under proof missing from the deck: {in_deck - set(checked)}"
     assert not wrong, "\n".join(wrong)
+
+
+_UNCHECKED = [r for r, c in CASES.items() if not c.klayout_checks]
+
+
+@needs_deck
+@pytest.mark.parametrize("rule", _UNCHECKED)
+def test_unchecked_rule_is_absent_from_deck(rule):
+    """A case that says the deck does not check its rule: no output of the deck carries the
+    rule's name, as a category or in its description."""
+    case = CASES[rule]
+    assert case.klayout_unchecked.strip(), rule
+    outputs = _OUTPUT.findall(_deck_path().read_text())
+    assert len(outputs) > 100, f"too few outputs parsed from the deck: {len(outputs)}"
+    named = [(n, d) for n, d in outputs if n == case.klayout or re.search(
+        rf"(^|[^\w.]){re.escape(rule)}([^\w.]|$)", d)]
+    assert not named, f"the deck checks {rule} after all: {named}; drop klayout_unchecked"
 
 
 @needs_deck

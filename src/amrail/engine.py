@@ -9,6 +9,7 @@ and retries with one more site; the report counts the retries.
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import sys
 import time
 from dataclasses import dataclass, field
@@ -16,6 +17,7 @@ from pathlib import Path
 
 from . import cdl
 from .geom import Drawing
+from .place import check as pcheck
 from .place import cluster, cpsat
 from .route import draw as rdraw
 from .route import guided
@@ -24,6 +26,8 @@ from .route import z3assign
 from .verify import density
 
 MAX_RETRIES = 4
+ALT_PLACEMENTS = 4      # other gate orders tried at the placement's own width before a site is
+                        # added (flat placements of narrow cells; cpsat.alternatives, in its order)
 JOINT_MAX_SITES = 12    # wider cells get no full-model fallback (route.guided): the joint model's
                         # lazy connectivity loop does not close on gpk_d1 (28-38 sites), and a
                         # net-by-net rip-up router ran 1,800 s without routing it (removed)
@@ -85,6 +89,20 @@ def pack_inputs(pl, nl, geo):
     return rmodel.gap_needs(pl, nl, geo), edge_w, cx0, pin_cols
 
 
+def alternative_placements(nl, pl, sites: int) -> list:
+    """Up to ALT_PLACEMENTS other gate orders of ``nl`` (cpsat.alternatives: CP-SAT solution
+    enumeration, deterministic) as (placement, geometry) pairs exactly ``sites`` wide."""
+    out = []
+    for cols in cpsat.alternatives(nl, ALT_PLACEMENTS + 1):
+        if tuple(cols) == tuple(pl.columns):
+            continue
+        alt = dataclasses.replace(pl, columns=tuple(cols))
+        geo = pcheck.validate(alt, nl)
+        if geo.sites == sites and len(out) < ALT_PLACEMENTS:
+            out.append((alt, geo))
+    return out
+
+
 def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, EngineReport]:
     nl = cdl.read(cdl_path)
     t0 = time.perf_counter()
@@ -107,6 +125,9 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         rep.crossings = len(names)
     max_sites = geo.sites + len(cols) + MAX_RETRIES
     route_fails = 0
+    first = (pl, geo, needs, edge_w, cx0, pin_cols)
+    pending = None            # other placements at the same width, computed on the first failure
+    order = 1                 # which gate order is being routed (1: the placement's own)
     while True:
         t1 = time.perf_counter()
         extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites, **cross)
@@ -129,6 +150,19 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         rep.router = rr.guide + (f", {rep.crossings} crossings planned" if wide else "")
         rep.attempts.append((sites, "route", rr.status, rr.seconds))
         if rr.status != "sat":
+            if method == "flat" and not wide and sites == first[1].sites:
+                if pending is None:
+                    pending = alternative_placements(nl, pl, sites)
+                if pending:
+                    order += 1
+                    pl, geo = pending.pop(0)
+                    needs, edge_w, cx0, pin_cols = pack_inputs(pl, nl, geo)
+                    rep.place_method = f"flat, gate order {order}"
+                    print(f"{nl.name}: track assignment {rr.status} at {sites} sites; trying gate order "
+                          f"{order} of the same width", file=sys.stderr)
+                    continue
+                pl, geo, needs, edge_w, cx0, pin_cols = first
+                rep.place_method = method
             print(f"{nl.name}: track assignment {rr.status} at {sites} sites; retrying with {sites + 1}",
                   file=sys.stderr)
             sites += 1

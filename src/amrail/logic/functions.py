@@ -18,6 +18,7 @@ Conventions
 
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 from typing import Callable
 
@@ -231,3 +232,58 @@ def evaluate(cell: Cell, ops, values: dict) -> dict:
         raise KeyError(f"{cell.name}: missing input rails {missing}")
     out = cell.fn(ops, {n: values[n] for n in cell.inputs})
     return {n: out[n] for n in cell.outputs}
+
+
+# ---------------------------------------------------------------- one output stage as a cell
+
+@dataclass(frozen=True)
+class Stage(Cell):
+    """A cell seen at some of its outputs only: the output stages of a multi-output domino
+    cell drawn as cells of their own (``tests/cases/gpk_g.cdl`` is :func:`gpk` at ``g``).
+    Its inputs are ``clk`` and the rails those outputs depend on; build it with :func:`stage`.
+    ``in_pairs`` stay those of the whole cell, so a bench walks the same dual-rail codes."""
+    rails_in: tuple = ()
+    rails_out: tuple = ()
+
+    @property
+    def inputs(self) -> tuple:
+        return self.rails_in
+
+    @property
+    def outputs(self) -> tuple:
+        return self.rails_out
+
+
+def _depends(cell: Cell, outputs: tuple, rail: str) -> bool:
+    """True when flipping ``rail`` changes one of ``outputs`` for some value of the other
+    input rails (every Boolean assignment, valid dual-rail code or not)."""
+    others = [n for n in cell.inputs if n != rail]
+    for bits in itertools.product((False, True), repeat=len(others)):
+        r = dict(zip(others, bits))
+        lo = evaluate(cell, BoolOps, {**r, rail: False})
+        hi = evaluate(cell, BoolOps, {**r, rail: True})
+        if any(lo[o] != hi[o] for o in outputs):
+            return True
+    return False
+
+
+def stage(cell: Cell, outputs) -> Stage:
+    """``cell`` at ``outputs`` (a subset of its output rails).  The rails none of those
+    outputs depends on are dropped from the inputs (they are no ports of the stage's cell);
+    ``clk`` always stays."""
+    outputs = tuple(outputs)
+    bad = [o for o in outputs if o not in cell.outputs]
+    if not outputs or bad or len(set(outputs)) != len(outputs):
+        raise ValueError(f"{cell.name}: outputs {outputs} are not distinct outputs of "
+                         f"{cell.outputs}")
+    used = tuple(n for n in cell.inputs if n == "clk" or _depends(cell, outputs, n))
+    unused = tuple(n for n in cell.inputs if n not in used)
+
+    def fn(ops, r):
+        # the dropped rails change none of these outputs (checked above): any value will do
+        full = cell.fn(ops, {**{n: ops.const(False) for n in unused}, **r})
+        return {o: full[o] for o in outputs}
+    fn.__doc__ = f"{cell.name} at {', '.join(outputs)}."
+    return Stage(f"{cell.name}[{','.join(outputs)}]", fn, in_pairs=cell.in_pairs,
+                 in_onehot=cell.in_onehot, in_single=cell.in_single,
+                 rails_in=used, rails_out=outputs)

@@ -13,6 +13,9 @@ the rules table directly:
   devices on different nets can never share a strip);
 * separate diffusion runs are at least difftap.3 apart, gates at least
   poly.2 apart, a contacted strip is at least as wide as strip_width says,
+  a strip between fingers of different widths at least poly.7 + poly.4
+  (the wider finger's diffusion beyond the narrower one's is drawn poly.4
+  short of the neighbour's poly and must extend poly.7 beyond its own gate),
   diffusion stays EDGE_DIFF inside the cell, and the site count covers the
   width.
 
@@ -156,10 +159,21 @@ def check(pl: Placement, nl: Netlist, geo: Geometry | None = None) -> list[str]:
                 # strip width by the PCell rule
                 end = k == 0 or k == len(run) - 1
                 need = strip_width(t[4] is not None, end, not end)
+                why = ""
+                if not end and run[k - 1][0] == "gate" and run[k + 1][0] == "gate":
+                    wa = cols[run[k - 1][3]].slot(row).finger.w_nm
+                    wb = cols[run[k + 1][3]].slot(row).finger.w_nm
+                    mixed = R["poly.7"] + R["poly.4"]
+                    if wa != wb and mixed > need:
+                        # the wider finger's extra diffusion: poly.4 clear of the neighbour's
+                        # poly, poly.7 beyond its own gate
+                        need = mixed
+                        why = f" (fingers {wa}/{wb} nm wide: poly.7 + poly.4)"
                 if t[3] in contacted and t[4] is None:
                     bad.append(f"{row} row: strip of {t[3]} at {t[1]} needs a contact")
                 if t[2] - t[1] < need:
-                    bad.append(f"{row} row: strip of {t[3]} at {t[1]} is {t[2] - t[1]} nm < {need} nm")
+                    bad.append(f"{row} row: strip of {t[3]} at {t[1]} is {t[2] - t[1]} nm < "
+                               f"{need} nm{why}")
     return bad
 
 

@@ -12,6 +12,11 @@ In each row a gap is one of
               same net: one diffusion strip, contacted unless the net is an
               internal node that touches only these two terminals
               (strip_width(contacted, end=False, shared=True): 0.28 / 0.21 um);
+              between fingers of different widths at least SHARED_MIXED
+              = poly.7 + poly.4 (0.325 um): the wider finger's diffusion
+              beyond the narrower one's stops poly.4 short of the neighbour's
+              poly (route/draw.py _diff_pieces) and must still reach poly.7
+              beyond its own gate;
   ``break``   both present, nets differ: two end strips and a difftap.3 gap
               (2 x 0.265 + 0.27 um);
   ``end``     only the left neighbour present (or the cell edge follows);
@@ -45,6 +50,10 @@ from ..route.plan import ROW_W_MAX  # noqa: E402  (the rows the engine draws)
 END = strip_width(True, True, False)             # contacted end strip, 0.265
 SHARED_C = strip_width(True, False, True)        # contacted shared strip, 0.28
 SHARED_U = strip_width(False, False, True)       # uncontacted shared strip, 0.21
+# a strip shared by fingers of different widths: the wider finger's part beyond the narrower
+# one's diffusion stops poly.4 short of the neighbour's poly (there an end cap, not a gate) and
+# keeps poly.7 of diffusion beyond its own gate, 0.325
+SHARED_MIXED = R["poly.7"] + R["poly.4"]
 BREAK_SPACE = R["difftap.3"]                     # 0.27
 BREAK = 2 * END + BREAK_SPACE                    # 0.80
 EDGE = EDGE_DIFF                                 # diffusion to cell edge, 0.14
@@ -245,7 +254,8 @@ def row_need(a: Slot, b: Slot, l_a: int | None, l_b: int | None, contacted: set[
     None = cell edge) and slot b."""
     k = strip_kind(a, b)
     if k == "shared":
-        return SHARED_C if a.right in contacted else SHARED_U
+        w = SHARED_C if a.right in contacted else SHARED_U
+        return w if a.finger.w_nm == b.finger.w_nm else max(w, SHARED_MIXED)
     if k == "break":
         return BREAK
     if k == "end":

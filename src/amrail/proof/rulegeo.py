@@ -8,7 +8,8 @@ rule under test and every other dimension that keeps the rest of the
 geometry legal (enclosures, areas, implants, wells).  Every shape is
 tap-safe for Magic's ``drc(full)``: metal-, li- or poly-only shapes, or
 contacted taps (an n-well always holds a contacted n-tap, nwell.4), never
-diffusion without a tap (LU.2/LU.3).
+diffusion without a tap (LU.2/LU.3): the one transistor (poly.7) is a pfet
+beside a contacted n-tap in its own n-well.
 
     from amrail.proof.rulegeo import draw, CASES
     draw("li.1", 0)      # li1 strip li.1 wide (legal)
@@ -31,12 +32,23 @@ class Case:
     ``magic``/``klayout`` are the labels under which each tool reports it.
     They default to ``Rule.magic`` (or the name) and the table name; an
     override is given only where the tool's label differs and says why.
+
+    ``klayout_unchecked`` states that the kit's KLayout deck has no check for
+    the rule (and what shows it): the proof then requires Magic alone to flag
+    the geometry one grid step below, and KLayout to report nothing there,
+    so the statement fails as soon as the deck starts checking the rule.
     """
     rule: str
     fn: Callable[[int], Drawing]
     magic_override: str = ""
     klayout_override: str = ""
     note: str = ""
+    klayout_unchecked: str = ""
+
+    @property
+    def klayout_checks(self) -> bool:
+        """Does the kit's KLayout deck check this rule?"""
+        return not self.klayout_unchecked
 
     @property
     def magic(self) -> str:
@@ -100,6 +112,26 @@ def _poly_1a(delta: int) -> Drawing:
 def _poly_2(delta: int) -> Drawing:
     return _wire_pair(_name("poly.2", delta), "poly", "poly.1a", R["poly.2"] + delta,
                       None, 4 * R["poly.1a"])
+
+
+def _poly_7(delta: int) -> Drawing:
+    """A pfet (W difftap.2, L poly.1a) whose diffusion extends poly.7 beyond the gate on the
+    left and poly.7 (+delta) on the right, in psdm, in an n-well that also holds a contacted
+    n-tap (nwell.4, LU.3 for Magic's drc(full)); the tap stands to the left with the two
+    implants nsd.2 apart, the well encloses the p-diffusion by difftap.8 and the tap by
+    difftap.10 and is at least nwell.1 each way."""
+    d = Drawing(_name("poly.7", delta))
+    w, l, ext = R["difftap.2"], R["poly.1a"], R["poly.7"]
+    pdiff = d.add("diff", Rect(0, 0, ext + l + ext + delta, w))
+    d.add("poly", Rect(ext, -R["poly.8"], ext + l, w + R["poly.8"]))
+    d.add("psdm", pdiff.grown(R["psd.5a"]))
+    tl, th = _tap_min_length(), tap_height()
+    tx1 = -(R["psd.5a"] + R["nsd.2"] + R["nsd.5a"])
+    tap = draw_tap("ntap", tl, depth=1, x0=tx1 - tl, y0=_half_floor(w - th), d=d).tap
+    well = pdiff.grown(R["difftap.8"]).union_bbox(tap.grown(R["difftap.10"]))
+    gy = snap_up(-(-max(0, R["nwell.1"] - well.h) // 2))
+    d.add("nwell", well.grown(0, gy))
+    return d
 
 
 # ----------------------------------------------------------------- li1
@@ -281,6 +313,14 @@ def _nwell_2a(delta: int) -> Drawing:
 CASES: dict[str, Case] = {c.rule: c for c in [
     Case("poly.1a", _poly_1a),
     Case("poly.2", _poly_2),
+    Case("poly.7", _poly_7,
+         klayout_unchecked="sky130A_mr.drc's poly outputs are poly.1a, poly.2, poly.3 and "
+                           "off-grid/angle: no poly.7 (diffusion extension beyond a gate), and "
+                           "it reports nothing on the "
+                           "geometry one grid step below; Magic's drc(full) states poly.7 for "
+                           "nfet and pfet diffusion (sky130A.tech 'overhang ... 250')",
+         note="the kit's older sky130A.lydrc, which the project does not run, has a poly.7 "
+              "output; the pfet is drawn because the rule bit shared pfet strips (engine cells)"),
     Case("difftap.1", _difftap_1, klayout_override="difftap.1_c",
          note="the deck names tap width in the periphery difftap.1_c"),
     Case("difftap.3", _difftap_3),

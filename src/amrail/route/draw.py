@@ -95,9 +95,12 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
 def _diff_pieces(cell: Cell, i: int, r: str, y0: int, y1: int) -> list[tuple[int, int, int, int]]:
     """The diffusion of column i's finger in row r as (x0, x1, y0, y1) rects: over the strips on
     both sides, except where it is wider than a neighbour it shares a strip with.  There the
-    neighbour's poly is not a gate (its end cap), so the wider part stops poly.4 short of it."""
+    neighbour's poly is not a gate (its end cap), so the wider part stops poly.4 short of it,
+    and it must still reach poly.7 beyond its own gate (the placement sizes such a strip
+    poly.7 + poly.4 wide, place/model.py SHARED_MIXED); a narrower strip is refused here."""
     left, right = cell.strips[r][i], cell.strips[r][i + 1]
     x0, x1 = left.spans[-1][0], right.spans[0][1]
+    c = cell.cols[i]
     cuts = {}                         # side -> (x limit, neighbour y span)
     for side, st, j in (("l", left, i - 1), ("r", right, i + 1)):
         if st.kind == "shared":
@@ -105,6 +108,12 @@ def _diff_pieces(cell: Cell, i: int, r: str, y0: int, y1: int) -> list[tuple[int
             ny = diff_rows(nb)[r]
             lim = nb.x0 + nb.l + R["poly.4"] if side == "l" else nb.x0 - R["poly.4"]
             cuts[side] = (lim, ny)
+            if not (ny[0] <= y0 and y1 <= ny[1]):      # this finger reaches past the neighbour's
+                ext = c.x0 - lim if side == "l" else lim - (c.x0 + c.l)
+                if ext < R["poly.7"]:
+                    raise ValueError(f"column {i} ({r} row): diffusion beside the narrower "
+                                     f"neighbour {j} reaches {ext} nm beyond the gate, poly.7 "
+                                     f"needs {R['poly.7']} nm")
     ys = sorted({y0, y1} | {v for _, ny in cuts.values() for v in ny if y0 < v < y1})
     out = []
     for b0, b1 in zip(ys, ys[1:]):

@@ -4,16 +4,21 @@ verify() puts every built cell between taps and in an hs abutment array
 (amrail.verify.rows.check_set), runs Magic drc(full) + LVS extraction
 (verify.magic_batch), the kit's KLayout deck over the container (one run,
 markers attributed per array), netgen LVS against the cell's CDL, and, when
-asked, a Magic extraction with parasitic C simulated at tt and ss against a
-Boolean function (sim.functional)."""
+asked, a Magic extraction with parasitic C simulated at tt and ss: a static
+cell against a Boolean function table (sim.functional), a domino cell (its CDL
+has a clk input) through the domino bench (char.domino: every valid dual-rail
+code through precharge/evaluate cycles) against its logic definition
+(logic.functions)."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
+from .. import cdl as cdl_mod
 from ..cells.registry import all_cells
 from ..geom import Drawing
+from ..logic.functions import Cell as LogicCell
 from ..sim import ngspice
 from ..verify import klayout_drc, layers, markers, rows
 from ..verify import lvs as lvs_mod
@@ -34,6 +39,7 @@ class CellCheck:
     lvs_ok: bool = False
     lvs_summary: str = ""
     sim: dict = field(default_factory=dict)      # corner -> (ok, summary)
+    pex: Path | None = None                      # the netlist simulated (extracted with C)
 
     def failures(self) -> list[str]:
         f = []
@@ -58,9 +64,40 @@ def _tap() -> Drawing:
     return next(c for c in all_cells() if c.name == "tap").draw()
 
 
+def is_domino(nl: cdl_mod.Netlist) -> bool:
+    """A domino cell is one with a ``clk`` input (footed domino: precharge while clk is low)."""
+    return nl.directions.get("clk") == "input"
+
+
+def simulate(name: str, top: str, cdl_path: Path, pex: Path, fn, wd: Path) -> dict:
+    """corner -> (ok, summary) of the extracted netlist ``pex`` (subcircuit ``top``).
+
+    Static or domino is decided from the CDL (:func:`is_domino`); ``fn`` must be of the
+    matching kind: a table {'inputs', 'outputs', 'function'} for a static cell, a
+    :class:`amrail.logic.functions.Cell` (or a ``stage`` of one) for a domino cell."""
+    nl = cdl_mod.read(cdl_path)
+    if is_domino(nl):
+        if not isinstance(fn, LogicCell):
+            raise ValueError(f"{name}: a domino cell (clk input) needs a logic definition "
+                             f"(amrail.logic.functions.Cell), not {type(fn).__name__}")
+        from ..char import domino
+        runs = domino.characterise(pex, top, fn, wd, corners=CORNERS)
+        return {c: (runs[c].functional, runs[c].summary()) for c in CORNERS}
+    if isinstance(fn, LogicCell):
+        raise ValueError(f"{name}: a logic definition ({fn.name}) for a cell without a clk input")
+    from ..sim import functional
+    c = SimpleNamespace(name=name, kind="logic", inputs=tuple(fn["inputs"]),
+                        outputs=tuple(fn["outputs"]), function=fn["function"])
+    res = {}
+    for corner in CORNERS:
+        fr = functional.check(c, corner, pex, wd)
+        res[corner] = (fr.ok, fr.summary())
+    return res
+
+
 def verify(cells: list[tuple[Drawing, Path]], out: Path, functions: dict | None = None) -> dict[str, CellCheck]:
-    """``cells``: (drawing, CDL path).  ``functions``: cell -> {'inputs', 'outputs', 'function'}
-    for the functional simulation (skipped for cells not in it)."""
+    """``cells``: (drawing, CDL path).  ``functions``: cell -> what the simulation after
+    extraction checks it against (see :func:`simulate`); cells not in it are not simulated."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     g = [to_cell(d) for d, _ in cells]
@@ -82,21 +119,16 @@ def verify(cells: list[tuple[Drawing, Path]], out: Path, functions: dict | None 
     kl = klayout_drc.drc(check_gds, cs.container, out / "klayout")
     per, orphans = markers.attribute(markers.klayout_boxes(kl.report), cs.owner)
     res: dict[str, CellCheck] = {}
-    for (d, cdl), n in zip(cells, names):
+    for (d, cdl_path), n in zip(cells, names):
         a = cs.arrays[n]
         r = CellCheck(d.name, mres[a.taps].drc_by_rule, mres[a.abut].drc_by_rule,
                       per.get(a.taps, {}), per.get(a.abut, {}))
-        lv = lvs_mod.lvs(mres[n].netlist, n, cdl, d.name, out / "lvs")
+        lv = lvs_mod.lvs(mres[n].netlist, n, cdl_path, d.name, out / "lvs")
         r.lvs_ok, r.lvs_summary = lv.ok, lv.summary
         fn = (functions or {}).get(d.name)
         if fn:
             pex = magic_mod.extract(lib_gds, n, out / "pex" / d.name, parasitics=True)
-            from ..sim import functional
-            c = SimpleNamespace(name=d.name, kind="logic", inputs=tuple(fn["inputs"]),
-                                outputs=tuple(fn["outputs"]), function=fn["function"])
-            for corner in CORNERS:
-                fr = functional.check(c, corner, pex, out / "sim" / d.name)
-                r.sim[corner] = (fr.ok, fr.summary())
+            r.pex, r.sim = pex, simulate(d.name, n, cdl_path, pex, fn, out / "sim" / d.name)
         res[d.name] = r
     if orphans:
         for r in res.values():

@@ -8,7 +8,7 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 
 | gate | limit | real check | just past the limit (fails) / just inside (passes) |
 |---|---|---|---|
-| DRC, every rule of the rules table, Magic `drc(full)` and the kit's KLayout deck | 0 errors | `test_rules.py::test_minimum_geometry_is_clean` (every rule at its limit: clean in both tools) | `test_rules.py::test_one_grid_step_below_is_flagged` (5 nm past, flagged by both under the rule's own name); PCells: `test_pcell.py::test_instance_one_step_below_width_is_flagged` |
+| DRC, every rule of the rules table, Magic `drc(full)` and the kit's KLayout deck | 0 errors | `test_rules.py::test_minimum_geometry_is_clean` (every rule at its limit: clean in both tools) | `test_rules.py::test_one_grid_step_below_is_flagged` (5 nm past, flagged by both under the rule's own name; poly.7, diffusion 0.25 um beyond a gate, is caught by Magic only: the kit's `sky130A_mr.drc` has no poly.7 check, so that case states it (`Case.klayout_unchecked`) and requires Magic to flag and KLayout to report nothing, and `test_unchecked_rule_is_absent_from_deck[poly.7]` fails if the deck gains one); placement of a strip shared by fingers of different widths (poly.7 + poly.4 = 0.325 um): `test_place.py::test_checker_refuses_mixed_strip_one_step_narrow[stack/vpwr]` (0.320 um and the old 0.28 um refused by the checker and the drawing, 0.325 um passes); PCells: `test_pcell.py::test_instance_one_step_below_width_is_flagged` |
 | DRC of every cell between taps and in abutment arrays | 0 errors | `test_cells.py::test_magic_drc_*`, `test_klayout_drc_*`; engine cells `test_engine.py::test_engine_cell_checks` | the same decks' one-step cases above; damaged cells `test_damage.py::test_damage_is_caught` (li1 spacing cut below li.3) |
 | DRC of the block (merged GDS) | 0 errors | `test_block.py::test_magic_drc_clean`, `test_klayout_drc_clean` | `test_block.py::test_drc_met1_spacing_just_past_the_limit_in_block[one-grid-step-below]` (two met1 shapes 0.135 um apart: both tools flag) / `[at-m1.2]` (0.14 um: clean) |
 | Unknown layers (a DRC zero means nothing on layers no deck knows) | 0 shapes on a layer the kit's `sky130A.lyp` does not list | `test_block.py::test_fixed_gds_only_sky130_layers` | `test_verify.py::test_unknown_layers` (one shape on 1/0), `test_block.py::test_raw_orfs_gds_has_unknown_layers` |
@@ -16,6 +16,7 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | LVS properties (W, L) | no report line mentioning property errors (netgen tolerance 1 %: `tolerance {w 0.01} {l 0.01}`) | same | `test_verify.py::test_lvs_property_tolerance[*-1.011/0.989-flat/hierarchical]` fail, `[1.009/0.991]` pass; in the routed block `test_block.py::test_lvs_property_tolerance_in_block[w+1.1%/w-1.1%]` fail, `[w+0.9%/w-0.9%]` pass; `test_verify.py::test_property_errors_in_every_wording` |
 | Functional levels after extraction | logic 1 above 0.9 VDD, logic 0 below 0.1 VDD (`sim.functional.level`) | `test_sim.py::test_cell_matches_model` (every cell, tt and ss) | `test_sim.py::test_level_just_past_threshold[<corner>-logic1/logic0-past]` (1 mV past: undefined) / `[-inside]` (1 mV inside: ok); `test_level_wrong_rail_just_past_threshold`; `test_negative_inverted_model_is_a_mismatch` |
 | Tie levels | loaded (10 uA to the other rail) as a logic level; unloaded within 1 % of VDD of its rail (`functional.tie_unloaded_ok`) | `test_sim.py::test_cell_matches_model[tiehi/tielo-*]` | `test_sim.py::test_tie_levels_just_past_limits[<corner>-logic1/logic0-past/inside]` (1 mV each side of each limit) |
+| Domino function after extraction (engine cells with a clk input) | every valid dual-rail code, precharge then evaluate, gives each output rail's level by the functional thresholds above (`route.report.simulate` through `char.domino`) | `test_engine.py::test_engine_cell_checks[gpk_g/gpk_p/gpk_k/dand2_d1/dand2_h/dand2_l]` at tt and ss | `test_engine.py::test_domino_sim_after_extraction_catches_a_wrong_definition` (extracted dand2_h simulated against OR fails at both corners); `test_domino_switch_level_catches_a_wrong_definition`; `test_domino.py::test_damaged_gate_fails` |
 | Clock-buffer drive | re-simulated max(rise, fall) transition at the reported load within 5 ps of 100 ps; clkbuf_4 drives at least 1.75 x clkbuf_2's load at each corner (`char.clkdrive.drive_failures`) | `test_char_gates.py::test_clock_drive_gate_on_measured_cells` | `test_clock_drive_slew_just_past_limit[past/inside-rise/fall-slew_max/slew_min-<cell>-<corner>]` (1 ps each side), `test_clock_drive_ratio_just_past_limit[past/inside-<corner>]` (0.1 fF each side) |
 | Skew | VM(invhs_1) at least 5 mV above inv_1's and VM(invls_1) 5 mV below; invhs_1 rise and invls_1 fall at least 10 % faster than inv_1's (`char.skew.skew_failures`) | `test_char_gates.py::test_skew_gate_on_measured_cells[<corner>]` | `test_skew_gate_just_past_limit[past/inside-<limit>-<corner>]` (1 mV, 1 ps each side) |
 | Keeper noise margin (domino) | at least 0.60 V, the evaluate nfet's threshold (`char.domino.noise_margin_ok`) | `test_domino.py::test_keeper_noise_margin` (gpk_d1 passes, its no-keeper copy fails) | `test_domino.py::test_keeper_noise_margin_just_past_limit[past/inside]` (1 mV); `test_keeper_limit_is_the_nfet_threshold` |
