@@ -84,17 +84,14 @@ Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `i
 (high/low skew, 2), `clkbuf_2` (5) and `clkbuf_4` (7), `tiehi`, `tielo` (2 each), `tap` (1),
 `fill_1/2/4/8`. The adder equations are proven in z3 (`make proofs`, `docs/equations.md`).
 Release 2 engine (`make engine`, `reports/engine.md`): from CDL, nand2 (3 sites), nor3 (4),
-aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (9; hs 9) and ao21 (7; hs a21o_1 7)
+aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (8; hs 9) and ao21 (7; hs a21o_1 7)
 come out clean in Magic and KLayout DRC and match in LVS; `make test` also simulates them after
-extraction at tt and ss. The domino GPK cell (`tests/cases/gpk_d1.cdl`) is characterised from
-its schematic (`reports/domino.md`) but is **not yet routed**: it is the first row of
-`unmet.toml`, and `reports/engine.md` shows it as not built. Its clustered
-placement (`reports/solver.md`) is 28 sites with track density 5, and its gate nets can be wired
-on the two sides of the gate-contact line without crossing (`place/pages.py`). With the channel
-crossings planned, packing needs 29 sites. The maze router (`route/maze.py`) does not reach a
-conflict-free set of trees on it at 29 to 33 sites (60 rounds), and on cells this wide the engine
-then adds a site rather than fall back on the full z3 model (whose lazy connectivity loop does not
-close on it); after five widths it gives up, in about two minutes. At 40 of the 85 router-grid
-column boundaries that some of its nets must cross (29 sites; up to 5 nets each) no li1 track is
-open (strip contacts and gate pads cut li1), so each of those nets takes one of the 7 met1 tracks,
-which the gate and strip landings also use.
+extraction at tt and ss. When routing fails at the placement's own width, the engine tries up to
+four other gate orders of that width (CP-SAT enumeration) before it adds a site: xor2 routes
+with its third order, mux2 with its fourth. Domino cells, simulated after extraction through
+the domino bench at tt and ss in `make test`: the GPK cell `gpk_d1` (27 transistors, 33 sites;
+packing allows 28 to 29, and the maze converges only at 33), its stages `gpk_g` (9), `gpk_p`
+(12), `gpk_k` (9), and a footed dual-rail AND2 `dand2_d1` (14 transistors, 15 sites) with its
+halves `dand2_h` and `dand2_l` (8 each); all clean in Magic and KLayout and matching in LVS.
+They are far from hs density: 0.85 to 1.00 gates per site against the hs medians of 1.20 to 1.54
+(`reports/engine.md`), because every gate contact still sits in the one channel between the rows.
