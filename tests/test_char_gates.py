@@ -58,6 +58,14 @@ def test_skew_gate_on_measured_cells(measured, corner):
     assert SK.skew_failures(rows) == []
 
 
+def _judged(bad: list[str], inside: bool, who: str) -> None:
+    """Just inside a limit the gate passes; just past it, it fails once, naming ``who``."""
+    if inside:
+        assert bad == []
+    else:
+        assert len(bad) == 1 and bad[0].startswith(who), bad
+
+
 @needs_eda
 def test_clock_drive_gate_on_measured_cells(measured):
     drives = measured["drives"]
@@ -99,10 +107,7 @@ def test_skew_gate_just_past_limit(measured, corner, limit, side):
     else:                              # t_fall <= (1 - gain) t_fall(inv_1)
         moved = _moved(rows, name, t_fall=(1 - SK.DELAY_GAIN) * ref.t_fall + (-PS if inside else PS))
     bad = SK.skew_failures(moved)
-    if inside:
-        assert bad == []
-    else:
-        assert len(bad) == 1 and bad[0].startswith(name), bad
+    _judged(bad, inside, name)
 
 
 # ------------------------------------------------------------------ clock drive: just past each limit
@@ -127,10 +132,7 @@ def test_clock_drive_slew_just_past_limit(measured, corner, cell, limit, edge, s
     drives = [_with_slew(d, edge, v) if (d.corner, d.cell) == (corner, cell) else d
               for d in measured["drives"]]
     bad = CD.drive_failures(drives)
-    if side == "inside":
-        assert bad == []
-    else:
-        assert len(bad) == 1 and bad[0].startswith(f"{cell} @ {corner}: re-simulated"), bad
+    _judged(bad, side == "inside", f"{cell} @ {corner}: re-simulated")
 
 
 @needs_eda
@@ -143,10 +145,7 @@ def test_clock_drive_ratio_just_past_limit(measured, corner, side):
     drives = [dataclasses.replace(d, load=l4) if (d.corner, d.cell) == (corner, "clkbuf_4") else d
               for d in measured["drives"]]
     bad = CD.drive_failures(drives)
-    if side == "inside":
-        assert bad == []
-    else:
-        assert len(bad) == 1 and bad[0].startswith(f"{corner}: clkbuf_4 drives"), bad
+    _judged(bad, side == "inside", f"{corner}: clkbuf_4 drives")
 
 
 def test_gates_refuse_incomplete_records():

@@ -11,10 +11,11 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from amrail import unmet
+from amrail import pytest_policy, unmet
 from amrail.verify.tools import ToolError, kit_file, missing, pdk_root
 
 from conftest import run_once, worker
@@ -49,15 +50,48 @@ def test_a_clean_subrun_passes(tmp_path):
     assert rc == 0 and "1 passed" in summary and "0 skipped (amrail allows none)" in summary, summary
 
 
-@pytest.mark.parametrize("body", [
-    "import pytest\ndef test_s():\n    pytest.skip('no tool')\n",
-    "import pytest\n@pytest.mark.skipif(True, reason='no tool')\ndef test_s():\n    pass\n",
-    "import pytest\npytest.skip('whole module', allow_module_level=True)\ndef test_s():\n    pass\n",
-], ids=["skip", "skipif", "module-skip"])
-def test_any_skip_fails_the_run(tmp_path, body):
-    rc, summary = _subrun(tmp_path, "def test_ok():\n    assert True\n" + body)
-    assert rc == 1, summary
-    assert re.search(r"1 (failed|error)", summary) or "amrail allows no skipped test: 1 skipped" in summary, summary
+def _reported(outcome: str, longrepr=None, wasxfail: str | None = None) -> pytest.TestReport:
+    """A test's call-phase report with ``outcome``, as pytest makes it, passed through the
+    policy's report hook."""
+    rep = pytest.TestReport("t.py::t", ("t.py", 0, "t"), {}, outcome, longrepr, "call")
+    if wasxfail is not None:
+        rep.wasxfail = wasxfail
+    hook = pytest_policy.pytest_runtest_makereport(None, None)
+    next(hook)
+    with pytest.raises(StopIteration) as done:
+        hook.send(rep)
+    return done.value.value
+
+
+def test_a_skipped_outcome_is_reported_as_a_failure():
+    """The report hook turns a skipped outcome (from pytest's skip, skipif or importorskip) into
+    a failure that keeps the reason; an expected failure of the unmet list and a pass stay."""
+    rep = _reported("skipped", ("t.py", 1, "Skipped: no tool"))
+    assert rep.outcome == "failed" and "no tool" in str(rep.longrepr), rep.longrepr
+    assert _reported("skipped", ("t.py", 1, "unmet"), wasxfail="unmet: a figure").outcome == "skipped"
+    assert _reported("passed").outcome == "passed"
+
+
+class _Terminal:
+    def __init__(self, skipped: int):
+        self.stats = {"skipped": [object()] * skipped}
+        self.lines: list[str] = []
+
+    def write_line(self, text, **_):
+        self.lines.append(text)
+
+
+@pytest.mark.parametrize("status", [pytest.ExitCode.OK, pytest.ExitCode.NO_TESTS_COLLECTED])
+def test_a_run_that_counts_a_skip_fails(status):
+    """A skip no report hook saw (a whole module skipped at collection) still fails the run,
+    also when it left nothing to run; a run without one keeps its status."""
+    for skipped, want in ((1, pytest.ExitCode.TESTS_FAILED), (0, status)):
+        tr = _Terminal(skipped)
+        session = SimpleNamespace(exitstatus=status, config=SimpleNamespace(
+            pluginmanager=SimpleNamespace(get_plugin=lambda name: tr)))
+        pytest_policy.pytest_sessionfinish(session, status)
+        assert session.exitstatus == want
+        assert bool(tr.lines) == bool(skipped)
 
 
 def test_a_missing_tool_fails_and_says_how_to_get_it(tmp_path):

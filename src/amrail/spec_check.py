@@ -156,7 +156,7 @@ def check_sdc(s: Sdc, spec: Spec) -> list[str]:
 
 # ----------------------------------------------------------------------------- flow configs
 
-FLOW_VARS = ("PLATFORM", "LIB_FILES", "ADDITIONAL_LIBS", "RCX_RULES", "SDC_FILE", "OR_SEED")
+FLOW_VARS = ("LIB_FILES", "RCX_RULES", "OR_SEED")       # what check_flow compares
 _LIB_CORNER = re.compile(r"__([a-z]{2}_n?\d+C_\dv\d\d)\.lib$")
 
 

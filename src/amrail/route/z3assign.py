@@ -636,21 +636,18 @@ def _check(M: _Model, res: RouteResult, rlimit: int, assumptions=(), max_rounds:
 
 def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
           rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
-          region_margin: int | None = REGION_MARGIN, only: list[str] | None = None,
-          fallback: bool = True, descent_rounds: int = None, domain: dict | None = None,
+          region_margin: int | None = REGION_MARGIN, domain: dict | None = None,
           hint: dict | None = None) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
     same answer whatever the machine load; ``unknown`` when a check runs out.  With
     ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
-    unsatisfiable the whole cell is tried (``None``), unless ``fallback`` is false.
+    unsatisfiable the whole cell is tried (``None``).
     ``domain``: per net, the element keys (kind, key) it may use (route.maze.corridors); the
     grid outside every domain is left out of the model.  ``hint``: per net, element keys the
     SAT engine tries first (its initial values), e.g. the maze router's trees."""
-    if descent_rounds is None:
-        descent_rounds = DESCENT_ROUNDS
     t0 = time.perf_counter()
     X, Y, el = resources(cell)
-    nets = [n for n in routed_nets(cell, fixed) if only is None or n in only]
+    nets = routed_nets(cell, fixed)
     term: dict[str, list[int]] = {n: [] for n in nets}
     for i, f in enumerate(fixed):
         if f.net in term:
@@ -660,12 +657,6 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             raise ValueError(f"net {n} has no terminal in the layout")
     term = {n: term[n] for n in nets}
     res = RouteResult("", 0.0, nets=nets)
-    if only is not None and region_margin is not None and nets:
-        # only the grid the routed nets may use (each net's region lies inside this range):
-        # the same model, built over fewer elements
-        xs = [b for n in nets for fi in term[n] for b in (fixed[fi].box.x0, fixed[fi].box.x1)]
-        lo, hi = min(xs) - region_margin, max(xs) + region_margin
-        el = [x for x in el if x.box.x0 >= lo and x.box.x1 <= hi]
     if domain is not None:
         keep = set().union(*(domain[n] for n in nets))
         el = [x for x in el if (x.kind, x.key) in keep]
@@ -673,15 +664,9 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     if hint:
         for (a, e), v in M.U.items():
             M.solver.set_initial_value(v, (el[e].kind, el[e].key) in hint.get(a, ()))
-    if only is not None:
-        # one net at a time: prefer 'unused' in the SAT engine's guesses; with free phases it
-        # fills the grid with floating met1 meshes, and the lazy connectivity loop cuts one
-        # island per round without end (gpk_d1: a single net ran out of 400 rounds; 2 with this)
-        M.solver.set("phase", "always_false")
     r, m = _check(M, res, rlimit_first)
-    if r != z3.sat and region_margin is not None and fallback:
-        res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None, only,
-                     descent_rounds=descent_rounds)
+    if r != z3.sat and region_margin is not None:
+        res2 = route(cell, fixed, rlimit_first, rlimit_step, max_steps, None)
         res2.seconds = time.perf_counter() - t0
         return res2
     res.status = str(r)
@@ -709,7 +694,7 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             d = min(d, cnt - lo)
             lit = z3.Bool(f"bound_{res.steps}", M.ctx)
             o.add(z3.Implies(lit, z3.PbLe(terms, cnt - d)))
-            r2, m2 = _check(M, res, rlimit_step, (lit,), descent_rounds)
+            r2, m2 = _check(M, res, rlimit_step, (lit,), DESCENT_ROUNDS)
             if r2 == z3.sat:
                 m = m2
                 cnt = sum(1 for b_, _ in terms if _is(m, b_))
