@@ -64,7 +64,7 @@ def _reported(outcome: str, longrepr=None, wasxfail: str | None = None) -> pytes
 
 
 def test_a_skipped_outcome_is_reported_as_a_failure():
-    """The report hook turns a skipped outcome (from pytest's skip, skipif or importorskip) into
+    """The report hook turns a skipped outcome (however pytest came to it) into
     a failure that keeps the reason; an expected failure of the unmet list and a pass stay."""
     rep = _reported("skipped", ("t.py", 1, "Skipped: no tool"))
     assert rep.outcome == "failed" and "no tool" in str(rep.longrepr), rep.longrepr
