@@ -103,6 +103,24 @@ def alternative_placements(nl, pl, sites: int) -> list:
     return out
 
 
+def route_placement(pl, nl, geo, extra: list[int], sites: int, left: int = 0, wide: bool = False,
+                    log=None, check_pads: bool = True):
+    """The cell of placement ``pl`` with interior gaps widened by ``extra`` (and the left edge
+    by ``left``), ``sites`` wide: drawn, its gate pads checked against their channels' needs
+    (``check_pads``: off only to draw past a limit on purpose, proof.channels), and routed
+    (route.guided; the full model only when not ``wide``).  Returns the drawing (with the
+    routes when the router found them) and the router's result."""
+    cell = rmodel.build_cell(pl, nl, geo, extra, sites, left_extra=left, crossing_columns=wide)
+    bad = rmodel.pad_problems(cell, rmodel.gap_needs(pl, nl, geo)) if check_pads else []
+    if bad:
+        raise EngineError(f"{nl.name}: " + "; ".join(bad))
+    d, fixed = rdraw.draw_base(cell)
+    rr = guided.route(cell, fixed, full=not wide, log=log)
+    if rr.status == "sat":
+        rdraw.draw_routes(d, rr.shapes, rr.pins)
+    return d, rr
+
+
 def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, EngineReport]:
     nl = cdl.read(cdl_path)
     t0 = time.perf_counter()
@@ -143,10 +161,8 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         left = 0
         if cross:
             left, extra = extra[0], extra[1:]
-        cell = rmodel.build_cell(pl, nl, geo, extra, sites, left_extra=left, crossing_columns=wide)
-        d, fixed = rdraw.draw_base(cell)
         log = lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr)  # noqa: E731
-        rr = guided.route(cell, fixed, full=not wide, log=log)
+        d, rr = route_placement(pl, nl, geo, extra, sites, left, wide, log)
         rep.router = rr.guide + (f", {rep.crossings} crossings planned" if wide else "")
         rep.attempts.append((sites, "route", rr.status, rr.seconds))
         if rr.status != "sat":
@@ -171,7 +187,6 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
             if route_fails > MAX_RETRIES:
                 break
             continue
-        rdraw.draw_routes(d, rr.shapes, rr.pins)
         rep.channels = rdraw.gate_contact_channels(d)
         rep.gates = density.drawing_gates(d)
         rep.met1_um2 = density.met1_area_um2(b for _, layer, b in rr.shapes if layer == "met1")

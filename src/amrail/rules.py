@@ -66,6 +66,7 @@ _TABLE = [
          "poly licon to p-diff (Magic: licon.9 + psdm.5a)"),
     Rule("licon.15", 0.10, "enclosure", "npc enclosure of poly licon"),
     Rule("npc.1", 0.27, "width", "min. npc width"),
+    Rule("npc.2", 0.27, "space", "min. npc spacing"),
     # --- li1 -----------------------------------------------------------------
     Rule("li.1", 0.17, "width", "min. li1 width"),
     Rule("li.3", 0.17, "space", "min. li1 spacing"),

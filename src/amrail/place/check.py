@@ -17,7 +17,9 @@ the rules table directly:
   (the wider finger's diffusion beyond the narrower one's is drawn poly.4
   short of the neighbour's poly and must extend poly.7 beyond its own gate),
   diffusion stays EDGE_DIFF inside the cell, and the site count covers the
-  width.
+  width;
+* every gate contact fits its channel (model.channel_problems: which column
+  may take an outer pad, the widest finger beside it, supply strips beside it).
 
 ``check`` returns a list of problems (empty when the placement is good);
 ``validate`` raises :class:`CheckError` with all of them.
@@ -31,7 +33,7 @@ from ..cdl.reader import Netlist
 from ..cells.chain import EDGE_DIFF
 from ..pcell.fet import strip_width
 from ..rules import R, um
-from .model import ROW_W_MAX, Geometry, Placement, contact_nets, geometry
+from .model import ROW_W_MAX, Geometry, Placement, channel_problems, contact_nets, geometry
 
 
 class CheckError(ValueError):
@@ -99,6 +101,7 @@ def check(pl: Placement, nl: Netlist, geo: Geometry | None = None) -> list[str]:
         if geo.col_l[c] != col.l_nm:
             bad.append(f"column {c}: drawn L {geo.col_l[c]} != finger L {col.l_nm}")
     contacted = contact_nets(nl, [s.finger for col in cols for s in (col.n, col.p) if s.finger])
+    bad += channel_problems(cols, contacted)
     width = geo.sites * T.SITE_W
     if width < geo.width_nm:
         bad.append(f"{geo.sites} sites ({width} nm) do not cover the width {geo.width_nm} nm")

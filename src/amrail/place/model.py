@@ -47,6 +47,8 @@ from ..rules import GRID_NM, R
 
 # largest finger width each row of the template holds (nm)
 from ..route.plan import ROW_W_MAX  # noqa: E402  (the rows the engine draws)
+from ..route.plan import (CHANNELS, GATE_LICON_Y, OUTER_LICON_Y, OUTER_ROW,  # noqa: E402
+                          OUTER_W_MAX, ROW_SUPPLY, SUPPLY_STUB_CLEAR)
 END = strip_width(True, True, False)             # contacted end strip, 0.265
 SHARED_C = strip_width(True, False, True)        # contacted shared strip, 0.28
 SHARED_U = strip_width(False, False, True)       # uncontacted shared strip, 0.21
@@ -167,8 +169,12 @@ EMPTY = Slot()
 
 @dataclass(frozen=True)
 class Column:
+    """A gate column: its nfet and pfet slots and the channel of its gate contact
+    (route/plan.py CHANNELS: 'bottom' under the n row, 'middle' between the rows, 'top'
+    over the p row; see :func:`channel_problems` for which column may take which)."""
     n: Slot = EMPTY
     p: Slot = EMPTY
+    channel: str = "middle"
 
     def slot(self, row: str) -> Slot:
         return self.n if row == "n" else self.p
@@ -292,6 +298,12 @@ def density_of(columns, supplies: set[str]) -> tuple[int, int]:
     return dens, sum(hi[n] - lo[n] for n in lo)
 
 
+def shared_contact_x(x0: int, x1: int) -> int:
+    """The contact column of a shared strip from x0 to x1: its centre, down to the grid."""
+    cx = (x0 + x1) // 2
+    return cx - cx % GRID_NM
+
+
 def row_strips(cols, xs, width: int, contacted: set[str]) -> dict[str, list[Strip]]:
     """Each row's diffusion strips, gap by gap, for gate columns at ``xs``
     (left edges) in a cell ``width`` wide (used by the placer and the router)."""
@@ -307,8 +319,7 @@ def row_strips(cols, xs, width: int, contacted: set[str]) -> dict[str, list[Stri
             x1 = xs[g] if g < C else width
             k = strip_kind(a, b)
             if k == "shared":
-                cx = (x0 + x1) // 2
-                cx -= cx % GRID_NM
+                cx = shared_contact_x(x0, x1)
                 out.append(Strip(g, k, (a.right,), ((x0, x1),),
                                  (cx if a.right in contacted else None,)))
             elif k == "break":
@@ -349,3 +360,70 @@ def geometry(pl: Placement, nl: Netlist) -> Geometry:
     dens, span = density_of(cols, nl.supplies())
     return Geometry(tuple(gaps), tuple(xs), tuple(ls), strips, width,
                     -(-width // T.SITE_W), dens, span)
+
+
+# ------------------------------------------------------------------ gate-contact channels
+
+def channel_problems(cols, contacted: set[str]) -> list[str]:
+    """What keeps each column's gate contact out of its channel (empty: all fit).
+
+    A 'bottom' pad serves a column with an nfet alone, a 'top' pad one with a pfet alone
+    (a paired column's poly would cross the other row).  The finger beside an outer pad keeps
+    its diffusion licon.14 (n) / licon.9 (p) from the pad's licon: W <= OUTER_W_MAX; so does
+    a wider neighbour sharing a strip with it, whose extra diffusion stops poly.4 short of
+    this column's gate.  A contacted supply strip beside the pad runs li1 to its rail past
+    the pad: its contact must stand SUPPLY_STUB_CLEAR from the pad's centre, which an end or
+    break strip (contact at licon.11 + licon.1 / 2 from the gate) cannot unless the gate is
+    long; a shared strip can, by width (route.model.gap_needs)."""
+    bad = []
+    hc = R["licon.11"] + R["licon.1"] // 2
+    for c, col in enumerate(cols):
+        ch = col.channel
+        if ch not in CHANNELS:
+            bad.append(f"column {c}: unknown channel {ch!r} (one of {', '.join(CHANNELS)})")
+            continue
+        if ch == "middle":
+            continue
+        row = OUTER_ROW[ch]
+        other = "p" if row == "n" else "n"
+        f = col.slot(row).finger
+        if f is None or col.slot(other).finger is not None:
+            bad.append(f"column {c}: the {ch} channel takes a column with a {row}fet alone")
+            continue
+        lim = OUTER_W_MAX[ch]
+        space = R["licon.14"] if row == "n" else R["licon.9"]
+        if f.w_nm > lim:
+            bad.append(f"column {c}: {f.label} W={f.w_nm} nm is wider than the {ch} channel's "
+                       f"pad allows ({lim} nm)")
+        # a wider neighbour's diffusion reaches poly.4 from this gate: within the licon rule?
+        reach = f.l_nm // 2 - R["licon.1"] // 2 + R["poly.4"]
+        for j in (c - 1, c + 1):
+            if not 0 <= j < len(cols):
+                continue
+            nb = cols[j].slot(row)
+            a, b = (nb, col.slot(row)) if j < c else (col.slot(row), nb)
+            if strip_kind(a, b) != "shared" or nb.finger.w_nm <= max(f.w_nm, lim):
+                continue
+            if reach < space:
+                bad.append(f"column {c}: neighbour {nb.finger.label} W={nb.finger.w_nm} nm shares a "
+                           f"strip with the {ch} pad's column, wider than the pad allows ({lim} nm)")
+        # contacted supply strips on either side whose contact sits at a fixed place
+        sup = ROW_SUPPLY[row]
+        s = col.slot(row)
+        for side, net, j in (("left", s.left, c - 1), ("right", s.right, c + 1)):
+            if net != sup or net not in contacted:
+                continue
+            nb = cols[j].slot(row) if 0 <= j < len(cols) else EMPTY
+            a, b = (nb, s) if side == "left" else (s, nb)
+            if strip_kind(a, b) == "shared":
+                continue
+            if f.l_nm // 2 + hc < SUPPLY_STUB_CLEAR:
+                bad.append(f"column {c}: the {sup} strip on its {side} runs li1 to the rail within "
+                           f"li.3 of the {ch} pad (contact {f.l_nm // 2 + hc} nm from the pad's "
+                           f"centre, {SUPPLY_STUB_CLEAR} nm needed)")
+    return bad
+
+
+def channel_licon_y(channel: str) -> tuple[int, int]:
+    """y extent of a gate licon in ``channel``."""
+    return GATE_LICON_Y if channel == "middle" else OUTER_LICON_Y[channel]

@@ -12,12 +12,11 @@ from ..geom import Drawing, Rect
 from ..pcell.contact import draw_stack
 from ..rules import R
 from ..row import draw_frame
-from .model import (GATE_LI, GATE_LICON_Y, LC, PAD_HX, PAD_HY, Box, Cell, Fixed, diff_rows,
+from ..place.model import channel_licon_y
+from .model import (GATE_LI, GATE_LICON_Y, LC, PAD_HX, Box, Cell, Fixed, diff_rows, pad_y, poly_y,
                     strip_diff_y, stub_licon_range)
-from .plan import P_BOT
-
-
-CHANNELS = ("bottom", "middle", "top")
+from .plan import (CHANNELS, OUTER_LI_HX, OUTER_LI_Y, OUTER_ROW, P_BOT, ROW_SUPPLY,
+                   STUB_LI_LIMIT, SUPPLY_STUB_CLEAR)
 
 
 def gate_contact_channels(d: Drawing) -> dict[str, int]:
@@ -55,21 +54,31 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
     pwr = _rail_net(cell, "VPWR")
     # diffusion: one rect per finger, over the strips on both sides
     cap = R["poly.8"]
+    outer_li: list[tuple[int, Box]] = []          # (column, li1) of every outer gate pad
+    outer_npc: dict[str, list[Rect]] = {}
     for i, c in enumerate(cell.cols):
         rows = diff_rows(c)
         for r, (y0, y1) in rows.items():
             for x0, x1, b0, b1 in _diff_pieces(cell, i, r, y0, y1):
                 d.add("diff", Rect(x0, b0, x1, b1))
-        pad = Rect(c.cx - PAD_HX, GATE_LICON_Y[0] - (PAD_HY - LC // 2),
-                   c.cx + PAD_HX, GATE_LICON_Y[1] + (PAD_HY - LC // 2))
-        lo = rows["n"][0] - cap if "n" in rows else pad.y0
-        hi = rows["p"][1] + cap if "p" in rows else pad.y1
+        py0, py1 = pad_y(c.channel)
+        ly0, ly1 = channel_licon_y(c.channel)
+        lo, hi = poly_y(c.channel, c.n_w, c.p_w)
         d.add("poly", Rect(c.x0, lo, c.x0 + c.l, hi))
-        d.add("poly", pad)
-        d.add("licon1", Rect(c.cx - LC // 2, GATE_LICON_Y[0], c.cx + LC // 2, GATE_LICON_Y[1]))
-        gl = d.add("li1", Rect(c.cx - R["li.1"] // 2, GATE_LI[0], c.cx + R["li.1"] // 2, GATE_LI[1]))
+        d.add("poly", Rect(c.cx - PAD_HX, py0, c.cx + PAD_HX, py1))
+        d.add("licon1", Rect(c.cx - LC // 2, ly0, c.cx + LC // 2, ly1))
+        if c.channel == "middle":
+            gl = d.add("li1", Rect(c.cx - R["li.1"] // 2, GATE_LI[0], c.cx + R["li.1"] // 2, GATE_LI[1]))
+        else:
+            y0, y1 = OUTER_LI_Y[c.channel]
+            gl = d.add("li1", Rect(c.cx - OUTER_LI_HX, y0, c.cx + OUTER_LI_HX, y1))
+            outer_li.append((i, _box(gl)))
+            e = R["licon.15"]
+            outer_npc.setdefault(c.channel, []).append(
+                Rect(c.cx - LC // 2 - e, ly0 - e, c.cx + LC // 2 + e, ly1 + e))
         fixed.append(Fixed(c.gate, "li1", _box(gl), "gate", ("gate", i)))
-    # strip contacts
+    # strip contacts; beside an outer pad a contact's li1 stops li.3 short of the pad's li1
+    # (a supply contact, whose li1 runs to its rail, cannot: the placement refuses it)
     for r in ("n", "p"):
         for st in cell.strips[r]:
             for piece, (net, cx) in enumerate(zip(st.nets, st.contacts)):
@@ -77,9 +86,24 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
                     continue
                 y0, y1 = strip_diff_y(cell, r, st.gap, piece)
                 lo, hi = stub_licon_range(r, y0, y1)
-                s = draw_stack(d, "diff", cx, lo, hi, 1, grow="lo" if r == "n" else "hi")
+                near = [i for i, b in outer_li if OUTER_ROW[cell.cols[i].channel] == r
+                        and abs(cx - (b.x0 + b.x1) // 2) < SUPPLY_STUB_CLEAR]
+                if near and net == ROW_SUPPLY[r]:
+                    raise ValueError(f"the {net} contact at x={cx} runs li1 to its rail within li.3 "
+                                     f"of the gate pad of column {near[0]}")
+                if near and r == "n":
+                    lo = max(lo, STUB_LI_LIMIT["bottom"] + R["li.5"])
+                elif near:
+                    hi = min(hi, STUB_LI_LIMIT["top"] - R["li.5"])
+                # li1 grows for li.6 towards its rail, or (beside a pad) towards the channel
+                grow = ("lo" if r == "n" else "hi") if not near else ("hi" if r == "n" else "lo")
+                s = draw_stack(d, "diff", cx, lo, hi, 1, grow=grow)
                 li = s.rects["li1"]
                 h = R["li.1"] // 2
+                fits = STUB_LI_LIMIT["bottom"] <= li.y0 if r == "n" else li.y1 <= STUB_LI_LIMIT["top"]
+                if near and not fits:
+                    raise ValueError(f"the {net} contact at x={cx} does not fit beside the gate pad of "
+                                     f"column {near[0]} (li1 {li.y0}..{li.y1})")
                 if net == gnd and r == "n":
                     li = d.add("li1", Rect(cx - h, -T.LI1_RAIL_W // 2, cx + h, li.y1))
                 elif net == pwr and r == "p":
@@ -87,8 +111,20 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
                 elif net in cell.supplies:
                     raise ValueError(f"{net} on the {r} row needs routing to the far rail")
                 fixed.append(Fixed(net, "li1", _box(li), "stub", (r, st.gap, piece)))
-    # npc band, as cells/chain.py (abuts hs)
+    # npc: the band over the middle channel, as cells/chain.py (abuts hs); around each outer
+    # licon its own npc (licon.15), merged with its neighbour's where they are closer than npc.2
     d.add("npc", Rect(0, NDIFF_TOP + R["licon.4"], W, GATE_LICON_Y[1] + R["licon.15"]))
+    for rects in outer_npc.values():
+        merged = [rects[0]]
+        for rc in rects[1:]:
+            if rc.x0 - merged[-1].x1 < R["npc.2"]:
+                merged[-1] = merged[-1].union_bbox(rc)
+            else:
+                merged.append(rc)
+        for rc in merged:
+            if rc.x0 < R["npc.2"] or rc.x1 > W - R["npc.2"]:
+                raise ValueError(f"npc of an outer gate pad within npc.2 of the cell edge ({rc})")
+            d.add("npc", rc)
     return d, fixed
 
 

@@ -27,9 +27,11 @@ from dataclasses import dataclass
 from .. import template as T
 from ..cdl.reader import Netlist
 from ..cells.chain import NDIFF_TOP
-from ..place.model import Geometry, Placement, contact_nets, row_strips
+from ..place.model import (Geometry, Placement, channel_licon_y, contact_nets, row_strips,
+                           shared_contact_x, strip_kind)
 from ..rules import GRID_NM, R, area_nm2, snap_up
-from .plan import GATE_LICON_Y, LC, P_BOT, P_TOP_MAX
+from .plan import (GATE_LICON_Y, LC, OUTER_LI_HX, OUTER_ROW, P_BOT, P_TOP_MAX, ROW_SUPPLY,
+                   SUPPLY_STUB_CLEAR)
 
 PAD_HX = LC // 2 + R["licon.8"]                                  # pad half width across the gate
 PAD_HY = LC // 2 + R["licon.8a"]                                 # pad half height along it
@@ -60,6 +62,7 @@ class Col:
     gate: str
     n_w: int | None          # finger width in the n row (None: no finger)
     p_w: int | None
+    channel: str = "middle"  # where its gate contact sits (plan.CHANNELS)
 
     @property
     def cx(self) -> int:
@@ -80,19 +83,92 @@ class Cell:
     crossing_columns: bool = False   # the router grid gets a column in every gap a li1 crossing fits
 
 
+def pad_y(channel: str) -> tuple[int, int]:
+    """y extent of a gate's poly pad in ``channel`` (licon.8a beyond its licon)."""
+    y0, y1 = channel_licon_y(channel)
+    return y0 - (PAD_HY - LC // 2), y1 + (PAD_HY - LC // 2)
+
+
+def poly_y(channel: str, n_w: int | None, p_w: int | None) -> tuple[int, int]:
+    """y extent of a gate column's poly: its pad and its fingers with their end caps."""
+    lo, hi = pad_y(channel)
+    cap = R["poly.8"]
+    if n_w:
+        lo, hi = min(lo, NDIFF_TOP - n_w - cap), max(hi, NDIFF_TOP + cap)
+    if p_w:
+        lo, hi = min(lo, P_BOT - cap), max(hi, P_BOT + p_w + cap)
+    return lo, hi
+
+
+def _apart(a: tuple[int, int], b: tuple[int, int]) -> int:
+    return max(a[0] - b[1], b[0] - a[1])
+
+
+def _widths(col) -> tuple[int | None, int | None]:
+    return (col.n.finger.w_nm if col.n.finger else None, col.p.finger.w_nm if col.p.finger else None)
+
+
+def pair_need(ch_a: str, l_a: int, ws_a, ch_b: str, l_b: int, ws_b) -> int:
+    """Least gate-edge-to-gate-edge gap between neighbouring columns a (left) and b for their
+    gate pads: poly.2 between two pads of one channel (and li.3 between two outer pads' li1,
+    each OUTER_LI_HX wide on either side of its centre), and poly.2 from a pad to the other
+    column's poly wherever that poly comes within poly.2 of the pad in y."""
+    oa, ob = pad_over(l_a), pad_over(l_b)
+    need = 0
+    if ch_a == ch_b:
+        need = oa + ob + R["poly.2"]
+        if ch_a != "middle":
+            need = max(need, 2 * OUTER_LI_HX + R["li.3"] - (l_a - l_a // 2) - l_b // 2)
+    if _apart(pad_y(ch_a), poly_y(ch_b, *ws_b)) < R["poly.2"]:
+        need = max(need, oa + R["poly.2"])
+    if _apart(pad_y(ch_b), poly_y(ch_a, *ws_a)) < R["poly.2"]:
+        need = max(need, ob + R["poly.2"])
+    return need
+
+
+def supply_need(a, b, contacted: set[str]) -> int:
+    """Least width of the shared strip between columns a and b when it is a contacted supply
+    strip beside an outer pad: its contact (and the li1 it runs to the rail) keeps
+    SUPPLY_STUB_CLEAR from the pad's centre (0 when no such strip)."""
+    need = 0
+    for ch, col, far in (("left", a, b), ("right", b, a)):
+        if col.channel == "middle":
+            continue
+        row = OUTER_ROW[col.channel]
+        sa, sb = a.slot(row), b.slot(row)
+        if strip_kind(sa, sb) != "shared" or sa.right != ROW_SUPPLY[row] or sa.right not in contacted:
+            continue
+        la, lb = a.l_nm, b.l_nm
+        g = 0
+        while True:                       # the stub sits at the strip's centre, down to the grid
+            x = shared_contact_x(la, la + g)
+            d = x - la // 2 if ch == "left" else (la + g + lb // 2) - x
+            if d >= SUPPLY_STUB_CLEAR:
+                break
+            g += GRID_NM
+        need = max(need, g)
+    return need
+
+
 def gap_needs(pl: Placement, nl: Netlist, geo: Geometry) -> list[tuple[int, int]]:
     """Per interior gap i (between column i-1 and i): (base width from the
-    diffusion, minimum width for the gate pads)."""
+    diffusion, minimum width for the gate pads in their channels)."""
     cols = pl.columns
+    fs = [s.finger for c in cols for s in (c.n, c.p) if s.finger]
+    contacted = contact_nets(nl, fs)
     out = []
     for i in range(1, len(cols)):
         a, b = cols[i - 1], cols[i]
-        oa, ob = pad_over(a.l_nm), pad_over(b.l_nm)
-        # pad to pad (poly.2 holds between the two pads whether or not their gates are one net:
-        # they are drawn as separate shapes), which also keeps each pad off the other gate poly
-        need = oa + ob + R["poly.2"]
-        out.append((geo.gaps[i], need))
+        need = pair_need(a.channel, a.l_nm, _widths(a), b.channel, b.l_nm, _widths(b))
+        out.append((geo.gaps[i], max(need, supply_need(a, b, contacted))))
     return out
+
+
+def pad_problems(cell: "Cell", needs: list[tuple[int, int]]) -> list[str]:
+    """Interior gaps of a packed cell narrower than their gate pads need (:func:`gap_needs`)."""
+    return [f"gap {i + 1}: gate pads in the {cell.cols[i].channel}/{cell.cols[i + 1].channel} "
+            f"channels need {need} nm, the gates stand {cell.gaps[i + 1]} nm apart"
+            for i, (_, need) in enumerate(needs) if cell.gaps[i + 1] < need]
 
 
 CROSS_HALF = LI_W + R["li.3"]        # a li1 crossing's centre from a gate contact's centre
@@ -169,7 +245,7 @@ def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], site
     gaps[C] = width - x
     strips = row_strips(cols, xs, width, contacted)
     cl = [Col(xs[i], c.l_nm, c.gate, c.n.finger.w_nm if c.n.finger else None,
-              c.p.finger.w_nm if c.p.finger else None) for i, c in enumerate(cols)]
+              c.p.finger.w_nm if c.p.finger else None, c.channel) for i, c in enumerate(cols)]
     sup = nl.supplies()
     pins = {p: nl.directions.get(p, "inout") for p in nl.ports if p not in sup}
     return Cell(nl.name, cl, strips, width, sites, sup, pins, gaps, crossing_columns)

@@ -3,7 +3,8 @@ and channel as the router uses them).  The placer folds devices to these
 row heights, the router and drawer place shapes by them."""
 from __future__ import annotations
 
-from ..cells.chain import DIFF_Y_MAX, DIFF_Y_MIN, NDIFF_TOP
+from .. import template as T
+from ..cells.chain import DIFF_Y_MAX, DIFF_Y_MIN, LI_RAIL_CLEAR_HI, LI_RAIL_CLEAR_LO, NDIFF_TOP
 from ..rules import R
 
 LC = R["licon.1"]
@@ -15,3 +16,38 @@ P_TOP_MAX = DIFF_Y_MAX                         # highest p-diff edge (end cap cl
 N_BOT_MIN = DIFF_Y_MIN
 # largest finger width each row holds (nm)
 ROW_W_MAX = {"n": NDIFF_TOP - N_BOT_MIN, "p": P_TOP_MAX - P_BOT}
+
+# ------------------------------------------------------------------ gate-contact channels
+# A gate column's contact sits in one of three channels (docs/template.md): the middle one
+# between the rows (GATE_LICON_Y, landing on the pin track y = 1.665), a bottom one under the
+# n row (landing on met1/li1 track 1, y 0.555) or a top one over the p row (track 7, y 2.775).
+# Only a column with an nfet alone may take the bottom channel, one with a pfet alone the top.
+CHANNELS = ("bottom", "middle", "top")
+# outer licons as close to their rail as li.3 lets the pad's li1 come to the rail's li1
+OUTER_LICON_Y = {
+    "bottom": (LI_RAIL_CLEAR_LO, LI_RAIL_CLEAR_LO + LC),                # 0.255 .. 0.425
+    "top": (LI_RAIL_CLEAR_HI - LC, LI_RAIL_CLEAR_HI),                   # 2.905 .. 3.075
+}
+# the track an outer pad's li1 reaches down/up to (its landing node for the router)
+OUTER_TRACK_Y = {"bottom": T.met1_track(1), "top": T.met1_track(T.N_MET1_TRACKS - 2)}
+# the licon sits at the li1's edge towards the rail (no room for li.5 there), so the li1
+# encloses it by li.5 across the gate: 0.33 wide, from the licon to the track node's far edge
+OUTER_LI_HX = LC // 2 + R["li.5"]
+OUTER_LI_Y = {
+    "bottom": (OUTER_LICON_Y["bottom"][0], OUTER_TRACK_Y["bottom"] + R["li.1"] // 2),    # 0.255 .. 0.64
+    "top": (OUTER_TRACK_Y["top"] - R["li.1"] // 2, OUTER_LICON_Y["top"][1]),            # 2.69 .. 3.075
+}
+# widest finger beside an outer pad: its diffusion keeps licon.14 (n) / licon.9 (p) from the licon
+OUTER_W_MAX = {
+    "bottom": NDIFF_TOP - (OUTER_LICON_Y["bottom"][1] + R["licon.14"]),    # 0.705
+    "top": (OUTER_LICON_Y["top"][0] - R["licon.9"]) - P_BOT,                # 0.755
+}
+# strip-contact li1 beside an outer pad stops li.3 short of the pad's li1 (n stubs start at
+# 0.81, p stubs end at 2.52); a supply stub, which runs to its rail, must stand clear of it
+# in x: its centre at least this far from the pad's centre
+STUB_LI_LIMIT = {"bottom": OUTER_LI_Y["bottom"][1] + R["li.3"],
+                 "top": OUTER_LI_Y["top"][0] - R["li.3"]}
+SUPPLY_STUB_CLEAR = OUTER_LI_HX + R["li.3"] + R["li.1"] // 2                 # 0.42
+# which row's finger an outer channel serves, and that row's supply rail
+OUTER_ROW = {"bottom": "n", "top": "p"}
+ROW_SUPPLY = {"n": "VGND", "p": "VPWR"}

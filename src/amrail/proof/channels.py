@@ -1,0 +1,141 @@
+"""Proof of the three gate-contact channels (docs/template.md): fixed test placements whose
+gate contacts sit in the bottom, middle and top channels, packed, drawn and routed by the
+engine's own code (engine.route_placement), then checked as every cell is (between taps,
+mirrored, in a flipped second row, next to hs cells: Magic drc(full), the kit's KLayout deck,
+netgen LVS against the CDL in tests/cases/channels/).
+
+A case names its columns left to right, each as (nfet, pfet, channel) by device name; the
+orientation of every finger follows from its neighbours (:func:`placement`).  Each limit a
+channel adds has a case at it (clean) and is taken one grid step past it (:func:`past`): a
+finger 5 nm wider than a pad allows, which the placement check refuses and Magic flags
+(licon.14 / licon.9 + psdm.5a: the kit's KLayout deck has no such rule), and two outer pads
+5 nm closer than their pitch, which pad_problems refuses and both tools flag (li.3).
+
+    from amrail.proof.channels import CASES, build
+    d, rr = build(CASES["ch_b042"])
+"""
+from __future__ import annotations
+
+import dataclasses
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import cdl
+from .. import template as T
+from ..engine import route_placement
+from ..place import check as pcheck
+from ..place.model import EMPTY, Column, Placement, Slot, fingers, geometry
+from ..route import model as rmodel
+
+CASES_DIR = Path(__file__).resolve().parents[3] / "tests" / "cases" / "channels"
+MAX_SITES_OVER = 3       # sites tried beyond the placement's own before the case fails
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    columns: tuple          # ((nfet or None, pfet or None, channel), ...) left to right
+    what: str               # the limits it stands at
+
+    @property
+    def cdl(self) -> Path:
+        return CASES_DIR / f"{self.name}.cdl"
+
+
+_DOMINO = (("MFT_H", "MPRE_H", "middle"), ("MH2", None, "bottom"), ("MH1", None, "bottom"),
+           (None, "MKP_H", "top"), ("MIN_H", "MIP_H", "middle"))
+_NOR = (("MNA", "MPA", "middle"), (None, "MPB", "top"), (None, "MPC", "top"),
+        ("MNB", None, "middle"), ("MNC", None, "middle"))
+
+CASES = {c.name: c for c in (
+    Case("ch_b042", _DOMINO, "bottom pads beside nfets of W 0.42 at the least pad pitch; a top "
+         "pad (L 1.0 keeper) beside a middle pad and a bottom one"),
+    Case("ch_b064", _DOMINO, "bottom pads beside nfets of W 0.64: the foot's end cap within "
+         "poly.2 of a bottom pad widens its gap"),
+    Case("ch_bmax", _DOMINO, "bottom pads beside nfets of the widest W a bottom pad allows"),
+    Case("ch_t042", _NOR, "top pads beside pfets of W 0.42 at the least pad pitch, beside a "
+         "middle pad"),
+    Case("ch_tmax", _NOR, "top pads beside pfets of the widest W a top pad allows"),
+)}
+
+
+def _orient(f, prev: Slot, nxt) -> Slot:
+    """A finger's slot: its left terminal on the net of the slot before it where it can, else
+    its right terminal on a net of the finger after it."""
+    plain, flip = Slot(f, False), Slot(f, True)
+    if prev.finger is not None and prev.right in (f.d, f.s):
+        return plain if plain.left == prev.right else flip
+    if nxt is not None and flip.right in (nxt.d, nxt.s) and plain.right not in (nxt.d, nxt.s):
+        return flip
+    return plain
+
+
+def placement(case: Case, widths: dict[str, int] | None = None) -> tuple[Placement, object]:
+    """The case's placement of its CDL (``widths``: device -> finger W in nm, to draw a finger
+    other than the CDL says) and the netlist."""
+    nl = cdl.read(case.cdl)
+    by_dev = {f.device: f for f in fingers(nl)}
+    for dev, w in (widths or {}).items():
+        by_dev[dev] = dataclasses.replace(by_dev[dev], w_nm=w)
+    cols = []
+    prev = {"n": EMPTY, "p": EMPTY}
+    for i, (nd, pd, ch) in enumerate(case.columns):
+        slots = {}
+        for row, dev in (("n", nd), ("p", pd)):
+            if dev is None:
+                slots[row] = EMPTY
+                prev[row] = EMPTY
+                continue
+            nxt = case.columns[i + 1][0 if row == "n" else 1] if i + 1 < len(case.columns) else None
+            slots[row] = _orient(by_dev[dev], prev[row], by_dev[nxt] if nxt else None)
+            prev[row] = slots[row]
+        cols.append(Column(slots["n"], slots["p"], ch))
+    return Placement(nl.name, tuple(cols)), nl
+
+
+def build(case: Case, widths: dict[str, int] | None = None, closer: int = 0, name: str | None = None,
+          checked: bool = True):
+    """The case packed at the fewest sites its gate pads fit in, drawn and routed: (drawing,
+    router result).  ``closer``: the first pair of neighbouring outer pads of one channel
+    stands that many nm closer than packing puts it.  ``checked=False`` turns off the checks
+    that refuse a drawing past a limit (the placement check, pad_problems)."""
+    pl, nl = placement(case, widths)
+    geo = pcheck.validate(pl, nl) if checked else geometry(pl, nl)
+    needs = rmodel.gap_needs(pl, nl, geo)
+    extra = rmodel.least_extra(needs)
+    if closer:
+        i = next(i for i in range(len(pl.columns) - 1)
+                 if pl.columns[i].channel == pl.columns[i + 1].channel != "middle")
+        extra[i] -= closer
+    edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in pl.columns)
+    sites = -(-(edge_w + sum(b for b, _ in needs) + sum(extra)) // T.SITE_W)
+    for s in range(sites, sites + MAX_SITES_OVER + 1):
+        d, rr = route_placement(pl, nl, geo, extra, s, check_pads=checked)
+        if rr.status == "sat":
+            if name:
+                d.name = name
+            return d, rr
+    raise RuntimeError(f"{case.name}: no route up to {sites + MAX_SITES_OVER} sites")
+
+
+def pad_pitch(case: Case) -> list[tuple[str, int]]:
+    """(channel, centre-to-centre nm) of each pair of neighbouring outer pads of one channel in
+    the case as packed, beside the least pitch pair_need gives."""
+    pl, nl = placement(case)
+    geo = pcheck.validate(pl, nl)
+    needs = rmodel.gap_needs(pl, nl, geo)
+    extra = rmodel.least_extra(needs)
+    out = []
+    x = geo.gaps[0]
+    cx = []
+    for i, c in enumerate(pl.columns):
+        if i:
+            x += geo.gaps[i] + extra[i - 1]
+        cx.append(x + c.l_nm // 2)
+        x += c.l_nm
+    for i in range(len(pl.columns) - 1):
+        a, b = pl.columns[i], pl.columns[i + 1]
+        if a.channel == b.channel != "middle":
+            out.append((a.channel, cx[i + 1] - cx[i]))
+    return out
+
