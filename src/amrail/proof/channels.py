@@ -9,7 +9,8 @@ orientation of every finger follows from its neighbours (:func:`placement`).  Ea
 channel adds has a case at it (clean) and is taken one grid step past it (:func:`past`): a
 finger 5 nm wider than a pad allows, which the placement check refuses and Magic flags
 (licon.14 / licon.9 + psdm.5a: the kit's KLayout deck has no such rule), and two outer pads
-5 nm closer than their pitch, which pad_problems refuses and both tools flag (li.3).
+5 nm closer than their pitch, which pad_problems refuses and both tools flag (li.3).  A supply
+strip 5 nm narrower than its pad needs is refused by pad_problems and by the drawing itself.
 
     from amrail.proof.channels import CASES, build
     d, rr = build(CASES["ch_b042"])
@@ -36,6 +37,7 @@ class Case:
     name: str
     columns: tuple          # ((nfet or None, pfet or None, channel), ...) left to right
     what: str               # the limits it stands at
+    flips: tuple = ()       # devices drawn flipped whatever their neighbours (drain on the left)
 
     @property
     def cdl(self) -> Path:
@@ -56,6 +58,10 @@ CASES = {c.name: c for c in (
     Case("ch_t042", _NOR, "top pads beside pfets of W 0.42 at the least pad pitch, beside a "
          "middle pad"),
     Case("ch_tmax", _NOR, "top pads beside pfets of the widest W a top pad allows"),
+    Case("ch_bsup", (("MNA", "MPA", "middle"), (None, "MPB", "middle"), (None, "MPC", "middle"),
+                     ("MNB", None, "bottom"), ("MNC", None, "middle")),
+         "a bottom pad beside a shared VGND strip at the least width that keeps the strip's li1 "
+         "to the rail li.3 from the pad", flips=("MNB",)),
 )}
 
 
@@ -71,12 +77,13 @@ def _orient(f, prev: Slot, nxt) -> Slot:
 
 
 def placement(case: Case, widths: dict[str, int] | None = None) -> tuple[Placement, object]:
-    """The case's placement of its CDL (``widths``: device -> finger W in nm, to draw a finger
-    other than the CDL says) and the netlist."""
+    """The case's placement of its CDL and the netlist (``widths``: device -> W in nm, to make
+    a device other than the CDL says; such a cell no longer matches its CDL in LVS)."""
     nl = cdl.read(case.cdl)
+    w = widths or {}
+    nl = dataclasses.replace(nl, devices=tuple(
+        dataclasses.replace(d, w=w[d.name] / 1000) if d.name in w else d for d in nl.devices))
     by_dev = {f.device: f for f in fingers(nl)}
-    for dev, w in (widths or {}).items():
-        by_dev[dev] = dataclasses.replace(by_dev[dev], w_nm=w)
     cols = []
     prev = {"n": EMPTY, "p": EMPTY}
     for i, (nd, pd, ch) in enumerate(case.columns):
@@ -87,26 +94,27 @@ def placement(case: Case, widths: dict[str, int] | None = None) -> tuple[Placeme
                 prev[row] = EMPTY
                 continue
             nxt = case.columns[i + 1][0 if row == "n" else 1] if i + 1 < len(case.columns) else None
-            slots[row] = _orient(by_dev[dev], prev[row], by_dev[nxt] if nxt else None)
+            if dev in case.flips:
+                slots[row] = Slot(by_dev[dev], True)
+            else:
+                slots[row] = _orient(by_dev[dev], prev[row], by_dev[nxt] if nxt else None)
             prev[row] = slots[row]
         cols.append(Column(slots["n"], slots["p"], ch))
     return Placement(nl.name, tuple(cols)), nl
 
 
-def build(case: Case, widths: dict[str, int] | None = None, closer: int = 0, name: str | None = None,
-          checked: bool = True):
+def build(case: Case, widths: dict[str, int] | None = None, closer: dict[int, int] | None = None,
+          name: str | None = None, checked: bool = True):
     """The case packed at the fewest sites its gate pads fit in, drawn and routed: (drawing,
-    router result).  ``closer``: the first pair of neighbouring outer pads of one channel
-    stands that many nm closer than packing puts it.  ``checked=False`` turns off the checks
-    that refuse a drawing past a limit (the placement check, pad_problems)."""
+    router result).  ``closer``: interior gap g (between columns g-1 and g) -> nm it is drawn
+    narrower than packing makes it.  ``checked=False`` turns off the checks that refuse a
+    drawing past a limit (the placement check, pad_problems)."""
     pl, nl = placement(case, widths)
     geo = pcheck.validate(pl, nl) if checked else geometry(pl, nl)
     needs = rmodel.gap_needs(pl, nl, geo)
     extra = rmodel.least_extra(needs)
-    if closer:
-        i = next(i for i in range(len(pl.columns) - 1)
-                 if pl.columns[i].channel == pl.columns[i + 1].channel != "middle")
-        extra[i] -= closer
+    for g, nm in (closer or {}).items():
+        extra[g - 1] -= nm
     edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in pl.columns)
     sites = -(-(edge_w + sum(b for b, _ in needs) + sum(extra)) // T.SITE_W)
     for s in range(sites, sites + MAX_SITES_OVER + 1):

@@ -24,7 +24,7 @@ from ..verify import klayout_drc, layers, markers, rows
 from ..verify import lvs as lvs_mod
 from ..verify import magic as magic_mod
 from ..verify.magic_batch import run_batch
-from ..writer.gds import new_library, to_cell
+from ..writer.gds import cell_name, new_library, to_cell
 
 CORNERS = tuple(ngspice.CORNERS)
 
@@ -95,12 +95,13 @@ def simulate(name: str, top: str, cdl_path: Path, pex: Path, fn, wd: Path) -> di
     return res
 
 
-def verify(cells: list[tuple[Drawing, Path]], out: Path, functions: dict | None = None) -> dict[str, CellCheck]:
-    """``cells``: (drawing, CDL path).  ``functions``: cell -> what the simulation after
-    extraction checks it against (see :func:`simulate`); cells not in it are not simulated."""
+def drc(drawings: list[Drawing], out: Path) -> tuple[dict[str, CellCheck], Path, dict]:
+    """Magic drc(full) and the kit's KLayout deck on every drawing between taps and in its hs
+    abutment array: per cell a CellCheck with the DRC fields filled (LVS not run), the library
+    GDS written, and Magic's per-cell results (their LVS netlists)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    g = [to_cell(d) for d, _ in cells]
+    g = [to_cell(d) for d in drawings]
     tap = to_cell(_tap())
     lib = new_library()
     for c in g:
@@ -119,18 +120,28 @@ def verify(cells: list[tuple[Drawing, Path]], out: Path, functions: dict | None 
     kl = klayout_drc.drc(check_gds, cs.container, out / "klayout")
     per, orphans = markers.attribute(markers.klayout_boxes(kl.report), cs.owner)
     res: dict[str, CellCheck] = {}
-    for (d, cdl_path), n in zip(cells, names):
+    for d, n in zip(drawings, names):
         a = cs.arrays[n]
-        r = CellCheck(d.name, mres[a.taps].drc_by_rule, mres[a.abut].drc_by_rule,
-                      per.get(a.taps, {}), per.get(a.abut, {}))
-        lv = lvs_mod.lvs(mres[n].netlist, n, cdl_path, d.name, out / "lvs")
+        res[d.name] = CellCheck(d.name, mres[a.taps].drc_by_rule, mres[a.abut].drc_by_rule,
+                                per.get(a.taps, {}), per.get(a.abut, {}))
+    if orphans:
+        for r in res.values():
+            r.klayout_taps = dict(r.klayout_taps, orphan_markers=len(orphans))
+    return res, lib_gds, {d.name: mres[n] for d, n in zip(drawings, names)}
+
+
+def verify(cells: list[tuple[Drawing, Path]], out: Path, functions: dict | None = None) -> dict[str, CellCheck]:
+    """``cells``: (drawing, CDL path).  ``functions``: cell -> what the simulation after
+    extraction checks it against (see :func:`simulate`); cells not in it are not simulated."""
+    out = Path(out).resolve()
+    res, lib_gds, mres = drc([d for d, _ in cells], out)
+    for d, cdl_path in cells:
+        r = res[d.name]
+        n = cell_name(d.name)
+        lv = lvs_mod.lvs(mres[d.name].netlist, n, cdl_path, d.name, out / "lvs")
         r.lvs_ok, r.lvs_summary = lv.ok, lv.summary
         fn = (functions or {}).get(d.name)
         if fn:
             pex = magic_mod.extract(lib_gds, n, out / "pex" / d.name, parasitics=True)
             r.pex, r.sim = pex, simulate(d.name, n, cdl_path, pex, fn, out / "sim" / d.name)
-        res[d.name] = r
-    if orphans:
-        for r in res.values():
-            r.klayout_taps = dict(r.klayout_taps, orphan_markers=len(orphans))
     return res
