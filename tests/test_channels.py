@@ -22,18 +22,8 @@ from amrail.template import ROW_H
 from conftest import run_once
 
 CASES = sorted(C.CASES)
-STEP = GRID_NM
-W_PAST = {"bottom": plan.OUTER_W_MAX["bottom"] + STEP, "top": plan.OUTER_W_MAX["top"] + STEP}
-# drawings one grid step past a limit, the model's checks off: case, build arguments, and the
-# rule each tool must flag (None: the kit's KLayout deck has no such rule, it must stay silent)
-PAST = {
-    "ch_bmax_wide": ("ch_bmax", dict(widths={"MH1": W_PAST["bottom"], "MH2": W_PAST["bottom"]}),
-                     "licon.14", None),
-    "ch_tmax_wide": ("ch_tmax", dict(widths={"MPB": W_PAST["top"], "MPC": W_PAST["top"]}),
-                     "licon.9 + psdm.5a", None),
-    "ch_b042_close": ("ch_b042", dict(closer={2: STEP}), "li.3", "li.3"),
-    "ch_t042_close": ("ch_t042", dict(closer={2: STEP}), "li.3", "li.3"),
-}
+STEP = C.STEP
+PAST = C.PAST
 needs_tools = pytest.mark.needs("magic", "netgen", "klayout", "$PDK_ROOT", "$FLOW_HOME")
 
 
@@ -208,17 +198,9 @@ def test_column_channel_defaults_to_middle():
 
 # ------------------------------------------------------------------ the proof sweep
 
-def _sweep(out):
-    from amrail.route.report import drc, verify
-    cells = [(C.build(C.CASES[n])[0], C.CASES[n].cdl) for n in CASES]
-    at = verify(cells, out / "at")
-    past = [C.build(C.CASES[case], checked=False, name=n, **kw)[0] for n, (case, kw, *_) in PAST.items()]
-    return at, drc(past, out / "past")[0]
-
-
 @pytest.fixture(scope="module")
 def sweep(shared_root):
-    return run_once(shared_root, "channel_sweep", _sweep)
+    return run_once(shared_root, "channel_sweep", lambda out: C.run(out)[:2])
 
 
 @needs_tools
@@ -233,11 +215,18 @@ def test_sweep_case_is_clean_and_matches(sweep, case):
 @pytest.mark.parametrize("name", sorted(PAST))
 def test_sweep_one_step_past_is_flagged(sweep, name):
     """Magic must flag the rule between taps and in the abutment array; the KLayout deck must
-    flag it where it has the rule (it reports an error inside the cell once, in the first
-    array that holds the cell), and report nothing where it has none (licon.14, licon.9)."""
-    _, _, magic_rule, kl_rule = PAST[name]
+    flag it where it has the rule, and report nothing where it has none (licon.14, licon.9)."""
     r = sweep[1][name]
-    for got in (r.magic_taps, r.magic_abut):
-        assert magic_rule in got, got
-    kl = {**r.klayout_abut, **r.klayout_taps}
-    assert (kl_rule in kl) if kl_rule else kl == {}, kl
+    assert C.flagged(r, name), (PAST[name], r)
+
+
+def test_past_verdict_fails_on_a_silent_tool():
+    """The verdict itself: a drawing whose rule one tool misses, or whose KLayout report holds a
+    rule the deck does not have, is not 'flagged'."""
+    from amrail.route.report import CellCheck
+    ok = CellCheck("x", {"li.3": 2}, {"li.3": 4}, {"li.3": 1}, {})
+    assert C.flagged(ok, "ch_b042_close")
+    assert not C.flagged(CellCheck("x", {"li.3": 2}, {}, {"li.3": 1}, {}), "ch_b042_close")
+    assert not C.flagged(CellCheck("x", {"li.3": 2}, {"li.3": 4}, {}, {}), "ch_b042_close")
+    assert C.flagged(CellCheck("x", {"licon.14": 2}, {"licon.14": 9}, {}, {}), "ch_bmax_wide")
+    assert not C.flagged(CellCheck("x", {"licon.14": 2}, {"licon.14": 9}, {"x": 1}, {}), "ch_bmax_wide")

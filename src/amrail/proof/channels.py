@@ -27,6 +27,8 @@ from ..engine import route_placement
 from ..place import check as pcheck
 from ..place.model import EMPTY, Column, Placement, Slot, fingers, geometry
 from ..route import model as rmodel
+from ..route.plan import OUTER_W_MAX
+from ..rules import GRID_NM
 
 CASES_DIR = Path(__file__).resolve().parents[3] / "tests" / "cases" / "channels"
 MAX_SITES_OVER = 3       # sites tried beyond the placement's own before the case fails
@@ -63,6 +65,21 @@ CASES = {c.name: c for c in (
          "a bottom pad beside a shared VGND strip at the least width that keeps the strip's li1 "
          "to the rail li.3 from the pad", flips=("MNB",)),
 )}
+
+
+STEP = GRID_NM          # one grid step past a limit
+# drawings one grid step past a limit, the model's checks off: case, build arguments, and the
+# rule each tool must flag (None: the kit's KLayout deck has no such rule and reports nothing)
+PAST = {
+    "ch_bmax_wide": ("ch_bmax", dict(widths={"MH1": OUTER_W_MAX["bottom"] + STEP,
+                                             "MH2": OUTER_W_MAX["bottom"] + STEP}),
+                     "licon.14", None),
+    "ch_tmax_wide": ("ch_tmax", dict(widths={"MPB": OUTER_W_MAX["top"] + STEP,
+                                             "MPC": OUTER_W_MAX["top"] + STEP}),
+                     "licon.9 + psdm.5a", None),
+    "ch_b042_close": ("ch_b042", dict(closer={2: STEP}), "li.3", "li.3"),
+    "ch_t042_close": ("ch_t042", dict(closer={2: STEP}), "li.3", "li.3"),
+}
 
 
 def _orient(f, prev: Slot, nxt) -> Slot:
@@ -147,3 +164,71 @@ def pad_pitch(case: Case) -> list[tuple[str, int]]:
             out.append((a.channel, cx[i + 1] - cx[i]))
     return out
 
+
+
+def run(out: Path) -> tuple[dict, dict, dict]:
+    """Every case built, checked (DRC in every array, LVS) and every past-the-limit drawing
+    through DRC: (case -> CellCheck, past -> CellCheck, case -> (drawing, router result))."""
+    from ..route.report import drc, verify
+    built = {n: build(c) for n, c in CASES.items()}
+    at = verify([(built[n][0], CASES[n].cdl) for n in CASES], out / "at")
+    past = [build(CASES[case], checked=False, name=n, **kw)[0] for n, (case, kw, *_) in PAST.items()]
+    return at, drc(past, out / "past")[0], built
+
+
+def flagged(r, name: str) -> bool:
+    """Whether DRC caught the past-the-limit drawing ``name`` as PAST says it must: Magic flags
+    its rule between taps and in the abutment array; the KLayout deck flags it where it has the
+    rule (it reports an error inside a cell once, in the first array holding the cell) and
+    reports nothing where it has none."""
+    _, _, magic_rule, kl_rule = PAST[name]
+    kl = {**r.klayout_abut, **r.klayout_taps}
+    return (magic_rule in r.magic_taps and magic_rule in r.magic_abut
+            and ((kl_rule in kl) if kl_rule else kl == {}))
+
+
+def report(at: dict, past: dict, built: dict) -> str:
+    from ..route.draw import gate_contact_channels
+    lines = ["# Gate-contact channels: proof sweep", "",
+             "Fixed placements (`src/amrail/proof/channels.py`, CDL in `tests/cases/channels/`) packed, "
+             "drawn and routed by the engine's code; checked between taps and in the abutment array "
+             "(mirrored, flipped second row, hs tap/inv_1/nand2_1) by Magic `drc(full)` and the kit's "
+             "KLayout deck, and by netgen LVS against the CDL (`python -m amrail.proof.channels`).", "",
+             "| case | at its limits | sites | gate contacts bottom / middle / top | outer pad pitch (um) | checks |",
+             "|---|---|---|---|---|---|"]
+    for n, c in CASES.items():
+        d, _ = built[n]
+        ch = gate_contact_channels(d)
+        pitch = ", ".join(f"{k} {p / 1000:.3f}" for k, p in pad_pitch(c)) or "-"
+        lines.append(f"| {n} | {c.what} | {d.boundary.x1 // T.SITE_W} | "
+                     f"{' / '.join(str(ch[k]) for k in ('bottom', 'middle', 'top'))} | {pitch} | {at[n].line()} |")
+    lines += ["", "One grid step past a limit, drawn with the model's checks off (the model refuses each):", "",
+              "| drawing | past | Magic (taps / abutment) | KLayout |", "|---|---|---|---|"]
+    for n, (case, kw, m_rule, k_rule) in PAST.items():
+        r = past[n]
+        what = (f"W {', '.join(f'{d} {w / 1000:.3f}' for d, w in kw['widths'].items())}" if "widths" in kw
+                else f"gap {', '.join(f'{g} {nm} nm narrower' for g, nm in kw['closer'].items())}")
+        kl = {**r.klayout_abut, **r.klayout_taps}
+        lines.append(f"| {n} ({case}) | {what} | {r.magic_taps} / {r.magic_abut} | "
+                     f"{kl or '{} (the deck has no ' + m_rule.split()[0] + ')'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m amrail.proof.channels")
+    ap.add_argument("--out", type=Path, default=Path("build/channels"))
+    ap.add_argument("--report", type=Path, default=None)
+    a = ap.parse_args(argv)
+    at, past, built = run(a.out.resolve())
+    text = report(at, past, built)
+    print(text)
+    if a.report:
+        a.report.write_text(text)
+    ok = all(not r.failures() for r in at.values()) and all(flagged(past[n], n) for n in PAST)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

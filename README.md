@@ -21,7 +21,8 @@ Other targets: `make sweep` (PCell DRC/LVS sweep, writes `reports/pcell_sweep.md
 Liberty and Verilog views), `make check` (the per-cell check chain with stage timings),
 `make solver` (CP-SAT placement against the Euler baseline, `reports/solver.md`), `make engine`
 (every test CDL through placement, z3 routing, DRC and LVS, `reports/engine.md`), `make domino`
-(the domino characterisation bench, `reports/domino.md`), `make unmet` (prints the list of unmet
+(the domino characterisation bench, `reports/domino.md`), `make channels` (the gate-contact
+channel proof sweep, `reports/channels.md`), `make unmet` (prints the list of unmet
 figures), `make release` (tags `v<version>`; refused while that list holds a row).
 
 ## Tests, unmet figures, releases
@@ -77,6 +78,7 @@ figures), `make release` (tags `v<version>`; refused while that list holds a row
 | `reports/block.md` | a block of amrail and hs cells placed and routed by ORFS (sky130hs): 0 Magic, 0 KLayout, LVS match on the re-streamed GDS |
 | `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |
 | `reports/engine.md` | Release 2 cells from CDL: sites, retries, z3 times, DRC and LVS of each |
+| `reports/channels.md` | gate contacts under the n row and over the p row (docs/template.md): six fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, pads 0.50 apart, a supply strip beside a pad) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
 | `reports/domino.md` | the GPK domino cell's schematic at tt and ss: function, delays, energy, keeper noise margin |
 | `reports/test_times.md` | the test suite's time by stage on 8 and on 2 cores |
 
@@ -94,4 +96,8 @@ packing allows 28 to 29, and the maze converges only at 33), its stages `gpk_g` 
 (12), `gpk_k` (9), and a footed dual-rail AND2 `dand2_d1` (14 transistors, 15 sites) with its
 halves `dand2_h` and `dand2_l` (8 each); all clean in Magic and KLayout and matching in LVS.
 They are far from hs density: 0.85 to 1.00 gates per site against the hs medians of 1.20 to 1.54
-(`reports/engine.md`), because every gate contact still sits in the one channel between the rows.
+(`reports/engine.md`), because the engine still puts every gate contact in the one channel between
+the rows. The row template now has two more channels, a bottom one under the n row and a top one
+over the p row, for columns with an nfet or a pfet alone (`docs/template.md`,
+`reports/channels.md`); the placement model, packing and drawing take a channel per column, and
+choosing it in the engine is the next step.

@@ -50,6 +50,34 @@ their gate licons sit lower (1.51..1.68, licon.14 above the nfet row) so that th
 start at 1.915 (`src/amrail/route/plan.py`). Gate contacts are centred on their gates, turned
 to 0.27 across the gate, and the router packs them along the channel.
 
+### Three gate-contact channels
+
+Each gate column's contact sits in one channel (`Column.channel`): the **middle** one above,
+a **bottom** one under the n row or a **top** one over the p row. A column with an nfet alone
+may take the bottom or the middle channel, one with a pfet alone the top or the middle one, a
+paired column the middle one (`place.model.channel_problems`). Every number below is computed
+in `src/amrail/route/plan.py` from the rules table:
+
+| item | bottom | top | from |
+|---|---|---|---|
+| gate licon y | 0.255 .. 0.425 | 2.905 .. 3.075 | li1 rail edge (0.085 / 3.245) + li.3, licon.1 |
+| poly pad (0.27 x 0.33) y | 0.175 .. 0.505 | 2.825 .. 3.155 | licon.8 across the gate, licon.8a along it (as the middle pads) |
+| pad li1 | x centre +- 0.165, y 0.255 .. 0.64 | x centre +- 0.165, y 2.69 .. 3.075 | li.5 across the gate (no room for it towards the rail); reaches the far edge of the track node it lands on |
+| landing track (li1 and met1) | 0.555 (track 1) | 2.775 (track 7) | met1 tracks |
+| npc around the licon | y 0.155 .. 0.525, x centre +- 0.185 | y 2.805 .. 3.175 | licon.15; merged with a neighbour's when closer than npc.2 |
+| flipped row: poly pad / npc to the mirrored ones | 0.35 / 0.31 | 0.35 / 0.31 | >= poly.2 0.21 / npc.2 0.27 |
+| widest finger beside the pad | nfet W <= 0.705 | pfet W <= 0.755 | licon.14 0.19 from 0.425 to the n diffusion's bottom (top 1.32); licon.9 + psdm.5a 0.235 from 2.905 to the p diffusion's top (bottom 1.915) |
+| strip-contact li1 beside the pad | starts at >= 0.81 | ends at <= 2.52 | pad li1 + li.3 (the contact is moved, never the diffusion) |
+| supply strip beside the pad | contact >= 0.42 from the pad's centre | same | 0.165 + li.3 + li.1 / 2: its li1 runs to the rail past the pad; an end strip (contact 0.215 from a 0.15 gate's centre) cannot, a shared strip widens (0.69 beside a 0.15 gate), a long gate (L >= 0.56) clears it by itself |
+| two pads of one outer channel | centres >= 0.50 apart | same | li.3 between the 0.33 li1 (poly.2 between the pads asks only 0.48) |
+| a pad beside another column's poly | gap >= pad overhang + poly.2 where that poly comes within poly.2 of the pad in y | same | a bottom pad beside an nfet of W > 0.475 (its end cap below 0.715), a middle pad beside a bottom pad's gate, a top pad beside a pfet of W > 0.57 |
+
+The arithmetic that first said W <= 0.70 and 0.75 was confirmed by drawing: 0.705 and 0.755
+are clean, 0.710 and 0.760 are flagged (`tests/test_channels.py`). Which tool judges what:
+licon.14 and licon.9 only Magic (the kit's KLayout deck has neither rule); npc only KLayout
+(Magic, reading GDS, derives npc from its poly contacts and never sees a drawn npc); li.3 and
+poly.2 both.
+
 ## Taps
 
 Logic cells carry no taps, as in hs. The one-site `amrail__tap` holds a p+ tap to VGND

@@ -1,0 +1,21 @@
+# Gate-contact channels: proof sweep
+
+Fixed placements (`src/amrail/proof/channels.py`, CDL in `tests/cases/channels/`) packed, drawn and routed by the engine's code; checked between taps and in the abutment array (mirrored, flipped second row, hs tap/inv_1/nand2_1) by Magic `drc(full)` and the kit's KLayout deck, and by netgen LVS against the CDL (`python -m amrail.proof.channels`).
+
+| case | at its limits | sites | gate contacts bottom / middle / top | outer pad pitch (um) | checks |
+|---|---|---|---|---|---|
+| ch_b042 | bottom pads beside nfets of W 0.42 at the least pad pitch; a top pad (L 1.0 keeper) beside a middle pad and a bottom one | 8 | 2 / 2 / 1 | bottom 0.500 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| ch_b064 | bottom pads beside nfets of W 0.64: the foot's end cap within poly.2 of a bottom pad widens its gap | 8 | 2 / 2 / 1 | bottom 0.500 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| ch_bmax | bottom pads beside nfets of the widest W a bottom pad allows | 8 | 2 / 2 / 1 | bottom 0.500 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| ch_t042 | top pads beside pfets of W 0.42 at the least pad pitch, beside a middle pad | 7 | 0 / 3 / 2 | top 0.500 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| ch_tmax | top pads beside pfets of the widest W a top pad allows | 7 | 0 / 3 / 2 | top 0.500 | clean: Magic 0/0, KLayout 0/0, LVS match |
+| ch_bsup | a bottom pad beside a shared VGND strip at the least width that keeps the strip's li1 to the rail li.3 from the pad | 7 | 1 / 4 / 0 | - | clean: Magic 0/0, KLayout 0/0, LVS match |
+
+One grid step past a limit, drawn with the model's checks off (the model refuses each):
+
+| drawing | past | Magic (taps / abutment) | KLayout |
+|---|---|---|---|
+| ch_bmax_wide (ch_bmax) | W MH1 0.710, MH2 0.710 | {'licon.14': 16} / {'licon.14': 132} | {} (the deck has no licon.14) |
+| ch_tmax_wide (ch_tmax) | W MPB 0.760, MPC 0.760 | {'licon.9 + psdm.5a': 6} / {'licon.9 + psdm.5a': 132} | {} (the deck has no licon.9) |
+| ch_b042_close (ch_b042) | gap 2 5 nm narrower | {'li.3': 6} / {'li.3': 72} | {'li.3': 1} |
+| ch_t042_close (ch_t042) | gap 2 5 nm narrower | {'li.3': 6} / {'li.3': 72} | {'li.3': 1} |
