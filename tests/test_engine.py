@@ -313,18 +313,45 @@ def test_unsat_falls_back_to_one_more_site():
     assert rep.sites == 3
 
 
-def test_pack_out_of_limit_falls_back_to_least_extra():
-    """When the packing objectives run out of their limit, the least extra per gap is used if it
-    fits, and nothing is returned when it does not."""
+def test_pack_out_of_limit_falls_back_to_a_feasible_packing():
+    """When the packing objectives run out of their limit, a packing that keeps every gap's
+    need (found without objectives) is used if one fits, and nothing is returned when none
+    does."""
     from amrail.route.z3assign import pack
     needs = [(300, 330), (400, 330), (280, 333)]
-    extra, st = pack(needs, 1000, [100, 600, 1100, 1600], [True] * 4, sites=8, rlimit=1)
-    assert st.startswith("sat (least extra")
-    assert extra == [30, 0, 55]
-    extra, st = pack(needs, 3000, [100, 600, 1100, 1600], [True] * 4, sites=8, rlimit=1)
-    assert extra is None and st == "unknown"
-    extra, st = pack(needs, 1000, [100, 600, 1100, 1600], [True] * 4, sites=8)
-    assert st == "sat" and all(e >= l for e, l in zip(extra, [30, 0, 55]))
+    pk = pack(needs, 1000, [100, 600, 1100, 1600], [True] * 4, sites=8, rlimit=1)
+    assert pk.status.startswith("sat (objectives out of limit")
+    assert all(b + e >= n for (b, n), e in zip(needs, pk.extra))
+    assert pk.channels == ["middle"] * 4
+    pk = pack(needs, 3000, [100, 600, 1100, 1600], [True] * 4, sites=8, rlimit=1)
+    assert pk.extra is None and pk.status == "unsat"
+    pk = pack(needs, 1000, [100, 600, 1100, 1600], [True] * 4, sites=8)
+    assert pk.status == "sat" and all(e >= l for e, l in zip(pk.extra, [30, 0, 55]))
+
+
+def test_pack_chooses_channels():
+    """Per gap a need per pair of channels: packing puts as few pads in the middle channel as
+    the width allows, and keeps each gap's need for the channels it chose."""
+    from amrail.route.z3assign import pack
+    table = {("middle", "middle"): 330, ("middle", "bottom"): 270, ("bottom", "middle"): 270,
+             ("bottom", "bottom"): 500}
+    needs = [(210, table), (210, table)]
+    allowed = [("middle",), ("bottom", "middle"), ("bottom", "middle")]
+    cx = [100, 500, 900]
+    # 5 sites: room for two bottom pads side by side (extra 60 + 290)
+    pk = pack(needs, 1300, cx, [False] * 3, sites=5, allowed=allowed)
+    assert pk.status == "sat" and pk.channels == ["middle", "bottom", "bottom"]
+    assert pk.extra[0] >= 60 and pk.extra[1] >= 290
+    # 4 sites leave 200 nm of extra: one bottom pad only
+    pk = pack(needs, 1300, cx, [False] * 3, sites=4, allowed=allowed)
+    assert pk.status == "sat" and pk.channels.count("bottom") == 1
+    for i, (base, tb) in enumerate(needs):
+        assert base + pk.extra[i] >= tb[pk.channels[i], pk.channels[i + 1]]
+    # the middle channel only
+    pk = pack(needs, 1300, cx, [False] * 3, sites=5, allowed=[("middle",)] * 3)
+    assert pk.channels == ["middle"] * 3 and all(e >= 120 for e in pk.extra)
+    with pytest.raises(ValueError, match="no need given for channels middle/top"):
+        pack(needs, 1300, cx, [False] * 3, sites=4, allowed=[("middle",), ("middle",), ("top",)])
 
 
 def test_pack_plans_channel_crossings():
@@ -335,17 +362,17 @@ def test_pack_plans_channel_crossings():
     cx0 = [100, 530, 960, 1390]
     need = [530, 530, 530, 435]
     cr = [[0, 1], [1, 2]]
-    extra, st = pack(needs, 1200, cx0, [False] * 4, sites=6, crossings=cr, cross_need=need,
-                     right_gap=200)
-    assert st == "sat" and extra[0] == 0          # the left edge's extra comes first
-    extra = extra[1:]
+    pk = pack(needs, 1200, cx0, [False] * 4, sites=6, crossings=cr, cross_need=need,
+              right_gap=200)
+    assert pk.status == "sat" and pk.left == 0
+    extra = pk.extra
     wide = [i for i, ((b, _), e) in enumerate(zip(needs, extra)) if b + e >= 530]
     assert len(wide) >= 2 and any(i in (0, 1) for i in wide) and any(i in (1, 2) for i in wide)
-    extra, st = pack(needs, 1200, cx0, [False] * 4, sites=5, crossings=cr, cross_need=need,
-                     right_gap=200)
-    assert extra is None and st == "unsat"
+    pk = pack(needs, 1200, cx0, [False] * 4, sites=5, crossings=cr, cross_need=need,
+              right_gap=200)
+    assert pk.extra is None and pk.status == "unsat"
     # without crossings the same width packs
-    assert pack(needs, 1200, cx0, [False] * 4, sites=5)[0] is not None
+    assert pack(needs, 1200, cx0, [False] * 4, sites=5).extra is not None
 
 
 def test_crossing_demands_of_gpk():
@@ -362,3 +389,28 @@ def test_crossing_demands_of_gpk():
     assert set(names) <= joined and len(cr) == len(names) and all(cr)
     assert len(need) == len(cell.cols) + 1        # interior gaps, the right edge, the left edge
     assert all(-1 <= g < len(need) - 1 for c in cr for g in c)
+
+
+def test_an_over_full_cell_fails_fast_and_says_where():
+    """xor2 in its first gate order at 7 sites does not route (the full model proves it; the
+    engine routes it with its third order): without the full model the maze gives up after its
+    rounds, and the failure names the tracks and the nets that fight there (nr among them)."""
+    import time
+
+    from amrail import engine
+    from amrail.route import maze
+    from amrail.route import z3assign
+    nl = cdl.read(CASES_DIR / "xor2.cdl")
+    pl, geo, _, _ = engine.choose_placement(nl)
+    needs, edge_w, cx0, pin_cols, allowed = engine.pack_inputs(pl, nl, geo)
+    pk = z3assign.pack(needs, edge_w, cx0, pin_cols, 7, allowed=allowed)
+    t0 = time.perf_counter()
+    d, rr = engine.route_placement(engine.with_channels(pl, pk.channels), nl, geo, pk.extra, 7,
+                                   wide=True)
+    assert rr.status == "unknown" and "no full model" in rr.guide
+    assert time.perf_counter() - t0 < 60
+    assert rr.congestion and all(len(row[5]) >= 2 for row in rr.congestion)
+    why = engine.why_not_routed(rr)
+    assert "| layer | track y | x from | x to | conflicts | nets |" in why
+    assert any(row[0] == "met1" and "nr" in row[5] for row in rr.congestion), why
+    assert f"conflicts left after {maze.MAX_ROUNDS} rounds" in rr.guide, rr.guide

@@ -27,10 +27,10 @@ def packed(case: str, sites: int):
     pl, geo, _, _ = engine.choose_placement(nl)
     if ORDER.get(case, 1) > 1:
         pl, geo = engine.alternative_placements(nl, pl, geo.sites)[ORDER[case] - 2]
-    needs, edge_w, cx0, pin_cols = engine.pack_inputs(pl, nl, geo)
-    extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites)
-    assert extra is not None, st
-    cell = rmodel.build_cell(pl, nl, geo, extra, sites)
+    needs, edge_w, cx0, pin_cols, allowed = engine.pack_inputs(pl, nl, geo)
+    pk = z3assign.pack(needs, edge_w, cx0, pin_cols, sites, allowed=allowed)
+    assert pk.extra is not None, pk.status
+    cell = rmodel.build_cell(engine.with_channels(pl, pk.channels), nl, geo, pk.extra, sites)
     return cell, rdraw.draw_base(cell)[1]
 
 
@@ -169,3 +169,17 @@ def test_minimum_area_check_finds_a_lone_landing():
     via = next(e for e, x in enumerate(G.el) if x.kind == "via")
     ends = [e for e, x in enumerate(G.el) if x.kind in ("lnode", "mnode") and x.key == G.el[via].key]
     assert _unanchored(G, G.nets[0], ends + [via])
+
+
+def test_z3_descent_stops_at_its_resource_budget():
+    """The met1/li1 descent takes no new step once its z3 resource budget (deterministic units,
+    not seconds) is spent: with none it keeps the first routing found and says it is not proven
+    optimal; with the default budget nor3's descent runs to its proof within it."""
+    cell, fixed = packed("nor3", 4)
+    full = z3assign.route(cell, fixed)
+    none = z3assign.route(cell, fixed, descent_rlimit=0)
+    assert none.status == full.status == "sat"
+    assert none.steps == 0 and not none.optimal
+    assert full.steps > 0 and full.optimal
+    assert full.descent_units <= z3assign.DESCENT_RLIMIT
+    assert full.met1_used <= none.met1_used

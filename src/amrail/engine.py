@@ -16,16 +16,26 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl
+from . import template as T
 from .geom import Drawing
 from .place import check as pcheck
+from .place import model as pmodel
 from .place import cluster, cpsat
 from .route import draw as rdraw
-from .route import guided
+from .route import guided, maze
 from .route import model as rmodel
 from .route import z3assign
+from .route.plan import CHANNELS
 from .verify import density
 
 MAX_RETRIES = 4
+MIDDLE = ("middle", "middle")
+# the channels the engine packs gate contacts into unless told otherwise.  The bottom channel
+# is drawn and proven (proof/channels.py) but left out: measured on gpk_d1, bottom pads put its
+# four inputs' contacts under the n row, where each leaves only by an mcon and met1 over the
+# row, beside the evaluation stacks' own nets; the maze kept 108-238 conflicts at 28-32 sites
+# on met1 tracks 0.555-1.295 between a_h, a_l, b_h and b_l, where top pads alone route at 31
+ENGINE_CHANNELS = ("middle", "top")
 ALT_PLACEMENTS = 4      # other gate orders tried at the placement's own width before a site is
                         # added (flat placements of narrow cells; cpsat.alternatives, in its order)
 JOINT_MAX_SITES = 12    # wider cells get no full-model fallback (route.guided): the joint model's
@@ -39,6 +49,7 @@ class EngineReport:
     min_sites: int = 0                 # placement's diffusion-limited sites
     sites: int = 0                     # final
     retries: int = 0
+    middle_retries: int = 0            # widths tried again with every gate contact in the middle
     attempts: list = field(default_factory=list)    # (sites, stage, status, seconds)
     place_status: str = ""
     place_method: str = ""             # 'flat' or 'clustered' (see choose_placement)
@@ -72,10 +83,11 @@ def choose_placement(nl):
     return cluster.choose(nl, cpsat.place(nl))
 
 
-def pack_inputs(pl, nl, geo):
+def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = CHANNELS):
     """What gate-contact packing (z3assign.pack) takes from a placement: each interior gap's
-    (base, need), the fixed width (edge gaps and gate lengths), each gate centre before packing,
-    and which gate columns carry an input pin."""
+    (base, {channel pair: need}), the fixed width (edge gaps and gate lengths), each gate centre
+    before packing, which gate columns carry an input pin, and the channels each column's gate
+    contact may take (place.model.allowed_channels)."""
     cols = pl.columns
     edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in cols)
     cx0, x = [], geo.gaps[0]
@@ -86,7 +98,27 @@ def pack_inputs(pl, nl, geo):
         x += c.l_nm
     sup = nl.supplies()
     pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
-    return rmodel.gap_needs(pl, nl, geo), edge_w, cx0, pin_cols
+    fs = [s.finger for c in cols for s in (c.n, c.p) if s.finger]
+    allowed = [tuple(a for a in al if a in channels or a == "middle")
+               for al in pmodel.allowed_channels(cols, pmodel.contact_nets(nl, fs))]
+    return rmodel.gap_need_tables(pl, nl, geo, allowed), edge_w, cx0, pin_cols, allowed
+
+
+def why_not_routed(rr) -> str:
+    """A failed route's congestion table (route.maze.congestion: per layer, track and run of
+    sites, the nets that fight there) and the nets it found no path for; empty when the maze
+    converged (the z3 model then refused it)."""
+    if not (rr.congestion or rr.failed):
+        return ""
+    return (f"\nwhere the nets fight in the last route tried ({rr.guide}):\n"
+            + maze.congestion_table(rr.congestion)
+            + (f"\nno path for: {' '.join(rr.failed)}" if rr.failed else ""))
+
+
+def with_channels(pl, channels: list[str]):
+    """``pl`` with each column's gate contact in the channel packing chose."""
+    return dataclasses.replace(pl, columns=tuple(dataclasses.replace(c, channel=ch)
+                                                 for c, ch in zip(pl.columns, channels)))
 
 
 def alternative_placements(nl, pl, sites: int) -> list:
@@ -121,14 +153,16 @@ def route_placement(pl, nl, geo, extra: list[int], sites: int, left: int = 0, wi
     return d, rr
 
 
-def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, EngineReport]:
+def build_cell(cdl_path, start_sites: int | None = None,
+               channels: tuple[str, ...] = ENGINE_CHANNELS) -> tuple[Drawing, EngineReport]:
+    """The cell of ``cdl_path``, its gate contacts in ``channels`` only (the middle one always)."""
     nl = cdl.read(cdl_path)
     t0 = time.perf_counter()
     pl, geo, method, dens = choose_placement(nl)
     rep = EngineReport(nl.name, min_sites=geo.sites,
                        place_status=pl.info.status if pl.info else "", place_s=time.perf_counter() - t0,
                        place_method=method, place_density=dens)
-    needs, edge_w, cx0, pin_cols = pack_inputs(pl, nl, geo)
+    needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels)
     cols = pl.columns
     sites = start_sites or geo.sites
     wide = sites > JOINT_MAX_SITES
@@ -136,21 +170,29 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
     if wide:
         # the channel crossings of the nets that join the two rows are planned here, a gap
         # of its own per net (route.model)
-        c0 = rmodel.build_cell(pl, nl, geo, rmodel.least_extra(needs), geo.sites + len(cols))
+        c0 = rmodel.build_cell(pl, nl, geo, [0] * len(needs), geo.sites + len(cols))
         crossings, need, names = rmodel.crossing_demands(c0)
         cross = dict(crossings=crossings, cross_need=need, right_gap=geo.gaps[-1],
                      left_gap=geo.gaps[0])
         rep.crossings = len(names)
     max_sites = geo.sites + len(cols) + MAX_RETRIES
     route_fails = 0
-    first = (pl, geo, needs, edge_w, cx0, pin_cols)
+    first = (pl, geo, needs, edge_w, cx0, pin_cols, allowed)
     pending = None            # other placements at the same width, computed on the first failure
+    middle_only = False       # this width's second try: every gate contact in the middle channel
+    last = None               # the last route's result (its congestion table when it failed)
     order = 1                 # which gate order is being routed (1: the placement's own)
     while True:
         t1 = time.perf_counter()
-        extra, st = z3assign.pack(needs, edge_w, cx0, pin_cols, sites, **cross)
+        if middle_only:
+            pk = z3assign.pack([(b, t[MIDDLE]) for b, t in needs], edge_w, cx0, pin_cols, sites, **cross)
+        else:
+            pk = z3assign.pack(needs, edge_w, cx0, pin_cols, sites, allowed=allowed, **cross)
+        extra, st = pk.extra, pk.status
         if extra is None:
-            rep.attempts.append((sites, "pack", st, time.perf_counter() - t1))
+            rep.attempts.append((sites, "pack" + (" middle" if middle_only else ""), st,
+                                 time.perf_counter() - t1))
+            middle_only = False
             print(f"{nl.name}: gate-contact packing{' with channel crossings' if cross else ''} "
                   f"{st} at {sites} sites; retrying with {sites + 1}", file=sys.stderr)
             sites += 1
@@ -158,26 +200,33 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
             if sites > max_sites:
                 break
             continue
-        left = 0
-        if cross:
-            left, extra = extra[0], extra[1:]
         log = lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr)  # noqa: E731
-        d, rr = route_placement(pl, nl, geo, extra, sites, left, wide, log)
+        d, rr = route_placement(with_channels(pl, pk.channels), nl, geo, extra, sites, pk.left, wide, log)
         rep.router = rr.guide + (f", {rep.crossings} crossings planned" if wide else "")
-        rep.attempts.append((sites, "route", rr.status, rr.seconds))
+        rep.attempts.append((sites, "route" + (" middle" if middle_only else ""), rr.status, rr.seconds))
+        last = rr
         if rr.status != "sat":
+            if any(ch != "middle" for ch in pk.channels) and not middle_only:
+                # the middle channel alone is the template without outer pads: a width that
+                # routes with it is not given up for them
+                middle_only = True
+                rep.middle_retries += 1
+                print(f"{nl.name}: track assignment {rr.status} at {sites} sites with outer gate "
+                      "contacts; trying the middle channel alone", file=sys.stderr)
+                continue
+            middle_only = False
             if method == "flat" and not wide and sites == first[1].sites:
                 if pending is None:
                     pending = alternative_placements(nl, pl, sites)
                 if pending:
                     order += 1
                     pl, geo = pending.pop(0)
-                    needs, edge_w, cx0, pin_cols = pack_inputs(pl, nl, geo)
+                    needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels)
                     rep.place_method = f"flat, gate order {order}"
                     print(f"{nl.name}: track assignment {rr.status} at {sites} sites; trying gate order "
                           f"{order} of the same width", file=sys.stderr)
                     continue
-                pl, geo, needs, edge_w, cx0, pin_cols = first
+                pl, geo, needs, edge_w, cx0, pin_cols, allowed = first
                 rep.place_method = method
             print(f"{nl.name}: track assignment {rr.status} at {sites} sites; retrying with {sites + 1}",
                   file=sys.stderr)
@@ -195,27 +244,35 @@ def build_cell(cdl_path, start_sites: int | None = None) -> tuple[Drawing, Engin
         rep.hole_cuts, rep.route_shapes = rr.hole_cuts, list(rr.shapes)
         return d, rep
     tried = "; ".join(f"{n} {stage} {st} {sec:.1f} s" for n, stage, st, sec in rep.attempts)
-    raise EngineError(f"{nl.name}: no packing/routing up to {sites - 1} sites ({tried})")
+    raise EngineError(f"{nl.name}: no packing/routing up to {sites - 1} sites ({tried})"
+                      + (why_not_routed(last) if last is not None else ""))
 
 
 def write_report(reps: list[EngineReport], path: Path, checks: dict | None = None,
-                 failed: dict | None = None) -> None:
+                 failed: dict | None = None, channels: tuple[str, ...] = ENGINE_CHANNELS) -> None:
     """``failed``: CDL name -> why the engine built no cell."""
     checks = checks or {}
     lines = ["# Engine report", "",
-             "CDL -> CP-SAT placement -> z3 gate-contact packing and track assignment -> drawing "
-             "(`python -m amrail.engine`). Track assignment is guided (`route/guided.py`): a negotiated-"
-             "congestion maze router (`route/maze.py`) finds a tree per net, then the z3 model assigns "
-             "the tracks with every rule inside a corridor of 1 (else 2) links around each tree; when the "
-             "maze leaves conflicts or no corridor is satisfiable, the full model decides (up to "
-             f"{JOINT_MAX_SITES} sites; wider cells have no such fallback). A retry is one more site after an UNSAT (or out-of-limit) "
-             "in packing or routing. Placement: the flat CP-SAT one, or the clustered one (one part per "
-             "output stage, `place/cluster.py`) when the flat one's track density exceeds the "
-             f"{cluster.TRACKS} met1 tracks; density = most nets across one column boundary. On wide "
-             "cells packing first gives every net that joins the two rows a gap wide enough to "
-             "cross the gate-contact line (crossings planned).", "",
+             "CDL -> CP-SAT placement -> z3 gate-contact packing (gaps and channels) and track "
+             "assignment -> drawing (`python -m amrail.engine`). Packing puts each gate contact in a "
+             f"channel the engine may use ({', '.join(channels)}; docs/template.md) with as few in the "
+             "middle channel as the width allows; when such a packing does not route, the same width "
+             "is tried with every contact in the middle channel ('route middle') before a site is "
+             "added. Track assignment is guided (`route/guided.py`): a negotiated-congestion maze "
+             f"router (`route/maze.py`, {maze.MAX_ROUNDS} rounds) finds a tree per net, then the z3 "
+             "model assigns the tracks with every rule inside a corridor of 1 (else 2) links around "
+             "each tree and lowers the met1 (then li1) count within "
+             f"{z3assign.DESCENT_RLIMIT // 10 ** 6}M resource units; when the maze leaves conflicts "
+             f"or no corridor is satisfiable, the full model decides (up to {JOINT_MAX_SITES} sites; "
+             "wider cells have no such fallback). A retry is one more site after an UNSAT (or "
+             "out-of-limit) in packing or routing. Placement: the flat CP-SAT one, or the clustered "
+             "one (one part per output stage, `place/cluster.py`) when the flat one's track density "
+             f"exceeds the {cluster.TRACKS} met1 tracks; density = most nets across one column "
+             "boundary. On wide cells packing first gives every net that joins the two rows a gap "
+             "wide enough to cross the middle channel's gate contacts (crossings planned). Route s: "
+             "maze and z3 of the width that routed.", "",
              "| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) "
-             "| z3 route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | gate contacts bottom / middle / top "
+             "| route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | gate contacts bottom / middle / top "
              "| signal met1 (um^2) | gates / site (hs median) | checks |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     hs = density.hs_medians()
@@ -247,6 +304,8 @@ def main(argv=None) -> int:
     ap.add_argument("cdl", nargs="+")
     ap.add_argument("--out", type=Path, default=Path("build/engine"))
     ap.add_argument("--report", type=Path, default=None)
+    ap.add_argument("--channels", default=",".join(ENGINE_CHANNELS),
+                    help="gate-contact channels the engine may use (comma-separated; middle always)")
     ap.add_argument("--check", action="store_true",
                     help="also run Magic/KLayout DRC (between taps, hs abutment array) and LVS")
     a = ap.parse_args(argv)
@@ -254,7 +313,7 @@ def main(argv=None) -> int:
     reps, rc, built, failed = [], 0, [], {}
     for p in a.cdl:
         try:
-            d, rep = build_cell(p)
+            d, rep = build_cell(p, channels=tuple(a.channels.split(",")))
         except Exception as e:            # report and go on with the next cell
             print(f"{p}: FAILED: {e}", file=sys.stderr)
             failed[Path(p).stem] = str(e).replace("|", "/")
@@ -272,7 +331,7 @@ def main(argv=None) -> int:
             print(f"{name}: {r.line()}")
             rc |= bool(r.failures())
     if a.report:
-        write_report(reps, a.report, checks, failed)
+        write_report(reps, a.report, checks, failed, tuple(a.channels.split(",")))
     return rc
 
 

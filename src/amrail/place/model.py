@@ -365,7 +365,27 @@ def geometry(pl: Placement, nl: Netlist) -> Geometry:
 # ------------------------------------------------------------------ gate-contact channels
 
 def channel_problems(cols, contacted: set[str]) -> list[str]:
-    """What keeps each column's gate contact out of its channel (empty: all fit).
+    """What keeps each column's gate contact out of its channel (empty: all fit); see
+    :func:`column_channel_problems`."""
+    return [p for c in range(len(cols)) for p in column_channel_problems(cols, c, contacted)]
+
+
+def allowed_channels(cols, contacted: set[str]) -> list[tuple[str, ...]]:
+    """Per column, the channels its gate contact may take (CHANNELS order)."""
+    out = []
+    for c, col in enumerate(cols):
+        trial = list(cols)
+        ok = []
+        for ch in CHANNELS:
+            trial[c] = Column(col.n, col.p, ch)
+            if not column_channel_problems(trial, c, contacted):
+                ok.append(ch)
+        out.append(tuple(ok))
+    return out
+
+
+def column_channel_problems(cols, c: int, contacted: set[str]) -> list[str]:
+    """What keeps column ``c``'s gate contact out of its channel (empty: it fits).
 
     A 'bottom' pad serves a column with an nfet alone, a 'top' pad one with a pfet alone
     (a paired column's poly would cross the other row).  The finger beside an outer pad keeps
@@ -377,50 +397,48 @@ def channel_problems(cols, contacted: set[str]) -> list[str]:
     long; a shared strip can, by width (route.model.gap_needs)."""
     bad = []
     hc = R["licon.11"] + R["licon.1"] // 2
-    for c, col in enumerate(cols):
-        ch = col.channel
-        if ch not in CHANNELS:
-            bad.append(f"column {c}: unknown channel {ch!r} (one of {', '.join(CHANNELS)})")
+    col = cols[c]
+    ch = col.channel
+    if ch not in CHANNELS:
+        return [f"column {c}: unknown channel {ch!r} (one of {', '.join(CHANNELS)})"]
+    if ch == "middle":
+        return []
+    row = OUTER_ROW[ch]
+    other = "p" if row == "n" else "n"
+    f = col.slot(row).finger
+    if f is None or col.slot(other).finger is not None:
+        return [f"column {c}: the {ch} channel takes a column with a {row}fet alone"]
+    lim = OUTER_W_MAX[ch]
+    space = R["licon.14"] if row == "n" else R["licon.9"]
+    if f.w_nm > lim:
+        bad.append(f"column {c}: {f.label} W={f.w_nm} nm is wider than the {ch} channel's "
+                   f"pad allows ({lim} nm)")
+    # a wider neighbour's diffusion reaches poly.4 from this gate: within the licon rule?
+    reach = f.l_nm // 2 - R["licon.1"] // 2 + R["poly.4"]
+    for j in (c - 1, c + 1):
+        if not 0 <= j < len(cols):
             continue
-        if ch == "middle":
+        nb = cols[j].slot(row)
+        a, b = (nb, col.slot(row)) if j < c else (col.slot(row), nb)
+        if strip_kind(a, b) != "shared" or nb.finger.w_nm <= max(f.w_nm, lim):
             continue
-        row = OUTER_ROW[ch]
-        other = "p" if row == "n" else "n"
-        f = col.slot(row).finger
-        if f is None or col.slot(other).finger is not None:
-            bad.append(f"column {c}: the {ch} channel takes a column with a {row}fet alone")
+        if reach < space:
+            bad.append(f"column {c}: neighbour {nb.finger.label} W={nb.finger.w_nm} nm shares a "
+                       f"strip with the {ch} pad's column, wider than the pad allows ({lim} nm)")
+    # contacted supply strips on either side whose contact sits at a fixed place
+    sup = ROW_SUPPLY[row]
+    s = col.slot(row)
+    for side, net, j in (("left", s.left, c - 1), ("right", s.right, c + 1)):
+        if net != sup or net not in contacted:
             continue
-        lim = OUTER_W_MAX[ch]
-        space = R["licon.14"] if row == "n" else R["licon.9"]
-        if f.w_nm > lim:
-            bad.append(f"column {c}: {f.label} W={f.w_nm} nm is wider than the {ch} channel's "
-                       f"pad allows ({lim} nm)")
-        # a wider neighbour's diffusion reaches poly.4 from this gate: within the licon rule?
-        reach = f.l_nm // 2 - R["licon.1"] // 2 + R["poly.4"]
-        for j in (c - 1, c + 1):
-            if not 0 <= j < len(cols):
-                continue
-            nb = cols[j].slot(row)
-            a, b = (nb, col.slot(row)) if j < c else (col.slot(row), nb)
-            if strip_kind(a, b) != "shared" or nb.finger.w_nm <= max(f.w_nm, lim):
-                continue
-            if reach < space:
-                bad.append(f"column {c}: neighbour {nb.finger.label} W={nb.finger.w_nm} nm shares a "
-                           f"strip with the {ch} pad's column, wider than the pad allows ({lim} nm)")
-        # contacted supply strips on either side whose contact sits at a fixed place
-        sup = ROW_SUPPLY[row]
-        s = col.slot(row)
-        for side, net, j in (("left", s.left, c - 1), ("right", s.right, c + 1)):
-            if net != sup or net not in contacted:
-                continue
-            nb = cols[j].slot(row) if 0 <= j < len(cols) else EMPTY
-            a, b = (nb, s) if side == "left" else (s, nb)
-            if strip_kind(a, b) == "shared":
-                continue
-            if f.l_nm // 2 + hc < SUPPLY_STUB_CLEAR:
-                bad.append(f"column {c}: the {sup} strip on its {side} runs li1 to the rail within "
-                           f"li.3 of the {ch} pad (contact {f.l_nm // 2 + hc} nm from the pad's "
-                           f"centre, {SUPPLY_STUB_CLEAR} nm needed)")
+        nb = cols[j].slot(row) if 0 <= j < len(cols) else EMPTY
+        a, b = (nb, s) if side == "left" else (s, nb)
+        if strip_kind(a, b) == "shared":
+            continue
+        if f.l_nm // 2 + hc < SUPPLY_STUB_CLEAR:
+            bad.append(f"column {c}: the {sup} strip on its {side} runs li1 to the rail within "
+                       f"li.3 of the {ch} pad (contact {f.l_nm // 2 + hc} nm from the pad's "
+                       f"centre, {SUPPLY_STUB_CLEAR} nm needed)")
     return bad
 
 

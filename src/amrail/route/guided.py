@@ -25,8 +25,8 @@ def route(cell: Cell, fixed: list[Fixed], full: bool = True, log=None) -> z3assi
     mz = maze.route(cell, fixed, grid=G)
     say = log or (lambda m: None)
     why = ("no conflict" if mz.ok else f"no path for {' '.join(mz.failed)}" if mz.failed
-           else f"{mz.conflicts} conflicts left")
-    say(f"maze: {why} after {mz.rounds} rounds")
+           else f"{mz.conflicts} conflicts left") + f" after {mz.rounds} rounds"
+    say(f"maze: {why}")
     if mz.ok:
         hint = {n: {(G.el[e].kind, G.el[e].key) for e in t} for n, t in mz.trees.items()}
         for hops in HOPS:
@@ -38,12 +38,13 @@ def route(cell: Cell, fixed: list[Fixed], full: bool = True, log=None) -> z3assi
                 r.seconds = time.perf_counter() - t0
                 return r
     failed = f"maze: {why}{', corridors unsatisfiable' if mz.ok else ''}"
+    hot = [] if mz.ok else maze.congestion(G, mz)
     if not full:
         r = z3assign.RouteResult("unknown", 0.0)
         r.guide = f"no route ({failed}; no full model on wide cells)"
-        r.seconds = time.perf_counter() - t0
-        return r
-    r = z3assign.route(cell, fixed)
-    r.guide = f"full model ({failed})"
+    else:
+        r = z3assign.route(cell, fixed)
+        r.guide = f"full model ({failed})"
+    r.congestion, r.failed = hot, list(mz.failed)
     r.seconds = time.perf_counter() - t0
     return r

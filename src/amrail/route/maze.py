@@ -40,6 +40,7 @@ class MazeResult:
     trees: dict = field(default_factory=dict)  # net -> sorted list of element indices
     conflicts: int = 0                         # conflicting element pairs in the last round
     failed: list = field(default_factory=list) # nets with a terminal no path reaches
+    hot: list = field(default_factory=list)    # the last round's conflicts: (element, element, nets)
 
 
 class Grid:
@@ -261,6 +262,7 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None
             for e in t:
                 users[e].add(n)
         conflicts = 0
+        hot = []
         for e in range(n_el):
             if not users[e]:
                 continue
@@ -270,7 +272,8 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None
                     conflicts += 1
                     hist[e] += HIST_STEP
                     hist[c] += HIST_STEP
-        res.conflicts, res.failed = conflicts, failed
+                    hot.append((e, c, tuple(sorted(users[e] | users[c]))))
+        res.conflicts, res.failed, res.hot = conflicts, failed, hot
         if log:
             log(f"maze round {rnd}: {conflicts} conflicts{', unroutable: ' + ' '.join(failed) if failed else ''}")
         if failed:
@@ -309,3 +312,39 @@ def corridors(G: Grid, trees: dict[str, list[int]], hops: int) -> dict[str, set[
                     keep.add(l)
         out[n] = {(G.el[e].kind, G.el[e].key) for e in keep}
     return out
+
+
+def congestion(G: Grid, res: MazeResult) -> list[tuple[str, int, int, int, int, tuple[str, ...]]]:
+    """Where the nets of the last round still fight: per layer and track (the y of a horizontal
+    element, of a node, or of a vertical edge's lower end) and run of sites, the number of
+    conflicting element pairs and the nets in them, as (layer, y, x0, x1, pairs, nets) in nm,
+    rows of one layer and track with the same nets over neighbouring sites merged."""
+    cells: dict[tuple[str, int, int], list] = {}
+    for e, c, nets in res.hot:
+        for x in {e, c}:
+            el = G.el[x]
+            b = el.box
+            y = (b.y0 + b.y1) // 2 if el.kind != "medge" and el.kind != "ledge" or b.y1 - b.y0 <= b.x1 - b.x0 \
+                else b.y0 + min(b.x1 - b.x0, b.y1 - b.y0) // 2
+            site = ((b.x0 + b.x1) // 2) // T.SITE_W
+            k = (el.layer, y, site)
+            cnt, ns = cells.get(k, [0, set()])
+            cells[k] = [cnt + 1, ns | set(nets)]
+    rows = []
+    for (layer, y, site), (cnt, ns) in sorted(cells.items()):
+        nets = tuple(sorted(ns))
+        if rows and rows[-1][0] == layer and rows[-1][1] == y and rows[-1][3] == site * T.SITE_W \
+                and rows[-1][5] == nets:
+            r = rows[-1]
+            rows[-1] = (layer, y, r[2], (site + 1) * T.SITE_W, r[4] + cnt, nets)
+        else:
+            rows.append((layer, y, site * T.SITE_W, (site + 1) * T.SITE_W, cnt, nets))
+    return rows
+
+
+def congestion_table(rows) -> str:
+    """:func:`congestion` as a Markdown table (um)."""
+    out = ["| layer | track y | x from | x to | conflicts | nets |", "|---|---|---|---|---|---|"]
+    for layer, y, x0, x1, cnt, nets in rows:
+        out.append(f"| {layer} | {y / 1000:.3f} | {x0 / 1000:.2f} | {x1 / 1000:.2f} | {cnt} | {' '.join(nets)} |")
+    return "\n".join(out)

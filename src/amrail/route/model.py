@@ -22,6 +22,7 @@ pin point (x on a li1 column, y on a track).
 """
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass
 
 from .. import template as T
@@ -154,14 +155,32 @@ def gap_needs(pl: Placement, nl: Netlist, geo: Geometry) -> list[tuple[int, int]
     """Per interior gap i (between column i-1 and i): (base width from the
     diffusion, minimum width for the gate pads in their channels)."""
     cols = pl.columns
-    fs = [s.finger for c in cols for s in (c.n, c.p) if s.finger]
-    contacted = contact_nets(nl, fs)
+    contacted = _contacted(pl, nl)
+    return [(geo.gaps[i], _pair_gap_need(cols[i - 1], cols[i], contacted)) for i in range(1, len(cols))]
+
+
+def gap_need_tables(pl: Placement, nl: Netlist, geo: Geometry,
+                    allowed: list[tuple[str, ...]]) -> list[tuple[int, dict]]:
+    """Per interior gap i: (base width, {(channel of column i-1, channel of column i): minimum
+    width}) over the channels each column may take (``allowed``, place.model.allowed_channels)."""
+    cols = pl.columns
+    contacted = _contacted(pl, nl)
     out = []
     for i in range(1, len(cols)):
         a, b = cols[i - 1], cols[i]
-        need = pair_need(a.channel, a.l_nm, _widths(a), b.channel, b.l_nm, _widths(b))
-        out.append((geo.gaps[i], max(need, supply_need(a, b, contacted))))
+        out.append((geo.gaps[i], {(ca, cb): _pair_gap_need(dataclasses.replace(a, channel=ca),
+                                                           dataclasses.replace(b, channel=cb), contacted)
+                                  for ca in allowed[i - 1] for cb in allowed[i]}))
     return out
+
+
+def _contacted(pl: Placement, nl: Netlist) -> set[str]:
+    return contact_nets(nl, [s.finger for c in pl.columns for s in (c.n, c.p) if s.finger])
+
+
+def _pair_gap_need(a, b, contacted: set[str]) -> int:
+    return max(pair_need(a.channel, a.l_nm, _widths(a), b.channel, b.l_nm, _widths(b)),
+               supply_need(a, b, contacted))
 
 
 def pad_problems(cell: "Cell", needs: list[tuple[int, int]]) -> list[str]:

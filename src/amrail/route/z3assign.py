@@ -26,7 +26,8 @@ import z3
 from .. import template as T
 from ..unionfind import UnionFind
 from ..rules import GRID_NM, R
-from .model import (CROSS_HALF, LI_EDGE, LI_MIN_LEN, LI_W, least_extra, M1_LAND, M1_MIN_LEN, M1_W, Y_TRACKS, Box, Cell,
+from .plan import CHANNELS
+from .model import (CROSS_HALF, LI_EDGE, LI_MIN_LEN, LI_W, M1_LAND, M1_MIN_LEN, M1_W, Y_TRACKS, Box, Cell,
                     Fixed, relation)
 
 SPACE = {"li1": R["li.3"], "met1": R["m1.2"], "mcon": R["ct.2"]}
@@ -48,29 +49,64 @@ def necked(a: Box, b: Box, width: int) -> bool:
 
 # ------------------------------------------------------------------ packing
 
-def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_cols: list[bool],
+@dataclass
+class Packing:
+    """What :func:`pack` chose: the extra width of every interior gap (and, with planned
+    crossings, of the left edge), each column's gate-contact channel, and z3's status."""
+    extra: list[int] | None
+    channels: list[str] | None
+    status: str
+    left: int = 0
+
+
+def pack(needs: list[tuple[int, int | dict]], edge_w: int, gate_cx0: list[int], pin_cols: list[bool],
          sites: int, rlimit: int = 50_000_000, crossings: list[list[int]] | None = None,
          cross_need: list[int] | None = None, right_gap: int = 0,
-         left_gap: int = 0) -> tuple[list[int] | None, str]:
-    """``needs[i]`` = (base, minimum) width of interior gap i+1; ``edge_w`` the
+         left_gap: int = 0, allowed: list[tuple[str, ...]] | None = None,
+         feasible_rlimit: int = 50_000_000) -> Packing:
+    """``needs[i]`` = (base, minimum) width of interior gap i+1, the minimum either one number
+    or, per pair of channels of its two columns, {(left, right): minimum}; ``allowed[c]`` the
+    channels column c's gate contact may take (default: the middle one); ``edge_w`` the
     fixed rest of the width (edge gaps + gate lengths); ``gate_cx0[c]`` the
     centre of column c with no extra; ``pin_cols[c]``: column c's gate is an
-    input pin.  Returns the extra per gap (multiples of the grid).
+    input pin.  Chooses the extra per gap (multiples of the grid) and a channel per column.
 
-    ``crossings`` (optional): per net that must pass the channel, the gaps it
-    may pass in (interior gap i+1 as index i, the right edge gap as
-    len(needs), the left edge gap as -1); each net gets a gap of its own at
-    least ``cross_need[i]`` wide (the right edge: ``right_gap`` base plus the
-    cell's slack; the left edge: ``left_gap`` base plus an extra that moves
-    every column).  With crossings the result has one more entry, first: the
-    left edge's extra."""
+    ``crossings`` (optional): per net that must pass the middle channel's line of gate
+    contacts, the gaps it may pass in (interior gap i+1 as index i, the right edge gap as
+    len(needs), the left edge gap as -1); each net gets a gap of its own, at least
+    ``cross_need[i]`` wide when the gate contacts on both sides of it are in the middle
+    channel (the right edge: ``right_gap`` base plus the cell's slack; the left edge:
+    ``left_gap`` base plus an extra that moves every column).
+
+    Objectives, in order: fewest middle-channel pads (they block the crossings between the
+    rows), input-pin gates centred on li1 pin columns, gaps spread up to a crossing's width,
+    the least left-edge extra; all within ``rlimit`` (z3 resource units).  When they run out
+    of it, any packing that keeps the hard constraints (found within ``feasible_rlimit``)."""
     ctx = z3.Context()               # a fresh context: the answer must not depend on earlier calls
     zero = z3.IntVal(0, ctx)
+    C = len(gate_cx0)
+    allowed = allowed or [("middle",)] * C
+    code = {ch: i for i, ch in enumerate(CHANNELS)}
     hard = []
+    chv = []
+    for c, al in enumerate(allowed):
+        if not al:
+            raise ValueError(f"column {c} has no channel to take")
+        v = z3.Int(f"ch{c}", ctx)
+        hard.append(z3.Or([v == code[a] for a in al]))
+        chv.append(v)
+    middle = [v == code["middle"] for v in chv]
     ks = [z3.Int(f"e{i}", ctx) for i in range(len(needs))]
     ex = [GRID_NM * k for k in ks]
-    for k, least in zip(ks, least_extra(needs)):
-        hard.append(k >= least // GRID_NM)
+    for i, (k, (base, need)) in enumerate(zip(ks, needs)):
+        hard.append(k >= 0)
+        table = need if isinstance(need, dict) else {("middle", "middle"): need}
+        for ca in allowed[i]:
+            for cb in allowed[i + 1]:
+                if (ca, cb) not in table:
+                    raise ValueError(f"gap {i + 1}: no need given for channels {ca}/{cb}")
+                hard.append(z3.Implies(z3.And(chv[i] == code[ca], chv[i + 1] == code[cb]),
+                                       base + GRID_NM * k >= table[ca, cb]))
     kl = z3.Int("e_left", ctx)
     planned = crossings is not None
     hard.append(kl >= 0 if planned else kl == 0)
@@ -81,12 +117,14 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
         slack = (sites * T.SITE_W - edge_w - el - sum(b for b, _ in needs)
                  - z3.Sum(ex + [zero]))
         width = [b + e for (b, _), e in zip(needs, ex)] + [right_gap + slack, left_gap + el]
+        # the pads on both sides of each gap are in the middle channel (an edge gap: its column)
+        walled = [z3.And(middle[i], middle[i + 1]) for i in range(len(needs))] + [middle[-1], middle[0]]
         use: dict[int, list] = {}
         for j, cands in enumerate(crossings):
             vs = []
             for g in cands:
                 v = z3.Bool(f"x{j}_{g}", ctx)
-                hard.append(z3.Implies(v, width[g] >= cross_need[g]))
+                hard.append(z3.Implies(z3.And(v, walled[g]), width[g] >= cross_need[g]))
                 use.setdefault(g, []).append(v)
                 vs.append(v)
             hard.append(z3.Or(vs) if vs else z3.BoolVal(False, ctx))
@@ -96,6 +134,7 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     o = z3.Optimize(ctx=ctx)
     o.set("rlimit", rlimit)          # a resource limit, not wall time: deterministic
     o.add(hard)
+    o.minimize(z3.Sum([z3.If(m, 1, 0) for m in middle] + [zero]))
     on = []
     for c, x0 in enumerate(gate_cx0):
         if not pin_cols[c]:
@@ -112,25 +151,23 @@ def pack(needs: list[tuple[int, int]], edge_w: int, gate_cx0: list[int], pin_col
     if planned:
         o.minimize(kl)                 # the left edge widens only for a crossing
     r = o.check()
-    if r == z3.unknown and planned:
-        # the objectives ran out of the limit: any packing that keeps the crossings
-        sv = z3.Solver(ctx=ctx)
-        sv.set("rlimit", rlimit)
-        sv.add(hard)
-        if sv.check() != z3.sat:
-            return None, "unknown"
-        return [GRID_NM * sv.model().eval(k).as_long() for k in [kl] + ks], "sat (objectives out of limit)"
+    status = str(r)
     if r == z3.unknown:
-        # the objectives ran out of the limit (wide cells: much slack to place): the least
-        # extra per gap is a packing whenever it fits, the rest of the width goes to the right edge
-        least = least_extra(needs)
-        if edge_w + sum(b for b, _ in needs) + sum(least) <= sites * T.SITE_W:
-            return least, "sat (least extra; objectives out of limit)"
-        return None, "unknown"
-    if r != z3.sat:
-        return None, str(r)
-    m = o.model()
-    return [GRID_NM * m.eval(k).as_long() for k in ([kl] if planned else []) + ks], str(r)
+        # the objectives ran out of the limit (wide cells: much slack to place): any packing
+        # that keeps the hard constraints
+        sv = z3.Solver(ctx=ctx)
+        sv.set("rlimit", feasible_rlimit)
+        sv.add(hard)
+        r = sv.check()
+        status = "sat (objectives out of limit)" if r == z3.sat else str(r)
+        m = sv.model() if r == z3.sat else None
+    else:
+        m = o.model() if r == z3.sat else None
+    if m is None:
+        return Packing(None, None, status)
+    val = lambda v: m.eval(v, model_completion=True).as_long()        # noqa: E731
+    return Packing([GRID_NM * val(k) for k in ks], [CHANNELS[val(v)] for v in chv], status,
+                   GRID_NM * val(kl))
 
 
 # ------------------------------------------------------------------ routing
@@ -158,6 +195,9 @@ class RouteResult:
     cuts: int = 0                  # lazy cuts added (connectivity, met1 cycles and holes)
     hole_cuts: int = 0             # met1 holes found in models and forbidden
     guide: str = ""                # route.guided: how the answer was found
+    descent_units: int = 0         # z3 resource units the descent spent
+    congestion: list = field(default_factory=list)   # route.maze.congestion rows when the maze failed
+    failed: list = field(default_factory=list)       # nets the maze found no path for
 
 
 def _sq(x, y, hx, hy) -> Box:
@@ -176,7 +216,8 @@ def resources(cell: Cell) -> tuple[list[int], list[int], list[Elem]]:
         k += 1
     li_min, li_max = LI_EDGE, cell.width - LI_EDGE
     # a column where li1 can pass the channel in every gap wide enough for one (cross_width)
-    cs = [li_min - CROSS_HALF] + [c.cx for c in cell.cols] + [li_max + CROSS_HALF]
+    cs = ([li_min - CROSS_HALF] + [c.cx for c in cell.cols if c.channel == "middle"]
+          + [li_max + CROSS_HALF])
     for a, b in zip(cs, cs[1:]) if cell.crossing_columns else ():
         lo, hi = a + CROSS_HALF, b - CROSS_HALF
         if lo <= hi and not any(lo <= x <= hi for x in xs):
@@ -270,6 +311,7 @@ RLIMIT_FIRST = 400_000_000        # z3 resource units per feasibility check (one
 RLIMIT_STEP = 40_000_000          # units per check of a descent step
 MAX_STEPS = 10                    # descent steps per objective (met1, then li1)
 DESCENT_ROUNDS = 40               # lazy rounds per descent check
+DESCENT_RLIMIT = 60_000_000        # z3 resource units the whole descent may spend (about 30 s; see route)
 MAX_LAZY_ROUNDS = 400             # rounds of lazy cuts per check before giving up (status unknown)
 REGION_MARGIN = 2 * T.SITE_W      # a net may use the grid this far beyond its terminals' x extent
 
@@ -610,12 +652,17 @@ def _cycle_cuts(M: _Model, tv: set[str]) -> list:
     return out
 
 
-def _check(M: _Model, res: RouteResult, rlimit: int, assumptions=(), max_rounds: int = MAX_LAZY_ROUNDS):
+def _check(M: _Model, res: RouteResult, rlimit: int, assumptions=(), max_rounds: int = MAX_LAZY_ROUNDS,
+           until: int | None = None):
     """One check closed under the lazy cuts: returns (status, model) where a sat model has every
-    net connected, no met1 cycle and no met1 hole."""
+    net connected, no met1 cycle and no met1 hole.  Each round gets ``rlimit`` z3 resource
+    units, never more than are left before the solver's count reaches ``until``."""
     o = M.solver
     for _ in range(max_rounds):
-        o.set("rlimit", rlimit)
+        left = rlimit if until is None else min(rlimit, until - _spent(o))
+        if left <= 0:
+            return z3.unknown, None
+        o.set("rlimit", left)
         r = o.check(*assumptions)
         M.rounds += 1
         if r != z3.sat:
@@ -634,17 +681,25 @@ def _check(M: _Model, res: RouteResult, rlimit: int, assumptions=(), max_rounds:
     return z3.unknown, None
 
 
+def _spent(o) -> int:
+    """z3 resource units the solver has used so far (its 'rlimit count', deterministic)."""
+    st = o.statistics()
+    return int(st.get_key_value("rlimit count")) if "rlimit count" in st.keys() else 0
+
+
 def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
           rlimit_step: int = RLIMIT_STEP, max_steps: int = MAX_STEPS,
           region_margin: int | None = REGION_MARGIN, domain: dict | None = None,
-          hint: dict | None = None) -> RouteResult:
+          hint: dict | None = None, descent_rlimit: int = DESCENT_RLIMIT) -> RouteResult:
     """Limits are z3 resource counts (``rlimit``), so that the same cell always gets the
     same answer whatever the machine load; ``unknown`` when a check runs out.  With
     ``region_margin`` each net keeps within its terminals' x extent widened by it; when that is
     unsatisfiable the whole cell is tried (``None``).
     ``domain``: per net, the element keys (kind, key) it may use (route.maze.corridors); the
     grid outside every domain is left out of the model.  ``hint``: per net, element keys the
-    SAT engine tries first (its initial values), e.g. the maze router's trees."""
+    SAT engine tries first (its initial values), e.g. the maze router's trees.
+    ``descent_rlimit``: z3 resource units the whole descent (met1, then li1) may spend after
+    the first routing is found; when they are spent the best routing so far is the answer."""
     t0 = time.perf_counter()
     X, Y, el = resources(cell)
     nets = routed_nets(cell, fixed)
@@ -681,12 +736,13 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
     # the bound is lowered below the best count found while a check (under an assumption, closed
     # under the lazy cuts, within DESCENT_ROUNDS rounds) finds a better routing; an UNSAT proves
     # that count optimal, a check out of its limits ends the descent without that proof
+    budget = _spent(o) + descent_rlimit
     for terms in objectives:
         steps, lo = 0, 0
         cnt = sum(1 for b_, _ in terms if _is(m, b_))
         d = max(1, cnt // 2)                 # the step: halved after a failed check
         while cnt > lo:
-            if steps >= max_steps:
+            if steps >= max_steps or _spent(o) >= budget:
                 res.optimal = False
                 break
             steps += 1
@@ -694,7 +750,7 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
             d = min(d, cnt - lo)
             lit = z3.Bool(f"bound_{res.steps}", M.ctx)
             o.add(z3.Implies(lit, z3.PbLe(terms, cnt - d)))
-            r2, m2 = _check(M, res, rlimit_step, (lit,), DESCENT_ROUNDS)
+            r2, m2 = _check(M, res, rlimit_step, (lit,), DESCENT_ROUNDS, until=budget)
             if r2 == z3.sat:
                 m = m2
                 cnt = sum(1 for b_, _ in terms if _is(m, b_))
@@ -706,6 +762,7 @@ def route(cell: Cell, fixed: list[Fixed], rlimit_first: int = RLIMIT_FIRST,
                 break
             d = max(1, d // 2)
         o.add(z3.PbLe(terms, sum(1 for b_, _ in terms if _is(m, b_))))
+    res.descent_units = _spent(o) - budget + descent_rlimit
     for e, x in enumerate(el):
         for a in nets:
             if (a, e) in M.U and _is(m, M.U[a, e]):
