@@ -83,7 +83,7 @@ def choose_placement(nl):
     return cluster.choose(nl, cpsat.place(nl))
 
 
-def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = CHANNELS):
+def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = ENGINE_CHANNELS):
     """What gate-contact packing (z3assign.pack) takes from a placement: each interior gap's
     (base, {channel pair: need}), the fixed width (edge gaps and gate lengths), each gate centre
     before packing, which gate columns carry an input pin, and the channels each column's gate

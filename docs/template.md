@@ -72,6 +72,17 @@ in `src/amrail/route/plan.py` from the rules table:
 | two pads of one outer channel | centres >= 0.50 apart | same | li.3 between the 0.33 li1 (poly.2 between the pads asks only 0.48) |
 | a pad beside another column's poly | gap >= pad overhang + poly.2 where that poly comes within poly.2 of the pad in y | same | a bottom pad beside an nfet of W > 0.475 (its end cap below 0.715), a middle pad beside a bottom pad's gate, a top pad beside a pfet of W > 0.57 |
 
+How the engine uses them: z3 packing (`route/z3assign.py pack`) chooses each column's channel
+among those it may take together with the gaps, the pad rules applying per pair of channels
+(`route/model.py gap_need_tables`), with as few pads in the middle channel as the width allows
+(a planned crossing between the rows needs width only between two middle pads). When that
+packing does not route, the same width is tried with every pad in the middle channel before a
+site is added. By default the engine uses the middle and top channels (`engine.ENGINE_CHANNELS`;
+`--channels bottom,middle,top` for all three): on gpk_d1 the bottom pads put all four inputs'
+contacts under the n row, where each leaves only by an mcon and met1 over the row beside the
+evaluation stacks' nets, and the maze never converged at 28-32 sites, while top pads alone
+route it at 31.
+
 The arithmetic that first said W <= 0.70 and 0.75 was confirmed by drawing: 0.705 and 0.755
 are clean, 0.710 and 0.760 are flagged (`tests/test_channels.py`). Which tool judges what:
 licon.14 and licon.9 only Magic (the kit's KLayout deck has neither rule); npc only KLayout
