@@ -91,13 +91,17 @@ come out clean in Magic and KLayout DRC and match in LVS; `make test` also simul
 extraction at tt and ss. When routing fails at the placement's own width, the engine tries up to
 four other gate orders of that width (CP-SAT enumeration) before it adds a site: xor2 routes
 with its third order, mux2 with its fourth. Domino cells, simulated after extraction through
-the domino bench at tt and ss in `make test`: the GPK cell `gpk_d1` (27 transistors, 33 sites;
-packing allows 28 to 29, and the maze converges only at 33), its stages `gpk_g` (9), `gpk_p`
-(12), `gpk_k` (9), and a footed dual-rail AND2 `dand2_d1` (14 transistors, 15 sites) with its
-halves `dand2_h` and `dand2_l` (8 each); all clean in Magic and KLayout and matching in LVS.
-They are far from hs density: 0.85 to 1.00 gates per site against the hs medians of 1.20 to 1.54
-(`reports/engine.md`), because the engine still puts every gate contact in the one channel between
-the rows. The row template now has two more channels, a bottom one under the n row and a top one
-over the p row, for columns with an nfet or a pfet alone (`docs/template.md`,
-`reports/channels.md`); the placement model, packing and drawing take a channel per column, and
-choosing it in the engine is the next step.
+the domino bench at tt and ss in `make test`: the GPK cell `gpk_d1` (27 transistors, 31 sites,
+routed in 57 s at that width; it was 33 before the engine used the top channel), its stages
+`gpk_g` (9), `gpk_p` (12), `gpk_k` (9), and a footed dual-rail AND2 `dand2_d1` (14 transistors,
+15 sites, 30 s) with its halves `dand2_h` and `dand2_l` (8 each); all clean in Magic and KLayout
+and matching in LVS. Gate contacts sit in three channels (`docs/template.md`,
+`reports/channels.md`): the middle one between the rows, a bottom one under the n row and a top
+one over the p row for columns with an nfet or a pfet alone. Packing chooses each column's
+channel with the gaps, as few in the middle as the width allows; a width whose packing does not
+route is tried again with every contact in the middle before a site is added. The engine uses
+the middle and top channels by default: with bottom pads gpk_d1's inputs leave their contacts
+only through met1 over the n row and it did not route at 28-32 sites (`--channels` selects).
+When a cell does not route, the engine names where the nets fight (`engine.why_not_routed`: per
+layer, track and run of sites). The domino cells are still far from hs density: 0.88 to 1.00
+gates per site against the hs medians of 1.20 to 1.54 (`reports/engine.md`).
