@@ -7,7 +7,7 @@ PY    := .venv/bin/python
 JOBS  ?= $(shell nproc)
 VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: lib test venv sweep proofs views check block solver engine channels domino unmet release clean
+.PHONY: lib test venv sweep proofs views check block solver engine channels abutment domino unmet release clean
 
 venv: .venv/.stamp
 .venv/.stamp: pyproject.toml
@@ -40,6 +40,9 @@ ENGINE_CASES ?= $(wildcard tests/cases/*.cdl)
 
 engine: venv
 	$(PY) -m amrail.engine $(ENGINE_CASES) --out build/engine --check --report reports/engine.md
+
+abutment: venv
+	$(PY) -m amrail.verify.abutment --out build/abutment --jobs $(JOBS) --report reports/abutment.md
 
 channels: venv
 	$(PY) -m amrail.proof.channels --out build/channels --report reports/channels.md

@@ -29,6 +29,13 @@ NWELL_X_EXT = 190            # n-well overhangs the cell by 0.19 left and right
 SDM_Y = 1660                 # nsdm below, psdm above
 NSDM_Y0 = -190               # nsdm from -0.19 ...
 PSDM_Y1 = ROW_H + 190        # psdm to 3.52
+# implants of sky130_fd_sc_hs neighbours within nsd.1 of their left or right edge, between the
+# row's switches at 0.19 and 3.14 (measured from the hs GDS by tests/test_abutment.py): psdm
+# starts no lower than 1.655 (fill_1), nsdm ends no higher than 1.66.  An amrail cell's edge
+# carries the row's own bands (nsdm to 1.66, psdm from 1.66), or no implant from
+# HS_PSDM_BOTTOM_MIN - nsd.2 to HS_NSDM_TOP_MAX + nsd.2 (docs/template.md)
+HS_PSDM_BOTTOM_MIN = 1655
+HS_NSDM_TOP_MAX = 1660
 
 # where devices may sit (diffusion edges), derived from the rules
 NDIFF_Y_MAX = NWELL_Y0 - R["difftap.9"]          # 1.32

@@ -67,19 +67,18 @@ def tap() -> Drawing:
     draw_frame(d, 1, implants=False)
     cx = W // 2
     half = T.SITE_W // 2 - (R["difftap.3"] + 1) // 2 - 5   # tap 0.20 um wide, 0.14 from each edge
-    # The tap's own implant must not reach y = 1.66 at the cell edges, where
-    # every neighbour changes nsdm -> psdm: a same-type implant meeting only at
-    # a corner breaks nsd.1/nsd.2.  Keep a row-type implant strip (nsd.1 tall)
-    # on each side of 1.66, and the row edges (0.19 / 3.14) where flipped rows
-    # change implant.
+    # Implants at the edges (docs/template.md, "Implants at the cell edges"): within nsd.1 of
+    # its edges an hs neighbour starts psdm no lower than HS_PSDM_BOTTOM_MIN and ends nsdm no
+    # higher than HS_NSDM_TOP_MAX, so the tap's psdm ends and its nsdm starts nsd.2 from those;
+    # between them it draws no implant.  At 0.19 / 3.14 it changes implant where a flipped
+    # neighbour row does.
     sdm_lo, sdm_hi = T.NSDM_Y0 + R["nsd.1"], T.PSDM_Y1 - R["nsd.1"]
-    p_top, n_bot = T.SDM_Y - R["nsd.1"], T.SDM_Y + R["nsd.1"]
+    p_top = T.HS_PSDM_BOTTOM_MIN - R["nsd.2"]
+    n_bot = T.HS_NSDM_TOP_MAX + R["nsd.2"]
     pt = d.add("tap", Rect(cx - half, sdm_lo + R["psd.5a"], cx + half, p_top - R["psd.5a"]))
     nt = d.add("tap", Rect(cx - half, n_bot + R["nsd.5a"], cx + half, sdm_hi - R["nsd.5a"]))
     d.add("nsdm", Rect(0, T.NSDM_Y0, W, sdm_lo))
     d.add("psdm", Rect(0, sdm_lo, W, p_top))
-    d.add("nsdm", Rect(0, p_top, W, T.SDM_Y))
-    d.add("psdm", Rect(0, T.SDM_Y, W, n_bot))
     d.add("nsdm", Rect(0, n_bot, W, sdm_hi))
     d.add("psdm", Rect(0, sdm_hi, W, T.PSDM_Y1))
     for t, rail_y in ((pt, 0), (nt, T.ROW_H)):

@@ -1,0 +1,249 @@
+"""The all-pairs abutment regression: every amrail cell between every cell of
+sky130_fd_sc_hs that has a layout (its right edge against the hs cell on its left, its left edge
+against the one on its right), and beside every amrail cell (itself too), plain and mirrored,
+each group framed by amrail taps, in a normal row and in the flipped row above it (MX, sharing
+VPWR).  Groups stand GROUP_GAP apart so that each marker of a DRC run belongs to one group, and
+:func:`attribute` maps it back to the boundary it sits on.
+
+Pure layout (gdstk cells in, cells out); verify.klayout_drc and verify.magic_batch run the decks.
+"""
+from __future__ import annotations
+
+import datetime
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from . import klayout_drc, layers, markers, rows
+from .magic_batch import run_batch
+from .rows import Item
+
+GROUP_GAP = 2.0            # um between groups: n-wells (0.19 beyond each cell) keep nwell.2a (1.27)
+PREFIX = "amrail_abut__"
+
+
+@dataclass(frozen=True)
+class Group:
+    """One group of a row: its items left to right, and where it stands (um, array coordinates)."""
+    items: tuple               # (cell name, mirrored) left to right
+    x0: float
+    bounds: tuple              # x of each boundary between neighbouring items
+
+    @property
+    def x1(self) -> float:
+        return self.bounds[-1]
+
+
+@dataclass
+class Array:
+    cell: gdstk.Cell
+    groups: list = field(default_factory=list)      # Group, in x order (both rows hold them)
+
+
+def hs_with_layout(hs: dict[str, gdstk.Cell]) -> list[str]:
+    """The sky130_fd_sc_hs cells that have a layout (any polygon), by name."""
+    return sorted(n for n, c in hs.items() if n.startswith(rows.HS_PREFIX) and c.get_polygons())
+
+
+def _place(top: gdstk.Cell, items: list[Item], x0: float) -> tuple[float, ...]:
+    """Both rows of one group: upright at y=0 and MX at y=2*ROW_H (rows.place_row)."""
+    rows.place_row(top, items, 0, x0)
+    rows.place_row(top, items, 1, x0)
+    bounds, x = [x0], x0
+    for it in items:
+        x = round(x + it.width, 3)
+        bounds.append(x)
+    return tuple(bounds)
+
+
+def build(name: str, groups: list[list[Item]]) -> Array:
+    """An array of ``groups`` side by side, GROUP_GAP apart, in a normal and a flipped row."""
+    top = gdstk.Cell(PREFIX + name)
+    arr = Array(top)
+    x = 0.0
+    for items in groups:
+        b = _place(top, items, x)
+        arr.groups.append(Group(tuple((it.cell.name, it.mirror) for it in items), x, b))
+        x = round(b[-1] + GROUP_GAP, 3)
+    return arr
+
+
+def hs_groups(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
+              names: list[str]) -> list[list[Item]]:
+    """``tap | h | cell | h | tap`` for every hs cell h of ``names``: the amrail cell's left edge
+    against h's right edge and its right edge against h's left edge (and the tap against both)."""
+    return [[Item(tap), Item(hs[n]), Item(cell), Item(hs[n]), Item(tap)] for n in names]
+
+
+def pair_groups(cells: list[gdstk.Cell], tap: gdstk.Cell) -> list[list[Item]]:
+    """``tap | a | b | tap`` for every ordered pair of amrail cells, each plain or mirrored."""
+    out = []
+    for a in cells:
+        for b in cells:
+            for ma in (False, True):
+                for mb in (False, True):
+                    out.append([Item(tap), Item(a, ma), Item(b, mb), Item(tap)])
+    return out
+
+
+def attribute(arr: Array, x: float, y: float) -> tuple[Group, int] | None:
+    """The group a marker at (x, y) (array coordinates, um) belongs to and the boundary nearest
+    to it (index into Group.bounds: 1 is between the first and second item); None outside."""
+    for g in arr.groups:
+        if g.x0 - GROUP_GAP / 2 <= x <= g.x1 + GROUP_GAP / 2:
+            k = min(range(len(g.bounds)), key=lambda i: abs(g.bounds[i] - x))
+            return g, k
+    return None
+
+
+def boundary_name(g: Group, k: int) -> str:
+    """'left | right': the items on both sides of boundary k of a group."""
+    def nm(i):
+        n, m = g.items[i]
+        return n + (" (MY)" if m else "")
+    if k <= 0:
+        return f"| {nm(0)}"
+    if k >= len(g.items):
+        return f"{nm(len(g.items) - 1)} |"
+    return f"{nm(k - 1)} | {nm(k)}"
+
+
+# ------------------------------------------------------------------ the run
+
+@dataclass
+class Result:
+    pairs: int                                    # boundaries checked (both rows count once)
+    groups: int
+    errors: dict = field(default_factory=dict)    # (rule, boundary) -> markers
+    orphans: int = 0                              # markers outside every group
+    seconds: float = 0.0
+    magic: dict = field(default_factory=dict)     # array -> Magic drc(full) by rule
+    arrays: dict = field(default_factory=dict)    # array -> groups
+
+    def by_rule(self) -> dict[str, int]:
+        out: dict[str, int] = {}
+        for (rule, _), n in self.errors.items():
+            out[rule] = out.get(rule, 0) + n
+        return out
+
+
+def arrays_for(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
+               names: list[str] | None = None) -> dict[str, Array]:
+    """One array per amrail cell against the hs cells (``names``: all with a layout), and one of
+    every amrail pair."""
+    names = names if names is not None else hs_with_layout(hs)
+    out = {c.name: build(c.name.removeprefix("amrail__"), hs_groups(c, tap, hs, names)) for c in cells}
+    out["pairs"] = build("pairs", pair_groups(cells, tap))
+    return out
+
+
+def run(cells: list[gdstk.Cell], tap: gdstk.Cell, out, threads: int = 1,
+        hs: dict[str, gdstk.Cell] | None = None, names: list[str] | None = None,
+        magic_arrays: tuple[str, ...] = ("pairs",)) -> Result:
+    """Build every array into one container, run the kit's KLayout deck over it (``threads``),
+    and Magic drc(full) on ``magic_arrays``; map every marker to its group's boundary."""
+    t0 = time.perf_counter()
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    hs = hs if hs is not None else rows.load_hs()
+    arrs = arrays_for(cells, tap, hs, names)
+    lib = gdstk.Library("amrail_abutment", unit=1e-6, precision=1e-9)
+    have = {}
+    container = gdstk.Cell(PREFIX + "all")
+    origin = {}
+    y = 0.0
+    for key, a in arrs.items():
+        for d in list(a.cell.dependencies(True)) + [a.cell]:
+            if d.name not in have:
+                have[d.name] = d
+                lib.add(d)
+        (bx0, by0), (bx1, by1) = a.cell.bounding_box()
+        container.add(gdstk.Reference(a.cell, (0, round(y - by0, 3))))
+        origin[key] = (0.0, round(y - by0, 3), round(y, 3), round(y + by1 - by0, 3))
+        y = round(y + by1 - by0 + rows.GAP, 3)
+    lib.add(container)
+    gds = out / "abutment.gds"
+    lib.write_gds(str(gds), timestamp=datetime.datetime(2026, 1, 1))
+    unk = layers.unknown_layers(gds)
+    if unk:
+        raise RuntimeError(f"unknown layers in {gds}: {unk}")
+    kl = klayout_drc.drc(gds, container.name, out / "klayout", threads=threads)
+    res = Result(pairs=sum(2 * (len(g.items) - 1) for a in arrs.values() for g in a.groups),
+                 groups=sum(len(a.groups) for a in arrs.values()),
+                 arrays={k: a.groups for k, a in arrs.items()})
+    for rule, box in markers.klayout_boxes(kl.report):
+        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        hit = None
+        for key, (ox, oy, ylo, yhi) in origin.items():
+            if ylo - rows.GAP / 2 <= cy <= yhi + rows.GAP / 2:
+                hit = attribute(arrs[key], cx - ox, cy - oy)
+                break
+        if hit is None:
+            res.orphans += 1
+            continue
+        k = (rule, boundary_name(*hit))
+        res.errors[k] = res.errors.get(k, 0) + 1
+    if magic_arrays:
+        # Magic reads only these arrays (a GDS of their own): reading every array costs minutes
+        mlib = gdstk.Library("amrail_abutment_magic", unit=1e-6, precision=1e-9)
+        seen = set()
+        for k in magic_arrays:
+            for d in list(arrs[k].cell.dependencies(True)) + [arrs[k].cell]:
+                if d.name not in seen:
+                    seen.add(d.name)
+                    mlib.add(d)
+        mgds = out / "abutment_magic.gds"
+        mlib.write_gds(str(mgds), timestamp=datetime.datetime(2026, 1, 1))
+        mres = run_batch(mgds, [arrs[k].cell.name for k in magic_arrays], out / "magic", extract=False)
+        res.magic = {k: mres[arrs[k].cell.name].drc_by_rule for k in magic_arrays}
+    res.seconds = time.perf_counter() - t0
+    return res
+
+
+def report(res: Result) -> str:
+    lines = ["# All-pairs abutment", "",
+             "Every amrail cell between every sky130_fd_sc_hs cell with a layout (the hs cell on its "
+             "left and on its right, `tap | h | X | h | tap`) and beside every amrail cell, plain and "
+             "mirrored (`tap | a | b | tap`), in a normal row and the flipped row above it "
+             "(`src/amrail/verify/abutment.py`); the kit's KLayout deck (feol, beol, offgrid) over all "
+             "of it, every marker mapped to the boundary it sits on; Magic `drc(full)` on the amrail "
+             "pairs (it sees wells, taps and latch-up; reading GDS it never sees drawn implants).", "",
+             "| groups | boundaries checked | KLayout markers | outside every group | Magic (amrail pairs) | time (s) |",
+             "|---|---|---|---|---|---|",
+             f"| {res.groups} | {res.pairs} | {sum(res.errors.values())} | {res.orphans} | "
+             f"{sum(sum(v.values()) for v in res.magic.values())} | {res.seconds:.0f} |", ""]
+    if res.errors:
+        lines += ["| rule | boundary | markers |", "|---|---|---|"]
+        for (rule, b), n in sorted(res.errors.items()):
+            lines.append(f"| {rule} | {b} | {n} |")
+    else:
+        lines.append("No errors by any rule at any boundary.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    import argparse
+
+    from ..cells.registry import all_cells
+    from ..writer.gds import to_cell
+    from .chain import jobs_default
+    ap = argparse.ArgumentParser(prog="python -m amrail.verify.abutment")
+    ap.add_argument("--out", type=Path, default=Path("build/abutment"))
+    ap.add_argument("--report", type=Path, default=None)
+    ap.add_argument("--jobs", type=int, default=jobs_default())
+    a = ap.parse_args(argv)
+    cells = [to_cell(c.draw()) for c in all_cells()]
+    tap = next(c for c in cells if c.name == rows.TAP)
+    res = run(cells, tap, a.out, threads=a.jobs)
+    text = report(res)
+    print(text)
+    if a.report:
+        a.report.write_text(text)
+    return 0 if not res.errors and not res.orphans and not any(res.magic.values()) else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -21,7 +21,8 @@ Other targets: `make sweep` (PCell DRC/LVS sweep, writes `reports/pcell_sweep.md
 Liberty and Verilog views), `make check` (the per-cell check chain with stage timings),
 `make solver` (CP-SAT placement against the Euler baseline, `reports/solver.md`), `make engine`
 (every test CDL through placement, z3 routing, DRC and LVS, `reports/engine.md`), `make domino`
-(the domino characterisation bench, `reports/domino.md`), `make channels` (the gate-contact
+(the domino characterisation bench, `reports/domino.md`), `make abutment` (every amrail cell
+beside every hs cell, `reports/abutment.md`), `make channels` (the gate-contact
 channel proof sweep, `reports/channels.md`), `make unmet` (prints the list of unmet
 figures), `make release` (tags `v<version>`; refused while that list holds a row).
 
@@ -78,6 +79,7 @@ figures), `make release` (tags `v<version>`; refused while that list holds a row
 | `reports/block.md` | a block of amrail and hs cells placed and routed by ORFS (sky130hs): 0 Magic, 0 KLayout, LVS match on the re-streamed GDS |
 | `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |
 | `reports/engine.md` | Release 2 cells from CDL: sites, retries, z3 times, DRC and LVS of each |
+| `reports/abutment.md` | every amrail cell between every sky130_fd_sc_hs cell with a layout (390) and beside every amrail cell, plain and mirrored, in normal and flipped rows: 0 KLayout markers at every boundary, 0 Magic errors on the amrail pairs (`make abutment`; `docs/template.md`, "Implants at the cell edges") |
 | `reports/channels.md` | gate contacts under the n row and over the p row (docs/template.md): six fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, pads 0.50 apart, a supply strip beside a pad) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
 | `reports/domino.md` | the GPK domino cell's schematic at tt and ss: function, delays, energy, keeper noise margin |
 | `reports/test_times.md` | the test suite's time by stage on 8 and on 2 cores |

@@ -11,6 +11,7 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | DRC, every rule of the rules table, Magic `drc(full)` and the kit's KLayout deck | 0 errors | `test_rules.py::test_minimum_geometry_is_clean` (every rule at its limit: clean in both tools) | `test_rules.py::test_one_grid_step_below_is_flagged` (5 nm past, flagged by both under the rule's own name; poly.7, diffusion 0.25 um beyond a gate, is caught by Magic only: the kit's `sky130A_mr.drc` has no poly.7 check, so that case states it (`Case.klayout_unchecked`) and requires Magic to flag and KLayout to report nothing, and `test_unchecked_rule_is_absent_from_deck[poly.7]` fails if the deck gains one); placement of a strip shared by fingers of different widths (poly.7 + poly.4 = 0.325 um): `test_place.py::test_checker_refuses_mixed_strip_one_step_narrow[stack/vpwr]` (0.320 um and the old 0.28 um refused by the checker and the drawing, 0.325 um passes); PCells: `test_pcell.py::test_instance_one_step_below_width_is_flagged` |
 | Gate-contact channels (outer pads) | a finger beside a bottom pad W <= 0.705 um (licon.14), beside a top pad W <= 0.755 um (licon.9 + psdm.5a), also a wider neighbour sharing its strip; two pads of one outer channel 0.50 um centre to centre (li.3 between their 0.33 um li1); a contacted supply strip beside an outer pad: its contact 0.42 um from the pad's centre (`place.model.channel_problems`, `route.model.gap_needs`/`pad_problems`, the drawing's own guard) | `test_channels.py::test_sweep_case_is_clean_and_matches[*]` (six fixed placements at these limits: Magic and KLayout 0 between taps and in the abutment array, LVS match) | refused by the model: `test_model_refuses_a_finger_one_step_too_wide[bottom/top]` (0.710 / 0.760), `test_model_refuses_a_wider_neighbour_sharing_the_strip`, `test_pad_problems_refuses_pads_one_step_too_close`, `test_a_shared_supply_strip_beside_a_pad_widens_to_its_least_width` (0.685 um), `test_drawing_refuses_a_supply_stub_beside_a_pad`; flagged by DRC, drawn with the checks off: `test_sweep_one_step_past_is_flagged[ch_bmax_wide/ch_tmax_wide]` (Magic only: the kit's KLayout deck has no licon.14 or licon.9, and must report nothing), `[ch_b042_close/ch_t042_close]` (li.3, both tools) |
 | DRC of every cell between taps and in abutment arrays | 0 errors | `test_cells.py::test_magic_drc_*`, `test_klayout_drc_*`; engine cells `test_engine.py::test_engine_cell_checks` | the same decks' one-step cases above; damaged cells `test_damage.py::test_damage_is_caught` (li1 spacing cut below li.3) |
+| All-pairs abutment | 0 KLayout markers (feol, beol, offgrid) at every boundary of every amrail cell between every hs cell with a layout and beside every amrail cell, plain and mirrored, normal and flipped rows; 0 Magic `drc(full)` on the amrail pairs; the tap's implants end nsd.2 from the hs cells' measured implant heights (`verify.abutment`, `template.HS_PSDM_BOTTOM_MIN`/`HS_NSDM_TOP_MAX`) | `test_abutment.py::test_every_amrail_cell_abuts_every_hs_cell_and_each_other`; the heights: `test_neighbour_implant_heights_are_measured_from_hs` | `test_abutment.py::test_tap_band_one_grid_step_up_is_caught` (psdm to 1.280: psdm.1 beside fill_1 and decap_4; the tap at 1.275 clean beside the same cells), `test_psdm_sliver_at_an_edge_is_caught` (a 0.375 um psdm band: psdm.2); implants are judged by KLayout only (Magic derives them from diffusion) |
 | DRC of the block (merged GDS) | 0 errors | `test_block.py::test_magic_drc_clean`, `test_klayout_drc_clean` | `test_block.py::test_drc_met1_spacing_just_past_the_limit_in_block[one-grid-step-below]` (two met1 shapes 0.135 um apart: both tools flag) / `[at-m1.2]` (0.14 um: clean) |
 | Unknown layers (a DRC zero means nothing on layers no deck knows) | 0 shapes on a layer the kit's `sky130A.lyp` does not list | `test_block.py::test_fixed_gds_only_sky130_layers` | `test_verify.py::test_unknown_layers` (one shape on 1/0), `test_block.py::test_raw_orfs_gds_has_unknown_layers` |
 | LVS topology | netgen "Circuits match uniquely" | `test_cells.py::test_lvs_or_stated_connectivity`, `test_block.py::test_lvs_match`, engine cells | `test_verify.py::test_lvs_one_device_more_or_less_fails[one extra device/one missing device-flat/hierarchical]`; `test_verify.py::test_lvs_wrong_topology_does_not_match`; `test_block.py::test_lvs_catches_swapped_inputs`; `test_damage.py::test_damage_is_caught` (gate contact removed) |

@@ -34,7 +34,7 @@ comes from `src/amrail/rules.py`. All values in um; the cell origin is its lower
 | met1 rails | 0.49 wide, centred on y = 0 (VGND) and y = 3.33 (VPWR), full cell width | = hs, so rails join in a row |
 | li1 rails | 0.17 wide centred on the edges, full width, mcon every site at x = 0.24 + k*0.48 | = hs; fill cells carry met1 rails only |
 | n-well | x from -0.19 to W + 0.19, y from 1.66 to 3.52 | = hs: overlaps the neighbour's well, merges with the flipped row's well |
-| nsdm / psdm | nsdm y -0.19..1.66, psdm 1.66..3.52, x 0..W | = hs boundary at 1.66 |
+| nsdm / psdm | nsdm y -0.19..1.66, psdm 1.66..3.52, x 0..W | = hs boundary at 1.66; the tap differs (see "Implants at the cell edges") |
 | outline | prBoundary (235/4) 0,0 to W,3.33 | hs draws 236/0; we use the kit's `prBoundary.boundary` |
 | areaid.standardc (81/4) | equals the outline | makes nfets down to 0.36 legal (difftap.2 in standard cells) |
 | diff to the cell's left/right edge | >= 0.14 | half of difftap.3 (0.27), rounded up to the grid |
@@ -92,13 +92,36 @@ poly.2 both.
 ## Taps
 
 Logic cells carry no taps, as in hs. The one-site `amrail__tap` holds a p+ tap to VGND
-(y 0.315..1.155, in psdm 0.19..1.28) and an n+ tap in the n-well to VPWR (y 2.165..3.015, in
-nsdm 2.04..3.14). Around y = 1.66 the tap keeps the row's own implants (nsdm 1.28..1.66, psdm
-1.66..2.04, each nsd.1 = 0.38 tall) so that implants meet its neighbours' edge to edge, never at a
-corner only; at 0.19 and 3.14 the implants change where a flipped neighbour row changes them.
+(y 0.315..1.15) and an n+ tap in the n-well to VPWR (y 2.165..3.015). Its implants follow the
+edge rule below: psdm 0.19..1.275 around the p+ tap, nsdm 2.04..3.14 around the n+ tap, no
+implant between them, and at 0.19 and 3.14 the implants change where a flipped neighbour row
+changes them (nsdm -0.19..0.19, psdm 3.14..3.52).
 Tap cells must stand at most **14 um** apart (centre to centre), the distance
 the sky130hs platform's `tapcell.tcl` uses: it keeps every diffusion within the 15 um of
 rules LU.2 (n-diff to p-tap) and LU.3 (p-diff to n-tap), which Magic's `drc(full)` checks.
+
+## Implants at the cell edges
+
+A neighbour's implants meet ours edge to edge, and the KLayout deck judges the merged shapes
+(nsd.1/psd width, nsd.2/psd space 0.38; Magic, reading GDS, derives implants from diffusion and
+never sees drawn implant slivers). Measured over every sky130_fd_sc_hs cell with a layout
+(`tests/test_abutment.py`): within nsd.1 (0.38) of its left or right edge and between the row's
+switches at 0.19 and 3.14, an hs cell starts psdm no lower than **1.655** (fill_1) and ends nsdm
+no higher than **1.66** (`template.HS_PSDM_BOTTOM_MIN`, `HS_NSDM_TOP_MAX`); where psdm starts
+varies from 1.655 to 2.04 (buf_1 at 1.81, dfrtp_1 at 2.04). Within 0.38 of its left and right
+edges an amrail cell therefore draws, at each height, one of:
+
+| profile | nsdm | psdm | cells |
+|---|---|---|---|
+| the row's bands | -0.19 .. 1.66 | 1.66 .. 3.52 | every logic, tie and fill cell (`row.draw_frame`) |
+| the tap's window | -0.19 .. 0.19 and from 1.66 + nsd.2 = 2.04 to 3.14 | 0.19 to 1.655 - nsd.2 = 1.275 and 3.14 .. 3.52 | `amrail__tap` |
+
+Anything else (a band of one implant shorter than nsd.1 at the edge, a change of implant
+between 1.275 and 2.04 at the edge) meets some hs cell at a corner or leaves a sliver: the
+all-pairs regression (`verify/abutment.py`, `make abutment`, `reports/abutment.md`) puts every
+amrail cell between every hs cell with a layout and beside every amrail cell, in a normal and a
+flipped row, and finds 0 errors; a tap whose psdm ends 5 nm higher (psdm.1 beside fill_1 and
+decap_4) or a 0.375 psdm band at an edge (psdm.2) is caught.
 
 ## Where amrail differs from hs, and why
 
