@@ -6,12 +6,12 @@ Written by `python -m amrail.verify.chain --report ...` from its own run.
 
 | stage | wall (first start to last end) | summed tool time | runs |
 |---|---|---|---|
-| DRC between taps (Magic, + extraction) | 4.5 s | 16.7 s | 4 |
-| DRC arrays (Magic) | 7.0 s | 15.7 s | 4 |
-| DRC all arrays (KLayout, one run) | 6.8 s | 6.8 s | 1 |
-| LVS / stated tests (netgen) | 0.9 s | 0.6 s | 14 |
+| DRC between taps (Magic, + extraction) | 3.7 s | 13.7 s | 4 |
+| DRC arrays (Magic) | 6.5 s | 14.4 s | 4 |
+| DRC all arrays (KLayout, one run) | 7.7 s | 7.7 s | 1 |
+| LVS / stated tests (netgen) | 1.3 s | 1.6 s | 14 |
 | XOR vs hs (klayout.db) | 0.9 s | 0.9 s | 1 |
-| **total** | 7.1 s | | 8 workers |
+| **total** | 7.9 s | | 8 workers |
 
 Stages overlap: the Magic sessions, the KLayout run and the XOR share one pool of 8 workers; netgen runs follow the Magic session of their chunk.
 
