@@ -721,7 +721,7 @@ MACRO amrail__tap
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 0.480 0.085 ;
-      RECT 0.155 0.085 0.325 1.070 ;
+      RECT 0.155 0.085 0.325 1.065 ;
       RECT 0.155 2.255 0.325 3.245 ;
       RECT 0.000 3.245 0.480 3.415 ;
     LAYER mcon ;
