@@ -17,7 +17,7 @@ from amrail.route import draw as rdraw
 from amrail.route import model as rmodel
 from amrail.route import plan
 from amrail.rules import GRID_NM, R
-from amrail.template import ROW_H
+from amrail.template import LI1_RAIL_W, ROW_H
 
 from conftest import run_once
 
@@ -47,7 +47,7 @@ def test_outer_pads_keep_their_rules_to_the_rails_and_the_flipped_row():
     """Every number of the outer channels follows from the rules table: the pad's li1 stands
     li.3 from its rail's li1, its poly pad and npc keep poly.2 and npc.2 from the mirrored pad
     of a flipped row, and the widest finger beside it keeps licon.14 (n) / licon.9 (p)."""
-    half_rail = 85
+    half_rail = LI1_RAIL_W // 2
     assert plan.OUTER_LI_Y["bottom"][0] - half_rail == R["li.3"]
     assert (ROW_H - half_rail) - plan.OUTER_LI_Y["top"][1] == R["li.3"]
     for ch, (y0, y1) in plan.OUTER_LICON_Y.items():
@@ -62,13 +62,13 @@ def test_outer_pads_keep_their_rules_to_the_rails_and_the_flipped_row():
     assert plan.OUTER_W_MAX == {"bottom": 705, "top": 755}
 
 
+@needs_tools
 @pytest.mark.parametrize("case", CASES)
-def test_cases_draw_their_channels(case):
-    """The drawn gate licons sit in the channels the case names."""
+def test_cases_draw_their_channels(sweep, case):
+    """The drawn gate licons of the swept cells sit in the channels the case names."""
     c = C.CASES[case]
-    d, _ = C.build(c)
     want = {ch: sum(1 for *_, x in c.columns if x == ch) for ch in plan.CHANNELS}
-    assert rdraw.gate_contact_channels(d) == want
+    assert sweep[2][case] == want
 
 
 # ------------------------------------------------------------------ the model's refusals
@@ -149,7 +149,7 @@ def test_a_pad_beside_another_columns_end_cap_keeps_poly2():
     assert rmodel.pair_need(*("bottom", 150, (420, None)), *("top", 150, (None, 420))) == 0
     assert rmodel.pair_need(*("middle", 150, (420, 420)), *("top", 150, (None, 420))) == over + R["poly.2"]
     cap_top = lambda w: plan.NDIFF_TOP - w - R["poly.8"]             # noqa: E731
-    w_clear = max(w for w in range(420, 706, 5) if cap_top(w) - rmodel.pad_y("bottom")[1] >= R["poly.2"])
+    w_clear = max(w for w in range(420, plan.OUTER_W_MAX["bottom"] + STEP, STEP) if cap_top(w) - rmodel.pad_y("bottom")[1] >= R["poly.2"])
     assert w_clear == 475
 
 
@@ -200,7 +200,10 @@ def test_column_channel_defaults_to_middle():
 
 @pytest.fixture(scope="module")
 def sweep(shared_root):
-    return run_once(shared_root, "channel_sweep", lambda out: C.run(out)[:2])
+    def go(out):
+        at, past, built = C.run(out)
+        return at, past, {n: rdraw.gate_contact_channels(d) for n, (d, _) in built.items()}
+    return run_once(shared_root, "channel_sweep", go)
 
 
 @needs_tools

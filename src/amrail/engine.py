@@ -16,7 +16,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl
-from . import template as T
 from .geom import Drawing
 from .place import check as pcheck
 from .place import model as pmodel
@@ -49,7 +48,6 @@ class EngineReport:
     min_sites: int = 0                 # placement's diffusion-limited sites
     sites: int = 0                     # final
     retries: int = 0
-    middle_retries: int = 0            # widths tried again with every gate contact in the middle
     attempts: list = field(default_factory=list)    # (sites, stage, status, seconds)
     place_status: str = ""
     place_method: str = ""             # 'flat' or 'clustered' (see choose_placement)
@@ -98,9 +96,8 @@ def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = ENGINE_CHANNELS):
         x += c.l_nm
     sup = nl.supplies()
     pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
-    fs = [s.finger for c in cols for s in (c.n, c.p) if s.finger]
     allowed = [tuple(a for a in al if a in channels or a == "middle")
-               for al in pmodel.allowed_channels(cols, pmodel.contact_nets(nl, fs))]
+               for al in pmodel.allowed_channels(cols, pmodel.placement_contact_nets(cols, nl))]
     return rmodel.gap_need_tables(pl, nl, geo, allowed), edge_w, cx0, pin_cols, allowed
 
 
@@ -210,7 +207,6 @@ def build_cell(cdl_path, start_sites: int | None = None,
                 # the middle channel alone is the template without outer pads: a width that
                 # routes with it is not given up for them
                 middle_only = True
-                rep.middle_retries += 1
                 print(f"{nl.name}: track assignment {rr.status} at {sites} sites with outer gate "
                       "contacts; trying the middle channel alone", file=sys.stderr)
                 continue
@@ -278,7 +274,7 @@ def write_report(reps: list[EngineReport], path: Path, checks: dict | None = Non
     hs = density.hs_medians()
     for r in reps:
         att = "; ".join(f"{s} {st} {stat} {sec:.1f}" for s, st, stat, sec in r.attempts)
-        ch = " / ".join(str(r.channels.get(k, 0)) for k in rdraw.CHANNELS)
+        ch = " / ".join(str(r.channels.get(k, 0)) for k in CHANNELS)
         med = hs.get(density.bucket(r.gates)) if r.gates else None
         dens = f"{r.gates / r.sites:.2f} ({med[0]:.2f})" if med else f"{r.gates / max(1, r.sites):.2f}"
         lines.append(f"| {r.cell} | {r.place_method} ({r.place_density}) | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} ({r.router}) "

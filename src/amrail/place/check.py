@@ -33,7 +33,8 @@ from ..cdl.reader import Netlist
 from ..cells.chain import EDGE_DIFF
 from ..pcell.fet import strip_width
 from ..rules import R, um
-from .model import ROW_W_MAX, Geometry, Placement, channel_problems, contact_nets, geometry
+from .model import (ROW_W_MAX, Geometry, Placement, channel_problems, geometry,
+                    placement_contact_nets)
 
 
 class CheckError(ValueError):
@@ -100,7 +101,7 @@ def check(pl: Placement, nl: Netlist, geo: Geometry | None = None) -> list[str]:
     for c, col in enumerate(cols):
         if geo.col_l[c] != col.l_nm:
             bad.append(f"column {c}: drawn L {geo.col_l[c]} != finger L {col.l_nm}")
-    contacted = contact_nets(nl, [s.finger for col in cols for s in (col.n, col.p) if s.finger])
+    contacted = placement_contact_nets(cols, nl)
     bad += channel_problems(cols, contacted)
     width = geo.sites * T.SITE_W
     if width < geo.width_nm:

@@ -335,9 +335,13 @@ def row_strips(cols, xs, width: int, contacted: set[str]) -> dict[str, list[Stri
     return strips
 
 
+def placement_contact_nets(columns, nl: Netlist) -> set[str]:
+    """:func:`contact_nets` of the fingers placed in ``columns``."""
+    return contact_nets(nl, [s.finger for c in columns for s in (c.n, c.p) if s.finger])
+
+
 def geometry(pl: Placement, nl: Netlist) -> Geometry:
-    fs = [s.finger for c in pl.columns for s in (c.n, c.p) if s.finger]
-    contacted = contact_nets(nl, fs)
+    contacted = placement_contact_nets(pl.columns, nl)
     cols = pl.columns
     C = len(cols)
     ls = [c.l_nm for c in cols]

@@ -120,20 +120,24 @@ def placement(case: Case, widths: dict[str, int] | None = None) -> tuple[Placeme
     return Placement(nl.name, tuple(cols)), nl
 
 
+def _packed(case: Case, widths=None, closer=None, checked: bool = True):
+    """The case's placement packed with the least extra its gate pads need (``closer``: interior
+    gap g -> nm narrower), and the fewest sites that hold it."""
+    pl, nl = placement(case, widths)
+    geo = pcheck.validate(pl, nl) if checked else geometry(pl, nl)
+    extra = rmodel.least_extra(rmodel.gap_needs(pl, nl, geo))
+    for g, nm in (closer or {}).items():
+        extra[g - 1] -= nm
+    return pl, nl, geo, extra, -(-(geo.width_nm + sum(extra)) // T.SITE_W)
+
+
 def build(case: Case, widths: dict[str, int] | None = None, closer: dict[int, int] | None = None,
           name: str | None = None, checked: bool = True):
     """The case packed at the fewest sites its gate pads fit in, drawn and routed: (drawing,
     router result).  ``closer``: interior gap g (between columns g-1 and g) -> nm it is drawn
     narrower than packing makes it.  ``checked=False`` turns off the checks that refuse a
     drawing past a limit (the placement check, pad_problems)."""
-    pl, nl = placement(case, widths)
-    geo = pcheck.validate(pl, nl) if checked else geometry(pl, nl)
-    needs = rmodel.gap_needs(pl, nl, geo)
-    extra = rmodel.least_extra(needs)
-    for g, nm in (closer or {}).items():
-        extra[g - 1] -= nm
-    edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in pl.columns)
-    sites = -(-(edge_w + sum(b for b, _ in needs) + sum(extra)) // T.SITE_W)
+    pl, nl, geo, extra, sites = _packed(case, widths, closer, checked)
     for s in range(sites, sites + MAX_SITES_OVER + 1):
         d, rr = route_placement(pl, nl, geo, extra, s, check_pads=checked)
         if rr.status == "sat":
@@ -145,25 +149,10 @@ def build(case: Case, widths: dict[str, int] | None = None, closer: dict[int, in
 
 def pad_pitch(case: Case) -> list[tuple[str, int]]:
     """(channel, centre-to-centre nm) of each pair of neighbouring outer pads of one channel in
-    the case as packed, beside the least pitch pair_need gives."""
-    pl, nl = placement(case)
-    geo = pcheck.validate(pl, nl)
-    needs = rmodel.gap_needs(pl, nl, geo)
-    extra = rmodel.least_extra(needs)
-    out = []
-    x = geo.gaps[0]
-    cx = []
-    for i, c in enumerate(pl.columns):
-        if i:
-            x += geo.gaps[i] + extra[i - 1]
-        cx.append(x + c.l_nm // 2)
-        x += c.l_nm
-    for i in range(len(pl.columns) - 1):
-        a, b = pl.columns[i], pl.columns[i + 1]
-        if a.channel == b.channel != "middle":
-            out.append((a.channel, cx[i + 1] - cx[i]))
-    return out
-
+    the case as packed."""
+    pl, nl, geo, extra, sites = _packed(case)
+    cols = rmodel.build_cell(pl, nl, geo, extra, sites).cols
+    return [(a.channel, b.cx - a.cx) for a, b in zip(cols, cols[1:]) if a.channel == b.channel != "middle"]
 
 
 def run(out: Path) -> tuple[dict, dict, dict]:

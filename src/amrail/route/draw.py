@@ -50,8 +50,6 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
         for k in range(cell.sites):
             x = T.RAIL_MCON_X0 + k * T.RAIL_MCON_PITCH
             fixed.append(Fixed(net, "mcon", Box(x - c, y - c, x + c, y + c), "rail", (net, "ct", k)))
-    gnd = _rail_net(cell, "VGND")
-    pwr = _rail_net(cell, "VPWR")
     # diffusion: one rect per finger, over the strips on both sides
     cap = R["poly.8"]
     outer_li: list[tuple[int, Box]] = []          # (column, li1) of every outer gate pad
@@ -104,9 +102,9 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
                 if near and not fits:
                     raise ValueError(f"the {net} contact at x={cx} does not fit beside the gate pad of "
                                      f"column {near[0]} (li1 {li.y0}..{li.y1})")
-                if net == gnd and r == "n":
+                if net == ROW_SUPPLY["n"] and r == "n":
                     li = d.add("li1", Rect(cx - h, -T.LI1_RAIL_W // 2, cx + h, li.y1))
-                elif net == pwr and r == "p":
+                elif net == ROW_SUPPLY["p"] and r == "p":
                     li = d.add("li1", Rect(cx - h, li.y0, cx + h, T.ROW_H + T.LI1_RAIL_W // 2))
                 elif net in cell.supplies:
                     raise ValueError(f"{net} on the {r} row needs routing to the far rail")
@@ -163,11 +161,6 @@ def _diff_pieces(cell: Cell, i: int, r: str, y0: int, y1: int) -> list[tuple[int
                 b = lim
         out.append((a, b, b0, b1))
     return out
-
-
-def _rail_net(cell: Cell, rail: str) -> str:
-    # the supply nets are named as the rails (the CDL reader's supply names)
-    return rail
 
 
 def draw_routes(d: Drawing, shapes: list[tuple[str, str, Box]], pins: dict[str, Box]) -> None:

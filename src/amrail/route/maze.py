@@ -315,27 +315,23 @@ def corridors(G: Grid, trees: dict[str, list[int]], hops: int) -> dict[str, set[
 
 
 def congestion(G: Grid, res: MazeResult) -> list[tuple[str, int, int, int, int, tuple[str, ...]]]:
-    """Where the nets of the last round still fight: per layer and track (the y of a horizontal
-    element, of a node, or of a vertical edge's lower end) and run of sites, the number of
-    conflicting element pairs and the nets in them, as (layer, y, x0, x1, pairs, nets) in nm,
-    rows of one layer and track with the same nets over neighbouring sites merged."""
+    """Where the nets of the last round still fight: per layer and track (a node's or mcon's grid
+    y, an edge's from its first end) and run of sites, the number of conflicting element pairs
+    and the nets in them, as (layer, y, x0, x1, pairs, nets) in nm, rows of one layer and track
+    with the same nets over neighbouring sites merged."""
     cells: dict[tuple[str, int, int], list] = {}
     for e, c, nets in res.hot:
         for x in {e, c}:
             el = G.el[x]
-            b = el.box
-            y = (b.y0 + b.y1) // 2 if el.kind != "medge" and el.kind != "ledge" or b.y1 - b.y0 <= b.x1 - b.x0 \
-                else b.y0 + min(b.x1 - b.x0, b.y1 - b.y0) // 2
-            site = ((b.x0 + b.x1) // 2) // T.SITE_W
-            k = (el.layer, y, site)
+            gx, gy = el.key if el.kind in ("lnode", "mnode", "via") else el.key[0]
+            k = (el.layer, gy, gx // T.SITE_W)
             cnt, ns = cells.get(k, [0, set()])
             cells[k] = [cnt + 1, ns | set(nets)]
     rows = []
     for (layer, y, site), (cnt, ns) in sorted(cells.items()):
         nets = tuple(sorted(ns))
-        if rows and rows[-1][0] == layer and rows[-1][1] == y and rows[-1][3] == site * T.SITE_W \
-                and rows[-1][5] == nets:
-            r = rows[-1]
+        r = rows[-1] if rows else None
+        if r and (r[0], r[1], r[3], r[5]) == (layer, y, site * T.SITE_W, nets):
             rows[-1] = (layer, y, r[2], (site + 1) * T.SITE_W, r[4] + cnt, nets)
         else:
             rows.append((layer, y, site * T.SITE_W, (site + 1) * T.SITE_W, cnt, nets))

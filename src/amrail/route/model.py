@@ -28,8 +28,8 @@ from dataclasses import dataclass
 from .. import template as T
 from ..cdl.reader import Netlist
 from ..cells.chain import NDIFF_TOP
-from ..place.model import (Geometry, Placement, channel_licon_y, contact_nets, row_strips,
-                           shared_contact_x, strip_kind)
+from ..place.model import (Geometry, Placement, channel_licon_y, placement_contact_nets,
+                           row_strips, shared_contact_x, strip_kind)
 from ..rules import GRID_NM, R, area_nm2, snap_up
 from .plan import (GATE_LICON_Y, LC, OUTER_LI_HX, OUTER_ROW, P_BOT, P_TOP_MAX, ROW_SUPPLY,
                    SUPPLY_STUB_CLEAR)
@@ -155,7 +155,7 @@ def gap_needs(pl: Placement, nl: Netlist, geo: Geometry) -> list[tuple[int, int]
     """Per interior gap i (between column i-1 and i): (base width from the
     diffusion, minimum width for the gate pads in their channels)."""
     cols = pl.columns
-    contacted = _contacted(pl, nl)
+    contacted = placement_contact_nets(pl.columns, nl)
     return [(geo.gaps[i], _pair_gap_need(cols[i - 1], cols[i], contacted)) for i in range(1, len(cols))]
 
 
@@ -164,7 +164,7 @@ def gap_need_tables(pl: Placement, nl: Netlist, geo: Geometry,
     """Per interior gap i: (base width, {(channel of column i-1, channel of column i): minimum
     width}) over the channels each column may take (``allowed``, place.model.allowed_channels)."""
     cols = pl.columns
-    contacted = _contacted(pl, nl)
+    contacted = placement_contact_nets(pl.columns, nl)
     out = []
     for i in range(1, len(cols)):
         a, b = cols[i - 1], cols[i]
@@ -172,10 +172,6 @@ def gap_need_tables(pl: Placement, nl: Netlist, geo: Geometry,
                                                            dataclasses.replace(b, channel=cb), contacted)
                                   for ca in allowed[i - 1] for cb in allowed[i]}))
     return out
-
-
-def _contacted(pl: Placement, nl: Netlist) -> set[str]:
-    return contact_nets(nl, [s.finger for c in pl.columns for s in (c.n, c.p) if s.finger])
 
 
 def _pair_gap_need(a, b, contacted: set[str]) -> int:
@@ -247,8 +243,7 @@ def build_cell(pl: Placement, nl: Netlist, geo: Geometry, extra: list[int], site
     by ``left_extra``, and the cell ``sites`` wide (the right edge gap takes the rest)."""
     cols = pl.columns
     C = len(cols)
-    fs = [s.finger for c in cols for s in (c.n, c.p) if s.finger]
-    contacted = contact_nets(nl, fs)
+    contacted = placement_contact_nets(cols, nl)
     gaps = list(geo.gaps)
     gaps[0] += left_extra
     for i in range(1, C):

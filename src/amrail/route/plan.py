@@ -48,6 +48,7 @@ OUTER_W_MAX = {
 STUB_LI_LIMIT = {"bottom": OUTER_LI_Y["bottom"][1] + R["li.3"],
                  "top": OUTER_LI_Y["top"][0] - R["li.3"]}
 SUPPLY_STUB_CLEAR = OUTER_LI_HX + R["li.3"] + R["li.1"] // 2                 # 0.42
-# which row's finger an outer channel serves, and that row's supply rail
+# which row's finger an outer channel serves, and that row's supply rail (the CDL reader names the
+# supply nets as the rails)
 OUTER_ROW = {"bottom": "n", "top": "p"}
 ROW_SUPPLY = {"n": "VGND", "p": "VPWR"}

@@ -9,7 +9,6 @@ Pure layout (gdstk cells in, cells out); verify.klayout_drc and verify.magic_bat
 """
 from __future__ import annotations
 
-import datetime
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -120,13 +119,6 @@ class Result:
     orphans: int = 0                              # markers outside every group
     seconds: float = 0.0
     magic: dict = field(default_factory=dict)     # array -> Magic drc(full) by rule
-    arrays: dict = field(default_factory=dict)    # array -> groups
-
-    def by_rule(self) -> dict[str, int]:
-        out: dict[str, int] = {}
-        for (rule, _), n in self.errors.items():
-            out[rule] = out.get(rule, 0) + n
-        return out
 
 
 def arrays_for(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
@@ -142,44 +134,29 @@ def arrays_for(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cel
 def run(cells: list[gdstk.Cell], tap: gdstk.Cell, out, threads: int = 1,
         hs: dict[str, gdstk.Cell] | None = None, names: list[str] | None = None,
         magic_arrays: tuple[str, ...] = ("pairs",)) -> Result:
-    """Build every array into one container, run the kit's KLayout deck over it (``threads``),
-    and Magic drc(full) on ``magic_arrays``; map every marker to its group's boundary."""
+    """Every array in one container (rows.check_set), the kit's KLayout deck over it
+    (``threads``) and Magic drc(full) on ``magic_arrays``; every marker mapped to its group's
+    boundary."""
     t0 = time.perf_counter()
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     hs = hs if hs is not None else rows.load_hs()
     arrs = arrays_for(cells, tap, hs, names)
-    lib = gdstk.Library("amrail_abutment", unit=1e-6, precision=1e-9)
-    have = {}
-    container = gdstk.Cell(PREFIX + "all")
-    origin = {}
-    y = 0.0
-    for key, a in arrs.items():
-        for d in list(a.cell.dependencies(True)) + [a.cell]:
-            if d.name not in have:
-                have[d.name] = d
-                lib.add(d)
-        (bx0, by0), (bx1, by1) = a.cell.bounding_box()
-        container.add(gdstk.Reference(a.cell, (0, round(y - by0, 3))))
-        origin[key] = (0.0, round(y - by0, 3), round(y, 3), round(y + by1 - by0, 3))
-        y = round(y + by1 - by0 + rows.GAP, 3)
-    lib.add(container)
-    gds = out / "abutment.gds"
-    lib.write_gds(str(gds), timestamp=datetime.datetime(2026, 1, 1))
+    by_name = {a.cell.name: a for a in arrs.values()}
+    cs = rows.check_set([], tap, hs, extra=[a.cell for a in arrs.values()], hs_control=False)
+    gds = rows.write(cs, out / "abutment.gds")
     unk = layers.unknown_layers(gds)
     if unk:
         raise RuntimeError(f"unknown layers in {gds}: {unk}")
-    kl = klayout_drc.drc(gds, container.name, out / "klayout", threads=threads)
+    kl = klayout_drc.drc(gds, cs.container, out / "klayout", threads=threads)
     res = Result(pairs=sum(2 * (len(g.items) - 1) for a in arrs.values() for g in a.groups),
-                 groups=sum(len(a.groups) for a in arrs.values()),
-                 arrays={k: a.groups for k, a in arrs.items()})
+                 groups=sum(len(a.groups) for a in arrs.values()))
     for rule, box in markers.klayout_boxes(kl.report):
         cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        owner = cs.owner(cx, cy)
         hit = None
-        for key, (ox, oy, ylo, yhi) in origin.items():
-            if ylo - rows.GAP / 2 <= cy <= yhi + rows.GAP / 2:
-                hit = attribute(arrs[key], cx - ox, cy - oy)
-                break
+        if owner in by_name:
+            ox, oy = cs.origin[owner]
+            hit = attribute(by_name[owner], cx - ox, cy - oy)
         if hit is None:
             res.orphans += 1
             continue
@@ -187,16 +164,9 @@ def run(cells: list[gdstk.Cell], tap: gdstk.Cell, out, threads: int = 1,
         res.errors[k] = res.errors.get(k, 0) + 1
     if magic_arrays:
         # Magic reads only these arrays (a GDS of their own): reading every array costs minutes
-        mlib = gdstk.Library("amrail_abutment_magic", unit=1e-6, precision=1e-9)
-        seen = set()
-        for k in magic_arrays:
-            for d in list(arrs[k].cell.dependencies(True)) + [arrs[k].cell]:
-                if d.name not in seen:
-                    seen.add(d.name)
-                    mlib.add(d)
-        mgds = out / "abutment_magic.gds"
-        mlib.write_gds(str(mgds), timestamp=datetime.datetime(2026, 1, 1))
-        mres = run_batch(mgds, [arrs[k].cell.name for k in magic_arrays], out / "magic", extract=False)
+        ms = rows.check_set([], tap, hs, extra=[arrs[k].cell for k in magic_arrays], hs_control=False)
+        mres = run_batch(rows.write(ms, out / "abutment_magic.gds"),
+                         [arrs[k].cell.name for k in magic_arrays], out / "magic", extract=False)
         res.magic = {k: mres[arrs[k].cell.name].drc_by_rule for k in magic_arrays}
     res.seconds = time.perf_counter() - t0
     return res
