@@ -26,6 +26,7 @@ ROW = '''[[unmet]]
 figure = "a figure"
 target = "a target"
 measured = "a value"
+release = "1"
 tests = [{tests}]
 '''
 

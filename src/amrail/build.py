@@ -15,13 +15,22 @@ from .geom import Drawing
 from .writer.gds import write_gds, cell_name
 
 
-def draw_all() -> list[Drawing]:
-    return [c.draw() for c in all_cells()]
+def draw_all(names=None) -> list[Drawing]:
+    """Every registered cell drawn (or those of ``names``; a name not registered is an error)."""
+    cells = all_cells()
+    if names is not None:
+        unknown = sorted(set(names) - {c.name for c in cells})
+        if unknown:
+            raise ValueError(f"no such cells in the library: {unknown}")
+        cells = [c for c in cells if c.name in set(names)]
+    return [c.draw() for c in cells]
 
 
-def write_library(out: Path, log=print) -> Path:
+def write_library(out: Path, log=print, names=None) -> Path:
+    """The library's GDS (every cell a top cell) and .mag views under ``out``; ``names`` limits
+    it to those cells."""
     t0 = time.perf_counter()
-    drawings = draw_all()
+    drawings = draw_all(names)
     gds = write_gds(drawings, out / "gds" / "amrail.gds")
     log(f"build: {len(drawings)} cells -> {gds}")
     from .verify.magic import gds_to_mag

@@ -1,10 +1,13 @@
 """The one list of figures amrail has not met yet: ``unmet.toml`` at the repository root.
 
-Each row names the figure, its target, the value measured now and the tests that measure it.
+Each row names the figure, its target, the value measured now, the release it belongs to and
+the tests that measure it.  Besides the figures not met, the list holds every item of the mission
+not built yet (``amrail.mission``: cells, proofs, blocks); it is empty only when all are.
 Those tests still run, as strict expected failures (``amrail.pytest_policy``): a listed test
 that passes fails the run, so a row leaves the list the moment its figure is met.
 
-    python -m amrail.unmet               print the list (.ci/run prints it at its end)
+    python -m amrail.unmet               print the list by release, with a count per release
+                                         (.ci/run prints it at its end)
     python -m amrail.unmet --require-empty
                                          exit 1 while the list holds a row (make release)
 """
@@ -17,7 +20,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 DEFAULT = Path(__file__).resolve().parents[2] / "unmet.toml"
-FIELDS = ("figure", "target", "measured", "tests")
+FIELDS = ("figure", "target", "measured", "release", "tests")
+
+# The releases, in order: a row belongs to one of them.
+RELEASES = {
+    "1": "Release 1: primitives",
+    "2": "Release 2: solved domino cells with proofs and keeper tests",
+    "3": "Release 3: the 8-bit adder block placed and routed in OpenROAD",
+    "next": "After the 8-bit block: the 16-bit carry-select variant and single-rail carries",
+}
 
 
 class UnmetError(ValueError):
@@ -29,6 +40,7 @@ class Row:
     figure: str
     target: str
     measured: str
+    release: str
     tests: tuple[str, ...]
 
 
@@ -46,17 +58,36 @@ def load(path: str | Path = DEFAULT) -> list[Row]:
             raise UnmetError(f"{path}: row {i + 1} lacks {lack} / has unknown fields {extra}")
         if isinstance(r["tests"], str) or not all(isinstance(t, str) and "::" in t for t in r["tests"]):
             raise UnmetError(f"{path}: row {i + 1}: tests must be a list of pytest node ids")
-        rows.append(Row(r["figure"], r["target"], r["measured"], tuple(r["tests"])))
+        if r["release"] not in RELEASES:
+            raise UnmetError(f"{path}: row {i + 1}: release {r['release']!r} is not one of {list(RELEASES)}")
+        rows.append(Row(r["figure"], r["target"], r["measured"], r["release"], tuple(r["tests"])))
     return rows
+
+
+def counts(rows: list[Row]) -> dict[str, int]:
+    """Rows per release, in release order (releases without a row left out)."""
+    return {k: n for k in RELEASES if (n := sum(r.release == k for r in rows))}
+
+
+def status(rows: list[Row]) -> str:
+    """One sentence with the counts, as the README's status paragraph states them."""
+    if not rows:
+        return "The list of unmet figures is empty."
+    per = "; ".join(f"{RELEASES[k].split(':')[0]}: {n}" for k, n in counts(rows).items())
+    return f"The list of unmet figures (`make unmet`) holds {len(rows)} rows ({per})."
 
 
 def table(rows: list[Row]) -> str:
     if not rows:
         return "Unmet figures: none."
     out = [f"Unmet figures ({len(rows)}, from unmet.toml):"]
-    for k, r in enumerate(rows, 1):
-        out += [f"{k}. {r.figure}", f"   target:   {r.target}", f"   measured: {r.measured}",
-                "   tests:    " + "\n             ".join(r.tests)]
+    k = 0
+    for rel, n in counts(rows).items():
+        out += ["", f"{RELEASES[rel]} ({n}):"]
+        for r in (r for r in rows if r.release == rel):
+            k += 1
+            out += [f"{k}. {r.figure}", f"   target:   {r.target}", f"   measured: {r.measured}",
+                    "   tests:    " + "\n             ".join(r.tests)]
     return "\n".join(out)
 
 

@@ -2,7 +2,7 @@
 
 Dual-rail domino standard cells for SKY130, generated from PCells and solvers, in rows that
 abut `sky130_fd_sc_hs` (ORFS platform `sky130hs`). Target: the 8-bit Naffziger adder on Ling's
-equations (`../shared/references/`).
+equations (High Speed Adder Design: Constructing an 8bit Naffziger Adder; `docs/equations.md`).
 
 ## Set-up: two commands
 
@@ -28,8 +28,10 @@ figures), `make release` (tags `v<version>`; refused while that list holds a row
 
 ## Tests, unmet figures, releases
 
-- **One list of unmet figures**: `unmet.toml`. Each row names a figure not met yet, its target,
-  the value measured now and the tests that measure it. Those tests still run, as strict expected
+- **One list of unmet figures**: `unmet.toml`. Each row names a figure not met yet or an item
+  of the mission not built yet (`amrail.mission`, `docs/domino.md`), its target, the value
+  measured now, its release and the tests that measure it; `make unmet` prints the rows by
+  release with a count per release. Those tests still run, as strict expected
   failures: one that starts to pass while its row is listed fails the run, so the row must go.
   `.ci/run` prints the list at its end; `make release` refuses while it holds a row.
 - **No skips.** A test that needs a tool or the kit says so (`@pytest.mark.needs("magic",
@@ -70,6 +72,13 @@ figures), `make release` (tags `v<version>`; refused while that list holds a row
 | `reports/` | short tables written by the build from measurements |
 
 ## Where things stand (numbers from `reports/`)
+
+**Status.** The list of unmet figures (`make unmet`) holds 39 rows (Release 1: 1; Release 2: 29; Release 3: 7; After the 8-bit block: 2).
+It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
+the 21 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
+them), each with the test that decides it (`tests/test_mission.py`); `make release` refuses
+while it holds a row. Built today: the Release 1 primitives and the Release 2 engine below; no
+domino cell is a library cell yet.
 
 | report | what it shows |
 |---|---|
