@@ -38,6 +38,9 @@ def pytest_collection_modifyitems(config, items):
     listed = {t: row for row in config.stash[_ROWS] for t in row.tests}
     ids = {it.nodeid for it in items}
     files = {i.split("::", 1)[0] for i in ids}
+    # a file run by node id (file.py::test) is collected in part: its other tests are not stale
+    partial = {a.split("::", 1)[0] for a in config.args if "::" in a}
+    files = {f for f in files if not any(f == p or p.endswith("/" + f) or f.endswith(p) for p in partial)}
     stale = sorted(t for t in listed if t.split("::", 1)[0] in files and t not in ids)
     if stale:
         raise pytest.UsageError(f"the unmet list names tests that do not exist: {stale}")
