@@ -1,4 +1,4 @@
-"""CDL reader (issue 5, part 1): every test case parses; every malformed case
+"""CDL reader: every test case parses; every malformed case
 fails with file:line and the right message, in the API and the CLI, never
 with a traceback."""
 import random

@@ -57,7 +57,7 @@ def test_outer_pads_keep_their_rules_to_the_rails_and_the_flipped_row():
         assert 2 * ((y0 if ch == "bottom" else ROW_H - y1) - R["licon.15"]) >= R["npc.2"], ch
     assert plan.NDIFF_TOP - plan.OUTER_W_MAX["bottom"] - plan.OUTER_LICON_Y["bottom"][1] == R["licon.14"]
     assert plan.OUTER_LICON_Y["top"][0] - (plan.P_BOT + plan.OUTER_W_MAX["top"]) == R["licon.9"]
-    # the rule arithmetic: nfets beside a bottom pad W <= 0.70, pfets beside a top pad
+    # the rule arithmetic: nfets beside a bottom pad W <= 0.70, pfets beside a top pad
     # W <= 0.75 (by drawing: 0.705 and 0.755, which the sweep below proves clean)
     assert plan.OUTER_W_MAX == {"bottom": 705, "top": 755}
 

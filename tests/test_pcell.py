@@ -1,4 +1,4 @@
-"""PCell parameters, errors and the DRC/LVS sweep (issue: Release 1a)."""
+"""PCell parameters, errors and the DRC/LVS sweep."""
 import pytest
 
 from amrail.geom import Drawing, Rect

@@ -1,4 +1,4 @@
-"""Placement (issue 5, parts 2 and 3): CP-SAT against the greedy Euler-path
+"""Placement: CP-SAT against the greedy Euler-path
 baseline on every test case, the solver status, determinism, folding, and an
 independent checker that catches hand-broken placements."""
 import dataclasses
@@ -38,7 +38,7 @@ def test_cpsat_no_wider_than_euler(path):
     assert i.time_s > 0 and i.workers == 1
     if i.status == "OPTIMAL":
         assert i.bound_sites == gc.sites
-    # cells up to 24 transistors are proven optimal (the issue's aim)
+    # cells up to 24 transistors are proven optimal (the aim of the CP-SAT placer)
     if len(nl.devices) <= 24:
         assert i.status == "OPTIMAL"
 

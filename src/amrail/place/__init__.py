@@ -1,4 +1,4 @@
-"""Transistor placement (issue 5): the shared model, the CP-SAT placer, the
+"""Transistor placement: the shared model, the CP-SAT placer, the
 greedy Euler-path baseline, an independent checker and the solver report.
 
     from amrail.cdl import read

@@ -1,7 +1,7 @@
 # Adder cell equations (Release 2)
 
-The cells implement the equations of `/work/shared/references/000_e1188a4c27cd7e99.txt`
-(read it for the derivation; this page holds only the equations as the project uses them and
+The cells implement the equations of High Speed Adder Design: Constructing an 8bit
+Naffziger Adder, sections 2.3 and 3.2 (read it for the derivation; this page holds only the equations as the project uses them and
 where they depart from that text). The single source is `src/amrail/logic/functions.py`; the
 structural adder is `src/amrail/logic/adder.py`; the proofs are `src/amrail/logic/prove.py`;
 Verilog models are printed from the same functions by `src/amrail/logic/verilog.py`.
@@ -68,26 +68,26 @@ For each pseudo-carry `c` in {0, 1} (`G^c_j:0` is the carry out of bit j assumin
 - Mutants (must be caught with a counterexample): `g3h4i4_a1_a4_swapped`, `h4_g4_dropped`,
   `sum_select_cin_swapped`, `manchester_p2_from_bit1`.
 
-## Where the project departs from the text of reference 000
+## Where the project departs from the paper's text
 
 Each line names the check in `prove.py` that decides it, where there is one.
 
-1. **I8:5 expansion.** The paper's expanded line for `I8:5` repeats the indices of `I4:1`,
+1. **I8:5 expansion.** The paper's expanded line for `I8:5` (section 3.2.2) repeats the indices of `I4:1`,
    `(A3+B3)(A2+B2)(A1+B1)(A0+B0)`. The project uses `I8:5 = T7 T6 T5 T4`, which agrees with
    the paper's own `I_i:j = P_(i-1):(j-1)` and the line above it. Check
    `i85_as_printed`: the printed version is refuted (the adder gives a wrong sum).
-2. **Second Manchester chain.** The paper's table column for `G^{0/1}_{4,5,6}:0` repeats the
+2. **Second Manchester chain.** The paper's table column (section 3.2.3) for `G^{0/1}_{4,5,6}:0` repeats the
    equations of the first chain. The project uses `G^c_4:0 = G4 + P4 G^c_3:0`,
    `G^c_5:0 = G5 + P5 G^c_4:0`, `G^c_6:0 = G6 + P6 G^c_5:0`. Check
    `second_chain_as_printed`: the repeated equations are refuted.
 3. **Manchester row labels.** Rows 5 and 6 of that table are labelled `G_1:0` but define
    `G_2:0 = G2 + P2(G1 + P1(G0 + P0 G_-1:0))`; the project names them `G_2:0`. (A label;
    no separate check.)
-4. **`K = G_l`.** The paper says K is the complement of G. It is not: when `P = 1` both G and
+4. **`K = G_l`.** The paper (section 3.2.1) says K is the complement of G. It is not: when `P = 1` both G and
    K are low. `K` is the complement of `T = A + B`, and `G' = P + K`. The project never uses K
    as `G_l`: GHI-type cells build their l rails from the input l rails, and the Manchester l
    rail is `k_j + p_j c_(j-1)_l`. Check `k_is_g_low`: refuted.
-5. **`P_0`.** The GPK table gives `P_0 = 0`, the footnote and the Manchester note
+5. **`P_0`.** The GPK table (section 3.2.1) gives `P_0 = 0`, its footnote and the Manchester note (section 3.2.3)
    `P_0 = A_0 + B_0 = Cin`. The project uses the GPK cell on bit 0 (so `P_0 = 0` in the
    Manchester chain) and `T_0 = Cin` in `I4:1`. Check `p0_zero_or_cin`: with `G_0 = Cin`,
    `G_0 + P_0 G_-1:0 = Cin` for both values, so both readings are right.
@@ -95,7 +95,7 @@ Each line names the check in `prove.py` that decides it, where there is one.
    but recorded because Appendix A might suggest otherwise: the XOR propagate may replace
    the OR propagate only in a `G + P·Gin` position. `G^c_7:0` relies on `T4 G4 = G4`, which
    fails for XOR. Check `i_with_xor_propagate`: I built from GPK `P` is refuted.
-7. **Carry out.** The paper gives `H8:5` but no equation for the carry out. The project adds
+7. **Carry out.** The paper gives `H8:5` (section 3.2.2) but no equation for the carry out. The project adds
    `Cout^c = T8 (H8:5 + I8:5 (H4:1 + c I4:1))` (Ling: `H8:5 + I8:5 H^c_4:0 = G8 + G^c_7:0`,
    and `T8 (G8 + X) = G8 + T8 X`), selected by Cin like the sums. Proved in `adder_sum`.
 8. **l rails.** The paper writes the h rails only; the l rails in the table above are the
@@ -104,10 +104,11 @@ Each line names the check in `prove.py` that decides it, where there is one.
    `Cin_h`, so the project reads `G^c` as "carry assuming `Cin = c`" (with `G^c_-1:0 = c` the
    constant input of chain 1). Because `G_0 = Cin`, chain 1 gives the same value for both c;
    the theorem covers this.
-10. **Clocked input gate.** The paper describes a clock-switched two-input multiplexer; the
+10. **Clocked input gate.** The paper (section 4.0) describes a clock-switched two-input multiplexer; the
     project models its function, `y_h = clk x`, `y_l = clk x'`.
-11. **Wording.** "8 group propagate signals" and the sum-select text's "bitwise group
-    propagates" are group *generates* (`G^c_j:0`); the paper's "G3" is `G3:1`.
+11. **Wording.** "8 group propagate signals" (section 3.2.3) and the sum-select text's
+    "bitwise group propagates" (section 3.2.5) are group *generates* (`G^c_j:0`); the "G3" of
+    the paper's Table 2 is `G3:1`.
 
 ## Measuring the proof time
 

@@ -3,7 +3,7 @@
 Every pass/fail check the suite applies, with its limit, where the real check runs, and the
 tests that put it just past its limit (and just inside) on each side that has one. A just-past
 test fails on the damaged input and passes on the good one; each was seen to fail when its gate
-was loosened or tightened by hand (session notes). Corners, derates and design limits come from
+was loosened or tightened by hand. Corners, derates and design limits come from
 the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 
 | gate | limit | real check | just past the limit (fails) / just inside (passes) |
