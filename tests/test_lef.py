@@ -4,13 +4,16 @@ from __future__ import annotations
 
 import os
 import re
-
-from amrail.verify.damage import DAMAGES
+from dataclasses import dataclass, replace
 from pathlib import Path
+from typing import Callable
 
 import pytest
 
 from amrail.cells.registry import all_cells
+from amrail.geom import Drawing, Label, Rect
+from amrail.verify.damage import DAMAGES
+from amrail.writer import lef as lef_writer
 from amrail.verify.lef_check import check_lef, openroad_reads, openroad_routes, parse_lef
 from amrail.writer import stale_lines
 from amrail.writer.lef import lef_text
@@ -82,43 +85,337 @@ def test_damaged_pin_is_caught(cells, text):
     bad = _move_first_port(text, "A", 0.48)
     assert bad != text
     problems = check_lef(bad, cells)
-    assert problems, "moved pin not detected"
-    assert any(p.startswith(f"{first}: pin A li1 RECT") and "not on a li1 pin shape of net A" in p
-               for p in problems), problems
-    # nothing but that macro is blamed
-    assert all(p.startswith(f"{first}:") for p in problems), problems
+    assert len(problems) == 1, problems
+    assert problems[0].startswith(f"{first}: pin A: li1 RECT"), problems
+    assert "not on a li1 pin shape of net A" in problems[0], problems
+    assert "track point" not in problems[0] and "square" not in problems[0], problems
 
 
-@pytest.mark.parametrize("dx, dy", [(0.005, 0), (-0.005, 0), (0, 0.005), (0, -0.005)])
-def test_pin_one_grid_step_off_its_track_is_caught(cells, text, dx, dy):
-    """Pins on tracks: a signal pin moved one 5 nm grid step off its li1 track point, in each
-    direction, fails the track check itself (the committed LEF passes: test_lef_check_clean)."""
-    problems = check_lef(_move_first_port(text, "A", dx, dy), cells)
-    assert any("pin A" in p and "is not an li1 track point" in p for p in problems), problems
+# ----------------------------------------------------------------- one pin just past its limit
+# A copy of the committed LEF against the drawn cells, with one pin of one multi-pin macro
+# (clkbuf_2: A, X, VGND, VNB, VPB, VPWR) put just past one term of the pin verdict in
+# check_macro while every other pin of every macro stays right.  The check must give exactly
+# one finding, naming the macro and that pin and the term; the same input without the plant
+# (or just inside the limit) gives none.
+
+MACRO, CELL = "amrail__clkbuf_2", "clkbuf_2"
+STEP = 0.005                                     # the 5 nm grid, in um
+DIRS = {"+x": (1, 0), "-x": (-1, 0), "+y": (0, 1), "-y": (0, -1)}
+
+TRACK = "is not an li1 track point"
+SHAPE = "pin shape of net"
+COVER = "of its pin shape not covered by its port or OBS"
+GRID_OFF = "is off the 5 nm grid"
+SQUARE = "signal port must be a 0.17 li1 square"
+DRAWN = "is not on drawn"
+DIR_USE = "expected DIRECTION"
+POWER_USE = "expected USE"
+NO_PORT = "no port geometry"
+NO_PIN = "labelled in the drawing, no PIN in the LEF"
+NOT_DRAWN = "no labelled pin shape in the drawing"
+WIDTH = "rail port must be met1 across the full width"
+BODY_LAYER = "body pin must be on met1"
+RAIL = "is not on the met1 rail of"
+
+
+def _well(pin):
+    return f"is not on the {'nwell' if pin == 'VPB' else 'pwell'} pin of {pin}"
+
+
+def _span(text: str, start: str, end: str, lo: int = 0, hi: int | None = None) -> tuple[int, int]:
+    i = text.index(start, lo, hi)
+    return i, text.index(end, i, hi) + len(end)
+
+
+def _pin_span(text: str, pin: str) -> tuple[int, int]:
+    lo, hi = _span(text, f"MACRO {MACRO}\n", f"END {MACRO}\n")
+    return _span(text, f"  PIN {pin}\n", f"  END {pin}\n", lo, hi)
+
+
+def _edit_port(text: str, pin: str, edit) -> str:
+    """Rewrite the first port RECT of ``pin`` in MACRO: edit(x0, y0, x1, y1) -> new values."""
+    i, j = _pin_span(text, pin)
+    m = re.compile(r"RECT (\S+) (\S+) (\S+) (\S+) ;").search(text, i, j)
+    new = edit(*(float(v) for v in m.groups()))
+    return text[:m.start()] + "RECT " + " ".join(f"{v:.3f}" for v in new) + " ;" + text[m.end():]
+
+
+def _move(text: str, pin: str, dx: float, dy: float) -> str:
+    return _edit_port(text, pin, lambda x0, y0, x1, y1: (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+
+
+def _in_pin(text: str, pin: str, old: str, new: str) -> str:
+    i, j = _pin_span(text, pin)
+    block = text[i:j]
+    assert old in block, (pin, old)
+    return text[:i] + block.replace(old, new, 1) + text[j:]
+
+
+def _copy(d: Drawing) -> Drawing:
+    return Drawing(d.name, list(d.shapes), list(d.labels), d.boundary,
+                   {k: list(v) for k, v in d.pins.items()}, dict(d.info))
+
+
+def _with_drawing(cells, plant):
+    """The cells with CELL's drawing replaced by ``plant(copy of its drawing)``."""
+    def swap(c):
+        return replace(c, draw=lambda c=c: plant(_copy(c.draw())))
+    return [swap(c) if c.name == CELL else c for c in cells]
+
+
+def _cut(d: Drawing, layer: str, box: Rect) -> Drawing:
+    """Remove ``box`` from the drawn ``layer`` (its pin and label layers stay)."""
+    kept = lef_writer.region_rects(lef_writer.region(d.on(layer)) - lef_writer.region([box]))
+    d.shapes = [(l, r) for l, r in d.shapes if l != layer] + [(layer, r) for r in kept]
+    return d
+
+
+def _move_drawn_pin(d: Drawing, pin: str, dx: int, dy: int) -> Drawing:
+    """Move a signal pin in the drawing: its li1 square, li1.pin shape, label and port."""
+    (lay, r), = d.pins[pin]
+    moved = r.moved(dx, dy)
+    for layer in (lay, lay + ".pin"):
+        k = d.shapes.index((layer, r))
+        d.shapes[k] = (layer, moved)
+    d.labels = [Label(lb.layer, lb.text, lb.x + dx, lb.y + dy) if lb.text == pin else lb
+                for lb in d.labels]
+    d.pins[pin] = [(lay, moved)]
+    return d
+
+
+def _with_macro_of(text: str, cells) -> str:
+    """``text`` with MACRO regenerated by the LEF writer from CELL's (planted) drawing."""
+    lo, hi = _span(text, f"MACRO {MACRO}\n", f"END {MACRO}\n")
+    cell = next(c for c in cells if c.name == CELL)
+    return text[:lo] + lef_writer.macro_text(cell) + text[hi:]
+
+
+def _grow_well_pin(d: Drawing, pin: str) -> Drawing:
+    """The body pin's well pin grown one grid step past its rail's met1 pin (into the cell)."""
+    (lay, w), = d.pins[pin]
+    step = _nm(STEP)
+    d.add(lay + ".pin", Rect(w.x0, w.y0 - step, w.x1, w.y0) if pin == "VPB"
+          else Rect(w.x0, w.y1, w.x1, w.y1 + step))
+    return d
+
+
+def _nm(um: float) -> int:
+    return round(um * 1000)
+
+
+@dataclass(frozen=True)
+class Plant:
+    """``make(text, cells, past)`` -> (LEF text, cells): just past the limit when ``past``,
+    else the same input without the plant (or just inside the limit)."""
+    id: str
+    pin: str
+    terms: tuple[str, ...]               # every one of these is in the single finding
+    make: Callable
+    absent: tuple[str, ...] = ()          # and none of these
+
+
+def _lef_plant(id, pin, terms, edit, absent=()):
+    return Plant(id, pin, terms, lambda t, c, past: (edit(t) if past else t, c), absent)
+
+
+def _width(cells) -> float:
+    return next(c for c in cells if c.name == CELL).draw().boundary.w / 1000
+
+
+def _body_move(pin, sx, sy):
+    """Body port one step past the well pin: -x, +y, -y from its place at x = 0; +x from
+    the right edge of the cell (its port at x1 = width passes)."""
+    def make(t, c, past):
+        if sx > 0:
+            dx = _width(c) - 0.25 + (STEP if past else 0)
+            return _move(t, pin, dx, 0), c
+        return (_move(t, pin, sx * STEP, sy * STEP) if past else t), c
+    return make
+
+
+def _off_track_plants():
+    out = []
+    for pin in ("A", "X", "VPWR", "VGND"):
+        for d, (sx, sy) in DIRS.items():
+            edit = lambda t, pin=pin, sx=sx, sy=sy: _move(t, pin, sx * STEP, sy * STEP)
+            if pin in ("A", "X"):
+                terms = (SHAPE, TRACK, COVER)
+            else:
+                terms = (SHAPE, COVER) + ((WIDTH,) if sx else ())
+            out.append(_lef_plant(f"{pin}-{d}", pin, terms, edit))
+    for pin in ("VPB", "VNB"):
+        for d, (sx, sy) in DIRS.items():
+            out.append(Plant(f"{pin}-{d}", pin, (_well(pin),), _body_move(pin, sx, sy)))
+    return out
+
+
+OFF_TRACK = _off_track_plants()
+
+
+def _drawn_off_track(pin, sx, sy):
+    """The drawing's pin off its track point by one step, the macro regenerated from it:
+    on its shape, on drawn li1, a 0.17 square, covered; only the track term fails."""
+    def make(t, c, past):
+        if not past:
+            return t, c
+        c = _with_drawing(c, lambda d: _move_drawn_pin(d, pin, sx * _nm(STEP), sy * _nm(STEP)))
+        return _with_macro_of(t, c), c
+    return make
+
+
+def _drawn_short(pin, sx, sy):
+    """Drawn li1/met1 one step short of the pin shape at one edge (pin shape and LEF kept)."""
+    def make(t, c, past):
+        if not past:
+            return t, c
+
+        def plant(d):
+            lay, r = next(p for p in d.pins[pin] if p[0] in ("li1", "met1"))
+            s = _nm(STEP)
+            edge = {(1, 0): Rect(r.x1 - s, r.y0, r.x1, r.y1), (-1, 0): Rect(r.x0, r.y0, r.x0 + s, r.y1),
+                    (0, 1): Rect(r.x0, r.y1 - s, r.x1, r.y1), (0, -1): Rect(r.x0, r.y0, r.x1, r.y0 + s)}
+            return _cut(d, lay, edge[(sx, sy)])
+        return t, _with_drawing(c, plant)
+    return make
+
+
+def _body_off_rail(pin):
+    """The well pin grown one step past the rail's met1 pin (passes: the port stays on the
+    rail), and the body port moved one step into that growth (on its well pin, off the rail)."""
+    def make(t, c, past):
+        c = _with_drawing(c, lambda d: _grow_well_pin(d, pin))
+        return (_move(t, pin, 0, -STEP if pin == "VPB" else STEP) if past else t), c
+    return make
+
+
+def _drop_pin(t, pin):
+    i, j = _pin_span(t, pin)
+    return t[:i] + t[j:]
+
+
+def _drop_port(t, pin):
+    i, j = _pin_span(t, pin)
+    k, e = _span(t, "    PORT\n", "    END\n", i, j)
+    return t[:k] + t[e:]
+
+
+def _extra_pin(t):
+    """PIN B: a copy of PIN A (a pin the drawing does not have)."""
+    i, j = _pin_span(t, "A")
+    return t[:j] + t[i:j].replace("  PIN A\n", "  PIN B\n").replace("  END A\n", "  END B\n") + t[j:]
+
+
+def _term_plants():
+    out = []
+    for d, (sx, sy) in DIRS.items():
+        out.append(Plant(f"on-track-drawn-A-{d}", "A", (TRACK,), _drawn_off_track("A", sx, sy),
+                         absent=(SHAPE, COVER, SQUARE, DRAWN)))
+        out.append(_lef_plant(f"grid-A-{d}", "A", (GRID_OFF, COVER),
+                              lambda t, sx=sx, sy=sy: _move(t, "A", sx * 0.001, sy * 0.001)))
+        out.append(Plant(f"on-drawn-li1-A-{d}", "A", (DRAWN + " li1",), _drawn_short("A", sx, sy),
+                         absent=(SHAPE, COVER, SQUARE, TRACK)))
+        out.append(Plant(f"on-drawn-met1-VPWR-{d}", "VPWR", (DRAWN + " met1",),
+                         _drawn_short("VPWR", sx, sy), absent=(SHAPE, COVER, WIDTH)))
+    # size: one edge of the 0.17 square one step in (on its shape, on drawn li1)
+    edges = {"x0+": (STEP, 0, 0, 0), "x1-": (0, 0, -STEP, 0),
+             "y0+": (0, STEP, 0, 0), "y1-": (0, 0, 0, -STEP)}
+    for pin in ("A", "X"):
+        for e, (a, b, c_, d_) in edges.items():
+            out.append(_lef_plant(f"square-{pin}-{e}", pin, (SQUARE, COVER),
+                                  lambda t, pin=pin, a=a, b=b, c_=c_, d_=d_: _edit_port(
+                                      t, pin, lambda x0, y0, x1, y1: (x0 + a, y0 + b, x1 + c_, y1 + d_)),
+                                  absent=(SHAPE, TRACK, DRAWN)))
+    for pin in ("VPWR", "VGND"):
+        out.append(_lef_plant(f"full-width-{pin}-x0+", pin, (WIDTH, COVER),
+                              lambda t, pin=pin: _edit_port(t, pin, lambda x0, y0, x1, y1: (x0 + STEP, y0, x1, y1)),
+                              absent=(SHAPE,)))
+        out.append(_lef_plant(f"full-width-{pin}-x1-", pin, (WIDTH, COVER),
+                              lambda t, pin=pin: _edit_port(t, pin, lambda x0, y0, x1, y1: (x0, y0, x1 - STEP, y1)),
+                              absent=(SHAPE,)))
+    out.append(_lef_plant("layer-A-met1", "A", ("not on a met1 " + SHAPE, SQUARE, COVER),
+                          lambda t: _in_pin(t, "A", "LAYER li1 ;", "LAYER met1 ;")))
+    out.append(_lef_plant("layer-VPWR-li1", "VPWR", ("not on a li1 " + SHAPE, WIDTH, COVER),
+                          lambda t: _in_pin(t, "VPWR", "LAYER met1 ;", "LAYER li1 ;")))
+    for pin in ("VPB", "VNB"):
+        out.append(_lef_plant(f"body-layer-{pin}-li1", pin, (BODY_LAYER,),
+                              lambda t, pin=pin: _in_pin(t, pin, "LAYER met1 ;", "LAYER li1 ;")))
+        out.append(Plant(f"body-on-rail-{pin}", pin, (RAIL,), _body_off_rail(pin)))
+    out += [
+        _lef_plant("direction-A", "A", (DIR_USE,),
+                   lambda t: _in_pin(t, "A", "DIRECTION INPUT", "DIRECTION OUTPUT")),
+        _lef_plant("direction-X", "X", (DIR_USE,),
+                   lambda t: _in_pin(t, "X", "DIRECTION OUTPUT", "DIRECTION INPUT")),
+        _lef_plant("use-X", "X", (DIR_USE,), lambda t: _in_pin(t, "X", "USE SIGNAL", "USE CLOCK")),
+        _lef_plant("use-VPWR", "VPWR", (POWER_USE,),
+                   lambda t: _in_pin(t, "VPWR", "USE POWER", "USE GROUND")),
+        _lef_plant("direction-VGND", "VGND", (POWER_USE,),
+                   lambda t: _in_pin(t, "VGND", "DIRECTION INOUT", "DIRECTION INPUT")),
+        _lef_plant("use-VNB", "VNB", (POWER_USE,), lambda t: _in_pin(t, "VNB", "USE GROUND", "USE POWER")),
+        _lef_plant("no-port-X", "X", (NO_PORT, COVER), lambda t: _drop_port(t, "X")),
+        _lef_plant("no-pin-X", "X", (NO_PIN, COVER), lambda t: _drop_pin(t, "X")),
+        _lef_plant("no-pin-VPB", "VPB", (NO_PIN,), lambda t: _drop_pin(t, "VPB")),
+        _lef_plant("not-drawn-B", "B", (NOT_DRAWN, SHAPE, "expected DIRECTION ?"), _extra_pin),
+    ]
+    return out
+
+
+TERMS = _term_plants()
+
+
+def _assert_only_this_pin(cells, plant: Plant):
+    committed = COMMITTED.read_text()
+    ok_text, ok_cells = plant.make(committed, cells, False)
+    assert check_lef(ok_text, ok_cells) == [], "the input without the plant must pass"
+    bad_text, bad_cells = plant.make(committed, cells, True)
+    assert (bad_text, bad_cells) != (ok_text, ok_cells), "nothing planted"
+    found = check_lef(bad_text, bad_cells)
+    assert len(found) == 1, found
+    assert found[0].startswith(f"{MACRO}: pin {plant.pin}: "), found
+    assert all(t in found[0] for t in plant.terms), (plant.terms, found)
+    assert not any(t in found[0] for t in plant.absent), (plant.absent, found)
+
+
+@pytest.mark.parametrize("plant", OFF_TRACK, ids=[p.id for p in OFF_TRACK])
+def test_pin_one_grid_step_off_its_track_is_caught(cells, plant):
+    """One pin of clkbuf_2 moved one 5 nm grid step off its place (signal pins: their li1
+    track point; rails: their met1 pin; body pins: their well pin, +x from the cell's right
+    edge), every other pin right: exactly one finding, naming the macro and the pin."""
+    _assert_only_this_pin(cells, plant)
+
+
+@pytest.mark.parametrize("plant", TERMS, ids=[p.id for p in TERMS])
+def test_one_pin_past_one_term_is_the_only_finding(cells, plant):
+    """Each term of check_macro's pin verdict, planted just past on one pin of clkbuf_2:
+    exactly one finding, naming the macro, the pin and the term."""
+    _assert_only_this_pin(cells, plant)
 
 
 def test_damaged_variants_are_caught(cells, text):
-    # wrong size
-    assert any("SIZE" in p for p in check_lef(
-        text.replace("SIZE 0.960 BY 3.330", "SIZE 1.440 BY 3.330", 1), cells))
+    def one(bad, macro, *words):
+        found = check_lef(bad, cells)
+        assert len(found) == 1 and found[0].startswith(f"{macro}: "), found
+        assert all(w in found[0] for w in words), found
+
+    assert check_lef(text, cells) == []
+    # wrong size (the first macro 0.960 um wide)
+    first_960 = re.search(r"MACRO (\S+)\n(?:(?!END \1\n).)*?SIZE 0\.960 BY 3\.330", text, re.S)[1]
+    one(text.replace("SIZE 0.960 BY 3.330", "SIZE 1.440 BY 3.330", 1), first_960, "SIZE")
+    first = re.search(r"MACRO (\S+)\n", text)[1]
     # missing symmetry
-    assert any("SYMMETRY" in p for p in check_lef(
-        text.replace("  SYMMETRY X Y ;\n", "", 1), cells))
+    one(text.replace("  SYMMETRY X Y ;\n", "", 1), first, "SYMMETRY")
     # wrong direction
-    assert any("DIRECTION" in p for p in check_lef(
-        text.replace("DIRECTION INPUT", "DIRECTION OUTPUT", 1), cells))
+    first_in = re.search(r"MACRO (\S+)\n(?:(?!END \1\n).)*?DIRECTION INPUT", text, re.S)[1]
+    one(text.replace("DIRECTION INPUT", "DIRECTION OUTPUT", 1), first_in, "pin A: DIRECTION OUTPUT")
     # OBS dropped from one macro: drawn li1 no longer covered
+    first_obs = re.search(r"MACRO (\S+)\n(?:(?!END \1\n).)*?  OBS\n", text, re.S)[1]
     cut = re.sub(r"  OBS\n.*?\n  END\n", "", text, count=1, flags=re.S)
-    assert any("not covered" in p for p in check_lef(cut, cells))
+    found = check_lef(cut, cells)
+    assert found and all(p.startswith(f"{first_obs}: ") for p in found), found
+    assert any("drawn li1 not covered by pins or OBS" in p for p in found), found
     # a site declared in our LEF (it must come from the hs tech LEF)
     site = text.replace("DIVIDERCHAR \"/\" ;\n",
                         "DIVIDERCHAR \"/\" ;\nSITE unit\n  SIZE 0.48 BY 3.33 ;\nEND unit\n", 1)
-    assert any("SITE" in p for p in check_lef(site, cells))
-    # VPB moved down off the rail / well pin
-    assert any("pin VPB" in p for p in check_lef(_move_first_port(text, "VPB", 0, -0.37), cells))
-    # VGND rail port shortened: no longer spans the width
-    assert any("pin VGND" in p for p in check_lef(
-        text.replace("RECT 0.000 -0.245 2.400 0.245", "RECT 0.000 -0.245 1.920 0.245", 1), cells))
+    assert [p for p in check_lef(site, cells) if "SITE" in p] == check_lef(site, cells) != []
 
 
 def _hs_lefs():

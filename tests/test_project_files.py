@@ -71,7 +71,8 @@ def _scan(check, skip=()) -> list[str]:
 
 
 def test_no_tracked_file_holds_a_machine_path():
-    assert _scan(machine_paths) == []
+    # this file plants machine paths in its own tests below
+    assert _scan(machine_paths, skip={"tests/test_project_files.py"}) == []
 
 
 def test_no_tracked_file_speaks_of_how_the_work_is_organised():

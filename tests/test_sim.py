@@ -192,6 +192,160 @@ def test_tie_levels_just_past_limits(corner, bit, side):
     assert not functional.tie_unloaded_ok(float("nan"), bit, vdd)
 
 
+# ----------------------------------------------------------------- one output of many just past
+# The functional verdict runs over every vector and output (functional.judge_logic, as _logic
+# uses it on ngspice's measures).  Every output of every vector is planted well inside its rail
+# (2 % of VDD from it) but one, put 1 mV past its limit: the result fails with exactly one
+# line, naming that vector (index, inputs) and output.  Models: a two-output one (S = A ^ B,
+# C = A & B over the vectors 00 01 11 10 00) and inv_1's (A = 0 1 0: the first and last vectors
+# share their inputs, so only the index tells them apart).
+
+TWO_OUTPUTS = ("two_outputs", ("A", "B"), ("S", "C"), {"S": "A ^ B", "C": "A & B"})
+INV_1 = ("inv_1", CELLS["inv_1"].inputs, CELLS["inv_1"].outputs, CELLS["inv_1"].function)
+WELL_INSIDE = 0.02          # fraction of VDD from its rail for every output that must pass
+
+
+def _past(term: str, bit: int, vdd: float, side: str = "past") -> float | None:
+    """A level for an output expected ``bit``: 1 mV past (or inside) its own threshold
+    ('undefined'), 1 mV past the opposite one ('mismatch'), or no measurement ('missing')."""
+    if term == "missing":
+        return None
+    sign = 1 if side == "past" else -1
+    if term == "undefined":
+        limit = (functional.HIGH if bit else functional.LOW) * vdd
+        return limit - sign * MV if bit else limit + sign * MV
+    limit = (functional.LOW if bit else functional.HIGH) * vdd     # the other rail's threshold
+    return limit - sign * MV if bit else limit + sign * MV
+
+
+def _measures(function, outputs, vecs, vdd, plant=None) -> dict[str, float]:
+    """ngspice-style measures, every output well inside its rail, but ``plant`` = (k, o, v)."""
+    vals = {}
+    for k, vec in enumerate(vecs):
+        for o, e in functional.expected_for(function, outputs, vec).items():
+            vals[functional.sample_key(k, o)] = (1 - WELL_INSIDE) * vdd if e else WELL_INSIDE * vdd
+    if plant:
+        k, o, v = plant
+        del vals[functional.sample_key(k, o)]
+        if v is not None:
+            vals[functional.sample_key(k, o)] = v
+    return vals
+
+
+def _result(model, corner, vals) -> functional.FunctionalResult:
+    name, inputs, outputs, function = model
+    vdd = corner_vdd(corner)
+    r = functional.FunctionalResult(name, corner, "logic", vdd)
+    r.vectors = functional.judge_logic(function, outputs, functional.vectors_for(inputs), vals, vdd)
+    return r
+
+
+def _one_output_plants():
+    out = []
+    for model in (TWO_OUTPUTS, INV_1):
+        name, inputs, outputs, function = model
+        vecs = functional.vectors_for(inputs)
+        for corner in CORNERS:
+            for bit in (1, 0):
+                for o in outputs:
+                    # the last vector expecting ``bit`` on o
+                    k = max(k for k, v in enumerate(vecs) if verilog.evaluate(function[o], v) == bit)
+                    for term in ("undefined", "mismatch", "missing"):
+                        out.append(pytest.param(model, corner, bit, o, k, term,
+                                                id=f"{name}-{corner}-logic{bit}-{term}-{o}@v{k}"))
+    return out
+
+
+@pytest.mark.parametrize("model,corner,bit,output,k,term", _one_output_plants())
+def test_one_output_just_past_is_named(model, corner, bit, output, k, term):
+    """Exactly one output of one vector past its limit (1 mV below 0.9 VDD for a logic 1,
+    1 mV above 0.1 VDD for a logic 0; 1 mV past the other rail's threshold; not measured),
+    the others well inside: the result fails and names that vector and output only."""
+    _, inputs, outputs, function = model
+    vdd = corner_vdd(corner)
+    vecs = functional.vectors_for(inputs)
+    assert len(vecs) > 2
+    clean = _result(model, corner, _measures(function, outputs, vecs, vdd))
+    assert clean.ok and clean.mismatches == [], clean.summary()
+    if term == "undefined":     # 1 mV inside the limit passes
+        inside = _result(model, corner, _measures(function, outputs, vecs, vdd,
+                                                  (k, output, _past(term, bit, vdd, "inside"))))
+        assert inside.ok and inside.mismatches == [], inside.summary()
+    r = _result(model, corner, _measures(function, outputs, vecs, vdd, (k, output, _past(term, bit, vdd))))
+    assert not r.ok
+    failing = [(n, o) for n, v in enumerate(r.vectors) for o, x in v.verdict.items() if x != "ok"]
+    assert failing == [(k, output)], r.summary()
+    verdict = "mismatch" if term == "mismatch" else "undefined"
+    assert r.vectors[k].verdict[output] == verdict
+    assert len(r.mismatches) == 1, r.mismatches
+    line = r.mismatches[0]
+    assert line.startswith(f"vector {k} {vecs[k]} at "), line
+    level = "not measured" if term == "missing" else "measured "
+    assert f": {output} expected {bit} {level}" in line and line.endswith(f"({verdict})"), line
+
+
+# The tie verdict (functional.judge_tie, as _tie uses it): the loaded level as a logic level and
+# the unloaded level within TIE_UNLOADED * VDD of its rail.  One term planted just past, the
+# other well inside: exactly one failure, naming the output and the term.
+
+TIE_PLANTS = [pytest.param(corner, cell, term, id=f"{corner}-{cell}-{term}")
+              for corner in CORNERS for cell in ("tiehi", "tielo")
+              for term in ("loaded-undefined", "loaded-mismatch", "loaded-missing",
+                           "unloaded-towards-other-rail", "unloaded-away-from-other-rail",
+                           "unloaded-missing")]
+
+
+def _tie_levels(bit, vdd, term=None, side="past"):
+    """(loaded, unloaded) levels of a tie expected ``bit``: well inside, but ``term``."""
+    rail = bit * vdd
+    towards_other = -1 if bit else 1
+    margin = functional.TIE_UNLOADED * vdd
+    loaded = rail + towards_other * WELL_INSIDE * vdd
+    unloaded = rail + towards_other * 0.2 * margin
+    if term and term.startswith("loaded-"):
+        loaded = _past(term.split("-", 1)[1], bit, vdd, side)
+    elif term and term == "unloaded-missing":
+        unloaded = None
+    elif term:
+        d = towards_other if term == "unloaded-towards-other-rail" else -towards_other
+        unloaded = rail + d * (margin + MV if side == "past" else margin - MV)
+    return loaded, unloaded
+
+
+@pytest.mark.parametrize("corner,cell,term", TIE_PLANTS)
+def test_tie_one_term_just_past_is_named(corner, cell, term):
+    c = CELLS[cell]
+    (o,) = c.outputs
+    bit = verilog.evaluate(c.function[o], {})
+    vdd = corner_vdd(corner)
+
+    def result(loaded, unloaded):
+        r = functional.FunctionalResult(cell, corner, "tie", vdd)
+        vec, chk = functional.judge_tie(o, bit, loaded, unloaded, vdd, 1e-9)
+        r.vectors.append(vec)
+        r.checks.append(chk)
+        return r
+
+    clean = result(*_tie_levels(bit, vdd))
+    assert clean.ok and clean.mismatches == [], clean.summary()
+    if not term.endswith(("missing", "mismatch")):     # 1 mV inside the limit passes
+        inside = result(*_tie_levels(bit, vdd, term, "inside"))
+        assert inside.ok and inside.mismatches == [], inside.summary()
+    r = result(*_tie_levels(bit, vdd, term))
+    assert not r.ok
+    assert len(r.mismatches) == 1, r.mismatches
+    line = r.mismatches[0]
+    if term.startswith("loaded-"):
+        verdict = "mismatch" if term == "loaded-mismatch" else "undefined"
+        assert [k.ok for k in r.checks] == [True], r.summary()
+        assert line.startswith(f"vector 0 {{}} ({functional.TIE_LOADED}) at "), line
+        level = "not measured" if term == "loaded-missing" else "measured "
+        assert f": {o} expected {bit} {level}" in line and line.endswith(f"({verdict})"), line
+    else:
+        assert r.vectors[0].ok, r.summary()
+        assert line.startswith(f"unloaded level of {o}: {o} = "), line
+
+
 # ----------------------------------------------------------------- ngspice on extracted netlists
 
 
@@ -243,6 +397,23 @@ def test_negative_inverted_model_is_a_mismatch(extracted, name, corner):
                          function=functional.inverted(c.function))
     assert not r.ok
     assert r.vectors and all(v.verdict[o] == "mismatch" for v in r.vectors for o in c.outputs), r.summary()
+
+
+@needs_eda
+def test_one_vector_of_a_real_run_is_named(extracted):
+    """inv_1 simulated once at tt against a model wrong at A = 1 only (Y = 1): exactly one
+    of its three vectors fails, named by index and inputs; the same measured levels judged
+    against the real model pass."""
+    c = CELLS["inv_1"]
+    r = functional.check(c, "tt_025C_1v80", extracted("inv_1"), extracted.root / "neg" / "inv_1_one_vector",
+                         function={"Y": "1"})
+    assert len(r.vectors) == 3 and not r.ok, r.summary()
+    assert len(r.mismatches) == 1, r.summary()
+    assert r.mismatches[0].startswith("vector 1 {'A': 1} at 1.90 ns: Y expected 1 measured "), r.mismatches
+    assert r.mismatches[0].endswith("(mismatch)"), r.mismatches
+    measured = {functional.sample_key(k, o): x for k, v in enumerate(r.vectors) for o, x in v.measured.items()}
+    again = functional.judge_logic(c.function, c.outputs, functional.vectors_for(c.inputs), measured, r.vdd)
+    assert all(v.ok for v in again), r.summary()
 
 
 @needs_eda

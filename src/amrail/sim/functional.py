@@ -14,6 +14,10 @@ rail must be within 10 % of VDD of its rail (the same 0.9/0.1*VDD comparison) an
 within 1 % of VDD.  The level with a 10 kOhm resistor to the opposite rail is measured for the
 record only.
 
+The verdicts are pure functions of the measured levels (:func:`judge_logic` over every vector
+and output, :func:`judge_tie` for the loaded and unloaded tie levels); a failing output is named
+in :attr:`FunctionalResult.mismatches` with its vector's index, inputs and sample time.
+
 Tap: in the extraction VPWR and VPB are one node, VGND and VNB are one node, and VPWR is not
 VGND; no devices.  Fill: no devices, all four supply ports present, VPWR not VGND.  Node identity
 comes from the extraction (``<top>.ext`` beside the netlist: its ``port``/``node`` names and
@@ -55,6 +59,7 @@ class Vector:
     measured: dict[str, float]       # volts at t_sample
     verdict: dict[str, str]          # output -> ok | mismatch | undefined
     t_sample: float
+    note: str = ""                   # what was applied besides the inputs (a tie's load)
 
     @property
     def ok(self) -> bool:
@@ -89,18 +94,24 @@ class FunctionalResult:
 
     @property
     def mismatches(self) -> list[str]:
-        out = [f"vector {v.inputs}: {o} expected {v.expected[o]} measured {v.measured.get(o, float('nan')):.4g} V"
-               f" ({v.verdict[o]})" for v in self.vectors for o in v.verdict if v.verdict[o] != "ok"]
+        """One line per failing output of a vector (naming the vector by its index -- the
+        first vector comes again at the end -- its inputs and sample time) and per failing
+        check."""
+        out = [f"vector {k} {v.inputs}{f' ({v.note})' if v.note else ''} at {v.t_sample * 1e9:.2f} ns: "
+               f"{o} expected {v.expected[o]} "
+               f"{f'measured {v.measured[o]:.4g} V' if o in v.measured else 'not measured'}"
+               f" ({v.verdict[o]})"
+               for k, v in enumerate(self.vectors) for o in v.verdict if v.verdict[o] != "ok"]
         return out + [f"{c.name}: {c.detail}" for c in self.checks if not c.ok]
 
     def summary(self) -> str:
         head = f"{self.cell} @ {self.corner} (VDD {self.vdd:g} V): {'PASS' if self.ok else 'FAIL'}"
         lines = [head]
-        for v in self.vectors:
+        for n, v in enumerate(self.vectors):
             ins = " ".join(f"{k}={x}" for k, x in v.inputs.items()) or "-"
             outs = " ".join(f"{o}={v.measured.get(o, float('nan')):.4f}V(exp {v.expected[o]},{v.verdict[o]})"
                             for o in v.expected)
-            lines.append(f"  {ins}: {outs}")
+            lines.append(f"  {n}: {ins}{f' ({v.note})' if v.note else ''}: {outs}")
         lines += [f"  {c.name}: {'ok' if c.ok else 'FAIL'} {c.detail}" for c in self.checks]
         if self.info:
             lines.append("  info: " + ", ".join(f"{k}={x:.4g}" for k, x in self.info.items()))
@@ -147,6 +158,46 @@ def vectors_for(inputs: tuple[str, ...]) -> list[dict[str, int]]:
 
 def expected_for(function: dict[str, str], outputs, vec: dict[str, int]) -> dict[str, int]:
     return {o: evaluate(function[o], vec) for o in outputs}
+
+
+def sample_key(k: int, output: str) -> str:
+    """The ``.measure`` name of ``output`` sampled in vector ``k``."""
+    return f"s{k}_{output.lower()}"
+
+
+def sample_time(k: int) -> float:
+    return (k + 1) * STEP - SAMPLE_BEFORE
+
+
+def judge_logic(function: dict[str, str], outputs, vecs: list[dict[str, int]],
+                values: dict[str, float], vdd: float) -> list[Vector]:
+    """The logic verdict: one Vector per input vector, each output's sampled level
+    (``values[sample_key(k, o)]``, missing = undefined) judged by :func:`compare` against
+    the model."""
+    out = []
+    for k, vec in enumerate(vecs):
+        meas = {o: values[sample_key(k, o)] for o in outputs if sample_key(k, o) in values}
+        exp = expected_for(function, outputs, vec)
+        out.append(Vector(vec, exp, meas, compare(exp, meas, vdd), sample_time(k)))
+    return out
+
+
+TIE_LOADED = f"loaded {TIE_CURRENT * 1e6:g} uA towards the other rail"
+
+
+def judge_tie(output: str, expected: int, loaded: float | None, unloaded: float | None,
+              vdd: float, t: float) -> tuple[Vector, Check]:
+    """The tie verdict: the loaded level as a logic level (:func:`compare`), the unloaded
+    level within TIE_UNLOADED * VDD of its rail (:func:`tie_unloaded_ok`)."""
+    meas = {} if loaded is None else {output: loaded}
+    vec = Vector({}, {output: expected}, meas, compare({output: expected}, meas, vdd), t,
+                 note=TIE_LOADED)
+    ok_u = tie_unloaded_ok(unloaded, expected, vdd)
+    chk = Check(f"unloaded level of {output}", ok_u,
+                f"{output} = {'not measured' if unloaded is None else f'{unloaded:.4g} V'}, "
+                f"rail {expected * vdd:g} V, margin {TIE_UNLOADED * vdd:.3g} V",
+                unloaded)
+    return vec, chk
 
 
 # ----------------------------------------------------------------- netlist
@@ -213,8 +264,8 @@ def _logic(c, corner, net, ports, top, function, res: FunctionalResult, wd, name
     tstop = len(vecs) * STEP
     body.append(f".tran 2p {tstop:.4e}")
     for k, _ in enumerate(vecs):
-        t = (k + 1) * STEP - SAMPLE_BEFORE
-        body += [f".measure tran s{k}_{o.lower()} FIND v(out_{o}) AT={t:.4e}" for o in c.outputs]
+        body += [f".measure tran {sample_key(k, o)} FIND v(out_{o}) AT={sample_time(k):.4e}"
+                 for o in c.outputs]
     for k in range(1, len(vecs)):
         changed = [i for i in c.inputs if vecs[k][i] != vecs[k - 1][i]]
         t0 = k * STEP
@@ -225,10 +276,7 @@ def _logic(c, corner, net, ports, top, function, res: FunctionalResult, wd, name
                                 f" TARG v(out_{o}) VAL={vdd / 2:g} TD={t0:.4e} CROSS=1")
     sim = ngspice.simulate("\n".join(body) + "\n", corner, wd, name)
     res.log, res.seconds = sim.log, sim.seconds
-    for k, vec in enumerate(vecs):
-        meas = {o: sim.values[f"s{k}_{o.lower()}"] for o in c.outputs if f"s{k}_{o.lower()}" in sim.values}
-        exp = expected_for(function, c.outputs, vec)
-        res.vectors.append(Vector(vec, exp, meas, compare(exp, meas, vdd), (k + 1) * STEP - SAMPLE_BEFORE))
+    res.vectors += judge_logic(function, c.outputs, vecs, sim.values, vdd)
     for k in range(1, len(vecs)):
         i = next(i for i in c.inputs if vecs[k][i] != vecs[k - 1][i])
         for o in c.outputs:
@@ -259,13 +307,9 @@ def _tie(c, corner, net, ports, top, function, res: FunctionalResult, wd, name):
     sim = ngspice.simulate("\n".join(body) + "\n", corner, wd, name)
     res.log, res.seconds = sim.log, sim.seconds
     loaded = sim.values.get("lvl_i")
-    meas = {} if loaded is None else {o: loaded}
-    res.vectors.append(Vector({}, {o: exp}, meas, compare({o: exp}, meas, vdd), t))
-    u = sim.values.get("lvl_u")
-    rail = exp * vdd
-    ok_u = tie_unloaded_ok(u, exp, vdd)
-    res.checks.append(Check("unloaded level", ok_u,
-                            f"{o} = {u} V, rail {rail:g} V, margin {TIE_UNLOADED * vdd:.3g} V", u))
+    vec, unloaded = judge_tie(o, exp, loaded, sim.values.get("lvl_u"), vdd, t)
+    res.vectors.append(vec)
+    res.checks.append(unloaded)
     res.info[f"level_{TIE_CURRENT * 1e6:g}uA"] = loaded if loaded is not None else float("nan")
     res.info[f"level_{TIE_RES / 1e3:g}kohm"] = sim.values.get("lvl_r", float("nan"))
 

@@ -19,6 +19,10 @@ dictionary the writer uses.  Checked per macro:
 * OBS rects lie on drawn geometry of their layer, and the drawn li1/mcon/met1
   not covered by pin ports is covered by OBS.
 
+A pin gives at most one problem, ``<macro>: pin <name>: <term>; <term> ...``, listing
+every term it fails (uncovered metal on its drawn pin shape included), so a single
+damaged pin is named once and the other pins of the macro stay silent.
+
 ``openroad_reads(lef, tech_lef, workdir) -> list[str]`` reads tech LEF + LEF with
 OpenROAD and reports errors / warnings mentioning the LEF.
 """
@@ -218,27 +222,35 @@ def check_macro(cell, m: LefMacro) -> list[str]:
         bad(f"SIZE {size} differs from the boundary {b}")
 
     dp = drawn_pins(d)
-    if set(dp) != set(m.pins):
-        bad(f"pins {sorted(m.pins)} differ from the drawing's labelled pins {sorted(dp)}")
+    # one finding per pin, naming the macro and the pin, with every term it fails
+    pin_terms: dict[str, list[str]] = {}
+
+    def pin_bad(name, msg):
+        pin_terms.setdefault(name, []).append(msg)
+
+    for name in sorted(set(dp) - set(m.pins)):
+        pin_bad(name, "labelled in the drawing, no PIN in the LEF")
+    for name in sorted(set(m.pins) - set(dp)):
+        pin_bad(name, "no labelled pin shape in the drawing")
     metal = {lay: _region(d.on(lay)) for lay in OBS_LAYERS}
     ports_by_layer: dict[str, kdb.Region] = {}
     for name, pin in sorted(m.pins.items()):
         if name in USE:
             if pin.use != USE[name] or pin.direction != "INOUT":
-                bad(f"pin {name}: USE {pin.use} DIRECTION {pin.direction}, "
-                    f"expected USE {USE[name]} DIRECTION INOUT")
+                pin_bad(name, f"USE {pin.use} DIRECTION {pin.direction}, "
+                              f"expected USE {USE[name]} DIRECTION INOUT")
         else:
             exp = ("INPUT" if name in cell.inputs else
                    "OUTPUT" if name in cell.outputs else "?")
             if pin.direction != exp or pin.use != "SIGNAL":
-                bad(f"pin {name}: DIRECTION {pin.direction} USE {pin.use}, "
-                    f"expected DIRECTION {exp} USE SIGNAL")
+                pin_bad(name, f"DIRECTION {pin.direction} USE {pin.use}, "
+                              f"expected DIRECTION {exp} USE SIGNAL")
         if not pin.ports:
-            bad(f"pin {name} has no port geometry")
+            pin_bad(name, "no port geometry")
         for layer, vals in pin.ports:
-            where = f"pin {name} {layer} RECT {' '.join(f'{v:.3f}' for v in vals)}"
+            where = f"{layer} RECT {' '.join(f'{v:.3f}' for v in vals)}"
             if not _on_grid(vals):
-                bad(f"{where} is off the {GRID} nm grid")
+                pin_bad(name, f"{where} is off the {GRID} nm grid")
                 continue
             r = _box(vals)
             ports_by_layer.setdefault(layer, kdb.Region()).insert(r)
@@ -246,25 +258,26 @@ def check_macro(cell, m: LefMacro) -> list[str]:
             if name in BODY:
                 well, rail = BODY[name]
                 if layer != "met1":
-                    bad(f"{where}: body pin must be on met1 (hs style)")
+                    pin_bad(name, f"{where}: body pin must be on met1 (hs style)")
                 elif not (well in drawn and _inside(r, drawn[well])):
-                    bad(f"{where} is not on the {well} pin of {name}")
+                    pin_bad(name, f"{where} is not on the {well} pin of {name}")
                 elif not _inside(r, dp.get(rail, {}).get("met1", kdb.Region())):
-                    bad(f"{where} is not on the met1 rail of {rail}")
+                    pin_bad(name, f"{where} is not on the met1 rail of {rail}")
                 continue
             if layer not in drawn or not _inside(r, drawn[layer]):
-                bad(f"{where} is not on a {layer} pin shape of net {name}")
+                pin_bad(name, f"{where} is not on a {layer} pin shape of net {name}")
             elif layer not in metal or not _inside(r, metal[layer]):
-                bad(f"{where} is not on drawn {layer}")
+                pin_bad(name, f"{where} is not on drawn {layer}")
             if name in ("VPWR", "VGND"):
                 if layer != "met1" or b is None or (r.left, r.right) != (0, b.w):
-                    bad(f"{where}: rail port must be met1 across the full width")
+                    pin_bad(name, f"{where}: rail port must be met1 across the full width")
             elif name not in USE:
                 if layer != "li1" or r.width() != PIN_SIZE or r.height() != PIN_SIZE:
-                    bad(f"{where}: signal port must be a {PIN_SIZE / 1000:.2f} li1 square")
+                    pin_bad(name, f"{where}: signal port must be a "
+                                  f"{PIN_SIZE / 1000:.2f} li1 square")
                 elif not _on_track(r):
-                    bad(f"{where}: centre ({r.center().x / 1000:.3f}, "
-                        f"{r.center().y / 1000:.3f}) is not an li1 track point")
+                    pin_bad(name, f"{where}: centre ({r.center().x / 1000:.3f}, "
+                                  f"{r.center().y / 1000:.3f}) is not an li1 track point")
     obs_by_layer: dict[str, kdb.Region] = {}
     for layer, vals in m.obs:
         where = f"OBS {layer} RECT {' '.join(f'{v:.3f}' for v in vals)}"
@@ -275,14 +288,29 @@ def check_macro(cell, m: LefMacro) -> list[str]:
         obs_by_layer.setdefault(layer, kdb.Region()).insert(r)
         if layer not in metal or not _inside(r, metal[layer]):
             bad(f"{where} is not on drawn {layer}")
+
+    def e_g(reg: kdb.Region) -> str:
+        bb = reg.bbox()
+        return (f"{bb.left / 1000:.3f} {bb.bottom / 1000:.3f} "
+                f"{bb.right / 1000:.3f} {bb.top / 1000:.3f}")
+
     for layer in OBS_LAYERS:
         left = metal[layer] - ports_by_layer.get(layer, kdb.Region()) \
             - obs_by_layer.get(layer, kdb.Region())
+        # uncovered metal on a pin's drawn shape belongs to that pin's finding
+        for name in sorted(dp):
+            shape = dp[name].get(layer)
+            if shape is None or left.is_empty():
+                continue
+            on_pin = left & shape
+            if not on_pin.is_empty():
+                pin_bad(name, f"drawn {layer} of its pin shape not covered by its port "
+                              f"or OBS, e.g. {e_g(on_pin)}")
+                left -= shape
         if not left.is_empty():
-            bb = left.bbox()
-            bad(f"drawn {layer} not covered by pins or OBS, e.g. "
-                f"{bb.left / 1000:.3f} {bb.bottom / 1000:.3f} "
-                f"{bb.right / 1000:.3f} {bb.top / 1000:.3f}")
+            bad(f"drawn {layer} not covered by pins or OBS, e.g. {e_g(left)}")
+    for name in sorted(pin_terms):
+        bad(f"pin {name}: " + "; ".join(pin_terms[name]))
     return P
 
 
