@@ -16,8 +16,8 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | Unknown layers (a DRC zero means nothing on layers no deck knows) | 0 shapes on a layer the kit's `sky130A.lyp` does not list | `test_block.py::test_fixed_gds_only_sky130_layers` | `test_verify.py::test_unknown_layers` (one shape on 1/0), `test_block.py::test_raw_orfs_gds_has_unknown_layers` |
 | LVS topology | netgen "Circuits match uniquely" | `test_cells.py::test_lvs_or_stated_connectivity`, `test_block.py::test_lvs_match`, engine cells | `test_verify.py::test_lvs_one_device_more_or_less_fails[one extra device/one missing device-flat/hierarchical]`; `test_verify.py::test_lvs_wrong_topology_does_not_match`; `test_block.py::test_lvs_catches_swapped_inputs`; `test_damage.py::test_damage_is_caught` (gate contact removed) |
 | LVS properties (W, L) | no report line mentioning property errors (netgen tolerance 1 %: `tolerance {w 0.01} {l 0.01}`) | same | `test_verify.py::test_lvs_property_tolerance[*-1.011/0.989-flat/hierarchical]` fail, `[1.009/0.991]` pass; in the routed block `test_block.py::test_lvs_property_tolerance_in_block[w+1.1%/w-1.1%]` fail, `[w+0.9%/w-0.9%]` pass; `test_verify.py::test_property_errors_in_every_wording` |
-| Functional levels after extraction | logic 1 above 0.9 VDD, logic 0 below 0.1 VDD (`sim.functional.level`) | `test_sim.py::test_cell_matches_model` (every cell, tt and ss) | `test_sim.py::test_level_just_past_threshold[<corner>-logic1/logic0-past]` (1 mV past: undefined) / `[-inside]` (1 mV inside: ok); `test_level_wrong_rail_just_past_threshold`; `test_negative_inverted_model_is_a_mismatch` |
-| Tie levels | loaded (10 uA to the other rail) as a logic level; unloaded within 1 % of VDD of its rail (`functional.tie_unloaded_ok`) | `test_sim.py::test_cell_matches_model[tiehi/tielo-*]` | `test_sim.py::test_tie_levels_just_past_limits[<corner>-logic1/logic0-past/inside]` (1 mV each side of each limit) |
+| Functional levels after extraction (per output and vector) | logic 1 above 0.9 VDD, logic 0 below 0.1 VDD, a missing level fails (`sim.functional.judge_logic`, `compare`, `level`); the failing output is named with its vector's index, inputs and time (`FunctionalResult.mismatches`) | `test_sim.py::test_cell_matches_model` (every cell, tt and ss) | `test_sim.py::test_level_just_past_threshold[<corner>-logic1/logic0-past]` (1 mV past: undefined) / `[-inside]`; `test_level_wrong_rail_just_past_threshold`; one output of many: `test_one_output_just_past_is_named[<two_outputs/inv_1>-<corner>-logic1/logic0-undefined/mismatch/missing-<out>@v<k>]` (1 mV past: one line naming that vector and output; 1 mV inside and unplanted: pass); `test_one_vector_of_a_real_run_is_named` (inv_1 at tt, a model wrong at A=1: vector 1 alone named); `test_negative_inverted_model_is_a_mismatch` |
+| Tie levels | loaded (10 uA to the other rail) as a logic level; unloaded within 1 % of VDD of its rail (`functional.judge_tie`, `tie_unloaded_ok`) | `test_sim.py::test_cell_matches_model[tiehi/tielo-*]` | `test_sim.py::test_tie_levels_just_past_limits[<corner>-logic1/logic0-past/inside]` (1 mV each side of each limit); one term past, the other well inside: `test_tie_one_term_just_past_is_named[<corner>-tiehi/tielo-loaded-undefined/mismatch/missing, unloaded-towards/away-from-other-rail, unloaded-missing]` (one failure naming the output and the term; 1 mV inside and unplanted: pass) |
 | Domino function after extraction (engine cells with a clk input) | every valid dual-rail code, precharge then evaluate, gives each output rail's level by the functional thresholds above (`route.report.simulate` through `char.domino`) | `test_engine.py::test_engine_cell_checks[gpk_g/gpk_p/gpk_k/dand2_d1/dand2_h/dand2_l]` at tt and ss | `test_engine.py::test_domino_sim_after_extraction_catches_a_wrong_definition` (extracted dand2_h simulated against OR fails at both corners); `test_domino_switch_level_catches_a_wrong_definition`; `test_domino.py::test_damaged_gate_fails` |
 | Clock-buffer drive | re-simulated max(rise, fall) transition at the reported load within 5 ps of 100 ps; clkbuf_4 drives at least 1.75 x clkbuf_2's load at each corner (`char.clkdrive.drive_failures`) | `test_char_gates.py::test_clock_drive_gate_on_measured_cells` | `test_clock_drive_slew_just_past_limit[past/inside-rise/fall-slew_max/slew_min-<cell>-<corner>]` (1 ps each side), `test_clock_drive_ratio_just_past_limit[past/inside-<corner>]` (0.1 fF each side) |
 | Skew | VM(invhs_1) at least 5 mV above inv_1's and VM(invls_1) 5 mV below; invhs_1 rise and invls_1 fall at least 10 % faster than inv_1's (`char.skew.skew_failures`) | `test_char_gates.py::test_skew_gate_on_measured_cells[<corner>]` | `test_skew_gate_just_past_limit[past/inside-<limit>-<corner>]` (1 mV, 1 ps each side) |
@@ -26,8 +26,10 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | Committed views equal the regenerated ones | byte equality (`writer.stale_lines`) | `test_lef.py::test_committed_lef_is_current`, `test_liberty.py::test_committed_libs_equal_regenerated`, `test_sim.py::test_verilog_committed_is_regenerated` | `test_lef.py::test_committed_lef_comparison_catches_one_unit` (one coordinate 0.001 um either way), `test_liberty.py::test_committed_lib_comparison_catches_one_digit[<corner>]` (one value one unit in its last digit either way) |
 | Solver width | CP-SAT placement no wider, in sites, than the Euler baseline (`place.check.no_wider_than`) | `test_place.py::test_cpsat_no_wider_than_euler` | `test_place.py::test_width_gate_just_past_its_limit` (Euler + 1 fails; Euler, Euler - 1 pass) |
 | Tap distance | tap centres at most 14 um apart, taps at both row ends (`verify.rows.tap_problems`) | `test_cells.py::test_tap_insertion_keeps_distance` | `test_cells.py::test_tap_distance_gate_just_past_its_limit[one-grid-step-past]` (14.005 um) / `[at-limit]`, `[inside]` |
-| Pins on tracks | every signal pin a 0.17 um li1 square centred on an li1 track point (`verify.lef_check`) | `test_lef.py::test_lef_check_clean` | `test_lef.py::test_pin_one_grid_step_off_its_track_is_caught[+-0.005 in x, in y]`; one pitch off (on a track, off its shape): `test_damaged_pin_is_caught` |
+| Pins on tracks (per pin; one finding per pin naming macro and pin, other pins silent) | every signal pin a 0.17 um li1 square centred on an li1 track point, on its labelled pin shape and drawn li1; VPWR/VGND met1 across the full width on their pin shape; VPB/VNB met1 on their well pin and their rail's met1 pin; DIRECTION/USE per CellDef; 5 nm grid; a pin's drawn shape covered by its port or OBS (`verify.lef_check.check_macro`) | `test_lef.py::test_lef_check_clean` | `test_lef.py::test_pin_one_grid_step_off_its_track_is_caught[A/X/VPWR/VGND/VPB/VNB-±x/±y]` (5 nm, one pin of clkbuf_2: exactly one finding; VPB/VNB +x from the right edge, 2.400 passes / 2.405 fails); `test_one_pin_past_one_term_is_the_only_finding[*]`: track alone (`on-track-drawn-A-*`), grid (1 nm), drawn metal 5 nm short (`on-drawn-*`), square/full width one edge 5 nm in, layer, body on rail (well pin grown 5 nm: passes; port 5 nm into it: fails), direction/use, no port, no pin, extra pin; one pitch off: `test_damaged_pin_is_caught`; the unplanted LEF passes in each |
 | Spec: SDC, flow configs, Liberty headers | values equal to `spec.toml` (`spec_check`) | `test_spec.py::test_sdc_matches_spec`, `test_flow_config_matches_spec`, `test_liberty_header_matches_spec` | `test_spec.py::test_damaged_sdc_fails[*]`, `test_damaged_flow_config_fails[*]`, `test_flow_with_a_liberty_of_another_corner_fails`, `test_damaged_liberty_header_fails[*]` |
 | Spec: Liberty limits | `default_max_transition`/pin `max_transition` 1.0 ns; output `max_capacitance` inside its tables | `test_spec.py::test_liberty_limits_match_spec` (unmet today: `unmet.toml`) | `test_spec.py::test_liberty_limit_check_just_past_the_limits` (1 ps each side; max_capacitance at the largest load index) |
-| Unmet list | a listed test fails (xfail strict); a passing listed test fails the run | `amrail.pytest_policy` | `test_policy.py::test_a_listed_test[fails/passes/crashes]` |
+| Mission items built (`amrail.mission`) | every domino cell (`docs/domino.md`) in the library with every view: registered, in the build's GDS and .mag, a LEF macro, a cell in the Liberty of every shipped corner, a Verilog model, a hand CDL (`mission.cell_view_problems`); every proof, block and variant by its own check; an item not built stands in `unmet.toml` | `test_mission.py::test_item_is_built[<item>]` (37 items, all listed today) | one view missing while the rest are present: `test_cell_view_check_names_the_one_view_missing[lef/lib-<corner>/verilog/cdl]` (exactly one finding naming it; inv_1 with every view passes: `test_cell_view_check_passes_on_a_primitive`); timing views, one corner's clk pin without `clock : true` or one output without an arc from clk: `test_timing_view_check_names_the_one_arc_or_clock_missing[<corner>-*]`; the adder netlist with one port's width, direction or name wrong, one non-library cell or one logic cell missing: `test_adder_netlist_check_names_the_one_fault[*]`; the CI block without its inv_1: `test_ci_block_check_names_the_one_primitive_missing`; an item neither built nor listed: `test_every_item_not_built_stands_in_the_unmet_list` |
+| Project files | no tracked file holds an absolute machine path (roots such as /opt, /work, /home, /tmp, and the values of $PDK_ROOT, $FLOW_HOME, $HOME and the repository's location; a first-line shebang aside), a word of how the work is organised, or a reference document's file name | `test_project_files.py::test_no_tracked_file_holds_a_machine_path`, `test_no_tracked_file_speaks_of_how_the_work_is_organised`, `test_references_are_cited_by_title_not_by_file` | planted lines: `test_machine_path_check_on_planted_lines[*]` (caught / not caught, `$FLOW_HOME/...`, relative paths and /dev/null pass), `test_machine_path_check_passes_a_shebang_but_not_the_same_path_later`, `test_machine_path_check_catches_the_kit_location`, `test_organisation_check_on_planted_lines[*]`, `test_reference_citation_check_on_planted_lines[*]` |
+| Unmet list | a listed test fails (xfail strict); a passing listed test fails the run; every row carries a known release, and `make unmet` prints the rows by release with counts, which the README's status states | `amrail.pytest_policy`, `amrail.unmet`; `test_mission.py::test_unmet_prints_rows_by_release_with_counts`, `test_readme_status_takes_its_counts_from_the_unmet_list` | `test_policy.py::test_a_listed_test[fails/passes/crashes]` |
 | No skips | 0 skipped | `amrail.pytest_policy` | `test_policy.py::test_any_skip_fails_the_run[*]`, `test_a_clean_subrun_passes` |
