@@ -2,7 +2,9 @@
 delays), they equal a fresh characterisation, and one arc per cell re-simulated lies
 within 10 % of its table at a point where rise and fall differ -- with damaged copies
 (each table scaled just past and just within 10 % either way, rise and fall tables swapped,
-a delay table halved) that must fail or pass at exactly the damaged table.
+a delay table halved) that must fail or pass at exactly the damaged table; a table scaled
+just past in one corner's file is the one finding of the gate over all corners, and it names
+that corner, cell, arc and table.
 
 Cost: the regeneration extracts every cell and runs one ngspice deck per cell and corner
 (plus one leakage deck per corner), ``AMRAIL_JOBS`` (default: all cores) at a time; the
@@ -171,10 +173,14 @@ def _tables(text: str, p: CK.ArcPoint) -> dict:
     return L.arc_tables(L.parse(text).one("cell", f"amrail__{p.cell}"), p.out, p.pin, p.when)
 
 
+def _findings(text: str, sims, points, corner: str = "") -> list[CK.Finding]:
+    """What the gate (compare at its default tolerance) flags in ``text`` of ``corner``."""
+    return CK.compare(text, sims, points=points, corner=corner)[1]
+
+
 def _caught(text: str, sims, points) -> list[tuple[str, str]]:
-    """(cell, table) of what the gate (compare at its default tolerance) flags in ``text``."""
-    _, bad = CK.compare(text, sims, points=points)
-    return [(f.cell, f.table) for f in bad]
+    """(cell, table) of what the gate flags in ``text``."""
+    return [(f.cell, f.table) for f in _findings(text, sims, points)]
 
 
 def _grid(rise, fall, rtr, ftr) -> dict:
@@ -240,8 +246,8 @@ def test_resimulated_within_10pct_at_rise_fall_check_points(corner, shared_root)
 
 
 def _scaled_cases(shared_root, corner: str, table: str, factor: float):
-    """(cell, what the gate caught) for each cell's ``table`` scaled by ``factor`` in a copy
-    of the committed file, after checking that the copy differs from it in exactly that."""
+    """(arc point, damaged text) for each cell's ``table`` scaled by ``factor`` in a copy of
+    the committed file, after checking that the copy differs from it in exactly that."""
     text, points, sims = _resim(shared_root, corner)
     out = []
     for p in points:
@@ -252,7 +258,7 @@ def _scaled_cases(shared_root, corner: str, table: str, factor: float):
             assert new[t].values == [pytest.approx(r, rel=1e-5) for r in want], f"{p.cell} {t}"
         assert all(L.cut_cell(damaged, f"amrail__{q.cell}") == L.cut_cell(text, f"amrail__{q.cell}")
                    for q in points if q.cell != p.cell), f"scaling {p.cell} {table} changed another cell"
-        out.append((p.cell, _caught(damaged, sims, points)))
+        out.append((p, damaged))
     return out
 
 
@@ -261,11 +267,20 @@ def _scaled_cases(shared_root, corner: str, table: str, factor: float):
 @pytest.mark.parametrize("factor", SCALE_PAST)
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_table_scaled_just_past_10pct_caught(corner, factor, table, shared_root):
-    """Each cell's ``table`` scaled by 1.11 or 0.89 (just past the limit, each side) fails
-    the gate at exactly that (cell, table)."""
-    wrong = [f"{cell} {table} x {factor}: caught {caught}"
-             for cell, caught in _scaled_cases(shared_root, corner, table, factor)
-             if caught != [(cell, table)]]
+    """Each cell's ``table`` scaled by 1.11 or 0.89 (just past the limit, each side) in the
+    file of ``corner``, every other cell and the other corners' files unchanged: the gate over
+    all corners fails with exactly one finding, and it names that corner, cell, arc and table.
+    Without the plant the gate passes at every corner."""
+    for c in CORNERS:      # without the plant; the other corners' files stay so with it
+        t, pts, sims = _resim(shared_root, c)
+        assert not _findings(t, sims, pts, c), f"{c} fails without a plant"
+    text, points, sims = _resim(shared_root, corner)
+    wrong = []
+    for p, damaged in _scaled_cases(shared_root, corner, table, factor):
+        found = [str(f) for f in _findings(damaged, sims, points, corner)]
+        want = f"{corner}: {p.cell} arc {CK.arc_name(p)} {table} @ "
+        if len(found) != 1 or not found[0].startswith(want):
+            wrong.append(f"{p.cell} {table} x {factor}: want one finding '{want}...', got {found}")
     assert not wrong, "want exactly the scaled table caught:\n" + "\n".join(wrong)
 
 
@@ -281,8 +296,9 @@ def test_table_scaled_just_within_10pct_passes(corner, factor, table, shared_roo
     found, _ = CK.compare(text, sims, points=points)
     far = [str(f) for f in found if f.table == table and f.error > CLOSE]
     assert not far, f"committed {table} not within {100 * CLOSE:g} % of the simulation:\n" + "\n".join(far)
-    wrong = [f"{cell} {table} x {factor}: caught {caught}"
-             for cell, caught in _scaled_cases(shared_root, corner, table, factor) if caught]
+    wrong = [f"{p.cell} {table} x {factor}: caught {caught}"
+             for p, damaged in _scaled_cases(shared_root, corner, table, factor)
+             if (caught := _caught(damaged, sims, points))]
     assert not wrong, "want nothing caught:\n" + "\n".join(wrong)
 
 

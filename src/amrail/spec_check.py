@@ -129,18 +129,22 @@ def check_sdc(s: Sdc, spec: Spec) -> list[str]:
             ("output", s.output_delays, list(s.outputs), b.output_delay_ns)):
         got: dict[str, list[float]] = {}
         for value, clk, objs, flags in recs:
+            on = ", ".join(objs) or "no port"
             if clk != clock:
-                bad.append(f"{s.path}: {kind} delay relative to {clk or 'no clock'}, not {clock}")
+                bad.append(f"{s.path}: {kind} delay of {on} relative to {clk or 'no clock'}, not {clock}")
             if flags:
-                bad.append(f"{s.path}: {kind} delay with {flags}: the spec has one value per port")
+                bad.append(f"{s.path}: {kind} delay of {on} with {flags}: the spec has one value per port")
             for o in objs:
                 got.setdefault(o, []).append(value)
         for p in ports:
             vals = got.pop(p, [])
             if len(vals) != 1 or abs(vals[0] - want) > TOL:
                 bad.append(f"{s.path}: {kind} delay of {p} is {vals or 'unset'}, spec {want:g} ns")
-        bad += [f"{s.path}: {kind} delay on {p} ({v}), which the spec does not constrain"
-                for p, v in got.items()]
+        for p, v in got.items():
+            if p == b.clock_port:
+                bad.append(f"{s.path}: {kind} delay on the clock port {p} ({v}): the spec has none")
+            else:
+                bad.append(f"{s.path}: {kind} delay on {p} ({v}), which the spec does not constrain")
     derates = {}
     for kind, value, scope in s.derates:
         if scope:
@@ -157,7 +161,22 @@ def check_sdc(s: Sdc, spec: Spec) -> list[str]:
 # ----------------------------------------------------------------------------- flow configs
 
 FLOW_VARS = ("LIB_FILES", "RCX_RULES", "OR_SEED")       # what check_flow compares
-_LIB_CORNER = re.compile(r"__([a-z]{2}_n?\d+C_\dv\d\d)\.lib$")
+_CORNER = r"([a-z]{2}_n?\d+C_\dv\d\d)"                   # the kit's corner names: ss_100C_1v60
+_LIB_CORNER = re.compile(r"__" + _CORNER + r"\.lib$")
+_LIBRARY = re.compile(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
+
+
+def library_name(path: Path, head: int = 1 << 16) -> str | None:
+    """The name of the library group of a Liberty file (read from its first ``head`` bytes)."""
+    with open(path, errors="replace") as fh:
+        m = _LIBRARY.search(fh.read(head))
+    return m.group(1) if m else None
+
+
+def library_corner(name: str | None) -> str | None:
+    """The corner a library name ends with (``sky130_fd_sc_hs__tt_025C_1v80``), or None."""
+    m = re.search(r"__" + _CORNER + r"$", name or "")
+    return m.group(1) if m else None
 
 
 def flow_vars(config: Path, platform_config: Path, overrides: list[str]) -> dict[str, str]:
@@ -178,7 +197,9 @@ def flow_vars(config: Path, platform_config: Path, overrides: list[str]) -> dict
 
 
 def check_flow(v: dict[str, str], spec: Spec, pdk_root: Path, config: str = "flow config") -> list[str]:
-    """Every Liberty the flow reads is of the block's corner, and the RC rules are that corner's."""
+    """Every Liberty the flow reads is of the block's corner, by its file name and by the name
+    of the library it holds; the RC rules are those the spec pairs with that corner.  One
+    finding per Liberty file, naming it and the corner it is of."""
     bad = []
     corner = spec.corners[spec.block.corner]
     libs = v.get("LIB_FILES", "").split()
@@ -186,16 +207,52 @@ def check_flow(v: dict[str, str], spec: Spec, pdk_root: Path, config: str = "flo
         bad.append(f"{config}: no LIB_FILES")
     for lib in libs:
         m = _LIB_CORNER.search(lib)
-        if not m or m.group(1) != corner.name:
-            bad.append(f"{config}: Liberty {lib} is not of the block corner {corner.name}")
+        by_file = m.group(1) if m else None
+        if by_file != corner.name:
+            bad.append(f"{config}: Liberty {lib} is named for corner {by_file or '(none)'}, "
+                       f"not the block corner {corner.name}")
+        elif not Path(lib).is_file():
+            bad.append(f"{config}: Liberty {lib} not found")
+        elif (name := library_name(Path(lib))) is None or library_corner(name) != corner.name:
+            bad.append(f"{config}: Liberty {lib} holds library {name} of corner "
+                       f"{library_corner(name)}, not the block corner {corner.name}")
     want = corner.rc_rules(pdk_root)
-    if Path(v.get("RCX_RULES", "")) != want:
-        bad.append(f"{config}: RCX_RULES {v.get('RCX_RULES') or 'unset'}: the {corner.name} Liberty "
-                   f"pairs with the {corner.rc} RC rules {want}")
+    got = v.get("RCX_RULES", "")
+    if Path(got) != want:
+        m = re.search(r"\.(min|nom|max)\.calibre$", got)
+        bad.append(f"{config}: RCX_RULES {got or 'unset'}"
+                   + (f" (RC corner {m.group(1)})" if m else "")
+                   + f": the block corner {corner.name} pairs with the {corner.rc} RC rules {want}")
     elif not want.is_file():
-        bad.append(f"{config}: RC rules {want} not found")
+        bad.append(f"{config}: RC rules {want} of corner {corner.name} ({corner.rc}) not found")
     if not re.fullmatch(r"\d+", v.get("OR_SEED", "")):
         bad.append(f"{config}: OR_SEED unset (the flow's seed is fixed)")
+    return bad
+
+
+# ----------------------------------------------------------------------------- spec corners
+
+def check_spec_corners(spec: Spec) -> list[str]:
+    """Each corner's name is the kit's name of its model, temperature and voltage
+    (``<model>_<temperature>C_<volts>v<hundredths>``, ``n`` for a negative temperature, as
+    in ``sky130_fd_sc_hs__ss_100C_1v60.lib``): ``check_flow`` judges each Liberty the flow
+    reads, the platform's hs Liberty too, by that name, so a value that disagrees with it
+    would pass amrail's cells with hs cells of another corner.  One finding per value, naming
+    the corner."""
+    bad = []
+    for c in spec.corners.values():
+        m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d\d)", c.name)
+        if not m:
+            bad.append(f"corner {c.name}: not a kit corner name (<model>_<T>C_<V>v<VV>)")
+            continue
+        model, neg, t, v, vv = m.groups()
+        named = {"model": model, "temperature": (-1 if neg else 1) * float(t),
+                 "voltage": float(f"{v}.{vv}")}
+        if c.model != named["model"]:
+            bad.append(f"corner {c.name}: model {c.model}, its name says {model}")
+        for what, got in (("temperature", c.temperature), ("voltage", c.voltage)):
+            if abs(got - named[what]) > TOL:
+                bad.append(f"corner {c.name}: {what} {got:g}, its name says {named[what]:g}")
     return bad
 
 
@@ -223,8 +280,10 @@ def check_liberty_header(text: str, spec: Spec, name: str = "Liberty") -> list[s
     want("nom_voltage", _num(lib.attrs.get("nom_voltage")), c.voltage)
     want("nom_temperature", _num(lib.attrs.get("nom_temperature")), c.temperature)
     ocs = lib.sub("operating_conditions")
-    if [g.name for g in ocs] != [c.name] or lib.attrs.get("default_operating_conditions") != c.name:
-        bad.append(f"{name}: operating_conditions {[g.name for g in ocs]} / default "
+    if [g.name for g in ocs] != [c.name]:
+        bad.append(f"{name}: operating_conditions {[g.name for g in ocs]}, spec {c.name} alone")
+    if lib.attrs.get("default_operating_conditions") != c.name:
+        bad.append(f"{name}: default_operating_conditions "
                    f"{lib.attrs.get('default_operating_conditions')}, spec {c.name}")
     for g in ocs:
         want("operating_conditions voltage", _num(g.attrs.get("voltage")), c.voltage)
@@ -246,9 +305,10 @@ def check_liberty_limits(text: str, spec: Spec, name: str = "Liberty") -> list[s
     for cell in lib.sub("cell"):
         for pin in cell.sub("pin"):
             where = f"{name}: {cell.name}/{pin.name}"
-            mt = _num(pin.attrs.get("max_transition"))
-            if mt is not None and abs(mt - lim) > TOL:
-                bad.append(f"{where}: max_transition {mt:g}, spec {lim:g} ns")
+            raw = pin.attrs.get("max_transition")
+            mt = _num(raw)
+            if raw is not None and (mt is None or abs(mt - lim) > TOL):
+                bad.append(f"{where}: max_transition {raw}, spec {lim:g} ns")
             timing = pin.sub("timing")
             if pin.attrs.get("direction") != "output" or not timing:
                 continue

@@ -21,6 +21,7 @@ from ..sim.ngspice import simulate, vdd as corner_vdd
 from ..verify.tools import ToolError
 from . import expr
 from . import libparse as L
+from .libedit import groups as _groups
 from .netlists import Subckt
 
 TOL = 0.10
@@ -55,15 +56,24 @@ class Finding:
     load: float
     table_value: float
     simulated: float
+    arc: str = ""         # "A -> Y" (and " when <cond>" for a conditional arc)
+    corner: str = ""      # the corner (Liberty file) compared, when the caller names it
 
     @property
     def error(self) -> float:
         return abs(self.table_value - self.simulated) / abs(self.simulated)
 
     def __str__(self) -> str:
-        return (f"{self.cell} {self.table} @ ({self.slew:g} ns, {self.load:g} pF): "
+        where = " ".join(x for x in (f"{self.corner}:" if self.corner else "", self.cell,
+                                     f"arc {self.arc}" if self.arc else "", self.table) if x)
+        return (f"{where} @ ({self.slew:g} ns, {self.load:g} pF): "
                 f"table {self.table_value:.4g} vs simulated {self.simulated:.4g} ns "
                 f"({100 * self.error:.1f} %)")
+
+
+def arc_name(p: "ArcPoint") -> str:
+    """How a finding names an arc: "A -> Y", with " when <cond>" for a conditional one."""
+    return f"{p.pin} -> {p.out}" + (f" when {p.when}" if p.when else "")
 
 
 def separation(a: float, b: float) -> float:
@@ -180,13 +190,14 @@ def simulate_points(points: list[ArcPoint], subs: dict[str, Subckt], corner: str
 
 
 def compare(lib_text: str, simulated: dict[tuple[str, str], float],
-            tol: float = TOL, points: list[ArcPoint] | None = None
+            tol: float = TOL, points: list[ArcPoint] | None = None, corner: str = ""
             ) -> tuple[list[Finding], list[Finding]]:
     """(all comparisons, those off by more than ``tol``).  Table values are read from
     ``lib_text`` at ``points``: the arcs and index points the simulation used (default:
     ``arc_points(lib_text)``, right when ``simulated`` was simulated at that text's
     points).  The points depend on the tables, so a damaged copy of a file is compared at
-    the points of the file that was simulated."""
+    the points of the file that was simulated.  Each finding names ``corner`` (the file's
+    corner), the cell, the arc and the table."""
     lib = L.parse(lib_text)
     found = []
     for p in arc_points(lib_text) if points is None else points:
@@ -195,7 +206,7 @@ def compare(lib_text: str, simulated: dict[tuple[str, str], float],
             if (p.cell, t) not in simulated:
                 raise KeyError(f"no simulated value for {p.cell} {t}")
             found.append(Finding(p.cell, t, p.slew, p.load, tabs[t].at(p.slew, p.load),
-                                 simulated[(p.cell, t)]))
+                                 simulated[(p.cell, t)], arc_name(p), corner))
     return found, [f for f in found if f.error > tol]
 
 
@@ -203,37 +214,6 @@ def compare(lib_text: str, simulated: dict[tuple[str, str], float],
 # Pure functions Liberty text -> damaged Liberty text, for the tests of the gate.
 
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-def _group_end(text: str, brace: int) -> int:
-    """Index just past the '}' closing the group whose '{' is at ``brace``."""
-    depth, k, n = 0, brace, len(text)
-    while k < n:
-        ch = text[k]
-        if ch == '"':
-            k = text.index('"', k + 1)
-        elif text.startswith("/*", k):
-            k = text.index("*/", k + 2) + 1
-        elif ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-            if depth == 0:
-                return k + 1
-        k += 1
-    raise ValueError("Liberty: unclosed group")
-
-
-def _groups(text: str, start: int, end: int, head: str) -> list[tuple[int, int, int]]:
-    """(start, '{' index, end) of the groups matching regex ``head`` directly or deeper
-    inside text[start:end]."""
-    out, k = [], start
-    rx = re.compile(r"\b" + head + r"\s*\{")
-    while (m := rx.search(text, k, end)):
-        e = _group_end(text, m.end() - 1)
-        out.append((m.start(), m.end() - 1, e))
-        k = e
-    return out
 
 
 def _table_span(lib_text: str, cell: str, table: str, arc: ArcPoint | None = None) -> tuple[int, int]:
@@ -303,7 +283,7 @@ def main(argv=None) -> int:
     text = a.lib.read_text()
     subs = extract_library(a.out, a.jobs)
     sims = simulate_points(arc_points(text), subs, a.corner, a.out / "sim")
-    found, bad = compare(text, sims)
+    found, bad = compare(text, sims, corner=a.corner)
     for f in found:
         print(("FAIL " if f in bad else "ok   ") + str(f))
     return 1 if bad else 0
