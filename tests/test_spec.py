@@ -107,13 +107,14 @@ SPEC_CORNER_PLANTS = {
         ("temperature", "1C-below", f"{corner.temperature - 1:g}"),
         ("voltage", "10mV-above", f"{corner.voltage + 0.01:.2f}"),
         ("voltage", "10mV-below", f"{corner.voltage - 0.01:.2f}"),
-        ("model", "other-model", '"ff"' if corner.model != "ff" else '"ss"'))}
+        ("model", "other-model", '"ff"' if corner.model != "ff" else '"ss"'),
+        ("rc", "other-rc", '"min"' if corner.rc != "min" else '"nom"'))}
 
 
 @pytest.mark.parametrize("plant", list(SPEC_CORNER_PLANTS))
 def test_spec_corner_one_value_off_its_name_fails_naming_it(plant):
-    """One value of one corner off its name, the other corners as they are: exactly one
-    finding, naming that corner and that value."""
+    """One value of one corner off its name, or its RC off the pairing of its model corner,
+    the other corners as they are: exactly one finding, naming that corner and that value."""
     corner, what, value = SPEC_CORNER_PLANTS[plant]
     assert C.check_spec_corners(S.parse((REPO / "spec.toml").read_text())) == []
     found = C.check_spec_corners(S.parse(_spec_text_with(corner, what, value)))

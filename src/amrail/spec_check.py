@@ -232,13 +232,18 @@ def check_flow(v: dict[str, str], spec: Spec, pdk_root: Path, config: str = "flo
 
 # ----------------------------------------------------------------------------- spec corners
 
+# The RC corner each process corner pairs with (docs/spec.md): the slow corner with the largest
+# parasitics, the fast one with the smallest, the others with the nominal ones.
+RC_OF_MODEL = {"ss": "max", "ff": "min", "tt": "nom", "sf": "nom", "fs": "nom"}
+
+
 def check_spec_corners(spec: Spec) -> list[str]:
     """Each corner's name is the kit's name of its model, temperature and voltage
     (``<model>_<temperature>C_<volts>v<hundredths>``, ``n`` for a negative temperature, as
     in ``sky130_fd_sc_hs__ss_100C_1v60.lib``): ``check_flow`` judges each Liberty the flow
     reads, the platform's hs Liberty too, by that name, so a value that disagrees with it
-    would pass amrail's cells with hs cells of another corner.  One finding per value, naming
-    the corner."""
+    would pass amrail's cells with hs cells of another corner.  Its RC corner is the one its
+    process corner pairs with (``RC_OF_MODEL``).  One finding per value, naming the corner."""
     bad = []
     for c in spec.corners.values():
         m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d\d)", c.name)
@@ -253,6 +258,11 @@ def check_spec_corners(spec: Spec) -> list[str]:
         for what, got in (("temperature", c.temperature), ("voltage", c.voltage)):
             if abs(got - named[what]) > TOL:
                 bad.append(f"corner {c.name}: {what} {got:g}, its name says {named[what]:g}")
+        want = RC_OF_MODEL.get(model)
+        if want is None:
+            bad.append(f"corner {c.name}: no RC pairing for the model corner {model}")
+        elif c.rc != want:
+            bad.append(f"corner {c.name}: rc {c.rc}, a {model} corner pairs with {want}")
     return bad
 
 

@@ -22,13 +22,16 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | Clock-buffer drive | re-simulated max(rise, fall) transition at the reported load within 5 ps of 100 ps; clkbuf_4 drives at least 1.75 x clkbuf_2's load at each corner (`char.clkdrive.drive_failures`) | `test_char_gates.py::test_clock_drive_gate_on_measured_cells` | `test_clock_drive_slew_just_past_limit[past/inside-rise/fall-slew_max/slew_min-<cell>-<corner>]` (1 ps each side), `test_clock_drive_ratio_just_past_limit[past/inside-<corner>]` (0.1 fF each side) |
 | Skew | VM(invhs_1) at least 5 mV above inv_1's and VM(invls_1) 5 mV below; invhs_1 rise and invls_1 fall at least 10 % faster than inv_1's (`char.skew.skew_failures`) | `test_char_gates.py::test_skew_gate_on_measured_cells[<corner>]` | `test_skew_gate_just_past_limit[past/inside-<limit>-<corner>]` (1 mV, 1 ps each side) |
 | Keeper noise margin (domino) | at least 0.60 V, the evaluate nfet's threshold (`char.domino.noise_margin_ok`) | `test_domino.py::test_keeper_noise_margin` (gpk_d1 passes, its no-keeper copy fails) | `test_domino.py::test_keeper_noise_margin_just_past_limit[past/inside]` (1 mV); `test_keeper_limit_is_the_nfet_threshold` |
-| Liberty re-simulation | every timing table (cell_rise, cell_fall, rise_transition, fall_transition) within 10 % of an independent re-simulation, at each arc's point where rise and fall differ most (`char.check`) | `test_liberty.py::test_resimulated_within_10pct_at_rise_fall_check_points[<corner>]` | `test_liberty.py::test_table_scaled_just_past_10pct_caught[<corner>-1.11/0.89-<table>]` / `test_table_scaled_just_within_10pct_passes[<corner>-1.09/0.91-<table>]`; `test_rise_fall_tables_swapped_caught[<corner>-cell_rise_vs_cell_fall/rise_vs_fall_transition]` (every cell); `test_halved_delay_table_caught` |
+| Liberty re-simulation | every timing table (cell_rise, cell_fall, rise_transition, fall_transition) within 10 % of an independent re-simulation, at each arc's point where rise and fall differ most (`char.check`); a finding names corner, cell, arc and table | `test_liberty.py::test_resimulated_within_10pct_at_rise_fall_check_points[<corner>]` | `test_liberty.py::test_table_scaled_just_past_10pct_caught[<corner>-1.11/0.89-<table>]` (one cell's table in one corner's file, every other cell and corner unchanged and passing: exactly one finding, naming that corner, cell, arc and table) / `test_table_scaled_just_within_10pct_passes[<corner>-1.09/0.91-<table>]`; `test_rise_fall_tables_swapped_caught[<corner>-cell_rise_vs_cell_fall/rise_vs_fall_transition]` (every cell); `test_halved_delay_table_caught` |
 | Committed views equal the regenerated ones | byte equality (`writer.stale_lines`) | `test_lef.py::test_committed_lef_is_current`, `test_liberty.py::test_committed_libs_equal_regenerated`, `test_sim.py::test_verilog_committed_is_regenerated` | `test_lef.py::test_committed_lef_comparison_catches_one_unit` (one coordinate 0.001 um either way), `test_liberty.py::test_committed_lib_comparison_catches_one_digit[<corner>]` (one value one unit in its last digit either way) |
 | Solver width | CP-SAT placement no wider, in sites, than the Euler baseline (`place.check.no_wider_than`) | `test_place.py::test_cpsat_no_wider_than_euler` | `test_place.py::test_width_gate_just_past_its_limit` (Euler + 1 fails; Euler, Euler - 1 pass) |
 | Tap distance | tap centres at most 14 um apart, taps at both row ends (`verify.rows.tap_problems`) | `test_cells.py::test_tap_insertion_keeps_distance` | `test_cells.py::test_tap_distance_gate_just_past_its_limit[one-grid-step-past]` (14.005 um) / `[at-limit]`, `[inside]` |
 | Pins on tracks (per pin; one finding per pin naming macro and pin, other pins silent) | every signal pin a 0.17 um li1 square centred on an li1 track point, on its labelled pin shape and drawn li1; VPWR/VGND met1 across the full width on their pin shape; VPB/VNB met1 on their well pin and their rail's met1 pin; DIRECTION/USE per CellDef; 5 nm grid; a pin's drawn shape covered by its port or OBS (`verify.lef_check.check_macro`) | `test_lef.py::test_lef_check_clean` | `test_lef.py::test_pin_one_grid_step_off_its_track_is_caught[A/X/VPWR/VGND/VPB/VNB-±x/±y]` (5 nm, one pin of clkbuf_2: exactly one finding; VPB/VNB +x from the right edge, 2.400 passes / 2.405 fails); `test_one_pin_past_one_term_is_the_only_finding[*]`: track alone (`on-track-drawn-A-*`), grid (1 nm), drawn metal 5 nm short (`on-drawn-*`), square/full width one edge 5 nm in, layer, body on rail (well pin grown 5 nm: passes; port 5 nm into it: fails), direction/use, no port, no pin, extra pin; one pitch off: `test_damaged_pin_is_caught`; the unplanted LEF passes in each |
-| Spec: SDC, flow configs, Liberty headers | values equal to `spec.toml` (`spec_check`) | `test_spec.py::test_sdc_matches_spec`, `test_flow_config_matches_spec`, `test_liberty_header_matches_spec` | `test_spec.py::test_damaged_sdc_fails[*]`, `test_damaged_flow_config_fails[*]`, `test_flow_with_a_liberty_of_another_corner_fails`, `test_damaged_liberty_header_fails[*]` |
-| Spec: Liberty limits | `default_max_transition`/pin `max_transition` 1.0 ns; output `max_capacitance` inside its tables | `test_spec.py::test_liberty_limits_match_spec` (unmet today: `unmet.toml`) | `test_spec.py::test_liberty_limit_check_just_past_the_limits` (1 ps each side; max_capacitance at the largest load index) |
+| Spec: corners | each corner's name is the kit's name of its model, temperature and voltage, and its RC corner the one its model pairs with (ss: max, ff: min, tt/sf/fs: nom) (`spec_check.check_spec_corners`); its RC one of the kit's min/nom/max (`spec.parse`) | `test_spec.py::test_spec_corners_agree_with_their_names`, `test_every_rc_corner_names_a_kit_file` | `test_spec.py::test_spec_corner_one_value_off_its_name_fails_naming_it[<corner>-temperature-1C-above/1C-below, voltage-10mV-above/10mV-below, model-other-model, rc-other-rc]` (one value of one corner, the other corner right: one finding naming it); `test_an_rc_corner_the_kit_lacks_is_refused_naming_its_corner[<corner>]` |
+| Spec: SDC | one clock on the spec's clock port with its period; the input delay on every input but the clock, the output delay on every output, one value each, relative to that clock; derates early/late equal to the spec, on all delays (`spec_check.check_sdc`) | `test_spec.py::test_sdc_matches_spec` | `test_spec.py::test_sdc_one_item_just_past_fails_naming_it[clock clk period 1ps-above/1ps-below, input <a-d> delay 1ps-above/1ps-below/unset, output <q0/q2n/y> delay 1ps-above/1ps-below/unset, early/late derate 0.001-above/0.001-below, clock port clk given an input delay]` (one item, every other passing: one finding naming the clock, port or derate); on the block's SDC `test_block_sdc_one_item_just_past_fails_naming_it[clock clk period 1ps-above/1ps-below, clock port clk given an input delay]`; `test_damaged_sdc_fails[*]` |
+| Spec: flow configs | every Liberty in LIB_FILES of the block corner by file name and by the library it holds; RCX_RULES the RC rules the spec pairs with the block corner; OR_SEED set (`spec_check.check_flow`) | `test_spec.py::test_flow_config_matches_spec` | `test_spec.py::test_flow_one_corner_item_wrong_fails_naming_it[amrail Liberty of ss_100C_1v60, hs Liberty of tt_100C_1v80, Liberty named tt_025C_1v80 holding ss_100C_1v60, RC rules min/max in the flow, spec pairs tt_025C_1v80 with min/max]` (one finding naming the file and its corner, or the corner and RC); `test_damaged_flow_config_fails[*]`, `test_flow_with_a_liberty_of_another_corner_fails` |
+| Spec: Liberty headers | library `amrail__<corner>`; nom_voltage, nom_temperature, the one operating_conditions (name, voltage, temperature), default_operating_conditions, voltage_map VPWR/VPB/VGND/VNB equal to the spec corner (`spec_check.check_liberty_header`) | `test_spec.py::test_liberty_header_matches_spec` | `test_spec.py::test_liberty_header_one_field_just_past_fails_naming_it[<file>-<field>-0.001-above/0.001-below, <file>-operating_conditions name/default_operating_conditions-of-another-corner]` (one field of one corner's file, the other file as committed: one finding naming file, field, corner); `test_damaged_liberty_header_fails[*]` |
+| Spec: Liberty limits | `default_max_transition`/pin `max_transition` 1.0 ns; output `max_capacitance` below its tables' largest load index | `test_spec.py::test_liberty_limits_match_spec` (unmet today: `unmet.toml`) | `test_spec.py::test_liberty_limit_one_item_past_fails_inside_passes[<file>-library-default_max_transition-1ps-above/below, <file>-<cell>/<pin>-max_transition-1ps-above/below, <file>-<cell>/<out>-max_capacitance-at-largest-load/missing]` (one item in copies of both files with every other limit met: one finding naming file, cell, pin, attribute) / `[...-max_capacitance-0.1fF-below-largest-load]` (passes); `test_limit_plants_cover_every_item`; `test_liberty_limit_check_just_past_the_limits` (every pin at once) |
 | Mission items built (`amrail.mission`) | every domino cell (`docs/domino.md`) in the library with every view: registered, in the build's GDS and .mag, a LEF macro, a cell in the Liberty of every shipped corner, a Verilog model, a hand CDL (`mission.cell_view_problems`); every proof, block and variant by its own check; an item not built stands in `unmet.toml` | `test_mission.py::test_item_is_built[<item>]` (37 items, all listed today) | one view missing while the rest are present: `test_cell_view_check_names_the_one_view_missing[lef/lib-<corner>/verilog/cdl]` (exactly one finding naming it; inv_1 with every view passes: `test_cell_view_check_passes_on_a_primitive`); timing views, one corner's clk pin without `clock : true` or one output without an arc from clk: `test_timing_view_check_names_the_one_arc_or_clock_missing[<corner>-*]`; the adder netlist with one port's width, direction or name wrong, one non-library cell or one logic cell missing: `test_adder_netlist_check_names_the_one_fault[*]`; the CI block without its inv_1: `test_ci_block_check_names_the_one_primitive_missing`; an item neither built nor listed: `test_every_item_not_built_stands_in_the_unmet_list` |
 | Project files | no tracked file holds an absolute machine path (roots such as /opt, /work, /home, /tmp, and the values of $PDK_ROOT, $FLOW_HOME, $HOME and the repository's location; a first-line shebang aside), a word of how the work is organised, or a reference document's file name | `test_project_files.py::test_no_tracked_file_holds_a_machine_path`, `test_no_tracked_file_speaks_of_how_the_work_is_organised`, `test_references_are_cited_by_title_not_by_file` | planted lines: `test_machine_path_check_on_planted_lines[*]` (caught / not caught, `$FLOW_HOME/...`, relative paths and /dev/null pass), `test_machine_path_check_passes_a_shebang_but_not_the_same_path_later`, `test_machine_path_check_catches_the_kit_location`, `test_organisation_check_on_planted_lines[*]`, `test_reference_citation_check_on_planted_lines[*]` |
 | Unmet list | a listed test fails (xfail strict); a passing listed test fails the run; every row carries a known release, and `make unmet` prints the rows by release with counts, which the README's status states | `amrail.pytest_policy`, `amrail.unmet`; `test_mission.py::test_unmet_prints_rows_by_release_with_counts`, `test_readme_status_takes_its_counts_from_the_unmet_list` | `test_policy.py::test_a_listed_test[fails/passes/crashes]` |
