@@ -1,15 +1,22 @@
 """The all-pairs abutment regression (amrail.verify.abutment): every amrail cell between every
 sky130_fd_sc_hs cell with a layout and beside every amrail cell, normal and flipped rows, the
 kit's KLayout deck over all of it (Magic drc(full) on the amrail pairs); and its just-past cases:
-a tap whose implant band is one grid step off, and a 0.375 um psdm sliver at a cell edge."""
+a tap whose implant band is one grid step off, a 0.375 um psdm sliver at a cell edge, and one
+layer past its limit at one single boundary (``PLANTS``: implants, n-well, diffusion, poly, li1,
+met1; each side of the limit), with every other layer and boundary at or inside it.  All of the
+just-past cases go through one KLayout run."""
 from __future__ import annotations
 
 import gdstk
 import pytest
 
+from dataclasses import dataclass
+from typing import Callable
+
 from amrail import template as T
 from amrail.cells.registry import all_cells
-from amrail.rules import R
+from amrail.geom import Drawing, Rect
+from amrail.rules import GRID_NM, R, area_nm2, snap_up
 from amrail.verify import abutment, rows
 from amrail.writer.gds import to_cell
 
@@ -93,11 +100,14 @@ def test_neighbour_implant_heights_are_measured_from_hs():
 
 # ------------------------------------------------------------------ just past the limits
 
+def _drawing(name: str) -> Drawing:
+    return next(c for c in all_cells() if c.name == name).draw()
+
+
 def _damaged_tap(name: str, dy: int = 0, sliver: int = 0) -> gdstk.Cell:
     """The tap with its psdm band's top moved up by ``dy`` nm, or with a psdm band ``sliver`` nm
     tall across it from y = 1.66 (at both its edges)."""
-    from amrail.geom import Rect
-    d = next(c for c in all_cells() if c.name == "tap").draw()
+    d = _drawing("tap")
     d.name = name
     d.shapes = [(layer, Rect(r.x0, r.y0, r.x1, r.y1 + dy)
                  if layer == "psdm" and r.y1 == T.HS_PSDM_BOTTOM_MIN - R["nsd.2"] else r)
@@ -110,14 +120,175 @@ def _damaged_tap(name: str, dy: int = 0, sliver: int = 0) -> gdstk.Cell:
 NEAR = [rows.HS_PREFIX + n for n in ("fill_1", "buf_1", "dfrtp_1", "inv_1", "decap_4")]
 
 
+# ------------------------------------------------------------------ one layer past at one boundary
+#
+# Each plant is a cell whose geometry at its right edge, on one layer, is moved by ``delta`` nm:
+# at delta 0 it sits at its limit, at the plant's ``past`` one grid step beyond.  It stands in one
+# group ``tap | host | partner | tap`` in one row, so the planted boundary ``host | partner``
+# occurs once; the partner and every other edge are at or inside their limits.  The same group
+# with the host at delta 0 must be clean.
+
+EDGE_BAND = R["nsd.1"]      # the width at a cell's left and right edges where the template states
+                            # its implant profiles (docs/template.md)
+STUB_HOST = "fill_2"        # stubs stand in a filler: rails, well and the row's implants only
+
+
+@dataclass(frozen=True)
+class Plant:
+    id: str                        # readable test id: "<layer>-<what goes past>"
+    label: str                     # the deck's name for the rule that must flag it (and nothing else)
+    host: Callable[[int], Drawing]  # the host cell with its right-edge geometry moved by delta (nm)
+    past: int                      # delta one grid step past the limit
+    partner: str                   # the right neighbour: an hs cell, an amrail cell, or "" for
+                                   # the host at its limit, mirrored (its edge geometry facing ours)
+
+    def name(self, delta: int) -> str:
+        tag = "min" if delta == 0 else (f"m{-delta}" if delta < 0 else f"p{delta}")
+        return "plant_" + self.id.replace("-", "_") + "_" + tag
+
+
+def _right_band(d: Drawing) -> tuple[int, int]:
+    return d.boundary.x1 - EDGE_BAND, d.boundary.x1
+
+
+def _psdm_band(delta: int) -> Drawing:
+    """The tap's psdm ends HS_PSDM_BOTTOM_MIN - nsd.2 (1.275) high; ``delta`` raises it over the
+    edge band at the right edge only (beside hs fill_1, whose psdm starts at 1.655)."""
+    d = _drawing("tap")
+    top = T.HS_PSDM_BOTTOM_MIN - R["nsd.2"]
+    if delta:
+        x0, x1 = _right_band(d)
+        d.add("psdm", Rect(x0, top, x1, top + delta))
+    return d
+
+
+def _nsdm_band(delta: int) -> Drawing:
+    """The tap's nsdm starts HS_NSDM_TOP_MAX + nsd.2 (2.04) high; ``delta`` lowers it over the
+    edge band at the right edge only (beside hs inv_1, whose nsdm ends at 1.66)."""
+    d = _drawing("tap")
+    bottom = T.HS_NSDM_TOP_MAX + R["nsd.2"]
+    if delta:
+        x0, x1 = _right_band(d)
+        d.add("nsdm", Rect(x0, bottom - delta, x1, bottom))
+    return d
+
+
+def _psdm_sliver(delta: int) -> Drawing:
+    """A psdm band nsd.1 (+delta) tall over the tap's right edge band, from the row's switch at
+    1.66 up into the tap's implant-free window (its nsdm starts at 2.04)."""
+    d = _drawing("tap")
+    x0, x1 = _right_band(d)
+    d.add("psdm", Rect(x0, T.SDM_Y, x1, T.SDM_Y + R["nsd.1"] + delta))
+    return d
+
+
+def _nsdm_sliver(delta: int) -> Drawing:
+    """An nsdm band nsd.1 (+delta) tall over the tap's right edge band, from the row's switch at
+    1.66 down into the tap's implant-free window (its top nsd.2 below the tap's nsdm at 2.04)."""
+    d = _drawing("tap")
+    x0, x1 = _right_band(d)
+    d.add("nsdm", Rect(x0, T.SDM_Y - R["nsd.1"] - delta, x1, T.SDM_Y))
+    return d
+
+
+def _nwell_short(delta: int) -> Drawing:
+    """The filler with its n-well ending NWELL_X_EXT inside its right edge (where a neighbour's
+    well, overhanging by NWELL_X_EXT, starts), moved right by ``delta``: short by 5 nm it leaves
+    a 5 nm gap between the two wells."""
+    d = _drawing(STUB_HOST)
+    d.shapes = [(layer, Rect(r.x0, r.y0, d.boundary.x1 - T.NWELL_X_EXT + delta, r.y1)
+                 if layer == "nwell" else r) for layer, r in d.shapes]
+    return d
+
+
+# family: (drawn layer, spacing rule, width rule, area rule, the deck's names for the spacing
+# and the width rule: the deck states diffusion width in the periphery as difftap.1_a)
+STUBS = {
+    "diff": ("diff", "difftap.3", "difftap.1", None, "difftap.3", "difftap.1_a"),
+    "poly": ("poly", "poly.2", "poly.1a", None, "poly.2", "poly.1a"),
+    "li1": ("li1", "li.3", "li.1", "li.6", "li.3", "li.1"),
+    "met1": ("met1", "m1.2", "m1.1", "m1.6", "m1.2", "m1.1"),
+}
+
+
+def _stub(family: str, side: str) -> Callable[[int], Drawing]:
+    """The filler with one vertical strip of ``family``'s layer at its right edge, topped at the
+    highest n-diffusion edge (NDIFF_Y_MAX: below the well by difftap.9, in the row's nsdm, clear
+    of the rails) and long enough for the layer's area rule at one grid step below its width.
+
+    ``space``: the strip is the width rule wide and half the spacing rule (+delta) from the
+    edge; beside its own mirror image (at delta 0) the two strips are the spacing rule apart.
+    ``width``: the strip touches the edge and is half the width rule (+delta) wide; with its
+    mirror image it makes one strip across the boundary the width rule wide."""
+    layer, space, width, area = STUBS[family][:4]
+    for rule in (space, width):
+        if R[rule] % (2 * GRID_NM):
+            raise ValueError(f"half of {rule} is off the grid")
+    length = max(4 * R[width], snap_up(-(-area_nm2(area) // (R[width] - GRID_NM))) if area else 0)
+
+    def draw(delta: int) -> Drawing:
+        d = _drawing(STUB_HOST)
+        x1 = d.boundary.x1
+        if side == "space":
+            x1 -= R[space] // 2 + delta
+            w = R[width]
+        else:
+            w = R[width] // 2 + delta
+        d.add(layer, Rect(x1 - w, T.NDIFF_Y_MAX - length, x1, T.NDIFF_Y_MAX))
+        return d
+    return draw
+
+
+PLANTS = [
+    Plant("psdm-band-up", "psdm.1", _psdm_band, GRID_NM, rows.HS_PREFIX + "fill_1"),
+    Plant("psdm-sliver-narrow", "psdm.2", _psdm_sliver, -GRID_NM, rows.TAP),
+    Plant("nsdm-band-down", "nsdm.1", _nsdm_band, GRID_NM, rows.HS_PREFIX + "inv_1"),
+    Plant("nsdm-sliver-narrow", "nsdm.2", _nsdm_sliver, -GRID_NM, rows.TAP),
+    Plant("nwell-short", "nwell.2a", _nwell_short, -GRID_NM, "amrail__" + STUB_HOST),
+] + [Plant(f"{family}-{side}", label, _stub(family, side), -GRID_NM, "")
+     for family in STUBS
+     for side, label in (("space", STUBS[family][4]), ("width", STUBS[family][5]))]
+
+
+PLANT_KEYS = ("past_", "limit_")
+
+
+def _plant_arrays(cells: list[gdstk.Cell], tap: gdstk.Cell, hs) -> dict[str, abutment.Array]:
+    """For each plant an array ``past_<id>`` (the host one grid step past) and ``limit_<id>``
+    (the host at its limit), each one group in one row."""
+    ours = {c.name: c for c in cells}
+    out = {}
+    for p in PLANTS:
+        at = to_cell(p.host(0), p.name(0))
+        past = to_cell(p.host(p.past), p.name(p.past))
+        partner = (rows.Item(at, mirror=True) if not p.partner else
+                   rows.Item(hs[p.partner] if p.partner in hs else ours[p.partner]))
+        for key, host in (("limit", at), ("past", past)):
+            out[f"{key}_{p.id}"] = abutment.build(f"{key}_{p.id}", [[
+                rows.Item(tap), rows.Item(host), partner, rows.Item(tap)]], in_rows=(0,))
+    return out
+
+
 @pytest.fixture(scope="module")
 def past(shared_root):
+    """The damaged taps of the first cases against NEAR (both rows, and beside each other) and
+    every plant, in one KLayout run."""
     def go(out):
         cells = _cells()
         tap = _tap(cells)
+        hs = rows.load_hs()
         test = [tap, _damaged_tap("amrail__tap_up5", dy=5), _damaged_tap("amrail__tap_sliver375", sliver=375)]
-        return abutment.run(test, tap, out, threads=jobs(), names=NEAR, magic_arrays=())
+        return abutment.run(test, tap, out, threads=jobs(), hs=hs, names=NEAR, magic_arrays=(),
+                            extra=_plant_arrays(cells, tap, hs))
     return run_once(shared_root, "abutment_past", go)
+
+
+@pytest.fixture(scope="module")
+def planted():
+    """Each plant array's planted boundary (``host | partner``), by the array's key."""
+    cells = _cells()
+    arrs = _plant_arrays(cells, _tap(cells), rows.load_hs())
+    return {k: abutment.boundary_name(a.groups[0], 2) for k, a in arrs.items()}
 
 
 def _sides(b: str) -> list[str]:
@@ -126,8 +297,10 @@ def _sides(b: str) -> list[str]:
 
 def _rules_at(res, cell, beside_damaged: bool = True):
     """Rules flagged at any boundary with ``cell`` (plain or mirrored) on one side (and, unless
-    ``beside_damaged``, no damaged tap on the other)."""
-    return {rule for (rule, b), n in res.errors.items() if cell in _sides(b) and
+    ``beside_damaged``, no damaged tap on the other), in the damaged taps' arrays (not the
+    plants')."""
+    errors = [k for a, v in res.by_array.items() if not a.startswith(PLANT_KEYS) for k in v]
+    return {rule for rule, b in errors if cell in _sides(b) and
             (beside_damaged or not any(s.startswith(rows.TAP + "_") for s in _sides(b)))}
 
 
@@ -142,6 +315,47 @@ def test_tap_band_one_grid_step_up_is_caught(past):
 def test_psdm_sliver_at_an_edge_is_caught(past):
     """A psdm band 0.375 um tall across the tap, at both its edges, is caught (psdm.2 width)."""
     assert "psdm.2" in _rules_at(past, "amrail__tap_sliver375"), abutment.report(past)
+
+
+@needs_tools
+@pytest.mark.parametrize("plant", PLANTS, ids=lambda p: p.id)
+def test_one_layer_past_at_one_boundary_is_named(past, planted, plant):
+    """The host one grid step past its limit at its right edge: the check reports that one
+    boundary, under that layer's rule alone, and nothing anywhere else in the group."""
+    got = past.by_array[f"past_{plant.id}"]
+    where = planted[f"past_{plant.id}"]
+    assert got, f"{plant.id}: nothing reported at {where}: the plant is not caught"
+    assert set(got) == {(plant.label, where)}, \
+        f"{plant.id}: reported {sorted(got)}, not {plant.label} at {where} alone"
+
+
+@needs_tools
+@pytest.mark.parametrize("plant", PLANTS, ids=lambda p: p.id)
+def test_same_boundary_at_the_limit_is_clean(past, planted, plant):
+    """The group without the plant (its host at the limit): no marker at any boundary."""
+    got = past.by_array[f"limit_{plant.id}"]
+    assert got == {}, f"{plant.id} at its limit ({planted[f'limit_{plant.id}']}): {got}"
+
+
+@needs_tools
+def test_past_run_maps_every_marker(past):
+    """Every marker of the just-past run lies in a group, and the plants' markers lie in their
+    own arrays only."""
+    assert past.orphans == 0, abutment.report(past)
+    planted = {k for k, v in past.by_array.items() if v and k.startswith(PLANT_KEYS)}
+    assert planted == {f"past_{p.id}" for p in PLANTS}, sorted(planted)
+
+
+def test_plants_move_one_layer_at_one_edge():
+    """Each host differs from its limit on one layer only, in shapes that end within nsd.1 of
+    its right edge."""
+    for p in PLANTS:
+        a, b = p.host(0), p.host(p.past)
+        diff = set(map(repr, a.shapes)) ^ set(map(repr, b.shapes))
+        layers = {layer for layer, _ in a.shapes + b.shapes if repr((layer, _)) in diff}
+        assert len(layers) == 1, (p.id, layers)
+        moved = [r for layer, r in a.shapes + b.shapes if repr((layer, r)) in diff]
+        assert all(a.boundary.x1 - EDGE_BAND <= r.x1 <= a.boundary.x1 for r in moved), p.id
 
 
 # ------------------------------------------------------------------ the mapping

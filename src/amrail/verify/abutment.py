@@ -38,7 +38,8 @@ class Group:
 @dataclass
 class Array:
     cell: gdstk.Cell
-    groups: list = field(default_factory=list)      # Group, in x order (both rows hold them)
+    groups: list = field(default_factory=list)      # Group, in x order (every row holds them)
+    rows: tuple = (0, 1)                            # 0: upright at y=0; 1: MX above, sharing VPWR
 
 
 def hs_with_layout(hs: dict[str, gdstk.Cell]) -> list[str]:
@@ -46,10 +47,10 @@ def hs_with_layout(hs: dict[str, gdstk.Cell]) -> list[str]:
     return sorted(n for n, c in hs.items() if n.startswith(rows.HS_PREFIX) and c.get_polygons())
 
 
-def _place(top: gdstk.Cell, items: list[Item], x0: float) -> tuple[float, ...]:
-    """Both rows of one group: upright at y=0 and MX at y=2*ROW_H (rows.place_row)."""
-    rows.place_row(top, items, 0, x0)
-    rows.place_row(top, items, 1, x0)
+def _place(top: gdstk.Cell, items: list[Item], x0: float, in_rows: tuple = (0, 1)) -> tuple[float, ...]:
+    """The rows of one group: upright at y=0 and MX at y=2*ROW_H (rows.place_row)."""
+    for r in in_rows:
+        rows.place_row(top, items, r, x0)
     bounds, x = [x0], x0
     for it in items:
         x = round(x + it.width, 3)
@@ -57,13 +58,16 @@ def _place(top: gdstk.Cell, items: list[Item], x0: float) -> tuple[float, ...]:
     return tuple(bounds)
 
 
-def build(name: str, groups: list[list[Item]]) -> Array:
-    """An array of ``groups`` side by side, GROUP_GAP apart, in a normal and a flipped row."""
+def build(name: str, groups: list[list[Item]], in_rows: tuple = (0, 1)) -> Array:
+    """An array of ``groups`` side by side, GROUP_GAP apart, in a normal and a flipped row (or
+    only in the rows ``in_rows`` names: (0,) puts each boundary of a group in the layout once)."""
+    if not in_rows or set(in_rows) - {0, 1}:
+        raise ValueError(f"rows must be 0 and/or 1, not {in_rows}")
     top = gdstk.Cell(PREFIX + name)
-    arr = Array(top)
+    arr = Array(top, rows=tuple(in_rows))
     x = 0.0
     for items in groups:
-        b = _place(top, items, x)
+        b = _place(top, items, x, arr.rows)
         arr.groups.append(Group(tuple((it.cell.name, it.mirror) for it in items), x, b))
         x = round(b[-1] + GROUP_GAP, 3)
     return arr
@@ -113,12 +117,13 @@ def boundary_name(g: Group, k: int) -> str:
 
 @dataclass
 class Result:
-    pairs: int                                    # boundaries checked (both rows count once)
+    pairs: int                                    # boundaries checked (each row counts once)
     groups: int
     errors: dict = field(default_factory=dict)    # (rule, boundary) -> markers
     orphans: int = 0                              # markers outside every group
     seconds: float = 0.0
     magic: dict = field(default_factory=dict)     # array -> Magic drc(full) by rule
+    by_array: dict = field(default_factory=dict)  # array (arrays' key) -> {(rule, boundary): markers}
 
 
 def arrays_for(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
@@ -133,35 +138,49 @@ def arrays_for(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cel
 
 def run(cells: list[gdstk.Cell], tap: gdstk.Cell, out, threads: int = 1,
         hs: dict[str, gdstk.Cell] | None = None, names: list[str] | None = None,
-        magic_arrays: tuple[str, ...] = ("pairs",)) -> Result:
+        magic_arrays: tuple[str, ...] = ("pairs",), extra: dict[str, Array] | None = None) -> Result:
+    """Every array of :func:`arrays_for` (and the ``extra`` arrays, by key) through :func:`check`."""
+    hs = hs if hs is not None else rows.load_hs()
+    arrs = arrays_for(cells, tap, hs, names)
+    for k, a in (extra or {}).items():
+        if k in arrs:
+            raise ValueError(f"two arrays keyed {k}")
+        arrs[k] = a
+    return check(arrs, tap, out, threads, hs, magic_arrays)
+
+
+def check(arrs: dict[str, Array], tap: gdstk.Cell, out, threads: int = 1,
+          hs: dict[str, gdstk.Cell] | None = None, magic_arrays: tuple[str, ...] = ()) -> Result:
     """Every array in one container (rows.check_set), the kit's KLayout deck over it
     (``threads``) and Magic drc(full) on ``magic_arrays``; every marker mapped to its group's
-    boundary."""
+    boundary, counted over all arrays and per array."""
     t0 = time.perf_counter()
     out = Path(out)
     hs = hs if hs is not None else rows.load_hs()
-    arrs = arrays_for(cells, tap, hs, names)
-    by_name = {a.cell.name: a for a in arrs.values()}
+    by_name = {a.cell.name: (k, a) for k, a in arrs.items()}
     cs = rows.check_set([], tap, hs, extra=[a.cell for a in arrs.values()], hs_control=False)
     gds = rows.write(cs, out / "abutment.gds")
     unk = layers.unknown_layers(gds)
     if unk:
         raise RuntimeError(f"unknown layers in {gds}: {unk}")
     kl = klayout_drc.drc(gds, cs.container, out / "klayout", threads=threads)
-    res = Result(pairs=sum(2 * (len(g.items) - 1) for a in arrs.values() for g in a.groups),
-                 groups=sum(len(a.groups) for a in arrs.values()))
+    res = Result(pairs=sum(len(a.rows) * (len(g.items) - 1) for a in arrs.values() for g in a.groups),
+                 groups=sum(len(a.groups) for a in arrs.values()),
+                 by_array={k: {} for k in arrs})
     for rule, box in markers.klayout_boxes(kl.report):
         cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
         owner = cs.owner(cx, cy)
         hit = None
         if owner in by_name:
             ox, oy = cs.origin[owner]
-            hit = attribute(by_name[owner], cx - ox, cy - oy)
+            hit = attribute(by_name[owner][1], cx - ox, cy - oy)
         if hit is None:
             res.orphans += 1
             continue
         k = (rule, boundary_name(*hit))
         res.errors[k] = res.errors.get(k, 0) + 1
+        mine = res.by_array[by_name[owner][0]]
+        mine[k] = mine.get(k, 0) + 1
     if magic_arrays:
         # Magic reads only these arrays (a GDS of their own): reading every array costs minutes
         ms = rows.check_set([], tap, hs, extra=[arrs[k].cell for k in magic_arrays], hs_control=False)
