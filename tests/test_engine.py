@@ -262,6 +262,7 @@ def test_engine_cell_checks(checked, case):
     assert r.magic_abut == {}, r.magic_abut
     assert r.klayout_taps == {}, r.klayout_taps
     assert r.klayout_abut == {}, r.klayout_abut
+    assert r.cuts == [], r.cuts
     assert r.lvs_ok, r.lvs_summary
     assert set(r.sim) == {"tt_025C_1v80", "ss_100C_1v60"}
     for corner, (ok, summary) in r.sim.items():

@@ -21,6 +21,7 @@ from ..geom import Drawing
 from ..logic.functions import Cell as LogicCell
 from ..sim import ngspice
 from ..verify import klayout_drc, layers, markers, rows
+from ..verify.cuts import cut_problems
 from ..verify import lvs as lvs_mod
 from ..verify import magic as magic_mod
 from ..verify.magic_batch import run_batch
@@ -39,6 +40,7 @@ class CellCheck:
     lvs_ok: bool = False
     lvs_summary: str = ""
     sim: dict = field(default_factory=dict)      # corner -> (ok, summary)
+    cuts: list = field(default_factory=list)     # cuts not an exact square (verify.cuts)
     pex: Path | None = None                      # the netlist simulated (extracted with C)
 
     def failures(self) -> list[str]:
@@ -124,6 +126,8 @@ def drc(drawings: list[Drawing], out: Path) -> tuple[dict[str, CellCheck], Path,
         a = cs.arrays[n]
         res[d.name] = CellCheck(d.name, mres[a.taps].drc_by_rule, mres[a.abut].drc_by_rule,
                                 per.get(a.taps, {}), per.get(a.abut, {}))
+    for name, found in cut_problems(lib_gds, names).items():
+        res[next(d.name for d, n in zip(drawings, names) if n == name)].cuts = found
     if orphans:
         for r in res.values():
             r.klayout_taps = dict(r.klayout_taps, orphan_markers=len(orphans))

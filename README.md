@@ -24,7 +24,7 @@ Liberty and Verilog views), `make check` (the per-cell check chain with stage ti
 (the domino characterisation bench, `reports/domino.md`), `make abutment` (every amrail cell
 beside every hs cell, `reports/abutment.md`), `make channels` (the gate-contact
 channel proof sweep, `reports/channels.md`), `make unmet` (prints the list of unmet
-figures), `make release` (tags `v<version>`; refused while that list holds a row).
+figures by release, with a count per release), `make release` (tags `v<version>`; refused while that list holds a row).
 
 ## Tests, unmet figures, releases
 
@@ -67,6 +67,8 @@ figures), `make release` (tags `v<version>`; refused while that list holds a row
 | `src/amrail/cdl/`, `place/` | CDL reader, CP-SAT placement (`cpsat.py`, and `cluster.py`: one part per output stage, for cells too dense for the tracks) and Euler baseline |
 | `src/amrail/route/`, `engine.py` | z3 gate-contact packing and li1/met1 track assignment; CDL -> cell |
 | `src/amrail/char/domino.py` | domino bench: function over all dual-rail codes, delays, energy, keeper noise margin |
+| `src/amrail/mission.py` | the mission item by item (domino cells, proofs, blocks; `docs/domino.md`) with the check that decides each (`tests/test_mission.py`) |
+| `src/amrail/unmet.py` | the list of unmet figures (`unmet.toml`) by release |
 | `cells/*.cdl` | hand-written schematics |
 | `lef/`, `lib/`, `verilog/` | committed views, regenerated and compared by the tests |
 | `reports/` | short tables written by the build from measurements |

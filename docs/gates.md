@@ -8,10 +8,11 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 
 | gate | limit | real check | just past the limit (fails) / just inside (passes) |
 |---|---|---|---|
-| DRC, every rule of the rules table, Magic `drc(full)` and the kit's KLayout deck | 0 errors | `test_rules.py::test_minimum_geometry_is_clean` (every rule at its limit: clean in both tools) | `test_rules.py::test_one_grid_step_below_is_flagged` (5 nm past, flagged by both under the rule's own name; poly.7, diffusion 0.25 um beyond a gate, is caught by Magic only: the kit's `sky130A_mr.drc` has no poly.7 check, so that case states it (`Case.klayout_unchecked`) and requires Magic to flag and KLayout to report nothing, and `test_unchecked_rule_is_absent_from_deck[poly.7]` fails if the deck gains one); placement of a strip shared by fingers of different widths (poly.7 + poly.4 = 0.325 um): `test_place.py::test_checker_refuses_mixed_strip_one_step_narrow[stack/vpwr]` (0.320 um and the old 0.28 um refused by the checker and the drawing, 0.325 um passes); PCells: `test_pcell.py::test_instance_one_step_below_width_is_flagged` |
+| DRC, every rule of the rules table, Magic `drc(full)` and the kit's KLayout deck | 0 errors | `test_rules.py::test_minimum_geometry_is_clean`; every case at its limit in one layout: `test_every_case_at_its_limit_in_one_layout_is_clean[magic/klayout]` | alone: `test_rules.py::test_one_grid_step_below_is_flagged[*]` (5 nm below, flagged by both under the rule's own name; poly.7 Magic only, `test_unchecked_rule_is_absent_from_deck[poly.7]`); upper sides `test_one_grid_step_above_is_flagged[ct.1/via.1a]` (cut 5 nm too large: the deck's ct.1_b/via.1a_b; Magic has no maximum, `test_magic_has_no_maximum_cut_size`), `[LU.2/LU.3]` (diffusion 15.005 um from the tap licon's centre: Magic only; the deck has no LU, `test_unchecked_rule_is_absent_from_deck[LU.2/LU.3]`), `[licon.1]` (licon 0.175: neither tool checks it, so the cut check below does); one case past with every other case at its limit in one layout: `test_one_case_past_in_one_layout_is_named[<rule>-<below/above>-<magic/klayout>]` (the verdict names exactly that rule; KLayout markers lie in that case's window only); placement of a strip shared by fingers of different widths (poly.7 + poly.4 = 0.325 um): `test_place.py::test_checker_refuses_mixed_strip_one_step_narrow[stack/vpwr]`; PCells: `test_pcell.py::test_instance_one_step_below_width_is_flagged` |
+| Cuts are exact squares | every licon1, mcon and via of every library cell and engine cell a box of exactly licon.1 / ct.1 / via.1a (0.17 / 0.17 / 0.15 um), touching cuts merged first (`verify.cuts.cut_problems`): the sides no DRC tool judges | `test_cuts.py::test_every_cut_is_an_exact_square[<cell>]`; engine cells `test_engine.py::test_engine_cell_checks` | `test_cuts.py::test_one_cut_one_grid_step_off_is_the_only_finding[<licon1/mcon/via>-<w/h>+5nm/-5nm]` (one cut of inv_1, the rest right: exactly one finding naming cell, layer, position and rule; the unplanted cell passes); `test_two_touching_cuts_merge_into_one_finding` |
 | Gate-contact channels (outer pads) | a finger beside a bottom pad W <= 0.705 um (licon.14), beside a top pad W <= 0.755 um (licon.9 + psdm.5a), also a wider neighbour sharing its strip; two pads of one outer channel 0.50 um centre to centre (li.3 between their 0.33 um li1); a contacted supply strip beside an outer pad: its contact 0.42 um from the pad's centre (`place.model.channel_problems`, `route.model.gap_needs`/`pad_problems`, the drawing's own guard) | `test_channels.py::test_sweep_case_is_clean_and_matches[*]` (six fixed placements at these limits: Magic and KLayout 0 between taps and in the abutment array, LVS match) | refused by the model: `test_model_refuses_a_finger_one_step_too_wide[bottom/top]` (0.710 / 0.760), `test_model_refuses_a_wider_neighbour_sharing_the_strip`, `test_pad_problems_refuses_pads_one_step_too_close`, `test_a_shared_supply_strip_beside_a_pad_widens_to_its_least_width` (0.685 um), `test_drawing_refuses_a_supply_stub_beside_a_pad`; flagged by DRC, drawn with the checks off: `test_sweep_one_step_past_is_flagged[ch_bmax_wide/ch_tmax_wide]` (Magic only: the kit's KLayout deck has no licon.14 or licon.9, and must report nothing), `[ch_b042_close/ch_t042_close]` (li.3, both tools) |
 | DRC of every cell between taps and in abutment arrays | 0 errors | `test_cells.py::test_magic_drc_*`, `test_klayout_drc_*`; engine cells `test_engine.py::test_engine_cell_checks` | the same decks' one-step cases above; damaged cells `test_damage.py::test_damage_is_caught` (li1 spacing cut below li.3) |
-| All-pairs abutment | 0 KLayout markers (feol, beol, offgrid) at every boundary of every amrail cell between every hs cell with a layout and beside every amrail cell, plain and mirrored, normal and flipped rows; 0 Magic `drc(full)` on the amrail pairs; the tap's implants end nsd.2 from the hs cells' measured implant heights (`verify.abutment`, `template.HS_PSDM_BOTTOM_MIN`/`HS_NSDM_TOP_MAX`) | `test_abutment.py::test_every_amrail_cell_abuts_every_hs_cell_and_each_other`; the heights: `test_neighbour_implant_heights_are_measured_from_hs` | `test_abutment.py::test_tap_band_one_grid_step_up_is_caught` (psdm to 1.280: psdm.1 beside fill_1 and decap_4; the tap at 1.275 clean beside the same cells), `test_psdm_sliver_at_an_edge_is_caught` (a 0.375 um psdm band: psdm.2); implants are judged by KLayout only (Magic derives them from diffusion) |
+| All-pairs abutment | 0 KLayout markers (feol, beol, offgrid) at every boundary of every amrail cell between every hs cell with a layout and beside every amrail cell, plain and mirrored, normal and flipped rows; 0 Magic `drc(full)` on the amrail pairs; the tap's implants end nsd.2 from the hs cells' measured implant heights (`verify.abutment`, `template.HS_PSDM_BOTTOM_MIN`/`HS_NSDM_TOP_MAX`) | `test_abutment.py::test_every_amrail_cell_abuts_every_hs_cell_and_each_other`; the heights: `test_neighbour_implant_heights_are_measured_from_hs` | `test_abutment.py::test_tap_band_one_grid_step_up_is_caught` (psdm to 1.280: psdm.1 beside fill_1 and decap_4; the tap at 1.275 clean beside the same cells), `test_psdm_sliver_at_an_edge_is_caught` (a 0.375 um psdm band: psdm.2); one layer past at one boundary of one row, everything else at or inside its limit: `test_one_layer_past_at_one_boundary_is_named[psdm-band-up/psdm-sliver-narrow/nsdm-band-down/nsdm-sliver-narrow/nwell-short/{diff,poly,li1,met1}-{space,width}]` (exactly that boundary under psdm.1/psdm.2/nsdm.1/nsdm.2/nwell.2a/difftap.3, poly.2, li.3, m1.2 for spacing and difftap.1_a, poly.1a, li.1, m1.1 for width) / the same groups at the limit: `test_same_boundary_at_the_limit_is_clean[*]`; `test_past_run_maps_every_marker`; implants are judged by KLayout only (Magic derives them from diffusion) |
 | DRC of the block (merged GDS) | 0 errors | `test_block.py::test_magic_drc_clean`, `test_klayout_drc_clean` | `test_block.py::test_drc_met1_spacing_just_past_the_limit_in_block[one-grid-step-below]` (two met1 shapes 0.135 um apart: both tools flag) / `[at-m1.2]` (0.14 um: clean) |
 | Unknown layers (a DRC zero means nothing on layers no deck knows) | 0 shapes on a layer the kit's `sky130A.lyp` does not list | `test_block.py::test_fixed_gds_only_sky130_layers` | `test_verify.py::test_unknown_layers` (one shape on 1/0), `test_block.py::test_raw_orfs_gds_has_unknown_layers` |
 | LVS topology | netgen "Circuits match uniquely" | `test_cells.py::test_lvs_or_stated_connectivity`, `test_block.py::test_lvs_match`, engine cells | `test_verify.py::test_lvs_one_device_more_or_less_fails[one extra device/one missing device-flat/hierarchical]`; `test_verify.py::test_lvs_wrong_topology_does_not_match`; `test_block.py::test_lvs_catches_swapped_inputs`; `test_damage.py::test_damage_is_caught` (gate contact removed) |
@@ -36,3 +37,25 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | Project files | no tracked file holds an absolute machine path (roots such as /opt, /work, /home, /tmp, and the values of $PDK_ROOT, $FLOW_HOME, $HOME and the repository's location; a first-line shebang aside), a word of how the work is organised, or a reference document's file name | `test_project_files.py::test_no_tracked_file_holds_a_machine_path`, `test_no_tracked_file_speaks_of_how_the_work_is_organised`, `test_references_are_cited_by_title_not_by_file` | planted lines: `test_machine_path_check_on_planted_lines[*]` (caught / not caught, `$FLOW_HOME/...`, relative paths and /dev/null pass), `test_machine_path_check_passes_a_shebang_but_not_the_same_path_later`, `test_machine_path_check_catches_the_kit_location`, `test_organisation_check_on_planted_lines[*]`, `test_reference_citation_check_on_planted_lines[*]` |
 | Unmet list | a listed test fails (xfail strict); a passing listed test fails the run; every row carries a known release, and `make unmet` prints the rows by release with counts, which the README's status states | `amrail.pytest_policy`, `amrail.unmet`; `test_mission.py::test_unmet_prints_rows_by_release_with_counts`, `test_readme_status_takes_its_counts_from_the_unmet_list` | `test_policy.py::test_a_listed_test[fails/passes/crashes]` |
 | No skips | 0 skipped | `amrail.pytest_policy` | `test_policy.py::test_any_skip_fails_the_run[*]`, `test_a_clean_subrun_passes` |
+
+## One item past its limit while the rest pass
+
+A check that runs over several corners, cells, pins, ports, clocks, outputs, rule families or
+layers is also shown failing on a single item, planted just past its limit (on each side the
+limit has, and once for each term of the verdict) while every other item is at or inside its
+limit: the check must give exactly one finding and it must name that item; the same check
+passes on the input without the plant.
+
+| check | items | the single-item plants |
+|---|---|---|
+| Liberty limits | file (corner), cell, pin, attribute | `test_spec.py::test_liberty_limit_one_item_past_fails_inside_passes[*]`, `test_limit_plants_cover_every_item` |
+| Liberty headers | file (corner), field | `test_spec.py::test_liberty_header_one_field_just_past_fails_naming_it[*]` |
+| Liberty re-simulation | corner, cell, arc, table | `test_liberty.py::test_table_scaled_just_past_10pct_caught[*]` / `test_table_scaled_just_within_10pct_passes[*]` |
+| Spec corners and their RC pairs | corner, value | `test_spec.py::test_spec_corner_one_value_off_its_name_fails_naming_it[*]`, `test_an_rc_corner_the_kit_lacks_is_refused_naming_its_corner[*]`, `test_flow_one_corner_item_wrong_fails_naming_it[*]` |
+| SDC | clock, input and output port, derate | `test_spec.py::test_sdc_one_item_just_past_fails_naming_it[*]`, `test_block_sdc_one_item_just_past_fails_naming_it[*]` |
+| LEF pins | macro, pin, term | `test_lef.py::test_pin_one_grid_step_off_its_track_is_caught[*]`, `test_one_pin_past_one_term_is_the_only_finding[*]` |
+| Functional levels | vector, output, term | `test_sim.py::test_one_output_just_past_is_named[*]`, `test_tie_one_term_just_past_is_named[*]`, `test_one_vector_of_a_real_run_is_named` |
+| DRC | rule family, side, tool | `test_rules.py::test_one_case_past_in_one_layout_is_named[*]` |
+| Cuts | cell, layer, side | `test_cuts.py::test_one_cut_one_grid_step_off_is_the_only_finding[*]` |
+| Abutment | boundary, layer | `test_abutment.py::test_one_layer_past_at_one_boundary_is_named[*]` |
+| Mission items | view, corner, arc, port, cell | `test_mission.py::test_cell_view_check_names_the_one_view_missing[*]`, `test_timing_view_check_names_the_one_arc_or_clock_missing[*]`, `test_adder_netlist_check_names_the_one_fault[*]`, `test_ci_block_check_names_the_one_primitive_missing` |
