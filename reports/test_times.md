@@ -4,54 +4,64 @@ Written by the test run itself (`AMRAIL_TIME_REPORT=reports/test_times.md make t
 
 ## 8 CPUs
 
-Wall 573 s (9.6 min), 8 pytest workers, exit status 0: 773 passed, 0 failed, 0 error, 3 xfailed, 0 xpassed, 0 skipped.
+Wall 251 s (4.2 min), 8 pytest workers, exit status 0: 1279 passed, 0 failed, 0 error, 40 xfailed, 0 xpassed, 0 skipped.
 
 | stage (test file) | tests | summed time (s) |
 |---|---|---|
-| tests/test_engine.py | 67 | 1319 |
-| tests/test_cluster.py | 21 | 523 |
-| tests/test_block.py | 13 | 272 |
-| tests/test_place.py | 29 | 217 |
-| tests/test_liberty.py | 46 | 124 |
-| tests/test_domino.py | 13 | 120 |
-| tests/test_sim.py | 64 | 118 |
-| tests/test_maze.py | 22 | 116 |
-| tests/test_char_gates.py | 56 | 107 |
-| tests/test_pcell.py | 18 | 76 |
-| tests/test_verify.py | 36 | 25 |
-| tests/test_damage.py | 18 | 15 |
-| tests/test_rules.py | 50 | 8 |
-| tests/test_policy.py | 22 | 6 |
+| tests/test_engine.py | 69 | 592 |
+| tests/test_cluster.py | 21 | 284 |
+| tests/test_block.py | 13 | 236 |
+| tests/test_channels.py | 36 | 146 |
+| tests/test_place.py | 29 | 139 |
+| tests/test_liberty.py | 46 | 115 |
+| tests/test_domino.py | 13 | 107 |
+| tests/test_maze.py | 23 | 98 |
+| tests/test_sim.py | 125 | 86 |
+| tests/test_abutment.py | 34 | 58 |
+| tests/test_pcell.py | 18 | 41 |
+| tests/test_verify.py | 36 | 16 |
+| tests/test_char_gates.py | 56 | 14 |
+| tests/test_rules.py | 126 | 8 |
+| tests/test_lef.py | 79 | 5 |
+| tests/test_policy.py | 22 | 5 |
 | tests/test_cells.py | 121 | 5 |
-| tests/test_logic.py | 59 | 4 |
-| tests/test_lef.py | 15 | 3 |
-| tests/test_cdl.py | 62 | 2 |
-| tests/test_spec.py | 36 | 0 |
+| tests/test_damage.py | 18 | 4 |
+| tests/test_logic.py | 59 | 3 |
+| tests/test_spec.py | 190 | 2 |
+| tests/test_cdl.py | 62 | 1 |
+| tests/test_mission.py | 66 | 1 |
+| tests/test_project_files.py | 23 | 0 |
 | tests/test_density.py | 8 | 0 |
+| tests/test_cuts.py | 26 | 0 |
 
 ## 2 CPUs
 
-Wall 1171 s (19.5 min), 2 pytest workers, exit status 0: 773 passed, 0 failed, 0 error, 3 xfailed, 0 xpassed, 0 skipped.
+Wall 819 s (13.7 min), 2 pytest workers, exit status 0: 1279 passed, 0 failed, 0 error, 40 xfailed, 0 xpassed, 0 skipped.
 
 | stage (test file) | tests | summed time (s) |
 |---|---|---|
-| tests/test_engine.py | 67 | 1106 |
-| tests/test_cluster.py | 21 | 405 |
-| tests/test_liberty.py | 46 | 168 |
-| tests/test_block.py | 13 | 137 |
-| tests/test_domino.py | 13 | 133 |
-| tests/test_sim.py | 64 | 107 |
-| tests/test_place.py | 29 | 96 |
-| tests/test_char_gates.py | 56 | 59 |
-| tests/test_pcell.py | 18 | 47 |
-| tests/test_maze.py | 22 | 26 |
-| tests/test_verify.py | 36 | 21 |
-| tests/test_cells.py | 121 | 10 |
-| tests/test_rules.py | 50 | 4 |
-| tests/test_policy.py | 22 | 4 |
-| tests/test_damage.py | 18 | 3 |
-| tests/test_lef.py | 15 | 2 |
+| tests/test_engine.py | 69 | 626 |
+| tests/test_cluster.py | 21 | 226 |
+| tests/test_block.py | 13 | 133 |
+| tests/test_liberty.py | 46 | 121 |
+| tests/test_sim.py | 125 | 93 |
+| tests/test_abutment.py | 34 | 79 |
+| tests/test_place.py | 29 | 72 |
+| tests/test_maze.py | 23 | 53 |
+| tests/test_char_gates.py | 56 | 53 |
+| tests/test_channels.py | 36 | 52 |
+| tests/test_pcell.py | 18 | 37 |
+| tests/test_domino.py | 13 | 37 |
+| tests/test_verify.py | 36 | 16 |
+| tests/test_cells.py | 121 | 12 |
+| tests/test_rules.py | 126 | 5 |
+| tests/test_lef.py | 79 | 4 |
+| tests/test_policy.py | 22 | 3 |
+| tests/test_spec.py | 190 | 3 |
+| tests/test_damage.py | 18 | 2 |
 | tests/test_logic.py | 59 | 2 |
 | tests/test_cdl.py | 62 | 1 |
-| tests/test_spec.py | 36 | 0 |
+| tests/test_mission.py | 66 | 0 |
+| tests/test_project_files.py | 23 | 0 |
 | tests/test_density.py | 8 | 0 |
+| tests/test_cuts.py | 26 | 0 |
