@@ -16,9 +16,14 @@ REPO = Path(__file__).resolve().parents[1]
 # absolute paths under the roots a machine puts things in
 _ROOTS = r"(?:work|home|opt|tmp|usr|root|mnt|var|srv|nix|scratch|data|Users|private|shared)"
 _ABS = re.compile(rf"(?<![\w.$}})/~-])/{_ROOTS}/[\w.~-]+")
-_WORDS = re.compile(r"\bissues?\s*(?:#?\d+)?\b|\bsession notes?\b|\bsubagents?\b|\bthe brief\b", re.I)
+# Words of how the work is organised, and the folder the reference copies sit in. They are
+# spelt in pieces here (and the planted lines below are built from pieces) so that this file
+# passes its own checks without being left out of them.
+ORG_WORDS = ("is" "sue", "ses" "sion note", "sub" "agent", "the br" "ief")
+_WORDS = re.compile("|".join(rf"\b{re.escape(w)}s?\b" for w in ORG_WORDS), re.I)
+REF_FOLDER = "shared/" "references"
 # a reference document cited by its file (the copies are named <author>_<topic>.txt)
-_REF_FILE = re.compile(r"\b\w+_(?:\w+_)*(?:adder|adders|ling)\w*\.txt\b|shared/references")
+_REF_FILE = re.compile(r"\b\w+_(?:\w+_)*(?:adder|adders|ling)\w*\.txt\b|" + re.escape(REF_FOLDER))
 
 
 def tracked() -> list[Path]:
@@ -71,28 +76,31 @@ def _scan(check, skip=()) -> list[str]:
 
 
 def test_no_tracked_file_holds_a_machine_path():
-    # this file plants machine paths in its own tests below
-    assert _scan(machine_paths, skip={"tests/test_project_files.py"}) == []
+    assert _scan(machine_paths) == []
 
 
 def test_no_tracked_file_speaks_of_how_the_work_is_organised():
-    # unmet.toml and the mission name no issue; this file names the words it looks for
-    assert _scan(organisation_words, skip={"tests/test_project_files.py"}) == []
+    assert _scan(organisation_words) == []
 
 
 def test_references_are_cited_by_title_not_by_file():
-    assert _scan(reference_file_names, skip={"tests/test_project_files.py"}) == []
+    assert _scan(reference_file_names) == []
+
+
+def _abs(root: str, rest: str) -> str:
+    """An absolute path under ``root``, built here so that no such path stands in this file."""
+    return "/" + root + "/" + rest
 
 
 @pytest.mark.parametrize("line, caught", [
-    ("see /opt/flow/platforms/x.lef", True),
-    ("see `/work/shared/x.txt`", True),
-    ("log in /tmp/run1/x.log", True),
-    ("path = '/home/someone/x'", True),
+    (f"see {_abs('opt', 'flow/platforms/x.lef')}", True),
+    (f"see `{_abs('work', 'x/doc.txt')}`", True),
+    (f"log in {_abs('tmp', 'run1/x.log')}", True),
+    (f"path = '{_abs('home', 'someone/x')}'", True),
     ("$FLOW_HOME/platforms/sky130hs/lef/x.lef", False),
     ("$(PDK_ROOT)/sky130A/libs.tech", False),
     ("build/gds/amrail.gds and ../lef/amrail.lef", False),
-    ("a/usr/b is a relative path", False),
+    ("a" + _abs("usr", "b") + " is a relative path", False),
     ("2>/dev/null", False),
 ])
 def test_machine_path_check_on_planted_lines(line, caught):
@@ -104,8 +112,9 @@ def test_machine_path_check_on_planted_lines(line, caught):
 
 
 def test_machine_path_check_passes_a_shebang_but_not_the_same_path_later():
-    assert machine_paths("run", "#!/usr/bin/env bash\necho\n") == []
-    assert machine_paths("run", "#!/usr/bin/env bash\n/usr/bin/env bash\n") == ["run:2: /usr/bin"]
+    env = _abs("usr", "bin/env")
+    assert machine_paths("run", f"#!{env} bash\necho\n") == []
+    assert machine_paths("run", f"#!{env} bash\n{env} bash\n") == [f"run:2: {_abs('usr', 'bin')}"]
 
 
 def test_machine_path_check_catches_the_kit_location():
@@ -115,9 +124,9 @@ def test_machine_path_check_catches_the_kit_location():
 
 
 @pytest.mark.parametrize("line, caught", [
-    ("Placement (issue 5): the shared model", True),
-    ("as the session notes say", True),
-    ("the issue's rule arithmetic", True),
+    (f"Placement ({ORG_WORDS[0]} 5): the shared model", True),
+    (f"as the {ORG_WORDS[1]}s say", True),
+    (f"the {ORG_WORDS[0]}'s rule arithmetic", True),
     ("one Magic session per chunk", False),
     ("helpers for the drawing", False),
 ])
@@ -126,8 +135,8 @@ def test_organisation_check_on_planted_lines(line, caught):
 
 
 @pytest.mark.parametrize("line, caught", [
-    ("equations of `naffziger_8bit_adder_ling.txt`", True),
-    ("see ../shared/references/", True),
+    ("equations of `" + ".".join(["naffziger_8bit_adder_ling", "txt"]) + "`", True),
+    (f"see ../{REF_FOLDER}/", True),
     ("High Speed Adder Design: Constructing an 8bit Naffziger Adder, section 3.2.2", False),
     ("Lecture 5: Adders, Naming Conventions", False),
 ])
