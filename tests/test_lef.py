@@ -14,6 +14,8 @@ from amrail.cells.registry import all_cells
 from amrail.geom import Drawing, Label, Rect
 from amrail.verify.damage import DAMAGES
 from amrail.writer import lef as lef_writer
+from amrail.rules import GRID_NM
+from amrail.template import PIN_SIZE
 from amrail.verify.lef_check import check_lef, openroad_reads, openroad_routes, parse_lef
 from amrail.writer import stale_lines
 from amrail.writer.lef import lef_text
@@ -99,14 +101,14 @@ def test_damaged_pin_is_caught(cells, text):
 # (or just inside the limit) gives none.
 
 MACRO, CELL = "amrail__clkbuf_2", "clkbuf_2"
-STEP = 0.005                                     # the 5 nm grid, in um
+STEP = GRID_NM / 1000                            # the 5 nm grid, in um
 DIRS = {"+x": (1, 0), "-x": (-1, 0), "+y": (0, 1), "-y": (0, -1)}
 
 TRACK = "is not an li1 track point"
 SHAPE = "pin shape of net"
 COVER = "of its pin shape not covered by its port or OBS"
 GRID_OFF = "is off the 5 nm grid"
-SQUARE = "signal port must be a 0.17 li1 square"
+SQUARE = f"signal port must be a {PIN_SIZE / 1000:.2f} li1 square"
 DRAWN = "is not on drawn"
 DIR_USE = "expected DIRECTION"
 POWER_USE = "expected USE"
@@ -227,7 +229,7 @@ def _body_move(pin, sx, sy):
     the right edge of the cell (its port at x1 = width passes)."""
     def make(t, c, past):
         if sx > 0:
-            dx = _width(c) - 0.25 + (STEP if past else 0)
+            dx = _width(c) - lef_writer.BODY_PORT_W / 1000 + (STEP if past else 0)
             return _move(t, pin, dx, 0), c
         return (_move(t, pin, sx * STEP, sy * STEP) if past else t), c
     return make

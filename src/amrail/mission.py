@@ -158,11 +158,13 @@ def shipped_libs() -> dict[str, Path]:
 
 
 def _macro_names(lef_text: str) -> set[str]:
-    return set(re.findall(r"^MACRO\s+(\S+)", lef_text, re.M))
+    from .verify.lef_check import parse_lef
+    return set(parse_lef(lef_text)[0])
 
 
 def _lib_cells(lib_text: str) -> set[str]:
-    return set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', lib_text, re.M))
+    from .char import libparse as L
+    return {c.name for c in L.parse(lib_text).sub("cell")} if lib_text.strip() else set()
 
 
 def _verilog_modules(text: str) -> set[str]:
@@ -170,7 +172,8 @@ def _verilog_modules(text: str) -> set[str]:
 
 
 def _cdl_subckt(path: Path) -> set[str]:
-    return set(re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.I | re.M)) if path.is_file() else set()
+    from .cdl import parse
+    return {n.name for n in parse(path.read_text(), str(path))} if path.is_file() else set()
 
 
 def cell_view_problems(name: str, *, workdir: Path, lef_text: str | None = None,
@@ -238,13 +241,14 @@ def timing_view_problems(*, workdir: Path, lib_texts: dict[str, str] | None = No
     library = library_cells() if library is None else library
     problems = []
     for corner, text in sorted(lib_texts.items()):
+        cells = {c.name: c for c in L.parse(text).sub("cell")} if text.strip() else {}
         for name in domino_cell_names() if names is None else names:
             for part in realised_by(name, library):
                 full = PREFIX + part
-                if full not in _lib_cells(text):
+                cell = cells.get(full)
+                if cell is None:
                     problems.append(f"{corner}: no Liberty cell {full}")
                     continue
-                cell = L.parse(L.cut_cell(text, full))
                 pins = {p.name: p for p in cell.sub("pin")}
                 clk = pins.get("clk")
                 if clk is None or clk.attrs.get("clock") != "true":

@@ -161,7 +161,9 @@ def check_sdc(s: Sdc, spec: Spec) -> list[str]:
 # ----------------------------------------------------------------------------- flow configs
 
 FLOW_VARS = ("LIB_FILES", "RCX_RULES", "OR_SEED")       # what check_flow compares
-_CORNER = r"([a-z]{2}_n?\d+C_\dv\d\d)"                   # the kit's corner names: ss_100C_1v60
+# the kit's corner names (ss_100C_1v60): model, "n" for a negative temperature, temperature,
+# volts, hundredths; group 1 is the whole name
+_CORNER = r"((?P<model>[a-z]{2})_(?P<neg>n?)(?P<t>\d+)C_(?P<v>\d)v(?P<vv>\d\d))"
 _LIB_CORNER = re.compile(r"__" + _CORNER + r"\.lib$")
 _LIBRARY = re.compile(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
 
@@ -246,11 +248,11 @@ def check_spec_corners(spec: Spec) -> list[str]:
     process corner pairs with (``RC_OF_MODEL``).  One finding per value, naming the corner."""
     bad = []
     for c in spec.corners.values():
-        m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d\d)", c.name)
+        m = re.fullmatch(_CORNER, c.name)
         if not m:
             bad.append(f"corner {c.name}: not a kit corner name (<model>_<T>C_<V>v<VV>)")
             continue
-        model, neg, t, v, vv = m.groups()
+        model, neg, t, v, vv = m.group("model", "neg", "t", "v", "vv")
         named = {"model": model, "temperature": (-1 if neg else 1) * float(t),
                  "voltage": float(f"{v}.{vv}")}
         if c.model != named["model"]:

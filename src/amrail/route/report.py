@@ -45,7 +45,7 @@ class CellCheck:
 
     def failures(self) -> list[str]:
         f = []
-        for k in ("magic_taps", "magic_abut", "klayout_taps", "klayout_abut"):
+        for k in ("magic_taps", "magic_abut", "klayout_taps", "klayout_abut", "cuts"):
             if getattr(self, k):
                 f.append(f"{k}: {getattr(self, k)}")
         if not self.lvs_ok:
@@ -126,8 +126,9 @@ def drc(drawings: list[Drawing], out: Path) -> tuple[dict[str, CellCheck], Path,
         a = cs.arrays[n]
         res[d.name] = CellCheck(d.name, mres[a.taps].drc_by_rule, mres[a.abut].drc_by_rule,
                                 per.get(a.taps, {}), per.get(a.abut, {}))
-    for name, found in cut_problems(lib_gds, names).items():
-        res[next(d.name for d, n in zip(drawings, names) if n == name)].cuts = found
+    drawn = {n: d.name for d, n in zip(drawings, names)}
+    for n, found in cut_problems(lib_gds, names).items():
+        res[drawn[n]].cuts = found
     if orphans:
         for r in res.values():
             r.klayout_taps = dict(r.klayout_taps, orphan_markers=len(orphans))
