@@ -17,7 +17,7 @@ venv: .venv/.stamp
 	touch $@
 
 lib: venv
-	$(PY) -m amrail.build --out build
+	$(PY) -m amrail.build --out build --jobs $(JOBS)
 
 sweep: venv
 	$(PY) -m amrail.proof.sweep --out build/sweep --jobs $(JOBS) --report reports/pcell_sweep.md
@@ -53,7 +53,7 @@ domino: venv
 proofs: venv
 	$(PY) -m amrail.logic.prove
 
-test: venv
+test: lib
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup -q
 
 unmet: venv

@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from amrail.block.check import check_block, read_structural_verilog
+from amrail.cells.registry import all_cells
 from amrail.block.flow import DESIGN, REPO, run_flow
 from amrail.rules import GRID_NM, R
 from amrail.verify import klayout_drc, magic
@@ -23,7 +24,9 @@ from amrail.verify.lvs import lvs
 
 from conftest import run_once
 
-AMRAIL_CELLS = sorted("amrail__" + p.stem for p in (REPO / "cells").glob("*.cdl"))
+# the primitives: every library cell but the domino cells, which join the block once the block
+# router reaches their pins (unmet.toml: the domino cells' OpenROAD routing, ci_block_every_cell)
+AMRAIL_CELLS = sorted("amrail__" + c.name for c in all_cells() if c.kind != "domino")
 PHYSICAL_ONLY = {"amrail__tap", "amrail__fill_1", "amrail__fill_2", "amrail__fill_4",
                  "amrail__fill_8"}
 

@@ -406,8 +406,10 @@ def test_damaged_variants_are_caught(cells, text):
     # missing symmetry
     one(text.replace("  SYMMETRY X Y ;\n", "", 1), first, "SYMMETRY")
     # wrong direction
-    first_in = re.search(r"MACRO (\S+)\n(?:(?!END \1\n).)*?DIRECTION INPUT", text, re.S)[1]
-    one(text.replace("DIRECTION INPUT", "DIRECTION OUTPUT", 1), first_in, "pin A: DIRECTION OUTPUT")
+    first_in = re.search(r"MACRO (\S+)\n(?:(?!END \1\n).)*?PIN (\S+)\n(?:(?!END \2\n).)*?DIRECTION INPUT",
+                         text, re.S)
+    one(text.replace("DIRECTION INPUT", "DIRECTION OUTPUT", 1), first_in[1],
+        f"pin {first_in[2]}: DIRECTION OUTPUT")
     # OBS dropped from one macro: drawn li1 no longer covered
     first_obs = re.search(r"MACRO (\S+)\n(?:(?!END \1\n).)*?  OBS\n", text, re.S)[1]
     cut = re.sub(r"  OBS\n.*?\n  END\n", "", text, count=1, flags=re.S)
@@ -448,12 +450,19 @@ def test_openroad_check_catches_bad_layer(tmp_path):
     assert any("nwell" in p for p in problems), log
 
 
+ROUTE_GROUPS = {"primitives": lambda c: c.kind != "domino", "domino": lambda c: c.kind == "domino"}
+
+
 @pytest.mark.needs("openroad", "$FLOW_HOME")
-def test_openroad_routes_every_cell(tmp_path):
-    """Pin access and detailed routing of every macro in a normal and a flipped
-    row (signal pins chained), read next to the hs LEFs as ORFS does."""
+@pytest.mark.parametrize("group", list(ROUTE_GROUPS))
+def test_openroad_routes_every_cell(tmp_path, group):
+    """Pin access and detailed routing of every macro of the group (the primitives; the
+    domino cells) in a normal and a flipped row (signal pins chained), read next to the hs
+    LEFs as ORFS does."""
     tech, sc = _hs_lefs()
-    problems, log = openroad_routes(COMMITTED, tmp_path, tech_lef=tech, sc_lef=sc)
+    only = [f"amrail__{c.name}" for c in all_cells() if ROUTE_GROUPS[group](c)]
+    assert only
+    problems, log = openroad_routes(COMMITTED, tmp_path, tech_lef=tech, sc_lef=sc, only=only)
     assert problems == [], log[-3000:]
     assert "AMRAIL_DRVS 0" in log
 

@@ -72,6 +72,14 @@ def test_halves_realise_a_dual_rail_cell():
     assert M.realised_by("and2_d1", {"and2_d1_h"}) == ()
 
 
+def test_one_part_per_output_realises_the_gpk():
+    parts = {"gpk_d1_g", "gpk_d1_p", "gpk_d1_k"}
+    assert M.realised_by("gpk_d1", parts) == ("gpk_d1_g", "gpk_d1_p", "gpk_d1_k")
+    for gone in sorted(parts):
+        assert M.realised_by("gpk_d1", parts - {gone}) == (), gone
+    assert M.realised_by("and2_d1", {"and2_d1_g", "and2_d1_p", "and2_d1_k"}) == ()   # no triple
+
+
 # ------------------------------------------------------------------ the cell-view check
 
 @pytest.mark.needs("magic", "$PDK_ROOT")

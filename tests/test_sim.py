@@ -81,8 +81,9 @@ def _truth_table_bench() -> str:
 def _verilog_vs_python(rows: list[str], model) -> list[str]:
     bad = []
     for row in rows:
-        name, out, ins, got = row.split(" ", 3) if row.count(" ") == 3 else (None,) * 4
-        vec = {} if ins == "-" else {k: int(v) for k, v in (t.split("=") for t in ins.split())}
+        words = row.split(" ")
+        name, out, ins, got = (words[0], words[1], words[2:-1], words[-1]) if len(words) >= 4 else (None,) * 4
+        vec = {} if ins == ["-"] else {k: int(v) for k, v in (t.split("=") for t in ins)}
         if got not in ("0", "1") or int(got) != verilog.evaluate(model(CELLS[name])[out], vec):
             bad.append(row)
     return bad
@@ -368,7 +369,9 @@ def extracted(tmp_path_factory):
     return netlist
 
 
-CASES = [pytest.param(n, c, id=f"{n}-{c}") for n in CELLS for c in CORNERS]
+# the domino cells' function after extraction is the domino bench's: every valid dual-rail code
+# with precharge between codes (tests/test_domino_library.py, over every domino cell)
+CASES = [pytest.param(n, c, id=f"{n}-{c}") for n in CELLS for c in CORNERS if CELLS[n].kind != "domino"]
 
 
 @needs_eda

@@ -1,11 +1,13 @@
-"""Build the library: every registered cell drawn, written as one GDS
-(every cell a top cell) and as Magic .mag views.
+"""Build the library: the engine cells solved (in parallel, kept in ``build/solved``:
+``amrail.cells.solved``), every registered cell drawn, written as one GDS (every cell a top
+cell) and as Magic .mag views.
 
-    python -m amrail.build --out build
+    python -m amrail.build --out build [--jobs N]
 """
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -26,10 +28,16 @@ def draw_all(names=None) -> list[Drawing]:
     return [c.draw() for c in cells]
 
 
-def write_library(out: Path, log=print, names=None) -> Path:
+def write_library(out: Path, log=print, names=None, jobs: int = 1) -> Path:
     """The library's GDS (every cell a top cell) and .mag views under ``out``; ``names`` limits
-    it to those cells."""
+    it to those cells.  The engine cells among them are solved first, ``jobs`` at once."""
+    from .cells import solved
+    from .cells.domino import DOMINO
     t0 = time.perf_counter()
+    todo = [n for n in DOMINO if names is None or n in set(names)]
+    if todo:
+        for n, line in solved.solve_all(todo, jobs, log).items():
+            log(f"build: {line}")
     drawings = draw_all(names)
     gds = write_gds(drawings, out / "gds" / "amrail.gds")
     log(f"build: {len(drawings)} cells -> {gds}")
@@ -43,9 +51,10 @@ def write_library(out: Path, log=print, names=None) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="build the amrail library")
     ap.add_argument("--out", type=Path, default=Path("build"))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="engine solves at once")
     a = ap.parse_args(argv)
     try:
-        write_library(a.out)
+        write_library(a.out, jobs=a.jobs)
     except Exception as e:  # a clear message, not a traceback
         print(f"build failed: {e}", file=sys.stderr)
         return 1

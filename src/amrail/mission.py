@@ -138,13 +138,27 @@ def library_cells() -> set[str]:
     return {c.name for c in all_cells()}
 
 
+def part_sets(name: str) -> list[tuple[str, ...]]:
+    """The ways ``name`` may be built in parts (docs/domino.md): its two halves, one per output
+    rail (``_h``, ``_l``), and, for a cell with a 1-of-3-hot output triple, one part per output
+    of the triple (``gpk_d1_g``, ``_p``, ``_k``)."""
+    from .logic.functions import CELLS
+    sets = [(f"{name}_h", f"{name}_l")]
+    logic = CELLS.get(_logic_of(name))
+    for tri in (logic.out_onehot if logic else ()):
+        sets.append(tuple(f"{name}_{o}" for o in tri))
+    return sets
+
+
 def realised_by(name: str, library: set[str]) -> tuple[str, ...]:
-    """The library cells that realise ``name``: the cell itself, or (for a dual-rail cell built
-    as two halves, docs/domino.md) both ``<name>_h`` and ``<name>_l``; () when neither."""
+    """The library cells that realise ``name``: the cell itself, or all parts of one of its
+    part sets (:func:`part_sets`); () when none."""
     if name in library:
         return (name,)
-    halves = (f"{name}_h", f"{name}_l")
-    return halves if all(h in library for h in halves) else ()
+    for parts in part_sets(name):
+        if all(p in library for p in parts):
+            return parts
+    return ()
 
 
 def missing_cells(names, library: set[str] | None = None) -> list[str]:
@@ -187,7 +201,8 @@ def cell_view_problems(name: str, *, workdir: Path, lef_text: str | None = None,
     parts = realised_by(name, library)
     problems = []
     if not parts:
-        problems.append(f"not in the library (no @cell {name}, nor its halves {name}_h and {name}_l)")
+        problems.append(f"not in the library (no @cell {name}, nor all parts of "
+                        + " or ".join("/".join(s) for s in part_sets(name)) + ")")
         parts = (name,)
     lef_text = (REPO / "lef" / "amrail.lef").read_text() if lef_text is None else lef_text
     if lib_texts is None:

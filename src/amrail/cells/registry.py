@@ -16,7 +16,7 @@ class CellDef:
     inputs: tuple[str, ...] = ()
     outputs: tuple[str, ...] = ()
     function: dict = field(default_factory=dict)   # output -> Boolean expression
-    kind: str = "logic"          # logic | tap | fill | tie
+    kind: str = "logic"          # logic | tap | fill | tie | domino
     nearest_hs: str = ""         # nearest sky130_fd_sc_hs cell, for reports
 
 
@@ -40,5 +40,5 @@ def fn_named(fn, name: str) -> Drawing:
 
 
 def all_cells() -> list[CellDef]:
-    from . import library  # noqa: F401  (registers)
+    from . import domino, library  # noqa: F401  (register)
     return [CELLS[k] for k in sorted(CELLS)]

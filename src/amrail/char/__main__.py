@@ -26,8 +26,10 @@ def lib_path(lib_dir: Path, corner: str) -> Path:
 
 
 def characterise_libraries(out: Path, jobs: int, corners=None, log=print):
-    """(LibChar per corner, extracted subckts, cells): the regenerating part."""
-    cells = all_cells()
+    """(LibChar per corner, extracted subckts, cells): the regenerating part.  The domino cells
+    are left out: their timing is clocked (precharge and evaluate, ``amrail.char.domino``), not
+    the static arcs characterised here."""
+    cells = [c for c in all_cells() if c.kind != "domino"]
     subs = extract_library(out, jobs, cells)
     libs = nldm.characterise(cells, subs, list(corners or CORNERS), out / "nldm", jobs, log)
     return libs, subs, cells

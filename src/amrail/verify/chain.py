@@ -252,6 +252,8 @@ def run(out: str | Path, jobs: int | None = None, names: list[str] | None = None
 
     st = _Stages()
     chunks = _chunks([cell_name(c.name) for c in defs], jobs)
+    # the negative LVS control's cell: the first with transistors and a hand CDL
+    control = next((cell_name(c.name) for c in defs if c.kind in ("logic", "domino")), None)
     lone: dict = {}
     taps_res: dict = {}
     abut_res: dict = {}
@@ -288,17 +290,15 @@ def run(out: str | Path, jobs: int | None = None, names: list[str] | None = None
             taps_res[n] = res[cs.arrays[n].taps].drc_by_rule
         for n in chunk:
             st.timed(STAGES[3], lvs_cell, n, wd)
-        if i == 0:   # negative LVS control: a wrong W must fail
-            logic = [n for n in chunk if by_name[n.removeprefix("amrail__")].kind == "logic"]
-            if logic:
-                n = logic[0]
-                cdl = (CDL_DIR / f"{n.removeprefix('amrail__')}.cdl").read_text()
-                bad = re.sub(r"(?i)\bW=([\d.]+)", lambda m: f"W={float(m.group(1)) + 0.05:.2f}", cdl, count=1)
-                p = out / "lvs_neg" / f"{n}.cdl"
-                p.parent.mkdir(parents=True, exist_ok=True)
-                p.write_text(bad)
-                r = st.timed(STAGES[3], lvs_mod.lvs, wd / f"{n}.spice", n, p, n, out / "lvs_neg")
-                neg_lvs[n] = not r.ok
+        if control in chunk:   # negative LVS control: a wrong W must fail
+            n = control
+            cdl = (CDL_DIR / f"{n.removeprefix('amrail__')}.cdl").read_text()
+            bad = re.sub(r"(?i)\bW=([\d.]+)", lambda m: f"W={float(m.group(1)) + 0.05:.2f}", cdl, count=1)
+            p = out / "lvs_neg" / f"{n}.cdl"
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text(bad)
+            r = st.timed(STAGES[3], lvs_mod.lvs, wd / f"{n}.spice", n, p, n, out / "lvs_neg")
+            neg_lvs[n] = not r.ok
 
     def task_abut(i: int, chunk: list[str]) -> None:
         wd = out / f"magic_abut{i:02d}"

@@ -452,15 +452,20 @@ def route_smoke_tcl(lef: Path, macros: dict[str, LefMacro], tech_lef: Path,
 
 
 def openroad_routes(lef: Path, workdir: Path, tech_lef: Path | None = None,
-                    sc_lef: Path | None = None) -> tuple[list[str], str]:
-    """Place every macro of ``lef`` in two abutting rows (normal and flipped),
-    chain their signal pins and route with OpenROAD (global + detailed route).
+                    sc_lef: Path | None = None, only=None) -> tuple[list[str], str]:
+    """Place every macro of ``lef`` (or those named in ``only``) in two abutting rows (normal
+    and flipped), chain their signal pins and route with OpenROAD (global + detailed route).
     Problems: non-zero exit, ERROR lines, pin-access warnings (DRT-0073 etc.),
     or a non-zero number of DRVs after detailed routing."""
     from .tools import run
     tech_lef = tech_lef or hs_tech_lef()
     tracks = tech_lef.parent.parent / "make_tracks.tcl"
     macros, _ = parse_lef(Path(lef).read_text())
+    if only is not None:
+        unknown = sorted(set(only) - set(macros))
+        if unknown:
+            raise KeyError(f"no such macros in {lef}: {unknown}")
+        macros = {n: m for n, m in macros.items() if n in set(only)}
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     verilog, tcl = route_smoke_tcl(lef, macros, tech_lef, sc_lef,
