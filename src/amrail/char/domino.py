@@ -71,7 +71,7 @@ from .netlists import Subckt, parse_subckt
 PERIOD = 2e-9          # one precharge + evaluate cycle
 DC_STEP = 5e-3         # noise sweep step (V)
 SAMPLE_BEFORE = 50e-12
-TMAX = 10e-12
+TMAX = 5e-12           # largest time step: t_eval and t_precharge within 0.14 % of a 2 ps run (measured)
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 ROOT = Path(__file__).resolve().parents[3]
 KEEPER_NM_MIN = 0.60   # V: noise margin >= the evaluate nfet's threshold (module docstring)

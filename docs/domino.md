@@ -24,6 +24,32 @@ A library cell is named `amrail__<logic cell>_<form>`, for example `amrail__gpk_
 dual-rail cell may instead be built as two library cells, one per output rail,
 `amrail__<logic cell>_<form>_h` and `..._l` (`amrail.mission.realised_by`), where that is
 smaller or faster to solve; the pair then counts as the cell, and each half needs every view.
+A cell with a 1-of-3-hot output triple may likewise be built as one library cell per output
+of the triple (`amrail__gpk_d1_g`, `_p`, `_k`).
+
+## Cells built in parts
+
+Each library domino cell comes from its hand CDL in `cells/`, solved by the engine
+(`amrail.engine`: CP-SAT placement, z3 packing and track assignment) when the library is
+built (`make lib`, `amrail.cells.solved`). The dual-rail `and2`, `or2` and `ao21` are whole
+cells: as one cell each form routes at 13, 13 and 15 sites (`reports/domino.md`), where its
+two halves would take 7 + 7 sites or more (the GPK's `g` part, a footed AND2's `y_h` rail on a
+foot of its own, is 7 sites).
+
+The GPK is built in parts, one cell per output, in both forms: `gpk_d1_g`, `gpk_d1_p`,
+`gpk_d1_k` and `gpk_d2_g`, `gpk_d2_p`, `gpk_d2_k`. Measured with the engine: as one
+three-output cell neither form routed at any width the engine tries (the footed form with
+one shared foot up to 32 sites, with a foot per output up to 28, the unfooted form up to
+30; the maze router kept 23 to 560 conflicts), while each part routes at its placement's
+own width in seconds: 7 + 9 + 7 = 23 sites per form at the sizes of "Sizing". The three parts take the same
+inputs and clk; a user places them side by side. The footed GPK in parts is also smaller
+than the footed three-output engine case of the same function with internal precharge
+(`tests/cases/gpk_d1.cdl`, 31 sites).
+
+The footed (D1) cells share one clocked foot between their rails (and2, or2, ao21): in an
+evaluate exactly one rail's network conducts, so one foot carries it, and the foot's clk
+load and area are paid once. No internal node is precharged: the keeper tests after
+extraction (below) bound the charge the evaluate stacks share.
 
 ## Forms
 
@@ -46,3 +72,62 @@ hand CDL in `cells/`), then the checks that run over every library cell (DRC in 
 between taps and in abutment arrays, LVS, function after extraction at every corner). The
 proofs and blocks that use the cells are items of their own (`amrail.mission.PROOFS`,
 `BLOCKS`), each with its check.
+
+## Sizing
+
+The device sizes of a domino cell follow one rule, applied to measurements: sweep the cell
+with `python -m amrail.char.domino_sizing` (`src/amrail/char/domino_sizing.py`; the figures
+and the picks of the library cells are `reports/domino_sizing.md`). A point of the sweep is
+the cell's hand CDL with its devices resized by role (precharge, evaluate, foot, keeper,
+inverter n and p: found from the wiring, checked against the device names `MPRE_*`,
+`MH*`/`ML*`/`MG*`/`MP*`/`MK*`, `MFT*`, `MKP_*`, `MIN_*`, `MIP_*`), every source/drain given
+the diffusion Magic extracts from the cell engine's layouts, run through the domino bench
+(`amrail.char.domino`) at `tt_025C_1v80` and `ss_100C_1v60`. All gates are L 0.15 um but the
+keeper's; no nfet is narrower than 0.36 um (below 0.42 um it is the kit's
+`special_nfet_01v8`), no pfet narrower than 0.42 um.
+
+1. **Admissible sizes**: every device fits one finger of its row (n 1.085 um, p 1.18 um:
+   the engine's template, `route.plan.ROW_W_MAX`; a second finger costs a column, at least
+   a site), the cell is functional, and its DC noise margin is at least
+   0.70 V, at every corner: `KEEPER_NM_MIN` (0.60 V, the evaluate nfet's threshold) plus
+   0.10 V of headroom for what the two corners do not vary (local mismatch, the skewed
+   fs corner the library does not ship, coupling from wiring).
+2. **Evaluate nfets** (the foot at the same width): the narrowest admissible width of the
+   sweep (0.42, 0.64, 0.8, 1.0 um) whose step to the next width buys e < 0.25 at every
+   corner, e = (relative t_eval gained) / (relative width added); or whose next width is not
+   admissible. A wider evaluate nfet costs its input rails' capacitance in proportion
+   (C_in 0.98 -> 1.52 fF from 0.64 to 1.0 um on and2_d1), and the stage driving that rail
+   slows by about C_in / 5 fF of its delay per relative width: below e = 0.25 the two
+   stages together are no faster. It also costs noise margin (0.797 -> 0.747 V at ss: a
+   wider nfet leaks more current against the keeper) and area.
+3. **Foot** (footed cells): the same rule on the foot alone (0.42, 0.64, 1.0 um). It costs
+   clk capacitance (1.45 -> 2.19 fF from 0.42 to 1.0 um on and2_d1).
+4. **Output inverter**: n 0.42 um (it only pulls the output down in precharge); p by the
+   same rule (0.42, 0.84, 1.18 um). Domino outputs only rise in evaluate, so the
+   skew buys t_eval; it costs t_precharge (the output falls later, against a higher
+   switching threshold) and energy.
+5. **Keeper**: W 0.42 um. L: among the admissible lengths, the one with the lowest t_eval
+   at the slowest corner; lengths within 2 % of that count as equally fast, and the longest
+   of them is taken: the weakest keeper, the long-L keeper every dynamic node carries, for
+   no measurable delay. Not the longest admissible L: the keeper's gate hangs on the
+   output, and its W x L loads it. Measured on and2_d1 (ss): t_eval falls from L 0.15
+   (197.7 ps, contention) to a flat bottom at L 0.25-0.5 (181-183 ps) and rises again to
+   226.3 ps at L 2.0, whose energy is 27 % higher and whose margin (0.697 V) fails the
+   0.70 V floor; a wider keeper (0.84/0.15) fights the evaluate stack to 453.7 ps.
+6. **Precharge pfet**: the narrowest admissible width (0.42, 0.64, 0.84, 1.18 um) with
+   t_precharge <= t_eval at every corner, so that the precharge half-cycle never sets the
+   clock; when no swept width gets there, the same e < 0.25 rule on t_precharge. It costs
+   clk capacitance.
+7. **Order**: evaluate, foot, inverter p, keeper, precharge, each pick fixed before the
+   next is swept. A cell built in parts takes the pick of its heaviest part. A role not
+   swept on a cell takes the pick of its form's reference cell (and2_d1 for D1, and2_d2
+   for D2).
+
+What the rule picked (`reports/domino_sizing.md`): D1 cells precharge 0.84, evaluate 1.0,
+foot 0.64, keeper 0.42/0.5, inverter 0.42/0.84; D2 cells precharge 1.18, evaluate 0.8,
+keeper 0.42/0.5, inverter 0.42/1.18. Evaluate 1.0 (D1) is the widest swept, and precharge
+and inverter p 1.18 (D2) the widest finger the p row holds: there the rule stops at the
+sweep's or the row's end, not at a knee. The D2 and2, or2 and ao21 do not reach
+t_precharge <= t_eval (and2_d2 97.4 / 142.4 ps against 95.8 / 134.6 ps at tt / ss): their
+precharge is the slower phase. The figures carry no wiring capacitance; after extraction
+the delays are longer (`reports/domino.md`).
