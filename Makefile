@@ -7,7 +7,7 @@ PY    := .venv/bin/python
 JOBS  ?= $(shell nproc)
 VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: lib test venv sweep proofs views check block solver engine channels abutment domino unmet release clean
+.PHONY: lib test venv sweep proofs views check block solver engine channels abutment domino sizing unmet release clean
 
 venv: .venv/.stamp
 .venv/.stamp: pyproject.toml
@@ -47,8 +47,11 @@ abutment: venv
 channels: venv
 	$(PY) -m amrail.proof.channels --out build/channels --report reports/channels.md
 
-domino: venv
-	$(PY) -m amrail.char.domino --report reports/domino.md
+domino: lib
+	$(PY) -m amrail.char.domino_library --out build/domino --report reports/domino.md --jobs $(JOBS)
+
+sizing: venv
+	$(PY) -m amrail.char.domino_sizing --out build/domino_sizing --data build/domino_sizing/data.json --report reports/domino_sizing.md
 
 proofs: venv
 	$(PY) -m amrail.logic.prove

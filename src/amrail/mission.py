@@ -76,22 +76,25 @@ class Item:
 PROOFS = (
     Item("beside_hs", "2", "each domino cell measured after extraction beside the nearest hs cell "
          "(area, delay at equal load, energy) at every corner",
-         "amrail.char.domino:beside_hs_problems", cells=tuple(domino_cell_names())),
+         "amrail.char.domino_library:beside_hs_problems", args=(tuple(domino_cell_names()),),
+         cells=tuple(domino_cell_names())),
     Item("charge_sharing_h4", "2", "worst-case charge sharing on the H4 internal node after extraction "
          "at every corner: the dynamic node stays above the output inverter's threshold by the "
-         "stated margin", "amrail.char.domino:charge_sharing_problems",
-         cells=tuple(DOMINO_CELLS[1].names())),
+         "stated margin", "amrail.char.domino_library:charge_sharing_problems",
+         args=(tuple(DOMINO_CELLS[1].names()),), cells=tuple(DOMINO_CELLS[1].names())),
     Item("noise_pulse", "2", "the largest input noise pulse (height and width) that does not flip an "
          "output during evaluate, every domino cell after extraction at every corner",
-         "amrail.char.domino:noise_pulse_problems", cells=tuple(domino_cell_names())),
-    Item("stopped_clock", "2", "every dynamic node held through a stopped clock for at least 1 us at "
-         "the slow corner, after extraction", "amrail.char.domino:stopped_clock_problems",
+         "amrail.char.domino_library:noise_pulse_problems", args=(tuple(domino_cell_names()),),
          cells=tuple(domino_cell_names())),
+    Item("stopped_clock", "2", "every dynamic node held through a stopped clock for at least 1 us at "
+         "the slow corner, after extraction", "amrail.char.domino_library:stopped_clock_problems",
+         args=(tuple(domino_cell_names()),), cells=tuple(domino_cell_names())),
     Item("keeper_removed", "2", "fault: G3H4I4 with its H4 keeper removed fails the charge-sharing test "
-         "at every corner", "amrail.char.domino:keeper_removed_problems",
-         cells=tuple(DOMINO_CELLS[1].names())),
+         "at every corner", "amrail.char.domino_library:keeper_removed_problems",
+         args=(tuple(DOMINO_CELLS[1].names()),), cells=tuple(DOMINO_CELLS[1].names())),
     Item("a4_a1_swapped", "2", "fault: G3H4I4 with inputs A4 and A1 swapped fails function at every "
-         "corner", "amrail.char.domino:input_swap_problems", cells=tuple(DOMINO_CELLS[1].names())),
+         "corner", "amrail.char.domino_library:input_swap_problems",
+         args=(tuple(DOMINO_CELLS[1].names()), ("a4", "a1")), cells=tuple(DOMINO_CELLS[1].names())),
     Item("timing_views", "2", "timing views of the domino cells: every shipped Liberty holds each "
          "domino cell with clk as its clock pin and arcs from clk to every output rail",
          "amrail.mission:timing_view_problems", cells=tuple(domino_cell_names())),

@@ -21,7 +21,9 @@ Other targets: `make sweep` (PCell DRC/LVS sweep, writes `reports/pcell_sweep.md
 Liberty and Verilog views), `make check` (the per-cell check chain with stage timings),
 `make solver` (CP-SAT placement against the Euler baseline, `reports/solver.md`), `make engine`
 (every test CDL through placement, z3 routing, DRC and LVS, `reports/engine.md`), `make domino`
-(the domino characterisation bench, `reports/domino.md`), `make abutment` (every amrail cell
+(the library's domino cells after extraction: function, delays by two benches, clk capacitance,
+keeper tests and their faults, beside the nearest hs cells, `reports/domino.md`), `make sizing`
+(the domino sizing sweep and its rule, `reports/domino_sizing.md`), `make abutment` (every amrail cell
 beside every hs cell, `reports/abutment.md`), `make channels` (the gate-contact
 channel proof sweep, `reports/channels.md`), `make unmet` (prints the list of unmet
 figures by release, with a count per release), `make release` (tags `v<version>`; refused while that list holds a row).
@@ -59,14 +61,14 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 | `src/amrail/rules.py` | the one rules table, by kit rule name |
 | `src/amrail/template.py`, `row.py` | the row template (see `docs/template.md`) and its frame |
 | `src/amrail/pcell/` | `fet.py` fingered nfet/pfet, `contact.py` contact/via stacks, `tap.py` taps |
-| `src/amrail/cells/` | cell generators (`chain.py`), the cell library (`library.py`, `@cell` registry) |
+| `src/amrail/cells/` | cell generators (`chain.py`), the cell library (`library.py` primitives, `domino.py` domino cells, `@cell` registry), engine solutions kept by input (`solved.py`) |
 | `src/amrail/writer/` | GDS, LEF, Liberty and Verilog writers |
 | `src/amrail/verify/` | Magic, KLayout, netgen wrappers; arrays, XOR, damaged copies |
 | `src/amrail/sim/`, `char/` | ngspice benches, functional checks, NLDM characterisation |
 | `src/amrail/logic/` | cell functions and z3 proofs of the adder (`docs/equations.md`) |
 | `src/amrail/cdl/`, `place/` | CDL reader, CP-SAT placement (`cpsat.py`, and `cluster.py`: one part per output stage, for cells too dense for the tracks) and Euler baseline |
 | `src/amrail/route/`, `engine.py` | z3 gate-contact packing and li1/met1 track assignment; CDL -> cell |
-| `src/amrail/char/domino.py` | domino bench: function over all dual-rail codes, delays, energy, keeper noise margin |
+| `src/amrail/char/domino*.py`, `keeper.py`, `beside_hs.py` | domino benches: function over all dual-rail codes, delays, energy, noise margin (`domino.py`); a second delay bench and clk capacitance (`domino_check.py`); charge sharing, stopped clock, noise pulses (`keeper.py`); the nearest hs cells (`beside_hs.py`); sizing (`domino_sizing.py`); the library's domino cells after extraction (`domino_library.py`) |
 | `src/amrail/mission.py` | the mission item by item (domino cells, proofs, blocks; `docs/domino.md`) with the check that decides each (`tests/test_mission.py`) |
 | `src/amrail/unmet.py` | the list of unmet figures (`unmet.toml`) by release |
 | `cells/*.cdl` | hand-written schematics |
@@ -79,8 +81,9 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
 the 21 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
 them), each with the test that decides it (`tests/test_mission.py`); `make release` refuses
-while it holds a row. Built today: the Release 1 primitives and the Release 2 engine below; no
-domino cell is a library cell yet.
+while it holds a row. Built today: the Release 1 primitives, the Release 2 engine below, and
+the first domino cells in the library (dual-rail AND2, OR2, AO21 and the GPK, each footed and
+unfooted); their Liberty views are not written yet, so they still stand in the list.
 
 | report | what it shows |
 |---|---|
@@ -92,7 +95,8 @@ domino cell is a library cell yet.
 | `reports/engine.md` | Release 2 cells from CDL: sites, retries, z3 times, DRC and LVS of each |
 | `reports/abutment.md` | every amrail cell between every sky130_fd_sc_hs cell with a layout (390) and beside every amrail cell, plain and mirrored, in normal and flipped rows: 0 KLayout markers at every boundary, 0 Magic errors on the amrail pairs (`make abutment`; `docs/template.md`, "Implants at the cell edges") |
 | `reports/channels.md` | gate contacts under the n row and over the p row (docs/template.md): six fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, pads 0.50 apart, a supply strip beside a pad) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
-| `reports/domino.md` | the GPK domino cell's schematic at tt and ss: function, delays, energy, keeper noise margin |
+| `reports/domino.md` | the library's domino cells after extraction at tt and ss: sites, transistors, function, delays (checked by a second bench), energy, clk capacitance, noise margin, charge-sharing droop, stopped clock, noise pulses, keeper W/L; the faults each test catches; beside the nearest hs cell |
+| `reports/domino_sizing.md` | the sizing sweep of the domino cells and the sizes its rule picks (`docs/domino.md`, "Sizing") |
 | `reports/test_times.md` | the test suite's time by stage on 8 and on 2 cores |
 
 Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
@@ -118,3 +122,20 @@ only through met1 over the n row and it did not route at 28-32 sites (`--channel
 When a cell does not route, the engine names where the nets fight (`engine.why_not_routed`: per
 layer, track and run of sites). The domino cells are still far from hs density: 0.88 to 1.00
 gates per site against the hs medians of 1.20 to 1.54 (`reports/engine.md`).
+
+Domino cells in the library (`docs/domino.md`; `make domino`, `reports/domino.md`), each from
+its hand CDL in `cells/` solved by the engine at `make lib`: `and2_d1`, `or2_d1` (13 sites, 13
+transistors), `ao21_d1` (15, 15) and their unfooted forms `and2_d2`, `or2_d2` (13, 12) and
+`ao21_d2` (15, 14); the GPK as one cell per output, `gpk_d1_g`/`_p`/`_k` and
+`gpk_d2_g`/`_p`/`_k` (7 + 9 + 7 sites: as one three-output cell neither form routed).
+Sizes by a stated rule from a simulation sweep (`reports/domino_sizing.md`): keepers
+0.42/0.5 um, every device one finger of its row. All clean in Magic and KLayout between taps
+and beside hs cells, LVS match; after extraction at tt and ss: function over every code,
+evaluate 150-156 ps footed and 112-125 ps unfooted at tt (a second bench agrees within
+0.01 %), charge-sharing droop up to 316 mV with the dynamic node at least 0.44 V above the
+output inverter's threshold (ao21_d1 at ss), every node held through a 1 us stopped clock;
+without its keepers every cell fails the stopped clock, and ao21 with two inputs swapped fails
+function. Beside hs at tt: and2_d2 112 ps and 20.8 um^2 against and2_1's 95 ps and 8.0 um^2
+(the domino cell gives both rails), the GPK 114 ps (unfooted) against ha_1's 170 ps. OpenROAD
+does not yet reach one pin of 10 of the 12 cells (engine met1 next to the li1 pins: a row of
+the unmet list), so the demo block holds only the primitives.

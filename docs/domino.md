@@ -46,9 +46,9 @@ inputs and clk; a user places them side by side. The footed GPK in parts is also
 than the footed three-output engine case of the same function with internal precharge
 (`tests/cases/gpk_d1.cdl`, 31 sites).
 
-The footed (D1) cells share one clocked foot between their rails (and2, or2, ao21): in an
-evaluate exactly one rail's network conducts, so one foot carries it, and the foot's clk
-load and area are paid once. No internal node is precharged: the keeper tests after
+The footed (D1) dual-rail cells share one clocked foot between their rails (and2, or2,
+ao21; each GPK part has its own): in an evaluate exactly one rail's network conducts, so one
+foot carries it, and the foot's clk load and area are paid once. No internal node is precharged: the keeper tests after
 extraction (below) bound the charge the evaluate stacks share.
 
 ## Forms
@@ -64,6 +64,37 @@ connect the precharged dynamic node to ground through the input nfet while the p
 pulls it up, and the rail would not be low in precharge, which is the one thing the gate
 exists to guarantee (the paper footed every gate for this reason, section 3.1.1). Every other
 cell takes only domino rails, low in precharge, so its D2 form is valid behind D1 stages.
+The GPK is built in both forms for that reason: its inputs are the input gates' rails (D1),
+and measured after extraction `gpk_d2` evaluates in 114 ps against `gpk_d1`'s 152 ps at tt,
+at the same 23 sites (`reports/domino.md`).
+
+## Keeper tests and faults
+
+Every domino cell of the library is simulated after extraction (Magic, parasitic C) at every
+corner (`make domino`, `amrail.char.domino_library`; the figures are `reports/domino.md`,
+`tests/test_domino_library.py` holds them to their gates):
+
+- **Function**: every valid dual-rail code, precharge between codes; both rails low in
+  precharge, the model's rails in evaluate (`amrail.char.domino`).
+- **Charge sharing** (`amrail.char.keeper`): a code sequence holding every ordered pair
+  (previous code, code), so every state of the internal stack nodes an evaluate can leave
+  meets every code. The lowest voltage of each dynamic node whose output must stay low must
+  stay 10 % VDD above its output inverter's switching threshold V_M (measured on the cell:
+  0.18 V at tt, 0.16 V at ss), and the output below 0.1 VDD. The inverter's output reaches
+  0.1 VDD with its input 3.3-4.1 % VDD above V_M; the rest of the 10 % is room for supply
+  bounce, coupling and input noise the bench does not model.
+- **Stopped clock**: clk held high for 1 us after each output's worst charge-sharing pair;
+  every dynamic node must end within 10 mV of VDD: held by its keeper against leakage and
+  the charge it lent to the stack.
+- **Noise pulse**: on the worst (code, low rail) of the DC noise search, the largest pulse
+  height that flips no output at widths 100, 300 and 1000 ps, and the largest full-VDD width
+  (reported, not gated: the DC noise margin of at least 0.60 V is the gate).
+- **Faults, each must fail**: the cell with its keepers removed (the charge-sharing or the
+  stopped-clock test; measured: the stopped clock on every cell at every corner, both tests
+  on ao21 at ss), and an asymmetric cell (ao21) wired with two input pairs swapped (function).
+- **Second bench**: every evaluate and precharge delay again from an independent bench
+  (`amrail.char.domino_check`) within 0.5 %, and the clk capacitance by charge and by
+  small-signal analysis within 5 %.
 
 ## What a cell owes before it leaves the list
 
