@@ -57,6 +57,10 @@ def domino_cells() -> list[str]:
 
 
 CELL_NAMES = domino_cells()
+# the cells simulated here, on their hand CDL: a footed 3-high stack, the unfooted cell with
+# the largest droop, a GPK part; every library cell is put through the same tests after
+# extraction at every corner in tests/test_domino_library.py
+SIM_CELLS = ["and2_d1", "ao21_d2", "gpk_d2_p"]
 
 
 def _top(name: str) -> str:
@@ -65,7 +69,7 @@ def _top(name: str) -> str:
 
 def _targets(out: Path) -> list[K.Target]:
     ts = []
-    for n in CELL_NAMES:
+    for n in SIM_CELLS:
         cell = logic_of(n)
         cdl = CELL_DIR / f"{n}.cdl"
         ts.append(K.Target(D.prepare(cdl, _top(n), out), cell, n))
@@ -206,7 +210,7 @@ def test_expose_adds_ports_and_refuses_a_port_list_it_cannot_match(tmp_path):
 
 @needs_tools
 @pytest.mark.parametrize("corner", list(CORNERS))
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", SIM_CELLS)
 def test_switching_threshold(keeper, corner, name):
     r, nk = keeper(corner)[name], keeper(corner)[f"{name} nokeeper"]
     assert set(r.threshold.vm) == set(logic_of(name).outputs)
@@ -218,7 +222,7 @@ def test_switching_threshold(keeper, corner, name):
 
 @needs_tools
 @pytest.mark.parametrize("corner", list(CORNERS))
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", SIM_CELLS)
 def test_charge_sharing(keeper, corner, name):
     s = keeper(corner)[name].sharing
     cell = logic_of(name)
@@ -232,7 +236,7 @@ def test_charge_sharing(keeper, corner, name):
 
 @needs_tools
 @pytest.mark.parametrize("corner", list(CORNERS))
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", SIM_CELLS)
 def test_stopped_clock(keeper, corner, name):
     r = keeper(corner)[name]
     h = r.hold
@@ -245,7 +249,7 @@ def test_stopped_clock(keeper, corner, name):
 
 @needs_tools
 @pytest.mark.parametrize("corner", list(CORNERS))
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", SIM_CELLS)
 def test_noise_pulse(keeper, corner, name):
     r = keeper(corner)[name]
     p = r.pulse
@@ -266,7 +270,7 @@ def test_noise_pulse(keeper, corner, name):
 
 @needs_tools
 @pytest.mark.parametrize("corner", list(CORNERS))
-@pytest.mark.parametrize("name", CELL_NAMES)
+@pytest.mark.parametrize("name", SIM_CELLS)
 def test_without_keepers_the_stopped_clock_fails(keeper, corner, name):
     """Nothing restores the charge the stack takes or leaks away, nor clamps a node the clock
     edge lifts above VDD: the stopped-clock gate names a node more than HOLD_DROP from VDD

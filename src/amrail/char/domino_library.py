@@ -25,6 +25,7 @@ from ..logic.functions import BoolOps, Cell, evaluate
 from ..sim.ngspice import CORNERS
 from ..verify.tools import workdir
 from . import domino as D
+from . import keeper as KP
 from .netlists import Subckt, extract_many, parse_subckt
 from ..writer.gds import cell_name, write_gds
 
@@ -153,6 +154,12 @@ class CellRun:
                 for c, k in self.nokeeper.items() if not (k.sharing.failures() or k.hold.failures())]
 
 
+# The library's noise pulses: heights in 0.1 V steps at 100 ps, 300 ps and 1 ns, full-VDD
+# widths from the SLEW triangle up in 40 ps steps (half the points of the keeper module's own
+# grid, for the run time of a whole library at every corner)
+PULSE_GRID = KP.PulseGrid(0.1, KP.PULSES.widths, tuple(round(D.SLEW + k * 40e-12, 15) for k in range(6)))
+
+
 def run_cell(name: str, sub: Subckt, wd: Path, corners=tuple(CORNERS)) -> CellRun:
     """The first bench and the swapped-pins fault of one cell (no keeper tests)."""
     cell = logic_of(name)
@@ -173,7 +180,6 @@ def characterise(out: Path, jobs: int, cells: list[str] | None = None,
     its faults, the second bench and the clk capacitance, the keeper tests on the cell and
     on its copy without keepers."""
     from . import domino_check as K
-    from . import keeper as KP
     from ..cells.solved import solve
 
     out = workdir(out)
@@ -194,7 +200,9 @@ def characterise(out: Path, jobs: int, cells: list[str] | None = None,
     hold_after = [None] * len(cells) + list(range(len(cells)))
     pulses = [True] * len(cells) + [False] * len(cells)
     for c in corners:
-        ks = KP.run(targets, c, out / "keeper", pulses=pulses, jobs=jobs, hold_after=hold_after)
+        noise = [runs[n].bench[c].noise for n in cells] + [None] * len(cells)
+        ks = KP.run(targets, c, out / "keeper", pulses=pulses, grid=PULSE_GRID, jobs=jobs,
+                    hold_after=hold_after, noise=noise)
         for i, n in enumerate(cells):
             runs[n].keeper[c], runs[n].nokeeper[c] = ks[i], ks[len(cells) + i]
         for n, s in zip(cells, K.run_many([(subs[n], runs[n].cell) for n in cells], c, out / "second")):
@@ -371,7 +379,6 @@ def _beside_rows(runs: dict[str, CellRun], hs: dict, c: str) -> list[str]:
 
 
 def report(runs: dict[str, CellRun], hs: dict, seconds: float = 0.0) -> str:
-    from . import keeper as KP
     from . import domino_check as K
     corners = list(next(iter(runs.values())).bench)
     L = ["# Domino cells of the library after extraction", "",
@@ -396,7 +403,8 @@ def report(runs: dict[str, CellRun], hs: dict, seconds: float = 0.0) -> str:
          f"Stopped clock: clk held high {KP.HOLD * 1e6:g} us after each output's worst charge-sharing "
          f"pair; the dynamic node's lowest end voltage (gate: within {KP.HOLD_DROP * 1e3:g} mV of VDD). "
          "Noise pulse: on the worst (code, low rail) of the DC search, the largest pulse height that "
-         "flips no output at widths " + " / ".join(f"{w * 1e12:g}" for w in KP.PULSES.widths)
+         f"flips no output ({PULSE_GRID.step:g} V steps) at widths "
+         + " / ".join(f"{w * 1e12:g}" for w in PULSE_GRID.widths)
          + " ps, and the largest full-VDD pulse width (ps) that flips none (< the narrowest tried: "
          "every full-VDD pulse flips an output).", ""]
     for c in corners:

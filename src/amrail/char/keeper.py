@@ -928,7 +928,8 @@ def noise_pulse(targets: Sequence[Target], corner: str, wd: Path | str,
 
 def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence[bool] | bool = True,
         grid: PulseGrid = PULSES, hold: float = HOLD, jobs: int = 1,
-        hold_after: Sequence[int | None] | None = None, name: str = "keeper") -> list[Keeper]:
+        hold_after: Sequence[int | None] | None = None, name: str = "keeper",
+        noise: Sequence[list | None] | None = None) -> list[Keeper]:
     """Every test on every target at ``corner``: DC decks (V_M, and the noise search for the
     targets ``pulses`` selects) and charge-sharing decks, then stopped-clock decks and
     noise-pulse decks.  Up to ``jobs`` decks run at a time.
@@ -936,9 +937,16 @@ def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence
     ``hold_after[i] = j`` holds target i after target j's worst pairs as well as its own: a
     damaged copy of a cell (keepers removed) then gets the stimulus of the good cell, whatever
     its own charge sharing looks like (without a keeper the clock edge lifts a D2 node above
-    VDD, which hides the charge the stack takes)."""
+    VDD, which hides the charge the stack takes).
+
+    ``noise[i]``, when given, is target i's DC noise search already made (the domino bench's
+    ``DominoResult.noise``, the same search: every (code, low rail) from the held state): its
+    pulses take their configuration from it and the search is not run again."""
     wd = workdir(wd)
     search = [pulses] * len(targets) if isinstance(pulses, bool) else list(pulses)
+    given = list(noise) if noise is not None else [None] * len(targets)
+    wants = list(search)
+    search = [s and g is None for s, g in zip(search, given)]
     ps = _probes(targets, wd)
     v = ngspice.vdd(corner)
     with ThreadPoolExecutor(max_workers=2 if jobs > 1 else 1) as ex:
@@ -946,7 +954,8 @@ def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence
         sh = ex.submit(_sharing_run, ps, corner, wd, f"{name}_share_{corner}", 1)
         (dval, dsecs, _), (sval, ssecs, _) = dc.result(), sh.result()
     ths = [_threshold(p, dval, corner, dsecs) for p in ps]
-    noise = [_noise(p, dval, v) if s else [] for p, s in zip(ps, search)]
+    noise = [list(g) if w and g is not None else _noise(p, dval, v) if s else []
+             for p, s, w, g in zip(ps, search, wants, given)]
     sharing = [_sharing(p, sval, corner, t.vm, ssecs) for p, t in zip(ps, ths)]
     pairs = [worst_pairs(s) for s in sharing]
     if hold_after is not None:

@@ -4,24 +4,24 @@ Written by `python -m amrail.char.domino_library --report reports/domino.md` (`m
 
 - Function: every valid dual-rail code, one 2 ns precharge + evaluate cycle each, inputs rising with clk (80 ps), 5 fF per output (`amrail.char.domino`). t_eval: 50 % clk rise -> 50 % output rise, t_precharge: 50 % clk fall -> 50 % output fall, worst over codes; energy per cycle: VPWR charge x VDD over one evaluate and the precharge after it, mean over codes.
 - Second bench: the same delays from an independent bench (`amrail.char.domino_check`: its own sources, waveform dump and crossings); the column gives the largest per-code difference; its tolerance is 0.5 %. C_clk: clk source charge over a clk edge with every input low, over VDD (larger edge), and in brackets the small-signal mean over the clk swing; tolerance 5 %.
-- Noise margin: DC, the lowest low-rail voltage that flips an output (gate 0.6 V). Charge sharing (`amrail.char.keeper`): every ordered pair of codes; droop = VDD - lowest dynamic-node voltage of an output that must stay low, margin = that lowest voltage - the output inverter's V_M (gate 10 % VDD). Stopped clock: clk held high 1 us after each output's worst charge-sharing pair; the dynamic node's lowest end voltage (gate: within 10 mV of VDD). Noise pulse: on the worst (code, low rail) of the DC search, the largest pulse height that flips no output at widths 100 / 300 / 1000 ps, and the largest full-VDD pulse width (ps) that flips none (< the narrowest tried: every full-VDD pulse flips an output).
+- Noise margin: DC, the lowest low-rail voltage that flips an output (gate 0.6 V). Charge sharing (`amrail.char.keeper`): every ordered pair of codes; droop = VDD - lowest dynamic-node voltage of an output that must stay low, margin = that lowest voltage - the output inverter's V_M (gate 10 % VDD). Stopped clock: clk held high 1 us after each output's worst charge-sharing pair; the dynamic node's lowest end voltage (gate: within 10 mV of VDD). Noise pulse: on the worst (code, low rail) of the DC search, the largest pulse height that flips no output (0.1 V steps) at widths 100 / 300 / 1000 ps, and the largest full-VDD pulse width (ps) that flips none (< the narrowest tried: every full-VDD pulse flips an output).
 
 ## tt_025C_1v80
 
 | cell | sites | T | function | t_eval (ps) | t_precharge (ps) | second bench | energy/cycle (fJ) | C_clk (fF) | noise margin (V) | droop (mV) / margin (V) | stopped clock: node (V) | noise pulse: heights (V); width (ps) | keeper W/L (um) | gates |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| and2_d1 | 13 | 13 | PASS | 155.6 | 136.5 | 0.00 % | 52.11 | 3.09 (3.10) | 0.872 | 113 / 0.806 | 1.8000 | 1.40 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
-| and2_d2 | 13 | 12 | PASS | 111.9 | 115.3 | 0.01 % | 51.35 | 3.04 (3.04) | 0.852 | 11 / 0.889 | 1.8000 | 1.25 / 0.90 / 0.85; < 80 | 0.42/0.5 | met |
-| ao21_d1 | 15 | 15 | PASS | 150.8 | 138.6 | 0.00 % | 52.18 | 3.07 (3.08) | 0.872 | 303 / 0.616 | 1.8000 | 1.45 / 1.00 / 0.85; < 80 | 0.42/0.5 | met |
-| ao21_d2 | 15 | 14 | PASS | 125.0 | 125.2 | 0.00 % | 56.39 | 3.16 (3.15) | 0.852 | 316 / 0.583 | 1.8000 | 1.30 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
-| gpk_d1_g | 7 | 7 | PASS | 149.1 | 122.6 | 0.00 % | 12.96 | 2.01 (2.03) | 0.882 | 60 / 0.859 | 1.8000 | 1.45 / 1.00 / 0.90; < 80 | 0.42/0.5 | met |
-| gpk_d1_k | 7 | 7 | PASS | 152.3 | 122.6 | 0.00 % | 12.90 | 2.01 (2.03) | 0.882 | 60 / 0.859 | 1.8000 | 1.45 / 1.00 / 0.90; < 80 | 0.42/0.5 | met |
-| gpk_d1_p | 9 | 9 | PASS | 150.8 | 126.6 | 0.00 % | 25.85 | 2.02 (2.03) | 0.882 | 52 / 0.867 | 1.8000 | 1.45 / 1.00 / 0.90; < 80 | 0.42/0.5 | met |
-| gpk_d2_g | 7 | 6 | PASS | 112.2 | 111.1 | 0.00 % | 13.15 | 1.55 (1.55) | 0.872 | 26 / 0.873 | 1.8000 | 1.30 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
-| gpk_d2_k | 7 | 6 | PASS | 114.0 | 111.1 | 0.00 % | 13.06 | 1.55 (1.55) | 0.872 | 26 / 0.873 | 1.8000 | 1.30 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
-| gpk_d2_p | 9 | 8 | PASS | 114.0 | 112.6 | 0.00 % | 26.01 | 1.54 (1.54) | 0.872 | 16 / 0.883 | 1.8000 | 1.30 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
-| or2_d1 | 13 | 13 | PASS | 155.7 | 135.5 | 0.00 % | 51.83 | 3.08 (3.08) | 0.872 | 116 / 0.803 | 1.8000 | 1.40 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
-| or2_d2 | 13 | 12 | PASS | 112.6 | 119.2 | 0.00 % | 52.82 | 3.06 (3.05) | 0.852 | 12 / 0.888 | 1.8000 | 1.30 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
+| and2_d1 | 13 | 13 | PASS | 155.6 | 136.5 | 0.00 % | 52.11 | 3.09 (3.10) | 0.872 | 113 / 0.806 | 1.8000 | 1.40 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| and2_d2 | 13 | 12 | PASS | 111.9 | 115.3 | 0.01 % | 51.35 | 3.04 (3.04) | 0.852 | 11 / 0.889 | 1.8000 | 1.20 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| ao21_d1 | 15 | 15 | PASS | 150.8 | 138.6 | 0.00 % | 52.18 | 3.07 (3.08) | 0.872 | 303 / 0.616 | 1.8000 | 1.40 / 1.00 / 0.80; < 80 | 0.42/0.5 | met |
+| ao21_d2 | 15 | 14 | PASS | 125.0 | 125.2 | 0.00 % | 56.39 | 3.16 (3.15) | 0.852 | 316 / 0.583 | 1.8000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| gpk_d1_g | 7 | 7 | PASS | 149.1 | 122.6 | 0.00 % | 12.96 | 2.01 (2.03) | 0.882 | 60 / 0.859 | 1.8000 | 1.40 / 1.00 / 0.90; < 80 | 0.42/0.5 | met |
+| gpk_d1_k | 7 | 7 | PASS | 152.3 | 122.6 | 0.00 % | 12.90 | 2.01 (2.03) | 0.882 | 60 / 0.859 | 1.8000 | 1.40 / 1.00 / 0.90; < 80 | 0.42/0.5 | met |
+| gpk_d1_p | 9 | 9 | PASS | 150.8 | 126.6 | 0.00 % | 25.85 | 2.02 (2.03) | 0.882 | 52 / 0.867 | 1.8000 | 1.50 / 1.00 / 0.90; 80 | 0.42/0.5 | met |
+| gpk_d2_g | 7 | 6 | PASS | 112.2 | 111.1 | 0.00 % | 13.15 | 1.55 (1.55) | 0.872 | 26 / 0.873 | 1.8000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| gpk_d2_k | 7 | 6 | PASS | 114.0 | 111.1 | 0.00 % | 13.06 | 1.55 (1.55) | 0.872 | 26 / 0.873 | 1.8000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| gpk_d2_p | 9 | 8 | PASS | 114.0 | 112.6 | 0.00 % | 26.01 | 1.54 (1.54) | 0.872 | 16 / 0.883 | 1.8000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| or2_d1 | 13 | 13 | PASS | 155.7 | 135.5 | 0.00 % | 51.83 | 3.08 (3.08) | 0.872 | 116 / 0.803 | 1.8000 | 1.40 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| or2_d2 | 13 | 12 | PASS | 112.6 | 119.2 | 0.00 % | 52.82 | 3.06 (3.05) | 0.852 | 12 / 0.888 | 1.8000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
 
 Faults (each must fail): the cell without its keepers (charge-sharing or stopped-clock test), and an asymmetric cell wired with two input pairs swapped (function).
 
@@ -57,18 +57,18 @@ Beside the nearest hs static cell (`amrail.char.beside_hs`: extracted from the p
 
 | cell | sites | T | function | t_eval (ps) | t_precharge (ps) | second bench | energy/cycle (fJ) | C_clk (fF) | noise margin (V) | droop (mV) / margin (V) | stopped clock: node (V) | noise pulse: heights (V); width (ps) | keeper W/L (um) | gates |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| and2_d1 | 13 | 13 | PASS | 231.4 | 200.5 | 0.00 % | 42.25 | 3.05 (3.06) | 0.837 | 112 / 0.639 | 1.6000 | 1.50 / 1.00 / 0.85; 80 | 0.42/0.5 | met |
-| and2_d2 | 13 | 12 | PASS | 159.1 | 169.4 | 0.00 % | 41.54 | 3.04 (3.03) | 0.822 | 16 / 0.718 | 1.6000 | 1.30 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
-| ao21_d1 | 15 | 15 | PASS | 221.5 | 202.7 | 0.00 % | 42.12 | 3.03 (3.04) | 0.837 | 311 / 0.441 | 1.6000 | 1.55 / 1.00 / 0.85; 80 | 0.42/0.5 | met |
-| ao21_d2 | 15 | 14 | PASS | 181.2 | 183.7 | 0.00 % | 45.63 | 3.15 (3.15) | 0.822 | 272 / 0.462 | 1.6000 | 1.35 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
-| gpk_d1_g | 7 | 7 | PASS | 220.3 | 180.1 | 0.00 % | 10.58 | 1.98 (1.99) | 0.857 | 73 / 0.678 | 1.6000 | 1.60 / 1.05 / 0.85; 100 | 0.42/0.5 | met |
-| gpk_d1_k | 7 | 7 | PASS | 226.1 | 180.1 | 0.00 % | 10.51 | 1.98 (1.99) | 0.857 | 73 / 0.678 | 1.6000 | 1.60 / 1.05 / 0.85; 100 | 0.42/0.5 | met |
-| gpk_d1_p | 9 | 9 | PASS | 224.3 | 185.7 | 0.00 % | 21.05 | 1.99 (2.00) | 0.857 | 62 / 0.689 | 1.6000 | 1.60 / 1.05 / 0.85; 100 | 0.42/0.5 | met |
-| gpk_d2_g | 7 | 6 | PASS | 159.9 | 163.5 | 0.00 % | 10.72 | 1.54 (1.54) | 0.842 | 35 / 0.699 | 1.6000 | 1.40 / 0.95 / 0.85; 80 | 0.42/0.5 | met |
-| gpk_d2_k | 7 | 6 | PASS | 163.2 | 163.5 | 0.00 % | 10.61 | 1.54 (1.54) | 0.842 | 35 / 0.699 | 1.6000 | 1.40 / 0.95 / 0.85; 80 | 0.42/0.5 | met |
-| gpk_d2_p | 9 | 8 | PASS | 163.5 | 165.5 | 0.00 % | 21.14 | 1.53 (1.53) | 0.842 | 22 / 0.712 | 1.6000 | 1.55 / 1.00 / 0.85; 80 | 0.42/0.5 | met |
-| or2_d1 | 13 | 13 | PASS | 231.5 | 199.1 | 0.00 % | 42.03 | 3.04 (3.05) | 0.837 | 115 / 0.637 | 1.6000 | 1.50 / 1.00 / 0.85; 80 | 0.42/0.5 | met |
-| or2_d2 | 13 | 12 | PASS | 160.5 | 175.4 | 0.00 % | 42.69 | 3.05 (3.05) | 0.822 | 18 / 0.717 | 1.6000 | 1.35 / 0.95 / 0.85; < 80 | 0.42/0.5 | met |
+| and2_d1 | 13 | 13 | PASS | 231.4 | 200.5 | 0.00 % | 42.25 | 3.05 (3.06) | 0.837 | 112 / 0.639 | 1.6000 | 1.50 / 1.00 / 0.80; 80 | 0.42/0.5 | met |
+| and2_d2 | 13 | 12 | PASS | 159.1 | 169.4 | 0.00 % | 41.54 | 3.04 (3.03) | 0.822 | 16 / 0.718 | 1.6000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| ao21_d1 | 15 | 15 | PASS | 221.5 | 202.7 | 0.00 % | 42.12 | 3.03 (3.04) | 0.837 | 311 / 0.441 | 1.6000 | 1.50 / 1.00 / 0.80; 80 | 0.42/0.5 | met |
+| ao21_d2 | 15 | 14 | PASS | 181.2 | 183.7 | 0.00 % | 45.63 | 3.15 (3.15) | 0.822 | 272 / 0.462 | 1.6000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| gpk_d1_g | 7 | 7 | PASS | 220.3 | 180.1 | 0.00 % | 10.58 | 1.98 (1.99) | 0.857 | 73 / 0.678 | 1.6000 | 1.60 / 1.00 / 0.80; 100 | 0.42/0.5 | met |
+| gpk_d1_k | 7 | 7 | PASS | 226.1 | 180.1 | 0.00 % | 10.51 | 1.98 (1.99) | 0.857 | 73 / 0.678 | 1.6000 | 1.60 / 1.00 / 0.80; 100 | 0.42/0.5 | met |
+| gpk_d1_p | 9 | 9 | PASS | 224.3 | 185.7 | 0.00 % | 21.05 | 1.99 (2.00) | 0.857 | 62 / 0.689 | 1.6000 | 1.60 / 1.00 / 0.80; 100 | 0.42/0.5 | met |
+| gpk_d2_g | 7 | 6 | PASS | 159.9 | 163.5 | 0.00 % | 10.72 | 1.54 (1.54) | 0.842 | 35 / 0.699 | 1.6000 | 1.40 / 0.90 / 0.80; 80 | 0.42/0.5 | met |
+| gpk_d2_k | 7 | 6 | PASS | 163.2 | 163.5 | 0.00 % | 10.61 | 1.54 (1.54) | 0.842 | 35 / 0.699 | 1.6000 | 1.40 / 0.90 / 0.80; 80 | 0.42/0.5 | met |
+| gpk_d2_p | 9 | 8 | PASS | 163.5 | 165.5 | 0.00 % | 21.14 | 1.53 (1.53) | 0.842 | 22 / 0.712 | 1.6000 | 1.40 / 0.90 / 0.80; 80 | 0.42/0.5 | met |
+| or2_d1 | 13 | 13 | PASS | 231.5 | 199.1 | 0.00 % | 42.03 | 3.04 (3.05) | 0.837 | 115 / 0.637 | 1.6000 | 1.50 / 1.00 / 0.80; 80 | 0.42/0.5 | met |
+| or2_d2 | 13 | 12 | PASS | 160.5 | 175.4 | 0.00 % | 42.69 | 3.05 (3.05) | 0.822 | 18 / 0.717 | 1.6000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
 
 Faults (each must fail): the cell without its keepers (charge-sharing or stopped-clock test), and an asymmetric cell wired with two input pairs swapped (function).
 
@@ -100,4 +100,4 @@ Beside the nearest hs static cell (`amrail.char.beside_hs`: extracted from the p
 | or2_d1 | 20.78 | 231.5 | 42.03 | or2_1 | 7.99 | 195.6 | 32.79 |
 | or2_d2 | 20.78 | 160.5 | 42.69 | or2_1 | 7.99 | 195.6 | 32.79 |
 
-Gates: all met (wall 381 s).
+Gates: all met (wall 391 s).
