@@ -10,6 +10,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .cells.registry import all_cells
@@ -42,8 +43,8 @@ def write_library(out: Path, log=print, names=None, jobs: int = 1) -> Path:
     gds = write_gds(drawings, out / "gds" / "amrail.gds")
     log(f"build: {len(drawings)} cells -> {gds}")
     from .verify.magic import gds_to_mag
-    for d in drawings:
-        gds_to_mag(gds, cell_name(d.name), out / "mag")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:     # one Magic per cell, jobs at once
+        list(ex.map(lambda d: gds_to_mag(gds, cell_name(d.name), out / "mag"), drawings))
     log(f"build: .mag views -> {out / 'mag'} ({time.perf_counter() - t0:.1f} s)")
     return gds
 

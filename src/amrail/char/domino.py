@@ -349,11 +349,17 @@ def deck(sub: Subckt, cell: Cell, corner: str) -> tuple[str, dict]:
 
 def run(sub: Subckt, cell: Cell, corner: str, wd: Path | str, name: str = "") -> DominoResult:
     text, plan = deck(sub, cell, corner)
-    v = ngspice.vdd(corner)
     sim = ngspice.simulate(text, corner, wd, name or f"{sub.name}_{corner}")
-    val = sim.values
-    res = DominoResult(sub.name, corner, v, seconds=sim.seconds, log=sim.log,
-                       keeper=sorted({(d.w, d.l) for d in keepers(sub, cell.outputs)}))
+    res = result(sim.values, plan, sub, cell, corner)
+    res.seconds, res.log = sim.seconds, sim.log
+    return res
+
+
+def result(val: dict[str, float], plan: dict, sub: Subckt, cell: Cell, corner: str) -> DominoResult:
+    """The bench's verdicts and figures from the measures ``val`` of a deck made by :func:`deck`
+    (``plan`` its plan)."""
+    v = ngspice.vdd(corner)
+    res = DominoResult(sub.name, corner, v, keeper=sorted({(d.w, d.l) for d in keepers(sub, cell.outputs)}))
     seq = plan["cycles"]
     for k, c in enumerate(seq):
         for phase, key, clk in (("precharge", "sp", 0), ("evaluate", "se", 1)):

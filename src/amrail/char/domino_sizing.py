@@ -55,7 +55,6 @@ from .. import cdl
 from ..logic.functions import CELLS, Cell, stage
 from ..route.plan import ROW_W_MAX
 from ..sim import ngspice
-from ..sim.functional import compare, level
 from ..verify.tools import workdir
 from . import domino as D
 from .netlists import Subckt, parse_subckt
@@ -415,41 +414,6 @@ def multi_deck(subs: list[Subckt], cell: Cell, corner: str) -> tuple[str, list[d
     return "\n".join(body) + "\n", plans
 
 
-def result(val: dict[str, float], plan: dict, sub: Subckt, cell: Cell, corner: str) -> D.DominoResult:
-    """The bench's result from one point's measures (the reading rules of :func:`domino.run`)."""
-    v = ngspice.vdd(corner)
-    res = D.DominoResult(sub.name, corner, v,
-                         keeper=sorted({(d.w, d.l) for d in D.keepers(sub, cell.outputs)}))
-    seq = plan["cycles"]
-    for k, c in enumerate(seq):
-        for phase, key, clk in (("precharge", "sp", 0), ("evaluate", "se", 1)):
-            exp = D.model(cell, c, clk)
-            got = {o: val[f"{key}{k}_{o}"] for o in cell.outputs if f"{key}{k}_{o}" in val}
-            res.checks.append(D.CycleCheck(c, phase, exp, got, compare(exp, got, v)))
-        if k == len(seq) - 1:
-            continue
-        label = D._fmt_code(c)
-        for o, x in D.model(cell, c, 1).items():
-            if not x:
-                continue
-            for key, store in (("te", res.t_eval), ("tp", res.t_precharge)):
-                m = f"{key}{k}_{o}"
-                if m in val and 0 < val[m] < D.PERIOD / 2:
-                    store[f"{label}->{o}"] = val[m]
-                else:
-                    res.missing.append(m)
-        if f"q{k}" in val:
-            res.energy[label] = -val[f"q{k}"] * v
-    for i, cfg in enumerate(plan["noise"]):
-        start = [val.get(f"z{i}_{o}") for o in cfg.victims]
-        if any(z is None or level(z, v) != 0 for z in start):
-            res.noise.append((cfg, 0.0, True))
-            continue
-        hits = [val[f"nm{i}_{o}"] for o in cfg.victims if f"nm{i}_{o}" in val]
-        res.noise.append((cfg, min(hits), True) if hits else (cfg, v, False))
-    return res
-
-
 def run_points(points: list[Point], wd: Path | str, corners=tuple(ngspice.CORNERS),
                per_deck: int = 3, jobs: int = 3) -> float:
     """Characterise ``points`` (hand CDL from ``cells/``, resized) at every corner: one deck
@@ -478,7 +442,7 @@ def run_points(points: list[Point], wd: Path | str, corners=tuple(ngspice.CORNER
         for n, (j, plan) in enumerate(zip(idx, plans)):
             key = f"s{n}_"
             val = {k[len(key):]: x for k, x in sim.values.items() if k.startswith(key)}
-            r = result(val, plan, subs[j], cell, corner)
+            r = D.result(val, plan, subs[j], cell, corner)
             r.seconds, r.log = sim.seconds / len(idx), sim.log
             c_in = {k[4:]: -x / v for k, x in val.items() if k.startswith("qin_")}
             points[j].results[corner] = r

@@ -313,17 +313,21 @@ class Threshold:
 
 
 @dataclass
-class ShareCase:
+class PairCase:
     """One evaluate of ``code`` after ``prev`` for one output that must stay low."""
     prev: dict[str, int]
     code: dict[str, int]
     output: str
-    node_min: float            # lowest dynamic-node voltage during the evaluate (V)
-    out_max: float             # highest output voltage during the evaluate (V)
 
     @property
     def pair(self) -> str:
         return f"({_fmt_code(self.prev)}) -> ({_fmt_code(self.code)})"
+
+
+@dataclass
+class ShareCase(PairCase):
+    node_min: float            # lowest dynamic-node voltage during the evaluate (V)
+    out_max: float             # highest output voltage during the evaluate (V)
 
 
 @dataclass
@@ -390,17 +394,10 @@ class Sharing:
 
 
 @dataclass
-class HoldCase:
-    prev: dict[str, int]
-    code: dict[str, int]
-    output: str
+class HoldCase(PairCase):
     node_end: float            # dynamic node at the end of the hold (V)
     node_min: float            # lowest dynamic-node voltage during the hold (V)
     out_max: float             # highest output voltage during the hold (V)
-
-    @property
-    def pair(self) -> str:
-        return f"({_fmt_code(self.prev)}) -> ({_fmt_code(self.code)})"
 
 
 @dataclass

@@ -105,8 +105,9 @@ quit -noprompt
 """
     # Run inside outdir: cells read from GDS have no file yet and are written to the cwd.
     logs = workdir(out.parent / f".{out.name}.magic")
-    (logs / "gds_to_mag.tcl").write_text(script)
-    res = run(TOOL, _cmd(), logs / "gds_to_mag.log", cwd=out, stdin_text=script, timeout=timeout)
+    (logs / f"gds_to_mag_{top}.tcl").write_text(script)      # one script and log per top: runs
+    res = run(TOOL, _cmd(), logs / f"gds_to_mag_{top}.log", cwd=out,   # may go in parallel
+              stdin_text=script, timeout=timeout)
     text = res.text()
     if f"{_MARK}_DONE" not in text or f"{_MARK}_FAIL" in text:
         raise ToolError(TOOL, "GDS to .mag conversion failed", res.cmd, res.log, res.tail())
