@@ -199,15 +199,24 @@ def characterise(out: Path, jobs: int, cells: list[str] | None = None,
                + [KP.Target(nk[n], runs[n].cell, f"{n} (no keeper)") for n in cells])
     hold_after = [None] * len(cells) + list(range(len(cells)))
     pulses = [True] * len(cells) + [False] * len(cells)
-    for c in corners:
+    def keeper_at(c: str) -> list:
         noise = [runs[n].bench[c].noise for n in cells] + [None] * len(cells)
-        ks = KP.run(targets, c, out / "keeper", pulses=pulses, grid=PULSE_GRID, jobs=jobs,
-                    hold_after=hold_after, noise=noise)
-        for i, n in enumerate(cells):
-            runs[n].keeper[c], runs[n].nokeeper[c] = ks[i], ks[len(cells) + i]
-        for n, s in zip(cells, K.run_many([(subs[n], runs[n].cell) for n in cells], c, out / "second")):
-            runs[n].second[c] = s
-        log(f"domino: keeper tests and second bench at {c} done")
+        return KP.run(targets, c, out / "keeper", pulses=pulses, grid=PULSE_GRID, jobs=jobs,
+                      hold_after=hold_after, noise=noise)
+
+    # every corner's keeper decks and second bench at once: each keeps up to ``jobs`` ngspice
+    # runs going, so the cores stay busy while one corner's last decks finish
+    with ThreadPoolExecutor(max_workers=2 * len(corners)) as ex:
+        kf = {c: ex.submit(keeper_at, c) for c in corners}
+        sf = {c: ex.submit(K.run_many, [(subs[n], runs[n].cell) for n in cells], c, out / "second")
+              for c in corners}
+        for c in corners:
+            ks = kf[c].result()
+            for i, n in enumerate(cells):
+                runs[n].keeper[c], runs[n].nokeeper[c] = ks[i], ks[len(cells) + i]
+            for n, s in zip(cells, sf[c].result()):
+                runs[n].second[c] = s
+    log("domino: keeper tests and second bench done")
     return runs
 
 

@@ -947,7 +947,7 @@ def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence
     ps = _probes(targets, wd)
     v = ngspice.vdd(corner)
     with ThreadPoolExecutor(max_workers=2 if jobs > 1 else 1) as ex:
-        dc = ex.submit(_dc_run, ps, corner, wd, f"{name}_dc_{corner}", search, max(1, jobs - 1))
+        dc = ex.submit(_dc_run, ps, corner, wd, f"{name}_dc_{corner}", search, jobs)
         sh = ex.submit(_sharing_run, ps, corner, wd, f"{name}_share_{corner}", 1)
         (dval, dsecs, _), (sval, ssecs, _) = dc.result(), sh.result()
     ths = [_threshold(p, dval, corner, dsecs) for p in ps]
@@ -961,7 +961,7 @@ def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence
     worst = [min(n, key=lambda x: x[1]) if n else None for n in noise]
     with ThreadPoolExecutor(max_workers=2 if jobs > 1 else 1) as ex:
         hf = ex.submit(_hold_run, ps, corner, wd, f"{name}_hold_{corner}", pairs, hold, 1)
-        pf = ex.submit(_pulse_run, ps, corner, wd, f"{name}_pulse_{corner}", worst, grid, max(1, jobs - 1))
+        pf = ex.submit(_pulse_run, ps, corner, wd, f"{name}_pulse_{corner}", worst, grid, jobs)
         (hval, hsecs, _), (pval, psecs, _, points) = hf.result(), pf.result()
     return [Keeper(p.target.name, corner, th, s, _hold(p, hval, corner, pr, hold, hsecs),
                    _pulse(p, pval, corner, w, pts, grid, psecs) if w else None, n)

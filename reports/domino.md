@@ -100,4 +100,4 @@ Beside the nearest hs static cell (`amrail.char.beside_hs`: extracted from the p
 | or2_d1 | 20.78 | 231.5 | 42.03 | or2_1 | 7.99 | 195.6 | 32.79 |
 | or2_d2 | 20.78 | 160.5 | 42.69 | or2_1 | 7.99 | 195.6 | 32.79 |
 
-Gates: all met (wall 391 s).
+Gates: all met (wall 362 s).
