@@ -97,7 +97,7 @@ unfooted); their Liberty views are not written yet, so they still stand in the l
 | `reports/channels.md` | gate contacts under the n row and over the p row (docs/template.md): six fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, pads 0.50 apart, a supply strip beside a pad) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
 | `reports/domino.md` | the library's domino cells after extraction at tt and ss: sites, transistors, function, delays (checked by a second bench), energy, clk capacitance, noise margin, charge-sharing droop, stopped clock, noise pulses, keeper W/L; the faults each test catches; beside the nearest hs cell |
 | `reports/domino_sizing.md` | the sizing sweep of the domino cells and the sizes its rule picks (`docs/domino.md`, "Sizing") |
-| `reports/test_times.md` | the test suite's time by stage on 8 and on 2 cores |
+| `reports/test_times.md` | the test suite's time by stage, written by the last measured run (its CPU count in the section title) |
 
 Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
 (high/low skew, 2), `clkbuf_2` (5) and `clkbuf_4` (7), `tiehi`, `tielo` (2 each), `tap` (1),

@@ -38,18 +38,18 @@ foot of its own, is 7 sites).
 
 The GPK is built in parts, one cell per output, in both forms: `gpk_d1_g`, `gpk_d1_p`,
 `gpk_d1_k` and `gpk_d2_g`, `gpk_d2_p`, `gpk_d2_k`. Measured with the engine: as one
-three-output cell neither form routed at any width the engine tries (the footed form with
-one shared foot up to 32 sites, with a foot per output up to 28, the unfooted form up to
-30; the maze router kept 23 to 560 conflicts), while each part routes at its placement's
-own width in seconds: 7 + 9 + 7 = 23 sites per form at the sizes of "Sizing". The three parts take the same
-inputs and clk; a user places them side by side. The footed GPK in parts is also smaller
-than the footed three-output engine case of the same function with internal precharge
+three-output cell neither form routed at any width the engine tries (the footed form with one shared
+foot up to 32 sites, with a foot per output up to 28, the unfooted form up to 30; the maze
+router kept 23 to 560 conflicts), while each part routes at its placement's own width in
+seconds: 7 + 9 + 7 = 23 sites per form at the sizes of "Sizing". The three parts take the same
+inputs and clk; a user places them side by side. The footed GPK in parts is also smaller than
+the footed three-output engine case of the same function with internal precharge
 (`tests/cases/gpk_d1.cdl`, 31 sites).
 
-The footed (D1) dual-rail cells share one clocked foot between their rails (and2, or2,
-ao21; each GPK part has its own): in an evaluate exactly one rail's network conducts, so one
-foot carries it, and the foot's clk load and area are paid once. No internal node is precharged: the keeper tests after
-extraction (below) bound the charge the evaluate stacks share.
+The footed (D1) dual-rail cells share one clocked foot between their rails (and2, or2, ao21;
+each GPK part has its own): in an evaluate exactly one rail's network conducts, so one foot
+carries it, and the foot's clk load and area are paid once. No internal node is precharged:
+the keeper tests after extraction (below) bound the charge the evaluate stacks share.
 
 ## Forms
 
