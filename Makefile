@@ -7,7 +7,7 @@ PY    := .venv/bin/python
 JOBS  ?= $(shell nproc)
 VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 
-.PHONY: lib test venv sweep proofs views check block solver engine channels abutment domino sizing unmet release clean
+.PHONY: lib test venv sweep proofs views check block solver engine channels abutment domino sizing prelayout sharing adder unmet release clean
 
 venv: .venv/.stamp
 .venv/.stamp: pyproject.toml
@@ -25,6 +25,7 @@ sweep: venv
 views: venv
 	$(PY) -m amrail.writer.lef --out lef/amrail.lef
 	$(PY) -m amrail.writer.verilog --out verilog/amrail.v
+	$(PY) -m amrail.writer.verilog --planned --out verilog/amrail_planned.v
 	$(PY) -m amrail.char --out build/char --lib lib --report reports/cells.md --jobs $(JOBS)
 
 check: venv
@@ -52,6 +53,16 @@ domino: lib
 
 sizing: venv
 	$(PY) -m amrail.char.domino_sizing --out build/domino_sizing --data build/domino_sizing/data.json --report reports/domino_sizing.md
+
+prelayout: venv
+	$(PY) -m amrail.char.prelayout --out build/prelayout --report reports/prelayout.md --jobs $(JOBS) \
+		--fault $(wildcard tests/cases/prelayout/*.patch)
+
+sharing: venv
+	$(PY) -m amrail.char.sharing --out build/sharing --report reports/sharing.md --jobs $(JOBS)
+
+adder: venv
+	$(PY) -m amrail.block.adder --report reports/adder.md
 
 proofs: venv
 	$(PY) -m amrail.logic.prove

@@ -58,8 +58,11 @@ def logic_of(name: str) -> Cell:
 
 
 def domino_cells() -> list[str]:
+    """The library's domino cells with a hand CDL (the cells with a CDL and no layout yet,
+    ``amrail.cells.domino.PLANNED``, are simulated before layout in tests/test_prelayout.py)."""
+    from amrail.cells.domino import PLANNED
     return sorted(p.stem for p in CELL_DIR.glob("*.cdl") if NAME.fullmatch(p.stem)
-                  and NAME.fullmatch(p.stem)["logic"] in LOGIC)
+                  and NAME.fullmatch(p.stem)["logic"] in LOGIC and p.stem not in PLANNED)
 
 
 CELL_NAMES = domino_cells()

@@ -141,15 +141,29 @@ def library_cells() -> set[str]:
     return {c.name for c in all_cells()}
 
 
+# Mission cells the library builds from gates that it shares between them (docs/domino.md,
+# "Cells built in parts"): G3H4I4 is the G3, H4 and I4 gates side by side, one library cell per
+# rail (``g3_d1_h``, ``g3_d1_l``, ...), and H8 the same G3 and H4 gates on the upper nibble.
+SHARED_PARTS = {"g3h4i4": ("g3", "h4", "i4"), "h8": ("g3", "h4")}
+
+
 def part_sets(name: str) -> list[tuple[str, ...]]:
     """The ways ``name`` may be built in parts (docs/domino.md): its two halves, one per output
-    rail (``_h``, ``_l``), and, for a cell with a 1-of-3-hot output triple, one part per output
-    of the triple (``gpk_d1_g``, ``_p``, ``_k``)."""
+    rail (``_h``, ``_l``); for a cell with a 1-of-3-hot output triple, one part per output of
+    the triple (``gpk_d1_g``, ``_p``, ``_k``); for a cell with several output pairs, one part
+    per pair (``g70_d1_c0``, ``_c1``); and for G3H4I4 and H8 the shared gates of
+    ``SHARED_PARTS``, one cell per rail (``g3_d1_h``, ``g3_d1_l``, ...)."""
     from .logic.functions import CELLS
     sets = [(f"{name}_h", f"{name}_l")]
-    logic = CELLS.get(_logic_of(name))
+    logic_name = _logic_of(name)
+    logic = CELLS.get(logic_name)
     for tri in (logic.out_onehot if logic else ()):
         sets.append(tuple(f"{name}_{o}" for o in tri))
+    if logic and len(logic.out_pairs) > 1:
+        sets.append(tuple(f"{name}_{x}" for x in logic.out_pairs))
+    if logic_name in SHARED_PARTS:
+        form = name.rsplit("_", 1)[1]
+        sets.append(tuple(f"{g}_{form}_{r}" for g in SHARED_PARTS[logic_name] for r in "hl"))
     return sets
 
 

@@ -23,10 +23,62 @@ DOMINO = {
 }
 
 
+FORMS = ("d1", "d2")
+
+# Cells with a hand CDL in cells/ and no layout yet: the adder's remaining cells
+# (docs/domino.md, "Cells built in parts").  Library cell -> (logic cell, its outputs this
+# cell draws (all when empty)).  They are not registered: ``make lib`` does not solve them and
+# verilog/amrail.v does not hold them; their Verilog models are verilog/amrail_planned.v
+# (``python -m amrail.writer.verilog --planned``).  The G3, H4 and I4 gates are one rail each
+# of the logic cells g3h4i4 and i4; H8 is the same G3 and H4 gates on the upper nibble
+# (``amrail.mission.SHARED_PARTS``).
+PLANNED = {
+    **{f"g3_{f}_{r}": ("g3h4i4", (f"g3_{r}",)) for f in FORMS for r in "hl"},
+    **{f"h4_{f}_{r}": ("g3h4i4", (f"h4_{r}",)) for f in FORMS for r in "hl"},
+    **{f"i4_{f}_{r}": ("i4", (f"i4_{r}",)) for f in FORMS for r in "hl"},
+    **{f"g70_{f}_{c}": ("g70", (f"{c}_h", f"{c}_l")) for f in FORMS for c in ("c0", "c1")},
+    **{f"manchester3_{f}_{r}": ("manchester3", tuple(f"c{j}_{r}" for j in range(3)))
+       for f in FORMS for r in "hl"},
+    **{f"sum_select_{f}": ("sum_select", ()) for f in FORMS},
+    "input_gate_d1": ("input_gate", ()),
+}
+
+
 def logic_of(name: str) -> Cell:
-    """The logic model of library cell ``name`` (a stage of it when the cell is a part)."""
-    logic, outputs, _ = DOMINO[name]
-    return stage(LOGIC[logic], outputs) if outputs else LOGIC[logic]
+    """The logic model of library cell ``name``, built or planned (a stage of it when the
+    cell is a part)."""
+    if name in DOMINO:
+        logic, outputs, _ = DOMINO[name]
+    elif name in PLANNED:
+        logic, outputs = PLANNED[name]
+    else:
+        raise KeyError(f"{name} is no domino cell of the library, built or planned")
+    return _stage(logic, outputs)
+
+
+def _stage(logic: str, outputs: tuple) -> Cell:
+    key = (logic, outputs)
+    if key not in _STAGES:
+        _STAGES[key] = stage(LOGIC[logic], outputs) if outputs else LOGIC[logic]
+    return _STAGES[key]
+
+
+_STAGES: dict = {}
+
+
+def planned_defs() -> list:
+    """The planned cells as cell definitions for the Verilog writer (no drawing: they have no
+    layout)."""
+    from .registry import CellDef
+
+    def no_layout():
+        raise ValueError("a planned cell has no layout")
+    out = []
+    for name in sorted(PLANNED):
+        lc = logic_of(name)
+        out.append(CellDef(name=name, draw=no_layout, kind="domino", inputs=tuple(lc.inputs),
+                           outputs=tuple(lc.outputs), function=expressions(lc)))
+    return out
 
 
 def _register(name: str, hs: str) -> None:

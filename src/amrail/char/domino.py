@@ -159,13 +159,24 @@ def swap_gate(device: str, new_gate: str) -> Callable[[cdl.Netlist], cdl.Netlist
 
 
 def codes(cell: Cell) -> list[dict[str, int]]:
-    """Every valid dual-rail code: each pair one-hot (h first)."""
+    """Every valid code of the inputs ``cell`` takes: each dual-rail pair one-hot (h first),
+    each 1-of-3-hot triple with exactly one rail high (in the triple's order), each
+    single-rail input (the input gate's ``x``) high, then low.  A pair or
+    triple none of whose rails is an input of ``cell`` (a stage that does not depend on it,
+    :func:`amrail.logic.functions.stage`) is left out; a pair one rail of which is an input
+    keeps both rails in the code."""
+    pairs = [x for x in cell.in_pairs if {f"{x}_h", f"{x}_l"} & set(cell.inputs)]
+    tris = [t for t in cell.in_onehot if set(t) & set(cell.inputs)]
+    singles = [x for x in cell.in_single if x in cell.inputs]
     out = []
-    for bits in itertools.product((1, 0), repeat=len(cell.in_pairs)):
-        r = {}
-        for x, b in zip(cell.in_pairs, bits):
-            r[f"{x}_h"], r[f"{x}_l"] = b, 1 - b
-        out.append(r)
+    for bits in itertools.product((1, 0), repeat=len(pairs) + len(singles)):
+        for hot in itertools.product(range(3), repeat=len(tris)):
+            r = dict(zip(singles, bits[len(pairs):]))
+            for x, b in zip(pairs, bits):
+                r[f"{x}_h"], r[f"{x}_l"] = b, 1 - b
+            for tri, h in zip(tris, hot):
+                r.update({rail: int(i == h) for i, rail in enumerate(tri)})
+            out.append(r)
     return out
 
 
@@ -184,6 +195,19 @@ def _pwl(edges: list[tuple[float, int]], v: float, init: int = 0) -> str:
     return "PWL(" + " ".join(f"{t:.5e} {x:g}" for t, x in pts) + ")"
 
 
+def rail_edges(cell: Cell, rail: str, cycles) -> list[tuple[float, int]]:
+    """The (time, level) steps of input ``rail`` over ``cycles``, each (clk rise, clk fall or
+    None, code).  A domino rail high in a code rises with the clock edge and falls with the
+    next falling edge, the way a preceding domino stage delivers it.  A single-rail input
+    (the input gate's static ``x``) takes its code's value a quarter period before the
+    clock rises, in the precharge, and holds it through the evaluate (the protocol: inputs
+    change while clk is low)."""
+    if rail in cell.in_single:
+        return [(t_rise - PERIOD / 4, c[rail]) for t_rise, _, c in cycles]
+    return [e for t_rise, t_fall, c in cycles if c[rail]
+            for e in ((t_rise, 1),) + (((t_fall, 0),) if t_fall is not None else ())]
+
+
 def _fmt_code(code: dict[str, int]) -> str:
     return " ".join(k for k, v in code.items() if v)
 
@@ -200,7 +224,9 @@ def noise_configs(cell: Cell) -> list[NoiseConfig]:
     for code in codes(cell):
         exp = model(cell, code, 1)
         low = tuple(o for o in cell.outputs if not exp[o])
-        out += [NoiseConfig(code, r, low) for r in cell.inputs if r != "clk" and not code.get(r, 1)]
+        # a single-rail input is a static signal with a full logic swing, not a domino rail
+        out += [NoiseConfig(code, r, low) for r in cell.inputs
+                if r != "clk" and r not in cell.in_single and not code.get(r, 1)]
     return out
 
 
@@ -305,8 +331,7 @@ def deck(sub: Subckt, cell: Cell, corner: str, noise: bool = True) -> tuple[str,
     for r in cell.inputs:
         if r == "clk":
             continue
-        edges = [e for k, c in enumerate(cyc) if c[r]
-                 for e in ((k * PERIOD + half, 1), ((k + 1) * PERIOD, 0))]
+        edges = rail_edges(cell, r, [(k * PERIOD + half, (k + 1) * PERIOD, c) for k, c in enumerate(cyc)])
         body.append(f"VF_{r} f_{r} 0 {_pwl(edges, v)}")
     body += [f"CF_{o} f_{o} 0 {LOAD:g}" for o in cell.outputs]
     meas = []

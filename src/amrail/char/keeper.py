@@ -74,7 +74,7 @@ from ..sim.functional import HIGH, LOAD, LOW, SLEW
 from ..verify.tools import workdir
 from .bench import _inst
 from .domino import (DC_STEP, PERIOD, SAMPLE_BEFORE, SUPPLY, NoiseConfig, _fmt_code, _pwl,
-                     codes, keepers, model, noise_configs)
+                     codes, keepers, model, noise_configs, rail_edges)
 from .netlists import Subckt, parse_subckt
 
 # ------------------------------------------------------------------ limits
@@ -698,8 +698,8 @@ def _noise(p: _Probe, val: dict, v: float) -> list[tuple[NoiseConfig, float, boo
 # --- charge sharing
 
 
-def _sharing_pieces(p: _Probe, v: float) -> list[_Piece]:
-    seq = pair_sequence(p.cell)
+def _sharing_pieces(p: _Probe, v: float, seq: list | None = None) -> list[_Piece]:
+    seq = pair_sequence(p.cell) if seq is None else seq
     half = PERIOD / 2
     rails = {r: f"{p.tag}s_{r}" for r in p.rails}
     clk = f"{p.tag}s_clk"
@@ -709,8 +709,7 @@ def _sharing_pieces(p: _Probe, v: float) -> list[_Piece]:
     piece.lines.append(f"V{clk} {clk} 0 {_pwl(clk_edges, v)}")
     meas = []
     for r, net in rails.items():
-        edges = [e for k, c in enumerate(seq) if c[r]
-                 for e in ((k * PERIOD + half, 1), ((k + 1) * PERIOD, 0))]
+        edges = rail_edges(p.cell, r, [(k * PERIOD + half, (k + 1) * PERIOD, c) for k, c in enumerate(seq)])
         piece.lines.append(f"V{net} {net} 0 {_pwl(edges, v)}")
     for k, c in enumerate(seq):
         t0, t1 = k * PERIOD + half, (k + 1) * PERIOD
@@ -724,9 +723,10 @@ def _sharing_pieces(p: _Probe, v: float) -> list[_Piece]:
     return [piece]
 
 
-def _sharing(p: _Probe, val: dict, corner: str, vm: dict[str, float], secs: float) -> Sharing:
+def _sharing(p: _Probe, val: dict, corner: str, vm: dict[str, float], secs: float,
+             seq: list | None = None) -> Sharing:
     v = ngspice.vdd(corner)
-    seq = pair_sequence(p.cell)
+    seq = pair_sequence(p.cell) if seq is None else seq
     r = Sharing(p.target.name, corner, v, tuple(p.cell.outputs), dict(vm), seconds=secs)
     for k, c in enumerate(seq):
         if k:
@@ -763,7 +763,7 @@ def _hold_pieces(p: _Probe, v: float, pairs: list[tuple[dict, dict]], tstop: flo
         rails = {r: f"{p.tag}h{i}_{r}" for r in p.rails}
         piece, nets = p.piece(f"h{i}", "clk", rails)
         for r, net in rails.items():
-            edges = ([(half, 1), (PERIOD, 0)] if prev[r] else []) + ([(T_HOLD, 1)] if code[r] else [])
+            edges = rail_edges(p.cell, r, [(half, PERIOD, prev), (T_HOLD, None, code)])
             piece.lines.append(f"V{net} {net} 0 {_pwl(edges, v)}")
         piece.meas["tran"] = [m for o in low_outputs(p.cell, code) for m in (
             f"meas tran {p.tag}he{i}_{o} FIND v({nets['dn_' + o]}) AT={tstop:.5e}",
@@ -895,9 +895,12 @@ def charge_sharing(targets: Sequence[Target], corner: str, wd: Path | str,
     return [_sharing(p, val, corner, m, secs) for p, m in zip(ps, vm)]
 
 
-def _sharing_run(ps: Sequence[_Probe], corner: str, wd: Path, name: str, jobs: int):
+def _sharing_run(ps: Sequence[_Probe], corner: str, wd: Path, name: str, jobs: int,
+                 seqs: Sequence[list] | None = None):
+    """``seqs``: a code sequence per probe (default: :func:`pair_sequence` of its cell)."""
     v = ngspice.vdd(corner)
-    return _simulate([x for p in ps for x in _sharing_pieces(p, v)], [f"VPWR vpwr 0 {v:g}"],
+    seqs = seqs or [None] * len(ps)
+    return _simulate([x for p, s in zip(ps, seqs) for x in _sharing_pieces(p, v, s)], [f"VPWR vpwr 0 {v:g}"],
                      [("tran", f"tran 1p {{tstop}} 0 {SHARE_TMAX:.3e}")], corner, wd, name, jobs)
 
 
@@ -926,7 +929,8 @@ def noise_pulse(targets: Sequence[Target], corner: str, wd: Path | str,
 def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence[bool] | bool = True,
         grid: PulseGrid = PULSES, hold: float = HOLD, jobs: int = 1,
         hold_after: Sequence[int | None] | None = None, name: str = "keeper",
-        noise: Sequence[list | None] | None = None) -> list[Keeper]:
+        noise: Sequence[list | None] | None = None,
+        sequences: Sequence[list] | None = None) -> list[Keeper]:
     """Every test on every target at ``corner``: DC decks (V_M, and the noise search for the
     targets ``pulses`` selects) and charge-sharing decks, then stopped-clock decks and
     noise-pulse decks.  Up to ``jobs`` decks run at a time.
@@ -938,7 +942,10 @@ def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence
 
     ``noise[i]``, when given, is target i's DC noise search already made (the domino bench's
     ``DominoResult.noise``, the same search: every (code, low rail) from the held state): its
-    pulses take their configuration from it and the search is not run again."""
+    pulses take their configuration from it and the search is not run again.
+
+    ``sequences[i]``, when given, is the code sequence target i's charge-sharing test walks
+    instead of :func:`pair_sequence` (``amrail.char.sharing`` chooses the pairs)."""
     wd = workdir(wd)
     search = [pulses] * len(targets) if isinstance(pulses, bool) else list(pulses)
     given = list(noise) if noise is not None else [None] * len(targets)
@@ -948,12 +955,13 @@ def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence
     v = ngspice.vdd(corner)
     with ThreadPoolExecutor(max_workers=2 if jobs > 1 else 1) as ex:
         dc = ex.submit(_dc_run, ps, corner, wd, f"{name}_dc_{corner}", search, jobs)
-        sh = ex.submit(_sharing_run, ps, corner, wd, f"{name}_share_{corner}", 1)
+        sh = ex.submit(_sharing_run, ps, corner, wd, f"{name}_share_{corner}", 1, sequences)
         (dval, dsecs, _), (sval, ssecs, _) = dc.result(), sh.result()
     ths = [_threshold(p, dval, corner, dsecs) for p in ps]
     noise = [list(g) if w and g is not None else _noise(p, dval, v) if s else []
              for p, s, w, g in zip(ps, search, wants, given)]
-    sharing = [_sharing(p, sval, corner, t.vm, ssecs) for p, t in zip(ps, ths)]
+    seqs = sequences or [None] * len(ps)
+    sharing = [_sharing(p, sval, corner, t.vm, ssecs, s) for p, t, s in zip(ps, ths, seqs)]
     pairs = [worst_pairs(s) for s in sharing]
     if hold_after is not None:
         pairs = [own + [x for x in pairs[j] if x not in own] if j is not None else own

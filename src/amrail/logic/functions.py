@@ -254,15 +254,55 @@ class Stage(Cell):
         return self.rails_out
 
 
+class TableOps:
+    """The Boolean algebra on truth tables: a value is a Python int whose bit ``b`` is the
+    value under assignment ``b`` of ``n`` variables (variable ``i`` is bit ``i`` of ``b``)."""
+
+    def __init__(self, n: int):
+        self.n = n
+        self.full = (1 << (1 << n)) - 1
+
+    def var(self, i: int) -> int:
+        """The table of variable ``i``: blocks of 2^i zeros then 2^i ones."""
+        block = ((1 << (1 << i)) - 1) << (1 << i)
+        period = 1 << (i + 1)
+        out, reps = block, 1
+        while reps * period < (1 << self.n):     # doubling: log steps, not 2^n
+            out |= out << (reps * period)
+            reps *= 2
+        return out & self.full
+
+    def and_(self, *xs):
+        out = self.full
+        for x in xs:
+            out &= x
+        return out
+
+    def or_(self, *xs):
+        out = 0
+        for x in xs:
+            out |= x
+        return out
+
+    def not_(self, x):
+        return self.full & ~x
+
+    def const(self, v):
+        return self.full if v else 0
+
+
 def _depends(cell: Cell, outputs: tuple, rail: str) -> bool:
     """True when flipping ``rail`` changes one of ``outputs`` for some value of the other
-    input rails (every Boolean assignment, valid dual-rail code or not)."""
-    others = [n for n in cell.inputs if n != rail]
-    for bits in itertools.product((False, True), repeat=len(others)):
-        r = dict(zip(others, bits))
-        lo = evaluate(cell, BoolOps, {**r, rail: False})
-        hi = evaluate(cell, BoolOps, {**r, rail: True})
-        if any(lo[o] != hi[o] for o in outputs):
+    input rails (every Boolean assignment, valid dual-rail code or not): the outputs' truth
+    tables over all inputs, cofactor against cofactor."""
+    names = list(cell.inputs)
+    ops = TableOps(len(names))
+    tables = evaluate(cell, ops, {n: ops.var(i) for i, n in enumerate(names)})
+    i = names.index(rail)
+    hi = ops.var(i)
+    for o in outputs:
+        f = tables[o]
+        if (f & hi) != ((f & ~hi & ops.full) << (1 << i)):
             return True
     return False
 

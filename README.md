@@ -77,7 +77,7 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 
 ## Where things stand (numbers from `reports/`)
 
-**Status.** The list of unmet figures (`make unmet`) holds 50 rows (Release 1: 1; Release 2: 40; Release 3: 7; After the 8-bit block: 2).
+**Status.** The list of unmet figures (`make unmet`) holds 49 rows (Release 1: 1; Release 2: 41; Release 3: 5; After the 8-bit block: 2).
 It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
 the 21 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
 them), each with the test that decides it (`tests/test_mission.py`); `make release` refuses

@@ -46,6 +46,72 @@ inputs and clk; a user places them side by side. The footed GPK in parts is also
 the footed three-output engine case of the same function with internal precharge
 (`tests/cases/gpk_d1.cdl`, 31 sites).
 
+### The adder's remaining cells: hand CDL, no layout yet
+
+G3H4I4, I4, H8, G7:0, the Manchester-3 stage, the sum-select gate and the input gate have a
+hand CDL in `cells/` and no layout yet (`amrail.cells.domino.PLANNED`): `make lib` does not
+solve them, `verilog/amrail.v` does not hold them (their models are
+`verilog/amrail_planned.v`), and each stands in `unmet.toml` until it has every view. They are
+simulated before layout (`make prelayout`, `reports/prelayout.md`, below). The parts, with the
+transistors of each form (keepers included; D1 / D2):
+
+| mission cell | library cells (parts) | transistors D1 / D2 | as one cell D1 / D2 |
+|---|---|---|---|
+| `g3h4i4` | `g3_dX_h`, `g3_dX_l` (16 / 15 each), `h4_dX_h`, `h4_dX_l` (18 / 17 each), `i4_dX_h` (14 / 13), `i4_dX_l` (13 / 12) | 95 / 89 | 90 / 89 |
+| `h8` | the same `g3_dX_h/_l` and `h4_dX_h/_l` on adder bits 5..8 | 68 / 64 | 65 / 64 |
+| `i4` | `i4_dX_h`, `i4_dX_l` | 27 / 25 | 26 / 25 |
+| `g70` | `g70_dX_c0` (15 / 14), `g70_dX_c1` (17 / 16), one per output pair | 32 / 30 | 31 / 30 |
+| `manchester3` | `manchester3_dX_h`, `manchester3_dX_l` (20 / 19 each), one chain per rail | 40 / 38 | 39 / 38 |
+| `sum_select` | the cell itself | 23 / 20 | 23 / 20 |
+| `input_gate` | the cell itself (D1 only) | 13 | 13 |
+
+Why these parts. The largest cell the engine has solved for the library is `ao21_d1` (15
+transistors, 16 sites), and the whole footed GPK (27 transistors) does not route
+(`reports/engine.md`); every part above has at most 20 transistors.
+
+- **G3, H4 and I4 gates, one cell per rail.** The paper counts G3, H4 and I4 as gates of their
+  own, each rail a gate (High Speed Adder Design: Constructing an 8bit Naffziger Adder,
+  section 3.2 and Table 2), and G3H4I4, H8 and I4 are the same three gates on different bits:
+  H8:5 and G7:5 are H4 and G3 on adder bits 5..8, I8:5 is I4 on bits 4..7. So the library
+  builds six gates per form and realises G3H4I4 as all six, H8 as the four G3 and H4 gates,
+  I4 as the two I4 gates (`amrail.mission.SHARED_PARTS`). As dual-rail cells they would take
+  25 to 33 transistors each.
+- **H4 in one stage.** H4:1 = G4 + G3:1 is drawn as the G4 stack beside a copy of the G3:1
+  network, not as a second stage on the G3 gate's output: Ling's pseudo-generate exists to
+  save that stage (section 2.3). It costs 12 evaluate nfets per rail instead of 3.
+- **G7:0 per output pair** (15 and 17 transistors): the two rails of each pseudo-carry share
+  one foot.
+- **The Manchester stage per rail chain** (20): the h chain (`g_j`, `p_j`, `gin_h`) and the
+  l chain (`k_j`, `p_j`, `gin_l`) share no node.
+- **The sum-select gate whole** (23 / 20): its two rails share the carry-select network
+  (`C_h` under g, k of `s_h` and under p of `s_l`; `C_l` the other way round), 12 evaluate
+  nfets where two separate rails would take 18; two of its nodes join only through p and g
+  or k together, or both rails of one pair, which no valid code turns on.
+
+Structure and device roles.
+
+- **Manchester chain.** Each chain node `x0..x2` is a dynamic node with its own precharge
+  pfet, keeper and inverter; the pass nfet `p_j` (`MPS_j`) joins node j to node j-1, the
+  generate (kill) nfet pulls node j down, and `gin` sits on top of the first pass nfet
+  `p_0`. In the 1-of-3-hot triple `p_j` and `g_j` (`k_j`) are never high together, so a pass
+  nfet never joins a node to ground from above (checked at switch level on every code,
+  `amrail.char.switch`).
+- **Internal precharge.** Where the keeper tests need it, a clocked pfet (`MPI_*`, W 0.42)
+  precharges an internal stack node. A pfet, not the nmos the paper used on G3H4I4's loaded
+  internal node (section 3.2.2): the pfet charges the node to VDD where an nmos stops a
+  threshold below it, the drop the paper itself warns of, and it takes the clock that the
+  precharge pfets take. Rule (swept in `reports/prelayout.md`): for each output whose
+  charge-sharing margin is below the keeper gate at some corner, precharge the stack node
+  next to its dynamic node with the most diffusion, then the next, until every margin meets
+  the gate at every corner. The report lists each such cell's margins without its internal
+  precharge beside those with it; one node per rail suffices (two in `sum_select_d1`, one
+  per rail).
+- **Input gate.** A static inverter (`MIXN`/`MIXP`, the input gate's own role, "Sizing")
+  makes `x'` for the l rail's evaluate nfet; both evaluate nfets stand on one clocked foot.
+
+The adder (`block/amrail_adder8.v`) uses the D1 form of every cell: one clock and no delayed
+precharge clock, which a D2 stage behind a D1 stage needs ("Forms").
+
 The footed (D1) dual-rail cells share one clocked foot between their rails (and2, or2, ao21;
 each GPK part has its own): in an evaluate exactly one rail's network conducts, so one foot
 carries it, and the foot's clk load and area are paid once. No internal node is precharged:
