@@ -38,12 +38,8 @@ def _swapped(tmp_path: Path) -> Path:
 # ------------------------------------------------------------------ Icarus
 
 
-@needs_icarus
-def test_icarus_committed_netlist_every_vector_right(tmp_path):
-    r = A.icarus_run(workdir=tmp_path)
-    assert r.problems == [], "\n".join(r.problems)
-    assert (r.vectors, r.wrong, r.precharge_fail) == (A.ALL_VECTORS, 0, 0) == (131072, 0, 0)
-    assert r.right == 131072
+# The committed netlist on all 2^17 vectors: tests/test_mission.py::test_item_is_built[adder8_icarus]
+# (amrail.block.adder.icarus_problems: 131072 vectors run, none wrong, no precharge failure).
 
 
 def test_swap_patch_is_a_deliberate_test_bug_that_crosses_two_wires():

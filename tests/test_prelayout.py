@@ -10,7 +10,7 @@ before layout.
   report is caught;
 * simulated here: the two G3H4I4 faults of the mission (its H4 keepers removed; its inputs A4
   and A1 swapped), each a patch applied to copies of the H4 gates' CDLs, fail their test at
-  every corner while the cells as drawn pass it.
+  every corner (the cells as drawn pass the same tests in the report, on their current CDL).
 """
 from __future__ import annotations
 
@@ -129,17 +129,26 @@ def test_a_fault_patch_that_no_longer_fits_is_refused(tmp_path):
 
 
 def _faults(out: Path):
-    """Every fault of tests/cases/prelayout on copies of its CDLs at every corner, and the
-    cells it patches as drawn, with its test only (the charge sharing on the cells' own
-    worst pairs)."""
+    """Every fault of tests/cases/prelayout on copies of its CDLs at every corner, with its test
+    only (charge sharing on the good cells' worst pairs).  The copies are simulated one cell
+    at a time in the patch's order until one fails at every corner: one failing cell catches
+    the fault (the report of make prelayout runs them all, and the cells as drawn)."""
     res = {}
     for path in FAULTS:
+        if path.stem not in SIMULATED:
+            continue
         f = P.load_fault(path)
-        good = {n: (REPO / "cells" / f"{n}.cdl").read_text() for n in f.texts}
-        base = P.simulate(good, out / f"{f.name}_good", jobs=jobs(), tests=(f.check,), tag="_good")
-        pairs = {n: r.pairs for n, r in base.items()}
-        bad = P.simulate(f.texts, out / f.name, jobs=jobs(), tests=(f.check,), pairs_of=pairs, tag="_bad")
-        res[f.name] = (f.check, P.fault_caught(f, base), P.fault_caught(f, bad))
+        found: dict[str, list[str]] = {}
+        for name, text in f.texts.items():
+            good = (REPO / "cells" / f"{name}.cdl").read_text()
+            pairs = {name: P.worst_pairs(cdl.parse(good, name)[0], CD.logic_of(name))}
+            bad = P.simulate({name: text}, out / f.name, jobs=jobs(), tests=(f.check,), pairs_of=pairs,
+                             tag=f"_{f.name}")
+            for c, x in P.fault_caught(f, bad).items():
+                found.setdefault(c, []).extend(x)
+            if all(found.get(c) for c in CORNERS):
+                break
+        res[f.name] = (f.check, found)
     return res
 
 
@@ -148,12 +157,17 @@ def faults(shared_root):
     return run_once(shared_root, "prelayout_faults", _faults)
 
 
+# simulated in make test: the G3H4I4 faults of both forms but the D2 form's swapped inputs,
+# which costs four runs of 256 codes more; the report of make prelayout holds every fault
+# (test_report_shows_every_planned_cell_passing_on_its_current_cdl checks that each is caught)
+SIMULATED = [f.stem for f in FAULTS if f.stem != "g3h4i4_d2_a4_a1_swapped"]
+
+
 @pytest.mark.needs("ngspice", "$PDK_ROOT")
-@pytest.mark.parametrize("fault", [f.stem for f in FAULTS])
-def test_fault_is_caught_at_every_corner_and_the_cells_pass(fault, faults):
-    check, good, bad = faults[fault]
+@pytest.mark.parametrize("fault", SIMULATED)
+def test_fault_is_caught_at_every_corner(fault, faults):
+    check, bad = faults[fault]
     for c in CORNERS:
-        assert not good.get(c), f"{fault}: the cells as drawn fail {check} at {c}: {good[c][:3]}"
         assert bad.get(c), f"{fault}: the copy passes {check} at {c}"
 
 
@@ -171,10 +185,10 @@ def test_report_names_its_command_and_commit():
 
 
 @pytest.mark.parametrize("plant", ["stale CDL", "missing corner", "failed gate", "missed fault",
-                                   "missing cell", "garbled table"])
+                                   "missing cell", "garbled table", "sweep pick"])
 def test_report_check_catches_a_bad_report(plant):
     text = REPORT.read_text()
-    name, corner = "h4_d1_l", CORNERS[-1]
+    name, corner = "h4_d1_l", list(CORNERS)[-1]
     if plant == "stale CDL":
         row = next(l for l in text.splitlines() if l.startswith(f"| {name} |") and len(l.split("|")) == 8)
         bad = text.replace(row, row.replace(row.split("|")[2], " 000000000000 "))
@@ -192,13 +206,21 @@ def test_report_check_catches_a_bad_report(plant):
         bad = text.replace(row, "|".join(cells))
     elif plant == "missing cell":
         bad = "\n".join(l for l in text.splitlines() if not l.startswith(f"| {name} |"))
+    elif plant == "sweep pick":
+        rows = [l for l in text.splitlines() if l.startswith("| pass nfet | manchester3_d1_h |")]
+        moved = {r: r.replace(" **picked** |", " |") for r in rows if "**picked**" in r}
+        moved |= {r: r[:r.rstrip().rstrip("|").rstrip().rfind("|")] + "| **picked** |"
+                  for r in rows if "| 0.8 |" in r}
+        bad = text
+        for old, new in moved.items():
+            bad = bad.replace(old, new)
     else:
         bad = text.replace("| cell | CDL | T |", "| cell | digest | T |")
     assert bad != text
     got = P.report_problems(bad, faults=[f.stem for f in FAULTS])
     assert got, plant
     want = {"stale CDL": name, "missing corner": corner, "failed gate": name, "missed fault": FAULTS[0].stem,
-            "missing cell": name, "garbled table": "cell table"}[plant]
+            "missing cell": name, "garbled table": "cell table", "sweep pick": "manchester3_d1_h"}[plant]
     assert all(want in g for g in got), got
 
 

@@ -14,7 +14,13 @@ switch-level view of a hand CDL, and the keeper bench walking the chosen pairs a
   of the sizing sweep, the lowest dynamic-node voltage of each output over every ordered
   pair (the keeper bench's own walk, :func:`amrail.char.keeper.charge_sharing`) against the
   lowest over the method's candidates walked by the same bench, within ``AGREE`` V;
-* :func:`amrail.char.sharing.run`: every keeper test with the chosen pairs, on one cell.
+* :func:`amrail.char.sharing.run`: every keeper test with the chosen pairs, on one cell;
+* every ordered pair in pieces: :func:`amrail.char.sharing.chained_pieces` holds every ordered
+  pair exactly once for 1 to 64 codes, is the bench's own walk when uncut, and a piece dropped
+  or doubled is found; the method's first candidate has rank 1 in its order of every pair;
+* the report (reports/sharing.md, ``python -m amrail.char.sharing``): every library cell and
+  output at both corners present and within tolerance; a garbled copy (a row removed, a value
+  pushed past 2 mV, a corner section missing, no head, a row without result) gives a finding.
 """
 from __future__ import annotations
 
@@ -30,6 +36,7 @@ from amrail.cells.domino import logic_of
 from amrail.char import domino_sizing as DS
 from amrail.char import keeper as K
 from amrail.char import sharing as S
+from amrail.sim import ngspice
 from amrail.char.domino import codes
 from amrail.logic.functions import CELLS as LOGIC, stage
 
@@ -359,7 +366,8 @@ GARBLES = {
     "no head": (lambda t: t.replace("Written by `python -m amrail.char.sharing", "Written by `amrail", 1),
                 "head:"),
     "no result": (lambda t: t.replace(_row(t, "and2_d1", "y_h", TT),
-                                      "| and2_d1 | y_h | | | | | | | | no result: ngspice failed |"),
+                                      "| and2_d1 | y_h |" + " |" * (len(S.COLUMNS) - 3)
+                                      + " no result: ngspice failed |"),
                   "and2_d1 y_h: no result"),
 }
 
@@ -371,3 +379,20 @@ def test_garbled_report_gives_a_finding(garble):
     assert text != _report()
     found = S.report_problems(text)
     assert any(finding in f for f in found), found
+
+
+def test_method_agrees_with_every_ordered_pair_on_the_64_code_cells():
+    """Where every ordered pair still runs (the 64-code G3 gates, in chained pieces, make
+    sharing), the method's worst candidate is within the 2 mV tolerance of the exhaustive worst
+    at every corner (reports/sharing.md).  Not met on g3_d2_l (unmet.toml)."""
+    text = REPORT.read_text()
+    secs = S._sections(text)
+    bad = []
+    for c in ngspice.CORNERS:
+        title = S.PIECES_TITLE.format(corner=c)
+        assert title in secs, f"reports/sharing.md has no section {title}"
+        rows = S._table_rows(secs[title])
+        assert {r.get("cell") for r in rows} >= set(S.sixty_four()), rows
+        bad += [f"{r['cell']} {r['output']} {c}: {r['difference (mV)']} mV" for r in rows
+                if r.get("verdict") != "agree"]
+    assert not bad, "the method disagrees with every ordered pair: " + "; ".join(bad)

@@ -32,9 +32,17 @@ OTHER_CORNERS = [c for c in SPEC.corners if c != BLOCK_CORNER]
 
 
 def _ports(config: Path) -> tuple[tuple[str, ...], tuple[str, ...]]:
-    """Input and output ports of the block's top module (the Verilog beside its config)."""
+    """Input and output ports of the block's top module (the DESIGN_NAME of the config.mk
+    beside ``config``, a config or an SDC, in the
+    Verilog beside its config; other modules there, such as block/amrail_adder8.v and its
+    testbench, are not the flow's block)."""
+    cfg = config if config.name == "config.mk" else config.parent / "config.mk"
+    top = re.search(r"^\s*export\s+DESIGN_NAME\s*[:?]?=\s*(\S+)", cfg.read_text(), re.M).group(1)
     text = "\n".join(p.read_text() for p in config.parent.glob("*.v"))
     text = re.sub(r"//[^\n]*", "", text)
+    mods = re.findall(rf"\bmodule\s+{re.escape(top)}\b.*?\bendmodule\b", text, re.S)
+    assert len(mods) == 1, f"{config}: {len(mods)} modules {top} beside it"
+    text = mods[0]
     ins = [p.strip() for m in re.findall(r"\binput\s+(?:wire\s+)?([^;]+);", text) for p in m.split(",")]
     outs = [p.strip() for m in re.findall(r"\boutput\s+(?:wire\s+)?([^;]+);", text) for p in m.split(",")]
     return tuple(ins), tuple(outs)

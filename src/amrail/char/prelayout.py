@@ -449,6 +449,7 @@ class Report:
     cells: dict[str, dict] = field(default_factory=dict)          # name -> {digest, T, keepers, switch}
     corners: dict[str, dict[str, dict]] = field(default_factory=dict)   # corner -> name -> {function, gates}
     faults: dict[str, dict[str, bool]] = field(default_factory=dict)    # fault -> corner -> caught
+    sweeps: dict[tuple, dict[float, dict]] = field(default_factory=dict)  # (role, cell) -> W -> {gates, picked}
 
 
 def _rows(block: str) -> list[list[str]]:
@@ -479,6 +480,13 @@ def read_report(text: str, where: str = "reports/prelayout.md") -> Report:
             for row in rows[1:]:
                 rep.faults[row[0]] = {c: v.startswith("caught") for c, v in zip(cols, row[3:])}
             continue
+        if title.strip().startswith("Sizing"):
+            if not rows or rows[0][:3] != ["role", "cell", "W (um)"] or rows[0][-1] != "picked":
+                raise ValueError(f"{where}: section {title.strip()} has no sweep table (role | cell | W (um) | ... | picked)")
+            for row in rows[1:]:
+                rep.sweeps.setdefault((row[0], row[1]), {})[float(row[2])] = {
+                    "gates": row[-2], "picked": row[-1] == "**picked**"}
+            continue
         corner = title.strip()
         if not rows or rows[0][:2] != ["cell", "function"] or rows[0][-1] != "gates":
             raise ValueError(f"{where}: section {corner} has no cell table (cell | function | ... | gates)")
@@ -488,11 +496,12 @@ def read_report(text: str, where: str = "reports/prelayout.md") -> Report:
     return rep
 
 
-def report_problems(text: str, *, cells=None, corners=tuple(ngspice.CORNERS), faults=(),
+def report_problems(text: str, *, cells=None, corners=tuple(ngspice.CORNERS), faults=(), sweeps: bool = True,
                     where: str = "reports/prelayout.md") -> list[str]:
     """What keeps the report from showing every cell without layout simulated on its current
     CDL: a cell missing or on another CDL text (its digest), a corner missing, a function or a
-    gate not passed, a fault not listed or missed at a corner."""
+    gate not passed, a fault not listed or missed at a corner, a role sweep missing or whose
+    pick is not the width the cell's CDL draws."""
     try:
         rep = read_report(text, where)
     except ValueError as e:
@@ -516,6 +525,21 @@ def report_problems(text: str, *, cells=None, corners=tuple(ngspice.CORNERS), fa
                 out.append(f"{where}: {n} has no row at {c}")
             elif r["function"] != "PASS" or r["gates"] != "met":
                 out.append(f"{where}: {n} at {c}: function {r['function']}, gates {r['gates']}")
+    for sw in (role_sweeps() if sweeps else ()):
+        rows = rep.sweeps.get((sw.role, sw.cell))
+        if not rows:
+            out.append(f"{where}: no sweep of the {sw.role} on {sw.cell}")
+            continue
+        picked = [w for w, r in rows.items() if r["picked"]]
+        if len(picked) != 1:
+            out.append(f"{where}: the {sw.role} sweep on {sw.cell} picks {len(picked)} widths, not one")
+            continue
+        now = sorted({float(m) for m in re.findall(
+            rf"^(?:{'|'.join(re.escape(x) for x in sw.prefixes)})\S*\s[^\n]*?\bW=(\S+)",
+            cdl_path(sw.cell).read_text(), re.M | re.I)}) or [0.0]
+        if now != [picked[0]]:
+            out.append(f"{where}: the {sw.role} sweep on {sw.cell} picks W {picked[0]:g}, "
+                       f"cells/{sw.cell}.cdl has {', '.join(f'{w:g}' for w in now)}")
     for f in faults:
         got = rep.faults.get(f)
         if got is None:

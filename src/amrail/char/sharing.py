@@ -61,7 +61,9 @@ The method (:func:`analyse`, :class:`Model`)
     (``tests/test_sharing.py``); on ``g3_d1_h`` and ``g3_d1_l`` (64 codes; the 4096 ordered
     pairs of :func:`amrail.char.keeper.pair_sequence` walked in eight pieces, each starting
     on the code the one before ends on) the first candidate is the pair with the lowest node
-    voltage.  :func:`analyse` on a 256-code
+    voltage.  ``reports/sharing.md`` (:func:`main`) holds the whole comparison, at both
+    corners, on the library cells and the four 64-code G3 cells, with every output where
+    the method does not agree.  :func:`analyse` on a 256-code
     cell: 0.12-0.33 CPU s.
 
 Simulation (:func:`charge_sharing`, :func:`run`)
@@ -462,7 +464,7 @@ def cases_of(s: K.Sharing, pairs: Sequence[tuple[dict, dict]]) -> list[K.ShareCa
 
 # Ordered pairs per piece of the exhaustive walk on a cell with many codes.  Measured on
 # g3_d1_h at ss_100C_1v60: the whole walk (4096 pairs, 8.2 us) aborted with "Timestep too
-# small"; eight pieces of 512 pairs (1.0 us each) ran.
+# small" 7.65 us in, after 196 CPU s; eight pieces of 512 pairs (1.0 us each) ran.
 PIECE_PAIRS = 512
 
 
@@ -616,6 +618,7 @@ class Row:
     method_min: float = float("nan")       # V
     rank: int = 0                          # the method's rank of the exhaustive worst pair
     ties: int = 0
+    every_cand_min: float = float("nan")   # V: the lowest over the candidates in the exhaustive walk
     problem: str = ""                      # why there is no result
 
     @property
@@ -657,6 +660,9 @@ def compare(name: str, corner: str, cell: Cell, every: K.Sharing, chosen: K.Shar
             wm = min(mine, key=lambda x: x.node_min)
             r.method_pair, r.method_min = wm.pair, wm.node_min
             r.method_index = own.index((wm.prev, wm.code)) + 1
+        there = [x.node_min for x in every.cases if x.output == o and (x.prev, x.code) in own]
+        if there:
+            r.every_cand_min = min(there)
         r.problem = "; ".join(probs[:3])
     return rows
 
@@ -789,7 +795,7 @@ PIECES_TITLE = "64-code planned cells at {corner}"
 TIMES_TITLE = "The method's CPU time per planned cell"
 COLUMNS = ("cell", "output", "exhaustive worst pair", "node min (V)", "method's worst candidate",
            "candidate", "its node min (V)", "difference (mV)", "rank of the exhaustive worst",
-           "verdict")
+           "candidates in the exhaustive walk (V)", "verdict")
 
 
 def _expected(names: Sequence[str]) -> list[tuple[str, str]]:
@@ -810,7 +816,7 @@ def _cell_row(r: Row) -> str:
     verdict = r.verdict + (f": {r.problem}" if r.problem else "")
     return (f"| {r.cell} | {r.output} | {r.every_pair} | {v(r.every_min)} | {r.method_pair} | "
             f"{('#' + str(r.method_index)) if r.method_index else ''} | {v(r.method_min)} | {d} | {rank} | "
-            f"{verdict} |")
+            f"{v(r.every_cand_min)} | {verdict} |")
 
 
 def _table(rows: Sequence[Row]) -> list[str]:
@@ -879,7 +885,9 @@ def report(lib: dict[str, Run], big: dict[str, dict[str, Run]], times: Sequence[
         "(candidate = its place in the method's list); difference = method - exhaustive; "
         f"agree when |difference| <= {AGREE * 1e3:g} mV.  Rank: the place of the exhaustive worst "
         "pair among every ordered pair holding the output low in the method's order (a range "
-        "when pairs tie on score, exposure and shared capacitance).", "",
+        "when pairs tie on score, exposure and shared capacitance).  Candidates in the exhaustive "
+        "walk: the lowest node voltage over the output's own candidates as the exhaustive walk "
+        "measured them (the same pairs, in the other walk's history).", "",
     ]
     for c in corners:
         r = lib[c]

@@ -25,7 +25,11 @@ Liberty and Verilog views), `make check` (the per-cell check chain with stage ti
 keeper tests and their faults, beside the nearest hs cells, `reports/domino.md`), `make sizing`
 (the domino sizing sweep and its rule, `reports/domino_sizing.md`), `make abutment` (every amrail cell
 beside every hs cell, `reports/abutment.md`), `make channels` (the gate-contact
-channel proof sweep, `reports/channels.md`), `make unmet` (prints the list of unmet
+channel proof sweep, `reports/channels.md`), `make prelayout` (the adder's cells with a hand
+CDL and no layout yet: function, keeper tests, the G3H4I4 faults and the sweeps of their new
+device roles, `reports/prelayout.md`), `make sharing` (the charge-sharing method against every
+ordered pair of codes, `reports/sharing.md`), `make adder` (the structural 8-bit adder in
+Icarus and its inventory, `reports/adder.md`), `make unmet` (prints the list of unmet
 figures by release, with a count per release), `make release` (tags `v<version>`; refused while that list holds a row).
 
 ## Tests, unmet figures, releases
@@ -69,6 +73,9 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 | `src/amrail/cdl/`, `place/` | CDL reader, CP-SAT placement (`cpsat.py`, and `cluster.py`: one part per output stage, for cells too dense for the tracks) and Euler baseline |
 | `src/amrail/route/`, `engine.py` | z3 gate-contact packing and li1/met1 track assignment; CDL -> cell |
 | `src/amrail/char/domino*.py`, `keeper.py`, `beside_hs.py` | domino benches: function over all dual-rail codes, delays, energy, noise margin (`domino.py`); a second delay bench and clk capacitance (`domino_check.py`); charge sharing, stopped clock, noise pulses (`keeper.py`); the nearest hs cells (`beside_hs.py`); sizing (`domino_sizing.py`); the library's domino cells after extraction (`domino_library.py`) |
+| `src/amrail/char/switch.py`, `sharing.py`, `prelayout.py` | a hand CDL at switch level against its logic model (`switch.py`); the worst charge-sharing pairs from the evaluate network (`sharing.py`); the cells without layout simulated before layout (`prelayout.py`) |
+| `src/amrail/block/adder.py`, `block/amrail_adder8.v` | the structural 8-bit adder: its netlist check, its Icarus run on every vector (`block/amrail_adder8_tb.v`), its inventory |
+| `src/amrail/patch.py` | planted bugs as patches applied to copies (`tests/cases/*/*.patch`) |
 | `src/amrail/mission.py` | the mission item by item (domino cells, proofs, blocks; `docs/domino.md`) with the check that decides each (`tests/test_mission.py`) |
 | `src/amrail/unmet.py` | the list of unmet figures (`unmet.toml`) by release |
 | `cells/*.cdl` | hand-written schematics |
@@ -77,7 +84,7 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 
 ## Where things stand (numbers from `reports/`)
 
-**Status.** The list of unmet figures (`make unmet`) holds 49 rows (Release 1: 1; Release 2: 41; Release 3: 5; After the 8-bit block: 2).
+**Status.** The list of unmet figures (`make unmet`) holds 50 rows (Release 1: 1; Release 2: 42; Release 3: 5; After the 8-bit block: 2).
 It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
 the 21 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
 them), each with the test that decides it (`tests/test_mission.py`); `make release` refuses
@@ -98,6 +105,9 @@ the 12 draw more signal met1 than their target (below).
 | `reports/channels.md` | gate contacts under the n row and over the p row (docs/template.md): six fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, pads 0.50 apart, a supply strip beside a pad) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
 | `reports/domino.md` | the library's domino cells after extraction at tt and ss: sites, transistors, function, delays (checked by a second bench), energy, clk capacitance, noise margin, charge-sharing droop, stopped clock, noise pulses, keeper W/L; the faults each test catches; beside the nearest hs cell |
 | `reports/domino_sizing.md` | the sizing sweep of the domino cells and the sizes its rule picks (`docs/domino.md`, "Sizing") |
+| `reports/prelayout.md` | the adder's cells without layout (hand CDL, the engine's diffusion) at tt and ss: function over every valid code, V_M, charge sharing on the worst pairs, stopped clock; the G3H4I4 faults; the sweeps of the Manchester pass nfets, the internal precharge and the input inverter |
+| `reports/sharing.md` | the charge-sharing method's candidates against every ordered pair of codes |
+| `reports/adder.md` | the structural adder in Icarus (vectors right of 2^17, precharge failures, a crossed-wire copy) and its cells and transistors beside the paper's Table 2 |
 | `reports/test_times.md` | the test suite's time by stage, written by the last measured run (its CPU count in the section title) |
 
 Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
@@ -138,6 +148,24 @@ output inverter's threshold (ao21_d1 at ss), every node held through a 1 us stop
 without its keepers every cell fails the stopped clock, and ao21 with two inputs swapped fails
 function. Beside hs at tt: and2_d2 109 ps and 20.8 um^2 against and2_1's 95 ps and 8.0 um^2
 (the domino cell gives both rails), the GPK 113 ps (unfooted) against ha_1's 170 ps.
+
+The adder as a schematic (`docs/domino.md`, "The adder's remaining cells"; `docs/equations.md`,
+"The structural netlist"). Every remaining domino cell has a hand CDL in `cells/`, in both forms
+(the input gate D1 only), built in parts of at most 20 transistors: the G3, H4 and I4 gates one
+cell per rail (G3H4I4 is all six, H8 the G3 and H4 gates on the upper nibble, I4 the I4 gates),
+G7:0 one cell per pseudo-carry, the Manchester-3 stage one cell per rail chain, the sum-select
+gate and the input gate whole. They have no layout yet and stay in the unmet list. Before
+layout (`make prelayout`, `reports/prelayout.md`), with the diffusion the engine draws, every one
+computes its model on every valid code at switch level and in ngspice at tt and ss, and meets
+the keeper gates (charge sharing on the worst pairs, stopped clock 1 us); the smallest
+charge-sharing margin is 0.173 V (`h4_d1_l`, ss, gate 0.16 V). Eleven cells precharge one
+internal node per rail (without it each fails that gate at ss); the Manchester pass nfets are
+1.0 um by the evaluate rule. G3H4I4 with its H4 keepers removed fails charge sharing, and with
+A4 and A1 swapped fails function, at both corners in both forms. Their DC noise margins are not
+measured yet (unmet list). The structural adder `block/amrail_adder8.v` (80 instances, all D1)
+gives 131072 of 131072 vectors right in Icarus with no precharge failure; a copy with two wires
+crossed gives 16384 wrong (`reports/adder.md`, `make adder`). It holds 1067 transistors, 128 of
+them keepers; the reference paper's adder holds 606 and no keepers.
 
 Routing over the cells (`docs/template.md`, "Strip contacts"): in the sky130hs flow met1 is the
 block router's first layer, so the engine routes in li1 first. A strip contact's licon goes

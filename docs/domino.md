@@ -162,6 +162,23 @@ corner (`make domino`, `amrail.char.domino_library`; the figures are `reports/do
   (`amrail.char.domino_check`) within 0.5 %, and the clk capacitance by charge and by
   small-signal analysis within 5 %.
 
+### Charge sharing on cells with many codes
+
+Every ordered pair of codes is simulated for a cell of at most 8 codes (the library's cells).
+Above that (the G3, H4 and I4 gates have 64 to 256 codes: 65,536 pairs) the charge-sharing
+test walks the worst pairs that `amrail.char.sharing` ranks from the evaluate network at
+switch level (`amrail.char.switch`): for each code holding an output low, the internal nets
+its conducting network joins to the dynamic node, weighted by their estimated capacitance;
+for each such code, the previous code that leaves most of that capacitance discharged, with
+the charge the previous code's falling gates pull out of it and the code's rising gates push
+in (the module docstring states the score exactly). The three best pairs per output go to
+the keeper bench. On every library cell and output, the lowest node voltage over these
+candidates equals the lowest over every ordered pair within 0.9 mV at tt and ss (tolerance
+2 mV; `tests/test_sharing.py`, `reports/sharing.md`, `make sharing`). On the 64-code G3 gates,
+where every ordered pair still runs in chained pieces, it agrees on three of the four cells
+and misses `g3_d2_l` by 4.9 mV at tt and 2.8 mV at ss (`unmet.toml`); the 256-code H4 and I4
+gates have no exhaustive comparison.
+
 ## What a cell owes before it leaves the list
 
 Every view (GDS/.mag from the build, LEF, Liberty at every shipped corner, Verilog model,
@@ -219,6 +236,28 @@ keeper's; no nfet is narrower than 0.36 um (below 0.42 um it is the kit's
    next is swept. A cell built in parts takes the pick of its heaviest part. A role not
    swept on a cell takes the pick of its form's reference cell (and2_d1 for D1, and2_d2
    for D2).
+
+The adder's remaining cells ("The adder's remaining cells" above) take the reference cells'
+picks for these roles, and add three roles, each swept by `make prelayout`
+(`amrail.char.prelayout.role_sweeps`; figures in `reports/prelayout.md`, "Sizing of the
+roles the rule did not cover"). Admissible there means: functional at every corner and every
+keeper gate met (charge-sharing margin, output level, stopped clock) at every corner; the DC
+noise margin, which rule 1 asks for, is not measured on these cells yet (`unmet.toml`).
+
+8. **Manchester pass nfets** (`MPS_*`): the evaluate rule (2) on the chain's t_eval, swept
+   0.42, 0.64, 0.8, 1.0 um on the h chain of each form (the l chain is its mirror). Every
+   step buys e >= 0.25 (the pass nfets set the chain's delay: 5 in series to the far node),
+   so the rule stops at the sweep's end, 1.0 um, in both forms (D2 at 0.8, its evaluate
+   pick, would be 11 % slower at ss).
+9. **Internal precharge** (`MPI_*`): where the keeper tests fail without one, a clocked pfet
+   on the stack node next to the dynamic node with the most diffusion, then the next, until
+   every margin meets the gate at every corner; W the narrowest admissible (0.42, 0.64 um
+   swept on `h4_d1_l`, the cell with the least margin). Swept with and without on every cell
+   that has one: without it each fails the charge-sharing gate at ss.
+10. **The input gate's static inverter** (`MIXN`/`MIXP`): n 0.42 um, p the narrowest
+    admissible (0.42, 0.84, 1.18 swept). x is static and settles in the precharge (the bench
+    applies it a quarter period before the clock rises), so the inverter is off the evaluate
+    path: t_eval moves by 1-2 % across the sweep.
 
 What the rule picked (`reports/domino_sizing.md`): D1 cells precharge 0.84, evaluate 1.0,
 foot 0.64, keeper 0.42/0.5, inverter 0.42/0.84; D2 cells precharge 1.18, evaluate 0.8,

@@ -53,6 +53,18 @@ For each pseudo-carry `c` in {0, 1} (`G^c_j:0` is the carry out of bit j assumin
     Cout^c  = T8 (H8:5 + I8:5 (H4:1 + c I4:1))                              (or2, ao21, and2)
     Cout    = Cin_l Cout^0 + Cin_h Cout^1                                   (and2, or2)
 
+### The structural netlist
+
+`block/amrail_adder8.v` builds these equations from amrail cells (built, and planned: a hand
+CDL and no layout yet), every domino cell in its footed form D1 (one clock; `docs/domino.md`,
+"Forms"). Where it departs from the cell list above, with the same logic: bit 0's GPK triple
+is wired (`g0 = Cin_h`, `p0 = 0` from `amrail__tielo`, `k0 = Cin_l`); chain 1 is built once
+for both pseudo-carries, its gin rails tied low (with `G_0 = Cin` and `P_0 = 0` its outputs do
+not depend on gin, item 9 below; the paper notes that these constant inputs may be optimised
+away, section 3.2.3); `G^0_3:0` is the net `G3:1` itself. `make test` runs it in Icarus on all
+2^17 (a, b, cin) with precharge between vectors (`block/amrail_adder8_tb.v`,
+`amrail.block.adder.icarus_problems`; `reports/adder.md`, `make adder`).
+
 ## Proofs
 
 `python -m amrail.logic.prove` (or `pytest tests/test_logic.py`):

@@ -1,6 +1,6 @@
 # The 8-bit adder: Icarus and inventory
 
-Written by `python -m amrail.block.adder --report reports/adder.md` at commit b109134 with uncommitted changes in the work tree, from `block/amrail_adder8.v` (module `amrail_adder8`, every domino cell in its footed D1 form), its testbench `block/amrail_adder8_tb.v` and the cell models `verilog/amrail.v` (built cells) and `verilog/amrail_planned.v` (planned cells).
+Written by `python -m amrail.block.adder --report reports/adder.md` at commit 3e0358d with uncommitted changes in the work tree, from `block/amrail_adder8.v` (module `amrail_adder8`, every domino cell in its footed D1 form), its testbench `block/amrail_adder8_tb.v` and the cell models `verilog/amrail.v` (built cells) and `verilog/amrail_planned.v` (planned cells).
 
 ## Icarus
 
@@ -8,8 +8,8 @@ Per vector: clk low (precharge), a, b, cin applied, every output rail must be 0;
 
 | netlist | result | findings |
 |---|---|---|
-| block/amrail_adder8.v | 131072 of 131072 vectors right (0 wrong), 0 precharge failures, 15.0 s CPU (vvp) | 0 |
-| copy with two wires crossed (tests/cases/adder/swap_two_wires.patch) | 114688 of 131072 vectors right (16384 wrong), 0 precharge failures, 18.4 s CPU (vvp) | 1 |
+| block/amrail_adder8.v | 131072 of 131072 vectors right (0 wrong), 0 precharge failures, 16.4 s CPU (vvp) | 0 |
+| copy with two wires crossed (tests/cases/adder/swap_two_wires.patch) | 114688 of 131072 vectors right (16384 wrong), 0 precharge failures, 16.4 s CPU (vvp) | 1 |
 
 ## Inventory
 
@@ -34,11 +34,11 @@ Cells of `block/amrail_adder8.v` by type; transistors per cell counted in its ha
 | manchester3_d1_h | planned | 3 | 20 | 60 | 3 | 9 |
 | manchester3_d1_l | planned | 3 | 20 | 60 | 3 | 9 |
 | or2_d1 | built | 4 | 13 | 52 | 2 | 8 |
-| sum_select_d1 | planned | 8 | 21 | 168 | 2 | 16 |
+| sum_select_d1 | planned | 8 | 23 | 184 | 2 | 16 |
 | tielo | built | 1 | 2 | 2 | 0 | 0 |
-| **total** | | 80 | | 1051 | | 128 |
+| **total** | | 80 | | 1067 | | 128 |
 
-Totals: 80 instances, 1051 transistors, of which 128 keepers (923 without them).
+Totals: 80 instances, 1067 transistors, of which 128 keepers (939 without them).
 
 Beside it, the reference paper's gate inventory (High Speed Adder Design: Constructing an 8bit Naffziger Adder, Table 2) and the amrail instances of the same function:
 
@@ -53,7 +53,7 @@ Beside it, the reference paper's gate inventory (High Speed Adder Design: Constr
 | Sum Select | 8 | 8 | sum_select_d1 x8 |
 | (not in Table 2) | - | 30 | and2_d1 x4, ao21_d1 x2, g70_d1_c0 x1, g70_d1_c1 x1, input_gate_d1 x17, or2_d1 x4, tielo x1 |
 
-Transistors: 1051 here (128 of them keepers), 606 in the paper (its abstract), whose conclusion says weak keepers must still be added against charge sharing.
+Transistors: 1067 here (128 of them keepers), 606 in the paper (its abstract), whose conclusion says weak keepers must still be added against charge sharing.
 
 ## Not reported yet
 

@@ -1,0 +1,143 @@
+# The adder's cells before layout
+
+Written by `python -m amrail.char.prelayout --report reports/prelayout.md --fault tests/cases/prelayout/g3h4i4_d1_a4_a1_swapped.patch tests/cases/prelayout/g3h4i4_d1_h4_keepers_removed.patch tests/cases/prelayout/g3h4i4_d2_a4_a1_swapped.patch tests/cases/prelayout/g3h4i4_d2_h4_keepers_removed.patch` at commit 3e0358d (ngspice CPU 3900 s). Every figure is measured on the hand CDL in `cells/` with the diffusion the cell engine draws (`amrail.char.domino_sizing.write_sized`); no wiring. These cells have no layout yet.
+
+- Function: every valid code, 2 ns precharge + evaluate each, inputs rising with clk (the input gate's x changing in the precharge), 5 fF per output (`amrail.char.domino`). t_eval / t_precharge worst over codes; energy per cycle mean over codes.
+- Keeper tests (`amrail.char.keeper`): V_M of each output inverter; charge sharing on every ordered pair of codes for a cell of at most 8 codes, else on the worst (previous code, code) pairs ranked from the evaluate network (`amrail.char.sharing`; the method agrees with every ordered pair on the library's cells, tests/test_sharing.py); droop = VDD - lowest dynamic-node voltage of an output that must stay low, margin = that voltage - V_M (gate 10 % VDD); stopped clock: clk high 1 us after each output's worst pair, the lowest end voltage of a node that must stay high (gate: within 10 mV of VDD).
+- Not run: the DC noise margin search (one instance per code and low rail; see `amrail.char.prelayout`): listed in `unmet.toml`.
+
+| cell | CDL | T | keepers | switch level | codes |
+|---|---|---|---|---|---|
+| g3_d1_h | e37e9fdbaaf1 | 16 | 1 | agrees | 64 |
+| g3_d1_l | 9347e815f89a | 16 | 1 | agrees | 64 |
+| g3_d2_h | 765ab0bef7d7 | 15 | 1 | agrees | 64 |
+| g3_d2_l | 2b798202ca1e | 15 | 1 | agrees | 64 |
+| g70_d1_c0 | 804fab2fb72a | 15 | 2 | agrees | 8 |
+| g70_d1_c1 | fb4569bbc006 | 17 | 2 | agrees | 16 |
+| g70_d2_c0 | e8c2e6e0a0de | 14 | 2 | agrees | 8 |
+| g70_d2_c1 | 773bf2259e33 | 16 | 2 | agrees | 16 |
+| h4_d1_h | f3c5d16aa294 | 18 | 1 | agrees | 256 |
+| h4_d1_l | ab6a8f5796de | 18 | 1 | agrees | 256 |
+| h4_d2_h | 38c0d22dd11d | 17 | 1 | agrees | 256 |
+| h4_d2_l | 3ebf46862745 | 17 | 1 | agrees | 256 |
+| i4_d1_h | 15231616deda | 14 | 1 | agrees | 256 |
+| i4_d1_l | b5bd02624b62 | 13 | 1 | agrees | 256 |
+| i4_d2_h | 9174993b185c | 13 | 1 | agrees | 256 |
+| i4_d2_l | f468f51c6fe0 | 12 | 1 | agrees | 256 |
+| input_gate_d1 | 362a4527a3e1 | 13 | 2 | agrees | 2 |
+| manchester3_d1_h | 83b357810adb | 20 | 3 | agrees | 54 |
+| manchester3_d1_l | b425b076d4c8 | 20 | 3 | agrees | 54 |
+| manchester3_d2_h | ba12d0b0d211 | 19 | 3 | agrees | 54 |
+| manchester3_d2_l | e874ad7256f8 | 19 | 3 | agrees | 54 |
+| sum_select_d1 | 330241add831 | 23 | 2 | agrees | 24 |
+| sum_select_d2 | fa01e8d0f8d9 | 20 | 2 | agrees | 24 |
+
+## tt_025C_1v80
+
+| cell | function | t_eval (ps) | t_precharge (ps) | energy/cycle (fJ) | V_M (V) | worst pair (output) | droop (mV) / margin (V) | stopped clock: node (V) | gates |
+|---|---|---|---|---|---|---|---|---|---|
+| g3_d1_h | PASS | 217.1 | 139.1 | 31.58 | 0.881 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) (g3_h) | 83 / 0.836 | 1.8000 | met |
+| g3_d1_l | PASS | 213.9 | 123.3 | 36.80 | 0.881 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) (g3_l) | 186 / 0.733 | 1.8000 | met |
+| g3_d2_h | PASS | 178.3 | 111.7 | 27.80 | 0.901 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) (g3_h) | 43 / 0.856 | 1.8000 | met |
+| g3_d2_l | PASS | 158.2 | 103.5 | 32.58 | 0.901 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) (g3_l) | 100 / 0.799 | 1.8000 | met |
+| g70_d1_c0 | PASS | 129.6 | 114.3 | 43.23 | 0.881, 0.881 | (g75_l i85_l h41_l) -> (g75_l i85_h h41_h) (c0_l) | 238 / 0.681 | 1.8000 | met |
+| g70_d1_c1 | PASS | 151.9 | 116.4 | 43.96 | 0.881, 0.881 | (g75_h i85_l h41_l i41_l) -> (g75_l i85_h h41_l i41_h) (c1_l) | 380 / 0.539 | 1.8000 | met |
+| g70_d2_c0 | PASS | 99.0 | 98.6 | 42.35 | 0.901, 0.901 | (g75_l i85_l h41_l) -> (g75_l i85_h h41_h) (c0_l) | 132 / 0.767 | 1.8000 | met |
+| g70_d2_c1 | PASS | 120.5 | 98.5 | 42.41 | 0.901, 0.901 | (g75_l i85_l h41_l i41_l) -> (g75_l i85_h h41_l i41_h) (c1_l) | 225 / 0.674 | 1.8000 | met |
+| h4_d1_h | PASS | 228.5 | 157.0 | 41.48 | 0.881 | (a1_h b1_h a2_h b2_h a3_h b3_h a4_h b4_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l a4_h b4_l) (h4_h) | 158 / 0.762 | 1.8000 | met |
+| h4_d1_l | PASS | 200.9 | 123.9 | 27.22 | 0.881 | (a1_l b1_l a2_l b2_l a3_l b3_l a4_h b4_h) -> (a1_h b1_h a2_l b2_h a3_l b3_h a4_h b4_l) (h4_l) | 636 / 0.284 | 1.8000 | met |
+| h4_d2_h | PASS | 187.4 | 119.3 | 36.31 | 0.901 | (a1_h b1_h a2_h b2_h a3_h b3_h a4_h b4_l) -> (a1_h b1_l a2_h b2_l a3_h b3_l a4_h b4_l) (h4_h) | 89 / 0.811 | 1.8000 | met |
+| h4_d2_l | PASS | 174.5 | 105.5 | 24.25 | 0.901 | (a1_l b1_l a2_l b2_l a3_l b3_l a4_h b4_h) -> (a1_h b1_h a2_l b2_h a3_l b3_h a4_h b4_l) (h4_l) | 363 / 0.536 | 1.8000 | met |
+| i4_d1_h | PASS | 205.6 | 121.9 | 19.54 | 0.881 | (a0_h b0_h a1_h b1_h a2_h b2_h a3_l b3_l) -> (a0_l b0_l a1_h b1_l a2_h b2_l a3_h b3_l) (i4_h) | 257 / 0.662 | 1.8000 | met |
+| i4_d1_l | PASS | 184.2 | 155.2 | 36.13 | 0.881 | (a0_l b0_l a1_l b1_l a2_l b2_l a3_l b3_l) -> (a0_l b0_h a1_l b1_h a2_l b2_h a3_l b3_h) (i4_l) | 437 / 0.482 | 1.8000 | met |
+| i4_d2_h | PASS | 158.4 | 105.1 | 17.94 | 0.901 | (a0_h b0_h a1_h b1_h a2_h b2_h a3_l b3_l) -> (a0_l b0_l a1_h b1_l a2_h b2_l a3_h b3_l) (i4_h) | 150 / 0.749 | 1.8000 | met |
+| i4_d2_l | PASS | 130.1 | 116.7 | 33.35 | 0.901 | (a0_l b0_l a1_l b1_l a2_l b2_l a3_l b3_l) -> (a0_l b0_h a1_l b1_h a2_l b2_h a3_l b3_h) (i4_l) | 293 / 0.606 | 1.8000 | met |
+| input_gate_d1 | PASS | 112.9 | 114.7 | 45.65 | 0.881, 0.881 | (x) -> () (y_h) | 0 / 0.919 | 1.8000 | met |
+| manchester3_d1_h | PASS | 300.3 | 123.6 | 66.92 | 0.881, 0.881, 0.881 | (gin_h p0 g1 g2) -> (gin_h k0 g1 g2) (c0_h) | 69 / 0.850 | 1.8000 | met |
+| manchester3_d1_l | PASS | 300.7 | 123.6 | 66.92 | 0.881, 0.881, 0.881 | (gin_l p0 g1 g2) -> (gin_l g0 g1 g2) (c0_l) | 68 / 0.851 | 1.8000 | met |
+| manchester3_d2_h | PASS | 222.0 | 108.5 | 66.71 | 0.901, 0.901, 0.901 | (gin_h p0 g1 g2) -> (gin_h k0 g1 g2) (c0_h) | 44 / 0.856 | 1.8000 | met |
+| manchester3_d2_l | PASS | 222.0 | 108.5 | 66.70 | 0.901, 0.901, 0.901 | (gin_l p0 g1 g2) -> (gin_l g0 g1 g2) (c0_l) | 44 / 0.856 | 1.8000 | met |
+| sum_select_d1 | PASS | 201.0 | 120.4 | 59.60 | 0.881, 0.881 | (cin_h c0_h c1_l g) -> (cin_h c0_h c1_h g) (s_l) | 0 / 0.919 | 1.8000 | met |
+| sum_select_d2 | PASS | 142.1 | 104.8 | 47.71 | 0.901, 0.901 | (cin_h c0_l c1_l g) -> (cin_l c0_h c1_l g) (s_l) | 438 / 0.462 | 1.8000 | met |
+
+## ss_100C_1v60
+
+| cell | function | t_eval (ps) | t_precharge (ps) | energy/cycle (fJ) | V_M (V) | worst pair (output) | droop (mV) / margin (V) | stopped clock: node (V) | gates |
+|---|---|---|---|---|---|---|---|---|---|
+| g3_d1_h | PASS | 343.7 | 199.4 | 25.85 | 0.848 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) (g3_h) | 94 / 0.658 | 1.6000 | met |
+| g3_d1_l | PASS | 338.6 | 176.6 | 29.99 | 0.848 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) (g3_l) | 178 / 0.574 | 1.6000 | met |
+| g3_d2_h | PASS | 279.3 | 161.7 | 23.11 | 0.866 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) (g3_h) | 49 / 0.685 | 1.6000 | met |
+| g3_d2_l | PASS | 244.6 | 150.8 | 27.10 | 0.866 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) (g3_l) | 95 / 0.639 | 1.6000 | met |
+| g70_d1_c0 | PASS | 189.6 | 167.5 | 35.10 | 0.848, 0.848 | (g75_l i85_l h41_l) -> (g75_l i85_h h41_h) (c0_l) | 264 / 0.487 | 1.6000 | met |
+| g70_d1_c1 | PASS | 229.2 | 169.8 | 35.40 | 0.848, 0.848 | (g75_h i85_l h41_l i41_l) -> (g75_l i85_h h41_l i41_h) (c1_l) | 411 / 0.341 | 1.6000 | met |
+| g70_d2_c0 | PASS | 140.9 | 144.6 | 34.46 | 0.866, 0.866 | (g75_l i85_l h41_l) -> (g75_l i85_h h41_h) (c0_l) | 144 / 0.590 | 1.6000 | met |
+| g70_d2_c1 | PASS | 179.1 | 144.3 | 34.48 | 0.866, 0.866 | (g75_l i85_l h41_l i41_l) -> (g75_l i85_h h41_l i41_h) (c1_l) | 240 / 0.494 | 1.6000 | met |
+| h4_d1_h | PASS | 363.6 | 223.5 | 33.82 | 0.848 | (a1_h b1_h a2_h b2_h a3_h b3_h a4_h b4_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l a4_h b4_l) (h4_h) | 180 / 0.571 | 1.6000 | met |
+| h4_d1_l | PASS | 308.1 | 177.0 | 21.77 | 0.848 | (a1_l b1_l a2_l b2_l a3_l b3_l a4_h b4_h) -> (a1_h b1_h a2_l b2_h a3_l b3_h a4_h b4_l) (h4_l) | 579 / 0.173 | 1.6000 | met |
+| h4_d2_h | PASS | 292.4 | 172.5 | 30.15 | 0.866 | (a1_h b1_h a2_h b2_h a3_h b3_h a4_h b4_l) -> (a1_h b1_l a2_h b2_l a3_h b3_l a4_h b4_l) (h4_h) | 103 / 0.631 | 1.6000 | met |
+| h4_d2_l | PASS | 272.8 | 152.7 | 20.02 | 0.866 | (a1_l b1_l a2_l b2_l a3_l b3_l a4_h b4_h) -> (a1_h b1_h a2_l b2_h a3_l b3_h a4_h b4_l) (h4_l) | 335 / 0.399 | 1.6000 | met |
+| i4_d1_h | PASS | 323.6 | 175.7 | 15.94 | 0.848 | (a0_h b0_h a1_h b1_h a2_h b2_h a3_l b3_l) -> (a0_l b0_l a1_h b1_l a2_h b2_l a3_h b3_l) (i4_h) | 232 / 0.520 | 1.6000 | met |
+| i4_d1_l | PASS | 283.9 | 223.6 | 29.42 | 0.848 | (a0_l b0_l a1_l b1_l a2_l b2_l a3_l b3_l) -> (a0_l b0_h a1_l b1_h a2_l b2_h a3_l b3_h) (i4_l) | 488 / 0.263 | 1.6000 | met |
+| i4_d2_h | PASS | 249.0 | 152.7 | 14.84 | 0.866 | (a0_h b0_h a1_h b1_h a2_h b2_h a3_l b3_l) -> (a0_l b0_l a1_h b1_l a2_h b2_l a3_h b3_l) (i4_h) | 137 / 0.598 | 1.6000 | met |
+| i4_d2_l | PASS | 192.4 | 169.9 | 27.43 | 0.866 | (a0_l b0_l a1_l b1_l a2_l b2_l a3_l b3_l) -> (a0_l b0_h a1_l b1_h a2_l b2_h a3_l b3_h) (i4_l) | 327 / 0.408 | 1.6000 | met |
+| input_gate_d1 | PASS | 164.1 | 166.2 | 37.00 | 0.848, 0.848 | () -> () (y_h) | -0 / 0.752 | 1.6000 | met |
+| manchester3_d1_h | PASS | 507.4 | 181.4 | 54.70 | 0.848, 0.848, 0.848 | (gin_h p0 g1 g2) -> (gin_h k0 g1 g2) (c0_h) | 80 / 0.672 | 1.6000 | met |
+| manchester3_d1_l | PASS | 508.4 | 181.4 | 54.70 | 0.848, 0.848, 0.848 | (gin_l p0 g1 g2) -> (gin_l g0 g1 g2) (c0_l) | 77 / 0.674 | 1.6000 | met |
+| manchester3_d2_h | PASS | 363.8 | 159.1 | 54.52 | 0.866, 0.866, 0.866 | (gin_h p0 g1 g2) -> (gin_h k0 g1 g2) (c0_h) | 48 / 0.686 | 1.6000 | met |
+| manchester3_d2_l | PASS | 363.8 | 159.1 | 54.51 | 0.866, 0.866, 0.866 | (gin_l p0 g1 g2) -> (gin_l g0 g1 g2) (c0_l) | 48 / 0.686 | 1.6000 | met |
+| sum_select_d1 | PASS | 320.9 | 175.9 | 49.29 | 0.848, 0.848 | (cin_h c0_h c1_l g) -> (cin_l c0_h c1_h g) (s_l) | 0 / 0.751 | 1.6000 | met |
+| sum_select_d2 | PASS | 217.7 | 152.8 | 39.00 | 0.866, 0.866 | (cin_h c0_l c1_l g) -> (cin_l c0_h c1_l g) (s_l) | 427 / 0.307 | 1.6000 | met |
+
+## Faults
+
+Each is a patch (`tests/cases/prelayout/`) applied to copies of the CDLs it names; its test must fail at every corner.
+
+| fault | cells | test | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|---|
+| g3h4i4_d1_a4_a1_swapped | h4_d1_h, h4_d1_l | function | caught: h4_d1_h: evaluate a1_h b1_h a2_h b2_h a3_l b3_l a4_l b4_h: h4_h expected 0 measured 1.800  | caught: h4_d1_h: evaluate a1_h b1_h a2_h b2_h a3_l b3_l a4_l b4_h: h4_h expected 0 measured 1.600  |
+| g3h4i4_d1_h4_keepers_removed | h4_d1_h, h4_d1_l | charge sharing | caught: amrail__h4_d1_l tt_025C_1v80 h4_l: charge-sharing margin -138.1 mV < 180 mV (node 0.7426 V | caught: amrail__h4_d1_l ss_100C_1v60 h4_l: charge-sharing margin -251.6 mV < 160 mV (node 0.5969 V |
+| g3h4i4_d2_a4_a1_swapped | h4_d2_h, h4_d2_l | function | caught: h4_d2_h: evaluate a1_h b1_h a2_h b2_h a3_l b3_l a4_l b4_h: h4_h expected 0 measured 1.800  | caught: h4_d2_h: evaluate a1_h b1_h a2_h b2_h a3_l b3_l a4_l b4_h: h4_h expected 0 measured 1.600  |
+| g3h4i4_d2_h4_keepers_removed | h4_d2_h, h4_d2_l | charge sharing | caught: amrail__h4_d2_l tt_025C_1v80 h4_l: charge-sharing margin -29.4 mV < 180 mV (node 0.8712 V, | caught: amrail__h4_d2_l ss_100C_1v60 h4_l: charge-sharing margin -152.5 mV < 160 mV (node 0.7133 V |
+
+## Sizing of the roles the rule did not cover
+
+Each role swept on the cell named (`amrail.char.prelayout.role_sweeps`), every other device at its hand CDL's size; 0 = without the role's devices. Rules: docs/domino.md, "Sizing". Margin = the charge-sharing margin of the worst pair (gate 10 % VDD).
+
+| role | cell | W (um) | t_eval tt_025C_1v80 (ps) | t_eval ss_100C_1v60 (ps) | margin tt_025C_1v80 (V) | margin ss_100C_1v60 (V) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | gates | picked |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pass nfet | manchester3_d1_h | 0.42 | 442.3 | 844.8 | 0.903 | 0.729 | 63.52 | 51.82 | FAIL |  |
+| pass nfet | manchester3_d1_h | 0.64 | 351.4 | 607.6 | 0.885 | 0.708 | 64.75 | 52.87 | met |  |
+| pass nfet | manchester3_d1_h | 0.8 | 318.9 | 543.6 | 0.869 | 0.693 | 65.70 | 53.67 | met |  |
+| pass nfet | manchester3_d1_h | 1 | 300.3 | 507.4 | 0.850 | 0.672 | 66.92 | 54.70 | met | **picked** |
+| pass nfet | manchester3_d2_h | 0.42 | 367.4 | 689.1 | 0.895 | 0.727 | 63.76 | 51.97 | met |  |
+| pass nfet | manchester3_d2_h | 0.64 | 277.0 | 468.0 | 0.884 | 0.715 | 64.82 | 52.87 | met |  |
+| pass nfet | manchester3_d2_h | 0.8 | 243.2 | 403.6 | 0.873 | 0.703 | 65.65 | 53.59 | met |  |
+| pass nfet | manchester3_d2_h | 1 | 222.0 | 363.8 | 0.856 | 0.686 | 66.71 | 54.52 | met | **picked** |
+| internal precharge | g3_d1_h | 0 | 183.3 | 271.8 | -0.037 | -0.184 | 25.64 | 20.78 | FAIL |  |
+| internal precharge | g3_d1_h | 0.42 | 217.1 | 343.7 | 0.836 | 0.657 | 31.58 | 25.85 | met | **picked** |
+| internal precharge | g3_d1_l | 0 | 192.7 | 293.5 | -0.177 | -0.311 | 27.68 | 22.07 | FAIL |  |
+| internal precharge | g3_d1_l | 0.42 | 213.9 | 338.6 | 0.733 | 0.574 | 36.80 | 29.99 | met | **picked** |
+| internal precharge | g3_d2_h | 0 | 142.0 | 208.6 | 0.204 | 0.021 | 23.11 | 18.90 | FAIL |  |
+| internal precharge | g3_d2_h | 0.42 | 178.3 | 279.3 | 0.856 | 0.685 | 27.80 | 23.11 | met | **picked** |
+| internal precharge | g3_d2_l | 0 | 140.7 | 210.4 | 0.095 | -0.073 | 25.87 | 21.07 | FAIL |  |
+| internal precharge | g3_d2_l | 0.42 | 158.2 | 244.6 | 0.799 | 0.639 | 32.58 | 27.10 | met | **picked** |
+| internal precharge | h4_d1_h | 0 | 185.7 | 276.2 | -0.038 | -0.182 | 33.68 | 26.84 | FAIL |  |
+| internal precharge | h4_d1_h | 0.42 | 228.5 | 363.6 | 0.762 | 0.571 | 41.48 | 33.82 | met | **picked** |
+| internal precharge | h4_d1_l | 0 | 154.6 | 215.6 | -0.319 | -0.414 | 21.06 | 16.39 | FAIL |  |
+| internal precharge | h4_d1_l | 0.42 | 200.9 | 308.1 | 0.284 | 0.173 | 27.22 | 21.77 | met | **picked** |
+| internal precharge | h4_d1_l | 0.64 | 202.6 | 311.3 | 0.313 | 0.199 | 27.51 | 22.00 | met |  |
+| internal precharge | h4_d2_h | 0 | 149.8 | 223.4 | 0.160 | -0.019 | 30.32 | 24.74 | FAIL |  |
+| internal precharge | h4_d2_h | 0.42 | 187.4 | 292.4 | 0.811 | 0.631 | 36.31 | 30.15 | met | **picked** |
+| internal precharge | h4_d2_l | 0 | 142.8 | 208.6 | -0.071 | -0.233 | 19.83 | 16.05 | FAIL |  |
+| internal precharge | h4_d2_l | 0.42 | 174.5 | 272.8 | 0.536 | 0.399 | 24.25 | 20.02 | met | **picked** |
+| internal precharge | i4_d1_h | 0 | 193.9 | 298.9 | -0.161 | -0.283 | 15.18 | 12.04 | FAIL |  |
+| internal precharge | i4_d1_h | 0.42 | 205.6 | 323.6 | 0.662 | 0.520 | 19.54 | 15.94 | met | **picked** |
+| internal precharge | i4_d2_h | 0 | 142.1 | 214.7 | 0.126 | -0.031 | 14.65 | 11.88 | FAIL |  |
+| internal precharge | i4_d2_h | 0.42 | 158.4 | 249.0 | 0.749 | 0.598 | 17.94 | 14.84 | met | **picked** |
+| internal precharge | sum_select_d1 | 0 | 181.7 | 283.2 | 0.278 | 0.122 | 48.93 | 39.73 | FAIL |  |
+| internal precharge | sum_select_d1 | 0.42 | 201.0 | 320.9 | 0.919 | 0.751 | 59.60 | 49.29 | met | **picked** |
+| input inverter p | input_gate_d1 | 0.42 | 112.9 | 164.1 | 0.919 | 0.752 | 45.65 | 37.00 | met | **picked** |
+| input inverter p | input_gate_d1 | 0.84 | 111.3 | 160.9 | 0.919 | 0.752 | 46.07 | 37.35 | met |  |
+| input inverter p | input_gate_d1 | 1.18 | 111.3 | 160.9 | 0.919 | 0.752 | 46.39 | 37.63 | met |  |
+
+Gates: all met; faults: every one caught at every corner.
