@@ -37,9 +37,12 @@ block: venv
 solver: venv
 	$(PY) -m amrail.place --report reports/solver.md tests/cases/*.cdl
 
-ENGINE_CASES ?= $(wildcard tests/cases/*.cdl) $(wildcard cells/*_d[12].cdl cells/gpk_d[12]_*.cdl)
+# the test cases and the library's domino cells (amrail.cells.domino.DOMINO; the cells with a hand
+# CDL and no layout yet, PLANNED, are not engine cases of this report)
+ENGINE_CASES ?= $(wildcard tests/cases/*.cdl) $(shell PYTHONPATH=src python3 -c "from amrail.cells.domino import DOMINO; print(' '.join(f'cells/{n}.cdl' for n in sorted(DOMINO)))" 2>/dev/null)
 
 engine: venv
+	@test -n "$(filter cells/%,$(ENGINE_CASES))" || { echo "engine: no library domino cell among ENGINE_CASES"; exit 1; }
 	$(PY) -m amrail.engine $(ENGINE_CASES) --out build/engine --check --report reports/engine.md
 
 abutment: venv

@@ -238,7 +238,8 @@ keeper's; no nfet is narrower than 0.36 um (below 0.42 um it is the kit's
    for D2).
 
 The adder's remaining cells ("The adder's remaining cells" above) take the reference cells'
-picks for these roles, and add three roles, each swept by `make prelayout`
+picks for these roles (the sum-select gate's shared carry-select stack and the G7:0 and
+Manchester generate and kill nfets are evaluate nfets, rule 2), and add three roles, each swept by `make prelayout`
 (`amrail.char.prelayout.role_sweeps`; figures in `reports/prelayout.md`, "Sizing of the
 roles the rule did not cover"). Admissible there means: functional at every corner and every
 keeper gate met (charge-sharing margin, output level, stopped clock) at every corner; the DC

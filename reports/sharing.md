@@ -1,6 +1,6 @@
 # Charge sharing: the method's candidates against every ordered pair
 
-Written by `python -m amrail.char.sharing --out build/sharing --report reports/sharing.md --jobs 8` at commit 3e0358d with uncommitted changes in the work tree. Whole command: wall 403 s, CPU 1360 s (ngspice 1342 s, one thread a run, at most 8 at once).
+Written by `python -m amrail.char.sharing --out build/sharing --report reports/sharing.md --jobs 8` at commit 72e452b. Whole command: wall 287 s, CPU 1278 s (ngspice 1264 s, one thread a run, at most 8 at once).
 
 Verdict: 42 of 44 (cell, output, corner) comparisons agree within 2 mV; they DISAGREE on g3_d2_l g3_l tt_025C_1v80 (+4.92 mV), g3_d2_l g3_l ss_100C_1v60 (+2.81 mV); every output of and2_d1, and2_d2, ao21_d1, ao21_d2, g3_d1_h, g3_d1_l, g3_d2_h, gpk_d1_g, gpk_d1_k, gpk_d1_p, gpk_d2_g, gpk_d2_k, gpk_d2_p, or2_d1, or2_d2 agrees at every corner.
 
@@ -12,7 +12,7 @@ The bench: the keeper bench's charge-sharing test (`amrail.char.keeper`, test 2:
 
 ## Library cells at tt_025C_1v80
 
-The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; the method's walk holds 46 candidate pairs.  ngspice CPU: exhaustive walk 23.8 s, method's walk 11.3 s; wall 24.4 s.
+The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; the method's walk holds 46 candidate pairs.  ngspice CPU: exhaustive walk 20.8 s, method's walk 10.9 s; wall 22.4 s.
 
 | cell | output | exhaustive worst pair | node min (V) | method's worst candidate | candidate | its node min (V) | difference (mV) | rank of the exhaustive worst | candidates in the exhaustive walk (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; t
 
 ## Library cells at ss_100C_1v60
 
-The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; the method's walk holds 46 candidate pairs.  ngspice CPU: exhaustive walk 22.8 s, method's walk 13.2 s; wall 26.6 s.
+The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; the method's walk holds 46 candidate pairs.  ngspice CPU: exhaustive walk 21.9 s, method's walk 12.2 s; wall 26.4 s.
 
 | cell | output | exhaustive worst pair | node min (V) | method's worst candidate | candidate | its node min (V) | difference (mV) | rank of the exhaustive worst | candidates in the exhaustive walk (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -73,10 +73,10 @@ The planned cells with 64 valid codes (`amrail.cells.domino.PLANNED`), every ord
 
 | cell | ordered pairs | pieces | exhaustive walk ngspice CPU (s) | method's walk ngspice CPU (s) | candidate pairs | wall (s) | run |
 |---|---|---|---|---|---|---|---|
-| g3_d1_h | 4096 | 8 | 166.1 | 7.6 | 3 | 53.2 | ran |
-| g3_d1_l | 4096 | 8 | 181.0 | 8.6 | 3 | 59.0 | ran |
-| g3_d2_h | 4096 | 8 | 126.4 | 6.3 | 3 | 42.0 | ran |
-| g3_d2_l | 4096 | 8 | 131.1 | 6.3 | 3 | 26.0 | ran |
+| g3_d1_h | 4096 | 8 | 153.9 | 7.7 | 3 | 38.1 | ran |
+| g3_d1_l | 4096 | 8 | 147.1 | 6.8 | 3 | 28.5 | ran |
+| g3_d2_h | 4096 | 8 | 127.8 | 5.7 | 3 | 24.8 | ran |
+| g3_d2_l | 4096 | 8 | 149.3 | 7.1 | 3 | 29.4 | ran |
 
 ## 64-code planned cells at ss_100C_1v60
 
@@ -91,10 +91,10 @@ The planned cells with 64 valid codes (`amrail.cells.domino.PLANNED`), every ord
 
 | cell | ordered pairs | pieces | exhaustive walk ngspice CPU (s) | method's walk ngspice CPU (s) | candidate pairs | wall (s) | run |
 |---|---|---|---|---|---|---|---|
-| g3_d1_h | 4096 | 8 | 181.2 | 7.4 | 3 | 55.7 | ran |
-| g3_d1_l | 4096 | 8 | 144.6 | 5.0 | 3 | 44.6 | ran |
-| g3_d2_h | 4096 | 8 | 151.4 | 6.0 | 3 | 34.3 | ran |
-| g3_d2_l | 4096 | 8 | 132.1 | 9.8 | 3 | 31.7 | ran |
+| g3_d1_h | 4096 | 8 | 155.2 | 9.0 | 3 | 35.5 | ran |
+| g3_d1_l | 4096 | 8 | 129.7 | 5.1 | 3 | 23.5 | ran |
+| g3_d2_h | 4096 | 8 | 141.8 | 7.9 | 3 | 28.7 | ran |
+| g3_d2_l | 4096 | 8 | 138.6 | 5.1 | 3 | 25.8 | ran |
 
 ## The method's CPU time per planned cell
 
@@ -102,26 +102,26 @@ The planned cells with 64 valid codes (`amrail.cells.domino.PLANNED`), every ord
 
 | cell | codes | outputs | candidate pairs | analysis CPU (s) |
 |---|---|---|---|---|
-| g3_d1_h | 64 | g3_h | 3 | 0.024 |
-| g3_d1_l | 64 | g3_l | 3 | 0.023 |
-| g3_d2_h | 64 | g3_h | 3 | 0.028 |
-| g3_d2_l | 64 | g3_l | 3 | 0.020 |
-| g70_d1_c0 | 8 | c0_h c0_l | 6 | 0.002 |
-| g70_d1_c1 | 16 | c1_h c1_l | 6 | 0.004 |
-| g70_d2_c0 | 8 | c0_h c0_l | 6 | 0.002 |
-| g70_d2_c1 | 16 | c1_h c1_l | 6 | 0.004 |
-| h4_d1_h | 256 | h4_h | 3 | 0.262 |
-| h4_d1_l | 256 | h4_l | 3 | 0.329 |
-| h4_d2_h | 256 | h4_h | 3 | 0.259 |
-| h4_d2_l | 256 | h4_l | 3 | 0.323 |
-| i4_d1_h | 256 | i4_h | 3 | 0.364 |
-| i4_d1_l | 256 | i4_l | 3 | 0.191 |
-| i4_d2_h | 256 | i4_h | 3 | 0.362 |
-| i4_d2_l | 256 | i4_l | 3 | 0.199 |
+| g3_d1_h | 64 | g3_h | 3 | 0.014 |
+| g3_d1_l | 64 | g3_l | 3 | 0.011 |
+| g3_d2_h | 64 | g3_h | 3 | 0.013 |
+| g3_d2_l | 64 | g3_l | 3 | 0.011 |
+| g70_d1_c0 | 8 | c0_h c0_l | 6 | 0.001 |
+| g70_d1_c1 | 16 | c1_h c1_l | 6 | 0.002 |
+| g70_d2_c0 | 8 | c0_h c0_l | 6 | 0.001 |
+| g70_d2_c1 | 16 | c1_h c1_l | 6 | 0.002 |
+| h4_d1_h | 256 | h4_h | 3 | 0.127 |
+| h4_d1_l | 256 | h4_l | 3 | 0.253 |
+| h4_d2_h | 256 | h4_h | 3 | 0.164 |
+| h4_d2_l | 256 | h4_l | 3 | 0.204 |
+| i4_d1_h | 256 | i4_h | 3 | 0.223 |
+| i4_d1_l | 256 | i4_l | 3 | 0.127 |
+| i4_d2_h | 256 | i4_h | 3 | 0.239 |
+| i4_d2_l | 256 | i4_l | 3 | 0.125 |
 | input_gate_d1 | 2 | y_h y_l | 2 | 0.001 |
-| manchester3_d1_h | 54 | c0_h c1_h c2_h | 9 | 0.036 |
-| manchester3_d1_l | 54 | c0_l c1_l c2_l | 7 | 0.041 |
-| manchester3_d2_h | 54 | c0_h c1_h c2_h | 9 | 0.041 |
-| manchester3_d2_l | 54 | c0_l c1_l c2_l | 8 | 0.034 |
-| sum_select_d1 | 24 | s_h s_l | 6 | 0.009 |
-| sum_select_d2 | 24 | s_h s_l | 6 | 0.010 |
+| manchester3_d1_h | 54 | c0_h c1_h c2_h | 9 | 0.023 |
+| manchester3_d1_l | 54 | c0_l c1_l c2_l | 7 | 0.023 |
+| manchester3_d2_h | 54 | c0_h c1_h c2_h | 9 | 0.023 |
+| manchester3_d2_l | 54 | c0_l c1_l c2_l | 8 | 0.022 |
+| sum_select_d1 | 24 | s_h s_l | 6 | 0.006 |
+| sum_select_d2 | 24 | s_h s_l | 6 | 0.006 |
