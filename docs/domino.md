@@ -55,7 +55,7 @@ solve them, `verilog/amrail.v` does not hold them (their models are
 simulated before layout (`make prelayout`, `reports/prelayout.md`, below). The parts, with the
 transistors of each form (keepers included; D1 / D2):
 
-| mission cell | library cells (parts) | transistors D1 / D2 | as one cell D1 / D2 |
+| mission cell | library cells (parts) | transistors D1 / D2 | as one cell with one foot, D1 / D2 |
 |---|---|---|---|
 | `g3h4i4` | `g3_dX_h`, `g3_dX_l` (16 / 15 each), `h4_dX_h`, `h4_dX_l` (18 / 17 each), `i4_dX_h` (14 / 13), `i4_dX_l` (13 / 12) | 95 / 89 | 90 / 89 |
 | `h8` | the same `g3_dX_h/_l` and `h4_dX_h/_l` on adder bits 5..8 | 68 / 64 | 65 / 64 |
@@ -74,8 +74,8 @@ transistors, 16 sites), and the whole footed GPK (27 transistors) does not route
   section 3.2 and Table 2), and G3H4I4, H8 and I4 are the same three gates on different bits:
   H8:5 and G7:5 are H4 and G3 on adder bits 5..8, I8:5 is I4 on bits 4..7. So the library
   builds six gates per form and realises G3H4I4 as all six, H8 as the four G3 and H4 gates,
-  I4 as the two I4 gates (`amrail.mission.SHARED_PARTS`). As dual-rail cells they would take
-  25 to 33 transistors each.
+  I4 as the two I4 gates (`amrail.mission.SHARED_PARTS`). As dual-rail cells with one foot they
+  would take 25 to 35 transistors each.
 - **H4 in one stage.** H4:1 = G4 + G3:1 is drawn as the G4 stack beside a copy of the G3:1
   network, not as a second stage on the G3 gate's output: Ling's pseudo-generate exists to
   save that stage (section 2.3). It costs 12 evaluate nfets per rail instead of 3.
@@ -114,8 +114,8 @@ precharge clock, which a D2 stage behind a D1 stage needs ("Forms").
 
 The footed (D1) dual-rail cells share one clocked foot between their rails (and2, or2, ao21;
 each GPK part has its own): in an evaluate exactly one rail's network conducts, so one foot
-carries it, and the foot's clk load and area are paid once. No internal node is precharged:
-the keeper tests after extraction (below) bound the charge the evaluate stacks share.
+carries it, and the foot's clk load and area are paid once. No internal node of these cells is
+precharged: the keeper tests after extraction (below) bound the charge the evaluate stacks share.
 
 ## Forms
 
