@@ -58,8 +58,7 @@ sizing: venv
 	$(PY) -m amrail.char.domino_sizing --out build/domino_sizing --data build/domino_sizing/data.json --report reports/domino_sizing.md
 
 prelayout: venv
-	$(PY) -m amrail.char.prelayout --out build/prelayout --report reports/prelayout.md --jobs $(JOBS) \
-		--fault $(wildcard tests/cases/prelayout/*.patch)
+	$(PY) -m amrail.char.prelayout --out build/prelayout --report reports/prelayout.md --jobs $(JOBS)
 
 sharing: venv
 	$(PY) -m amrail.char.sharing --out build/sharing --report reports/sharing.md --jobs $(JOBS)

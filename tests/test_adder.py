@@ -15,6 +15,8 @@ from amrail.cells.domino import PLANNED
 from amrail.cells.registry import all_cells
 from amrail.writer import verilog
 
+from patches import apply as apply_patch
+
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "adder"
 SWAP = CASES / "swap_two_wires.patch"
@@ -32,7 +34,7 @@ def _copy(tmp_path: Path, text: str, name: str = "amrail_adder8.v") -> Path:
 
 
 def _swapped(tmp_path: Path) -> Path:
-    return _copy(tmp_path, A.apply_patch(NETLIST_TEXT, SWAP.read_text()))
+    return _copy(tmp_path, apply_patch(NETLIST_TEXT, SWAP.read_text()))
 
 
 # ------------------------------------------------------------------ Icarus
@@ -45,7 +47,7 @@ def _swapped(tmp_path: Path) -> Path:
 def test_swap_patch_is_a_deliberate_test_bug_that_crosses_two_wires():
     text = SWAP.read_text()
     assert re.match(r"# Deliberate test bug", text), "the patch's first line must say what it is"
-    copy = A.apply_patch(NETLIST_TEXT, text)
+    copy = apply_patch(NETLIST_TEXT, text)
     old, new = NETLIST_TEXT.splitlines(), copy.splitlines()
     assert len(old) == len(new)
     changed = [(a, b) for a, b in zip(old, new) if a != b]
@@ -228,9 +230,9 @@ def test_apply_patch_refuses_a_hunk_that_does_not_match():
     diff = SWAP.read_text().replace("G4_0c0_h),\n+", "G4_0c0_x),\n+", 1)
     assert diff != SWAP.read_text()
     with pytest.raises(ValueError):
-        A.apply_patch(NETLIST_TEXT, diff)
+        apply_patch(NETLIST_TEXT, diff)
     with pytest.raises(ValueError):
-        A.apply_patch(NETLIST_TEXT, "# no diff here\n")
+        apply_patch(NETLIST_TEXT, "# no diff here\n")
 
 
 # ------------------------------------------------------------------ the planned cells' models
@@ -282,7 +284,7 @@ def test_report_inventory_is_current():
     path = REPO / "reports" / "adder.md"
     assert path.is_file(), "run: python -m amrail.block.adder --report reports/adder.md"
     empty = A.IcarusResult(expected=A.ALL_VECTORS)
-    now = A.report(empty, empty, A.inventory(), "x", A.SWAP_PATCH)
+    now = A.report(empty, A.inventory(), "x")
     assert _inventory_section(path.read_text()) == _inventory_section(now), \
         "reports/adder.md is stale: python -m amrail.block.adder --report reports/adder.md"
     text = path.read_text()

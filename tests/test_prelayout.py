@@ -6,15 +6,16 @@ before layout.
   wiring fault and a garbled schematic are caught;
 * the committed report of ``make prelayout`` (reports/prelayout.md): every planned cell
   simulated on its current CDL text at every corner, function and keeper gates met, every
-  fault patch of tests/cases/prelayout caught at every corner; a stale, garbled or failing
-  report is caught;
+  role sweep's pick drawn in the CDL; a stale, garbled or failing report is caught;
 * simulated here: the two G3H4I4 faults of the mission (its H4 keepers removed; its inputs A4
   and A1 swapped), each a patch applied to copies of the H4 gates' CDLs, fail their test at
   every corner (the cells as drawn pass the same tests in the report, on their current CDL).
+  The patches are applied here (tests/patches.py), never by product code.
 """
 from __future__ import annotations
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -26,6 +27,7 @@ from amrail.char import prelayout as P
 from amrail.char import switch as S
 from amrail.sim.ngspice import CORNERS
 
+import patches
 from conftest import jobs, run_once
 
 REPO = Path(__file__).resolve().parents[1]
@@ -33,6 +35,56 @@ FAULT_DIR = REPO / "tests" / "cases" / "prelayout"
 FAULTS = sorted(FAULT_DIR.glob("*.patch"))
 REPORT = REPO / "reports" / "prelayout.md"
 ALL = sorted(CD.DOMINO) + sorted(CD.PLANNED)
+
+
+@dataclass
+class Fault:
+    """A planted bug: a patch over CDLs of cells/ and the test (``checks:`` line) that must fail."""
+    path: Path
+    check: str                          # one of amrail.char.prelayout.CHECKS
+    texts: dict[str, str]               # cell name -> its patched CDL text
+
+    @property
+    def name(self) -> str:
+        return self.path.stem
+
+
+def load_fault(path: Path) -> Fault:
+    """Read a fault patch: its ``checks:`` comment line and every CDL it patches (applied to a
+    copy of the text of ``cells/<name>.cdl``).  A patch without that line or without saying
+    that it is a deliberate test bug, naming a file other than the CDL of a cell without
+    layout, or whose hunks do not fit raises ``ValueError`` naming the patch."""
+    text = Path(path).read_text()
+    said = [c.split(":", 1)[1].strip() for c in patches.comments(text) if c.lower().startswith("checks:")]
+    if len(said) != 1 or said[0] not in P.CHECKS:
+        raise ValueError(f"{path}: needs one comment line 'checks: function' or 'checks: charge sharing'")
+    if not any("deliberate test bug" in c.lower() for c in patches.comments(text)[:2]):
+        raise ValueError(f"{path}: its first lines must say that it is a deliberate test bug")
+    texts = {}
+    for rel, part in patches.split(text).items():
+        f = Path(rel)
+        if f.parent.name != "cells" or f.suffix != ".cdl" or f.stem not in CD.PLANNED:
+            raise ValueError(f"{path}: patches {rel}, not the hand CDL of a cell without layout")
+        try:
+            texts[f.stem] = patches.apply((REPO / "cells" / f"{f.stem}.cdl").read_text(), part)
+        except ValueError as e:
+            raise ValueError(f"{path}: {rel}: {e}") from None
+    return Fault(Path(path), said[0], texts)
+
+
+def caught(fault: Fault, runs: dict[str, P.CellRun]) -> dict[str, list[str]]:
+    """Per corner, what the fault's test finds on the simulated copies (empty: missed)."""
+    out: dict[str, list[str]] = {}
+    for r in runs.values():
+        if fault.check == "function":
+            for c, b in r.bench.items():
+                out.setdefault(c, [])
+                if not b.functional:
+                    out[c] += [f"{r.name}: {f}" for f in b.failures()] or [f"{r.name}: not functional"]
+        else:
+            for c, k in r.keeper.items():
+                out.setdefault(c, []).extend(k.sharing.failures())
+    return out
 
 
 def _read(name: str) -> cdl.Netlist:
@@ -56,7 +108,7 @@ def test_every_domino_cdl_is_built_or_planned():
 
 @pytest.mark.parametrize("fault", [f for f in FAULTS if "swapped" in f.name], ids=lambda p: p.stem)
 def test_switch_level_catches_the_swapped_inputs(fault, tmp_path):
-    f = P.load_fault(fault)
+    f = load_fault(fault)
     for name, text in f.texts.items():
         (tmp_path / f"{name}.cdl").write_text(text)
         bad = S.check(cdl.read(tmp_path / f"{name}.cdl", f"amrail__{name}"), CD.logic_of(name))
@@ -103,7 +155,7 @@ def test_codes_cover_one_hot_triples_and_skip_unused_pairs():
 
 @pytest.mark.parametrize("fault", FAULTS, ids=lambda p: p.stem)
 def test_fault_patches_say_they_are_deliberate_and_fit(fault):
-    f = P.load_fault(fault)
+    f = load_fault(fault)
     assert f.check in P.CHECKS and f.texts
     for name, text in f.texts.items():
         assert text != (REPO / "cells" / f"{name}.cdl").read_text()
@@ -114,10 +166,10 @@ def test_a_fault_patch_without_its_check_line_is_refused(tmp_path):
     bad = tmp_path / "bad.patch"
     bad.write_text(re.sub(r"^# checks:[^\n]*\n", "", text, flags=re.M))
     with pytest.raises(ValueError, match="checks"):
-        P.load_fault(bad)
+        load_fault(bad)
     bad.write_text(text.replace("Deliberate test bug", "A change"))
     with pytest.raises(ValueError, match="deliberate"):
-        P.load_fault(bad)
+        load_fault(bad)
 
 
 def test_a_fault_patch_that_no_longer_fits_is_refused(tmp_path):
@@ -125,26 +177,25 @@ def test_a_fault_patch_that_no_longer_fits_is_refused(tmp_path):
     bad = tmp_path / "stale.patch"
     bad.write_text(re.sub(r"^( [^\n]*)VNB", r"\1VPB", text, count=1, flags=re.M))
     with pytest.raises(ValueError, match="does not match"):
-        P.load_fault(bad)
+        load_fault(bad)
 
 
 def _faults(out: Path):
     """Every fault of tests/cases/prelayout on copies of its CDLs at every corner, with its test
     only (charge sharing on the good cells' worst pairs).  The copies are simulated one cell
     at a time in the patch's order until one fails at every corner: one failing cell catches
-    the fault (the report of make prelayout runs them all, and the cells as drawn)."""
+    the fault.  The cells as drawn pass the same tests in reports/prelayout.md (checked on
+    their current CDL text by test_report_shows_every_planned_cell_passing_on_its_current_cdl)."""
     res = {}
     for path in FAULTS:
-        if path.stem not in SIMULATED:
-            continue
-        f = P.load_fault(path)
+        f = load_fault(path)
         found: dict[str, list[str]] = {}
         for name, text in f.texts.items():
             good = (REPO / "cells" / f"{name}.cdl").read_text()
             pairs = {name: P.worst_pairs(cdl.parse(good, name)[0], CD.logic_of(name))}
             bad = P.simulate({name: text}, out / f.name, jobs=jobs(), tests=(f.check,), pairs_of=pairs,
                              tag=f"_{f.name}")
-            for c, x in P.fault_caught(f, bad).items():
+            for c, x in caught(f, bad).items():
                 found.setdefault(c, []).extend(x)
             if all(found.get(c) for c in CORNERS):
                 break
@@ -157,14 +208,8 @@ def faults(shared_root):
     return run_once(shared_root, "prelayout_faults", _faults)
 
 
-# simulated in make test: the G3H4I4 faults of both forms but the D2 form's swapped inputs,
-# which costs four runs of 256 codes more; the report of make prelayout holds every fault
-# (test_report_shows_every_planned_cell_passing_on_its_current_cdl checks that each is caught)
-SIMULATED = [f.stem for f in FAULTS if f.stem != "g3h4i4_d2_a4_a1_swapped"]
-
-
 @pytest.mark.needs("ngspice", "$PDK_ROOT")
-@pytest.mark.parametrize("fault", SIMULATED)
+@pytest.mark.parametrize("fault", [f.stem for f in FAULTS])
 def test_fault_is_caught_at_every_corner(fault, faults):
     check, bad = faults[fault]
     for c in CORNERS:
@@ -176,7 +221,7 @@ def test_fault_is_caught_at_every_corner(fault, faults):
 
 def test_report_shows_every_planned_cell_passing_on_its_current_cdl():
     assert REPORT.is_file(), "no reports/prelayout.md: run make prelayout"
-    assert P.report_problems(REPORT.read_text(), faults=[f.stem for f in FAULTS]) == []
+    assert P.report_problems(REPORT.read_text()) == []
 
 
 def test_report_names_its_command_and_commit():
@@ -184,8 +229,8 @@ def test_report_names_its_command_and_commit():
     assert "python -m amrail.char.prelayout" in head and re.search(r"at commit [0-9a-f]{7}", head), head
 
 
-@pytest.mark.parametrize("plant", ["stale CDL", "missing corner", "failed gate", "missed fault",
-                                   "missing cell", "garbled table", "sweep pick"])
+@pytest.mark.parametrize("plant", ["stale CDL", "missing corner", "failed gate", "missing cell",
+                                   "garbled table", "sweep pick"])
 def test_report_check_catches_a_bad_report(plant):
     text = REPORT.read_text()
     name, corner = "h4_d1_l", list(CORNERS)[-1]
@@ -198,12 +243,6 @@ def test_report_check_catches_a_bad_report(plant):
         sec = text.index(f"\n## {corner}\n")
         row = next(l for l in text[sec:].splitlines() if l.startswith(f"| {name} |"))
         bad = text[:sec] + text[sec:].replace(row, row[:row.rstrip().rstrip('|').rstrip().rfind('|')] + "| FAIL |", 1)
-    elif plant == "missed fault":
-        sec = text.index("\n## Faults\n")
-        row = next(l for l in text[sec:].splitlines() if l.startswith(f"| {FAULTS[0].stem} |"))
-        cells = row.split("|")
-        cells[-2] = " MISSED "
-        bad = text.replace(row, "|".join(cells))
     elif plant == "missing cell":
         bad = "\n".join(l for l in text.splitlines() if not l.startswith(f"| {name} |"))
     elif plant == "sweep pick":
@@ -217,9 +256,9 @@ def test_report_check_catches_a_bad_report(plant):
     else:
         bad = text.replace("| cell | CDL | T |", "| cell | digest | T |")
     assert bad != text
-    got = P.report_problems(bad, faults=[f.stem for f in FAULTS])
+    got = P.report_problems(bad)
     assert got, plant
-    want = {"stale CDL": name, "missing corner": corner, "failed gate": name, "missed fault": FAULTS[0].stem,
+    want = {"stale CDL": name, "missing corner": corner, "failed gate": name,
             "missing cell": name, "garbled table": "cell table", "sweep pick": "manchester3_d1_h"}[plant]
     assert all(want in g for g in got), got
 

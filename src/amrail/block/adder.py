@@ -10,23 +10,23 @@ and Table 2; ``docs/equations.md``).
 
     python -m amrail.block.adder --report reports/adder.md
 
-runs the netlist in Icarus on all 2^17 vectors (``block/amrail_adder8_tb.v``), the same run on a
-copy with two wires crossed (``tests/cases/adder/swap_two_wires.patch``), and writes the
+runs the netlist in Icarus on all 2^17 vectors (``block/amrail_adder8_tb.v``) and writes the
 inventory of cells and transistors (from the hand CDL of each cell) beside the paper's Table 2.
+The copy with two wires crossed that the run must catch is tests/test_adder.py's (a patch
+applied to a copy, ``tests/cases/adder/swap_two_wires.patch``).
 """
 from __future__ import annotations
 
 import argparse
 import re
 import resource
-import subprocess
 import sys
 import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..patch import apply as apply_patch
+from ..verify.tools import revision
 
 REPO = Path(__file__).resolve().parents[3]
 NETLIST = REPO / "block" / "amrail_adder8.v"
@@ -35,7 +35,6 @@ TB_MODULE = "amrail_adder8_tb"
 # the cells' Verilog models: built cells, then planned cells
 MODELS = (REPO / "verilog" / "amrail.v", REPO / "verilog" / "amrail_planned.v")
 CELLS_DIR = REPO / "cells"
-SWAP_PATCH = REPO / "tests" / "cases" / "adder" / "swap_two_wires.patch"
 MODULE = "amrail_adder8"
 ALL_VECTORS = 1 << 17          # every (a, b, cin)
 # port -> (direction, width)
@@ -443,6 +442,7 @@ def inventory(netlist: Path = NETLIST, cells_dir: Path = CELLS_DIR) -> list[Inve
     cell from its hand CDL; ``amrail.cdl.CdlError`` when a cell has no readable CDL."""
     from .. import cdl
     from ..cells.domino import PLANNED
+    from ..char.prelayout import counts as cdl_counts
     from ..writer.gds import PREFIX
 
     body = _strip_comments(Path(netlist).read_text())
@@ -450,23 +450,12 @@ def inventory(netlist: Path = NETLIST, cells_dir: Path = CELLS_DIR) -> list[Inve
                      for master, _ in instances(body))
     rows = []
     for cell, n in sorted(counts.items()):
-        devices = cdl.read(Path(cells_dir) / f"{cell}.cdl").devices
-        rows.append(InventoryRow(
-            cell=cell, count=n, transistors=sum(d.m for d in devices),
-            keepers=sum(d.m for d in devices if d.kind == "p" and d.name.upper().startswith("MKP_")),
-            planned=cell in PLANNED))
+        t, k = cdl_counts(cdl.read(Path(cells_dir) / f"{cell}.cdl"))
+        rows.append(InventoryRow(cell=cell, count=n, transistors=t, keepers=k, planned=cell in PLANNED))
     return rows
 
 
 # ------------------------------------------------------------------ report
-
-
-def _git(*args) -> str:
-    try:
-        return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return ""
 
 
 def _icarus_line(r: IcarusResult) -> str:
@@ -476,21 +465,14 @@ def _icarus_line(r: IcarusResult) -> str:
             f"precharge failures, {r.cpu_s:.1f} s CPU (vvp)")
 
 
-def report(committed: IcarusResult, swapped: IcarusResult, rows: list[InventoryRow],
-           command: str, swap_patch: Path) -> str:
-    head = _git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = " with uncommitted changes in the work tree" if _git("status", "--porcelain") else ""
+def report(committed: IcarusResult, rows: list[InventoryRow], command: str) -> str:
     total_t = sum(r.transistors_total for r in rows)
     total_k = sum(r.keepers_total for r in rows)
     total_n = sum(r.count for r in rows)
     planned = [r.cell for r in rows if r.planned]
-    try:
-        patch_name = swap_patch.resolve().relative_to(REPO).as_posix()
-    except ValueError:
-        patch_name = swap_patch.name
     out = [
         "# The 8-bit adder: Icarus and inventory", "",
-        f"Written by `{command}` at commit {head}{dirty}, from `block/amrail_adder8.v` "
+        f"Written by `{command}` at commit {revision(REPO)}, from `block/amrail_adder8.v` "
         "(module `amrail_adder8`, every domino cell in its footed D1 form), its testbench "
         "`block/amrail_adder8_tb.v` and the cell models `verilog/amrail.v` (built cells) and "
         "`verilog/amrail_planned.v` (planned cells).", "",
@@ -499,9 +481,9 @@ def report(committed: IcarusResult, swapped: IcarusResult, rows: list[InventoryR
         "s_h = (a + b + cin)[7:0], s_l = ~s_h, cout_h = carry, cout_l = ~cout_h, compared with `!==` "
         "(an x or z fails).  All 2^17 (a, b, cin) once each.", "",
         "| netlist | result | findings |", "|---|---|---|",
-        f"| block/amrail_adder8.v | {_icarus_line(committed)} | {len(committed.problems)} |",
-        f"| copy with two wires crossed ({patch_name}) | {_icarus_line(swapped)} | "
-        f"{len(swapped.problems)} |", "",
+        f"| block/amrail_adder8.v | {_icarus_line(committed)} | {len(committed.problems)} |", "",
+        "A copy with two wires crossed (tests/cases/adder/swap_two_wires.patch, applied by "
+        "tests/test_adder.py) must give wrong vectors.", "",
         "## Inventory", "",
         "Cells of `block/amrail_adder8.v` by type; transistors per cell counted in its hand CDL "
         "(`cells/<cell>.cdl`), keepers = pfets named `MKP_*`.", "",
@@ -543,37 +525,23 @@ def main(argv=None) -> int:
     ap.add_argument("--report", type=Path, required=True, help="the Markdown report to write")
     ap.add_argument("--out", type=Path, default=None,
                     help="work folder for the Icarus runs (default: a temporary folder)")
-    ap.add_argument("--swap", type=Path, default=SWAP_PATCH,
-                    help="the deliberate test bug applied to a copy of the netlist")
     a = ap.parse_args(argv)
     command = "python -m amrail.block.adder " + " ".join(
         argv if argv is not None else sys.argv[1:])
     with tempfile.TemporaryDirectory(prefix="adder8_") as tmp:
         work = Path(a.out) if a.out else Path(tmp)
         committed = icarus_run(workdir=work / "committed")
-        copy = work / "swapped" / "amrail_adder8.v"
-        copy.parent.mkdir(parents=True, exist_ok=True)
-        try:
-            copy.write_text(apply_patch(NETLIST.read_text(), a.swap.read_text()))
-        except (OSError, ValueError) as e:
-            print(f"adder: cannot make the swapped copy: {e}", file=sys.stderr)
-            return 1
-        swapped = icarus_run(workdir=work / "swapped", netlist=copy)
     try:
         rows = inventory()
     except Exception as e:          # a missing or unreadable CDL
         print(f"adder: inventory: {e}", file=sys.stderr)
         return 1
     a.report.parent.mkdir(parents=True, exist_ok=True)
-    a.report.write_text(report(committed, swapped, rows, command, a.swap))
+    a.report.write_text(report(committed, rows, command))
     for p in committed.problems:
         print(f"adder: {p}", file=sys.stderr)
-    ok = not committed.problems and swapped.wrong
-    if not swapped.wrong:
-        print("adder: the swapped-wire copy gives no wrong vector", file=sys.stderr)
-    print(f"adder: {a.report}: committed netlist {_icarus_line(committed)}; swapped copy "
-          f"{_icarus_line(swapped)}")
-    return 0 if ok else 1
+    print(f"adder: {a.report}: committed netlist {_icarus_line(committed)}")
+    return 0 if not committed.problems else 1
 
 
 if __name__ == "__main__":

@@ -222,10 +222,17 @@ def expose(sub: Subckt, nets: Sequence[str], path: Path | str, name: str | None 
 
 
 def pair_sequence(cell: Cell) -> list[dict[str, int]]:
-    """Codes in an order where every ordered pair (previous, next), a code followed by itself
+    """The valid codes of ``cell`` in the order of :func:`every_pair`."""
+    return every_pair(codes(cell))
+
+
+def every_pair(cs: Sequence) -> list:
+    """``cs`` in an order where every ordered pair (previous, next), an item followed by itself
     included, appears exactly once: an Eulerian circuit of the complete digraph with loops
-    on the valid codes (Hierholzer's walk), n^2 + 1 codes for n codes, first = last."""
-    cs = codes(cell)
+    on the items (Hierholzer's walk), n^2 + 1 items for n, first = last."""
+    cs = list(cs)
+    if not cs:
+        return []
     todo = {u: list(range(len(cs) - 1, -1, -1)) for u in range(len(cs))}
     stack, walk = [0], []
     while stack:

@@ -16,10 +16,9 @@ terminal 0.265 um long, a shared gap 0.165 um), then, at every corner of
   and the stopped clock (clk held high 1 us) after each output's worst simulated pair.  Gates:
   the keeper module's (charge-sharing margin >= 10 % VDD above V_M, output below 0.1 VDD,
   node back within 10 mV of VDD after the hold).
-* **faults** given as patches (``--fault FILE``; ``tests/cases/prelayout/*.patch``): each
-  patch is applied to copies of the CDLs it names, never to the files; its comment line
-  ``checks: function`` or ``checks: charge sharing`` names the test that must fail on the
-  copy at every corner.
+The mission's two G3H4I4 faults (its H4 keepers removed, its inputs A4 and A1 swapped) are
+tests/test_prelayout.py's: patches applied to copies of the H4 gates' CDLs, run through
+:func:`simulate` like the cells themselves.
 
 Noise margin.  The bench's DC noise search holds one instance per (code, low rail): for a
 Manchester half (54 codes, about 200 configurations of a 20-transistor cell) one point at one
@@ -27,24 +26,24 @@ corner had not finished after 11 minutes, so this module does not run it; the ne
 DC noise margins are not measured yet (``unmet.toml``).
 
     python -m amrail.char.prelayout --out build/prelayout --report reports/prelayout.md \\
-        --fault tests/cases/prelayout/*.patch [--jobs N] [--cells NAME ...]
+        [--jobs N] [--cells NAME ...] [--no-sweeps]
 """
 from __future__ import annotations
 
 import argparse
 import hashlib
 import re
-import subprocess
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import cdl, patch
+from .. import cdl
 from ..cells.domino import PLANNED, logic_of
 from ..sim import ngspice
-from ..verify.tools import workdir
+from ..verify.tools import revision, workdir
 from . import domino as D
 from . import keeper as K
 from . import sharing as SH
@@ -77,41 +76,6 @@ def counts(nl: cdl.Netlist) -> tuple[int, int]:
     return t, k
 
 
-@dataclass
-class Fault:
-    """A planted bug: a patch over one or more CDLs of ``cells/`` and the test that must fail."""
-    path: Path
-    check: str                          # one of CHECKS
-    texts: dict[str, str]               # cell name -> its patched CDL text
-
-    @property
-    def name(self) -> str:
-        return self.path.stem
-
-
-def load_fault(path: Path | str) -> Fault:
-    """Read a fault patch: its ``checks:`` comment line and every CDL it patches (applied to
-    the text of ``cells/<name>.cdl``).  A patch without that line, naming another file, or
-    whose hunks do not fit raises ``ValueError`` naming the patch."""
-    path = Path(path)
-    text = path.read_text()
-    said = [c.split(":", 1)[1].strip() for c in patch.comments(text) if c.lower().startswith("checks:")]
-    if len(said) != 1 or said[0] not in CHECKS:
-        raise ValueError(f"{path}: needs one comment line 'checks: function' or 'checks: charge sharing'")
-    if not any("deliberate test bug" in c.lower() for c in patch.comments(text)[:2]):
-        raise ValueError(f"{path}: its first lines must say that it is a deliberate test bug")
-    texts = {}
-    for rel, part in patch.split(text).items():
-        p = Path(rel)
-        if p.parent.name != "cells" or p.suffix != ".cdl" or p.stem not in PLANNED:
-            raise ValueError(f"{path}: patches {rel}, not the hand CDL of a cell without layout")
-        try:
-            texts[p.stem] = patch.apply(cdl_path(p.stem).read_text(), part)
-        except ValueError as e:
-            raise ValueError(f"{path}: {rel}: {e}") from None
-    return Fault(path, said[0], texts)
-
-
 # Up to this many codes every ordered pair (previous code, code) is simulated, as for the
 # library's cells (and2 to ao21: 4 to 8 codes); above it, the method's candidates.
 EXHAUSTIVE_CODES = 8
@@ -129,7 +93,7 @@ def worst_pairs(nl: cdl.Netlist, cell) -> list[tuple[dict, dict]]:
 
 @dataclass
 class CellRun:
-    """One cell (or a fault's copy of it) at every corner."""
+    """One cell (or a changed copy of its CDL) at every corner."""
     name: str
     digest: str
     transistors: int
@@ -160,8 +124,8 @@ def _sub(name: str, text: str, wd: Path, tag: str):
 def simulate(cells: dict[str, str], wd: Path | str, corners=tuple(ngspice.CORNERS), jobs: int = 2,
              tests=CHECKS, pairs_of: dict[str, list] | None = None, tag: str = "") -> dict[str, CellRun]:
     """Run ``tests`` on every cell of ``cells`` (name -> CDL text) at every corner.  The
-    charge-sharing pairs are the method's on each text, or ``pairs_of[name]`` (a fault's copy
-    takes its good cell's pairs)."""
+    charge-sharing pairs are those of :func:`worst_pairs` on each text, or ``pairs_of[name]``
+    (a copy of a cell may take the cell's own pairs)."""
     wd = workdir(wd)
     runs, subs = {}, {}
     for name, text in cells.items():
@@ -194,21 +158,6 @@ def simulate(cells: dict[str, str], wd: Path | str, corners=tuple(ngspice.CORNER
             for n, k in ks.items():
                 runs[n].keeper[c] = k
     return runs
-
-
-def fault_caught(fault: Fault, runs: dict[str, CellRun]) -> dict[str, list[str]]:
-    """Per corner, what the fault's test finds on its copies (empty: the fault is missed)."""
-    out: dict[str, list[str]] = {}
-    for r in runs.values():
-        if fault.check == "function":
-            for c, b in r.bench.items():
-                out.setdefault(c, [])
-                if not b.functional:
-                    out[c] += [f"{r.name}: {f}" for f in b.failures()] or [f"{r.name}: not functional"]
-        else:
-            for c, k in r.keeper.items():
-                out.setdefault(c, []).extend(f for f in k.sharing.failures())
-    return out
 
 
 # ------------------------------------------------------------------ the roles the sizing rule did not cover
@@ -283,13 +232,21 @@ def pick(sw: RoleSweep, runs: dict[float, CellRun], corners) -> float | None:
     return None
 
 
-def run_sweeps(sweeps, wd: Path, corners=tuple(ngspice.CORNERS), jobs: int = 2):
-    """Every sweep's cell at every value: function and keeper tests.  Returns
+def run_sweeps(sweeps, wd: Path, corners=tuple(ngspice.CORNERS), jobs: int = 2,
+               known: dict[str, CellRun] | None = None):
+    """Every sweep's cell at every value: function and keeper tests.  A value at which the
+    resized CDL is the cell's CDL text as it stands takes the cell's run from ``known`` (the
+    report's own runs) instead of simulating it again.  Returns
     ``[(sweep, {value: CellRun}, picked value)]``."""
+    known = known or {}
+
     def one(job):
         sw, v = job
         tag = f"_{sw.prefixes[0].strip('_').lower()}{v:g}"
         text = resized(cdl_path(sw.cell).read_text(), sw.prefixes, v)
+        have = known.get(sw.cell)
+        if have is not None and have.digest == digest(text) and set(have.bench) >= set(corners):
+            return sw, v, have
         return sw, v, simulate({sw.cell: text}, wd / f"{sw.cell}{tag}", corners, 2, tag=tag)[sw.cell]
 
     runs: dict = {}
@@ -326,8 +283,7 @@ def _v(x: float, scale: float = 1.0, fmt: str = ".1f") -> str:
     return format(x * scale, fmt) if x == x else "-"
 
 
-def report(runs: dict[str, CellRun], faults: list[tuple[Fault, dict[str, list[str]]]], corners,
-           command: str, commit: str, cpu: float, sweeps=()) -> str:
+def report(runs: dict[str, CellRun], corners, command: str, commit: str, cpu: float, sweeps=()) -> str:
     lines = ["# The adder's cells before layout", "",
              f"Written by `{command}` at commit {commit} (ngspice CPU {cpu:.0f} s). Every figure is "
              "measured on the hand CDL in `cells/` with the diffusion the cell engine draws "
@@ -370,37 +326,18 @@ def report(runs: dict[str, CellRun], faults: list[tuple[Fault, dict[str, list[st
                          f"{_v(b.worst_precharge if b else float('nan'), 1e12)} | "
                          f"{_v(b.mean_energy if b else float('nan'), 1e15, '.2f')} | {vm} | {pair} | "
                          f"{share} | {hold} | {gates} |")
-    if faults:
-        lines += ["", "## Faults", "",
-                  "Each is a patch (`tests/cases/prelayout/`) applied to copies of the CDLs it names; "
-                  "its test must fail at every corner.", "",
-                  "| fault | cells | test | " + " | ".join(corners) + " |",
-                  "|---|---|---|" + "---|" * len(corners)]
-        for f, found in faults:
-            cols = [("caught: " + found[c][0][:90]) if found.get(c) else "MISSED" for c in corners]
-            lines.append(f"| {f.name} | {', '.join(sorted(f.texts))} | {f.check} | " + " | ".join(cols) + " |")
     if sweeps:
         lines += sweep_rows(sweeps, corners)
     fails = [x for r in runs.values() for x in r.failures()]
-    missed = [f.name for f, found in faults if not all(found.get(c) for c in corners)]
-    lines += ["", f"Gates: {'all met' if not fails else f'{len(fails)} findings'}; faults: "
-              f"{'every one caught at every corner' if not missed else 'missed: ' + ', '.join(missed)}.", ""]
+    lines += ["", f"Gates: {'all met' if not fails else f'{len(fails)} findings'}. The G3H4I4 faults (H4 "
+              "keepers removed, A4 and A1 swapped) are simulated by tests/test_prelayout.py.", ""]
     return "\n".join(lines)
-
-
-def _commit() -> str:
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m amrail.char.prelayout", description=__doc__.split("\n")[0])
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "prelayout")
     ap.add_argument("--report", type=Path)
-    ap.add_argument("--fault", type=Path, nargs="*", default=[])
     ap.add_argument("--cells", nargs="*")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--no-sweeps", dest="sweeps", action="store_false",
@@ -408,31 +345,19 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     t0 = time.perf_counter()
     cells = {n: cdl_path(n).read_text() for n in (a.cells or names())}
-    faults = [load_fault(p) for p in a.fault]
-    import resource
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     runs = simulate(cells, a.out / "cells", jobs=a.jobs)
-    found = []
-    for f in faults:
-        pairs = {n: runs[n].pairs for n in f.texts if n in runs}
-        fr = simulate(f.texts, a.out / "faults" / f.name, jobs=a.jobs, tests=(f.check,),
-                      pairs_of=pairs, tag=f"_{f.name}")
-        found.append((f, fault_caught(f, fr)))
-    sweeps = run_sweeps(role_sweeps(), a.out / "sweeps", jobs=a.jobs) if a.sweeps else []
+    sweeps = run_sweeps(role_sweeps(), a.out / "sweeps", jobs=a.jobs, known=runs) if a.sweeps else []
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
     corners = tuple(ngspice.CORNERS)
     for n, r in sorted(runs.items()):
         print(f"{n}: " + ("ok" if not r.failures() else "; ".join(r.failures()[:3])))
-    for f, fd in found:
-        print(f"fault {f.name}: " + ", ".join(f"{c} {'caught' if fd.get(c) else 'MISSED'}" for c in corners))
     if a.report:
-        cmd = "python -m amrail.char.prelayout " + " ".join(
-            (["--report", str(a.report)] + (["--fault"] + [str(p) for p in a.fault] if a.fault else [])))
-        a.report.write_text(report(runs, found, corners, cmd, _commit(), cpu, sweeps))
+        cmd = "python -m amrail.char.prelayout --report " + str(a.report) + ("" if a.sweeps else " --no-sweeps")
+        a.report.write_text(report(runs, corners, cmd, revision(ROOT), cpu, sweeps))
         print(f"wrote {a.report} ({time.perf_counter() - t0:.0f} s)")
-    bad = any(r.failures() for r in runs.values()) or any(not all(fd.get(c) for c in corners) for _, fd in found)
-    return 1 if bad else 0
+    return 1 if any(r.failures() for r in runs.values()) else 0
 
 
 if __name__ == "__main__":
@@ -445,10 +370,9 @@ if __name__ == "__main__":
 @dataclass
 class Report:
     """What ``reports/prelayout.md`` states: per cell its CDL digest and transistor count, per
-    corner and cell the function verdict and the gates, per fault and corner caught or not."""
+    corner and cell the function verdict and the gates, per role sweep its widths."""
     cells: dict[str, dict] = field(default_factory=dict)          # name -> {digest, T, keepers, switch}
     corners: dict[str, dict[str, dict]] = field(default_factory=dict)   # corner -> name -> {function, gates}
-    faults: dict[str, dict[str, bool]] = field(default_factory=dict)    # fault -> corner -> caught
     sweeps: dict[tuple, dict[float, dict]] = field(default_factory=dict)  # (role, cell) -> W -> {gates, picked}
 
 
@@ -475,11 +399,6 @@ def read_report(text: str, where: str = "reports/prelayout.md") -> Report:
     for part in parts[1:]:
         title, _, body = part.partition("\n")
         rows = _rows(body)
-        if title.strip() == "Faults":
-            cols = rows[0][3:] if rows else []
-            for row in rows[1:]:
-                rep.faults[row[0]] = {c: v.startswith("caught") for c, v in zip(cols, row[3:])}
-            continue
         if title.strip().startswith("Sizing"):
             if not rows or rows[0][:3] != ["role", "cell", "W (um)"] or rows[0][-1] != "picked":
                 raise ValueError(f"{where}: section {title.strip()} has no sweep table (role | cell | W (um) | ... | picked)")
@@ -496,11 +415,11 @@ def read_report(text: str, where: str = "reports/prelayout.md") -> Report:
     return rep
 
 
-def report_problems(text: str, *, cells=None, corners=tuple(ngspice.CORNERS), faults=(), sweeps: bool = True,
+def report_problems(text: str, *, cells=None, corners=tuple(ngspice.CORNERS), sweeps: bool = True,
                     where: str = "reports/prelayout.md") -> list[str]:
     """What keeps the report from showing every cell without layout simulated on its current
     CDL: a cell missing or on another CDL text (its digest), a corner missing, a function or a
-    gate not passed, a fault not listed or missed at a corner, a role sweep missing or whose
+    gate not passed, a role sweep missing or whose
     pick is not the width the cell's CDL draws."""
     try:
         rep = read_report(text, where)
@@ -540,10 +459,4 @@ def report_problems(text: str, *, cells=None, corners=tuple(ngspice.CORNERS), fa
         if now != [picked[0]]:
             out.append(f"{where}: the {sw.role} sweep on {sw.cell} picks W {picked[0]:g}, "
                        f"cells/{sw.cell}.cdl has {', '.join(f'{w:g}' for w in now)}")
-    for f in faults:
-        got = rep.faults.get(f)
-        if got is None:
-            out.append(f"{where}: fault {f} not listed")
-            continue
-        out += [f"{where}: fault {f} missed at {c}" for c in corners if not got.get(c)]
     return out

@@ -92,7 +92,6 @@ from __future__ import annotations
 
 import re
 import resource
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -103,8 +102,9 @@ from .. import cdl
 from ..cells.domino import DOMINO, PLANNED, logic_of
 from ..logic.functions import Cell
 from ..sim import ngspice
-from ..verify.tools import workdir
+from ..verify.tools import revision, workdir
 from . import keeper as K
+from .keeper import every_pair
 from . import switch
 from .domino import _fmt_code, codes, model
 from .domino_sizing import CELL_DIR, _sd, write_sized
@@ -466,25 +466,6 @@ def cases_of(s: K.Sharing, pairs: Sequence[tuple[dict, dict]]) -> list[K.ShareCa
 # g3_d1_h at ss_100C_1v60: the whole walk (4096 pairs, 8.2 us) aborted with "Timestep too
 # small" 7.65 us in, after 196 CPU s; eight pieces of 512 pairs (1.0 us each) ran.
 PIECE_PAIRS = 512
-
-
-def every_pair(cs: Sequence) -> list:
-    """The codes ``cs`` in an order holding every ordered pair (previous, next), a code
-    followed by itself included, exactly once: the Eulerian circuit of
-    :func:`amrail.char.keeper.pair_sequence` (the same walk, on any list of codes),
-    n^2 + 1 codes, first = last."""
-    cs = list(cs)
-    if not cs:
-        return []
-    todo = {u: list(range(len(cs) - 1, -1, -1)) for u in range(len(cs))}
-    stack, walk = [0], []
-    while stack:
-        u = stack[-1]
-        if todo[u]:
-            stack.append(todo[u].pop())
-        else:
-            walk.append(stack.pop())
-    return [cs[i] for i in reversed(walk)]
 
 
 def chained_pieces(cs: Sequence, max_pairs: int = PIECE_PAIRS) -> list[list]:
@@ -1046,14 +1027,6 @@ def report_problems(text: str, corners: Sequence[str] | None = None,
 # ------------------------------------------------------------------ command
 
 
-def _git(*args: str) -> str:
-    try:
-        return subprocess.run(["git", *args], cwd=CELL_DIR.parent, capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return ""
-
-
 def _shown(p: Path) -> str:
     try:
         return Path(p).resolve().relative_to(CELL_DIR.parent).as_posix()
@@ -1073,8 +1046,7 @@ def main(argv=None) -> int:
     jobs = max(1, a.jobs)
     command = (f"python -m amrail.char.sharing --out {_shown(a.out)} --report {_shown(a.report)} "
                f"--jobs {a.jobs}")
-    commit = _git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = " with uncommitted changes in the work tree" if _git("status", "--porcelain") else ""
+    commit = revision(CELL_DIR.parent)
     t0, p0, c0 = time.perf_counter(), time.process_time(), _children_cpu()
     times = method_times(sorted(PLANNED))
     corners = list(ngspice.CORNERS)
@@ -1088,7 +1060,7 @@ def main(argv=None) -> int:
             print(f"{n} {c}: {big[n][c].error or 'ran'} ({big[n][c].wall:.0f} s)", flush=True)
     ng = _children_cpu() - c0
     total = {"wall": time.perf_counter() - t0, "cpu": ng + time.process_time() - p0, "ngspice": ng}
-    text = report(lib, big, times, command, commit + dirty, total, jobs)
+    text = report(lib, big, times, command, commit, total, jobs)
     a.report.parent.mkdir(parents=True, exist_ok=True)
     a.report.write_text(text)
     problems = report_problems(text)

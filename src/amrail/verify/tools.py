@@ -152,3 +152,21 @@ def workdir(path: str | os.PathLike) -> Path:
     p = Path(path).resolve()
     p.mkdir(parents=True, exist_ok=True)
     return p
+
+
+def revision(repo: Path | None = None) -> str:
+    """The commit a report is written at, for its head line: ``git rev-parse --short HEAD``,
+    followed by " with uncommitted changes in the work tree" when ``git status --porcelain``
+    lists any; "unknown" outside a git checkout."""
+    repo = Path(__file__).resolve().parents[3] if repo is None else Path(repo)
+
+    def git(*args: str) -> str:
+        try:
+            return subprocess.run(["git", *args], cwd=repo, capture_output=True, text=True,
+                                  check=True).stdout.strip()
+        except (OSError, subprocess.CalledProcessError):
+            return ""
+    head = git("rev-parse", "--short", "HEAD")
+    if not head:
+        return "unknown"
+    return head + (" with uncommitted changes in the work tree" if git("status", "--porcelain") else "")

@@ -1,7 +1,7 @@
 """Planted bugs as patches: a unified diff applied to a copy of a project file.
 
-A test (or a report that lists the faults its checks catch) applies a patch to a copy, never
-to the file itself; the patch's own comment lines, before its first ``---`` line, say that it
+A test applies a patch to a copy, never to the file itself (no product code applies one);
+the patch's own comment lines, before its first ``---`` line, say that it
 is a deliberate test bug and what it does.  Hunks must match exactly at their lines (no fuzz,
 no offset), so a patch that no longer fits the file it was written for fails loudly instead
 of planting something else.

@@ -26,8 +26,8 @@ keeper tests and their faults, beside the nearest hs cells, `reports/domino.md`)
 (the domino sizing sweep and its rule, `reports/domino_sizing.md`), `make abutment` (every amrail cell
 beside every hs cell, `reports/abutment.md`), `make channels` (the gate-contact
 channel proof sweep, `reports/channels.md`), `make prelayout` (the adder's cells with a hand
-CDL and no layout yet: function, keeper tests, the G3H4I4 faults and the sweeps of their new
-device roles, `reports/prelayout.md`), `make sharing` (the charge-sharing method against every
+CDL and no layout yet: function, keeper tests and the sweeps of their new device roles,
+`reports/prelayout.md`), `make sharing` (the charge-sharing method against every
 ordered pair of codes, `reports/sharing.md`), `make adder` (the structural 8-bit adder in
 Icarus and its inventory, `reports/adder.md`), `make unmet` (prints the list of unmet
 figures by release, with a count per release), `make release` (tags `v<version>`; refused while that list holds a row).
@@ -75,7 +75,6 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 | `src/amrail/char/domino*.py`, `keeper.py`, `beside_hs.py` | domino benches: function over all dual-rail codes, delays, energy, noise margin (`domino.py`); a second delay bench and clk capacitance (`domino_check.py`); charge sharing, stopped clock, noise pulses (`keeper.py`); the nearest hs cells (`beside_hs.py`); sizing (`domino_sizing.py`); the library's domino cells after extraction (`domino_library.py`) |
 | `src/amrail/char/switch.py`, `sharing.py`, `prelayout.py` | a hand CDL at switch level against its logic model (`switch.py`); the worst charge-sharing pairs from the evaluate network (`sharing.py`); the cells without layout simulated before layout (`prelayout.py`) |
 | `src/amrail/block/adder.py`, `block/amrail_adder8.v` | the structural 8-bit adder: its netlist check, its Icarus run on every vector (`block/amrail_adder8_tb.v`), its inventory |
-| `src/amrail/patch.py` | planted bugs as patches applied to copies (`tests/cases/*/*.patch`) |
 | `src/amrail/mission.py` | the mission item by item (domino cells, proofs, blocks; `docs/domino.md`) with the check that decides each (`tests/test_mission.py`) |
 | `src/amrail/unmet.py` | the list of unmet figures (`unmet.toml`) by release |
 | `cells/*.cdl` | hand-written schematics |
@@ -105,9 +104,9 @@ the 12 draw more signal met1 than their target (below).
 | `reports/channels.md` | gate contacts under the n row and over the p row (docs/template.md): six fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, pads 0.50 apart, a supply strip beside a pad) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
 | `reports/domino.md` | the library's domino cells after extraction at tt and ss: sites, transistors, function, delays (checked by a second bench), energy, clk capacitance, noise margin, charge-sharing droop, stopped clock, noise pulses, keeper W/L; the faults each test catches; beside the nearest hs cell |
 | `reports/domino_sizing.md` | the sizing sweep of the domino cells and the sizes its rule picks (`docs/domino.md`, "Sizing") |
-| `reports/prelayout.md` | the adder's cells without layout (hand CDL, the engine's diffusion) at tt and ss: function over every valid code, V_M, charge sharing on the worst pairs, stopped clock; the G3H4I4 faults; the sweeps of the Manchester pass nfets, the internal precharge and the input inverter |
+| `reports/prelayout.md` | the adder's cells without layout (hand CDL, the engine's diffusion) at tt and ss: function over every valid code, V_M, charge sharing on the worst pairs, stopped clock; the sweeps of the Manchester pass nfets, the internal precharge and the input inverter |
 | `reports/sharing.md` | the charge-sharing method's candidates against every ordered pair of codes |
-| `reports/adder.md` | the structural adder in Icarus (vectors right of 2^17, precharge failures, a crossed-wire copy) and its cells and transistors beside the paper's Table 2 |
+| `reports/adder.md` | the structural adder in Icarus (vectors right of 2^17, precharge failures, ) and its cells and transistors beside the paper's Table 2 |
 | `reports/test_times.md` | the test suite's time by stage, written by the last measured run (its CPU count in the section title) |
 
 Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
@@ -161,10 +160,11 @@ the keeper gates (charge sharing on the worst pairs, stopped clock 1 us); the sm
 charge-sharing margin is 0.173 V (`h4_d1_l`, ss, gate 0.16 V). Eleven cells precharge one
 internal node per rail (without it each fails that gate at ss); the Manchester pass nfets are
 1.0 um by the evaluate rule. G3H4I4 with its H4 keepers removed fails charge sharing, and with
-A4 and A1 swapped fails function, at both corners in both forms. Their DC noise margins are not
+A4 and A1 swapped fails function, at both corners in both forms (patches applied to copies by
+`tests/test_prelayout.py`). Their DC noise margins are not
 measured yet (unmet list). The structural adder `block/amrail_adder8.v` (80 instances, all D1)
-gives 131072 of 131072 vectors right in Icarus with no precharge failure; a copy with two wires
-crossed gives 16384 wrong (`reports/adder.md`, `make adder`). It holds 1067 transistors, 128 of
+gives 131072 of 131072 vectors right in Icarus with no precharge failure (`reports/adder.md`,
+`make adder`); a copy with two wires crossed gives wrong vectors (`tests/test_adder.py`). It holds 1067 transistors, 128 of
 them keepers; the reference paper's adder holds 606 and no keepers.
 
 Routing over the cells (`docs/template.md`, "Strip contacts"): in the sky130hs flow met1 is the

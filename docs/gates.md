@@ -52,8 +52,8 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | Unmet list | a listed test fails (xfail strict); a passing listed test fails the run; every row carries a known release, and `make unmet` prints the rows by release with counts, which the README's status states | `amrail.pytest_policy`, `amrail.unmet`; `test_mission.py::test_unmet_prints_rows_by_release_with_counts`, `test_readme_status_takes_its_counts_from_the_unmet_list` | `test_policy.py::test_a_listed_test[fails/passes/crashes]` |
 | No skips | 0 skipped | `amrail.pytest_policy` | `test_policy.py::test_any_skip_fails_the_run[*]`, `test_a_clean_subrun_passes` |
 | The adder's cells before layout: the wiring | every valid code in evaluate and precharge at switch level equals the logic model (`char.switch.check`), every domino CDL of `cells/`, built or planned | `test_prelayout.py::test_switch_level_computes_the_model[<cell>]` | `test_switch_level_catches_the_swapped_inputs[*]` (G3H4I4's A4/A1 patch), `test_switch_level_names_two_swapped_gates` (sum_select's c0_h/c1_h gates swapped: only s_h/s_l evaluates named), `test_switch_level_refuses_an_output_without_inverter` |
-| The adder's cells before layout: ngspice | function over every valid code and the keeper gates (margin >= 10 % VDD, output < 0.1 VDD, node within 10 mV of VDD after the hold) at every corner, on the CDL text the report names by digest (`char.prelayout.report_problems`, `reports/prelayout.md`, `make prelayout`) | `test_prelayout.py::test_report_shows_every_planned_cell_passing_on_its_current_cdl` | `test_report_check_catches_a_bad_report[stale CDL/missing corner/failed gate/missed fault/missing cell/garbled table]` (one each); the DC noise margin is not measured (`unmet.toml`) |
-| Faults of G3H4I4, as patches | the H4 keepers removed fail charge sharing; A4 and A1 swapped fail function; at every corner, the cells as drawn passing the same test (`reports/prelayout.md`, "Faults", every patched cell simulated) | `test_prelayout.py::test_fault_is_caught_at_every_corner[<fault>]` (simulated in `make test`, the patched cells in turn until one fails at every corner); the cells as drawn: `test_report_shows_every_planned_cell_passing_on_its_current_cdl` | `test_a_fault_patch_without_its_check_line_is_refused`, `test_a_fault_patch_that_no_longer_fits_is_refused` |
+| The adder's cells before layout: ngspice | function over every valid code and the keeper gates (margin >= 10 % VDD, output < 0.1 VDD, node within 10 mV of VDD after the hold) at every corner, on the CDL text the report names by digest (`char.prelayout.report_problems`, `reports/prelayout.md`, `make prelayout`) | `test_prelayout.py::test_report_shows_every_planned_cell_passing_on_its_current_cdl` | `test_report_check_catches_a_bad_report[stale CDL/missing corner/failed gate/missing cell/garbled table/sweep pick]` (one each); the DC noise margin is not measured (`unmet.toml`) |
+| Faults of G3H4I4, as patches | the H4 keepers removed fail charge sharing; A4 and A1 swapped fail function; at every corner, both forms, the cells as drawn passing the same test | `test_prelayout.py::test_fault_is_caught_at_every_corner[<fault>]` (the patches applied to copies by the test, `tests/patches.py`; the patched cells simulated in turn until one fails at every corner); the cells as drawn: `test_report_shows_every_planned_cell_passing_on_its_current_cdl` | `test_a_fault_patch_without_its_check_line_is_refused`, `test_a_fault_patch_that_no_longer_fits_is_refused` |
 | Charge-sharing method against every ordered pair | on every library cell and output, the lowest node voltage over the method's candidates within 2 mV of the lowest over every ordered pair (`char.sharing`) | `test_sharing.py` (agreement at ss on the hand CDLs) | `test_sharing.py` (both orders of unequal candidates; garbled cells refused); `reports/sharing.md` |
 | The structural adder in Icarus | 131072 of 131072 (a, b, cin) right in evaluate, every rail low in precharge, no x or z (`block.adder.icarus_problems`) | `test_adder.py`, `test_mission.py::test_item_is_built[adder8_icarus]` | `test_adder.py` (two wires crossed by a patch: wrong vectors; a copy that does not compile, a missing summary line: findings) |
 | The structural adder's netlist | the module's ports, amrail cells only (built or planned), every pin connected, one driver per net, every logic cell of the hierarchy (`block.adder.netlist_problems`) | `test_mission.py::test_item_is_built[adder8_netlist]` | `test_mission.py::test_adder_netlist_check_names_the_one_fault[*]`, `test_adder.py` (one planted fault each) |
