@@ -1,6 +1,6 @@
 # The 8-bit adder: Icarus and inventory
 
-Written by `python -m amrail.block.adder --report reports/adder.md` at commit 72e452b with uncommitted changes in the work tree, from `block/amrail_adder8.v` (module `amrail_adder8`, every domino cell in its footed D1 form), its testbench `block/amrail_adder8_tb.v` and the cell models `verilog/amrail.v` (built cells) and `verilog/amrail_planned.v` (planned cells).
+Written by `python -m amrail.block.adder --report reports/adder.md` at commit 9f3fa43 with uncommitted changes in the work tree, from `block/amrail_adder8.v` (module `amrail_adder8`, every domino cell in its footed D1 form), its testbench `block/amrail_adder8_tb.v` and the cell models `verilog/amrail.v` (built cells) and `verilog/amrail_planned.v` (planned cells).
 
 ## Icarus
 
@@ -8,8 +8,9 @@ Per vector: clk low (precharge), a, b, cin applied, every output rail must be 0;
 
 | netlist | result | findings |
 |---|---|---|
-| block/amrail_adder8.v | 131072 of 131072 vectors right (0 wrong), 0 precharge failures, 12.1 s CPU (vvp) | 0 |
-| copy with two wires crossed (tests/cases/adder/swap_two_wires.patch) | 114688 of 131072 vectors right (16384 wrong), 0 precharge failures, 11.9 s CPU (vvp) | 1 |
+| block/amrail_adder8.v | 131072 of 131072 vectors right (0 wrong), 0 precharge failures, 13.3 s CPU (vvp) | 0 |
+
+A copy with two wires crossed (tests/cases/adder/swap_two_wires.patch, applied by tests/test_adder.py) must give wrong vectors.
 
 ## Inventory
 

@@ -1,6 +1,6 @@
 # The adder's cells before layout
 
-Written by `python -m amrail.char.prelayout --report reports/prelayout.md --fault tests/cases/prelayout/g3h4i4_d1_a4_a1_swapped.patch tests/cases/prelayout/g3h4i4_d1_h4_keepers_removed.patch tests/cases/prelayout/g3h4i4_d2_a4_a1_swapped.patch tests/cases/prelayout/g3h4i4_d2_h4_keepers_removed.patch` at commit 3e0358d (ngspice CPU 3900 s). Every figure is measured on the hand CDL in `cells/` with the diffusion the cell engine draws (`amrail.char.domino_sizing.write_sized`); no wiring. These cells have no layout yet.
+Written by `python -m amrail.char.prelayout --report reports/prelayout.md` at commit 9f3fa43 (ngspice CPU 2531 s). Every figure is measured on the hand CDL in `cells/` with the diffusion the cell engine draws (`amrail.char.domino_sizing.write_sized`); no wiring. These cells have no layout yet.
 
 - Function: every valid code, 2 ns precharge + evaluate each, inputs rising with clk (the input gate's x changing in the precharge), 5 fF per output (`amrail.char.domino`). t_eval / t_precharge worst over codes; energy per cycle mean over codes.
 - Keeper tests (`amrail.char.keeper`): V_M of each output inverter; charge sharing on every ordered pair of codes for a cell of at most 8 codes, else on the worst (previous code, code) pairs ranked from the evaluate network (`amrail.char.sharing`; the method agrees with every ordered pair on the library's cells, tests/test_sharing.py); droop = VDD - lowest dynamic-node voltage of an output that must stay low, margin = that voltage - V_M (gate 10 % VDD); stopped clock: clk high 1 us after each output's worst pair, the lowest end voltage of a node that must stay high (gate: within 10 mV of VDD).
@@ -88,17 +88,6 @@ Written by `python -m amrail.char.prelayout --report reports/prelayout.md --faul
 | sum_select_d1 | PASS | 320.9 | 175.9 | 49.29 | 0.848, 0.848 | (cin_h c0_h c1_l g) -> (cin_l c0_h c1_h g) (s_l) | 0 / 0.751 | 1.6000 | met |
 | sum_select_d2 | PASS | 217.7 | 152.8 | 39.00 | 0.866, 0.866 | (cin_h c0_l c1_l g) -> (cin_l c0_h c1_l g) (s_l) | 427 / 0.307 | 1.6000 | met |
 
-## Faults
-
-Each is a patch (`tests/cases/prelayout/`) applied to copies of the CDLs it names; its test must fail at every corner.
-
-| fault | cells | test | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|---|---|
-| g3h4i4_d1_a4_a1_swapped | h4_d1_h, h4_d1_l | function | caught: h4_d1_h: evaluate a1_h b1_h a2_h b2_h a3_l b3_l a4_l b4_h: h4_h expected 0 measured 1.800  | caught: h4_d1_h: evaluate a1_h b1_h a2_h b2_h a3_l b3_l a4_l b4_h: h4_h expected 0 measured 1.600  |
-| g3h4i4_d1_h4_keepers_removed | h4_d1_h, h4_d1_l | charge sharing | caught: amrail__h4_d1_l tt_025C_1v80 h4_l: charge-sharing margin -138.1 mV < 180 mV (node 0.7426 V | caught: amrail__h4_d1_l ss_100C_1v60 h4_l: charge-sharing margin -251.6 mV < 160 mV (node 0.5969 V |
-| g3h4i4_d2_a4_a1_swapped | h4_d2_h, h4_d2_l | function | caught: h4_d2_h: evaluate a1_h b1_h a2_h b2_h a3_l b3_l a4_l b4_h: h4_h expected 0 measured 1.800  | caught: h4_d2_h: evaluate a1_h b1_h a2_h b2_h a3_l b3_l a4_l b4_h: h4_h expected 0 measured 1.600  |
-| g3h4i4_d2_h4_keepers_removed | h4_d2_h, h4_d2_l | charge sharing | caught: amrail__h4_d2_l tt_025C_1v80 h4_l: charge-sharing margin -29.4 mV < 180 mV (node 0.8712 V, | caught: amrail__h4_d2_l ss_100C_1v60 h4_l: charge-sharing margin -152.5 mV < 160 mV (node 0.7133 V |
-
 ## Sizing of the roles the rule did not cover
 
 Each role swept on the cell named (`amrail.char.prelayout.role_sweeps`), every other device at its hand CDL's size; 0 = without the role's devices. Rules: docs/domino.md, "Sizing". Margin = the charge-sharing margin of the worst pair (gate 10 % VDD).
@@ -114,7 +103,7 @@ Each role swept on the cell named (`amrail.char.prelayout.role_sweeps`), every o
 | pass nfet | manchester3_d2_h | 0.8 | 243.2 | 403.6 | 0.873 | 0.703 | 65.65 | 53.59 | met |  |
 | pass nfet | manchester3_d2_h | 1 | 222.0 | 363.8 | 0.856 | 0.686 | 66.71 | 54.52 | met | **picked** |
 | internal precharge | g3_d1_h | 0 | 183.3 | 271.8 | -0.037 | -0.184 | 25.64 | 20.78 | FAIL |  |
-| internal precharge | g3_d1_h | 0.42 | 217.1 | 343.7 | 0.836 | 0.657 | 31.58 | 25.85 | met | **picked** |
+| internal precharge | g3_d1_h | 0.42 | 217.1 | 343.7 | 0.836 | 0.658 | 31.58 | 25.85 | met | **picked** |
 | internal precharge | g3_d1_l | 0 | 192.7 | 293.5 | -0.177 | -0.311 | 27.68 | 22.07 | FAIL |  |
 | internal precharge | g3_d1_l | 0.42 | 213.9 | 338.6 | 0.733 | 0.574 | 36.80 | 29.99 | met | **picked** |
 | internal precharge | g3_d2_h | 0 | 142.0 | 208.6 | 0.204 | 0.021 | 23.11 | 18.90 | FAIL |  |
@@ -140,4 +129,4 @@ Each role swept on the cell named (`amrail.char.prelayout.role_sweeps`), every o
 | input inverter p | input_gate_d1 | 0.84 | 111.3 | 160.9 | 0.919 | 0.752 | 46.07 | 37.35 | met |  |
 | input inverter p | input_gate_d1 | 1.18 | 111.3 | 160.9 | 0.919 | 0.752 | 46.39 | 37.63 | met |  |
 
-Gates: all met; faults: every one caught at every corner.
+Gates: all met. The G3H4I4 faults (H4 keepers removed, A4 and A1 swapped) are simulated by tests/test_prelayout.py.
