@@ -37,13 +37,17 @@ block: venv
 solver: venv
 	$(PY) -m amrail.place --report reports/solver.md tests/cases/*.cdl
 
-# the test cases and the library's domino cells (amrail.cells.domino.DOMINO; the cells with a hand
-# CDL and no layout yet, PLANNED, are not engine cases of this report)
-ENGINE_CASES ?= $(wildcard tests/cases/*.cdl) $(shell PYTHONPATH=src python3 -c "from amrail.cells.domino import DOMINO; print(' '.join(f'cells/{n}.cdl' for n in sorted(DOMINO)))" 2>/dev/null)
+# the engine's cases: the test cases, the larger footed domino netlists of tests/cases/engine, the
+# library's domino cells (amrail.cells.domino.DOMINO) and every part of the adder's cells that have a
+# hand CDL and no layout yet (PLANNED); each built in a process of its own, checked (DRC, LVS, OpenROAD
+# pin access) and set beside its figures before the pin bars (reports/engine_before.md)
+ENGINE_CASES ?= $(wildcard tests/cases/*.cdl) $(wildcard tests/cases/engine/*.cdl) $(shell PYTHONPATH=src python3 -c "from amrail.cells.domino import DOMINO, PLANNED; print(' '.join(f'cells/{n}.cdl' for n in sorted(DOMINO) + sorted(PLANNED)))" 2>/dev/null)
 
 engine: venv
 	@test -n "$(filter cells/%,$(ENGINE_CASES))" || { echo "engine: no library domino cell among ENGINE_CASES"; exit 1; }
-	$(PY) -m amrail.engine $(ENGINE_CASES) --out build/engine --check --report reports/engine.md
+	$(PY) -m amrail.engine_report $(ENGINE_CASES) --out build/engine --check --jobs $(JOBS) \
+	    --before reports/engine_before.md --report reports/engine.md \
+	    --head "Made by \`make engine\` at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- src || echo ' with changes to src')."
 
 abutment: venv
 	$(PY) -m amrail.verify.abutment --out build/abutment --jobs $(JOBS) --report reports/abutment.md

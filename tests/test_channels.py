@@ -226,7 +226,7 @@ def test_sweep_one_step_past_is_flagged(sweep, name):
 def test_past_verdict_fails_on_a_silent_tool():
     """The verdict itself: a drawing whose rule one tool misses, or whose KLayout report holds a
     rule the deck does not have, is not 'flagged'."""
-    from amrail.route.report import CellCheck
+    from amrail.verify.engine_cells import CellCheck
     ok = CellCheck("x", {"li.3": 2}, {"li.3": 4}, {"li.3": 1}, {})
     assert C.flagged(ok, "ch_b042_close")
     assert not C.flagged(CellCheck("x", {"li.3": 2}, {}, {"li.3": 1}, {}), "ch_b042_close")

@@ -108,11 +108,11 @@ MACRO, CELL = "amrail__clkbuf_2", "clkbuf_2"
 STEP = GRID_NM / 1000                            # the 5 nm grid, in um
 DIRS = {"+x": (1, 0), "-x": (-1, 0), "+y": (0, 1), "-y": (0, -1)}
 
-TRACK = "is not an li1 track point"
+TRACK = "square centred on an li1 track point"
 SHAPE = "pin shape of net"
 COVER = "of its pin shape not covered by its port or OBS"
 GRID_OFF = "is off the 5 nm grid"
-SQUARE = f"signal port must be a {PIN_SIZE / 1000:.2f} li1 square"
+SQUARE = f"signal ports must be li1 holding a {PIN_SIZE / 1000:.2f} square"
 DRAWN = "is not on drawn"
 DIR_USE = "expected DIRECTION"
 POWER_USE = "expected USE"
@@ -699,3 +699,33 @@ def test_one_obs_rectangle_past_the_gds_is_the_only_finding(built_gds, committed
     assert len(found) == 1, found
     assert found[0].startswith(f"{name}: met1: "), found
     assert all(t in found[0] for t in terms) and not any(t in found[0] for t in absent), found
+
+
+# ----------------------------------------------------------------- a pin as a bar
+def _bar_cell(x0: int, x1: int, y0: int = 1580, y1: int = 1750):
+    """A 3-site cell whose input pin A is one li1 bar from x0 to x1 (nm), its label on the bar."""
+    from types import SimpleNamespace
+    from amrail.row import draw_frame
+    d = Drawing("bar")
+    draw_frame(d, 3)
+    r = Rect(x0, y0, x1, y1)
+    d.add("li1", r)
+    d.add("li1.pin", r)
+    d.label("li1.label", "A", (x0 + x1) // 2 // 5 * 5, (y0 + y1) // 2 // 5 * 5)
+    d.pins["A"] = [("li1", r)]
+    return SimpleNamespace(name="bar", lef_class="CORE", inputs=("A",), outputs=(), draw=lambda: d)
+
+
+def test_a_bar_pin_holds_a_track_point_or_is_named():
+    """A signal pin drawn as an li1 bar passes when it holds a 0.17 square centred on an li1 track
+    point (x = 0.24 + k 0.48, y = 0.185 + k 0.37); one grid step short of that square at either
+    end, or one step too thin for any 0.17 square, it is the one finding."""
+    ok = _bar_cell(155, 805)                      # holds the squares at x = 0.24 and 0.72
+    assert check_lef(lef_writer.lef_text([ok]), [ok]) == []
+    for x0, x1 in ((160, 640), (330, 800)):       # 0.24's square starts at 0.155, 0.72's ends at 0.805
+        bad = _bar_cell(x0, x1)
+        found = check_lef(lef_writer.lef_text([bad]), [bad])
+        assert len(found) == 1 and found[0].startswith("amrail__bar: pin A: ") and TRACK in found[0], found
+    thin = _bar_cell(155, 805, 1585, 1750)        # 0.165 tall
+    found = check_lef(lef_writer.lef_text([thin]), [thin])
+    assert len(found) == 1 and SQUARE in found[0], found

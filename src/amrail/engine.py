@@ -1,19 +1,17 @@
 """The cell engine: CDL -> placement (CP-SAT) -> gate-contact packing and
-track assignment (z3) -> drawing.
-
-    python -m amrail.engine tests/cases/nand2.cdl [...] --out build/engine [--report reports/engine.md]
+track assignment (z3) -> drawing.  It knows nothing of the library, the benches
+or the checks: ``amrail.engine_report`` checks what it draws and writes
+reports/engine.md (``make engine``).
 
 When packing or routing is unsatisfiable at some width, the engine says so
 and retries with one more site; the report counts the retries.
 """
 from __future__ import annotations
 
-import argparse
 import dataclasses
 import sys
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from . import cdl
 from .geom import Drawing
@@ -24,9 +22,8 @@ from .route import draw as rdraw
 from .route import guided, maze
 from .route import model as rmodel
 from .route import z3assign
-from .route.plan import CHANNELS
-from . import spec
-from .verify import density
+from .route.plan import JOINED
+from . import template as T
 
 MAX_RETRIES = 4
 MIDDLE = ("middle", "middle")
@@ -64,9 +61,6 @@ class EngineReport:
     extra: list = field(default_factory=list)
     crossings: int = 0                 # channel crossings planned in packing (wide cells)
     channels: dict = field(default_factory=dict)    # gate contacts per channel (bottom/middle/top)
-    gates: int = 0                     # transistor fingers drawn (poly over diff regions)
-    met1_um2: float = 0.0              # signal met1 area between the rails (verify.density)
-    inner_um2: float = 0.0             # the cell's area between the rails
 
     def line(self) -> str:
         return (f"{self.cell}: {self.sites} sites (placement {self.min_sites}), retries {self.retries}, "
@@ -98,20 +92,48 @@ def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = ENGINE_CHANNELS):
         x += c.l_nm
     sup = nl.supplies()
     pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
-    allowed = [tuple(a for a in al if a in channels or a == "middle")
+    allowed = [tuple(a for a in al if a in channels or a in ("middle", JOINED))
                for al in pmodel.allowed_channels(cols, pmodel.placement_contact_nets(cols, nl))]
     return rmodel.gap_need_tables(pl, nl, geo, allowed), edge_w, cx0, pin_cols, allowed
 
 
 def why_not_routed(rr) -> str:
-    """A failed route's congestion table (route.maze.congestion: per layer, track and run of
-    sites, the nets that fight there) and the nets it found no path for; empty when the maze
-    converged (the z3 model then refused it)."""
+    """A failed route's congestion table (route.maze.congestion of the maze that came closest:
+    per layer, track and run of sites, the nets that fight there) and the nets it found no path
+    for; empty when a maze converged (the z3 model then refused it)."""
     if not (rr.congestion or rr.failed):
         return ""
-    return (f"\nwhere the nets fight in the last route tried ({rr.guide}):\n"
+    return (f"\nwhere the nets fight in the last width tried, in the maze that came closest ({rr.guide}):\n"
             + maze.congestion_table(rr.congestion)
             + (f"\nno path for: {' '.join(rr.failed)}" if rr.failed else ""))
+
+
+def why_not_packed(needs, edge_w: int, sites: int, cols, cross: dict, names: list[str]) -> str:
+    """Why gate-contact packing found nothing at ``sites``: the gate pads' least gaps wider
+    than the cell, or channel crossings that cannot each have a gap of their own (the nets whose
+    windows hold fewer gaps than nets, by a bipartite matching), else the two together."""
+    import networkx as nx
+    width = sites * T.SITE_W
+    least = edge_w + sum(max(base, min(t.values()) if isinstance(t, dict) else t) for base, t in needs)
+    if least > width:
+        return (f"the gate pads' least gaps take {least / 1000:.3f} um of the {width / 1000:.3f} um "
+                f"({sites} sites)")
+    if cross.get("crossings"):
+        g = nx.Graph()
+        for j, cands in enumerate(cross["crossings"]):
+            g.add_node(("net", j))
+            g.add_edges_from((("net", j), ("gap", c)) for c in cands)
+        m = nx.bipartite.maximum_matching(g, top_nodes=[("net", j) for j in range(len(cross["crossings"]))])
+        lost = [j for j in range(len(cross["crossings"])) if ("net", j) not in m]
+        if lost:
+            def where(c):
+                return "the right edge" if c == len(needs) else "the left edge" if c < 0 else \
+                    f"between {cols[c].gate} and {cols[c + 1].gate} (gap {c + 1})"
+            parts = [f"{names[j]} ({', '.join(where(c) for c in cross['crossings'][j])})" for j in lost]
+            return ("nets that join the two rows cannot each cross the gate-contact line in a gap of "
+                    "their own; left without one: " + "; ".join(parts))
+    return ("the gate pads' gaps and the crossings of the nets that join the two rows do not fit "
+            "together")
 
 
 def with_channels(pl, channels: list[str]):
@@ -148,7 +170,7 @@ def route_placement(pl, nl, geo, extra: list[int], sites: int, left: int = 0, wi
     d, fixed = rdraw.draw_base(cell)
     rr = guided.route(cell, fixed, full=not wide and sites <= JOINT_MAX_SITES, log=log)
     if rr.status == "sat":
-        rdraw.draw_routes(d, rr.shapes, rr.pins)
+        rdraw.draw_routes(d, rr.shapes, rr.pins, fixed)
     return d, rr
 
 
@@ -170,16 +192,17 @@ def build_cell(cdl_path, start_sites: int | None = None,
         # the channel crossings of the nets that join the two rows are planned here, a gap
         # of its own per net (route.model)
         c0 = rmodel.build_cell(pl, nl, geo, [0] * len(needs), geo.sites + len(cols))
-        crossings, need, names = rmodel.crossing_demands(c0)
+        crossings, need, cross_names = rmodel.crossing_demands(c0)
         cross = dict(crossings=crossings, cross_need=need, right_gap=geo.gaps[-1],
                      left_gap=geo.gaps[0])
-        rep.crossings = len(names)
+        rep.crossings = len(cross_names)
     max_sites = geo.sites + len(cols) + MAX_RETRIES
     route_fails = 0
     first = (pl, geo, needs, edge_w, cx0, pin_cols, allowed)
     pending = None            # other placements at the same width, computed on the first failure
     middle_only = False       # this width's second try: every gate contact in the middle channel
     last = None               # the last route's result (its congestion table when it failed)
+    last_pack = ""            # why the last packing found nothing
     order = 1                 # which gate order is being routed (1: the placement's own)
     while True:
         t1 = time.perf_counter()
@@ -191,6 +214,8 @@ def build_cell(cdl_path, start_sites: int | None = None,
         if extra is None:
             rep.attempts.append((sites, "pack" + (" middle" if middle_only else ""), st,
                                  time.perf_counter() - t1))
+            last_pack = why_not_packed(needs, edge_w, sites, pl.columns, cross,
+                                       cross_names if cross else [])
             middle_only = False
             print(f"{nl.name}: gate-contact packing{' with channel crossings' if cross else ''} "
                   f"{st} at {sites} sites; retrying with {sites + 1}", file=sys.stderr)
@@ -235,114 +260,12 @@ def build_cell(cdl_path, start_sites: int | None = None,
                 break
             continue
         rep.channels = rdraw.gate_contact_channels(d)
-        rep.gates = density.drawing_gates(d)
-        rep.met1_um2 = density.drawing_signal_met1_um2(d)
-        rep.inner_um2 = density.inner_area_um2(d.boundary.x1)
         rep.sites, rep.route_status, rep.route_s = sites, rr.status, rr.seconds
         rep.met1_used, rep.li1_used, rep.extra = rr.met1_used, rr.li1_used, extra
         rep.hole_cuts, rep.route_shapes = rr.hole_cuts, list(rr.shapes)
         return d, rep
     tried = "; ".join(f"{n} {stage} {st} {sec:.1f} s" for n, stage, st, sec in rep.attempts)
-    raise EngineError(f"{nl.name}: no packing/routing up to {sites - 1} sites ({tried})"
-                      + (why_not_routed(last) if last is not None else ""))
-
-
-def write_report(reps: list[EngineReport], path: Path, checks: dict | None = None,
-                 failed: dict | None = None, channels: tuple[str, ...] = ENGINE_CHANNELS) -> None:
-    """``failed``: CDL name -> why the engine built no cell."""
-    checks = checks or {}
-    lines = ["# Engine report", "",
-             "CDL -> CP-SAT placement -> z3 gate-contact packing (gaps and channels) and track "
-             "assignment -> drawing (`python -m amrail.engine`). Packing puts each gate contact in a "
-             f"channel the engine may use ({', '.join(channels)}; docs/template.md) with as few in the "
-             "middle channel as the width allows; when such a packing does not route, the same width "
-             "is tried with every contact in the middle channel ('route middle') before a site is "
-             "added. Track assignment is guided (`route/guided.py`): a negotiated-congestion maze "
-             f"router (`route/maze.py`, {maze.MAX_ROUNDS} rounds) finds a tree per net, then the z3 "
-             "model assigns the tracks with every rule inside a corridor of 1 (else 2) links around "
-             "each tree and lowers the met1 (then li1) count within "
-             f"{z3assign.DESCENT_RLIMIT // 10 ** 6}M resource units; when the maze leaves conflicts "
-             f"or no corridor is satisfiable, the full model decides (up to {JOINT_MAX_SITES} sites; "
-             "wider cells have no such fallback). A retry is one more site after an UNSAT (or "
-             "out-of-limit) in packing or routing. Placement: the flat CP-SAT one, or the clustered "
-             "one (one part per output stage, `place/cluster.py`) when the flat one's track density "
-             f"exceeds the {cluster.TRACKS} met1 tracks; density = most nets across one column "
-             "boundary. On wide cells packing first gives every net that joins the two rows a gap "
-             "wide enough to cross the middle channel's gate contacts (crossings planned). Route s: "
-             "maze and z3 of the width that routed.", "",
-             "| cell | placement (density) | placement sites | final sites | retries | attempts (sites stage status s) "
-             "| route s (router) | met1+mcon elems | li1 elems | met1 hole cuts | gate contacts bottom / middle / top "
-             "| signal met1 (um^2, share of inner area) | hs cell of the nearest size (T, sites): signal met1 "
-             "| gates / site (hs median) | checks |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    hs = density.hs_medians()
-    for r in reps:
-        att = "; ".join(f"{s} {st} {stat} {sec:.1f}" for s, st, stat, sec in r.attempts)
-        ch = " / ".join(str(r.channels.get(k, 0)) for k in CHANNELS)
-        med = hs.get(density.bucket(r.gates)) if r.gates else None
-        dens = f"{r.gates / r.sites:.2f} ({med[0]:.2f})" if med else f"{r.gates / max(1, r.sites):.2f}"
-        hn, hg, hsites, hm = density.nearest_hs(r.gates, r.sites)
-        share = f"{100 * r.met1_um2 / r.inner_um2:.1f} %" if r.inner_um2 else "-"
-        hs_m1 = (f"{hn.removeprefix('sky130_fd_sc_hs__')} ({hg}, {hsites:g}): {hm:.2f} "
-                 f"({100 * hm / density.inner_area_um2(round(hsites * 480)):.1f} %)")
-        lines.append(f"| {r.cell} | {r.place_method} ({r.place_density}) | {r.min_sites} | {r.sites} | {r.retries} | {att} | {r.route_s:.1f} ({r.router}) "
-                     f"| {r.met1_used} | {r.li1_used} | {r.hole_cuts} | {ch} | {r.met1_um2:.2f} ({share}) | {hs_m1} | {dens} "
-                     f"| {checks.get(r.cell, 'not run')} |")
-    for name, why in (failed or {}).items():
-        lines.append(f"| {name} | | | | | | | | | | | | | | NOT BUILT: {why} |")
-    lines += ["", "Gates = transistor fingers (separate poly-over-diffusion regions), counted the same way "
-              "in the hs GDS; hs median gates per site by size: "
-              + "; ".join(f"{lo}-{hi if hi < 10 ** 6 else ''} gates {m:.2f} ({n} cells)"
-                          for (lo, hi), (m, n) in hs.items())
-              + ". Signal met1: merged met1 between the rails (y "
-              f"{density.INNER_Y[0] / 1000:.3f} to {density.INNER_Y[1] / 1000:.3f}), and its share of "
-              "that inner area; the hs cell beside it has the nearest transistor count (then width), "
-              "measured the same way in the platform GDS. Targets (spec.toml [cells]): none under "
-              f"{spec.load().cells.met1_small_transistors} transistors, at most "
-              f"{100 * spec.load().cells.met1_share_max:.0f} % of the inner area above."]
-    n = len(reps)
-    lines += ["", f"Retries: {sum(1 for r in reps if r.retries)} of {n} cells needed at least one "
-              f"(total {sum(r.retries for r in reps)})."]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def main(argv=None) -> int:
-    from .writer.gds import write_gds
-    ap = argparse.ArgumentParser(prog="python -m amrail.engine")
-    ap.add_argument("cdl", nargs="+")
-    ap.add_argument("--out", type=Path, default=Path("build/engine"))
-    ap.add_argument("--report", type=Path, default=None)
-    ap.add_argument("--channels", default=",".join(ENGINE_CHANNELS),
-                    help="gate-contact channels the engine may use (comma-separated; middle always)")
-    ap.add_argument("--check", action="store_true",
-                    help="also run Magic/KLayout DRC (between taps, hs abutment array) and LVS")
-    a = ap.parse_args(argv)
-    a.out.mkdir(parents=True, exist_ok=True)
-    reps, rc, built, failed = [], 0, [], {}
-    for p in a.cdl:
-        try:
-            d, rep = build_cell(p, channels=tuple(a.channels.split(",")))
-        except Exception as e:            # report and go on with the next cell
-            print(f"{p}: FAILED: {e}", file=sys.stderr)
-            failed[Path(p).stem] = str(e).replace("|", "/")
-            rc = 1
-            continue
-        write_gds([d], a.out / f"{d.name}.gds")
-        print(rep.line())
-        reps.append(rep)
-        built.append((d, Path(p)))
-    checks = {}
-    if a.check and built:
-        from .route.report import verify
-        for name, r in verify(built, a.out / "check").items():
-            checks[name] = r.line()
-            print(f"{name}: {r.line()}")
-            rc |= bool(r.failures())
-    if a.report:
-        write_report(reps, a.report, checks, failed, tuple(a.channels.split(",")))
-    return rc
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    why = why_not_routed(last) if last is not None else ""
+    if not why and last_pack:
+        why = f"\nwhy the last packing tried found nothing: {last_pack}"
+    raise EngineError(f"{nl.name}: no packing/routing up to {sites - 1} sites ({tried})" + why)

@@ -4,7 +4,7 @@ sky130_fd_sc_hs cells (ORFS platform sky130hs) on both sides, in normal and
 flipped rows, and mirrored left-right."""
 from __future__ import annotations
 
-from .rules import R
+from .rules import R, snap_up
 
 ROW_H = 3330                 # row height
 SITE_W = 480                 # site "unit" width
@@ -45,6 +45,24 @@ PDIFF_Y_MIN = NWELL_Y0 + R["difftap.8"]          # 1.84
 # apart, centre to centre; set by LU.2/LU.3 (diff within 15 um of a tap)
 # with the same 14 um that the sky130hs platform's tapcell.tcl uses.
 TAP_MAX_DISTANCE = 14000
+
+
+# the device rows around the channel band (li1 pin track 4, y 1.665) that holds the gate
+# contacts: every builder of cells (the library's chains and the engine) draws by these
+CH_Y = LI1_Y0 + 4 * LI1_PITCH_Y                                  # channel band centre (1.665)
+CH_LICON_Y = (CH_Y - R["licon.1"] // 2, CH_Y + R["licon.1"] // 2)   # y span of gate licons
+NDIFF_TOP = min(NDIFF_Y_MAX, CH_LICON_Y[0] - R["licon.14"])
+PDIFF_BOT = max(PDIFF_Y_MIN, CH_LICON_Y[1] + R["licon.9"])
+EDGE_DIFF = (R["difftap.3"] + 1) // 2 + 5 - ((R["difftap.3"] + 1) // 2) % 5   # diff to cell edge
+EDGE_LI = R["li.3"] // 2 + 5 - (R["li.3"] // 2) % 5                        # li1 to cell edge
+# lowest ndiff / highest pdiff edge: a flipped row mirrors the cell about
+# y = 0 and y = ROW_H, so diffusion keeps difftap.3 / 2 and the gate's end
+# cap (poly.8) keeps poly.2 / 2 from those edges
+_CAP_CLEAR = snap_up(-(-R["poly.2"] // 2)) + R["poly.8"]
+DIFF_Y_MIN = max(EDGE_DIFF, _CAP_CLEAR)
+DIFF_Y_MAX = ROW_H - DIFF_Y_MIN
+LI_RAIL_CLEAR_LO = LI1_RAIL_W // 2 + R["li.3"]        # li1 (not rail net) above y=0 rail
+LI_RAIL_CLEAR_HI = ROW_H - LI1_RAIL_W // 2 - R["li.3"]
 
 
 def li1_track_x(k: int) -> int:

@@ -15,24 +15,12 @@ from .. import template as T
 from ..geom import Drawing, Rect, um_to_nm
 from ..pcell.contact import cut_positions, draw_stack
 from ..pcell.fet import FetParams, validate
-from ..rules import R, snap_up
+from ..rules import R
 from ..row import draw_frame
-
-CH_Y = T.li1_track_y(4)                            # channel band centre (1.665)
+from ..template import (CH_Y, DIFF_Y_MAX, DIFF_Y_MIN, EDGE_DIFF, EDGE_LI,  # noqa: F401
+                        LI_RAIL_CLEAR_HI, LI_RAIL_CLEAR_LO, NDIFF_TOP, PDIFF_BOT)
 LC = R["licon.1"]
-CH_LICON = Rect(0, CH_Y - LC // 2, LC, CH_Y + LC // 2)   # y span of gate licons
-NDIFF_TOP = min(T.NDIFF_Y_MAX, CH_LICON.y0 - R["licon.14"])
-PDIFF_BOT = max(T.PDIFF_Y_MIN, CH_LICON.y1 + R["licon.9"])
-EDGE_DIFF = (R["difftap.3"] + 1) // 2 + 5 - ((R["difftap.3"] + 1) // 2) % 5   # diff to cell edge
-EDGE_LI = R["li.3"] // 2 + 5 - (R["li.3"] // 2) % 5                        # li1 to cell edge
-# lowest ndiff / highest pdiff edge: a flipped row mirrors the cell about
-# y = 0 and y = ROW_H, so diffusion keeps difftap.3 / 2 and the gate's end
-# cap (poly.8) keeps poly.2 / 2 from those edges
-_CAP_CLEAR = snap_up(-(-R["poly.2"] // 2)) + R["poly.8"]
-DIFF_Y_MIN = max(EDGE_DIFF, _CAP_CLEAR)
-DIFF_Y_MAX = T.ROW_H - DIFF_Y_MIN
-LI_RAIL_CLEAR_LO = T.LI1_RAIL_W // 2 + R["li.3"]        # li1 (not rail net) above y=0 rail
-LI_RAIL_CLEAR_HI = T.ROW_H - T.LI1_RAIL_W // 2 - R["li.3"]
+CH_LICON = Rect(0, T.CH_LICON_Y[0], LC, T.CH_LICON_Y[1])   # y span of gate licons
 
 
 class TemplateError(ValueError):

@@ -30,7 +30,7 @@ from collections import defaultdict
 
 from .. import template as T
 from ..cdl.reader import Netlist
-from ..cells.chain import EDGE_DIFF
+from ..template import EDGE_DIFF
 from ..pcell.fet import strip_width
 from ..rules import R, um
 from .model import (ROW_W_MAX, Geometry, Placement, channel_problems, geometry,

@@ -41,13 +41,13 @@ from dataclasses import dataclass, field
 
 from .. import template as T
 from ..cdl.reader import Device, Netlist
-from ..cells.chain import EDGE_DIFF
+from ..template import EDGE_DIFF
 from ..pcell.fet import strip_width
 from ..rules import GRID_NM, R
 
 # largest finger width each row of the template holds (nm)
 from ..route.plan import ROW_W_MAX  # noqa: E402  (the rows the engine draws)
-from ..route.plan import (CHANNELS, GATE_LICON_Y, OUTER_LICON_Y, OUTER_ROW,  # noqa: E402
+from ..route.plan import (CHANNELS, GATE_LICON_Y, JOINED, OUTER_LICON_Y, OUTER_ROW,  # noqa: E402
                           OUTER_W_MAX, ROW_SUPPLY, SUPPLY_STUB_CLEAR)
 END = strip_width(True, True, False)             # contacted end strip, 0.265
 SHARED_C = strip_width(True, False, True)        # contacted shared strip, 0.28
@@ -380,7 +380,7 @@ def allowed_channels(cols, contacted: set[str]) -> list[tuple[str, ...]]:
     for c, col in enumerate(cols):
         trial = list(cols)
         ok = []
-        for ch in CHANNELS:
+        for ch in CHANNELS + (JOINED,):
             trial[c] = Column(col.n, col.p, ch)
             if not column_channel_problems(trial, c, contacted):
                 ok.append(ch)
@@ -403,8 +403,15 @@ def column_channel_problems(cols, c: int, contacted: set[str]) -> list[str]:
     hc = R["licon.11"] + R["licon.1"] // 2
     col = cols[c]
     ch = col.channel
+    if ch == JOINED:
+        if c == 0 or cols[c - 1].gate != col.gate:
+            return [f"column {c}: joined by poly to a left neighbour of another gate net"]
+        if cols[c - 1].channel not in ("middle", JOINED):
+            return [f"column {c}: joined by poly to a neighbour whose contact is in the "
+                    f"{cols[c - 1].channel} channel"]
+        return []
     if ch not in CHANNELS:
-        return [f"column {c}: unknown channel {ch!r} (one of {', '.join(CHANNELS)})"]
+        return [f"column {c}: unknown channel {ch!r} (one of {', '.join(CHANNELS + (JOINED,))})"]
     if ch == "middle":
         return []
     row = OUTER_ROW[ch]
@@ -448,4 +455,4 @@ def column_channel_problems(cols, c: int, contacted: set[str]) -> list[str]:
 
 def channel_licon_y(channel: str) -> tuple[int, int]:
     """y extent of a gate licon in ``channel``."""
-    return GATE_LICON_Y if channel == "middle" else OUTER_LICON_Y[channel]
+    return GATE_LICON_Y if channel in ("middle", JOINED) else OUTER_LICON_Y[channel]

@@ -158,7 +158,7 @@ def pad_pitch(case: Case) -> list[tuple[str, int]]:
 def run(out: Path) -> tuple[dict, dict, dict]:
     """Every case built, checked (DRC in every array, LVS) and every past-the-limit drawing
     through DRC: (case -> CellCheck, past -> CellCheck, case -> (drawing, router result))."""
-    from ..route.report import drc, verify
+    from ..verify.engine_cells import drc, verify
     built = {n: build(c) for n, c in CASES.items()}
     at = verify([(built[n][0], CASES[n].cdl) for n in CASES], out / "at")
     past = [build(CASES[case], checked=False, name=n, **kw)[0] for n, (case, kw, *_) in PAST.items()]

@@ -7,15 +7,15 @@ the router must respect; :func:`draw_routes` adds the router's answer."""
 from __future__ import annotations
 
 from .. import template as T
-from ..cells.chain import NDIFF_TOP
+from ..template import NDIFF_TOP
 from ..geom import Drawing, Rect
 from ..pcell.contact import draw_stack
-from ..rules import R
+from ..rules import GRID_NM, R
 from ..row import draw_frame
 from ..place.model import channel_licon_y
 from .model import (GATE_LI, GATE_LICON_Y, LC, PAD_HX, Box, Cell, Fixed, diff_rows, pad_y, poly_y,
                     strip_diff_y, stub_licon_range, supply_licon_range)
-from .plan import (CHANNELS, OUTER_LI_HX, OUTER_LI_Y, OUTER_ROW, P_BOT, ROW_SUPPLY,
+from .plan import (CHANNELS, JOIN_Y, JOINED, OUTER_LI_HX, OUTER_LI_Y, OUTER_ROW, P_BOT, ROW_SUPPLY,
                    STUB_LI_LIMIT, SUPPLY_STUB_CLEAR)
 
 
@@ -59,10 +59,17 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
         for r, (y0, y1) in rows.items():
             for x0, x1, b0, b1 in _diff_pieces(cell, i, r, y0, y1):
                 d.add("diff", Rect(x0, b0, x1, b1))
-        py0, py1 = pad_y(c.channel)
-        ly0, ly1 = channel_licon_y(c.channel)
         lo, hi = poly_y(c.channel, c.n_w, c.p_w)
         d.add("poly", Rect(c.x0, lo, c.x0 + c.l, hi))
+        if c.channel == JOINED:
+            # no contact: a poly bar across the gap joins this gate to its left neighbour's
+            left = cell.cols[i - 1]
+            if left.gate != c.gate:
+                raise ValueError(f"column {i} joined by poly to column {i - 1} of another gate net")
+            d.add("poly", Rect(left.x0 + left.l, JOIN_Y[0], c.x0, JOIN_Y[1]))
+            continue
+        py0, py1 = pad_y(c.channel)
+        ly0, ly1 = channel_licon_y(c.channel)
         d.add("poly", Rect(c.cx - PAD_HX, py0, c.cx + PAD_HX, py1))
         d.add("licon1", Rect(c.cx - LC // 2, ly0, c.cx + LC // 2, ly1))
         if c.channel == "middle":
@@ -146,7 +153,8 @@ def _routed_signal_nets(cell: Cell) -> set[str]:
                 if cx is not None:
                     cnt[net] = cnt.get(net, 0) + 1
     for c in cell.cols:
-        cnt[c.gate] = cnt.get(c.gate, 0) + 1
+        if c.channel != JOINED:               # a joined gate has no contact of its own
+            cnt[c.gate] = cnt.get(c.gate, 0) + 1
     return {n for n in set(cnt) | set(cell.pins)
             if n not in cell.supplies and (cnt.get(n, 0) > 1 or n in cell.pins)}
 
@@ -188,10 +196,40 @@ def _diff_pieces(cell: Cell, i: int, r: str, y0: int, y1: int) -> list[tuple[int
     return out
 
 
-def draw_routes(d: Drawing, shapes: list[tuple[str, str, Box]], pins: dict[str, Box]) -> None:
-    """``shapes``: (net, layer, box) chosen by the router; ``pins``: net -> li1 pin square."""
+def draw_routes(d: Drawing, shapes: list[tuple[str, str, Box]], pins: dict[str, Box],
+                fixed: list[Fixed] = ()) -> None:
+    """``shapes``: (net, layer, box) chosen by the router; ``pins``: net -> the li1 node of its
+    access point (the router kept the block router's via stack clear there); ``fixed``: the
+    fixed shapes of draw_base.  A signal pin is a bar: the li1 of its net that touches its access
+    point (pin_bar), drawn on li1.pin and written as the LEF port; its label sits on the access
+    point."""
     for net, layer, b in shapes:
         d.add(layer, Rect(b.x0, b.y0, b.x1, b.y1))
     for net in sorted(pins):
+        li = [b for n, layer, b in shapes if n == net and layer == "li1"]
+        li += [f.box for f in fixed if f.net == net and f.layer == "li1"]
         b = pins[net]
-        d.pin(net, "li1", Rect(b.x0, b.y0, b.x1, b.y1))
+        rects = pin_bar(li, b)
+        for r in rects:
+            d.add("li1.pin", r)
+        x, y = (b.x0 + b.x1) // 2, (b.y0 + b.y1) // 2
+        d.label("li1.label", net, x - x % GRID_NM, y - y % GRID_NM)
+        d.pins[net] = [("li1", r) for r in rects]
+
+
+def pin_bar(li: list[Box], at: Box) -> list[Rect]:
+    """The li1 of one net (boxes ``li``) merged, the polygons of it that touch the access point
+    ``at``, cut into non-overlapping rectangles (sorted)."""
+    import klayout.db as kdb
+    reg = kdb.Region()
+    for b in list(li) + [at]:
+        reg.insert(kdb.Box(b.x0, b.y0, b.x1, b.y1))
+    reg.merge()
+    bar = reg.interacting(kdb.Region(kdb.Box(at.x0, at.y0, at.x1, at.y1)))
+    out = []
+    for poly in bar.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+        if not poly.is_box():
+            raise ValueError(f"non-rectangular piece of a pin bar: {poly}")
+        bb = poly.bbox()
+        out.append(Rect(bb.left, bb.bottom, bb.right, bb.top))
+    return sorted(out, key=lambda r: (r.y0, r.x0, r.y1, r.x1))

@@ -4,13 +4,16 @@ It gives every signal net a tree of grid elements (route.z3assign.resources:
 li1/met1 nodes, edges, mcons, strip-contact elements) that joins its terminals
 and, for an I/O net, reaches a li1 pin point.  Each net is grown as a Steiner
 tree by repeated Dijkstra searches from the tree to the nearest terminal not yet
-joined (a strip contact reached with its cheapest contact element), then to the
-pin point whose via keep-out (z3assign.pin_blockers) costs least.  All nets are
-routed, then re-routed while elements of different nets conflict (touch, or
-closer than the layer's spacing) or a used element sits in a pin's keep-out; a
+joined (a strip contact reached with its cheapest contact element), then (an
+I/O net) to the pin point whose via stack (z3assign.pin_blockers) is least in
+the way of used met1.  All nets are routed, then re-routed while elements of
+different nets conflict (touch, or closer than the layer's spacing); a
 conflicted element costs more each round (present and history costs), so nets
-negotiate who moves.  When after PIN_ROUNDS only pin keep-outs are left, the
-maze stops and leaves them to z3.
+negotiate who moves.  A pin is the net's li1 (LEF ports as bars) with one access
+point kept free for the block router's via stack; ``route`` keeps it in one of
+two ways (PIN_MODES): a held pin point whose via stack the other nets pay to
+use, or an access point looked for among the tree's nodes after each round
+(``pin_access``).
 
 The answer is a guide, not a layout: the rules it does not model (minimum
 area, bridges between close pieces of one net, met1 holes, dangling ends) are
@@ -33,10 +36,12 @@ BASE = {"lnode": 0.2, "ledge": 1.0, "lcon": 0.2, "mnode": 2.0, "medge": 8.0, "vi
 LEN_UNIT = 370                     # nm of wire per cost unit beyond the base
 PRES_START, PRES_GROW = 0.5, 1.1   # present-congestion factor and its growth per round
 HIST_STEP = 1.0                    # history cost added per round to an element in conflict
-MAX_ROUNDS = 60
-PIN_ROUNDS = 20                    # rounds after which conflicts at pin keep-outs alone leave it to z3
+MAX_ROUNDS = 60                    # rounds of the 'reserve' pin mode
+AFTER_ROUNDS = 200                 # rounds of the 'after' pin mode (measured: gpk_d1 at 31 sites and ao22_d1
+                                   # at 13 come within 2 conflicts in 200 rounds, 16 and 22 in 60)
 OWN_CONFLICT = 1000.0             # cost of an element the rules forbid next to the net's own tree
-PIN_BLOCK = 10.0                   # cost of a pin point per element in use in its keep-out
+PIN_ROUNDS = 20                    # 'reserve': rounds after which conflicts at held pins alone leave it to z3
+PIN_BLOCK = 10.0                   # cost of a pin point with an element in use in its via stack's way
 PAID = 2                           # search state: a target node whose contact element is paid for
 
 
@@ -46,9 +51,9 @@ class MazeResult:
     rounds: int
     trees: dict = field(default_factory=dict)  # net -> sorted list of element indices
     conflicts: int = 0                         # conflicting element pairs in the last round
-    pin_conflicts: int = 0                     # of them at pin keep-outs, left to z3 (ok)
     failed: list = field(default_factory=list) # nets with a terminal no path reaches
     hot: list = field(default_factory=list)    # the last round's conflicts: (element, element, nets)
+    pins: dict = field(default_factory=dict)   # I/O net -> its access point (a li1 node) in the last round
 
 
 class Grid:
@@ -161,11 +166,6 @@ class Grid:
 
     def pins_clash(self, v: int, w: int) -> bool:
         return pins_clash(self.el[v].key, self.el[w].key)
-
-    def pin_keep(self, v: int, users) -> list[int]:
-        """The keep-out of pin node ``v``: the blockers of its via orientation with the fewest
-        elements in use (pin_blockers)."""
-        return min(self.pin_block[v], key=lambda bl: (sum(1 for b in bl if users[b]), len(bl)))
 
     def open(self, net: str, e: int) -> bool:
         return not self.closed[e] and self.owner[e] in (None, net)
@@ -288,15 +288,59 @@ def _route_net(G: Grid, net: str, cost, pin_cost=None) -> tuple[set[int], bool, 
     return tree, True, pin
 
 
-def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None,
-          grid: Grid | None = None) -> MazeResult:
+def pin_access(G: Grid, trees: dict[str, set[int]], users) -> tuple[dict[str, int], list[str]]:
+    """Each I/O net's access point: a li1 node of its tree on a pin point whose via stack
+    (pin_blockers) no used met1 or mcon comes near, and whose vias keep clear of the other pins'
+    (pins_clash); nets in order of fewest such nodes, each taking its first in grid order.
+    Returns (net -> node, nets left without one)."""
+    free: dict[str, list[int]] = {}
+    for n in sorted(G.cell.pins):
+        if n not in trees:
+            continue
+        free[n] = [v for v in sorted(trees[n]) if v in G.pin_block
+                   and any(not any(users[b] for b in bl) for bl in G.pin_block[v])]
+    got: dict[str, int] = {}
+    left = []
+    for n in sorted(free, key=lambda m: (len(free[m]), m)):
+        v = next((v for v in free[n] if not any(G.pins_clash(v, w) for w in got.values())), None)
+        if v is None:
+            left.append(n)
+        else:
+            got[n] = v
+    return got, left
+
+
+PIN_MODES = ("reserve", "after")
+
+
+def route(cell: Cell, fixed: list[Fixed], max_rounds: int | None = None, log=None,
+          grid: Grid | None = None, pins: str = "reserve") -> MazeResult:
+    """Every net's tree (an I/O net's reaching a pin point), negotiated until no two nets
+    conflict and every I/O net has an access point free (``pins`` says how):
+
+    * 'reserve': each time an I/O net is routed, the pin point its tree reaches holds its via
+      stack's blockers (pin_blockers, the orientation with the fewest in use) for the round
+      after: the other nets pay for using them, and one in use, or two pins too close for both
+      vias, is a conflict.  After PIN_ROUNDS, conflicts at held pins alone end the maze (z3
+      settles them).
+    * 'after': nothing is held while the wires negotiate; after each round :func:`pin_access`
+      looks for an access point per I/O net among its tree's nodes, and a net without one makes
+      the met1 and mcons in the way of its tree's pin points costlier (history), as a conflict
+      does.
+
+    The answer's pins are the access points of the last round; z3 chooses its own
+    (z3assign.route)."""
+    if pins not in PIN_MODES:
+        raise ValueError(f"pins={pins!r}: one of {PIN_MODES}")
+    if max_rounds is None:
+        max_rounds = MAX_ROUNDS if pins == "reserve" else AFTER_ROUNDS
     G = grid or Grid(cell, fixed)
     n_el = len(G.el)
     hist = [0.0] * n_el
     trees: dict[str, set[int]] = {}
     users: list[set[str]] = [set() for _ in range(n_el)]
-    pins: dict[str, tuple] = {}                            # net -> (its pin node, keep-out)
-    kept: list[set[str]] = [set() for _ in range(n_el)]    # nets whose pin keeps this element clear
+    held: dict[str, tuple] = {}                            # net -> (its pin node, blockers held)
+    kept: list[set[str]] = [set() for _ in range(n_el)]    # nets whose held pin keeps this element clear
     pres = PRES_START
     base = [G.base(e) for e in range(n_el)]
     # narrowest nets first: their terminals leave them the fewest ways
@@ -323,11 +367,13 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None
                 return (base[e] + hist[e]) * (1.0 + pres * others) + OWN_CONFLICT * own
 
             def pin_cost(v, tree, n=n):
+                # a pin point costs more when some used met1 or mcon (the net's own included)
+                # is in its via stack's way, or (held pins) another net's pin is too close
                 taken = min(sum(1 for b in bl if b in tree or users[b] - {n}) for bl in G.pin_block[v])
-                taken += sum(1 for m, (w, _) in pins.items() if m != n and G.pins_clash(v, w))
+                taken += sum(1 for m, (w, _) in held.items() if m != n and G.pins_clash(v, w))
                 return (1.0 + hist[v]) * (1.0 + pres * taken) * PIN_BLOCK * (taken > 0)
-            if n in pins:
-                for b in pins.pop(n)[1]:
+            if n in held:
+                for b in held.pop(n)[1]:
                     kept[b].discard(n)
             t, ok, pin = _route_net(G, n, cost, pin_cost)
             if not ok:
@@ -335,9 +381,10 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None
             trees[n] = t
             for e in t:
                 users[e].add(n)
-            if pin is not None:
-                pins[n] = (pin, G.pin_keep(pin, users))
-                for b in pins[n][1]:
+            if pin is not None and pins == "reserve":
+                bl = min(G.pin_block[pin], key=lambda bl: (sum(1 for b in bl if users[b]), len(bl)))
+                held[n] = (pin, bl)
+                for b in bl:
                     kept[b].add(n)
         conflicts = 0
         hot = []
@@ -352,28 +399,43 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int = MAX_ROUNDS, log=None
                     hist[c] += HIST_STEP
                     hot.append((e, c, tuple(sorted(users[e] | users[c]))))
         wire_conflicts = conflicts
-        for n, (v, keep) in pins.items():   # a used element in the keep-out of a pin's clearest via
-            for b in keep:
-                if users[b]:
-                    conflicts += 1
-                    hist[b] += HIST_STEP
+        if pins == "reserve":
+            for n, (v, keep) in held.items():   # a used element in the way of a held pin's via
+                for b in keep:
+                    if users[b]:
+                        conflicts += 1
+                        hist[b] += HIST_STEP
+                        hist[v] += HIST_STEP
+                        hot.append((v, b, tuple(sorted(users[b] | {n}))))
+                for m, (w, _) in held.items():  # two pins too close for both vias
+                    if m > n and G.pins_clash(v, w):
+                        conflicts += 1
+                        hist[v] += HIST_STEP
+                        hist[w] += HIST_STEP
+                        hot.append((v, w, (n, m)))
+            res.pins = {n: v for n, (v, _) in held.items()}
+        else:
+            got, blocked = pin_access(G, trees, users)
+            for n in blocked:          # no access point free: its pin points' blockers cost more
+                conflicts += 1
+                for v in trees[n]:
+                    if v not in G.pin_block:
+                        continue
                     hist[v] += HIST_STEP
-                    hot.append((v, b, tuple(sorted(users[b] | {n}))))
-            for m, (w, _) in pins.items():  # two pins too close for both vias
-                if m > n and G.pins_clash(v, w):
-                    conflicts += 1
-                    hist[v] += HIST_STEP
-                    hist[w] += HIST_STEP
-                    hot.append((v, w, (n, m)))
+                    for bl in G.pin_block[v]:
+                        for b in bl:
+                            if users[b]:
+                                hist[b] += HIST_STEP
+                                hot.append((v, b, tuple(sorted(users[b] | {n}))))
+            res.pins = got
         res.conflicts, res.failed, res.hot = conflicts, failed, hot
         if log:
-            log(f"maze round {rnd}: {conflicts} conflicts{', unroutable: ' + ' '.join(failed) if failed else ''}")
+            log(f"maze round {rnd} ({pins}): {conflicts} conflicts"
+                f"{', unroutable: ' + ' '.join(failed) if failed else ''}")
         if failed:
             break
-        if conflicts == 0 or (wire_conflicts == 0 and rnd >= PIN_ROUNDS):
-            # the pins' keep-outs are z3's to settle when only they are left after PIN_ROUNDS
+        if conflicts == 0 or (pins == "reserve" and wire_conflicts == 0 and rnd >= PIN_ROUNDS):
             res.ok = True
-            res.pin_conflicts = conflicts
             break
         pres *= PRES_GROW
     res.trees = {n: sorted(t) for n, t in trees.items()}

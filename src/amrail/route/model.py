@@ -27,11 +27,11 @@ from dataclasses import dataclass
 
 from .. import template as T
 from ..cdl.reader import Netlist
-from ..cells.chain import NDIFF_TOP
+from ..template import NDIFF_TOP
 from ..place.model import (Geometry, Placement, channel_licon_y, placement_contact_nets,
                            row_strips, shared_contact_x, strip_kind)
 from ..rules import GRID_NM, R, area_nm2, snap_up
-from .plan import (GATE_LICON_Y, LC, OUTER_LI_HX, OUTER_ROW, P_BOT, P_TOP_MAX, ROW_SUPPLY,
+from .plan import (GATE_LICON_Y, JOIN_Y, JOINED, LC, OUTER_LI_HX, OUTER_ROW, P_BOT, P_TOP_MAX, ROW_SUPPLY,
                    SUPPLY_STUB_CLEAR)
 
 PAD_HX = LC // 2 + R["licon.8"]                                  # pad half width across the gate
@@ -84,15 +84,19 @@ class Cell:
     crossing_columns: bool = False   # the router grid gets a column in every gap a li1 crossing fits
 
 
-def pad_y(channel: str) -> tuple[int, int]:
-    """y extent of a gate's poly pad in ``channel`` (licon.8a beyond its licon)."""
+def pad_y(channel: str) -> tuple[int, int] | None:
+    """y extent of a gate's poly pad in ``channel`` (licon.8a beyond its licon); None for a
+    joined column (no pad)."""
+    if channel == JOINED:
+        return None
     y0, y1 = channel_licon_y(channel)
     return y0 - (PAD_HY - LC // 2), y1 + (PAD_HY - LC // 2)
 
 
 def poly_y(channel: str, n_w: int | None, p_w: int | None) -> tuple[int, int]:
-    """y extent of a gate column's poly: its pad and its fingers with their end caps."""
-    lo, hi = pad_y(channel)
+    """y extent of a gate column's poly: its pad (a joined column: its bar's height) and its
+    fingers with their end caps."""
+    lo, hi = JOIN_Y if channel == JOINED else pad_y(channel)
     cap = R["poly.8"]
     if n_w:
         lo, hi = min(lo, NDIFF_TOP - n_w - cap), max(hi, NDIFF_TOP + cap)
@@ -101,8 +105,14 @@ def poly_y(channel: str, n_w: int | None, p_w: int | None) -> tuple[int, int]:
     return lo, hi
 
 
-def _apart(a: tuple[int, int], b: tuple[int, int]) -> int:
+def _apart(a: tuple[int, int] | None, b: tuple[int, int]) -> int:
+    if a is None:                 # no pad
+        return 10 ** 9
     return max(a[0] - b[1], b[0] - a[1])
+
+
+# a gap no packing reaches: a joined column beside a left neighbour whose contact is an outer pad
+NO_JOIN = 10 ** 7
 
 
 def _widths(col) -> tuple[int | None, int | None]:
@@ -114,7 +124,11 @@ def pair_need(ch_a: str, l_a: int, ws_a, ch_b: str, l_b: int, ws_b) -> int:
     gate pads: poly.2 between two pads of one channel (and li.3 between two outer pads' li1,
     each OUTER_LI_HX wide on either side of its centre), and poly.2 from a pad to the other
     column's poly wherever that poly comes within poly.2 of the pad in y."""
-    oa, ob = pad_over(l_a), pad_over(l_b)
+    if ch_b == JOINED:
+        # b's gate is a's, joined by a poly bar at the middle licon's height: one poly shape
+        return 0 if ch_a in ("middle", JOINED) else NO_JOIN
+    oa = 0 if ch_a == JOINED else pad_over(l_a)
+    ob = pad_over(l_b)
     need = 0
     if ch_a == ch_b:
         need = oa + ob + R["poly.2"]
@@ -133,7 +147,7 @@ def supply_need(a, b, contacted: set[str]) -> int:
     SUPPLY_STUB_CLEAR from the pad's centre (0 when no such strip)."""
     need = 0
     for ch, col, far in (("left", a, b), ("right", b, a)):
-        if col.channel == "middle":
+        if col.channel not in OUTER_ROW:
             continue
         row = OUTER_ROW[col.channel]
         sa, sb = a.slot(row), b.slot(row)

@@ -4,7 +4,7 @@ row heights, the router and drawer place shapes by them."""
 from __future__ import annotations
 
 from .. import template as T
-from ..cells.chain import DIFF_Y_MAX, DIFF_Y_MIN, LI_RAIL_CLEAR_HI, LI_RAIL_CLEAR_LO, NDIFF_TOP
+from ..template import DIFF_Y_MAX, DIFF_Y_MIN, LI_RAIL_CLEAR_HI, LI_RAIL_CLEAR_LO, NDIFF_TOP
 from ..rules import R
 
 LC = R["licon.1"]
@@ -23,6 +23,13 @@ ROW_W_MAX = {"n": NDIFF_TOP - N_BOT_MIN, "p": P_TOP_MAX - P_BOT}
 # n row (landing on met1/li1 track 1, y 0.555) or a top one over the p row (track 7, y 2.775).
 # Only a column with an nfet alone may take the bottom channel, one with a pfet alone the top.
 CHANNELS = ("bottom", "middle", "top")
+# A column whose gate net is its left neighbour's may instead take no contact of its own: its
+# gate joins the neighbour's by a poly bar across the gap between them, at the middle licon's
+# height (GATE_LICON_Y, between the rows: no diffusion under it), when that neighbour's contact
+# is in the middle channel or is itself joined.  The gap holds the two columns' strip, whose
+# diffusion and licons stay in the rows, poly.4 and licon.11 and more away.
+JOINED = "joined"
+JOIN_Y = GATE_LICON_Y
 # outer licons as close to their rail as li.3 lets the pad's li1 come to the rail's li1
 OUTER_LICON_Y = {
     "bottom": (LI_RAIL_CLEAR_LO, LI_RAIL_CLEAR_LO + LC),                # 0.255 .. 0.425

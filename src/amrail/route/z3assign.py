@@ -26,7 +26,7 @@ import z3
 from .. import template as T
 from ..unionfind import UnionFind
 from ..rules import GRID_NM, R
-from .plan import CHANNELS
+from .plan import CHANNELS, JOINED
 from .model import (CROSS_HALF, LI_EDGE, LI_MIN_LEN, LI_W, M1_LAND, M1_MIN_LEN, M1_W, Y_TRACKS, Box, Cell,
                     Fixed, contact_sites, relation)
 
@@ -86,7 +86,8 @@ def pack(needs: list[tuple[int, int | dict]], edge_w: int, gate_cx0: list[int], 
     zero = z3.IntVal(0, ctx)
     C = len(gate_cx0)
     allowed = allowed or [("middle",)] * C
-    code = {ch: i for i, ch in enumerate(CHANNELS)}
+    kinds = CHANNELS + (JOINED,)
+    code = {ch: i for i, ch in enumerate(kinds)}
     hard = []
     chv = []
     for c, al in enumerate(allowed):
@@ -166,7 +167,7 @@ def pack(needs: list[tuple[int, int | dict]], edge_w: int, gate_cx0: list[int], 
     if m is None:
         return Packing(None, None, status)
     val = lambda v: m.eval(v, model_completion=True).as_long()        # noqa: E731
-    return Packing([GRID_NM * val(k) for k in ks], [CHANNELS[val(v)] for v in chv], status,
+    return Packing([GRID_NM * val(k) for k in ks], [kinds[val(v)] for v in chv], status,
                    GRID_NM * val(kl))
 
 

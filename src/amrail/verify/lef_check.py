@@ -12,8 +12,10 @@ dictionary the writer uses.  Checked per macro:
   the CellDef (INPUT/OUTPUT/SIGNAL, POWER/GROUND for VPWR/VPB, VGND/VNB);
 * every port RECT is on the 5 nm grid and lies on a pin shape of the same net
   (the pin-layer shape carrying that net's label) and on drawn geometry of the
-  port layer; signal ports are 0.17 x 0.17 li1 squares centred on an li1 track
-  point (x = 0.24 + k*0.48, y = 0.185 + k*0.37); VPWR/VGND ports span the width;
+  port layer; a signal pin's ports are li1 (a square, or a bar: the li1 of its net) and
+  together hold a 0.17 x 0.17 square centred on an li1 track point (x = 0.24 + k*0.48,
+  y = 0.185 + k*0.37), the access point kept free for the block router's via; VPWR/VGND
+  ports span the width;
   VPB/VNB (hs style, met1) lie on the well pin of their net and on the met1 rail
   of VPWR/VGND;
 * OBS rects lie on drawn geometry of their layer, and the drawn li1/mcon/met1
@@ -193,10 +195,24 @@ def drawn_pins(d: Drawing) -> dict[str, dict[str, kdb.Region]]:
     return out
 
 
-def _on_track(r: kdb.Box) -> bool:
-    cx2, cy2 = r.left + r.right, r.bottom + r.top          # twice the centre
-    return ((cx2 - 2 * LI1_X0) % (2 * LI1_PITCH_X) == 0
-            and (cy2 - 2 * LI1_Y0) % (2 * LI1_PITCH_Y) == 0)
+SIGNAL_PORT = f"signal ports must be li1 holding a {PIN_SIZE / 1000:.2f} square"
+
+
+def _track_squares(bb: kdb.Box) -> list[kdb.Box]:
+    """The PIN_SIZE squares centred on li1 track points (x = LI1_X0 + k LI1_PITCH_X,
+    y = LI1_Y0 + k LI1_PITCH_Y) whose centre lies in ``bb``."""
+    h = PIN_SIZE // 2
+    kx0 = max(0, -(-(bb.left - LI1_X0) // LI1_PITCH_X))
+    ky0 = max(0, -(-(bb.bottom - LI1_Y0) // LI1_PITCH_Y))
+    out = []
+    x = LI1_X0 + kx0 * LI1_PITCH_X
+    while x <= bb.right:
+        y = LI1_Y0 + ky0 * LI1_PITCH_Y
+        while y <= bb.top:
+            out.append(kdb.Box(x - h, y - h, x + h, y + h))
+            y += LI1_PITCH_Y
+        x += LI1_PITCH_X
+    return out
 
 
 # ---------------------------------------------------------------- check
@@ -275,13 +291,24 @@ def check_macro(cell, m: LefMacro) -> list[str]:
             if name in ("VPWR", "VGND"):
                 if layer != "met1" or b is None or (r.left, r.right) != (0, b.w):
                     pin_bad(name, f"{where}: rail port must be met1 across the full width")
-            elif name not in USE:
-                if layer != "li1" or r.width() != PIN_SIZE or r.height() != PIN_SIZE:
-                    pin_bad(name, f"{where}: signal port must be a "
-                                  f"{PIN_SIZE / 1000:.2f} li1 square")
-                elif not _on_track(r):
-                    pin_bad(name, f"{where}: centre ({r.center().x / 1000:.3f}, "
-                                  f"{r.center().y / 1000:.3f}) is not an li1 track point")
+            elif name not in USE and layer != "li1":
+                pin_bad(name, f"{where}: {SIGNAL_PORT}")
+    for name, pin in sorted(m.pins.items()):
+        # a signal pin's li1 ports together (a square or a bar) hold a PIN_SIZE square
+        # centred on an li1 track point: the access point the cell keeps free for a via
+        if name in USE or not pin.ports or any(lay != "li1" for lay, _ in pin.ports) \
+                or any(not _on_grid(v) for _, v in pin.ports):
+            continue
+        reg = _region([_box(v) for _, v in pin.ports])
+        if not any(_inside(sq, reg) for sq in _track_squares(reg.bbox())):
+            bb = reg.bbox()
+            where = (f"li1 port {bb.left / 1000:.3f} {bb.bottom / 1000:.3f} "
+                     f"{bb.right / 1000:.3f} {bb.top / 1000:.3f}")
+            if reg.sized(-(PIN_SIZE // 2 - 1)).is_empty():      # no PIN_SIZE square fits anywhere
+                pin_bad(name, f"{where}: {SIGNAL_PORT}")
+            else:
+                pin_bad(name, f"{where}: holds no {PIN_SIZE / 1000:.2f} square centred on an "
+                              "li1 track point")
     obs_by_layer: dict[str, kdb.Region] = {}
     for layer, vals in m.obs:
         where = f"OBS {layer} RECT {' '.join(f'{v:.3f}' for v in vals)}"

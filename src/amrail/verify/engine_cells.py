@@ -1,4 +1,4 @@
-"""Checks of engine-built cells and the engine report.
+"""Checks of engine-built cells (used by amrail.engine_report).
 
 verify() puts every built cell between taps and in an hs abutment array
 (amrail.verify.rows.check_set), runs Magic drc(full) + LVS extraction
@@ -20,11 +20,11 @@ from ..cells.registry import all_cells
 from ..geom import Drawing
 from ..logic.functions import Cell as LogicCell
 from ..sim import ngspice
-from ..verify import klayout_drc, layers, markers, rows
-from ..verify.cuts import cut_problems
-from ..verify import lvs as lvs_mod
-from ..verify import magic as magic_mod
-from ..verify.magic_batch import run_batch
+from . import klayout_drc, layers, markers, rows
+from .cuts import cut_problems
+from . import lvs as lvs_mod
+from . import magic as magic_mod
+from .magic_batch import run_batch
 from ..writer.gds import cell_name, new_library, to_cell
 
 CORNERS = tuple(ngspice.CORNERS)
@@ -149,4 +149,31 @@ def verify(cells: list[tuple[Drawing, Path]], out: Path, functions: dict | None 
         if fn:
             pex = magic_mod.extract(lib_gds, n, out / "pex" / d.name, parasitics=True)
             r.pex, r.sim = pex, simulate(d.name, n, cdl_path, pex, fn, out / "sim" / d.name)
+    return res
+
+
+def pin_access_of(cells: list[tuple[Drawing, Path]], out: Path) -> dict[str, list[str]]:
+    """OpenROAD's pin access on every signal pin of every engine-built cell, in all four
+    orientations, each pin asked about alone (verify.pin_access.library_pin_access) on the
+    cells' LEF as the library's writer makes it: cell -> problems ('pin: orientations' without
+    an access point, or what kept the run from its end); empty when every pin is reached."""
+    from ..writer.lef import lef_text, macro_name
+    from .pin_access import describe, library_pin_access
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    defs = []
+    for d, cdl_path in cells:
+        nl = cdl_mod.read(cdl_path)
+        sup = nl.supplies()
+        defs.append(SimpleNamespace(
+            name=d.name, lef_class="CORE", draw=lambda d=d: d,
+            inputs=tuple(p for p in nl.ports if p not in sup and nl.directions.get(p) == "input"),
+            outputs=tuple(p for p in nl.ports if p not in sup and nl.directions.get(p) == "output")))
+    lef = out / "cells.lef"
+    lef.write_text(lef_text(defs))
+    pa = library_pin_access(lef, out / "run")
+    res: dict[str, list[str]] = {d.name: list(pa.problems) for d in defs}
+    by_macro = {macro_name(d.name): d.name for d in defs}
+    for line in describe(pa.missing):            # 'macro pin: orientations'
+        res[by_macro[line.split()[0]]].append(line)
     return res

@@ -18,7 +18,7 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | LVS properties (W, L) | no report line mentioning property errors (netgen tolerance 1 %: `tolerance {w 0.01} {l 0.01}`) | same | `test_verify.py::test_lvs_property_tolerance[*-1.011/0.989-flat/hierarchical]` fail, `[1.009/0.991]` pass; in the routed block `test_block.py::test_lvs_property_tolerance_in_block[w+1.1%/w-1.1%]` fail, `[w+0.9%/w-0.9%]` pass; `test_verify.py::test_property_errors_in_every_wording` |
 | Functional levels after extraction (per output and vector) | logic 1 above 0.9 VDD, logic 0 below 0.1 VDD, a missing level fails (`sim.functional.judge_logic`, `compare`, `level`); the failing output is named with its vector's index, inputs and time (`FunctionalResult.mismatches`) | `test_sim.py::test_cell_matches_model` (every cell, tt and ss) | `test_sim.py::test_level_just_past_threshold[<corner>-logic1/logic0-past]` (1 mV past: undefined) / `[-inside]`; `test_level_wrong_rail_just_past_threshold`; one output of many: `test_one_output_just_past_is_named[<two_outputs/inv_1>-<corner>-logic1/logic0-undefined/mismatch/missing-<out>@v<k>]` (1 mV past: one line naming that vector and output; 1 mV inside and unplanted: pass); `test_one_vector_of_a_real_run_is_named` (inv_1 at tt, a model wrong at A=1: vector 1 alone named); `test_negative_inverted_model_is_a_mismatch` |
 | Tie levels | loaded (10 uA to the other rail) as a logic level; unloaded within 1 % of VDD of its rail (`functional.judge_tie`, `tie_unloaded_ok`) | `test_sim.py::test_cell_matches_model[tiehi/tielo-*]` | `test_sim.py::test_tie_levels_just_past_limits[<corner>-logic1/logic0-past/inside]` (1 mV each side of each limit); one term past, the other well inside: `test_tie_one_term_just_past_is_named[<corner>-tiehi/tielo-loaded-undefined/mismatch/missing, unloaded-towards/away-from-other-rail, unloaded-missing]` (one failure naming the output and the term; 1 mV inside and unplanted: pass) |
-| Domino function after extraction (engine cells with a clk input) | every valid dual-rail code, precharge then evaluate, gives each output rail's level by the functional thresholds above (`route.report.simulate` through `char.domino`) | `test_engine.py::test_engine_cell_checks[dand2_h]` at tt and ss (the library's domino cells: the rows below) | `test_engine.py::test_domino_sim_after_extraction_catches_a_wrong_definition` (extracted dand2_h simulated against OR fails at both corners); `test_domino_switch_level_catches_a_wrong_definition`; `test_domino.py::test_damaged_gate_fails` |
+| Domino function after extraction (engine cells with a clk input) | every valid dual-rail code, precharge then evaluate, gives each output rail's level by the functional thresholds above (`verify.engine_cells.simulate` through `char.domino`) | `test_engine.py::test_engine_cell_checks[dand2_h]` at tt and ss (the library's domino cells: the rows below) | `test_engine.py::test_domino_sim_after_extraction_catches_a_wrong_definition` (extracted dand2_h simulated against OR fails at both corners); `test_domino_switch_level_catches_a_wrong_definition`; `test_domino.py::test_damaged_gate_fails` |
 | Domino cells of the library after extraction: function | every valid dual-rail code with precharge between codes at every corner, by the functional thresholds (`char.domino`, `char.domino_library.CellRun.function_problems`) | `test_domino_library.py::test_function_after_extraction[<cell>-<corner>]`, `test_every_gate_is_met` | `test_domino.py::test_damaged_gate_fails`; ao21 with input pairs a and c swapped fails: `test_domino_library.py::test_swapping_two_inputs_of_an_asymmetric_cell_fails_function[ao21_d1/ao21_d2-<corner>]`; a swap that passes is named alone: `test_a_swap_that_passes_is_named_alone[<corner>]` |
 | Domino delays by a second bench | every per-code and worst t_eval and t_precharge within 0.5 % of an independent bench, each bench's worst the maximum over its codes (`char.domino_check.compare`) | `test_domino_library.py::test_second_bench_and_clk_capacitance_agree[*]` (extracted), `test_domino_check.py::test_benches_agree` (extracted, from the shared characterisation) | `test_domino_check.py::test_planted_factor_two_flagged_alone[*]`, `test_planted_swapped_edges_flagged_alone[*]` (every cell and corner but the one whose edges lie within the tolerance: `test_swap_blind_spots_are_harmless`, `test_swap_blind_list_is_complete`), `test_planted_minimum_for_maximum_flagged_alone[*]`, `test_one_output_at_the_tolerance[*]` (just past and just inside, each side); `test_delay_tolerance_sits_between_agreement_and_the_spreads` |
 | Clock pin capacitance by two methods | charge over a clk edge / VDD within 5 % of the small-signal mean over the swing (`char.domino_check.cap_compare`) | `test_domino_library.py::test_second_bench_and_clk_capacitance_agree[*]`, `test_domino_check.py::test_clk_capacitance[*]` | `test_domino_check.py::test_clk_capacitance_factor_two_flagged_alone`, `test_clk_capacitance_at_the_tolerance[*]`, `test_cap_tolerance_above_the_agreement` |
@@ -37,6 +37,9 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | Solver width | CP-SAT placement no wider, in sites, than the Euler baseline (`place.check.no_wider_than`) | `test_place.py::test_cpsat_no_wider_than_euler` | `test_place.py::test_width_gate_just_past_its_limit` (Euler + 1 fails; Euler, Euler - 1 pass) |
 | Tap distance | tap centres at most 14 um apart, taps at both row ends (`verify.rows.tap_problems`) | `test_cells.py::test_tap_insertion_keeps_distance` | `test_cells.py::test_tap_distance_gate_just_past_its_limit[one-grid-step-past]` (14.005 um) / `[at-limit]`, `[inside]` |
 | Signal met1 of every library cell | met1 between the rails (`verify.density`): none in a cell of fewer than 10 transistors, at most 10 % of the area between the rails in a larger one (`spec.toml [cells]`; `density.Met1Figure.problems`) | `test_signal_met1.py::test_signal_met1_meets_target[<cell>]` (the built cell; a cell above its target stands in `unmet.toml`) | `test_share_past_the_limit_is_flagged[*]` (share 0.1 % past: flagged; 0.1 % inside and at the limit: passes), `test_small_cells_draw_no_met1[*]` (9 transistors with one mcon landing: flagged; none: passes; 10 transistors: the share rule); the measure reads the drawing: `test_the_measure_reads_the_drawing[<cell>]` |
+| Signal pin holds an access point | a signal pin's LEF ports are li1 (a square, or a bar: the li1 of its net, engine cells) and together hold a 0.17 um square centred on an li1 track point (`verify.lef_check`) | `test_lef.py::test_lef_check_clean` | `test_lef.py::test_a_bar_pin_holds_a_track_point_or_is_named` (a bar one grid step short of the square at either end, or 0.165 um thin: the one finding; the bar that holds it passes); the square's terms in `test_one_pin_past_one_term_is_the_only_finding[*]` |
+| The engine's larger cases stand clean | every case of `tests/test_engine_cases.py` (the footed domino netlists of `tests/cases/engine`, the whole GPK, every part of the adder's cells) built, Magic and KLayout 0/0, LVS match, OpenROAD pin access on every pin, as `make engine` wrote `reports/engine.md` (`engine_report.read_results`) | `test_engine_cases.py::test_case_is_clean_in_the_report[*]` (those not met stand in unmet.toml) | `test_engine_cases.py::test_verdict_on_one_item_past_each_term` (one DRC count, LVS, pin access, not built, no row: each fails alone); `test_a_garbled_report_names_file_and_line` |
+| The engine imports nothing above it | `engine.py`, `place/`, `route/` import no module of `cells/`, `char/`, `verify/` (every import statement at any depth) | `test_layers.py::test_engine_imports_nothing_above_it[*]` | `test_layers.py::test_the_check_sees_an_import_from_above` (a copy of route/model.py with two such imports inside a function: both found; the copy without them passes) |
 | LEF obstructions are the drawn shapes | per layer (li1, mcon, met1), OBS plus the pin ports equal the drawn shapes of the cell's GDS as merged regions, both ways (`verify.lef_check.obs_against_gds`) | `test_lef.py::test_obs_matches_the_gds[<cell>]` | one OBS rectangle of one cell past the GDS, the rest right: `test_one_obs_rectangle_past_the_gds_is_the_only_finding[*]` (a blanket over the cell, a rectangle dropped, one shifted 5 nm each way, one edge grown or shrunk 5 nm: exactly one finding naming cell and layer) |
 | Pin access in OpenROAD | every signal pin of every macro reached by the detailed router's pin access, one pin per macro copy in all four orientations, next to the hs LEFs (`verify.pin_access.library_pin_access`); the block's flow logs: pin access ran to its end, no pin without an access point, no DRT-0073 (`PinAccess.problems`, `block.check`) | `test_lef.py::test_openroad_routes_every_cell[primitives/domino]`; `test_block.py::test_every_pin_has_an_access_point` | a clkbuf_2 copy with a met1 blanket over one pin: `test_lef.py::test_openroad_pin_access_catches_a_blanketed_pin[A/X]` (that pin alone, in every orientation); one item of the report past: `test_pin_access_report_one_item_past_is_the_only_finding[*]`; `test_block.py::test_pin_access_reading_names_a_planted_pin` |
 | Detailed routing of the block | 0 violations in the flow's detailed-route report | `test_block.py::test_detailed_route_has_no_violations` | `test_detailed_route_gate_just_past[0/1/missing]` (1 violation or no count: fails) |

@@ -30,7 +30,7 @@ comes from `src/amrail/rules.py`. All values in um; the cell origin is its lower
 | row height | 3.33 | = sky130_fd_sc_hs (site `unit` 0.48 x 3.33) |
 | site width | 0.48 | = hs; cells are whole sites wide |
 | met1 tracks | 9 per row, y = 0.185 + k*0.37 (k = 0..8); x = 0.185 + k*0.37 | = hs `make_tracks.tcl` |
-| li1 pin points | x = 0.24 + k*0.48, y = 0.185 + k*0.37 | = hs; signal pins are 0.17 x 0.17 li1 squares centred there |
+| li1 pin points | x = 0.24 + k*0.48, y = 0.185 + k*0.37 | = hs; a signal pin holds a 0.17 x 0.17 li1 square centred on one (the access point kept free for the block router's via): the primitives' pins are that square, an engine cell's pin is a bar (below) |
 | met1 rails | 0.49 wide, centred on y = 0 (VGND) and y = 3.33 (VPWR), full cell width | = hs, so rails join in a row |
 | li1 rails | 0.17 wide centred on the edges, full width, mcon every site at x = 0.24 + k*0.48 | = hs; fill cells carry met1 rails only |
 | n-well | x from -0.19 to W + 0.19, y from 1.66 to 3.52 | = hs: overlaps the neighbour's well, merges with the flipped row's well |
@@ -65,6 +65,35 @@ block router's first layer: the router puts a net in met1 only where li1 cannot 
 maze costs a met1 step 8 li1 steps, the z3 descent lowers the met1 count first), and
 `reports/engine.md` gives each cell's signal met1 and its share of the area between the rails
 beside the hs cell of the nearest size (targets in `spec.toml [cells]`).
+
+### Pins as bars
+
+An engine cell's signal pin is its net's li1 that touches the pin's access point, written whole
+as the LEF port (`route/draw.py pin_bar`), as hs draws its pins: the block router may reach it
+anywhere along it. The router keeps one access point per pin free: a li1 node of the net on a
+pin point (x = 0.24 + k*0.48 on a track) whose via stack (mcon, and the met1 of the vias up to
+met2 in either orientation, `z3assign.pin_blockers`) no met1 or mcon of the cell comes near,
+and no two pins' access points too close for both vias. Where it lies is the router's choice:
+the maze (`route/maze.py`) tries two ways in turn (`PIN_MODES`). First, each time an I/O net is
+routed the pin point its tree reaches holds its via stack clear for the next round (the other
+nets pay for using it, and one in use is a conflict); this routes every library cell. When that
+gives no routing, the maze runs again holding nothing while the wires negotiate: after each
+round every I/O net needs one such node on its tree (`pin_access`), and a pin without one makes
+the met1 and mcons in the way of its tree's pin points costlier for the next rounds, as a
+conflict does. In both, the z3 model then chooses each pin's access point with every rule.
+The LEF check asks of a signal
+pin's ports that they are li1 and hold a 0.17 square centred on an li1 track point
+(`verify/lef_check.py`); OpenROAD's pin access judges every pin in all four orientations.
+
+### Gates joined in poly
+
+A gate column whose gate net is its left neighbour's may take no contact of its own
+(`plan.JOINED`): a poly bar across the gap joins the two gates at the middle licon's height
+(1.51 .. 1.68), between the rows where the gap holds no diffusion (poly.4 to the n row's top at
+1.32 is 0.19, to the p row at 1.915 0.235). Its neighbour's contact is in the middle channel or
+joined too; packing chooses it like a channel (it keeps a pad out of the middle channel, and
+li1 may cross the line of gate contacts over the bar). The joined gate is no terminal of its
+own for the router.
 
 ### Three gate-contact channels
 
