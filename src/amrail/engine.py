@@ -108,6 +108,27 @@ def why_not_routed(rr) -> str:
             + (f"\nno path for: {' '.join(rr.failed)}" if rr.failed else ""))
 
 
+# the packings tried at each width, in order: gate contacts in the channels the engine may use
+# (the middle one and, by default, the top one); then in the middle channel or joined in poly to a
+# same-net neighbour (route/plan.py JOINED); then all in the middle channel (the template without
+# outer pads: a width that routes with it is not given up for them).  One that packs as an earlier
+# one did at the same width is not routed again.
+PACKINGS = ("outer", "joined", "middle")
+
+
+def packing(how: str, needs, edge_w, cx0, pin_cols, sites: int, allowed, cross: dict):
+    """z3assign.pack for one of PACKINGS (None: that packing has no column to join)."""
+    if how == "middle":
+        return z3assign.pack([(b, t[MIDDLE]) for b, t in needs], edge_w, cx0, pin_cols, sites, **cross)
+    if how == "joined":
+        if not any(JOINED in al for al in allowed):
+            return None
+        al = [tuple(a for a in al if a in ("middle", JOINED)) for al in allowed]
+    else:
+        al = [tuple(a for a in al if a != JOINED) for al in allowed]
+    return z3assign.pack(needs, edge_w, cx0, pin_cols, sites, allowed=al, **cross)
+
+
 def why_not_packed(needs, edge_w: int, sites: int, cols, cross: dict, names: list[str]) -> str:
     """Why gate-contact packing found nothing at ``sites``: the gate pads' least gaps wider
     than the cell, or channel crossings that cannot each have a gap of their own (the nets whose
@@ -200,65 +221,63 @@ def build_cell(cdl_path, start_sites: int | None = None,
     route_fails = 0
     first = (pl, geo, needs, edge_w, cx0, pin_cols, allowed)
     pending = None            # other placements at the same width, computed on the first failure
-    middle_only = False       # this width's second try: every gate contact in the middle channel
+    kind = 0                  # which of PACKINGS this width is trying
+    seen: list = []           # the channels of the packings routed at this width
     last = None               # the last route's result (its congestion table when it failed)
     last_pack = ""            # why the last packing found nothing
     order = 1                 # which gate order is being routed (1: the placement's own)
     while True:
         t1 = time.perf_counter()
-        if middle_only:
-            pk = z3assign.pack([(b, t[MIDDLE]) for b, t in needs], edge_w, cx0, pin_cols, sites, **cross)
-        else:
-            pk = z3assign.pack(needs, edge_w, cx0, pin_cols, sites, allowed=allowed, **cross)
-        extra, st = pk.extra, pk.status
-        if extra is None:
-            rep.attempts.append((sites, "pack" + (" middle" if middle_only else ""), st,
-                                 time.perf_counter() - t1))
-            last_pack = why_not_packed(needs, edge_w, sites, pl.columns, cross,
-                                       cross_names if cross else [])
-            middle_only = False
-            print(f"{nl.name}: gate-contact packing{' with channel crossings' if cross else ''} "
-                  f"{st} at {sites} sites; retrying with {sites + 1}", file=sys.stderr)
-            sites += 1
-            rep.retries += 1
-            if sites > max_sites:
-                break
-            continue
-        log = lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr)  # noqa: E731
-        d, rr = route_placement(with_channels(pl, pk.channels), nl, geo, extra, sites, pk.left, wide, log)
-        rep.router = rr.guide + (f", {rep.crossings} crossings planned" if wide else "")
-        rep.attempts.append((sites, "route" + (" middle" if middle_only else ""), rr.status, rr.seconds))
-        last = rr
-        if rr.status != "sat":
-            if any(ch != "middle" for ch in pk.channels) and not middle_only:
-                # the middle channel alone is the template without outer pads: a width that
-                # routes with it is not given up for them
-                middle_only = True
-                print(f"{nl.name}: track assignment {rr.status} at {sites} sites with outer gate "
-                      "contacts; trying the middle channel alone", file=sys.stderr)
+        how = PACKINGS[kind]
+        pk = packing(how, needs, edge_w, cx0, pin_cols, sites, allowed, cross)
+        stage = "" if how == "outer" else f" {how}"
+        if pk is None or pk.extra is None or pk.channels in seen:
+            if pk is not None and pk.extra is None:
+                rep.attempts.append((sites, "pack" + stage, pk.status, time.perf_counter() - t1))
+                last_pack = why_not_packed(needs, edge_w, sites, pl.columns, cross,
+                                           cross_names if cross else [])
+            if kind + 1 < len(PACKINGS):
+                kind += 1
                 continue
-            middle_only = False
-            if method == "flat" and not wide and sites == first[1].sites:
-                if pending is None:
-                    pending = alternative_placements(nl, pl, sites)
-                if pending:
-                    order += 1
-                    pl, geo = pending.pop(0)
-                    needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels)
-                    rep.place_method = f"flat, gate order {order}"
-                    print(f"{nl.name}: track assignment {rr.status} at {sites} sites; trying gate order "
-                          f"{order} of the same width", file=sys.stderr)
-                    continue
-                pl, geo, needs, edge_w, cx0, pin_cols, allowed = first
-                rep.place_method = method
-            print(f"{nl.name}: track assignment {rr.status} at {sites} sites; retrying with {sites + 1}",
-                  file=sys.stderr)
-            sites += 1
-            rep.retries += 1
-            route_fails += 1
-            if route_fails > MAX_RETRIES:
+            routed = bool(seen)
+        else:
+            seen.append(pk.channels)
+            log = lambda m: print(f"{nl.name} ({sites} sites) {m}", file=sys.stderr)  # noqa: E731
+            d, rr = route_placement(with_channels(pl, pk.channels), nl, geo, pk.extra, sites, pk.left,
+                                    wide, log)
+            rep.router = rr.guide + (f", {rep.crossings} crossings planned" if wide else "")
+            rep.attempts.append((sites, "route" + stage, rr.status, rr.seconds))
+            last = rr
+            if rr.status == "sat":
+                extra = pk.extra
                 break
-            continue
+            print(f"{nl.name}: track assignment {rr.status} at {sites} sites ({how} packing)",
+                  file=sys.stderr)
+            if kind + 1 < len(PACKINGS):
+                kind += 1
+                continue
+            routed = True
+        # every packing of this width tried: another gate order of the same width, else a site more
+        kind, seen = 0, []
+        if routed and method == "flat" and not wide and sites == first[1].sites:
+            if pending is None:
+                pending = alternative_placements(nl, pl, sites)
+            if pending:
+                order += 1
+                pl, geo = pending.pop(0)
+                needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels)
+                rep.place_method = f"flat, gate order {order}"
+                print(f"{nl.name}: trying gate order {order} of {sites} sites", file=sys.stderr)
+                continue
+            pl, geo, needs, edge_w, cx0, pin_cols, allowed = first
+            rep.place_method = method
+        print(f"{nl.name}: no routing at {sites} sites; retrying with {sites + 1}", file=sys.stderr)
+        sites += 1
+        rep.retries += 1
+        route_fails += routed
+        if route_fails > MAX_RETRIES or sites > max_sites:
+            break
+    if last is not None and last.status == "sat":
         rep.channels = rdraw.gate_contact_channels(d)
         rep.sites, rep.route_status, rep.route_s = sites, rr.status, rr.seconds
         rep.met1_used, rep.li1_used, rep.extra = rr.met1_used, rr.li1_used, extra
