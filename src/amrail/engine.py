@@ -109,10 +109,11 @@ def why_not_routed(rr) -> str:
 
 
 # the packings tried at each width, in order: gate contacts in the channels the engine may use
-# (the middle one and, by default, the top one); then in the middle channel or joined in poly to a
-# same-net neighbour (route/plan.py JOINED); then all in the middle channel (the template without
-# outer pads: a width that routes with it is not given up for them).  One that packs as an earlier
-# one did at the same width is not routed again.
+# (the middle one and, by default, the top one); then the same, or joined in poly to a same-net
+# neighbour (route/plan.py JOINED); then all in the middle channel (the template without outer
+# pads: a width that routes with it is not given up for them).  One that packs as an earlier one
+# did at the same width is not routed again.  (Measured: gpk_d1 routes at 31 sites with joins
+# beside top pads, not with joins in the middle channel alone.)
 PACKINGS = ("outer", "joined", "middle")
 
 
@@ -123,7 +124,7 @@ def packing(how: str, needs, edge_w, cx0, pin_cols, sites: int, allowed, cross: 
     if how == "joined":
         if not any(JOINED in al for al in allowed):
             return None
-        al = [tuple(a for a in al if a in ("middle", JOINED)) for al in allowed]
+        al = allowed
     else:
         al = [tuple(a for a in al if a != JOINED) for al in allowed]
     return z3assign.pack(needs, edge_w, cx0, pin_cols, sites, allowed=al, **cross)
