@@ -20,7 +20,9 @@ Other targets: `make sweep` (PCell DRC/LVS sweep, writes `reports/pcell_sweep.md
 `make proofs` (z3 proofs of the adder equations), `make views` (regenerates the committed LEF,
 Liberty and Verilog views), `make check` (the per-cell check chain with stage timings),
 `make solver` (CP-SAT placement against the Euler baseline, `reports/solver.md`), `make engine`
-(every test CDL through placement, z3 routing, DRC and LVS, `reports/engine.md`), `make domino`
+(every test CDL, the larger footed domino netlists of `tests/cases/engine`, the library's domino
+cells and every part of the adder's cells through placement, z3 routing, DRC, LVS and OpenROAD pin
+access, each beside its figures before the pin bars, `reports/engine.md`), `make domino`
 (the library's domino cells after extraction: function, delays by two benches, clk capacitance,
 keeper tests and their faults, beside the nearest hs cells, `reports/domino.md`), `make sizing`
 (the domino sizing sweep and its rule, `reports/domino_sizing.md`), `make abutment` (every amrail cell
@@ -71,7 +73,8 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 | `src/amrail/sim/`, `char/` | ngspice benches, functional checks, NLDM characterisation |
 | `src/amrail/logic/` | cell functions and z3 proofs of the adder (`docs/equations.md`) |
 | `src/amrail/cdl/`, `place/` | CDL reader, CP-SAT placement (`cpsat.py`, and `cluster.py`: one part per output stage, for cells too dense for the tracks) and Euler baseline |
-| `src/amrail/route/`, `engine.py` | z3 gate-contact packing and li1/met1 track assignment; CDL -> cell |
+| `src/amrail/route/`, `engine.py` | z3 gate-contact packing and li1/met1 track assignment; CDL -> cell (imports nothing of `cells/`, `char/`, `verify/`: `tests/test_layers.py`) |
+| `src/amrail/engine_report.py`, `verify/engine_cells.py` | the engine's cases built, checked (DRC, LVS, pin access) and reported, above the engine |
 | `src/amrail/char/domino*.py`, `keeper.py`, `beside_hs.py` | domino benches: function over all dual-rail codes, delays, energy, noise margin (`domino.py`); a second delay bench and clk capacitance (`domino_check.py`); charge sharing, stopped clock, noise pulses (`keeper.py`); the nearest hs cells (`beside_hs.py`); sizing (`domino_sizing.py`); the library's domino cells after extraction (`domino_library.py`) |
 | `src/amrail/char/switch.py`, `sharing.py`, `prelayout.py` | a hand CDL at switch level against its logic model (`switch.py`); the worst charge-sharing pairs from the evaluate network (`sharing.py`); the cells without layout simulated before layout (`prelayout.py`) |
 | `src/amrail/block/adder.py`, `block/amrail_adder8.v` | the structural 8-bit adder: its netlist check, its Icarus run on every vector (`block/amrail_adder8_tb.v`), its inventory |
@@ -99,7 +102,7 @@ the 12 draw more signal met1 than their target (below).
 | `reports/cells.md` | each cell beside the nearest hs cell at tt (sites, devices, delay, energy, C_in, leakage); skewed inverters' thresholds and delays; clock buffer drive |
 | `reports/block.md` | a block of every amrail cell (the domino cells in a dense region) and hs cells placed and routed by ORFS (sky130hs): every pin reached, 0 detailed-route violations, 0 Magic, 0 KLayout, LVS match on the re-streamed GDS |
 | `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |
-| `reports/engine.md` | Release 2 cells from CDL: sites, retries, z3 times, signal met1 and its share of the area between the rails beside the hs cell of the nearest size, DRC and LVS of each |
+| `reports/engine.md` | the engine's cases from CDL: transistors, sites, CPU seconds, signal met1 and its share of the area between the rails, each beside its figures before the pin bars (`reports/engine_before.md`), DRC, LVS and OpenROAD pin access of each, and why a case not built was not |
 | `reports/abutment.md` | every amrail cell between every sky130_fd_sc_hs cell with a layout (390) and beside every amrail cell, plain and mirrored, in normal and flipped rows: 0 KLayout markers at every boundary, 0 Magic errors on the amrail pairs (`make abutment`; `docs/template.md`, "Implants at the cell edges") |
 | `reports/channels.md` | gate contacts under the n row and over the p row (docs/template.md): six fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, pads 0.50 apart, a supply strip beside a pad) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
 | `reports/domino.md` | the library's domino cells after extraction at tt and ss: sites, transistors, function, delays (checked by a second bench), energy, clk capacitance, noise margin, charge-sharing droop, stopped clock, noise pulses, keeper W/L; the faults each test catches; beside the nearest hs cell |

@@ -52,7 +52,9 @@ G3H4I4, I4, H8, G7:0, the Manchester-3 stage, the sum-select gate and the input 
 hand CDL in `cells/` and no layout yet (`amrail.cells.domino.PLANNED`): `make lib` does not
 solve them, `verilog/amrail.v` does not hold them (their models are
 `verilog/amrail_planned.v`), and each stands in `unmet.toml` until it has every view. They are
-simulated before layout (`make prelayout`, `reports/prelayout.md`, below). The parts, with the
+simulated before layout (`make prelayout`, `reports/prelayout.md`, below). Every part is one of
+the engine's cases (`make engine`, `reports/engine.md`): built there from its hand CDL and checked
+(Magic, KLayout, LVS, OpenROAD pin access), it is not yet a library cell. The parts, with the
 transistors of each form (keepers included; D1 / D2):
 
 | mission cell | library cells (parts) | transistors D1 / D2 | as one cell with one foot, D1 / D2 |
