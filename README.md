@@ -138,15 +138,15 @@ gates per site against the hs medians of 1.20 to 1.54 (`reports/engine.md`).
 
 Domino cells in the library (`docs/domino.md`; `make domino`, `reports/domino.md`), each from
 its hand CDL in `cells/` solved by the engine at `make lib`: `and2_d1`, `or2_d1` (13 sites, 13
-transistors), `ao21_d1` (16, 15) and their unfooted forms `and2_d2`, `or2_d2` (13, 12) and
+transistors), `ao21_d1` (15, 15) and their unfooted forms `and2_d2`, `or2_d2` (13, 12) and
 `ao21_d2` (16, 14); the GPK as one cell per output, `gpk_d1_g`/`_p`/`_k` and
 `gpk_d2_g`/`_p`/`_k` (7 + 9 + 7 sites: as one three-output cell neither form routed).
 Sizes by a stated rule from a simulation sweep (`reports/domino_sizing.md`): keepers
 0.42/0.5 um, every device one finger of its row. All clean in Magic and KLayout between taps
 and beside hs cells, LVS match; after extraction at tt and ss: function over every code,
-evaluate 142-157 ps footed and 107-118 ps unfooted at tt (a second bench agrees within
-0.01 %), charge-sharing droop up to 314 mV with the dynamic node at least 0.44 V above the
-output inverter's threshold (ao21_d1 at ss), every node held through a 1 us stopped clock;
+evaluate 147-157 ps footed and 107-118 ps unfooted at tt (a second bench agrees within
+0.01 %), charge-sharing droop up to 306 mV (ao21_d2 at tt) with the dynamic node at least
+0.45 V above the output inverter's threshold (ao21_d1 at ss; `reports/domino.md`), every node held through a 1 us stopped clock;
 without its keepers every cell fails the stopped clock, and ao21 with two inputs swapped fails
 function. Beside hs at tt: and2_d2 109 ps and 20.8 um^2 against and2_1's 95 ps and 8.0 um^2
 (the domino cell gives both rails), the GPK 113 ps (unfooted) against ha_1's 170 ps.
@@ -173,15 +173,20 @@ them keepers; the reference paper's adder holds 606 and no keepers.
 Routing over the cells (`docs/template.md`, "Strip contacts"): in the sky130hs flow met1 is the
 block router's first layer, so the engine routes in li1 first. A strip contact's licon goes
 where the router puts it (one track of its row, the others free for li1 to pass over it), a
-met1 step costs the maze as much as 8 li1 steps, and every pin point keeps the block router's
-via stack (mcon and via up to met2, either orientation) clear of the cell's met1 and mcons.
+met1 step costs the maze as much as 8 li1 steps. An engine cell's signal pin is a bar, the li1
+of its net that touches its access point, written whole as the LEF port as hs does; the router
+keeps one access point per pin (a pin point on the net's li1) free of the cell's met1 and mcons
+for the block router's via stack (mcon and via up to met2, either orientation), first by holding
+each pin's point while the nets negotiate, then, where that does not route, by looking for one
+after each round (`docs/template.md`, "Pins as bars").
 OpenROAD reaches every signal pin of every cell in all four orientations (`make test`,
 `test_lef.py`), and the demo block (`reports/block.md`) holds every library cell, the 12 domino
-cells side by side in a region at 94.6 % utilisation: 0 detailed-route violations, clean in
+cells side by side in a region at 93.5 % utilisation: 0 detailed-route violations, clean in
 Magic and KLayout, LVS match. The LEF's obstructions are the drawn shapes (checked against the
 GDS). Signal met1 of the domino cells (`spec.toml [cells]`: none under 10 transistors, at most
-10 % of the area between the rails above): ao21_d1 meets it (1.21 um^2, 5.5 %); the others
+10 % of the area between the rails above): ao21_d1 meets it (1.40 um^2, 6.8 %, at 15 sites; 1.21 um^2 at 16 before two of its gates were joined in poly); the others
 draw 0.83-4.18 um^2 (8.7-23.6 %; 1.14-6.74 um^2 before the engine routed li1 first), where the
 hs cells of the nearest size draw none; each stands in the unmet list with its figure. What stays in met1 is mostly the nets that join the two rows across the middle
 channel's line of gate contacts; hs draws its gate contacts at several heights and routes in
-poly, which the engine does not yet.
+poly. The engine joins a gate to a same-net neighbour's by a poly bar (no contact of its own);
+it does not yet stagger gate contacts or run poly past other gates.

@@ -12,7 +12,7 @@ Written by `python -m amrail.char.domino_library --report reports/domino.md` (`m
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | and2_d1 | 13 | 13 | PASS | 152.8 | 132.1 | 0.00 % | 51.25 | 3.15 (3.16) | 0.872 | 74 / 0.845 | 1.8000 | 1.40 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
 | and2_d2 | 13 | 12 | PASS | 108.6 | 114.3 | 0.01 % | 50.56 | 2.99 (2.99) | 0.852 | 22 / 0.877 | 1.8000 | 1.20 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
-| ao21_d1 | 16 | 15 | PASS | 141.8 | 128.7 | 0.00 % | 49.51 | 3.04 (3.05) | 0.872 | 302 / 0.617 | 1.8000 | 1.40 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
+| ao21_d1 | 15 | 15 | PASS | 146.9 | 134.5 | 0.00 % | 51.20 | 3.06 (3.07) | 0.872 | 291 / 0.628 | 1.8000 | 1.40 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
 | ao21_d2 | 16 | 14 | PASS | 118.2 | 119.3 | 0.00 % | 53.61 | 3.36 (3.36) | 0.852 | 306 / 0.593 | 1.8000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
 | gpk_d1_g | 7 | 7 | PASS | 147.5 | 121.1 | 0.00 % | 12.78 | 2.01 (2.03) | 0.882 | 60 / 0.859 | 1.8000 | 1.40 / 1.00 / 0.90; < 80 | 0.42/0.5 | met |
 | gpk_d1_k | 7 | 7 | PASS | 150.7 | 121.1 | 0.00 % | 12.73 | 2.01 (2.03) | 0.882 | 60 / 0.859 | 1.8000 | 1.40 / 1.00 / 0.90; < 80 | 0.42/0.5 | met |
@@ -29,7 +29,7 @@ Faults (each must fail): the cell without its keepers (charge-sharing or stopped
 |---|---|---|
 | and2_d1 | fails stopped clock: node 1.564 V after the hold, margin 0.749 V | - |
 | and2_d2 | fails stopped clock: node 1.677 V after the hold, margin 0.843 V | - |
-| ao21_d1 | fails stopped clock: node 1.090 V after the hold, margin 0.222 V | a <-> c: fails (8 findings) |
+| ao21_d1 | fails stopped clock: node 1.110 V after the hold, margin 0.252 V | a <-> c: fails (8 findings) |
 | ao21_d2 | fails stopped clock: node 1.172 V after the hold, margin 0.331 V | a <-> c: fails (8 findings) |
 | gpk_d1_g | fails stopped clock: node 1.563 V after the hold, margin 0.758 V | - |
 | gpk_d1_k | fails stopped clock: node 1.563 V after the hold, margin 0.758 V | - |
@@ -46,7 +46,7 @@ Beside the nearest hs static cell (`amrail.char.beside_hs`: extracted from the p
 |---|---|---|---|---|---|---|---|
 | and2_d1 | 20.78 | 152.8 | 51.25 | and2_1 | 7.99 | 94.8 | 40.21 |
 | and2_d2 | 20.78 | 108.6 | 50.56 | and2_1 | 7.99 | 94.8 | 40.21 |
-| ao21_d1 | 25.57 | 141.8 | 49.51 | a21o_1 | 11.19 | 147.0 | 42.67 |
+| ao21_d1 | 23.98 | 146.9 | 51.20 | a21o_1 | 11.19 | 147.0 | 42.67 |
 | ao21_d2 | 25.57 | 118.2 | 53.61 | a21o_1 | 11.19 | 147.0 | 42.67 |
 | gpk_d1 (gpk_d1_g + gpk_d1_k + gpk_d1_p) | 36.76 | 153.6 | 51.93 | ha_1 | 15.98 | 169.7 | 66.94 |
 | gpk_d2 (gpk_d2_g + gpk_d2_k + gpk_d2_p) | 36.76 | 112.7 | 50.36 | ha_1 | 15.98 | 169.7 | 66.94 |
@@ -59,7 +59,7 @@ Beside the nearest hs static cell (`amrail.char.beside_hs`: extracted from the p
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | and2_d1 | 13 | 13 | PASS | 226.5 | 194.3 | 0.01 % | 41.55 | 3.11 (3.12) | 0.837 | 78 / 0.674 | 1.6000 | 1.50 / 1.00 / 0.80; 80 | 0.42/0.5 | met |
 | and2_d2 | 13 | 12 | PASS | 154.0 | 167.9 | 0.00 % | 40.90 | 2.99 (2.98) | 0.822 | 30 / 0.705 | 1.6000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
-| ao21_d1 | 16 | 15 | PASS | 206.1 | 188.3 | 0.00 % | 39.98 | 3.00 (3.01) | 0.837 | 314 / 0.438 | 1.6000 | 1.40 / 1.00 / 0.80; 80 | 0.42/0.5 | met |
+| ao21_d1 | 15 | 15 | PASS | 214.9 | 196.7 | 0.00 % | 41.33 | 3.02 (3.03) | 0.837 | 303 / 0.448 | 1.6000 | 1.50 / 1.00 / 0.80; 80 | 0.42/0.5 | met |
 | ao21_d2 | 16 | 14 | PASS | 170.1 | 175.0 | 0.00 % | 43.38 | 3.35 (3.35) | 0.822 | 276 / 0.458 | 1.6000 | 1.30 / 0.90 / 0.80; < 80 | 0.42/0.5 | met |
 | gpk_d1_g | 7 | 7 | PASS | 217.8 | 177.8 | 0.00 % | 10.44 | 1.98 (1.99) | 0.857 | 74 / 0.678 | 1.6000 | 1.60 / 1.00 / 0.80; 100 | 0.42/0.5 | met |
 | gpk_d1_k | 7 | 7 | PASS | 223.6 | 177.8 | 0.00 % | 10.38 | 1.98 (1.99) | 0.857 | 74 / 0.678 | 1.6000 | 1.60 / 1.00 / 0.80; 100 | 0.42/0.5 | met |
@@ -76,7 +76,7 @@ Faults (each must fail): the cell without its keepers (charge-sharing or stopped
 |---|---|---|
 | and2_d1 | fails stopped clock: node 1.373 V after the hold, margin 0.566 V | - |
 | and2_d2 | fails stopped clock: node 1.478 V after the hold, margin 0.653 V | - |
-| ao21_d1 | fails charge sharing and stopped clock: node 0.963 V after the hold, margin 0.076 V | a <-> c: fails (8 findings) |
+| ao21_d1 | fails charge sharing and stopped clock: node 0.979 V after the hold, margin 0.101 V | a <-> c: fails (8 findings) |
 | ao21_d2 | fails stopped clock: node 1.048 V after the hold, margin 0.200 V | a <-> c: fails (8 findings) |
 | gpk_d1_g | fails stopped clock: node 1.365 V after the hold, margin 0.562 V | - |
 | gpk_d1_k | fails stopped clock: node 1.365 V after the hold, margin 0.562 V | - |
@@ -93,11 +93,11 @@ Beside the nearest hs static cell (`amrail.char.beside_hs`: extracted from the p
 |---|---|---|---|---|---|---|---|
 | and2_d1 | 20.78 | 226.5 | 41.55 | and2_1 | 7.99 | 134.1 | 32.54 |
 | and2_d2 | 20.78 | 154.0 | 40.90 | and2_1 | 7.99 | 134.1 | 32.54 |
-| ao21_d1 | 25.57 | 206.1 | 39.98 | a21o_1 | 11.19 | 204.6 | 34.51 |
+| ao21_d1 | 23.98 | 214.9 | 41.33 | a21o_1 | 11.19 | 204.6 | 34.51 |
 | ao21_d2 | 25.57 | 170.1 | 43.38 | a21o_1 | 11.19 | 204.6 | 34.51 |
 | gpk_d1 (gpk_d1_g + gpk_d1_k + gpk_d1_p) | 36.76 | 228.5 | 42.32 | ha_1 | 15.98 | 240.7 | 53.93 |
 | gpk_d2 (gpk_d2_g + gpk_d2_k + gpk_d2_p) | 36.76 | 161.4 | 40.99 | ha_1 | 15.98 | 240.7 | 53.93 |
 | or2_d1 | 20.78 | 233.3 | 42.45 | or2_1 | 7.99 | 195.6 | 32.79 |
 | or2_d2 | 20.78 | 158.6 | 41.78 | or2_1 | 7.99 | 195.6 | 32.79 |
 
-Gates: all met (wall 320 s).
+Gates: all met (wall 430 s).
