@@ -3,7 +3,7 @@
 The engine at 2a073e6 (pin points holding the block router's via stack from the first maze round,
 a pin port one 0.17 um li1 square, no gates joined in poly), on every case of `make engine` as it
 stands after this change, one process per case: `python -m amrail.engine <cdl> --out ... --report ...`.
-CPU s: user + system seconds from `/usr/bin/time` for the test cases and the library's domino cells;
+CPU s: user + system seconds from GNU `time` for the test cases and the library's domino cells;
 for `tests/cases/engine` and the adder's cells (`cells/`, PLANNED) the wall seconds of the same
 command run as one of six processes at once on eight cores, each under a CPU limit of 900 s (`>900`:
 stopped there, not built). Result: whether the engine drew the cell (no DRC, LVS or pin-access run
