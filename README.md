@@ -138,10 +138,10 @@ output. Gate contacts sit in three channels
 (`docs/template.md`, `reports/channels.md`): the middle one between the rows, a bottom one under
 the n row and a top one over the p row for columns with an nfet or a pfet alone. Packing
 chooses each column's channel with the gaps, as few in the middle as the width allows; a width
-whose packing does not route is tried again with every contact in the middle before a site is
-added. The engine uses the middle and top channels by default: with bottom pads gpk_d1's inputs
+whose packing does not route is tried again with gates joined in poly to a same-net neighbour,
+then with every contact in the middle, before a site is added. The engine uses the middle and top channels by default: with bottom pads gpk_d1's inputs
 leave their contacts only through met1 over the n row and it did not route at 28-32 sites
-(`--channels` selects). When a cell does not route, the engine names where the nets fight
+(`engine.build_cell`'s `channels` selects). When a cell does not route, the engine names where the nets fight
 (`engine.why_not_routed`: per layer, track and run of sites). The domino cells are still far from hs density: 0.75 to 1.00
 gates per site against the hs medians of 1.20 to 1.54 (`reports/engine.md`).
 

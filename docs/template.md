@@ -76,7 +76,7 @@ met2 in either orientation, `z3assign.pin_blockers`) no met1 or mcon of the cell
 and no two pins' access points too close for both vias. Where it lies is the router's choice:
 the maze (`route/maze.py`) tries two ways in turn (`PIN_MODES`). First, each time an I/O net is
 routed the pin point its tree reaches holds its via stack clear for the next round (the other
-nets pay for using it, and one in use is a conflict); this routes every library cell. When that
+nets pay for using it, and one in use is a conflict); every library cell routes so (reports/engine.md). When that
 gives no routing, the maze runs again holding nothing while the wires negotiate: after each
 round every I/O net needs one such node on its tree (`pin_access`), and a pin without one makes
 the met1 and mcons in the way of its tree's pin points costlier for the next rounds, as a
@@ -121,9 +121,11 @@ How the engine uses them: z3 packing (`route/z3assign.py pack`) chooses each col
 among those it may take together with the gaps, the pad rules applying per pair of channels
 (`route/model.py gap_need_tables`), with as few pads in the middle channel as the width allows
 (a planned crossing between the rows needs width only between two middle pads). When that
-packing does not route, the same width is tried with every pad in the middle channel before a
-site is added. By default the engine uses the middle and top channels (`engine.ENGINE_CHANNELS`;
-`--channels bottom,middle,top` for all three): on gpk_d1 the bottom pads put all four inputs'
+packing does not route, the same width is tried with gate columns joined in poly to a same-net
+neighbour as well (below, "Gates joined in poly"), then with every pad in the middle channel,
+before a site is added (`engine.PACKINGS`). By default the engine uses the middle and top
+channels (`engine.ENGINE_CHANNELS`; `engine.build_cell(..., channels=("bottom", "middle", "top"))`
+for all three): on gpk_d1 the bottom pads put all four inputs'
 contacts under the n row, where each leaves only by an mcon and met1 over the row beside the
 evaluation stacks' nets, and the maze never converged at 28-32 sites, while top pads alone
 route it at 31.

@@ -2,7 +2,7 @@
 
 Made by `make engine` at 722fe4b.
 
-CDL -> CP-SAT placement -> z3 gate-contact packing (gaps and channels) and track assignment -> drawing (`amrail.engine`); built, checked and reported by `python -m amrail.engine_report` (`make engine`), each CDL in a process of its own, its CPU seconds from `getrusage` there. Packing puts each gate contact in a channel the engine may use (middle, top; docs/template.md); when such a packing does not route, the same width is tried with every contact in the middle channel ('route middle') before a site is added. Track assignment is guided (`route/guided.py`): a negotiated-congestion maze router (`route/maze.py`) finds a tree per net and keeps an access point per pin free, first holding each pin's point (60 rounds), then, when that gives no routing, looking for one after each round (200 rounds); then the z3 model assigns the tracks with every rule inside a corridor of 1 (else 2) links around each tree and lowers the met1 (then li1) count within 60M resource units; when the maze leaves conflicts or no corridor is satisfiable, the full model decides (up to 12 sites). A signal pin's LEF port is its net's li1 (bars, as hs); the router keeps one access point of each pin free for the block router's via stack. A gate column whose gate net is its left neighbour's may join it by a poly bar and take no contact of its own (docs/template.md, 'Gates joined in poly').
+CDL -> CP-SAT placement -> z3 gate-contact packing (gaps and channels) and track assignment -> drawing (`amrail.engine`); built, checked and reported by `python -m amrail.engine_report` (`make engine`), each CDL in a process of its own, its CPU seconds from `getrusage` there. Packing puts each gate contact in a channel the engine may use (middle, top; docs/template.md); when such a packing does not route, the same width is tried with gate columns joined in poly to a same-net neighbour as well ('joined'), then with every contact in the middle channel ('middle'), before a site is added (`engine.PACKINGS`). Track assignment is guided (`route/guided.py`): a negotiated-congestion maze router (`route/maze.py`) finds a tree per net and keeps an access point per pin free, first holding each pin's point (60 rounds), then, when that gives no routing, looking for one after each round (200 rounds); then the z3 model assigns the tracks with every rule inside a corridor of 1 (else 2) links around each tree and lowers the met1 (then li1) count within 60M resource units; when the maze leaves conflicts or no corridor is satisfiable, the full model decides (up to 12 sites). A signal pin's LEF port is its net's li1 (bars, as hs); the router keeps one access point of each pin free for the block router's via stack. A gate column whose gate net is its left neighbour's may join it by a poly bar and take no contact of its own (docs/template.md, 'Gates joined in poly').
 
 | cell | T | sites | before: sites | CPU s | before: CPU s | signal met1 um^2 (share) | before: signal met1 | placement (density) | attempts (sites stage status s) | router | gate contacts bottom / middle / top | gates / site (hs median) | checks |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
