@@ -85,10 +85,12 @@ def test_engine_uses_clustered_placement_only_when_flat_is_too_dense():
 def test_clustered_placement_is_the_same_under_load(gpk):
     """Every placement limit is a count (CP-SAT deterministic time, solution counts), so the
     placement of gpk_d1 does not depend on the machine's load: placed again while other
-    processes keep every core busy, it is the same."""
+    processes keep every core this process may run on busy (its CPU affinity: under
+    `taskset -c 0,1` two spinners, not one per core of the machine, which would also starve the
+    other test workers), it is the same."""
     nl, pl = gpk
     spin = [subprocess.Popen([sys.executable, "-c", "while True: pass"])
-            for _ in range(os.cpu_count() or 1)]
+            for _ in range(len(os.sched_getaffinity(0)) or 1)]
     try:
         again = cluster.place(nl)
     finally:
