@@ -19,7 +19,7 @@ import argparse
 import re
 import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl, spec
@@ -41,7 +41,6 @@ class CaseRow:
     met1_um2: float = 0.0
     inner_um2: float = 0.0
     check: str = "not run"
-    extra: dict = field(default_factory=dict)
 
     @property
     def share(self) -> float | None:
