@@ -128,6 +128,53 @@ def test_guided_route_without_the_full_model_gives_up(monkeypatch):
     assert calls == [] and r.status == "unknown" and r.guide.startswith("no route"), r.guide
 
 
+def _modes_run(monkeypatch) -> list:
+    """The pin modes the maze is run in, each made to end in conflict (no corridor to try)."""
+    modes = []
+
+    def stuck(cell, fixed, grid=None, pins="reserve", **kw):
+        modes.append(pins)
+        return maze.MazeResult(False, 1, conflicts=99)
+    monkeypatch.setattr(maze, "route", stuck)
+    monkeypatch.setattr(maze, "congestion", lambda G, res: [])
+    return modes
+
+
+@pytest.mark.parametrize("full", [True, False])
+def test_guided_route_runs_the_second_pin_mode_only_without_the_full_model(monkeypatch, full):
+    """Where the full model decides, the maze runs in the first pin mode only and the full
+    model follows; on wide cells (no full model) both modes run, in PIN_MODES' order."""
+    cell, fixed = packed("nand2", 3)
+    modes = _modes_run(monkeypatch)
+    calls = _count_full_model(monkeypatch)
+    r = guided.route(cell, fixed, full=full)
+    assert modes == (list(maze.PIN_MODES[:1]) if full else list(maze.PIN_MODES)), modes
+    assert bool(calls) == full and r.status == ("sat" if full else "unknown"), (r.status, r.guide)
+
+
+@pytest.mark.parametrize("case", sorted(SITES))
+def test_after_mode_names_free_access_points(case):
+    """The second pin mode holds no pin point; the access points it names for the last round
+    (MazeResult.pins) each lie on its net's tree with a via stack no wire comes near, no two
+    clash, and each I/O net without one counts as a conflict (so an ok answer names one per
+    pin).  Run on the cases the first mode routes: nand2 and aoi22 end without conflict in it,
+    aoi21 (7), nor3 (1) and xor2 (1) end in conflict after AFTER_ROUNDS: on small cells the
+    first mode routes, this one is the slower (the engine runs it only on cells too wide for
+    the full model, route.guided)."""
+    cell, fixed = packed(case, SITES[case])
+    G = maze.Grid(cell, fixed)
+    r = maze.route(cell, fixed, grid=G, pins="after")
+    io = set(cell.pins) & set(r.trees)
+    used = {e for t in r.trees.values() for e in t}
+    for n, v in r.pins.items():
+        assert n in io and v in set(r.trees[n]) and v in G.pin_block, n
+        assert any(not (set(bl) & used) for bl in G.pin_block[v]), f"{n}: via stack blocked"
+    pts = sorted(r.pins.items())
+    assert not any(G.pins_clash(v, w) for i, (_, v) in enumerate(pts) for _, w in pts[i + 1:])
+    assert r.conflicts >= len(io - set(r.pins)), (r.conflicts, sorted(io - set(r.pins)))
+    assert not r.ok or set(r.pins) == io
+
+
 def _unanchored(G: maze.Grid, net: str, tree) -> list:
     """Nodes of ``tree`` that break li.6 / m1.6 as z3assign states them: an li1 node touches a
     terminal of the net, or a long li1 edge of the tree, or a short one to such a node; a met1

@@ -50,7 +50,7 @@ def write_library(out: Path, log=print, names=None, jobs: int = 1) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="build the amrail library")
     ap.add_argument("--out", type=Path, default=Path("build"))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="engine solves at once")
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="engine solves at once (default: the CPUs this process may use)")
     a = ap.parse_args(argv)
     try:
         write_library(a.out, jobs=a.jobs)

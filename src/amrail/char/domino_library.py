@@ -246,7 +246,7 @@ def _runs_for(cells, workdir: Path) -> dict[str, CellRun]:
     library = library_cells()
     parts = tuple(p for c in cells for p in realised_by(c, library))
     if parts not in _MEMO:
-        _MEMO[parts] = characterise(Path(workdir) / "domino", os.cpu_count() or 1, list(parts))
+        _MEMO[parts] = characterise(Path(workdir) / "domino", len(os.sched_getaffinity(0)), list(parts))
     return _MEMO[parts]
 
 
@@ -451,7 +451,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m amrail.char.domino_library", description=__doc__.split("\n")[0])
     ap.add_argument("--out", type=Path, default=Path("build/domino"))
     ap.add_argument("--report", type=Path)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     a = ap.parse_args(argv)
     t0 = time.perf_counter()
     runs = characterise(a.out, a.jobs, log=print)

@@ -219,17 +219,6 @@ def draw_routes(d: Drawing, shapes: list[tuple[str, str, Box]], pins: dict[str, 
 
 def pin_bar(li: list[Box], at: Box) -> list[Rect]:
     """The li1 of one net (boxes ``li``) merged, the polygons of it that touch the access point
-    ``at``, cut into non-overlapping rectangles (sorted)."""
-    import klayout.db as kdb
-    reg = kdb.Region()
-    for b in list(li) + [at]:
-        reg.insert(kdb.Box(b.x0, b.y0, b.x1, b.y1))
-    reg.merge()
-    bar = reg.interacting(kdb.Region(kdb.Box(at.x0, at.y0, at.x1, at.y1)))
-    out = []
-    for poly in bar.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
-        if not poly.is_box():
-            raise ValueError(f"non-rectangular piece of a pin bar: {poly}")
-        bb = poly.bbox()
-        out.append(Rect(bb.left, bb.bottom, bb.right, bb.top))
-    return sorted(out, key=lambda r: (r.y0, r.x0, r.y1, r.x1))
+    ``at``, cut into non-overlapping rectangles (sorted), as the LEF writer cuts its ports."""
+    from ..writer.lef import region, region_rects
+    return region_rects(region(list(li) + [at]).interacting(region([at])))

@@ -23,12 +23,15 @@ def route(cell: Cell, fixed: list[Fixed], full: bool = True, log=None) -> z3assi
     """``full``: fall back on the full model (z3assign.route over the whole cell) when no maze
     converges or no corridor is satisfiable; without it the result is 'unknown'.  The maze runs
     once per way of keeping pins reachable (maze.PIN_MODES, in order: held pin points, then
-    access points found after the wires), the second only when the first gives no routing."""
+    access points found after the wires), the second only when the first gives no routing and
+    the full model does not decide: where it does (``full``), the second mode's 200 rounds only
+    delay it (no cell of up to engine.JOINT_MAX_SITES sites routed by it in reports/engine.md at
+    722fe4b, where it ran before every full model)."""
     t0 = time.perf_counter()
     G = maze.Grid(cell, fixed)
     say = log or (lambda m: None)
     tried, worst = [], None
-    for mode in maze.PIN_MODES:
+    for mode in maze.PIN_MODES[:1] if full else maze.PIN_MODES:
         mz = maze.route(cell, fixed, grid=G, pins=mode)
         why = ("no conflict" if mz.ok else f"no path for {' '.join(mz.failed)}" if mz.failed
                else f"{mz.conflicts} conflicts left") + f" after {mz.rounds} rounds"

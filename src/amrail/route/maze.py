@@ -39,7 +39,6 @@ HIST_STEP = 1.0                    # history cost added per round to an element 
 MAX_ROUNDS = 60                    # rounds of the 'reserve' pin mode
 AFTER_ROUNDS = 200                 # rounds of the 'after' pin mode (measured: gpk_d1 at 31 sites and ao22_d1
                                    # at 13 come within 2 conflicts in 200 rounds, 16 and 22 in 60)
-OWN_CONFLICT = 1000.0             # cost of an element the rules forbid next to the net's own tree
 PIN_ROUNDS = 20                    # 'reserve': rounds after which conflicts at held pins alone leave it to z3
 PIN_BLOCK = 10.0                   # cost of a pin point with an element in use in its via stack's way
 PAID = 2                           # search state: a target node whose contact element is paid for
@@ -151,6 +150,11 @@ class Grid:
         self.attach_of = {n: {e for g in gs for e in g} for n, gs in self.term.items()}
         self.length = {e: abs(x.key[1][0] - x.key[0][0]) + abs(x.key[1][1] - x.key[0][1])
                        for e, x in enumerate(el) if x.kind in ("ledge", "medge")}
+        # each node's links as the search walks them: (link, node, is a via, is long enough
+        # to anchor its nodes alone: LI_MIN_LEN, M1_MIN_LEN)
+        self.hops = {v: [(l, w, el[l].kind == "via", el[l].kind != "via" and self.length[l] >= (
+                          LI_MIN_LEN if el[l].kind == "ledge" else M1_MIN_LEN)) for l, w in ls]
+                     for v, ls in self.links.items()}
         pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
         self.pin_nodes = [e for e, x in enumerate(el) if x.kind == "lnode" and x.key[0] in pin_x]
         blockers = [e for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
@@ -176,7 +180,8 @@ class Grid:
         return BASE[x.kind] + max(b.x1 - b.x0, b.y1 - b.y0) / LEN_UNIT * (x.kind in ("ledge", "medge"))
 
 
-def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, tcost=None) -> list[int] | None:
+def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, tcost=None,
+            opn: list[bool] | None = None) -> list[int] | None:
     """Dijkstra from every node of ``tree`` to the nearest node of ``targets``: the elements
     of the path (links and nodes), or None.
 
@@ -186,6 +191,8 @@ def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, tcost=No
     (has a long edge or terminal, is anchored, its next edge must be long); a path leaves a
     layer through an mcon, and ends, only at an anchored node that owes nothing."""
     attach = G.attach_of[net]
+    if opn is None:               # whether each element is open to the net (Grid.open)
+        opn = [G.open(net, e) for e in range(len(G.el))]
     # a strip contact's node is reached with its cheapest contact element (route.model.contact_sites)
     def con(v):
         if tcost is not None:        # what reaching this target costs (a pin's keep-out)
@@ -223,16 +230,15 @@ def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, tcost=No
             return out
         if lng == PAID:
             continue
-        for l, w in G.links.get(v, ()):
-            if not (G.open(net, l) and G.open(net, w)):
+        for l, w, via, long_ in G.hops.get(v, ()):
+            if not (opn[l] and opn[w]):
                 continue
             at = w in attach
-            if G.el[l].kind == "via":
+            if via:
                 if not ok or must:
                     continue
                 nst = (w, at, at, False)
             else:
-                long_ = G.length[l] >= (LI_MIN_LEN if G.el[l].kind == "ledge" else M1_MIN_LEN)
                 if must and not long_:
                     continue
                 v_ok = ok or long_
@@ -245,7 +251,8 @@ def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, tcost=No
     return None
 
 
-def _route_net(G: Grid, net: str, cost, pin_cost=None) -> tuple[set[int], bool, int | None]:
+def _route_net(G: Grid, net: str, cost, pin_cost=None,
+               opn: list[bool] | None = None) -> tuple[set[int], bool, int | None]:
     """A Steiner tree of ``net``: from its first terminal, the nearest unjoined terminal by
     Dijkstra, then the next, then (an I/O net) the nearest pin point."""
     if not all(G.term[net]):
@@ -266,7 +273,7 @@ def _route_net(G: Grid, net: str, cost, pin_cost=None) -> tuple[set[int], bool, 
         if not left:
             break
         targets = set().union(*left)
-        p = _search(G, net, tree, targets, cost)
+        p = _search(G, net, tree, targets, cost, opn=opn)
         if p is None:
             return tree, False, None
         tree.update(p)
@@ -274,7 +281,7 @@ def _route_net(G: Grid, net: str, cost, pin_cost=None) -> tuple[set[int], bool, 
     if net in G.cell.pins:
         # the pin point: a node of the tree or a new one, its keep-out (pin_keepout) paid for
         tc = (lambda v: pin_cost(v, tree)) if pin_cost else (lambda v: 0.0)
-        p = _search(G, net, tree, {e for e in G.pin_nodes if G.open(net, e)}, cost, tc)
+        p = _search(G, net, tree, {e for e in G.pin_nodes if G.open(net, e)}, cost, tc, opn)
         if p is None:
             return tree, False, None
         tree.update(p)
@@ -341,6 +348,8 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int | None = None, log=Non
     users: list[set[str]] = [set() for _ in range(n_el)]
     held: dict[str, tuple] = {}                            # net -> (its pin node, blockers held)
     kept: list[set[str]] = [set() for _ in range(n_el)]    # nets whose held pin keeps this element clear
+    near = [0] * n_el         # uses of each element and of the elements in conflict with it (G.conf)
+    opens = {n: [G.open(n, e) for e in range(n_el)] for n in G.nets}
     pres = PRES_START
     base = [G.base(e) for e in range(n_el)]
     # narrowest nets first: their terminals leave them the fewest ways
@@ -356,15 +365,17 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int | None = None, log=Non
         for n in order:
             for e in trees.pop(n, ()):
                 users[e].discard(n)
-
-            def cost(e, n=n):
-                others = 0
                 for c in G.conf[e]:
-                    others += len(users[c]) - (n in users[c])
-                own = sum(1 for c in G.self_conf[e] if n in users[c])
-                others += len(kept[e] - {n})
-                own += n in kept[e]
-                return (base[e] + hist[e]) * (1.0 + pres * others) + OWN_CONFLICT * own
+                    near[c] -= 1
+            if n in held:
+                for b in held.pop(n)[1]:
+                    kept[b].discard(n)
+
+            # the net's own tree and held pin are out of users and kept while it is routed: an
+            # element costs more by every use of it or of an element in conflict with it
+            # (near), and by every other net's held pin it keeps clear
+            def cost(e):
+                return (base[e] + hist[e]) * (1.0 + pres * (near[e] + len(kept[e])))
 
             def pin_cost(v, tree, n=n):
                 # a pin point costs more when some used met1 or mcon (the net's own included)
@@ -372,15 +383,14 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int | None = None, log=Non
                 taken = min(sum(1 for b in bl if b in tree or users[b] - {n}) for bl in G.pin_block[v])
                 taken += sum(1 for m, (w, _) in held.items() if m != n and G.pins_clash(v, w))
                 return (1.0 + hist[v]) * (1.0 + pres * taken) * PIN_BLOCK * (taken > 0)
-            if n in held:
-                for b in held.pop(n)[1]:
-                    kept[b].discard(n)
-            t, ok, pin = _route_net(G, n, cost, pin_cost)
+            t, ok, pin = _route_net(G, n, cost, pin_cost, opens[n])
             if not ok:
                 failed.append(n)
             trees[n] = t
             for e in t:
                 users[e].add(n)
+                for c in G.conf[e]:
+                    near[c] += 1
             if pin is not None and pins == "reserve":
                 bl = min(G.pin_block[pin], key=lambda bl: (sum(1 for b in bl if users[b]), len(bl)))
                 held[n] = (pin, bl)

@@ -45,7 +45,7 @@ STAGES = ("DRC between taps (Magic, + extraction)", "DRC arrays (Magic)",
 
 
 def jobs_default() -> int:
-    return max(1, int(os.environ.get("AMRAIL_JOBS", os.cpu_count() or 2)))
+    return max(1, int(os.environ.get("AMRAIL_JOBS", len(os.sched_getaffinity(0)))))
 
 
 # ------------------------------------------------------------------ .ext connectivity

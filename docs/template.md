@@ -77,7 +77,8 @@ and no two pins' access points too close for both vias. Where it lies is the rou
 the maze (`route/maze.py`) tries two ways in turn (`PIN_MODES`). First, each time an I/O net is
 routed the pin point its tree reaches holds its via stack clear for the next round (the other
 nets pay for using it, and one in use is a conflict); every library cell routes so (reports/engine.md). When that
-gives no routing, the maze runs again holding nothing while the wires negotiate: after each
+gives no routing on a cell too wide for the full model (more than 12 sites,
+`engine.JOINT_MAX_SITES`; on narrower cells the full model decides then), the maze runs again holding nothing while the wires negotiate: after each
 round every I/O net needs one such node on its tree (`pin_access`), and a pin without one makes
 the met1 and mcons in the way of its tree's pin points costlier for the next rounds, as a
 conflict does. In both, the z3 model then chooses each pin's access point with every rule.
