@@ -65,6 +65,18 @@ def domino_library(shared_root):
     hs cells (``domino_library.beside_hs``), measured once per test run for every test file
     that takes its figures from them."""
     return run_once(shared_root, "domino_library", _domino_library)
+def _gpk_placement(out: Path):
+    from amrail import cdl, engine
+    return engine.choose_placement(cdl.read(Path(__file__).parent / "cases" / "gpk_d1.cdl"))
+
+
+@pytest.fixture(scope="session")
+def gpk_placement(shared_root):
+    """``engine.choose_placement`` of the whole footed GPK (tests/cases/gpk_d1.cdl): placement,
+    geometry, method, densities; placed once per test run for the test files that read it."""
+    return run_once(shared_root, "gpk_placement", _gpk_placement)
+
+
 # --- per-file wall time, for reports/test_times.md (set AMRAIL_TIME_REPORT) ---
 import time as _time
 from collections import defaultdict as _dd

@@ -44,9 +44,11 @@ def test_one_part_gives_no_clustered_placement():
 
 
 @pytest.fixture(scope="module")
-def gpk():
-    nl = read(CASES / "gpk_d1.cdl")
-    return nl, cluster.place(nl)
+def gpk(gpk_placement):
+    """gpk_d1 and its clustered placement (cluster.place, as the engine chose it: conftest)."""
+    pl, _, method, _ = gpk_placement
+    assert method == "clustered"
+    return read(CASES / "gpk_d1.cdl"), pl
 
 
 def test_clustered_gpk_is_a_valid_placement(gpk):
@@ -74,9 +76,8 @@ def test_mirrored_part_keeps_its_nets():
     assert [s.left for s in Placement("x", m).row("n")] == [s.right for s in reversed(pl.row("n"))]
 
 
-def test_engine_uses_clustered_placement_only_when_flat_is_too_dense():
-    nl = read(CASES / "gpk_d1.cdl")
-    pl, geo, method, dens = choose_placement(nl)
+def test_engine_uses_clustered_placement_only_when_flat_is_too_dense(gpk_placement):
+    pl, geo, method, dens = gpk_placement          # engine.choose_placement (conftest)
     assert method == "clustered"
     flat, used = (int(x) for x in dens.split(" -> "))
     assert flat > len(Y_TRACKS) >= used == geo.density

@@ -384,12 +384,12 @@ def test_pack_plans_channel_crossings():
     assert pack(needs, 1200, cx0, [False] * 4, sites=5).extra is not None
 
 
-def test_crossing_demands_of_gpk():
-    """gpk_d1's nets that join the rows, each with a window of gaps in its part."""
-    from amrail.engine import choose_placement
+def test_crossing_demands_of_gpk(gpk_placement):
+    """gpk_d1's nets that join the rows, each with a window of gaps in its part (its placement
+    as engine.choose_placement makes it: conftest)."""
     from amrail.route import model as rmodel
     nl = cdl.read(CASES_DIR / "gpk_d1.cdl")
-    pl, geo, _, _ = choose_placement(nl)
+    pl, geo, _, _ = gpk_placement
     needs = rmodel.gap_needs(pl, nl, geo)
     cell = rmodel.build_cell(pl, nl, geo, rmodel.least_extra(needs), geo.sites + 10)
     cr, need, names = rmodel.crossing_demands(cell)
