@@ -120,17 +120,17 @@ aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (8; hs 9) and ao21 (
 come out clean in Magic and KLayout DRC and match in LVS; `make test` also simulates them after
 extraction at tt and ss. When routing fails at the placement's own width, the engine tries up to
 four other gate orders of that width (CP-SAT enumeration) before it adds a site: mux2 routes
-with its fourth, by the full model (888 CPU s in `make engine`). Domino cases through the engine: a footed dual-rail
-AND2 `dand2_d1` (14 transistors, 15 sites, 85 CPU s) with its halves `dand2_h` and `dand2_l` (8
+with its fourth, by the full model (827 CPU s in `make engine` at 9f3130a). Domino cases through the engine: a footed dual-rail
+AND2 `dand2_d1` (14 transistors, 15 sites, 84 CPU s) with its halves `dand2_h` and `dand2_l` (8
 each), the GPK stages `gpk_g` and `gpk_k` (9); all clean in Magic and KLayout and matching in
-LVS. The engine's larger cases (`reports/engine.md`, made by `make engine` at 722fe4b, beside
+LVS. The engine's larger cases (`reports/engine.md`, made by `make engine` at 9f3130a, beside
 `reports/engine_before.md`, the engine at 2a073e6): of the 23 parts of the adder's cells with a
 hand CDL, 20 are built clean in Magic and KLayout, LVS match and OpenROAD pin access on every pin
 (18 were built before, none checked; none is wider now, five are one site narrower), and the
 Manchester-3 `manchester3_d1_h` and both sum-select cells are not routed (unmet list, with the
 nets that fight where). Of the footed cases written for the engine, the single-rail AO22
 `ao22_d1` (11 transistors) is built at 13 sites (not built before within 900 CPU s; it takes
-3231 CPU s, most of them at 12 sites, where every attempt ends in the full model) and the two-stage G3H4-type gate
+2364 CPU s, most of them at 12 sites, where every attempt ends in the full model) and the two-stage G3H4-type gate
 `g3h4_d1` (26) is not routed up to 31 sites. The whole GPK `gpk_d1` (27) routes again, at 31
 sites (not up to 34 before), clean, but OpenROAD reaches its pin `a_l` in no orientation
 (unmet list); `gpk_p` takes 15 sites (16 before). The library builds the GPK as one cell per

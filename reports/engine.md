@@ -1,62 +1,62 @@
 # Engine report
 
-Made by `make engine` at 722fe4b.
+Made by `make engine` at 9f3130a.
 
-CDL -> CP-SAT placement -> z3 gate-contact packing (gaps and channels) and track assignment -> drawing (`amrail.engine`); built, checked and reported by `python -m amrail.engine_report` (`make engine`), each CDL in a process of its own, its CPU seconds from `getrusage` there. Packing puts each gate contact in a channel the engine may use (middle, top; docs/template.md); when such a packing does not route, the same width is tried with gate columns joined in poly to a same-net neighbour as well ('joined'), then with every contact in the middle channel ('middle'), before a site is added (`engine.PACKINGS`). Track assignment is guided (`route/guided.py`): a negotiated-congestion maze router (`route/maze.py`) finds a tree per net and keeps an access point per pin free, first holding each pin's point (60 rounds), then, when that gives no routing, looking for one after each round (200 rounds); then the z3 model assigns the tracks with every rule inside a corridor of 1 (else 2) links around each tree and lowers the met1 (then li1) count within 60M resource units; when the maze leaves conflicts or no corridor is satisfiable, the full model decides (up to 12 sites). A signal pin's LEF port is its net's li1 (bars, as hs); the router keeps one access point of each pin free for the block router's via stack. A gate column whose gate net is its left neighbour's may join it by a poly bar and take no contact of its own (docs/template.md, 'Gates joined in poly').
+CDL -> CP-SAT placement -> z3 gate-contact packing (gaps and channels) and track assignment -> drawing (`amrail.engine`); built, checked and reported by `python -m amrail.engine_report` (`make engine`), each CDL in a process of its own, its CPU seconds from `getrusage` there. Packing puts each gate contact in a channel the engine may use (middle, top; docs/template.md); when such a packing does not route, the same width is tried with gate columns joined in poly to a same-net neighbour as well ('joined'), then with every contact in the middle channel ('middle'), before a site is added (`engine.PACKINGS`). Track assignment is guided (`route/guided.py`): a negotiated-congestion maze router (`route/maze.py`) finds a tree per net and keeps an access point per pin free, first holding each pin's point (60 rounds), then, when that gives no routing on a cell too wide for the full model, looking for one after each round (200 rounds); then the z3 model assigns the tracks with every rule inside a corridor of 1 (else 2) links around each tree and lowers the met1 (then li1) count within 60M resource units; when the maze leaves conflicts or no corridor is satisfiable, the full model decides (up to 12 sites). A signal pin's LEF port is its net's li1 (bars, as hs); the router keeps one access point of each pin free for the block router's via stack. A gate column whose gate net is its left neighbour's may join it by a poly bar and take no contact of its own (docs/template.md, 'Gates joined in poly').
 
 | cell | T | sites | before: sites | CPU s | before: CPU s | signal met1 um^2 (share) | before: signal met1 | placement (density) | attempts (sites stage status s) | router | gate contacts bottom / middle / top | gates / site (hs median) | checks |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ao21 | 8 | 6 | 6 | 46 | 45 | 1.87 (22.9 %) | 1.87 (22.9 %) | flat (3) | 6 route sat 52.7 | full model (maze: reserve pins: 82 conflicts left after 60 rounds; after pins: 10 conflicts left after 200 rounds) | 0 / 5 / 0 | 1.50 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| aoi21 | 6 | 4 | 4 | 2 | 4 | 0.56 (10.3 %) | 0.56 (10.3 %) | flat (1) | 4 route sat 1.8 | maze 7 rounds, reserve pins, corridor 1 | 0 / 3 / 0 | 1.50 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| aoi22 | 8 | 5 | 5 | 8 | 10 | 0.74 (10.9 %) | 0.74 (10.9 %) | flat (2) | 5 route sat 6.8 | maze 20 rounds, reserve pins, corridor 2 | 0 / 4 / 0 | 1.60 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| dand2_d1 | 14 | 15 | 15 | 85 | 112 | 1.61 (7.9 %) | 1.61 (7.9 %) | flat (2) | 15 route sat 61.7 | maze 20 rounds, reserve pins, corridor 2, 4 crossings planned | 0 / 8 / 2 | 0.93 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| dand2_h | 7 | 8 | 8 | 9 | 12 | 0.76 (7.0 %) | 0.76 (7.0 %) | flat (2) | 8 route sat 8.0 | maze 3 rounds, reserve pins, corridor 1 | 0 / 4 / 1 | 0.88 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| dand2_l | 7 | 8 | 8 | 9 | 12 | 0.86 (7.9 %) | 0.86 (7.9 %) | flat (2) | 8 route sat 8.2 | maze 3 rounds, reserve pins, corridor 1 | 0 / 4 / 1 | 0.88 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| gpk_d1 | 27 | 31 | not built | 832 | 388 | 16.95 (40.1 %) | - | clustered (13 -> 6) | 28 pack unsat 0.1; 28 pack joined unsat 0.1; 28 pack middle unsat 0.0; 29 pack unsat 0.0; 29 pack joined unsat 0.1; 29 pack middle unsat 0.1; 30 route unknown 218.9; 30 route joined unknown 142.8; 30 route middle unknown 222.5; 31 route unknown 283.2; 31 route joined sat 469.1 | maze 200 rounds, after pins, corridor 2, 10 crossings planned | 0 / 15 / 3 | 0.90 (1.54) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: amrail__gpk_d1 a_l: MX MY R0 R180 |
-| gpk_g | 8 | 9 | 9 | 21 | 27 | 1.81 (14.8 %) | 1.81 (14.8 %) | flat (2) | 9 route sat 20.7 | maze 48 rounds, reserve pins, corridor 1 | 0 / 5 / 1 | 0.89 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| gpk_k | 8 | 9 | 9 | 21 | 28 | 1.78 (14.5 %) | 1.78 (14.5 %) | flat (2) | 9 route sat 19.0 | maze 48 rounds, reserve pins, corridor 1 | 0 / 5 / 1 | 0.89 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| gpk_p | 11 | 15 | 16 | 1753 | 1009 | 3.58 (17.5 %) | 3.28 (15.1 %) | flat (4) | 12 route unknown 408.7; 12 route joined unknown 417.1; 12 route middle unknown 612.8; 12 route unknown 459.1; 12 route middle unknown 457.4; 13 route unknown 54.7; 13 route joined unknown 37.0; 13 route middle unknown 38.7; 14 route unknown 38.4; 14 route joined unknown 35.1; 14 route middle unknown 31.4; 15 route unknown 44.3; 15 route joined sat 54.6 | maze 200 rounds, after pins, corridor 1 | 0 / 7 / 1 | 0.80 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| mux2 | 12 | 8 | 8 | 888 | 510 | 4.33 (39.7 %) | 4.33 (39.7 %) | flat, gate order 4 (3) | 8 route unsat 86.3; 8 route unknown 343.7; 8 route unknown 318.1; 8 route joined unsat 545.5; 8 route sat 231.7 | full model (maze: reserve pins: 28 conflicts left after 60 rounds; after pins: 33 conflicts left after 200 rounds) | 0 / 7 / 0 | 1.50 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| nand2 | 4 | 3 | 3 | 1 | 3 | 0.36 (8.9 %) | 0.36 (8.9 %) | flat (1) | 3 route sat 0.6 | maze 1 rounds, reserve pins, corridor 1 | 0 / 2 / 0 | 1.33 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| nor3 | 6 | 4 | 4 | 2 | 4 | 0.68 (12.4 %) | 0.68 (12.4 %) | flat (1) | 4 route sat 1.3 | maze 7 rounds, reserve pins, corridor 1 | 0 / 3 / 0 | 1.50 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| xor2 | 10 | 7 | 7 | 46 | 58 | 2.85 (29.9 %) | 2.85 (29.9 %) | flat (3) | 7 route sat 50.9 | maze 42 rounds, reserve pins, corridor 2 | 0 / 5 / 0 | 1.43 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| ao22_d1 | 11 | 13 | not built | 3231 | >900 | 3.36 (18.9 %) | - | flat (3) | 12 route unknown 342.7; 12 route joined unknown 478.6; 12 route middle unknown 681.6; 12 route unsat 580.9; 12 route middle unsat 378.8; 12 route unknown 358.3; 12 route middle unknown 345.2; 12 route unknown 301.6; 12 route middle unknown 279.7; 12 route unknown 273.2; 12 route middle unknown 214.7; 13 route unknown 30.2; 13 route joined sat 31.8 | maze 41 rounds, reserve pins, corridor 1 | 0 / 7 / 1 | 0.85 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| g3h4_d1 | 26 | NOT BUILT | not built | 2115 | 459 | - | - | | g3h4_d1: no packing/routing up to 31 sites (25 pack unsat 0.2 s; 25 pack joined unsat 0.1 s; 25 pack middle unsat 0.1 s; 26 pack unsat 0.1 s; 26 pack joined unsat 0.1 s; 26 pack middle unsat 0.1 s; 27 pack unsat 0.2 s; 27 route joined unknown 334.7 s; 27 pack middle unsat 0.1 s; 28 route unknown 402.0 s; 28 route joined unknown 509.9 s; 28 route middle unknown 331.6 s; 29 route unknown 244.5 s; 29 route joined unknown 308.4 s; 29 route middle unknown 194.1 s; 30 route unknown 134.3 s; 30 route joined unknown 123.6 s; 30 route middle unknown 138.8 s; 31 route unknown 109.7 s; 31 route joined unknown 108.1 s; 31 route middle unknown 129.6 s) | | | | |
-| amrail__and2_d1 | 13 | 13 | 13 | 44 | 63 | 2.84 (16.0 %) | 2.84 (16.0 %) | flat (3) | 12 pack unsat 0.0; 12 pack joined unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 61.2 | maze 20 rounds, reserve pins, corridor 2 | 0 / 8 / 2 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__and2_d2 | 12 | 13 | 13 | 41 | 50 | 1.92 (10.9 %) | 1.92 (10.9 %) | flat (2) | 12 pack unsat 0.1; 12 pack joined unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 48.5 | maze 20 rounds, reserve pins, corridor 2 | 0 / 8 / 2 | 0.92 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__ao21_d1 | 15 | 15 | 16 | 126 | 85 | 1.40 (6.8 %) | 1.21 (5.5 %) | flat (3) | 14 pack unsat 0.1; 14 pack joined unsat 0.0; 14 pack middle unsat 0.0; 15 route unknown 79.5; 15 route joined sat 107.5 | maze 60 rounds, reserve pins, corridor 2, 4 crossings planned | 0 / 9 / 2 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__ao21_d2 | 14 | 16 | 16 | 280 | 161 | 3.20 (14.7 %) | 3.20 (14.7 %) | flat (3) | 14 pack unsat 0.1; 14 pack middle unsat 0.1; 15 route unknown 134.4; 15 route middle unknown 126.4; 16 route sat 44.8 | maze 20 rounds, reserve pins, corridor 1, 4 crossings planned | 0 / 10 / 2 | 0.88 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__gpk_d1_g | 7 | 7 | 7 | 5 | 8 | 1.04 (10.9 %) | 1.04 (10.9 %) | flat (2) | 7 route sat 5.3 | maze 3 rounds, reserve pins, corridor 1 | 0 / 4 / 1 | 1.00 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__gpk_d1_k | 7 | 7 | 7 | 4 | 7 | 1.04 (10.9 %) | 1.04 (10.9 %) | flat (2) | 7 route sat 4.7 | maze 3 rounds, reserve pins, corridor 1 | 0 / 4 / 1 | 1.00 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__gpk_d1_p | 9 | 9 | 9 | 16 | 17 | 1.98 (16.1 %) | 1.98 (16.1 %) | flat (2) | 9 route sat 23.0 | maze 20 rounds, reserve pins, corridor 1 | 0 / 6 / 1 | 1.00 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__gpk_d2_g | 6 | 7 | 7 | 4 | 6 | 0.83 (8.7 %) | 0.83 (8.7 %) | flat (2) | 7 route sat 4.6 | maze 3 rounds, reserve pins, corridor 1 | 0 / 5 / 0 | 0.86 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__gpk_d2_k | 6 | 7 | 7 | 4 | 5 | 0.83 (8.7 %) | 0.83 (8.7 %) | flat (2) | 7 route sat 3.8 | maze 3 rounds, reserve pins, corridor 1 | 0 / 5 / 0 | 0.86 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__gpk_d2_p | 8 | 9 | 9 | 20 | 21 | 1.38 (11.3 %) | 1.38 (11.3 %) | flat (2) | 9 route sat 15.5 | maze 60 rounds, reserve pins, corridor 1 | 0 / 6 / 1 | 0.89 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__or2_d1 | 13 | 13 | 13 | 46 | 36 | 4.18 (23.6 %) | 4.18 (23.6 %) | flat (3) | 12 pack unsat 0.1; 12 pack joined unsat 0.1; 12 pack middle unsat 0.1; 13 route sat 57.4 | maze 24 rounds, reserve pins, corridor 1 | 0 / 8 / 2 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__or2_d2 | 12 | 13 | 13 | 64 | 46 | 2.57 (14.5 %) | 2.57 (14.5 %) | flat (2) | 12 pack unsat 0.1; 12 pack joined unsat 0.1; 12 pack middle unsat 0.1; 13 route sat 115.5 | maze 23 rounds, reserve pins, corridor 2 | 0 / 8 / 2 | 0.92 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__g3_d1_h | 16 | 16 | 17 | 151 | 202 | 4.32 (19.8 %) | 2.99 (12.9 %) | flat (4) | 15 pack unsat 0.1; 15 pack joined unsat 0.1; 15 pack middle unsat 0.1; 16 route unknown 133.1; 16 route joined sat 68.4 | maze 59 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 11 / 1 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__g3_d1_l | 16 | 20 | not built | 661 | 212 | 7.76 (28.5 %) | - | flat (6) | 15 pack unsat 0.0; 15 pack middle unsat 0.0; 16 route unknown 115.9; 16 route middle unknown 191.3; 17 route unknown 156.0; 17 route middle unknown 79.4; 18 route unknown 120.3; 18 route middle unknown 112.0; 19 route unknown 129.9; 19 route middle unknown 112.5; 20 route sat 142.4 | maze 200 rounds, after pins, corridor 2, 3 crossings planned | 0 / 12 / 2 | 0.80 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__g3_d2_h | 15 | 16 | 17 | 144 | 132 | 3.10 (14.2 %) | 3.38 (14.6 %) | flat (4) | 15 pack unsat 0.1; 15 pack joined unsat 0.1; 15 pack middle unsat 0.1; 16 pack unsat 0.1; 16 route joined sat 104.6 | maze 20 rounds, reserve pins, corridor 2, 3 crossings planned | 0 / 12 / 1 | 0.94 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__g3_d2_l | 15 | 16 | 16 | 164 | 143 | 4.87 (22.3 %) | 7.19 (33.0 %) | flat (4) | 15 pack unsat 0.0; 15 pack joined unsat 0.0; 15 pack middle unsat 0.0; 16 route sat 128.5 | maze 20 rounds, after pins, corridor 1, 3 crossings planned | 0 / 13 / 1 | 0.94 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__g70_d1_c0 | 15 | 16 | 16 | 324 | 81 | 3.48 (16.0 %) | 3.48 (16.0 %) | flat (4) | 14 pack unsat 0.0; 14 pack joined unsat 0.0; 14 pack middle unsat 0.0; 15 route unknown 129.4; 15 route joined unknown 174.1; 15 route middle unknown 238.2; 16 route sat 95.4 | maze 18 rounds, reserve pins, corridor 1, 4 crossings planned | 0 / 10 / 2 | 0.94 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__g70_d1_c1 | 17 | 20 | 20 | 617 | 214 | 8.38 (30.7 %) | 8.38 (30.7 %) | flat (5) | 16 pack unsat 0.1; 16 pack middle unsat 0.1; 17 route unknown 277.2; 17 route middle unknown 355.2; 18 route unknown 76.9; 18 route middle unknown 115.5; 19 route unknown 108.2; 19 route middle unknown 75.5; 20 route sat 97.8 | maze 41 rounds, reserve pins, corridor 2, 4 crossings planned | 0 / 12 / 2 | 0.85 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__g70_d2_c0 | 14 | 16 | 16 | 226 | 144 | 3.98 (18.3 %) | 3.98 (18.3 %) | flat (3) | 14 pack unsat 0.1; 14 pack middle unsat 0.1; 15 route unknown 152.6; 16 route sat 67.9 | maze 17 rounds, reserve pins, corridor 1, 4 crossings planned | 0 / 12 / 0 | 0.88 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__g70_d2_c1 | 16 | 18 | 18 | 521 | 190 | 5.11 (20.8 %) | 5.11 (20.8 %) | flat (5) | 16 pack unsat 0.1; 16 pack joined unsat 0.1; 16 pack middle unsat 0.0; 17 route unknown 146.3; 17 route joined unknown 126.1; 17 route middle unknown 395.7; 18 route sat 67.0 | maze 11 rounds, reserve pins, corridor 1, 4 crossings planned | 0 / 13 / 1 | 0.89 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__h4_d1_h | 18 | 19 | 19 | 397 | 131 | 4.68 (18.1 %) | 4.68 (18.1 %) | flat (6) | 16 pack unsat 0.1; 16 pack joined unsat 0.1; 16 pack middle unsat 0.1; 17 pack unsat 0.1; 17 pack joined unsat 0.1; 17 pack middle unsat 0.1; 18 route unknown 184.1; 18 route joined unknown 176.9; 18 route middle unknown 280.6; 19 route sat 65.8 | maze 34 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 15 / 1 | 0.95 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__h4_d1_l | 18 | 19 | 20 | 183 | 97 | 5.43 (21.0 %) | 6.41 (23.5 %) | flat (7) | 17 pack unsat 0.1; 17 pack joined unsat 0.1; 17 pack middle unsat 0.0; 18 pack unsat 0.1; 18 route joined unknown 119.2; 18 pack middle unsat 0.1; 19 route unknown 88.0; 19 route joined sat 78.3 | maze 23 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 14 / 1 | 0.95 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__h4_d2_h | 17 | 18 | 19 | 76 | 63 | 2.83 (11.5 %) | 3.51 (13.5 %) | flat (3) | 16 pack unsat 0.0; 16 pack joined unsat 0.0; 16 pack middle unsat 0.0; 17 pack unsat 0.0; 17 pack joined unsat 0.0; 17 pack middle unsat 0.0; 18 pack unsat 0.0; 18 route joined sat 75.1 | maze 20 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 13 / 1 | 0.94 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__h4_d2_l | 17 | 20 | 20 | 592 | 249 | 9.32 (34.2 %) | 9.32 (34.2 %) | flat (5) | 17 pack unsat 0.2; 17 pack joined unsat 0.2; 17 pack middle unsat 0.2; 18 pack unsat 0.2; 18 route joined unknown 123.4; 18 pack middle unsat 0.1; 19 route unknown 109.1; 19 route joined unknown 101.3; 19 route middle unknown 80.5; 20 route unknown 65.3; 20 route joined unknown 54.7; 20 route middle sat 63.6 | maze 22 rounds, reserve pins, corridor 2, 3 crossings planned | 0 / 16 / 0 | 0.85 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__i4_d1_h | 14 | 15 | 15 | 243 | 141 | 3.22 (15.8 %) | 3.22 (15.8 %) | flat (4) | 13 pack unsat 0.0; 13 pack middle unsat 0.0; 14 route unknown 213.4; 14 route middle unknown 161.7; 15 route sat 57.1 | maze 45 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 10 / 2 | 0.93 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__i4_d1_l | 13 | 13 | 13 | 43 | 50 | 1.52 (8.6 %) | 1.52 (8.6 %) | flat (2) | 12 pack unsat 0.1; 12 pack middle unsat 0.1; 13 route sat 111.8 | maze 7 rounds, reserve pins, corridor 1 | 0 / 10 / 1 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__i4_d2_h | 13 | 15 | 15 | 202 | 110 | 5.01 (24.5 %) | 5.01 (24.5 %) | flat (3) | 13 pack unsat 0.2; 13 pack middle unsat 0.1; 14 route unknown 72.9; 14 route middle unknown 76.4; 15 route unknown 42.4; 15 route middle sat 45.7 | maze 20 rounds, reserve pins, corridor 2, 3 crossings planned | 0 / 12 / 0 | 0.87 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__i4_d2_l | 12 | 13 | 13 | 32 | 44 | 1.31 (7.4 %) | 1.31 (7.4 %) | flat (2) | 12 pack unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 18.0 | maze 11 rounds, reserve pins, corridor 1 | 0 / 11 / 0 | 0.92 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__input_gate_d1 | 13 | 13 | not built | 1879 | >900 | 4.21 (23.8 %) | - | flat (4) | 12 route unknown 639.6; 12 route middle unknown 650.8; 12 route unknown 348.8; 12 route middle unsat 228.0; 13 route sat 33.5 | maze 38 rounds, reserve pins, corridor 1 | 0 / 7 / 2 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__manchester3_d1_h | 20 | NOT BUILT | not built | 1829 | 429 | - | - | | amrail__manchester3_d1_h: no packing/routing up to 25 sites (20 pack unsat 0.1 s; 20 pack joined unsat 0.1 s; 20 pack middle unsat 0.0 s; 21 route unknown 143.0 s; 21 route joined unknown 133.6 s; 21 route middle unknown 242.5 s; 22 route unknown 110.2 s; 22 route joined unknown 109.5 s; 22 route middle unknown 154.2 s; 23 route unknown 113.3 s; 23 route joined unknown 136.7 s; 23 route middle unknown 151.8 s; 24 route unknown 81.3 s; 24 route joined unknown 93.6 s; 24 route middle unknown 104.8 s; 25 route unknown 108.8 s; 25 route joined unknown 93.7 s; 25 route middle unknown 84.0 s) | | | | |
-| amrail__manchester3_d1_l | 20 | 23 | 24 | 1239 | 348 | 10.78 (34.4 %) | 11.77 (36.0 %) | flat (6) | 20 pack unsat 0.1; 20 route joined unknown 231.1; 20 pack middle unsat 0.0; 21 route unknown 216.5; 21 route joined unknown 145.7; 21 route middle unknown 155.5; 22 route unknown 81.0; 22 route joined unknown 68.1; 22 route middle unknown 89.2; 23 route unknown 75.2; 23 route joined unknown 73.4; 23 route middle sat 139.1 | maze 200 rounds, after pins, corridor 2, 6 crossings planned | 0 / 16 / 0 | 0.87 (1.54) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__manchester3_d2_h | 19 | 20 | 20 | 141 | 147 | 8.58 (31.5 %) | 8.58 (31.5 %) | flat (4) | 19 pack unsat 0.1; 19 pack joined unsat 0.1; 19 pack middle unsat 0.1; 20 route sat 60.4 | maze 21 rounds, reserve pins, corridor 1, 6 crossings planned | 0 / 14 / 2 | 0.95 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__manchester3_d2_l | 19 | 20 | 20 | 138 | 140 | 8.58 (31.5 %) | 8.58 (31.5 %) | flat (4) | 19 pack unsat 0.1; 19 pack joined unsat 0.1; 19 pack middle unsat 0.1; 20 route sat 57.8 | maze 21 rounds, reserve pins, corridor 1, 6 crossings planned | 0 / 14 / 2 | 0.95 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
-| amrail__sum_select_d1 | 23 | NOT BUILT | not built | 1424 | 413 | - | - | | amrail__sum_select_d1: no packing/routing up to 27 sites (22 pack unsat 0.1 s; 22 pack middle unsat 0.1 s; 23 route unknown 575.3 s; 24 route unknown 268.3 s; 25 route unknown 236.2 s; 26 route unknown 209.1 s; 27 route unknown 168.4 s) | | | | |
-| amrail__sum_select_d2 | 20 | NOT BUILT | not built | 2188 | 564 | - | - | | amrail__sum_select_d2: no packing/routing up to 25 sites (20 pack unsat 0.1 s; 20 pack joined unsat 0.1 s; 20 pack middle unsat 0.1 s; 21 route unknown 223.5 s; 21 route joined unknown 221.1 s; 21 route middle unknown 364.2 s; 22 route unknown 157.3 s; 22 route joined unknown 131.9 s; 22 route middle unknown 119.9 s; 23 route unknown 100.5 s; 23 route joined unknown 101.4 s; 23 route middle unknown 77.6 s; 24 route unknown 85.4 s; 24 route joined unknown 123.9 s; 24 route middle unknown 164.2 s; 25 route unknown 115.9 s; 25 route joined unknown 118.8 s; 25 route middle unknown 150.7 s) | | | | |
+| ao21 | 8 | 6 | 6 | 39 | 45 | 1.87 (22.9 %) | 1.87 (22.9 %) | flat (3) | 6 route sat 35.3 | full model (maze: reserve pins: 82 conflicts left after 60 rounds) | 0 / 5 / 0 | 1.50 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| aoi21 | 6 | 4 | 4 | 3 | 4 | 0.56 (10.3 %) | 0.56 (10.3 %) | flat (1) | 4 route sat 2.1 | maze 7 rounds, reserve pins, corridor 1 | 0 / 3 / 0 | 1.50 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| aoi22 | 8 | 5 | 5 | 8 | 10 | 0.74 (10.9 %) | 0.74 (10.9 %) | flat (2) | 5 route sat 6.4 | maze 20 rounds, reserve pins, corridor 2 | 0 / 4 / 0 | 1.60 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| dand2_d1 | 14 | 15 | 15 | 84 | 112 | 1.61 (7.9 %) | 1.61 (7.9 %) | flat (2) | 15 route sat 40.9 | maze 20 rounds, reserve pins, corridor 2, 4 crossings planned | 0 / 8 / 2 | 0.93 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| dand2_h | 7 | 8 | 8 | 9 | 12 | 0.76 (7.0 %) | 0.76 (7.0 %) | flat (2) | 8 route sat 7.7 | maze 3 rounds, reserve pins, corridor 1 | 0 / 4 / 1 | 0.88 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| dand2_l | 7 | 8 | 8 | 9 | 12 | 0.86 (7.9 %) | 0.86 (7.9 %) | flat (2) | 8 route sat 7.6 | maze 3 rounds, reserve pins, corridor 1 | 0 / 4 / 1 | 0.88 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| gpk_d1 | 27 | 31 | not built | 320 | 388 | 16.95 (40.1 %) | - | clustered (13 -> 6) | 28 pack unsat 0.1; 28 pack joined unsat 0.1; 28 pack middle unsat 0.0; 29 pack unsat 0.1; 29 pack joined unsat 0.1; 29 pack middle unsat 0.0; 30 route unknown 22.4; 30 route joined unknown 22.5; 30 route middle unknown 27.3; 31 route unknown 35.7; 31 route joined sat 136.5 | maze 200 rounds, after pins, corridor 2, 10 crossings planned | 0 / 15 / 3 | 0.90 (1.54) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: amrail__gpk_d1 a_l: MX MY R0 R180 |
+| gpk_g | 8 | 9 | 9 | 24 | 27 | 1.81 (14.8 %) | 1.81 (14.8 %) | flat (2) | 9 route sat 20.3 | maze 48 rounds, reserve pins, corridor 1 | 0 / 5 / 1 | 0.89 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| gpk_k | 8 | 9 | 9 | 27 | 28 | 1.78 (14.5 %) | 1.78 (14.5 %) | flat (2) | 9 route sat 23.3 | maze 48 rounds, reserve pins, corridor 1 | 0 / 5 / 1 | 0.89 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| gpk_p | 11 | 15 | 16 | 1491 | 1009 | 3.58 (17.5 %) | 3.28 (15.1 %) | flat (4) | 12 route unknown 255.3; 12 route joined unknown 287.4; 12 route middle unknown 293.4; 12 route unknown 211.6; 12 route middle unknown 254.0; 13 route unknown 23.8; 13 route joined unknown 16.3; 13 route middle unknown 20.3; 14 route unknown 29.9; 14 route joined unknown 18.0; 14 route middle unknown 10.3; 15 route unknown 24.2; 15 route joined sat 27.7 | maze 200 rounds, after pins, corridor 1 | 0 / 7 / 1 | 0.80 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| mux2 | 12 | 8 | 8 | 827 | 510 | 4.33 (39.7 %) | 4.33 (39.7 %) | flat, gate order 4 (3) | 8 route unsat 62.4; 8 route unknown 181.7; 8 route unknown 175.0; 8 route joined unsat 292.2; 8 route sat 104.3 | full model (maze: reserve pins: 28 conflicts left after 60 rounds) | 0 / 7 / 0 | 1.50 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| nand2 | 4 | 3 | 3 | 1 | 3 | 0.36 (8.9 %) | 0.36 (8.9 %) | flat (1) | 3 route sat 1.0 | maze 1 rounds, reserve pins, corridor 1 | 0 / 2 / 0 | 1.33 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| nor3 | 6 | 4 | 4 | 2 | 4 | 0.68 (12.4 %) | 0.68 (12.4 %) | flat (1) | 4 route sat 1.4 | maze 7 rounds, reserve pins, corridor 1 | 0 / 3 / 0 | 1.50 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| xor2 | 10 | 7 | 7 | 43 | 58 | 2.85 (29.9 %) | 2.85 (29.9 %) | flat (3) | 7 route sat 35.8 | maze 42 rounds, reserve pins, corridor 2 | 0 / 5 / 0 | 1.43 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| ao22_d1 | 11 | 13 | not built | 2364 | >900 | 3.36 (18.9 %) | - | flat (3) | 12 route unknown 246.0; 12 route joined unknown 246.6; 12 route middle unknown 282.6; 12 route unsat 277.0; 12 route middle unsat 167.2; 12 route unknown 263.9; 12 route middle unknown 170.5; 12 route unknown 190.7; 12 route middle unknown 172.7; 12 route unknown 153.6; 12 route middle unknown 158.1; 13 route unknown 6.0; 13 route joined sat 26.2 | maze 41 rounds, reserve pins, corridor 1 | 0 / 7 / 1 | 0.85 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| g3h4_d1 | 26 | NOT BUILT | not built | 430 | 459 | - | - | | g3h4_d1: no packing/routing up to 31 sites (25 pack unsat 0.1 s; 25 pack joined unsat 0.1 s; 25 pack middle unsat 0.1 s; 26 pack unsat 0.1 s; 26 pack joined unsat 0.1 s; 26 pack middle unsat 0.1 s; 27 pack unsat 0.1 s; 27 route joined unknown 34.9 s; 27 pack middle unsat 0.1 s; 28 route unknown 37.9 s; 28 route joined unknown 42.6 s; 28 route middle unknown 30.2 s; 29 route unknown 24.1 s; 29 route joined unknown 28.5 s; 29 route middle unknown 35.8 s; 30 route unknown 32.5 s; 30 route joined unknown 21.5 s; 30 route middle unknown 19.1 s; 31 route unknown 18.9 s; 31 route joined unknown 15.7 s; 31 route middle unknown 17.7 s) | | | | |
+| amrail__and2_d1 | 13 | 13 | 13 | 41 | 63 | 2.84 (16.0 %) | 2.84 (16.0 %) | flat (3) | 12 pack unsat 0.0; 12 pack joined unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 35.5 | maze 20 rounds, reserve pins, corridor 2 | 0 / 8 / 2 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__and2_d2 | 12 | 13 | 13 | 40 | 50 | 1.92 (10.9 %) | 1.92 (10.9 %) | flat (2) | 12 pack unsat 0.0; 12 pack joined unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 31.4 | maze 20 rounds, reserve pins, corridor 2 | 0 / 8 / 2 | 0.92 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__ao21_d1 | 15 | 15 | 16 | 78 | 85 | 1.40 (6.8 %) | 1.21 (5.5 %) | flat (3) | 14 pack unsat 0.0; 14 pack joined unsat 0.0; 14 pack middle unsat 0.0; 15 route unknown 18.3; 15 route joined sat 51.7 | maze 60 rounds, reserve pins, corridor 2, 4 crossings planned | 0 / 9 / 2 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__ao21_d2 | 14 | 16 | 16 | 147 | 161 | 3.20 (14.7 %) | 3.20 (14.7 %) | flat (3) | 14 pack unsat 0.1; 14 pack middle unsat 0.0; 15 route unknown 17.7; 15 route middle unknown 14.2; 16 route sat 31.0 | maze 20 rounds, reserve pins, corridor 1, 4 crossings planned | 0 / 10 / 2 | 0.88 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__gpk_d1_g | 7 | 7 | 7 | 5 | 8 | 1.04 (10.9 %) | 1.04 (10.9 %) | flat (2) | 7 route sat 3.9 | maze 3 rounds, reserve pins, corridor 1 | 0 / 4 / 1 | 1.00 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__gpk_d1_k | 7 | 7 | 7 | 6 | 7 | 1.04 (10.9 %) | 1.04 (10.9 %) | flat (2) | 7 route sat 5.2 | maze 3 rounds, reserve pins, corridor 1 | 0 / 4 / 1 | 1.00 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__gpk_d1_p | 9 | 9 | 9 | 18 | 17 | 1.98 (16.1 %) | 1.98 (16.1 %) | flat (2) | 9 route sat 15.1 | maze 20 rounds, reserve pins, corridor 1 | 0 / 6 / 1 | 1.00 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__gpk_d2_g | 6 | 7 | 7 | 4 | 6 | 0.83 (8.7 %) | 0.83 (8.7 %) | flat (2) | 7 route sat 3.6 | maze 3 rounds, reserve pins, corridor 1 | 0 / 5 / 0 | 0.86 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__gpk_d2_k | 6 | 7 | 7 | 4 | 5 | 0.83 (8.7 %) | 0.83 (8.7 %) | flat (2) | 7 route sat 3.6 | maze 3 rounds, reserve pins, corridor 1 | 0 / 5 / 0 | 0.86 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__gpk_d2_p | 8 | 9 | 9 | 21 | 21 | 1.38 (11.3 %) | 1.38 (11.3 %) | flat (2) | 9 route sat 15.5 | maze 60 rounds, reserve pins, corridor 1 | 0 / 6 / 1 | 0.89 (1.20) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__or2_d1 | 13 | 13 | 13 | 62 | 36 | 4.18 (23.6 %) | 4.18 (23.6 %) | flat (3) | 12 pack unsat 0.0; 12 pack joined unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 58.7 | maze 24 rounds, reserve pins, corridor 1 | 0 / 8 / 2 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__or2_d2 | 12 | 13 | 13 | 81 | 46 | 2.57 (14.5 %) | 2.57 (14.5 %) | flat (2) | 12 pack unsat 0.0; 12 pack joined unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 70.2 | maze 23 rounds, reserve pins, corridor 2 | 0 / 8 / 2 | 0.92 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__g3_d1_h | 16 | 16 | 17 | 109 | 202 | 4.32 (19.8 %) | 2.99 (12.9 %) | flat (4) | 15 pack unsat 0.1; 15 pack joined unsat 0.1; 15 pack middle unsat 0.1; 16 route unknown 57.6; 16 route joined sat 42.4 | maze 59 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 11 / 1 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__g3_d1_l | 16 | 20 | not built | 226 | 212 | 7.76 (28.5 %) | - | flat (6) | 15 pack unsat 0.1; 15 pack middle unsat 0.0; 16 route unknown 22.5; 16 route middle unknown 24.7; 17 route unknown 17.9; 17 route middle unknown 15.2; 18 route unknown 34.8; 18 route middle unknown 11.9; 19 route unknown 11.8; 19 route middle unknown 12.2; 20 route sat 67.7 | maze 200 rounds, after pins, corridor 2, 3 crossings planned | 0 / 12 / 2 | 0.80 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__g3_d2_h | 15 | 16 | 17 | 101 | 132 | 3.10 (14.2 %) | 3.38 (14.6 %) | flat (4) | 15 pack unsat 0.0; 15 pack joined unsat 0.0; 15 pack middle unsat 0.0; 16 pack unsat 0.0; 16 route joined sat 36.9 | maze 20 rounds, reserve pins, corridor 2, 3 crossings planned | 0 / 12 / 1 | 0.94 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__g3_d2_l | 15 | 16 | 16 | 172 | 143 | 4.87 (22.3 %) | 7.19 (33.0 %) | flat (4) | 15 pack unsat 0.1; 15 pack joined unsat 0.1; 15 pack middle unsat 0.1; 16 route sat 67.7 | maze 20 rounds, after pins, corridor 1, 3 crossings planned | 0 / 13 / 1 | 0.94 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__g70_d1_c0 | 15 | 16 | 16 | 79 | 81 | 3.48 (16.0 %) | 3.48 (16.0 %) | flat (4) | 14 pack unsat 0.0; 14 pack joined unsat 0.0; 14 pack middle unsat 0.0; 15 route unknown 10.7; 15 route joined unknown 12.0; 15 route middle unknown 12.0; 16 route sat 37.3 | maze 18 rounds, reserve pins, corridor 1, 4 crossings planned | 0 / 10 / 2 | 0.94 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__g70_d1_c1 | 17 | 20 | 20 | 222 | 214 | 8.38 (30.7 %) | 8.38 (30.7 %) | flat (5) | 16 pack unsat 0.1; 16 pack middle unsat 0.0; 17 route unknown 35.4; 17 route middle unknown 33.3; 18 route unknown 13.9; 18 route middle unknown 28.7; 19 route unknown 23.2; 19 route middle unknown 15.4; 20 route sat 58.2 | maze 41 rounds, reserve pins, corridor 2, 4 crossings planned | 0 / 12 / 2 | 0.85 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__g70_d2_c0 | 14 | 16 | 16 | 144 | 144 | 3.98 (18.3 %) | 3.98 (18.3 %) | flat (3) | 14 pack unsat 0.0; 14 pack middle unsat 0.0; 15 route unknown 25.6; 16 route sat 30.4 | maze 17 rounds, reserve pins, corridor 1, 4 crossings planned | 0 / 12 / 0 | 0.88 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__g70_d2_c1 | 16 | 18 | 18 | 251 | 190 | 5.11 (20.8 %) | 5.11 (20.8 %) | flat (5) | 16 pack unsat 0.1; 16 pack joined unsat 0.1; 16 pack middle unsat 0.1; 17 route unknown 29.9; 17 route joined unknown 34.2; 17 route middle unknown 40.1; 18 route sat 58.2 | maze 11 rounds, reserve pins, corridor 1, 4 crossings planned | 0 / 13 / 1 | 0.89 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__h4_d1_h | 18 | 19 | 19 | 74 | 131 | 4.68 (18.1 %) | 4.68 (18.1 %) | flat (6) | 16 pack unsat 0.0; 16 pack joined unsat 0.0; 16 pack middle unsat 0.0; 17 pack unsat 0.0; 17 pack joined unsat 0.0; 17 pack middle unsat 0.0; 18 route unknown 13.0; 18 route joined unknown 14.8; 18 route middle unknown 14.2; 19 route sat 25.9 | maze 34 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 15 / 1 | 0.95 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__h4_d1_l | 18 | 19 | 20 | 72 | 97 | 5.43 (21.0 %) | 6.41 (23.5 %) | flat (7) | 17 pack unsat 0.1; 17 pack joined unsat 0.1; 17 pack middle unsat 0.1; 18 pack unsat 0.1; 18 route joined unknown 15.1; 18 pack middle unsat 0.0; 19 route unknown 7.6; 19 route joined sat 36.3 | maze 23 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 14 / 1 | 0.95 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__h4_d2_h | 17 | 18 | 19 | 73 | 63 | 2.83 (11.5 %) | 3.51 (13.5 %) | flat (3) | 16 pack unsat 0.1; 16 pack joined unsat 0.1; 16 pack middle unsat 0.1; 17 pack unsat 0.1; 17 pack joined unsat 0.1; 17 pack middle unsat 0.1; 18 pack unsat 0.1; 18 route joined sat 53.7 | maze 20 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 13 / 1 | 0.94 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__h4_d2_l | 17 | 20 | 20 | 276 | 249 | 9.32 (34.2 %) | 9.32 (34.2 %) | flat (5) | 17 pack unsat 0.1; 17 pack joined unsat 0.1; 17 pack middle unsat 0.1; 18 pack unsat 0.1; 18 route joined unknown 20.1; 18 pack middle unsat 0.1; 19 route unknown 18.8; 19 route joined unknown 29.8; 19 route middle unknown 34.2; 20 route unknown 20.7; 20 route joined unknown 24.2; 20 route middle sat 55.6 | maze 22 rounds, reserve pins, corridor 2, 3 crossings planned | 0 / 16 / 0 | 0.85 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__i4_d1_h | 14 | 15 | 15 | 87 | 141 | 3.22 (15.8 %) | 3.22 (15.8 %) | flat (4) | 13 pack unsat 0.0; 13 pack middle unsat 0.0; 14 route unknown 21.4; 14 route middle unknown 20.4; 15 route sat 37.7 | maze 45 rounds, reserve pins, corridor 1, 3 crossings planned | 0 / 10 / 2 | 0.93 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__i4_d1_l | 13 | 13 | 13 | 43 | 50 | 1.52 (8.6 %) | 1.52 (8.6 %) | flat (2) | 12 pack unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 34.7 | maze 7 rounds, reserve pins, corridor 1 | 0 / 10 / 1 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__i4_d2_h | 13 | 15 | 15 | 105 | 110 | 5.01 (24.5 %) | 5.01 (24.5 %) | flat (3) | 13 pack unsat 0.1; 13 pack middle unsat 0.0; 14 route unknown 14.1; 14 route middle unknown 15.8; 15 route unknown 11.0; 15 route middle sat 54.0 | maze 20 rounds, reserve pins, corridor 2, 3 crossings planned | 0 / 12 / 0 | 0.87 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__i4_d2_l | 12 | 13 | 13 | 27 | 44 | 1.31 (7.4 %) | 1.31 (7.4 %) | flat (2) | 12 pack unsat 0.0; 12 pack middle unsat 0.0; 13 route sat 15.1 | maze 11 rounds, reserve pins, corridor 1 | 0 / 11 / 0 | 0.92 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__input_gate_d1 | 13 | 13 | not built | 1454 | >900 | 4.21 (23.8 %) | - | flat (4) | 12 route unknown 585.6; 12 route middle unknown 505.2; 12 route unknown 185.3; 12 route middle unsat 127.0; 13 route sat 29.0 | maze 38 rounds, reserve pins, corridor 1 | 0 / 7 / 2 | 1.00 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__manchester3_d1_h | 20 | NOT BUILT | not built | 432 | 429 | - | - | | amrail__manchester3_d1_h: no packing/routing up to 25 sites (20 pack unsat 0.1 s; 20 pack joined unsat 0.1 s; 20 pack middle unsat 0.1 s; 21 route unknown 34.6 s; 21 route joined unknown 27.2 s; 21 route middle unknown 47.5 s; 22 route unknown 23.5 s; 22 route joined unknown 27.2 s; 22 route middle unknown 23.4 s; 23 route unknown 16.4 s; 23 route joined unknown 26.9 s; 23 route middle unknown 21.0 s; 24 route unknown 23.0 s; 24 route joined unknown 24.0 s; 24 route middle unknown 25.8 s; 25 route unknown 28.6 s; 25 route joined unknown 23.6 s; 25 route middle unknown 33.3 s) | | | | |
+| amrail__manchester3_d1_l | 20 | 23 | 24 | 289 | 348 | 10.78 (34.4 %) | 11.77 (36.0 %) | flat (6) | 20 pack unsat 0.1; 20 route joined unknown 38.9; 20 pack middle unsat 0.1; 21 route unknown 50.9; 21 route joined unknown 24.2; 21 route middle unknown 18.2; 22 route unknown 11.1; 22 route joined unknown 11.0; 22 route middle unknown 10.9; 23 route unknown 10.4; 23 route joined unknown 10.6; 23 route middle sat 83.0 | maze 200 rounds, after pins, corridor 2, 6 crossings planned | 0 / 16 / 0 | 0.87 (1.54) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__manchester3_d2_h | 19 | 20 | 20 | 132 | 147 | 8.58 (31.5 %) | 8.58 (31.5 %) | flat (4) | 19 pack unsat 0.1; 19 pack joined unsat 0.1; 19 pack middle unsat 0.1; 20 route sat 49.7 | maze 21 rounds, reserve pins, corridor 1, 6 crossings planned | 0 / 14 / 2 | 0.95 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__manchester3_d2_l | 19 | 20 | 20 | 117 | 140 | 8.58 (31.5 %) | 8.58 (31.5 %) | flat (4) | 19 pack unsat 0.1; 19 pack joined unsat 0.1; 19 pack middle unsat 0.1; 20 route sat 49.1 | maze 21 rounds, reserve pins, corridor 1, 6 crossings planned | 0 / 14 / 2 | 0.95 (1.43) | clean: Magic 0/0, KLayout 0/0, LVS match, pin access: every pin |
+| amrail__sum_select_d1 | 23 | NOT BUILT | not built | 273 | 413 | - | - | | amrail__sum_select_d1: no packing/routing up to 27 sites (22 pack unsat 0.1 s; 22 pack middle unsat 0.1 s; 23 route unknown 98.5 s; 24 route unknown 34.4 s; 25 route unknown 39.5 s; 26 route unknown 41.8 s; 27 route unknown 41.6 s) | | | | |
+| amrail__sum_select_d2 | 20 | NOT BUILT | not built | 451 | 564 | - | - | | amrail__sum_select_d2: no packing/routing up to 25 sites (20 pack unsat 0.1 s; 20 pack joined unsat 0.1 s; 20 pack middle unsat 0.1 s; 21 route unknown 33.0 s; 21 route joined unknown 31.5 s; 21 route middle unknown 52.6 s; 22 route unknown 23.2 s; 22 route joined unknown 20.9 s; 22 route middle unknown 19.9 s; 23 route unknown 18.7 s; 23 route joined unknown 25.3 s; 23 route middle unknown 17.4 s; 24 route unknown 16.5 s; 24 route joined unknown 19.1 s; 24 route middle unknown 17.6 s; 25 route unknown 18.6 s; 25 route joined unknown 16.6 s; 25 route middle unknown 17.4 s) | | | | |
 
 T: transistors in the CDL. Gates = transistor fingers (separate poly-over-diffusion regions), counted the same way in the hs GDS. Signal met1: merged met1 between the rails (y 0.245 to 3.085) and its share of that inner area; targets (spec.toml [cells]): none under 10 transistors, at most 10 % of the inner area above.
 
@@ -66,7 +66,7 @@ Before: the figures of `reports/engine_before.md` (its own head names the commit
 
 ### g3h4_d1
 
-g3h4_d1: no packing/routing up to 31 sites (25 pack unsat 0.2 s; 25 pack joined unsat 0.1 s; 25 pack middle unsat 0.1 s; 26 pack unsat 0.1 s; 26 pack joined unsat 0.1 s; 26 pack middle unsat 0.1 s; 27 pack unsat 0.2 s; 27 route joined unknown 334.7 s; 27 pack middle unsat 0.1 s; 28 route unknown 402.0 s; 28 route joined unknown 509.9 s; 28 route middle unknown 331.6 s; 29 route unknown 244.5 s; 29 route joined unknown 308.4 s; 29 route middle unknown 194.1 s; 30 route unknown 134.3 s; 30 route joined unknown 123.6 s; 30 route middle unknown 138.8 s; 31 route unknown 109.7 s; 31 route joined unknown 108.1 s; 31 route middle unknown 129.6 s)
+g3h4_d1: no packing/routing up to 31 sites (25 pack unsat 0.1 s; 25 pack joined unsat 0.1 s; 25 pack middle unsat 0.1 s; 26 pack unsat 0.1 s; 26 pack joined unsat 0.1 s; 26 pack middle unsat 0.1 s; 27 pack unsat 0.1 s; 27 route joined unknown 34.9 s; 27 pack middle unsat 0.1 s; 28 route unknown 37.9 s; 28 route joined unknown 42.6 s; 28 route middle unknown 30.2 s; 29 route unknown 24.1 s; 29 route joined unknown 28.5 s; 29 route middle unknown 35.8 s; 30 route unknown 32.5 s; 30 route joined unknown 21.5 s; 30 route middle unknown 19.1 s; 31 route unknown 18.9 s; 31 route joined unknown 15.7 s; 31 route middle unknown 17.7 s)
 where the nets fight in the last width tried, in the maze that came closest (no route (maze: reserve pins: 388 conflicts left after 60 rounds; after pins: 141 conflicts left after 200 rounds; no full model on wide cells)):
 | layer | track y | x from | x to | conflicts | nets |
 |---|---|---|---|---|---|
@@ -161,7 +161,7 @@ where the nets fight in the last width tried, in the maze that came closest (no 
 
 ### amrail__manchester3_d1_h
 
-amrail__manchester3_d1_h: no packing/routing up to 25 sites (20 pack unsat 0.1 s; 20 pack joined unsat 0.1 s; 20 pack middle unsat 0.0 s; 21 route unknown 143.0 s; 21 route joined unknown 133.6 s; 21 route middle unknown 242.5 s; 22 route unknown 110.2 s; 22 route joined unknown 109.5 s; 22 route middle unknown 154.2 s; 23 route unknown 113.3 s; 23 route joined unknown 136.7 s; 23 route middle unknown 151.8 s; 24 route unknown 81.3 s; 24 route joined unknown 93.6 s; 24 route middle unknown 104.8 s; 25 route unknown 108.8 s; 25 route joined unknown 93.7 s; 25 route middle unknown 84.0 s)
+amrail__manchester3_d1_h: no packing/routing up to 25 sites (20 pack unsat 0.1 s; 20 pack joined unsat 0.1 s; 20 pack middle unsat 0.1 s; 21 route unknown 34.6 s; 21 route joined unknown 27.2 s; 21 route middle unknown 47.5 s; 22 route unknown 23.5 s; 22 route joined unknown 27.2 s; 22 route middle unknown 23.4 s; 23 route unknown 16.4 s; 23 route joined unknown 26.9 s; 23 route middle unknown 21.0 s; 24 route unknown 23.0 s; 24 route joined unknown 24.0 s; 24 route middle unknown 25.8 s; 25 route unknown 28.6 s; 25 route joined unknown 23.6 s; 25 route middle unknown 33.3 s)
 where the nets fight in the last width tried, in the maze that came closest (no route (maze: reserve pins: 96 conflicts left after 60 rounds; after pins: 31 conflicts left after 200 rounds; no full model on wide cells)):
 | layer | track y | x from | x to | conflicts | nets |
 |---|---|---|---|---|---|
@@ -199,7 +199,7 @@ where the nets fight in the last width tried, in the maze that came closest (no 
 
 ### amrail__sum_select_d1
 
-amrail__sum_select_d1: no packing/routing up to 27 sites (22 pack unsat 0.1 s; 22 pack middle unsat 0.1 s; 23 route unknown 575.3 s; 24 route unknown 268.3 s; 25 route unknown 236.2 s; 26 route unknown 209.1 s; 27 route unknown 168.4 s)
+amrail__sum_select_d1: no packing/routing up to 27 sites (22 pack unsat 0.1 s; 22 pack middle unsat 0.1 s; 23 route unknown 98.5 s; 24 route unknown 34.4 s; 25 route unknown 39.5 s; 26 route unknown 41.8 s; 27 route unknown 41.6 s)
 where the nets fight in the last width tried, in the maze that came closest (no route (maze: reserve pins: 530 conflicts left after 60 rounds; after pins: 530 conflicts left after 200 rounds; no full model on wide cells)):
 | layer | track y | x from | x to | conflicts | nets |
 |---|---|---|---|---|---|
@@ -297,7 +297,7 @@ where the nets fight in the last width tried, in the maze that came closest (no 
 
 ### amrail__sum_select_d2
 
-amrail__sum_select_d2: no packing/routing up to 25 sites (20 pack unsat 0.1 s; 20 pack joined unsat 0.1 s; 20 pack middle unsat 0.1 s; 21 route unknown 223.5 s; 21 route joined unknown 221.1 s; 21 route middle unknown 364.2 s; 22 route unknown 157.3 s; 22 route joined unknown 131.9 s; 22 route middle unknown 119.9 s; 23 route unknown 100.5 s; 23 route joined unknown 101.4 s; 23 route middle unknown 77.6 s; 24 route unknown 85.4 s; 24 route joined unknown 123.9 s; 24 route middle unknown 164.2 s; 25 route unknown 115.9 s; 25 route joined unknown 118.8 s; 25 route middle unknown 150.7 s)
+amrail__sum_select_d2: no packing/routing up to 25 sites (20 pack unsat 0.1 s; 20 pack joined unsat 0.1 s; 20 pack middle unsat 0.1 s; 21 route unknown 33.0 s; 21 route joined unknown 31.5 s; 21 route middle unknown 52.6 s; 22 route unknown 23.2 s; 22 route joined unknown 20.9 s; 22 route middle unknown 19.9 s; 23 route unknown 18.7 s; 23 route joined unknown 25.3 s; 23 route middle unknown 17.4 s; 24 route unknown 16.5 s; 24 route joined unknown 19.1 s; 24 route middle unknown 17.6 s; 25 route unknown 18.6 s; 25 route joined unknown 16.6 s; 25 route middle unknown 17.4 s)
 where the nets fight in the last width tried, in the maze that came closest (no route (maze: reserve pins: 106 conflicts left after 60 rounds; after pins: 37 conflicts left after 200 rounds; no full model on wide cells)):
 | layer | track y | x from | x to | conflicts | nets |
 |---|---|---|---|---|---|
