@@ -65,6 +65,8 @@ def domino_library(shared_root):
     hs cells (``domino_library.beside_hs``), measured once per test run for every test file
     that takes its figures from them."""
     return run_once(shared_root, "domino_library", _domino_library)
+
+
 def _gpk_placement(out: Path):
     from amrail import cdl, engine
     return engine.choose_placement(cdl.read(Path(__file__).parent / "cases" / "gpk_d1.cdl"))

@@ -7,7 +7,6 @@ cell) and as Magic .mag views.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -50,7 +49,9 @@ def write_library(out: Path, log=print, names=None, jobs: int = 1) -> Path:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="build the amrail library")
     ap.add_argument("--out", type=Path, default=Path("build"))
-    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="engine solves at once (default: the CPUs this process may use)")
+    from .verify.chain import jobs_default
+    ap.add_argument("--jobs", type=int, default=jobs_default(),
+                    help="engine solves at once (default: AMRAIL_JOBS, else the CPUs this process may use)")
     a = ap.parse_args(argv)
     try:
         write_library(a.out, jobs=a.jobs)

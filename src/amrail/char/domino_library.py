@@ -241,12 +241,12 @@ _MEMO: dict = {}
 
 
 def _runs_for(cells, workdir: Path) -> dict[str, CellRun]:
-    import os
     from ..mission import library_cells, realised_by
+    from ..verify.chain import jobs_default
     library = library_cells()
     parts = tuple(p for c in cells for p in realised_by(c, library))
     if parts not in _MEMO:
-        _MEMO[parts] = characterise(Path(workdir) / "domino", len(os.sched_getaffinity(0)), list(parts))
+        _MEMO[parts] = characterise(Path(workdir) / "domino", jobs_default(), list(parts))
     return _MEMO[parts]
 
 
@@ -446,12 +446,12 @@ def report(runs: dict[str, CellRun], hs: dict, seconds: float = 0.0) -> str:
 
 def main(argv=None) -> int:
     import argparse
-    import os
     import time
+    from ..verify.chain import jobs_default
     ap = argparse.ArgumentParser(prog="python -m amrail.char.domino_library", description=__doc__.split("\n")[0])
     ap.add_argument("--out", type=Path, default=Path("build/domino"))
     ap.add_argument("--report", type=Path)
-    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--jobs", type=int, default=jobs_default())
     a = ap.parse_args(argv)
     t0 = time.perf_counter()
     runs = characterise(a.out, a.jobs, log=print)

@@ -24,9 +24,9 @@ def route(cell: Cell, fixed: list[Fixed], full: bool = True, log=None) -> z3assi
     converges or no corridor is satisfiable; without it the result is 'unknown'.  The maze runs
     once per way of keeping pins reachable (maze.PIN_MODES, in order: held pin points, then
     access points found after the wires), the second only when the first gives no routing and
-    the full model does not decide: where it does (``full``), the second mode's 200 rounds only
-    delay it (no cell of up to engine.JOINT_MAX_SITES sites routed by it in reports/engine.md at
-    722fe4b, where it ran before every full model)."""
+    the full model does not decide: where it does (``full``), the second mode's rounds
+    (maze.AFTER_ROUNDS) only delay it (no cell of up to engine.JOINT_MAX_SITES sites routed by
+    it in reports/engine.md at 722fe4b, where it ran before every full model)."""
     t0 = time.perf_counter()
     G = maze.Grid(cell, fixed)
     say = log or (lambda m: None)

@@ -180,10 +180,11 @@ class Grid:
         return BASE[x.kind] + max(b.x1 - b.x0, b.y1 - b.y0) / LEN_UNIT * (x.kind in ("ledge", "medge"))
 
 
-def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, tcost=None,
-            opn: list[bool] | None = None) -> list[int] | None:
+def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, opn: list[bool],
+            tcost=None) -> list[int] | None:
     """Dijkstra from every node of ``tree`` to the nearest node of ``targets``: the elements
-    of the path (links and nodes), or None.
+    of the path (links and nodes), or None.  ``opn``: whether each element is open to the net
+    (Grid.open).
 
     The search keeps the minimum-area rules as z3assign states them (li.6, m1.6): a node is
     anchored by a long edge of its layer (LI_MIN_LEN, M1_MIN_LEN), by a terminal of the net
@@ -191,8 +192,6 @@ def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, tcost=No
     (has a long edge or terminal, is anchored, its next edge must be long); a path leaves a
     layer through an mcon, and ends, only at an anchored node that owes nothing."""
     attach = G.attach_of[net]
-    if opn is None:               # whether each element is open to the net (Grid.open)
-        opn = [G.open(net, e) for e in range(len(G.el))]
     # a strip contact's node is reached with its cheapest contact element (route.model.contact_sites)
     def con(v):
         if tcost is not None:        # what reaching this target costs (a pin's keep-out)
@@ -251,8 +250,7 @@ def _search(G: Grid, net: str, tree: set[int], targets: set[int], cost, tcost=No
     return None
 
 
-def _route_net(G: Grid, net: str, cost, pin_cost=None,
-               opn: list[bool] | None = None) -> tuple[set[int], bool, int | None]:
+def _route_net(G: Grid, net: str, cost, opn: list[bool], pin_cost=None) -> tuple[set[int], bool, int | None]:
     """A Steiner tree of ``net``: from its first terminal, the nearest unjoined terminal by
     Dijkstra, then the next, then (an I/O net) the nearest pin point."""
     if not all(G.term[net]):
@@ -273,7 +271,7 @@ def _route_net(G: Grid, net: str, cost, pin_cost=None,
         if not left:
             break
         targets = set().union(*left)
-        p = _search(G, net, tree, targets, cost, opn=opn)
+        p = _search(G, net, tree, targets, cost, opn)
         if p is None:
             return tree, False, None
         tree.update(p)
@@ -281,7 +279,7 @@ def _route_net(G: Grid, net: str, cost, pin_cost=None,
     if net in G.cell.pins:
         # the pin point: a node of the tree or a new one, its keep-out (pin_keepout) paid for
         tc = (lambda v: pin_cost(v, tree)) if pin_cost else (lambda v: 0.0)
-        p = _search(G, net, tree, {e for e in G.pin_nodes if G.open(net, e)}, cost, tc, opn)
+        p = _search(G, net, tree, {e for e in G.pin_nodes if opn[e]}, cost, opn, tc)
         if p is None:
             return tree, False, None
         tree.update(p)
@@ -352,6 +350,13 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int | None = None, log=Non
     opens = {n: [G.open(n, e) for e in range(n_el)] for n in G.nets}
     pres = PRES_START
     base = [G.base(e) for e in range(n_el)]
+
+    # a net's own tree and held pin are out of users and kept while it is routed: an element
+    # costs more by every use of it or of an element in conflict with it (near), and by every
+    # other net's held pin it keeps clear (pres and hist as they stand in this round)
+    def cost(e):
+        return (base[e] + hist[e]) * (1.0 + pres * (near[e] + len(kept[e])))
+
     # narrowest nets first: their terminals leave them the fewest ways
     span = {}
     for n in G.nets:
@@ -371,19 +376,13 @@ def route(cell: Cell, fixed: list[Fixed], max_rounds: int | None = None, log=Non
                 for b in held.pop(n)[1]:
                     kept[b].discard(n)
 
-            # the net's own tree and held pin are out of users and kept while it is routed: an
-            # element costs more by every use of it or of an element in conflict with it
-            # (near), and by every other net's held pin it keeps clear
-            def cost(e):
-                return (base[e] + hist[e]) * (1.0 + pres * (near[e] + len(kept[e])))
-
             def pin_cost(v, tree, n=n):
                 # a pin point costs more when some used met1 or mcon (the net's own included)
                 # is in its via stack's way, or (held pins) another net's pin is too close
                 taken = min(sum(1 for b in bl if b in tree or users[b] - {n}) for bl in G.pin_block[v])
                 taken += sum(1 for m, (w, _) in held.items() if m != n and G.pins_clash(v, w))
                 return (1.0 + hist[v]) * (1.0 + pres * taken) * PIN_BLOCK * (taken > 0)
-            t, ok, pin = _route_net(G, n, cost, pin_cost, opens[n])
+            t, ok, pin = _route_net(G, n, cost, opens[n], pin_cost)
             if not ok:
                 failed.append(n)
             trees[n] = t
