@@ -100,13 +100,36 @@ def test_model_refuses_a_wider_neighbour_sharing_the_strip():
 
 
 def test_model_refuses_outer_pads_on_columns_they_do_not_serve():
-    bad = _problems("ch_b042", _with_channel("ch_b042", 0, "bottom"))     # a paired column
-    assert any("bottom channel takes a column with a nfet alone" in b for b in bad), bad
+    """An outer pad needs a finger in its row (beyond which it sits); a column whose poly would
+    cross that row through a hole is refused."""
     bad = _problems("ch_b042", _with_channel("ch_b042", 3, "bottom"))     # a pfet alone
-    assert any("bottom channel takes a column with a nfet alone" in b for b in bad), bad
+    assert any("bottom channel takes a column with an nfet" in b for b in bad), bad
     bad = _problems("ch_b042", _with_channel("ch_b042", 1, "top"))        # an nfet alone
-    assert any("top channel takes a column with a pfet alone" in b for b in bad), bad
+    assert any("top channel takes a column with a pfet" in b for b in bad), bad
     assert any("unknown channel" in b for b in _problems("ch_b042", _with_channel("ch_b042", 1, "side")))
+
+
+def test_model_takes_outer_pads_on_paired_columns():
+    """A paired column's pad beyond its finger in the pad's row: its poly crosses the other row
+    as that finger's gate.  ch_pair's A column (nfet and pfet 0.42, signal strips beside both)
+    may take either outer channel; a paired column keeps the other refusals: ch_b042's output
+    inverter (pfet 0.84) is too wide for a top pad, and its clk column has VGND and VPWR end
+    strips whose li1 runs to the rail past either pad."""
+    assert _problems("ch_pair", _with_channel("ch_pair", 0, "bottom")) == []
+    assert _problems("ch_pair", _with_channel("ch_pair", 0, "top")) == []
+    bad = _problems("ch_b042", _with_channel("ch_b042", 4, "top"))
+    assert len(bad) == 1 and "MIP_H W=840 nm is wider than the top channel's pad allows" in bad[0], bad
+    for ch, sup in (("bottom", "VGND"), ("top", "VPWR")):
+        bad = _problems("ch_b042", _with_channel("ch_b042", 0, ch))
+        assert len(bad) == 1 and f"the {sup} strip on its left runs li1 to the rail" in bad[0], bad
+
+
+@pytest.mark.parametrize("ch,case,dev", [("bottom", "ch_pbmax", "MNA"), ("top", "ch_ptmax", "MPB")])
+def test_model_refuses_a_paired_finger_one_step_too_wide(ch, case, dev):
+    lim = plan.OUTER_W_MAX[ch]
+    assert _problems(case, widths={dev: lim}) == []
+    bad = _problems(case, widths={dev: lim + STEP})
+    assert len(bad) == 1 and f"{dev} W={lim + STEP} nm is wider than the {ch} channel's pad allows" in bad[0], bad
 
 
 def test_model_refuses_a_supply_end_strip_beside_an_outer_pad():

@@ -363,6 +363,40 @@ def test_pack_chooses_channels():
         pack(needs, 1300, cx, [False] * 3, sites=4, allowed=[("middle",), ("middle",), ("top",)])
 
 
+def test_packings_offer_paired_pads_after_the_earlier_ones():
+    """engine.PACKINGS in order: 'outer' keeps every paired column in the middle channel and
+    joins nothing, 'joined' adds the joins, 'paired' adds the outer pads of paired columns
+    (none of the earlier packings offers them), 'middle' last; a packing with nothing new to
+    offer is None, an unknown one refused."""
+    from amrail import engine
+    from amrail.place import check as pcheck
+    from amrail.place.model import Column, Slot
+    from amrail.proof import channels as C
+    pl, nl = C.placement(C.CASES["ch_pair"])
+    geo = pcheck.validate(pl, nl)
+    _, _, _, _, allowed = engine.pack_inputs(pl, nl, geo)
+    assert engine.PACKINGS == ("outer", "joined", "paired", "middle")
+    # A (paired, signal strips beside both fingers) may take any channel; B's VGND end strip
+    # keeps it out of the bottom one
+    assert allowed == [("bottom", "middle", "top"), ("middle", "top")]
+    assert engine.packing_channels("outer", pl.columns, allowed) == [("middle",), ("middle",)]
+    assert engine.packing_channels("joined", pl.columns, allowed) is None      # nothing to join
+    assert engine.packing_channels("paired", pl.columns, allowed) == allowed
+    # the engine's channels for columns of one finger; paired_channels for paired ones
+    _, _, _, _, only_mid = engine.pack_inputs(pl, nl, geo, paired_channels=("middle",))
+    assert only_mid == [("middle",), ("middle",)]
+    assert engine.packing_channels("paired", pl.columns, only_mid) is None
+    # a column of one finger keeps its outer channel in every packing
+    f = pl.columns[1].p.finger
+    cols = (pl.columns[0], Column(Slot(), Slot(f), "middle"))
+    al = [("middle",), ("middle", "top", "joined")]
+    assert engine.packing_channels("outer", cols, al) == [("middle",), ("middle", "top")]
+    assert engine.packing_channels("joined", cols, al) == al
+    assert engine.packing_channels("paired", cols, al) is None
+    with pytest.raises(ValueError, match="unknown packing 'side'"):
+        engine.packing_channels("side", cols, al)
+
+
 def test_pack_plans_channel_crossings():
     """With crossings, every net gets a gap of its own from its candidates at least as wide as a
     crossing needs; when the cell is too narrow for that, packing is UNSAT."""
@@ -410,7 +444,8 @@ def test_an_over_full_cell_says_where():
     from amrail.route import z3assign
     nl = cdl.read(CASES_DIR / "mux2.cdl")
     pl, geo, _, _ = engine.choose_placement(nl)
-    needs, edge_w, cx0, pin_cols, allowed = engine.pack_inputs(pl, nl, geo)
+    # paired columns in the middle channel, as the engine's first two packings put them
+    needs, edge_w, cx0, pin_cols, allowed = engine.pack_inputs(pl, nl, geo, paired_channels=("middle",))
     pk = z3assign.pack(needs, edge_w, cx0, pin_cols, 8, allowed=allowed)
     d, rr = engine.route_placement(engine.with_channels(pl, pk.channels), nl, geo, pk.extra, 8,
                                    wide=True)

@@ -33,6 +33,10 @@ MIDDLE = ("middle", "middle")
 # row, beside the evaluation stacks' own nets; the maze kept 108-238 conflicts at 28-32 sites
 # on met1 tracks 0.555-1.295 between a_h, a_l, b_h and b_l, where top pads alone route at 31
 ENGINE_CHANNELS = ("middle", "top")
+# the channels a paired column (an nfet and a pfet on one poly) may take in the 'paired' packing
+# (PACKINGS): all three.  Its gate drives both rows (an inverter, a clocked pair), so a bottom
+# pad there is not the input under the n row that kept the bottom channel out of ENGINE_CHANNELS
+PAIRED_CHANNELS = ("bottom", "middle", "top")
 ALT_PLACEMENTS = 4      # other gate orders tried at the placement's own width before a site is
                         # added (flat placements of narrow cells; cpsat.alternatives, in its order)
 JOINT_MAX_SITES = 12    # wider cells get no full-model fallback (route.guided): the joint model's
@@ -77,11 +81,18 @@ def choose_placement(nl):
     return cluster.choose(nl, cpsat.place(nl))
 
 
-def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = ENGINE_CHANNELS):
+def paired(col) -> bool:
+    """A gate column with an nfet and a pfet finger on its one poly."""
+    return col.n.finger is not None and col.p.finger is not None
+
+
+def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = ENGINE_CHANNELS,
+                paired_channels: tuple[str, ...] = PAIRED_CHANNELS):
     """What gate-contact packing (z3assign.pack) takes from a placement: each interior gap's
     (base, {channel pair: need}), the fixed width (edge gaps and gate lengths), each gate centre
     before packing, which gate columns carry an input pin, and the channels each column's gate
-    contact may take (place.model.allowed_channels)."""
+    contact may take (place.model.allowed_channels): ``channels``, and ``paired_channels`` on a
+    paired column."""
     cols = pl.columns
     edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in cols)
     cx0, x = [], geo.gaps[0]
@@ -92,8 +103,9 @@ def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = ENGINE_CHANNELS):
         x += c.l_nm
     sup = nl.supplies()
     pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
-    allowed = [tuple(a for a in al if a in channels or a in ("middle", JOINED))
-               for al in pmodel.allowed_channels(cols, pmodel.placement_contact_nets(cols, nl))]
+    allowed = [tuple(a for a in al if a in (paired_channels if paired(c) else channels)
+                     or a in ("middle", JOINED))
+               for c, al in zip(cols, pmodel.allowed_channels(cols, pmodel.placement_contact_nets(cols, nl)))]
     return rmodel.gap_need_tables(pl, nl, geo, allowed), edge_w, cx0, pin_cols, allowed
 
 
@@ -109,24 +121,45 @@ def why_not_routed(rr) -> str:
 
 
 # the packings tried at each width, in order: gate contacts in the channels the engine may use
-# (the middle one and, by default, the top one); then the same, or joined in poly to a same-net
-# neighbour (route/plan.py JOINED); then all in the middle channel (the template without outer
-# pads: a width that routes with it is not given up for them).  One that packs as an earlier one
-# did at the same width is not routed again.  (Measured: gpk_d1 routes at 31 sites with joins
-# beside top pads, not with joins in the middle channel alone.)
-PACKINGS = ("outer", "joined", "middle")
+# (the middle one and, by default, the top one), outer pads on columns with one finger only;
+# then the same, or joined in poly to a same-net neighbour (route/plan.py JOINED); then outer
+# pads on paired columns too (beyond their finger in the pad's row, the poly crossing the other
+# row as that finger's gate), so that neighbours stand staggered, one pad between the rows and
+# one beyond a row; then all in the middle channel (the template without outer pads: a width
+# that routes with it is not given up for them).  The earlier packings come first, so a cell
+# that routed before routes as before.  One that packs as an earlier one did at the same width
+# is not routed again.  (Measured: gpk_d1 routes at 31 sites with joins beside top pads, not
+# with joins in the middle channel alone.)
+PACKINGS = ("outer", "joined", "paired", "middle")
 
 
-def packing(how: str, needs, edge_w, cx0, pin_cols, sites: int, allowed, cross: dict):
-    """z3assign.pack for one of PACKINGS (None: that packing has no column to join)."""
-    if how == "middle":
-        return z3assign.pack([(b, t[MIDDLE]) for b, t in needs], edge_w, cx0, pin_cols, sites, **cross)
+def packing_channels(how: str, cols, allowed) -> list[tuple[str, ...]] | None:
+    """Per column, the channels packing ``how`` (one of PACKINGS but 'middle') lets its gate
+    contact take, out of ``allowed`` (every channel it may take); None when the packing offers
+    nothing the earlier ones did not (no column to join, no paired column with an outer pad)."""
+    def one_finger(c, al):
+        return tuple(a for a in al if not (paired(c) and a not in ("middle", JOINED)))
+    if how == "outer":
+        return [tuple(a for a in one_finger(c, al) if a != JOINED) for c, al in zip(cols, allowed)]
     if how == "joined":
         if not any(JOINED in al for al in allowed):
             return None
-        al = allowed
-    else:
-        al = [tuple(a for a in al if a != JOINED) for al in allowed]
+        return [one_finger(c, al) for c, al in zip(cols, allowed)]
+    if how == "paired":
+        if all(one_finger(c, al) == al for c, al in zip(cols, allowed)):
+            return None
+        return list(allowed)
+    raise ValueError(f"unknown packing {how!r} (one of {', '.join(PACKINGS)})")
+
+
+def packing(how: str, needs, edge_w, cx0, pin_cols, sites: int, allowed, cross: dict, cols=()):
+    """z3assign.pack for one of PACKINGS (None: that packing offers nothing new,
+    :func:`packing_channels`); ``cols`` the placement's columns."""
+    if how == "middle":
+        return z3assign.pack([(b, t[MIDDLE]) for b, t in needs], edge_w, cx0, pin_cols, sites, **cross)
+    al = packing_channels(how, cols, allowed)
+    if al is None:
+        return None
     return z3assign.pack(needs, edge_w, cx0, pin_cols, sites, allowed=al, **cross)
 
 
@@ -197,15 +230,17 @@ def route_placement(pl, nl, geo, extra: list[int], sites: int, left: int = 0, wi
 
 
 def build_cell(cdl_path, start_sites: int | None = None,
-               channels: tuple[str, ...] = ENGINE_CHANNELS) -> tuple[Drawing, EngineReport]:
-    """The cell of ``cdl_path``, its gate contacts in ``channels`` only (the middle one always)."""
+               channels: tuple[str, ...] = ENGINE_CHANNELS,
+               paired_channels: tuple[str, ...] = PAIRED_CHANNELS) -> tuple[Drawing, EngineReport]:
+    """The cell of ``cdl_path``, its gate contacts in ``channels`` only (the middle one always),
+    a paired column's in ``paired_channels`` (in the 'paired' packing)."""
     nl = cdl.read(cdl_path)
     t0 = time.perf_counter()
     pl, geo, method, dens = choose_placement(nl)
     rep = EngineReport(nl.name, min_sites=geo.sites,
                        place_status=pl.info.status if pl.info else "", place_s=time.perf_counter() - t0,
                        place_method=method, place_density=dens)
-    needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels)
+    needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels, paired_channels)
     cols = pl.columns
     sites = start_sites or geo.sites
     wide = sites > JOINT_MAX_SITES
@@ -230,7 +265,7 @@ def build_cell(cdl_path, start_sites: int | None = None,
     while True:
         t1 = time.perf_counter()
         how = PACKINGS[kind]
-        pk = packing(how, needs, edge_w, cx0, pin_cols, sites, allowed, cross)
+        pk = packing(how, needs, edge_w, cx0, pin_cols, sites, allowed, cross, pl.columns)
         stage = "" if how == "outer" else f" {how}"
         if pk is None or pk.extra is None or pk.channels in seen:
             if pk is not None and pk.extra is None:
@@ -266,7 +301,7 @@ def build_cell(cdl_path, start_sites: int | None = None,
             if pending:
                 order += 1
                 pl, geo = pending.pop(0)
-                needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels)
+                needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels, paired_channels)
                 rep.place_method = f"flat, gate order {order}"
                 print(f"{nl.name}: trying gate order {order} of {sites} sites", file=sys.stderr)
                 continue

@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl, spec
-from .engine import ENGINE_CHANNELS, JOINT_MAX_SITES, EngineError, EngineReport, build_cell
+from .engine import ENGINE_CHANNELS, JOINT_MAX_SITES, PAIRED_CHANNELS, EngineError, EngineReport, build_cell
 from .route import maze, z3assign
 from .route.plan import CHANNELS
 from .verify import density
@@ -129,10 +129,12 @@ def write_report(rows: list[CaseRow], path: Path, before: dict | None = None,
         "assignment -> drawing (`amrail.engine`); built, checked and reported by "
         "`python -m amrail.engine_report` (`make engine`), each CDL in a process of its own, "
         "its CPU seconds from `getrusage` there. Packing puts each gate contact in a "
-        f"channel the engine may use ({', '.join(ENGINE_CHANNELS)}; docs/template.md); when such a "
-        "packing does not route, the same width is tried with gate columns joined in poly to a same-net "
-        "neighbour as well ('joined'), then with every contact in the middle channel ('middle'), before "
-        "a site is added (`engine.PACKINGS`). Track assignment is guided (`route/guided.py`): a "
+        f"channel the engine may use ({', '.join(ENGINE_CHANNELS)}; docs/template.md), a column "
+        "holding an nfet and a pfet in the middle one; when such a packing does not route, the same "
+        "width is tried with gate columns joined in poly to a same-net neighbour as well ('joined'), "
+        "then with the pads of such paired columns beyond their finger in any of "
+        f"{', '.join(PAIRED_CHANNELS)} as well ('paired'), then with every contact in the middle "
+        "channel ('middle'), before a site is added (`engine.PACKINGS`). Track assignment is guided (`route/guided.py`): a "
         f"negotiated-congestion maze router (`route/maze.py`) finds a tree per net and keeps an access "
         f"point per pin free, first holding each pin's point ({maze.MAX_ROUNDS} rounds), then, when "
         f"that gives no routing on a cell too wide for the full model, looking for one after each round "

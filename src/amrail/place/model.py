@@ -391,8 +391,12 @@ def allowed_channels(cols, contacted: set[str]) -> list[tuple[str, ...]]:
 def column_channel_problems(cols, c: int, contacted: set[str]) -> list[str]:
     """What keeps column ``c``'s gate contact out of its channel (empty: it fits).
 
-    A 'bottom' pad serves a column with an nfet alone, a 'top' pad one with a pfet alone
-    (a paired column's poly would cross the other row).  The finger beside an outer pad keeps
+    A 'bottom' pad serves a column with an nfet, a 'top' pad one with a pfet: the pad sits
+    beyond that finger, on the gate's own poly, whether the column holds the other row's finger
+    too (a paired column's poly crosses the other row as that finger's gate) or not.  A column
+    without a finger in the pad's row is refused: its poly would cross that row through a hole,
+    which keeps its neighbours' diffusion only difftap.3 apart, closer than poly.4 to the poly.
+    The finger beside an outer pad keeps
     its diffusion licon.14 (n) / licon.9 (p) from the pad's licon: W <= OUTER_W_MAX; so does
     a wider neighbour sharing a strip with it, whose extra diffusion stops poly.4 short of
     this column's gate.  A contacted supply strip beside the pad runs li1 to its rail past
@@ -415,10 +419,9 @@ def column_channel_problems(cols, c: int, contacted: set[str]) -> list[str]:
     if ch == "middle":
         return []
     row = OUTER_ROW[ch]
-    other = "p" if row == "n" else "n"
     f = col.slot(row).finger
-    if f is None or col.slot(other).finger is not None:
-        return [f"column {c}: the {ch} channel takes a column with a {row}fet alone"]
+    if f is None:
+        return [f"column {c}: the {ch} channel takes a column with {'an' if row == 'n' else 'a'} {row}fet"]
     lim = OUTER_W_MAX[ch]
     space = R["licon.14"] if row == "n" else R["licon.9"]
     if f.w_nm > lim:

@@ -64,6 +64,16 @@ CASES = {c.name: c for c in (
                      ("MNB", None, "bottom"), ("MNC", None, "middle")),
          "a bottom pad beside a shared VGND strip at the least width that keeps the strip's li1 "
          "to the rail li.3 from the pad", flips=("MNB",)),
+    Case("ch_pair", (("MNA", "MPA", "bottom"), ("MNB", "MPB", "top")),
+         "paired columns staggered: a bottom pad under one's nfet, a top pad over its neighbour's "
+         "pfet beside a shared VPWR strip at the least width that keeps its li1 to the rail li.3 "
+         "from the pad", flips=("MPA",)),
+    Case("ch_pbmax", (("MNA", "MPA", "bottom"), ("MNB", "MPB", "middle")),
+         "a bottom pad on a paired column with the widest nfet a bottom pad allows, beside a "
+         "middle pad", flips=("MPA",)),
+    Case("ch_ptmax", (("MNA", "MPA", "middle"), ("MNB", "MPB", "top")),
+         "a top pad on a paired column with the widest pfet a top pad allows, beside a middle pad",
+         flips=("MPA",)),
 )}
 
 
@@ -77,6 +87,9 @@ PAST = {
     "ch_tmax_wide": ("ch_tmax", dict(widths={"MPB": OUTER_W_MAX["top"] + STEP,
                                              "MPC": OUTER_W_MAX["top"] + STEP}),
                      "licon.9 + psdm.5a", None),
+    "ch_pbmax_wide": ("ch_pbmax", dict(widths={"MNA": OUTER_W_MAX["bottom"] + STEP}), "licon.14", None),
+    "ch_ptmax_wide": ("ch_ptmax", dict(widths={"MPB": OUTER_W_MAX["top"] + STEP}),
+                      "licon.9 + psdm.5a", None),
     "ch_b042_close": ("ch_b042", dict(closer={2: STEP}), "li.3", "li.3"),
     "ch_t042_close": ("ch_t042", dict(closer={2: STEP}), "li.3", "li.3"),
 }

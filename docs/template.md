@@ -99,9 +99,13 @@ own for the router.
 ### Three gate-contact channels
 
 Each gate column's contact sits in one channel (`Column.channel`): the **middle** one above,
-a **bottom** one under the n row or a **top** one over the p row. A column with an nfet alone
-may take the bottom or the middle channel, one with a pfet alone the top or the middle one, a
-paired column the middle one (`place.model.channel_problems`). Every number below is computed
+a **bottom** one under the n row or a **top** one over the p row. A column with an nfet may
+take the bottom or the middle channel, one with a pfet the top or the middle one; a paired
+column (an nfet and a pfet on one poly) any of the three, its outer pad beyond the finger of
+the pad's row, its poly crossing the other row as that finger's gate. A column with no finger
+in an outer pad's row may not take that pad: its poly would cross the row through a hole,
+whose diffusion on either side keeps only difftap.3 apart, closer than poly.4 to the poly
+(`place.model.channel_problems`). Every number below is computed
 in `src/amrail/route/plan.py` from the rules table:
 
 | item | bottom | top | from |
@@ -123,16 +127,22 @@ among those it may take together with the gaps, the pad rules applying per pair 
 (`route/model.py gap_need_tables`), with as few pads in the middle channel as the width allows
 (a planned crossing between the rows needs width only between two middle pads). When that
 packing does not route, the same width is tried with gate columns joined in poly to a same-net
-neighbour as well (below, "Gates joined in poly"), then with every pad in the middle channel,
-before a site is added (`engine.PACKINGS`). By default the engine uses the middle and top
-channels (`engine.ENGINE_CHANNELS`; `engine.build_cell(..., channels=("bottom", "middle", "top"))`
-for all three): on gpk_d1 the bottom pads put all four inputs'
+neighbour as well (below, "Gates joined in poly"), then with the outer pads of paired columns
+as well ('paired': two neighbours then stand staggered, one pad between the rows and one beyond
+a row, or one beyond each row), then with every pad in the middle channel, before a site is
+added (`engine.PACKINGS`). The earlier packings keep every paired column in the middle
+channel, so a cell that routed before the paired pads routes as before. By default the engine
+uses the middle and top channels for a column of one finger (`engine.ENGINE_CHANNELS`;
+`engine.build_cell(..., channels=("bottom", "middle", "top"))` for all three) and all three
+for a paired one (`engine.PAIRED_CHANNELS`: its gate drives both rows, an inverter or a clocked
+pair, not an input under the n row): on gpk_d1 the bottom pads put all four inputs'
 contacts under the n row, where each leaves only by an mcon and met1 over the row beside the
 evaluation stacks' nets, and the maze never converged at 28-32 sites, while top pads alone
 route it at 31.
 
 The arithmetic that first said W <= 0.70 and 0.75 was confirmed by drawing: 0.705 and 0.755
-are clean, 0.710 and 0.760 are flagged (`tests/test_channels.py`). Which tool judges what:
+are clean, 0.710 and 0.760 are flagged (`tests/test_channels.py`); the same limits hold for a
+paired column's pad (`ch_pbmax`, `ch_ptmax` and one grid step past each). Which tool judges what:
 licon.14 and licon.9 only Magic (the kit's KLayout deck has neither rule); npc only KLayout
 (Magic, reading GDS, derives npc from its poly contacts and never sees a drawn npc); li.3 and
 poly.2 both.
