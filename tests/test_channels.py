@@ -1,4 +1,4 @@
-"""The three gate-contact channels (docs/template.md, route/plan.py): the placement model's
+"""The gate-contact channels (docs/template.md, route/plan.py): the placement model's
 refusals at each new limit, the pad needs of packing, and the proof sweep of fixed test
 placements (amrail.proof.channels): each case at its limits clean in Magic drc(full) and the
 kit's KLayout deck (between taps, mirrored, in a flipped second row, next to hs cells) and
@@ -60,6 +60,65 @@ def test_outer_pads_keep_their_rules_to_the_rails_and_the_flipped_row():
     # the rule arithmetic: nfets beside a bottom pad W <= 0.70, pfets beside a top pad
     # W <= 0.75 (by drawing: 0.705 and 0.755, which the sweep below proves clean)
     assert plan.OUTER_W_MAX == {"bottom": 705, "top": 755}
+
+
+def test_hole_pads_keep_their_rules_to_the_other_pads():
+    """The pads in the other row's hole (plan.HOLE_ROW): licon centred on track 2 (lower) / 6
+    (upper), two tracks from the middle pad's, so that their poly pads stand poly.2 from a
+    middle pad's and from an outer pad's in y; their npc stands npc.2 from the row's npc band;
+    their li1 (li.5 along the gate, as a middle pad's) holds the track's li1 node."""
+    from amrail.template import met1_track
+    lc = R["licon.1"]
+    assert plan.HOLE_LICON_Y == {"lower": (met1_track(2) - lc // 2, met1_track(2) + lc // 2),
+                                 "upper": (met1_track(6) - lc // 2, met1_track(6) + lc // 2)}
+    for ch, outer in (("lower", "bottom"), ("upper", "top")):
+        assert rmodel._apart(rmodel.pad_y(ch), rmodel.pad_y("middle")) >= R["poly.2"], ch
+        assert rmodel._apart(rmodel.pad_y(ch), rmodel.pad_y(outer)) >= R["poly.2"], ch
+        band = (plan.NDIFF_TOP + R["licon.4"], plan.GATE_LICON_Y[1] + R["licon.15"])  # draw_base's band
+        assert rmodel._apart(rmodel.npc_y(ch), band) >= R["npc.2"], ch
+        y0, y1 = plan.HOLE_LICON_Y[ch]
+        node = plan.HOLE_TRACK[ch]
+        assert y0 - R["li.5"] <= node - R["li.1"] // 2 and node + R["li.1"] // 2 <= y1 + R["li.5"]
+    # the outer pad's npc comes within npc.2 of the hole pad's in y: their x distance is the
+    # corner-to-corner one the kit's deck measures (euclidian), on the grid
+    dy = rmodel._apart(rmodel.npc_y("upper"), rmodel.npc_y("top"))
+    assert dy == rmodel._apart(rmodel.npc_y("lower"), rmodel.npc_y("bottom")) == 215
+    dx = rmodel.npc_dx(dy)
+    assert dx == 165 and dx * dx + dy * dy >= R["npc.2"] ** 2 > (dx - GRID_NM) ** 2 + dy * dy
+    assert rmodel.npc_dx(0) == rmodel.npc_dx(-10) == R["npc.2"] and rmodel.npc_dx(R["npc.2"]) == 0
+
+
+@pytest.mark.parametrize("ch,far,space", [("upper", (None, 420), R["licon.9"]),
+                                          ("lower", (420, None), R["licon.14"])])
+def test_a_hole_pad_beside_a_finger_of_its_row_keeps_the_licon_rule(ch, far, space):
+    """A hole pad's neighbour with a finger in the pad's row reaches an end strip (0.265) into
+    the gap: the gap keeps that diffusion licon.9 (p) / licon.14 (n) from the pad's licon (the
+    drawing 5 nm closer is flagged: ch_u_close, ch_l_close); without such a finger the pads'
+    own rules apply; on both sides of the pad alike."""
+    pad_col = (420, None) if ch == "upper" else (None, 420)
+    need = rmodel.END_STRIP + space + R["licon.1"] // 2 - 75
+    assert rmodel.pair_need("middle", 150, far, ch, 150, pad_col) == need
+    assert rmodel.pair_need(ch, 150, pad_col, "middle", 150, far) == need
+    assert need == {"upper": 510, "lower": 465}[ch]
+    # a long gate's centre stands farther from its edge: the poly.4 to its own poly then binds
+    assert rmodel.pair_need("middle", 150, far, ch, 1000, pad_col) == rmodel.END_STRIP + R["poly.4"]
+    # a neighbour with no finger in that row: two middle-height pads apart only
+    same = (420, None) if ch == "upper" else (None, 420)
+    assert rmodel.pair_need("middle", 150, same, ch, 150, pad_col) == rmodel.pad_over(150) + R["poly.2"]
+    assert rmodel.pair_need(ch, 150, pad_col, ch, 150, pad_col) == 2 * rmodel.pad_over(150) + R["poly.2"]
+
+
+def test_model_refuses_hole_pads_on_columns_they_do_not_serve():
+    """An upper pad takes a column with an nfet and no pfet, a lower pad one with a pfet and no
+    nfet: a finger in the pad's row would lie under it."""
+    assert _problems("ch_u") == [] and _problems("ch_l") == []
+    bad = _problems("ch_u", _with_channel("ch_u", 3, "upper"))        # the paired inverter
+    assert len(bad) == 1 and "the upper channel takes a column with an nfet and no pfet" in bad[0], bad
+    bad = _problems("ch_u", _with_channel("ch_u", 0, "upper"))        # a pfet alone
+    assert len(bad) == 1 and "the upper channel takes a column with an nfet and no pfet" in bad[0], bad
+    bad = _problems("ch_l", _with_channel("ch_l", 2, "lower"))        # an nfet alone
+    assert len(bad) == 1 and "the lower channel takes a column with a pfet and no nfet" in bad[0], bad
+    assert _problems("ch_u", _with_channel("ch_u", 0, "lower")) == []
 
 
 @needs_tools

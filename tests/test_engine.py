@@ -363,11 +363,11 @@ def test_pack_chooses_channels():
         pack(needs, 1300, cx, [False] * 3, sites=4, allowed=[("middle",), ("middle",), ("top",)])
 
 
-def test_packings_offer_paired_pads_after_the_earlier_ones():
-    """engine.PACKINGS in order: 'outer' keeps every paired column in the middle channel and
-    joins nothing, 'joined' adds the joins, 'paired' adds the outer pads of paired columns
-    (none of the earlier packings offers them), 'middle' last; a packing with nothing new to
-    offer is None, an unknown one refused."""
+def test_packings_offer_staggered_pads_after_the_earlier_ones():
+    """engine.PACKINGS in order: 'outer' keeps every paired column in the middle channel, no pad
+    in a hole, and joins nothing; 'joined' adds the joins; 'staggered' adds the outer pads of
+    paired columns and the pads in the other row's hole (none of the earlier packings offers
+    them); 'middle' last.  A packing with nothing new to offer is None, an unknown one refused."""
     from amrail import engine
     from amrail.place import check as pcheck
     from amrail.place.model import Column, Slot
@@ -375,26 +375,45 @@ def test_packings_offer_paired_pads_after_the_earlier_ones():
     pl, nl = C.placement(C.CASES["ch_pair"])
     geo = pcheck.validate(pl, nl)
     _, _, _, _, allowed = engine.pack_inputs(pl, nl, geo)
-    assert engine.PACKINGS == ("outer", "joined", "paired", "middle")
-    # A (paired, signal strips beside both fingers) may take any channel; B's VGND end strip
-    # keeps it out of the bottom one
+    assert engine.PACKINGS == ("outer", "joined", "staggered", "middle")
+    # A (paired, signal strips beside both fingers) may take any outer channel; B's VGND end
+    # strip keeps it out of the bottom one
     assert allowed == [("bottom", "middle", "top"), ("middle", "top")]
     assert engine.packing_channels("outer", pl.columns, allowed) == [("middle",), ("middle",)]
     assert engine.packing_channels("joined", pl.columns, allowed) is None      # nothing to join
-    assert engine.packing_channels("paired", pl.columns, allowed) == allowed
+    assert engine.packing_channels("staggered", pl.columns, allowed) == allowed
     # the engine's channels for columns of one finger; paired_channels for paired ones
-    _, _, _, _, only_mid = engine.pack_inputs(pl, nl, geo, paired_channels=("middle",))
+    _, _, _, _, only_mid = engine.pack_inputs(pl, nl, geo, hole_channels=(), paired_channels=("middle",))
     assert only_mid == [("middle",), ("middle",)]
-    assert engine.packing_channels("paired", pl.columns, only_mid) is None
-    # a column of one finger keeps its outer channel in every packing
-    f = pl.columns[1].p.finger
-    cols = (pl.columns[0], Column(Slot(), Slot(f), "middle"))
+    assert engine.packing_channels("staggered", pl.columns, only_mid) is None
+    # a column of one finger keeps its outer channel in every packing, its hole channel in
+    # the staggered one only
+    pl, nl = C.placement(C.CASES["ch_u"])
+    geo = pcheck.validate(pl, nl)
+    _, _, _, _, allowed = engine.pack_inputs(pl, nl, geo)
+    assert allowed[1] == ("middle", "upper") and allowed[0] == ("lower", "middle")
+    assert engine.packing_channels("outer", pl.columns, allowed)[:2] == [("middle",), ("middle",)]
+    assert engine.packing_channels("staggered", pl.columns, allowed) == allowed
+    _, _, _, _, no_holes = engine.pack_inputs(pl, nl, geo, hole_channels=())
+    assert no_holes[:2] == [("middle",), ("middle",)]
+    f = pl.columns[0].p.finger
+    cols = (pl.columns[1], Column(Slot(), Slot(f), "middle"))
     al = [("middle",), ("middle", "top", "joined")]
     assert engine.packing_channels("outer", cols, al) == [("middle",), ("middle", "top")]
     assert engine.packing_channels("joined", cols, al) == al
-    assert engine.packing_channels("paired", cols, al) is None
+    assert engine.packing_channels("staggered", cols, al) is None
     with pytest.raises(ValueError, match="unknown packing 'side'"):
         engine.packing_channels("side", cols, al)
+
+
+def test_pack_codes_keep_the_earlier_channels():
+    """z3's channel codes in pack: bottom, middle, top and joined keep the codes they had
+    before the hole channels, so that a packing offering none of those is the same formula
+    (z3's answer among equal optima depends on the constants); every channel has one."""
+    from amrail.route import z3assign
+    from amrail.route.plan import CHANNELS, JOINED
+    assert z3assign.PACK_CODES[:4] == ("bottom", "middle", "top", JOINED)
+    assert sorted(z3assign.PACK_CODES) == sorted(CHANNELS + (JOINED,))
 
 
 def test_pack_plans_channel_crossings():
@@ -445,7 +464,7 @@ def test_an_over_full_cell_says_where():
     nl = cdl.read(CASES_DIR / "mux2.cdl")
     pl, geo, _, _ = engine.choose_placement(nl)
     # paired columns in the middle channel, as the engine's first two packings put them
-    needs, edge_w, cx0, pin_cols, allowed = engine.pack_inputs(pl, nl, geo, paired_channels=("middle",))
+    needs, edge_w, cx0, pin_cols, allowed = engine.pack_inputs(pl, nl, geo, hole_channels=(), paired_channels=("middle",))
     pk = z3assign.pack(needs, edge_w, cx0, pin_cols, 8, allowed=allowed)
     d, rr = engine.route_placement(engine.with_channels(pl, pk.channels), nl, geo, pk.extra, 8,
                                    wide=True)

@@ -29,7 +29,7 @@ def packed(case: str, sites: int):
     if ORDER.get(case, 1) > 1:
         pl, geo = engine.alternative_placements(nl, pl, geo.sites)[ORDER[case] - 2]
     # paired columns in the middle channel, as the engine's first two packings put them
-    needs, edge_w, cx0, pin_cols, allowed = engine.pack_inputs(pl, nl, geo, paired_channels=("middle",))
+    needs, edge_w, cx0, pin_cols, allowed = engine.pack_inputs(pl, nl, geo, hole_channels=(), paired_channels=("middle",))
     pk = z3assign.pack(needs, edge_w, cx0, pin_cols, sites, allowed=allowed)
     assert pk.extra is not None, pk.status
     cell = rmodel.build_cell(engine.with_channels(pl, pk.channels), nl, geo, pk.extra, sites)

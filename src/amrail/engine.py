@@ -22,7 +22,7 @@ from .route import draw as rdraw
 from .route import guided, maze
 from .route import model as rmodel
 from .route import z3assign
-from .route.plan import JOINED
+from .route.plan import JOINED, OUTER_ROW
 from . import template as T
 
 MAX_RETRIES = 4
@@ -33,9 +33,13 @@ MIDDLE = ("middle", "middle")
 # row, beside the evaluation stacks' own nets; the maze kept 108-238 conflicts at 28-32 sites
 # on met1 tracks 0.555-1.295 between a_h, a_l, b_h and b_l, where top pads alone route at 31
 ENGINE_CHANNELS = ("middle", "top")
-# the channels a paired column (an nfet and a pfet on one poly) may take in the 'paired' packing
-# (PACKINGS): all three.  Its gate drives both rows (an inverter, a clocked pair), so a bottom
-# pad there is not the input under the n row that kept the bottom channel out of ENGINE_CHANNELS
+# what the 'staggered' packing (PACKINGS) adds.  A column of one finger may put its pad in the
+# other row's hole (route/plan.py HOLE_ROW: 'upper' over an nfet alone, 'lower' under a pfet
+# alone).  A paired column (an nfet and a pfet on one poly) may take any outer channel, beyond
+# its finger in the pad's row: its gate drives both rows (an inverter, a clocked pair), so a
+# bottom pad there is not the input under the n row that kept the bottom channel out of
+# ENGINE_CHANNELS
+HOLE_CHANNELS = ("lower", "upper")
 PAIRED_CHANNELS = ("bottom", "middle", "top")
 ALT_PLACEMENTS = 4      # other gate orders tried at the placement's own width before a site is
                         # added (flat placements of narrow cells; cpsat.alternatives, in its order)
@@ -87,12 +91,13 @@ def paired(col) -> bool:
 
 
 def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = ENGINE_CHANNELS,
+                hole_channels: tuple[str, ...] = HOLE_CHANNELS,
                 paired_channels: tuple[str, ...] = PAIRED_CHANNELS):
     """What gate-contact packing (z3assign.pack) takes from a placement: each interior gap's
     (base, {channel pair: need}), the fixed width (edge gaps and gate lengths), each gate centre
     before packing, which gate columns carry an input pin, and the channels each column's gate
-    contact may take (place.model.allowed_channels): ``channels``, and ``paired_channels`` on a
-    paired column."""
+    contact may take (place.model.allowed_channels): ``channels`` and ``hole_channels`` on a
+    column of one finger, ``paired_channels`` on a paired one."""
     cols = pl.columns
     edge_w = geo.gaps[0] + geo.gaps[-1] + sum(c.l_nm for c in cols)
     cx0, x = [], geo.gaps[0]
@@ -103,7 +108,7 @@ def pack_inputs(pl, nl, geo, channels: tuple[str, ...] = ENGINE_CHANNELS,
         x += c.l_nm
     sup = nl.supplies()
     pin_cols = [c.gate in nl.ports and c.gate not in sup for c in cols]
-    allowed = [tuple(a for a in al if a in (paired_channels if paired(c) else channels)
+    allowed = [tuple(a for a in al if a in (paired_channels if paired(c) else channels + hole_channels)
                      or a in ("middle", JOINED))
                for c, al in zip(cols, pmodel.allowed_channels(cols, pmodel.placement_contact_nets(cols, nl)))]
     return rmodel.gap_need_tables(pl, nl, geo, allowed), edge_w, cx0, pin_cols, allowed
@@ -121,32 +126,32 @@ def why_not_routed(rr) -> str:
 
 
 # the packings tried at each width, in order: gate contacts in the channels the engine may use
-# (the middle one and, by default, the top one), outer pads on columns with one finger only;
-# then the same, or joined in poly to a same-net neighbour (route/plan.py JOINED); then outer
-# pads on paired columns too (beyond their finger in the pad's row, the poly crossing the other
-# row as that finger's gate), so that neighbours stand staggered, one pad between the rows and
-# one beyond a row; then all in the middle channel (the template without outer pads: a width
-# that routes with it is not given up for them).  The earlier packings come first, so a cell
-# that routed before routes as before.  One that packs as an earlier one did at the same width
-# is not routed again.  (Measured: gpk_d1 routes at 31 sites with joins beside top pads, not
-# with joins in the middle channel alone.)
-PACKINGS = ("outer", "joined", "paired", "middle")
+# (the middle one and, by default, the top one), outer pads on columns of one finger only;
+# then the same, or joined in poly to a same-net neighbour (route/plan.py JOINED); then
+# staggered as well: pads in the other row's hole on columns of one finger, outer pads on
+# paired columns (HOLE_CHANNELS, PAIRED_CHANNELS), so that neighbours' pads stand at different
+# heights; then all in the middle channel (the template without outer pads: a width that routes
+# with it is not given up for them).  The earlier packings come first, so a cell that routed
+# before the staggered pads routes as before.  One that packs as an earlier one did at the same
+# width is not routed again.  (Measured: gpk_d1 routes at 31 sites with joins beside top pads,
+# not with joins in the middle channel alone.)
+PACKINGS = ("outer", "joined", "staggered", "middle")
 
 
 def packing_channels(how: str, cols, allowed) -> list[tuple[str, ...]] | None:
     """Per column, the channels packing ``how`` (one of PACKINGS but 'middle') lets its gate
     contact take, out of ``allowed`` (every channel it may take); None when the packing offers
-    nothing the earlier ones did not (no column to join, no paired column with an outer pad)."""
-    def one_finger(c, al):
-        return tuple(a for a in al if not (paired(c) and a not in ("middle", JOINED)))
+    nothing the earlier ones did not (no column to join, no staggered pad)."""
+    def first(c, al):
+        return tuple(a for a in al if a in ("middle", JOINED) or (not paired(c) and a in OUTER_ROW))
     if how == "outer":
-        return [tuple(a for a in one_finger(c, al) if a != JOINED) for c, al in zip(cols, allowed)]
+        return [tuple(a for a in first(c, al) if a != JOINED) for c, al in zip(cols, allowed)]
     if how == "joined":
         if not any(JOINED in al for al in allowed):
             return None
-        return [one_finger(c, al) for c, al in zip(cols, allowed)]
-    if how == "paired":
-        if all(one_finger(c, al) == al for c, al in zip(cols, allowed)):
+        return [first(c, al) for c, al in zip(cols, allowed)]
+    if how == "staggered":
+        if all(first(c, al) == al for c, al in zip(cols, allowed)):
             return None
         return list(allowed)
     raise ValueError(f"unknown packing {how!r} (one of {', '.join(PACKINGS)})")
@@ -231,16 +236,18 @@ def route_placement(pl, nl, geo, extra: list[int], sites: int, left: int = 0, wi
 
 def build_cell(cdl_path, start_sites: int | None = None,
                channels: tuple[str, ...] = ENGINE_CHANNELS,
+               hole_channels: tuple[str, ...] = HOLE_CHANNELS,
                paired_channels: tuple[str, ...] = PAIRED_CHANNELS) -> tuple[Drawing, EngineReport]:
     """The cell of ``cdl_path``, its gate contacts in ``channels`` only (the middle one always),
-    a paired column's in ``paired_channels`` (in the 'paired' packing)."""
+    in the 'staggered' packing also a column of one finger's in ``hole_channels`` and a paired
+    column's in ``paired_channels``."""
     nl = cdl.read(cdl_path)
     t0 = time.perf_counter()
     pl, geo, method, dens = choose_placement(nl)
     rep = EngineReport(nl.name, min_sites=geo.sites,
                        place_status=pl.info.status if pl.info else "", place_s=time.perf_counter() - t0,
                        place_method=method, place_density=dens)
-    needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels, paired_channels)
+    needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels, hole_channels, paired_channels)
     cols = pl.columns
     sites = start_sites or geo.sites
     wide = sites > JOINT_MAX_SITES
@@ -301,7 +308,7 @@ def build_cell(cdl_path, start_sites: int | None = None,
             if pending:
                 order += 1
                 pl, geo = pending.pop(0)
-                needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels, paired_channels)
+                needs, edge_w, cx0, pin_cols, allowed = pack_inputs(pl, nl, geo, channels, hole_channels, paired_channels)
                 rep.place_method = f"flat, gate order {order}"
                 print(f"{nl.name}: trying gate order {order} of {sites} sites", file=sys.stderr)
                 continue

@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl, spec
-from .engine import ENGINE_CHANNELS, JOINT_MAX_SITES, PAIRED_CHANNELS, EngineError, EngineReport, build_cell
+from .engine import ENGINE_CHANNELS, HOLE_CHANNELS, JOINT_MAX_SITES, PAIRED_CHANNELS, EngineError, EngineReport, build_cell
 from .route import maze, z3assign
 from .route.plan import CHANNELS
 from .verify import density
@@ -132,8 +132,9 @@ def write_report(rows: list[CaseRow], path: Path, before: dict | None = None,
         f"channel the engine may use ({', '.join(ENGINE_CHANNELS)}; docs/template.md), a column "
         "holding an nfet and a pfet in the middle one; when such a packing does not route, the same "
         "width is tried with gate columns joined in poly to a same-net neighbour as well ('joined'), "
-        "then with the pads of such paired columns beyond their finger in any of "
-        f"{', '.join(PAIRED_CHANNELS)} as well ('paired'), then with every contact in the middle "
+        "then staggered as well ('staggered': a column of one finger may put its pad in the other "
+        f"row's hole, {', '.join(HOLE_CHANNELS)}; a paired column beyond its finger in any of "
+        f"{', '.join(PAIRED_CHANNELS)}), then with every contact in the middle "
         "channel ('middle'), before a site is added (`engine.PACKINGS`). Track assignment is guided (`route/guided.py`): a "
         f"negotiated-congestion maze router (`route/maze.py`) finds a tree per net and keeps an access "
         f"point per pin free, first holding each pin's point ({maze.MAX_ROUNDS} rounds), then, when "
@@ -148,7 +149,7 @@ def write_report(rows: list[CaseRow], path: Path, before: dict | None = None,
         "'Gates joined in poly').", "",
         "| cell | T | sites | before: sites | CPU s | before: CPU s | signal met1 um^2 (share) "
         "| before: signal met1 | placement (density) | attempts (sites stage status s) | router "
-        "| gate contacts bottom / middle / top | gates / site (hs median) | checks |",
+        f"| gate contacts {' / '.join(CHANNELS)} | gates / site (hs median) | checks |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     hs = density.hs_medians()
     for r in rows:

@@ -47,8 +47,8 @@ from ..rules import GRID_NM, R
 
 # largest finger width each row of the template holds (nm)
 from ..route.plan import ROW_W_MAX  # noqa: E402  (the rows the engine draws)
-from ..route.plan import (CHANNELS, GATE_LICON_Y, JOINED, OUTER_LICON_Y, OUTER_ROW,  # noqa: E402
-                          OUTER_W_MAX, ROW_SUPPLY, SUPPLY_STUB_CLEAR)
+from ..route.plan import (CHANNELS, GATE_LICON_Y, HOLE_LICON_Y, HOLE_ROW, JOINED,  # noqa: E402
+                          OUTER_LICON_Y, OUTER_ROW, OUTER_W_MAX, ROW_SUPPLY, SUPPLY_STUB_CLEAR)
 END = strip_width(True, True, False)             # contacted end strip, 0.265
 SHARED_C = strip_width(True, False, True)        # contacted shared strip, 0.28
 SHARED_U = strip_width(False, False, True)       # uncontacted shared strip, 0.21
@@ -170,8 +170,9 @@ EMPTY = Slot()
 @dataclass(frozen=True)
 class Column:
     """A gate column: its nfet and pfet slots and the channel of its gate contact
-    (route/plan.py CHANNELS: 'bottom' under the n row, 'middle' between the rows, 'top'
-    over the p row; see :func:`channel_problems` for which column may take which)."""
+    (route/plan.py CHANNELS: 'bottom' under the n row, 'lower' in the n row's hole over a
+    pfet alone, 'middle' between the rows, 'upper' in the p row's hole over an nfet alone,
+    'top' over the p row; see :func:`channel_problems` for which column may take which)."""
     n: Slot = EMPTY
     p: Slot = EMPTY
     channel: str = "middle"
@@ -418,6 +419,16 @@ def column_channel_problems(cols, c: int, contacted: set[str]) -> list[str]:
         return [f"column {c}: unknown channel {ch!r} (one of {', '.join(CHANNELS + (JOINED,))})"]
     if ch == "middle":
         return []
+    if ch in HOLE_ROW:
+        # the pad sits in the hole of the row the column has no finger in, its poly coming
+        # from the column's finger in the other row; the gaps keep the neighbours' diffusion
+        # in that row clear of it (route.model.pair_need)
+        hole = HOLE_ROW[ch]
+        other = "p" if hole == "n" else "n"
+        if col.slot(hole).finger is not None or col.slot(other).finger is None:
+            return [f"column {c}: the {ch} channel takes a column with {'an' if other == 'n' else 'a'} "
+                    f"{other}fet and no {hole}fet"]
+        return []
     row = OUTER_ROW[ch]
     f = col.slot(row).finger
     if f is None:
@@ -458,4 +469,6 @@ def column_channel_problems(cols, c: int, contacted: set[str]) -> list[str]:
 
 def channel_licon_y(channel: str) -> tuple[int, int]:
     """y extent of a gate licon in ``channel``."""
-    return GATE_LICON_Y if channel in ("middle", JOINED) else OUTER_LICON_Y[channel]
+    if channel in ("middle", JOINED):
+        return GATE_LICON_Y
+    return HOLE_LICON_Y[channel] if channel in HOLE_LICON_Y else OUTER_LICON_Y[channel]

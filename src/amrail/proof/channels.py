@@ -1,16 +1,19 @@
-"""Proof of the three gate-contact channels (docs/template.md): fixed test placements whose
-gate contacts sit in the bottom, middle and top channels, packed, drawn and routed by the
-engine's own code (engine.route_placement), then checked as every cell is (between taps,
+"""Proof of the gate-contact channels (docs/template.md): fixed test placements whose gate
+contacts sit in the bottom, lower, middle, upper and top channels, packed, drawn and routed by
+the engine's own code (engine.route_placement), then checked as every cell is (between taps,
 mirrored, in a flipped second row, next to hs cells: Magic drc(full), the kit's KLayout deck,
 netgen LVS against the CDL in tests/cases/channels/).
 
 A case names its columns left to right, each as (nfet, pfet, channel) by device name; the
 orientation of every finger follows from its neighbours (:func:`placement`).  Each limit a
-channel adds has a case at it (clean) and is taken one grid step past it (:func:`past`): a
-finger 5 nm wider than a pad allows, which the placement check refuses and Magic flags
-(licon.14 / licon.9 + psdm.5a: the kit's KLayout deck has no such rule), and two outer pads
-5 nm closer than their pitch, which pad_problems refuses and both tools flag (li.3).  A supply
-strip 5 nm narrower than its pad needs is refused by pad_problems and by the drawing itself.
+channel adds has a case at it (clean) and is taken one grid step past it (PAST): a finger 5 nm
+wider than an outer pad allows (on a column of one finger and on a paired one), which the
+placement check refuses and Magic flags (licon.14 / licon.9 + psdm.5a: the kit's KLayout deck
+has no such rule); a pad in the other row's hole 5 nm closer to a neighbour's diffusion in that
+row than its gap needs, which pad_problems refuses and Magic flags (the same rules); and two
+outer pads 5 nm closer than their pitch, which pad_problems refuses and both tools flag (li.3).
+A supply strip 5 nm narrower than its pad needs is refused by pad_problems and by the drawing
+itself.
 
     from amrail.proof.channels import CASES, build
     d, rr = build(CASES["ch_b042"])
@@ -27,7 +30,7 @@ from ..engine import route_placement
 from ..place import check as pcheck
 from ..place.model import EMPTY, Column, Placement, Slot, fingers, geometry
 from ..route import model as rmodel
-from ..route.plan import OUTER_W_MAX
+from ..route.plan import CHANNELS, OUTER_W_MAX
 from ..rules import GRID_NM
 
 CASES_DIR = Path(__file__).resolve().parents[3] / "tests" / "cases" / "channels"
@@ -74,6 +77,19 @@ CASES = {c.name: c for c in (
     Case("ch_ptmax", (("MNA", "MPA", "middle"), ("MNB", "MPB", "top")),
          "a top pad on a paired column with the widest pfet a top pad allows, beside a middle pad",
          flips=("MPA",)),
+    Case("ch_u", ((None, "MPRE", "middle"), ("MA", None, "upper"), ("MB", None, "upper"),
+                  ("MN", "MP", "middle")),
+         "upper pads (the p row's hole over nfets of W 1.0) beside a pfet's diffusion and beside "
+         "a VPWR strip at the least gap licon.9 allows, two upper pads at their least pitch"),
+    Case("ch_l", ((None, "MPA", "lower"), (None, "MPB", "lower"), ("MNA", None, "middle"),
+                  ("MNB", None, "middle")),
+         "lower pads (the n row's hole under pfets of W 0.84) at their least pitch, beside a "
+         "VGND strip at the least gap licon.14 allows"),
+    Case("ch_lb", ((None, "MPA", "lower"), (None, "MPB", "lower"), ("MNA", None, "bottom"),
+                   ("MNB", None, "middle")),
+         "a lower pad beside a bottom pad at the least gap licon.14 allows (their npc, 0.215 apart "
+         "in y, stand farther apart in x than npc.2 asks corner to corner)",
+         flips=("MNA",)),
 )}
 
 
@@ -90,6 +106,8 @@ PAST = {
     "ch_pbmax_wide": ("ch_pbmax", dict(widths={"MNA": OUTER_W_MAX["bottom"] + STEP}), "licon.14", None),
     "ch_ptmax_wide": ("ch_ptmax", dict(widths={"MPB": OUTER_W_MAX["top"] + STEP}),
                       "licon.9 + psdm.5a", None),
+    "ch_u_close": ("ch_u", dict(closer={1: STEP}), "licon.9 + psdm.5a", None),
+    "ch_l_close": ("ch_l", dict(closer={2: STEP}), "licon.14", None),
     "ch_b042_close": ("ch_b042", dict(closer={2: STEP}), "li.3", "li.3"),
     "ch_t042_close": ("ch_t042", dict(closer={2: STEP}), "li.3", "li.3"),
 }
@@ -196,14 +214,14 @@ def report(at: dict, past: dict, built: dict) -> str:
              "drawn and routed by the engine's code; checked between taps and in the abutment array "
              "(mirrored, flipped second row, hs tap/inv_1/nand2_1) by Magic `drc(full)` and the kit's "
              "KLayout deck, and by netgen LVS against the CDL (`python -m amrail.proof.channels`).", "",
-             "| case | at its limits | sites | gate contacts bottom / middle / top | outer pad pitch (um) | checks |",
+             f"| case | at its limits | sites | gate contacts {' / '.join(CHANNELS)} | pad pitch beyond the middle channel (um) | checks |",
              "|---|---|---|---|---|---|"]
     for n, c in CASES.items():
         d, _ = built[n]
         ch = gate_contact_channels(d)
         pitch = ", ".join(f"{k} {p / 1000:.3f}" for k, p in pad_pitch(c)) or "-"
         lines.append(f"| {n} | {c.what} | {d.boundary.x1 // T.SITE_W} | "
-                     f"{' / '.join(str(ch[k]) for k in ('bottom', 'middle', 'top'))} | {pitch} | {at[n].line()} |")
+                     f"{' / '.join(str(ch[k]) for k in CHANNELS)} | {pitch} | {at[n].line()} |")
     lines += ["", "One grid step past a limit, drawn with the model's checks off (the model refuses each):", "",
               "| drawing | past | Magic (taps / abutment) | KLayout |", "|---|---|---|---|"]
     for n, (case, kw, m_rule, k_rule) in PAST.items():

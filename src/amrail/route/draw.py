@@ -15,21 +15,22 @@ from ..row import draw_frame
 from ..place.model import channel_licon_y
 from .model import (GATE_LI, GATE_LICON_Y, LC, PAD_HX, Box, Cell, Fixed, diff_rows, pad_y, poly_y,
                     strip_diff_y, stub_licon_range, supply_licon_range)
-from .plan import (CHANNELS, JOIN_Y, JOINED, OUTER_LI_HX, OUTER_LI_Y, OUTER_ROW, P_BOT, ROW_SUPPLY,
+from .plan import (CHANNELS, HOLE_ROW, JOIN_Y, JOINED, OUTER_LI_HX, OUTER_LI_Y, OUTER_ROW, ROW_SUPPLY,
                    STUB_LI_LIMIT, SUPPLY_STUB_CLEAR)
 
 
 def gate_contact_channels(d: Drawing) -> dict[str, int]:
-    """Gate contacts (licons on poly) of a drawing by channel: below the n row's top edge
-    (bottom), between the rows (middle), above the p row's bottom edge (top)."""
+    """Gate contacts (licons on poly) of a drawing by channel: the channel whose licon height
+    (place.model.channel_licon_y) is nearest the licon's centre."""
     polys = [r for layer, r in d.shapes if layer == "poly"]
     out = dict.fromkeys(CHANNELS, 0)
+    centre = {ch: sum(channel_licon_y(ch)) // 2 for ch in CHANNELS}
     for layer, r in d.shapes:
         if layer != "licon1" or not any(p.x0 <= r.x0 and r.x1 <= p.x1 and p.y0 <= r.y0 and r.y1 <= p.y1
                                          for p in polys):
             continue
         cy = (r.y0 + r.y1) // 2
-        out["bottom" if cy < NDIFF_TOP else "top" if cy > P_BOT else "middle"] += 1
+        out[min(CHANNELS, key=lambda ch: abs(cy - centre[ch]))] += 1
     return out
 
 
@@ -74,6 +75,14 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
         d.add("licon1", Rect(c.cx - LC // 2, ly0, c.cx + LC // 2, ly1))
         if c.channel == "middle":
             gl = d.add("li1", Rect(c.cx - R["li.1"] // 2, GATE_LI[0], c.cx + R["li.1"] // 2, GATE_LI[1]))
+        elif c.channel in HOLE_ROW:
+            # a pad in the other row's hole: li1 as a middle pad's (li.5 along the gate), its
+            # own npc as an outer pad's (merged with its channel's neighbours)
+            gl = d.add("li1", Rect(c.cx - R["li.1"] // 2, ly0 - R["li.5"], c.cx + R["li.1"] // 2,
+                                   ly1 + R["li.5"]))
+            e = R["licon.15"]
+            outer_npc.setdefault(c.channel, []).append(
+                Rect(c.cx - LC // 2 - e, ly0 - e, c.cx + LC // 2 + e, ly1 + e))
         else:
             y0, y1 = OUTER_LI_Y[c.channel]
             gl = d.add("li1", Rect(c.cx - OUTER_LI_HX, y0, c.cx + OUTER_LI_HX, y1))

@@ -23,6 +23,7 @@ pin point (x on a li1 column, y on a track).
 from __future__ import annotations
 
 import dataclasses
+import math
 from dataclasses import dataclass
 
 from .. import template as T
@@ -30,9 +31,10 @@ from ..cdl.reader import Netlist
 from ..template import NDIFF_TOP
 from ..place.model import (Geometry, Placement, channel_licon_y, placement_contact_nets,
                            row_strips, shared_contact_x, strip_kind)
+from ..pcell.fet import strip_width
 from ..rules import GRID_NM, R, area_nm2, snap_up
-from .plan import (GATE_LICON_Y, JOIN_Y, JOINED, LC, OUTER_LI_HX, OUTER_ROW, P_BOT, P_TOP_MAX, ROW_SUPPLY,
-                   SUPPLY_STUB_CLEAR)
+from .plan import (GATE_LICON_Y, HOLE_LICON_SPACE, HOLE_ROW, JOIN_Y, JOINED, LC, OUTER_LI_HX, OUTER_ROW,
+                   P_BOT, P_TOP_MAX, ROW_SUPPLY, SUPPLY_STUB_CLEAR)
 
 PAD_HX = LC // 2 + R["licon.8"]                                  # pad half width across the gate
 PAD_HY = LC // 2 + R["licon.8a"]                                 # pad half height along it
@@ -119,26 +121,71 @@ def _widths(col) -> tuple[int | None, int | None]:
     return (col.n.finger.w_nm if col.n.finger else None, col.p.finger.w_nm if col.p.finger else None)
 
 
+# a neighbour's diffusion in the row of a hole pad is an end strip, END wide from its gate
+END_STRIP = strip_width(True, True, False)
+NPC_HALF = LC // 2 + R["licon.15"]          # an outer or hole pad's own npc around its licon
+
+
+def npc_y(channel: str) -> tuple[int, int] | None:
+    """y extent of the npc a pad in ``channel`` draws around its licon (licon.15); None for the
+    middle channel and a joined column (the row's npc band covers them)."""
+    if channel in ("middle", JOINED):
+        return None
+    y0, y1 = channel_licon_y(channel)
+    return y0 - R["licon.15"], y1 + R["licon.15"]
+
+
+def npc_dx(dy: int) -> int:
+    """Least x distance (on the grid) between two npc rectangles ``dy`` apart in y for npc.2,
+    measured as the kit's deck measures it (euclidian: corner to corner)."""
+    s = R["npc.2"]
+    if dy <= 0:
+        return s
+    if dy >= s:
+        return 0
+    return snap_up(math.isqrt(s * s - dy * dy - 1) + 1)
+
+
+def hole_need(ch: str, l_pad: int, far_half: int, ws_other) -> int:
+    """Least gap beside a pad in the other row's hole (``ch`` in plan.HOLE_ROW) for the
+    neighbour's finger in that row (``ws_other``: its (n, p) widths), whose end strip reaches
+    END_STRIP into the gap: its diffusion keeps licon.14 (n) / licon.9 (p) from the pad's licon
+    and poly.4 from the pad and from the column's own poly (which crosses that row to the pad).
+    ``far_half``: the pad column's gate edge to its centre on the gap's side; 0 when the
+    neighbour has no finger in that row."""
+    if ch not in HOLE_ROW or ws_other[0 if HOLE_ROW[ch] == "n" else 1] is None:
+        return 0
+    return END_STRIP + max(HOLE_LICON_SPACE[ch] + LC // 2 - far_half,
+                           R["poly.4"] + PAD_HX - far_half, R["poly.4"])
+
+
 def pair_need(ch_a: str, l_a: int, ws_a, ch_b: str, l_b: int, ws_b) -> int:
     """Least gate-edge-to-gate-edge gap between neighbouring columns a (left) and b for their
     gate pads: poly.2 between two pads of one channel (and li.3 between two outer pads' li1,
-    each OUTER_LI_HX wide on either side of its centre), and poly.2 from a pad to the other
-    column's poly wherever that poly comes within poly.2 of the pad in y."""
+    each OUTER_LI_HX wide on either side of its centre), poly.2 from a pad to the other
+    column's poly wherever that poly comes within poly.2 of the pad in y, npc.2 between the
+    npc of two pads of different channels that come within npc.2 of each other in y (a pad's
+    npc merges with one of its own channel's), and a pad in the other row's hole kept from the
+    neighbour's diffusion in that row (:func:`hole_need`)."""
     if ch_b == JOINED:
         # b's gate is a's, joined by a poly bar at the middle licon's height: one poly shape
         return 0 if ch_a in ("middle", JOINED) else NO_JOIN
     oa = 0 if ch_a == JOINED else pad_over(l_a)
     ob = pad_over(l_b)
+    half_a, half_b = l_a - l_a // 2, l_b // 2           # gate edge to centre, on the gap's side
     need = 0
     if ch_a == ch_b:
         need = oa + ob + R["poly.2"]
-        if ch_a != "middle":
-            need = max(need, 2 * OUTER_LI_HX + R["li.3"] - (l_a - l_a // 2) - l_b // 2)
+        if ch_a in OUTER_ROW:
+            need = max(need, 2 * OUTER_LI_HX + R["li.3"] - half_a - half_b)
     if _apart(pad_y(ch_a), poly_y(ch_b, *ws_b)) < R["poly.2"]:
         need = max(need, oa + R["poly.2"])
     if _apart(pad_y(ch_b), poly_y(ch_a, *ws_a)) < R["poly.2"]:
         need = max(need, ob + R["poly.2"])
-    return need
+    na, nb = npc_y(ch_a), npc_y(ch_b)
+    if ch_a != ch_b and na and nb and _apart(na, nb) < R["npc.2"]:
+        need = max(need, 2 * NPC_HALF + npc_dx(_apart(na, nb)) - half_a - half_b)
+    return max(need, hole_need(ch_a, l_a, half_a, ws_b), hole_need(ch_b, l_b, half_b, ws_a))
 
 
 def supply_need(a, b, contacted: set[str]) -> int:

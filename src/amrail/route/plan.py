@@ -18,11 +18,19 @@ N_BOT_MIN = DIFF_Y_MIN
 ROW_W_MAX = {"n": NDIFF_TOP - N_BOT_MIN, "p": P_TOP_MAX - P_BOT}
 
 # ------------------------------------------------------------------ gate-contact channels
-# A gate column's contact sits in one of three channels (docs/template.md): the middle one
+# A gate column's contact sits in one of five channels (docs/template.md): the middle one
 # between the rows (GATE_LICON_Y, landing on the pin track y = 1.665), a bottom one under the
 # n row (landing on met1/li1 track 1, y 0.555) or a top one over the p row (track 7, y 2.775).
-# Only a column with an nfet alone may take the bottom channel, one with a pfet alone the top.
-CHANNELS = ("bottom", "middle", "top")
+# Only a column with an nfet may take the bottom channel (beyond that nfet), one with a pfet
+# the top.
+#
+# Two more channels sit in the other row's hole: a column with an nfet and no pfet may put its
+# pad in the p row above it ('upper', on track 6, y 2.405), one with a pfet and no nfet in the
+# n row below it ('lower', on track 2, y 0.925), so that its neighbours' pads and it stand
+# staggered (docs/template.md).  No finger of that row is under the pad; a neighbour's finger
+# in that row keeps its diffusion licon.14 (n) / licon.9 (p) from the pad's licon by the gap
+# (route.model.pair_need).
+CHANNELS = ("bottom", "lower", "middle", "upper", "top")
 # A column whose gate net is its left neighbour's may instead take no contact of its own: its
 # gate joins the neighbour's by a poly bar across the gap between them, at the middle licon's
 # height (GATE_LICON_Y, between the rows: no diffusion under it), when that neighbour's contact
@@ -59,3 +67,12 @@ SUPPLY_STUB_CLEAR = OUTER_LI_HX + R["li.3"] + R["li.1"] // 2                 # 0
 # supply nets as the rails)
 OUTER_ROW = {"bottom": "n", "top": "p"}
 ROW_SUPPLY = {"n": "VGND", "p": "VPWR"}
+
+# ------------------------------------------------------------------ pads in the other row's hole
+# the row a hole pad sits in (the column has no finger there) and the track its licon is centred
+# on: two tracks from the middle one, so that its poly pad stands 0.48 from a middle pad's in y
+HOLE_ROW = {"lower": "n", "upper": "p"}
+HOLE_TRACK = {"lower": T.met1_track(2), "upper": T.met1_track(6)}
+HOLE_LICON_Y = {ch: (y - LC // 2, y + LC // 2) for ch, y in HOLE_TRACK.items()}   # 0.84 .. 1.01, 2.32 .. 2.49
+# the licon's spacing to the diffusion of that row (licon.14 to n-diff, licon.9 to p-diff)
+HOLE_LICON_SPACE = {"lower": R["licon.14"], "upper": R["licon.9"]}

@@ -59,6 +59,13 @@ class Packing:
     left: int = 0
 
 
+# z3's code for each channel in pack: the first four as they were before the hole channels
+# (lower, upper) came, so that a packing that offers neither is the formula it was, and z3
+# finds the answer it found (its optimum among equal ones depends on the constants)
+PACK_CODES = ("bottom", "middle", "top", JOINED, "lower", "upper")
+assert sorted(PACK_CODES) == sorted(CHANNELS + (JOINED,))
+
+
 def pack(needs: list[tuple[int, int | dict]], edge_w: int, gate_cx0: list[int], pin_cols: list[bool],
          sites: int, rlimit: int = 50_000_000, crossings: list[list[int]] | None = None,
          cross_need: list[int] | None = None, right_gap: int = 0,
@@ -86,7 +93,7 @@ def pack(needs: list[tuple[int, int | dict]], edge_w: int, gate_cx0: list[int], 
     zero = z3.IntVal(0, ctx)
     C = len(gate_cx0)
     allowed = allowed or [("middle",)] * C
-    kinds = CHANNELS + (JOINED,)
+    kinds = PACK_CODES
     code = {ch: i for i, ch in enumerate(kinds)}
     hard = []
     chv = []
