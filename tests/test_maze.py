@@ -232,3 +232,56 @@ def test_z3_descent_stops_at_its_resource_budget():
     assert full.steps > 0 and full.optimal
     assert full.descent_units <= z3assign.DESCENT_RLIMIT
     assert full.met1_used <= none.met1_used
+
+
+# ------------------------------------------------------------------ the way out of a pin's via
+
+def _m1(x0, y0, x1, y1):
+    from amrail.route.model import Box
+    return z3assign.Elem("medge", "met1", Box(x0, y0, x1, y1), (x0, y0))
+
+
+@pytest.mark.parametrize("side", ["down", "left"])
+@pytest.mark.parametrize("gap, blocked", [(140, False), (135, True)])
+def test_a_pin_is_left_by_a_met1_exit_just_clear_or_just_blocked(side, gap, blocked):
+    """OpenROAD takes an access point only where a met1 wire of m1.1 leaves the via PIN_EXIT
+    along one direction clear of other met1 by m1.2 (measured on ao22_d1's pin b: a met1 edge
+    0.625 below the point blocks the way down, 0.630 does not).  A met1 piece m1.2 (clear) or
+    5 nm less (blocked) beyond the exit's end, the other three ways blocked by met1 beside the
+    via's: the pin is reachable only in the first case."""
+    x, y = 2160, 1665
+    walls = {"up": _m1(x - 300, y + z3assign.PIN_VIA_M1 + 140, x + 300, y + 900),
+             "right": _m1(x + z3assign.PIN_VIA_M1 + 140, y - 300, x + 900, y + 300),
+             "down": _m1(x - 300, y - 900, x + 300, y - z3assign.PIN_VIA_M1 - 140),
+             "left": _m1(x - 900, y - 300, x - z3assign.PIN_VIA_M1 - 140, y + 300)}
+    # the wall on ``side`` moved out to ``gap`` beyond the exit's end
+    end = z3assign.PIN_EXIT + gap
+    walls[side] = (_m1(x - 300, y - 900, x + 300, y - end) if side == "down"
+                   else _m1(x - 900, y - 300, x - end, y + 300))
+    el = list(walls.values())
+    ways = z3assign.pin_blockers(el, list(range(len(el))), (x, y), 5760)
+    assert len(ways) == 4
+    # the via stack itself is clear of every wall (they stand m1.2 from its met1)
+    assert sum(1 for bl in ways if not bl) == (0 if blocked else 1), ways
+    if not blocked:
+        free = next(i for i, bl in enumerate(ways) if not bl)
+        assert z3assign.pin_exits((x, y), 5760)[free] == (
+            z3assign.pin_exits((x, y), 5760)[3 if side == "down" else 1])
+
+
+def test_pin_exits_stay_off_the_rails_and_inside_the_cell():
+    """A pin on track 1 has no way down (the VGND rail), on track 7 none up (VPWR); one 0.24
+    from the left edge none to the left; the maze's pin points each have one."""
+    from amrail import template as T
+    assert len(z3assign.pin_exits((2160, T.met1_track(4)), 5760)) == 4
+    down = [b for b in z3assign.pin_exits((2160, T.met1_track(1)), 5760) if b.y1 == T.met1_track(1)]
+    assert down == [] and len(z3assign.pin_exits((2160, T.met1_track(1)), 5760)) == 3
+    assert len(z3assign.pin_exits((2160, T.met1_track(7)), 5760)) == 3
+    assert len(z3assign.pin_exits((2160, T.met1_track(2)), 5760)) == 4
+    assert len(z3assign.pin_exits((240, T.met1_track(4)), 5760)) == 3
+    assert len(z3assign.pin_exits((5520, T.met1_track(4)), 5760)) == 3
+    # a cell one site wide, on track 1: only the way up
+    assert z3assign.pin_blockers([], [], (240, T.met1_track(1)), 480) == ([],)
+    cell, fixed = packed("nand2", SITES["nand2"])
+    G = maze.Grid(cell, fixed)
+    assert G.pin_nodes and all(G.pin_block[v] for v in G.pin_nodes)

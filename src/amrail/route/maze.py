@@ -158,7 +158,10 @@ class Grid:
         pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
         self.pin_nodes = [e for e, x in enumerate(el) if x.kind == "lnode" and x.key[0] in pin_x]
         blockers = [e for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
-        self.pin_block = {v: pin_blockers(el, blockers, el[v].key) for v in self.pin_nodes}
+        self.pin_block = {v: pin_blockers(el, blockers, el[v].key, cell.width) for v in self.pin_nodes}
+        # a pin point with no way out on met1 inside the cell is none
+        self.pin_nodes = [v for v in self.pin_nodes if self.pin_block[v]]
+        self.pin_block = {v: self.pin_block[v] for v in self.pin_nodes}
 
     def _bridged(self, e: int, b: Box) -> bool:
         """Whether some element touching both ``e`` and ``b`` fills the gap between them (z3's

@@ -281,6 +281,16 @@ def resources(cell: Cell, fixed: list[Fixed] = ()) -> tuple[list[int], list[int]
 # keeping one orientation clear is not enough, both are kept clear.
 PIN_VIA_CUT = R["ct.1"] // 2
 PIN_VIA_M1 = max(R["ct.1"] // 2 + R["m1.5"], R["via.1a"] // 2 + R["via.5a"])    # half side
+# and it leaves the via on met1: OpenROAD's pin access (26Q2) takes an access point only where a
+# met1 wire of the layer's width (m1.1) runs from the point's centre PIN_EXIT along one of the
+# four directions clear of every other met1 (m1.2).  Measured on a pin whose via stack was clear
+# and which OpenROAD did not reach (ao22_d1's b, its cell's LEF alone, met1 moved 5 nm at a
+# time): a met1 edge 0.625 below the point blocks its way down, 0.630 does not (0.490 + m1.2),
+# and the same to the left (0.480 to 0.500 from the point); each way alone, the other three
+# blocked.  An exit that reaches the rails or leaves the cell is not counted on (the
+# neighbour's met1 is not known).
+PIN_EXIT = 490
+PIN_EXIT_HW = R["m1.1"] // 2
 
 
 def pins_clash(a: tuple[int, int], b: tuple[int, int]) -> bool:
@@ -289,17 +299,43 @@ def pins_clash(a: tuple[int, int], b: tuple[int, int]) -> bool:
     return all(abs(a[i] - b[i]) < 2 * PIN_VIA_M1 + R["m1.2"] for i in (0, 1))
 
 
-def pin_blockers(el: list[Elem], candidates: list[int], at: tuple[int, int]) -> tuple[list[int], ...]:
-    """The met1 and mcon elements of ``candidates`` in the way of the via stack a block router
-    drops on a pin at grid point ``at``: met1 closer than m1.2 to the via's met1, mcons closer
-    than ct.2 to its cut.  One list per way of dropping it (one today: both orientations kept
-    clear together); the pin is reachable when one list is clear."""
+def pin_exits(at: tuple[int, int], width: int) -> list[Box]:
+    """The met1 wires by which a block router leaves a via dropped on a pin at ``at`` (PIN_EXIT
+    along each of the four directions), those that stay m1.2 from the rails and inside a cell
+    ``width`` wide (by half m1.2 from its edges)."""
+    x, y = at
+    hw, s = PIN_EXIT_HW, R["m1.2"]
+    lo_y, hi_y = T.MET1_RAIL_W // 2 + s, T.ROW_H - T.MET1_RAIL_W // 2 - s
+    out = []
+    for bx in (Box(x, y - hw, x + PIN_EXIT, y + hw), Box(x - PIN_EXIT, y - hw, x, y + hw),
+               Box(x - hw, y, x + hw, y + PIN_EXIT), Box(x - hw, y - PIN_EXIT, x + hw, y)):
+        if bx.y0 >= lo_y and bx.y1 <= hi_y and bx.x0 >= s // 2 and bx.x1 <= width - s // 2:
+            out.append(bx)
+    return out
+
+
+def pin_blockers(el: list[Elem], candidates: list[int], at: tuple[int, int],
+                 width: int) -> tuple[list[int], ...]:
+    """The met1 and mcon elements of ``candidates`` in the way of a block router that drops a via
+    stack on a pin at grid point ``at`` and leaves it on met1 (in a cell ``width`` wide): met1
+    closer than m1.2 to the vias' met1 or to the exit's wire (pin_exits), mcons closer than ct.2
+    to the cut.  One list per way of leaving (an exit); the pin is reachable when one list is
+    clear, and never when no exit stays in the cell."""
     x, y = at
     cut = Box(x - PIN_VIA_CUT, y - PIN_VIA_CUT, x + PIN_VIA_CUT, y + PIN_VIA_CUT)
     m1 = Box(x - PIN_VIA_M1, y - PIN_VIA_M1, x + PIN_VIA_M1, y + PIN_VIA_M1)
-    return ([f for f in candidates
+    reach = max(PIN_EXIT, PIN_VIA_M1) + max(R["m1.2"], R["ct.2"])
+    candidates = [f for f in candidates if relation(Box(x - reach, y - reach, x + reach, y + reach),
+                                                    el[f].box, 0) == "touch"]
+    stack = [f for f in candidates
              if (el[f].layer == "met1" and relation(m1, el[f].box, R["m1.2"]) != "far")
-             or (el[f].layer == "mcon" and relation(cut, el[f].box, R["ct.2"]) != "far")],)
+             or (el[f].layer == "mcon" and relation(cut, el[f].box, R["ct.2"]) != "far")]
+    ways = []
+    for ex in pin_exits(at, width):
+        extra = [f for f in candidates if el[f].layer == "met1" and f not in stack
+                 and relation(ex, el[f].box, R["m1.2"]) != "far"]
+        ways.append(sorted(stack + extra))
+    return tuple(ways)
 
 
 def _facing(a: Box, b: Box) -> Box | None:
@@ -586,10 +622,12 @@ def _encode(cell: Cell, fixed: list[Fixed], el, nets, term, region_margin, domai
                     o.add(z3.Implies(pinv[a, e], U[a, e]))
             o.add(z3.PbEq([(b, 1) for (a_, _), b in pinv.items() if a_ == a] + [(F, 1)], 1))
     # a block router reaches a pin through an mcon on its li1 square: the pin point keeps the
-    # cell's met1 and mcons (of any net) clear of that via stack (pin_blockers)
+    # cell's met1 and mcons (of any net) clear of that via stack and of one way out on met1
+    # (pin_blockers)
     m1_els = by_layer.get("met1", []) + by_layer.get("mcon", [])
     for (a, e), pv in pinv.items():
-        ways = [z3.And([z3.Not(occ[f]) for f in bl] + [T_]) for bl in pin_blockers(el, m1_els, el[e].key)]
+        ways = [z3.And([z3.Not(occ[f]) for f in bl] + [T_])
+                for bl in pin_blockers(el, m1_els, el[e].key, cell.width)]
         o.add(z3.Implies(pv, z3.Or(ways)))
     # and two pins stand far enough apart for both vias
     pvs = sorted(pinv.items(), key=lambda kv: el[kv[0][1]].key)

@@ -9,7 +9,7 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 |---|---|---|---|
 | DRC, every rule of the rules table, Magic `drc(full)` and the kit's KLayout deck | 0 errors | `test_rules.py::test_minimum_geometry_is_clean`; every case at its limit in one layout: `test_every_case_at_its_limit_in_one_layout_is_clean[magic/klayout]` | alone: `test_rules.py::test_one_grid_step_below_is_flagged[*]` (5 nm below, flagged by both under the rule's own name; poly.7 Magic only, `test_unchecked_rule_is_absent_from_deck[poly.7]`); upper sides `test_one_grid_step_above_is_flagged[ct.1/via.1a]` (cut 5 nm too large: the deck's ct.1_b/via.1a_b; Magic has no maximum, `test_magic_has_no_maximum_cut_size`), `[LU.2/LU.3]` (diffusion 15.005 um from the tap licon's centre: Magic only; the deck has no LU, `test_unchecked_rule_is_absent_from_deck[LU.2/LU.3]`), `[licon.1]` (licon 0.175: neither tool checks it, so the cut check below does); one case past with every other case at its limit in one layout: `test_one_case_past_in_one_layout_is_named[<rule>-<below/above>-<magic/klayout>]` (the verdict names exactly that rule; KLayout markers lie in that case's window only); placement of a strip shared by fingers of different widths (poly.7 + poly.4 = 0.325 um): `test_place.py::test_checker_refuses_mixed_strip_one_step_narrow[stack/vpwr]`; PCells: `test_pcell.py::test_instance_one_step_below_width_is_flagged` |
 | Cuts are exact squares | every licon1, mcon and via of every library cell and engine cell a box of exactly licon.1 / ct.1 / via.1a (0.17 / 0.17 / 0.15 um), touching cuts merged first (`verify.cuts.cut_problems`): the sides no DRC tool judges | `test_cuts.py::test_every_cut_is_an_exact_square[<cell>]`; engine cells `test_engine.py::test_engine_cell_checks` | `test_cuts.py::test_one_cut_one_grid_step_off_is_the_only_finding[<licon1/mcon/via>-<w/h>+5nm/-5nm]` (one cut of inv_1, the rest right: exactly one finding naming cell, layer, position and rule; the unplanted cell passes); `test_two_touching_cuts_merge_into_one_finding` |
-| Gate-contact channels (outer pads) | a finger beside a bottom pad W <= 0.705 um (licon.14), beside a top pad W <= 0.755 um (licon.9 + psdm.5a), also a wider neighbour sharing its strip; two pads of one outer channel 0.50 um centre to centre (li.3 between their 0.33 um li1); a contacted supply strip beside an outer pad: its contact 0.42 um from the pad's centre (`place.model.channel_problems`, `route.model.gap_needs`/`pad_problems`, the drawing's own guard) | `test_channels.py::test_sweep_case_is_clean_and_matches[*]` (six fixed placements at these limits: Magic and KLayout 0 between taps and in the abutment array, LVS match) | refused by the model: `test_model_refuses_a_finger_one_step_too_wide[bottom/top]` (0.710 / 0.760), `test_model_refuses_a_wider_neighbour_sharing_the_strip`, `test_pad_problems_refuses_pads_one_step_too_close`, `test_a_shared_supply_strip_beside_a_pad_widens_to_its_least_width` (0.685 um), `test_drawing_refuses_a_supply_stub_beside_a_pad`; flagged by DRC, drawn with the checks off: `test_sweep_one_step_past_is_flagged[ch_bmax_wide/ch_tmax_wide]` (Magic only: the kit's KLayout deck has no licon.14 or licon.9, and must report nothing), `[ch_b042_close/ch_t042_close]` (li.3, both tools) |
+| Gate-contact channels (outer pads, pads in the other row's hole) | a finger beside a bottom pad W <= 0.705 um (licon.14), beside a top pad W <= 0.755 um (licon.9 + psdm.5a), on a column of one finger or a paired one, also a wider neighbour sharing its strip; two pads of one outer channel 0.50 um centre to centre (li.3 between their 0.33 um li1); a contacted supply strip beside an outer pad: its contact 0.42 um from the pad's centre; a lower / upper pad (the n / p row's hole) and a neighbour's finger in that row: gap 0.465 / 0.51 um at L 0.15 (licon.14 / licon.9 + psdm.5a from its end strip to the pad's licon); a lower / upper pad beside a bottom / top pad: npc.2 corner to corner (`place.model.channel_problems`, `route.model.gap_needs`/`pad_problems`/`hole_need`/`npc_dx`, the drawing's own guard) | `test_channels.py::test_sweep_case_is_clean_and_matches[*]` (twelve fixed placements at these limits: Magic and KLayout 0 between taps and in the abutment array, LVS match) | refused by the model: `test_model_refuses_a_finger_one_step_too_wide[bottom/top]` (0.710 / 0.760), `test_model_refuses_a_paired_finger_one_step_too_wide[bottom/top]`, `test_model_refuses_a_wider_neighbour_sharing_the_strip`, `test_model_refuses_hole_pads_on_columns_they_do_not_serve`, `test_pad_problems_refuses_pads_one_step_too_close`, `test_a_shared_supply_strip_beside_a_pad_widens_to_its_least_width` (0.685 um), `test_drawing_refuses_a_supply_stub_beside_a_pad`; the hole pads' needs on either side: `test_a_hole_pad_beside_a_finger_of_its_row_keeps_the_licon_rule[upper/lower]`, `test_hole_pads_keep_their_rules_to_the_other_pads` (npc.2 at 0.165 in x, 0.160 short of it); flagged by DRC, drawn with the checks off: `test_sweep_one_step_past_is_flagged[ch_bmax_wide/ch_tmax_wide/ch_pbmax_wide/ch_ptmax_wide/ch_u_close/ch_l_close]` (Magic only: the kit's KLayout deck has no licon.14 or licon.9, and must report nothing), `[ch_b042_close/ch_t042_close]` (li.3, both tools) |
 | DRC of every cell between taps and in abutment arrays | 0 errors | `test_cells.py::test_magic_drc_*`, `test_klayout_drc_*`; engine cells `test_engine.py::test_engine_cell_checks` | the same decks' one-step cases above; damaged cells `test_damage.py::test_damage_is_caught` (li1 spacing cut below li.3) |
 | All-pairs abutment | 0 KLayout markers (feol, beol, offgrid) at every boundary of every amrail cell between every hs cell with a layout and beside every amrail cell, plain and mirrored, normal and flipped rows; 0 Magic `drc(full)` on the amrail pairs; the tap's implants end nsd.2 from the hs cells' measured implant heights (`verify.abutment`, `template.HS_PSDM_BOTTOM_MIN`/`HS_NSDM_TOP_MAX`) | `test_abutment.py::test_every_amrail_cell_abuts_every_hs_cell_and_each_other`; the heights: `test_neighbour_implant_heights_are_measured_from_hs` | `test_abutment.py::test_tap_band_one_grid_step_up_is_caught` (psdm to 1.280: psdm.1 beside fill_1 and decap_4; the tap at 1.275 clean beside the same cells), `test_psdm_sliver_at_an_edge_is_caught` (a 0.375 um psdm band: psdm.2); one layer past at one boundary of one row, everything else at or inside its limit: `test_one_layer_past_at_one_boundary_is_named[psdm-band-up/psdm-sliver-narrow/nsdm-band-down/nsdm-sliver-narrow/nwell-short/{diff,poly,li1,met1}-{space,width}]` (exactly that boundary under psdm.1/psdm.2/nsdm.1/nsdm.2/nwell.2a/difftap.3, poly.2, li.3, m1.2 for spacing and difftap.1_a, poly.1a, li.1, m1.1 for width) / the same groups at the limit: `test_same_boundary_at_the_limit_is_clean[*]`; `test_past_run_maps_every_marker`; implants are judged by KLayout only (Magic derives them from diffusion) |
 | DRC of the block (merged GDS) | 0 errors | `test_block.py::test_magic_drc_clean`, `test_klayout_drc_clean` | `test_block.py::test_drc_met1_spacing_just_past_the_limit_in_block[one-grid-step-below]` (two met1 shapes 0.135 um apart: both tools flag) / `[at-m1.2]` (0.14 um: clean) |

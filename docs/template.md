@@ -96,10 +96,12 @@ joined too; packing chooses it like a channel (it keeps a pad out of the middle 
 li1 may cross the line of gate contacts over the bar). The joined gate is no terminal of its
 own for the router.
 
-### Three gate-contact channels
+### Five gate-contact channels
 
 Each gate column's contact sits in one channel (`Column.channel`): the **middle** one above,
-a **bottom** one under the n row or a **top** one over the p row. A column with an nfet may
+a **bottom** one under the n row or a **top** one over the p row, or, on a column with a
+finger in one row only, a **lower** or **upper** one in the other row's hole (below, "Pads in
+the other row's hole"). A column with an nfet may
 take the bottom or the middle channel, one with a pfet the top or the middle one; a paired
 column (an nfet and a pfet on one poly) any of the three, its outer pad beyond the finger of
 the pad's row, its poly crossing the other row as that finger's gate. A column with no finger
@@ -122,20 +124,48 @@ in `src/amrail/route/plan.py` from the rules table:
 | two pads of one outer channel | centres >= 0.50 apart | same | li.3 between the 0.33 li1 (poly.2 between the pads asks only 0.48) |
 | a pad beside another column's poly | gap >= pad overhang + poly.2 where that poly comes within poly.2 of the pad in y | same | a bottom pad beside an nfet of W > 0.475 (its end cap below 0.715), a middle pad beside a bottom pad's gate, a top pad beside a pfet of W > 0.57 |
 
+#### Pads in the other row's hole
+
+A column with an nfet and no pfet has no diffusion above its gate in the p row, one with a
+pfet and no nfet none below its gate in the n row: its gate pad may sit there, its poly
+running from its finger across the channel into the hole. The pad's licon is centred on a
+track two tracks from the middle pad's, so that a neighbour's middle pad and this one stand
+0.48 apart in y (more than poly.2) and the two gates may stand at the strips' own pitch, one
+pad between the rows and one in the hole: the contacts of neighbouring gates staggered, as hs
+draws them. Every number from `route/plan.py` and `route/model.py` (`hole_need`, `npc_dx`):
+
+| item | lower (pfet alone) | upper (nfet alone) | from |
+|---|---|---|---|
+| gate licon y | 0.84 .. 1.01 (centred on track 2, 0.925) | 2.32 .. 2.49 (track 6, 2.405) | two tracks from the middle pad's track 4 |
+| poly pad (0.27 x 0.33) y | 0.76 .. 1.09 | 2.24 .. 2.57 | licon.8 / licon.8a, as the middle pads; 0.34 / 0.48 from a middle pad's, 0.255 from a bottom / top pad's |
+| pad li1 | x centre +- 0.085, y 0.76 .. 1.09 | x centre +- 0.085, y 2.24 .. 2.57 | li.5 along the gate, as a middle pad's; holds the track's li1 node |
+| npc around the licon | y 0.74 .. 1.11 | y 2.22 .. 2.59 | licon.15; 0.30 / 0.37 from the row's band (1.41 .. 1.85); merged with a neighbour's of the same channel when closer than npc.2 |
+| beside a neighbour with a finger in the pad's row (its end strip 0.265 into the gap) | gap >= 0.465 (L 0.15) | gap >= 0.51 (L 0.15) | licon.14 (0.19) / licon.9 + psdm.5a (0.235) from the licon to that diffusion; poly.4 from the pad and the column's own poly; the strip's supply li1 then stands >= 0.40 / 0.445 from the pad's centre (li.3 asks 0.34) |
+| beside a bottom / top pad | their npc 0.215 apart in y: >= 0.165 apart in x | same | npc.2 corner to corner (the kit's deck measures it euclidian); the neighbour's finger rule above asks more |
+| two pads of the channel | gap >= pad overhang x 2 + poly.2 | same | poly.2, as two middle pads |
+
+A column with a finger in the pad's row may not take it (`place.model.channel_problems`).
+The drawing one grid step closer to a neighbour's diffusion is flagged by Magic (licon.14,
+licon.9 + psdm.5a; the kit's KLayout deck has neither rule): `ch_u_close`, `ch_l_close` of
+`reports/channels.md`. A paired column's pad cannot sit between the rows at another height
+than the middle one: the 0.595 between the rows holds one licon with licon.14 and licon.9
+around it, and a row's fingers are drawn from the channel's edge (NDIFF_TOP, P_BOT), so no
+other height is free of diffusion there.
+
 How the engine uses them: z3 packing (`route/z3assign.py pack`) chooses each column's channel
 among those it may take together with the gaps, the pad rules applying per pair of channels
 (`route/model.py gap_need_tables`), with as few pads in the middle channel as the width allows
 (a planned crossing between the rows needs width only between two middle pads). When that
 packing does not route, the same width is tried with gate columns joined in poly to a same-net
-neighbour as well (below, "Gates joined in poly"), then with the outer pads of paired columns
-as well ('paired': two neighbours then stand staggered, one pad between the rows and one beyond
-a row, or one beyond each row), then with every pad in the middle channel, before a site is
-added (`engine.PACKINGS`). The earlier packings keep every paired column in the middle
-channel, so a cell that routed before the paired pads routes as before. By default the engine
-uses the middle and top channels for a column of one finger (`engine.ENGINE_CHANNELS`;
-`engine.build_cell(..., channels=("bottom", "middle", "top"))` for all three) and all three
-for a paired one (`engine.PAIRED_CHANNELS`: its gate drives both rows, an inverter or a clocked
-pair, not an input under the n row): on gpk_d1 the bottom pads put all four inputs'
+neighbour as well (below, "Gates joined in poly"), then staggered ('staggered': pads in the
+other row's hole on columns of one finger, `engine.HOLE_CHANNELS`, and the outer pads of
+paired columns, `engine.PAIRED_CHANNELS`), then with every pad in the middle channel, before a
+site is added (`engine.PACKINGS`). The earlier packings offer neither, and z3 codes their
+channels as before (`z3assign.PACK_CODES`), so a cell that routed before the staggered pads
+routes as before. By default the engine uses the middle and top channels for a column of one
+finger's outer pad (`engine.ENGINE_CHANNELS`; `engine.build_cell(..., channels=("bottom",
+"middle", "top"))` for all three) and all three for a paired one (its gate drives both rows,
+an inverter or a clocked pair, not an input under the n row): on gpk_d1 the bottom pads put all four inputs'
 contacts under the n row, where each leaves only by an mcon and met1 over the row beside the
 evaluation stacks' nets, and the maze never converged at 28-32 sites, while top pads alone
 route it at 31.
