@@ -53,7 +53,8 @@ abutment: venv
 	$(PY) -m amrail.verify.abutment --out build/abutment --jobs $(JOBS) --report reports/abutment.md
 
 channels: venv
-	$(PY) -m amrail.proof.channels --out build/channels --report reports/channels.md
+	$(PY) -m amrail.proof.channels --out build/channels --report reports/channels.md \
+	    --head "Made by \`make channels\` at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- src || echo ' with changes to src')."
 
 domino: lib
 	$(PY) -m amrail.char.domino_library --out build/domino --report reports/domino.md --jobs $(JOBS)

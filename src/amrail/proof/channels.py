@@ -207,9 +207,9 @@ def flagged(r, name: str) -> bool:
             and ((kl_rule in kl) if kl_rule else kl == {}))
 
 
-def report(at: dict, past: dict, built: dict) -> str:
+def report(at: dict, past: dict, built: dict, head: str = "") -> str:
     from ..route.draw import gate_contact_channels
-    lines = ["# Gate-contact channels: proof sweep", "",
+    lines = ["# Gate-contact channels: proof sweep", ""] + ([head, ""] if head else []) + [
              "Fixed placements (`src/amrail/proof/channels.py`, CDL in `tests/cases/channels/`) packed, "
              "drawn and routed by the engine's code; checked between taps and in the abutment array "
              "(mirrored, flipped second row, hs tap/inv_1/nand2_1) by Magic `drc(full)` and the kit's "
@@ -239,9 +239,10 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m amrail.proof.channels")
     ap.add_argument("--out", type=Path, default=Path("build/channels"))
     ap.add_argument("--report", type=Path, default=None)
+    ap.add_argument("--head", default="", help="a line under the report's title (the command and commit)")
     a = ap.parse_args(argv)
     at, past, built = run(a.out.resolve())
-    text = report(at, past, built)
+    text = report(at, past, built, a.head)
     print(text)
     if a.report:
         a.report.write_text(text)

@@ -104,7 +104,7 @@ the 12 draw more signal met1 than their target (below).
 | `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |
 | `reports/engine.md` | the engine's cases from CDL: transistors, sites, CPU seconds, signal met1 and its share of the area between the rails, each beside its figures before the pin bars (`reports/engine_before.md`), DRC, LVS and OpenROAD pin access of each, and why a case not built was not |
 | `reports/abutment.md` | every amrail cell between every sky130_fd_sc_hs cell with a layout (390) and beside every amrail cell, plain and mirrored, in normal and flipped rows: 0 KLayout markers at every boundary, 0 Magic errors on the amrail pairs (`make abutment`; `docs/template.md`, "Implants at the cell edges") |
-| `reports/channels.md` | gate contacts under the n row and over the p row (docs/template.md): six fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, pads 0.50 apart, a supply strip beside a pad) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
+| `reports/channels.md` | gate contacts under the n row, over the p row and in the other row's hole (docs/template.md): twelve fixed placements at the channels' limits (nfet W 0.705 beside a bottom pad, pfet W 0.755 beside a top pad, on columns of one finger and on paired ones, pads 0.50 apart, a supply strip beside a pad, a pad in the hole 0.465 / 0.51 from a neighbour's diffusion in that row) clean in Magic and KLayout in every array and matching in LVS; one grid step past each limit flagged (licon.14 and licon.9 by Magic only, li.3 by both) |
 | `reports/domino.md` | the library's domino cells after extraction at tt and ss: sites, transistors, function, delays (checked by a second bench), energy, clk capacitance, noise margin, charge-sharing droop, stopped clock, noise pulses, keeper W/L; the faults each test catches; beside the nearest hs cell |
 | `reports/domino_sizing.md` | the sizing sweep of the domino cells and the sizes its rule picks (`docs/domino.md`, "Sizing") |
 | `reports/prelayout.md` | the adder's cells without layout (hand CDL, the engine's diffusion) at tt and ss: function over every valid code, V_M, charge sharing on the worst pairs, stopped clock; the sweeps of the Manchester pass nfets, the internal precharge and the input inverter |
@@ -119,27 +119,34 @@ Release 2 engine (`make engine`, `reports/engine.md`): from CDL, nand2 (3 sites)
 aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (8; hs 9) and ao21 (6; hs a21o_1 7)
 come out clean in Magic and KLayout DRC and match in LVS; `make test` also simulates them after
 extraction at tt and ss. When routing fails at the placement's own width, the engine tries up to
-four other gate orders of that width (CP-SAT enumeration) before it adds a site: mux2 routes
-with its fourth, by the full model (827 CPU s in `make engine` at 9f3130a). Domino cases through the engine: a footed dual-rail
-AND2 `dand2_d1` (14 transistors, 15 sites, 84 CPU s) with its halves `dand2_h` and `dand2_l` (8
+four other gate orders of that width (CP-SAT enumeration) before it adds a site; mux2 routes
+in its first, with two gate pads under its n row (the staggered packing; 32 CPU s in `make engine`
+at bfccfc8, 827 at 9f3130a with its fourth order). Domino cases through the engine: a footed dual-rail
+AND2 `dand2_d1` (14 transistors, 15 sites, 27 CPU s) with its halves `dand2_h` and `dand2_l` (8
 each), the GPK stages `gpk_g` and `gpk_k` (9); all clean in Magic and KLayout and matching in
-LVS. The engine's larger cases (`reports/engine.md`, made by `make engine` at 9f3130a, beside
-`reports/engine_before.md`, the engine at 2a073e6): of the 23 parts of the adder's cells with a
-hand CDL, 20 are built clean in Magic and KLayout, LVS match and OpenROAD pin access on every pin
-(18 were built before, none checked; none is wider now, five are one site narrower), and the
-Manchester-3 `manchester3_d1_h` and both sum-select cells are not routed (unmet list, with the
-nets that fight where). Of the footed cases written for the engine, the single-rail AO22
-`ao22_d1` (11 transistors) is built at 13 sites (not built before within 900 CPU s; it takes
-2364 CPU s, most of them at 12 sites, where every attempt ends in the full model) and the two-stage G3H4-type gate
-`g3h4_d1` (26) is not routed up to 31 sites. The whole GPK `gpk_d1` (27) routes again, at 31
-sites (not up to 34 before), clean, but OpenROAD reaches its pin `a_l` in no orientation
-(unmet list); `gpk_p` takes 15 sites (16 before). The library builds the GPK as one cell per
-output. Gate contacts sit in three channels
-(`docs/template.md`, `reports/channels.md`): the middle one between the rows, a bottom one under
-the n row and a top one over the p row for columns with an nfet or a pfet alone. Packing
-chooses each column's channel with the gaps, as few in the middle as the width allows; a width
-whose packing does not route is tried again with gates joined in poly to a same-net neighbour,
-then with every contact in the middle, before a site is added. The engine uses the middle and top channels by default: with bottom pads gpk_d1's inputs
+LVS. The engine's larger cases (`reports/engine.md`, made by `make engine` at bfccfc8 in 10 min
+on 8 jobs, 45 CPU-min over its 51 cases against 190 at 9f3130a; beside `reports/engine_before.md`,
+the engine at 2a073e6): 46 of 51 cases are built, each clean in Magic and KLayout, LVS match and
+OpenROAD pin access on every pin in all four orientations. Of the 23 parts of the adder's cells
+with a hand CDL, 20 are built so, in 335 sites together against 346 at 9f3130a: ten are one or
+two sites narrower (`h4_d2_l` 18 against 20, `g3_d1_l` 18 against 20), `i4_d1_h` is one wider
+(16 against 15: at 15 the maze finds trees without conflict that z3 cannot assign with the pins'
+ways out below); the Manchester-3 `manchester3_d1_h` and both sum-select cells are not routed
+(unmet list, with the nets that fight where). Of the footed cases written for the engine, the
+single-rail AO22 `ao22_d1` (11 transistors) is built at 12 sites in 165 CPU s (13 sites and
+2364 CPU s at 9f3130a) and the two-stage G3H4-type gate `g3h4_d1` (26) is not routed up to 30
+sites. The whole GPK `gpk_d1` (27) is not routed up to 32 sites (unmet list): at 9f3130a it was
+built at 31, but OpenROAD reached its pin `a_l` in no orientation, and the router now keeps each
+pin's way out on met1 that OpenROAD needs; `gpk_p` takes 13 sites (15 at 9f3130a). The library
+builds the GPK as one cell per output. Gate contacts sit in five channels (`docs/template.md`,
+`reports/channels.md`): the middle one between the rows; a bottom one under the n row and a top
+one over the p row, beyond a column's nfet or pfet; and, on a column with a finger in one row
+only, a lower or upper one in the other row's hole, two tracks from the middle one, so that
+neighbouring gates' contacts stand staggered as hs draws them. Packing chooses each column's
+channel with the gaps, as few in the middle as the width allows; a width whose packing does not
+route is tried again with gates joined in poly to a same-net neighbour, then staggered (pads in
+the holes, and outer pads on columns holding both an nfet and a pfet), then with every contact
+in the middle, before a site is added. The engine uses the middle and top channels by default: with bottom pads gpk_d1's inputs
 leave their contacts only through met1 over the n row and it did not route at 28-32 sites
 (`engine.build_cell`'s `channels` selects). When a cell does not route, the engine names where the nets fight
 (`engine.why_not_routed`: per layer, track and run of sites). The domino cells are still far from hs density: 0.75 to 1.00
@@ -148,17 +155,17 @@ gates per site against the hs medians of 1.20 to 1.54 (`reports/engine.md`).
 Domino cells in the library (`docs/domino.md`; `make domino`, `reports/domino.md`), each from
 its hand CDL in `cells/` solved by the engine at `make lib`: `and2_d1`, `or2_d1` (13 sites, 13
 transistors), `ao21_d1` (15, 15) and their unfooted forms `and2_d2`, `or2_d2` (13, 12) and
-`ao21_d2` (16, 14); the GPK as one cell per output, `gpk_d1_g`/`_p`/`_k` and
+`ao21_d2` (15, 14); the GPK as one cell per output, `gpk_d1_g`/`_p`/`_k` and
 `gpk_d2_g`/`_p`/`_k` (7 + 9 + 7 sites: as one three-output cell neither form routed).
 Sizes by a stated rule from a simulation sweep (`reports/domino_sizing.md`): keepers
 0.42/0.5 um, every device one finger of its row. All clean in Magic and KLayout between taps
 and beside hs cells, LVS match; after extraction at tt and ss: function over every code,
-evaluate 147-157 ps footed and 107-118 ps unfooted at tt (a second bench agrees within
-0.01 %), charge-sharing droop up to 306 mV (ao21_d2 at tt) with the dynamic node at least
-0.45 V above the output inverter's threshold (ao21_d1 at ss; `reports/domino.md`), every node held through a 1 us stopped clock;
+evaluate 147-152 ps footed and 107-121 ps unfooted at tt (a second bench agrees within
+0.01 %), charge-sharing droop up to 309 mV (ao21_d1 at ss) with the dynamic node at least
+0.44 V above the output inverter's threshold (ao21_d1 at ss; `reports/domino.md`), every node held through a 1 us stopped clock;
 without its keepers every cell fails the stopped clock, and ao21 with two inputs swapped fails
 function. Beside hs at tt: and2_d2 109 ps and 20.8 um^2 against and2_1's 95 ps and 8.0 um^2
-(the domino cell gives both rails), the GPK 113 ps (unfooted) against ha_1's 170 ps.
+(the domino cell gives both rails), the GPK 112 ps (unfooted) against ha_1's 170 ps.
 
 The adder as a schematic (`docs/domino.md`, "The adder's remaining cells"; `docs/equations.md`,
 "The structural netlist"). Every remaining domino cell has a hand CDL in `cells/`, in both forms
@@ -193,9 +200,10 @@ OpenROAD reaches every signal pin of every cell in all four orientations (`make 
 cells side by side in a region at 93.5 % utilisation: 0 detailed-route violations, clean in
 Magic and KLayout, LVS match. The LEF's obstructions are the drawn shapes (checked against the
 GDS). Signal met1 of the domino cells (`spec.toml [cells]`: none under 10 transistors, at most
-10 % of the area between the rails above): ao21_d1 meets it (1.40 um^2, 6.8 %, at 15 sites; 1.21 um^2 at 16 before two of its gates were joined in poly); the others
-draw 0.83-4.18 um^2 (8.7-23.6 %; 1.14-6.74 um^2 before the engine routed li1 first), where the
+10 % of the area between the rails above): ao21_d1 meets it (1.25 um^2, 6.1 %, at 15 sites); the others
+draw 0.83-6.39 um^2 (7.9-31.2 %; 0.83-4.18 um^2 at 9f3130a, ao21_d2's 3.20 at 16 sites against 6.39 at 15 now), where the
 hs cells of the nearest size draw none; each stands in the unmet list with its figure. What stays in met1 is mostly the nets that join the two rows across the middle
 channel's line of gate contacts; hs draws its gate contacts at several heights and routes in
 poly. The engine joins a gate to a same-net neighbour's by a poly bar (no contact of its own);
-it does not yet stagger gate contacts or run poly past other gates.
+it staggers gate contacts (the five channels above) where a column has a finger in one row
+only, or a finger narrow enough for an outer pad; it does not run poly past other gates.

@@ -73,7 +73,10 @@ as the LEF port (`route/draw.py pin_bar`), as hs draws its pins: the block route
 anywhere along it. The router keeps one access point per pin free: a li1 node of the net on a
 pin point (x = 0.24 + k*0.48 on a track) whose via stack (mcon, and the met1 of the vias up to
 met2 in either orientation, `z3assign.pin_blockers`) no met1 or mcon of the cell comes near,
-and no two pins' access points too close for both vias. Where it lies is the router's choice:
+with a way out on met1 beside it (`z3assign.pin_exits`: a wire of m1.1 from the point's centre
+0.49 along one of the four directions, m1.2 from every other met1, off the rails and inside
+the cell: OpenROAD's pin access takes no access point without one, measured on a pin whose via
+stack was clear), and no two pins' access points too close for both vias. Where it lies is the router's choice:
 the maze (`route/maze.py`) tries two ways in turn (`PIN_MODES`). First, each time an I/O net is
 routed the pin point its tree reaches holds its via stack clear for the next round (the other
 nets pay for using it, and one in use is a conflict); every library cell routes so (reports/engine.md). When that

@@ -5,10 +5,10 @@
 | item | value |
 |---|---|
 | die area | 3600 um^2 (core 2304.89 um^2) |
-| utilisation (std cells, no fill) | 22.8 % (525.874 um^2) |
+| utilisation (std cells, no fill) | 22.7 % (524.275 um^2) |
 | pin access (OpenROAD, both runs) | every pin reached (147 pins) |
 | detailed-route DRC (OpenROAD) | 0 |
-| dense region 5.28 6.66 25.44 19.98 um (on 6_final.def) | utilisation 93.5 % (250.95 of 268.53 um^2; domino cells 206.19 um^2 in 12 instances), limit 70 %: pass |
+| dense region 5.28 6.66 25.44 19.98 um (on 6_final.def) | utilisation 90.5 % (242.96 of 268.53 um^2; domino cells 204.60 um^2 in 12 instances), limit 70 %: pass |
 | unknown layers, raw 6_final.gds | 1/0, 2/0, 3/0, 4/0, 5/0, 5/2, 6/0, 7/0, 7/2, 8/0, 9/0, 10/0, 11/2, 12/0 |
 | unknown layers, fixed GDS | none |
 | Magic DRC (drc(full)) | 0 |
@@ -24,10 +24,10 @@
 | amrail__ao21_d2 | 1 |
 | amrail__clkbuf_2 | 1 |
 | amrail__clkbuf_4 | 1 |
-| amrail__fill_1 | 39 |
-| amrail__fill_2 | 25 |
-| amrail__fill_4 | 24 |
-| amrail__fill_8 | 116 |
+| amrail__fill_1 | 38 |
+| amrail__fill_2 | 24 |
+| amrail__fill_4 | 23 |
+| amrail__fill_8 | 117 |
 | amrail__gpk_d1_g | 1 |
 | amrail__gpk_d1_k | 1 |
 | amrail__gpk_d1_p | 1 |
@@ -54,11 +54,11 @@
 
 | stage | seconds |
 |---|---|
-| amrail GDS | 7.0 |
-| ORFS flow | 168.1 |
-| re-stream | 6.5 |
-| write_verilog | 0.6 |
-| layers | 0.8 |
-| Magic DRC | 5.7 |
-| KLayout DRC | 22.1 |
-| LVS | 34.6 |
+| amrail GDS | 1.2 |
+| ORFS flow | 74.2 |
+| re-stream | 2.0 |
+| write_verilog | 0.1 |
+| layers | 0.2 |
+| Magic DRC | 1.1 |
+| KLayout DRC | 3.8 |
+| LVS | 6.1 |
