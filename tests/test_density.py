@@ -33,12 +33,15 @@ def test_met1_area_is_merged():
 
 
 def test_gate_contacts_by_channel():
+    """Each gate licon counts in the channel whose licon height is nearest: under the n row, in
+    its hole, between the rows, in the p row's hole, over the p row (one of each; the middle
+    one twice, 5 nm off its height either way)."""
     d = Drawing("t")
-    for y in (340, 1595, 2990):                      # under the n row, between the rows, over the p row
-        d.add("poly", Rect(0, y - 135, 270, y + 135))
-        d.add("licon1", Rect(50, y - 85, 220, y + 85))
+    for x, y in ((0, 340), (0, 925), (0, 1590), (600, 1600), (0, 2405), (0, 2990)):
+        d.add("poly", Rect(x, y - 135, x + 270, y + 135))
+        d.add("licon1", Rect(x + 50, y - 85, x + 220, y + 85))
     d.add("licon1", Rect(1000, 500, 1170, 670))      # a diffusion contact: not counted
-    assert gate_contact_channels(d) == {"bottom": 1, "middle": 1, "top": 1}
+    assert gate_contact_channels(d) == {"bottom": 1, "lower": 1, "middle": 2, "upper": 1, "top": 1}
 
 
 @pytest.mark.needs("$FLOW_HOME")

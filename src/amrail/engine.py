@@ -157,7 +157,7 @@ def packing_channels(how: str, cols, allowed) -> list[tuple[str, ...]] | None:
     raise ValueError(f"unknown packing {how!r} (one of {', '.join(PACKINGS)})")
 
 
-def packing(how: str, needs, edge_w, cx0, pin_cols, sites: int, allowed, cross: dict, cols=()):
+def packing(how: str, needs, edge_w, cx0, pin_cols, sites: int, allowed, cross: dict, cols):
     """z3assign.pack for one of PACKINGS (None: that packing offers nothing new,
     :func:`packing_channels`); ``cols`` the placement's columns."""
     if how == "middle":
