@@ -271,7 +271,7 @@ def test_a_pin_is_left_by_a_met1_exit_just_clear_or_just_blocked(side, gap, bloc
 
 def test_pin_exits_stay_off_the_rails_and_inside_the_cell():
     """A pin on track 1 has no way down (the VGND rail), on track 7 none up (VPWR); one 0.24
-    from the left edge none to the left; the maze's pin points each have one."""
+    from the left edge none to the left."""
     from amrail import template as T
     assert len(z3assign.pin_exits((2160, T.met1_track(4)), 5760)) == 4
     down = [b for b in z3assign.pin_exits((2160, T.met1_track(1)), 5760) if b.y1 == T.met1_track(1)]
@@ -282,6 +282,9 @@ def test_pin_exits_stay_off_the_rails_and_inside_the_cell():
     assert len(z3assign.pin_exits((5520, T.met1_track(4)), 5760)) == 3
     # a cell one site wide, on track 1: only the way up
     assert z3assign.pin_blockers([], [], (240, T.met1_track(1)), 480) == ([],)
+    # the maze holds the via stacks alone (one list each), z3 the ways out
     cell, fixed = packed("nand2", SITES["nand2"])
     G = maze.Grid(cell, fixed)
-    assert G.pin_nodes and all(G.pin_block[v] for v in G.pin_nodes)
+    assert G.pin_nodes and all(len(G.pin_block[v]) == 1 for v in G.pin_nodes)
+    v = G.pin_nodes[0]
+    assert len(z3assign.pin_blockers(G.el, list(range(len(G.el))), G.el[v].key, cell.width)) >= 1

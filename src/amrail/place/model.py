@@ -395,8 +395,10 @@ def column_channel_problems(cols, c: int, contacted: set[str]) -> list[str]:
     A 'bottom' pad serves a column with an nfet, a 'top' pad one with a pfet: the pad sits
     beyond that finger, on the gate's own poly, whether the column holds the other row's finger
     too (a paired column's poly crosses the other row as that finger's gate) or not.  A column
-    without a finger in the pad's row is refused: its poly would cross that row through a hole,
-    which keeps its neighbours' diffusion only difftap.3 apart, closer than poly.4 to the poly.
+    without a finger in the pad's row is refused: its poly would cross that row through a hole
+    whose padding (hole_pad) keeps the neighbours' diffusion there difftap.3 apart, closer than
+    poly.4 to the poly (a pad in the hole itself, 'lower' or 'upper', widens its gaps for that:
+    route.model.hole_need).
     The finger beside an outer pad keeps
     its diffusion licon.14 (n) / licon.9 (p) from the pad's licon: W <= OUTER_W_MAX; so does
     a wider neighbour sharing a strip with it, whose extra diffusion stops poly.4 short of

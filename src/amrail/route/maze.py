@@ -16,8 +16,8 @@ use, or an access point looked for among the tree's nodes after each round
 (``pin_access``).
 
 The answer is a guide, not a layout: the rules it does not model (minimum
-area, bridges between close pieces of one net, met1 holes, dangling ends) are
-left to z3assign.route, which assigns the tracks inside a corridor around
+area, bridges between close pieces of one net, met1 holes, dangling ends, a
+pin's way out on met1 beside its via stack) are left to z3assign.route, which assigns the tracks inside a corridor around
 each net's tree (``corridors``).  Deterministic: no randomness, ties broken
 by element index.
 """
@@ -158,10 +158,11 @@ class Grid:
         pin_x = {T.li1_track_x(k) for k in range(cell.sites)}
         self.pin_nodes = [e for e, x in enumerate(el) if x.kind == "lnode" and x.key[0] in pin_x]
         blockers = [e for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
-        self.pin_block = {v: pin_blockers(el, blockers, el[v].key, cell.width) for v in self.pin_nodes}
-        # a pin point with no way out on met1 inside the cell is none
-        self.pin_nodes = [v for v in self.pin_nodes if self.pin_block[v]]
-        self.pin_block = {v: self.pin_block[v] for v in self.pin_nodes}
+        # the via stacks alone: the way out on met1 beside each (pin_exits) is z3's to keep, as
+        # the other rules the maze leaves to it (measured: holding the exits too in the maze
+        # made i4_d1_h, i4_d2_h, h4_d2_l and g70_d2_c0 one or two sites wider)
+        self.pin_block = {v: pin_blockers(el, blockers, el[v].key, cell.width, exits=False)
+                          for v in self.pin_nodes}
 
     def _bridged(self, e: int, b: Box) -> bool:
         """Whether some element touching both ``e`` and ``b`` fills the gap between them (z3's

@@ -146,13 +146,13 @@ def npc_dx(dy: int) -> int:
     return snap_up(math.isqrt(s * s - dy * dy - 1) + 1)
 
 
-def hole_need(ch: str, l_pad: int, far_half: int, ws_other) -> int:
+def hole_need(ch: str, far_half: int, ws_other) -> int:
     """Least gap beside a pad in the other row's hole (``ch`` in plan.HOLE_ROW) for the
     neighbour's finger in that row (``ws_other``: its (n, p) widths), whose end strip reaches
     END_STRIP into the gap: its diffusion keeps licon.14 (n) / licon.9 (p) from the pad's licon
     and poly.4 from the pad and from the column's own poly (which crosses that row to the pad).
-    ``far_half``: the pad column's gate edge to its centre on the gap's side; 0 when the
-    neighbour has no finger in that row."""
+    ``far_half``: the pad column's gate edge to its centre on the gap's side.  0 for any other
+    channel, or when the neighbour has no finger in that row."""
     if ch not in HOLE_ROW or ws_other[0 if HOLE_ROW[ch] == "n" else 1] is None:
         return 0
     return END_STRIP + max(HOLE_LICON_SPACE[ch] + LC // 2 - far_half,
@@ -185,7 +185,7 @@ def pair_need(ch_a: str, l_a: int, ws_a, ch_b: str, l_b: int, ws_b) -> int:
     na, nb = npc_y(ch_a), npc_y(ch_b)
     if ch_a != ch_b and na and nb and _apart(na, nb) < R["npc.2"]:
         need = max(need, 2 * NPC_HALF + npc_dx(_apart(na, nb)) - half_a - half_b)
-    return max(need, hole_need(ch_a, l_a, half_a, ws_b), hole_need(ch_b, l_b, half_b, ws_a))
+    return max(need, hole_need(ch_a, half_a, ws_b), hole_need(ch_b, half_b, ws_a))
 
 
 def supply_need(a, b, contacted: set[str]) -> int:

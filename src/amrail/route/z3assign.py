@@ -315,12 +315,13 @@ def pin_exits(at: tuple[int, int], width: int) -> list[Box]:
 
 
 def pin_blockers(el: list[Elem], candidates: list[int], at: tuple[int, int],
-                 width: int) -> tuple[list[int], ...]:
+                 width: int, exits: bool = True) -> tuple[list[int], ...]:
     """The met1 and mcon elements of ``candidates`` in the way of a block router that drops a via
     stack on a pin at grid point ``at`` and leaves it on met1 (in a cell ``width`` wide): met1
     closer than m1.2 to the vias' met1 or to the exit's wire (pin_exits), mcons closer than ct.2
     to the cut.  One list per way of leaving (an exit); the pin is reachable when one list is
-    clear, and never when no exit stays in the cell."""
+    clear, and never when no exit stays in the cell.  ``exits=False``: the via stack's alone,
+    one list (the maze's guide: z3 keeps the exit)."""
     x, y = at
     cut = Box(x - PIN_VIA_CUT, y - PIN_VIA_CUT, x + PIN_VIA_CUT, y + PIN_VIA_CUT)
     m1 = Box(x - PIN_VIA_M1, y - PIN_VIA_M1, x + PIN_VIA_M1, y + PIN_VIA_M1)
@@ -330,6 +331,8 @@ def pin_blockers(el: list[Elem], candidates: list[int], at: tuple[int, int],
     stack = [f for f in candidates
              if (el[f].layer == "met1" and relation(m1, el[f].box, R["m1.2"]) != "far")
              or (el[f].layer == "mcon" and relation(cut, el[f].box, R["ct.2"]) != "far")]
+    if not exits:
+        return (sorted(stack),)
     ways = []
     for ex in pin_exits(at, width):
         extra = [f for f in candidates if el[f].layer == "met1" and f not in stack
