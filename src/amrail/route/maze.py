@@ -159,8 +159,9 @@ class Grid:
         self.pin_nodes = [e for e, x in enumerate(el) if x.kind == "lnode" and x.key[0] in pin_x]
         blockers = [e for e, x in enumerate(el) if x.layer in ("met1", "mcon")]
         # the via stacks alone: the way out on met1 beside each (pin_exits) is z3's to keep, as
-        # the other rules the maze leaves to it (measured: holding the exits too in the maze
-        # made i4_d1_h, i4_d2_h, h4_d2_l and g70_d2_c0 one or two sites wider)
+        # the other rules the maze leaves to it (measured in make engine: holding the exits in
+        # the maze too made i4_d1_h, i4_d2_h, h4_d2_l and g70_d2_c0 one or two sites wider and
+        # g3_d1_l one narrower, and gpk_d1 did not route up to 32 sites)
         self.pin_block = {v: pin_blockers(el, blockers, el[v].key, cell.width, exits=False)
                           for v in self.pin_nodes}
 

@@ -86,7 +86,7 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 
 ## Where things stand (numbers from `reports/`)
 
-**Status.** The list of unmet figures (`make unmet`) holds 55 rows (Release 1: 1; Release 2: 47; Release 3: 5; After the 8-bit block: 2).
+**Status.** The list of unmet figures (`make unmet`) holds 54 rows (Release 1: 1; Release 2: 46; Release 3: 5; After the 8-bit block: 2).
 It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
 the 21 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
 them), each with the test that decides it (`tests/test_mission.py`); `make release` refuses
@@ -121,24 +121,23 @@ come out clean in Magic and KLayout DRC and match in LVS; `make test` also simul
 extraction at tt and ss. When routing fails at the placement's own width, the engine tries up to
 four other gate orders of that width (CP-SAT enumeration) before it adds a site; mux2 routes
 in its first, with two gate pads under its n row (the staggered packing; 32 CPU s in `make engine`
-at bfccfc8, 827 at 9f3130a with its fourth order). Domino cases through the engine: a footed dual-rail
-AND2 `dand2_d1` (14 transistors, 15 sites, 27 CPU s) with its halves `dand2_h` and `dand2_l` (8
+at d69495f, 827 at 9f3130a with its fourth order). Domino cases through the engine: a footed dual-rail
+AND2 `dand2_d1` (14 transistors, 15 sites, 29 CPU s) with its halves `dand2_h` and `dand2_l` (8
 each), the GPK stages `gpk_g` and `gpk_k` (9); all clean in Magic and KLayout and matching in
-LVS. The engine's larger cases (`reports/engine.md`, made by `make engine` at bfccfc8 in 10 min
-on 8 jobs, 45 CPU-min over its 51 cases against 190 at 9f3130a; beside `reports/engine_before.md`,
-the engine at 2a073e6): 46 of 51 cases are built, each clean in Magic and KLayout, LVS match and
+LVS. The engine's larger cases (`reports/engine.md`, made by `make engine` at d69495f in 12 min
+on 6 jobs, 47 CPU-min over its 51 cases against 190 at 9f3130a; beside `reports/engine_before.md`,
+the engine at 2a073e6): 47 of 51 cases are built, each clean in Magic and KLayout, LVS match and
 OpenROAD pin access on every pin in all four orientations. Of the 23 parts of the adder's cells
-with a hand CDL, 20 are built so, in 335 sites together against 346 at 9f3130a: ten are one or
-two sites narrower (`h4_d2_l` 18 against 20, `g3_d1_l` 18 against 20), `i4_d1_h` is one wider
-(16 against 15: at 15 the maze finds trees without conflict that z3 cannot assign with the pins'
-ways out below); the Manchester-3 `manchester3_d1_h` and both sum-select cells are not routed
-(unmet list, with the nets that fight where). Of the footed cases written for the engine, the
-single-rail AO22 `ao22_d1` (11 transistors) is built at 12 sites in 165 CPU s (13 sites and
-2364 CPU s at 9f3130a) and the two-stage G3H4-type gate `g3h4_d1` (26) is not routed up to 30
-sites. The whole GPK `gpk_d1` (27) is not routed up to 32 sites (unmet list): at 9f3130a it was
-built at 31, but OpenROAD reached its pin `a_l` in no orientation, and the router now keeps each
-pin's way out on met1 that OpenROAD needs; `gpk_p` takes 13 sites (15 at 9f3130a). The library
-builds the GPK as one cell per output. Gate contacts sit in five channels (`docs/template.md`,
+with a hand CDL, 20 are built so, in 331 sites together against 346 at 9f3130a: twelve are one to
+three sites narrower (`h4_d2_l` 17 against 20, `i4_d2_h` 13 against 15), none wider; the
+Manchester-3 `manchester3_d1_h` and both sum-select cells are not routed (unmet list, with the
+nets that fight where). Of the footed cases written for the engine, the single-rail AO22
+`ao22_d1` (11 transistors) is built at 12 sites in 169 CPU s (13 sites and 2364 CPU s at
+9f3130a) and the two-stage G3H4-type gate `g3h4_d1` (26) is not routed up to 30 sites. The whole
+GPK `gpk_d1` (27) is built at 32 sites with every pin reached (31 at 9f3130a, where OpenROAD
+reached its pin `a_l` in no orientation: the router now keeps each pin's way out on met1 that
+OpenROAD needs); `gpk_p` takes 13 sites (15 at 9f3130a). The library builds the GPK as one cell
+per output. Gate contacts sit in five channels (`docs/template.md`,
 `reports/channels.md`): the middle one between the rows; a bottom one under the n row and a top
 one over the p row, beyond a column's nfet or pfet; and, on a column with a finger in one row
 only, a lower or upper one in the other row's hole, two tracks from the middle one, so that
@@ -160,12 +159,12 @@ transistors), `ao21_d1` (15, 15) and their unfooted forms `and2_d2`, `or2_d2` (1
 Sizes by a stated rule from a simulation sweep (`reports/domino_sizing.md`): keepers
 0.42/0.5 um, every device one finger of its row. All clean in Magic and KLayout between taps
 and beside hs cells, LVS match; after extraction at tt and ss: function over every code,
-evaluate 147-152 ps footed and 107-121 ps unfooted at tt (a second bench agrees within
+evaluate 147-157 ps footed and 107-120 ps unfooted at tt (a second bench agrees within
 0.01 %), charge-sharing droop up to 309 mV (ao21_d1 at ss) with the dynamic node at least
 0.44 V above the output inverter's threshold (ao21_d1 at ss; `reports/domino.md`), every node held through a 1 us stopped clock;
 without its keepers every cell fails the stopped clock, and ao21 with two inputs swapped fails
-function. Beside hs at tt: and2_d2 109 ps and 20.8 um^2 against and2_1's 95 ps and 8.0 um^2
-(the domino cell gives both rails), the GPK 112 ps (unfooted) against ha_1's 170 ps.
+function. Beside hs at tt: and2_d2 110 ps and 20.8 um^2 against and2_1's 95 ps and 8.0 um^2
+(the domino cell gives both rails), the GPK 113 ps (unfooted) against ha_1's 170 ps.
 
 The adder as a schematic (`docs/domino.md`, "The adder's remaining cells"; `docs/equations.md`,
 "The structural netlist"). Every remaining domino cell has a hand CDL in `cells/`, in both forms
@@ -197,11 +196,12 @@ each pin's point while the nets negotiate, then, where that does not route, by l
 after each round (`docs/template.md`, "Pins as bars").
 OpenROAD reaches every signal pin of every cell in all four orientations (`make test`,
 `test_lef.py`), and the demo block (`reports/block.md`) holds every library cell, the 12 domino
-cells side by side in a region at 93.5 % utilisation: 0 detailed-route violations, clean in
+cells side by side in a region at 92.9 % utilisation: 0 detailed-route violations, clean in
 Magic and KLayout, LVS match. The LEF's obstructions are the drawn shapes (checked against the
 GDS). Signal met1 of the domino cells (`spec.toml [cells]`: none under 10 transistors, at most
 10 % of the area between the rails above): ao21_d1 meets it (1.25 um^2, 6.1 %, at 15 sites); the others
-draw 0.83-6.39 um^2 (7.9-31.2 %; 0.83-4.18 um^2 at 9f3130a, ao21_d2's 3.20 at 16 sites against 6.39 at 15 now), where the
+draw 0.83-4.94 um^2 (8.7-27.9 %; 0.83-4.18 um^2 at 9f3130a: and2_d1, or2_d2 and ao21_d2, now one
+site narrower, draw more, or2_d1 less), where the
 hs cells of the nearest size draw none; each stands in the unmet list with its figure. What stays in met1 is mostly the nets that join the two rows across the middle
 channel's line of gate contacts; hs draws its gate contacts at several heights and routes in
 poly. The engine joins a gate to a same-net neighbour's by a poly bar (no contact of its own);

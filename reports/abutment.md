@@ -4,6 +4,6 @@ Every amrail cell between every sky130_fd_sc_hs cell with a layout (the hs cell 
 
 | groups | boundaries checked | KLayout markers | outside every group | Magic (amrail pairs) | time (s) |
 |---|---|---|---|---|---|
-| 12250 | 93000 | 0 | 0 | 0 | 120 |
+| 12250 | 93000 | 0 | 0 | 0 | 111 |
 
 No errors by any rule at any boundary.

@@ -8,7 +8,7 @@
 | utilisation (std cells, no fill) | 22.7 % (524.275 um^2) |
 | pin access (OpenROAD, both runs) | every pin reached (147 pins) |
 | detailed-route DRC (OpenROAD) | 0 |
-| dense region 5.28 6.66 25.44 19.98 um (on 6_final.def) | utilisation 90.5 % (242.96 of 268.53 um^2; domino cells 204.60 um^2 in 12 instances), limit 70 %: pass |
+| dense region 5.28 6.66 25.44 19.98 um (on 6_final.def) | utilisation 92.9 % (249.35 of 268.53 um^2; domino cells 204.60 um^2 in 12 instances), limit 70 %: pass |
 | unknown layers, raw 6_final.gds | 1/0, 2/0, 3/0, 4/0, 5/0, 5/2, 6/0, 7/0, 7/2, 8/0, 9/0, 10/0, 11/2, 12/0 |
 | unknown layers, fixed GDS | none |
 | Magic DRC (drc(full)) | 0 |
@@ -24,9 +24,9 @@
 | amrail__ao21_d2 | 1 |
 | amrail__clkbuf_2 | 1 |
 | amrail__clkbuf_4 | 1 |
-| amrail__fill_1 | 38 |
-| amrail__fill_2 | 24 |
-| amrail__fill_4 | 23 |
+| amrail__fill_1 | 36 |
+| amrail__fill_2 | 23 |
+| amrail__fill_4 | 24 |
 | amrail__fill_8 | 117 |
 | amrail__gpk_d1_g | 1 |
 | amrail__gpk_d1_k | 1 |
@@ -54,11 +54,11 @@
 
 | stage | seconds |
 |---|---|
-| amrail GDS | 1.2 |
-| ORFS flow | 74.2 |
-| re-stream | 2.0 |
+| amrail GDS | 2.0 |
+| ORFS flow | 52.5 |
+| re-stream | 1.6 |
 | write_verilog | 0.1 |
 | layers | 0.2 |
-| Magic DRC | 1.1 |
-| KLayout DRC | 3.8 |
-| LVS | 6.1 |
+| Magic DRC | 1.0 |
+| KLayout DRC | 2.7 |
+| LVS | 5.1 |
