@@ -96,12 +96,12 @@ def test_a_hole_pad_beside_a_finger_of_its_row_keeps_the_licon_rule(ch, far, spa
     drawing 5 nm closer is flagged: ch_u_close, ch_l_close); without such a finger the pads'
     own rules apply; on both sides of the pad alike."""
     pad_col = (420, None) if ch == "upper" else (None, 420)
-    need = rmodel.END_STRIP + space + R["licon.1"] // 2 - 75
+    need = rmodel.END + space + R["licon.1"] // 2 - 75
     assert rmodel.pair_need("middle", 150, far, ch, 150, pad_col) == need
     assert rmodel.pair_need(ch, 150, pad_col, "middle", 150, far) == need
     assert need == {"upper": 510, "lower": 465}[ch]
     # a long gate's centre stands farther from its edge: the poly.4 to its own poly then binds
-    assert rmodel.pair_need("middle", 150, far, ch, 1000, pad_col) == rmodel.END_STRIP + R["poly.4"]
+    assert rmodel.pair_need("middle", 150, far, ch, 1000, pad_col) == rmodel.END + R["poly.4"]
     # a neighbour with no finger in that row: two middle-height pads apart only
     same = (420, None) if ch == "upper" else (None, 420)
     assert rmodel.pair_need("middle", 150, same, ch, 150, pad_col) == rmodel.pad_over(150) + R["poly.2"]

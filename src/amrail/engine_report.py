@@ -23,7 +23,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl, spec
-from .engine import ENGINE_CHANNELS, HOLE_CHANNELS, JOINT_MAX_SITES, PAIRED_CHANNELS, EngineError, EngineReport, build_cell
+from .engine import (ENGINE_CHANNELS, HOLE_CHANNELS, JOINT_MAX_SITES, PAIRED_CHANNELS, EngineError,
+                     EngineReport, build_cell)
 from .route import maze, z3assign
 from .route.plan import CHANNELS
 from .verify import density

@@ -13,8 +13,8 @@ from ..pcell.contact import draw_stack
 from ..rules import GRID_NM, R
 from ..row import draw_frame
 from ..place.model import channel_licon_y
-from .model import (GATE_LI, GATE_LICON_Y, LC, PAD_HX, Box, Cell, Fixed, diff_rows, pad_y, poly_y,
-                    strip_diff_y, stub_licon_range, supply_licon_range)
+from .model import (GATE_LI, GATE_LICON_Y, LC, NPC_HALF, PAD_HX, Box, Cell, Fixed, diff_rows, npc_y,
+                    pad_y, poly_y, strip_diff_y, stub_licon_range, supply_licon_range)
 from .plan import (CHANNELS, HOLE_ROW, JOIN_Y, JOINED, OUTER_LI_HX, OUTER_LI_Y, OUTER_ROW, ROW_SUPPLY,
                    STUB_LI_LIMIT, SUPPLY_STUB_CLEAR)
 
@@ -76,20 +76,18 @@ def draw_base(cell: Cell) -> tuple[Drawing, list[Fixed]]:
         if c.channel == "middle":
             gl = d.add("li1", Rect(c.cx - R["li.1"] // 2, GATE_LI[0], c.cx + R["li.1"] // 2, GATE_LI[1]))
         elif c.channel in HOLE_ROW:
-            # a pad in the other row's hole: li1 as a middle pad's (li.5 along the gate), its
-            # own npc as an outer pad's (merged with its channel's neighbours)
+            # a pad in the other row's hole: li1 as a middle pad's (li.5 along the gate)
             gl = d.add("li1", Rect(c.cx - R["li.1"] // 2, ly0 - R["li.5"], c.cx + R["li.1"] // 2,
                                    ly1 + R["li.5"]))
-            e = R["licon.15"]
-            outer_npc.setdefault(c.channel, []).append(
-                Rect(c.cx - LC // 2 - e, ly0 - e, c.cx + LC // 2 + e, ly1 + e))
         else:
             y0, y1 = OUTER_LI_Y[c.channel]
             gl = d.add("li1", Rect(c.cx - OUTER_LI_HX, y0, c.cx + OUTER_LI_HX, y1))
             outer_li.append((i, _box(gl)))
-            e = R["licon.15"]
-            outer_npc.setdefault(c.channel, []).append(
-                Rect(c.cx - LC // 2 - e, ly0 - e, c.cx + LC // 2 + e, ly1 + e))
+        if c.channel != "middle":
+            # an outer or hole pad's own npc (licon.15; model.npc_y, as packing reads it), merged
+            # below with its channel's neighbours
+            n0, n1 = npc_y(c.channel)
+            outer_npc.setdefault(c.channel, []).append(Rect(c.cx - NPC_HALF, n0, c.cx + NPC_HALF, n1))
         fixed.append(Fixed(c.gate, "li1", _box(gl), "gate", ("gate", i)))
     # strip contacts.  A signal net's contact the router will join is a terminal only: the
     # router picks its licon's place (model.contact_sites).  A supply contact is drawn here, its

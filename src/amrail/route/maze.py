@@ -17,8 +17,8 @@ use, or an access point looked for among the tree's nodes after each round
 
 The answer is a guide, not a layout: the rules it does not model (minimum
 area, bridges between close pieces of one net, met1 holes, dangling ends, a
-pin's way out on met1 beside its via stack) are left to z3assign.route, which assigns the tracks inside a corridor around
-each net's tree (``corridors``).  Deterministic: no randomness, ties broken
+pin's way out on met1 beside its via stack) are left to z3assign.route, which
+assigns the tracks inside a corridor around each net's tree (``corridors``).  Deterministic: no randomness, ties broken
 by element index.
 """
 from __future__ import annotations

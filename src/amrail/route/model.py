@@ -29,9 +29,8 @@ from dataclasses import dataclass
 from .. import template as T
 from ..cdl.reader import Netlist
 from ..template import NDIFF_TOP
-from ..place.model import (Geometry, Placement, channel_licon_y, placement_contact_nets,
+from ..place.model import (END, Geometry, Placement, channel_licon_y, placement_contact_nets,
                            row_strips, shared_contact_x, strip_kind)
-from ..pcell.fet import strip_width
 from ..rules import GRID_NM, R, area_nm2, snap_up
 from .plan import (GATE_LICON_Y, HOLE_LICON_SPACE, HOLE_ROW, JOIN_Y, JOINED, LC, OUTER_LI_HX, OUTER_ROW,
                    P_BOT, P_TOP_MAX, ROW_SUPPLY, SUPPLY_STUB_CLEAR)
@@ -121,8 +120,6 @@ def _widths(col) -> tuple[int | None, int | None]:
     return (col.n.finger.w_nm if col.n.finger else None, col.p.finger.w_nm if col.p.finger else None)
 
 
-# a neighbour's diffusion in the row of a hole pad is an end strip, END wide from its gate
-END_STRIP = strip_width(True, True, False)
 NPC_HALF = LC // 2 + R["licon.15"]          # an outer or hole pad's own npc around its licon
 
 
@@ -149,13 +146,13 @@ def npc_dx(dy: int) -> int:
 def hole_need(ch: str, far_half: int, ws_other) -> int:
     """Least gap beside a pad in the other row's hole (``ch`` in plan.HOLE_ROW) for the
     neighbour's finger in that row (``ws_other``: its (n, p) widths), whose end strip reaches
-    END_STRIP into the gap: its diffusion keeps licon.14 (n) / licon.9 (p) from the pad's licon
+    END (place.model) into the gap: its diffusion keeps licon.14 (n) / licon.9 (p) from the pad's licon
     and poly.4 from the pad and from the column's own poly (which crosses that row to the pad).
     ``far_half``: the pad column's gate edge to its centre on the gap's side.  0 for any other
     channel, or when the neighbour has no finger in that row."""
     if ch not in HOLE_ROW or ws_other[0 if HOLE_ROW[ch] == "n" else 1] is None:
         return 0
-    return END_STRIP + max(HOLE_LICON_SPACE[ch] + LC // 2 - far_half,
+    return END + max(HOLE_LICON_SPACE[ch] + LC // 2 - far_half,
                            R["poly.4"] + PAD_HX - far_half, R["poly.4"])
 
 
