@@ -1,6 +1,6 @@
 # Gate-contact channels: proof sweep
 
-Made by `make channels` at b307709.
+Made by `make channels` at c313e0c.
 
 Fixed placements (`src/amrail/proof/channels.py`, CDL in `tests/cases/channels/`) packed, drawn and routed by the engine's code; checked between taps and in the abutment array (mirrored, flipped second row, hs tap/inv_1/nand2_1) by Magic `drc(full)` and the kit's KLayout deck, and by netgen LVS against the CDL (`python -m amrail.proof.channels`).
 
