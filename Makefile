@@ -70,6 +70,7 @@ sharing: venv
 
 adder: venv
 	$(PY) -m amrail.block.adder --report reports/adder.md
+	$(PY) -m amrail.block.adder_bench --out build/adder --data build/adder/data.json --report reports/adder.md --jobs $(JOBS)
 
 proofs: venv
 	$(PY) -m amrail.logic.prove

@@ -51,6 +51,8 @@ PAPER_TABLE2 = (("1of3GPK", 8, ("gpk_",)), ("G3", 4, ("g3_",)), ("H4", 4, ("h4_"
                 ("I4", 4, ("i4_",)), ("H8", 1, ()), ("Manchester Carry / RC", 10, ("manchester3_",)),
                 ("Sum Select", 8, ("sum_select_",)))
 PAPER_TRANSISTORS = 606        # the same paper, its abstract
+# the section of reports/adder.md that amrail.block.adder_bench writes after this module's part
+TRANSISTOR_SECTION = "## Transistor level before layout"
 
 
 def _strip_comments(text: str) -> str:
@@ -537,7 +539,10 @@ def main(argv=None) -> int:
         print(f"adder: inventory: {e}", file=sys.stderr)
         return 1
     a.report.parent.mkdir(parents=True, exist_ok=True)
-    a.report.write_text(report(committed, rows, command))
+    # the transistor-level section (amrail.block.adder_bench) stays as it was
+    old = a.report.read_text() if a.report.is_file() else ""
+    tail = old[old.index(TRANSISTOR_SECTION):] if TRANSISTOR_SECTION in old else ""
+    a.report.write_text(report(committed, rows, command) + ("\n" + tail if tail else ""))
     for p in committed.problems:
         print(f"adder: {p}", file=sys.stderr)
     print(f"adder: {a.report}: committed netlist {_icarus_line(committed)}")

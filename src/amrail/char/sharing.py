@@ -214,10 +214,11 @@ class Model:
     the nets its evaluate discharges, the kicks of its switching gates, the shared set of
     each output it holds low; per single-rail value, what each precharge phase does."""
 
-    def __init__(self, nl: cdl.Netlist, cell: Cell):
+    def __init__(self, nl: cdl.Netlist, cell: Cell, code_list: Sequence[dict] | None = None):
         self.nl, self.cell = nl, cell
         self.view = v = switch.view(nl, cell)
-        self.codes = cs = codes(cell)
+        # every valid code, or the codes the caller gives (an instance's codes in a block)
+        self.codes = cs = codes(cell) if code_list is None else list(code_list)
         if not cs:
             raise ValueError(f"{nl.name}: no valid code")
         dyn = self.dyn = set(v.dynamic.values())

@@ -31,7 +31,8 @@ channel proof sweep, `reports/channels.md`), `make prelayout` (the adder's cells
 CDL and no layout yet: function, keeper tests and the sweeps of their new device roles,
 `reports/prelayout.md`), `make sharing` (the charge-sharing method against every
 ordered pair of codes, `reports/sharing.md`), `make adder` (the structural 8-bit adder in
-Icarus and its inventory, `reports/adder.md`), `make unmet` (prints the list of unmet
+Icarus and its inventory, then at transistor level in ngspice at tt and ss with the static hs
+anchor beside it, `reports/adder.md`, `docs/adder.md`), `make unmet` (prints the list of unmet
 figures by release, with a count per release), `make release` (tags `v<version>`; refused while that list holds a row).
 
 ## Tests, unmet figures, releases
@@ -78,6 +79,8 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 | `src/amrail/char/domino*.py`, `keeper.py`, `beside_hs.py` | domino benches: function over all dual-rail codes, delays, energy, noise margin (`domino.py`); a second delay bench and clk capacitance (`domino_check.py`); charge sharing, stopped clock, noise pulses (`keeper.py`); the nearest hs cells (`beside_hs.py`); sizing (`domino_sizing.py`); the library's domino cells after extraction (`domino_library.py`) |
 | `src/amrail/char/switch.py`, `sharing.py`, `prelayout.py` | a hand CDL at switch level against its logic model (`switch.py`); the worst charge-sharing pairs from the evaluate network (`sharing.py`); the cells without layout simulated before layout (`prelayout.py`) |
 | `src/amrail/block/adder.py`, `block/amrail_adder8.v` | the structural 8-bit adder: its netlist check, its Icarus run on every vector (`block/amrail_adder8_tb.v`), its inventory |
+| `src/amrail/block/adder_spice.py`, `adder_vectors.py`, `adder_bench.py`, `adder_recheck.py` | the adder at transistor level before layout: its SPICE netlist with a wire estimate, the vectors by their methods, the bench, and a second bench (`docs/adder.md`) |
+| `src/amrail/block/hs_adder.py`, `block/hs_adder8.v` | the static anchor: `a + b + cin` synthesised onto sky130_fd_sc_hs by the platform's script, its cells, transistors, Icarus run and OpenSTA delay |
 | `src/amrail/mission.py` | the mission item by item (domino cells, proofs, blocks; `docs/domino.md`) with the check that decides each (`tests/test_mission.py`) |
 | `src/amrail/unmet.py` | the list of unmet figures (`unmet.toml`) by release |
 | `cells/*.cdl` | hand-written schematics |
@@ -86,7 +89,7 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 
 ## Where things stand (numbers from `reports/`)
 
-**Status.** The list of unmet figures (`make unmet`) holds 54 rows (Release 1: 1; Release 2: 46; Release 3: 5; After the 8-bit block: 2).
+**Status.** The list of unmet figures (`make unmet`) holds 55 rows (Release 1: 1; Release 2: 46; Release 3: 6; After the 8-bit block: 2).
 It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
 the 21 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
 them), each with the test that decides it (`tests/test_mission.py`); `make release` refuses
@@ -109,7 +112,7 @@ the 12 draw more signal met1 than their target (below).
 | `reports/domino_sizing.md` | the sizing sweep of the domino cells and the sizes its rule picks (`docs/domino.md`, "Sizing") |
 | `reports/prelayout.md` | the adder's cells without layout (hand CDL, the engine's diffusion) at tt and ss: function over every valid code, V_M, charge sharing on the worst pairs, stopped clock; the sweeps of the Manchester pass nfets, the internal precharge and the input inverter |
 | `reports/sharing.md` | the charge-sharing method's candidates against every ordered pair of codes |
-| `reports/adder.md` | the structural adder in Icarus (vectors right of 2^17, precharge failures, ) and its cells and transistors beside the paper's Table 2 |
+| `reports/adder.md` | the structural adder in Icarus (vectors right of 2^17, precharge failures) and its cells and transistors beside the paper's Table 2; at transistor level before layout at tt and ss: every chosen vector judged on every rail, delay in ps and FO4, precharge, energy per add, shortest period, the critical path, beside the paper and a Yosys-synthesised hs adder |
 | `reports/test_times.md` | the test suite's time by stage, written by the last measured run (its CPU count in the section title) |
 
 Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
@@ -183,7 +186,12 @@ A4 and A1 swapped fails function, at both corners in both forms (patches applied
 measured yet (unmet list). The structural adder `block/amrail_adder8.v` (80 instances, all D1)
 gives 131072 of 131072 vectors right in Icarus with no precharge failure (`reports/adder.md`,
 `make adder`); a copy with two wires crossed gives wrong vectors (`tests/test_adder.py`). It holds 1067 transistors, 128 of
-them keepers; the reference paper's adder holds 606 and no keepers.
+them keepers; the reference paper's adder holds 606 and no keepers. Wired at transistor level
+before layout (`docs/adder.md`; `reports/adder.md`, "Transistor level before layout"), every
+chosen vector is right on every rail at tt and ss; the worst evaluate delay is 1308 ps at tt,
+17.4 FO4 of the same run (target 5 FO4: unmet list), shortest period 2.97 ns at tt and 4.59 ns
+at ss, 5.7 pJ per add with the clock at tt; the static hs adder synthesised by Yosys times at
+1559 ps in OpenSTA with the same load and wire estimate.
 
 Routing over the cells (`docs/template.md`, "Strip contacts"): in the sky130hs flow met1 is the
 block router's first layer, so the engine routes in li1 first. A strip contact's licon goes

@@ -60,6 +60,10 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | Charge-sharing method against every ordered pair | on every library cell and output, the lowest node voltage over the method's candidates within 2 mV of the lowest over every ordered pair (`char.sharing`) | `test_sharing.py` (agreement at ss on the hand CDLs) | `test_sharing.py` (both orders of unequal candidates; garbled cells refused); `reports/sharing.md` |
 | The structural adder in Icarus | 131072 of 131072 (a, b, cin) right in evaluate, every rail low in precharge, no x or z (`block.adder.icarus_problems`) | `test_adder.py`, `test_mission.py::test_item_is_built[adder8_icarus]` | `test_adder.py` (two wires crossed by a patch: wrong vectors; a copy that does not compile, a missing summary line: findings) |
 | The structural adder's netlist | the module's ports, amrail cells only (built or planned), every pin connected, one driver per net, every logic cell of the hierarchy (`block.adder.netlist_problems`) | `test_mission.py::test_item_is_built[adder8_netlist]` | `test_mission.py::test_adder_netlist_check_names_the_one_fault[*]`, `test_adder.py` (one planted fault each) |
+| The adder at transistor level before layout | every step of the chosen sequence (longest carries, the worst charge-sharing pair of every H4 and Manchester output, the most rails toggled: `block.adder_vectors`) at tt and ss on all 128 domino rails: below 0.1 VDD at the end of precharge, a high rail above 0.9 VDD at the end of evaluate, a low rail never above 0.1 VDD in evaluate (`block.adder_bench.judge`); the report of the netlist written now (sha256) | `test_adder_bench.py::test_report_every_gate_step_right_at_both_corners`, `test_report_is_of_the_netlist_written_now`, `test_longest_carries_at_tt_pass_and_match_the_report` (ngspice in the test) | `test_judge_limits_just_past_each_side[-1/1]` (1 mV past / short of each of the three limits: a finding / none); `test_keeper_removed_fails_at_ss_where_the_committed_cells_pass`, `test_crossed_wires_fail` (patches on copies); the worst delay, precharge, sharing pair, toggle vector and shortest period in either order: `test_worst_delay_and_precharge_are_the_largest_in_either_order[*]`, `test_sharing_pick_is_the_highest_score_in_either_order[*]`, `test_toggle_vector_is_the_most_changes_in_either_order`, `test_shortest_period_is_the_least_that_passes[*]`, `test_report_summary_is_the_worst_step_not_the_best`; garbled inputs: `test_read_raw_refuses_a_text_file_and_a_short_one`, `test_netlist_refuses_an_unconnected_pin_and_a_missing_cdl`, `test_wire_estimate_reads_the_platform_and_refuses_a_garbled_file`, `test_missing_ngspice_fails` |
+| The adder's figures against a second bench | each tt longest-carry step's delay within 3 %, its energy and clock energy within 5 % of `block.adder_recheck` (ngspice `meas` on the same netlist, its own deck) | `test_adder_recheck.py::test_report_figures_agree_with_this_bench` | `test_damaged_report_copies_are_caught[delay x2/energy / 2/clock x2/delay from precharge]` (one finding each), `test_compare_finds_planted_damage`, `test_compare_on_made_up_figures` (3.9 % off: a finding; 2 %: none) |
+| The adder's speed target | the worst evaluate delay at tt at most 5 FO4 (a benchmark read from `reports/adder.md`) | `test_adder_bench.py::test_adder_evaluate_delay_at_most_5_fo4_at_tt` (unmet today: `unmet.toml`) | `test_report_target_line_is_the_worst_tt_delay_in_fo4` |
+| The static hs anchor | the synthesised `a + b + cin` right on 131072 of 131072 vectors in Icarus; transistors the sum over its cells; the worst OpenSTA path from an input to an output (`block.hs_adder`) | `test_hs_adder.py` | `test_worst_path_is_the_larger_delay_in_either_order[*]`, `test_icarus_catches_two_crossed_outputs`, `test_unparsed_netlist_statement_names_file_and_line`, `test_report_without_arrival_line_names_the_report`, `test_sta_missing_from_path_raises` |
 ## One item past its limit while the rest pass
 
 A check that runs over several corners, cells, pins, ports, clocks, outputs, rule families or

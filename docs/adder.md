@@ -1,0 +1,103 @@
+# The 8-bit adder at transistor level, before layout
+
+The reference adder worked cell by cell and failed when wired ("some outputs remain
+indeterminable under certain test cases", High Speed Adder Design: Constructing an 8bit
+Naffziger Adder, abstract and section 5.0). This page says how amrail's adder
+(`block/amrail_adder8.v`) is run wired at transistor level before any new layout, what the
+run measures, and what sets its speed. The figures are in `reports/adder.md`, section
+"Transistor level before layout", written by `make adder`, which names its commit.
+
+## The netlist (`amrail.block.adder_spice`)
+
+One SPICE netlist: every cell's hand CDL (`cells/<cell>.cdl`) written as the cell benches write
+it (the source/drain diffusion the cell engine draws), one X card per instance of the Verilog
+netlist, and a capacitor on every net for its wire. The wire is an estimate, stated and not
+extracted: 2.24 fF per input pin on the net, that is 16.4 um of met2 at the sky130hs platform's
+signal-wire capacitance (its `setRC.tcl`), 16.4 um being a third of the side of a square that
+holds the adder's 1067 transistors at the built domino cells' LEF area per transistor at 70 %
+utilisation. A placed net's pins stand nearer each other than random points, so the figure is a
+guess for a placed block, not a bound; the layout will replace it with extraction.
+
+## The bench (`amrail.block.adder_bench`)
+
+Each step is one add: precharge (clk low, the new a, b, cin applied a quarter into it), then
+evaluate. clk and the inputs are 50 ps ramps from ideal sources (no clock tree). Every output
+rail drives four `amrail__inv_1` (hand CDL). A chain of five `amrail__inv_1`, each driving four,
+runs in the same deck on its own supply: the FO4 delay of the corner is its third stage's mean
+of rise and fall delays.
+
+Judged on all 128 rails that domino cells drive, per step: below 0.1 VDD at the end of
+precharge; a high rail above 0.9 VDD at the end of evaluate; a low rail never above 0.1 VDD
+during evaluate (the level the keeper tests use for an output that must stay low). Measured per
+step: the delay (clk's 50 % rise to the last sum or carry rail's 50 % rise), the precharge
+(clk's 50 % fall to the last high rail below 0.1 VDD), the energy per add (VPWR's charge x VDD
+from clk's rise to the next rise) and the clock's energy beside it (the clk source's signed
+charge x VDD over its high half). The shortest period is found by bisection over five rounds,
+a period passing when every step of the sequence passes with clk high half the period.
+
+A second bench (`amrail.block.adder_recheck`) shares no measurement code: its own deck and
+sources, ngspice `meas` statements for the same delay and energies, the expected rails taken
+from the integer a + b + cin. `tests/test_adder_recheck.py` runs it on the four longest-carry
+steps at tt and compares each step's delay (3 %), energy and clock energy (5 %) with the
+report's table; damaged copies of the report (a delay doubled, an energy halved, a clock energy
+doubled, a precharge time in place of a delay) are each caught.
+
+## The vectors (`amrail.block.adder_vectors`)
+
+Every net of the netlist is evaluated from the cells' logic models over all 2^17 (a, b, cin) at
+once; the vectors are chosen on that evaluation:
+
+- **longest carry**: a xor b = 0xFF for each Cin, the propagate on either operand;
+- **charge sharing**: for every output of every H4 and Manchester instance, the worst
+  (previous vector, vector) pair by the charge-sharing method of `amrail.char.sharing` (the
+  droop the previous code's discharged internal nets take from the dynamic node), ranked over
+  the codes the instance sees in the adder; the pairs are chained so each previous vector
+  directly precedes its vector;
+- **most rails toggled**: every dual-rail pair has one rail high in every evaluate, so as many
+  rails rise in every add; the vector whose complement changes the most domino rails (a = b = 0,
+  cin = 0 against all ones: 118 of 128) is run as v, ~v, v;
+- **random**: 24 vectors with a fixed seed, a score and not a gate.
+
+By the method, the Manchester chain outputs c1 and c2 droop on no reachable pair (their shared
+sets hold only precharged nodes), so their worst pair is a trivial one, listed as such.
+
+## Faults
+
+Two deliberate test bugs, patches applied to copies by `tests/test_adder_bench.py`: the keeper
+of the H4 gate's l rail removed (`tests/cases/adder/h4_l_keeper_removed.patch`) makes H41_l rise
+above 0.1 VDD on u_h41_l's charge-sharing pair at ss (and the OR2 behind it fires); two wires
+crossed (`tests/cases/adder/swap_two_wires.patch`) give wrong sum rails on the first step whose
+logic it changes.
+
+## What sets the critical path, and what would shorten it
+
+The issue's benchmark is at most 5 FO4 at tt before layout. The run at the commit
+`reports/adder.md` names gives 17.4 FO4 (1308 ps, FO4 75 ps) on a = 0xFF, b = 0x00, cin = 1,
+last rail s_l_6, and 18.7 FO4 at ss; it stands in `unmet.toml`. The path, stage by stage
+(`reports/adder.md`, "The critical path"):
+
+| stage | cell | at tt | why it is slow |
+|---|---|---|---|
+| Cin input gate | input_gate_d1 | 4.7 FO4 | Cin drives 13 input pins (I4 takes it on a0 and b0, eight sum selects, the OR2s and ANDs of the carry out) and 29 fF of estimated wire through a 0.42/0.84 um inverter |
+| I4:1 | i4_d1_h | 4.2 FO4 | a series stack of four parallel pairs; Cin enters next to the foot, so the latest input discharges the whole stack |
+| G^1_3:0 | or2_d1 | 1.9 FO4 | a whole domino stage that only ORs G3:1 and I4:1 |
+| Manchester chain 2 | manchester3_d1_h | 3.9 FO4 | three pass nfets in series to the far node, each node with its own inverter load |
+| sum select, bit 7 | sum_select_d1 | 2.9 FO4 | three nfets in series under its dynamic node |
+
+Each stage sits at the first-guess sizes of `docs/domino.md` ("Sizing"), chosen at a 5 fF load,
+while in the adder the cells drive up to 13 pins and their wire. What would shorten it, in the
+order of the path:
+
+- size for the load: a stronger output inverter (x2 or x4) on the Cin input gate, or Cin split
+  into two input gates, one for the I4 stacks and one for the sum selects;
+- put the latest input nearest the dynamic node: Cin at the top of the I4 stack;
+- fold the OR2 of G^1_3:0 into its neighbour (Manchester chain 2's gin, as a parallel pull-down)
+  where the z3 proofs of `docs/equations.md` still hold;
+- widen the Manchester pass nfets and the evaluate stacks of the sum select on the path, and
+  buffer the H fan-out of I4:1 and H4:1;
+- a skewed output inverter (high-skew, as `amrail__invhs_1`) on each domino stage: only the
+  rising edge of an output is on the evaluate path.
+
+The static hs adder synthesised from `a + b + cin` by Yosys with the platform's script (ripple
+full adders) times at 1559 ps at tt in OpenSTA with the same load and wire estimate
+(`amrail.block.hs_adder`); the paper's adder reaches about 10 FO4 (its abstract).
