@@ -458,3 +458,14 @@ def test_ngspice_runs_only_through_the_deck_writer():
     starts = [p.relative_to(src).as_posix() for p in src.rglob("*.py")
               if '"ngspice", "-b"' in p.read_text() or "'ngspice', '-b'" in p.read_text()]
     assert starts == ["sim/ngspice.py"], starts
+
+
+def test_failed_measures_are_read_in_both_forms():
+    """ngspice 45's words for a measure it could not take, from a .meas card and from a
+    control-block meas: both names are read as failed, a measure that worked is not."""
+    from amrail.sim.ngspice import _FAILED
+    text = ("Error: measure  dot_bad  when(WHEN) : out of interval\n"
+            " .meas tran dot_bad when v(a)=5 rise=1 failed!\n"
+            "ctl_ok              =  1.500000e-09\n"
+            " meas tran ctl_bad when v(a)=5 rise=1 failed!\n")
+    assert [m.lower() for m in _FAILED.findall(text)] == ["dot_bad", "ctl_bad"]

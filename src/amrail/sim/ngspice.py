@@ -16,7 +16,9 @@ from ..verify.tools import ToolError, kit_file, run, workdir
 CORNERS = {n: (c.model, c.temperature, c.voltage) for n, c in spec.load().corners.items()}
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.M)
-_FAILED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=?\s*failed", re.M | re.I)
+# ngspice 45 prints a measure it could not take as the statement followed by "failed!", for
+# .meas cards and control-block meas alike (" meas tran NAME when ... failed!")
+_FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+([A-Za-z_][\w.]*)\s.*\bfailed!?\s*$", re.M | re.I)
 
 
 @dataclass
