@@ -369,3 +369,20 @@ def test_crossed_wires_fail(choice, logic, tmp_path):
     steps = [choice.steps[k]]
     r = B.run(steps, TT, tmp_path / "run", logic=logic, netlist=bad_v)
     assert not r.passed and any(re.match(r"s_[hl]_[45] ", f) for f in r.steps[0].findings), r.steps[0].findings
+
+
+def test_revision_ignores_only_the_paths_it_is_given(tmp_path):
+    """The report's head names the commit; the report being written does not make it "with
+    uncommitted changes", any other change does."""
+    import subprocess
+    from amrail.verify.tools import revision
+    git = lambda *a: subprocess.run(["git", *a], cwd=tmp_path, check=True, capture_output=True)
+    git("init", "-q")
+    (tmp_path / "r.md").write_text("a\n")
+    (tmp_path / "x.py").write_text("a\n")
+    git("add", "."), git("-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "x")
+    (tmp_path / "r.md").write_text("b\n")
+    assert "uncommitted" not in revision(tmp_path, ["r.md"])
+    assert "uncommitted" in revision(tmp_path)
+    (tmp_path / "x.py").write_text("b\n")
+    assert "uncommitted" in revision(tmp_path, ["r.md"])

@@ -467,14 +467,16 @@ def _icarus_line(r: IcarusResult) -> str:
             f"precharge failures, {r.cpu_s:.1f} s CPU (vvp)")
 
 
-def report(committed: IcarusResult, rows: list[InventoryRow], command: str) -> str:
+def report(committed: IcarusResult, rows: list[InventoryRow], command: str, ignore=()) -> str:
+    """The report's text; ``ignore``: paths whose changes do not count against the commit
+    named in its head (the report itself, :func:`amrail.verify.tools.revision`)."""
     total_t = sum(r.transistors_total for r in rows)
     total_k = sum(r.keepers_total for r in rows)
     total_n = sum(r.count for r in rows)
     planned = [r.cell for r in rows if r.planned]
     out = [
         "# The 8-bit adder: Icarus and inventory", "",
-        f"Written by `{command}` at commit {revision(REPO)}, from `block/amrail_adder8.v` "
+        f"Written by `{command}` at commit {revision(REPO, ignore)}, from `block/amrail_adder8.v` "
         "(module `amrail_adder8`, every domino cell in its footed D1 form), its testbench "
         "`block/amrail_adder8_tb.v` and the cell models `verilog/amrail.v` (built cells) and "
         "`verilog/amrail_planned.v` (planned cells).", "",
@@ -522,6 +524,12 @@ def report(committed: IcarusResult, rows: list[InventoryRow], command: str) -> s
     return "\n".join(out)
 
 
+def _relative(path: Path) -> str:
+    """``path`` relative to the repository when it lies in it (for ``revision``'s ignore)."""
+    p = Path(path).resolve()
+    return p.relative_to(REPO).as_posix() if p.is_relative_to(REPO) else str(p)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="the 8-bit adder in Icarus and its inventory")
     ap.add_argument("--report", type=Path, required=True, help="the Markdown report to write")
@@ -542,7 +550,8 @@ def main(argv=None) -> int:
     # the transistor-level section (amrail.block.adder_bench) stays as it was
     old = a.report.read_text() if a.report.is_file() else ""
     tail = old[old.index(TRANSISTOR_SECTION):] if TRANSISTOR_SECTION in old else ""
-    a.report.write_text(report(committed, rows, command) + ("\n" + tail if tail else ""))
+    mine = [_relative(a.report)]
+    a.report.write_text(report(committed, rows, command, mine) + ("\n" + tail if tail else ""))
     for p in committed.problems:
         print(f"adder: {p}", file=sys.stderr)
     print(f"adder: {a.report}: committed netlist {_icarus_line(committed)}")

@@ -468,6 +468,7 @@ class Results:
     logic: V.Logic
     hs: object = None               # amrail.block.hs_adder.HsAdder
     hs_error: str = ""
+    measured: str = ""              # "Measured by `command` at commit X"
 
 
 def summary_rows(res: Results) -> list[str]:
@@ -487,11 +488,13 @@ def summary_rows(res: Results) -> list[str]:
     return out
 
 
-def report(res: Results, command: str) -> str:
+def report(res: Results, measured: str) -> str:
+    """The section's text; ``measured`` says by which command and at which commit the figures
+    were measured (the head line names both when the section is written from saved data)."""
     w = res.netlist.wire
     tt = next(iter(res.gate.values()))
     out = [SECTION, "",
-           f"Written by `{command}` at commit {revision(REPO)}: the netlist "
+           f"{measured}: the netlist "
            f"`{S.TOP}.spice` (written by `amrail.block.adder_spice` from `block/amrail_adder8.v` and "
            f"`cells/*.cdl`, sha256 {digest(res.netlist.path)}) in ngspice, one thread per run.", "",
            "The bench (`amrail.block.adder_bench`): the hand CDL of every cell with the diffusion the cell "
@@ -625,7 +628,7 @@ def to_data(res: Results) -> dict:
               "wire_pf_per_pin": h.wire_pf_per_pin, "input_transition_ns": h.input_transition_ns,
               "sta": {c: {"delay_ns": r.delay_ns, "start": r.start, "end": r.end} for c, r in h.sta.items()},
               "function": {"right": h.function.right, "vectors": h.function.vectors}}
-    return {"netlist_sha256": digest(res.netlist.path),
+    return {"netlist_sha256": digest(res.netlist.path), "measured": res.measured,
             "gate": {c: asdict(r) for c, r in res.gate.items()},
             "random": {c: asdict(r) for c, r in res.random.items()},
             "period": {c: [p, [list(t) for t in tried]] for c, (p, tried) in res.period.items()},
@@ -662,7 +665,7 @@ def from_data(d: dict, netlist: S.Netlist, logic: V.Logic) -> Results:
     res = Results({c: run_of(dict(r)) for c, r in d["gate"].items()},
                   {c: run_of(dict(r)) for c, r in d["random"].items()},
                   {c: (p, [tuple(t) for t in tried]) for c, (p, tried) in d["period"].items()},
-                  choice, netlist, logic, hs_error=d.get("hs_error", ""))
+                  choice, netlist, logic, hs_error=d.get("hs_error", ""), measured=d["measured"])
     if d.get("hs"):
         hs = d["hs"]
         res.hs = _ns({k: v for k, v in hs.items() if k not in ("cells", "sta")})
@@ -682,6 +685,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     command = "python -m amrail.block.adder_bench " + " ".join(argv if argv is not None else sys.argv[1:])
     out = workdir(a.out)
+    rev = revision(REPO, [A._relative(a.report)])
     logic = V.evaluate()
     bad = V.expected_sums(logic)
     if bad:
@@ -692,11 +696,14 @@ def main(argv=None) -> int:
         res = from_data(json.loads(a.from_data.read_text()), netlist, logic)
     else:
         res = _run_all(out, netlist, logic, a.jobs)
+        res.measured = f"Measured by `{command}` at commit {rev}"
         if a.data:
             a.data.parent.mkdir(parents=True, exist_ok=True)
             a.data.write_text(json.dumps(to_data(res), indent=1))
     a.report.parent.mkdir(parents=True, exist_ok=True)
-    write_section(a.report, report(res, command))
+    head = res.measured if not a.from_data else \
+        f"{res.measured}; this section written from its data by `{command}` at commit {rev}"
+    write_section(a.report, report(res, head))
     print(f"adder_bench: {a.report}")
     for c, r in res.gate.items():
         wst = r.worst_delay()

@@ -9,6 +9,7 @@ from __future__ import annotations
 import os
 import shlex
 import shutil
+import re
 import subprocess
 import time
 from dataclasses import dataclass
@@ -154,10 +155,11 @@ def workdir(path: str | os.PathLike) -> Path:
     return p
 
 
-def revision(repo: Path | None = None) -> str:
+def revision(repo: Path | None = None, ignore=()) -> str:
     """The commit a report is written at, for its head line: ``git rev-parse --short HEAD``,
     followed by " with uncommitted changes in the work tree" when ``git status --porcelain``
-    lists any; "unknown" outside a git checkout."""
+    lists any change to a path other than those of ``ignore`` (the report being written, a
+    path relative to the repository); "unknown" outside a git checkout."""
     repo = Path(__file__).resolve().parents[3] if repo is None else Path(repo)
 
     def git(*args: str) -> str:
@@ -169,4 +171,9 @@ def revision(repo: Path | None = None) -> str:
     head = git("rev-parse", "--short", "HEAD")
     if not head:
         return "unknown"
-    return head + (" with uncommitted changes in the work tree" if git("status", "--porcelain") else "")
+    skip = {Path(p).as_posix() for p in ignore}
+    # "XY path" (git() strips the first line's leading blank); a rename shows "old -> new"
+    paths = [re.sub(r"^\s*\S{1,2}\s+", "", ln).split(" -> ")[-1]
+             for ln in git("status", "--porcelain").splitlines() if ln.strip()]
+    changed = [p for p in paths if p not in skip]
+    return head + (" with uncommitted changes in the work tree" if changed else "")
