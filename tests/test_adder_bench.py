@@ -1,7 +1,7 @@
 """The 8-bit adder at transistor level before layout (amrail.block.adder_spice, adder_vectors,
 adder_bench): the netlist and its wire estimate, the vectors and their methods, the judge's
 limits on both sides, each worst or least value in either order, the bench on the longest
-carries against reports/adder.md, and the two faults of the issue, each a patch applied to a
+carries against reports/adder.md, and the two faults the bench must catch, each a patch applied to a
 copy (tests/cases/adder): the H4 l rail's keeper removed (charge sharing at ss) and two wires
 crossed.
 
@@ -302,7 +302,7 @@ def test_report_target_line_is_the_worst_tt_delay_in_fo4():
 
 
 def test_adder_evaluate_delay_at_most_5_fo4_at_tt():
-    """The issue's benchmark, read from the committed report (make adder): the worst
+    """The speed target, read from the committed report (make adder): the worst
     evaluate delay at tt before layout, in FO4 of the same run, at most TARGET_FO4."""
     row = re.search(rf"^\| {TT} \| [\d.]+ \| \d+ of \d+ \| (\d+) \| (\d+) \|", _section(), re.M)
     assert row

@@ -80,7 +80,7 @@ PERIOD_ROUNDS = 5
 # the whole adder); the rlimit is that times the run's length, plus the model loading.
 CPU_PER_NS = 8.0
 CPU_BASE = 60
-TARGET_FO4 = 5.0           # the benchmark: the evaluate delay at tt before layout
+TARGET_FO4 = 5.0           # the speed target (a benchmark): the evaluate delay at tt before layout
 
 
 # ------------------------------------------------------------------ the deck

@@ -61,6 +61,11 @@ once; the vectors are chosen on that evaluation:
 By the method, the Manchester chain outputs c1 and c2 droop on no reachable pair (their shared
 sets hold only precharged nodes), so their worst pair is a trivial one, listed as such.
 
+Not run on the adder: the stopped clock (clk held high 1 us) and the DC noise margins. The
+stopped clock is run per cell, on every planned cell's hand CDL at tt and ss
+(`reports/prelayout.md`); a held evaluate of the whole adder (a microsecond of simulated time
+on 1067 transistors) is not run here. The run has no clock tree: clk is an ideal ramp.
+
 ## Faults
 
 Two deliberate test bugs, patches applied to copies by `tests/test_adder_bench.py`: the keeper
@@ -71,7 +76,7 @@ logic it changes.
 
 ## What sets the critical path, and what would shorten it
 
-The issue's benchmark is at most 5 FO4 at tt before layout. The run at the commit
+The speed target is at most 5 FO4 at tt before layout. The run at the commit
 `reports/adder.md` names gives 17.4 FO4 (1308 ps, FO4 75 ps) on a = 0xFF, b = 0x00, cin = 1,
 last rail s_l_6, and 18.7 FO4 at ss; it stands in `unmet.toml`. The path, stage by stage
 (`reports/adder.md`, "The critical path"):

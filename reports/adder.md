@@ -1,6 +1,6 @@
 # The 8-bit adder: Icarus and inventory
 
-Written by `python -m amrail.block.adder --report reports/adder.md` at commit c6f9cb3, from `block/amrail_adder8.v` (module `amrail_adder8`, every domino cell in its footed D1 form), its testbench `block/amrail_adder8_tb.v` and the cell models `verilog/amrail.v` (built cells) and `verilog/amrail_planned.v` (planned cells).
+Written by `python -m amrail.block.adder --report reports/adder.md` at commit bb8e65d, from `block/amrail_adder8.v` (module `amrail_adder8`, every domino cell in its footed D1 form), its testbench `block/amrail_adder8_tb.v` and the cell models `verilog/amrail.v` (built cells) and `verilog/amrail_planned.v` (planned cells).
 
 ## Icarus
 
@@ -8,7 +8,7 @@ Per vector: clk low (precharge), a, b, cin applied, every output rail must be 0;
 
 | netlist | result | findings |
 |---|---|---|
-| block/amrail_adder8.v | 131072 of 131072 vectors right (0 wrong), 0 precharge failures, 5.8 s CPU (vvp) | 0 |
+| block/amrail_adder8.v | 131072 of 131072 vectors right (0 wrong), 0 precharge failures, 6.6 s CPU (vvp) | 0 |
 
 A copy with two wires crossed (tests/cases/adder/swap_two_wires.patch, applied by tests/test_adder.py) must give wrong vectors.
 
@@ -62,7 +62,7 @@ Cells with a hand CDL and no layout yet (planned): g3_d1_h, g3_d1_l, g70_d1_c0, 
 
 ## Transistor level before layout
 
-Written by `python -m amrail.block.adder_bench --out build/adder --data build/adder/data.json --report reports/adder.md --jobs 8` at commit c6f9cb3 with uncommitted changes in the work tree: the netlist `amrail_adder8.spice` (written by `amrail.block.adder_spice` from `block/amrail_adder8.v` and `cells/*.cdl`, sha256 b5f613ec561b) in ngspice, one thread per run.
+Measured by `python -m amrail.block.adder_bench --out build/adder --data build/adder/data.json --report reports/adder.md --jobs 6` at commit bb8e65d: the netlist `amrail_adder8.spice` (written by `amrail.block.adder_spice` from `block/amrail_adder8.v` and `cells/*.cdl`, sha256 b5f613ec561b) in ngspice, one thread per run.
 
 The bench (`amrail.block.adder_bench`): the hand CDL of every cell with the diffusion the cell engine draws; no layout, no extracted wiring.  Wire: 2.241 fF per input pin on every net (16.45 um of met2 at 0.1362 fF/um, the sky130hs platform's signal-wire figure; 16.45 um is a third of the side of a 49.4 um square holding 1067 transistors at 1.598 um^2 each, the built domino cells' LEF area per transistor, at 70% utilisation: a stated guess, not an extraction).  Each output rail drives 4 `amrail__inv_1` (hand CDL).  clk and the inputs: 50 ps ramps from ideal sources (no clock tree); the inputs change a quarter of the precharge after clk falls.  Largest time step 10 ps.  FO4: the third of five `amrail__inv_1` (hand CDL), each driving four, in the same run on its own supply; the mean of its rise and fall delays.
 
@@ -114,7 +114,7 @@ Charge sharing, the worst pair of each H4 and Manchester output over the codes t
 | tt_025C_1v80 | 4 | 30 of 30 | 1308 | 75 | 17.4 | a=0xFF b=0x00 cin=1 (s_l_6) | 593 | 4.479 + 1.228 = 5.707 | 2.97 |
 | ss_100C_1v60 | 6 | 30 of 30 | 2053 | 110 | 18.7 | a=0xFF b=0x00 cin=1 (s_l_6) | 966 | 3.587 + 0.962 = 4.549 | 4.59 |
 
-#### Every step at tt_025C_1v80 (period 4 ns, 214 CPU s)
+#### Every step at tt_025C_1v80 (period 4 ns, 625 CPU s)
 
 | step | vector | group | delay (ps) | last rail | precharge (ps) | energy VPWR (pJ) | clock (pJ) | findings |
 |---|---|---|---|---|---|---|---|---|
@@ -149,7 +149,7 @@ Charge sharing, the worst pair of each H4 and Manchester output over the codes t
 | 28 | a=0xFF b=0xFF cin=1 | most rails toggled | 869 | s_h_0 | 589 | 4.625 | 1.228 | none |
 | 29 | a=0x00 b=0x00 cin=0 | most rails toggled | 876 | s_l_0 | 585 | 4.455 | 1.228 | none |
 
-#### Every step at ss_100C_1v60 (period 6 ns, 792 CPU s)
+#### Every step at ss_100C_1v60 (period 6 ns, 807 CPU s)
 
 | step | vector | group | delay (ps) | last rail | precharge (ps) | energy VPWR (pJ) | clock (pJ) | findings |
 |---|---|---|---|---|---|---|---|---|
