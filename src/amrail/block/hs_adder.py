@@ -59,9 +59,19 @@ class ReadError(ValueError):
 # ------------------------------------------------------------------ synthesis
 
 
+# The SDC of the synthesis run, written into its work folder (not a block SDC of the project:
+# those follow spec.toml).  hs_adder8 is combinational, and ORFS synthesis needs no clock: it
+# copies this file beside the netlist (1_synth.sdc) and takes a clock period from it only to
+# pass to ABC as -D; with none, ABC runs the platform's script without -D, so nothing here
+# constrains the synthesis.  The delay is measured apart, with OpenSTA, inputs arriving at 0
+# (sta_delay).
+NO_CLOCK_SDC = "# hs_adder8: combinational, no clock (amrail.block.hs_adder.NO_CLOCK_SDC)\n"
+
+
 def synthesise(out: Path) -> Path:
     """Run ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/hs_adder8_config.mk
-    WORK_HOME=<out>/orfs NUM_CORES=1 synth`` (the platform's Yosys script) in its own process
+    WORK_HOME=<out>/orfs SDC_FILE=<out>/hs_adder8.sdc NUM_CORES=1 synth`` (the platform's Yosys
+    script; the SDC is ``NO_CLOCK_SDC``, written there) in its own process
     group, stopped as a whole after ``SYNTH_TIMEOUT_S``; returns the netlist it writes,
     ``1_2_yosys.v``.  A previous run in ``<out>/orfs`` is removed first.  A failed run raises
     :class:`ToolError` with the log's tail."""
@@ -72,8 +82,10 @@ def synthesise(out: Path) -> Path:
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
+    sdc = out / "hs_adder8.sdc"
+    sdc.write_text(NO_CLOCK_SDC)
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-           f"WORK_HOME={work}", "NUM_CORES=1", "synth"]
+           f"WORK_HOME={work}", f"SDC_FILE={sdc}", "NUM_CORES=1", "synth"]
     log = out / "orfs_synth.log"
     with open(log, "w") as fh:
         try:
