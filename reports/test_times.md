@@ -44,44 +44,47 @@ Wall 927 s (15.4 min), 6 pytest workers, exit status 0: 2462 passed, 0 failed, 0
 
 ## 2 CPUs
 
-Wall 1084 s (18.1 min), 2 pytest workers, exit status 0: 2734 passed, 0 failed, 0 error, 55 xfailed, 0 xpassed, 0 skipped.
+Wall 1019 s (17.0 min), 2 pytest workers, exit status 0: 2787 passed, 0 failed, 0 error, 56 xfailed, 0 xpassed, 0 skipped.
 
 | stage (test file) | tests | summed time (s) |
 |---|---|---|
-| tests/test_domino_check.py | 334 | 450 |
-| tests/test_lef.py | 129 | 345 |
-| tests/test_abutment.py | 34 | 220 |
-| tests/test_engine.py | 53 | 176 |
-| tests/test_block.py | 22 | 149 |
-| tests/test_cluster.py | 21 | 112 |
-| tests/test_liberty.py | 46 | 110 |
-| tests/test_prelayout.py | 61 | 79 |
-| tests/test_sim.py | 125 | 73 |
-| tests/test_channels.py | 65 | 62 |
-| tests/test_place.py | 29 | 56 |
-| tests/test_domino.py | 13 | 53 |
-| tests/test_char_gates.py | 56 | 45 |
-| tests/test_pcell.py | 18 | 37 |
+| tests/test_domino_check.py | 334 | 385 |
+| tests/test_lef.py | 129 | 305 |
+| tests/test_abutment.py | 34 | 170 |
+| tests/test_engine.py | 53 | 147 |
+| tests/test_block.py | 22 | 133 |
+| tests/test_cluster.py | 21 | 98 |
+| tests/test_liberty.py | 46 | 90 |
+| tests/test_adder_bench.py | 28 | 87 |
+| tests/test_channels.py | 65 | 83 |
+| tests/test_prelayout.py | 61 | 67 |
+| tests/test_adder_recheck.py | 12 | 61 |
+| tests/test_sim.py | 126 | 55 |
+| tests/test_place.py | 29 | 50 |
+| tests/test_domino.py | 13 | 42 |
+| tests/test_char_gates.py | 56 | 41 |
+| tests/test_pcell.py | 18 | 31 |
 | tests/test_cells.py | 217 | 27 |
-| tests/test_sharing.py | 81 | 22 |
-| tests/test_maze.py | 31 | 21 |
-| tests/test_keeper.py | 390 | 19 |
-| tests/test_verify.py | 37 | 16 |
-| tests/test_domino_sizing.py | 84 | 16 |
-| tests/test_mission.py | 67 | 15 |
-| tests/test_signal_met1.py | 57 | 14 |
-| tests/test_damage.py | 54 | 7 |
-| tests/test_rules.py | 126 | 7 |
-| tests/test_cuts.py | 38 | 5 |
-| tests/test_policy.py | 22 | 4 |
-| tests/test_spec.py | 223 | 3 |
-| tests/test_adder.py | 33 | 2 |
+| tests/test_hs_adder.py | 13 | 24 |
+| tests/test_keeper.py | 390 | 23 |
+| tests/test_maze.py | 31 | 17 |
+| tests/test_sharing.py | 81 | 16 |
+| tests/test_domino_sizing.py | 84 | 14 |
+| tests/test_verify.py | 37 | 13 |
+| tests/test_mission.py | 67 | 12 |
+| tests/test_signal_met1.py | 57 | 8 |
+| tests/test_damage.py | 54 | 6 |
+| tests/test_rules.py | 126 | 5 |
+| tests/test_adder.py | 33 | 3 |
+| tests/test_policy.py | 22 | 3 |
+| tests/test_spec.py | 223 | 2 |
 | tests/test_logic.py | 59 | 2 |
-| tests/test_solved.py | 6 | 2 |
+| tests/test_cuts.py | 38 | 1 |
+| tests/test_solved.py | 6 | 1 |
 | tests/test_cdl.py | 62 | 1 |
 | tests/test_project_files.py | 23 | 0 |
+| tests/test_layers.py | 18 | 0 |
 | tests/test_density.py | 8 | 0 |
 | tests/test_engine_report.py | 7 | 0 |
-| tests/test_layers.py | 18 | 0 |
 | tests/test_domino_library.py | 111 | 0 |
 | tests/test_engine_cases.py | 29 | 0 |
