@@ -234,10 +234,21 @@ def test_read_raw_refuses_a_text_file_and_a_short_one(tmp_path):
         B.read_raw(p)
 
 
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
+@needs_flow
+def test_missing_ngspice_fails(tmp_path, monkeypatch, logic, choice):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    with pytest.raises(ToolError):
-        B._ngspice("* nothing\n", TT, tmp_path, "x", 10)
+    with pytest.raises(ToolError, match="ngspice"):
+        B.run(choice.steps[:1], TT, tmp_path, logic=logic)
+
+
+@needs_sim
+def test_a_run_past_its_cpu_limit_fails(tmp_path, logic, choice, monkeypatch):
+    """The bench limits ngspice by CPU seconds (rlimit), not by time: a limit of one second
+    (the models alone take longer to load) stops the run, and the run fails."""
+    monkeypatch.setattr(B, "CPU_BASE", 1)
+    monkeypatch.setattr(B, "CPU_PER_NS", 0.0)
+    with pytest.raises(ToolError, match="ngspice"):
+        B.run(choice.steps[:1], TT, tmp_path, logic=logic)
 
 
 # ------------------------------------------------------------------ the report

@@ -86,16 +86,23 @@ def test_compare_on_made_up_figures():
     assert len(R.compare({0: {"delay": 1e-9, "energy": 4e-12, "clock": 1e-12}, 1: {}}, re_)) == 1
 
 
-@needs_tools
-def test_garbled_netlist_is_refused_naming_the_file(netlist, tmp_path):
+def _refused(netlist: Path, tmp_path: Path, name: str, pattern: str, new: str) -> str:
+    """The error of :func:`R.recheck` on a copy of ``netlist`` (``tmp_path/name``) with the first
+    match of ``pattern`` replaced by ``new``; the error must name the copy."""
     text = netlist.read_text()
-    line = re.search(r"^\.subckt amrail__or2_d1 .*\n", text, re.M)
-    assert line
-    bad = tmp_path / "garbled.spice"
-    bad.write_text(text.replace(line.group(0), "", 1))
+    m = re.search(pattern, text, re.M)
+    assert m, pattern
+    bad = tmp_path / name
+    bad.write_text(text.replace(m.group(0), new, 1))
     with pytest.raises(R.RecheckError) as e:
         R.recheck(bad, STEPS[:1], CORNER, PERIOD, tmp_path / "wd")
     assert str(bad) in str(e.value)
+    return str(e.value)
+
+
+@needs_tools
+def test_garbled_netlist_is_refused_naming_the_file(netlist, tmp_path):
+    _refused(netlist, tmp_path, "garbled.spice", r"^\.subckt amrail__or2_d1 .*\n", "")
     with pytest.raises(R.RecheckError) as e:
         R.recheck(tmp_path / "absent.spice", STEPS[:1], CORNER, PERIOD, tmp_path / "wd")
     assert "absent.spice" in str(e.value)
@@ -105,14 +112,7 @@ def test_garbled_netlist_is_refused_naming_the_file(netlist, tmp_path):
 def test_netlist_ngspice_refuses_is_named(netlist, tmp_path):
     """A netlist this bench reads but ngspice does not (an instance short of one node): the
     error names the netlist, not only the deck."""
-    text = netlist.read_text()
-    inst = re.search(r"^Xu_cout (\S+) ", text, re.M)
-    assert inst
-    bad = tmp_path / "short_node.spice"
-    bad.write_text(text.replace(inst.group(0), "Xu_cout ", 1))
-    with pytest.raises(R.RecheckError) as e:
-        R.recheck(bad, STEPS[:1], CORNER, PERIOD, tmp_path / "wd")
-    assert str(bad) in str(e.value) and "ngspice" in str(e.value)
+    assert "ngspice" in _refused(netlist, tmp_path, "short_node.spice", r"^Xu_cout (\S+) ", "Xu_cout ")
 
 
 # ------------------------------------------------------------------ one ngspice run, four steps

@@ -45,10 +45,7 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
-import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -60,7 +57,7 @@ from .. import cdl
 from ..char.domino_sizing import write_sized
 from ..sim import ngspice
 from ..sim.functional import HIGH, LOW
-from ..verify.tools import ToolError, find_tool, revision, workdir
+from ..verify.tools import ToolError, children_cpu, revision, workdir
 from . import adder as A
 from . import adder_spice as S
 from . import adder_vectors as V
@@ -176,29 +173,6 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
         out[key] = arr[:, i]
     out["time"] = np.abs(out["time"])
     return out
-
-
-def _ngspice(deck_text: str, corner: str, wd: Path, name: str, cpu: int) -> float:
-    """Run the deck (with the corner's models and one thread); CPU seconds used.  The run
-    is limited to ``cpu`` CPU seconds (rlimit)."""
-    path = wd / f"{name}.spice"
-    path.write_text(ngspice.deck(deck_text, corner, name))
-    log = wd / f"{name}.log"
-    exe = find_tool("ngspice")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-    def limit():
-        resource.setrlimit(resource.RLIMIT_CPU, (cpu, cpu))
-    with open(log, "w") as fh:
-        proc = subprocess.run([exe, "-b", path.name], cwd=wd, stdout=fh, stderr=subprocess.STDOUT,
-                              preexec_fn=limit)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = log.read_text(errors="replace")
-    if proc.returncode != 0 or re.search(r"^\s*Error|simulation aborted|timestep too small", text, re.M | re.I):
-        tail = "\n".join(text.splitlines()[-15:])
-        raise ToolError("ngspice", f"{path}: exited with status {proc.returncode} after "
-                        f"{used:.0f} CPU s (limit {cpu})", [exe, "-b", str(path)], log, tail)
-    return used
 
 
 # ------------------------------------------------------------------ crossings
@@ -361,13 +335,18 @@ def run(steps: list[V.Step], corner: str, wd: Path | str, *, period: float | Non
     vectors = [s.vector for s in steps]
     raw = f"{name}.raw"
     text = deck(nl.path, inv, vectors, corner, period, nets, raw)
-    sim_ns = (len(steps) * period + period / 2) * 1e9
-    cpu = _ngspice(text, corner, wd, name, int(CPU_BASE + CPU_PER_NS * sim_ns))
+    t_end = len(steps) * period + period / 2
+    c0 = children_cpu()
+    sim = ngspice.simulate(text, corner, wd, name, timeout=None, cpu=int(CPU_BASE + CPU_PER_NS * t_end * 1e9))
+    cpu = children_cpu() - c0
     w = read_raw(wd / raw)
     (wd / raw).unlink()                          # tens of MB; the deck rebuilds it
     lost = [x for x in ["clk", *(node(n) for n in nets), "i(vpwr)", "i(vclk)"] if x not in w]
     if lost:
-        raise ToolError("ngspice", f"{wd / raw}: vectors {lost[:5]} not written")
+        raise ToolError("ngspice", f"{wd / raw}: vectors {lost[:5]} not written ({sim.log})")
+    if w["time"][-1] < t_end * (1 - 1e-6):
+        raise ToolError("ngspice", f"{wd / raw}: the transient stopped at {w['time'][-1]:.4g} s of "
+                        f"{t_end:.4g} s ({sim.log})")
     vdd = ngspice.vdd(corner)
     res = Run(corner, period, [], fo4(w, vdd), cpu)
     if res.fo4 is None:
@@ -602,12 +581,7 @@ def report(res: Results, measured: str) -> str:
             f"At most {TARGET_FO4:g} FO4 at tt before layout (a benchmark, not a timed test): "
             + (f"{ratio:.1f} FO4 measured, {'met' if ratio <= TARGET_FO4 else 'not met (unmet.toml)'}."
                if ratio else "no figure (the run did not give one)."),
-            "", "### Faults", "",
-            "tests/test_adder_bench.py applies two deliberate test bugs to copies and runs them on this "
-            "bench: the keeper of the H4 gate's l rail removed (`tests/cases/adder/h4_l_keeper_removed.patch`, on the "
-            "charge-sharing pair of u_h41_l at ss_100C_1v60) and two wires crossed "
-            "(`tests/cases/adder/swap_two_wires.patch`, on the steps its logic changes); each must give "
-            "findings.  This command does not run them.", ""]
+            ""]
     return "\n".join(out) + "\n"
 
 
@@ -740,12 +714,11 @@ def _run_all(out: Path, netlist: S.Netlist, logic: V.Logic, jobs: int) -> Result
 
 def _inv_pin_cap(lib: Path) -> float:
     """pF: the A pin capacitance of amrail__inv_1 in a Liberty file."""
-    text = Path(lib).read_text()
-    m = re.search(r"cell\s*\(\s*\"?amrail__inv_1\"?\s*\)(.*?)\bpin\s*\(\s*\"?A\"?\s*\)\s*\{(.*?)\}", text, re.S)
-    c = re.search(r"^\s*capacitance\s*:\s*([\d.eE+-]+)", m.group(2), re.M) if m else None
-    if not c:
-        raise ToolError("liberty", f"{lib}: no capacitance of amrail__inv_1 pin A")
-    return float(c.group(1))
+    from ..char import libparse as L
+    try:
+        return float(L.parse(L.cut_cell(Path(lib).read_text(), "amrail__inv_1")).one("pin", "A").attrs["capacitance"])
+    except (KeyError, ValueError) as e:
+        raise ToolError("liberty", f"{lib}: no capacitance of amrail__inv_1 pin A ({e})") from None
 
 
 if __name__ == "__main__":

@@ -36,6 +36,7 @@ from .. import cdl
 from ..char.domino_sizing import write_sized
 from ..verify.tools import ToolError, workdir
 from . import adder as A
+from .region import macro_sizes
 
 REPO = A.REPO
 LEF = REPO / "lef" / "amrail.lef"
@@ -101,23 +102,12 @@ def platform_rc(set_rc: Path | None = None) -> tuple[str, float]:
     return layer, float(c.group(1)) * 1e-12          # pF/um -> F/um
 
 
-def lef_areas(lef: Path = LEF) -> dict[str, float]:
-    """Macro name -> SIZE w x h (um^2) of a LEF file."""
-    text = Path(lef).read_text()
-    out = {}
-    for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1", text, re.S | re.M):
-        s = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(2), re.M)
-        if s:
-            out[m.group(1)] = float(s.group(1)) * float(s.group(2))
-    return out
-
-
 def wire_estimate(rows=None, lef: Path = LEF, set_rc: Path | None = None) -> Wire:
     """:class:`Wire` from the adder's inventory (``amrail.block.adder.inventory``) and the
     LEF macros of its built domino cells (module docstring)."""
     rows = A.inventory() if rows is None else rows
     layer, c = platform_rc(set_rc)
-    areas = lef_areas(lef)
+    areas = {m: w * h / 1e6 for m, (w, h) in macro_sizes([lef]).items()}     # um^2
     built = [r for r in rows if not r.planned and r.keepers and PREFIX + r.cell in areas]
     if not built:
         raise ToolError("lef", f"{lef}: no LEF macro for any built domino cell of the adder")

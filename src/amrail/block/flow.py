@@ -92,6 +92,29 @@ def write_amrail_gds(out: Path) -> Path:
     return Path(write_gds(draw_all(), workdir(out / "lib") / "amrail.gds"))
 
 
+def run_make(cmd: list[str], cwd: Path, log: Path, timeout: float) -> None:
+    """Run an ORFS ``make`` command in its own process group (a timeout stops make and every
+    tool it started) with its output in ``log``; ToolError when it cannot start, times out or
+    exits non-zero."""
+    t0 = time.perf_counter()
+    with open(log, "w") as fh:
+        try:
+            proc = subprocess.Popen(cmd, cwd=cwd, env=_env(), stdout=fh, stderr=subprocess.STDOUT,
+                                    start_new_session=True)
+        except OSError as exc:
+            raise ToolError("orfs", f"could not start make: {exc}", cmd, log) from None
+        try:
+            proc.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGTERM)
+            proc.wait()
+            raise ToolError("orfs", f"timed out after {timeout:g} s", cmd, log,
+                            log_tail(log)) from None
+    if proc.returncode != 0:
+        raise ToolError("orfs", f"make exited with status {proc.returncode} "
+                        f"after {time.perf_counter() - t0:.0f} s", cmd, log, log_tail(log))
+
+
 def make_overrides(lef: Path = LEF, liberty: Path = LIB, amrail_gds: Path | None = None) -> list[str]:
     """The variables the flow's make command line sets over the design config (the amrail views)."""
     out = [f"ADDITIONAL_LEFS={Path(lef).resolve()}", f"ADDITIONAL_LIBS={Path(liberty).resolve()}"]
@@ -112,21 +135,7 @@ def run_orfs(out: Path, amrail_gds: Path, *, lef: Path = LEF, liberty: Path = LI
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
            f"NUM_CORES={cores}", *make_overrides(lef, liberty, amrail_gds)]
     log = out / "orfs_make.log"
-    t0 = time.perf_counter()
-    with open(log, "w") as fh:
-        # own process group, so that a timeout stops make and the tools it started
-        proc = subprocess.Popen(cmd, cwd=out, env=_env(), stdout=fh, stderr=subprocess.STDOUT,
-                                start_new_session=True)
-        try:
-            proc.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(proc.pid, signal.SIGTERM)
-            proc.wait()
-            raise ToolError("orfs", f"timed out after {timeout:g} s", cmd, log,
-                            log_tail(log)) from None
-    if proc.returncode != 0:
-        raise ToolError("orfs", f"make exited with status {proc.returncode} "
-                        f"after {time.perf_counter() - t0:.0f} s", cmd, log, log_tail(log))
+    run_make(cmd, out, log, timeout)
     results = work / "results" / PLATFORM / DESIGN / "base"
     for name in ("6_final.gds", "6_final.def", "6_final.odb"):
         if not (results / name).is_file():

@@ -29,18 +29,15 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
-import signal
-import subprocess
 import sys
 from collections import Counter
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .. import spec
-from ..verify.tools import ToolError, log_tail, pdk_root, run as run_tool, workdir
-from .flow import BLOCK_DIR, PLATFORM, REPO, _env, flow_home, platform_dir
+from ..verify.tools import ToolError, children_cpu, log_tail, pdk_root, run as run_tool, workdir
+from .flow import BLOCK_DIR, PLATFORM, REPO, flow_home, platform_dir, run_make
 
 DESIGN = "hs_adder8"
 CONFIG = BLOCK_DIR / "hs_adder8_config.mk"
@@ -87,22 +84,7 @@ def synthesise(out: Path) -> Path:
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
            f"WORK_HOME={work}", f"SDC_FILE={sdc}", "NUM_CORES=1", "synth"]
     log = out / "orfs_synth.log"
-    with open(log, "w") as fh:
-        try:
-            proc = subprocess.Popen(cmd, cwd=out, env=_env(), stdout=fh, stderr=subprocess.STDOUT,
-                                    start_new_session=True)
-        except OSError as exc:
-            raise ToolError("orfs", f"could not start make: {exc}", cmd, log) from None
-        try:
-            proc.wait(timeout=SYNTH_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            os.killpg(proc.pid, signal.SIGTERM)
-            proc.wait()
-            raise ToolError("orfs", f"synthesis timed out after {SYNTH_TIMEOUT_S} s", cmd, log,
-                            log_tail(log)) from None
-    if proc.returncode != 0:
-        raise ToolError("orfs", f"make synth exited with status {proc.returncode}", cmd, log,
-                        log_tail(log))
+    run_make(cmd, out, log, SYNTH_TIMEOUT_S)
     netlist = work / "results" / PLATFORM / DESIGN / "base" / "1_2_yosys.v"
     if not netlist.is_file():
         raise ToolError("orfs", f"make synth finished without {netlist.name}", cmd, log,
@@ -539,11 +521,6 @@ def _show(p: Path) -> str:
     return str(p.relative_to(REPO)) if p.is_relative_to(REPO) else str(p)
 
 
-def _children_cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def run(out: Path, load_pf: float, input_transition_ns: float,
         corners=tuple(spec.load().corners), wire_pf_per_pin: float = 0.0) -> HsAdder:
     """Synthesise (:func:`synthesise`), read the cells, count transistors on the extracted cell
@@ -553,7 +530,7 @@ def run(out: Path, load_pf: float, input_transition_ns: float,
     out = workdir(out)
     for c in corners:
         liberty(c)               # a corner without hs Liberty fails before the tools run
-    cpu0 = _children_cpu()
+    cpu0 = children_cpu()
     netlist = synthesise(out)
     count = cells(netlist)
     spice = cell_netlists(count, out / "hs_cells")
@@ -574,7 +551,7 @@ def run(out: Path, load_pf: float, input_transition_ns: float,
                                    "(the kit holds no sky130_fd_sc_hs CDL)",
                     "area": _show(lib),
                     **{f"sta {c}": _show(r.report) for c, r in sta.items()}},
-                   _children_cpu() - cpu0, wire_pf_per_pin)
+                   children_cpu() - cpu0, wire_pf_per_pin)
 
 
 def to_json(r: HsAdder) -> dict:

@@ -43,7 +43,6 @@ import dataclasses
 import json
 import math
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -55,7 +54,7 @@ from .. import cdl
 from ..logic.functions import CELLS, Cell, stage
 from ..route.plan import ROW_W_MAX
 from ..sim import ngspice
-from ..verify.tools import workdir
+from ..verify.tools import children_cpu, workdir
 from . import domino as D
 from .netlists import Subckt, parse_subckt
 
@@ -710,16 +709,11 @@ class Sweep:
         """Characterise the (unit, sizes) pairs not measured yet; their CPU time is booked
         under the folder's name."""
         new = [Point(c, s) for u, s in dict.fromkeys(wanted) for c in members(u) if (c, s) not in self.points]
-        c0 = _children_cpu()
+        c0 = children_cpu()
         if new:
             run_points(new, wd, self.corners, per_deck, jobs)
             self.points |= {(p.cell, p.sizes): p for p in new}
-        self.cpu_by[wd.name] = self.cpu_by.get(wd.name, 0.0) + _children_cpu() - c0
-
-
-def _children_cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+        self.cpu_by[wd.name] = self.cpu_by.get(wd.name, 0.0) + children_cpu() - c0
 
 
 def sweep(wd: Path | str, families=FAMILIES, grids=GRIDS, corners=tuple(ngspice.CORNERS),
@@ -729,7 +723,7 @@ def sweep(wd: Path | str, families=FAMILIES, grids=GRIDS, corners=tuple(ngspice.
     with no swept unit for the stage takes its form's reference unit's pick.  Then every
     family at its chosen sizes (after), and the stopped-clock deck on the swept units at
     theirs.  ``cpu`` is the CPU time of every simulator run started meanwhile."""
-    t0, c0 = time.perf_counter(), _children_cpu()
+    t0, c0 = time.perf_counter(), children_cpu()
     wd = workdir(wd)
     sw = Sweep(tuple(corners))
     sw.run([(f, FIRST_GUESS) for f in families], wd / "before", per_deck, jobs)
@@ -755,10 +749,10 @@ def sweep(wd: Path | str, families=FAMILIES, grids=GRIDS, corners=tuple(ngspice.
     sw.chosen = choice
     sw.run([(f, choice[f]) for f in families], wd / "after", per_deck, jobs)
     if hold:
-        c1 = _children_cpu()
+        c1 = children_cpu()
         sw.hold, _ = hold_run({u: choice[family_of(u)] for u in grids}, wd / "hold", corners, jobs)
-        sw.cpu_by["hold"] = _children_cpu() - c1
-    sw.cpu, sw.wall = _children_cpu() - c0, time.perf_counter() - t0
+        sw.cpu_by["hold"] = children_cpu() - c1
+    sw.cpu, sw.wall = children_cpu() - c0, time.perf_counter() - t0
     return sw
 
 

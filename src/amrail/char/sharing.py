@@ -91,7 +91,6 @@ Every pair in pieces, and the report (:func:`main`)
 from __future__ import annotations
 
 import re
-import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -102,7 +101,7 @@ from .. import cdl
 from ..cells.domino import DOMINO, PLANNED, logic_of
 from ..logic.functions import Cell
 from ..sim import ngspice
-from ..verify.tools import revision, workdir
+from ..verify.tools import children_cpu, revision, workdir
 from . import keeper as K
 from .keeper import every_pair
 from . import switch
@@ -661,11 +660,6 @@ def _said(exc: Exception) -> str:
     return line.replace(str(CELL_DIR.parent) + "/", "").replace(str(CELL_DIR.parent), ".")
 
 
-def _children_cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 @dataclass
 class Run:
     """One comparison run: its rows, the ngspice CPU seconds of each walk, its wall seconds."""
@@ -697,11 +691,11 @@ def library_run(names: Sequence[str], corner: str, wd: Path | str, jobs: int = 1
             an.append(analyse(nl, cell))
             ms.append(Model(nl, cell))
         none = [{} for _ in ts]
-        c0 = _children_cpu()
+        c0 = children_cpu()
         every = K.charge_sharing(ts, corner, wd / "every", none, jobs)
-        c1 = _children_cpu()
+        c1 = children_cpu()
         chosen = charge_sharing(ts, corner, wd / "method", none, [a.pairs() for a in an], jobs)
-        c2 = _children_cpu()
+        c2 = children_cpu()
         run_.cpu_every, run_.cpu_method = c1 - c0, c2 - c1
         run_.pairs = sum(len(codes(t.cell)) ** 2 for t in ts)
         run_.candidates = sum(len(a.pairs()) for a in an)
@@ -726,11 +720,11 @@ def pieces_run(name: str, corner: str, wd: Path | str, jobs: int = 1,
         n = len(codes(cell))
         run_.pairs, run_.pieces = n * n, len(chained_pieces(codes(cell), max_pairs))
         run_.candidates = len(a.pairs())
-        c0 = _children_cpu()
+        c0 = children_cpu()
         every = every_pair_sharing(t, corner, wd / "every", jobs, max_pairs)
-        c1 = _children_cpu()
+        c1 = children_cpu()
         (chosen,) = charge_sharing([t], corner, wd / "method", [{}], [a.pairs()], jobs)
-        c2 = _children_cpu()
+        c2 = children_cpu()
         run_.cpu_every, run_.cpu_method = c1 - c0, c2 - c1
         run_.rows = compare(name, corner, cell, every, chosen, a, m)
     except Exception as exc:  # reported as a failed comparison, never skipped
@@ -1048,7 +1042,7 @@ def main(argv=None) -> int:
     command = (f"python -m amrail.char.sharing --out {_shown(a.out)} --report {_shown(a.report)} "
                f"--jobs {a.jobs}")
     commit = revision(CELL_DIR.parent)
-    t0, p0, c0 = time.perf_counter(), time.process_time(), _children_cpu()
+    t0, p0, c0 = time.perf_counter(), time.process_time(), children_cpu()
     times = method_times(sorted(PLANNED))
     corners = list(ngspice.CORNERS)
     lib, big = {}, {n: {} for n in sixty_four()}
@@ -1059,7 +1053,7 @@ def main(argv=None) -> int:
         for c in corners:
             big[n][c] = pieces_run(n, c, a.out / c / n, jobs)
             print(f"{n} {c}: {big[n][c].error or 'ran'} ({big[n][c].wall:.0f} s)", flush=True)
-    ng = _children_cpu() - c0
+    ng = children_cpu() - c0
     total = {"wall": time.perf_counter() - t0, "cpu": ng + time.process_time() - p0, "ngspice": ng}
     text = report(lib, big, times, command, commit, total, jobs)
     a.report.parent.mkdir(parents=True, exist_ok=True)

@@ -53,14 +53,15 @@ def deck(body: str, corner: str, name: str = "deck") -> str:
 
 
 def simulate(body: str, corner: str, wd: Path | str, name: str = "deck",
-             timeout: float = 900) -> SimResult:
+             timeout: float | None = 900, cpu: int | None = None) -> SimResult:
     """Run ``body`` (netlist + sources + .tran/.dc + .measure + .control)
-    with the corner's models.  ``.measure`` results come back by name."""
+    with the corner's models.  ``.measure`` results come back by name.  ``cpu``: a limit in
+    CPU seconds (rlimit) on the run, for a caller that limits by count and not by time."""
     wd = workdir(wd)
     deck_path = wd / f"{name}.spice"
     deck_path.write_text(deck(body, corner, name))
     res = run("ngspice", ["ngspice", "-b", deck_path.name], wd / f"{name}.log", cwd=wd,
-              timeout=timeout, check=False)
+              timeout=timeout, check=False, cpu=cpu)
     text = res.text()
     if res.returncode != 0 or re.search(r"^Error|fatal", text, re.M | re.I) and "Simulation interrupted" in text:
         raise ToolError("ngspice", f"exited with status {res.returncode}", res.cmd, res.log, res.tail())

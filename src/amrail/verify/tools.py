@@ -10,6 +10,7 @@ import os
 import shlex
 import shutil
 import re
+import resource
 import subprocess
 import time
 from dataclasses import dataclass
@@ -125,10 +126,17 @@ def find_tool(name: str) -> str:
     return exe
 
 
+def children_cpu() -> float:
+    """CPU seconds (user + system) of the finished child processes of this process."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def run(tool: str, cmd: list[str | os.PathLike], log: Path, *, cwd: Path | None = None,
-        stdin_text: str | None = None, timeout: float = 600.0,
-        check: bool = True) -> RunResult:
-    """Run ``cmd``; stdout+stderr go to ``log``. ToolError on timeout, missing tool, or rc != 0."""
+        stdin_text: str | None = None, timeout: float | None = 600.0,
+        check: bool = True, cpu: int | None = None) -> RunResult:
+    """Run ``cmd``; stdout+stderr go to ``log``. ToolError on timeout, missing tool, or rc != 0.
+    ``cpu``: a limit of that many CPU seconds on the tool (RLIMIT_CPU; the kernel stops it)."""
     cmd = [str(c) for c in cmd]
     cmd[0] = find_tool(cmd[0])
     log = Path(log)
@@ -136,8 +144,10 @@ def run(tool: str, cmd: list[str | os.PathLike], log: Path, *, cwd: Path | None 
     t0 = time.perf_counter()
     with open(log, "w") as fh:
         try:
+            limit = None if cpu is None else (lambda: resource.setrlimit(resource.RLIMIT_CPU, (cpu, cpu)))
             proc = subprocess.run(cmd, cwd=cwd, input=stdin_text, stdout=fh,
-                                  stderr=subprocess.STDOUT, text=True, timeout=timeout)
+                                  stderr=subprocess.STDOUT, text=True, timeout=timeout,
+                                  preexec_fn=limit)
         except subprocess.TimeoutExpired:
             fh.flush()
             raise ToolError(tool, f"timed out after {timeout:g} s", cmd, log, log_tail(log)) from None
