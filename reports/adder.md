@@ -62,7 +62,7 @@ Cells with a hand CDL and no layout yet (planned): g3_d1_h, g3_d1_l, g70_d1_c0, 
 
 ## Transistor level before layout
 
-Measured by `python -m amrail.block.adder_bench --out build/adder --data build/adder/data.json --report reports/adder.md --jobs 6` at commit bb8e65d: the netlist `amrail_adder8.spice` (written by `amrail.block.adder_spice` from `block/amrail_adder8.v` and `cells/*.cdl`, sha256 b5f613ec561b) in ngspice, one thread per run.
+Measured by `python -m amrail.block.adder_bench --out build/adder --data build/adder/data.json --report reports/adder.md --jobs 6` at commit bb8e65d; this section written from its data by `python -m amrail.block.adder_bench --out build/adder --report reports/adder.md --from-data build/adder/data.json` at commit e29942c: the netlist `amrail_adder8.spice` (written by `amrail.block.adder_spice` from `block/amrail_adder8.v` and `cells/*.cdl`, sha256 b5f613ec561b) in ngspice, one thread per run.
 
 The bench (`amrail.block.adder_bench`): the hand CDL of every cell with the diffusion the cell engine draws; no layout, no extracted wiring.  Wire: 2.241 fF per input pin on every net (16.45 um of met2 at 0.1362 fF/um, the sky130hs platform's signal-wire figure; 16.45 um is a third of the side of a 49.4 um square holding 1067 transistors at 1.598 um^2 each, the built domino cells' LEF area per transistor, at 70% utilisation: a stated guess, not an extraction).  Each output rail drives 4 `amrail__inv_1` (hand CDL).  clk and the inputs: 50 ps ramps from ideal sources (no clock tree); the inputs change a quarter of the precharge after clk falls.  Largest time step 10 ps.  FO4: the third of five `amrail__inv_1` (hand CDL), each driving four, in the same run on its own supply; the mean of its rise and fall delays.
 
@@ -235,8 +235,4 @@ The hs adder: 39 cells (sky130_fd_sc_hs__a21oi_1 x1, sky130_fd_sc_hs__fa_1 x4, s
 ### The target
 
 At most 5 FO4 at tt before layout (a benchmark, not a timed test): 17.4 FO4 measured, not met (unmet.toml).
-
-### Faults
-
-tests/test_adder_bench.py applies two deliberate test bugs to copies and runs them on this bench: the keeper of the H4 gate's l rail removed (`tests/cases/adder/h4_l_keeper_removed.patch`, on the charge-sharing pair of u_h41_l at ss_100C_1v60) and two wires crossed (`tests/cases/adder/swap_two_wires.patch`, on the steps its logic changes); each must give findings.  This command does not run them.
 
