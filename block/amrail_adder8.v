@@ -14,10 +14,14 @@
 // No supply pins are connected, as in block/amrail_demo.v: the cell models declare VPWR, VGND,
 // VPB, VNB only under `ifdef USE_POWER_PINS.
 //
+// A carry select on Cin: pseudo-carry c is the carry assuming Cin = c (docs/equations.md, items 9
+// and 12).  Cin enters only at the sum selects, the carry select and chain 1 (through G_0 = Cin).
+//
 // Net names: A<i>_h/_l, B<i>_h/_l, Cin_h/_l input pairs; GPK<i>_g/_p/_k bit triples;
-// G31 = G3:1, H41 = H4:1, I41 = I4:1, G75 = G7:5, H85 = H8:5, I85 = I8:5;
-// G<j>_0c<c> = G^c_j:0 (carry out of bit j for pseudo-carry c); H4_0c1 = H4:1 + I4:1 and
-// H8_0c<c> = H8:5 + I8:5 H^c_4:0 (Ling); Cout_c<c> = Cout^c.
+// G31 = G3:1, H41 = H4:1, I31 = I3:1 = T3 T2 T1, G75 = G7:5, I85 = I8:5;
+// G<j>_0c<c> = G^c_j:0 (carry out of bit j for pseudo-carry c); G0_0, G1_0, G2_0 the outputs of
+// chain 1 (both pseudo-carries).  The carry out is Cout = G8 + P8 (Cin_l G^0_7:0 + Cin_h G^1_7:0)
+// (carry_select); H8:5 is not used.
 //
 // Where this netlist departs from the model's cell list (each is the same logic):
 //  * GPK of bit 0 is wired, not computed: g0 = Cin_h, k0 = Cin_l, p0 = 0 from amrail__tielo
@@ -29,9 +33,11 @@
 //    and G^1 alike.
 //  * G^0_3:0 = G3:1 is the net G31 itself (no cell).
 //  * Each multi-output logic cell is built of single-rail or single-output parts: GPK as
-//    gpk_d1_g/_p/_k, G3H4I4 as g3, h4 and i4 gates per rail, H8 as the same g3 and h4 gates on
-//    the upper nibble (group-local bits 1..4 = adder bits 5..8), I8:5 as an i4 gate on bits
-//    4..7, G7:0 as g70_d1_c0 and g70_d1_c1, each Manchester chain as manchester3_d1_h and _l.
+//    gpk_d1_g/_p/_k, G3H4I4's G3:1 and H4:1 as its g3 and h4 gates per rail (its i4 gate is not
+//    used: I3:1, the i3 gates, takes its place), G7:5 as the same g3 gate on adder bits 5..7,
+//    I8:5 as an i4 gate on bits 4..7, G7:0 as g70_d1_c0 and g70_d1_c1 (its i41 pins take I3:1),
+//    each Manchester chain as manchester3_d1_h and _l, chain 2 of pseudo-carry 1 as
+//    manchester3or_d1_h and _l.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -51,14 +57,12 @@ module amrail_adder8(clk, a, b, cin, s_h, s_l, cout_h, cout_l);
   wire GPK1_g, GPK1_p, GPK1_k, GPK2_g, GPK2_p, GPK2_k, GPK3_g, GPK3_p, GPK3_k, GPK4_g, GPK4_p,
        GPK4_k, GPK5_g, GPK5_p, GPK5_k, GPK6_g, GPK6_p, GPK6_k, GPK7_g, GPK7_p, GPK7_k, GPK8_g,
        GPK8_p, GPK8_k;
-  wire G31_h, G31_l, H41_h, H41_l, I41_h, I41_l;
-  wire G75_h, G75_l, H85_h, H85_l, I85_h, I85_l;
+  wire G31_h, G31_l, H41_h, H41_l, I31_h, I31_l;
+  wire G75_h, G75_l, I85_h, I85_l;
   wire G7_0c0_h, G7_0c0_l, G7_0c1_h, G7_0c1_l, G3_0c1_h, G3_0c1_l;
   wire G0_0_h, G0_0_l, G1_0_h, G1_0_l, G2_0_h, G2_0_l;
   wire G4_0c0_h, G4_0c0_l, G5_0c0_h, G5_0c0_l, G6_0c0_h, G6_0c0_l, G4_0c1_h, G4_0c1_l, G5_0c1_h,
        G5_0c1_l, G6_0c1_h, G6_0c1_l;
-  wire T8_h, T8_l, H4_0c1_h, H4_0c1_l, H8_0c0_h, H8_0c0_l, H8_0c1_h, H8_0c1_l;
-  wire Cout_c0_h, Cout_c0_l, Cout_c1_h, Cout_c1_l, CoutS0_h, CoutS0_l, CoutS1_h, CoutS1_l;
 
   // constant 0: p0 of bit 0 and the gin rails of chain 1
   amrail__tielo             u_tielo     (.LO(tie_lo));
@@ -117,7 +121,7 @@ module amrail_adder8(clk, a, b, cin, s_h, s_l, cout_h, cout_l);
   amrail__gpk_d1_k          u_gpk8_k    (.clk(clk), .a_l(A8_l), .b_l(B8_l), .k(GPK8_k));
 
   // G3H4I4 on bits 0..4: G3:1 (bits 1..3), H4:1 = G4 + G3:1 (bits 1..4),
-  // I4:1 (bits 0..3, a0 = b0 = Cin)
+  // I3:1 = T3 T2 T1 (bits 1..3: I4:1 with T0 = 1, the pseudo-carry 1)
   amrail__g3_d1_h           u_g31_h     (.clk(clk), .a1_h(A1_h), .b1_h(B1_h), .a2_h(A2_h),
                                          .b2_h(B2_h), .a3_h(A3_h), .b3_h(B3_h), .g3_h(G31_h));
   amrail__g3_d1_l           u_g31_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
@@ -128,24 +132,17 @@ module amrail_adder8(clk, a, b, cin, s_h, s_l, cout_h, cout_l);
   amrail__h4_d1_l           u_h41_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
                                          .b2_l(B2_l), .a3_l(A3_l), .b3_l(B3_l), .a4_l(A4_l),
                                          .b4_l(B4_l), .h4_l(H41_l));
-  amrail__i4_d1_h           u_i41_h     (.clk(clk), .a0_h(Cin_h), .b0_h(Cin_h), .a1_h(A1_h),
-                                         .b1_h(B1_h), .a2_h(A2_h), .b2_h(B2_h), .a3_h(A3_h),
-                                         .b3_h(B3_h), .i4_h(I41_h));
-  amrail__i4_d1_l           u_i41_l     (.clk(clk), .a0_l(Cin_l), .b0_l(Cin_l), .a1_l(A1_l),
-                                         .b1_l(B1_l), .a2_l(A2_l), .b2_l(B2_l), .a3_l(A3_l),
-                                         .b3_l(B3_l), .i4_l(I41_l));
+  amrail__i3_d1_h           u_i31_h     (.clk(clk), .a1_h(A1_h), .b1_h(B1_h), .a2_h(A2_h),
+                                         .b2_h(B2_h), .a3_h(A3_h), .b3_h(B3_h), .i3_h(I31_h));
+  amrail__i3_d1_l           u_i31_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
+                                         .b2_l(B2_l), .a3_l(A3_l), .b3_l(B3_l), .i3_l(I31_l));
 
-  // H8: the same g3 and h4 gates, group-local bits 1..4 on adder bits 5..8 -> G7:5, H8:5
+  // G7:5: the g3 gates on adder bits 5..7 (H8:5 = G8 + G7:5 is not needed: the carry out is
+  // the Manchester step of bit 8 on G7:0, carry_select below)
   amrail__g3_d1_h           u_g75_h     (.clk(clk), .a1_h(A5_h), .b1_h(B5_h), .a2_h(A6_h),
                                          .b2_h(B6_h), .a3_h(A7_h), .b3_h(B7_h), .g3_h(G75_h));
   amrail__g3_d1_l           u_g75_l     (.clk(clk), .a1_l(A5_l), .b1_l(B5_l), .a2_l(A6_l),
                                          .b2_l(B6_l), .a3_l(A7_l), .b3_l(B7_l), .g3_l(G75_l));
-  amrail__h4_d1_h           u_h85_h     (.clk(clk), .a1_h(A5_h), .b1_h(B5_h), .a2_h(A6_h),
-                                         .b2_h(B6_h), .a3_h(A7_h), .b3_h(B7_h), .a4_h(A8_h),
-                                         .b4_h(B8_h), .h4_h(H85_h));
-  amrail__h4_d1_l           u_h85_l     (.clk(clk), .a1_l(A5_l), .b1_l(B5_l), .a2_l(A6_l),
-                                         .b2_l(B6_l), .a3_l(A7_l), .b3_l(B7_l), .a4_l(A8_l),
-                                         .b4_l(B8_l), .h4_l(H85_l));
 
   // I8:5: the i4 gate, group-local bits 0..3 on adder bits 4..7
   amrail__i4_d1_h           u_i85_h     (.clk(clk), .a0_h(A4_h), .b0_h(B4_h), .a1_h(A5_h),
@@ -155,17 +152,18 @@ module amrail_adder8(clk, a, b, cin, s_h, s_l, cout_h, cout_l);
                                          .b1_l(B5_l), .a2_l(A6_l), .b2_l(B6_l), .a3_l(A7_l),
                                          .b3_l(B7_l), .i4_l(I85_l));
 
-  // G^0_7:0 = G7:5 + I8:5 H4:1,  G^1_7:0 = G7:5 + I8:5 (H4:1 + I4:1)
+  // G^0_7:0 = G7:5 + I8:5 H4:1,  G^1_7:0 = G7:5 + I8:5 (H4:1 + I3:1)
   amrail__g70_d1_c0         u_g70_c0    (.clk(clk), .g75_h(G75_h), .g75_l(G75_l), .i85_h(I85_h),
                                          .i85_l(I85_l), .h41_h(H41_h), .h41_l(H41_l),
                                          .c0_h(G7_0c0_h), .c0_l(G7_0c0_l));
   amrail__g70_d1_c1         u_g70_c1    (.clk(clk), .g75_h(G75_h), .g75_l(G75_l), .i85_h(I85_h),
-                                         .i85_l(I85_l), .h41_h(H41_h), .h41_l(H41_l), .i41_h(I41_h),
-                                         .i41_l(I41_l), .c1_h(G7_0c1_h), .c1_l(G7_0c1_l));
+                                         .i85_l(I85_l), .h41_h(H41_h), .h41_l(H41_l), .i41_h(I31_h),
+                                         .i41_l(I31_l), .c1_h(G7_0c1_h), .c1_l(G7_0c1_l));
 
-  // G^0_3:0 = G3:1 (the net G31);  G^1_3:0 = G3:1 + I4:1
-  amrail__or2_d1            u_g30_c1    (.clk(clk), .a_h(G31_h), .a_l(G31_l), .b_h(I41_h),
-                                         .b_l(I41_l), .y_h(G3_0c1_h), .y_l(G3_0c1_l));
+  // G^0_3:0 = G3:1 (the net G31);  G^1_3:0 = G3:1 + I3:1, for the sum select of bit 4 (chain 2
+  // of pseudo-carry 1 forms the same OR inside, manchester3or)
+  amrail__or2_d1            u_g30_c1    (.clk(clk), .a_h(G31_h), .a_l(G31_l), .b_h(I31_h),
+                                         .b_l(I31_l), .y_h(G3_0c1_h), .y_l(G3_0c1_l));
 
   // Manchester chain 1 on bits 0, 1, 2, once for both pseudo-carries: gin tied low,
   // stage 0 = GPK0 = (Cin_h, 0, Cin_l)
@@ -175,17 +173,18 @@ module amrail_adder8(clk, a, b, cin, s_h, s_l, cout_h, cout_l);
   amrail__manchester3_d1_l  u_mc1_l     (.clk(clk), .gin_l(tie_lo), .p0(tie_lo), .k0(Cin_l),
                                          .p1(GPK1_p), .k1(GPK1_k), .p2(GPK2_p), .k2(GPK2_k),
                                          .c0_l(G0_0_l), .c1_l(G1_0_l), .c2_l(G2_0_l));
-  // Manchester chain 2 on bits 4, 5, 6, once per pseudo-carry: gin = G^c_3:0
+  // Manchester chain 2 on bits 4, 5, 6, once per pseudo-carry: gin = G^c_3:0 (G3:1 for c = 0;
+  // G3:1 + I3:1 for c = 1, the OR drawn into the chain)
   amrail__manchester3_d1_h  u_mc2c0_h   (.clk(clk), .gin_h(G31_h), .g0(GPK4_g), .p0(GPK4_p),
                                          .g1(GPK5_g), .p1(GPK5_p), .g2(GPK6_g), .p2(GPK6_p),
                                          .c0_h(G4_0c0_h), .c1_h(G5_0c0_h), .c2_h(G6_0c0_h));
   amrail__manchester3_d1_l  u_mc2c0_l   (.clk(clk), .gin_l(G31_l), .p0(GPK4_p), .k0(GPK4_k),
                                          .p1(GPK5_p), .k1(GPK5_k), .p2(GPK6_p), .k2(GPK6_k),
                                          .c0_l(G4_0c0_l), .c1_l(G5_0c0_l), .c2_l(G6_0c0_l));
-  amrail__manchester3_d1_h  u_mc2c1_h   (.clk(clk), .gin_h(G3_0c1_h), .g0(GPK4_g), .p0(GPK4_p),
+  amrail__manchester3or_d1_h u_mc2c1_h  (.clk(clk), .gina_h(G31_h), .ginb_h(I31_h), .g0(GPK4_g), .p0(GPK4_p),
                                          .g1(GPK5_g), .p1(GPK5_p), .g2(GPK6_g), .p2(GPK6_p),
                                          .c0_h(G4_0c1_h), .c1_h(G5_0c1_h), .c2_h(G6_0c1_h));
-  amrail__manchester3_d1_l  u_mc2c1_l   (.clk(clk), .gin_l(G3_0c1_l), .p0(GPK4_p), .k0(GPK4_k),
+  amrail__manchester3or_d1_l u_mc2c1_l  (.clk(clk), .gina_l(G31_l), .ginb_l(I31_l), .p0(GPK4_p), .k0(GPK4_k),
                                          .p1(GPK5_p), .k1(GPK5_k), .p2(GPK6_p), .k2(GPK6_k),
                                          .c0_l(G4_0c1_l), .c1_l(G5_0c1_l), .c2_l(G6_0c1_l));
 
@@ -219,29 +218,11 @@ module amrail_adder8(clk, a, b, cin, s_h, s_l, cout_h, cout_l);
                                          .g(GPK8_g), .p(GPK8_p), .k(GPK8_k), .s_h(s_h[7]),
                                          .s_l(s_l[7]));
 
-  // carry out: Cout^c = T8 (H8:5 + I8:5 H^c_4:0), T8 = A8 + B8,
-  // H^0_4:0 = H4:1, H^1_4:0 = H4:1 + I4:1 (its own or2: G^1_3:0 = G3:1 + I4:1 is another sum);
-  // Cout = Cin_h Cout^1 + Cin_l Cout^0 (the and2 with Cin's rails swapped takes Cin')
-  amrail__or2_d1            u_t8        (.clk(clk), .a_h(A8_h), .a_l(A8_l), .b_h(B8_h), .b_l(B8_l),
-                                         .y_h(T8_h), .y_l(T8_l));
-  amrail__or2_d1            u_h40_c1    (.clk(clk), .a_h(H41_h), .a_l(H41_l), .b_h(I41_h),
-                                         .b_l(I41_l), .y_h(H4_0c1_h), .y_l(H4_0c1_l));
-  amrail__ao21_d1           u_h80_c0    (.clk(clk), .a_h(I85_h), .a_l(I85_l), .b_h(H41_h),
-                                         .b_l(H41_l), .c_h(H85_h), .c_l(H85_l), .y_h(H8_0c0_h),
-                                         .y_l(H8_0c0_l));
-  amrail__ao21_d1           u_h80_c1    (.clk(clk), .a_h(I85_h), .a_l(I85_l), .b_h(H4_0c1_h),
-                                         .b_l(H4_0c1_l), .c_h(H85_h), .c_l(H85_l), .y_h(H8_0c1_h),
-                                         .y_l(H8_0c1_l));
-  amrail__and2_d1           u_cout_c0   (.clk(clk), .a_h(T8_h), .a_l(T8_l), .b_h(H8_0c0_h),
-                                         .b_l(H8_0c0_l), .y_h(Cout_c0_h), .y_l(Cout_c0_l));
-  amrail__and2_d1           u_cout_c1   (.clk(clk), .a_h(T8_h), .a_l(T8_l), .b_h(H8_0c1_h),
-                                         .b_l(H8_0c1_l), .y_h(Cout_c1_h), .y_l(Cout_c1_l));
-  amrail__and2_d1           u_cout_s1   (.clk(clk), .a_h(Cin_h), .a_l(Cin_l), .b_h(Cout_c1_h),
-                                         .b_l(Cout_c1_l), .y_h(CoutS1_h), .y_l(CoutS1_l));
-  amrail__and2_d1           u_cout_s0   (.clk(clk), .a_h(Cin_l), .a_l(Cin_h), .b_h(Cout_c0_h),
-                                         .b_l(Cout_c0_l), .y_h(CoutS0_h), .y_l(CoutS0_l));
-  amrail__or2_d1            u_cout      (.clk(clk), .a_h(CoutS1_h), .a_l(CoutS1_l), .b_h(CoutS0_h),
-                                         .b_l(CoutS0_l), .y_h(cout_h), .y_l(cout_l));
+  // carry out: Cout = G8 + P8 (Cin_l G^0_7:0 + Cin_h G^1_7:0), one carry-select gate
+  amrail__carry_select_d1   u_cout      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G7_0c0_h),
+                                         .c0_l(G7_0c0_l), .c1_h(G7_0c1_h), .c1_l(G7_0c1_l),
+                                         .g(GPK8_g), .p(GPK8_p), .k(GPK8_k), .co_h(cout_h),
+                                         .co_l(cout_l));
 endmodule
 
 `default_nettype wire

@@ -152,8 +152,8 @@ NETLIST_PLANTS = {
     "a port the cell lacks": ("u_gpk1_g    (.clk(clk), .a_h(A1_h), .b_h(B1_h), .g(GPK1_g));",
                               "u_gpk1_g    (.clk(clk), .a_h(A1_h), .b_h(B1_h), .c_h(A1_h), .g(GPK1_g));",
                               "u_gpk1_g (amrail__gpk_d1_g) connects port c_h, which the cell lacks"),
-    "a cell neither built nor planned": ("amrail__or2_d1            u_t8 ", "amrail__nocell_d1         u_t8 ",
-                                         "instance u_t8 is a amrail__nocell_d1, not an amrail library cell"),
+    "a cell neither built nor planned": ("amrail__sum_select_d1     u_sum5 ", "amrail__nocell_d1         u_sum5 ",
+                                         "instance u_sum5 is a amrail__nocell_d1, not an amrail library cell"),
     "two drivers": ("  amrail__tielo             u_tielo     (.LO(tie_lo));\n",
                     "  amrail__tielo             u_tielo     (.LO(tie_lo));\n"
                     "  amrail__tielo             u_tielo2    (.LO(G31_h));\n",
@@ -207,19 +207,36 @@ def _cells_of_netlist() -> list[str]:
     return [m[len("amrail__"):] for m, _ in A.instances(A._strip_comments(NETLIST_TEXT))]
 
 
+def _without(cells: list[str], *gone: str) -> list[str]:
+    out = list(cells)
+    for c in gone:
+        out.remove(c)
+    return out
+
+
 def test_logic_present_counts_the_parts():
     cells = _cells_of_netlist()
     assert set(A.ADDER_LOGIC) <= A.logic_present(cells)
-    # one nibble of g3 gates only: G3H4I4 is there, H8 is not
-    one_g3 = list(cells)
-    one_g3.remove("g3_d1_h")
-    got = A.logic_present(one_g3)
+    assert "h8" not in A.ADDER_LOGIC and "i3" in A.ADDER_LOGIC and "carry_select" in A.ADDER_LOGIC
+    # the adder's g3 and h4 gates: one full copy (G3:1, H4:1; G7:5 a second g3 gate only), so
+    # G3H4I4 is there and H8 is not; one h4 rail less and G3H4I4 is gone
+    got = A.logic_present(cells)
     assert "g3h4i4" in got and "h8" not in got
-    # one i4 gate (one rail short of the second): I8:5 is not there
-    one_i4 = list(cells)
-    one_i4.remove("i4_d1_l")
-    got = A.logic_present(one_i4)
+    assert "g3h4i4" not in A.logic_present(_without(cells, "h4_d1_h"))
+    # a second copy of the h4 gates makes H8 (the same gates on the upper nibble)
+    assert "h8" in A.logic_present(cells + ["h4_d1_h", "h4_d1_l"])
+    # the one i4 gate (I8:5) one rail short: I8:5 is not there, G3H4I4 still is
+    got = A.logic_present(_without(cells, "i4_d1_l"))
     assert "g3h4i4" in got and "i4" not in got
+    # I3:1 is its own cell: without its h rail it is not there
+    got = A.logic_present(_without(cells, "i3_d1_h"))
+    assert "i3" not in got and "i4" in got
+    # the OR carry-in chain without its l rail is not there; the plain chains still are
+    got = A.logic_present(_without(cells, "manchester3or_d1_l"))
+    assert "manchester3or" not in got and "manchester3" in got
+    # the carry out and the OR2 of G^1_3:0 are one instance each
+    assert "carry_select" not in A.logic_present(_without(cells, "carry_select_d1"))
+    assert "or2" not in A.logic_present(_without(cells, "or2_d1"))
     # a GPK without its k part is no GPK
     assert "gpk" not in A.logic_present([c for c in cells if c != "gpk_d1_k"])
     # the stand-in names of a test library count by name
@@ -273,7 +290,9 @@ def test_inventory_counts_every_instance_with_its_transistors():
     assert {c for c, r in by.items() if r.planned} == set(by) & set(PLANNED)
     assert all(r.transistors > 0 for r in rows)
     # every domino cell with a dynamic node carries keepers (pfets MKP_*)
-    assert all(r.keepers > 0 for r in rows if r.cell.startswith(("g3_", "h4_", "sum_select")))
+    assert all(r.keepers > 0 for r in rows if r.cell.startswith(("g3_", "h4_", "sum_select", "i3_",
+                                                                  "manchester3or_", "carry_select")))
+    assert by["carry_select_d1"].count == 1 and by["i3_d1_h"].count == by["i3_d1_l"].count == 1
 
 
 def _inventory_section(text: str) -> str:

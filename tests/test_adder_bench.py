@@ -55,7 +55,7 @@ def test_netlist_holds_every_instance_and_a_wire_per_pin(tmp_path):
     top = text[text.index(f".subckt {S.TOP} "):]
     assert top.splitlines()[0].split()[2:] == S.PORTS
     body = A._strip_comments(A.NETLIST.read_text())
-    assert len(re.findall(r"^X", top, re.M)) == len(A.connections(body)) == 80
+    assert len(re.findall(r"^X", top, re.M)) == len(A.connections(body)) == 70
     # an independent count of the input pins on Cin_h: its connections in the Verilog text
     # (every one is an input pin: u_in_cin drives it through .y_h)
     cin_h = len(re.findall(r"\.\w+\(Cin_h\)", body)) - 1
@@ -63,7 +63,7 @@ def test_netlist_holds_every_instance_and_a_wire_per_pin(tmp_path):
     assert nl.wire_c["Cin_h"] == pytest.approx(cin_h * nl.wire.c_pin)
     caps = dict(re.findall(r"^CW_(\S+) \S+ VGND (\S+)$", top, re.M))
     assert set(caps) == set(nl.pins) and all(float(caps[n]) == pytest.approx(nl.wire_c[n], rel=1e-5) for n in caps)
-    assert len(nl.domino) == 128 and "tie_lo" not in nl.domino
+    assert len(nl.domino) == 110 and "tie_lo" not in nl.domino
 
 
 @needs_flow
@@ -71,7 +71,7 @@ def test_wire_estimate_reads_the_platform_and_refuses_a_garbled_file(tmp_path):
     layer, c = S.platform_rc()
     assert layer == "met2" and 0.05e-15 < c < 0.5e-15
     w = S.wire_estimate()
-    assert w.l_pin == pytest.approx(w.side / 3) and w.transistors == 1067
+    assert w.l_pin == pytest.approx(w.side / 3) and w.transistors == 926
     assert w.side == pytest.approx((w.transistors * w.area_per_transistor / S.UTILISATION) ** 0.5)
     src = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hs" / "setRC.tcl"
     bad = tmp_path / "setRC.tcl"
@@ -102,7 +102,7 @@ def test_netlist_refuses_an_unconnected_pin_and_a_missing_cdl(tmp_path):
 
 def test_logic_is_a_plus_b_plus_cin(logic):
     assert V.expected_sums(logic) == []
-    assert len(logic.domino) == 128
+    assert len(logic.domino) == 110
 
 
 def test_logic_of_the_crossed_wires_is_wrong(tmp_path):
@@ -122,9 +122,12 @@ def test_sharing_targets_cover_every_h4_and_manchester_output(choice, logic):
     for inst, (cell, _) in logic.instances.items():
         if cell.startswith("h4_"):
             want.add((inst, cell[-1] == "h" and "h4_h" or "h4_l"))
-        elif cell.startswith("manchester3_"):
+        elif cell.startswith(("manchester3_", "manchester3or_")):
             want |= {(inst, f"c{j}_{cell[-1]}") for j in range(3)}
-    assert {(t.instance, t.output) for t in choice.targets} == want and len(want) == 22
+    # h4 on H4:1 (2 rails), chain 1 and chain 2 of pseudo-carry 0 (manchester3, 4 x 3 outputs),
+    # chain 2 of pseudo-carry 1 (manchester3or, 2 x 3 outputs)
+    assert sum(1 for i, (c, _) in logic.instances.items() if c.startswith("manchester3or_")) == 2
+    assert {(t.instance, t.output) for t in choice.targets} == want and len(want) == 20
     # every chosen pair stands consecutively in the gate's sequence
     seq = [s.vector for s in choice.steps]
     for t in choice.targets:

@@ -4,7 +4,7 @@ the netlist of amrail.block.adder_spice.
 Two ngspice runs, each once per module: the four longest-carry steps at tt, the first four
 steps of the main bench's sequence (the figures; compared with reports/adder.md, which the main
 bench wrote, and with copies of that report planted with damage), and two steps on a copy of the
-netlist whose ``cout_h`` cannot rise (the carry out's or2 without its output pfet).  The garbled
+netlist whose ``cout_h`` cannot rise (the carry select without its output pfet).  The garbled
 netlist is refused before ngspice runs."""
 from __future__ import annotations
 
@@ -47,16 +47,20 @@ def _subckt(text: str, name: str) -> str:
     return m.group(0)
 
 
+COUT_CELL = "amrail__carry_select_d1"       # the carry out, instance u_cout
+
+
 def no_cout_h(netlist: Path, out: Path) -> Path:
-    """A copy of ``netlist`` where the carry out's or2 (instance u_cout) is a copy of
-    ``amrail__or2_d1`` without the pfet of its y_h output inverter: cout_h cannot rise."""
+    """A copy of ``netlist`` where the carry out's carry select (instance u_cout) is a copy of
+    ``amrail__carry_select_d1`` without the pfet of its co_h output inverter: cout_h cannot
+    rise."""
     text = netlist.read_text()
-    or2 = _subckt(text, "amrail__or2_d1")
-    broken = re.sub(r"^XMIP_H .*\n", "", or2, flags=re.M).replace("amrail__or2_d1", "amrail__or2_d1_nopfet", 1)
-    assert broken.count("\n") == or2.count("\n") - 1, "the or2's XMIP_H line not found"
-    inst = re.search(r"^(Xu_cout .*) amrail__or2_d1$", text, re.M)
-    assert inst, "no instance u_cout of amrail__or2_d1"
-    text = text.replace(inst.group(0), inst.group(1) + " amrail__or2_d1_nopfet")
+    cell = _subckt(text, COUT_CELL)
+    broken = re.sub(r"^XMIP_H .*\n", "", cell, flags=re.M).replace(COUT_CELL, COUT_CELL + "_nopfet", 1)
+    assert broken.count("\n") == cell.count("\n") - 1, "the carry select's XMIP_H line not found"
+    inst = re.search(rf"^(Xu_cout .*) {COUT_CELL}$", text, re.M)
+    assert inst, f"no instance u_cout of {COUT_CELL}"
+    text = text.replace(inst.group(0), inst.group(1) + f" {COUT_CELL}_nopfet")
     text = text.replace(f".subckt {adder_spice.TOP} ", broken + "\n\n" + f".subckt {adder_spice.TOP} ", 1)
     out.write_text(text)
     return out

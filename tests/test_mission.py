@@ -33,19 +33,26 @@ def test_every_domino_cell_of_the_adder_has_a_logic_function():
     assert set(A.ADDER_LOGIC) <= set(CELLS)
 
 
-def test_only_the_input_gate_has_no_d2_form_and_domino_md_says_why():
+ADDERS_OWN = ["i3", "manchester3or", "carry_select"]
+
+
+def test_only_the_input_gate_and_the_adders_own_cells_have_no_d2_form_and_domino_md_says_why():
     single = [c.logic for c in M.DOMINO_CELLS if c.forms != ("d1", "d2")]
-    assert single == ["input_gate"]
+    assert single == ADDERS_OWN + ["input_gate"]
+    assert all(c.forms == ("d1",) for c in M.DOMINO_CELLS if c.logic in single)
     text = (REPO / "docs" / "domino.md").read_text()
     assert re.search(r"input gate[^\n]*\n?[^\n]*no D2|D2[^.]*input gate", text, re.I | re.S), \
         "docs/domino.md must say why the input gate has no D2 form"
+    flat = " ".join(text.split())
+    assert re.search(r"`i3`, `manchester3or` and `carry_select` \([^)]*\) have no D2 form: the adder is D1 "
+                     r"throughout", flat), "docs/domino.md must say why the adder's own cells have no D2 form"
 
 
 def test_item_keys_are_unique_and_releases_known():
     keys = [i.key for i in ITEMS]
     assert len(keys) == len(set(keys))
     assert {i.release for i in ITEMS} <= set(unmet.RELEASES)
-    assert len(M.cell_items()) == 21
+    assert len(M.cell_items()) == 24
 
 
 def test_every_check_is_written_or_named_in_an_amrail_module():
@@ -188,7 +195,7 @@ NETLIST_PLANTS = {
     "port direction": ("output cout_h, cout_l;", "output cout_h;\n  input cout_l;"),
     "port name": ("cout_l", "cout_n"),
     "a cell outside the library": ("amrail__inv_1 u_inv", "sky130_fd_sc_hs__inv_1 u_inv"),
-    "a logic cell missing": ("amrail__h8_d1 u_h8 (", "amrail__g70_d1 u_h8 ("),
+    "a logic cell missing": ("amrail__i3_d1 u_i3 (", "amrail__g70_d1 u_i3 ("),
 }
 
 
@@ -206,7 +213,8 @@ def test_adder_netlist_check_names_the_one_fault(plant, tmp_path):
     got = A.netlist_problems(workdir=tmp_path, netlist=bad, library=ADDER_LIBRARY)
     assert len(got) == 1, got
     want = {"port width": "port b", "port direction": "port cout_l", "port name": "ports",
-            "a cell outside the library": "sky130_fd_sc_hs__inv_1", "a logic cell missing": "h8"}[plant]
+            "a cell outside the library": "sky130_fd_sc_hs__inv_1",
+            "a logic cell missing": "no instance of the i3 cell"}[plant]
     assert want in got[0], got
 
 

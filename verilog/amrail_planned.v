@@ -2,6 +2,31 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+// carry_select_d1 (domino): co_h = (clk & (g | (p & ((cin_l & c0_h) | (cin_h & c1_h))))), co_l = (clk & (k | (p & ((cin_l & c0_l) | (cin_h & c1_l)))))
+module amrail__carry_select_d1 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire co_h,
+    output wire co_l,
+    input  wire clk,
+    input  wire cin_h,
+    input  wire cin_l,
+    input  wire c0_h,
+    input  wire c0_l,
+    input  wire c1_h,
+    input  wire c1_l,
+    input  wire g,
+    input  wire p,
+    input  wire k
+);
+    assign co_h = (clk & (g | (p & ((cin_l & c0_h) | (cin_h & c1_h)))));
+    assign co_l = (clk & (k | (p & ((cin_l & c0_l) | (cin_h & c1_l)))));
+endmodule
+
 // g3_d1_h (domino): g3_h = (clk & ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h))))))
 module amrail__g3_d1_h (
 `ifdef USE_POWER_PINS
@@ -262,6 +287,46 @@ module amrail__h4_d2_l (
     assign h4_l = (clk & ((a4_l | b4_l) & ((a3_l | b3_l) & ((a3_l & b3_l) | ((a2_l | b2_l) & ((a2_l & b2_l) | (a1_l | b1_l)))))));
 endmodule
 
+// i3_d1_h (domino): i3_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h)))
+module amrail__i3_d1_h (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire i3_h,
+    input  wire clk,
+    input  wire a1_h,
+    input  wire b1_h,
+    input  wire a2_h,
+    input  wire b2_h,
+    input  wire a3_h,
+    input  wire b3_h
+);
+    assign i3_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h)));
+endmodule
+
+// i3_d1_l (domino): i3_l = (clk & ((a3_l & b3_l) | (a2_l & b2_l) | (a1_l & b1_l)))
+module amrail__i3_d1_l (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire i3_l,
+    input  wire clk,
+    input  wire a1_l,
+    input  wire b1_l,
+    input  wire a2_l,
+    input  wire b2_l,
+    input  wire a3_l,
+    input  wire b3_l
+);
+    assign i3_l = (clk & ((a3_l & b3_l) | (a2_l & b2_l) | (a1_l & b1_l)));
+endmodule
+
 // i4_d1_h (domino): i4_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h) & (a0_h | b0_h)))
 module amrail__i4_d1_h (
 `ifdef USE_POWER_PINS
@@ -465,6 +530,58 @@ module amrail__manchester3_d2_l (
     assign c0_l = (clk & (k0 | (p0 & gin_l)));
     assign c1_l = (clk & (k1 | (p1 & (k0 | (p0 & gin_l)))));
     assign c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & gin_l)))))));
+endmodule
+
+// manchester3or_d1_h (domino): c0_h = (clk & (g0 | (p0 & (gina_h | ginb_h)))), c1_h = (clk & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h)))))), c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h))))))))
+module amrail__manchester3or_d1_h (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire c0_h,
+    output wire c1_h,
+    output wire c2_h,
+    input  wire clk,
+    input  wire gina_h,
+    input  wire ginb_h,
+    input  wire g0,
+    input  wire p0,
+    input  wire g1,
+    input  wire p1,
+    input  wire g2,
+    input  wire p2
+);
+    assign c0_h = (clk & (g0 | (p0 & (gina_h | ginb_h))));
+    assign c1_h = (clk & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h))))));
+    assign c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h))))))));
+endmodule
+
+// manchester3or_d1_l (domino): c0_l = (clk & (k0 | (p0 & (gina_l & ginb_l)))), c1_l = (clk & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l)))))), c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l))))))))
+module amrail__manchester3or_d1_l (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire c0_l,
+    output wire c1_l,
+    output wire c2_l,
+    input  wire clk,
+    input  wire gina_l,
+    input  wire ginb_l,
+    input  wire p0,
+    input  wire k0,
+    input  wire p1,
+    input  wire k1,
+    input  wire p2,
+    input  wire k2
+);
+    assign c0_l = (clk & (k0 | (p0 & (gina_l & ginb_l))));
+    assign c1_l = (clk & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l))))));
+    assign c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l))))))));
 endmodule
 
 // sum_select_d1 (domino): s_h = (clk & ((p & ((cin_l & c0_l) | (cin_h & c1_l))) | ((g | k) & ((cin_l & c0_h) | (cin_h & c1_h))))), s_l = (clk & ((p & ((cin_l & c0_h) | (cin_h & c1_h))) | ((g | k) & ((cin_l & c0_l) | (cin_h & c1_l)))))

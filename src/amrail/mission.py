@@ -45,9 +45,18 @@ DOMINO_CELLS = (
     DominoCell("g70", "G7:0, the carry-select generate", f"{NAFFZIGER}, section 3.2.3 (Figure 5)"),
     DominoCell("manchester3", "a length-3 Manchester carry stage", f"{NAFFZIGER}, section 3.2.3 (Figure 6)"),
     DominoCell("sum_select", "the dual-rail sum-select gate", f"{NAFFZIGER}, section 3.2.5 (Figure 7)"),
-    DominoCell("and2", "dual-rail AND2", "the adder's carry out and G^1_3:0 (docs/equations.md)"),
-    DominoCell("or2", "dual-rail OR2", "the adder's carry out and G^1_3:0 (docs/equations.md)"),
-    DominoCell("ao21", "dual-rail AO21", "the adder's carry out (docs/equations.md)"),
+    DominoCell("and2", "dual-rail AND2", "the adder's earlier carry out (docs/equations.md, item 13)"),
+    DominoCell("or2", "dual-rail OR2", "the adder's G^1_3:0 (docs/equations.md)"),
+    DominoCell("ao21", "dual-rail AO21", "the adder's earlier carry out (docs/equations.md, item 13)"),
+    # The adder's own cells, footed only: the adder is D1 throughout (one clock, no delayed
+    # precharge clock for a D2 stage behind a D1 stage; docs/domino.md, "Forms"), and no other
+    # block of the mission takes them
+    DominoCell("i3", "I3:1 = T3 T2 T1, I4 without its bit 0 (the pseudo-carry 1)",
+               f"{NAFFZIGER}, section 3.2.2 (Figure 4); docs/equations.md, item 12", forms=("d1",)),
+    DominoCell("manchester3or", "a length-3 Manchester carry stage with an OR carry in",
+               f"{NAFFZIGER}, section 3.2.3 (Figure 6); docs/equations.md, item 12", forms=("d1",)),
+    DominoCell("carry_select", "the dual-rail carry-select gate of the carry out",
+               "the adder's carry out (docs/equations.md, items 7 and 13)", forms=("d1",)),
     # footed only: its input is a static single-rail signal, high or low in precharge
     # (docs/domino.md, "Forms")
     DominoCell("input_gate", "the clocked input gate that forces both rails low in precharge",

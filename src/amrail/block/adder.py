@@ -40,15 +40,21 @@ ALL_VECTORS = 1 << 17          # every (a, b, cin)
 # port -> (direction, width)
 PORTS = {"clk": ("input", 1), "a": ("input", 8), "b": ("input", 8), "cin": ("input", 1),
          "s_h": ("output", 8), "s_l": ("output", 8), "cout_h": ("output", 1), "cout_l": ("output", 1)}
-# the logic cells of the adder's hierarchy (amrail.logic.functions.CELLS); either form will do
-ADDER_LOGIC = ("input_gate", "gpk", "g3h4i4", "i4", "h8", "g70", "manchester3", "sum_select")
+# the logic cells of the adder's hierarchy (amrail.logic.functions.CELLS; docs/equations.md,
+# "The 8-bit adder"); either form will do.  The paper's cells, with I3:1 (i3) in place of I4:1
+# and without H8 (its H8:5 is not used), and the project's own: the Manchester chain with an OR
+# carry in (manchester3or), the OR2 of G^1_3:0 and the carry select of the carry out
+ADDER_LOGIC = ("input_gate", "gpk", "g3h4i4", "i3", "i4", "g70", "manchester3", "manchester3or",
+               "or2", "sum_select", "carry_select")
 _KEYWORDS = {"input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1", "endmodule"}
 _BEHAVIOUR = ("assign", "always", "initial", "reg", "function", "task")
 
 # High Speed Adder Design: Constructing an 8bit Naffziger Adder, Table 2 (its rows and figures),
-# and the amrail cells (by name prefix) of the same function; H8 is no cell of its own here
+# and the amrail cells (by name prefix) of the same function: I4 by the i4 gates (I8:5) and the
+# i3 gates (I3:1, in place of I4:1); H8 is not used (the carry out is the carry select)
 PAPER_TABLE2 = (("1of3GPK", 8, ("gpk_",)), ("G3", 4, ("g3_",)), ("H4", 4, ("h4_",)),
-                ("I4", 4, ("i4_",)), ("H8", 1, ()), ("Manchester Carry / RC", 10, ("manchester3_",)),
+                ("I4", 4, ("i4_", "i3_")), ("H8", 1, ()),
+                ("Manchester Carry / RC", 10, ("manchester3_", "manchester3or_")),
                 ("Sum Select", 8, ("sum_select_",)))
 PAPER_TRANSISTORS = 606        # the same paper, its abstract
 # the section of reports/adder.md that amrail.block.adder_bench writes after this module's part
@@ -136,13 +142,16 @@ def logic_present(cells) -> set[str]:
 
     Each cell is mapped to its logic cell by ``amrail.cells.domino.logic_of`` (a part's logic
     is the name before ``[``); a logic cell is present when every output rail of it is drawn by
-    some instance.  The parts of G3H4I4, H8 and I8:5 are counted as the library builds them:
-    g3 and h4 gates (logic g3h4i4, output rails g3_h, g3_l, h4_h, h4_l) and i4 gates (logic
-    i4, rails i4_h, i4_l), where k "full copies" of a gate set means every one of its rails is
-    drawn by at least k instances.  Then g3h4i4 is present with one copy of the g3/h4 gates
-    and one of the i4 gate; h8 (the same g3 and h4 gates on the upper nibble) with a second
-    copy of the g3/h4 gates; i4 (I8:5) with a second copy of the i4 gate.  The rule counts
-    gates, not the bits they sit on; the Icarus run checks the wiring.  A name that is no
+    some instance (i3, manchester3or and carry_select, the adder's own cells, so too).  The
+    parts of G3H4I4, H8 and I8:5 are counted as the library builds them: g3 and h4 gates
+    (logic g3h4i4, output rails g3_h, g3_l, h4_h, h4_l) and i4 gates (logic i4, rails i4_h,
+    i4_l), where k "full copies" of a gate set means every one of its rails is drawn by at
+    least k instances.  Then g3h4i4 is present with one copy of the g3/h4 gates (the adder
+    takes G3:1 and H4:1 from them; its I4:1 is replaced by I3:1, docs/equations.md); i4
+    (I8:5) with one copy of the i4 gate; h8 (the same g3 and h4 gates on the upper nibble)
+    with a second copy of the g3/h4 gates, which the adder does not need (it takes only G7:5,
+    a second g3 gate, from the upper nibble).  The rule counts gates, not the bits they sit
+    on; the Icarus run checks the wiring.  A name that is no
     domino cell of the library, built or planned, counts by its name: ``<logic>_d1`` or
     ``<logic>_d2``, with an optional ``_h``/``_l`` (a test's stand-in library)."""
     from ..cells.domino import logic_of
@@ -169,12 +178,11 @@ def logic_present(cells) -> set[str]:
         if logic not in ("g3h4i4", "h8", "i4") and copies(logic, cell.outputs) >= 1:
             present.add(logic)
     g3h4 = copies("g3h4i4", ("g3_h", "g3_l", "h4_h", "h4_l"))
-    i4 = copies("i4", ("i4_h", "i4_l"))
-    if g3h4 >= 1 and i4 >= 1:
+    if g3h4 >= 1:
         present.add("g3h4i4")
     if g3h4 >= 2:
         present.add("h8")
-    if i4 >= 2:
+    if copies("i4", ("i4_h", "i4_l")) >= 1:
         present.add("i4")
     return present
 
@@ -509,7 +517,8 @@ def report(committed: IcarusResult, rows: list[InventoryRow], command: str, igno
         mine = [r for r in rows if r.cell.startswith(prefixes)] if prefixes else []
         mapped |= {r.cell for r in mine}
         cells = ", ".join(f"{r.cell} x{r.count}" for r in mine) if prefixes else \
-            "the g3 and h4 gates on bits 5..8 (G7:5, H8:5), counted in the G3 and H4 rows"
+            ("not used: H8:5 is not needed (the carry out is carry_select_d1); G7:5 is a g3 gate "
+             "on bits 5..7, counted in the G3 row")
         out.append(f"| {name} | {n} | {sum(r.count for r in mine) if prefixes else '-'} | {cells} |")
     rest = [r for r in rows if r.cell not in mapped]
     out.append(f"| (not in Table 2) | - | {sum(r.count for r in rest)} | "

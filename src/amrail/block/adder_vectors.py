@@ -7,7 +7,8 @@ low, the new a, b, cin applied), then evaluate.  The groups (:func:`choose`):
 
 * **longest carry**: every bit propagating (a xor b = 0xFF), for each Cin, with the
   propagate on either operand: (0xFF, 0x00, c) and (0x00, 0xFF, c), c = 0, 1.
-* **charge sharing**: for every output of every H4 and Manchester instance, the worst
+* **charge sharing**: for every output of every H4 and Manchester instance (the Manchester
+  chains with an OR carry in, ``manchester3or``, among them), the worst
   (previous vector, vector) pair by the charge-sharing method of :mod:`amrail.char.sharing`
   (:class:`amrail.char.sharing.Model`: the droop a previous code's discharged internal nets
   take from the dynamic node), ranked over the input codes that instance actually sees in
@@ -41,7 +42,7 @@ from .adder_spice import PREFIX, spice_net
 N_VECTORS = 1 << 17
 SEED = 2026
 RANDOM = 24
-SHARING_CELLS = ("h4_", "manchester3_")
+SHARING_CELLS = ("h4_", "manchester3_", "manchester3or_")
 
 
 class NpOps:
@@ -170,8 +171,8 @@ class SharingTarget:
 
 
 def sharing_targets(logic: Logic, cells_dir: Path = A.CELLS_DIR) -> list[SharingTarget]:
-    """The worst (previous, vector) pair of every output of every H4 and Manchester instance
-    (module docstring)."""
+    """The worst (previous, vector) pair of every output of every H4 and Manchester instance,
+    ``manchester3or`` included (module docstring)."""
     out = []
     for inst, (cell, pins) in logic.instances.items():
         if not cell.startswith(SHARING_CELLS):

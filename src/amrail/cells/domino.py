@@ -41,6 +41,10 @@ PLANNED = {
        for f in FORMS for r in "hl"},
     **{f"sum_select_{f}": ("sum_select", ()) for f in FORMS},
     "input_gate_d1": ("input_gate", ()),
+    # the adder's own cells, footed only (its netlist is D1 throughout: docs/equations.md)
+    **{f"i3_d1_{r}": ("i3", (f"i3_{r}",)) for r in "hl"},
+    **{f"manchester3or_d1_{r}": ("manchester3or", tuple(f"c{j}_{r}" for j in range(3))) for r in "hl"},
+    "carry_select_d1": ("carry_select", ()),
 }
 
 

@@ -82,6 +82,12 @@ def _g3h4(ops, r):
     return {"g3_h": g3h, "g3_l": g3l, "h4_h": ops.or_(g4h, g3h), "h4_l": ops.and_(g4l, g3l)}
 
 
+def _i3(ops, r):
+    """I3:1 = T3 T2 T1 over the group bits 1..3: I4:1 with T0 = 1, the pseudo-carry c = 1."""
+    h, l = _group_tprop(ops, r, [3, 2, 1])
+    return {"i3_h": h, "i3_l": l}
+
+
 def _i4(ops, r):
     """I4:1 = T3 T2 T1 T0 over the group bits 0..3 (bit 0 is the bit below the group)."""
     h, l = _group_tprop(ops, r, [3, 2, 1, 0])
@@ -109,6 +115,12 @@ def i4(ops, r):
     return _clocked(ops, r, _i4(ops, r))
 
 
+def i3(ops, r):
+    """I3:1 = (A3+B3)(A2+B2)(A1+B1) over group-local bits 1..3: I4:1 with T0 = 1, so that
+    G^1_3:0 = G3:1 + I3:1 assumes Cin = 1 (docs/equations.md)."""
+    return _clocked(ops, r, _i3(ops, r))
+
+
 def h8(ops, r):
     """H8:5 = G8 + G7:5 on the upper group (group-local bits 1..4 = adder bits 5..8)."""
     o = _g3h4(ops, r)
@@ -117,7 +129,8 @@ def h8(ops, r):
 
 
 def g70(ops, r):
-    """G7:0 for both pseudo-carries: G^0 = G7:5 + I8:5 H4:1, G^1 = G7:5 + I8:5 (H4:1 + I4:1)."""
+    """G7:0 for both pseudo-carries: G^0 = G7:5 + I8:5 H4:1, G^1 = G7:5 + I8:5 (H4:1 + i41), where
+    the adder feeds i41 with I3:1 (the pseudo-carry 1 assumes Cin = 1: docs/equations.md)."""
     s1h = ops.or_(r["h41_h"], r["i41_h"])
     s1l = ops.and_(r["h41_l"], r["i41_l"])
     return _clocked(ops, r, {
@@ -139,6 +152,12 @@ def manchester3(ops, r):
     return _clocked(ops, r, outs)
 
 
+def manchester3or(ops, r):
+    """manchester3 whose carry in is an OR: gin = gina + ginb (l rail gina_l ginb_l)."""
+    return manchester3(ops, {**r, "gin_h": ops.or_(r["gina_h"], r["ginb_h"]),
+                             "gin_l": ops.and_(r["gina_l"], r["ginb_l"])})
+
+
 def sum_select(ops, r):
     """S = P xor (Cin_l C^0 + Cin_h C^1); P-bar = G + K taken from the GPK triple."""
     ch = ops.or_(ops.and_(r["cin_l"], r["c0_h"]), ops.and_(r["cin_h"], r["c1_h"]))
@@ -148,6 +167,15 @@ def sum_select(ops, r):
         "s_h": ops.or_(ops.and_(r["p"], cl), ops.and_(pbar, ch)),
         "s_l": ops.or_(ops.and_(r["p"], ch), ops.and_(pbar, cl)),
     })
+
+
+def carry_select(ops, r):
+    """Cout = G + P (Cin_l C^0 + Cin_h C^1): the Manchester step of the top bit on the carry
+    that Cin selects; l rail K + P (Cin_l C^0_l + Cin_h C^1_l)."""
+    ch = ops.or_(ops.and_(r["cin_l"], r["c0_h"]), ops.and_(r["cin_h"], r["c1_h"]))
+    cl = ops.or_(ops.and_(r["cin_l"], r["c0_l"]), ops.and_(r["cin_h"], r["c1_l"]))
+    return _clocked(ops, r, {"co_h": ops.or_(r["g"], ops.and_(r["p"], ch)),
+                             "co_l": ops.or_(r["k"], ops.and_(r["p"], cl))})
 
 
 def input_gate(ops, r):
@@ -212,12 +240,17 @@ CELLS: dict[str, Cell] = {c.name: c for c in (
     Cell("gpk", gpk, in_pairs=("a", "b"), out_onehot=(("g", "p", "k"),)),
     Cell("g3h4i4", g3h4i4, in_pairs=_bits(0, 4), out_pairs=("g3", "h4", "i4")),
     Cell("i4", i4, in_pairs=_bits(0, 3), out_pairs=("i4",)),
+    Cell("i3", i3, in_pairs=_bits(1, 3), out_pairs=("i3",)),
     Cell("h8", h8, in_pairs=_bits(1, 4), out_pairs=("g3", "h8")),
     Cell("g70", g70, in_pairs=("g75", "i85", "h41", "i41"), out_pairs=("c0", "c1")),
     Cell("manchester3", manchester3, in_pairs=("gin",), in_onehot=_GPK3,
          out_pairs=("c0", "c1", "c2")),
+    Cell("manchester3or", manchester3or, in_pairs=("gina", "ginb"), in_onehot=_GPK3,
+         out_pairs=("c0", "c1", "c2")),
     Cell("sum_select", sum_select, in_pairs=("cin", "c0", "c1"), in_onehot=(("g", "p", "k"),),
          out_pairs=("s",)),
+    Cell("carry_select", carry_select, in_pairs=("cin", "c0", "c1"), in_onehot=(("g", "p", "k"),),
+         out_pairs=("co",)),
     Cell("input_gate", input_gate, in_single=("x",), out_pairs=("y",)),
     Cell("and2", and2, in_pairs=("a", "b"), out_pairs=("y",)),
     Cell("or2", or2, in_pairs=("a", "b"), out_pairs=("y",)),

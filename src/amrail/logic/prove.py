@@ -166,12 +166,21 @@ def _p2_from_bit1(r):
     return {**r, "p2": r["p1"]}
 
 
+def _ginb_dropped(r):
+    return {**r, "ginb_h": r["gina_h"], "ginb_l": r["gina_l"]}
+
+
 MUTANTS: dict[str, dict] = {
     "g3h4i4_a1_a4_swapped": {"g3h4i4": _wrap(F.g3h4i4, before=_swap_a1_a4)},
     "h4_g4_dropped": {"g3h4i4": _wrap(F.g3h4i4, after=_drop_g4)},
     "sum_select_cin_swapped": {"sum_select": _wrap(F.sum_select,
                                                    before=lambda r: _swap(r, "cin_h", "cin_l"))},
     "manchester_p2_from_bit1": {"manchester3": _wrap(F.manchester3, before=_p2_from_bit1)},
+    # the carry out picks G^1_7:0 when Cin is low and G^0_7:0 when it is high
+    "carry_select_cin_swapped": {"carry_select": _wrap(F.carry_select,
+                                                       before=lambda r: _swap(r, "cin_h", "cin_l"))},
+    # chain 2 of pseudo-carry 1 takes G3:1 alone as its carry in, without I3:1
+    "manchester3or_ginb_dropped": {"manchester3or": _wrap(F.manchester3or, before=_ginb_dropped)},
 }
 
 
@@ -195,8 +204,10 @@ def _i4_on(nets, lo):
     return (o["i4_h"], o["i4_l"])
 
 
-def _xor_i(nets, lo):
-    tri = [nets[f"GPK{lo + j}"] for j in range(4)]
+def _xor_i(nets, lo, n):
+    """Ling's I over the ``n`` bits from ``lo`` up, built from the GPK XOR propagates P in place
+    of the OR propagates T (rails: the product of the P, and its complement: some G or K)."""
+    tri = [nets[f"GPK{lo + j}"] for j in range(n)]
     return (Z3Bit.and_(*[p for _, p, _ in tri]), Z3Bit.or_(*[Z3Bit.or_(g, k) for g, _, k in tri]))
 
 
@@ -207,8 +218,12 @@ PAPER_TEXT: dict[str, tuple[str, Callable]] = {
     "second_chain_as_printed": ("refuted", lambda: adder_counterexample(patch=_patch(
         {f"G{4 + j}:0^{c}": (lambda nets, j=j, c=c: nets[f"G{j}:0^{c}"])
          for j in range(3) for c in (0, 1)}))),
+    # I3:1 (bits 1..3) and I8:5 (bits 4..7) both from XOR propagates: refuted by I8:5 ...
     "i_with_xor_propagate": ("refuted", lambda: adder_counterexample(patch=_patch(
-        {"I4:1": lambda nets: _xor_i(nets, 0), "I8:5": lambda nets: _xor_i(nets, 4)}))),
+        {"I3:1": lambda nets: _xor_i(nets, 1, 3), "I8:5": lambda nets: _xor_i(nets, 4, 4)}))),
+    # ... for I3:1 alone holds: it enters the adder only as G3:1 + I3:1
+    "i31_with_xor_propagate": ("holds", lambda: adder_counterexample(patch=_patch(
+        {"I3:1": lambda nets: _xor_i(nets, 1, 3)}))),
     "k_is_g_low": ("refuted", lambda: _k_is_g_low()),
     "p0_zero_or_cin": ("holds", lambda: _p0_zero_or_cin()),
 }

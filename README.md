@@ -89,9 +89,9 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 
 ## Where things stand (numbers from `reports/`)
 
-**Status.** The list of unmet figures (`make unmet`) holds 55 rows (Release 1: 1; Release 2: 46; Release 3: 6; After the 8-bit block: 2).
+**Status.** The list of unmet figures (`make unmet`) holds 58 rows (Release 1: 1; Release 2: 49; Release 3: 6; After the 8-bit block: 2).
 It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
-the 21 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
+the 24 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
 them), each with the test that decides it (`tests/test_mission.py`); `make release` refuses
 while it holds a row. Built today: the Release 1 primitives, the Release 2 engine below, and
 the first domino cells in the library (dual-rail AND2, OR2, AO21 and the GPK, each footed and
@@ -171,23 +171,28 @@ function. Beside hs at tt: and2_d2 110 ps and 20.8 um^2 against and2_1's 95 ps a
 
 The adder as a schematic (`docs/domino.md`, "The adder's remaining cells"; `docs/equations.md`,
 "The structural netlist"). Every remaining domino cell has a hand CDL in `cells/`, in both forms
-(the input gate D1 only), built in parts of at most 20 transistors: the G3, H4 and I4 gates one
-cell per rail (G3H4I4 is all six, H8 the G3 and H4 gates on the upper nibble, I4 the I4 gates),
-G7:0 one cell per pseudo-carry, the Manchester-3 stage one cell per rail chain, the sum-select
-gate and the input gate whole. They have no layout yet and stay in the unmet list. Before
+(the input gate and the adder's own I3, Manchester-3 with an OR carry in and carry-select gate
+D1 only), built in parts of at most 21 transistors: the G3, H4, I4 and I3 gates one
+cell per rail (G3H4I4 is the G3, H4 and I4 gates, H8 the G3 and H4 gates on the upper nibble, I4 the I4 gates),
+G7:0 one cell per pseudo-carry, the Manchester-3 stage (and its form with an OR carry in) one
+cell per rail chain, the sum-select gate, the carry-select gate and the input gate whole. They have no layout yet and stay in the unmet list. Before
 layout (`make prelayout`, `reports/prelayout.md`), with the diffusion the engine draws, every one
-computes its model on every valid code at switch level and in ngspice at tt and ss, and meets
+(but I3, the Manchester-3 with an OR carry in and the carry-select gate, not run yet) computes its model on every valid code at switch level and in ngspice at tt and ss, and meets
 the keeper gates (charge sharing on the worst pairs, stopped clock 1 us); the smallest
 charge-sharing margin is 0.173 V (`h4_d1_l`, ss, gate 0.16 V). Eleven cells precharge one
 internal node per rail (without it each fails that gate at ss); the Manchester pass nfets are
 1.0 um by the evaluate rule. G3H4I4 with its H4 keepers removed fails charge sharing, and with
 A4 and A1 swapped fails function, at both corners in both forms (patches applied to copies by
 `tests/test_prelayout.py`). Their DC noise margins are not
-measured yet (unmet list). The structural adder `block/amrail_adder8.v` (80 instances, all D1)
-gives 131072 of 131072 vectors right in Icarus with no precharge failure (`reports/adder.md`,
-`make adder`); a copy with two wires crossed gives wrong vectors (`tests/test_adder.py`). It holds 1067 transistors, 128 of
-them keepers; the reference paper's adder holds 606 and no keepers. Wired at transistor level
-before layout (`docs/adder.md`; `reports/adder.md`, "Transistor level before layout"), every
+measured yet (unmet list). The structural adder `block/amrail_adder8.v` (70 instances, all D1) is
+a carry select on Cin: each pseudo-carry is the carry assuming Cin = c, with I3:1 in place of
+I4:1 and the carry out one carry-select gate (`docs/equations.md`, items 12 and 13). It
+gives 131072 of 131072 vectors right in Icarus with no precharge failure (`make test`,
+`tests/test_mission.py`; `reports/adder.md` and `make adder` still hold the netlist before
+the carry select); a copy with two wires crossed gives wrong vectors (`tests/test_adder.py`). It holds 926 transistors, 110 of
+them keepers (counted in the cells' hand CDL); the reference paper's adder holds 606 and no keepers. Wired at transistor level
+before layout (`docs/adder.md`; `reports/adder.md`, "Transistor level before layout"), on the
+netlist before the carry select (80 instances, 1067 transistors; the present one not run yet), every
 chosen vector is right on every rail at tt and ss; the worst evaluate delay is 1308 ps at tt,
 17.4 FO4 of the same run (target 5 FO4: unmet list), shortest period 2.97 ns at tt and 4.59 ns
 at ss, 5.7 pJ per add with the clock at tt; the static hs adder synthesised by Yosys times at

@@ -15,7 +15,8 @@ netlist, and a capacitor on every net for its wire. The wire is an estimate, sta
 extracted: 2.24 fF per input pin on the net, that is 16.4 um of met2 at the sky130hs platform's
 signal-wire capacitance (its `setRC.tcl`), 16.4 um being a third of the side of a square that
 holds the adder's 1067 transistors at the built domino cells' LEF area per transistor at 70 %
-utilisation. A placed net's pins stand nearer each other than random points, so the figure is a
+utilisation (the netlist before the carry select on Cin; the present one holds 926, and
+`amrail.block.adder_spice` takes the count from the netlist's inventory). A placed net's pins stand nearer each other than random points, so the figure is a
 guess for a placed block, not a bound; the layout will replace it with extraction.
 
 ## The bench (`amrail.block.adder_bench`)
@@ -26,7 +27,7 @@ rail drives four `amrail__inv_1` (hand CDL). A chain of five `amrail__inv_1`, ea
 runs in the same deck on its own supply: the FO4 delay of the corner is its third stage's mean
 of rise and fall delays.
 
-Judged on all 128 rails that domino cells drive, per step: below 0.1 VDD at the end of
+Judged on every rail that a domino cell drives (110; 128 before the carry select on Cin), per step: below 0.1 VDD at the end of
 precharge; a high rail above 0.9 VDD at the end of evaluate; a low rail never above 0.1 VDD
 during evaluate (the level the keeper tests use for an output that must stay low). Measured per
 step: the delay (clk's 50 % rise to the last sum or carry rail's 50 % rise), the precharge
@@ -48,38 +49,46 @@ Every net of the netlist is evaluated from the cells' logic models over all 2^17
 once; the vectors are chosen on that evaluation:
 
 - **longest carry**: a xor b = 0xFF for each Cin, the propagate on either operand;
-- **charge sharing**: for every output of every H4 and Manchester instance, the worst
+- **charge sharing**: for every output of every H4 and Manchester instance (the chains with an
+  OR carry in, `manchester3or`, among them), the worst
   (previous vector, vector) pair by the charge-sharing method of `amrail.char.sharing` (the
   droop the previous code's discharged internal nets take from the dynamic node), ranked over
   the codes the instance sees in the adder; the pairs are chained so each previous vector
   directly precedes its vector;
 - **most rails toggled**: every dual-rail pair has one rail high in every evaluate, so as many
   rails rise in every add; the vector whose complement changes the most domino rails (a = b = 0,
-  cin = 0 against all ones: 118 of 128) is run as v, ~v, v;
+  cin = 0 against all ones: 102 of the present netlist's 110; 118 of 128 before the carry
+  select on Cin) is run as v, ~v, v;
 - **random**: 24 vectors with a fixed seed, a score and not a gate.
 
-By the method, the Manchester chain outputs c1 and c2 droop on no reachable pair (their shared
-sets hold only precharged nodes), so their worst pair is a trivial one, listed as such.
+By the method, the Manchester chain outputs c1 and c2 of `manchester3` and c2 of
+`manchester3or` droop on no reachable pair (their shared sets hold only precharged nodes), so
+their worst pair is a trivial one, listed as such; c1 of `manchester3or` droops on some (the
+method's score 0.10 on the h rail, 0.09 on the l rail, against 0.37 and 0.36 at its c0). The
+present netlist gives 20 targets (22 before the carry select on Cin, whose H8:5 gates are
+gone).
 
 Not run on the adder: the stopped clock (clk held high 1 us) and the DC noise margins. The
 stopped clock is run per cell, on every planned cell's hand CDL at tt and ss
 (`reports/prelayout.md`); a held evaluate of the whole adder (a microsecond of simulated time
-on 1067 transistors) is not run here. The run has no clock tree: clk is an ideal ramp.
+on about a thousand transistors) is not run here. The run has no clock tree: clk is an ideal ramp.
 
 ## Faults
 
 Two deliberate test bugs, patches applied to copies by `tests/test_adder_bench.py`: the keeper
 of the H4 gate's l rail removed (`tests/cases/adder/h4_l_keeper_removed.patch`) makes H41_l rise
-above 0.1 VDD on u_h41_l's charge-sharing pair at ss (and the OR2 behind it fires); two wires
+above 0.1 VDD on u_h41_l's charge-sharing pair at ss (measured on the netlist before the carry
+select on Cin, where the OR2 behind it fired; not run yet on the present one); two wires
 crossed (`tests/cases/adder/swap_two_wires.patch`) give wrong sum rails on the first step whose
 logic it changes.
 
 ## What sets the critical path, and what would shorten it
 
 The speed target is at most 5 FO4 at tt before layout. The run at the commit
-`reports/adder.md` names gives 17.4 FO4 (1308 ps, FO4 75 ps) on a = 0xFF, b = 0x00, cin = 1,
-last rail s_l_6, and 18.7 FO4 at ss; it stands in `unmet.toml`. The path, stage by stage
-(`reports/adder.md`, "The critical path"):
+`reports/adder.md` names, on the netlist before the carry select on Cin, gives 17.4 FO4
+(1308 ps, FO4 75 ps) on a = 0xFF, b = 0x00, cin = 1, last rail s_l_6, and 18.7 FO4 at ss; it
+stands in `unmet.toml`. The path of that run, stage by stage (`reports/adder.md`, "The
+critical path"):
 
 | stage | cell | at tt | why it is slow |
 |---|---|---|---|
@@ -90,8 +99,18 @@ last rail s_l_6, and 18.7 FO4 at ss; it stands in `unmet.toml`. The path, stage 
 | sum select, bit 7 | sum_select_d1 | 2.9 FO4 | three nfets in series under its dynamic node |
 
 Each stage sits at the first-guess sizes of `docs/domino.md` ("Sizing"), chosen at a 5 fF load,
-while in the adder the cells drive up to 13 pins and their wire. What would shorten it, in the
-order of the path:
+while in the adder the cells drive up to 13 pins and their wire.
+
+The netlist now answers the first three items below another way: with `T_0 = Cin` inside
+`I4:1` the pseudo-carry 1 was already the true carry for both values of Cin, so the netlist is
+now a true carry select on Cin (`docs/equations.md`, items 9, 12 and 13). `I3:1 = T3 T2 T1`
+(`i3_d1_h/_l`) replaces `I4:1`, so Cin is on no I stack at all, and each Cin rail drives 10
+input pins in place of 13 (the eight sum selects, the carry select and chain 1); chain 2 of
+pseudo-carry 1 takes `G3:1 + I3:1` as two parallel nfets at its carry in
+(`manchester3or_d1_h/_l`), the OR2 of `G^1_3:0` staying only for the sum select of bit 4; and
+the carry out is one gate (`carry_select_d1`) in place of nine (and the two H8:5 gates are
+gone). The present netlist is not run yet at transistor level: its path and delay are not
+measured. The list as written for the path above, in its order:
 
 - size for the load: a stronger output inverter (x2 or x4) on the Cin input gate, or Cin split
   into two input gates, one for the I4 stacks and one for the sum selects;

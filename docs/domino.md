@@ -17,7 +17,10 @@ gives the pin names (`clk`, `a_h`, `a_l`, ... ; `g`, `p`, `k` for the 1-of-3-hot
 | `g70` | G7:0, the carry-select generate | the same, section 3.2.3 (Figure 5) | D1, D2 |
 | `manchester3` | a length-3 Manchester carry stage | the same, section 3.2.3 (Figure 6) | D1, D2 |
 | `sum_select` | the dual-rail sum-select gate | the same, section 3.2.5 (Figure 7) | D1, D2 |
-| `and2`, `or2`, `ao21` | dual-rail AND2, OR2, AO21 | the adder's carry out and G^1_3:0 (`docs/equations.md`, "The 8-bit adder") | D1, D2 |
+| `and2`, `or2`, `ao21` | dual-rail AND2, OR2, AO21 | `or2`: the adder's G^1_3:0; `and2`, `ao21`: its earlier carry out (`docs/equations.md`, "The 8-bit adder" and item 13) | D1, D2 |
+| `i3` | I3:1 = T3 T2 T1, I4 without its bit 0 | the same paper, section 3.2.2 (Figure 4); `docs/equations.md`, item 12 | D1 only |
+| `manchester3or` | a length-3 Manchester carry stage whose carry in is an OR | the same paper, section 3.2.3 (Figure 6); `docs/equations.md`, item 12 | D1 only |
+| `carry_select` | the dual-rail carry-select gate of the carry out | `docs/equations.md`, items 7 and 13 | D1 only |
 | `input_gate` | the clocked input gate: both rails low in precharge, `y_h = clk x`, `y_l = clk x'` | the same paper, section 4.0 | D1 only |
 
 A library cell is named `amrail__<logic cell>_<form>`, for example `amrail__gpk_d1`. A
@@ -48,12 +51,14 @@ the footed three-output engine case of the same function with internal precharge
 
 ### The adder's remaining cells: hand CDL, no layout yet
 
-G3H4I4, I4, H8, G7:0, the Manchester-3 stage, the sum-select gate and the input gate have a
+G3H4I4, I4, H8, G7:0, the Manchester-3 stage, the sum-select gate, the input gate and the
+adder's own I3, Manchester-3 with an OR carry in and carry-select gate have a
 hand CDL in `cells/` and no layout yet (`amrail.cells.domino.PLANNED`): `make lib` does not
 solve them, `verilog/amrail.v` does not hold them (their models are
 `verilog/amrail_planned.v`), and each stands in `unmet.toml` until it has every view. They are
-simulated before layout (`make prelayout`, `reports/prelayout.md`, below). Every part is one of
-the engine's cases (`make engine`, `reports/engine.md`): built there from its hand CDL and checked
+simulated before layout (`make prelayout`, `reports/prelayout.md`, below; the three added for
+the carry select on Cin, `i3`, `manchester3or` and `carry_select`, not run yet). Every part is one of
+the engine's cases (`make engine`, `reports/engine.md`; the parts of those three not run yet): built there from its hand CDL and checked
 (Magic, KLayout, LVS, OpenROAD pin access), it is not yet a library cell. The parts, with the
 transistors of each form (keepers included; D1 / D2):
 
@@ -66,10 +71,19 @@ transistors of each form (keepers included; D1 / D2):
 | `manchester3` | `manchester3_dX_h`, `manchester3_dX_l` (20 / 19 each), one chain per rail | 40 / 38 | 39 / 38 |
 | `sum_select` | the cell itself | 23 / 20 | 23 / 20 |
 | `input_gate` | the cell itself (D1 only) | 13 | 13 |
+| `i3` | `i3_d1_h` (12), `i3_d1_l` (11) (D1 only) | 23 | 22 |
+| `manchester3or` | `manchester3or_d1_h`, `manchester3or_d1_l` (21 each), one chain per rail (D1 only) | 42 | 41 |
+| `carry_select` | the cell itself (D1 only) | 18 | 18 |
+
+The adder's own cells `i3`, `manchester3or` and `carry_select` (`docs/equations.md`, items 12
+and 13) have no D2 form: the adder is D1 throughout (one clock, and no delayed precharge clock,
+which a D2 stage behind a D1 stage needs: "Forms"), and no other block of the mission takes
+them. Their inputs are domino rails, so a D2 form would be valid; it is not drawn.
 
 Why these parts. The largest cell the engine has solved for the library is `ao21_d1` (15
 transistors, 16 sites), and the whole footed GPK (27 transistors) does not route
-(`reports/engine.md`); every part above has at most 20 transistors.
+(`reports/engine.md`); every part above has at most 20 transistors, but the two rail chains of
+the Manchester stage with an OR carry in (21 each: one nfet more than `manchester3`'s).
 
 - **G3, H4 and I4 gates, one cell per rail.** The paper counts G3, H4 and I4 as gates of their
   own, each rail a gate (High Speed Adder Design: Constructing an 8bit Naffziger Adder,
@@ -89,6 +103,19 @@ transistors, 16 sites), and the whole footed GPK (27 transistors) does not route
   (`C_h` under g, k of `s_h` and under p of `s_l`; `C_l` the other way round), 12 evaluate
   nfets where two separate rails would take 18; two of its nodes join only through p and g
   or k together, or both rails of one pair, which no valid code turns on.
+- **I3 per rail** (12 and 11): the I4 gates without their bit-0 pair; the h rail a stack of
+  three parallel pairs with its top stack node precharged (`MPI_T3`, as in `i4_d1_h`), the l
+  rail three series pairs in parallel.
+- **The Manchester stage with an OR carry in, per rail chain** (21): the Manchester-3 chain
+  with its carry in `gin = gina + ginb` drawn into it, so that chain 2 of pseudo-carry 1 takes
+  `G3:1 + I3:1` without an OR2 stage in front: two parallel nfets (`gina_h`, `ginb_h`) on top
+  of the first pass nfet on the h rail, two series nfets (`gina_l`, `ginb_l`) on the l rail.
+- **The carry-select gate whole** (18): `co_h = clk (g + p C_h)`, `co_l = clk (k + p C_l)`,
+  the carry out in one stage. Its two rails share the Cin select: `c0_h` and `c0_l` meet on
+  one node over `cin_l`, `c1_h` and `c1_l` on another over `cin_h`, both over `p` at the foot;
+  9 evaluate nfets on one clocked foot. Two dynamic nodes join only through both rails of one
+  pair or both rails of Cin, which no valid code turns on; `g` and `k` pull their rail down
+  alone.
 
 Structure and device roles.
 
