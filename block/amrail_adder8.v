@@ -68,95 +68,95 @@ module amrail_adder8(clk, a, b, cin, s_h, s_l, cout_h, cout_l);
   amrail__tielo             u_tielo     (.LO(tie_lo));
 
   // 17 clocked input gates (both rails low while clk is low)
-  amrail__input_gate_d1     u_in_cin    (.clk(clk), .x(cin), .y_h(Cin_h), .y_l(Cin_l));
-  amrail__input_gate_d1     u_in_a1     (.clk(clk), .x(a[0]), .y_h(A1_h), .y_l(A1_l));
-  amrail__input_gate_d1     u_in_a2     (.clk(clk), .x(a[1]), .y_h(A2_h), .y_l(A2_l));
-  amrail__input_gate_d1     u_in_a3     (.clk(clk), .x(a[2]), .y_h(A3_h), .y_l(A3_l));
-  amrail__input_gate_d1     u_in_a4     (.clk(clk), .x(a[3]), .y_h(A4_h), .y_l(A4_l));
-  amrail__input_gate_d1     u_in_a5     (.clk(clk), .x(a[4]), .y_h(A5_h), .y_l(A5_l));
-  amrail__input_gate_d1     u_in_a6     (.clk(clk), .x(a[5]), .y_h(A6_h), .y_l(A6_l));
-  amrail__input_gate_d1     u_in_a7     (.clk(clk), .x(a[6]), .y_h(A7_h), .y_l(A7_l));
-  amrail__input_gate_d1     u_in_a8     (.clk(clk), .x(a[7]), .y_h(A8_h), .y_l(A8_l));
-  amrail__input_gate_d1     u_in_b1     (.clk(clk), .x(b[0]), .y_h(B1_h), .y_l(B1_l));
-  amrail__input_gate_d1     u_in_b2     (.clk(clk), .x(b[1]), .y_h(B2_h), .y_l(B2_l));
-  amrail__input_gate_d1     u_in_b3     (.clk(clk), .x(b[2]), .y_h(B3_h), .y_l(B3_l));
-  amrail__input_gate_d1     u_in_b4     (.clk(clk), .x(b[3]), .y_h(B4_h), .y_l(B4_l));
-  amrail__input_gate_d1     u_in_b5     (.clk(clk), .x(b[4]), .y_h(B5_h), .y_l(B5_l));
-  amrail__input_gate_d1     u_in_b6     (.clk(clk), .x(b[5]), .y_h(B6_h), .y_l(B6_l));
-  amrail__input_gate_d1     u_in_b7     (.clk(clk), .x(b[6]), .y_h(B7_h), .y_l(B7_l));
-  amrail__input_gate_d1     u_in_b8     (.clk(clk), .x(b[7]), .y_h(B8_h), .y_l(B8_l));
+  amrail__input_gate_d1_x4     u_in_cin    (.clk(clk), .x(cin), .y_h(Cin_h), .y_l(Cin_l));
+  amrail__input_gate_d1_x4     u_in_a1     (.clk(clk), .x(a[0]), .y_h(A1_h), .y_l(A1_l));
+  amrail__input_gate_d1_x4     u_in_a2     (.clk(clk), .x(a[1]), .y_h(A2_h), .y_l(A2_l));
+  amrail__input_gate_d1_x4     u_in_a3     (.clk(clk), .x(a[2]), .y_h(A3_h), .y_l(A3_l));
+  amrail__input_gate_d1_x4     u_in_a4     (.clk(clk), .x(a[3]), .y_h(A4_h), .y_l(A4_l));
+  amrail__input_gate_d1_x4     u_in_a5     (.clk(clk), .x(a[4]), .y_h(A5_h), .y_l(A5_l));
+  amrail__input_gate_d1_x4     u_in_a6     (.clk(clk), .x(a[5]), .y_h(A6_h), .y_l(A6_l));
+  amrail__input_gate_d1_x4     u_in_a7     (.clk(clk), .x(a[6]), .y_h(A7_h), .y_l(A7_l));
+  amrail__input_gate_d1_x4     u_in_a8     (.clk(clk), .x(a[7]), .y_h(A8_h), .y_l(A8_l));
+  amrail__input_gate_d1_x4     u_in_b1     (.clk(clk), .x(b[0]), .y_h(B1_h), .y_l(B1_l));
+  amrail__input_gate_d1_x4     u_in_b2     (.clk(clk), .x(b[1]), .y_h(B2_h), .y_l(B2_l));
+  amrail__input_gate_d1_x4     u_in_b3     (.clk(clk), .x(b[2]), .y_h(B3_h), .y_l(B3_l));
+  amrail__input_gate_d1_x4     u_in_b4     (.clk(clk), .x(b[3]), .y_h(B4_h), .y_l(B4_l));
+  amrail__input_gate_d1_x4     u_in_b5     (.clk(clk), .x(b[4]), .y_h(B5_h), .y_l(B5_l));
+  amrail__input_gate_d1_x4     u_in_b6     (.clk(clk), .x(b[5]), .y_h(B6_h), .y_l(B6_l));
+  amrail__input_gate_d1_x4     u_in_b7     (.clk(clk), .x(b[6]), .y_h(B7_h), .y_l(B7_l));
+  amrail__input_gate_d1_x4     u_in_b8     (.clk(clk), .x(b[7]), .y_h(B8_h), .y_l(B8_l));
 
   // GPK of bits 1..8 (bit 0: GPK0 = (Cin_h, tie_lo, Cin_l), wired)
-  amrail__gpk_d1_g          u_gpk1_g    (.clk(clk), .a_h(A1_h), .b_h(B1_h), .g(GPK1_g));
-  amrail__gpk_d1_p          u_gpk1_p    (.clk(clk), .a_h(A1_h), .a_l(A1_l), .b_h(B1_h), .b_l(B1_l),
+  amrail__gpk_d1_g_x4          u_gpk1_g    (.clk(clk), .a_h(A1_h), .b_h(B1_h), .g(GPK1_g));
+  amrail__gpk_d1_p_x4          u_gpk1_p    (.clk(clk), .a_h(A1_h), .a_l(A1_l), .b_h(B1_h), .b_l(B1_l),
                                          .p(GPK1_p));
-  amrail__gpk_d1_k          u_gpk1_k    (.clk(clk), .a_l(A1_l), .b_l(B1_l), .k(GPK1_k));
-  amrail__gpk_d1_g          u_gpk2_g    (.clk(clk), .a_h(A2_h), .b_h(B2_h), .g(GPK2_g));
-  amrail__gpk_d1_p          u_gpk2_p    (.clk(clk), .a_h(A2_h), .a_l(A2_l), .b_h(B2_h), .b_l(B2_l),
+  amrail__gpk_d1_k_x4          u_gpk1_k    (.clk(clk), .a_l(A1_l), .b_l(B1_l), .k(GPK1_k));
+  amrail__gpk_d1_g_x4          u_gpk2_g    (.clk(clk), .a_h(A2_h), .b_h(B2_h), .g(GPK2_g));
+  amrail__gpk_d1_p_x4          u_gpk2_p    (.clk(clk), .a_h(A2_h), .a_l(A2_l), .b_h(B2_h), .b_l(B2_l),
                                          .p(GPK2_p));
-  amrail__gpk_d1_k          u_gpk2_k    (.clk(clk), .a_l(A2_l), .b_l(B2_l), .k(GPK2_k));
+  amrail__gpk_d1_k_x4          u_gpk2_k    (.clk(clk), .a_l(A2_l), .b_l(B2_l), .k(GPK2_k));
   amrail__gpk_d1_g          u_gpk3_g    (.clk(clk), .a_h(A3_h), .b_h(B3_h), .g(GPK3_g));
   amrail__gpk_d1_p          u_gpk3_p    (.clk(clk), .a_h(A3_h), .a_l(A3_l), .b_h(B3_h), .b_l(B3_l),
                                          .p(GPK3_p));
   amrail__gpk_d1_k          u_gpk3_k    (.clk(clk), .a_l(A3_l), .b_l(B3_l), .k(GPK3_k));
-  amrail__gpk_d1_g          u_gpk4_g    (.clk(clk), .a_h(A4_h), .b_h(B4_h), .g(GPK4_g));
-  amrail__gpk_d1_p          u_gpk4_p    (.clk(clk), .a_h(A4_h), .a_l(A4_l), .b_h(B4_h), .b_l(B4_l),
+  amrail__gpk_d1_g_x4          u_gpk4_g    (.clk(clk), .a_h(A4_h), .b_h(B4_h), .g(GPK4_g));
+  amrail__gpk_d1_p_x4          u_gpk4_p    (.clk(clk), .a_h(A4_h), .a_l(A4_l), .b_h(B4_h), .b_l(B4_l),
                                          .p(GPK4_p));
-  amrail__gpk_d1_k          u_gpk4_k    (.clk(clk), .a_l(A4_l), .b_l(B4_l), .k(GPK4_k));
-  amrail__gpk_d1_g          u_gpk5_g    (.clk(clk), .a_h(A5_h), .b_h(B5_h), .g(GPK5_g));
-  amrail__gpk_d1_p          u_gpk5_p    (.clk(clk), .a_h(A5_h), .a_l(A5_l), .b_h(B5_h), .b_l(B5_l),
+  amrail__gpk_d1_k_x4          u_gpk4_k    (.clk(clk), .a_l(A4_l), .b_l(B4_l), .k(GPK4_k));
+  amrail__gpk_d1_g_x4          u_gpk5_g    (.clk(clk), .a_h(A5_h), .b_h(B5_h), .g(GPK5_g));
+  amrail__gpk_d1_p_x4          u_gpk5_p    (.clk(clk), .a_h(A5_h), .a_l(A5_l), .b_h(B5_h), .b_l(B5_l),
                                          .p(GPK5_p));
-  amrail__gpk_d1_k          u_gpk5_k    (.clk(clk), .a_l(A5_l), .b_l(B5_l), .k(GPK5_k));
-  amrail__gpk_d1_g          u_gpk6_g    (.clk(clk), .a_h(A6_h), .b_h(B6_h), .g(GPK6_g));
-  amrail__gpk_d1_p          u_gpk6_p    (.clk(clk), .a_h(A6_h), .a_l(A6_l), .b_h(B6_h), .b_l(B6_l),
+  amrail__gpk_d1_k_x4          u_gpk5_k    (.clk(clk), .a_l(A5_l), .b_l(B5_l), .k(GPK5_k));
+  amrail__gpk_d1_g_x4          u_gpk6_g    (.clk(clk), .a_h(A6_h), .b_h(B6_h), .g(GPK6_g));
+  amrail__gpk_d1_p_x4          u_gpk6_p    (.clk(clk), .a_h(A6_h), .a_l(A6_l), .b_h(B6_h), .b_l(B6_l),
                                          .p(GPK6_p));
-  amrail__gpk_d1_k          u_gpk6_k    (.clk(clk), .a_l(A6_l), .b_l(B6_l), .k(GPK6_k));
+  amrail__gpk_d1_k_x4          u_gpk6_k    (.clk(clk), .a_l(A6_l), .b_l(B6_l), .k(GPK6_k));
   amrail__gpk_d1_g          u_gpk7_g    (.clk(clk), .a_h(A7_h), .b_h(B7_h), .g(GPK7_g));
   amrail__gpk_d1_p          u_gpk7_p    (.clk(clk), .a_h(A7_h), .a_l(A7_l), .b_h(B7_h), .b_l(B7_l),
                                          .p(GPK7_p));
   amrail__gpk_d1_k          u_gpk7_k    (.clk(clk), .a_l(A7_l), .b_l(B7_l), .k(GPK7_k));
-  amrail__gpk_d1_g          u_gpk8_g    (.clk(clk), .a_h(A8_h), .b_h(B8_h), .g(GPK8_g));
-  amrail__gpk_d1_p          u_gpk8_p    (.clk(clk), .a_h(A8_h), .a_l(A8_l), .b_h(B8_h), .b_l(B8_l),
+  amrail__gpk_d1_g_x4          u_gpk8_g    (.clk(clk), .a_h(A8_h), .b_h(B8_h), .g(GPK8_g));
+  amrail__gpk_d1_p_x4          u_gpk8_p    (.clk(clk), .a_h(A8_h), .a_l(A8_l), .b_h(B8_h), .b_l(B8_l),
                                          .p(GPK8_p));
-  amrail__gpk_d1_k          u_gpk8_k    (.clk(clk), .a_l(A8_l), .b_l(B8_l), .k(GPK8_k));
+  amrail__gpk_d1_k_x4          u_gpk8_k    (.clk(clk), .a_l(A8_l), .b_l(B8_l), .k(GPK8_k));
 
   // G3H4I4 on bits 0..4: G3:1 (bits 1..3), H4:1 = G4 + G3:1 (bits 1..4),
   // I3:1 = T3 T2 T1 (bits 1..3: I4:1 with T0 = 1, the pseudo-carry 1)
-  amrail__g3_d1_h           u_g31_h     (.clk(clk), .a1_h(A1_h), .b1_h(B1_h), .a2_h(A2_h),
+  amrail__g3_d1_h_x4           u_g31_h     (.clk(clk), .a1_h(A1_h), .b1_h(B1_h), .a2_h(A2_h),
                                          .b2_h(B2_h), .a3_h(A3_h), .b3_h(B3_h), .g3_h(G31_h));
-  amrail__g3_d1_l           u_g31_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
+  amrail__g3_d1_l_x4           u_g31_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
                                          .b2_l(B2_l), .a3_l(A3_l), .b3_l(B3_l), .g3_l(G31_l));
-  amrail__h4_d1_h           u_h41_h     (.clk(clk), .a1_h(A1_h), .b1_h(B1_h), .a2_h(A2_h),
+  amrail__h4_d1_h_x4           u_h41_h     (.clk(clk), .a1_h(A1_h), .b1_h(B1_h), .a2_h(A2_h),
                                          .b2_h(B2_h), .a3_h(A3_h), .b3_h(B3_h), .a4_h(A4_h),
                                          .b4_h(B4_h), .h4_h(H41_h));
-  amrail__h4_d1_l           u_h41_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
+  amrail__h4_d1_l_x4           u_h41_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
                                          .b2_l(B2_l), .a3_l(A3_l), .b3_l(B3_l), .a4_l(A4_l),
                                          .b4_l(B4_l), .h4_l(H41_l));
-  amrail__i3_d1_h           u_i31_h     (.clk(clk), .a1_h(A1_h), .b1_h(B1_h), .a2_h(A2_h),
+  amrail__i3_d1_h_x4           u_i31_h     (.clk(clk), .a1_h(A1_h), .b1_h(B1_h), .a2_h(A2_h),
                                          .b2_h(B2_h), .a3_h(A3_h), .b3_h(B3_h), .i3_h(I31_h));
-  amrail__i3_d1_l           u_i31_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
+  amrail__i3_d1_l_x4           u_i31_l     (.clk(clk), .a1_l(A1_l), .b1_l(B1_l), .a2_l(A2_l),
                                          .b2_l(B2_l), .a3_l(A3_l), .b3_l(B3_l), .i3_l(I31_l));
 
   // G7:5: the g3 gates on adder bits 5..7 (H8:5 = G8 + G7:5 is not needed: the carry out is
   // the Manchester step of bit 8 on G7:0, carry_select below)
-  amrail__g3_d1_h           u_g75_h     (.clk(clk), .a1_h(A5_h), .b1_h(B5_h), .a2_h(A6_h),
+  amrail__g3_d1_h_x4           u_g75_h     (.clk(clk), .a1_h(A5_h), .b1_h(B5_h), .a2_h(A6_h),
                                          .b2_h(B6_h), .a3_h(A7_h), .b3_h(B7_h), .g3_h(G75_h));
-  amrail__g3_d1_l           u_g75_l     (.clk(clk), .a1_l(A5_l), .b1_l(B5_l), .a2_l(A6_l),
+  amrail__g3_d1_l_x4           u_g75_l     (.clk(clk), .a1_l(A5_l), .b1_l(B5_l), .a2_l(A6_l),
                                          .b2_l(B6_l), .a3_l(A7_l), .b3_l(B7_l), .g3_l(G75_l));
 
   // I8:5: the i4 gate, group-local bits 0..3 on adder bits 4..7
-  amrail__i4_d1_h           u_i85_h     (.clk(clk), .a0_h(A4_h), .b0_h(B4_h), .a1_h(A5_h),
+  amrail__i4_d1_h_x4           u_i85_h     (.clk(clk), .a0_h(A4_h), .b0_h(B4_h), .a1_h(A5_h),
                                          .b1_h(B5_h), .a2_h(A6_h), .b2_h(B6_h), .a3_h(A7_h),
                                          .b3_h(B7_h), .i4_h(I85_h));
-  amrail__i4_d1_l           u_i85_l     (.clk(clk), .a0_l(A4_l), .b0_l(B4_l), .a1_l(A5_l),
+  amrail__i4_d1_l_x4           u_i85_l     (.clk(clk), .a0_l(A4_l), .b0_l(B4_l), .a1_l(A5_l),
                                          .b1_l(B5_l), .a2_l(A6_l), .b2_l(B6_l), .a3_l(A7_l),
                                          .b3_l(B7_l), .i4_l(I85_l));
 
   // G^0_7:0 = G7:5 + I8:5 H4:1,  G^1_7:0 = G7:5 + I8:5 (H4:1 + I3:1)
-  amrail__g70_d1_c0         u_g70_c0    (.clk(clk), .g75_h(G75_h), .g75_l(G75_l), .i85_h(I85_h),
+  amrail__g70_d1_c0_x4         u_g70_c0    (.clk(clk), .g75_h(G75_h), .g75_l(G75_l), .i85_h(I85_h),
                                          .i85_l(I85_l), .h41_h(H41_h), .h41_l(H41_l),
                                          .c0_h(G7_0c0_h), .c0_l(G7_0c0_l));
-  amrail__g70_d1_c1         u_g70_c1    (.clk(clk), .g75_h(G75_h), .g75_l(G75_l), .i85_h(I85_h),
+  amrail__g70_d1_c1_x4         u_g70_c1    (.clk(clk), .g75_h(G75_h), .g75_l(G75_l), .i85_h(I85_h),
                                          .i85_l(I85_l), .h41_h(H41_h), .h41_l(H41_l), .i41_h(I31_h),
                                          .i41_l(I31_l), .c1_h(G7_0c1_h), .c1_l(G7_0c1_l));
 
@@ -167,59 +167,59 @@ module amrail_adder8(clk, a, b, cin, s_h, s_l, cout_h, cout_l);
 
   // Manchester chain 1 on bits 0, 1, 2, once for both pseudo-carries: gin tied low,
   // stage 0 = GPK0 = (Cin_h, 0, Cin_l)
-  amrail__manchester3_d1_h  u_mc1_h     (.clk(clk), .gin_h(tie_lo), .g0(Cin_h), .p0(tie_lo),
+  amrail__manchester3_d1_h_s2  u_mc1_h     (.clk(clk), .gin_h(tie_lo), .g0(Cin_h), .p0(tie_lo),
                                          .g1(GPK1_g), .p1(GPK1_p), .g2(GPK2_g), .p2(GPK2_p),
                                          .c0_h(G0_0_h), .c1_h(G1_0_h), .c2_h(G2_0_h));
-  amrail__manchester3_d1_l  u_mc1_l     (.clk(clk), .gin_l(tie_lo), .p0(tie_lo), .k0(Cin_l),
+  amrail__manchester3_d1_l_s2  u_mc1_l     (.clk(clk), .gin_l(tie_lo), .p0(tie_lo), .k0(Cin_l),
                                          .p1(GPK1_p), .k1(GPK1_k), .p2(GPK2_p), .k2(GPK2_k),
                                          .c0_l(G0_0_l), .c1_l(G1_0_l), .c2_l(G2_0_l));
   // Manchester chain 2 on bits 4, 5, 6, once per pseudo-carry: gin = G^c_3:0 (G3:1 for c = 0;
   // G3:1 + I3:1 for c = 1, the OR drawn into the chain)
-  amrail__manchester3_d1_h  u_mc2c0_h   (.clk(clk), .gin_h(G31_h), .g0(GPK4_g), .p0(GPK4_p),
+  amrail__manchester3_d1_h_s2  u_mc2c0_h   (.clk(clk), .gin_h(G31_h), .g0(GPK4_g), .p0(GPK4_p),
                                          .g1(GPK5_g), .p1(GPK5_p), .g2(GPK6_g), .p2(GPK6_p),
                                          .c0_h(G4_0c0_h), .c1_h(G5_0c0_h), .c2_h(G6_0c0_h));
-  amrail__manchester3_d1_l  u_mc2c0_l   (.clk(clk), .gin_l(G31_l), .p0(GPK4_p), .k0(GPK4_k),
+  amrail__manchester3_d1_l_s2  u_mc2c0_l   (.clk(clk), .gin_l(G31_l), .p0(GPK4_p), .k0(GPK4_k),
                                          .p1(GPK5_p), .k1(GPK5_k), .p2(GPK6_p), .k2(GPK6_k),
                                          .c0_l(G4_0c0_l), .c1_l(G5_0c0_l), .c2_l(G6_0c0_l));
-  amrail__manchester3or_d1_h u_mc2c1_h  (.clk(clk), .gina_h(G31_h), .ginb_h(I31_h), .g0(GPK4_g), .p0(GPK4_p),
+  amrail__manchester3or_d1_h_s2 u_mc2c1_h  (.clk(clk), .gina_h(G31_h), .ginb_h(I31_h), .g0(GPK4_g), .p0(GPK4_p),
                                          .g1(GPK5_g), .p1(GPK5_p), .g2(GPK6_g), .p2(GPK6_p),
                                          .c0_h(G4_0c1_h), .c1_h(G5_0c1_h), .c2_h(G6_0c1_h));
-  amrail__manchester3or_d1_l u_mc2c1_l  (.clk(clk), .gina_l(G31_l), .ginb_l(I31_l), .p0(GPK4_p), .k0(GPK4_k),
+  amrail__manchester3or_d1_l_s2 u_mc2c1_l  (.clk(clk), .gina_l(G31_l), .ginb_l(I31_l), .p0(GPK4_p), .k0(GPK4_k),
                                          .p1(GPK5_p), .k1(GPK5_k), .p2(GPK6_p), .k2(GPK6_k),
                                          .c0_l(G4_0c1_l), .c1_l(G5_0c1_l), .c2_l(G6_0c1_l));
 
   // sum select, bit i: S_i = P_i xor (Cin_l G^0_(i-1):0 + Cin_h G^1_(i-1):0)
-  amrail__sum_select_d1     u_sum1      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G0_0_h),
+  amrail__sum_select_d1_x4     u_sum1      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G0_0_h),
                                          .c0_l(G0_0_l), .c1_h(G0_0_h), .c1_l(G0_0_l), .g(GPK1_g),
                                          .p(GPK1_p), .k(GPK1_k), .s_h(s_h[0]), .s_l(s_l[0]));
-  amrail__sum_select_d1     u_sum2      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G1_0_h),
+  amrail__sum_select_d1_x4     u_sum2      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G1_0_h),
                                          .c0_l(G1_0_l), .c1_h(G1_0_h), .c1_l(G1_0_l), .g(GPK2_g),
                                          .p(GPK2_p), .k(GPK2_k), .s_h(s_h[1]), .s_l(s_l[1]));
-  amrail__sum_select_d1     u_sum3      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G2_0_h),
+  amrail__sum_select_d1_x4     u_sum3      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G2_0_h),
                                          .c0_l(G2_0_l), .c1_h(G2_0_h), .c1_l(G2_0_l), .g(GPK3_g),
                                          .p(GPK3_p), .k(GPK3_k), .s_h(s_h[2]), .s_l(s_l[2]));
-  amrail__sum_select_d1     u_sum4      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G31_h),
+  amrail__sum_select_d1_x4     u_sum4      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G31_h),
                                          .c0_l(G31_l), .c1_h(G3_0c1_h), .c1_l(G3_0c1_l), .g(GPK4_g),
                                          .p(GPK4_p), .k(GPK4_k), .s_h(s_h[3]), .s_l(s_l[3]));
-  amrail__sum_select_d1     u_sum5      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G4_0c0_h),
+  amrail__sum_select_d1_x4     u_sum5      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G4_0c0_h),
                                          .c0_l(G4_0c0_l), .c1_h(G4_0c1_h), .c1_l(G4_0c1_l),
                                          .g(GPK5_g), .p(GPK5_p), .k(GPK5_k), .s_h(s_h[4]),
                                          .s_l(s_l[4]));
-  amrail__sum_select_d1     u_sum6      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G5_0c0_h),
+  amrail__sum_select_d1_x4     u_sum6      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G5_0c0_h),
                                          .c0_l(G5_0c0_l), .c1_h(G5_0c1_h), .c1_l(G5_0c1_l),
                                          .g(GPK6_g), .p(GPK6_p), .k(GPK6_k), .s_h(s_h[5]),
                                          .s_l(s_l[5]));
-  amrail__sum_select_d1     u_sum7      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G6_0c0_h),
+  amrail__sum_select_d1_x4     u_sum7      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G6_0c0_h),
                                          .c0_l(G6_0c0_l), .c1_h(G6_0c1_h), .c1_l(G6_0c1_l),
                                          .g(GPK7_g), .p(GPK7_p), .k(GPK7_k), .s_h(s_h[6]),
                                          .s_l(s_l[6]));
-  amrail__sum_select_d1     u_sum8      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G7_0c0_h),
+  amrail__sum_select_d1_x4     u_sum8      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G7_0c0_h),
                                          .c0_l(G7_0c0_l), .c1_h(G7_0c1_h), .c1_l(G7_0c1_l),
                                          .g(GPK8_g), .p(GPK8_p), .k(GPK8_k), .s_h(s_h[7]),
                                          .s_l(s_l[7]));
 
   // carry out: Cout = G8 + P8 (Cin_l G^0_7:0 + Cin_h G^1_7:0), one carry-select gate
-  amrail__carry_select_d1   u_cout      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G7_0c0_h),
+  amrail__carry_select_d1_x4   u_cout      (.clk(clk), .cin_h(Cin_h), .cin_l(Cin_l), .c0_h(G7_0c0_h),
                                          .c0_l(G7_0c0_l), .c1_h(G7_0c1_h), .c1_l(G7_0c1_l),
                                          .g(GPK8_g), .p(GPK8_p), .k(GPK8_k), .co_h(cout_h),
                                          .co_l(cout_l));

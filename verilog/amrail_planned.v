@@ -27,6 +27,31 @@ module amrail__carry_select_d1 (
     assign co_l = (clk & (k | (p & ((cin_l & c0_l) | (cin_h & c1_l)))));
 endmodule
 
+// carry_select_d1_x4 (domino): co_h = (clk & (g | (p & ((cin_l & c0_h) | (cin_h & c1_h))))), co_l = (clk & (k | (p & ((cin_l & c0_l) | (cin_h & c1_l)))))
+module amrail__carry_select_d1_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire co_h,
+    output wire co_l,
+    input  wire clk,
+    input  wire cin_h,
+    input  wire cin_l,
+    input  wire c0_h,
+    input  wire c0_l,
+    input  wire c1_h,
+    input  wire c1_l,
+    input  wire g,
+    input  wire p,
+    input  wire k
+);
+    assign co_h = (clk & (g | (p & ((cin_l & c0_h) | (cin_h & c1_h)))));
+    assign co_l = (clk & (k | (p & ((cin_l & c0_l) | (cin_h & c1_l)))));
+endmodule
+
 // g3_d1_h (domino): g3_h = (clk & ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h))))))
 module amrail__g3_d1_h (
 `ifdef USE_POWER_PINS
@@ -47,8 +72,48 @@ module amrail__g3_d1_h (
     assign g3_h = (clk & ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h))))));
 endmodule
 
+// g3_d1_h_x4 (domino): g3_h = (clk & ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h))))))
+module amrail__g3_d1_h_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire g3_h,
+    input  wire clk,
+    input  wire a1_h,
+    input  wire b1_h,
+    input  wire a2_h,
+    input  wire b2_h,
+    input  wire a3_h,
+    input  wire b3_h
+);
+    assign g3_h = (clk & ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h))))));
+endmodule
+
 // g3_d1_l (domino): g3_l = (clk & ((a3_l | b3_l) & ((a3_l & b3_l) | ((a2_l | b2_l) & ((a2_l & b2_l) | (a1_l | b1_l))))))
 module amrail__g3_d1_l (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire g3_l,
+    input  wire clk,
+    input  wire a1_l,
+    input  wire b1_l,
+    input  wire a2_l,
+    input  wire b2_l,
+    input  wire a3_l,
+    input  wire b3_l
+);
+    assign g3_l = (clk & ((a3_l | b3_l) & ((a3_l & b3_l) | ((a2_l | b2_l) & ((a2_l & b2_l) | (a1_l | b1_l))))));
+endmodule
+
+// g3_d1_l_x4 (domino): g3_l = (clk & ((a3_l | b3_l) & ((a3_l & b3_l) | ((a2_l | b2_l) & ((a2_l & b2_l) | (a1_l | b1_l))))))
+module amrail__g3_d1_l_x4 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
@@ -129,8 +194,54 @@ module amrail__g70_d1_c0 (
     assign c0_l = (clk & (g75_l & (i85_l | h41_l)));
 endmodule
 
+// g70_d1_c0_x4 (domino): c0_h = (clk & (g75_h | (i85_h & h41_h))), c0_l = (clk & (g75_l & (i85_l | h41_l)))
+module amrail__g70_d1_c0_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire c0_h,
+    output wire c0_l,
+    input  wire clk,
+    input  wire g75_h,
+    input  wire g75_l,
+    input  wire i85_h,
+    input  wire i85_l,
+    input  wire h41_h,
+    input  wire h41_l
+);
+    assign c0_h = (clk & (g75_h | (i85_h & h41_h)));
+    assign c0_l = (clk & (g75_l & (i85_l | h41_l)));
+endmodule
+
 // g70_d1_c1 (domino): c1_h = (clk & (g75_h | (i85_h & (h41_h | i41_h)))), c1_l = (clk & (g75_l & (i85_l | (h41_l & i41_l))))
 module amrail__g70_d1_c1 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire c1_h,
+    output wire c1_l,
+    input  wire clk,
+    input  wire g75_h,
+    input  wire g75_l,
+    input  wire i85_h,
+    input  wire i85_l,
+    input  wire h41_h,
+    input  wire h41_l,
+    input  wire i41_h,
+    input  wire i41_l
+);
+    assign c1_h = (clk & (g75_h | (i85_h & (h41_h | i41_h))));
+    assign c1_l = (clk & (g75_l & (i85_l | (h41_l & i41_l))));
+endmodule
+
+// g70_d1_c1_x4 (domino): c1_h = (clk & (g75_h | (i85_h & (h41_h | i41_h)))), c1_l = (clk & (g75_l & (i85_l | (h41_l & i41_l))))
+module amrail__g70_d1_c1_x4 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
@@ -199,6 +310,56 @@ module amrail__g70_d2_c1 (
     assign c1_l = (clk & (g75_l & (i85_l | (h41_l & i41_l))));
 endmodule
 
+// gpk_d1_g_x4 (domino): g = (clk & (a_h & b_h))
+module amrail__gpk_d1_g_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire g,
+    input  wire clk,
+    input  wire a_h,
+    input  wire b_h
+);
+    assign g = (clk & (a_h & b_h));
+endmodule
+
+// gpk_d1_k_x4 (domino): k = (clk & (a_l & b_l))
+module amrail__gpk_d1_k_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire k,
+    input  wire clk,
+    input  wire a_l,
+    input  wire b_l
+);
+    assign k = (clk & (a_l & b_l));
+endmodule
+
+// gpk_d1_p_x4 (domino): p = (clk & ((a_h & b_l) | (a_l & b_h)))
+module amrail__gpk_d1_p_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire p,
+    input  wire clk,
+    input  wire a_h,
+    input  wire a_l,
+    input  wire b_h,
+    input  wire b_l
+);
+    assign p = (clk & ((a_h & b_l) | (a_l & b_h)));
+endmodule
+
 // h4_d1_h (domino): h4_h = (clk & ((a4_h & b4_h) | ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h)))))))
 module amrail__h4_d1_h (
 `ifdef USE_POWER_PINS
@@ -221,8 +382,52 @@ module amrail__h4_d1_h (
     assign h4_h = (clk & ((a4_h & b4_h) | ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h)))))));
 endmodule
 
+// h4_d1_h_x4 (domino): h4_h = (clk & ((a4_h & b4_h) | ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h)))))))
+module amrail__h4_d1_h_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire h4_h,
+    input  wire clk,
+    input  wire a1_h,
+    input  wire b1_h,
+    input  wire a2_h,
+    input  wire b2_h,
+    input  wire a3_h,
+    input  wire b3_h,
+    input  wire a4_h,
+    input  wire b4_h
+);
+    assign h4_h = (clk & ((a4_h & b4_h) | ((a3_h & b3_h) | ((a3_h | b3_h) & ((a2_h & b2_h) | ((a2_h | b2_h) & (a1_h & b1_h)))))));
+endmodule
+
 // h4_d1_l (domino): h4_l = (clk & ((a4_l | b4_l) & ((a3_l | b3_l) & ((a3_l & b3_l) | ((a2_l | b2_l) & ((a2_l & b2_l) | (a1_l | b1_l)))))))
 module amrail__h4_d1_l (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire h4_l,
+    input  wire clk,
+    input  wire a1_l,
+    input  wire b1_l,
+    input  wire a2_l,
+    input  wire b2_l,
+    input  wire a3_l,
+    input  wire b3_l,
+    input  wire a4_l,
+    input  wire b4_l
+);
+    assign h4_l = (clk & ((a4_l | b4_l) & ((a3_l | b3_l) & ((a3_l & b3_l) | ((a2_l | b2_l) & ((a2_l & b2_l) | (a1_l | b1_l)))))));
+endmodule
+
+// h4_d1_l_x4 (domino): h4_l = (clk & ((a4_l | b4_l) & ((a3_l | b3_l) & ((a3_l & b3_l) | ((a2_l | b2_l) & ((a2_l & b2_l) | (a1_l | b1_l)))))))
+module amrail__h4_d1_l_x4 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
@@ -307,8 +512,48 @@ module amrail__i3_d1_h (
     assign i3_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h)));
 endmodule
 
+// i3_d1_h_x4 (domino): i3_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h)))
+module amrail__i3_d1_h_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire i3_h,
+    input  wire clk,
+    input  wire a1_h,
+    input  wire b1_h,
+    input  wire a2_h,
+    input  wire b2_h,
+    input  wire a3_h,
+    input  wire b3_h
+);
+    assign i3_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h)));
+endmodule
+
 // i3_d1_l (domino): i3_l = (clk & ((a3_l & b3_l) | (a2_l & b2_l) | (a1_l & b1_l)))
 module amrail__i3_d1_l (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire i3_l,
+    input  wire clk,
+    input  wire a1_l,
+    input  wire b1_l,
+    input  wire a2_l,
+    input  wire b2_l,
+    input  wire a3_l,
+    input  wire b3_l
+);
+    assign i3_l = (clk & ((a3_l & b3_l) | (a2_l & b2_l) | (a1_l & b1_l)));
+endmodule
+
+// i3_d1_l_x4 (domino): i3_l = (clk & ((a3_l & b3_l) | (a2_l & b2_l) | (a1_l & b1_l)))
+module amrail__i3_d1_l_x4 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
@@ -349,8 +594,52 @@ module amrail__i4_d1_h (
     assign i4_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h) & (a0_h | b0_h)));
 endmodule
 
+// i4_d1_h_x4 (domino): i4_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h) & (a0_h | b0_h)))
+module amrail__i4_d1_h_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire i4_h,
+    input  wire clk,
+    input  wire a0_h,
+    input  wire b0_h,
+    input  wire a1_h,
+    input  wire b1_h,
+    input  wire a2_h,
+    input  wire b2_h,
+    input  wire a3_h,
+    input  wire b3_h
+);
+    assign i4_h = (clk & ((a3_h | b3_h) & (a2_h | b2_h) & (a1_h | b1_h) & (a0_h | b0_h)));
+endmodule
+
 // i4_d1_l (domino): i4_l = (clk & ((a3_l & b3_l) | (a2_l & b2_l) | (a1_l & b1_l) | (a0_l & b0_l)))
 module amrail__i4_d1_l (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire i4_l,
+    input  wire clk,
+    input  wire a0_l,
+    input  wire b0_l,
+    input  wire a1_l,
+    input  wire b1_l,
+    input  wire a2_l,
+    input  wire b2_l,
+    input  wire a3_l,
+    input  wire b3_l
+);
+    assign i4_l = (clk & ((a3_l & b3_l) | (a2_l & b2_l) | (a1_l & b1_l) | (a0_l & b0_l)));
+endmodule
+
+// i4_d1_l_x4 (domino): i4_l = (clk & ((a3_l & b3_l) | (a2_l & b2_l) | (a1_l & b1_l) | (a0_l & b0_l)))
+module amrail__i4_d1_l_x4 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
@@ -432,6 +721,23 @@ module amrail__input_gate_d1 (
     assign y_l = (clk & ~x);
 endmodule
 
+// input_gate_d1_x4 (domino): y_h = (clk & x), y_l = (clk & (~x))
+module amrail__input_gate_d1_x4 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire y_h,
+    output wire y_l,
+    input  wire clk,
+    input  wire x
+);
+    assign y_h = (clk & x);
+    assign y_l = (clk & ~x);
+endmodule
+
 // manchester3_d1_h (domino): c0_h = (clk & (g0 | (p0 & gin_h))), c1_h = (clk & (g1 | (p1 & (g0 | (p0 & gin_h))))), c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & gin_h)))))))
 module amrail__manchester3_d1_h (
 `ifdef USE_POWER_PINS
@@ -457,8 +763,58 @@ module amrail__manchester3_d1_h (
     assign c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & gin_h)))))));
 endmodule
 
+// manchester3_d1_h_s2 (domino): c0_h = (clk & (g0 | (p0 & gin_h))), c1_h = (clk & (g1 | (p1 & (g0 | (p0 & gin_h))))), c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & gin_h)))))))
+module amrail__manchester3_d1_h_s2 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire c0_h,
+    output wire c1_h,
+    output wire c2_h,
+    input  wire clk,
+    input  wire gin_h,
+    input  wire g0,
+    input  wire p0,
+    input  wire g1,
+    input  wire p1,
+    input  wire g2,
+    input  wire p2
+);
+    assign c0_h = (clk & (g0 | (p0 & gin_h)));
+    assign c1_h = (clk & (g1 | (p1 & (g0 | (p0 & gin_h)))));
+    assign c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & gin_h)))))));
+endmodule
+
 // manchester3_d1_l (domino): c0_l = (clk & (k0 | (p0 & gin_l))), c1_l = (clk & (k1 | (p1 & (k0 | (p0 & gin_l))))), c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & gin_l)))))))
 module amrail__manchester3_d1_l (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire c0_l,
+    output wire c1_l,
+    output wire c2_l,
+    input  wire clk,
+    input  wire gin_l,
+    input  wire p0,
+    input  wire k0,
+    input  wire p1,
+    input  wire k1,
+    input  wire p2,
+    input  wire k2
+);
+    assign c0_l = (clk & (k0 | (p0 & gin_l)));
+    assign c1_l = (clk & (k1 | (p1 & (k0 | (p0 & gin_l)))));
+    assign c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & gin_l)))))));
+endmodule
+
+// manchester3_d1_l_s2 (domino): c0_l = (clk & (k0 | (p0 & gin_l))), c1_l = (clk & (k1 | (p1 & (k0 | (p0 & gin_l))))), c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & gin_l)))))))
+module amrail__manchester3_d1_l_s2 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
@@ -558,6 +914,32 @@ module amrail__manchester3or_d1_h (
     assign c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h))))))));
 endmodule
 
+// manchester3or_d1_h_s2 (domino): c0_h = (clk & (g0 | (p0 & (gina_h | ginb_h)))), c1_h = (clk & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h)))))), c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h))))))))
+module amrail__manchester3or_d1_h_s2 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire c0_h,
+    output wire c1_h,
+    output wire c2_h,
+    input  wire clk,
+    input  wire gina_h,
+    input  wire ginb_h,
+    input  wire g0,
+    input  wire p0,
+    input  wire g1,
+    input  wire p1,
+    input  wire g2,
+    input  wire p2
+);
+    assign c0_h = (clk & (g0 | (p0 & (gina_h | ginb_h))));
+    assign c1_h = (clk & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h))))));
+    assign c2_h = (clk & (g2 | (p2 & (g1 | (p1 & (g0 | (p0 & (gina_h | ginb_h))))))));
+endmodule
+
 // manchester3or_d1_l (domino): c0_l = (clk & (k0 | (p0 & (gina_l & ginb_l)))), c1_l = (clk & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l)))))), c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l))))))))
 module amrail__manchester3or_d1_l (
 `ifdef USE_POWER_PINS
@@ -584,8 +966,59 @@ module amrail__manchester3or_d1_l (
     assign c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l))))))));
 endmodule
 
+// manchester3or_d1_l_s2 (domino): c0_l = (clk & (k0 | (p0 & (gina_l & ginb_l)))), c1_l = (clk & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l)))))), c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l))))))))
+module amrail__manchester3or_d1_l_s2 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire c0_l,
+    output wire c1_l,
+    output wire c2_l,
+    input  wire clk,
+    input  wire gina_l,
+    input  wire ginb_l,
+    input  wire p0,
+    input  wire k0,
+    input  wire p1,
+    input  wire k1,
+    input  wire p2,
+    input  wire k2
+);
+    assign c0_l = (clk & (k0 | (p0 & (gina_l & ginb_l))));
+    assign c1_l = (clk & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l))))));
+    assign c2_l = (clk & (k2 | (p2 & (k1 | (p1 & (k0 | (p0 & (gina_l & ginb_l))))))));
+endmodule
+
 // sum_select_d1 (domino): s_h = (clk & ((p & ((cin_l & c0_l) | (cin_h & c1_l))) | ((g | k) & ((cin_l & c0_h) | (cin_h & c1_h))))), s_l = (clk & ((p & ((cin_l & c0_h) | (cin_h & c1_h))) | ((g | k) & ((cin_l & c0_l) | (cin_h & c1_l)))))
 module amrail__sum_select_d1 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire s_h,
+    output wire s_l,
+    input  wire clk,
+    input  wire cin_h,
+    input  wire cin_l,
+    input  wire c0_h,
+    input  wire c0_l,
+    input  wire c1_h,
+    input  wire c1_l,
+    input  wire g,
+    input  wire p,
+    input  wire k
+);
+    assign s_h = (clk & ((p & ((cin_l & c0_l) | (cin_h & c1_l))) | ((g | k) & ((cin_l & c0_h) | (cin_h & c1_h)))));
+    assign s_l = (clk & ((p & ((cin_l & c0_h) | (cin_h & c1_h))) | ((g | k) & ((cin_l & c0_l) | (cin_h & c1_l)))));
+endmodule
+
+// sum_select_d1_x4 (domino): s_h = (clk & ((p & ((cin_l & c0_l) | (cin_h & c1_l))) | ((g | k) & ((cin_l & c0_h) | (cin_h & c1_h))))), s_l = (clk & ((p & ((cin_l & c0_h) | (cin_h & c1_h))) | ((g | k) & ((cin_l & c0_l) | (cin_h & c1_l)))))
+module amrail__sum_select_d1_x4 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,

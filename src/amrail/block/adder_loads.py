@@ -21,6 +21,13 @@ capacitance of the inverter (its nfet and pfet) at that drive.  The drive is the
 delays are counted in); the largest where none is.  A cell takes the largest drive any of its
 outputs asks for.
 
+Chains (:func:`is_chain`): the dynamic stage's pulldown is a series stack, whose logical effort
+grows with the devices in series.  The Manchester chain's far node discharges through three
+pass nfets, the carry in and the foot (five in series, six with the OR carry in of
+``manchester3or``), and its x1 widths leave that stage the slowest of the adder's path whatever
+its load.  A chain cell takes its ``s2`` variant (``amrail.cells.drive``: evaluate and pass
+nfets x2, foot x4).
+
     python -m amrail.block.adder_loads --out build/adder_loads      # prints the table
 """
 from __future__ import annotations
@@ -105,25 +112,37 @@ class Load:
         return self.c_load / (self.c_inv + (drive - 1) * self.c_inv_p)
 
 
-def loads(caps: dict[str, float], netlist_: S.Netlist, cells_dir: Path = A.CELLS_DIR) -> list[Load]:
+def loads(caps: dict[str, float], netlist_: S.Netlist, cells_dir: Path = A.CELLS_DIR,
+          masters_: dict[str, str] | None = None) -> list[Load]:
     """The load on every domino output of the adder written in ``netlist_`` (from
-    :func:`amrail.block.adder_spice.write`), its cells read at drive 1 (the x1 cell of a
-    variant: :func:`amrail.cells.drive.base_of`)."""
+    :func:`amrail.block.adder_spice.write`): the input pins of each instance as the cell
+    ``masters_`` gives it (default: its cell in the netlist); the output inverter of each driver
+    read at drive 1 (the x1 cell of a variant: :func:`amrail.cells.drive.base_of`)."""
+    masters_ = masters_ or {}
     models, problems = A.read_models()
     if problems:
         raise ToolError("netlist", "; ".join(problems))
     nls: dict[str, cdl.Netlist] = {}
 
     def nl_of(cell: str) -> cdl.Netlist:
+        """A cell's netlist; a variant's from its x1 cell's CDL (``amrail.cells.drive``), so
+        the rule does not read the variants it makes."""
         if cell not in nls:
-            nls[cell] = cdl.read(Path(cells_dir) / f"{cell}.cdl", S.PREFIX + cell)
+            base, kind = DRV.base_of(cell), DRV.kind_of(cell)
+            src = Path(cells_dir) / f"{base}.cdl"
+            if kind:
+                found = [n for n in cdl.parse(DRV.scaled(src.read_text(), base, kind), str(src))
+                         if n.name == S.PREFIX + cell]
+                nls[cell] = found[0]
+            else:
+                nls[cell] = cdl.read(src, S.PREFIX + cell)
         return nls[cell]
 
     sinks: dict[str, list[tuple[str, float]]] = {}
     for inst, (cell, pins) in netlist_.instances.items():
         if cell == "tielo":
             continue
-        caps_of = pin_caps(nl_of(cell), caps)
+        caps_of = pin_caps(nl_of(masters_.get(inst, cell)), caps)
         for p, n in pins.items():
             if p in models[cell].inputs:
                 sinks.setdefault(n, []).append((f"{inst}.{p}", caps_of[p]))
@@ -152,6 +171,12 @@ def _bench_inverters() -> int:
     return LOAD_INVERTERS
 
 
+def is_chain(nl: cdl.Netlist) -> bool:
+    """A pass chain: the cell has Manchester pass nfets (``MPS_*``), through which the path of
+    each chain node runs on to the nodes below it."""
+    return any(d.name.upper().startswith("MPS_") for d in nl.devices)
+
+
 def drive_for(load: Load, drives=DRV.DRIVES, effort: float = EFFORT) -> int:
     """The smallest drive whose output inverter sees h <= ``effort``; the largest where none."""
     for d in sorted(drives):
@@ -168,17 +193,74 @@ def drives(rows: list[Load], drives_=DRV.DRIVES, effort: float = EFFORT) -> dict
     return out
 
 
-def table(rows: list[Load], chosen: dict[str, int] | None = None) -> list[str]:
-    """Markdown rows: instance, cell, output, net, pins, C_pins, C_wire, C_load, h at x1, drive."""
-    chosen = drives(rows) if chosen is None else chosen
-    out = ["| instance | cell | output | net | input pins | C pins (fF) | C wire (fF) | C load (fF) | "
-           "C inverter x1 (fF) | h at x1 | drive by the rule | h at that drive |",
-           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+S2_INVP = DRV.SCALE["s2"]["invp"]
+
+
+def kinds(rows: list[Load], chains: set[str]) -> dict[str, str]:
+    """{instance: variant kind ('' for the x1 cell)}: ``s2`` for a chain cell, else the output
+    drive of :func:`drives`.  The ``s2`` chain has its output pfet x2; a chain output whose h
+    there is above ``EFFORT`` has no variant for both: an error."""
+    out = {}
+    for inst, d in drives(rows).items():
+        mine = [r for r in rows if r.instance == inst]
+        if DRV.base_of(mine[0].cell) in chains:
+            over = [r.pin for r in mine if r.effort(S2_INVP) > EFFORT]
+            if over:
+                raise ToolError("netlist", f"{inst}: chain outputs {over} above h {EFFORT:g} with the s2 "
+                                f"variant's output pfet x{S2_INVP:g}")
+            out[inst] = "s2"
+        else:
+            out[inst] = DRV.name("", d).lstrip("_")
+    return out
+
+
+def chains_of(cells, cells_dir: Path = A.CELLS_DIR) -> set[str]:
+    """The x1 cells among ``cells`` (variants read as their x1 cell) that are chains."""
+    return {c for c in {DRV.base_of(c) for c in cells} if c != "tielo"
+            and is_chain(cdl.read(Path(cells_dir) / f"{c}.cdl", S.PREFIX + c))}
+
+
+def choose(caps: dict[str, float], netlist_: S.Netlist, cells_dir: Path = A.CELLS_DIR
+           ) -> tuple[list[Load], dict[str, int], set[str]]:
+    """(the loads, {instance: drive} by the rule, the chain cells) of the adder in ``netlist_``.
+    A wider cell loads its drivers more (a variant's evaluate nfets are wider), so the rule is
+    applied again on the loads of its own choice until no drive changes; drives only grow, so
+    this ends (``ROUNDS`` at most, else an error)."""
+    chains = chains_of({c for c, _ in netlist_.instances.values()}, cells_dir)
+    chosen: dict[str, str] = {}
+    for _ in range(ROUNDS):
+        rows = loads(caps, netlist_, cells_dir, masters(netlist_, chosen))
+        new = kinds(rows, chains)
+        new = {i: k or chosen.get(i, "") for i, k in new.items()}
+        if new == chosen:
+            return rows, chosen, chains
+        chosen = new
+    raise ToolError("netlist", f"the drive rule did not settle in {ROUNDS} rounds")
+
+
+ROUNDS = 10
+
+
+def masters(netlist_: S.Netlist, chosen: dict[str, str]) -> dict[str, str]:
+    """{instance: the cell it should be by ``chosen``}: its x1 cell's variant of that kind."""
+    return {inst: DRV.name(DRV.base_of(cell), chosen.get(inst, ""))
+            for inst, (cell, _) in netlist_.instances.items() if cell != "tielo"}
+
+
+def table(rows: list[Load], chosen: dict[str, str], chains: set[str]) -> list[str]:
+    """Markdown rows: instance, cell, output, net, pins, C_pins, C_wire, C_load, h at x1, the
+    variant the rule takes and h there."""
+    out = ["| instance | output | net | input pins | C pins (fF) | C wire (fF) | C load (fF) | "
+           "C inverter x1 (fF) | h at x1 | cell by the rule (why) | h there |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        d = drive_for(r)
-        out.append(f"| {r.instance} | {r.cell} | {r.pin} | {r.net} | {len(r.sinks)} | {r.c_pins * 1e15:.2f} | "
+        k = chosen.get(r.instance, "")
+        d = int(k[1:]) if k.startswith("x") else S2_INVP if k == "s2" else 1
+        why = "chain" if k == "s2" else ("h > %g at x1" % EFFORT if d > 1 and drive_for(r) == d else
+                                         "another output" if d > drive_for(r) else "h <= %g" % EFFORT)
+        out.append(f"| {r.instance} | {r.pin} | {r.net} | {len(r.sinks)} | {r.c_pins * 1e15:.2f} | "
                    f"{r.c_wire * 1e15:.2f} | {r.c_load * 1e15:.2f} | {r.c_inv * 1e15:.2f} | {r.effort(1):.1f} | "
-                   f"x{d} | {r.effort(d):.1f} |")
+                   f"{DRV.name(DRV.base_of(r.cell), k)} ({why}) | {r.effort(d):.1f} |")
     return out
 
 
@@ -190,9 +272,14 @@ def main(argv=None) -> int:
     out = workdir(a.out)
     caps = gate_caps(a.corner, out / "caps")
     nl = S.write(out / "netlist")
-    rows = loads(caps, nl)
+    rows, chosen, chains = choose(caps, nl)
     print(f"gate capacitance at {a.corner}: n {caps['n'] * 1e15:.3f} fF/um, p {caps['p'] * 1e15:.3f} fF/um")
-    print("\n".join(table(rows)))
+    print("\n".join(table(rows, chosen, chains)))
+    want = masters(nl, chosen)
+    wrong = {i: (nl.instances[i][0], c) for i, c in want.items() if nl.instances[i][0] != c}
+    for i, (has, should) in sorted(wrong.items()):
+        print(f"{i}: {has}, the rule asks for {should}")
+    return 1 if wrong else 0
     return 0
 
 

@@ -48,6 +48,19 @@ PLANNED = {
 }
 
 
+# Drive variants the adder uses (``amrail.cells.drive``: the x1 cell's hand CDL with its output
+# stage widened; chosen per instance by ``amrail.block.adder_loads``).  Planned like the cells
+# above: a CDL in cells/ and a Verilog model, no layout yet.  Each computes its x1 cell's logic.
+VARIANTS = tuple(f"{c}_x4" for c in (
+    "input_gate_d1", "gpk_d1_g", "gpk_d1_p", "gpk_d1_k", "g3_d1_h", "g3_d1_l", "h4_d1_h", "h4_d1_l",
+    "i3_d1_h", "i3_d1_l", "i4_d1_h", "i4_d1_l", "g70_d1_c0", "g70_d1_c1", "sum_select_d1",
+    "carry_select_d1")) + tuple(f"{c}_s2" for c in (
+    "manchester3_d1_h", "manchester3_d1_l", "manchester3or_d1_h", "manchester3or_d1_l"))
+for _v in VARIANTS:
+    _b = _v.rsplit("_", 1)[0]
+    PLANNED[_v] = PLANNED[_b] if _b in PLANNED else DOMINO[_b][:2]
+
+
 def logic_of(name: str) -> Cell:
     """The logic model of library cell ``name``, built or planned (a stage of it when the
     cell is a part)."""

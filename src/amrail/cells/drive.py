@@ -1,8 +1,18 @@
 """Drive variants of the domino cells: the x1 cell's hand CDL with its output stage widened for
 a larger load (``docs/domino.md``, "Sizing for the load").
 
-A variant ``<cell>_x<d>`` of the x1 cell ``<cell>`` is the same schematic, device for device
-and net for net, with the widths of some roles multiplied (:data:`SCALE`); the roles are read
+A variant of the x1 cell ``<cell>`` is the same schematic, device for device and net for net,
+with the widths of some roles multiplied (:data:`SCALE`), named by its kind:
+
+* ``<cell>_x4``: the output drive x4.  The output inverter's pfet x4, the foot x4 (the dynamic
+  node now carries the larger inverter's gate) and the precharge pfet x2; the evaluate nfets
+  keep their widths, so the cell's input pins load its drivers as the x1 cell's do.
+* ``<cell>_s2``: the evaluate stack x2, for a pass chain (the Manchester stage) whose series
+  stack sets its delay whatever its load: the evaluate and pass nfets x2, the foot x4, the
+  precharge and internal precharge pfets and the keeper x2 (the keeper holds against a stack
+  twice as wide: the same ratio as the x1 cell).
+
+The roles are read
 from the device names as ``amrail.char.domino_sizing`` reads them (``MIP_*`` output inverter
 pfet, ``MFT*`` foot, ``MPRE_*`` precharge, the evaluate nfets ``MH*``/``ML*``/``MG*``/``MK*``/
 ``MPS_*``).  The keeper (``MKP_*``), the internal precharge (``MPI_*``), the output inverter's
@@ -18,14 +28,15 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-DRIVES = (1, 4)
-# drive -> role -> width factor (roles not named keep their x1 width)
+DRIVES = (1, 4)                 # the output drives (x1: the cell itself)
+# kind -> role -> width factor (roles not named keep their x1 width)
 SCALE = {
-    4: {"invp": 4.0, "foot": 4.0, "eval": 2.0, "pre": 2.0, "keeper": 2.0, "pint": 2.0},
+    "x4": {"invp": 4.0, "foot": 4.0, "pre": 2.0},
+    "s2": {"eval": 2.0, "foot": 4.0, "pre": 2.0, "keeper": 2.0, "pint": 2.0, "invp": 2.0},
 }
 _ROLES = (("keeper", "MKP_"), ("pint", "MPI_"), ("pre", "MPRE_"), ("invn", "MIN_"), ("invp", "MIP_"),
           ("foot", "MFT"), ("xinv", "MIX"), ("eval", "M"))
-_SUFFIX = re.compile(r"^(?P<base>.+)_x(?P<d>\d+)$")
+_SUFFIX = re.compile(r"^(?P<base>.+)_(?P<k>x\d+|s\d+)$")
 _CARD = re.compile(r"^(?P<head>M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+.*?\bW=)(?P<w>[0-9.]+)(?P<tail>.*)$", re.I)
 
 
@@ -36,29 +47,34 @@ def role(device: str) -> str:
     raise ValueError(f"device {device}: no role")
 
 
-def name(base: str, drive: int) -> str:
-    return base if drive == 1 else f"{base}_x{drive}"
+def name(base: str, kind: str | int) -> str:
+    """The variant of ``base`` of ``kind`` (``"x4"``, ``"s2"``; an output drive as a number:
+    1 is ``base`` itself, 4 is ``"x4"``)."""
+    if isinstance(kind, int):
+        kind = "" if kind == 1 else f"x{kind}"
+    return f"{base}_{kind}" if kind else base
 
 
 def base_of(cell: str) -> str:
     """The x1 cell of ``cell`` (``cell`` itself when it is no variant)."""
     m = _SUFFIX.match(cell)
-    return m.group("base") if m and int(m.group("d")) in SCALE else cell
+    return m.group("base") if m and m.group("k") in SCALE else cell
 
 
-def drive_of(cell: str) -> int:
+def kind_of(cell: str) -> str:
+    """``"x4"``, ``"s2"``, or ``""`` for an x1 cell."""
     m = _SUFFIX.match(cell)
-    return int(m.group("d")) if m and int(m.group("d")) in SCALE else 1
+    return m.group("k") if m and m.group("k") in SCALE else ""
 
 
-def scaled(text: str, base: str, drive: int, source: str = "") -> str:
-    """The CDL text of ``base``'s variant at ``drive`` from ``base``'s CDL ``text``."""
-    if drive not in SCALE:
-        raise ValueError(f"drive {drive}: not one of {sorted(SCALE)}")
-    new = name(base, drive)
-    scale = SCALE[drive]
+def scaled(text: str, base: str, kind: str, source: str = "") -> str:
+    """The CDL text of ``base``'s variant ``kind`` from ``base``'s CDL ``text``."""
+    if kind not in SCALE:
+        raise ValueError(f"variant {kind!r}: not one of {sorted(SCALE)}")
+    new = name(base, kind)
+    scale = SCALE[kind]
     src = source or f"cells/{base}.cdl"
-    out = [f"* amrail__{new}: {base} at drive {drive}, written by amrail.cells.drive from {src}",
+    out = [f"* amrail__{new}: {base}, variant {kind}, written by amrail.cells.drive from {src}",
            "* (the same schematic; widths: " + ", ".join(f"{r} x{f:g}" for r, f in scale.items())
            + "; every other device at its x1 width: docs/domino.md, \"Sizing for the load\")."]
     seen = False
@@ -69,7 +85,7 @@ def scaled(text: str, base: str, drive: int, source: str = "") -> str:
             out.append(line)
             continue
         line = re.sub(rf"\bamrail__{re.escape(base)}\b", f"amrail__{new}", line)
-        if line.upper().startswith(".SUBCKT"):
+        if re.match(rf"\.SUBCKT\s+amrail__{re.escape(new)}\s", line, re.I):
             seen = True
         m = _CARD.match(line)
         if m:
@@ -84,8 +100,8 @@ def scaled(text: str, base: str, drive: int, source: str = "") -> str:
     return "\n".join(out) + "\n"
 
 
-def write(cells_dir: Path, base: str, drive: int) -> Path:
+def write(cells_dir: Path, base: str, kind: str) -> Path:
     src = Path(cells_dir) / f"{base}.cdl"
-    dst = Path(cells_dir) / f"{name(base, drive)}.cdl"
-    dst.write_text(scaled(src.read_text(), base, drive, f"cells/{base}.cdl"))
+    dst = Path(cells_dir) / f"{name(base, kind)}.cdl"
+    dst.write_text(scaled(src.read_text(), base, kind, f"cells/{base}.cdl"))
     return dst

@@ -88,7 +88,10 @@ def family_of(cell: str) -> str:
 
 
 def part_logic(cell: str) -> Cell:
-    """The logic model of library cell ``cell`` (a family, or a part: the family at that output)."""
+    """The logic model of library cell ``cell`` (a family, or a part: the family at that output;
+    a drive variant as its x1 cell, ``amrail.cells.drive``)."""
+    from ..cells.drive import base_of
+    cell = base_of(cell)
     if cell in FAMILIES:
         return family_logic(cell)
     family, suffix = cell.rsplit("_", 1)

@@ -1,0 +1,26 @@
+* amrail__i4_d1_h_x4: i4_d1_h, variant x4, written by amrail.cells.drive from cells/i4_d1_h.cdl
+* (the same schematic; widths: invp x4, foot x4, pre x2; every other device at its x1 width: docs/domino.md, "Sizing for the load").
+* x1: amrail__i4_d1_h: I4:1 = T3 T2 T1 T0, h rail, footed (D1) domino (hand-written schematic)
+* Ling's pseudo-propagate of four bits (section 3.2.2, Figure 4): one rail of the I4 cell
+* (I8:5 on adder bits 4..7) and of G3H4I4 (I4:1 on bits 0..3). A stack of four parallel pairs.
+* i4_h = clk (a3_h + b3_h)(a2_h + b2_h)(a1_h + b1_h)(a0_h + b0_h)
+* Per dynamic node: a clocked precharge pfet (MPRE_*), the evaluate network on a clocked foot (MFT), an output inverter (MIN_*/MIP_*) and a long-L (0.5 um) keeper pfet (MKP_*) fed back from the output.
+* The internal stack node t3 (of the stack nodes next to the dynamic node, the one with the most diffusion) is precharged by a clocked
+* pfet (MPI_*): the keeper tests need it (docs/domino.md, "Sizing", internal precharge).
+.SUBCKT amrail__i4_d1_h_x4 a0_h b0_h a1_h b1_h a2_h b2_h a3_h b3_h clk i4_h VGND VNB VPB VPWR
+*.PININFO a0_h:I b0_h:I a1_h:I b1_h:I a2_h:I b2_h:I a3_h:I b3_h:I clk:I i4_h:O VGND:B VNB:B VPB:B VPWR:B
+MH1 d_i4 a3_h t3 VNB sky130_fd_pr__nfet_01v8 W=1 L=0.15
+MH2 d_i4 b3_h t3 VNB sky130_fd_pr__nfet_01v8 W=1 L=0.15
+MH3 t3 a2_h t2 VNB sky130_fd_pr__nfet_01v8 W=1 L=0.15
+MH4 t3 b2_h t2 VNB sky130_fd_pr__nfet_01v8 W=1 L=0.15
+MH5 t2 a1_h t1 VNB sky130_fd_pr__nfet_01v8 W=1 L=0.15
+MH6 t2 b1_h t1 VNB sky130_fd_pr__nfet_01v8 W=1 L=0.15
+MH7 t1 a0_h ft VNB sky130_fd_pr__nfet_01v8 W=1 L=0.15
+MH8 t1 b0_h ft VNB sky130_fd_pr__nfet_01v8 W=1 L=0.15
+MFT ft clk VGND VNB sky130_fd_pr__nfet_01v8 W=2.56 L=0.15
+MPI_T3 t3 clk VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPRE_I4 d_i4 clk VPWR VPB sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+MKP_I4 d_i4 i4_h VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+MIN_I4 i4_h d_i4 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MIP_I4 i4_h d_i4 VPWR VPB sky130_fd_pr__pfet_01v8 W=3.36 L=0.15
+.ENDS

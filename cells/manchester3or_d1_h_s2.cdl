@@ -1,0 +1,36 @@
+* amrail__manchester3or_d1_h_s2: manchester3or_d1_h, variant s2, written by amrail.cells.drive from cells/manchester3or_d1_h.cdl
+* (the same schematic; widths: eval x2, foot x4, pre x2, keeper x2, pint x2, invp x2; every other device at its x1 width: docs/domino.md, "Sizing for the load").
+* x1: amrail__manchester3or_d1_h: length-3 Manchester carry chain whose carry in is an OR, h rail, footed (D1) domino (hand-written schematic)
+* The Manchester stage of manchester3_d1_h with its carry in gin = gina + ginb drawn into the
+* chain: the adder's chain 2 for the pseudo-carry 1 takes G^1_3:0 = G3:1 + I3:1 this way, without
+* an OR2 stage in front of it (docs/equations.md).
+* c_j_h = clk (g_j + p_j c_(j-1)_h), c_(-1)_h = gina_h + ginb_h: two parallel nfets on top of p_0.
+* Chain nodes x0..x2, each a dynamic node: the generate g_j pulldown (MGj), the pass nfet p_j
+* (MPS_j) to the node below, the carry in on top of the first pass nfet (the latest input, next
+* to the dynamic node x0). The 1-of-3-hot triple makes p_j and the pulldown of node j exclusive,
+* so a pass nfet never joins a node to ground from above.
+* Per dynamic node: a clocked precharge pfet (MPRE_*), the evaluate network on a clocked foot (MFT), an output inverter (MIN_*/MIP_*) and a long-L (0.5 um) keeper pfet (MKP_*) fed back from the output.
+.SUBCKT amrail__manchester3or_d1_h_s2 gina_h ginb_h g0 p0 g1 p1 g2 p2 clk c0_h c1_h c2_h VGND VNB VPB VPWR
+*.PININFO gina_h:I ginb_h:I g0:I p0:I g1:I p1:I g2:I p2:I clk:I c0_h:O c1_h:O c2_h:O VGND:B VNB:B VPB:B VPWR:B
+MH1 x0 gina_h zin VNB sky130_fd_pr__nfet_01v8 W=2 L=0.15
+MH2 x0 ginb_h zin VNB sky130_fd_pr__nfet_01v8 W=2 L=0.15
+MPS_0 zin p0 ft VNB sky130_fd_pr__nfet_01v8 W=2 L=0.15
+MG1 x0 g0 ft VNB sky130_fd_pr__nfet_01v8 W=2 L=0.15
+MG2 x1 g1 ft VNB sky130_fd_pr__nfet_01v8 W=2 L=0.15
+MPS_1 x1 p1 x0 VNB sky130_fd_pr__nfet_01v8 W=2 L=0.15
+MG3 x2 g2 ft VNB sky130_fd_pr__nfet_01v8 W=2 L=0.15
+MPS_2 x2 p2 x1 VNB sky130_fd_pr__nfet_01v8 W=2 L=0.15
+MFT ft clk VGND VNB sky130_fd_pr__nfet_01v8 W=2.56 L=0.15
+MPRE_0 x0 clk VPWR VPB sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+MKP_0 x0 c0_h VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+MIN_0 c0_h x0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MIP_0 c0_h x0 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+MPRE_1 x1 clk VPWR VPB sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+MKP_1 x1 c1_h VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+MIN_1 c1_h x1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MIP_1 c1_h x1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+MPRE_2 x2 clk VPWR VPB sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+MKP_2 x2 c2_h VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.5
+MIN_2 c2_h x2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MIP_2 c2_h x2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+.ENDS
