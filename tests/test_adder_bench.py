@@ -315,6 +315,43 @@ def test_report_target_line_is_the_worst_tt_delay_in_fo4():
     assert (m.group(2) == "met") == (float(m.group(1)) <= B.TARGET_FO4)
 
 
+def test_report_step_target_line_is_the_worst_tt_delay_in_fo4():
+    sec = _section()
+    m = re.search(r"At most 9 FO4 at tt before layout .*?: ([\d.]+) FO4 measured, (met|not met)", sec)
+    row = re.search(rf"^\| {TT} \| [\d.]+ \| \d+ of \d+ \| (\d+) \| (\d+) \|", sec, re.M)
+    assert m and row
+    assert float(m.group(1)) == pytest.approx(float(row.group(1)) / float(row.group(2)), abs=0.06)
+    assert (m.group(2) == "met") == (float(m.group(1)) <= B.STEP_FO4)
+
+
+def test_report_before_and_after_rows_hold_the_first_run_and_this_one():
+    sec = _section()
+    for corner, b in B.BEFORE.items():
+        row = re.search(rf"^\| {corner} \| (\d+) \| ([\d.]+) \| (\d+) \| ([\d.]+) \|", sec, re.M)
+        assert row, corner
+        assert float(row.group(1)) == pytest.approx(b[0] * 1e12, abs=0.6)
+        assert float(row.group(2)) == pytest.approx(b[0] / b[1], abs=0.06)
+        summary = re.search(rf"^\| {corner} \| [\d.]+ \| \d+ of \d+ \| (\d+) \| (\d+) \| ([\d.]+) \|", sec, re.M)
+        assert row.group(3) == summary.group(1) and row.group(4) == summary.group(3)
+
+
+def test_report_lists_the_load_of_every_domino_output(logic):
+    sec = _section()
+    part = sec.split("### Loads and drives", 1)[1].split("\n### ", 1)[0]
+    rows = re.findall(r"^\| (u_\w+) \| (\w+) \| (\w+) \| \d+ \|", part, re.M)
+    assert len(rows) == len(set(logic.domino))
+    assert {n for _, _, n in rows} == set(logic.domino)
+
+
+def test_adder_evaluate_delay_at_most_9_fo4_at_tt():
+    """The step's target, read from the committed report (make adder): the worst evaluate
+    delay at tt before layout, in FO4 of the same run, at most STEP_FO4 (half of the first
+    netlist's 17.4 FO4)."""
+    row = re.search(rf"^\| {TT} \| [\d.]+ \| \d+ of \d+ \| (\d+) \| (\d+) \|", _section(), re.M)
+    assert row
+    assert float(row.group(1)) / float(row.group(2)) <= B.STEP_FO4
+
+
 def test_adder_evaluate_delay_at_most_5_fo4_at_tt():
     """The speed target, read from the committed report (make adder): the worst
     evaluate delay at tt before layout, in FO4 of the same run, at most TARGET_FO4."""

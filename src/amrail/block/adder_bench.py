@@ -13,7 +13,7 @@ The bench (:func:`deck`, :func:`run`)
     largest step ``TMAX``; the waveforms of every domino rail, clk and the currents of the VPWR and
     clk sources are written to a binary raw file, read back here (:func:`read_raw`).
 
-Judged per step (:func:`judge`), on every rail a domino cell drives (128 nets, the adder's
+Judged per step (:func:`judge`), on every rail a domino cell drives (110 nets, the adder's
 outputs among them), by the logic model's value of that rail in the step:
     * end of precharge (``SAMPLE`` before clk rises): every rail below ``LOW`` x VDD;
     * end of evaluate (``SAMPLE`` before clk falls): a high rail above ``HIGH`` x VDD, a low
@@ -78,6 +78,25 @@ PERIOD_ROUNDS = 5
 CPU_PER_NS = 8.0
 CPU_BASE = 60
 TARGET_FO4 = 5.0           # the speed target (a benchmark): the evaluate delay at tt before layout
+# The step before it (a benchmark): at most 9 FO4 at tt before layout, half of the first netlist's
+# figure (BEFORE).
+STEP_FO4 = 9.0
+# The first netlist's figures (every cell x1, I4:1 with Cin, the OR2 in front of chain 2, the
+# carry out in six stages), measured by `make adder` at commit bb8e65d and written in
+# reports/adder.md at commit f8f73e7: corner -> (worst delay s, FO4 s, vector, last rail,
+# [(instance, cell, stage s)]).
+BEFORE = {
+    "tt_025C_1v80": (1308e-12, 75e-12, "a=0xFF b=0x00 cin=1", "s_l_6",
+                     [("u_in_cin", "input_gate_d1", 352e-12), ("u_i41_h", "i4_d1_h", 312e-12),
+                      ("u_g30_c1", "or2_d1", 140e-12), ("u_mc2c1_h", "manchester3_d1_h", 289e-12),
+                      ("u_sum7", "sum_select_d1", 214e-12)]),
+    "ss_100C_1v60": (2053e-12, 110e-12, "a=0xFF b=0x00 cin=1", "s_l_6",
+                     [("u_in_cin", "input_gate_d1", 469e-12), ("u_i41_h", "i4_d1_h", 524e-12),
+                      ("u_g30_c1", "or2_d1", 217e-12), ("u_mc2c1_h", "manchester3_d1_h", 499e-12),
+                      ("u_sum7", "sum_select_d1", 344e-12)]),
+}
+BEFORE_RUN = ("`make adder` at commit bb8e65d (reports/adder.md at commit f8f73e7): 80 instances, "
+              "1067 transistors, every cell x1")
 
 
 # ------------------------------------------------------------------ the deck
@@ -448,6 +467,8 @@ class Results:
     hs: object = None               # amrail.block.hs_adder.HsAdder
     hs_error: str = ""
     measured: str = ""              # "Measured by `command` at commit X"
+    loads: tuple = ()               # (caps, rows, chosen, chains) of amrail.block.adder_loads
+    area: tuple = ()                # (um^2 of the instances with a site count, instances counted, all)
 
 
 def summary_rows(res: Results) -> list[str]:
@@ -487,7 +508,7 @@ def report(res: Results, measured: str) -> str:
            "ideal sources (no clock tree); the inputs change a quarter of the precharge after clk falls.  "
            f"Largest time step {TMAX * 1e12:.0f} ps.  FO4: the third of five `amrail__inv_1` (hand CDL), each "
            "driving four, in the same run on its own supply; the mean of its rise and fall delays.", "",
-           "Judged per step on all 128 rails that domino cells drive: every rail below 0.1 VDD at the end "
+           f"Judged per step on all {len(set(res.logic.domino))} rails that domino cells drive: every rail below 0.1 VDD at the end "
            "of precharge; a high rail above 0.9 VDD at the end of evaluate; a low rail never above 0.1 VDD "
            "in evaluate.  Delay: clk 50 % rise to the last output rail's 50 % rise.  Precharge: clk 50 % "
            "fall to the last high rail below 0.1 VDD.  Energy per add: VPWR's charge x VDD from clk's rise "
@@ -502,7 +523,7 @@ def report(res: Results, measured: str) -> str:
             by.setdefault(g, []).append(f"{k}: {s.label}")
     out += [f"| {g} | {'; '.join(v)} |" for g, v in by.items()]
     tv, n = res.choice.toggle
-    out += ["", f"Most rails toggled: {V.label(tv)} and its complement change {n} of the 128 domino rails.",
+    out += ["", f"Most rails toggled: {V.label(tv)} and its complement change {n} of the {len(set(res.logic.domino))} domino rails.",
             "", "Charge sharing, the worst pair of each H4 and Manchester output over the codes the "
             "instance sees in the adder (the method's droop as a share of VDD; 0 where no pair droops "
             "by the method):", "",
@@ -510,6 +531,7 @@ def report(res: Results, measured: str) -> str:
             "|---|---|---|---|---|---|"]
     out += [f"| {t.instance} | {t.output} | {t.n_codes} | {V.label(t.prev)} | {V.label(t.vec)} | {t.score:.3f} |"
             for t in res.choice.targets]
+    out += loads_section(res)
     out += ["", "### Results", ""] + summary_rows(res) + [""]
     for corner, r in res.gate.items():
         out += [f"#### Every step at {corner} (period {r.period * 1e9:g} ns, {r.cpu:.0f} CPU s)", ""]
@@ -576,13 +598,79 @@ def report(res: Results, measured: str) -> str:
                 "before layout, as the amrail figure."]
     else:
         out.append(f"| sky130_fd_sc_hs `a + b + cin` | not run: {res.hs_error} | | | |")
+    out += before_after(res)
     ratio = t_tt.delay / tt.fo4 if t_tt and t_tt.delay and tt.fo4 else None
-    out += ["", "### The target", "",
+    out += ["", "### The targets", "",
+            f"At most {STEP_FO4:g} FO4 at tt before layout (a benchmark, not a timed test: half of the first "
+            "netlist's figure): " + (f"{ratio:.1f} FO4 measured, "
+                                     f"{'met' if ratio <= STEP_FO4 else 'not met (unmet.toml)'}."
+                                     if ratio else "no figure (the run did not give one)."), "",
             f"At most {TARGET_FO4:g} FO4 at tt before layout (a benchmark, not a timed test): "
             + (f"{ratio:.1f} FO4 measured, {'met' if ratio <= TARGET_FO4 else 'not met (unmet.toml)'}."
                if ratio else "no figure (the run did not give one)."),
             ""]
     return "\n".join(out) + "\n"
+
+
+def loads_section(res: Results) -> list[str]:
+    """The loads on every domino output and the cell the drive rule takes for each
+    (``amrail.block.adder_loads``)."""
+    if not res.loads:
+        return ["", "### Loads and drives", "", "Not computed in this run."]
+    from . import adder_loads as LD
+    caps, rows, chosen, chains = res.loads
+    return ["", "### Loads and drives", "",
+            "The load on every domino output (`amrail.block.adder_loads`, computed by this command): the gate "
+            f"capacitance of the input pins it drives (ngspice at tt: nfet {caps['n'] * 1e15:.3f} fF/um, pfet "
+            f"{caps['p'] * 1e15:.3f} fF/um of W at L 0.15 um, times the widths of the devices each pin gates, "
+            "of the cell the netlist uses) and the wire estimate above; h = C_load / C_inverter, the gate of "
+            "the output inverter (x1 widths; with its pfet x4 for the x4 variant, x2 for s2).  The rule "
+            f"(docs/domino.md, \"Sizing for the load\"): the x4 variant where h at x1 is above {LD.EFFORT:g}, "
+            "applied again until no cell changes; the pass chains (the Manchester cells) take s2 whatever "
+            "their load.", ""] + LD.table(rows, chosen, chains)
+
+
+def before_after(res: Results) -> list[str]:
+    """The first netlist's figures (``BEFORE``) beside this run's, and the cell area."""
+    out = ["", "### Before and after", "",
+           f"Before: {BEFORE_RUN}.  After: this run.", "",
+           "| corner | before: worst delay (ps) | before (FO4) | after: worst delay (ps) | after (FO4) | "
+           "after: vector (last rail) |", "|---|---|---|---|---|---|"]
+    for corner, r in res.gate.items():
+        b = BEFORE.get(corner)
+        w = r.worst_delay()
+        out.append(f"| {corner} | {_ps(b[0]) if b else '-'} | {f'{b[0] / b[1]:.1f}' if b else '-'} | "
+                   f"{_ps(w.delay if w else None)} | {_fo4(w.delay if w else None, r.fo4)} | "
+                   f"{(w.label + ' (' + w.last + ')') if w else '-'} |")
+    for corner, b in BEFORE.items():
+        out += ["", f"Before, the path at {corner} ({b[2]}, last rail {b[3]}):", "",
+                "| instance | cell | stage (ps) | stage (FO4) |", "|---|---|---|---|"]
+        out += [f"| {i} | {c} | {_ps(s)} | {s / b[1]:.1f} |" for i, c, s in b[4]]
+    from . import adder as A_
+    rows = A_.inventory()
+    t = sum(r.transistors_total for r in rows)
+    k = sum(r.keepers * r.count for r in rows)
+    out += ["", f"Transistors: {t} after ({k} of them keepers), 1067 before (128 keepers); "
+            "counted in the hand CDL of every instance's cell."]
+    if res.area:
+        um2, counted, total = res.area
+        out.append(f"Cell area from site counts (`reports/engine.md`, sites x 0.48 um x 3.33 um): {um2:.1f} um^2 "
+                   f"for the {counted} of {total} instances whose cell the engine has built; the others have no "
+                   "site count yet (their cells do not route or are not built), so the adder's area is not "
+                   "reported whole.")
+    return out
+
+
+def site_area(netlist: S.Netlist, engine_report: Path) -> tuple[float, int, int]:
+    """(um^2, instances with a site count, instances): each instance's cell's sites in the engine
+    report times the site (0.48 x 3.33 um)."""
+    sites = {}
+    if Path(engine_report).is_file():
+        for m in re.finditer(r"^\| amrail__(\w+) \| \d+ \| (\d+) \|", Path(engine_report).read_text(), re.M):
+            sites[m.group(1)] = int(m.group(2))
+    insts = [c for c, _ in netlist.instances.values() if c != "tielo"]
+    got = [sites[c] for c in insts if c in sites]
+    return sum(got) * 0.48 * 3.33, len(got), len(insts)
 
 
 def write_section(path: Path, section: str) -> None:
@@ -666,6 +754,8 @@ def main(argv=None) -> int:
         print("adder_bench: the netlist's logic is not a + b + cin: " + "; ".join(bad), file=sys.stderr)
         return 1
     netlist = S.write(out / "netlist")
+    from . import adder_loads as LD
+    caps = LD.gate_caps(next(iter(PERIOD)), out / "caps")
     if a.from_data:
         res = from_data(json.loads(a.from_data.read_text()), netlist, logic)
     else:
@@ -674,6 +764,8 @@ def main(argv=None) -> int:
         if a.data:
             a.data.parent.mkdir(parents=True, exist_ok=True)
             a.data.write_text(json.dumps(to_data(res), indent=1))
+    res.loads = (caps, *LD.choose(caps, netlist))
+    res.area = site_area(netlist, REPO / "reports" / "engine.md")
     a.report.parent.mkdir(parents=True, exist_ok=True)
     head = res.measured if not a.from_data else \
         f"{res.measured}; this section written from its data by `{command}` at commit {rev}"

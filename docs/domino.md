@@ -297,3 +297,55 @@ sweep's or the row's end, not at a knee. The D2 and2, or2 and ao21 do not reach
 t_precharge <= t_eval (and2_d2 97.4 / 142.4 ps against 95.8 / 134.6 ps at tt / ss): their
 precharge is the slower phase. The figures carry no wiring capacitance; after extraction
 the delays are longer (`reports/domino.md`).
+
+## Sizing for the load
+
+The sizes above were picked at a 5 fF load. In the 8-bit adder a cell drives up to five input
+pins and their wire, so the adder takes drive variants where its loads ask for them; the x1
+cells stay in the library as they are, the least-area cells, and a variant is used only where
+the adder's load asks for it.
+
+**Variants** (`amrail.cells.drive`). A variant is its x1 cell's schematic, device for device and
+net for net, with the widths of some roles multiplied; `cells/<cell>_<kind>.cdl` is written
+from `cells/<cell>.cdl` by `amrail.cells.drive.write` and `tests/test_drive.py` holds the
+committed file to it. A device wider than one finger of its row is folded into fingers by the
+cell engine.
+
+- `_x4`, the output drive x4: the output inverter's pfet x4 (it alone sets the rising output,
+  the only edge on the evaluate path), the foot x4 (the dynamic node now carries the larger
+  inverter's gate) and the precharge pfet x2. The evaluate nfets keep their widths: the
+  variant's input pins load its drivers as the x1 cell's do, so choosing it does not slow the
+  stage before.
+- `_s2`, the evaluate stack x2, for the pass chains (the Manchester cells): evaluate and pass
+  nfets x2, foot x4, the precharge, internal precharge and keeper pfets x2 (the keeper holds
+  against a stack twice as wide, the x1 cell's ratio), the output inverter's pfet x2.
+
+**The rule** (`amrail.block.adder_loads`; its table, for every domino output of the adder, is
+`reports/adder.md`, "Loads and drives").
+
+1. The load of an output: the gate capacitance of the input pins it drives (ngspice per um of
+   W at each kind of device, times the widths each pin gates in the CDL of the cell the netlist
+   uses) plus the adder's wire estimate per pin (`docs/adder.md`). The gate alone: no Miller
+   charge, so a little below what a cell bench measures while the cell evaluates.
+2. The output inverter's electrical effort h = C_load / C_inverter (its nfet and pfet gates).
+   By logical effort a stage is fastest near a fan-out of 4, the inverter that the delays are
+   counted in (FO4): a cell takes `_x4` where h at x1 is above 4. A cell with several outputs
+   takes the largest any output asks for.
+3. A pass chain takes `_s2` whatever its load: its far node discharges through three pass
+   nfets, the carry in and the foot (five in series, six with the OR carry in), the deepest
+   stack of the adder, and at x1 widths the chain was the slowest stage of the path. A chain
+   output above h = 4 with the `_s2` inverter has no variant and is refused.
+4. A variant's input pins are those of its schematic: `_s2` doubles the chain's input
+   capacitance, so its drivers' loads grow. The rule is applied again on the loads of its own
+   choice until no cell changes (drives only grow).
+
+**Input order.** In each series stack the latest-arriving input stands nearest the dynamic
+node. Arrivals in the adder, by stage: the input gates (a, b, cin); the GPK, G3, H4, I3 and
+I4 gates; the chains, G7:0 and the OR2 of G^1_3:0; the sum and carry selects. So the chains
+take their carry in (G^c_3:0, a stage-2 output, the latest with p_0) on top of the first pass
+nfet, `manchester3or` its two carry-in nfets there, and the carry select its G7:0 rails at the
+top, cin below them and p at the foot. I3's six inputs all come from input gates: no order
+among them. With I3:1 in place of I4:1 no stack takes cin twice (the x1 I4 gate's a0 and b0 on
+one net). The one stack that departs from the rule is the sum select: its c0/c1 rails (stage 3)
+stand under p, g and k (stage 2), because the two rails share the carry-select network there
+(12 evaluate nfets); with c0/c1 on top each rail needs its own (22).
