@@ -148,11 +148,11 @@ def test_committed_netlist_uses_d1_forms_and_planned_cells():
 NETLIST_PLANTS = {
     "an unconnected input": ("u_gpk1_g    (.clk(clk), .a_h(A1_h), .b_h(B1_h), .g(GPK1_g));",
                              "u_gpk1_g    (.clk(clk), .a_h(A1_h), .g(GPK1_g));",
-                             "u_gpk1_g (amrail__gpk_d1_g) leaves port b_h unconnected"),
+                             "u_gpk1_g (amrail__gpk_d1_g_x4) leaves port b_h unconnected"),
     "a port the cell lacks": ("u_gpk1_g    (.clk(clk), .a_h(A1_h), .b_h(B1_h), .g(GPK1_g));",
                               "u_gpk1_g    (.clk(clk), .a_h(A1_h), .b_h(B1_h), .c_h(A1_h), .g(GPK1_g));",
-                              "u_gpk1_g (amrail__gpk_d1_g) connects port c_h, which the cell lacks"),
-    "a cell neither built nor planned": ("amrail__sum_select_d1     u_sum5 ", "amrail__nocell_d1         u_sum5 ",
+                              "u_gpk1_g (amrail__gpk_d1_g_x4) connects port c_h, which the cell lacks"),
+    "a cell neither built nor planned": ("amrail__sum_select_d1_x4     u_sum5 ", "amrail__nocell_d1            u_sum5 ",
                                          "instance u_sum5 is a amrail__nocell_d1, not an amrail library cell"),
     "two drivers": ("  amrail__tielo             u_tielo     (.LO(tie_lo));\n",
                     "  amrail__tielo             u_tielo     (.LO(tie_lo));\n"
@@ -208,15 +208,21 @@ def _cells_of_netlist() -> list[str]:
 
 
 def _without(cells: list[str], *gone: str) -> list[str]:
+    """``cells`` less one instance of each of ``gone``, an x1 cell name standing for its drive
+    variants too (amrail.cells.drive)."""
+    from amrail.cells.drive import base_of
     out = list(cells)
     for c in gone:
-        out.remove(c)
+        out.remove(next(x for x in out if base_of(x) == c))
     return out
 
 
 def test_logic_present_counts_the_parts():
+    from amrail.cells.drive import base_of
     cells = _cells_of_netlist()
     assert set(A.ADDER_LOGIC) <= A.logic_present(cells)
+    # a drive variant counts as its x1 cell
+    assert A.logic_present(cells) == A.logic_present([base_of(c) for c in cells])
     assert "h8" not in A.ADDER_LOGIC and "i3" in A.ADDER_LOGIC and "carry_select" in A.ADDER_LOGIC
     # the adder's g3 and h4 gates: one full copy (G3:1, H4:1; G7:5 a second g3 gate only), so
     # G3H4I4 is there and H8 is not; one h4 rail less and G3H4I4 is gone
@@ -238,7 +244,7 @@ def test_logic_present_counts_the_parts():
     assert "carry_select" not in A.logic_present(_without(cells, "carry_select_d1"))
     assert "or2" not in A.logic_present(_without(cells, "or2_d1"))
     # a GPK without its k part is no GPK
-    assert "gpk" not in A.logic_present([c for c in cells if c != "gpk_d1_k"])
+    assert "gpk" not in A.logic_present([c for c in cells if base_of(c) != "gpk_d1_k"])
     # the stand-in names of a test library count by name
     assert A.logic_present(["h8_d1", "sum_select_d2"]) == {"h8", "sum_select"}
 
@@ -286,13 +292,13 @@ def test_inventory_counts_every_instance_with_its_transistors():
     assert sum(r.count for r in rows) == len(_cells_of_netlist())
     by = {r.cell: r for r in rows}
     assert by["tielo"].count == 1 and by["tielo"].transistors == 2 and by["tielo"].keepers == 0
-    assert by["input_gate_d1"].count == 17 and by["sum_select_d1"].count == 8
+    assert by["input_gate_d1_x4"].count == 17 and by["sum_select_d1_x4"].count == 8
     assert {c for c, r in by.items() if r.planned} == set(by) & set(PLANNED)
     assert all(r.transistors > 0 for r in rows)
     # every domino cell with a dynamic node carries keepers (pfets MKP_*)
     assert all(r.keepers > 0 for r in rows if r.cell.startswith(("g3_", "h4_", "sum_select", "i3_",
                                                                   "manchester3or_", "carry_select")))
-    assert by["carry_select_d1"].count == 1 and by["i3_d1_h"].count == by["i3_d1_l"].count == 1
+    assert by["carry_select_d1_x4"].count == 1 and by["i3_d1_h_x4"].count == by["i3_d1_l_x4"].count == 1
 
 
 def _inventory_section(text: str) -> str:

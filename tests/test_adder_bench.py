@@ -71,7 +71,7 @@ def test_wire_estimate_reads_the_platform_and_refuses_a_garbled_file(tmp_path):
     layer, c = S.platform_rc()
     assert layer == "met2" and 0.05e-15 < c < 0.5e-15
     w = S.wire_estimate()
-    assert w.l_pin == pytest.approx(w.side / 3) and w.transistors == 926
+    assert w.l_pin == pytest.approx(w.side / 3) and w.transistors == 927
     assert w.side == pytest.approx((w.transistors * w.area_per_transistor / S.UTILISATION) ** 0.5)
     src = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hs" / "setRC.tcl"
     bad = tmp_path / "setRC.tcl"
@@ -88,12 +88,12 @@ def test_netlist_refuses_an_unconnected_pin_and_a_missing_cdl(tmp_path):
     text = A.NETLIST.read_text().replace(".x(cin)", ".x()", 1)
     bad = tmp_path / "open_pin.v"
     bad.write_text(text)
-    with pytest.raises(ToolError, match=r"open_pin\.v: u_in_cin: pin x of amrail__input_gate_d1 not connected"):
+    with pytest.raises(ToolError, match=r"open_pin\.v: u_in_cin: pin x of amrail__input_gate_d1_x4 not connected"):
         S.write(tmp_path / "a", bad)
     cells = tmp_path / "cells"
     shutil.copytree(A.CELLS_DIR, cells)
-    (cells / "sum_select_d1.cdl").unlink()
-    with pytest.raises(Exception, match=r"sum_select_d1\.cdl"):
+    (cells / "sum_select_d1_x4.cdl").unlink()
+    with pytest.raises(Exception, match=r"sum_select_d1_x4\.cdl"):
         S.write(tmp_path / "b", cells_dir=cells)
 
 
@@ -118,12 +118,14 @@ def test_longest_carry_propagates_every_bit_for_each_cin():
 
 
 def test_sharing_targets_cover_every_h4_and_manchester_output(choice, logic):
+    from amrail.cells.drive import base_of
     want = set()
     for inst, (cell, _) in logic.instances.items():
+        rail = base_of(cell)[-1]
         if cell.startswith("h4_"):
-            want.add((inst, cell[-1] == "h" and "h4_h" or "h4_l"))
+            want.add((inst, f"h4_{rail}"))
         elif cell.startswith(("manchester3_", "manchester3or_")):
-            want |= {(inst, f"c{j}_{cell[-1]}") for j in range(3)}
+            want |= {(inst, f"c{j}_{rail}") for j in range(3)}
     # h4 on H4:1 (2 rails), chain 1 and chain 2 of pseudo-carry 0 (manchester3, 4 x 3 outputs),
     # chain 2 of pseudo-carry 1 (manchester3or, 2 x 3 outputs)
     assert sum(1 for i, (c, _) in logic.instances.items() if c.startswith("manchester3or_")) == 2
@@ -389,7 +391,7 @@ def _keeper_pair(choice):
 def no_keeper_cells(tmp_path_factory) -> Path:
     cells = tmp_path_factory.mktemp("cells") / "cells"
     shutil.copytree(A.CELLS_DIR, cells)
-    p = cells / "h4_d1_l.cdl"
+    p = cells / "h4_d1_l_x4.cdl"
     p.write_text(apply_patch(p.read_text(), (CASES / "h4_l_keeper_removed.patch").read_text()))
     return cells
 

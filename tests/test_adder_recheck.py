@@ -47,12 +47,12 @@ def _subckt(text: str, name: str) -> str:
     return m.group(0)
 
 
-COUT_CELL = "amrail__carry_select_d1"       # the carry out, instance u_cout
+COUT_CELL = "amrail__carry_select_d1_x4"    # the carry out, instance u_cout
 
 
 def no_cout_h(netlist: Path, out: Path) -> Path:
     """A copy of ``netlist`` where the carry out's carry select (instance u_cout) is a copy of
-    ``amrail__carry_select_d1`` without the pfet of its co_h output inverter: cout_h cannot
+    ``amrail__carry_select_d1_x4`` without the pfet of its co_h output inverter: cout_h cannot
     rise."""
     text = netlist.read_text()
     cell = _subckt(text, COUT_CELL)

@@ -195,11 +195,14 @@ def role_sweeps() -> tuple[RoleSweep, ...]:
     """The sweeps of the roles ``docs/domino.md`` ("Sizing") adds for these cells: the
     Manchester pass nfets on both chains' h rail (the l chain is its mirror), the internal
     precharge pfet on every cell that has one (without it, and at the two narrowest widths on
-    the cell with the least margin), and the input gate's static inverter."""
+    the cell with the least margin), and the input gate's static inverter.  The drive variants
+    (``amrail.cells.drive``) are not swept: each keeps every device of its x1 cell, widened by
+    its kind, and the sweeps size the x1 cells."""
+    from ..cells.drive import kind_of
     out = [RoleSweep("pass nfet", f"manchester3_{f}_h", ("MPS_",), (0.42, 0.64, 0.8, 1.0), "knee")
            for f in ("d1", "d2")]
     for n in names():
-        if "MPI_" in cdl_path(n).read_text():
+        if "MPI_" in cdl_path(n).read_text() and not kind_of(n):
             out.append(RoleSweep("internal precharge", n, ("MPI_",),
                                  (0.0, 0.42, 0.64) if n == "h4_d1_l" else (0.0, 0.42), "narrowest"))
     out.append(RoleSweep("input inverter p", "input_gate_d1", ("MIXP",), (0.42, 0.84, 1.18), "narrowest"))

@@ -12,11 +12,11 @@ run measures, and what sets its speed. The figures are in `reports/adder.md`, se
 One SPICE netlist: every cell's hand CDL (`cells/<cell>.cdl`) written as the cell benches write
 it (the source/drain diffusion the cell engine draws), one X card per instance of the Verilog
 netlist, and a capacitor on every net for its wire. The wire is an estimate, stated and not
-extracted: 2.24 fF per input pin on the net, that is 16.4 um of met2 at the sky130hs platform's
-signal-wire capacitance (its `setRC.tcl`), 16.4 um being a third of the side of a square that
-holds the adder's 1067 transistors at the built domino cells' LEF area per transistor at 70 %
-utilisation (the netlist before the carry select on Cin; the present one holds 926, and
-`amrail.block.adder_spice` takes the count from the netlist's inventory). A placed net's pins stand nearer each other than random points, so the figure is a
+extracted: 2.09 fF per input pin on the net, that is 15.3 um of met2 at the sky130hs platform's
+signal-wire capacitance (its `setRC.tcl`), 15.3 um being a third of the side of a square that
+holds the adder's 927 transistors at the built domino cells' LEF area per transistor at 70 %
+utilisation (`reports/adder.md` gives the figures of its run; `amrail.block.adder_spice` takes
+the count from the netlist's inventory). A placed net's pins stand nearer each other than random points, so the figure is a
 guess for a placed block, not a bound; the layout will replace it with extraction.
 
 ## The bench (`amrail.block.adder_bench`)
@@ -76,51 +76,54 @@ on about a thousand transistors) is not run here. The run has no clock tree: clk
 ## Faults
 
 Two deliberate test bugs, patches applied to copies by `tests/test_adder_bench.py`: the keeper
-of the H4 gate's l rail removed (`tests/cases/adder/h4_l_keeper_removed.patch`) makes H41_l rise
-above 0.1 VDD on u_h41_l's charge-sharing pair at ss (measured on the netlist before the carry
-select on Cin, where the OR2 behind it fired; not run yet on the present one); two wires
+of the H4 gate's l rail removed (`tests/cases/adder/h4_l_keeper_removed.patch`) must make the
+bench fail a step on u_h41_l's charge-sharing pair at ss; two wires
 crossed (`tests/cases/adder/swap_two_wires.patch`) give wrong sum rails on the first step whose
 logic it changes.
 
-## What sets the critical path, and what would shorten it
+## What set the critical path, and what was done
 
-The speed target is at most 5 FO4 at tt before layout. The run at the commit
-`reports/adder.md` names, on the netlist before the carry select on Cin, gives 17.4 FO4
-(1308 ps, FO4 75 ps) on a = 0xFF, b = 0x00, cin = 1, last rail s_l_6, and 18.7 FO4 at ss; it
-stands in `unmet.toml`. The path of that run, stage by stage (`reports/adder.md`, "The
-critical path"):
+The first netlist (every cell x1, `I4:1` with `T_0 = Cin`, an OR2 in front of chain 2, the
+carry out in six stages) gave 17.4 FO4 at tt (1308 ps, FO4 75 ps) and 18.7 FO4 at ss, measured
+by `make adder` at commit bb8e65d. Its path, stage by stage (`reports/adder.md`, "Before and
+after"):
 
-| stage | cell | at tt | why it is slow |
+| stage | cell | at tt | why it was slow |
 |---|---|---|---|
-| Cin input gate | input_gate_d1 | 4.7 FO4 | Cin drives 13 input pins (I4 takes it on a0 and b0, eight sum selects, the OR2s and ANDs of the carry out) and 29 fF of estimated wire through a 0.42/0.84 um inverter |
-| I4:1 | i4_d1_h | 4.2 FO4 | a series stack of four parallel pairs; Cin enters next to the foot, so the latest input discharges the whole stack |
-| G^1_3:0 | or2_d1 | 1.9 FO4 | a whole domino stage that only ORs G3:1 and I4:1 |
-| Manchester chain 2 | manchester3_d1_h | 3.9 FO4 | three pass nfets in series to the far node, each node with its own inverter load |
-| sum select, bit 7 | sum_select_d1 | 2.9 FO4 | three nfets in series under its dynamic node |
+| Cin input gate | input_gate_d1 | 4.7 FO4 | Cin drove 13 input pins (I4 took it on a0 and b0, eight sum selects, the OR2s and ANDs of the carry out) and their wire through a 0.42/0.84 um inverter |
+| I4:1 | i4_d1_h | 4.2 FO4 | a series stack of four parallel pairs; Cin entered next to the foot |
+| G^1_3:0 | or2_d1 | 1.9 FO4 | a whole domino stage that only ORed G3:1 and I4:1 |
+| Manchester chain 2 | manchester3_d1_h | 3.9 FO4 | three pass nfets, the carry in and a 0.64 um foot in series to the far node |
+| sum select, bit 7 | sum_select_d1 | 2.9 FO4 | a 0.84 um output pfet driving four inverters and wire |
 
-Each stage sits at the first-guess sizes of `docs/domino.md` ("Sizing"), chosen at a 5 fF load,
-while in the adder the cells drive up to 13 pins and their wire.
+What changed, each step kept in the z3 proofs and the Icarus run of all 2^17 vectors:
 
-The netlist now answers the first three items below another way: with `T_0 = Cin` inside
-`I4:1` the pseudo-carry 1 was already the true carry for both values of Cin, so the netlist is
-now a true carry select on Cin (`docs/equations.md`, items 9, 12 and 13). `I3:1 = T3 T2 T1`
-(`i3_d1_h/_l`) replaces `I4:1`, so Cin is on no I stack at all, and each Cin rail drives 10
-input pins in place of 13 (the eight sum selects, the carry select and chain 1); chain 2 of
-pseudo-carry 1 takes `G3:1 + I3:1` as two parallel nfets at its carry in
-(`manchester3or_d1_h/_l`), the OR2 of `G^1_3:0` staying only for the sum select of bit 4; and
-the carry out is one gate (`carry_select_d1`) in place of nine (and the two H8:5 gates are
-gone). The present netlist is not run yet at transistor level: its path and delay are not
-measured. The list as written for the path above, in its order:
+1. **Structure** (`docs/equations.md`, items 9, 12 and 13). With `T_0 = Cin` inside `I4:1` the
+   pseudo-carry 1 was already the true carry for both values of Cin, so the Cin rails sat on
+   the path for nothing. `I3:1 = T3 T2 T1` (`i3_d1_h/_l`) replaces it and the netlist is a true
+   carry select on Cin: Cin enters only at the sum selects, the carry select and chain 1, two
+   stages after it arrives. Chain 2 of pseudo-carry 1 takes `G3:1 + I3:1` at its carry in
+   (`manchester3or`: two parallel nfets on the h rail, two in series on the l rail), so the
+   OR2 stage is gone from the path; it stays only for the sum select of bit 4. The carry out is
+   one gate, `carry_select_d1` (`G8 + P8 (Cin_l G^0_7:0 + Cin_h G^1_7:0)`), in place of nine.
+2. **Sizing for the load** (`docs/domino.md`, "Sizing for the load"): each output's load and
+   the rule's choice are `reports/adder.md`, "Loads and drives". 56 instances take their `_x4`
+   variant, the six chain halves `_s2`, seven stay x1.
+3. **Input order**: the latest input next to the dynamic node in every stack but the sum
+   select's (same section; `tests/test_drive.py` checks every instance of the adder).
 
-- size for the load: a stronger output inverter (x2 or x4) on the Cin input gate, or Cin split
-  into two input gates, one for the I4 stacks and one for the sum selects;
-- put the latest input nearest the dynamic node: Cin at the top of the I4 stack;
-- fold the OR2 of G^1_3:0 into its neighbour (Manchester chain 2's gin, as a parallel pull-down)
-  where the z3 proofs of `docs/equations.md` still hold;
-- widen the Manchester pass nfets and the evaluate stacks of the sum select on the path, and
-  buffer the H fan-out of I4:1 and H4:1;
-- a skewed output inverter (high-skew, as `amrail__invhs_1`) on each domino stage: only the
-  rising edge of an output is on the evaluate path.
+After (`make adder` at commit d69db40, `reports/adder.md`): 7.7 FO4 at tt (579 ps, FO4 75 ps)
+and 8.4 FO4 at ss (928 ps), on a = 0x00, b = 0xFF, cin = 0, last rail s_h_6; every step right at
+both corners; 927 transistors (1067 before). The path at tt: an input gate (x4) 1.1 FO4, the
+G3:1 gate (x4) 2.3, Manchester chain 2 (s2) 2.5, the sum select (x4) 1.8. The step's target of
+at most 9 FO4 at tt is met; the project's target of 5 FO4 is not and stands in `unmet.toml`.
+The price: the clock's energy per add 1.86 pJ at tt against 1.23 pJ before (the feet x4), VPWR
+4.77 pJ against 4.48 pJ.
+
+What would shorten it further, not done: each of the four stages is now 1.1 to 2.5 FO4; the
+chain is the slowest (three pass nfets in series), then the G3:1 gate (a three-deep stack).
+Unfooted (D2) stages behind the input gates would drop the foot from every stack but need a
+delayed precharge clock ("Forms" in `docs/domino.md`).
 
 The static hs adder synthesised from `a + b + cin` by Yosys with the platform's script (ripple
 full adders) times at 1559 ps at tt in OpenSTA with the same load and wire estimate

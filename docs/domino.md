@@ -56,8 +56,7 @@ adder's own I3, Manchester-3 with an OR carry in and carry-select gate have a
 hand CDL in `cells/` and no layout yet (`amrail.cells.domino.PLANNED`): `make lib` does not
 solve them, `verilog/amrail.v` does not hold them (their models are
 `verilog/amrail_planned.v`), and each stands in `unmet.toml` until it has every view. They are
-simulated before layout (`make prelayout`, `reports/prelayout.md`, below; the three added for
-the carry select on Cin, `i3`, `manchester3or` and `carry_select`, not run yet). Every part is one of
+simulated before layout (`make prelayout`, `reports/prelayout.md`, below). Every part is one of
 the engine's cases (`make engine`, `reports/engine.md`; the parts of those three not run yet): built there from its hand CDL and checked
 (Magic, KLayout, LVS, OpenROAD pin access), it is not yet a library cell. The parts, with the
 transistors of each form (keepers included; D1 / D2):
@@ -73,7 +72,7 @@ transistors of each form (keepers included; D1 / D2):
 | `input_gate` | the cell itself (D1 only) | 13 | 13 |
 | `i3` | `i3_d1_h` (12), `i3_d1_l` (11) (D1 only) | 23 | 22 |
 | `manchester3or` | `manchester3or_d1_h`, `manchester3or_d1_l` (21 each), one chain per rail (D1 only) | 42 | 41 |
-| `carry_select` | the cell itself (D1 only) | 18 | 18 |
+| `carry_select` | the cell itself (D1 only) | 19 | 19 |
 
 The adder's own cells `i3`, `manchester3or` and `carry_select` (`docs/equations.md`, items 12
 and 13) have no D2 form: the adder is D1 throughout (one clock, and no delayed precharge clock,
@@ -319,6 +318,10 @@ cell engine.
 - `_s2`, the evaluate stack x2, for the pass chains (the Manchester cells): evaluate and pass
   nfets x2, foot x4, the precharge, internal precharge and keeper pfets x2 (the keeper holds
   against a stack twice as wide, the x1 cell's ratio), the output inverter's pfet x2.
+
+A variant keeps every device of its x1 cell, the internal precharge pfets included: `make
+prelayout` simulates it like the other planned cells (function, charge sharing, stopped clock
+at tt and ss) but does not sweep its roles; the sweeps of "Sizing" size the x1 cells.
 
 **The rule** (`amrail.block.adder_loads`; its table, for every domino output of the adder, is
 `reports/adder.md`, "Loads and drives").
