@@ -175,9 +175,11 @@ The adder as a schematic (`docs/domino.md`, "The adder's remaining cells"; `docs
 D1 only), built in parts of at most 21 transistors: the G3, H4, I4 and I3 gates one
 cell per rail (G3H4I4 is the G3, H4 and I4 gates, H8 the G3 and H4 gates on the upper nibble, I4 the I4 gates),
 G7:0 one cell per pseudo-carry, the Manchester-3 stage (and its form with an OR carry in) one
-cell per rail chain, the sum-select gate, the carry-select gate and the input gate whole. They have no layout yet and stay in the unmet list. Before
+cell per rail chain, the sum-select gate, the carry-select gate and the input gate whole; and
+20 drive variants the adder's loads ask for (`_x4`: output pfet and foot x4; `_s2`: the
+Manchester chains' stack x2; `docs/domino.md`, "Sizing for the load"). They have no layout yet and stay in the unmet list. Before
 layout (`make prelayout`, `reports/prelayout.md`), with the diffusion the engine draws, every one
-(but I3, the Manchester-3 with an OR carry in and the carry-select gate, not run yet) computes its model on every valid code at switch level and in ngspice at tt and ss, and meets
+computes its model on every valid code at switch level and in ngspice at tt and ss, and meets
 the keeper gates (charge sharing on the worst pairs, stopped clock 1 us); the smallest
 charge-sharing margin is 0.173 V (`h4_d1_l`, ss, gate 0.16 V). Eleven cells precharge one
 internal node per rail (without it each fails that gate at ss); the Manchester pass nfets are
@@ -188,15 +190,16 @@ measured yet (unmet list). The structural adder `block/amrail_adder8.v` (70 inst
 a carry select on Cin: each pseudo-carry is the carry assuming Cin = c, with I3:1 in place of
 I4:1 and the carry out one carry-select gate (`docs/equations.md`, items 12 and 13). It
 gives 131072 of 131072 vectors right in Icarus with no precharge failure (`make test`,
-`tests/test_mission.py`; `reports/adder.md` and `make adder` still hold the netlist before
-the carry select); a copy with two wires crossed gives wrong vectors (`tests/test_adder.py`). It holds 926 transistors, 110 of
-them keepers (counted in the cells' hand CDL); the reference paper's adder holds 606 and no keepers. Wired at transistor level
-before layout (`docs/adder.md`; `reports/adder.md`, "Transistor level before layout"), on the
-netlist before the carry select (80 instances, 1067 transistors; the present one not run yet), every
-chosen vector is right on every rail at tt and ss; the worst evaluate delay is 1308 ps at tt,
-17.4 FO4 of the same run (target 5 FO4: unmet list), shortest period 2.97 ns at tt and 4.59 ns
-at ss, 5.7 pJ per add with the clock at tt; the static hs adder synthesised by Yosys times at
-1559 ps in OpenSTA with the same load and wire estimate.
+`tests/test_mission.py`); a copy with two wires crossed gives wrong vectors (`tests/test_adder.py`). Each instance takes the drive its load asks for
+(`amrail.block.adder_loads`: 56 at `_x4`, the six chain halves at `_s2`, seven x1). It holds 927 transistors, 110 of
+them keepers (counted in the cells' CDL); the reference paper's adder holds 606 and no keepers. Wired at transistor level
+before layout (`docs/adder.md`; `reports/adder.md`, "Transistor level before layout", `make adder` at
+commit d69db40), every chosen vector is right on every rail at tt and ss; the worst evaluate
+delay is 579 ps at tt, 7.7 FO4 of the same run (928 ps, 8.4 FO4 at ss; 1308 ps, 17.4 FO4 at tt on
+the first netlist, every cell x1; the step's target of 9 FO4 met, the project's 5 FO4 not: unmet
+list), shortest period 1.47 ns at tt and 2.25 ns at ss, 6.6 pJ per add with the clock at tt;
+the static hs adder synthesised by Yosys times at 1559 ps in OpenSTA with the same load and wire
+estimate.
 
 Routing over the cells (`docs/template.md`, "Strip contacts"): in the sky130hs flow met1 is the
 block router's first layer, so the engine routes in li1 first. A strip contact's licon goes

@@ -352,3 +352,14 @@ among them. With I3:1 in place of I4:1 no stack takes cin twice (the x1 I4 gate'
 one net). The one stack that departs from the rule is the sum select: its c0/c1 rails (stage 3)
 stand under p, g and k (stage 2), because the two rails share the carry-select network there
 (12 evaluate nfets); with c0/c1 on top each rail needs its own (22).
+
+**Room for layout.** The keeper gate before layout is the one of "Keeper tests and faults" (the
+dynamic node at least 10 % VDD above its inverter's V_M), but a layout moves the margin: on the
+x1 `h4_d1_l` the diffusion model alone moved it by 50 mV at ss, and its wiring by more. Every
+cell the adder uses keeps at least 0.15 V above the gate at ss before layout: the least is
+`h4_d1_l_x4`, 0.317 V against the 0.16 V gate (its x1 cell: 0.173 V), then `i4_d1_l_x4`
+0.376 V and `carry_select_d1_x4` 0.398 V (`reports/prelayout.md`). The larger output inverter
+of an `_x4` cell adds its gate to the dynamic node, so the charge its stack borrows droops the
+node less. The check on the engine's extracted layout is not done for these cells: none of the
+variants and new cells has a layout the domino benches can extract yet (`reports/engine.md`),
+and each stands in `unmet.toml`.

@@ -1,6 +1,6 @@
 # The adder's cells before layout
 
-Written by `python -m amrail.char.prelayout --report reports/prelayout.md` at commit d69db40 with uncommitted changes in the work tree (ngspice CPU 1461 s). Every figure is measured on the hand CDL in `cells/` with the diffusion the cell engine draws (`amrail.char.domino_sizing.write_sized`); no wiring. These cells have no layout yet.
+Written by `python -m amrail.char.prelayout --report reports/prelayout.md` at commit d86cd57 with uncommitted changes in the work tree (ngspice CPU 1305 s). Every figure is measured on the hand CDL in `cells/` with the diffusion the cell engine draws (`amrail.char.domino_sizing.write_sized`); no wiring. These cells have no layout yet.
 
 - Function: every valid code, 2 ns precharge + evaluate each, inputs rising with clk (the input gate's x changing in the precharge), 5 fF per output (`amrail.char.domino`). t_eval / t_precharge worst over codes; energy per cycle mean over codes.
 - Keeper tests (`amrail.char.keeper`): V_M of each output inverter; charge sharing on every ordered pair of codes for a cell of at most 8 codes, else on the worst (previous code, code) pairs ranked from the evaluate network (`amrail.char.sharing`; the method agrees with every ordered pair on the library's cells, tests/test_sharing.py); droop = VDD - lowest dynamic-node voltage of an output that must stay low, margin = that voltage - V_M (gate 10 % VDD); stopped clock: clk high 1 us after each output's worst pair, the lowest end voltage of a node that must stay high (gate: within 10 mV of VDD).
@@ -179,43 +179,29 @@ Each role swept on the cell named (`amrail.char.prelayout.role_sweeps`), every o
 | pass nfet | manchester3_d2_h | 1 | 222.0 | 363.8 | 0.856 | 0.686 | 66.71 | 54.52 | met | **picked** |
 | internal precharge | g3_d1_h | 0 | 183.3 | 271.8 | -0.037 | -0.184 | 25.64 | 20.78 | FAIL |  |
 | internal precharge | g3_d1_h | 0.42 | 217.1 | 343.7 | 0.836 | 0.658 | 31.58 | 25.85 | met | **picked** |
-| internal precharge | g3_d1_h_x4 | 0 | 123.9 | 189.4 | 0.179 | 0.023 | 31.26 | 25.46 | FAIL |  |
-| internal precharge | g3_d1_h_x4 | 0.42 | 160.1 | 258.9 | 0.793 | 0.634 | 37.06 | 30.65 | met | **picked** |
 | internal precharge | g3_d1_l | 0 | 192.7 | 293.5 | -0.177 | -0.311 | 27.68 | 22.07 | FAIL |  |
 | internal precharge | g3_d1_l | 0.42 | 213.9 | 338.6 | 0.734 | 0.574 | 36.80 | 29.99 | met | **picked** |
-| internal precharge | g3_d1_l_x4 | 0 | 126.8 | 194.8 | 0.062 | -0.127 | 35.42 | 28.74 | FAIL |  |
-| internal precharge | g3_d1_l_x4 | 0.42 | 142.8 | 225.3 | 0.731 | 0.581 | 43.94 | 36.36 | met | **picked** |
 | internal precharge | g3_d2_h | 0 | 142.0 | 208.6 | 0.204 | 0.021 | 23.11 | 18.90 | FAIL |  |
 | internal precharge | g3_d2_h | 0.42 | 178.3 | 279.3 | 0.856 | 0.685 | 27.80 | 23.11 | met | **picked** |
 | internal precharge | g3_d2_l | 0 | 140.7 | 210.4 | 0.095 | -0.073 | 25.87 | 21.07 | FAIL |  |
 | internal precharge | g3_d2_l | 0.42 | 158.2 | 244.6 | 0.799 | 0.639 | 32.58 | 27.10 | met | **picked** |
 | internal precharge | h4_d1_h | 0 | 185.7 | 276.2 | -0.038 | -0.182 | 33.68 | 26.84 | FAIL |  |
 | internal precharge | h4_d1_h | 0.42 | 228.5 | 363.6 | 0.762 | 0.571 | 41.48 | 33.82 | met | **picked** |
-| internal precharge | h4_d1_h_x4 | 0 | 130.4 | 201.5 | 0.133 | -0.027 | 41.12 | 33.42 | FAIL |  |
-| internal precharge | h4_d1_h_x4 | 0.42 | 166.7 | 271.3 | 0.744 | 0.577 | 48.54 | 40.08 | met | **picked** |
 | internal precharge | h4_d1_l | 0 | 154.6 | 215.6 | -0.319 | -0.414 | 21.06 | 16.39 | FAIL |  |
 | internal precharge | h4_d1_l | 0.42 | 200.9 | 308.1 | 0.283 | 0.173 | 27.22 | 21.77 | met | **picked** |
 | internal precharge | h4_d1_l | 0.64 | 202.6 | 311.3 | 0.313 | 0.199 | 27.51 | 22.00 | met |  |
-| internal precharge | h4_d1_l_x4 | 0 | 123.4 | 184.1 | -0.175 | -0.297 | 26.99 | 21.72 | FAIL |  |
-| internal precharge | h4_d1_l_x4 | 0.42 | 157.0 | 250.2 | 0.439 | 0.317 | 32.58 | 26.71 | met | **picked** |
 | internal precharge | h4_d2_h | 0 | 149.8 | 223.4 | 0.160 | -0.019 | 30.32 | 24.74 | FAIL |  |
 | internal precharge | h4_d2_h | 0.42 | 187.4 | 292.4 | 0.811 | 0.631 | 36.31 | 30.15 | met | **picked** |
 | internal precharge | h4_d2_l | 0 | 142.8 | 208.6 | -0.071 | -0.233 | 19.83 | 16.05 | FAIL |  |
 | internal precharge | h4_d2_l | 0.42 | 174.5 | 272.8 | 0.537 | 0.399 | 24.25 | 20.02 | met | **picked** |
 | internal precharge | i3_d1_h | 0 | 160.8 | 241.4 | 0.131 | -0.049 | 19.51 | 15.70 | FAIL |  |
 | internal precharge | i3_d1_h | 0.42 | 172.1 | 265.6 | 0.901 | 0.732 | 25.10 | 20.71 | met | **picked** |
-| internal precharge | i3_d1_h_x4 | 0 | 104.0 | 156.6 | 0.364 | 0.215 | 25.72 | 20.93 | met | **picked** |
-| internal precharge | i3_d1_h_x4 | 0.42 | 122.7 | 192.5 | 0.834 | 0.681 | 31.00 | 25.69 | met |  |
 | internal precharge | i4_d1_h | 0 | 193.9 | 298.9 | -0.161 | -0.283 | 15.18 | 12.04 | FAIL |  |
 | internal precharge | i4_d1_h | 0.42 | 205.6 | 323.6 | 0.663 | 0.520 | 19.54 | 15.94 | met | **picked** |
-| internal precharge | i4_d1_h_x4 | 0 | 128.3 | 199.7 | 0.125 | -0.008 | 19.82 | 16.02 | FAIL |  |
-| internal precharge | i4_d1_h_x4 | 0.42 | 144.6 | 232.0 | 0.689 | 0.549 | 23.93 | 19.70 | met | **picked** |
 | internal precharge | i4_d2_h | 0 | 142.1 | 214.7 | 0.126 | -0.031 | 14.65 | 11.88 | FAIL |  |
 | internal precharge | i4_d2_h | 0.42 | 158.4 | 249.0 | 0.750 | 0.598 | 17.94 | 14.84 | met | **picked** |
 | internal precharge | sum_select_d1 | 0 | 181.7 | 283.2 | 0.278 | 0.122 | 48.93 | 39.73 | FAIL |  |
 | internal precharge | sum_select_d1 | 0.42 | 201.0 | 320.9 | 0.919 | 0.751 | 59.60 | 49.29 | met | **picked** |
-| internal precharge | sum_select_d1_x4 | 0 | 129.6 | 203.1 | 0.435 | 0.296 | 64.02 | 52.23 | met | **picked** |
-| internal precharge | sum_select_d1_x4 | 0.42 | 141.1 | 225.6 | 0.845 | 0.692 | 74.31 | 61.44 | met |  |
 | input inverter p | input_gate_d1 | 0.42 | 112.9 | 164.1 | 0.919 | 0.752 | 45.65 | 37.00 | met | **picked** |
 | input inverter p | input_gate_d1 | 0.84 | 111.3 | 160.9 | 0.919 | 0.752 | 46.07 | 37.35 | met |  |
 | input inverter p | input_gate_d1 | 1.18 | 111.3 | 160.9 | 0.919 | 0.752 | 46.39 | 37.63 | met |  |
