@@ -257,3 +257,51 @@ def test_input_order_check_catches_a_latest_input_under_another(tmp_path):
     (d / "carry_select_d1_x4.cdl").write_text(text)
     bad = order_problems(d)
     assert bad and all(b.startswith("u_cout") for b in bad) and any("MH2 (cin_l" in b for b in bad)
+
+
+# ------------------------------------------------------------------ an independent check of the loads
+
+
+def test_pin_load_matches_a_charge_measurement(chosen, tmp_path):
+    """The loads table's C pins of the heaviest net against ngspice: the sink instances (their
+    cells as the adder netlist writes them, with diffusion) alone in a deck, every other input
+    low, the net ramped over VDD by an ideal source; its charge / VDD.  Within 15 %: the
+    table counts the gate alone, the deck adds overlap and the bias of the stacks' nodes; a
+    factor of 2 or the wrong pins fail.  clk is high (evaluate, when a domino input rises): the
+    foot is on, so the stacks' lower nodes sit at ground as in the table's bench."""
+    from amrail.sim import ngspice
+    caps, nl, (rows, drives, chains) = chosen
+    models, _ = A.read_models()
+    row = max(rows, key=lambda r: r.c_pins)
+    v = ngspice.vdd("tt_025C_1v80")
+    lines = [f".include {nl.path}", f"VPWR vpwr 0 {v:g}", f"VN n 0 PWL(0 0 100p 0 300p {v:g} 2n {v:g})"]
+    k = 0
+    for sink in row.sinks:
+        inst, pin = sink.split(".")
+        if inst.startswith("bench"):
+            continue
+        cell, pins = nl.instances[inst]
+        sub = cdl.read(CELLS / f"{cell}.cdl", f"amrail__{cell}")
+        nets = []
+        for p in sub.ports:
+            if p in ("VPWR", "VPB"):
+                nets.append("vpwr")
+            elif p in ("VGND", "VNB"):
+                nets.append("0")
+            elif p == pin:
+                nets.append("n")
+            elif p == "clk":
+                nets.append("vpwr")
+            elif p in models[cell].outputs:
+                nets.append(f"o{k}_{p}")
+            else:
+                nets.append("0")
+        lines.append(f"X{k} " + " ".join(nets) + f" amrail__{cell}")
+        k += 1
+    lines += [".tran 1p 2n", ".measure tran q INTEG i(VN) from=0 to=2n", ""]
+    r = ngspice.simulate("\n".join(lines), "tt_025C_1v80", tmp_path, "pins", timeout=None, cpu=120)
+    assert "q" in r.values, r.log
+    c = -r.values["q"] / v
+    assert k >= 3 and row.c_pins > 0
+    print(f"{row.net}: {k} pins, table {row.c_pins * 1e15:.2f} fF, charge {c * 1e15:.2f} fF")
+    assert c == pytest.approx(row.c_pins, rel=0.15), (row.net, c, row.c_pins)
