@@ -68,7 +68,7 @@ Cells with a hand CDL and no layout yet (planned): carry_select_d1_x4, g3_d1_h_x
 
 ## Transistor level before layout
 
-Measured by `python -m amrail.block.adder_bench --out build/adder --data build/adder/data.json --report reports/adder.md --jobs 3` at commit d69db40 with uncommitted changes in the work tree: the netlist `amrail_adder8.spice` (written by `amrail.block.adder_spice` from `block/amrail_adder8.v` and `cells/*.cdl`, sha256 3caaa1225b51) in ngspice, one thread per run.
+Measured by `python -m amrail.block.adder_bench --out build/adder --data build/adder/data.json --report reports/adder.md --jobs 3` at commit d69db40 with uncommitted changes in the work tree; this section written from its data by `python -m amrail.block.adder_bench --out build/adder --report reports/adder.md --from-data build/adder/data.json` at commit fe6390e: the netlist `amrail_adder8.spice` (written by `amrail.block.adder_spice` from `block/amrail_adder8.v` and `cells/*.cdl`, sha256 3caaa1225b51) in ngspice, one thread per run.
 
 The bench (`amrail.block.adder_bench`): the hand CDL of every cell with the diffusion the cell engine draws; no layout, no extracted wiring.  Wire: 2.089 fF per input pin on every net (15.34 um of met2 at 0.1362 fF/um, the sky130hs platform's signal-wire figure; 15.34 um is a third of the side of a 46.0 um square holding 927 transistors at 1.598 um^2 each, the built domino cells' LEF area per transistor, at 70% utilisation: a stated guess, not an extraction).  Each output rail drives 4 `amrail__inv_1` (hand CDL).  clk and the inputs: 50 ps ramps from ideal sources (no clock tree); the inputs change a quarter of the precharge after clk falls.  Largest time step 10 ps.  FO4: the third of five `amrail__inv_1` (hand CDL), each driving four, in the same run on its own supply; the mean of its rise and fall delays.
 
@@ -385,7 +385,7 @@ Before, the path at ss_100C_1v60 (a=0xFF b=0x00 cin=1, last rail s_l_6):
 | u_sum7 | sum_select_d1 | 344 | 3.1 |
 
 Transistors: 927 after (110 of them keepers), 1067 before (128 keepers); counted in the hand CDL of every instance's cell.
-Cell area from site counts (`reports/engine.md`, sites x 0.48 um x 3.33 um): 94.3 um^2 for the 7 of 69 instances whose cell the engine has built; the others have no site count yet (their cells do not route or are not built), so the adder's area is not reported whole.
+Cell area from site counts (`reports/engine.md`, sites x 0.48 um x 3.33 um): 1149.2 um^2 for the 47 of 69 instances whose cell the engine has built; the others have no site count yet (their cells do not route or are not built), so the adder's area is not reported whole.
 
 ### The targets
 
