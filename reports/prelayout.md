@@ -1,6 +1,6 @@
 # The adder's cells before layout
 
-Written by `python -m amrail.char.prelayout --report reports/prelayout.md` at commit d86cd57 with uncommitted changes in the work tree (ngspice CPU 1305 s). Every figure is measured on the hand CDL in `cells/` with the diffusion the cell engine draws (`amrail.char.domino_sizing.write_sized`); no wiring. These cells have no layout yet.
+Written by `python -m amrail.char.prelayout --report reports/prelayout.md` at commit 53ecac3 (ngspice CPU 1229 s). Every figure is measured on the hand CDL in `cells/` with the diffusion the cell engine draws (`amrail.char.domino_sizing.write_sized`); no wiring. These cells have no layout yet.
 
 - Function: every valid code, 2 ns precharge + evaluate each, inputs rising with clk (the input gate's x changing in the precharge), 5 fF per output (`amrail.char.domino`). t_eval / t_precharge worst over codes; energy per cycle mean over codes.
 - Keeper tests (`amrail.char.keeper`): V_M of each output inverter; charge sharing on every ordered pair of codes for a cell of at most 8 codes, else on the worst (previous code, code) pairs ranked from the evaluate network (`amrail.char.sharing`; the method agrees with every ordered pair on the library's cells, tests/test_sharing.py); droop = VDD - lowest dynamic-node voltage of an output that must stay low, margin = that voltage - V_M (gate 10 % VDD); stopped clock: clk high 1 us after each output's worst pair, the lowest end voltage of a node that must stay high (gate: within 10 mV of VDD).
