@@ -292,7 +292,8 @@ def test_chained_pieces_are_the_benchs_walk():
         assert whole == K.pair_sequence(cell)
     pieces = S.chained_pieces(codes(logic_of("g3_d1_h")))
     assert [len(s) - 1 for s in pieces] == [S.PIECE_PAIRS] * 8
-    assert S.sixty_four() == ["g3_d1_h", "g3_d1_l", "g3_d2_h", "g3_d2_l"]
+    assert S.sixty_four() == ["g3_d1_h", "g3_d1_h_x4", "g3_d1_l", "g3_d1_l_x4", "g3_d2_h", "g3_d2_l",
+                             "i3_d1_h", "i3_d1_h_x4", "i3_d1_l", "i3_d1_l_x4"]
     with pytest.raises(ValueError, match="max_pairs 0 < 1"):
         S.chained_pieces(codes(logic_of("and2_d1")), 0)
 

@@ -1,8 +1,8 @@
 # Charge sharing: the method's candidates against every ordered pair
 
-Written by `python -m amrail.char.sharing --out build/sharing --report reports/sharing.md --jobs 8` at commit 72e452b. Whole command: wall 287 s, CPU 1278 s (ngspice 1264 s, one thread a run, at most 8 at once).
+Written by `python -m amrail.char.sharing --out build/sharing --report reports/sharing.md --jobs 8` at commit c4b9ea0. Whole command: wall 233 s, CPU 1149 s (ngspice 1138 s, one thread a run, at most 8 at once).
 
-Verdict: 42 of 44 (cell, output, corner) comparisons agree within 2 mV; they DISAGREE on g3_d2_l g3_l tt_025C_1v80 (+4.92 mV), g3_d2_l g3_l ss_100C_1v60 (+2.81 mV); every output of and2_d1, and2_d2, ao21_d1, ao21_d2, g3_d1_h, g3_d1_l, g3_d2_h, gpk_d1_g, gpk_d1_k, gpk_d1_p, gpk_d2_g, gpk_d2_k, gpk_d2_p, or2_d1, or2_d2 agrees at every corner.
+Verdict: 54 of 56 (cell, output, corner) comparisons agree within 2 mV; they DISAGREE on g3_d2_l g3_l tt_025C_1v80 (+4.92 mV), g3_d2_l g3_l ss_100C_1v60 (+2.81 mV); every output of and2_d1, and2_d2, ao21_d1, ao21_d2, g3_d1_h, g3_d1_h_x4, g3_d1_l, g3_d1_l_x4, g3_d2_h, gpk_d1_g, gpk_d1_k, gpk_d1_p, gpk_d2_g, gpk_d2_k, gpk_d2_p, i3_d1_h, i3_d1_h_x4, i3_d1_l, i3_d1_l_x4, or2_d1, or2_d2 agrees at every corner.
 
 ## The method
 
@@ -12,7 +12,7 @@ The bench: the keeper bench's charge-sharing test (`amrail.char.keeper`, test 2:
 
 ## Library cells at tt_025C_1v80
 
-The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; the method's walk holds 46 candidate pairs.  ngspice CPU: exhaustive walk 20.8 s, method's walk 10.9 s; wall 22.4 s.
+The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; the method's walk holds 46 candidate pairs.  ngspice CPU: exhaustive walk 6.9 s, method's walk 3.3 s; wall 7.0 s.
 
 | cell | output | exhaustive worst pair | node min (V) | method's worst candidate | candidate | its node min (V) | difference (mV) | rank of the exhaustive worst | candidates in the exhaustive walk (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; t
 
 ## Library cells at ss_100C_1v60
 
-The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; the method's walk holds 46 candidate pairs.  ngspice CPU: exhaustive walk 21.9 s, method's walk 12.2 s; wall 26.4 s.
+The 12 library domino cells (`amrail.cells.domino.DOMINO`): 288 ordered pairs; the method's walk holds 46 candidate pairs.  ngspice CPU: exhaustive walk 7.5 s, method's walk 4.4 s; wall 8.5 s.
 
 | cell | output | exhaustive worst pair | node min (V) | method's worst candidate | candidate | its node min (V) | difference (mV) | rank of the exhaustive worst | candidates in the exhaustive walk (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -67,16 +67,28 @@ The planned cells with 64 valid codes (`amrail.cells.domino.PLANNED`), every ord
 | cell | output | exhaustive worst pair | node min (V) | method's worst candidate | candidate | its node min (V) | difference (mV) | rank of the exhaustive worst | candidates in the exhaustive walk (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
 | g3_d1_h | g3_h | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | 1.7165 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | #1 | 1.7165 | +0.00 | 1 | 1.7165 | agree |
+| g3_d1_h_x4 | g3_h | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | 1.7484 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | #1 | 1.7484 | +0.00 | 1 | 1.7484 | agree |
 | g3_d1_l | g3_l | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | 1.6140 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | #1 | 1.6140 | +0.00 | 1 | 1.6140 | agree |
+| g3_d1_l_x4 | g3_l | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | 1.6858 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | #1 | 1.6858 | +0.00 | 1 | 1.6858 | agree |
 | g3_d2_h | g3_h | (a1_h b1_l a2_h b2_l a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | 1.7555 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | #1 | 1.7566 | +1.08 | 65-72 (8 tied) | 1.7566 | agree |
 | g3_d2_l | g3_l | (a1_h b1_h a2_l b2_l a3_l b3_h) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | 1.6949 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | #1 | 1.6998 | +4.92 | 35-41 (7 tied) | 1.6998 | DISAGREE |
+| i3_d1_h | i3_h | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_l b1_l a2_h b2_l a3_h b3_l) | 1.7818 | (a1_h b1_h a2_h b2_h a3_l b3_l) -> (a1_l b1_l a2_h b2_l a3_h b3_l) | #1 | 1.7819 | +0.10 | 5-16 (12 tied) | 1.7819 | agree |
+| i3_d1_h_x4 | i3_h | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_l b1_l a2_h b2_l a3_h b3_l) | 1.7898 | (a1_h b1_h a2_h b2_h a3_l b3_l) -> (a1_l b1_l a2_h b2_l a3_h b3_l) | #1 | 1.7899 | +0.11 | 5-16 (12 tied) | 1.7899 | agree |
+| i3_d1_l | i3_l | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_l b1_h a2_l b2_h a3_l b3_h) | 1.4585 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_l b1_h a2_l b2_h a3_l b3_h) | #1 | 1.4585 | +0.00 | 1 | 1.4585 | agree |
+| i3_d1_l_x4 | i3_l | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_l b1_h a2_l b2_h a3_l b3_h) | 1.5916 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_l b1_h a2_l b2_h a3_l b3_h) | #1 | 1.5916 | +0.00 | 1 | 1.5916 | agree |
 
 | cell | ordered pairs | pieces | exhaustive walk ngspice CPU (s) | method's walk ngspice CPU (s) | candidate pairs | wall (s) | run |
 |---|---|---|---|---|---|---|---|
-| g3_d1_h | 4096 | 8 | 153.9 | 7.7 | 3 | 38.1 | ran |
-| g3_d1_l | 4096 | 8 | 147.1 | 6.8 | 3 | 28.5 | ran |
-| g3_d2_h | 4096 | 8 | 127.8 | 5.7 | 3 | 24.8 | ran |
-| g3_d2_l | 4096 | 8 | 149.3 | 7.1 | 3 | 29.4 | ran |
+| g3_d1_h | 4096 | 8 | 50.8 | 2.6 | 3 | 10.4 | ran |
+| g3_d1_h_x4 | 4096 | 8 | 53.6 | 2.7 | 3 | 10.3 | ran |
+| g3_d1_l | 4096 | 8 | 53.5 | 2.9 | 3 | 11.1 | ran |
+| g3_d1_l_x4 | 4096 | 8 | 56.4 | 3.4 | 3 | 12.4 | ran |
+| g3_d2_h | 4096 | 8 | 57.3 | 2.4 | 3 | 10.7 | ran |
+| g3_d2_l | 4096 | 8 | 53.7 | 3.3 | 3 | 11.9 | ran |
+| i3_d1_h | 4096 | 8 | 49.6 | 2.8 | 3 | 10.3 | ran |
+| i3_d1_h_x4 | 4096 | 8 | 50.0 | 2.9 | 3 | 10.1 | ran |
+| i3_d1_l | 4096 | 8 | 48.6 | 2.1 | 3 | 9.5 | ran |
+| i3_d1_l_x4 | 4096 | 8 | 53.9 | 2.7 | 3 | 12.9 | ran |
 
 ## 64-code planned cells at ss_100C_1v60
 
@@ -85,16 +97,28 @@ The planned cells with 64 valid codes (`amrail.cells.domino.PLANNED`), every ord
 | cell | output | exhaustive worst pair | node min (V) | method's worst candidate | candidate | its node min (V) | difference (mV) | rank of the exhaustive worst | candidates in the exhaustive walk (V) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
 | g3_d1_h | g3_h | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | 1.5060 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | #1 | 1.5060 | +0.00 | 1 | 1.5060 | agree |
+| g3_d1_h_x4 | g3_h | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | 1.5410 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | #1 | 1.5410 | +0.00 | 1 | 1.5410 | agree |
 | g3_d1_l | g3_l | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | 1.4222 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | #1 | 1.4222 | +0.00 | 1 | 1.4222 | agree |
+| g3_d1_l_x4 | g3_l | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | 1.4884 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | #1 | 1.4884 | +0.00 | 1 | 1.4884 | agree |
 | g3_d2_h | g3_h | (a1_h b1_l a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | 1.5496 | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_h b1_l a2_h b2_l a3_h b3_l) | #1 | 1.5507 | +1.07 | 2-4 (3 tied) | 1.5507 | agree |
 | g3_d2_l | g3_l | (a1_h b1_h a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | 1.5022 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_h b1_h a2_l b2_h a3_l b3_h) | #1 | 1.5050 | +2.81 | 11-16 (6 tied) | 1.5050 | DISAGREE |
+| i3_d1_h | i3_h | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_l b1_l a2_h b2_l a3_h b3_l) | 1.5800 | (a1_h b1_h a2_h b2_h a3_l b3_l) -> (a1_l b1_l a2_h b2_l a3_h b3_l) | #1 | 1.5802 | +0.17 | 5-16 (12 tied) | 1.5802 | agree |
+| i3_d1_h_x4 | i3_h | (a1_h b1_h a2_h b2_h a3_h b3_h) -> (a1_l b1_l a2_h b2_l a3_h b3_l) | 1.5883 | (a1_h b1_h a2_h b2_h a3_l b3_l) -> (a1_l b1_l a2_h b2_l a3_h b3_l) | #1 | 1.5885 | +0.15 | 5-16 (12 tied) | 1.5885 | agree |
+| i3_d1_l | i3_l | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_l b1_h a2_l b2_h a3_l b3_h) | 1.2137 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_l b1_h a2_l b2_h a3_l b3_h) | #1 | 1.2137 | +0.00 | 1 | 1.2137 | agree |
+| i3_d1_l_x4 | i3_l | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_l b1_h a2_l b2_h a3_l b3_h) | 1.3673 | (a1_l b1_l a2_l b2_l a3_l b3_l) -> (a1_l b1_h a2_l b2_h a3_l b3_h) | #1 | 1.3673 | +0.00 | 1 | 1.3673 | agree |
 
 | cell | ordered pairs | pieces | exhaustive walk ngspice CPU (s) | method's walk ngspice CPU (s) | candidate pairs | wall (s) | run |
 |---|---|---|---|---|---|---|---|
-| g3_d1_h | 4096 | 8 | 155.2 | 9.0 | 3 | 35.5 | ran |
-| g3_d1_l | 4096 | 8 | 129.7 | 5.1 | 3 | 23.5 | ran |
-| g3_d2_h | 4096 | 8 | 141.8 | 7.9 | 3 | 28.7 | ran |
-| g3_d2_l | 4096 | 8 | 138.6 | 5.1 | 3 | 25.8 | ran |
+| g3_d1_h | 4096 | 8 | 58.3 | 2.7 | 3 | 12.5 | ran |
+| g3_d1_h_x4 | 4096 | 8 | 58.6 | 2.6 | 3 | 11.2 | ran |
+| g3_d1_l | 4096 | 8 | 52.8 | 2.4 | 3 | 10.0 | ran |
+| g3_d1_l_x4 | 4096 | 8 | 54.4 | 2.2 | 3 | 10.2 | ran |
+| g3_d2_h | 4096 | 8 | 57.8 | 3.2 | 3 | 12.1 | ran |
+| g3_d2_l | 4096 | 8 | 54.9 | 2.5 | 3 | 10.4 | ran |
+| i3_d1_h | 4096 | 8 | 49.2 | 2.9 | 3 | 10.5 | ran |
+| i3_d1_h_x4 | 4096 | 8 | 51.9 | 2.3 | 3 | 9.9 | ran |
+| i3_d1_l | 4096 | 8 | 51.5 | 2.2 | 3 | 9.6 | ran |
+| i3_d1_l_x4 | 4096 | 8 | 46.5 | 2.3 | 3 | 9.7 | ran |
 
 ## The method's CPU time per planned cell
 
@@ -102,26 +126,51 @@ The planned cells with 64 valid codes (`amrail.cells.domino.PLANNED`), every ord
 
 | cell | codes | outputs | candidate pairs | analysis CPU (s) |
 |---|---|---|---|---|
-| g3_d1_h | 64 | g3_h | 3 | 0.014 |
-| g3_d1_l | 64 | g3_l | 3 | 0.011 |
-| g3_d2_h | 64 | g3_h | 3 | 0.013 |
-| g3_d2_l | 64 | g3_l | 3 | 0.011 |
+| carry_select_d1 | 24 | co_h co_l | 6 | 0.003 |
+| carry_select_d1_x4 | 24 | co_h co_l | 6 | 0.031 |
+| g3_d1_h | 64 | g3_h | 3 | 0.009 |
+| g3_d1_h_x4 | 64 | g3_h | 3 | 0.010 |
+| g3_d1_l | 64 | g3_l | 3 | 0.006 |
+| g3_d1_l_x4 | 64 | g3_l | 3 | 0.012 |
+| g3_d2_h | 64 | g3_h | 3 | 0.008 |
+| g3_d2_l | 64 | g3_l | 3 | 0.007 |
 | g70_d1_c0 | 8 | c0_h c0_l | 6 | 0.001 |
-| g70_d1_c1 | 16 | c1_h c1_l | 6 | 0.002 |
+| g70_d1_c0_x4 | 8 | c0_h c0_l | 6 | 0.001 |
+| g70_d1_c1 | 16 | c1_h c1_l | 6 | 0.001 |
+| g70_d1_c1_x4 | 16 | c1_h c1_l | 6 | 0.001 |
 | g70_d2_c0 | 8 | c0_h c0_l | 6 | 0.001 |
-| g70_d2_c1 | 16 | c1_h c1_l | 6 | 0.002 |
-| h4_d1_h | 256 | h4_h | 3 | 0.127 |
-| h4_d1_l | 256 | h4_l | 3 | 0.253 |
-| h4_d2_h | 256 | h4_h | 3 | 0.164 |
-| h4_d2_l | 256 | h4_l | 3 | 0.204 |
-| i4_d1_h | 256 | i4_h | 3 | 0.223 |
-| i4_d1_l | 256 | i4_l | 3 | 0.127 |
-| i4_d2_h | 256 | i4_h | 3 | 0.239 |
-| i4_d2_l | 256 | i4_l | 3 | 0.125 |
-| input_gate_d1 | 2 | y_h y_l | 2 | 0.001 |
-| manchester3_d1_h | 54 | c0_h c1_h c2_h | 9 | 0.023 |
-| manchester3_d1_l | 54 | c0_l c1_l c2_l | 7 | 0.023 |
-| manchester3_d2_h | 54 | c0_h c1_h c2_h | 9 | 0.023 |
-| manchester3_d2_l | 54 | c0_l c1_l c2_l | 8 | 0.022 |
-| sum_select_d1 | 24 | s_h s_l | 6 | 0.006 |
-| sum_select_d2 | 24 | s_h s_l | 6 | 0.006 |
+| g70_d2_c1 | 16 | c1_h c1_l | 6 | 0.001 |
+| gpk_d1_g_x4 | 4 | g | 3 | 0.000 |
+| gpk_d1_k_x4 | 4 | k | 3 | 0.000 |
+| gpk_d1_p_x4 | 4 | p | 3 | 0.000 |
+| h4_d1_h | 256 | h4_h | 3 | 0.061 |
+| h4_d1_h_x4 | 256 | h4_h | 3 | 0.080 |
+| h4_d1_l | 256 | h4_l | 3 | 0.052 |
+| h4_d1_l_x4 | 256 | h4_l | 3 | 0.052 |
+| h4_d2_h | 256 | h4_h | 3 | 0.044 |
+| h4_d2_l | 256 | h4_l | 3 | 0.052 |
+| i3_d1_h | 64 | i3_h | 3 | 0.004 |
+| i3_d1_h_x4 | 64 | i3_h | 3 | 0.004 |
+| i3_d1_l | 64 | i3_l | 3 | 0.004 |
+| i3_d1_l_x4 | 64 | i3_l | 3 | 0.004 |
+| i4_d1_h | 256 | i4_h | 3 | 0.091 |
+| i4_d1_h_x4 | 256 | i4_h | 3 | 0.062 |
+| i4_d1_l | 256 | i4_l | 3 | 0.034 |
+| i4_d1_l_x4 | 256 | i4_l | 3 | 0.034 |
+| i4_d2_h | 256 | i4_h | 3 | 0.059 |
+| i4_d2_l | 256 | i4_l | 3 | 0.033 |
+| input_gate_d1 | 2 | y_h y_l | 2 | 0.000 |
+| input_gate_d1_x4 | 2 | y_h y_l | 2 | 0.000 |
+| manchester3_d1_h | 54 | c0_h c1_h c2_h | 9 | 0.006 |
+| manchester3_d1_h_s2 | 54 | c0_h c1_h c2_h | 9 | 0.008 |
+| manchester3_d1_l | 54 | c0_l c1_l c2_l | 7 | 0.006 |
+| manchester3_d1_l_s2 | 54 | c0_l c1_l c2_l | 7 | 0.007 |
+| manchester3_d2_h | 54 | c0_h c1_h c2_h | 9 | 0.006 |
+| manchester3_d2_l | 54 | c0_l c1_l c2_l | 8 | 0.006 |
+| manchester3or_d1_h | 108 | c0_h c1_h c2_h | 9 | 0.022 |
+| manchester3or_d1_h_s2 | 108 | c0_h c1_h c2_h | 9 | 0.022 |
+| manchester3or_d1_l | 108 | c0_l c1_l c2_l | 8 | 0.025 |
+| manchester3or_d1_l_s2 | 108 | c0_l c1_l c2_l | 8 | 0.025 |
+| sum_select_d1 | 24 | s_h s_l | 6 | 0.002 |
+| sum_select_d1_x4 | 24 | s_h s_l | 6 | 0.002 |
+| sum_select_d2 | 24 | s_h s_l | 6 | 0.002 |
