@@ -305,3 +305,23 @@ def test_pin_load_matches_a_charge_measurement(chosen, tmp_path):
     assert k >= 3 and row.c_pins > 0
     print(f"{row.net}: {k} pins, table {row.c_pins * 1e15:.2f} fF, charge {c * 1e15:.2f} fF")
     assert c == pytest.approx(row.c_pins, rel=0.15), (row.net, c, row.c_pins)
+
+
+# ------------------------------------------------------------------ after layout
+
+
+ADDER_CHANGED = tuple(sorted(set(VARIANTS) | {"i3_d1_h", "i3_d1_l", "manchester3or_d1_h", "manchester3or_d1_l",
+                                              "carry_select_d1"}))
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_changed_cells_meet_the_keeper_gates_after_extraction(corner):
+    """Every cell this sizing added or widened, after Magic extraction of its layout (with its
+    wiring), meets function and every keeper gate in reports/domino.md (make domino, library
+    cells only).  None is a library cell yet: the row in unmet.toml says so."""
+    text = (REPO / "reports" / "domino.md").read_text()
+    sec = text.split(f"## {corner}", 1)[1].split("\n## ", 1)[0]
+    rows = {l.split("|")[1].strip(): l for l in sec.splitlines() if l.startswith("| ")}
+    missing = [c for c in ADDER_CHANGED if c not in rows]
+    failing = [c for c in ADDER_CHANGED if c in rows and not rows[c].rstrip().endswith("| met |")]
+    assert not missing and not failing, (missing, failing)

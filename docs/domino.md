@@ -57,7 +57,7 @@ hand CDL in `cells/` and no layout yet (`amrail.cells.domino.PLANNED`): `make li
 solve them, `verilog/amrail.v` does not hold them (their models are
 `verilog/amrail_planned.v`), and each stands in `unmet.toml` until it has every view. They are
 simulated before layout (`make prelayout`, `reports/prelayout.md`, below). Every part is one of
-the engine's cases (`make engine`, `reports/engine.md`; the parts of those three not run yet): built there from its hand CDL and checked
+the engine's cases (`make engine`, `reports/engine.md`; of the three added for the carry select, `i3_d1_h`, `i3_d1_l` and `manchester3or_d1_l` build clean, `manchester3or_d1_h` and `carry_select_d1` do not route): built there from its hand CDL and checked
 (Magic, KLayout, LVS, OpenROAD pin access), it is not yet a library cell. The parts, with the
 transistors of each form (keepers included; D1 / D2):
 
@@ -360,6 +360,7 @@ cell the adder uses keeps at least 0.15 V above the gate at ss before layout: th
 `h4_d1_l_x4`, 0.317 V against the 0.16 V gate (its x1 cell: 0.173 V), then `i4_d1_l_x4`
 0.376 V and `carry_select_d1_x4` 0.398 V (`reports/prelayout.md`). The larger output inverter
 of an `_x4` cell adds its gate to the dynamic node, so the charge its stack borrows droops the
-node less. The check on the engine's extracted layout is not done for these cells: none of the
-variants and new cells has a layout the domino benches can extract yet (`reports/engine.md`),
-and each stands in `unmet.toml`.
+node less. The check after extraction is not done for these cells: `i3_d1_h`, `i3_d1_l`,
+`manchester3or_d1_l` and seven variants have an engine layout (`reports/engine.md`), the others
+do not route, and the domino benches after extraction (`make domino`) run on library cells
+only; the check stands in `unmet.toml`.
