@@ -308,22 +308,14 @@ def test_report_summary_is_the_worst_step_not_the_best():
         assert float(row.group(3)) == pytest.approx(float(row.group(1)) / float(row.group(2)), abs=0.06)
 
 
-def test_report_target_line_is_the_worst_tt_delay_in_fo4():
+@pytest.mark.parametrize("target", [B.TARGET_FO4, B.STEP_FO4], ids=["project", "step"])
+def test_report_target_line_is_the_worst_tt_delay_in_fo4(target):
     sec = _section()
-    m = re.search(r"At most 5 FO4 at tt before layout .*?: ([\d.]+) FO4 measured, (met|not met)", sec)
+    m = re.search(rf"At most {target:g} FO4 at tt before layout .*?: ([\d.]+) FO4 measured, (met|not met)", sec)
     row = re.search(rf"^\| {TT} \| [\d.]+ \| \d+ of \d+ \| (\d+) \| (\d+) \|", sec, re.M)
     assert m and row
     assert float(m.group(1)) == pytest.approx(float(row.group(1)) / float(row.group(2)), abs=0.06)
-    assert (m.group(2) == "met") == (float(m.group(1)) <= B.TARGET_FO4)
-
-
-def test_report_step_target_line_is_the_worst_tt_delay_in_fo4():
-    sec = _section()
-    m = re.search(r"At most 9 FO4 at tt before layout .*?: ([\d.]+) FO4 measured, (met|not met)", sec)
-    row = re.search(rf"^\| {TT} \| [\d.]+ \| \d+ of \d+ \| (\d+) \| (\d+) \|", sec, re.M)
-    assert m and row
-    assert float(m.group(1)) == pytest.approx(float(row.group(1)) / float(row.group(2)), abs=0.06)
-    assert (m.group(2) == "met") == (float(m.group(1)) <= B.STEP_FO4)
+    assert (m.group(2) == "met") == (float(m.group(1)) <= target)
 
 
 def test_report_before_and_after_rows_hold_the_first_run_and_this_one():

@@ -51,8 +51,9 @@ L_REF = 0.15
 
 def gate_caps(corner: str, wd: Path | str) -> dict[str, float]:
     """{'n': F/um, 'p': F/um}: gate capacitance per um of W at ``corner`` (module docstring)."""
+    from ..char.domino_sizing import SD_CONTACTED as c
     v = ngspice.vdd(corner)
-    sd = f"ad={W_REF * 0.29:g} as={W_REF * 0.29:g} pd={2 * (W_REF + 0.29):g} ps={2 * (W_REF + 0.29):g}"
+    sd = f"ad={W_REF * c:g} as={W_REF * c:g} pd={2 * (W_REF + c):g} ps={2 * (W_REF + c):g}"
     body = "\n".join([
         f"XN 0 gn 0 0 sky130_fd_pr__nfet_01v8 w={W_REF:g} l={L_REF:g} {sd}",
         f"XP vp gp vp vp sky130_fd_pr__pfet_01v8 w={W_REF:g} l={L_REF:g} {sd}",
@@ -210,7 +211,7 @@ def kinds(rows: list[Load], chains: set[str]) -> dict[str, str]:
                                 f"variant's output pfet x{S2_INVP:g}")
             out[inst] = "s2"
         else:
-            out[inst] = DRV.name("", d).lstrip("_")
+            out[inst] = f"x{d}" if d > 1 else ""
     return out
 
 

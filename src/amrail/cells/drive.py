@@ -34,15 +34,23 @@ SCALE = {
     "x4": {"invp": 4.0, "foot": 4.0, "pre": 2.0},
     "s2": {"eval": 2.0, "foot": 4.0, "pre": 2.0, "keeper": 2.0, "pint": 2.0, "invp": 2.0},
 }
-_ROLES = (("keeper", "MKP_"), ("pint", "MPI_"), ("pre", "MPRE_"), ("invn", "MIN_"), ("invp", "MIP_"),
-          ("foot", "MFT"), ("xinv", "MIX"), ("eval", "M"))
+# amrail.char.domino_sizing's roles by device name, as SCALE names them; and the devices that
+# naming leaves out: internal precharge (MPI_*), the Manchester pass nfets (MPS_*, evaluate
+# nfets here) and the input gate's static inverter (MIX*)
+_NAMED = {"precharge": "pre", "evaluate": "eval", "foot": "foot", "keeper": "keeper", "inv_n": "invn",
+          "inv_p": "invp"}
+_OTHER = (("MPI_", "pint"), ("MPS_", "eval"), ("MIX", "xinv"))
 _SUFFIX = re.compile(r"^(?P<base>.+)_(?P<k>x\d+|s\d+)$")
 _CARD = re.compile(r"^(?P<head>M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+.*?\bW=)(?P<w>[0-9.]+)(?P<tail>.*)$", re.I)
 
 
 def role(device: str) -> str:
-    for r, prefix in _ROLES:
-        if device.startswith(prefix):
+    from ..char.domino_sizing import named_role
+    r = named_role(device)
+    if r:
+        return _NAMED[r]
+    for prefix, r in _OTHER:
+        if device.upper().startswith(prefix):
             return r
     raise ValueError(f"device {device}: no role")
 
