@@ -35,7 +35,8 @@ block: venv
 	$(PY) -m amrail.block --out build/block --report reports/block.md
 
 solver: venv
-	$(PY) -m amrail.place --report reports/solver.md tests/cases/*.cdl
+	$(PY) -m amrail.place --report reports/solver.md tests/cases/*.cdl \
+	    --head "Made by \`make solver\` (\`python -m amrail.place --report reports/solver.md tests/cases/*.cdl\`) at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- src || echo ' with changes to src')."
 
 # the engine's cases: the test cases, the larger footed domino netlists of tests/cases/engine, the
 # library's domino cells (amrail.cells.domino.DOMINO) and every part of the adder's cells that have a

@@ -112,8 +112,10 @@ def pytest_sessionfinish(session, exitstatus):
     counts = ", ".join(f"{len(tr.stats.get(k, []))} {k}" for k in ("passed", "failed", "error", "xfailed",
                                                                   "xpassed", "skipped")) if tr else ""
     head = f"## {cpus} CPUs"
+    from amrail.verify.tools import revision
     sec = [head, "",
-           f"Wall {wall:.0f} s ({wall / 60:.1f} min), {workers or 1} pytest workers, exit status "
+           f"At commit {revision(ignore=[out])}. Wall {wall:.0f} s ({wall / 60:.1f} min), "
+           f"{workers or 1} pytest workers, exit status "
            f"{int(exitstatus)}: {counts}.", "",
            "| stage (test file) | tests | summed time (s) |", "|---|---|---|"]
     sec += [f"| {f} | {_counts[f]} | {t:.0f} |" for f, t in sorted(_per_file.items(), key=lambda kv: -kv[1])]
@@ -125,8 +127,9 @@ def pytest_sessionfinish(session, exitstatus):
         sections[title] = "## " + chunk.rstrip()
     sections[head] = "\n".join(sec)
     intro = ["# Test suite time by stage", "",
-             "Written by the test run itself (`AMRAIL_TIME_REPORT=reports/test_times.md make test`, "
-             "on 2 CPUs under `taskset -c 0,1 ... JOBS=2`), one section per CPU count. Summed test "
+             "Written by the test run itself (`AMRAIL_TIME_REPORT=reports/test_times.md make test`; "
+             "on two CPUs `taskset -c 0,1 ... JOBS=2`), one section per number of usable CPUs, each "
+             "naming the commit it ran at. Summed test "
              "time per file: setup + call + teardown across workers; session fixtures that run a tool "
              "once are charged to the first test that needs them.", ""]
     order = sorted(sections, key=lambda t: -int(t.split()[1]))

@@ -42,6 +42,9 @@ def apply(text: str, diff: str) -> str:
             if tag in " +":
                 new.append(body)
             i += 1
+        if (len(old), len(new)) != (old_n, new_n):
+            raise ValueError(f"patch hunk at line {old_at + 1} is cut short: {len(old)} of {old_n} old "
+                             f"and {len(new)} of {new_n} new lines")
         if old_at < pos or [ln.rstrip("\n") for ln in lines[old_at:old_at + len(old)]] != old:
             raise ValueError(f"patch hunk at line {old_at + 1} does not match the text")
         out += lines[pos:old_at] + [ln + "\n" for ln in new]
@@ -62,13 +65,18 @@ def split(diff: str) -> dict[str, str]:
     starts = [i for i, r in enumerate(rows) if r.startswith("--- ")]
     if not starts:
         raise ValueError("not a unified diff: no '---' line")
+    early = [i for i, r in enumerate(rows[:starts[0]]) if r.startswith(("+++ ", "@@ "))]
+    if early:
+        raise ValueError(f"patch line {early[0] + 1}: {rows[early[0]].strip()!r} before the first "
+                         "'---' line (a header line missing)")
     out = {}
     for k, i in enumerate(starts):
         part = "".join(rows[i:starts[k + 1] if k + 1 < len(starts) else len(rows)])
-        (path,) = files(part) or [None]
-        if path is None:
-            raise ValueError(f"patch line {i + 1}: no '+++' line after '---'")
-        out[path] = part
+        paths = files(part)
+        if len(paths) != 1:
+            raise ValueError(f"patch line {i + 1}: {len(paths)} '+++' lines after this '---', not one"
+                             " (a header line missing)")
+        out[paths[0]] = part
     return out
 
 

@@ -250,7 +250,34 @@ PLANTS = [
      for side, label in (("space", STUBS[family][4]), ("width", STUBS[family][5]))]
 
 
-PLANT_KEYS = ("past_", "limit_")
+PLANT_KEYS = ("past_", "limit_", "vgnd_")
+
+
+# ------------------------------------------------------------------ two rows sharing VGND
+#
+# A poly stub ``gap`` nm above the host's bottom edge, in the middle of the host: alone and in a
+# row it is clean, and across the VPWR joint of rows 0 and 1 its bottom edges are far apart; only
+# where two rows share a VGND rail (row 1, flipped, under row 2) do the two stubs face each other,
+# 2 x gap apart: poly.2 (0.21) is broken at gap 100 (0.20) and held at gap 105 (0.21).
+
+VGND_STUB = 300        # nm tall, poly.1a wide
+
+
+def _stub_host(gap: int) -> Drawing:
+    d = _drawing(STUB_HOST)
+    cx = (d.boundary.x0 + d.boundary.x1) // 2 // GRID_NM * GRID_NM
+    d.add("poly", Rect(cx - R["poly.1a"] // 2 // GRID_NM * GRID_NM,
+                       gap, cx - R["poly.1a"] // 2 // GRID_NM * GRID_NM + R["poly.1a"], gap + VGND_STUB))
+    return d
+
+
+def _vgnd_arrays(tap: gdstk.Cell) -> dict[str, abutment.Array]:
+    near, at = (to_cell(_stub_host(g), f"vgnd_stub_{g}")
+                for g in (R["poly.2"] // 2 - GRID_NM, R["poly.2"] // 2))
+    group = lambda host: [[rows.Item(tap), rows.Item(host), rows.Item(tap)]]
+    return {"vgnd_past": abutment.build("vgnd_past", group(near)),
+            "vgnd_past_two_rows": abutment.build("vgnd_past_two_rows", group(near), in_rows=(0, 1)),
+            "vgnd_limit": abutment.build("vgnd_limit", group(at))}
 
 
 def _plant_arrays(cells: list[gdstk.Cell], tap: gdstk.Cell, hs) -> dict[str, abutment.Array]:
@@ -279,7 +306,7 @@ def past(shared_root):
         hs = rows.load_hs()
         test = [tap, _damaged_tap("amrail__tap_up5", dy=5), _damaged_tap("amrail__tap_sliver375", sliver=375)]
         return abutment.run(test, tap, out, threads=jobs(), hs=hs, names=NEAR, magic_arrays=(),
-                            extra=_plant_arrays(cells, tap, hs))
+                            extra=_plant_arrays(cells, tap, hs) | _vgnd_arrays(tap))
     return run_once(shared_root, "abutment_past", go)
 
 
@@ -343,7 +370,7 @@ def test_past_run_maps_every_marker(past):
     own arrays only."""
     assert past.orphans == 0, abutment.report(past)
     planted = {k for k, v in past.by_array.items() if v and k.startswith(PLANT_KEYS)}
-    assert planted == {f"past_{p.id}" for p in PLANTS}, sorted(planted)
+    assert planted == {f"past_{p.id}" for p in PLANTS} | {"vgnd_past"}, sorted(planted)
 
 
 def test_plants_move_one_layer_at_one_edge():
@@ -375,3 +402,28 @@ def test_markers_map_to_their_boundary():
     g, k = abutment.attribute(arr, g1.x0 + 0.5, 5.0)
     assert g is g1 and abutment.boundary_name(g, k) == "b | a (MY)"
     assert abutment.attribute(arr, g1.x1 + abutment.GROUP_GAP, 1.0) is None
+
+
+@needs_tools
+def test_rows_sharing_vgnd_are_checked(past):
+    """The stubs 0.100 um above the bottom edge break poly.2 across the VGND joint of rows 1 and
+    2 and nowhere else: the two-row array (rows 0 and 1, the arrays as they stood) does not see
+    it; 0.105 um is at the limit and clean."""
+    assert {rule for rule, _ in past.by_array["vgnd_past"]} == {"poly.2"}, abutment.report(past)
+    assert past.by_array["vgnd_past_two_rows"] == {}, past.by_array["vgnd_past_two_rows"]
+    assert past.by_array["vgnd_limit"] == {}, past.by_array["vgnd_limit"]
+
+
+def test_the_third_row_shares_the_second_rows_vgnd():
+    """Row 2 stands upright on the VGND rail of the flipped row 1 (y = 2 x ROW_H), rows 0 and 1
+    share VPWR (y = ROW_H); a fourth row is refused."""
+    c = to_cell(_drawing("tap"))
+    for r, (y, flipped) in {0: (0, False), 1: (2 * rows.ROW_H, True), 2: (2 * rows.ROW_H, False)}.items():
+        top = gdstk.Cell(f"t{r}")
+        rows.place_row(top, [rows.Item(c)], r)
+        ref = top.references[0]
+        assert (round(ref.origin[1], 3), ref.x_reflection) == (round(y, 3), flipped), r
+    with pytest.raises(ValueError):
+        rows.place_row(gdstk.Cell("t3"), [rows.Item(c)], 3)
+    with pytest.raises(ValueError):
+        abutment.build("bad", [[rows.Item(c)]], in_rows=(0, 3))

@@ -56,7 +56,7 @@ def test_netlist_holds_every_instance_and_a_wire_per_pin(tmp_path):
     assert top.splitlines()[0].split()[2:] == S.PORTS
     body = A._strip_comments(A.NETLIST.read_text())
     assert len(re.findall(r"^X", top, re.M)) == len(A.connections(body)) == 70
-    # an independent count of the input pins on Cin_h: its connections in the Verilog text
+    # a second count of the input pins on Cin_h, by a pattern on the Verilog text, not the writer's parse
     # (every one is an input pin: u_in_cin drives it through .y_h)
     cin_h = len(re.findall(r"\.\w+\(Cin_h\)", body)) - 1
     assert nl.pins["Cin_h"] == cin_h

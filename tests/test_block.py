@@ -260,7 +260,7 @@ def test_lvs_catches_swapped_inputs(block, tmp_path):
     assert swapped == 2
     bad = tmp_path / "bad_sch.spice"
     bad.write_text("\n".join(lines) + "\n")
-    res = lvs(lay, DESIGN, bad, DESIGN, tmp_path / "lvs")
+    res = lvs(lay, DESIGN, bad, DESIGN, tmp_path / "lvs", port_order=False)  # as block.check runs it
     assert not res.ok
 
 
@@ -280,6 +280,6 @@ def test_lvs_property_tolerance_in_block(block, tmp_path, scale, ok):
     assert text.count(good) == 1, "the invhs_1 pfet line of cells/invhs_1.cdl is not in the schematic"
     bad = tmp_path / "sch.spice"
     bad.write_text(text.replace(good, good.replace("W=0.90", f"W={0.90 * scale:.4f}")))
-    res = lvs(lay, DESIGN, bad, DESIGN, tmp_path / "lvs")
+    res = lvs(lay, DESIGN, bad, DESIGN, tmp_path / "lvs", port_order=False)  # as block.check runs it
     assert res.match, res.summary
     assert res.ok == ok and res.property_errors == (not ok), res.summary

@@ -243,8 +243,8 @@ def test_xor_finds_a_kit_cell_copy(tmp_path):
 # ------------------------------------------------------------------ stated tests can fail
 
 _EXT_TAP = """port "VPB" 4 0 617 96 666 nw
-port "VPWR" 3 0 617 96 715 m1
-port "VNB" 5 0 0 96 49 pw
+port "VPWR" 5 0 617 96 715 m1
+port "VNB" 3 0 0 96 49 pw
 port "VGND" 2 0 -49 96 49 m1
 node "VPB" 2896 395.171 0 617 nw
 substrate "VNB" 0 0 0 0 pw
@@ -263,5 +263,11 @@ def test_stated_tests_can_fail(tmp_path, kind, extra, ok):
     ext, spice = tmp_path / "c.ext", tmp_path / "c.spice"
     ext.write_text(_EXT_TAP + extra)
     spice.write_text(".subckt c VPB VNB\n.ends\n")
-    got, notes = chain.stated_test(kind, ext, spice)
+    sch = tmp_path / "c.cdl"
+    sch.write_text(".SUBCKT c VGND VNB VPB VPWR\n.ENDS\n")
+    got, notes = chain.stated_test(kind, ext, spice, sch)
     assert got is ok, notes
+    if ok:      # the schematic's first two ports swapped: the port order alone fails it
+        sch.write_text(".SUBCKT c VNB VGND VPB VPWR\n.ENDS\n")
+        got, notes = chain.stated_test(kind, ext, spice, sch)
+        assert not got and notes == [n for n in notes if n.startswith("port order differs at position 1")], notes

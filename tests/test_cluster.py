@@ -53,7 +53,7 @@ def gpk(gpk_placement):
 
 def test_clustered_gpk_is_a_valid_placement(gpk):
     nl, pl = gpk
-    geo = check.validate(pl, nl)          # the independent checker
+    geo = check.validate(pl, nl)          # the placement checker, apart from the placer
     placed = Counter(s.finger.key for c in pl.columns for s in (c.n, c.p) if s.finger)
     assert placed == Counter(f.key for f in fingers(nl))
     # every part's columns stay together

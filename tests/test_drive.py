@@ -259,7 +259,7 @@ def test_input_order_check_catches_a_latest_input_under_another(tmp_path):
     assert bad and all(b.startswith("u_cout") for b in bad) and any("MH2 (cin_l" in b for b in bad)
 
 
-# ------------------------------------------------------------------ an independent check of the loads
+# ------------------------------------------------------------------ the loads by a second method
 
 
 def test_pin_load_matches_a_charge_measurement(chosen, tmp_path):

@@ -17,10 +17,11 @@ ABOVE = ("cells", "char", "verify")
 
 def imported(path: Path, root: Path = SRC) -> set[str]:
     """Every amrail module ``path`` (under the package folder ``root``) imports, as dotted
-    names (relative imports resolved)."""
+    names (relative imports resolved); a file missing or that is not Python raises, naming
+    it (and the line)."""
     pkg = ["amrail"] + list(path.relative_to(root).parent.parts)
     out = set()
-    for node in ast.walk(ast.parse(path.read_text())):
+    for node in ast.walk(ast.parse(path.read_text(), filename=str(path))):
         if isinstance(node, ast.ImportFrom):
             base = pkg[:len(pkg) - node.level + 1] if node.level else []
             mod = ".".join(base + ([node.module] if node.module else []))

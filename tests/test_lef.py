@@ -578,7 +578,7 @@ REPORT_PLANTS = {
     "not-completed": (lambda log: log.replace("[INFO DRT-0166] Complete pin access.\n", "", 1),
                       "pin access did not complete (0 of 1 runs)"),
     "no-summary": (lambda log: re.sub(r"^#stdCellPinCnt.*\n", "", log, count=1, flags=re.M),
-                   "no #stdCellPinCnt summary in the log"),
+                   "#stdCellPinCnt summary in 0 of 1 completed runs"),
     "no-run": (lambda log: log.replace("[INFO DRT-0165] Start pin access.\n", "", 1)
                .replace("[INFO DRT-0166] Complete pin access.\n", "", 1), "no pin-access run in the log"),
 }

@@ -149,10 +149,11 @@ def test_committed_lib_comparison_catches_one_digit(corner):
 
 
 # ---------------------------------------------------------------- re-simulation
-# The re-simulation gate: every table at its arc's check point within TOL (10 %) of an
-# independent re-simulation.  One re-simulation per corner for the whole run (shared by the
-# xdist workers, conftest.run_once); damaged copies of the committed file are only compared
-# again, at the committed file's check points.
+# The re-simulation gate: every table at its arc's check point within TOL (10 %) of a
+# re-simulation by a deck of its own (amrail.char.check; the same extracted netlists).  One
+# re-simulation per corner for the whole run (shared by the xdist workers, conftest.run_once);
+# damaged copies of the committed file are only compared again, at the committed file's check
+# points.
 
 SCALE_PAST = (1.11, 0.89)     # just past the 10 % limit, on each side: must fail
 SCALE_WITHIN = (1.09, 0.91)   # just within it: must pass

@@ -1,6 +1,6 @@
 """Placement: CP-SAT against the greedy Euler-path
-baseline on every test case, the solver status, determinism, folding, and an
-independent checker that catches hand-broken placements."""
+baseline on every test case, the solver status, determinism, folding, and the
+placement checker (apart from the placer) that catches hand-broken placements."""
 import dataclasses
 import subprocess
 import sys

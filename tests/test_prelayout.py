@@ -53,7 +53,8 @@ def load_fault(path: Path) -> Fault:
     """Read a fault patch: its ``checks:`` comment line and every CDL it patches (applied to a
     copy of the text of ``cells/<name>.cdl``).  A patch without that line or without saying
     that it is a deliberate test bug, naming a file other than the CDL of a cell without
-    layout, or whose hunks do not fit raises ``ValueError`` naming the patch."""
+    layout, whose hunks do not fit or are cut short, or that changes nothing raises
+    ``ValueError`` naming the patch."""
     text = Path(path).read_text()
     said = [c.split(":", 1)[1].strip() for c in patches.comments(text) if c.lower().startswith("checks:")]
     if len(said) != 1 or said[0] not in P.CHECKS:
@@ -61,7 +62,11 @@ def load_fault(path: Path) -> Fault:
     if not any("deliberate test bug" in c.lower() for c in patches.comments(text)[:2]):
         raise ValueError(f"{path}: its first lines must say that it is a deliberate test bug")
     texts = {}
-    for rel, part in patches.split(text).items():
+    try:
+        parts = patches.split(text)
+    except ValueError as e:
+        raise ValueError(f"{path}: {e}") from None
+    for rel, part in parts.items():
         f = Path(rel)
         if f.parent.name != "cells" or f.suffix != ".cdl" or f.stem not in CD.PLANNED:
             raise ValueError(f"{path}: patches {rel}, not the hand CDL of a cell without layout")
@@ -69,6 +74,8 @@ def load_fault(path: Path) -> Fault:
             texts[f.stem] = patches.apply((REPO / "cells" / f"{f.stem}.cdl").read_text(), part)
         except ValueError as e:
             raise ValueError(f"{path}: {rel}: {e}") from None
+        if texts[f.stem] == (REPO / "cells" / f"{f.stem}.cdl").read_text():
+            raise ValueError(f"{path}: {rel}: the patch changes nothing (no hunk)")
     return Fault(Path(path), said[0], texts)
 
 

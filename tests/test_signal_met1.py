@@ -26,10 +26,18 @@ def figures():
     return {c.name: density.drawing_met1(c.draw()) for c in CELLS}
 
 
+def verdict(c, fig: density.Met1Figure) -> list[str]:
+    """The gate on cell ``c``: its drawing measured no transistor while the cell has some (every
+    kind but fill and tap: the measure read nothing), or the spec's target not met."""
+    if c.kind not in ("fill", "tap") and fig.gates == 0:
+        return [f"{c.name}: the drawing measures no transistor (a {c.kind} cell has some)"]
+    return fig.problems(SMALL, SHARE)
+
+
 @pytest.mark.parametrize("name", NAMES, ids=NAMES)
 def test_signal_met1_meets_target(figures, name):
     fig = figures[name]
-    assert fig.problems(SMALL, SHARE) == []
+    assert verdict(next(c for c in CELLS if c.name == name), fig) == []
 
 
 @pytest.mark.parametrize("name", NAMES, ids=NAMES)

@@ -26,6 +26,12 @@ needs_eda = pytest.mark.needs("magic", "ngspice", "$PDK_ROOT")
 needs_iverilog = pytest.mark.needs("iverilog", "vvp")
 
 
+def inverted(function: dict[str, str]) -> dict[str, str]:
+    """A deliberately wrong model, for the negative controls: every output complemented.
+    Kept here, not in amrail.sim.functional: no product code builds a wrong model."""
+    return {o: f"!({e})" for o, e in function.items()}
+
+
 # ----------------------------------------------------------------- Verilog
 
 
@@ -101,7 +107,7 @@ def test_verilog_simulates_like_python_model(tmp_path):
     assert len(rows) == n_rows > 0
     assert _verilog_vs_python(rows, lambda c: c.function) == []
     # negative control: the same comparison flags every row against an inverted model
-    assert len(_verilog_vs_python(rows, lambda c: functional.inverted(c.function))) == n_rows
+    assert len(_verilog_vs_python(rows, lambda c: inverted(c.function))) == n_rows
 
 
 def test_expressions():
@@ -397,7 +403,7 @@ def test_cell_matches_model(extracted, name, corner):
 def test_negative_inverted_model_is_a_mismatch(extracted, name, corner):
     c = CELLS[name]
     r = functional.check(c, corner, extracted(name), extracted.root / "neg" / f"{name}_{corner}",
-                         function=functional.inverted(c.function))
+                         function=inverted(c.function))
     assert not r.ok
     assert r.vectors and all(v.verdict[o] == "mismatch" for v in r.vectors for o in c.outputs), r.summary()
 

@@ -231,6 +231,7 @@ def route_placement(pl, nl, geo, extra: list[int], sites: int, left: int = 0, wi
     rr = guided.route(cell, fixed, full=not wide and sites <= JOINT_MAX_SITES, log=log)
     if rr.status == "sat":
         rdraw.draw_routes(d, rr.shapes, rr.pins, fixed)
+    d.order_labels(nl.ports)       # Magic writes the ports in label order: the CDL's order
     return d, rr
 
 

@@ -196,6 +196,8 @@ def read_results(path: Path) -> dict[str, dict]:
     start = next((i for i, ln in enumerate(lines) if ln.startswith(REPORT_HEAD)), None)
     if start is None:
         raise ValueError(f"{path}: no table headed {REPORT_HEAD!r}")
+    if start + 1 >= len(lines) or not re.fullmatch(r"\|[-:| ]*-[-:| ]*", lines[start + 1].strip()):
+        raise ValueError(f"{path}:{start + 2}: the table's head is not followed by its |---| line")
     out = {}
     for i in range(start + 2, len(lines)):
         ln = lines[i]

@@ -97,6 +97,13 @@ class Drawing:
         self.label(label_layer or (layer + ".label"), name, x, y)
         self.pins.setdefault(name, []).append((layer, r))
 
+    def order_labels(self, ports) -> None:
+        """Put the labels of ``ports`` first, in the order of ``ports`` (a cell's ``.SUBCKT``
+        line), the other labels after them as they were.  Magic numbers a cell's ports in the
+        order of its labels, and so writes its extracted ``.subckt`` line in that order."""
+        rank = {p: i for i, p in enumerate(ports)}
+        self.labels.sort(key=lambda lb: rank.get(lb.text, len(rank)))
+
     def extend(self, other: "Drawing", dx: int = 0, dy: int = 0) -> None:
         """Flatten ``other`` into self, moved by (dx, dy)."""
         for layer, r in other.shapes:

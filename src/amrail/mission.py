@@ -202,9 +202,11 @@ def _macro_names(lef_text: str) -> set[str]:
     return set(parse_lef(lef_text)[0])
 
 
-def _lib_cells(lib_text: str) -> set[str]:
+def _lib_cells(lib_text: str, where: str = "Liberty") -> set[str]:
+    """The cells of a Liberty text (none for an empty one); text that is not Liberty is a
+    ``ValueError`` naming ``where`` and the line."""
     from .char import libparse as L
-    return {c.name for c in L.parse(lib_text).sub("cell")} if lib_text.strip() else set()
+    return {c.name for c in L.parse(lib_text, where).sub("cell")} if lib_text.strip() else set()
 
 
 def _verilog_modules(text: str) -> set[str]:
@@ -236,7 +238,7 @@ def cell_view_problems(name: str, *, workdir: Path, lef_text: str | None = None,
     verilog_text = (REPO / "verilog" / "amrail.v").read_text() if verilog_text is None else verilog_text
     cdl_dir = REPO / "cells" if cdl_dir is None else cdl_dir
     macros, modules = _macro_names(lef_text), _verilog_modules(verilog_text)
-    libs = {c: _lib_cells(t) for c, t in lib_texts.items()}
+    libs = {c: _lib_cells(t, f"lib/{PREFIX}{c}.lib") for c, t in lib_texts.items()}
     for part in parts:
         full = PREFIX + part
         if full not in macros:
@@ -282,7 +284,8 @@ def timing_view_problems(*, workdir: Path, lib_texts: dict[str, str] | None = No
     library = library_cells() if library is None else library
     problems = []
     for corner, text in sorted(lib_texts.items()):
-        cells = {c.name: c for c in L.parse(text).sub("cell")} if text.strip() else {}
+        cells = {c.name: c for c in L.parse(text, f"lib/{PREFIX}{corner}.lib").sub("cell")} \
+            if text.strip() else {}
         for name in domino_cell_names() if names is None else names:
             for part in realised_by(name, library):
                 full = PREFIX + part

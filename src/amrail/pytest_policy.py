@@ -11,13 +11,28 @@
 """
 from __future__ import annotations
 
+import sys
+
 import pytest
 
 from . import unmet
 from .verify.tools import missing
 
 _ROWS = pytest.StashKey[list]()
+_SKIPS = pytest.StashKey[list]()
 NO_SKIP = "amrail allows no skipped test"
+
+
+class _CollectionSkips:
+    """The skips of collection (a module skipped whole), counted here as well as by the
+    terminal reporter, so that a run without that reporter still fails on one."""
+
+    def __init__(self, config):
+        self.config = config
+
+    def pytest_collectreport(self, report):
+        if report.skipped:
+            self.config.stash[_SKIPS].append(report.nodeid)
 
 
 def pytest_addoption(parser):
@@ -28,6 +43,8 @@ def pytest_addoption(parser):
 def pytest_configure(config):
     config.addinivalue_line("markers", "needs(*what): executables or $VARIABLES a test needs; "
                                        "when one is missing the test fails and says how to get it")
+    config.stash[_SKIPS] = []
+    config.pluginmanager.register(_CollectionSkips(config), "amrail_collection_skips")
     try:
         config.stash[_ROWS] = unmet.load(config.getoption("--unmet"))
     except unmet.UnmetError as e:
@@ -63,7 +80,9 @@ def pytest_runtest_setup(item):
 def pytest_runtest_makereport(item, call):
     rep = yield
     if rep.skipped and not hasattr(rep, "wasxfail"):
-        why = rep.longrepr[2] if isinstance(rep.longrepr, tuple) else str(rep.longrepr)
+        # pytest's (file, line, reason); any other form is kept whole
+        why = rep.longrepr[2] if isinstance(rep.longrepr, tuple) and len(rep.longrepr) == 3 \
+            else str(rep.longrepr)
         rep.outcome = "failed"
         rep.longrepr = f"{NO_SKIP}: {why}"
     return rep
@@ -76,7 +95,12 @@ def pytest_terminal_summary(terminalreporter):
 
 def pytest_sessionfinish(session, exitstatus):
     tr = session.config.pluginmanager.get_plugin("terminalreporter")
-    skipped = tr.stats.get("skipped", []) if tr else []
-    if skipped and exitstatus in (pytest.ExitCode.OK, pytest.ExitCode.NO_TESTS_COLLECTED):
+    stash = getattr(session.config, "stash", None)
+    n = max(len(tr.stats.get("skipped", [])) if tr else 0,
+            len(stash.get(_SKIPS, [])) if stash is not None else 0)
+    if n and exitstatus in (pytest.ExitCode.OK, pytest.ExitCode.NO_TESTS_COLLECTED):
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
-        tr.write_line(f"{NO_SKIP}: {len(skipped)} skipped", red=True)
+        if tr:
+            tr.write_line(f"{NO_SKIP}: {n} skipped", red=True)
+        else:
+            sys.stderr.write(f"{NO_SKIP}: {n} skipped\n")

@@ -58,8 +58,13 @@ class Spec:
     cells: Cells
 
 
-def parse(text: str) -> Spec:
-    d = tomllib.loads(text)
+def parse(text: str, where: str = "spec.toml") -> Spec:
+    """The spec in ``text``; text that is not TOML, a section or key missing, or a value that is
+    not a number where one is wanted is a :class:`SpecError` naming ``where`` (the file)."""
+    try:
+        d = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise SpecError(f"{where}: not TOML: {e}") from None
     try:
         corners = {}
         for name, c in d["corners"].items():
@@ -73,8 +78,12 @@ def parse(text: str) -> Spec:
         cells = Cells(int(c["met1_small_transistors"]), float(c["met1_share_max"]))
         spec = Spec(corners, float(d["derates"]["early"]), float(d["derates"]["late"]),
                     float(d["limits"]["max_transition_ns"]), block, cells)
+    except SpecError:
+        raise
     except KeyError as e:
-        raise SpecError(f"spec lacks {e}") from None
+        raise SpecError(f"{where}: spec lacks {e}") from None
+    except (ValueError, TypeError, AttributeError) as e:
+        raise SpecError(f"{where}: a value of the spec is unreadable: {e}") from None
     if block.corner not in corners:
         raise SpecError(f"block corner {block.corner} is not a spec corner")
     return spec
@@ -82,4 +91,6 @@ def parse(text: str) -> Spec:
 
 @lru_cache(maxsize=None)
 def load(path: Path = PATH) -> Spec:
-    return parse(Path(path).read_text())
+    if not Path(path).is_file():
+        raise SpecError(f"{path}: no spec file")
+    return parse(Path(path).read_text(), str(path))

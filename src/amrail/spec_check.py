@@ -8,6 +8,7 @@ variable the platform sets again with ``=`` shows its real value).
 """
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 import tempfile
@@ -80,6 +81,7 @@ class Sdc:
     output_delays: list[tuple[float, str, tuple[str, ...], str]] = field(default_factory=list)
     derates: list[tuple[str, float, str]] = field(default_factory=list)
     unsupported: list[str] = field(default_factory=list)
+    unread: list[str] = field(default_factory=list)     # the SDC did not run, or a value is no number
     inputs: tuple[str, ...] = ()
     outputs: tuple[str, ...] = ()
 
@@ -99,22 +101,37 @@ def read_sdc(path: Path, inputs: tuple[str, ...], outputs: tuple[str, ...]) -> S
         if not ln.startswith("AMRAIL\t"):
             continue
         kind, *f = ln.split("\t")[1:]
-        if kind == "clock":
-            out.clocks[f[0]] = (float(f[1]), tuple(x for x in f[2].split(",") if x))
-        elif kind in ("input_delay", "output_delay"):
-            rec = (float(f[0]), f[1], tuple(x for x in f[2].split(",") if x), f[3])
-            (out.input_delays if kind == "input_delay" else out.output_delays).append(rec)
-        elif kind == "derate":
-            out.derates.append((f[0], float(f[1]), f[2]))
-        elif kind == "unsupported":
-            out.unsupported.append(f[0])
+        try:
+            _record(out, kind, f)
+        except (ValueError, IndexError):
+            out.unread.append(f"{kind} {' '.join(f)}: a value is no number")
     if p.returncode not in (0, 3):
-        out.unsupported.append(f"tclsh exit {p.returncode}: {p.stderr.strip()[-300:]}")
+        out.unread.append(f"tclsh exit {p.returncode}: {p.stderr.strip()[-300:]}")
     return out
+
+
+def _record(out: Sdc, kind: str, f: list[str]) -> None:
+    """One command the stubs recorded, into ``out`` (``ValueError`` when a value is no finite
+    number)."""
+    def num(x: str) -> float:
+        v = float(x)
+        if not math.isfinite(v):
+            raise ValueError(x)
+        return v
+    if kind == "clock":
+        out.clocks[f[0]] = (num(f[1]), tuple(x for x in f[2].split(",") if x))
+    elif kind in ("input_delay", "output_delay"):
+        rec = (num(f[0]), f[1], tuple(x for x in f[2].split(",") if x), f[3])
+        (out.input_delays if kind == "input_delay" else out.output_delays).append(rec)
+    elif kind == "derate":
+        out.derates.append((f[0], num(f[1]), f[2]))
+    elif kind == "unsupported":
+        out.unsupported.append(f[0])
 
 
 def check_sdc(s: Sdc, spec: Spec) -> list[str]:
     b, bad = spec.block, []
+    bad += [f"{s.path}: SDC not read: {u}" for u in s.unread]
     bad += [f"{s.path}: SDC command not known to the spec check: {u}" for u in s.unsupported]
     if len(s.clocks) != 1:
         bad.append(f"{s.path}: {len(s.clocks)} clocks, the spec has one")
@@ -271,15 +288,18 @@ def check_spec_corners(spec: Spec) -> list[str]:
 # ----------------------------------------------------------------------------- Liberty
 
 def _num(x: str | None) -> float | None:
+    """The number ``x`` states; None when it is missing or no finite number."""
     try:
-        return float(x) if x is not None else None
+        v = float(x) if x is not None else None
     except ValueError:
         return None
+    return v if v is None or math.isfinite(v) else None
 
 
 def check_liberty_header(text: str, spec: Spec, name: str = "Liberty") -> list[str]:
-    """Library name, nominal and operating conditions and supply maps against the spec corner."""
-    lib = L.parse(text)
+    """Library name, nominal and operating conditions and supply maps against the spec corner.
+    Text that is not Liberty is a ``ValueError`` naming ``name`` and the line."""
+    lib = L.parse(text, name)
     m = re.fullmatch(r"amrail__(.+)", lib.name)
     if not m or m.group(1) not in spec.corners:
         return [f"{name}: library {lib.name!r} names no spec corner"]
@@ -308,8 +328,9 @@ def check_liberty_header(text: str, spec: Spec, name: str = "Liberty") -> list[s
 
 def check_liberty_limits(text: str, spec: Spec, name: str = "Liberty") -> list[str]:
     """default_max_transition and every pin's max_transition equal the spec's limit; every
-    output pin has a max_capacitance below the largest load index of its tables."""
-    lib = L.parse(text)
+    output pin has a max_capacitance below the largest load index of its tables.  Text that is
+    not Liberty, or a table that does not read, is a ``ValueError`` naming ``name`` and the line."""
+    lib = L.parse(text, name)
     lim, bad = spec.max_transition_ns, []
     d = _num(lib.attrs.get("default_max_transition"))
     if d is None or abs(d - lim) > TOL:

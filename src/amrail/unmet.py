@@ -45,13 +45,23 @@ class Row:
 
 
 def load(path: str | Path = DEFAULT) -> list[Row]:
-    """The rows of the list; UnmetError when the file is missing or a row lacks a field."""
+    """The rows of the list; UnmetError when the file is missing or is not TOML (naming the
+    line), when it holds anything but ``[[unmet]]`` rows, or when a row lacks a field."""
     path = Path(path)
     if not path.is_file():
         raise UnmetError(f"no list of unmet figures at {path}")
-    data = tomllib.loads(path.read_text())
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise UnmetError(f"{path}: not TOML: {e}") from None
+    extra = sorted(set(data) - {"unmet"})
+    if extra:
+        raise UnmetError(f"{path}: keys {extra} outside an [[unmet]] row (a row's header missing?)")
+    table = data.get("unmet", [])
+    if not isinstance(table, list) or not all(isinstance(r, dict) for r in table):
+        raise UnmetError(f"{path}: 'unmet' must be a list of [[unmet]] rows")
     rows = []
-    for i, r in enumerate(data.get("unmet", [])):
+    for i, r in enumerate(table):
         lack = [f for f in FIELDS if not r.get(f)]
         extra = sorted(set(r) - set(FIELDS))
         if lack or extra:

@@ -157,6 +157,8 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     """The vectors of an ngspice binary raw file (real data), by lower-case name as ngspice
     lists them (``time``, ``clk``, ``xa.gpk1_g``, ``i(vpwr)`` ...).  A file that is not one
     raises naming it."""
+    if not Path(path).is_file():
+        raise ToolError("ngspice", f"{path}: no raw file")
     data = Path(path).read_bytes()
     cut = data.find(b"Binary:\n")
     if cut < 0:
@@ -170,7 +172,11 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
         raise ToolError("ngspice", f"{path}: no '{name}:' line in the header")
     if "complex" in field_("Flags"):
         raise ToolError("ngspice", f"{path}: complex data, a transient was expected")
-    nvar, npts = int(field_("No. Variables")), int(field_("No. Points"))
+    counts = [field_("No. Variables"), field_("No. Points")]
+    if not all(c.isdigit() and int(c) > 0 for c in counts):
+        raise ToolError("ngspice", f"{path}: No. Variables {counts[0]!r}, No. Points {counts[1]!r}: "
+                        "no counts")
+    nvar, npts = (int(c) for c in counts)
     start = next((i for i, line in enumerate(head) if line.startswith("Variables:")), None)
     if start is None:
         raise ToolError("ngspice", f"{path}: no 'Variables:' list")
@@ -190,6 +196,8 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
         key = m.group(1) if m else n
         key = re.sub(r"^(\S+)#branch$", r"i(\1)", key)
         out[key] = arr[:, i]
+    if "time" not in out:
+        raise ToolError("ngspice", f"{path}: no 'time' vector (a transient was expected)")
     out["time"] = np.abs(out["time"])
     return out
 

@@ -336,11 +336,18 @@ def recheck(netlist_path: Path | str, steps, corner: str = "tt_025C_1v80", perio
             mx = get(x, f"{label}: rail {r} (must stay low)")
             if mx >= v / 2:
                 raise RecheckError(f"{label}: rail {r} must stay low in evaluate and reaches {mx:.3f} V", sim.log)
-        last = max(rails, key=rails.get)
+        last, delay, t_pre = step_figures(rails, pre)
         q = get(f"q{k}", f"{label}: VPWR charge")
         qc = get(f"qc{k}", f"{label}: clk charge")
-        out.append(Step(a, b, c, rails[last], last, -q * v, qc * v, max(pre.values()), rails))
+        out.append(Step(a, b, c, delay, last, -q * v, qc * v, t_pre, rails))
     return Recheck(netlist_path, corner, period, v, out, sim.log, sim.seconds)
+
+
+def step_figures(rails: dict[str, float], pre: dict[str, float]) -> tuple[str, float, float]:
+    """(the high rail that rises last, its delay, the longest precharge) of one step, from
+    each high rail's delay after clk's rise and its fall after clk's fall (s)."""
+    last = max(rails, key=rails.get)
+    return last, rails[last], max(pre.values())
 
 
 # ------------------------------------------------------------------ against the main bench

@@ -25,7 +25,7 @@ from pathlib import Path
 from ..verify import klayout_drc, magic
 from ..verify.layers import unknown_layers
 from ..verify.lvs import LvsResult, lvs
-from ..verify.pin_access import PinAccess, read_logs
+from ..verify.pin_access import START as PA_START, PinAccess, read_logs
 from ..verify.results import DrcResult
 from ..verify.tools import ToolError, kit_file, run, workdir
 from . import region as region_mod
@@ -210,22 +210,35 @@ def orfs_logs(work: Path) -> Path:
     return Path(work) / "logs" / PLATFORM / DESIGN / "base"
 
 
+# a log that is there but holds no pin-access run (empty, or cut before it) is listed with this
+NO_RUN = " (holds no pin-access run)"
+
+
 def pin_access(work: Path) -> tuple[PinAccess, list[str]]:
-    """The flow's pin-access report (both runs) and the logs of it that are missing."""
-    return read_logs(orfs_logs(work) / name for name in PIN_ACCESS_LOGS)
+    """The flow's pin-access report (both runs) and the logs of it that are missing, or that
+    hold no pin-access run (marked with ``NO_RUN``): each log holds one run."""
+    paths = [orfs_logs(work) / name for name in PIN_ACCESS_LOGS]
+    report, missing = read_logs(paths)
+    runless = [f"{p}{NO_RUN}" for p in paths
+               if p.is_file() and PA_START not in p.read_text(errors="replace")]
+    return report, missing + runless
 
 
 def pin_access_problems(report: PinAccess, missing_logs: list[str]) -> list[str]:
-    """The gate: both pin-access runs in the logs, each complete, with no pin without an
-    access point (``PinAccess.problems``)."""
-    return [f"no log {Path(m).name}" for m in missing_logs] + report.problems()
+    """The gate: both pin-access runs in the logs, one in each, each complete, with no pin
+    without an access point (``PinAccess.problems``)."""
+    return [f"{Path(m.removesuffix(NO_RUN)).name}: no pin-access run in it" if m.endswith(NO_RUN)
+            else f"no log {Path(m).name}" for m in missing_logs] + report.problems()
 
 
 def drt_problems(metrics: dict) -> list[str]:
-    """The detailed router's violation count (ORFS metric of 5_2_route) must be 0."""
+    """The detailed router's violation count (ORFS metric of 5_2_route) must be 0; a count that
+    is missing or no whole number of at least 0 is a finding."""
     n = metrics.get("detailed_route_drc")
     if n is None:
         return ["no detailed-route violation count in the flow's metrics"]
+    if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+        return [f"detailed-route violation count {n!r} is no count"]
     return [f"detailed routing left {n} violation(s)"] if n else []
 
 
@@ -278,14 +291,25 @@ class BlockCheck:
                 and not drt_problems(self.metrics))
 
 
-def orfs_metrics(flow: FlowResult) -> dict:
+def _json(path: Path) -> dict:
+    """A metrics file of the flow; one that is not a JSON object is a ``ToolError`` naming it
+    and the line."""
     import json
+    try:
+        d = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise ToolError("orfs", f"{path}:{e.lineno}: not JSON: {e.msg}") from None
+    if not isinstance(d, dict):
+        raise ToolError("orfs", f"{path}: not a JSON object of metrics")
+    return d
 
+
+def orfs_metrics(flow: FlowResult) -> dict:
     rep = orfs_logs(flow.work) / "6_report.json"
     route = orfs_logs(flow.work) / "5_2_route.json"
     out = {}
     if rep.is_file():
-        d = json.loads(rep.read_text())
+        d = _json(rep)
         for k, key in (("die_area_um2", "finish__design__die__area"),
                        ("core_area_um2", "finish__design__core__area"),
                        ("stdcell_area_um2", "finish__design__instance__area__stdcell"),
@@ -293,7 +317,7 @@ def orfs_metrics(flow: FlowResult) -> dict:
             if key in d:
                 out[k] = d[key]
     if route.is_file():
-        d = json.loads(route.read_text())
+        d = _json(route)
         if "detailedroute__route__drc_errors" in d:
             out["detailed_route_drc"] = d["detailedroute__route__drc_errors"]
     return out
@@ -325,7 +349,9 @@ def check_block(flow: FlowResult, *, threads: int = 2, log=print) -> BlockCheck:
     t0 = time.perf_counter()
     lay = magic.extract(flow.fixed_gds, DESIGN, wd / "extract")
     sch, _ = build_schematic(flow.pwr_verilog, wd / "schematic")
-    lv = lvs(lay, DESIGN, sch, DESIGN, wd / "lvs")
+    # port_order=False: the block is instantiated by name (its Verilog), never by position, and
+    # its layout lists its pins in the order the flow wrote their labels
+    lv = lvs(lay, DESIGN, sch, DESIGN, wd / "lvs", port_order=False)
     times["LVS"] = time.perf_counter() - t0
     log(f"check: LVS {'ok' if lv.ok else 'FAILED'}: {lv.summary} ({times['LVS']:.1f} s)")
 

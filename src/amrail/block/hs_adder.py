@@ -115,6 +115,8 @@ def cells(netlist: Path) -> Counter:
     statement, an instance of a master that is no hs cell, or a file without a module raises
     :class:`ReadError` naming the file and line."""
     path = Path(netlist)
+    if not path.is_file():
+        raise ReadError(f"{path}: no netlist")
     text = path.read_text()
     for pat in (r"\(\*.*?\*\)", r"/\*.*?\*/", r"//[^\n]*"):
         text = re.sub(pat, _blank, text, flags=re.S)
@@ -145,6 +147,8 @@ def cells(netlist: Path) -> Counter:
         raise ReadError(f"{path}:{line}: cannot read statement: {' '.join(body.split())[:80]!r}")
     if modules != 1:
         raise ReadError(f"{path}: {modules} modules, not one")
+    if not out:
+        raise ReadError(f"{path}: no cell instance in the module")
     return out
 
 
@@ -289,10 +293,16 @@ def cell_area(counter: Counter, lib: Path) -> float:
     total = 0.0
     for c, n in counter.items():
         try:
-            area = L.parse(L.cut_cell(text, c)).attrs["area"]
+            area = L.parse(L.cut_cell(text, c), str(lib)).attrs["area"]
         except KeyError:
             raise ReadError(f"{lib}: no cell {c} with an area") from None
-        total += n * float(area)
+        try:
+            a = float(area)
+        except ValueError:
+            a = float("nan")
+        if not a > 0 or a == float("inf"):
+            raise ReadError(f"{lib}: cell {c}: area {area!r} is no positive number")
+        total += n * a
     return total
 
 
@@ -314,12 +324,13 @@ _END = re.compile(r"^Endpoint:\s+(\S+)\s+\(([^)]*)\)")
 _ARRIVAL = re.compile(r"^\s*(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)\s+data arrival time\s*$")
 
 
-def worst_path(report: Path, corner: str = "") -> StaResult:
+def worst_path(report: Path, corner: str = "", ends=None) -> StaResult:
     """The path of largest data arrival time in a ``report_checks`` text (full format), each
     path from its ``Startpoint:`` line on.  A path without one ``Endpoint:`` and one
     ``data arrival time`` line, a start or end that is no port, or a report without a path
-    raises :class:`ReadError` naming the report (and line)."""
-    path = Path(report)
+    raises :class:`ReadError` naming the report (and line); so does, when ``ends`` (the output
+    ports) is given, a report without exactly one path to each of them (a path lost)."""
+    path, want = Path(report), None if ends is None else list(ends)
     if not path.is_file():
         raise ReadError(f"{path}: no STA report")
     lines = path.read_text().splitlines()
@@ -341,6 +352,9 @@ def worst_path(report: Path, corner: str = "") -> StaResult:
             raise ReadError(f"{where}: path without one readable 'data arrival time' line"
                             + (f" (line {arr[0][0] + 1}: {lines[arr[0][0]]!r})" if arr else ""))
         paths.append((float(arr[0][1].group(1)), sm.group(1), ends[0][1].group(1)))
+    if want is not None and sorted(p[2] for p in paths) != sorted(want):
+        raise ReadError(f"{path}: paths to {sorted(p[2] for p in paths)}, not one to each output "
+                        f"{sorted(want)}")
     delay, start, end = max(paths)
     return StaResult(corner, delay, start, end, path)
 
@@ -378,7 +392,8 @@ def sta_delay(netlist: Path, corner: str, load_pf: float, input_transition_ns: f
         ""]))
     run_tool("sta", ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", script],
              out / f"sta_{corner}.log", cwd=out)
-    return worst_path(report, corner)
+    return worst_path(report, corner, [n if w == 1 else f"{n}[{i}]" for n, w in OUTPUTS.items()
+                                       for i in range(w)])
 
 
 # ------------------------------------------------------------------ Icarus

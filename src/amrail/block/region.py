@@ -49,21 +49,33 @@ def region_of(config: Path) -> Region:
     for k in ("AMRAIL_REGION", "AMRAIL_REGION_INSTS"):
         if not v.get(k):
             raise ValueError(f"{Path(config).name} sets no {k}")
-    box = tuple(round(float(x) * 1000) for x in v["AMRAIL_REGION"].split())
+    try:
+        box = tuple(round(float(x) * 1000) for x in v["AMRAIL_REGION"].split())
+    except ValueError:
+        box = ()
     if len(box) != 4 or box[0] >= box[2] or box[1] >= box[3]:
-        raise ValueError(f"AMRAIL_REGION {v['AMRAIL_REGION']!r} is not x0 y0 x1 y1")
+        raise ValueError(f"{config}: AMRAIL_REGION {v['AMRAIL_REGION']!r} is not x0 y0 x1 y1 (um)")
     return Region(box, v["AMRAIL_REGION_INSTS"], frozenset(v.get("FILL_CELLS", "").split()))
 
 
 def macro_sizes(lefs) -> dict[str, tuple[int, int]]:
-    """Macro name -> (width, height) in nm, from LEF files."""
+    """Macro name -> (width, height) in nm, from LEF files; a SIZE that does not read as
+    ``<w> BY <h>`` is a ``ValueError`` naming the file and the macro (a macro without SIZE has
+    none, and a component of it is refused by :func:`def_components`)."""
     out = {}
     for lef in lefs:
         macros, _ = parse_lef(Path(lef).read_text(errors="replace"))
         for name, m in macros.items():
-            mm = re.fullmatch(r"(\S+) BY (\S+)", m.props.get("SIZE", ""))
-            if mm:
-                out[name] = (round(float(mm[1]) * 1000), round(float(mm[2]) * 1000))
+            if "SIZE" not in m.props:
+                continue
+            mm = re.fullmatch(r"(\S+) BY (\S+)", m.props["SIZE"])
+            try:
+                w, h = (round(float(mm[1]) * 1000), round(float(mm[2]) * 1000)) if mm else (0, 0)
+            except ValueError:
+                w = h = 0
+            if w <= 0 or h <= 0:
+                raise ValueError(f"{lef}: macro {name}: SIZE {m.props['SIZE']!r} is not <w> BY <h>")
+            out[name] = (w, h)
     return out
 
 
@@ -75,19 +87,29 @@ class Component:
 
 
 def def_components(def_path: Path, sizes: dict[str, tuple[int, int]]) -> list[Component]:
-    """Every placed component of a DEF with its box (nm)."""
+    """Every placed component of a DEF with its box (nm).  The DEF must state its units and
+    hold as many component statements as its COMPONENTS line declares; a component without a
+    placement that reads (``+ PLACED ( x y ) N``; ``+ UNPLACED`` ones are left out) or of a
+    master without a LEF size is an error naming the file and the line."""
     text = Path(def_path).read_text()
-    um = re.search(r"^UNITS DISTANCE MICRONS (\d+)", text, re.M)
-    scale = 1000 / int(um.group(1)) if um else 1.0
-    m = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.S | re.M)
+    um = re.search(r"^UNITS DISTANCE MICRONS (\d+)\s*;", text, re.M)
+    if not um or not int(um.group(1)):
+        raise ValueError(f"{def_path}: no 'UNITS DISTANCE MICRONS <n> ;' line")
+    scale = 1000 / int(um.group(1))
+    m = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", text, re.S | re.M)
     if not m:
         raise ValueError(f"no COMPONENTS section in {def_path}")
-    out = []
-    for c in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)(.*?);", m.group(1), re.S | re.M):
+    out, statements = [], 0
+    for c in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)(.*?);", m.group(2), re.S | re.M):
+        statements += 1
         pl = re.search(r"\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)",
                        c.group(3))
-        if not pl:
-            continue
+        if not pl or pl.group(3) not in _ORIENT | {"E", "W", "FE", "FW"}:
+            if not pl and "UNPLACED" in c.group(3).split():
+                continue
+            line = text.count("\n", 0, m.start(2) + c.start(1)) + 1
+            raise ValueError(f"{def_path}:{line}: component {c.group(1)}: no placement that reads "
+                             f"('+ PLACED ( x y ) <orientation>')")
         if c.group(2) not in sizes:
             raise KeyError(f"{def_path}: no LEF size for master {c.group(2)} of {c.group(1)}")
         w, h = sizes[c.group(2)]
@@ -95,6 +117,9 @@ def def_components(def_path: Path, sizes: dict[str, tuple[int, int]]) -> list[Co
             w, h = h, w
         x, y = round(int(pl.group(1)) * scale), round(int(pl.group(2)) * scale)
         out.append(Component(c.group(1), c.group(2), (x, y, x + w, y + h)))
+    if statements != int(m.group(1)):
+        raise ValueError(f"{def_path}: COMPONENTS {m.group(1)} declared, {statements} component "
+                         "statements read (a line missing or cut?)")
     return out
 
 

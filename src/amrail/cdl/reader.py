@@ -506,3 +506,30 @@ def read(path, cell: str | None = None) -> Netlist:
             return c
     raise CdlError(str(path), 0, f"no .subckt named {cell}; the file has "
                    + ", ".join(c.name for c in cells))
+
+
+def subckt_ports(path, cell: str) -> tuple[str, ...]:
+    """The ports on the ``.SUBCKT cell`` line of a CDL file, in their order (continuation lines
+    joined, ``name=value`` parameters left out), whatever the cell holds (a tap or a fill has no
+    transistor, which :func:`read` refuses).  CdlError naming file and line when the cell is not
+    defined exactly once."""
+    p = Path(path)
+    try:
+        text = p.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise CdlError(str(path), 0, f"cannot read: {e}") from None
+    found, cur, at = [], None, 0
+    for n, raw in enumerate(text.splitlines() + [""], 1):
+        if raw.startswith("+") and cur is not None:
+            cur += raw[1:].split()
+            continue
+        if cur is not None:
+            found.append((at, cur))
+            cur = None
+        tok = raw.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            cur, at = tok[2:], n
+    if len(found) != 1:
+        raise CdlError(str(path), found[1][0] if found else 0,
+                       f".subckt {cell} defined {len(found)} times, not once")
+    return tuple(t for t in found[0][1] if "=" not in t)

@@ -34,8 +34,18 @@ def cell(**kw):
 
 
 def fn_named(fn, name: str) -> Drawing:
+    """The drawing of ``fn`` named ``name``, its labels in the order of the ports of the cell's
+    hand CDL (``cells/<name>.cdl``, when there is one): the order in which Magic then writes the
+    extracted ``.subckt`` line, which LVS compares with the CDL's."""
+    from .. import cdl
+    from ..writer.gds import PREFIX
+    from .solved import cdl_path
+
     d = fn()
     d.name = name
+    path = cdl_path(name)
+    if path.is_file():
+        d.order_labels(cdl.subckt_ports(path, PREFIX + name))
     return d
 
 

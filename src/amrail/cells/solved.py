@@ -96,6 +96,22 @@ def cdl_path(name: str) -> Path:
     return CDL_DIR / f"{name}.cdl"
 
 
+def _stored(path: Path, k: str) -> Solved:
+    """The solution stored at ``path`` under key ``k``; ValueError naming the file when it does
+    not read (empty, cut short, garbled) or holds no solution of key ``k``: a damaged store is
+    never used, and never solved over in silence (remove the file to solve the cell again)."""
+    try:
+        s = pickle.loads(path.read_bytes())
+    except Exception as e:          # pickle raises many types on damaged data
+        raise ValueError(f"{path}: the stored solution does not read ({type(e).__name__}: {e}); "
+                         "remove the file to solve the cell again") from None
+    if not isinstance(s, Solved) or s.key != k:
+        got = s.key if isinstance(s, Solved) else type(s).__name__
+        raise ValueError(f"{path}: holds a solution of key {got}, not {k}; remove the file to "
+                         "solve the cell again")
+    return s
+
+
 def solve(name: str, log=None) -> Solved:
     """The cell ``name`` solved from ``cells/<name>.cdl``: from the store when its key matches,
     else by the engine (stored for the next caller)."""
@@ -110,7 +126,7 @@ def solve(name: str, log=None) -> Solved:
     with open(store / f"{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if done.is_file():
-            return pickle.loads(done.read_bytes())
+            return _stored(done, k)
         if log:
             log(f"solve: {name} from {path.relative_to(REPO)}")
         d, rep = build_cell(path)

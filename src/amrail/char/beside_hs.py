@@ -276,7 +276,13 @@ def liberty_delays(hs: str, corner: str) -> dict[str, float] | None:
         path = hs_lib(corner)
     except ToolError:
         return None
-    g = L.parse(L.cut_cell(path.read_text(), HS_PREFIX + hs))
+    text = path.read_text()
+    try:
+        cut = L.cut_cell(text, HS_PREFIX + hs)
+    except (KeyError, ValueError) as e:
+        raise ValueError(f"{path}: {e.args[0]}") from None
+    # the cell's text at its own lines of the file, so that an error names the file's line
+    g = L.parse("\n" * text.count("\n", 0, text.find(cut)) + cut, str(path))
     out = {}
     for arc in arcs(hs):
         env = dict(arc.side)
@@ -289,13 +295,21 @@ def liberty_delays(hs: str, corner: str) -> dict[str, float] | None:
                 raise KeyError(f"{hs}: {len(groups)} Liberty arcs {arc.pin} -> {o} for {arc.name}")
             tabs = {t.kind: L.table(t) for t in groups[0].groups}
             for edge in ("rise", "fall"):
+                if f"cell_{edge}" not in tabs:
+                    raise ValueError(f"{groups[0].where}: {hs} arc {arc.pin} -> {o} has no "
+                                     f"cell_{edge} table")
                 out[key(arc, o, edge)] = tabs[f"cell_{edge}"].at(LIB_SLEW_NS, LIB_LOAD_PF) * 1e-9
     return out
 
 
-def lib_compare(fig: HsFigures, lib: dict[str, float], tol: float = LIB_TOL) -> list[str]:
+def lib_compare(fig: HsFigures, lib: dict[str, float] | None, tol: float = LIB_TOL) -> list[str]:
     """Simulated delays of ``fig`` against the Liberty's (:func:`liberty_delays`): each arc and
-    edge within |sim / lib - 1| <= ``tol``; an arc on one side only is a disagreement."""
+    edge within |sim / lib - 1| <= ``tol``; an arc on one side only is a disagreement, and so
+    is no Liberty (``lib`` None: the corner has none) or no delay on either side."""
+    if lib is None:
+        return [f"{fig.hs}: no hs Liberty at {fig.corner} to compare with"]
+    if not fig.delays and not lib:
+        return [f"{fig.hs}: no delay to compare, simulated or in the Liberty"]
     out = []
     for k in sorted(set(fig.delays) | set(lib)):
         if k not in fig.delays or k not in lib:

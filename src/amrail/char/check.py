@@ -122,10 +122,11 @@ def check_index(tabs: dict[str, L.Table], what: str = "arc") -> tuple[int, int]:
     return best[1]
 
 
-def arc_points(lib_text: str) -> list[ArcPoint]:
+def arc_points(lib_text: str, where: str = "Liberty") -> list[ArcPoint]:
     """The first arc (sorted by output, related pin) of every cell with timing, at the
-    index point ``check_index`` picks from its tables in ``lib_text``."""
-    lib = L.parse(lib_text)
+    index point ``check_index`` picks from its tables in ``lib_text`` (``where``: its file, for
+    the errors)."""
+    lib = L.parse(lib_text, where)
     pts = []
     for cell in sorted(lib.sub("cell"), key=lambda g: g.name):
         arcs = []
@@ -190,19 +191,25 @@ def simulate_points(points: list[ArcPoint], subs: dict[str, Subckt], corner: str
 
 
 def compare(lib_text: str, simulated: dict[tuple[str, str], float],
-            tol: float = TOL, points: list[ArcPoint] | None = None, corner: str = ""
-            ) -> tuple[list[Finding], list[Finding]]:
+            tol: float = TOL, points: list[ArcPoint] | None = None, corner: str = "",
+            where: str = "Liberty") -> tuple[list[Finding], list[Finding]]:
     """(all comparisons, those off by more than ``tol``).  Table values are read from
     ``lib_text`` at ``points``: the arcs and index points the simulation used (default:
     ``arc_points(lib_text)``, right when ``simulated`` was simulated at that text's
     points).  The points depend on the tables, so a damaged copy of a file is compared at
     the points of the file that was simulated.  Each finding names ``corner`` (the file's
-    corner), the cell, the arc and the table."""
-    lib = L.parse(lib_text)
+    corner), the cell, the arc and the table.  ``where`` names the file in errors; a text with
+    no timing arc is a ValueError (nothing compared is no pass)."""
+    lib = L.parse(lib_text, where)
+    pts = arc_points(lib_text, where) if points is None else points
+    if not pts:
+        raise ValueError(f"{where}: no timing arc to compare")
     found = []
-    for p in arc_points(lib_text) if points is None else points:
+    for p in pts:
         tabs = L.arc_tables(lib.one("cell", f"amrail__{p.cell}"), p.out, p.pin, p.when)
         for t in TABLES:
+            if t not in tabs:
+                raise ValueError(f"{where}: cell amrail__{p.cell} has no {t} table for arc {arc_name(p)}")
             if (p.cell, t) not in simulated:
                 raise KeyError(f"no simulated value for {p.cell} {t}")
             found.append(Finding(p.cell, t, p.slew, p.load, tabs[t].at(p.slew, p.load),
@@ -282,8 +289,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     text = a.lib.read_text()
     subs = extract_library(a.out, a.jobs)
-    sims = simulate_points(arc_points(text), subs, a.corner, a.out / "sim")
-    found, bad = compare(text, sims, corner=a.corner)
+    sims = simulate_points(arc_points(text, str(a.lib)), subs, a.corner, a.out / "sim")
+    found, bad = compare(text, sims, corner=a.corner, where=str(a.lib))
     for f in found:
         print(("FAIL " if f in bad else "ok   ") + str(f))
     return 1 if bad else 0

@@ -69,13 +69,18 @@ def _crossing(loads: list[float], slews: list[float], target: float) -> float:
                     f"{slews[0]:.3g}..{slews[-1]:.3g} ns")
 
 
+def worst_transition(trans: dict[str, float]) -> float:
+    """The larger of a point's rise and fall output transitions (ns)."""
+    return max(trans.values())
+
+
 def drive_one_corner(subs: dict[str, Subckt], corner: str, wd: Path) -> list[Drive]:
     cells = [(c, subs[c]) for c in CELLS]
     grid = {c: list(GRID) for c in CELLS}
     r1 = B.run(_points(cells, grid), [], corner, wd, f"clkdrive_sweep__{corner}")
     found = {}
     for n, (c, _) in enumerate(cells):
-        slews = [max(r1.points[f"c{n}l{j}"].trans.values()) for j in range(len(GRID))]
+        slews = [worst_transition(r1.points[f"c{n}l{j}"].trans) for j in range(len(GRID))]
         found[c] = [float(f"{_crossing(list(GRID), slews, TARGET_SLEW):.4g}")]
     r2 = B.run(_points(cells, found), [], corner, wd, f"clkdrive_check__{corner}")
     out = []

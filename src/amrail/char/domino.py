@@ -420,8 +420,14 @@ def result(val: dict[str, float], plan: dict, sub: Subckt, cell: Cell, corner: s
             res.noise.append((cfg, 0.0, True))
             continue
         hits = [val[f"nm{i}_{o}"] for o in cfg.victims if f"nm{i}_{o}" in val]
-        res.noise.append((cfg, min(hits), True) if hits else (cfg, v, False))
+        res.noise.append(config_noise(cfg, hits, v))
     return res
+
+
+def config_noise(cfg: NoiseConfig, hits: list[float], v: float) -> tuple[NoiseConfig, float, bool]:
+    """(configuration, margin V, flipped) of one noise configuration from the noise levels
+    at which its victims crossed VDD/2: the lowest of them; none crossed: VDD, not flipped."""
+    return (cfg, min(hits), True) if hits else (cfg, v, False)
 
 
 def characterise(netlist: Path | str, top: str, cell: Cell, wd: Path | str,

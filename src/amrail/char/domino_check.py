@@ -1,10 +1,11 @@
-"""A second, independent bench for dual-rail domino cells: evaluate and precharge delays per
-code, and the clk pin capacitance.
+"""A second bench for dual-rail domino cells: evaluate and precharge delays per code, and the
+clk pin capacitance.
 
-It shares no measuring code with the deck of :mod:`amrail.char.domino` (the first bench): only
-the stimulus constants (``SLEW``, ``LOAD``, ``PERIOD``, so that the figures compare), the list of
-valid codes and the logic model come from there.  Its own sources, its own waveform dump and
-its own crossing search make the figures.
+It shares no measuring code with the deck of :mod:`amrail.char.domino` (the first bench): the
+stimulus constants (``SLEW``, ``LOAD``, ``PERIOD``, so that the figures compare), the list of
+valid codes, the logic model, the preparation of the cell's netlist (``prepare``) and the
+result type come from there.  Its own sources, its own waveform dump and its own crossing
+search make the figures.
 
 Delays (one deck per corner, one instance per cell)
     The clk is a ``PULSE`` source: low for the first half of ``PERIOD``, a ``SLEW`` (0-100 %)
@@ -199,12 +200,44 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: fl
     return float("nan")
 
 
+def _bad_row(lines: list[str], width: int) -> str:
+    """':<line>' of the first data row of a wrdata file that is not ``width`` numbers ('' when
+    none is found)."""
+    for k, ln in enumerate(lines[1:], 2):
+        vals = ln.split()
+        try:
+            [float(x) for x in vals]
+        except ValueError:
+            return f":{k}"
+        if len(vals) != width:
+            return f":{k}"
+    return ""
+
+
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     """Columns of an ngspice ``wrdata`` file written with ``wr_singlescale`` and ``wr_vecnames``
-    (one time column, then one column per vector), keyed by lower-case vector name."""
-    lines = Path(path).read_text().splitlines()
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
+    (one time column, then one column per vector), keyed by lower-case vector name.
+    ToolError naming the file (and the line) when it is missing, empty, without its header,
+    has too few rows, ends inside a row (ngspice ends every row with a newline: a file cut
+    short), or has a row that is not its header's number of numbers (a value garbled)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError("ngspice", f"waveform file not found: {path}")
+    text = path.read_text()
+    lines = text.splitlines()
+    names = lines[0].split() if lines else []
+    if not names or names[0].lower() != "time":
+        raise ToolError("ngspice", f"{path}:1: no header line 'time <vector>...'")
+    if len(lines) < 3:
+        raise ToolError("ngspice", f"{path}: {len(lines) - 1} data row(s), too few for a waveform")
+    if not text.endswith("\n"):
+        raise ToolError("ngspice", f"{path}:{len(lines)}: the last row has no end of line (the file "
+                        "is cut short)")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError:
+        raise ToolError("ngspice", f"{path}{_bad_row(lines, len(names))}: a row that is not "
+                        f"{len(names)} numbers (the header's {' '.join(names)})") from None
     if data.shape[1] != len(names):
         raise ToolError("ngspice", f"{path}: {data.shape[1]} columns for {len(names)} names")
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
@@ -433,7 +466,9 @@ def compare(first, second, tol: float = DELAY_TOL) -> list[str]:
 
     and, on each side alone, the reported worst of an output is the maximum of its codes."""
     a, b = timing_of(first), timing_of(second)
-    out = []
+    # no delay on a side is no agreement: nothing was measured there
+    out = [f"{tm.cell}: no {what} in the {side} bench" for side, tm in (("first", a), ("second", b))
+           for what, per in (("t_eval", tm.t_eval), ("t_precharge", tm.t_precharge)) if not per]
     for side, tm in (("first", a), ("second", b)):
         for what, per, reported in (("t_eval", tm.t_eval, tm.worst_eval),
                                     ("t_precharge", tm.t_precharge, tm.worst_precharge)):

@@ -23,7 +23,7 @@ from ..cells.domino import DOMINO, logic_of
 from ..cells.registry import all_cells
 from ..logic.functions import BoolOps, Cell, evaluate
 from ..sim.ngspice import CORNERS
-from ..verify.tools import workdir
+from ..verify.tools import revision, workdir
 from . import domino as D
 from . import keeper as KP
 from .netlists import Subckt, extract_many, parse_subckt
@@ -123,8 +123,12 @@ class CellRun:
         return len(self.sub.devices)
 
     def function_problems(self) -> list[str]:
-        """Function after extraction at every corner (empty: every code right)."""
-        return [f"{self.name} {c}: {p}" for c, r in self.bench.items() for p in r.failures()]
+        """Function after extraction at every corner (empty: every code right); no bench run,
+        or a run that is not functional without naming a failure (nothing checked), fails."""
+        if not self.bench:
+            return [f"{self.name}: no bench result"]
+        return [f"{self.name} {c}: {p}" for c, r in self.bench.items()
+                for p in r.failures() or ([] if r.functional else ["not functional (nothing checked)"])]
 
     def swap_problems(self) -> list[str]:
         """The swapped-pins fault must fail function at every corner (asymmetric cells)."""
@@ -136,7 +140,7 @@ class CellRun:
     def second_bench_problems(self) -> list[str]:
         """The second bench agrees on every delay, the two clk capacitance methods agree."""
         from . import domino_check as K
-        out = []
+        out = [] if self.second else [f"{self.name}: no second bench result"]
         for c, s in self.second.items():
             out += [f"{self.name} {c}: {p}" for p in s.problems + K.compare(self.bench[c], s)]
             if s.clk is not None:
@@ -144,7 +148,10 @@ class CellRun:
         return out
 
     def keeper_problems(self) -> list[str]:
-        """Every keeper test passes (charge sharing, stopped clock, pulse sanity)."""
+        """Every keeper test passes (charge sharing, stopped clock, pulse sanity); no keeper
+        result fails."""
+        if not self.keeper:
+            return [f"{self.name}: no keeper test result"]
         return [f for k in self.keeper.values() for f in k.failures()]
 
     def keeper_removed_problems(self) -> list[str]:
@@ -394,7 +401,8 @@ def report(runs: dict[str, CellRun], hs: dict, seconds: float = 0.0) -> str:
     corners = list(next(iter(runs.values())).bench)
     L = ["# Domino cells of the library after extraction", "",
          "Written by `python -m amrail.char.domino_library --report reports/domino.md` "
-         "(`make domino`) from the library's domino cells: drawn from source, Magic-extracted with "
+         f"(`make domino`) at commit {revision(ignore=['reports/domino.md'])} from the library's "
+         "domino cells: drawn from source, Magic-extracted with "
          "parasitic C, simulated in ngspice at every corner. Every figure below is measured on "
          "that extracted netlist.", "",
          f"- Function: every valid dual-rail code, one {D.PERIOD * 1e9:g} ns precharge + evaluate "
@@ -402,8 +410,9 @@ def report(runs: dict[str, CellRun], hs: dict, seconds: float = 0.0) -> str:
          "(`amrail.char.domino`). t_eval: 50 % clk rise -> 50 % output rise, t_precharge: 50 % clk "
          "fall -> 50 % output fall, worst over codes; energy per cycle: VPWR charge x VDD over one "
          "evaluate and the precharge after it, mean over codes.",
-         f"- Second bench: the same delays from an independent bench (`amrail.char.domino_check`: "
-         "its own sources, waveform dump and crossings); the column gives the largest per-code "
+         f"- Second bench: the same delays from a second bench (`amrail.char.domino_check`: "
+         "its own sources, waveform dump and crossings; the cell netlist, stimulus constants, codes "
+         "and logic model shared with the first); the column gives the largest per-code "
          f"difference; its tolerance is {K.DELAY_TOL * 100:g} %. C_clk: clk source charge over a clk "
          "edge with every input low, over VDD (larger edge), and in brackets the small-signal mean "
          f"over the clk swing; tolerance {K.CAP_TOL * 100:g} %.",

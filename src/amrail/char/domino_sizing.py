@@ -54,7 +54,7 @@ from .. import cdl
 from ..logic.functions import CELLS, Cell, stage
 from ..route.plan import ROW_W_MAX
 from ..sim import ngspice
-from ..verify.tools import children_cpu, workdir
+from ..verify.tools import children_cpu, revision, workdir
 from . import domino as D
 from .netlists import Subckt, parse_subckt
 
@@ -494,6 +494,15 @@ def hold_deck(subs: list[tuple[Subckt, Cell]], corner: str) -> tuple[str, list[l
     return "\n".join(body + ctl) + "\n", plan
 
 
+def hold_figures(val: dict[str, float], keys: list[str]) -> dict:
+    """One cell's stopped-clock figures from the measures of :func:`hold_deck` over its
+    (code, output) ``keys``: the highest output that must stay low, the lowest dynamic node
+    under it, and how many crossed VDD/2."""
+    return {"v_out": max(val[f"hx{k}"] for k in keys),
+            "v_dyn": min(val[f"hd{k}"] for k in keys),
+            "flips": sum(f"ht{k}" in val for k in keys)}
+
+
 def hold_run(cells: dict[str, Sizes], wd: Path | str, corners=tuple(ngspice.CORNERS),
              jobs: int = 3) -> tuple[dict[str, dict[str, dict]], float]:
     """The stopped-clock deck (:func:`hold_deck`) for every library cell in ``cells`` at its
@@ -514,10 +523,7 @@ def hold_run(cells: dict[str, Sizes], wd: Path | str, corners=tuple(ngspice.CORN
         sim = ngspice.simulate(text, corner, wd, f"hold_{corner}")
         val, out = sim.values, {}
         for label, rows in zip(labels, plan):
-            keys = [f"{key}_{o}" for key, _, low in rows for o in low]
-            out[label] = {"v_out": max(val[f"hx{k}"] for k in keys),
-                          "v_dyn": min(val[f"hd{k}"] for k in keys),
-                          "flips": sum(f"ht{k}" in val for k in keys)}
+            out[label] = hold_figures(val, [f"{key}_{o}" for key, _, low in rows for o in low])
         return corner, out, sim.seconds
 
     res: dict[str, dict[str, dict]] = {}
@@ -796,13 +802,17 @@ def _value(stage: str, v) -> str:
 
 def checks(figs: dict) -> list[str]:
     """What the chosen sizes of a cell must meet at every corner: functional, noise margin
-    at least NM_FLOOR (empty: met)."""
+    at least NM_FLOOR (empty: met).  No figures at all, or a corner without its functional
+    verdict or noise margin, is a failure too."""
+    if not figs:
+        return ["no figures at any corner"]
     out = []
     for c, f in figs.items():
-        if f["functional"] != 1.0:
-            out.append(f"not functional at {c}")
-        if not f["nm"] >= NM_FLOOR:
-            out.append(f"noise margin {f['nm']:.3f} V < {NM_FLOOR:.2f} V at {c}")
+        if f.get("functional") != 1.0:
+            out.append(f"not functional at {c}" if "functional" in f else f"no functional verdict at {c}")
+        nm = f.get("nm", math.nan)
+        if not nm >= NM_FLOOR:
+            out.append(f"noise margin {nm:.3f} V < {NM_FLOOR:.2f} V at {c}")
     return out
 
 
@@ -847,12 +857,16 @@ def _sizes_row(label: str, s: Sizes, footed: bool) -> str:
             f"{s.keep_w:g}/{s.keep_l:g} | {s.inv_n:g}/{s.inv_p:g} |")
 
 
-def report(sw: Sweep) -> str:
+def report(sw: Sweep, commit: str | None = None) -> str:
+    """The report of ``sw``, headed by the command and ``commit`` (the commit the sweep ran
+    at; by default the work tree's now)."""
+    commit = commit or revision(ROOT, ["reports/domino_sizing.md"])
     cs = sw.corners
     npts = len(sw.points)
     lines = [
         "# Domino cell sizing", "",
-        f"Written by `python -m amrail.char.domino_sizing --report reports/domino_sizing.md` from "
+        f"Written by `python -m amrail.char.domino_sizing --report reports/domino_sizing.md` (`make "
+        f"sizing`), measured at commit {commit}, from "
         f"{npts} sized cells at {len(cs)} corners ({' and '.join(f'`{c}`' for c in cs)}): ngspice "
         f"{sw.cpu:.0f} CPU-s ({', '.join(f'{k} {v:.0f}' for k, v in sw.cpu_by.items())}; one thread "
         f"a run, at most 3 at once), wall {sw.wall:.0f} s.", "",
@@ -929,17 +943,19 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (at most 3)")
     a = ap.parse_args(argv)
     if a.from_data:
-        sw = from_json(json.loads(Path(a.from_data).read_text()))
+        data = json.loads(Path(a.from_data).read_text())
+        sw, commit = from_json(data), data.get("commit", f"not recorded in {a.from_data}")
     else:
         sw = sweep(a.out, jobs=min(a.jobs, 3))
+        commit = revision(ROOT, [a.report] if a.report else [])
         if a.data:
-            Path(a.data).write_text(json.dumps(to_json(sw)))
+            Path(a.data).write_text(json.dumps(to_json(sw) | {"commit": commit}))
     for f, s in sw.chosen.items():
         bad = checks(sw.figs(f, s)) + [f"t_pre > t_eval at {c}" for c in precharge_slower(sw.figs(f, s))]
         print(f"{f}: {s.label()}" + (f"  [{'; '.join(bad)}]" if bad else ""))
     print(f"ngspice {sw.cpu:.0f} CPU-s, wall {sw.wall:.0f} s")
     if a.report:
-        Path(a.report).write_text(report(sw))
+        Path(a.report).write_text(report(sw, commit))
         print(f"wrote {a.report}")
     return 0 if all(not checks(sw.figs(f, s)) for f, s in sw.chosen.items()) else 1
 

@@ -840,6 +840,12 @@ def _pulse_pieces(p: _Probe, cfg: NoiseConfig, points: list[tuple[float, float]]
     return out
 
 
+def worst_config(noise: list[tuple[NoiseConfig, float, bool]]) -> tuple[NoiseConfig, float, bool]:
+    """The entry of a DC noise search with the lowest margin (the first of equal ones): the
+    configuration the noise pulses are run at."""
+    return min(noise, key=lambda x: x[1])
+
+
 def _pulse_run(ps: Sequence[_Probe], corner: str, wd: Path, name: str, worst: Sequence[tuple | None],
                grid: PulseGrid, jobs: int) -> tuple[dict, float, int, list]:
     """``worst``: per probe, None or (noise config, DC margin, flipped)."""
@@ -928,7 +934,7 @@ def noise_pulse(targets: Sequence[Target], corner: str, wd: Path | str,
     """Test 4 for every target, at the worst configuration of its ``noise`` search."""
     wd = workdir(wd)
     ps = _probes(targets, wd)
-    worst = [min(n, key=lambda x: x[1]) for n in noise]
+    worst = [worst_config(n) for n in noise]
     val, secs, _, points = _pulse_run(ps, corner, wd, f"{name}_{corner}", worst, grid, jobs)
     return [_pulse(p, val, corner, n, pts, grid, secs) for p, n, pts in zip(ps, worst, points)]
 
@@ -973,7 +979,7 @@ def run(targets: Sequence[Target], corner: str, wd: Path | str, pulses: Sequence
     if hold_after is not None:
         pairs = [own + [x for x in pairs[j] if x not in own] if j is not None else own
                  for own, j in zip(pairs, hold_after)]
-    worst = [min(n, key=lambda x: x[1]) if n else None for n in noise]
+    worst = [worst_config(n) if n else None for n in noise]
     with ThreadPoolExecutor(max_workers=2 if jobs > 1 else 1) as ex:
         hf = ex.submit(_hold_run, ps, corner, wd, f"{name}_hold_{corner}", pairs, hold, 1)
         pf = ex.submit(_pulse_run, ps, corner, wd, f"{name}_pulse_{corner}", worst, grid, jobs)

@@ -17,6 +17,7 @@ class Group:
     attrs: dict[str, str] = field(default_factory=dict)
     complex: dict[str, list[list[str]]] = field(default_factory=dict)
     groups: list["Group"] = field(default_factory=list)
+    where: str = ""          # "<file>:<line>" of the group's head, for errors
 
     def sub(self, kind: str, name: str | None = None) -> list["Group"]:
         return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
@@ -28,7 +29,9 @@ class Group:
         return gs[0]
 
 
-def _tokens(text: str):
+def _tokens(text: str, where: str = "Liberty"):
+    """(token, offset) of every token of ``text``; a character no token starts with is an
+    error naming ``where`` and its line."""
     pos = 0
     n = len(text)
     while pos < n:
@@ -36,19 +39,32 @@ def _tokens(text: str):
         if not m:
             if text[pos:].strip() == "":
                 return
-            raise ValueError(f"Liberty: cannot read at {text[pos:pos + 40]!r}")
+            raise ValueError(f"{where}:{text.count(chr(10), 0, pos) + 1}: Liberty: cannot read at "
+                             f"{text[pos:pos + 40]!r}")
         pos = m.end()
         if m.group(1) or m.group(3):
             continue
         tok = m.group(2) or m.group(4) or m.group(5)
         if tok:
-            yield tok
+            yield tok, m.start(m.lastindex)
 
 
-def parse(text: str) -> Group:
-    """Parse one top-level group (``library`` or a ``cell`` cut out of a file)."""
-    toks = list(_tokens(text))
+def parse(text: str, where: str = "Liberty") -> Group:
+    """Parse one top-level group (``library`` or a ``cell`` cut out of a file).  Text that is
+    not Liberty, or that ends inside a group, is a ``ValueError`` naming ``where`` (the file)
+    and the line."""
+    found = list(_tokens(text, where))
+    toks = [t for t, _ in found]
     i = 0
+
+    def line(k: int) -> int:
+        return text.count("\n", 0, found[min(k, len(found) - 1)][1]) + 1 if found else 1
+
+    def at(k: int) -> str:
+        if k >= len(toks):
+            raise ValueError(f"{where}:{line(k)}: Liberty: the text ends inside a group "
+                             "(truncated?)")
+        return toks[k]
 
     def unq(t: str) -> str:
         return t[1:-1] if t.startswith('"') else t
@@ -56,29 +72,30 @@ def parse(text: str) -> Group:
     def group_body(g: Group):
         nonlocal i
         while True:
-            t = toks[i]
+            t = at(i)
             if t == "}":
                 i += 1
                 return
             name = t
             i += 1
-            if toks[i] == ":":
-                val = toks[i + 1]
+            if at(i) == ":":
+                val = at(i + 1)
                 i += 2
-                if toks[i] == ";":
+                if i < len(toks) and toks[i] == ";":
                     i += 1
                 g.attrs[name] = unq(val)
             elif toks[i] == "(":
+                head = i
                 i += 1
                 args = []
-                while toks[i] != ")":
+                while at(i) != ")":
                     if toks[i] != ",":
                         args.append(unq(toks[i]))
                     i += 1
                 i += 1
                 if i < len(toks) and toks[i] == "{":
                     i += 1
-                    child = Group(name, args[0] if args else "")
+                    child = Group(name, args[0] if args else "", where=f"{where}:{line(head)}")
                     group_body(child)
                     g.groups.append(child)
                 else:
@@ -86,19 +103,25 @@ def parse(text: str) -> Group:
                         i += 1
                     g.complex.setdefault(name, []).append(args)
             else:
-                raise ValueError(f"Liberty: unexpected {toks[i]!r} after {name!r}")
+                raise ValueError(f"{where}:{line(i)}: Liberty: unexpected {toks[i]!r} after {name!r}")
 
+    if not toks:
+        raise ValueError(f"{where}: Liberty: no group (empty text)")
     kind = toks[0]
-    if toks[1] != "(":
-        raise ValueError("Liberty: not a group")
-    j = toks.index(")")
+    if at(1) != "(":
+        raise ValueError(f"{where}:{line(1)}: Liberty: not a group")
+    j = 1
+    while at(j) != ")":
+        j += 1
     name = unq(toks[2]) if j > 2 else ""
     i = j + 1
-    if toks[i] != "{":
-        raise ValueError("Liberty: group has no body")
+    if at(i) != "{":
+        raise ValueError(f"{where}:{line(i)}: Liberty: group has no body")
     i += 1
-    top = Group(kind, name)
+    top = Group(kind, name, where=f"{where}:{line(0)}")
     group_body(top)
+    if i < len(toks):
+        raise ValueError(f"{where}:{line(i)}: Liberty: text after the end of {kind} {name}")
     return top
 
 
@@ -109,6 +132,8 @@ def cut_cell(text: str, cell: str) -> str:
         raise KeyError(f"cell {cell} not in the Liberty file")
     depth, k = 0, m.end() - 1
     while True:
+        if k >= len(text):
+            raise ValueError(f"cell {cell} is not closed: the Liberty text ends inside it (truncated?)")
         ch = text[k]
         if ch == "{":
             depth += 1
@@ -142,8 +167,20 @@ class Table:
 
 
 def table(g: Group) -> Table:
-    return Table(floats(g.complex["index_1"][0][0]), floats(g.complex["index_2"][0][0]),
-                 [floats(r) for r in g.complex["values"][0]])
+    """The table of group ``g``; a missing index or values, a value that is not a number, or a
+    row of another length is a ``ValueError`` naming the group's file and line."""
+    try:
+        t = Table(floats(g.complex["index_1"][0][0]), floats(g.complex["index_2"][0][0]),
+                  [floats(r) for r in g.complex["values"][0]])
+    except KeyError as e:
+        raise ValueError(f"{g.where}: {g.kind} has no {e.args[0]}") from None
+    except (ValueError, IndexError) as e:
+        raise ValueError(f"{g.where}: {g.kind}: {e}") from None
+    if len(t.values) != len(t.index_1) or any(len(r) != len(t.index_2) for r in t.values):
+        raise ValueError(f"{g.where}: {g.kind}: {len(t.values)} rows of "
+                         f"{sorted({len(r) for r in t.values})} values for a "
+                         f"{len(t.index_1)} x {len(t.index_2)} index")
+    return t
 
 
 def arc_tables(cell: Group, out: str, related: str, when: str = "") -> dict[str, Table]:

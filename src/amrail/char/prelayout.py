@@ -398,6 +398,8 @@ def read_report(text: str, where: str = "reports/prelayout.md") -> Report:
     for row in head[1:]:
         if len(row) != 6:
             raise ValueError(f"{where}: cell table row {row} has {len(row)} columns, not 6")
+        if not (row[2].isdigit() and row[3].isdigit()):
+            raise ValueError(f"{where}: cell table row {row}: T and keepers are no counts")
         rep.cells[row[0]] = {"digest": row[1], "T": int(row[2]), "keepers": int(row[3]), "switch": row[4]}
     for part in parts[1:]:
         title, _, body = part.partition("\n")
@@ -406,12 +408,23 @@ def read_report(text: str, where: str = "reports/prelayout.md") -> Report:
             if not rows or rows[0][:3] != ["role", "cell", "W (um)"] or rows[0][-1] != "picked":
                 raise ValueError(f"{where}: section {title.strip()} has no sweep table (role | cell | W (um) | ... | picked)")
             for row in rows[1:]:
-                rep.sweeps.setdefault((row[0], row[1]), {})[float(row[2])] = {
+                try:
+                    w = float(row[2]) if len(row) == len(rows[0]) else None
+                except ValueError:
+                    w = None
+                if w is None:
+                    raise ValueError(f"{where}: section {title.strip()}: sweep row {row} does not read "
+                                     f"({len(rows[0])} columns, W a number)")
+                rep.sweeps.setdefault((row[0], row[1]), {})[w] = {
                     "gates": row[-2], "picked": row[-1] == "**picked**"}
             continue
         corner = title.strip()
         if not rows or rows[0][:2] != ["cell", "function"] or rows[0][-1] != "gates":
             raise ValueError(f"{where}: section {corner} has no cell table (cell | function | ... | gates)")
+        for row in rows[1:]:
+            if len(row) != len(rows[0]):
+                raise ValueError(f"{where}: section {corner}: row {row} has {len(row)} columns, "
+                                 f"not {len(rows[0])}")
         rep.corners[corner] = {row[0]: {"function": row[1], "gates": row[-1]} for row in rows[1:]}
     if not rep.corners:
         raise ValueError(f"{where}: no corner section")

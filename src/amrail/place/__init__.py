@@ -1,5 +1,5 @@
 """Transistor placement: the shared model, the CP-SAT placer, the
-greedy Euler-path baseline, an independent checker and the solver report.
+greedy Euler-path baseline, a placement checker apart from the placer and the solver report.
 
     from amrail.cdl import read
     from amrail.place import cpsat, euler, geometry, validate

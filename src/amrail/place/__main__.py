@@ -25,6 +25,7 @@ def main(argv=None) -> int:
     ap.add_argument("--tie-dtime", type=float, default=2.0,
                     help="CP-SAT deterministic seconds for the track-density tie-break")
     ap.add_argument("--lef", type=Path, default=None, help="hs LEF (default from $FLOW_HOME)")
+    ap.add_argument("--head", default="", help="a line under the report's title (the command and commit)")
     a = ap.parse_args(argv)
     if a.workers < 1:
         print("error: --workers must be >= 1", file=sys.stderr)
@@ -45,7 +46,7 @@ def main(argv=None) -> int:
         lef = a.lef or report.hs_lef_path()
         a.report.parent.mkdir(parents=True, exist_ok=True)
         a.report.write_text(report.markdown(rows, lef, dict(
-            workers=a.workers, dtime=a.dtime, tie_dtime=a.tie_dtime)))
+            workers=a.workers, dtime=a.dtime, tie_dtime=a.tie_dtime, head=a.head)))
     return 0
 
 

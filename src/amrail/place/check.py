@@ -1,4 +1,4 @@
-"""Independent checker of a placement against its netlist.
+"""A second checker of a placement against its netlist, apart from the placer.
 
 It does not reuse the gap formula of model.py: it rebuilds each row's
 diffusion as x intervals (strip spans and gates) and checks them against

@@ -21,6 +21,7 @@ import gdstk
 from ..pcell.fet import FetParams
 from ..verify import klayout_drc, lvs as lvs_mod
 from ..verify.magic_batch import run_batch
+from ..verify.tools import revision
 from ..verify.markers import klayout_boxes
 from ..writer.gds import cell_name, new_library, to_cell
 from .harness import harness
@@ -134,7 +135,8 @@ def run_chunk(idx: int, chunk: list[Instance], gds: Path, out: Path,
         sch = wd / "sch" / f"{n}.spice"
         sch.parent.mkdir(parents=True, exist_ok=True)
         sch.write_text(harness_schematic(h, n))
-        r = lvs_mod.lvs(res_gds[n].netlist, n, sch, n, wd / "lvs")
+        # port_order=False: a harness is a test layout of terminals, never instantiated by position
+        r = lvs_mod.lvs(res_gds[n].netlist, n, sch, n, wd / "lvs", port_order=False)
         o.lvs_ok = r.ok
         if not r.ok:
             o.notes.append(f"lvs: {r.summary}")
@@ -142,7 +144,7 @@ def run_chunk(idx: int, chunk: list[Instance], gds: Path, out: Path,
             bad = wd / "sch" / f"{n}_badw.spice"
             p0 = inst.devices[0]
             bad.write_text(harness_schematic(h, n, w_override=round(p0.w + 0.05, 3)))
-            rb = lvs_mod.lvs(res_gds[n].netlist, n, bad, n, wd / "lvs_bad")
+            rb = lvs_mod.lvs(res_gds[n].netlist, n, bad, n, wd / "lvs_bad", port_order=False)
             o.negative_caught = not rb.ok
         outs.append(o)
     return outs
@@ -187,7 +189,8 @@ def report(results: list[Outcome], seconds: float, jobs: int) -> str:
     neg = [r.negative_caught for r in results if r.negative_caught is not None]
     lines = [
         "# PCell sweep", "",
-        "Written by `make sweep` (`python -m amrail.proof.sweep`) from its own run.", "",
+        "Written by `make sweep` (`python -m amrail.proof.sweep`) at commit "
+        f"{revision(ignore=['reports/pcell_sweep.md'])}, from its own run.", "",
         "| measure | value |", "|---|---|",
         row("instances (W x L x fingers, depth 1-3, contact subsets, shared diffusion)", n),
         row("Magic drc(full) clean, from GDS", sum(r.magic_gds == 0 for r in results)),

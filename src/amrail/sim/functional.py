@@ -337,7 +337,7 @@ def check(c, corner: str, netlist: Path | str, wd: Path | str, *, function: dict
     """Check cell ``c`` (a CellDef) at ``corner`` on its parasitic-extracted ``netlist``.
 
     ``function`` overrides ``c.function`` (the model compared against) and ``kind`` overrides
-    ``c.kind`` -- used by negative controls to show a wrong model is reported."""
+    ``c.kind``: the netlist judged against another model."""
     function = c.function if function is None else function
     kind = kind or c.kind
     top = cell_name(c.name)
@@ -357,8 +357,3 @@ def check(c, corner: str, netlist: Path | str, wd: Path | str, *, function: dict
     else:
         raise ValueError(f"{c.name}: unknown kind {kind!r}")
     return res
-
-
-def inverted(function: dict[str, str]) -> dict[str, str]:
-    """The model with every output complemented (a deliberately wrong model)."""
-    return {o: f"!({e})" for o, e in function.items()}

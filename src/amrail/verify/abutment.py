@@ -1,8 +1,8 @@
 """The all-pairs abutment regression: every amrail cell between every cell of
 sky130_fd_sc_hs that has a layout (its right edge against the hs cell on its left, its left edge
 against the one on its right), and beside every amrail cell (itself too), plain and mirrored,
-each group framed by amrail taps, in a normal row and in the flipped row above it (MX, sharing
-VPWR).  Groups stand GROUP_GAP apart so that each marker of a DRC run belongs to one group, and
+each group framed by amrail taps, in a normal row, in the flipped row above it (MX, sharing
+VPWR) and in a normal row above that (sharing VGND with the flipped row).  Groups stand GROUP_GAP apart so that each marker of a DRC run belongs to one group, and
 :func:`attribute` maps it back to the boundary it sits on.
 
 Pure layout (gdstk cells in, cells out); verify.klayout_drc and verify.magic_batch run the decks.
@@ -39,16 +39,22 @@ class Group:
 class Array:
     cell: gdstk.Cell
     groups: list = field(default_factory=list)      # Group, in x order (every row holds them)
-    rows: tuple = (0, 1)                            # 0: upright at y=0; 1: MX above, sharing VPWR
+    rows: tuple = (0, 1, 2)                         # 0: upright at y=0; 1: MX above, sharing VPWR;
+                                                    # 2: upright above that, sharing VGND
 
 
 def hs_with_layout(hs: dict[str, gdstk.Cell]) -> list[str]:
-    """The sky130_fd_sc_hs cells that have a layout (any polygon), by name."""
-    return sorted(n for n, c in hs.items() if n.startswith(rows.HS_PREFIX) and c.get_polygons())
+    """The sky130_fd_sc_hs cells that have a layout (any polygon), by name; ValueError when
+    there is none (no neighbour to abut is no pass)."""
+    out = sorted(n for n, c in hs.items() if n.startswith(rows.HS_PREFIX) and c.get_polygons())
+    if not out:
+        raise ValueError(f"no {rows.HS_PREFIX}* cell with a layout among {len(hs)} cells")
+    return out
 
 
-def _place(top: gdstk.Cell, items: list[Item], x0: float, in_rows: tuple = (0, 1)) -> tuple[float, ...]:
-    """The rows of one group: upright at y=0 and MX at y=2*ROW_H (rows.place_row)."""
+def _place(top: gdstk.Cell, items: list[Item], x0: float, in_rows: tuple = (0, 1, 2)) -> tuple[float, ...]:
+    """The rows of one group (rows.place_row): upright at y=0, MX at y=2*ROW_H, upright at
+    y=2*ROW_H."""
     for r in in_rows:
         rows.place_row(top, items, r, x0)
     bounds, x = [x0], x0
@@ -58,11 +64,12 @@ def _place(top: gdstk.Cell, items: list[Item], x0: float, in_rows: tuple = (0, 1
     return tuple(bounds)
 
 
-def build(name: str, groups: list[list[Item]], in_rows: tuple = (0, 1)) -> Array:
-    """An array of ``groups`` side by side, GROUP_GAP apart, in a normal and a flipped row (or
-    only in the rows ``in_rows`` names: (0,) puts each boundary of a group in the layout once)."""
-    if not in_rows or set(in_rows) - {0, 1}:
-        raise ValueError(f"rows must be 0 and/or 1, not {in_rows}")
+def build(name: str, groups: list[list[Item]], in_rows: tuple = (0, 1, 2)) -> Array:
+    """An array of ``groups`` side by side, GROUP_GAP apart, in a normal row, a flipped row
+    sharing its VPWR and a normal row sharing the flipped row's VGND (or only in the rows
+    ``in_rows`` names: (0,) puts each boundary of a group in the layout once)."""
+    if not in_rows or set(in_rows) - {0, 1, 2}:
+        raise ValueError(f"rows must be among 0, 1 and 2, not {in_rows}")
     top = gdstk.Cell(PREFIX + name)
     arr = Array(top, rows=tuple(in_rows))
     x = 0.0
@@ -192,10 +199,14 @@ def check(arrs: dict[str, Array], tap: gdstk.Cell, out, threads: int = 1,
 
 
 def report(res: Result) -> str:
+    from .tools import revision
     lines = ["# All-pairs abutment", "",
+             "Written by `python -m amrail.verify.abutment --out build/abutment --report "
+             f"reports/abutment.md` (`make abutment`) at commit {revision(ignore=['reports/abutment.md'])}.", "",
              "Every amrail cell between every sky130_fd_sc_hs cell with a layout (the hs cell on its "
              "left and on its right, `tap | h | X | h | tap`) and beside every amrail cell, plain and "
-             "mirrored (`tap | a | b | tap`), in a normal row and the flipped row above it "
+             "mirrored (`tap | a | b | tap`), in a normal row, the flipped row above it (sharing VPWR) "
+             "and a normal row above that (sharing VGND with the flipped row) "
              "(`src/amrail/verify/abutment.py`); the kit's KLayout deck (feol, beol, offgrid) over all "
              "of it, every marker mapped to the boundary it sits on; Magic `drc(full)` on the amrail "
              "pairs (it sees wells, taps and latch-up; reading GDS it never sees drawn implants).", "",

@@ -30,7 +30,9 @@ import gdstk
 from ..cells.registry import CellDef, all_cells
 from ..writer.gds import cell_name, new_library, to_cell
 from . import klayout_drc, layers, lvs as lvs_mod, markers, rows, xor
+from .magic import SHORTED_BY_DESIGN
 from .magic_batch import run_batch
+from .tools import revision
 
 CDL_DIR = Path(__file__).resolve().parents[3] / "cells"
 NEG_INTERNAL = rows.CHECK_PREFIX + "neg_internal"
@@ -80,11 +82,32 @@ def ext_devices(ext: str | Path) -> int:
                if ln.split()[:1] and ln.split()[0] in ("device", "fet"))
 
 
-def stated_test(kind: str, ext: Path, spice: Path) -> tuple[bool, list[str]]:
+def ext_ports(ext: str | Path) -> list[str]:
+    """The ports of a Magic ``.ext`` file in their order (Magic numbers them; shorted ports
+    keep their own lines here, unlike the SPICE written from it).  ValueError naming the file
+    and line for a port line it cannot read."""
+    ports = []
+    for n, line in enumerate(Path(ext).read_text().splitlines(), 1):
+        tok = line.split()
+        if tok[:1] == ["port"]:
+            if len(tok) < 3 or not tok[2].isdigit() or not tok[1].startswith('"'):
+                raise ValueError(f"{ext}:{n}: cannot read the port line: {line}")
+            ports.append((int(tok[2]), tok[1].strip('"')))
+    return [p for _, p in sorted(ports)]
+
+
+def stated_test(kind: str, ext: Path, spice: Path, schematic: Path) -> tuple[bool, list[str]]:
     """The test for a cell without logic: tap (VPWR=VPB, VGND=VNB, VPWR!=VGND, no devices) or
-    fill (no devices, VPWR, VGND, VPB, VNB four distinct nets)."""
+    fill (no devices, VPWR, VGND, VPB, VNB four distinct nets); for both, the layout's ports
+    in the order of the ``.SUBCKT`` line of ``schematic`` (netgen, which checks that order for
+    every other cell, does not compare cells without devices)."""
+    from ..cdl import subckt_ports
     nets = ext_nets(ext)
     notes: list[str] = []
+    cell = Path(ext).stem
+    order = lvs_mod.port_order_problem(ext_ports(ext), list(subckt_ports(schematic, cell)))
+    if order:
+        notes.append(order)
     ndev = ext_devices(ext) + sum(1 for ln in spice.read_text().splitlines() if ln[:1] and ln[0] in "XxMm")
     if ndev:
         notes.append(f"{ndev} devices extracted, none expected")
@@ -115,6 +138,11 @@ def stated_test(kind: str, ext: Path, spice: Path) -> tuple[bool, list[str]]:
 # ------------------------------------------------------------------ results
 
 
+# The port pairs a cell kind shorts by design (verify.magic.SHORTED_BY_DESIGN): the tap ties
+# each well to its rail; every other cell keeps its ports apart.
+SHORTED_EXPECTED = {"tap": SHORTED_BY_DESIGN["amrail__tap"]}
+
+
 @dataclass
 class CellReport:
     name: str                                   # registered name (no prefix)
@@ -131,9 +159,18 @@ class CellReport:
     stated_ok: bool | None = None
     stated_notes: list[str] = field(default_factory=list)
     xor: xor.XorResult | None = None
+    pins: list[str] | None = None               # pin shapes off their drawing (verify.pins)
+    shorted: tuple = ()                         # port pairs Magic found electrically shorted
 
     def failures(self) -> list[str]:
         f = []
+        if self.pins is None:
+            f.append("pin shapes on their drawing: not run")
+        elif self.pins:
+            f.append("pin shapes off their drawing: " + "; ".join(self.pins))
+        if set(self.shorted) != SHORTED_EXPECTED.get(self.kind, set()):
+            f.append(f"ports electrically shorted: {list(self.shorted)} (expected "
+                     f"{sorted(SHORTED_EXPECTED.get(self.kind, set()))})")
         for label, d in (("Magic between taps", self.magic_taps), ("Magic abutment", self.magic_abut),
                          ("KLayout between taps", self.klayout_taps),
                          ("KLayout abutment", self.klayout_abut)):
@@ -258,6 +295,7 @@ def run(out: str | Path, jobs: int | None = None, names: list[str] | None = None
     taps_res: dict = {}
     abut_res: dict = {}
     lvs_res: dict[str, tuple] = {}
+    pins_res: dict[str, tuple] = {}
     neg_lvs: dict[str, bool] = {}
     notes: list[str] = []
 
@@ -271,7 +309,7 @@ def run(out: str | Path, jobs: int | None = None, names: list[str] | None = None
         d = by_name[n.removeprefix("amrail__")]
         ext, spice = wd / f"{n}.ext", wd / f"{n}.spice"
         if d.kind in ("tap", "fill"):
-            lvs_res[n] = ("stated",) + stated_test(d.kind, ext, spice)
+            lvs_res[n] = ("stated",) + stated_test(d.kind, ext, spice, CDL_DIR / f"{d.name}.cdl")
             return
         cdl = CDL_DIR / f"{d.name}.cdl"
         if not cdl.is_file():
@@ -288,6 +326,7 @@ def run(out: str | Path, jobs: int | None = None, names: list[str] | None = None
         for n in chunk:
             lone[n] = res[n].drc_by_rule
             taps_res[n] = res[cs.arrays[n].taps].drc_by_rule
+            pins_res[n] = (res[n].pins, res[n].shorted)
         for n in chunk:
             st.timed(STAGES[3], lvs_cell, n, wd)
         if control in chunk:   # negative LVS control: a wrong W must fail
@@ -341,6 +380,8 @@ def run(out: str | Path, jobs: int | None = None, names: list[str] | None = None
                        magic_taps=taps_res.get(n), magic_abut=abut_res.get(a.abut),
                        klayout_taps=per.get(a.taps, {}), klayout_abut=per.get(a.abut, {}),
                        xor=xr.get(n))
+        if n in pins_res:
+            r.pins, r.shorted = pins_res[n]
         for rule, b in kl["boxes"]:
             cx, cy = (b[0] + b[2]) / 2, (b[1] + b[3]) / 2
             o = cs.owner(cx, cy)
@@ -384,7 +425,8 @@ def _fmt(d: dict | None) -> str:
 
 def report(res: ChainResult) -> str:
     L = ["# Per-cell layout check chain", "",
-         "Written by `python -m amrail.verify.chain --report ...` from its own run.", "",
+         "Written by `python -m amrail.verify.chain --report reports/check_chain.md` (`make check`) "
+         f"at commit {revision(ignore=['reports/check_chain.md'])}, from its own run.", "",
          "## Stage wall times", "",
          "| stage | wall (first start to last end) | summed tool time | runs |", "|---|---|---|---|"]
     for s, (wall, tot, n) in res.stages.items():

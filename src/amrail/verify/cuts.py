@@ -23,9 +23,19 @@ CUTS = {"licon1": "licon.1", "mcon": "ct.1", "via": "via.1a"}
 
 def cut_problems(gds: str | Path, cells: list[str] | None = None) -> dict[str, list[str]]:
     """Every cut of every cell (``cells``: those only) that is not an exact square of its
-    rule's size, named by cell, layer, rule and position (um)."""
+    rule's size, named by cell, layer, rule and position (um).  ValueError naming the file
+    when it is missing or does not read, or when a cell of ``cells`` is not in it (a cell
+    that is not there has no cut to judge, and passes nothing)."""
+    if not Path(gds).is_file():
+        raise ValueError(f"GDS file not found: {gds}")
     ly = kdb.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise ValueError(f"GDS {gds} does not read: {e}") from None
+    absent = sorted(set(cells or ()) - {c.name for c in ly.each_cell()})
+    if absent:
+        raise ValueError(f"GDS {gds} has no cell {', '.join(absent)}")
     dbu_nm = round(ly.dbu * 1000, 6)
     out: dict[str, list[str]] = {}
     for cell in ly.each_cell():

@@ -42,9 +42,17 @@ class CellCheck:
     sim: dict = field(default_factory=dict)      # corner -> (ok, summary)
     cuts: list = field(default_factory=list)     # cuts not an exact square (verify.cuts)
     pex: Path | None = None                      # the netlist simulated (extracted with C)
+    pins: list | None = None                     # pin shapes off their drawing (verify.pins)
+    shorted: tuple = ()                          # port pairs Magic found electrically shorted
 
     def failures(self) -> list[str]:
         f = []
+        if self.pins is None:
+            f.append("pin shapes on their drawing: not run")
+        elif self.pins:
+            f.append(f"pins: {self.pins}")
+        if self.shorted:
+            f.append(f"ports electrically shorted: {list(self.shorted)}")
         for k in ("magic_taps", "magic_abut", "klayout_taps", "klayout_abut", "cuts"):
             if getattr(self, k):
                 f.append(f"{k}: {getattr(self, k)}")
@@ -125,7 +133,8 @@ def drc(drawings: list[Drawing], out: Path) -> tuple[dict[str, CellCheck], Path,
     for d, n in zip(drawings, names):
         a = cs.arrays[n]
         res[d.name] = CellCheck(d.name, mres[a.taps].drc_by_rule, mres[a.abut].drc_by_rule,
-                                per.get(a.taps, {}), per.get(a.abut, {}))
+                                per.get(a.taps, {}), per.get(a.abut, {}),
+                                pins=mres[n].pins, shorted=mres[n].shorted)
     drawn = {n: d.name for d, n in zip(drawings, names)}
     for n, found in cut_problems(lib_gds, names).items():
         res[drawn[n]].cuts = found

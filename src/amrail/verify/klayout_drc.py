@@ -7,6 +7,7 @@ report is read with the pip module ``klayout.rdb``.
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from .results import DrcResult
@@ -19,11 +20,22 @@ _SECTION = {"feol": "FEOL section", "beol": "BEOL section", "offgrid": "OFFGRID-
 
 
 def count_report(report: str | Path) -> tuple[int, dict[str, int], dict[str, str]]:
-    """(items, items per category, category descriptions) of a KLayout ``.lyrdb`` report."""
+    """(items, items per category, category descriptions) of a KLayout ``.lyrdb`` report.
+    ToolError naming the report when it is missing, has no ``<items>`` section (KLayout writes
+    one, empty or not: without it a report reads as 0 items), or does not load (cut short,
+    garbled: KLayout's message names the line)."""
     import klayout.rdb as rdb
 
+    path = Path(report)
+    if not path.is_file():
+        raise ToolError(TOOL, f"report not found: {path}")
+    if not re.search(r"<items\s*/?>", path.read_text(errors="replace")):
+        raise ToolError(TOOL, f"report {path} has no <items> section")
     db = rdb.ReportDatabase("")
-    db.load(str(report))
+    try:
+        db.load(str(path))
+    except RuntimeError as e:
+        raise ToolError(TOOL, f"report {path} does not load: {e}") from None
     by_rule: dict[str, int] = {}
     messages: dict[str, str] = {}
     total = 0
@@ -71,11 +83,12 @@ def drc(gds: str | Path, top: str, workdir_: str | Path, threads: int = 1, *,
 
 
 def _check_top(report: Path, top: str, res) -> None:
-    """The deck silently checks *some* top cell; make sure it checked ``top``."""
+    """The deck silently checks *some* top cell; make sure it checked ``top``.  A report that
+    names no top cell cannot say which it checked, and fails as well."""
     import klayout.rdb as rdb
 
     db = rdb.ReportDatabase("")
     db.load(str(report))
-    if db.top_cell_name and db.top_cell_name != top:
-        raise ToolError(TOOL, f"report is for cell {db.top_cell_name!r}, not {top!r}",
-                        res.cmd, res.log, res.tail())
+    if db.top_cell_name != top:
+        raise ToolError(TOOL, f"report {report} is for cell {db.top_cell_name or '(none named)'!r}, "
+                        f"not {top!r}", res.cmd, res.log, res.tail())

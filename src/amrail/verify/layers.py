@@ -30,16 +30,25 @@ def known_layers() -> frozenset[tuple[int, int]]:
 
 
 def used_layers(gds: str | Path) -> set[tuple[int, int]]:
-    """(layer, datatype) of every polygon, path and label (layer, texttype) in ``gds``."""
+    """(layer, datatype) of every polygon, path and label (layer, texttype) in ``gds``.
+    ToolError naming the file when it is missing, does not read (cut short, not GDS) or holds
+    no shape at all (an empty file knows no unknown layer, and says nothing)."""
     import gdstk
 
-    lib = gdstk.read_gds(str(gds))
+    if not Path(gds).is_file():
+        raise ToolError("layers", f"GDS file not found: {gds}")
+    try:
+        lib = gdstk.read_gds(str(gds))
+    except (OSError, RuntimeError) as e:
+        raise ToolError("layers", f"GDS {gds} does not read: {e}") from None
     used: set[tuple[int, int]] = set()
     for cell in lib.cells:
         used.update((p.layer, p.datatype) for p in cell.polygons)
         used.update((lb.layer, lb.texttype) for lb in cell.labels)
         for path in cell.paths:
             used.update(zip(path.layers, path.datatypes))
+    if not used:
+        raise ToolError("layers", f"GDS {gds} holds no shape")
     return used
 
 

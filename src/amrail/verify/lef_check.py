@@ -34,6 +34,7 @@ OpenROAD and reports errors / warnings mentioning the LEF.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -74,17 +75,18 @@ class LefMacro:
     problems: list[str] = field(default_factory=list)
 
 
-def _statements(text: str) -> list[list[str]]:
-    """Split LEF into statements: tokens up to ';' or a block keyword line."""
+def _statements(text: str) -> list[tuple[int, list[str]]]:
+    """Split LEF into statements: (line number from 1, tokens up to ';' or a block keyword
+    line)."""
     out = []
-    for raw in text.splitlines():
+    for n, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
         for part in line.split(";"):
             toks = part.split()
             if toks:
-                out.append(toks)
+                out.append((n, toks))
     return out
 
 
@@ -95,14 +97,25 @@ def parse_lef(text: str) -> tuple[dict[str, LefMacro], list[str]]:
     pin: LefPin | None = None
     in_port = in_obs = False
     layer = ""
-    for toks in _statements(text):
+
+    def value(n: int, toks: list[str]) -> str:
+        """The argument of keyword statement ``toks`` (line ``n``); one missing is a problem
+        (of the macro read, else of the library) and reads as ''."""
+        if len(toks) > 1:
+            return toks[1]
+        (m.problems if m is not None else problems).append(f"line {n}: {toks[0]} without its value")
+        return ""
+
+    for n, toks in _statements(text):
         kw = toks[0]
         if m is None:
             if kw == "MACRO":
-                m = LefMacro(toks[1])
+                # a MACRO without its name is read to its END but kept out of ``macros``
+                m = LefMacro(value(n, toks))
                 if m.name in macros:
                     problems.append(f"macro {m.name} declared twice")
-                macros[m.name] = m
+                if m.name:
+                    macros[m.name] = m
             elif kw in ("SITE", "LAYER", "VIA", "VIARULE"):
                 problems.append(f"library declares {kw} {' '.join(toks[1:])}: "
                                 f"it must come from the sky130hs tech LEF")
@@ -114,43 +127,49 @@ def parse_lef(text: str) -> tuple[dict[str, LefMacro], list[str]]:
             elif in_obs:
                 in_obs = False
             elif pin is not None:
-                if tag != pin.name:
+                if pin.name and tag != pin.name:
                     m.problems.append(f"PIN {pin.name} closed by END {tag}")
                 pin = None
-            elif tag == m.name:
+            elif tag == m.name or not m.name:
+                if not m.name:
+                    problems.extend(f"unnamed macro: {p}" for p in m.problems)
                 m = None
             else:
                 m.problems.append(f"unexpected END {tag}")
             continue
         if kw == "PIN":
-            pin = LefPin(toks[1])
+            # a PIN without its name is read to its END but kept out of ``m.pins``
+            pin = LefPin(value(n, toks))
             if pin.name in m.pins:
                 m.problems.append(f"pin {pin.name} declared twice")
-            m.pins[pin.name] = pin
+            if pin.name:
+                m.pins[pin.name] = pin
         elif kw == "PORT" and pin is not None:
             in_port, layer = True, ""
         elif kw == "OBS" and pin is None:
             in_obs, layer = True, ""
         elif kw == "LAYER" and (in_port or in_obs):
-            layer = toks[1]
+            layer = value(n, toks)
         elif kw == "RECT" and (in_port or in_obs):
             try:
                 vals = tuple(float(v) for v in toks[1:])
             except ValueError:
                 vals = ()
-            if len(vals) != 4:
+            if len(vals) != 4 or not all(map(math.isfinite, vals)):
                 m.problems.append(f"bad RECT {' '.join(toks)}")
                 continue
             (pin.ports if in_port else m.obs).append((layer, vals))
         elif pin is not None:
             if kw == "DIRECTION":
-                pin.direction = toks[1]
+                pin.direction = value(n, toks)
             elif kw == "USE":
-                pin.use = toks[1]
+                pin.use = value(n, toks)
         else:
             m.props[kw] = " ".join(toks[1:])
     if m is not None:
-        problems.append(f"macro {m.name} not closed")
+        if not m.name:
+            problems.extend(f"unnamed macro: {p}" for p in m.problems)
+        problems.append(f"macro {m.name or '(unnamed)'} not closed")
     return macros, problems
 
 
@@ -224,6 +243,14 @@ def check_macro(cell, m: LefMacro) -> list[str]:
     def bad(msg):
         P.append(f"{m.name}: {msg}")
 
+    def numbers(text: str) -> list[float] | None:
+        """The numbers of ``text``; None when one is not a finite number."""
+        try:
+            vals = [float(x) for x in text.split()]
+        except ValueError:
+            return None
+        return vals if all(map(math.isfinite, vals)) else None
+
     b = d.boundary
     want = {"CLASS": cell.lef_class, "ORIGIN": "0.000 0.000",
             "SYMMETRY": "X Y", "SITE": SITE}
@@ -231,14 +258,20 @@ def check_macro(cell, m: LefMacro) -> list[str]:
         got = m.props.get(k)
         if got is None:
             bad(f"no {k}")
-        elif " ".join(got.split()) != v and not (
-                k == "ORIGIN" and [float(x) for x in got.split()] == [0.0, 0.0]):
+        elif " ".join(got.split()) == v:
+            continue
+        elif k != "ORIGIN":
+            bad(f"{k} {got!r}, expected {v!r}")
+        elif numbers(got) is None:
+            bad(f"ORIGIN {got!r} unreadable")
+        elif numbers(got) != [0.0, 0.0]:
             bad(f"{k} {got!r}, expected {v!r}")
     size = m.props.get("SIZE", "")
     sm = re.fullmatch(r"(\S+) BY (\S+)", size)
-    if not sm:
+    wh = numbers(f"{sm[1]} {sm[2]}") if sm else None
+    if wh is None:
         bad(f"SIZE {size!r} unreadable")
-    elif b is None or (_nm(float(sm[1])), _nm(float(sm[2]))) != (b.w, b.h) or (b.x0, b.y0) != (0, 0):
+    elif b is None or (_nm(wh[0]), _nm(wh[1])) != (b.w, b.h) or (b.x0, b.y0) != (0, 0):
         bad(f"SIZE {size} differs from the boundary {b}")
 
     dp = drawn_pins(d)

@@ -15,6 +15,12 @@ any case and form: netgen prints the final match even when W/L differ, and how i
 on the comparison (a flat cell: "Property errors were found"; a subcircuit of a hierarchical
 block: "Netlists match uniquely with property errors." and "The following cells had property
 errors:", never the flat form).
+
+``ok`` also requires, unless ``port_order=False``, that the two top cells list the same ports in
+the same order on their ``.subckt`` lines.  netgen matches a top cell's pins by name, so two ports
+swapped on a schematic's ``.SUBCKT`` line pass netgen; yet every consumer of the schematic (a
+block's netlist, a user's) instantiates the cell by position.  Magic writes a cell's ports in the
+order of its labels, and the library draws its labels in the order of the cell's ``.SUBCKT`` line.
 """
 
 from __future__ import annotations
@@ -42,6 +48,7 @@ class LvsResult:
     report: Path
     summary: str            # the final-result line(s) of the report
     seconds: float = 0.0
+    port_order: str = ""    # "" when both top cells list the same ports in the same order
 
 
 def _um(value: str) -> str:
@@ -115,17 +122,46 @@ def _summary(text: str) -> str:
     return "\n".join(dict.fromkeys(keep))
 
 
+def subckt_ports(text: str, cell: str, source: str | Path = "netlist") -> list[str]:
+    """The ports of ``.subckt cell`` in ``text``, in their order (continuation lines joined,
+    ``name=value`` parameters left out); ToolError naming ``source`` when the cell is absent or
+    defined twice."""
+    found = []
+    for line in _logical_lines(text):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            found.append([t for t in tok[2:] if "=" not in t])
+    if len(found) != 1:
+        raise ToolError(TOOL, f"{source}: {'no' if not found else len(found)} .subckt {cell} line(s)")
+    return found[0]
+
+
+def port_order_problem(layout_ports: list[str], sch_ports: list[str]) -> str:
+    """'' when both lists are equal; else a line naming the first position where they differ."""
+    if layout_ports == sch_ports:
+        return ""
+    if sorted(layout_ports) != sorted(sch_ports):
+        only_l = sorted(set(layout_ports) - set(sch_ports))
+        only_s = sorted(set(sch_ports) - set(layout_ports))
+        return (f"ports differ: layout only {only_l}, schematic only {only_s} "
+                f"(layout {' '.join(layout_ports)}; schematic {' '.join(sch_ports)})")
+    k = next(i for i, (a, b) in enumerate(zip(layout_ports, sch_ports)) if a != b)
+    return (f"port order differs at position {k + 1}: layout {layout_ports[k]}, schematic "
+            f"{sch_ports[k]} (layout {' '.join(layout_ports)}; schematic {' '.join(sch_ports)})")
+
+
 def has_property_errors(report_text: str) -> bool:
     """Whether a netgen report mentions property errors, in any of its forms."""
     return any(_PROPERTY_ERRORS.search(ln) for ln in report_text.splitlines())
 
 
 def lvs(layout_spice: str | Path, layout_cell: str, sch_spice: str | Path, sch_cell: str,
-        workdir_: str | Path, *, timeout: float = 600) -> LvsResult:
+        workdir_: str | Path, *, port_order: bool = True, timeout: float = 600) -> LvsResult:
     """Compare ``layout_cell`` of ``layout_spice`` with ``sch_cell`` of ``sch_spice``.
 
     The report is ``workdir_/<layout_cell>_lvs.out``; ToolError if netgen fails or prints no
-    final result.
+    final result, or if either netlist lacks its cell's ``.subckt`` line.  ``port_order``: also
+    compare the order of the two top cells' ports (see the module's text).
     """
     wd = workdir(workdir_)
     inputs = []
@@ -150,5 +186,10 @@ def lvs(layout_spice: str | Path, layout_cell: str, sch_spice: str | Path, sch_c
                         res.cmd, res.log, res.tail())
     match = finals[-1].strip().rstrip(".").endswith("Circuits match uniquely")
     property_errors = has_property_errors(text)
-    return LvsResult(match, property_errors, match and not property_errors, report,
-                     _summary(text), res.seconds)
+    order = ""
+    if port_order:
+        order = port_order_problem(subckt_ports(inputs[0].read_text(), layout_cell, layout_spice),
+                                   subckt_ports(inputs[1].read_text(), sch_cell, sch_spice))
+    summary = _summary(text) + (f"\n{order}" if order else "")
+    return LvsResult(match, property_errors, match and not property_errors and not order, report,
+                     summary, res.seconds, order)

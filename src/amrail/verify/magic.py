@@ -154,6 +154,69 @@ def gds_to_mag_many(gds: str | Path, tops, outdir: str | Path, *, timeout: float
     return files
 
 
+def _drc_section(cell: str | None = None) -> str:
+    """Tcl printing the ``drc listall why`` section of a log: one ``AMRAIL_RULE`` line per rule
+    (boxes, Magic's text), then ``AMRAIL_RULES_END`` with the number of rules; ``cell``: each
+    line names it after the mark (a batch of cells).  ``_why`` is unset first, so that a failing
+    ``drc listall`` leaves no end line instead of another cell's rules."""
+    tag = "" if cell is None else f"{cell}\\t"
+    return (f"unset -nocomplain _why\nset _why [drc listall why]\n"
+            f"foreach {{why boxes}} $_why {{ puts \"{_MARK}_RULE\\t{tag}[llength $boxes]\\t$why\" }}\n"
+            f"puts \"{_MARK}_RULES_END\\t{tag}[expr {{[llength $_why] / 2}}]\"")
+
+
+def drc_rules(text: str, source: str | Path = "Magic log",
+              cells: list[str] | None = None) -> dict[str | None, tuple[dict[str, int], dict[str, str]]]:
+    """The DRC sections (:func:`_drc_section`) of a Magic log: per cell (``None`` for a run of
+    one cell, ``cells`` None) the boxes per rule id (the text in parentheses, e.g. ``li.1``) and
+    Magic's text per rule id.  ValueError naming ``source`` and the line when a line does not
+    parse (cut in half, a count that is not a number, a cell not run), and when a cell's
+    section has no end line or another number of rules than its end line counts (a log cut
+    short, a line lost, ``drc listall`` failed): a damaged log is never read as fewer errors."""
+    keys = [None] if cells is None else list(cells)
+    out: dict = {c: ({}, {}) for c in keys}
+    seen = dict.fromkeys(keys, 0)
+    ended: dict = {}
+    named = cells is not None
+    for k, line in enumerate(text.splitlines(), 1):
+        end = line.startswith(f"{_MARK}_RULES_END\t")
+        if not end and not line.startswith(f"{_MARK}_RULE\t"):
+            continue
+        where = f"{source}:{k}"
+        parts = line.split("\t", (1 if end else 2) + named)
+        if len(parts) != (2 if end else 3) + named:
+            raise ValueError(f"{where}: cannot read the DRC line {line!r}")
+        cell = parts[1] if named else None
+        n = parts[-1] if end else parts[-2]
+        if cell not in out:
+            raise ValueError(f"{where}: DRC line of cell {cell!r}, which this run did not check")
+        if not n.isdigit():
+            raise ValueError(f"{where}: DRC count {n!r} is not a number in {line!r}")
+        if cell in ended:
+            raise ValueError(f"{where}: DRC line after the end of the section in {line!r}")
+        if end:
+            ended[cell] = int(n)
+            continue
+        why = parts[-1].strip()
+        if not why:
+            raise ValueError(f"{where}: DRC line without the rule's text in {line!r}")
+        m = _RULE_ID.search(why)
+        rule = m.group(1) if m else why
+        by_rule, messages = out[cell]
+        by_rule[rule] = by_rule.get(rule, 0) + int(n)
+        messages[rule] = why
+        seen[cell] += 1
+    for c in keys:
+        of = "" if c is None else f" of {c}"
+        if c not in ended:
+            raise ValueError(f"{source}: the DRC section{of} has no end line (the log is cut "
+                             "short, or drc listall failed)")
+        if ended[c] != seen[c]:
+            raise ValueError(f"{source}: the DRC section{of} has {seen[c]} rule line(s), its end "
+                             f"line counts {ended[c]}")
+    return out
+
+
 def drc(path: str | Path, top: str, workdir_: str | Path, *, timeout: float = 600) -> DrcResult:
     """Full-style Magic DRC (``drc(full)``) of ``top`` and its hierarchy.
 
@@ -167,24 +230,15 @@ def drc(path: str | Path, top: str, workdir_: str | Path, *, timeout: float = 60
     script = "drc style drc(full)\n" + _load_script(Path(path), top) + f"""
 drc check
 drc catchup
-foreach {{why boxes}} [drc listall why] {{
-    puts "{_MARK}_RULE\\t[llength $boxes]\\t$why"
-}}
+{_drc_section()}
 puts "{_MARK}_DONE"
 quit -noprompt
 """
     res, text = _run_magic(script, wd, "drc", timeout)
-    by_rule: dict[str, int] = {}
-    messages: dict[str, str] = {}
-    for line in text.splitlines():
-        if line.startswith(f"{_MARK}_RULE\t"):
-            _, n, why = line.split("\t", 2)
-            if not n.isdigit():
-                raise ToolError(TOOL, f"cannot parse DRC line {line!r}", res.cmd, res.log, res.tail())
-            m = _RULE_ID.search(why)
-            rule = m.group(1) if m else why.strip()
-            by_rule[rule] = by_rule.get(rule, 0) + int(n)
-            messages[rule] = why.strip()
+    try:
+        by_rule, messages = drc_rules(text, res.log)[None]
+    except ValueError as e:
+        raise ToolError(TOOL, str(e), res.cmd, res.log, res.tail()) from None
     count = sum(by_rule.values())
     warnings = tuple(sorted({ln.strip() for ln in text.splitlines() if _SUSPICIOUS.search(ln)}))
     return DrcResult(TOOL, count, by_rule, messages, warnings, res.log, res.seconds)
@@ -199,6 +253,32 @@ def _check_netlist(out: Path, top: str, res) -> Path:
         raise ToolError(TOOL, f"no netlist written to {out}", res.cmd, res.log, res.tail())
     if not re.search(rf"^\.subckt\s+{re.escape(top)}\b", out.read_text(), re.M | re.I):
         raise ToolError(TOOL, f"netlist {out} has no .subckt {top}", res.cmd, res.log, res.tail())
+    return out
+
+
+# The port pairs a cell shorts by design (Magic's "Ports ... are electrically shorted"): the
+# library's tap ties each well to its rail.  Every other cell keeps its ports apart.
+SHORTED_BY_DESIGN = {"amrail__tap": {("VPB", "VPWR"), ("VGND", "VNB")}}
+
+_EXTRACTING = re.compile(r"^Extracting (\S+) into ")
+_SHORTED = re.compile(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted')
+
+
+def shorted_ports(log_text: str) -> dict[str, set]:
+    """Per cell, the (port, port) pairs (sorted) of Magic's "Ports ... are electrically shorted"
+    warnings, each under the cell whose "Extracting ... into" line came last.  ValueError on
+    such a warning before any cell is named."""
+    out: dict[str, set] = {}
+    cell = None
+    for line in log_text.splitlines():
+        m = _EXTRACTING.match(line)
+        if m:
+            cell = m.group(1)
+        m = _SHORTED.search(line)
+        if m:
+            if cell is None:
+                raise ValueError(f"cannot tell which cell this is of: {line.strip()}")
+            out.setdefault(cell, set()).add(tuple(sorted(m.groups())))
     return out
 
 
@@ -220,6 +300,9 @@ def extract(path: str | Path, top: str, workdir_: str | Path, parasitics: bool =
     ``parasitics=False``: ``ext2spice lvs`` netlist (``<top>_lvs.spice``) for netgen.
     ``parasitics=True``: netlist with all extracted capacitances (``ext2spice cthresh 0``,
     ``<top>_pex.spice``) for simulation; it does not LVS-match.
+
+    ToolError when Magic finds two ports of ``top`` electrically shorted, unless the pair is in
+    ``SHORTED_BY_DESIGN`` for ``top``.
     """
     wd = workdir(workdir_)
     out = wd / f"{top}_{'pex' if parasitics else 'lvs'}.spice"
@@ -230,7 +313,11 @@ def extract(path: str | Path, top: str, workdir_: str | Path, parasitics: bool =
 puts "{_MARK}_DONE"
 quit -noprompt
 """
-    res, _ = _run_magic(script, wd, f"extract_{'pex' if parasitics else 'lvs'}", timeout)
+    res, text = _run_magic(script, wd, f"extract_{'pex' if parasitics else 'lvs'}", timeout)
+    shorted = shorted_ports(text).get(top, set()) - SHORTED_BY_DESIGN.get(top, set())
+    if shorted:
+        raise ToolError(TOOL, f"ports of {top} electrically shorted: "
+                        + ", ".join(f"{a} and {b}" for a, b in sorted(shorted)), res.cmd, res.log, res.tail())
     out = _check_netlist(out, top, res)
     return _simulation_ready(out) if parasitics else out
 

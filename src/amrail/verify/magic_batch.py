@@ -1,15 +1,27 @@
 """Many cells through one Magic session: full DRC, LVS extraction and a
 .mag save per cell, so that a sweep pays Magic's start-up once per chunk.
 
-Used by the PCell sweep; single-cell checks use :mod:`amrail.verify.magic`.
+A GDS source is read as its drawing alone (:func:`amrail.verify.pins.drawn_copy`: the pin shapes
+left out, their labels made ports on the drawing under them), and every cell's pin shapes are
+checked against its drawing (:func:`amrail.verify.pins.pin_problems`).  Every netlist is removed
+before the run and must be written again, with the cell's ``.subckt`` line; a log line that says
+the layout did not load fails the run; Magic's "Ports ... are electrically shorted" warnings are
+kept per cell (``BatchCell.shorted``).
+
+Used by the library's check chain, the engine's cells, the damage tests, the abutment arrays and
+the PCell sweep; single-cell checks use :mod:`amrail.verify.magic`.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 
-from .magic import TOOL, _MARK, _RULE_ID, _cmd, _tcl_word
+import re
+
+from .magic import TOOL, _LOAD_FAILURES, _MARK, _cmd, _drc_section, _tcl_word, drc_rules, shorted_ports
+from .pins import drawn_copy, pin_problems
 from .tools import ToolError, run, workdir
+
 
 
 @dataclass
@@ -17,6 +29,9 @@ class BatchCell:
     name: str
     drc_by_rule: dict[str, int]
     netlist: Path
+    shorted: tuple = ()             # (port, port) pairs Magic found shorted, sorted, each once
+    pins: list | None = None        # pin shapes off their drawing (pins.pin_problems); None: a
+                                    # .mag source, whose pins are already merged into the drawing
 
     @property
     def drc_count(self) -> int:
@@ -33,7 +48,7 @@ select top cell
 if {{[cellname list self] ne {c}}} {{ puts "{_MARK}_FAIL: {cell} did not load"; quit -noprompt }}
 drc check
 drc catchup
-foreach {{why boxes}} [drc listall why] {{ puts "{_MARK}_RULE\\t{cell}\\t[llength $boxes]\\t$why" }}
+{_drc_section(cell)}
 {ext}{save}puts "{_MARK}_CELL {cell}"
 """
 
@@ -47,10 +62,16 @@ def run_batch(source: Path, cells: list[str], out: Path, save_mag: Path | None =
         save_mag = workdir(save_mag)
     source = Path(source).resolve()
     head = ["drc style drc(full)"]
+    pins = None
     if source.is_dir():
         head.append(f"addpath {_tcl_word(source)}")
     else:
-        head.append(f"gds read {_tcl_word(source)}")
+        if not source.is_file():
+            raise ToolError(TOOL, f"GDS file not found: {source}")
+        pins = pin_problems(source, cells)
+        head.append(f"gds read {_tcl_word(drawn_copy(source, out / (source.stem + '.drawn.gds')))}")
+    for c in cells:
+        (out / f"{c}.spice").unlink(missing_ok=True)
     script = "\n".join(head) + "\n" + "".join(_per_cell(c, out, save_mag, extract) for c in cells) \
         + f'puts "{_MARK}_DONE"\nquit -noprompt\n'
     (out / "batch.tcl").write_text(script)
@@ -58,16 +79,30 @@ def run_batch(source: Path, cells: list[str], out: Path, save_mag: Path | None =
     text = res.text()
     if f"{_MARK}_DONE" not in text or f"{_MARK}_FAIL" in text:
         raise ToolError(TOOL, "batch did not complete", res.cmd, res.log, res.tail())
-    results = {c: BatchCell(c, {}, out / f"{c}.spice") for c in cells}
     for line in text.splitlines():
-        if line.startswith(f"{_MARK}_RULE\t"):
-            _, cell, n, why = line.split("\t", 3)
-            m = _RULE_ID.search(why)
-            rule = m.group(1) if m else why.strip()
-            br = results[cell].drc_by_rule
-            br[rule] = br.get(rule, 0) + int(n)
+        if _LOAD_FAILURES.search(line):
+            raise ToolError(TOOL, f"layout did not load cleanly: {line.strip()}", res.cmd, res.log,
+                            res.tail())
+    results = {c: BatchCell(c, {}, out / f"{c}.spice", pins=None if pins is None else pins[c])
+               for c in cells}
+    try:
+        shorted = shorted_ports(text)
+    except ValueError as e:
+        raise ToolError(TOOL, str(e), res.cmd, res.log, res.tail()) from None
+    try:
+        rules = drc_rules(text, res.log, cells)
+    except ValueError as e:
+        raise ToolError(TOOL, str(e), res.cmd, res.log, res.tail()) from None
+    for c in cells:
+        results[c].drc_by_rule = rules[c][0]
     done = {ln.split(None, 1)[1] for ln in text.splitlines() if ln.startswith(f"{_MARK}_CELL ")}
     missing = [c for c in cells if c not in done or (extract and not results[c].netlist.is_file())]
     if missing:
         raise ToolError(TOOL, f"no result for {missing}", res.cmd, res.log, res.tail())
+    for c in cells:
+        results[c].shorted = tuple(sorted(shorted.get(c, ())))
+        if extract and not re.search(rf"^\.subckt\s+{re.escape(c)}\b", results[c].netlist.read_text(),
+                                     re.M | re.I):
+            raise ToolError(TOOL, f"netlist {results[c].netlist} has no .subckt {c}", res.cmd,
+                            res.log, res.tail())
     return results

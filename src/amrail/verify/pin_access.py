@@ -14,7 +14,9 @@ looked at; an instance with one pin on a net is looked at on every pin).  It pri
   listing them, before the summary.
 
 :func:`read_report` reads that text; :meth:`PinAccess.problems` is the gate: pin access ran to
-its end, its summary counts no pin without an access point, and no DRT-0073 line.
+its end, every completed run printed its summary (one ``#stdCellPinCnt`` and one
+``#stdCellPinNoAp``, each line read whole), the summary counts no pin without an access point,
+and no DRT-0073 line.
 
 :func:`library_pin_access` asks OpenROAD about every signal pin of every macro of a LEF, one
 pin at a time, so that no failing pin hides behind an earlier one of its master: each pin
@@ -36,7 +38,11 @@ START = "[INFO DRT-0165] Start pin access."
 DONE = "[INFO DRT-0166] Complete pin access."
 NO_AP = re.compile(r"^\[(ERROR|WARNING) DRT-0073\] No access point for (\S+)/(\S+) \((\S+)\)\.",
                    re.M)
-COUNT = re.compile(r"^#(stdCellPinCnt|stdCellPinNoAp|macroNoAp)\s*=\s*(\d+)", re.M)
+COUNT = re.compile(r"#(stdCellPinCnt|stdCellPinNoAp|macroNoAp)\s*=\s*(\d+)\s*")
+# a line of the summary that :data:`COUNT` must read whole (one it cannot is a finding)
+COUNT_LINE = re.compile(r"^#(?:stdCellPin|macroNoAp).*$", re.M)
+# the counts every completed run prints (OpenROAD prints them just before DONE)
+RUN_COUNTS = ("stdCellPinCnt", "stdCellPinNoAp")
 # one row per orientation: (orientation, row parity: 0 = N rows, 1 = FS rows)
 ORIENTS = (("R0", 0), ("MY", 0), ("MX", 1), ("R180", 1))
 
@@ -48,45 +54,70 @@ class PinAccess:
     completed: int = 0                # 'Complete pin access' lines
     counts: dict[str, list[int]] = field(default_factory=dict)  # '#name = N' of every run
     no_access: list[tuple[str, str, str]] = field(default_factory=list)  # (instance, pin, master)
+    unreadable: list[str] = field(default_factory=list)  # '<where>: <line>' of a count line not read
 
     def problems(self) -> list[str]:
-        """Empty when pin access ran to its end in every run, found an access point for every
-        pin, and named no pin without one."""
+        """Empty when pin access ran to its end in every run, printed its #stdCellPinCnt and
+        #stdCellPinNoAp counts once per completed run (no more than once per run), every count
+        line read, found an access point for every pin, and named no pin without one."""
         out = []
         if self.runs == 0:
             out.append("no pin-access run in the log")
         elif self.completed < self.runs:
             out.append(f"pin access did not complete ({self.completed} of {self.runs} runs)")
+        out += [f"unreadable pin-access count: {u}" for u in self.unreadable]
         for name in ("stdCellPinNoAp", "macroNoAp"):
             for n in self.counts.get(name, []):
                 if n:
                     out.append(f"#{name} = {n}")
-        if self.runs and not self.counts.get("stdCellPinCnt"):
-            out.append("no #stdCellPinCnt summary in the log")
+        for name in RUN_COUNTS:
+            n = len(self.counts.get(name, []))
+            if n < self.completed:
+                out.append(f"#{name} summary in {n} of {self.completed} completed runs")
+            elif self.runs and n > self.runs:
+                out.append(f"#{name} summary {n} times in {self.runs} runs")
         out += [f"no access point for {inst}/{pin} ({master})"
                 for inst, pin, master in self.no_access]
         return out
 
 
-def read_report(text: str) -> PinAccess:
-    """Every pin-access run in ``text`` (an OpenROAD or ORFS log)."""
+def read_report(text: str, source: str = "") -> PinAccess:
+    """Every pin-access run in ``text`` (an OpenROAD or ORFS log, the file ``source`` when
+    given): a ``#stdCellPin...``/``#macroNoAp`` line that is not ``#<name> = <count>`` is
+    listed in ``unreadable`` as ``<source>:<line>: <text>`` (``line <n>: <text>`` without
+    ``source``)."""
     pa = PinAccess(runs=text.count(START), completed=text.count(DONE))
-    for name, n in COUNT.findall(text):
-        pa.counts.setdefault(name, []).append(int(n))
+    line, at = 1, 0
+    for mm in COUNT_LINE.finditer(text):
+        line += text.count("\n", at, mm.start())
+        at = mm.start()
+        c = COUNT.fullmatch(mm[0])
+        if c:
+            pa.counts.setdefault(c[1], []).append(int(c[2]))
+        else:
+            pa.unreadable.append(f"{source}:{line}: {mm[0].strip()}" if source
+                                 else f"line {line}: {mm[0].strip()}")
     # sorted: the threads of a run print them in any order
     pa.no_access = sorted({(inst, pin, master) for _, inst, pin, master in NO_AP.findall(text)})
     return pa
 
 
 def read_logs(paths) -> tuple[PinAccess, list[str]]:
-    """The pin-access report of several logs together, and the logs that are missing."""
-    text, missing = [], []
+    """The pin-access report of several logs together (each read on its own, so that a line
+    it cannot read is named by file and line), and the logs that are missing."""
+    pa, missing = PinAccess(), []
     for p in paths:
-        if Path(p).is_file():
-            text.append(Path(p).read_text(errors="replace"))
-        else:
+        if not Path(p).is_file():
             missing.append(str(p))
-    return read_report("\n".join(text)), missing
+            continue
+        one = read_report(Path(p).read_text(errors="replace"), str(p))
+        pa.runs += one.runs
+        pa.completed += one.completed
+        for name, ns in one.counts.items():
+            pa.counts.setdefault(name, []).extend(ns)
+        pa.no_access = sorted(set(pa.no_access) | set(one.no_access))
+        pa.unreadable += one.unreadable
+    return pa, missing
 
 
 # ----------------------------------------------------------------- one pin at a time
@@ -236,7 +267,7 @@ def library_pin_access(lef: Path, workdir: Path, *, only=None, tech_lef: Path | 
     res = run("openroad", ["openroad", "-no_init", "-no_splash", "-exit", "pin_access.tcl"],
               workdir / "pin_access.log", cwd=workdir, timeout=600, check=False)
     log = res.text()
-    rep = read_report(log)
+    rep = read_report(log, str(workdir / "pin_access.log"))
     by_inst = {p.inst: p for p in pr}
     problems, missing = [], []
     for inst, pin, master in rep.no_access:

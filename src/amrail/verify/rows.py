@@ -3,11 +3,12 @@
 For every cell under test two arrays are built:
 
 * ``between taps``: ``tap | X | tap`` with our tap cell, one row;
-* ``abutment``: two rows sharing the VPWR rail, the second placed as in a real placement (origin
-  at y = 2*ROW_H, mirrored about the x axis, MX).  Each row holds X next to itself, X mirrored
-  left-right (MY) next to X, X between sky130_fd_sc_hs cells (``inv_1``, ``nand2_1``), and both
-  tap cells (ours and the kit's ``tapvpwrvgnd_1``).  The second row holds the same items in
-  reverse order, so that X sits over different neighbours.  A tap is inserted wherever the
+* ``abutment``: three rows, the second placed as in a real placement (origin at y = 2*ROW_H,
+  mirrored about the x axis, MX), sharing the VPWR rail with the first, and the third upright
+  at y = 2*ROW_H, sharing the VGND rail with the second.  Each row holds X next to itself, X
+  mirrored left-right (MY) next to X, X between sky130_fd_sc_hs cells (``inv_1``, ``nand2_1``),
+  and both tap cells (ours and the kit's ``tapvpwrvgnd_1``).  The second row holds the same
+  items in reverse order, so that X sits over different neighbours in both joints.  A tap is inserted wherever the
   distance from the last tap would exceed ``template.TAP_MAX_DISTANCE``.
 
 The kit cells come from the sky130hs GDS read at run time (:func:`load_hs`); the libraries built
@@ -49,11 +50,20 @@ def hs_gds_path() -> Path:
 
 @lru_cache(maxsize=4)
 def _load(path: str) -> dict[str, gdstk.Cell]:
-    return {c.name: c for c in gdstk.read_gds(path).cells}
+    if not Path(path).is_file():
+        raise ToolError("hs", f"GDS file not found: {path}")
+    try:
+        cells = {c.name: c for c in gdstk.read_gds(path).cells}
+    except (OSError, RuntimeError) as e:
+        raise ToolError("hs", f"GDS {path} does not read: {e}") from None
+    if not any(c.polygons for c in cells.values()):
+        raise ToolError("hs", f"GDS {path} holds no cell with a shape")
+    return cells
 
 
 def load_hs(path: str | Path | None = None) -> dict[str, gdstk.Cell]:
-    """name -> cell of the sky130_fd_sc_hs GDS (read at run time, cached per path)."""
+    """name -> cell of the sky130_fd_sc_hs GDS (read at run time, cached per path); ToolError
+    naming the file when it is missing, does not read, or holds no cell with a shape."""
     return _load(str(Path(path or hs_gds_path()).resolve()))
 
 
@@ -88,7 +98,7 @@ class Item:
 @dataclass(frozen=True)
 class Placed:
     cell: str
-    row: int                    # 0: upright at y=0; 1: MX at y=2*ROW_H
+    row: int                    # 0: upright at y=0; 1: MX at y=2*ROW_H; 2: upright at y=2*ROW_H
     mirror: bool                # MY
     x0: float
     x1: float
@@ -97,17 +107,21 @@ class Placed:
 def place_row(top: gdstk.Cell, items: list[Item], row: int, x0: float = 0.0,
               record: list[Placed] | None = None) -> float:
     """Place ``items`` side by side from ``x0``; row 0 upright at y=0, row 1 MX at y=2*ROW_H
-    (sharing the VPWR rail at y=ROW_H).  Returns the x of the row's right end; every placement
-    is appended to ``record`` if given."""
+    (sharing the VPWR rail at y=ROW_H with row 0), row 2 upright at y=2*ROW_H (sharing the VGND
+    rail at y=2*ROW_H with row 1).  Returns the x of the row's right end; every placement is
+    appended to ``record`` if given."""
+    if row not in (0, 1, 2):
+        raise ValueError(f"row must be 0, 1 or 2, not {row}")
     x = x0
     for it in items:
         w = it.width
         ox = outline(it.cell)[0]
-        if row == 0:
+        if row in (0, 2):
+            y = 0 if row == 0 else 2 * ROW_H
             if it.mirror:   # MY: rotation pi of an MX reference
-                ref = gdstk.Reference(it.cell, (x + w + ox, 0), rotation=math.pi, x_reflection=True)
+                ref = gdstk.Reference(it.cell, (x + w + ox, y), rotation=math.pi, x_reflection=True)
             else:
-                ref = gdstk.Reference(it.cell, (x - ox, 0))
+                ref = gdstk.Reference(it.cell, (x - ox, y))
         else:
             y = 2 * ROW_H
             if it.mirror:   # MX and MY: rotation pi
@@ -187,12 +201,14 @@ def abutment_items(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell])
 
 def abutment_array(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
                    name: str, record: list[Placed] | None = None) -> gdstk.Cell:
-    """Two rows (second MX, sharing VPWR) of ``cell`` next to itself, mirrored, and hs cells."""
+    """Three rows of ``cell`` next to itself, mirrored, and hs cells: the second MX, sharing
+    VPWR with the first; the third upright, sharing VGND with the second."""
     taps = [tap, hs[HS_TAP]]
     row = abutment_items(cell, tap, hs)
     top = gdstk.Cell(name)
     place_row(top, with_taps(row, taps), 0, record=record)
     place_row(top, with_taps(row[::-1], taps), 1, record=record)
+    place_row(top, with_taps(row, taps), 2, record=record)
     return top
 
 
@@ -230,7 +246,7 @@ class CheckSet:
         of the point is named, so a marker near an edge names both neighbours)."""
         ox, oy = self.origin[array]
         ax, ay = x - ox, y - oy
-        row = 0 if ay < ROW_H else 1
+        row = min(int(ay // ROW_H), 2)
         hit = [p for p in self.placed.get(array, []) if p.row == row and p.x0 - tol <= ax <= p.x1 + tol]
         names = " | ".join(p.cell + (" (MY)" if p.mirror else "") for p in hit)
         return f"row {row} x={ax:.3f} y={ay:.3f}: {names}"

@@ -59,7 +59,7 @@ figures by release, with a count per release), `make release` (tags `v<version>`
   just past the limit on each side.
 - **LVS** fails on any netgen report line that mentions property errors (a hierarchical block
   never prints the flat "Property errors were found"); the block test moves one device of one
-  instance just past and just inside netgen's 1 % tolerance.
+  instance just past and just inside netgen's 1 % tolerance (`docs/gates.md`, "LVS properties").
 
 ## Layout of the code
 
@@ -87,21 +87,25 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 | `lef/`, `lib/`, `verilog/` | committed views, regenerated and compared by the tests |
 | `reports/` | short tables written by the build from measurements |
 
-## Where things stand (numbers from `reports/`)
+## Where things stand
+
+Each figure below names the report it comes from; the report's head names the command and the
+commit of the run that wrote it.
 
 **Status.** The list of unmet figures (`make unmet`) holds 93 rows (Release 1: 1; Release 2: 51; Release 3: 39; After the 8-bit block: 2).
 It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
-the 24 domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
-them), each with the test that decides it (`tests/test_mission.py`); `make release` refuses
-while it holds a row. Built today: the Release 1 primitives, the Release 2 engine below, and
-the first domino cells in the library (dual-rail AND2, OR2, AO21 and the GPK, each footed and
-unfooted); their Liberty views are not written yet, so they still stand in the list, and 11 of
-the 12 draw more signal met1 than their target (below).
+the domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
+them), each with the test that decides it (`tests/test_mission.py`); `docs/gates.md` lists them
+by kind ("Unmet, skipped and waived checks"), and `make release` refuses while the list holds a
+row. Built today: the Release 1 primitives, the Release 2 engine below, and the first domino
+cells in the library (dual-rail AND2, OR2, AO21 and the GPK, each footed and unfooted); their
+Liberty views are not written yet, so they still stand in the list, and 11 of the 12 draw more
+signal met1 than their target (`reports/engine.md`; below).
 
 | report | what it shows |
 |---|---|
 | `reports/pcell_sweep.md` | 170 PCell instances (nfet W 0.36-2.0, pfet W 0.42-2.0, L 0.15/0.5/1.0, 1-6 fingers, stack depth 1-3, contact subsets, shared diffusion): all clean in Magic `drc(full)` and the kit's KLayout deck, `.mag` = GDS, extracted W/L/fingers as requested, netgen LVS clean; wrong-W schematics fail |
-| `reports/check_chain.md` | every cell between taps and in abutment arrays (self, mirrored, flipped row, next to hs cells): 0 Magic, 0 KLayout; LVS against hand-written CDL; no cell equal to an hs cell by XOR |
+| `reports/check_chain.md` | the cells of its run (the Release 1 cells; the later cells are checked the same way by `make test`, `tests/test_cells.py`) between taps and in abutment arrays (self, mirrored, flipped row, next to hs cells): 0 Magic, 0 KLayout; LVS against hand-written CDL; no cell equal to an hs cell by XOR |
 | `reports/cells.md` | each cell beside the nearest hs cell at tt (sites, devices, delay, energy, C_in, leakage); skewed inverters' thresholds and delays; clock buffer drive |
 | `reports/block.md` | a block of every amrail cell (the domino cells in a dense region) and hs cells placed and routed by ORFS (sky130hs): every pin reached, 0 detailed-route violations, 0 Magic, 0 KLayout, LVS match on the re-streamed GDS |
 | `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |
@@ -115,111 +119,116 @@ the 12 draw more signal met1 than their target (below).
 | `reports/adder.md` | the structural adder in Icarus (vectors right of 2^17, precharge failures) and its cells and transistors beside the paper's Table 2; at transistor level before layout at tt and ss: every chosen vector judged on every rail, delay in ps and FO4, precharge, energy per add, shortest period, the critical path, beside the paper and a Yosys-synthesised hs adder |
 | `reports/test_times.md` | the test suite's time by stage, written by the last measured run (its CPU count in the section title) |
 
-Release 1 cells: `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3), `invhs_1` and `invls_1`
-(high/low skew, 2), `clkbuf_2` (5) and `clkbuf_4` (7), `tiehi`, `tielo` (2 each), `tap` (1),
-`fill_1/2/4/8`. The adder equations are proven in z3 (`make proofs`, `docs/equations.md`).
-Release 2 engine (`make engine`, `reports/engine.md`): from CDL, nand2 (3 sites), nor3 (4),
-aoi21 (4), aoi22 (5; hs a22oi_1 is 6), xor2 (7; hs 8), mux2 (8; hs 9) and ao21 (6; hs a21o_1 7)
-come out clean in Magic and KLayout DRC and match in LVS; `make test` also simulates them after
-extraction at tt and ss. When routing fails at the placement's own width, the engine tries up to
-four other gate orders of that width (CP-SAT enumeration) before it adds a site; mux2 routes
-in its first, with two gate pads under its n row (the staggered packing; 32 CPU s in `make engine`
-at d69495f, 827 at 9f3130a with its fourth order). Domino cases through the engine: a footed dual-rail
-AND2 `dand2_d1` (14 transistors, 15 sites, 29 CPU s) with its halves `dand2_h` and `dand2_l` (8
-each), the GPK stages `gpk_g` and `gpk_k` (9); all clean in Magic and KLayout and matching in
-LVS. The engine's larger cases (`reports/engine.md`, made by `make engine` at d69495f in 12 min
-on 6 jobs, 47 CPU-min over its 51 cases against 190 at 9f3130a; beside `reports/engine_before.md`,
-the engine at 2a073e6): 47 of 51 cases are built, each clean in Magic and KLayout, LVS match and
-OpenROAD pin access on every pin in all four orientations. Of the 23 parts of the adder's cells
-with a hand CDL, 20 are built so, in 331 sites together against 346 at 9f3130a: twelve are one to
-three sites narrower (`h4_d2_l` 17 against 20, `i4_d2_h` 13 against 15), none wider; the
-Manchester-3 `manchester3_d1_h` and both sum-select cells are not routed (unmet list, with the
-nets that fight where). Of the footed cases written for the engine, the single-rail AO22
-`ao22_d1` (11 transistors) is built at 12 sites in 169 CPU s (13 sites and 2364 CPU s at
-9f3130a) and the two-stage G3H4-type gate `g3h4_d1` (26) is not routed up to 30 sites. The whole
-GPK `gpk_d1` (27) is built at 32 sites with every pin reached (31 at 9f3130a, where OpenROAD
-reached its pin `a_l` in no orientation: the router now keeps each pin's way out on met1 that
-OpenROAD needs); `gpk_p` takes 13 sites (15 at 9f3130a). The library builds the GPK as one cell
-per output. Gate contacts sit in five channels (`docs/template.md`,
-`reports/channels.md`): the middle one between the rows; a bottom one under the n row and a top
-one over the p row, beyond a column's nfet or pfet; and, on a column with a finger in one row
-only, a lower or upper one in the other row's hole, two tracks from the middle one, so that
-neighbouring gates' contacts stand staggered as hs draws them. Packing chooses each column's
-channel with the gaps, as few in the middle as the width allows; a width whose packing does not
-route is tried again with gates joined in poly to a same-net neighbour, then staggered (pads in
-the holes, and outer pads on columns holding both an nfet and a pfet), then with every contact
-in the middle, before a site is added. The engine uses the middle and top channels by default: with bottom pads gpk_d1's inputs
-leave their contacts only through met1 over the n row and it did not route at 28-32 sites
-(`engine.build_cell`'s `channels` selects). When a cell does not route, the engine names where the nets fight
-(`engine.why_not_routed`: per layer, track and run of sites). The domino cells are still far from hs density: 0.75 to 1.00
-gates per site against the hs medians of 1.20 to 1.54 (`reports/engine.md`).
+**Release 1 cells** (`reports/cells.md`): `inv_1` (2 sites; hs inv_1 is 3), `inv_2` (3),
+`invhs_1` and `invls_1` (high/low skew, 2), `clkbuf_2` (5) and `clkbuf_4` (7), `tiehi`, `tielo`
+(2 each), `tap` (1), `fill_1/2/4/8`. The adder equations are proven in z3 (`make proofs`,
+`docs/equations.md`).
 
-Domino cells in the library (`docs/domino.md`; `make domino`, `reports/domino.md`), each from
-its hand CDL in `cells/` solved by the engine at `make lib`: `and2_d1`, `or2_d1` (13 sites, 13
-transistors), `ao21_d1` (15, 15) and their unfooted forms `and2_d2`, `or2_d2` (13, 12) and
-`ao21_d2` (15, 14); the GPK as one cell per output, `gpk_d1_g`/`_p`/`_k` and
-`gpk_d2_g`/`_p`/`_k` (7 + 9 + 7 sites: as one three-output cell neither form routed).
-Sizes by a stated rule from a simulation sweep (`reports/domino_sizing.md`): keepers
-0.42/0.5 um, every device one finger of its row. All clean in Magic and KLayout between taps
-and beside hs cells, LVS match; after extraction at tt and ss: function over every code,
-evaluate 147-157 ps footed and 107-120 ps unfooted at tt (a second bench agrees within
-0.01 %), charge-sharing droop up to 309 mV (ao21_d1 at ss) with the dynamic node at least
-0.44 V above the output inverter's threshold (ao21_d1 at ss; `reports/domino.md`), every node held through a 1 us stopped clock;
-without its keepers every cell fails the stopped clock, and ao21 with two inputs swapped fails
-function. Beside hs at tt: and2_d2 110 ps and 20.8 um^2 against and2_1's 95 ps and 8.0 um^2
-(the domino cell gives both rails), the GPK 113 ps (unfooted) against ha_1's 170 ps.
+**The engine** (`make engine`; every figure of this paragraph from `reports/engine.md`, beside
+its figures at 2a073e6 in `reports/engine_before.md`). From CDL, nand2 (3 sites), nor3 (4),
+aoi21 (4), aoi22 (5), xor2 (7), mux2 (8) and ao21 (6) come out clean in Magic and KLayout DRC,
+match in LVS and give OpenROAD pin access on every pin in all four orientations (hs a22oi_1 6,
+xor2_1 8, mux2_1 9, a21o_1 7 sites: `reports/solver.md`); `make test` also simulates them after
+extraction at tt and ss. When routing fails at the placement's own width, the engine tries up
+to four other gate orders of that width (CP-SAT enumeration) before it adds a site; mux2 routes
+in 39 CPU s (510 at 2a073e6) with two gate pads under its n row (the staggered packing). Of the
+report's 76 cases, 58 are built, each clean in that way. Domino cases: a footed dual-rail AND2
+`dand2_d1` (14 transistors, 15 sites, 37 CPU s) with its halves `dand2_h` and `dand2_l` (8 sites
+each), the GPK stages `gpk_g` and `gpk_k` (9), `gpk_p` (13; 16 at 2a073e6), the whole GPK
+`gpk_d1` (27 transistors, 32 sites; not built at 2a073e6) and the single-rail AO22 `ao22_d1`
+(12 sites, 195 CPU s); the two-stage G3H4-type gate `g3h4_d1` (26 transistors) is not routed
+up to 30 sites. Of the 28 parts of the adder's cells with a hand CDL, 23 are built, in 379
+sites together; the 18 built at 2a073e6 too take 300 sites against 318 there, twelve of them
+one to three sites narrower (`h4_d2_l` 17 against 20, `i4_d2_h` 13 against 15), none wider.
+Not routed: `manchester3_d1_h`, `manchester3or_d1_h`, `carry_select_d1` and both sum-select
+cells (unmet list, with the nets that fight where). Of the 20 drive variants, 8 are built. The
+library's domino cells are still far from hs density: 0.86 to 1.00 gates per site against the
+hs medians of 1.20 to 1.43.
 
-The adder as a schematic (`docs/domino.md`, "The adder's remaining cells"; `docs/equations.md`,
-"The structural netlist"). Every remaining domino cell has a hand CDL in `cells/`, in both forms
-(the input gate and the adder's own I3, Manchester-3 with an OR carry in and carry-select gate
-D1 only), built in parts of at most 21 transistors: the G3, H4, I4 and I3 gates one
-cell per rail (G3H4I4 is the G3, H4 and I4 gates, H8 the G3 and H4 gates on the upper nibble, I4 the I4 gates),
-G7:0 one cell per pseudo-carry, the Manchester-3 stage (and its form with an OR carry in) one
-cell per rail chain, the sum-select gate, the carry-select gate and the input gate whole; and
-20 drive variants the adder's loads ask for (`_x4`: output pfet and foot x4; `_s2`: the
-Manchester chains' stack x2; `docs/domino.md`, "Sizing for the load"). They have no layout yet and stay in the unmet list. Before
-layout (`make prelayout`, `reports/prelayout.md`), with the diffusion the engine draws, every one
-computes its model on every valid code at switch level and in ngspice at tt and ss, and meets
-the keeper gates (charge sharing on the worst pairs, stopped clock 1 us); the smallest
-charge-sharing margin is 0.173 V (`h4_d1_l`, ss, gate 0.16 V). Eleven cells precharge one
-internal node per rail (without it each fails that gate at ss); the Manchester pass nfets are
-1.0 um by the evaluate rule. G3H4I4 with its H4 keepers removed fails charge sharing, and with
-A4 and A1 swapped fails function, at both corners in both forms (patches applied to copies by
-`tests/test_prelayout.py`). Their DC noise margins are not
-measured yet (unmet list). The structural adder `block/amrail_adder8.v` (70 instances, all D1) is
-a carry select on Cin: each pseudo-carry is the carry assuming Cin = c, with I3:1 in place of
-I4:1 and the carry out one carry-select gate (`docs/equations.md`, items 12 and 13). It
-gives 131072 of 131072 vectors right in Icarus with no precharge failure (`make test`,
-`tests/test_mission.py`); a copy with two wires crossed gives wrong vectors (`tests/test_adder.py`). Each instance takes the drive its load asks for
-(`amrail.block.adder_loads`: 56 at `_x4`, the six chain halves at `_s2`, seven x1). It holds 927 transistors, 110 of
-them keepers (counted in the cells' CDL); the reference paper's adder holds 606 and no keepers. Wired at transistor level
-before layout (`docs/adder.md`; `reports/adder.md`, "Transistor level before layout", `make adder` at
-commit d69db40), every chosen vector is right on every rail at tt and ss; the worst evaluate
-delay is 579 ps at tt, 7.7 FO4 of the same run (928 ps, 8.4 FO4 at ss; 1308 ps, 17.4 FO4 at tt on
-the first netlist, every cell x1; the step's target of 9 FO4 met, the project's 5 FO4 not: unmet
-list), shortest period 1.47 ns at tt and 2.25 ns at ss, 6.6 pJ per add with the clock at tt;
-the static hs adder synthesised by Yosys times at 1559 ps in OpenSTA with the same load and wire
-estimate.
+How the engine gets there (`docs/template.md`): gate contacts sit in five channels (the middle
+one between the rows; a bottom one under the n row and a top one over the p row; on a column
+with a finger in one row only, a lower or upper one in the other row's hole, so that
+neighbouring gates' contacts stand staggered as hs draws them; `reports/channels.md` holds the
+channels' limits drawn clean and one grid step past each flagged). Packing chooses each
+column's channel with the gaps, as few in the middle as the width allows; a width whose packing
+does not route is tried again with gates joined in poly to a same-net neighbour, then
+staggered, then with every contact in the middle, before a site is added. The engine uses the
+middle and top channels by default (`engine.build_cell`'s `channels` selects). When a cell does
+not route, the engine names where the nets fight (`engine.why_not_routed`: per layer, track and
+run of sites).
 
-Routing over the cells (`docs/template.md`, "Strip contacts"): in the sky130hs flow met1 is the
-block router's first layer, so the engine routes in li1 first. A strip contact's licon goes
-where the router puts it (one track of its row, the others free for li1 to pass over it), a
-met1 step costs the maze as much as 8 li1 steps. An engine cell's signal pin is a bar, the li1
-of its net that touches its access point, written whole as the LEF port as hs does; the router
-keeps one access point per pin (a pin point on the net's li1) free of the cell's met1 and mcons
-for the block router's via stack (mcon and via up to met2, either orientation), first by holding
-each pin's point while the nets negotiate, then, where that does not route, by looking for one
-after each round (`docs/template.md`, "Pins as bars").
-OpenROAD reaches every signal pin of every cell in all four orientations (`make test`,
-`test_lef.py`), and the demo block (`reports/block.md`) holds every library cell, the 12 domino
-cells side by side in a region at 92.9 % utilisation: 0 detailed-route violations, clean in
-Magic and KLayout, LVS match. The LEF's obstructions are the drawn shapes (checked against the
-GDS). Signal met1 of the domino cells (`spec.toml [cells]`: none under 10 transistors, at most
-10 % of the area between the rails above): ao21_d1 meets it (1.25 um^2, 6.1 %, at 15 sites); the others
-draw 0.83-4.94 um^2 (8.7-27.9 %; 0.83-4.18 um^2 at 9f3130a: and2_d1, or2_d2 and ao21_d2, now one
-site narrower, draw more, or2_d1 less), where the
-hs cells of the nearest size draw none; each stands in the unmet list with its figure. What stays in met1 is mostly the nets that join the two rows across the middle
-channel's line of gate contacts; hs draws its gate contacts at several heights and routes in
-poly. The engine joins a gate to a same-net neighbour's by a poly bar (no contact of its own);
-it staggers gate contacts (the five channels above) where a column has a finger in one row
-only, or a finger narrow enough for an outer pad; it does not run poly past other gates.
+**Domino cells in the library** (`docs/domino.md`; `make domino`; every figure of this
+paragraph from `reports/domino.md`), each from its hand CDL in `cells/` solved by the engine at
+`make lib`: `and2_d1`, `or2_d1` (13 sites, 13 transistors), `ao21_d1` (15, 15) and their
+unfooted forms `and2_d2`, `or2_d2` (13, 12) and `ao21_d2` (15, 14); the GPK as one cell per
+output, `gpk_d1_g`/`_p`/`_k` and `gpk_d2_g`/`_p`/`_k` (7 + 9 + 7 sites). Sizes by a stated rule
+from a simulation sweep (`reports/domino_sizing.md`): keepers 0.42/0.5 um, every device one
+finger of its row. All clean in Magic and KLayout between taps and beside hs cells, LVS
+match (`make test`, `tests/test_cells.py`); after extraction at tt and ss:
+function over every code, evaluate 147-157 ps footed and 107-120 ps unfooted at tt (a second
+bench agrees within 0.01 %), charge-sharing droop up to 309 mV (ao21_d1 at ss) with the dynamic
+node at least 0.44 V above the output inverter's threshold (ao21_d1 at ss), every node held
+through a 1 us stopped clock; without its keepers every cell fails the stopped clock, and ao21
+with two inputs swapped fails function. Beside hs at tt: and2_d2 110 ps and 20.8 um^2 against
+and2_1's 95 ps and 8.0 um^2 (the domino cell gives both rails), the GPK 113 ps (unfooted)
+against ha_1's 170 ps.
+
+**The adder as a schematic** (`docs/domino.md`, "The adder's remaining cells";
+`docs/equations.md`, "The structural netlist"). Every remaining domino cell has a hand CDL in
+`cells/`, in both forms (the input gate and the adder's own I3, Manchester-3 with an OR carry in
+and carry-select gate D1 only), built in parts: the G3, H4, I4 and I3 gates one cell per rail
+(G3H4I4 is the G3, H4 and I4 gates, H8 the G3 and H4 gates on the upper nibble, I4 the I4
+gates), G7:0 one cell per pseudo-carry, the Manchester-3 stage (and its form with an OR carry
+in) one cell per rail chain, the sum-select gate, the carry-select gate and the input gate
+whole; and the drive variants the adder's loads ask for (`_x4`: output pfet and foot x4; `_s2`:
+the Manchester chains' stack x2; `docs/domino.md`, "Sizing for the load"). They are not library
+cells yet and stay in the unmet list. Before layout (`make prelayout`; figures from
+`reports/prelayout.md`), with the diffusion the engine draws, every one computes its model on
+every valid code at switch level and in ngspice at tt and ss, and meets the keeper gates (charge
+sharing on the worst pairs, stopped clock 1 us); the smallest charge-sharing margin is 0.173 V
+(`h4_d1_l`, ss, gate 0.16 V). Eleven cells precharge one internal node, and `sum_select_d1`
+one per rail (without it each fails that gate at ss); the Manchester pass nfets are 1.0 um by
+the evaluate rule. G3H4I4 with its H4 keepers removed fails charge sharing, and with A4 and A1
+swapped fails function, at both corners in both forms (patches applied to copies by
+`tests/test_prelayout.py`). Their DC noise margins are not measured yet (unmet list).
+
+**The structural adder** `block/amrail_adder8.v` (`docs/adder.md`; every figure of this
+paragraph from `reports/adder.md`: Icarus and the inventory by `python -m amrail.block.adder`,
+the transistor level by `make adder`, at the commits its sections name) is a carry select on
+Cin: each pseudo-carry is the carry assuming Cin = c, with I3:1 in place of I4:1 and the carry
+out one carry-select gate (`docs/equations.md`, items 12 and 13). Its 70 instances, all D1, give
+131072 of 131072 vectors right in Icarus with no precharge failure; a copy with two wires
+crossed gives wrong vectors (`tests/test_adder.py`). Each instance takes the drive its load asks
+for (`amrail.block.adder_loads`: 56 at `_x4`, the six chain halves at `_s2`, seven x1, and a
+tie cell). It holds 927 transistors, 110 of them keepers (counted in the cells' CDL); the
+reference paper's adder holds 606 and no keepers. Wired at transistor level before layout,
+every chosen vector is right on every rail at tt and ss; the worst evaluate delay is 579 ps at
+tt, 7.7 FO4 of the same run (928 ps, 8.4 FO4 at ss; the step's target of 9 FO4 met, the
+project's 5 FO4 not: unmet list), shortest period 1.47 ns at tt and 2.25 ns at ss, 6.6 pJ per
+add with the clock at tt; the static hs adder synthesised by Yosys times at 1546 ps in OpenSTA
+with the same load and wire estimate. The first netlist, every cell x1, gave 1308 ps, 17.4 FO4
+at tt (`make adder` at bb8e65d; `reports/adder.md`, "Before and after"; `docs/adder.md`,
+"What set the critical path").
+
+**Routing over the cells** (`docs/template.md`, "Strip contacts" and "Pins as bars"): in the
+sky130hs flow met1 is the block router's first layer, so the engine routes in li1 first. A strip
+contact's licon goes where the router puts it (one track of its row, the others free for li1 to
+pass over it), a met1 step costs the maze as much as 8 li1 steps. An engine cell's signal pin
+is a bar, the li1 of its net that touches its access point, written whole as the LEF port as hs
+does; the router keeps one access point per pin free of the cell's met1 and mcons for the block
+router's via stack (mcon and via up to met2, either orientation), first by holding each pin's
+point while the nets negotiate, then, where that does not route, by looking for one after each
+round. OpenROAD reaches every signal pin of every cell in all four orientations (`make test`,
+`test_lef.py`), and the demo block (`reports/block.md`) holds every library cell, the 12
+domino instances side by side in a region at 92.9 % utilisation: 0 detailed-route violations,
+clean in Magic and KLayout, LVS match. The LEF's obstructions are the drawn shapes (checked
+against the GDS). Signal met1 of the domino cells (`spec.toml [cells]`: none under 10
+transistors, at most 10 % of the area between the rails above; figures from
+`reports/engine.md`): ao21_d1 meets it (1.25 um^2, 6.1 %, at 15 sites); the others draw
+0.83-4.94 um^2 (8.7-27.9 %), where the hs cells of the nearest size draw none or at most
+0.88 um^2; each stands in `unmet.toml` with its figure and its hs neighbour's. What stays in met1 is mostly the nets that join the two rows
+across the middle channel's line of gate contacts; hs draws its gate contacts at several
+heights and routes in poly. The engine joins a gate to a same-net neighbour's by a poly bar (no
+contact of its own); it staggers gate contacts (the five channels above) where a column has a
+finger in one row only, or a finger narrow enough for an outer pad; it does not run poly past
+other gates.

@@ -64,7 +64,7 @@ once; the vectors are chosen on that evaluation:
 By the method, the Manchester chain outputs c1 and c2 of `manchester3` and c2 of
 `manchester3or` droop on no reachable pair (their shared sets hold only precharged nodes), so
 their worst pair is a trivial one, listed as such; c1 of `manchester3or` droops on some (the
-method's score 0.10 on the h rail, 0.09 on the l rail, against 0.37 and 0.36 at its c0). The
+method's score 0.10 on the h rail, 0.09 on the l rail, against 0.39 and 0.38 at its c0). The
 present netlist gives 20 targets (22 before the carry select on Cin, whose H8:5 gates are
 gone).
 
@@ -118,7 +118,8 @@ both corners; 927 transistors (1067 before). The path at tt: an input gate (x4) 
 G3:1 gate (x4) 2.3, Manchester chain 2 (s2) 2.5, the sum select (x4) 1.8. The step's target of
 at most 9 FO4 at tt is met; the project's target of 5 FO4 is not and stands in `unmet.toml`.
 The price: the clock's energy per add 1.86 pJ at tt against 1.23 pJ before (the feet x4), VPWR
-4.77 pJ against 4.48 pJ.
+4.77 pJ against 4.48 pJ (before: `reports/adder.md` as committed in f8f73e7, from `make adder`
+at bb8e65d).
 
 What would shorten it further, not done: each of the four stages is now 1.1 to 2.5 FO4; the
 chain is the slowest (three pass nfets in series), then the G3:1 gate (a three-deep stack).
@@ -126,5 +127,5 @@ Unfooted (D2) stages behind the input gates would drop the foot from every stack
 delayed precharge clock ("Forms" in `docs/domino.md`).
 
 The static hs adder synthesised from `a + b + cin` by Yosys with the platform's script (ripple
-full adders) times at 1559 ps at tt in OpenSTA with the same load and wire estimate
+full adders) times at 1546 ps at tt in OpenSTA with the same load and wire estimate
 (`amrail.block.hs_adder`); the paper's adder reaches about 10 FO4 (its abstract).

@@ -35,19 +35,20 @@ of the triple (`amrail__gpk_d1_g`, `_p`, `_k`).
 Each library domino cell comes from its hand CDL in `cells/`, solved by the engine
 (`amrail.engine`: CP-SAT placement, z3 packing and track assignment) when the library is
 built (`make lib`, `amrail.cells.solved`). The dual-rail `and2`, `or2` and `ao21` are whole
-cells: as one cell each form routes at 13, 13 and 16 sites (`reports/domino.md`), where its
+cells: as one cell each form routes at 13, 13 and 15 sites (`reports/domino.md`), where its
 two halves would take 7 + 7 sites or more (the GPK's `g` part, a footed AND2's `y_h` rail on a
 foot of its own, is 7 sites).
 
 The GPK is built in parts, one cell per output, in both forms: `gpk_d1_g`, `gpk_d1_p`,
-`gpk_d1_k` and `gpk_d2_g`, `gpk_d2_p`, `gpk_d2_k`. Measured with the engine: as one
-three-output cell neither form routed at any width the engine tries (the footed form with one shared
-foot up to 32 sites, with a foot per output up to 28, the unfooted form up to 30; the maze
-router kept 23 to 560 conflicts), while each part routes at its placement's own width in
-seconds: 7 + 9 + 7 = 23 sites per form at the sizes of "Sizing". The three parts take the same
-inputs and clk; a user places them side by side. The footed GPK in parts is also smaller than
-the footed three-output engine case of the same function with internal precharge
-(`tests/cases/gpk_d1.cdl`, 31 sites).
+`gpk_d1_k` and `gpk_d2_g`, `gpk_d2_p`, `gpk_d2_k`. Measured with the engine when the cells
+were sized (a3b89ed; no report keeps these runs): as one three-output cell neither form routed
+at any width the engine tried then (the footed form with one shared foot up to 32 sites, with
+a foot per output up to 28, the unfooted form up to 30; the maze router kept 23 to 560
+conflicts), while each part routed at its placement's own width in seconds. The parts take
+7 + 9 + 7 = 23 sites per form at the sizes of "Sizing" (`reports/domino.md`). The three parts
+take the same inputs and clk; a user places them side by side. The footed GPK in parts is also
+smaller than the footed three-output engine case of the same function with internal precharge
+(`tests/cases/gpk_d1.cdl`, 32 sites in `reports/engine.md`).
 
 ### The adder's remaining cells: hand CDL, no layout yet
 
@@ -80,9 +81,10 @@ which a D2 stage behind a D1 stage needs: "Forms"), and no other block of the mi
 them. Their inputs are domino rails, so a D2 form would be valid; it is not drawn.
 
 Why these parts. The largest cell the engine has solved for the library is `ao21_d1` (15
-transistors, 16 sites), and the whole footed GPK (27 transistors) does not route
-(`reports/engine.md`); every part above has at most 20 transistors, but the two rail chains of
-the Manchester stage with an OR carry in (21 each: one nfet more than `manchester3`'s).
+transistors, 15 sites, `reports/domino.md`), and the whole footed GPK (27 transistors) takes 32
+sites where its three parts take 23 (`reports/engine.md`); every part above has at most 20
+transistors, but the two rail chains of the Manchester stage with an OR carry in (21 each: one
+nfet more than `manchester3`'s).
 
 - **G3, H4 and I4 gates, one cell per rail.** The paper counts G3, H4 and I4 as gates of their
   own, each rail a gate (High Speed Adder Design: Constructing an 8bit Naffziger Adder,
@@ -159,7 +161,7 @@ pulls it up, and the rail would not be low in precharge, which is the one thing 
 exists to guarantee (the paper footed every gate for this reason, section 3.1.1). Every other
 cell takes only domino rails, low in precharge, so its D2 form is valid behind D1 stages.
 The GPK is built in both forms for that reason: its inputs are the input gates' rails (D1),
-and measured after extraction `gpk_d2` evaluates in 114 ps against `gpk_d1`'s 152 ps at tt,
+and measured after extraction `gpk_d2` evaluates in 113 ps against `gpk_d1`'s 154 ps at tt,
 at the same 23 sites (`reports/domino.md`).
 
 ## Keeper tests and faults
@@ -173,10 +175,11 @@ corner (`make domino`, `amrail.char.domino_library`; the figures are `reports/do
 - **Charge sharing** (`amrail.char.keeper`): a code sequence holding every ordered pair
   (previous code, code), so every state of the internal stack nodes an evaluate can leave
   meets every code. The lowest voltage of each dynamic node whose output must stay low must
-  stay 10 % VDD above its output inverter's switching threshold V_M (measured on the cell:
-  0.18 V at tt, 0.16 V at ss), and the output below 0.1 VDD. The inverter's output reaches
-  0.1 VDD with its input 3.3-4.1 % VDD above V_M; the rest of the 10 % is room for supply
-  bounce, coupling and input noise the bench does not model.
+  stay 10 % VDD above its output inverter's switching threshold V_M (V_M measured on the
+  cell; the margin 0.18 V at tt, 0.16 V at ss), and the output below 0.1 VDD. When the keeper
+  tests were written (3bcc4fa; no report keeps that run) the inverter's output reached 0.1 VDD
+  with its input 3.3-4.1 % VDD above V_M; the rest of the 10 % is room for supply bounce,
+  coupling and input noise the bench does not model.
 - **Stopped clock**: clk held high for 1 us after each output's worst charge-sharing pair;
   every dynamic node must end within 10 mV of VDD: held by its keeper against leakage and
   the charge it lent to the stack.
@@ -184,11 +187,13 @@ corner (`make domino`, `amrail.char.domino_library`; the figures are `reports/do
   height that flips no output at widths 100, 300 and 1000 ps, and the largest full-VDD width
   (reported, not gated: the DC noise margin of at least 0.60 V is the gate).
 - **Faults, each must fail**: the cell with its keepers removed (the charge-sharing or the
-  stopped-clock test; measured: the stopped clock on every cell at every corner, both tests
-  on ao21 at ss), and an asymmetric cell (ao21) wired with two input pairs swapped (function).
-- **Second bench**: every evaluate and precharge delay again from an independent bench
-  (`amrail.char.domino_check`) within 0.5 %, and the clk capacitance by charge and by
-  small-signal analysis within 5 %.
+  stopped-clock test; measured in `reports/domino.md`: the stopped clock on every cell at every
+  corner, both tests on ao21_d1 at ss), and an asymmetric cell (ao21) wired with two input pairs
+  swapped (function).
+- **Second bench**: every evaluate and precharge delay again from a second bench
+  (`amrail.char.domino_check`: its own sources, waveform dump and crossing search; the cell
+  netlist, stimulus constants, codes and logic model it shares with the first) within 0.5 %,
+  and the clk capacitance by charge and by small-signal analysis within 5 %.
 
 ### Charge sharing on cells with many codes
 
@@ -202,10 +207,11 @@ the charge the previous code's falling gates pull out of it and the code's risin
 in (the module docstring states the score exactly). The three best pairs per output go to
 the keeper bench. On every library cell and output, the lowest node voltage over these
 candidates equals the lowest over every ordered pair within 0.9 mV at tt and ss (tolerance
-2 mV; `tests/test_sharing.py`, `reports/sharing.md`, `make sharing`). On the 64-code G3 gates,
-where every ordered pair still runs in chained pieces, it agrees on three of the four cells
-and misses `g3_d2_l` by 4.9 mV at tt and 2.8 mV at ss (`unmet.toml`); the 256-code H4 and I4
-gates have no exhaustive comparison.
+2 mV; `tests/test_sharing.py`, `reports/sharing.md`, `make sharing`). On the 64-code cells
+(the G3 and I3 gates and their x4 variants), where every ordered pair still runs in chained
+pieces, it agrees on every one but `g3_d2_l`, which it misses by 4.9 mV at tt and 2.8 mV at ss
+(`reports/sharing.md`; `unmet.toml`); the 256-code H4 and I4 gates have no exhaustive
+comparison.
 
 ## What a cell owes before it leaves the list
 
@@ -299,7 +305,8 @@ the delays are longer (`reports/domino.md`).
 
 ## Sizing for the load
 
-The sizes above were picked at a 5 fF load. In the 8-bit adder a cell drives up to five input
+The sizes above were picked at the domino bench's 5 fF load (`reports/domino_sizing.md`). In
+the 8-bit adder a cell drives up to five input
 pins and their wire, so the adder takes drive variants where its loads ask for them; the x1
 cells stay in the library as they are, the least-area cells, and a variant is used only where
 the adder's load asks for it.
@@ -355,12 +362,14 @@ stand under p, g and k (stage 2), because the two rails share the carry-select n
 
 **Room for layout.** The keeper gate before layout is the one of "Keeper tests and faults" (the
 dynamic node at least 10 % VDD above its inverter's V_M), but a layout moves the margin: on the
-x1 `h4_d1_l` the diffusion model alone moved it by 50 mV at ss, and its wiring by more. Every
+x1 `h4_d1_l` the diffusion model alone moved it by 50 mV at ss (a figure written in at 94ab194;
+no report keeps the run without the diffusion model), and its wiring will move it again, by an
+amount not measured yet. Every
 cell the adder uses keeps at least 0.15 V above the gate at ss before layout: the least is
 `h4_d1_l_x4`, 0.317 V against the 0.16 V gate (its x1 cell: 0.173 V), then `i4_d1_l_x4`
 0.376 V and `carry_select_d1_x4` 0.398 V (`reports/prelayout.md`). The larger output inverter
 of an `_x4` cell adds its gate to the dynamic node, so the charge its stack borrows droops the
 node less. The check after extraction is not done for these cells: `i3_d1_h`, `i3_d1_l`,
-`manchester3or_d1_l` and seven variants have an engine layout (`reports/engine.md`), the others
+`manchester3or_d1_l` and eight variants have an engine layout (`reports/engine.md`), the others
 do not route, and the domino benches after extraction (`make domino`) run on library cells
 only; the check stands in `unmet.toml`.

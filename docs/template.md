@@ -170,8 +170,9 @@ finger's outer pad (`engine.ENGINE_CHANNELS`; `engine.build_cell(..., channels=(
 "middle", "top"))` for all three) and all three for a paired one (its gate drives both rows,
 an inverter or a clocked pair, not an input under the n row): on gpk_d1 the bottom pads put all four inputs'
 contacts under the n row, where each leaves only by an mcon and met1 over the row beside the
-evaluation stacks' nets, and the maze never converged at 28-32 sites, while top pads alone
-route it at 31.
+evaluation stacks' nets, and the maze did not converge at 28-32 sites when the channels were
+added (a2bd89e; no report keeps that run), while top pads alone routed it at 31 then (32 sites in
+`reports/engine.md` now).
 
 The arithmetic that first said W <= 0.70 and 0.75 was confirmed by drawing: 0.705 and 0.755
 are clean, 0.710 and 0.760 are flagged (`tests/test_channels.py`); the same limits hold for a

@@ -1,6 +1,6 @@
 # Per-cell layout check chain
 
-Written by `python -m amrail.verify.chain --report ...` from its own run.
+Written by `python -m amrail.verify.chain --report reports/check_chain.md` (`make check`) from its own run; committed in b84c84c (the run's own commit is not recorded in it).
 
 ## Stage wall times
 

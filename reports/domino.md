@@ -1,9 +1,9 @@
 # Domino cells of the library after extraction
 
-Written by `python -m amrail.char.domino_library --report reports/domino.md` (`make domino`) from the library's domino cells: drawn from source, Magic-extracted with parasitic C, simulated in ngspice at every corner. Every figure below is measured on that extracted netlist.
+Written by `python -m amrail.char.domino_library --report reports/domino.md` (`make domino`), committed in bccd4c9 (the run's own commit is not recorded in it), from the library's domino cells: drawn from source, Magic-extracted with parasitic C, simulated in ngspice at every corner. Every figure below is measured on that extracted netlist.
 
 - Function: every valid dual-rail code, one 2 ns precharge + evaluate cycle each, inputs rising with clk (80 ps), 5 fF per output (`amrail.char.domino`). t_eval: 50 % clk rise -> 50 % output rise, t_precharge: 50 % clk fall -> 50 % output fall, worst over codes; energy per cycle: VPWR charge x VDD over one evaluate and the precharge after it, mean over codes.
-- Second bench: the same delays from an independent bench (`amrail.char.domino_check`: its own sources, waveform dump and crossings); the column gives the largest per-code difference; its tolerance is 0.5 %. C_clk: clk source charge over a clk edge with every input low, over VDD (larger edge), and in brackets the small-signal mean over the clk swing; tolerance 5 %.
+- Second bench: the same delays from a second bench (`amrail.char.domino_check`: its own sources, waveform dump and crossings; the cell netlist, stimulus constants, codes and logic model shared with the first); the column gives the largest per-code difference; its tolerance is 0.5 %. C_clk: clk source charge over a clk edge with every input low, over VDD (larger edge), and in brackets the small-signal mean over the clk swing; tolerance 5 %.
 - Noise margin: DC, the lowest low-rail voltage that flips an output (gate 0.6 V). Charge sharing (`amrail.char.keeper`): every ordered pair of codes; droop = VDD - lowest dynamic-node voltage of an output that must stay low, margin = that lowest voltage - the output inverter's V_M (gate 10 % VDD). Stopped clock: clk held high 1 us after each output's worst charge-sharing pair; the dynamic node's lowest end voltage (gate: within 10 mV of VDD). Noise pulse: on the worst (code, low rail) of the DC search, the largest pulse height that flips no output (0.1 V steps) at widths 100 / 300 / 1000 ps, and the largest full-VDD pulse width (ps) that flips none (< the narrowest tried: every full-VDD pulse flips an output).
 
 ## tt_025C_1v80

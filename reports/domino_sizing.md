@@ -1,6 +1,6 @@
 # Domino cell sizing
 
-Written by `python -m amrail.char.domino_sizing --report reports/domino_sizing.md` from 59 sized cells at 2 corners (`tt_025C_1v80` and `ss_100C_1v60`): ngspice 1167 CPU-s (before 288, evaluate 267, foot 30, inv_p 43, keeper 290, precharge 58, after 159, hold 32; one thread a run, at most 3 at once), wall 440 s.
+Written by `python -m amrail.char.domino_sizing --report reports/domino_sizing.md` (`make sizing`), committed in a3b89ed (the run's own commit is not recorded in it), from 59 sized cells at 2 corners (`tt_025C_1v80` and `ss_100C_1v60`): ngspice 1167 CPU-s (before 288, evaluate 267, foot 30, inv_p 43, keeper 290, precharge 58, after 159, hold 32; one thread a run, at most 3 at once), wall 440 s.
 
 Each point is a cell's hand CDL (`cells/`) with its devices resized by role (`src/amrail/char/domino_sizing.py`), each source/drain given the diffusion area and perimeter Magic extracts from the cell engine's layouts (0.265 um contacted, 0.165 um shared inside a stack), and run through the domino bench (`amrail.char.domino`: function over every code, t_eval = 50 % clk rise -> 50 % output rise, t_pre = 50 % clk fall -> 50 % output fall, both worst over codes, energy per cycle mean over codes, DC noise margin min over (code, low rail)). C_in = charge of the heaviest input rail over its first evaluate half-cycle / VDD, C_clk the same for clk. A cell built in parts (one per output) is the sum of its parts: worst delays, lowest margin, summed energy and clk load, per-rail summed input load. Every figure is given as tt_025C_1v80 / ss_100C_1v60. Wiring capacitance is not in these figures: after extraction the delays are longer.
 

@@ -1,6 +1,6 @@
 # PCell sweep
 
-Written by `make sweep` (`python -m amrail.proof.sweep`) from its own run.
+Written by `make sweep` (`python -m amrail.proof.sweep`) from its own run; committed in 12205e9 (the run's own commit is not recorded in it).
 
 | measure | value |
 |---|---|

@@ -1,12 +1,12 @@
 # Test suite time by stage
 
-Written by the test run itself (`AMRAIL_TIME_REPORT=reports/test_times.md make test`, on 2 CPUs under `taskset -c 0,1 ... JOBS=2`), one section per CPU count. Summed test time per file: setup + call + teardown across workers; session fixtures that run a tool once are charged to the first test that needs them.
+Written by the test run itself (`AMRAIL_TIME_REPORT=reports/test_times.md make test`; on two CPUs `taskset -c 0,1 ... JOBS=2`), one section per number of usable CPUs, each naming the commit it ran at. Summed test time per file: setup + call + teardown across workers; session fixtures that run a tool once are charged to the first test that needs them.
 
-The 2-CPU section: a clean clone of bccd4c9, `HOME=$(mktemp -d) CI=true AMRAIL_TIME_REPORT=... taskset -c 0,1 bash .ci/run`: `.ci/run` 19.7 min wall (1179 s), 37.6 CPU-min (user + sys of the whole run, from bash's `time`; the Python packages and make lib with the engine's 12 cells together 1.6 min, pytest 18.1 min), exit status 0, within the 60-minute and 110-CPU-minute budgets. Against the clean clone of ba8b5bb (49.8 min): tests/test_engine.py 176 s against 957 s (its cases route at fewer attempts: mux2 at its first gate order in the staggered packing, 32 CPU s in `make engine` against 827), tests/test_domino_check.py 450 s against 1223 s and tests/test_lef.py 345 s against 668 s (not changed here; the difference was not measured). A clean clone of 384d069 (before the maze left the pins' ways out to z3) took 17.8 min wall, 34.0 CPU-min, exit 0. Nothing else ran on those two CPUs; other jobs (`make engine`, `make domino`) ran on the machine's other six during part of the first run. The 6-CPU section is from 158ab6e and was not re-run.
+The 2-CPU section: a clean clone of b470051 on two CPUs, `.ci/run` 18.5 min wall and 34.0 CPU-min (user + sys of the whole run), pytest 17.0 min, exit status 0, within the 60-minute and 110-CPU-minute budgets; written into this file by commit a226d19. The 6-CPU section: a clean clone of 158ab6e (written by commit ab18427), not re-run since.
 
 ## 6 CPUs
 
-Wall 927 s (15.4 min), 6 pytest workers, exit status 0: 2462 passed, 0 failed, 0 error, 51 xfailed, 0 xpassed, 0 skipped.
+At commit 158ab6e. Wall 927 s (15.4 min), 6 pytest workers, exit status 0: 2462 passed, 0 failed, 0 error, 51 xfailed, 0 xpassed, 0 skipped.
 
 | stage (test file) | tests | summed time (s) |
 |---|---|---|
@@ -44,7 +44,7 @@ Wall 927 s (15.4 min), 6 pytest workers, exit status 0: 2462 passed, 0 failed, 0
 
 ## 2 CPUs
 
-Wall 1019 s (17.0 min), 2 pytest workers, exit status 0: 2787 passed, 0 failed, 0 error, 56 xfailed, 0 xpassed, 0 skipped.
+At commit b470051. Wall 1019 s (17.0 min), 2 pytest workers, exit status 0: 2787 passed, 0 failed, 0 error, 56 xfailed, 0 xpassed, 0 skipped.
 
 | stage (test file) | tests | summed time (s) |
 |---|---|---|
