@@ -1,5 +1,7 @@
-"""Damaged copies: every layout damage that applies to a cell is caught by
-its check, and the undamaged cell passes the same check."""
+"""Damaged copies (verify.damage), on every library cell: every layout damage that applies to
+a cell is caught by its check, and the undamaged cell passes the same check; a device's W just
+past netgen's tolerance and two ports swapped on the schematic's .SUBCKT line are caught by LVS
+alone (the sections below)."""
 from pathlib import Path
 
 import pytest

@@ -802,4 +802,7 @@ def test_widened_device_is_a_real_inside_step_then_the_fewest_steps_past(order):
     found = ordered([one_step, far, near_high, near_low], order)
     assert DMG.pick_widening(found) is near_low
     assert DMG.pick_widening(ordered([one_step, w("e", 0, 0, 0, 2)], order)) is one_step
+    dev = DMG.ExtDevice("sky130_fd_pr__nfet_01v8", 0, 0, 420, 150, "f", ())
+    two = (DMG.Widening(dev, 840, 2, 3, 2), None, None)      # two gates of one device, lower
+    assert DMG.pick_widening(ordered([two, near_low], order)) is near_low
     assert DMG.pick_widening([]) is None

@@ -15,7 +15,7 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | DRC of the block (merged GDS) | 0 errors | `test_block.py::test_magic_drc_clean`, `test_klayout_drc_clean` | `test_block.py::test_drc_met1_spacing_just_past_the_limit_in_block[one-grid-step-below]` (two met1 shapes 0.135 um apart: both tools flag) / `[at-m1.2]` (0.14 um: clean) |
 | Unknown layers (a DRC zero means nothing on layers no deck knows) | 0 shapes on a layer the kit's `sky130A.lyp` does not list | `test_block.py::test_fixed_gds_only_sky130_layers` | `test_verify.py::test_unknown_layers` (one shape on 1/0), `test_block.py::test_raw_orfs_gds_has_unknown_layers` |
 | LVS topology | netgen "Circuits match uniquely"; a library cell's ports in the order of its schematic's `.SUBCKT` line (netgen matches a top cell's pins by name; `verify.lvs.port_order_problem`; a cell without devices, which netgen does not compare: the stated test, from the order Magic numbers the ports in its `.ext`); Magic extracts from the drawing shapes alone (`verify.pins.drawn_copy`), and the ports it finds electrically shorted are only those the tap shorts by design (`verify.magic.SHORTED_BY_DESIGN`) | `test_cells.py::test_lvs_or_stated_connectivity`, `test_block.py::test_lvs_match` (the block is instantiated by name: its port order is not judged), engine cells | `test_verify.py::test_lvs_one_device_more_or_less_fails[one extra device/one missing device-flat/hierarchical]`; `test_verify.py::test_lvs_wrong_topology_does_not_match`; `test_block.py::test_lvs_catches_swapped_inputs`; `test_damage.py::test_damage_is_caught` (gate contact removed); two ports swapped on the `.SUBCKT` line of every library cell's schematic, which netgen passes: `test_damage.py::test_ports_swapped_on_the_subckt_line_is_caught[<cell>]` (the committed schematic passes); li1 cut away under a pin, hidden when the pin shapes are read as metal: `test_verify.py::test_lvs_extracts_from_the_drawing_not_the_pins`; ports shorted: `test_verify.py::test_shorted_ports_fail_a_cell_that_does_not_short_them_by_design`, `test_single_cell_extraction_refuses_ports_shorted_not_by_design[*]` |
-| LVS properties (W, L) | no report line mentioning property errors (netgen tolerance 1 %: `tolerance {w 0.01} {l 0.01}`) | same | `test_verify.py::test_lvs_property_tolerance[*-1.011/0.989-flat/hierarchical]` fail, `[1.009/0.991]` pass; in the routed block `test_block.py::test_lvs_property_tolerance_in_block[w+1.1%/w-1.1%]` fail, `[w+0.9%/w-0.9%]` pass; `test_verify.py::test_property_errors_in_every_wording`; on every library cell with a device, one device (as netgen merges it in parallel) grown on its rail side by the fewest grid steps past the tolerance that `verify.damage.netgen_w_tolerance` reads from the kit's setup fails LVS on its properties alone while passing DRC (Magic and KLayout between taps and in the abutment arrays), the LEF check and the Liberty re-simulation, and the same device grown the most steps inside it passes all: `test_damage.py::test_w_just_past_is_caught_by_lvs_alone[<cell>]`, `test_w_damaged_copies_pass_the_lef_check`, `test_w_damaged_copies_pass_the_liberty_check`; the steps on each side: `test_w_steps_at_the_tolerance[*]` |
+| LVS properties (W, L) | no report line mentioning property errors (netgen tolerance 1 %: `tolerance {w 0.01} {l 0.01}`) | same | `test_verify.py::test_lvs_property_tolerance[*-1.011/0.989-flat/hierarchical]` fail, `[1.009/0.991]` pass; in the routed block `test_block.py::test_lvs_property_tolerance_in_block[w+1.1%/w-1.1%]` fail, `[w+0.9%/w-0.9%]` pass; `test_verify.py::test_property_errors_in_every_wording`; on every library cell with a device (all but the tap and the fills), one device (as netgen merges it in parallel) grown on its rail side by the fewest 5 nm steps past the tolerance that `verify.damage.netgen_w_tolerance` reads from the kit's setup (two steps on W 0.52 to 1.04) fails LVS with property errors while passing DRC (Magic and KLayout between taps and in the three-row abutment arrays, pin shapes, cut squares), the LEF check and, on the cells the Liberty files time, the Liberty re-simulation at both corners; the same device grown the most steps inside it (one step; none on tiehi and tielo, whose W 0.42 is past after one step) passes them all and LVS (on gpk_d2_p, whose inputs are symmetric, netgen also fails pin matching after the property errors): `test_damage.py::test_w_just_past_is_caught_by_lvs_alone[<cell>]`, `test_w_damaged_copies_pass_the_lef_check`, `test_w_damaged_copies_pass_the_liberty_check`; the steps on each side: `test_w_steps_at_the_tolerance[*]` |
 | Functional levels after extraction (per output and vector) | logic 1 above 0.9 VDD, logic 0 below 0.1 VDD, a missing level fails (`sim.functional.judge_logic`, `compare`, `level`); the failing output is named with its vector's index, inputs and time (`FunctionalResult.mismatches`) | `test_sim.py::test_cell_matches_model` (every cell, tt and ss) | `test_sim.py::test_level_just_past_threshold[<corner>-logic1/logic0-past]` (1 mV past: undefined) / `[-inside]`; `test_level_wrong_rail_just_past_threshold`; one output of many: `test_one_output_just_past_is_named[<two_outputs/inv_1>-<corner>-logic1/logic0-undefined/mismatch/missing-<out>@v<k>]` (1 mV past: one line naming that vector and output; 1 mV inside and unplanted: pass); `test_one_vector_of_a_real_run_is_named` (inv_1 at tt, a model wrong at A=1: vector 1 alone named); `test_negative_inverted_model_is_a_mismatch` |
 | Tie levels | loaded (10 uA to the other rail) as a logic level; unloaded within 1 % of VDD of its rail (`functional.judge_tie`, `tie_unloaded_ok`) | `test_sim.py::test_cell_matches_model[tiehi/tielo-*]` | `test_sim.py::test_tie_levels_just_past_limits[<corner>-logic1/logic0-past/inside]` (1 mV each side of each limit); one term past, the other well inside: `test_tie_one_term_just_past_is_named[<corner>-tiehi/tielo-loaded-undefined/mismatch/missing, unloaded-towards/away-from-other-rail, unloaded-missing]` (one failure naming the output and the term; 1 mV inside and unplanted: pass) |
 | Domino function after extraction (engine cells with a clk input) | every valid dual-rail code, precharge then evaluate, gives each output rail's level by the functional thresholds above (`verify.engine_cells.simulate` through `char.domino`) | `test_engine.py::test_engine_cell_checks[dand2_h]` at tt and ss (the library's domino cells: the rows below) | `test_engine.py::test_domino_sim_after_extraction_catches_a_wrong_definition` (extracted dand2_h simulated against OR fails at both corners); `test_domino_switch_level_catches_a_wrong_definition`; `test_domino.py::test_damaged_gate_fails` |
@@ -143,7 +143,8 @@ effort, else the largest; a cell the largest that any of its outputs asks for),
 closest when it does not route, `test_minmax.py::test_why_not_packed_counts_each_pads_least_gap_and_its_base`,
 `test_minmax.py::test_route_reports_the_maze_that_came_closest`; and the device that the damaged
 copy "one device's W just past netgen's tolerance" widens (`verify.damage.pick_widening`: one
-with a real step inside the tolerance, then the fewest steps past, then the lowest, leftmost),
+with a real step inside the tolerance, then the fewest steps past, then the fewest gates grown,
+then the lowest, leftmost),
 `test_minmax.py::test_widened_device_is_a_real_inside_step_then_the_fewest_steps_past`. Picks that only set a
 simulation's length, a deck's size or a clamp (the widest pulse's stop time, the longest code
 sequence, an interpolation index) feed no judged figure directly and are not listed.
