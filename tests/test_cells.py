@@ -142,7 +142,7 @@ def test_abutment_array_layout():
     hs = rows.load_hs()
     rec: list[rows.Placed] = []
     arr = rows.abutment_array(g["inv_1"], g["tap"], hs, "A", rec)
-    for row in (0, 1):
+    for row in (0, 1, 2):
         r = [p for p in rec if p.row == row]
         assert r[0].x0 == 0 and all(abs(a.x1 - b.x0) < 1e-9 for a, b in zip(r, r[1:]))  # abutting
         names = [(p.cell, p.mirror) for p in r]
@@ -154,14 +154,16 @@ def test_abutment_array_layout():
         c = [(p.x0 + p.x1) / 2 for p in r if p.cell in (rows.TAP, rows.HS_TAP)]
         assert c[0] < 0.5 and r[-1].cell in (rows.TAP, rows.HS_TAP)
         assert max(b - a for a, b in zip(c, c[1:])) <= T.TAP_MAX_DISTANCE / 1000
-    # second row: MX about y = ROW_H, origin at 2*ROW_H
+    # second row: MX about y = ROW_H, origin at 2*ROW_H (MX, or MX+MY = R180); third row:
+    # upright at 2*ROW_H (R0, or MY = R180 of MX), on the second row's VGND
     up = [ref for ref in arr.references if abs(ref.origin[1] - 2 * rows.ROW_H) < 1e-9]
-    assert len(up) == len([p for p in rec if p.row == 1])
-    assert all(ref.x_reflection != (abs(ref.rotation) > 1) for ref in up)   # MX, or MX+MY=R180
-    assert all(ref.x_reflection for ref in up if abs(ref.rotation) < 1)
-    # the VPWR rails of both rows coincide: met1 over y = ROW_H from each row
+    flips = [ref for ref in up if ref.x_reflection != (abs(ref.rotation) > 1)]
+    assert len(flips) == len([p for p in rec if p.row == 1])
+    assert len(up) - len(flips) == len([p for p in rec if p.row == 2])
+    assert all(ref.x_reflection for ref in flips if abs(ref.rotation) < 1)
+    # the rails of neighbouring rows coincide: VPWR over y = ROW_H, VGND over y = 2*ROW_H
     (x0, y0), (x1, y1) = arr.bounding_box()
-    assert abs(y1 - (2 * rows.ROW_H + 0.245)) < 1e-6 and abs(y0 + 0.245) < 1e-6
+    assert abs(y1 - (3 * rows.ROW_H + 0.245)) < 1e-6 and abs(y0 + 0.245) < 1e-6
 
 
 def test_tap_insertion_keeps_distance():

@@ -499,3 +499,24 @@ def test_single_cell_extraction_refuses_ports_shorted_not_by_design(tmp_path, mo
     else:
         with pytest.raises(ToolError, match="electrically shorted"):
             magic.extract(tmp_path / "x.gds", cell, tmp_path / "w")
+
+
+@pytest.mark.parametrize("text,ok", [("* Top level circuit amrail_chk__arr\n\n.end\n", True),
+                                     ("* Top level circuit amrail_chk__arr_2\n\n.end\n", False)],
+                         ids=["array-without-ports", "another-array"])
+def test_run_batch_reads_a_top_level_circuit_of_its_own_name(tmp_path, monkeypatch, text, ok):
+    """ext2spice writes an array of cells without ports or devices of its own as a top level
+    circuit, not a .subckt: the name must still be the cell's."""
+    (tmp_path / "src.mag").mkdir()
+    out = tmp_path / "out"
+
+    class Writes(_FakeMagic):
+        def __call__(self, tool, cmd, log, **kw):
+            (out / "amrail_chk__arr.spice").write_text(text)
+            return super().__call__(tool, cmd, log, **kw)
+    monkeypatch.setattr(magic_batch, "run", Writes(_batch_log(["amrail_chk__arr"])))
+    if ok:
+        magic_batch.run_batch(tmp_path / "src.mag", ["amrail_chk__arr"], out)
+    else:
+        with pytest.raises(ToolError, match="has no .subckt amrail_chk__arr"):
+            magic_batch.run_batch(tmp_path / "src.mag", ["amrail_chk__arr"], out)

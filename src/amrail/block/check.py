@@ -347,7 +347,9 @@ def check_block(flow: FlowResult, *, threads: int = 2, log=print) -> BlockCheck:
     log(f"check: KLayout DRC {kl.count} {kl.by_rule} ({times['KLayout DRC']:.1f} s)")
 
     t0 = time.perf_counter()
-    lay = magic.extract(flow.fixed_gds, DESIGN, wd / "extract")
+    # the block's taps tie each well to its rail: those two pairs of its ports are one net each
+    lay = magic.extract(flow.fixed_gds, DESIGN, wd / "extract",
+                        shorted_by_design={("VGND", "VNB"), ("VPB", "VPWR")})
     sch, _ = build_schematic(flow.pwr_verilog, wd / "schematic")
     # port_order=False: the block is instantiated by name (its Verilog), never by position, and
     # its layout lists its pins in the order the flow wrote their labels

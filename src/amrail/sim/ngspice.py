@@ -20,7 +20,8 @@ CORNERS = {n: (c.model, c.temperature, c.voltage) for n, c in spec.load().corner
 # ([-+.0-9]) must be one such, followed by a blank or the line's end: a log cut inside a
 # number ("1.8000", "1.800000e-0") is not read as another number
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+.0-9]\S*)")
-_NUMBER = re.compile(r"[-+]?\d\.\d+[eE][-+]\d{2,3}")
+# a value as ngspice prints a measure (%e), or a whole number (an echoed variable)
+_NUMBER = re.compile(r"[-+]?\d\.\d+[eE][-+]\d{2,3}|[-+]?\d+")
 # ngspice 45 prints a measure it could not take as the statement followed by "failed!", for
 # .meas cards and control-block meas alike (" meas tran NAME when ... failed!")
 _FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+([A-Za-z_][\w.]*)\s.*\bfailed!?\s*$", re.M | re.I)
@@ -36,10 +37,11 @@ class SimResult:
 
 def read_measures(text: str, source: str | Path = "ngspice log") -> dict[str, float]:
     """Every ``name = number`` line of an ngspice log (``.measure`` results, ``print`` of a
-    scalar), keyed by lower-case name.  A line whose value starts like a number
-    but is not one as ngspice prints it (cut short, a digit garbled: ``1.8000``, ``1.8e``,
-    ``1.8x``, ``-``) is a ToolError naming ``source`` and the line: a garbled value is never
-    read as another number or left out unnoticed."""
+    scalar, an echoed whole number), keyed by lower-case name.  A line whose value starts like
+    a number but is not one as ngspice prints it (cut short, a digit garbled: ``1.8000``,
+    ``1.8e``, ``1.8x``, ``-``) is a ToolError naming ``source`` and the line: a garbled value
+    is never read as another number or left out unnoticed (a value cut to its first digit
+    reads as that whole number: ngspice prints no measure so)."""
     out = {}
     for n, line in enumerate(text.splitlines(), 1):
         m = _MEAS.match(line)

@@ -294,7 +294,7 @@ def _simulation_ready(out: Path) -> Path:
 
 
 def extract(path: str | Path, top: str, workdir_: str | Path, parasitics: bool = False, *,
-            timeout: float = 600) -> Path:
+            timeout: float = 600, shorted_by_design=None) -> Path:
     """Extract ``top`` to SPICE; returns the netlist path in ``workdir_``.
 
     ``parasitics=False``: ``ext2spice lvs`` netlist (``<top>_lvs.spice``) for netgen.
@@ -302,7 +302,7 @@ def extract(path: str | Path, top: str, workdir_: str | Path, parasitics: bool =
     ``<top>_pex.spice``) for simulation; it does not LVS-match.
 
     ToolError when Magic finds two ports of ``top`` electrically shorted, unless the pair is in
-    ``SHORTED_BY_DESIGN`` for ``top``.
+    ``shorted_by_design`` (default: ``SHORTED_BY_DESIGN`` for ``top``).
     """
     wd = workdir(workdir_)
     out = wd / f"{top}_{'pex' if parasitics else 'lvs'}.spice"
@@ -314,7 +314,8 @@ puts "{_MARK}_DONE"
 quit -noprompt
 """
     res, text = _run_magic(script, wd, f"extract_{'pex' if parasitics else 'lvs'}", timeout)
-    shorted = shorted_ports(text).get(top, set()) - SHORTED_BY_DESIGN.get(top, set())
+    allowed = SHORTED_BY_DESIGN.get(top, set()) if shorted_by_design is None else set(shorted_by_design)
+    shorted = shorted_ports(text).get(top, set()) - allowed
     if shorted:
         raise ToolError(TOOL, f"ports of {top} electrically shorted: "
                         + ", ".join(f"{a} and {b}" for a, b in sorted(shorted)), res.cmd, res.log, res.tail())

@@ -101,8 +101,10 @@ def run_batch(source: Path, cells: list[str], out: Path, save_mag: Path | None =
         raise ToolError(TOOL, f"no result for {missing}", res.cmd, res.log, res.tail())
     for c in cells:
         results[c].shorted = tuple(sorted(shorted.get(c, ())))
-        if extract and not re.search(rf"^\.subckt\s+{re.escape(c)}\b", results[c].netlist.read_text(),
-                                     re.M | re.I):
+        # ext2spice writes a cell as ".subckt <cell>", or a top cell without ports or devices
+        # of its own (an array of cells) as "* Top level circuit <cell>"
+        if extract and not re.search(rf"^(\.subckt|\* Top level circuit)\s+{re.escape(c)}\s",
+                                     results[c].netlist.read_text(), re.M | re.I):
             raise ToolError(TOOL, f"netlist {results[c].netlist} has no .subckt {c}", res.cmd,
                             res.log, res.tail())
     return results
