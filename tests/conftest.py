@@ -103,7 +103,9 @@ def pytest_sessionfinish(session, exitstatus):
     """With AMRAIL_TIME_REPORT=FILE, write this run's section of FILE (one section per number
     of usable CPUs; the other sections are kept)."""
     out = os.environ.get("AMRAIL_TIME_REPORT")
-    if not out or hasattr(session.config, "workerinput"):
+    # a worker, or a pytest run inside a test (a collection, a policy run), writes nothing
+    if not out or hasattr(session.config, "workerinput") or session.config.option.collectonly \
+            or Path(session.config.rootpath).resolve() != Path(__file__).resolve().parents[1]:
         return
     wall = _time.perf_counter() - _t0[0]
     cpus = len(os.sched_getaffinity(0))

@@ -146,9 +146,9 @@ def widened(goods, tmp_path_factory):
         inside.name, past.name = f"{c.name}__winside", f"{c.name}__wpast"
         plan[c.name] = (DMG.pick_widening(found)[0], inside, past)
     out = tmp_path_factory.mktemp("widened")
-    drawings = [ds[n] for n in plan] + [d for _, i, p in plan.values() for d in (i, p)]
-    checks, lib_gds, mres = library_drc(drawings, out / "drc")
-    return tol, plan, checks, lib_gds, mres, out
+    # the copies alone: the undamaged cells' DRC is the library's own (test_cells.py)
+    checks, lib_gds, mres = library_drc([d for _, i, p in plan.values() for d in (i, p)], out / "drc")
+    return tol, plan, checks, lib_gds, mres, out, res
 
 
 def test_netgen_tolerance_is_read_from_the_kit_setup(tmp_path):
@@ -214,7 +214,7 @@ def test_w_damage_reaches_every_cell_with_devices(widened, goods):
 
 @pytest.mark.parametrize("cell", [c.name for c in ALL if c.kind != "tap" and not c.name.startswith("fill")])
 def test_w_just_past_is_caught_by_lvs_alone(widened, cell):
-    tol, plan, checks, lib_gds, mres, out = widened
+    tol, plan, checks, lib_gds, mres, out, goods_res = widened
     assert cell in plan, f"{cell}: no device to widen"
     w, inside, past = plan[cell]
     sch = CDL / f"{cell}.cdl"
@@ -224,8 +224,9 @@ def test_w_just_past_is_caught_by_lvs_alone(widened, cell):
         f = [x for x in checks[d.name].failures() if not x.startswith("LVS")]
         assert f == [], (d.name, f)
     # Magic extracts the copies with exactly the one device grown by the planned steps
-    total = {d: sum(x.w for x in DMG.ext_devices(mres[d].netlist.with_suffix(".ext")))
-             for d in (cell, inside.name, past.name)}
+    ext = {cell: goods_res[cell].netlist.with_suffix(".ext")} | \
+        {d: mres[d].netlist.with_suffix(".ext") for d in (inside.name, past.name)}
+    total = {d: sum(x.w for x in DMG.ext_devices(e)) for d, e in ext.items()}
     assert (total[inside.name] - total[cell], total[past.name] - total[cell]) == \
         (DMG.GRID * w.gates * w.inside, DMG.GRID * w.gates * w.past), total
     ok = lvs(mres[inside.name].netlist, cell_name(inside.name), sch, cell_name(cell), out / "lvs" / inside.name)
@@ -242,7 +243,7 @@ def test_w_damaged_copies_pass_the_lef_check(widened):
     import klayout.db as kdb
 
     from amrail.verify.lef_check import check_lef, obs_against_gds, parse_lef
-    tol, plan, checks, lib_gds, mres, out = widened
+    tol, plan, checks, lib_gds, mres, out, _ = widened
     text = (Path(__file__).resolve().parents[1] / "lef" / "amrail.lef").read_text()
     macros, problems = parse_lef(text)
     assert problems == []
@@ -258,7 +259,8 @@ def test_w_damaged_copies_pass_the_lef_check(widened):
             found += [f"{d.name}: {p}" for p in check_lef(text, [copy]) if "is not a library cell" not in p]
             m = macros[cell_name(cell)]
             lay = layout.dup()
-            lay.rename_cell(lay.cell(cell_name(cell)).cell_index(), "__undamaged")
+            if lay.cell(m.name) is not None:        # the undamaged cell, where the GDS holds it
+                lay.rename_cell(lay.cell(m.name).cell_index(), "__undamaged")
             lay.rename_cell(lay.cell(cell_name(d.name)).cell_index(), m.name)
             found += [f"{d.name}: {p}" for p in obs_against_gds(m, lay)]
     assert found == []
@@ -272,7 +274,7 @@ def test_w_damaged_copies_pass_the_liberty_check(widened, tmp_path):
     from amrail.char.netlists import extract_many
     from amrail.sim.ngspice import CORNERS
     from conftest import jobs
-    tol, plan, checks, lib_gds, mres, out = widened
+    tol, plan, checks, lib_gds, mres, out, _ = widened
     timed = None
     for corner in CORNERS:
         text = lib_path(Path(__file__).resolve().parents[1] / "lib", corner).read_text()

@@ -138,7 +138,11 @@ def arrays_for(cells: list[gdstk.Cell], tap: gdstk.Cell, hs: dict[str, gdstk.Cel
     """One array per amrail cell against the hs cells (``names``: all with a layout), and one of
     every amrail pair."""
     names = names if names is not None else hs_with_layout(hs)
-    out = {c.name: build(c.name.removeprefix("amrail__"), hs_groups(c, tap, hs, names)) for c in cells}
+    # the hs groups in the rows sharing VPWR; the pairs also in the row above, so that every
+    # amrail cell and pair, plain and mirrored, meets its mirror image across a VGND rail (the
+    # hs groups would add only hs cells over hs cells there, at twice the cost of the check)
+    out = {c.name: build(c.name.removeprefix("amrail__"), hs_groups(c, tap, hs, names), in_rows=(0, 1))
+           for c in cells}
     out["pairs"] = build("pairs", pair_groups(cells, tap))
     return out
 
@@ -205,8 +209,9 @@ def report(res: Result) -> str:
              f"reports/abutment.md` (`make abutment`) at commit {revision(ignore=['reports/abutment.md'])}.", "",
              "Every amrail cell between every sky130_fd_sc_hs cell with a layout (the hs cell on its "
              "left and on its right, `tap | h | X | h | tap`) and beside every amrail cell, plain and "
-             "mirrored (`tap | a | b | tap`), in a normal row, the flipped row above it (sharing VPWR) "
-             "and a normal row above that (sharing VGND with the flipped row) "
+             "mirrored (`tap | a | b | tap`), in a normal row and the flipped row above it (sharing "
+             "VPWR), and the amrail pairs also in a normal row above that (sharing VGND with the "
+             "flipped row) "
              "(`src/amrail/verify/abutment.py`); the kit's KLayout deck (feol, beol, offgrid) over all "
              "of it, every marker mapped to the boundary it sits on; Magic `drc(full)` on the amrail "
              "pairs (it sees wells, taps and latch-up; reading GDS it never sees drawn implants).", "",

@@ -56,10 +56,15 @@ figures by release, with a count per release), `make release` (tags `v<version>`
   design limits, block constraints; every SDC, flow config and Liberty header is held against
   it (`tests/test_spec.py`).
 - **Gates** (`docs/gates.md`): every pass/fail check with its limit and the tests that put it
-  just past the limit on each side.
+  just past the limit on each side, the tests of each worst, least or greatest value in both
+  orders, and the tests that remove or garble each gate's input.
 - **LVS** fails on any netgen report line that mentions property errors (a hierarchical block
-  never prints the flat "Property errors were found"); the block test moves one device of one
-  instance just past and just inside netgen's 1 % tolerance (`docs/gates.md`, "LVS properties").
+  never prints the flat "Property errors were found") and on a library cell whose ports stand
+  in another order than on its schematic's `.SUBCKT` line; on every library cell, one device
+  grown just past netgen's tolerance fails LVS alone and the same device just inside passes,
+  and two ports swapped on the schematic fail it (`tests/test_damage.py`); Magic extracts from
+  the drawing shapes alone, every pin shape on its drawing (`docs/gates.md`, "LVS topology",
+  "LVS properties").
 
 ## Layout of the code
 

@@ -11,11 +11,11 @@ the spec (`docs/spec.md`); a figure not met yet stands in `unmet.toml`.
 | Cuts are exact squares | every licon1, mcon and via of every library cell and engine cell a box of exactly licon.1 / ct.1 / via.1a (0.17 / 0.17 / 0.15 um), touching cuts merged first (`verify.cuts.cut_problems`): the sides no DRC tool judges | `test_cuts.py::test_every_cut_is_an_exact_square[<cell>]`; engine cells `test_engine.py::test_engine_cell_checks` | `test_cuts.py::test_one_cut_one_grid_step_off_is_the_only_finding[<licon1/mcon/via>-<w/h>+5nm/-5nm]` (one cut of inv_1, the rest right: exactly one finding naming cell, layer, position and rule; the unplanted cell passes); `test_two_touching_cuts_merge_into_one_finding` |
 | Gate-contact channels (outer pads, pads in the other row's hole) | a finger beside a bottom pad W <= 0.705 um (licon.14), beside a top pad W <= 0.755 um (licon.9 + psdm.5a), on a column of one finger or a paired one, also a wider neighbour sharing its strip; two pads of one outer channel 0.50 um centre to centre (li.3 between their 0.33 um li1); a contacted supply strip beside an outer pad: its contact 0.42 um from the pad's centre; a lower / upper pad (the n / p row's hole) and a neighbour's finger in that row: gap 0.465 / 0.51 um at L 0.15 (licon.14 / licon.9 + psdm.5a from its end strip to the pad's licon); a lower / upper pad beside a bottom / top pad: npc.2 corner to corner (`place.model.channel_problems`, `route.model.gap_needs`/`pad_problems`/`hole_need`/`npc_dx`, the drawing's own guard) | `test_channels.py::test_sweep_case_is_clean_and_matches[*]` (twelve fixed placements at these limits: Magic and KLayout 0 between taps and in the abutment array, LVS match) | refused by the model: `test_model_refuses_a_finger_one_step_too_wide[bottom/top]` (0.710 / 0.760), `test_model_refuses_a_paired_finger_one_step_too_wide[bottom/top]`, `test_model_refuses_a_wider_neighbour_sharing_the_strip`, `test_model_refuses_hole_pads_on_columns_they_do_not_serve`, `test_pad_problems_refuses_pads_one_step_too_close`, `test_a_shared_supply_strip_beside_a_pad_widens_to_its_least_width` (0.685 um), `test_drawing_refuses_a_supply_stub_beside_a_pad`; the hole pads' needs on either side: `test_a_hole_pad_beside_a_finger_of_its_row_keeps_the_licon_rule[upper/lower]`, `test_hole_pads_keep_their_rules_to_the_other_pads` (npc.2 at 0.165 in x, 0.160 short of it); flagged by DRC, drawn with the checks off: `test_sweep_one_step_past_is_flagged[ch_bmax_wide/ch_tmax_wide/ch_pbmax_wide/ch_ptmax_wide/ch_u_close/ch_l_close]` (Magic only: the kit's KLayout deck has no licon.14 or licon.9, and must report nothing), `[ch_b042_close/ch_t042_close]` (li.3, both tools) |
 | DRC of every cell between taps and in abutment arrays | 0 errors; Magic reads the drawing shapes alone, and every pin shape (li1, met1, nwell) lies on drawing shapes of its layer (`verify.pins.pin_problems`, in the check chain's and the engine cells' verdicts) | `test_cells.py::test_magic_drc_*`, `test_klayout_drc_*`; engine cells `test_engine.py::test_engine_cell_checks` | the same decks' one-step cases above; damaged cells `test_damage.py::test_damage_is_caught` (li1 spacing cut below li.3); a VPWR rail moved 40 nm under its pin and li1 cut away under a pin: `test_verify.py::test_pin_shapes_off_their_drawing_are_found`, `test_a_moved_rail_under_its_pin_fails_the_chain_verdict` |
-| All-pairs abutment | 0 KLayout markers (feol, beol, offgrid) at every boundary of every amrail cell between every hs cell with a layout and beside every amrail cell, plain and mirrored, in a normal row, the flipped row above it (sharing VPWR) and a normal row above that (sharing VGND with the flipped row); 0 Magic `drc(full)` on the amrail pairs; the tap's implants end nsd.2 from the hs cells' measured implant heights (`verify.abutment`, `template.HS_PSDM_BOTTOM_MIN`/`HS_NSDM_TOP_MAX`) | `test_abutment.py::test_every_amrail_cell_abuts_every_hs_cell_and_each_other`; the heights: `test_neighbour_implant_heights_are_measured_from_hs` | `test_abutment.py::test_tap_band_one_grid_step_up_is_caught` (psdm to 1.280: psdm.1 beside fill_1 and decap_4; the tap at 1.275 clean beside the same cells), `test_psdm_sliver_at_an_edge_is_caught` (a 0.375 um psdm band: psdm.2); one layer past at one boundary of one row, everything else at or inside its limit: `test_one_layer_past_at_one_boundary_is_named[psdm-band-up/psdm-sliver-narrow/nsdm-band-down/nsdm-sliver-narrow/nwell-short/{diff,poly,li1,met1}-{space,width}]` (exactly that boundary under psdm.1/psdm.2/nsdm.1/nsdm.2/nwell.2a/difftap.3, poly.2, li.3, m1.2 for spacing and difftap.1_a, poly.1a, li.1, m1.1 for width) / the same groups at the limit: `test_same_boundary_at_the_limit_is_clean[*]`; `test_past_run_maps_every_marker`; a poly stub 0.100 um above a cell's bottom edge, which only two rows sharing a VGND rail put 0.20 um from its mirror image (poly.2), is caught by the three-row arrays and not by the two rows sharing VPWR, and 0.105 um is clean: `test_rows_sharing_vgnd_are_checked`, `test_the_third_row_shares_the_second_rows_vgnd`; implants are judged by KLayout only (Magic derives them from diffusion) |
+| All-pairs abutment | 0 KLayout markers (feol, beol, offgrid) at every boundary of every amrail cell between every hs cell with a layout and beside every amrail cell, plain and mirrored, in a normal row and the flipped row above it (sharing VPWR), the amrail pairs also in a normal row above that (sharing VGND with the flipped row: every amrail cell and pair, plain and mirrored, over its mirror image; the per-cell arrays of the check chain hold a third row too, its cells under other neighbours); 0 Magic `drc(full)` on the amrail pairs; the tap's implants end nsd.2 from the hs cells' measured implant heights (`verify.abutment`, `template.HS_PSDM_BOTTOM_MIN`/`HS_NSDM_TOP_MAX`) | `test_abutment.py::test_every_amrail_cell_abuts_every_hs_cell_and_each_other`; the heights: `test_neighbour_implant_heights_are_measured_from_hs` | `test_abutment.py::test_tap_band_one_grid_step_up_is_caught` (psdm to 1.280: psdm.1 beside fill_1 and decap_4; the tap at 1.275 clean beside the same cells), `test_psdm_sliver_at_an_edge_is_caught` (a 0.375 um psdm band: psdm.2); one layer past at one boundary of one row, everything else at or inside its limit: `test_one_layer_past_at_one_boundary_is_named[psdm-band-up/psdm-sliver-narrow/nsdm-band-down/nsdm-sliver-narrow/nwell-short/{diff,poly,li1,met1}-{space,width}]` (exactly that boundary under psdm.1/psdm.2/nsdm.1/nsdm.2/nwell.2a/difftap.3, poly.2, li.3, m1.2 for spacing and difftap.1_a, poly.1a, li.1, m1.1 for width) / the same groups at the limit: `test_same_boundary_at_the_limit_is_clean[*]`; `test_past_run_maps_every_marker`; a poly stub 0.100 um above a cell's bottom edge, which only two rows sharing a VGND rail put 0.20 um from its mirror image (poly.2), is caught by the three-row arrays and not by the two rows sharing VPWR, and 0.105 um is clean: `test_rows_sharing_vgnd_are_checked`, `test_the_third_row_shares_the_second_rows_vgnd`; implants are judged by KLayout only (Magic derives them from diffusion) |
 | DRC of the block (merged GDS) | 0 errors | `test_block.py::test_magic_drc_clean`, `test_klayout_drc_clean` | `test_block.py::test_drc_met1_spacing_just_past_the_limit_in_block[one-grid-step-below]` (two met1 shapes 0.135 um apart: both tools flag) / `[at-m1.2]` (0.14 um: clean) |
 | Unknown layers (a DRC zero means nothing on layers no deck knows) | 0 shapes on a layer the kit's `sky130A.lyp` does not list | `test_block.py::test_fixed_gds_only_sky130_layers` | `test_verify.py::test_unknown_layers` (one shape on 1/0), `test_block.py::test_raw_orfs_gds_has_unknown_layers` |
 | LVS topology | netgen "Circuits match uniquely"; a library cell's ports in the order of its schematic's `.SUBCKT` line (netgen matches a top cell's pins by name; `verify.lvs.port_order_problem`; a cell without devices, which netgen does not compare: the stated test, from the order Magic numbers the ports in its `.ext`); Magic extracts from the drawing shapes alone (`verify.pins.drawn_copy`), and the ports it finds electrically shorted are only those the tap shorts by design (`verify.magic.SHORTED_BY_DESIGN`) | `test_cells.py::test_lvs_or_stated_connectivity`, `test_block.py::test_lvs_match` (the block is instantiated by name: its port order is not judged), engine cells | `test_verify.py::test_lvs_one_device_more_or_less_fails[one extra device/one missing device-flat/hierarchical]`; `test_verify.py::test_lvs_wrong_topology_does_not_match`; `test_block.py::test_lvs_catches_swapped_inputs`; `test_damage.py::test_damage_is_caught` (gate contact removed); two ports swapped on the `.SUBCKT` line of every library cell's schematic, which netgen passes: `test_damage.py::test_ports_swapped_on_the_subckt_line_is_caught[<cell>]` (the committed schematic passes); li1 cut away under a pin, hidden when the pin shapes are read as metal: `test_verify.py::test_lvs_extracts_from_the_drawing_not_the_pins`; ports shorted: `test_verify.py::test_shorted_ports_fail_a_cell_that_does_not_short_them_by_design`, `test_single_cell_extraction_refuses_ports_shorted_not_by_design[*]` |
-| LVS properties (W, L) | no report line mentioning property errors (netgen tolerance 1 %: `tolerance {w 0.01} {l 0.01}`) | same | `test_verify.py::test_lvs_property_tolerance[*-1.011/0.989-flat/hierarchical]` fail, `[1.009/0.991]` pass; in the routed block `test_block.py::test_lvs_property_tolerance_in_block[w+1.1%/w-1.1%]` fail, `[w+0.9%/w-0.9%]` pass; `test_verify.py::test_property_errors_in_every_wording`; on every library cell with a device (all but the tap and the fills), one device (as netgen merges it in parallel) grown on its rail side by the fewest 5 nm steps past the tolerance that `verify.damage.netgen_w_tolerance` reads from the kit's setup (two steps on W 0.52 to 1.04) fails LVS with property errors while passing DRC (Magic and KLayout between taps and in the three-row abutment arrays, pin shapes, cut squares), the LEF check and, on the cells the Liberty files time, the Liberty re-simulation at both corners; the same device grown the most steps inside it (one step; none on tiehi and tielo, whose W 0.42 is past after one step) passes them all and LVS (on gpk_d2_p, whose inputs are symmetric, netgen also fails pin matching after the property errors): `test_damage.py::test_w_just_past_is_caught_by_lvs_alone[<cell>]`, `test_w_damaged_copies_pass_the_lef_check`, `test_w_damaged_copies_pass_the_liberty_check`; the steps on each side: `test_w_steps_at_the_tolerance[*]` |
+| LVS properties (W, L) | no report line mentioning property errors (netgen tolerance 1 %: `tolerance {w 0.01} {l 0.01}`) | same | `test_verify.py::test_lvs_property_tolerance[*-1.011/0.989-flat/hierarchical]` fail, `[1.009/0.991]` pass; in the routed block `test_block.py::test_lvs_property_tolerance_in_block[w+1.1%/w-1.1%]` fail, `[w+0.9%/w-0.9%]` pass; `test_verify.py::test_property_errors_in_every_wording`; on every library cell with a device (all but the tap and the fills), one device (as netgen merges it in parallel) grown on its rail side by the fewest 5 nm steps past the tolerance that `verify.damage.netgen_w_tolerance` reads from the kit's setup (two steps on W 0.52 to 1.04) fails LVS with property errors while passing DRC (Magic and KLayout between taps and in the three-row abutment arrays of the check chain, pin shapes, cut squares), the LEF check and, on the cells the Liberty files time, the Liberty re-simulation at both corners; the same device grown the most steps inside it (one step; none on tiehi and tielo, whose W 0.42 is past after one step) passes them all and LVS (on gpk_d2_p, whose inputs are symmetric, netgen also fails pin matching after the property errors): `test_damage.py::test_w_just_past_is_caught_by_lvs_alone[<cell>]`, `test_w_damaged_copies_pass_the_lef_check`, `test_w_damaged_copies_pass_the_liberty_check`; the steps on each side: `test_w_steps_at_the_tolerance[*]` |
 | Functional levels after extraction (per output and vector) | logic 1 above 0.9 VDD, logic 0 below 0.1 VDD, a missing level fails (`sim.functional.judge_logic`, `compare`, `level`); the failing output is named with its vector's index, inputs and time (`FunctionalResult.mismatches`) | `test_sim.py::test_cell_matches_model` (every cell, tt and ss) | `test_sim.py::test_level_just_past_threshold[<corner>-logic1/logic0-past]` (1 mV past: undefined) / `[-inside]`; `test_level_wrong_rail_just_past_threshold`; one output of many: `test_one_output_just_past_is_named[<two_outputs/inv_1>-<corner>-logic1/logic0-undefined/mismatch/missing-<out>@v<k>]` (1 mV past: one line naming that vector and output; 1 mV inside and unplanted: pass); `test_one_vector_of_a_real_run_is_named` (inv_1 at tt, a model wrong at A=1: vector 1 alone named); `test_negative_inverted_model_is_a_mismatch` |
 | Tie levels | loaded (10 uA to the other rail) as a logic level; unloaded within 1 % of VDD of its rail (`functional.judge_tie`, `tie_unloaded_ok`) | `test_sim.py::test_cell_matches_model[tiehi/tielo-*]` | `test_sim.py::test_tie_levels_just_past_limits[<corner>-logic1/logic0-past/inside]` (1 mV each side of each limit); one term past, the other well inside: `test_tie_one_term_just_past_is_named[<corner>-tiehi/tielo-loaded-undefined/mismatch/missing, unloaded-towards/away-from-other-rail, unloaded-missing]` (one failure naming the output and the term; 1 mV inside and unplanted: pass) |
 | Domino function after extraction (engine cells with a clk input) | every valid dual-rail code, precharge then evaluate, gives each output rail's level by the functional thresholds above (`verify.engine_cells.simulate` through `char.domino`) | `test_engine.py::test_engine_cell_checks[dand2_h]` at tt and ss (the library's domino cells: the rows below) | `test_engine.py::test_domino_sim_after_extraction_catches_a_wrong_definition` (extracted dand2_h simulated against OR fails at both corners); `test_domino_switch_level_catches_a_wrong_definition`; `test_domino.py::test_damaged_gate_fails` |
