@@ -479,3 +479,37 @@ def test_garbled_section_check_on_planted_pages():
         == ["docs/gates.md: test_garbled_b.py::test_tap_gone"]
     assert garbled_section_problems(gates.replace(GARBLED, "## Garbled")) == [
         f"docs/gates.md has no section '{GARBLED}'"]
+
+
+# ------------------------------------------------------------------ the CI budget
+
+CI_WALL_MIN, CI_CPU_MIN = 60.0, 110.0       # .ci/run on two CPUs (README, docs/gates.md)
+_CI_RUN = re.compile(r"`\.ci/run` ([\d.]+) min wall and ([\d.]+) CPU-min")
+
+
+def ci_figures(text: str) -> tuple[float, float]:
+    """(wall min, CPU min) of the 2-CPU `.ci/run` that reports/test_times.md names; ValueError
+    when the report names none or more than one."""
+    found = _CI_RUN.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"reports/test_times.md names {len(found)} 2-CPU .ci/run figures, not one")
+    return float(found[0][0]), float(found[0][1])
+
+
+def test_ci_on_two_cpus_within_its_budget():
+    """The measured run (a report figure, not a timed test) within 60 min and 110 CPU-min."""
+    wall, cpu = ci_figures((REPO / "reports" / "test_times.md").read_text())
+    assert wall <= CI_WALL_MIN and cpu <= CI_CPU_MIN, (wall, cpu)
+
+
+@pytest.mark.parametrize("text,ok", [("`.ci/run` 60.0 min wall and 110.0 CPU-min", True),
+                                     ("`.ci/run` 60.1 min wall and 90.0 CPU-min", False),
+                                     ("`.ci/run` 50.0 min wall and 110.1 CPU-min", False)],
+                         ids=["at-both-limits", "wall-just-past", "cpu-just-past"])
+def test_ci_budget_check_just_past_each_limit(text, ok):
+    wall, cpu = ci_figures(f"# x\n\n{text}.\n")
+    assert (wall <= CI_WALL_MIN and cpu <= CI_CPU_MIN) == ok
+    with pytest.raises(ValueError):
+        ci_figures("# x\n\nno figure\n")
+    with pytest.raises(ValueError):
+        ci_figures(f"{text}\n{text}\n")

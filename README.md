@@ -97,7 +97,7 @@ figures by release, with a count per release), `make release` (tags `v<version>`
 Each figure below names the report it comes from; the report's head names the command and the
 commit of the run that wrote it.
 
-**Status.** The list of unmet figures (`make unmet`) holds 93 rows (Release 1: 1; Release 2: 51; Release 3: 39; After the 8-bit block: 2).
+**Status.** The list of unmet figures (`make unmet`) holds 94 rows (Release 1: 2; Release 2: 51; Release 3: 39; After the 8-bit block: 2).
 It holds every figure not met and every item of the mission not built yet (`amrail.mission`:
 the domino cells of `docs/domino.md`, their proofs, the adder blocks and the variants after
 them), each with the test that decides it (`tests/test_mission.py`); `docs/gates.md` lists them

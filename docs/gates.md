@@ -234,6 +234,7 @@ values are the rows' own (`make unmet`). `tests/test_project_files.py` holds thi
 
 | unmet checks | release | why not met today | tests |
 |---|---|---|---|
+| CI on two CPUs within 60 minutes and 110 CPU-minutes | 1 | the last measured `.ci/run` on two CPUs took longer (`reports/test_times.md`): the ngspice characterisation of the domino cells, the OpenROAD runs of the LEF tests and the KLayout abutment arrays take most of it | `tests/test_project_files.py::test_ci_on_two_cpus_within_its_budget` |
 | Liberty design limits equal the spec | 1 | the Liberty writer puts `default_max_transition` and each input pin's `max_transition` at the largest slew index, not the spec's 1.0 ns, and each output's `max_capacitance` at its largest load index instead of below it | `tests/test_spec.py::test_liberty_limits_match_spec[amrail__ss_100C_1v60.lib, amrail__tt_025C_1v80.lib]` |
 | Mission domino cells with every view | 2 | the library's and2, or2, ao21 and GPK cells (both forms) have no Liberty view yet; the other cells have a hand CDL and no layout (`docs/domino.md`, "The adder's remaining cells") | `tests/test_mission.py::test_item_is_built[gpk_d1, gpk_d2, g3h4i4_d1, g3h4i4_d2, i4_d1, i4_d2, h8_d1, h8_d2, g70_d1, g70_d2, manchester3_d1, manchester3_d2, sum_select_d1, sum_select_d2, and2_d1, and2_d2, or2_d1, or2_d2, ao21_d1, ao21_d2, input_gate_d1, i3_d1, manchester3or_d1, carry_select_d1]` |
 | Mission proofs after extraction | 2 | each check is written; beside_hs, noise_pulse and stopped_clock pass on the library's cells and wait for the cells it lacks; charge_sharing_h4, keeper_removed and a4_a1_swapped wait for a G3H4I4 layout (before layout they pass on the hand CDL: `reports/prelayout.md`, `tests/test_prelayout.py`); timing_views waits for the domino cells' Liberty views | `tests/test_mission.py::test_item_is_built[beside_hs, charge_sharing_h4, noise_pulse, stopped_clock, keeper_removed, a4_a1_swapped, timing_views]` |
