@@ -2,7 +2,7 @@
 
 Written by the test run itself (`AMRAIL_TIME_REPORT=reports/test_times.md make test`; on two CPUs `taskset -c 0,1 ... JOBS=2`), one section per number of usable CPUs, each naming the commit it ran at. Summed test time per file: setup + call + teardown across workers; session fixtures that run a tool once are charged to the first test that needs them.
 
-The 2-CPU run: a clean clone of 66be34d with an empty HOME (`taskset -c 0,1`, measured by `time -v`), `.ci/run` 77.7 min wall and 146.9 CPU-min (user + sys of the whole run), over the 60-minute and 110-CPU-minute budget (listed in `unmet.toml`); pytest 71.9 min. Its one failure was this file, rewritten during the run by a pytest collection inside a test that inherited AMRAIL_TIME_REPORT (`tests/conftest.py` now writes it from the outer run only). The 6-CPU section: a clean clone of 158ab6e, not re-run since.
+The 2-CPU run: a clean clone of 1cdd394 with an empty HOME (`taskset -c 0,1`, measured by `time -v`), `.ci/run` 73.2 min wall and 137.6 CPU-min (user + sys of the whole run), exit status 0 (3598 passed, 96 xfailed; pytest 66.9 min), over the 60-minute and 110-CPU-minute budget (listed in `unmet.toml`). The 2-CPU section below is the run of 66be34d (77.7 min wall, 146.9 CPU-min), whose one failure was this file, rewritten during the run by a pytest collection inside a test that inherited AMRAIL_TIME_REPORT (`tests/conftest.py` now writes it from the outer run only). The 6-CPU section: a clean clone of 158ab6e, not re-run since.
 
 ## 6 CPUs
 
