@@ -45,7 +45,8 @@ def full(shared_root):
 
 @needs_tools
 def test_every_amrail_cell_abuts_every_hs_cell_and_each_other(full):
-    assert full.groups > 13 * 390 and full.pairs > 13 * 390 * 4
+    # each of the 390 hs cells' two edges against each amrail cell, in two rows, and the pairs
+    assert full.pairs >= len(all_cells()) * 390 * 2 * 2 + len(all_cells()) ** 2 * 4 * 3
     assert full.errors == {}, abutment.report(full)
     assert full.orphans == 0
     assert full.magic == {"pairs": {}}, full.magic
@@ -58,8 +59,8 @@ def test_every_hs_cell_with_a_layout_is_a_neighbour():
     assert len(names) == 390
     cells = _cells()
     arrs = abutment.arrays_for(cells[:1], _tap(cells), hs, names)
-    got = {g.items[1][0] for g in arrs[cells[0].name].groups}
-    assert got == set(names)
+    (g,) = arrs[cells[0].name].groups
+    assert [n for n, _ in g.items[1::2]] == names and {n for n, _ in g.items[::2]} == {cells[0].name}
 
 
 # ------------------------------------------------------------------ where hs changes implant

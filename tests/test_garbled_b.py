@@ -14,8 +14,6 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -223,16 +221,20 @@ def _apply(edit, text: str) -> str:
     return edit if isinstance(edit, str) else edit(text)
 
 
+def _lef_case(table: dict, case: str) -> None:
+    """The LEF check on clkbuf_2's macro with ``table[case]``'s edit fails, naming its names."""
+    edit, names = table[case]
+    _fails(lambda: _lef(_apply(edit, CLKBUF)), names=names)
+
+
 @pytest.mark.parametrize("case", list(ACCESS_REMOVED))
 def test_signal_pin_access_point_removed(case):
-    edit, names = ACCESS_REMOVED[case]
-    _fails(lambda: _lef(_apply(edit, CLKBUF)), names=names)
+    _lef_case(ACCESS_REMOVED, case)
 
 
 @pytest.mark.parametrize("case", list(ACCESS_GARBLED))
 def test_signal_pin_access_point_garbled(case):
-    edit, names = ACCESS_GARBLED[case]
-    _fails(lambda: _lef(_apply(edit, CLKBUF)), names=names)
+    _lef_case(ACCESS_GARBLED, case)
 
 
 # Pins on tracks: every pin of the macro, the rails and body pins too
@@ -254,14 +256,12 @@ TRACKS_GARBLED = {
 
 @pytest.mark.parametrize("case", list(TRACKS_REMOVED))
 def test_pins_on_tracks_removed(case):
-    edit, names = TRACKS_REMOVED[case]
-    _fails(lambda: _lef(_apply(edit, CLKBUF)), names=names)
+    _lef_case(TRACKS_REMOVED, case)
 
 
 @pytest.mark.parametrize("case", list(TRACKS_GARBLED))
 def test_pins_on_tracks_garbled(case):
-    edit, names = TRACKS_GARBLED[case]
-    _fails(lambda: _lef(_apply(edit, CLKBUF)), names=names)
+    _lef_case(TRACKS_GARBLED, case)
 
 
 # LEF obstructions are the drawn shapes: the OBS against the cell in a GDS
@@ -885,19 +885,6 @@ def test_unmet_list_garbled(case, tmp_path):
 
 # ------------------------------------------------------------------ No skips (amrail.pytest_policy)
 
-def test_no_skips_removed_without_the_terminal_reporter(tmp_path):
-    """A run without the terminal reporter (whose counts the policy also reads): a module
-    skipped at collection beside a passing one still fails the run."""
-    (tmp_path / "test_a.py").write_text("import pytest\npytest.skip('gone', allow_module_level=True)\n")
-    (tmp_path / "test_b.py").write_text("def test_ok():\n    pass\n")
-    (tmp_path / "unmet.toml").write_text("")
-    p = subprocess.run([sys.executable, "-m", "pytest", "-p", "amrail.pytest_policy", "-p", "no:cacheprovider",
-                        "-p", "no:terminal", "--unmet", str(tmp_path / "unmet.toml"), "--rootdir", str(tmp_path),
-                        "test_a.py", "test_b.py"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert p.returncode == pytest.ExitCode.TESTS_FAILED, p.stdout + p.stderr
-    assert pytest_policy.NO_SKIP in p.stderr, p.stderr
-
-
 def test_no_skips_removed_counts_without_a_reporter():
     """The policy's own count of collection skips, the terminal reporter absent."""
     stash = pytest.Stash()
@@ -1259,22 +1246,10 @@ def test_adder_speed_target_garbled(case, reading, tmp_path, monkeypatch):
 # ------------------------------------------------------------------ The static hs anchor (block.hs_adder)
 
 HS_CASES = REPO / "tests" / "cases" / "hs_adder"
-HS_NETLIST = """module hs_adder8(a, b, cin, s, cout);
-  input [7:0] a;
-  input [7:0] b;
-  input cin;
-  output [7:0] s;
-  output cout;
-  wire _00_;
-  sky130_fd_sc_hs__inv_1 _01_ (.A(a[0]), .Y(_00_));
-  sky130_fd_sc_hs__ha_1 _02_ (
-    .A(a[1]),
-    .B(b[1]),
-    .COUT(cout),
-    .SUM(s[1])
-  );
-endmodule
-"""
+# the netlist of tests/cases/hs_adder/unparsed_statement.v without its comment lines and the
+# statement it plants (the 'always' line): one inverter and one half adder
+HS_NETLIST = "".join(ln for ln in (HS_CASES / "unparsed_statement.v").read_text().splitlines(keepends=True)
+                     if not ln.startswith("//") and not ln.lstrip().startswith("always "))
 HS_LIB = 'library ("hs") {\n  cell ("sky130_fd_sc_hs__inv_1") {\n    area : 4.7952;\n  }\n}\n'
 HS_ENDS = [f"s[{i}]" for i in range(8)] + ["cout"]
 

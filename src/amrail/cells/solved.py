@@ -43,9 +43,21 @@ class Solved:
     key: str
 
 
+_PARSED: dict[tuple, frozenset] = {}     # (file, package, digest of its text) -> its imports
+
+
 def _imports(path: Path, package: str) -> set[str]:
-    """The amrail modules (and names from them) that ``path`` imports, outside any ``main``."""
-    out, stack = set(), [ast.parse(path.read_text())]
+    """The amrail modules (and names from them) that ``path`` imports, outside any ``main``;
+    each text is parsed once a process (a changed text is parsed again)."""
+    text = path.read_bytes()
+    k = (str(path), package, hashlib.sha256(text).digest())
+    if k not in _PARSED:
+        _PARSED[k] = frozenset(_parse_imports(text.decode(), package))
+    return set(_PARSED[k])
+
+
+def _parse_imports(text: str, package: str) -> set[str]:
+    out, stack = set(), [ast.parse(text)]
     while stack:
         node = stack.pop()
         for child in ast.iter_child_nodes(node):

@@ -33,6 +33,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..cdl import subckt_ports
 from ..unionfind import UnionFind
 from ..verify.tools import workdir
 from ..writer.gds import cell_name
@@ -203,13 +204,6 @@ def judge_tie(output: str, expected: int, loaded: float | None, unloaded: float 
 # ----------------------------------------------------------------- netlist
 
 
-def subckt_ports(netlist: Path, top: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+([^\n]*)$", Path(netlist).read_text(), re.M | re.I)
-    if not m:
-        raise ValueError(f"{netlist}: no .subckt {top}")
-    return m.group(1).split()
-
-
 def device_cards(netlist: Path) -> list[str]:
     return [ln for ln in Path(netlist).read_text().splitlines() if ln[:1].upper() in ("X", "M")]
 
@@ -349,7 +343,7 @@ def check(c, corner: str, netlist: Path | str, wd: Path | str, *, function: dict
         _tap_fill(c, netlist, top, res)
         return res
     net = Path(netlist)
-    ports = subckt_ports(net, top)
+    ports = list(subckt_ports(net, top))
     if kind == "tie":
         _tie(c, corner, net, ports, top, function, res, wd, name)
     elif kind == "logic":

@@ -1,9 +1,11 @@
 """The all-pairs abutment regression: every amrail cell between every cell of
-sky130_fd_sc_hs that has a layout (its right edge against the hs cell on its left, its left edge
-against the one on its right), and beside every amrail cell (itself too), plain and mirrored,
-each group framed by amrail taps, in a normal row, in the flipped row above it (MX, sharing
-VPWR) and in a normal row above that (sharing VGND with the flipped row).  Groups stand GROUP_GAP apart so that each marker of a DRC run belongs to one group, and
-:func:`attribute` maps it back to the boundary it sits on.
+sky130_fd_sc_hs that has a layout (one row ``X | h1 | X | h2 | ... | X`` per amrail cell X: its
+left edge against each hs cell's right edge, its right edge against each one's left edge, each
+hs cell placed once), in a normal row and the flipped row above it (MX, sharing VPWR); and
+beside every amrail cell (itself too), plain and mirrored, each pair framed by amrail taps, in
+those two rows and a normal row above them (sharing VGND with the flipped row).  Groups stand
+GROUP_GAP apart so that each marker of a DRC run belongs to one group, and :func:`attribute`
+maps it back to the boundary it sits on.
 
 Pure layout (gdstk cells in, cells out); verify.klayout_drc and verify.magic_batch run the decks.
 """
@@ -82,9 +84,14 @@ def build(name: str, groups: list[list[Item]], in_rows: tuple = (0, 1, 2)) -> Ar
 
 def hs_groups(cell: gdstk.Cell, tap: gdstk.Cell, hs: dict[str, gdstk.Cell],
               names: list[str]) -> list[list[Item]]:
-    """``tap | h | cell | h | tap`` for every hs cell h of ``names``: the amrail cell's left edge
-    against h's right edge and its right edge against h's left edge (and the tap against both)."""
-    return [[Item(tap), Item(hs[n]), Item(cell), Item(hs[n]), Item(tap)] for n in names]
+    """One group ``cell | h1 | cell | h2 | ... | hN | cell`` over the hs cells of ``names``: the
+    amrail cell's right edge against each h's left edge and its left edge against each h's right
+    edge, each hs cell placed once (``tap`` is not used: the tap's own group puts it beside every
+    hs cell)."""
+    items = [Item(cell)]
+    for n in names:
+        items += [Item(hs[n]), Item(cell)]
+    return [items]
 
 
 def pair_groups(cells: list[gdstk.Cell], tap: gdstk.Cell) -> list[list[Item]]:
@@ -207,8 +214,9 @@ def report(res: Result) -> str:
     lines = ["# All-pairs abutment", "",
              "Written by `python -m amrail.verify.abutment --out build/abutment --report "
              f"reports/abutment.md` (`make abutment`) at commit {revision(ignore=['reports/abutment.md'])}.", "",
-             "Every amrail cell between every sky130_fd_sc_hs cell with a layout (the hs cell on its "
-             "left and on its right, `tap | h | X | h | tap`) and beside every amrail cell, plain and "
+             "Every amrail cell between every sky130_fd_sc_hs cell with a layout (one row per amrail "
+             "cell X, `X | h1 | X | h2 | ... | X`: each hs cell on X's left and on its right) and beside "
+             "every amrail cell, plain and "
              "mirrored (`tap | a | b | tap`), in a normal row and the flipped row above it (sharing "
              "VPWR), and the amrail pairs also in a normal row above that (sharing VGND with the "
              "flipped row) "

@@ -29,6 +29,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cdl import CdlError, subckt_ports
 from .tools import ToolError, kit_file, run, workdir
 
 TOOL = "netgen"
@@ -122,20 +123,6 @@ def _summary(text: str) -> str:
     return "\n".join(dict.fromkeys(keep))
 
 
-def subckt_ports(text: str, cell: str, source: str | Path = "netlist") -> list[str]:
-    """The ports of ``.subckt cell`` in ``text``, in their order (continuation lines joined,
-    ``name=value`` parameters left out); ToolError naming ``source`` when the cell is absent or
-    defined twice."""
-    found = []
-    for line in _logical_lines(text):
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            found.append([t for t in tok[2:] if "=" not in t])
-    if len(found) != 1:
-        raise ToolError(TOOL, f"{source}: {'no' if not found else len(found)} .subckt {cell} line(s)")
-    return found[0]
-
-
 def port_order_problem(layout_ports: list[str], sch_ports: list[str]) -> str:
     """'' when both lists are equal; else a line naming the first position where they differ."""
     if layout_ports == sch_ports:
@@ -188,8 +175,11 @@ def lvs(layout_spice: str | Path, layout_cell: str, sch_spice: str | Path, sch_c
     property_errors = has_property_errors(text)
     order = ""
     if port_order:
-        order = port_order_problem(subckt_ports(inputs[0].read_text(), layout_cell, layout_spice),
-                                   subckt_ports(inputs[1].read_text(), sch_cell, sch_spice))
+        try:
+            order = port_order_problem(list(subckt_ports(layout_spice, layout_cell)),
+                                       list(subckt_ports(sch_spice, sch_cell)))
+        except CdlError as e:
+            raise ToolError(TOOL, f"port order: {e}", res.cmd, res.log, res.tail()) from None
     summary = _summary(text) + (f"\n{order}" if order else "")
     return LvsResult(match, property_errors, match and not property_errors and not order, report,
                      summary, res.seconds, order)

@@ -82,7 +82,7 @@ def kit_file(*parts: str, kit: str = PDK) -> Path:
 
 
 # What the project runs, and where a machine without it gets it (.ci/run installs the Debian
-# ones when they are missing; the others come with the EDA machine or are built by hand).
+# ones when they are missing; the others come with the EDA machine or are built from their sources).
 HOW_TO_GET = {
     "make": "Debian package make",
     "git": "Debian package git",

@@ -110,7 +110,7 @@ signal met1 than their target (`reports/engine.md`; below).
 | report | what it shows |
 |---|---|
 | `reports/pcell_sweep.md` | 170 PCell instances (nfet W 0.36-2.0, pfet W 0.42-2.0, L 0.15/0.5/1.0, 1-6 fingers, stack depth 1-3, contact subsets, shared diffusion): all clean in Magic `drc(full)` and the kit's KLayout deck, `.mag` = GDS, extracted W/L/fingers as requested, netgen LVS clean; wrong-W schematics fail |
-| `reports/check_chain.md` | the cells of its run (the Release 1 cells; the later cells are checked the same way by `make test`, `tests/test_cells.py`) between taps and in abutment arrays (self, mirrored, flipped row, next to hs cells): 0 Magic, 0 KLayout; LVS against hand-written CDL; no cell equal to an hs cell by XOR |
+| `reports/check_chain.md` | the cells of its run (the Release 1 cells; the later cells are checked the same way by `make test`, `tests/test_cells.py`) between taps and in abutment arrays (self, mirrored, flipped row, next to hs cells): 0 Magic, 0 KLayout; LVS against the cells' CDL in `cells/`; no cell equal to an hs cell by XOR |
 | `reports/cells.md` | each cell beside the nearest hs cell at tt (sites, devices, delay, energy, C_in, leakage); skewed inverters' thresholds and delays; clock buffer drive |
 | `reports/block.md` | a block of every amrail cell (the domino cells in a dense region) and hs cells placed and routed by ORFS (sky130hs): every pin reached, 0 detailed-route violations, 0 Magic, 0 KLayout, LVS match on the re-streamed GDS |
 | `reports/solver.md` | CP-SAT placement (proven optimal sites) against the Euler baseline for the Release 2 test netlists |

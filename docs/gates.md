@@ -207,7 +207,7 @@ against the first one both ways.
 | Mission items built (`amrail.mission`) | `test_garbled_b.py::test_mission_items_removed[LEF empty/a corner's Liberty missing/Verilog models empty/hand CDL missing/timing view: Liberty missing/CI block netlist missing/CI block netlist empty]`, `test_mission.py::test_cell_view_check_names_the_one_view_missing[*]`, `test_adder_netlist_check_without_a_netlist` | `test_garbled_b.py::test_mission_items_garbled[a Liberty cut in half/the LEF MACRO line garbled/hand CDL cut in half/a Verilog module line garbled/timing view: Liberty cut in half]` |
 | Project files | `test_garbled_b.py::test_project_files_removed` (git lists no file; fails today: `_scan` of `tests/test_project_files.py` passes on an empty listing) | `test_garbled_b.py::test_project_files_garbled[bytes that are no UTF-8/a line cut in half]` |
 | Unmet list | `test_garbled_b.py::test_unmet_list_removed_file_missing`, `test_unmet_list_removed_rows_emptied` | `test_garbled_b.py::test_unmet_list_garbled[a line cut in half/a row's header dropped/a later row's header dropped/a release as text/the rows as a string]`, `test_policy.py::test_rows_need_every_field` |
-| No skips | `test_garbled_b.py::test_no_skips_removed_without_the_terminal_reporter`, `test_no_skips_removed_counts_without_a_reporter` | `test_garbled_b.py::test_no_skips_garbled[no reason/a reason as text/a reason cut short]` |
+| No skips | `test_garbled_b.py::test_no_skips_removed_counts_without_a_reporter` (a module skipped at collection, the terminal reporter absent) | `test_garbled_b.py::test_no_skips_garbled[no reason/a reason as text/a reason cut short]` |
 | The adder's cells before layout: the wiring | `test_garbled_b.py::test_prelayout_wiring_removed[CDL missing/empty CDL/the .SUBCKT line removed]`, `test_prelayout.py::test_switch_level_refuses_an_output_without_inverter` | `test_garbled_b.py::test_prelayout_wiring_garbled[a device line cut in half/a width as text/the .ENDS line dropped]` |
 | The adder's cells before layout: ngspice | `test_garbled_b.py::test_prelayout_ngspice_removed[empty report/cut before its first corner section/a corner's table removed]`, `test_prelayout.py::test_report_check_catches_a_bad_report[missing corner/missing cell]` | `test_garbled_b.py::test_prelayout_ngspice_garbled[cut in the middle of a row/a transistor count as text/a corner row cut to its cell name/a sweep width as text]`, `test_prelayout.py::test_report_check_catches_a_bad_report[garbled table]` |
 | Faults of G3H4I4, as patches | `test_garbled_b.py::test_fault_patches_removed[patch missing/its hunks removed]`, `test_prelayout.py::test_a_fault_patch_without_its_check_line_is_refused` | `test_garbled_b.py::test_fault_patches_garbled[a hunk cut short/a --- line dropped/a hunk header garbled]`, `test_prelayout.py::test_a_fault_patch_that_no_longer_fits_is_refused` |
